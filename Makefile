@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, tests and sign-off of hazardfree-tileclock
+# ------------------------------------------------------------------------------
+
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+CONFIG  := signoff/tileclock.toml
+CORNER  ?= tt
+BENCH   ?= osc
+
+KIT_CELLS := BUFx4_ASAP7_75t_R BUFx2_ASAP7_75t_R HB1xp67_ASAP7_75t_R \
+             INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
+
+.PHONY: all build kit rtl test lock bench signoff pending check clean
+
+all: build
+
+# ==============================================================================
+# Build
+# ==============================================================================
+
+build: kit rtl
+
+kit: build/kit/asap7_cells.sp
+
+build/kit/asap7_cells.sp: scripts/kitcells.tcl Makefile
+	$(TCLSH) scripts/kitcells.tcl $@ $(KIT_CELLS)
+
+rtl:
+	$(TCLSH) scripts/build_rtl.tcl
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+# typical-corner lock, the main job
+lock: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# one bench at one corner: make bench BENCH=osc CORNER=ss_hot
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: build
+	$(TCLSH) tests/all.tcl
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	$(TCLSH) scripts/pending.tcl signoff/pending
+
+# what CI runs; the pending list is printed whatever the verdict
+check:
+	$(MAKE) test && $(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,182 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    faults found in the plan and their fixes
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Plan review
+--------------
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner with real loads. Each fault below was shown by
+arithmetic on the plan's own numbers and fixed in the plan. The last column
+names the test or run that covers the fix and says whether it exists yet.
+
+The table lists the faults of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The rotational detector samples once per reference cycle, so a ring
+       at two or three times the target reads as no beat and the coarse
+       search can settle on a harmonic (6.0 GHz at N = 12).
+     - high
+     - A Gray-coded count of divided cycles over a window drives the coarse
+       search and the lock detector; fd_rot acts only once the count is
+       within one of the window.
+     - Model row cal_errors and logic-bench cases at N = 12 from C = 0 and
+       N = 24 from C = 45. Not built yet (pending).
+   * - DR-2
+     - The symmetric injection locks on either crossing of stage 0. At the
+       second one the bang-bang sign is inverted and the tracker walks out
+       of lock.
+     - high
+     - bb_sampler has a second sense-amplifier flip-flop on stage 2
+       (bb_pol), and the tracker uses bb_early XOR bb_pol as its sign.
+     - Built: bb_sampler, rtl/bb_track.sv and its testbench (both bb_pol
+       values); the loop bench starts 120 degrees off, at the second lock
+       point. The ring bench's two zeros and the ten-cycle runs at each
+       crossing are not built yet (pending).
+   * - DR-3
+     - The spur budget left out the sampler offset, the held code's second
+       step and the pulse feedthrough, giving -28.2 dBc at ss_hot.
+     - high
+     - Spur budgeted as (offset + 2 fine steps) / f_ref + feedthrough at the
+       slow corner, with a fine step of 2.0 MHz or less, a sampler offset of
+       1 ps or less and feedthrough of -46 dBc or less.
+     - Fine step at 6.0 GHz measured by the osc bench at every corner. The
+       spur bench is not built yet (pending).
+   * - DR-4
+     - A width trim that moves one pulse edge moves the pulse centre, and
+       with it the sampler's null, by the whole offset budget.
+     - high
+     - Fixed pulse width, with bb_clk taken from the pulse centre through a
+       replica path.
+     - Built in pulse_gen. The one-pulse check at ss_hot and ff_cold belongs
+       to the ring bench, not built yet (pending).
+   * - DR-5
+     - The range had no margin at either end, so at ss_hot the held F - 1
+       of the spur row did not exist and doubled wire load lost 6.0 GHz.
+     - high
+     - Every corner reaches 6.3 GHz and 2.85 GHz at the chosen bias band,
+       with a 2-bit bias band chosen once at start-up.
+     - osc bench at three corners (built). The wire study and the crossing
+       runs are not built yet (pending).
+   * - DR-6
+     - The code table goes stale while tracking at another ratio, so a
+       ratio change after a temperature ramp cannot lock in 100 ns.
+     - high
+     - Tracking moves every stored entry by the active step scaled by the
+       ratio of N.
+     - Model row relock_drift and a logic-bench case. Not built yet
+       (pending).
+   * - DR-7
+     - A continuous Adler pull cannot match a once-per-cycle pulse, so the
+       model's settling differs from the transistors' by 30 to 40%.
+     - high
+     - The model's pull is gated by a window raised at each reference edge,
+       with slope and peak fitted separately.
+     - agree bench. Not built yet (pending).
+   * - DR-8
+     - The benches summed to more CPU time than CI allows on two cores.
+     - high
+     - Budgets rewritten to 33 CPU minutes per corner; the first loop on
+       transistors measures the cost of one ring cycle.
+     - loop bench prints cpu_s_per_ring_cycle (built); CPU per bench is in
+       the README.
+   * - DR-9
+     - With the ring side of the output switch selected and the ring
+       stopped, the reference never reaches the tile; a reset at a random
+       phase can cut a runt.
+     - medium
+     - out_buf has a park input that clears the ring side, a ref_selected
+       status and an enable synchronised in the output clock.
+     - Built in out_buf. Row switch_phase (switch bench) is not built yet
+       (pending).
+   * - DR-10
+     - XSPICE bridges default to 1 ns, which puts a model ratio change at
+       the unstable point of the pull.
+     - medium
+     - Every bridge and gate delay is set explicitly.
+     - Bridge delays are explicit in the loop bench (built). Model relock
+       sweep not built yet (pending).
+   * - DR-11
+     - Binary coarse weights make a major-carry step differ from its
+       neighbours by about 11 fine steps, so a second rollover can slip.
+     - medium
+     - Coarse banks built from identical unit cells, so every C step adds
+       the same unit.
+     - Built in cap_coarse; osc bench overlap per band. Model drift rows not
+       built yet (pending).
+
+2. Second review
+----------------
+
+A second reading of the plan and the specification found five more cases.
+The table lists those that hold for the plan, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Frequency goes as 1/C, so the middle code gives the harmonic middle
+       of the range. A band placed on 4.24 GHz at the middle code already
+       gives fmin = 2.94 GHz, and a die whose nearest band sits 5% high
+       loses N = 12.
+     - high
+     - The start-up rule picks the band whose middle-code frequency lies
+       closest to 3.8 GHz, which centres the 2.85 and 6.3 GHz budgets for a
+       capacitive range of 2.6.
+     - osc bench picks the band by this rule and prints the range with the
+       band at either selection boundary (fmin_edge_ghz, fmax_edge_ghz).
+       The sequencer that applies it in logic is not built yet (pending).
+   * - R2-2
+     - A ring slipping at 35 MHz beats at only 1.4 MHz after the divider,
+       so an 80 ns count window reads exact most of the time and no
+       ordered rotation appears: locked is asserted while the tile clock
+       slips.
+     - high
+     - Lock also requires bb_pol constant through the window (it toggles
+       twice per slipped ring cycle), and relock requires a settled phase
+       error.
+     - Lock detector and its logic-bench case. Not built yet (pending).
+   * - R2-3
+     - In true lock div_i can sit on the synchroniser's sampling edge, so
+       a window reads W - 1, W or W + 1 and exact-count lock drops out.
+     - medium
+     - Capture the Gray count on both reference edges and use the capture
+       farther from div_i's edge for the whole window.
+     - Lock detector and a logic case with div_i jittering about the edge.
+       Not built yet (pending).
+   * - R2-4
+     - A 100 ps code-to-injection tolerance allows a ratio change to start
+       0.25 ring cycle off, the unstable point of the pull.
+     - high
+     - Match the bank register to the injection within 20 ps at every
+       corner, with the register beside the pulse generator and clocked
+       from its edge.
+     - Relock at both ends of the tolerance in the model. Not built yet
+       (pending).
+   * - R2-5
+     - No bench measures the sampler's offset with mismatch, so the spur
+       run sees a nearly ideal sampler and can pass while a real tile
+       misses -30 dBc.
+     - high
+     - Measure the sampler's null against the injection null over the five
+       seeds at each corner, and shift the spur run's tracked code by the
+       worst offset before applying the held code.
+     - Spur and ring benches. Not built yet (pending).
