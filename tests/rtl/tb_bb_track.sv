@@ -1,0 +1,377 @@
+// ------------------------------------------------------------------------------
+// tb_bb_track.sv    self-checking testbench of fine tracking
+// ------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_bb_track;
+
+    localparam int THRESHOLD  = 64;
+    localparam int PERIOD     = 4000;
+    localparam int TOP_FINE   = 100;
+    localparam int TOP_COARSE = 31;
+
+    int passed = 0;
+    int failed = 0;
+
+    // ==========================================================================
+    // Devices under test
+    // ==========================================================================
+    // The tracker and the spreader are driven directly. The cosim top runs
+    // beside them with its preset from the plusargs +fine=100 +coarse=31.
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       track_en = 1'b0;
+    logic       load = 1'b0;
+    logic [7:0] preset_fine = 8'd0;
+    logic [5:0] preset_coarse = 6'd0;
+    logic       bb_early = 1'b0;
+    logic       bb_pol = 1'b0;
+    logic [7:0] fine;
+    logic [5:0] coarse;
+    logic       fine_rail;
+
+    bb_track #(.THRESHOLD(THRESHOLD)) tracker (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .track_en      (track_en),
+        .load          (load),
+        .preset_fine   (preset_fine),
+        .preset_coarse (preset_coarse),
+        .bb_early      (bb_early),
+        .bb_pol        (bb_pol),
+        .fine          (fine),
+        .coarse        (coarse),
+        .fine_rail     (fine_rail)
+    );
+
+    logic [7:0] spread_fine = 8'd0;
+    logic [5:0] spread_coarse = 6'd0;
+    logic [5:0] fine0, fine1, fine2;
+    logic [3:0] coarse0, coarse1, coarse2;
+
+    code_spread spread (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .fine    (spread_fine),
+        .coarse  (spread_coarse),
+        .fine0   (fine0),
+        .fine1   (fine1),
+        .fine2   (fine2),
+        .coarse0 (coarse0),
+        .coarse1 (coarse1),
+        .coarse2 (coarse2)
+    );
+
+    logic [30:0] pins_out;
+
+    tileclock_track top (
+        .pins_in  ({clk, rst_n, track_en, load, bb_early, bb_pol}),
+        .pins_out (pins_out)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ==========================================================================
+    // Helpers
+    // ==========================================================================
+
+    task automatic check(input bit condition, input string name);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s at %0t ps", name, $time);
+        end
+    endtask
+
+    // Reduction XOR is unknown when any bit is. Icarus gives a wrong
+    // $isunknown for some concatenations, so it is not used here.
+    function automatic bit known(input logic [63:0] value);
+        return (^value) !== 1'bx;
+    endfunction
+
+    // Inputs change on the falling edge, away from the sampling edge.
+    task automatic cycles(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    // Stage share counted, not divided: the number of j in 1..code with
+    // (j + stage) a multiple of 3.
+    function automatic int counted_share(input int code, input int stage);
+        int total = 0;
+        for (int j = 1; j <= code; j++)
+            if ((j + stage) % 3 == 0) total++;
+        return total;
+    endfunction
+
+    function automatic logic [30:0] expected_pins(input int code_fine,
+                                                  input int code_coarse,
+                                                  input bit rail);
+        return {6'(counted_share(code_fine, 0)),
+                6'(counted_share(code_fine, 1)),
+                6'(counted_share(code_fine, 2)),
+                4'(counted_share(code_coarse, 0)),
+                4'(counted_share(code_coarse, 1)),
+                4'(counted_share(code_coarse, 2)),
+                rail};
+    endfunction
+
+    task automatic preset(input int code_fine, input int code_coarse);
+        track_en      = 1'b0;
+        preset_fine   = 8'(code_fine);
+        preset_coarse = 6'(code_coarse);
+        load          = 1'b1;
+        cycles(1);
+        load          = 1'b0;
+    endtask
+
+    // Sampler levels are set three cycles ahead, so the synchronisers hold
+    // them when tracking starts.
+    task automatic sampler(input bit early, input bit pol);
+        bb_early = early;
+        bb_pol   = pol;
+        cycles(3);
+    endtask
+
+    task automatic check_spread(input int code_fine, input int code_coarse,
+                                input string name);
+        spread_fine   = 8'(code_fine);
+        spread_coarse = 6'(code_coarse);
+        cycles(1);
+        check(fine0 == counted_share(code_fine, 0) &&
+              fine1 == counted_share(code_fine, 1) &&
+              fine2 == counted_share(code_fine, 2) &&
+              coarse0 == counted_share(code_coarse, 0) &&
+              coarse1 == counted_share(code_coarse, 1) &&
+              coarse2 == counted_share(code_coarse, 2) &&
+              fine0 + fine1 + fine2 == code_fine &&
+              coarse0 + coarse1 + coarse2 == code_coarse,
+              $sformatf("%s F=%0d C=%0d", name, code_fine, code_coarse));
+    endtask
+
+    // ==========================================================================
+    // Reference model of the tracker
+    // ==========================================================================
+
+    int  model_fine;
+    int  model_count;
+    bit  model_fast;
+    bit  model_primed;
+    bit  compare = 1'b0;
+    bit  model_ok = 1'b1;
+    logic [1:0] model_early;
+    logic [1:0] model_pol;
+
+    always @(posedge clk) begin
+        if (compare) begin
+            model_fast = model_early[1] ^ model_pol[1];
+            if (load) begin
+                model_fine  = (preset_fine > 189) ? 189 : preset_fine;
+                model_count = 0;
+            end else if (!track_en) begin
+                model_count = 0;
+            end else begin
+                model_count += model_fast ? 1 : -1;
+                if (model_count == THRESHOLD) begin
+                    model_count = 0;
+                    if (model_fine < 189) model_fine++;
+                end else if (model_count == -THRESHOLD) begin
+                    model_count = 0;
+                    if (model_fine > 0) model_fine--;
+                end
+            end
+            model_early = {model_early[0], bb_early};
+            model_pol   = {model_pol[0], bb_pol};
+        end
+    end
+
+    always @(negedge clk)
+        if (compare && fine != model_fine) model_ok = 1'b0;
+
+    // ==========================================================================
+    // Cases
+    // ==========================================================================
+
+    initial begin
+        int steps_at;
+        int moved;
+
+        // rst_n falls from unknown at time 0, as the cosim shim drives it
+        rst_n = 1'b0;
+
+        // reset before any clock edge
+        #(PERIOD / 8);
+        check(known({fine, coarse, fine_rail}), "tracker known in reset");
+        check(known({fine0, fine1, fine2, coarse0, coarse1, coarse2}),
+              "spread known in reset");
+        check(known(pins_out), "top known in reset");
+        check(fine == 95 && coarse == 23 && !fine_rail, "tracker reset code");
+        check(pins_out == expected_pins(95, 23, 1'b0), "top reset pins");
+
+        // release loads the preset
+        preset_fine   = 8'd120;
+        preset_coarse = 6'd12;
+        cycles(1);
+        rst_n = 1'b1;
+        cycles(4);
+        check(known({fine, coarse, fine_rail}), "tracker known after release");
+        check(known(pins_out), "top known after release");
+        check(fine == 120 && coarse == 12, "tracker preset at release");
+        check(pins_out == expected_pins(TOP_FINE, TOP_COARSE, 1'b0),
+              "top preset from plusargs");
+
+        // sign at both lock points
+        for (int early = 0; early < 2; early++) begin
+            for (int pol = 0; pol < 2; pol++) begin
+                sampler(early[0], pol[0]);
+                preset(100, 20);
+                track_en = 1'b1;
+                cycles(THRESHOLD + 2);
+                track_en = 1'b0;
+                check(fine == ((early ^ pol) ? 101 : 99),
+                      $sformatf("sign early=%0d pol=%0d", early, pol));
+            end
+        end
+
+        // exact threshold, both directions
+        for (int direction = 0; direction < 2; direction++) begin
+            sampler(direction[0], 1'b0);
+            preset(50, 20);
+            track_en = 1'b1;
+            steps_at = 0;
+            for (int n = 1; n <= THRESHOLD + 4 && steps_at == 0; n++) begin
+                cycles(1);
+                if (fine != 50) steps_at = n;
+            end
+            track_en = 1'b0;
+            check(steps_at == THRESHOLD,
+                  $sformatf("threshold direction %0d stepped after %0d cycles",
+                            direction, steps_at));
+            check(fine == (direction ? 51 : 49),
+                  $sformatf("threshold direction %0d step size", direction));
+        end
+
+        // a pause clears the count
+        sampler(1'b1, 1'b0);
+        preset(50, 20);
+        track_en = 1'b1;
+        cycles(THRESHOLD - 10);
+        track_en = 1'b0;
+        cycles(1);
+        track_en = 1'b1;
+        cycles(THRESHOLD - 10);
+        track_en = 1'b0;
+        check(fine == 50, "pause clears the count");
+
+        // opposite signs cancel
+        preset(50, 20);
+        track_en = 1'b1;
+        for (int n = 0; n < 20; n++) begin
+            bb_early = n[0];
+            cycles(THRESHOLD / 2 + 1);
+        end
+        track_en = 1'b0;
+        check(fine == 50, "alternating runs cancel");
+
+        // clamp at both rails
+        sampler(1'b0, 1'b0);
+        preset(1, 20);
+        check(!fine_rail, "rail clear at 1");
+        track_en = 1'b1;
+        cycles(THRESHOLD + 2);
+        check(fine == 0 && fine_rail, "slow reaches 0 with rail");
+        cycles(5 * THRESHOLD);
+        track_en = 1'b0;
+        check(fine == 0 && fine_rail, "clamped at 0");
+
+        sampler(1'b1, 1'b0);
+        track_en = 1'b1;
+        cycles(THRESHOLD + 2);
+        track_en = 1'b0;
+        check(fine == 1 && !fine_rail, "leaves 0 when fast");
+
+        preset(188, 20);
+        track_en = 1'b1;
+        cycles(THRESHOLD + 2);
+        check(fine == 189 && fine_rail, "fast reaches 189 with rail");
+        cycles(5 * THRESHOLD);
+        track_en = 1'b0;
+        check(fine == 189 && fine_rail, "clamped at 189");
+
+        sampler(1'b1, 1'b1);
+        track_en = 1'b1;
+        cycles(THRESHOLD + 2);
+        track_en = 1'b0;
+        check(fine == 188 && !fine_rail, "leaves 189 when slow");
+
+        preset(250, 60);
+        check(fine == 189 && coarse == 45, "preset clamped");
+
+        // top follows the tracker through its pins
+        sampler(1'b0, 1'b1);
+        track_en = 1'b1;
+        cycles(THRESHOLD + 2);
+        track_en = 1'b0;
+        check(pins_out == expected_pins(TOP_FINE + 1, TOP_COARSE, 1'b0),
+              "top steps up through its pins");
+
+        // random signs against the model
+        preset(95, 20);
+        model_fine   = 95;
+        model_count  = 0;
+        model_early  = {bb_early, bb_early};
+        model_pol    = {bb_pol, bb_pol};
+        compare      = 1'b1;
+        moved       = 0;
+        for (int n = 0; n < 20000; n++) begin
+            // bias drifts so the code walks both ways
+            bb_early = ($urandom % 100) < ((n / 2500) % 2 ? 30 : 70);
+            bb_pol   = (n / 5000) % 2;
+            track_en = ($urandom % 50) != 0;
+            load     = ($urandom % 3000) == 0;
+            preset_fine = 8'($urandom % 256);
+            if (fine != 95) moved++;
+            cycles(1);
+        end
+        load     = 1'b0;
+        track_en = 1'b0;
+        cycles(1);
+        compare = 1'b0;
+        check(model_ok, "random signs match the model");
+        check(moved > 1000, "random run moved the code");
+
+        // spreading in both orders
+        for (int code = 0; code <= 189; code++)
+            check_spread(code, 45 - code % 46, "spread rising");
+        for (int code = 189; code >= 0; code--)
+            check_spread(code, code % 46, "spread falling");
+        check_spread(0,   0,  "spread zero");
+        check_spread(189, 45, "spread top");
+        check(fine0 == 63 && fine1 == 63 && fine2 == 63 &&
+              coarse0 == 15 && coarse1 == 15 && coarse2 == 15, "spread top values");
+        check_spread(2, 1, "spread low");
+        check(fine0 == 0 && fine1 == 1 && fine2 == 1 &&
+              coarse0 == 0 && coarse1 == 0 && coarse2 == 1, "spread low values");
+        check_spread(188, 44, "spread high");
+        check(fine0 == 62 && fine1 == 63 && fine2 == 63 &&
+              coarse0 == 14 && coarse1 == 15 && coarse2 == 15, "spread high values");
+
+        // reset again mid-run
+        spread_fine = 8'd7;
+        track_en    = 1'b1;
+        cycles(2);
+        rst_n = 1'b0;
+        #(PERIOD / 8);
+        check(fine == 95 && known(pins_out) &&
+              pins_out == expected_pins(95, 23, 1'b0) &&
+              fine0 == 31 && fine1 == 32 && fine2 == 32, "reset mid-run");
+
+        if (failed) $fatal(1);
+        $finish;
+    end
+
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule

@@ -1,0 +1,50 @@
+<!-- ------------------------------------------------------------------------
+     datasheet.md    hazardfree-tileclock datasheet
+     ------------------------------------------------------------------------ -->
+
+# hazardfree-tileclock datasheet
+
+## 1 Design
+
+hazardfree-tileclock multiplies a shared 250 MHz reference by N = 12, 14, ..., 24 into a 3.0 to 6.0 GHz tile clock. A three-stage differential ring is injection locked to the reference once per reference cycle. A pulse of about 20 ps, fired on each rising reference edge, shorts the two outputs of ring stage 0, which pulls the ring's phase to the reference every N ring cycles. The injection corrects phase only, so the ring's free-running frequency is held inside the lock range by switched capacitor banks on every stage. A static bias band in the ring's light starving header takes out the process and supply spread once at start-up.
+
+The ring's free-running frequency is set by an effective coarse code C (0 to 45) and fine code F (0 to 189). Stage k (0, 1, 2) receives floor((C + k) / 3) and floor((F + k) / 3), so every step of C or F moves exactly one stage's bank by one unit. A higher code adds capacitance and lowers the frequency. Coarse units are identical cells, so every C step adds the same capacitance. Fine units are weighted by fin count.
+
+Once injection is on, a bang-bang sampler compares the ring's stage-0 crossing with the centre of the injection pulse, and the logic steps F slowly to track temperature. The injection can lock on either crossing of stage 0, half a ring cycle apart, so a second sampler on stage 2 reports which one holds, and the logic takes bb_early XOR bb_pol as the sign. A 1 means the ring runs fast and F is raised.
+
+## 2 Blocks
+
+Every analog block is a subcircuit in circuits/, one block a file. The table lists the leaf blocks and their ports.
+
+| Block       | Ports                                                  | Function |
+|-------------|--------------------------------------------------------|----------|
+| ref_buf     | ref_in refclk refclk_b vdd vss                          | squares the reference for the logic, pulse generator and detector |
+| pulse_gen   | refclk inj_en inj_p inj_n bb_clk vdd vss                | fixed-width injection pulse, its complement, and bb_clk from the pulse centre |
+| inj_switch  | inj_p inj_n outp outn vss                               | NMOS across stage 0 with half-size dummies |
+| ring_stage  | inp inn outp outn vring vss                             | two inverters and a cross-coupled latch |
+| cap_coarse  | node c3 c2 c1 c0 vdd vss                                | coarse bank of identical varactor units |
+| cap_fine    | node f5 f4 f3 f2 f1 f0 vdd vss                          | binary fine bank |
+| div2_tspc   | in out vdd vss                                          | TSPC divide-by-two of a ring node |
+| div_counter | clk m3 m2 m1 m0 rst_n div_i div_q vdd vss               | loadable counter dividing by M = N / 2, with a quadrature output |
+| fd_rot      | refclk div_i div_q fd_up fd_beat vdd vss                | quadrature-sampling rotational frequency detector |
+| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2 |
+| out_buf     | ring_in refclk sel_ring en park clk_out ref_selected vdd vss | glitch-free ring and reference switch, tapered driver into the spine |
+| bias_pd     | pd bias1 bias0 vring vdd vss                            | starving header, 2-bit bias band and power-down |
+
+The parents ring_osc (three stages with their six coarse and six fine banks) and tileclock_analog (every block joined) are included by the testbenches. Every local net carries 0.15 fF of wire capacitance (parameter cwire), doubled in the wire study.
+
+## 3 Start-up and band selection
+
+The bias band is chosen once at start-up, with injection off. The band whose free-running frequency at the middle code (C = 23, F = 95) lies closest to 3.8 GHz is selected and held until the next start-up. Frequency goes as 1/C, so the middle code gives the harmonic middle of the tuning range. For a capacitive range of 2.6, 3.8 GHz at the middle code centres the 2.85 GHz and 6.3 GHz range budgets. The oscillator testbench applies the same rule and also reports the range with the selected band at either selection boundary (5% above or below 3.8 GHz).
+
+The start-up sequencer, coarse band search, lock detector, code table and register block are not built yet. Their rules are given here so that the logic and its bench follow them.
+
+- The coarse search uses a Gray-coded count of divided ring cycles over a window of reference cycles. fd_rot is used only once the count is within one of the window, because a sampled detector aliases at whole multiples of the reference.
+- Lock requires an exact count over the window, no ordered rotation of fd_rot, and bb_pol constant through the window. A slipping ring toggles bb_pol twice per slipped ring cycle, while its divided count can still read exact.
+- The Gray count is captured on both reference edges, and the capture farther from div_i's edge is used for the whole window, so a div_i edge on the sampling edge cannot give W - 1 or W + 1 in true lock.
+- The register that drives the banks and the divider modulus is placed beside the pulse generator and clocked from its edge, matched to the injection within 20 ps at every corner. A ratio change then starts within 0.06 ring cycle of the injection.
+- A ratio change is accepted only between 12 and 24 and outside calibration; any other request is refused with a status bit and changes nothing.
+
+## 4 Tracking
+
+The tracking filter (rtl/bb_track.sv) takes bb_early and bb_pol through two-flop synchronisers, adds +1 or -1 per reference cycle to an accumulator, and steps F by one when the accumulator passes its threshold. The threshold holds the loop's bandwidth under 1 MHz. F is clamped at 0 and 189, and a status bit reports a code at a rail. Coarse rollover is not built yet.
