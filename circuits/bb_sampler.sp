@@ -1,0 +1,106 @@
+* ------------------------------------------------------------------------------
+* bb_sampler.sp    bang-bang samplers on ring stages 0 and 2
+* ------------------------------------------------------------------------------
+* Each sampler is a track-and-hold followed by a PMOS-input StrongARM stage
+* and a NOR latch. The hold switches open on the falling edge of clk_b, which
+* sets the sampling instant within a few picoseconds of the bb_clk edge, and
+* they keep the StrongARM kickback off the ring. The StrongARM fires one gate
+* later on clk_late, so it always sees a held input.
+
+.subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss
+
+* ==============================================================================
+* Clocks
+* ==============================================================================
+Npck clk_b    bb_clk vdd vdd pmos_lvt l=20n nfin=4      $ drives four hold switches
+Nnck clk_b    bb_clk vss vss nmos_lvt l=20n nfin=4
+Npcd clk_mid  clk_b  vdd vdd pmos_lvt l=20n nfin=2
+Nncd clk_mid  clk_b  vss vss nmos_lvt l=20n nfin=2
+Npcl clk_late clk_mid vdd vdd pmos_lvt l=20n nfin=4     $ drives two tails and eight resets
+Nncl clk_late clk_mid vss vss nmos_lvt l=20n nfin=4
+
+* ==============================================================================
+* Stage 0 sampler
+* ==============================================================================
+Nh0p h0p   clk_b   ring0_p vss nmos_slvt l=20n nfin=4  $ hold switch, about 2 ps of tracking lag
+Nh0n h0n   clk_b   ring0_n vss nmos_slvt l=20n nfin=4
+
+Nt0  tail0 clk_late vdd   vdd pmos_lvt l=20n nfin=4    $ tail, twice the pair
+Ni0p x0p   h0p     tail0 vdd pmos_lvt l=20n nfin=2     $ small hold capacitance
+Ni0n x0n   h0n     tail0 vdd pmos_lvt l=20n nfin=2
+Nc0p o0p   o0n     x0p   vdd pmos_lvt l=20n nfin=2     $ regeneration
+Nc0n o0n   o0p     x0n   vdd pmos_lvt l=20n nfin=2
+Nl0p o0p   o0n     vss   vss nmos_lvt l=20n nfin=2
+Nl0n o0n   o0p     vss   vss nmos_lvt l=20n nfin=2
+Nr0a o0p   clk_late vss  vss nmos_lvt l=20n nfin=1     $ reset
+Nr0b o0n   clk_late vss  vss nmos_lvt l=20n nfin=1
+Nr0c x0p   clk_late vss  vss nmos_lvt l=20n nfin=1     $ clears the pair drains
+Nr0d x0n   clk_late vss  vss nmos_lvt l=20n nfin=1
+
+* latch, o0n rises when ring0_p is the higher input
+Nq0a s0       o0n        vdd vdd pmos_lvt l=20n nfin=2 $ NOR stack
+Nq0b early_b  bb_early   s0  vdd pmos_lvt l=20n nfin=2
+Nq0c early_b  o0n        vss vss nmos_lvt l=20n nfin=1
+Nq0d early_b  bb_early   vss vss nmos_lvt l=20n nfin=1
+Nq0e r0       o0p        vdd vdd pmos_lvt l=20n nfin=2
+Nq0f bb_early early_b    r0  vdd pmos_lvt l=20n nfin=2
+Nq0g bb_early o0p        vss vss nmos_lvt l=20n nfin=1
+Nq0h bb_early early_b    vss vss nmos_lvt l=20n nfin=1
+
+* ==============================================================================
+* Stage 2 sampler
+* ==============================================================================
+Nh2p h2p   clk_b   ring2_p vss nmos_slvt l=20n nfin=4  $ same as stage 0
+Nh2n h2n   clk_b   ring2_n vss nmos_slvt l=20n nfin=4
+
+Nt2  tail2 clk_late vdd   vdd pmos_lvt l=20n nfin=4
+Ni2p x2p   h2p     tail2 vdd pmos_lvt l=20n nfin=2
+Ni2n x2n   h2n     tail2 vdd pmos_lvt l=20n nfin=2
+Nc2p o2p   o2n     x2p   vdd pmos_lvt l=20n nfin=2
+Nc2n o2n   o2p     x2n   vdd pmos_lvt l=20n nfin=2
+Nl2p o2p   o2n     vss   vss nmos_lvt l=20n nfin=2
+Nl2n o2n   o2p     vss   vss nmos_lvt l=20n nfin=2
+Nr2a o2p   clk_late vss  vss nmos_lvt l=20n nfin=1
+Nr2b o2n   clk_late vss  vss nmos_lvt l=20n nfin=1
+Nr2c x2p   clk_late vss  vss nmos_lvt l=20n nfin=1
+Nr2d x2n   clk_late vss  vss nmos_lvt l=20n nfin=1
+
+* latch, o2n rises when ring2_p is the higher input
+Nq2a s2       o2n        vdd vdd pmos_lvt l=20n nfin=2
+Nq2b pol_b    bb_pol     s2  vdd pmos_lvt l=20n nfin=2
+Nq2c pol_b    o2n        vss vss nmos_lvt l=20n nfin=1
+Nq2d pol_b    bb_pol     vss vss nmos_lvt l=20n nfin=1
+Nq2e r2       o2p        vdd vdd pmos_lvt l=20n nfin=2
+Nq2f bb_pol   pol_b      r2  vdd pmos_lvt l=20n nfin=2
+Nq2g bb_pol   o2p        vss vss nmos_lvt l=20n nfin=1
+Nq2h bb_pol   pol_b      vss vss nmos_lvt l=20n nfin=1
+
+* ==============================================================================
+* Wire load
+* ==============================================================================
+Cclk_b    clk_b    vss {cwire}
+Cclk_mid  clk_mid  vss {cwire}
+Cclk_late clk_late vss {cwire}
+Ch0p      h0p      vss {cwire}
+Ch0n      h0n      vss {cwire}
+Ctail0    tail0    vss {cwire}
+Cx0p      x0p      vss {cwire}
+Cx0n      x0n      vss {cwire}
+Co0p      o0p      vss {cwire}
+Co0n      o0n      vss {cwire}
+Cs0       s0       vss {cwire}
+Cr0       r0       vss {cwire}
+Cearly_b  early_b  vss {cwire}
+Cbb_early bb_early vss {cwire}
+Ch2p      h2p      vss {cwire}
+Ch2n      h2n      vss {cwire}
+Ctail2    tail2    vss {cwire}
+Cx2p      x2p      vss {cwire}
+Cx2n      x2n      vss {cwire}
+Co2p      o2p      vss {cwire}
+Co2n      o2n      vss {cwire}
+Cs2       s2       vss {cwire}
+Cr2       r2       vss {cwire}
+Cpol_b    pol_b    vss {cwire}
+Cbb_pol   bb_pol   vss {cwire}
+.ends bb_sampler
