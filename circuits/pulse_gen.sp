@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
-* pulse_gen.sp    injection pulse and centre-aligned sampler clock
+* pulse_gen.sp    injection pulse and its sampler clock
 * ------------------------------------------------------------------------------
 * The pulse runs from the rise of p1 to the fall of n3, two stages of a
-* differential delay line, and bb_clk is p2 through a replica of the pulse
-* gate, so the sampler edge follows the pulse centre as the width moves with
-* the corner. Each stage carries a cross-coupled pair that pulls its two
+* differential delay line. bb_clk is p3 through a replica of the pulse gate,
+* one stage after the pulse centre, because the ring's zero-correction phase
+* lies about 10 ps after the centre and the sampler decides about 3 ps after
+* its clock edge. Each stage carries a cross-coupled pair that pulls its two
 * rails together.
 
 .subckt pulse_gen refclk inj_en inj_p inj_n bb_clk vdd vss
@@ -85,18 +86,22 @@ Npo2 inj_n   pulse_n vdd vdd pmos_lvt l=20n nfin=16 $ drives both half-size dumm
 Nno2 inj_n   pulse_n vss vss nmos_lvt l=20n nfin=16
 
 * ==============================================================================
-* Sampler clock, replica of the pulse gate on p2
+* Sampler clock, replica of the pulse gate on p3
 * ==============================================================================
-Npr1 clk_b   p2     vdd vdd pmos_lvt l=20n nfin=4  $ replica of Npg1
-Nnr1 clk_b   p2     sr1 vss nmos_lvt l=20n nfin=8  $ replica of Nng1
-Nnr2 sr1     vdd    sr2 vss nmos_lvt l=20n nfin=8
-Nnr3 sr2     vdd    vss vss nmos_lvt l=20n nfin=8
+Npr1 clk_b   p3     vdd vdd pmos_lvt l=20n nfin=4  $ replica of Npg1
+Nnr1 clk_b   p3     sr1 vss nmos_lvt l=20n nfin=8  $ replica of Nng1
+Nnr2 sr1     vdd    sr2 vss nmos_lvt l=20n nfin=16 $ twice Nng2, puts the sampler null on zero correction at tt
+Nnr3 sr2     vdd    vss vss nmos_lvt l=20n nfin=16 $ as Nnr2
 Npo3 bb_clk  clk_b  vdd vdd pmos_lvt l=20n nfin=3  $ fanout of the pulse driver on the switch gate
 Nno3 bb_clk  clk_b  vss vss nmos_lvt l=20n nfin=3
 
-* n2 load
-Npx2 xload   n2     vdd vdd pmos_lvt l=20n nfin=4  $ balances p2 against the replica gate
-Nnx2 xload   n2     vss vss nmos_lvt l=20n nfin=8
+* stage 2 and stage 3 loads
+Npx2 p2load  p2     vdd vdd pmos_lvt l=20n nfin=1  $ keeps the pulse width at 28.7 ps with the replica moved off p2
+Nnx2 p2load  p2     vss vss nmos_lvt l=20n nfin=2
+Npy2 n2load  n2     vdd vdd pmos_lvt l=20n nfin=1  $ as Npx2
+Nny2 n2load  n2     vss vss nmos_lvt l=20n nfin=2
+Npx3 n3load  n3     vdd vdd pmos_lvt l=20n nfin=4  $ balances n3 against the replica gate on p3
+Nnx3 n3load  n3     vss vss nmos_lvt l=20n nfin=8
 
 * ==============================================================================
 * Wire load
@@ -119,7 +124,9 @@ Csm2     sm2     vss {cwire}
 Cclk_b   clk_b   vss {cwire}
 Csr1     sr1     vss {cwire}
 Csr2     sr2     vss {cwire}
-Cxload   xload   vss {cwire}
+Cp2load  p2load  vss {cwire}
+Cn2load  n2load  vss {cwire}
+Cn3load  n3load  vss {cwire}
 Cinj_p   inj_p   vss {cwire}
 Cinj_n   inj_n   vss {cwire}
 Cbb_clk  bb_clk  vss {cwire}

@@ -5,21 +5,32 @@
 `timescale 1ps / 1ps
 
 module bb_track #(
-    // One fine step is about 2 MHz at 6 GHz. A run of THRESHOLD equal signs
-    // moves F by one step, so the loop slews 2 MHz per THRESHOLD reference
-    // cycles. Against a disturbance of one step (the smallest it resolves)
-    // that is a first-order loop of f_ref / (2 pi THRESHOLD) = 250 MHz / 402
-    // = 0.62 MHz, and 0.79 MHz with the relay's describing-function gain
-    // 4 / pi. Referring the step to the reference (divide by N) scales slew
-    // and disturbance alike, so the estimate holds at every ratio. The
-    // latency from sampler to bank is four to five cycles, far below
-    // THRESHOLD, so the limit cycle stays one step wide.
-    parameter int          THRESHOLD    = 64,
+    // One reference edge in DROP_PERIOD fires no pulse, and only the sampler
+    // result of that edge is used, because on a pulsed edge the sampler reads
+    // stage 0 while the switch holds it. Across a drop the ring runs 2N cycles
+    // unpulled, so at the tracked code (within one 2 MHz step of the null) it
+    // walks 2 x 2 MHz / 250 MHz = 0.016 of a cycle, 2.7 ps at 6 GHz, against
+    // about 18 ps that one pulse can correct. The walk recurs at
+    // 250 MHz / 16 = 15.6 MHz and is estimated under 1 ps rms, and it moves
+    // the reference sideband by about 1/16, 0.5 dB.
+    parameter int          DROP_PERIOD  = 16,
+
+    // A run of THRESHOLD equal decisions moves F by one step of about 2 MHz,
+    // so the loop slews one step per DROP_PERIOD x THRESHOLD = 64 reference
+    // cycles. Against a disturbance of one step that is a first-order loop
+    // of 250 MHz / (2 pi 64) = 0.62 MHz, and 0.79 MHz with the relay's
+    // describing-function gain 4 / pi. Referring the step to the reference
+    // (divide by N) scales slew and disturbance alike, so the estimate holds
+    // at every ratio. A decision reaches the bank four cycles after its
+    // dropped edge and the injection settles the phase within about two
+    // more, well inside DROP_PERIOD, so the limit cycle stays one step wide.
+    parameter int          THRESHOLD    = 4,
     parameter logic [7:0]  FINE_RESET   = 8'd95,
     parameter logic [5:0]  COARSE_RESET = 6'd23
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       inject,
     input  logic       track_en,
     input  logic       load,
     input  logic [7:0] preset_fine,
@@ -28,13 +39,16 @@ module bb_track #(
     input  logic       bb_pol,
     output logic [7:0] fine,
     output logic [5:0] coarse,
-    output logic       fine_rail
+    output logic       fine_rail,
+    output logic       inj_en
 );
 
     localparam logic [7:0] FINE_MAX   = 8'd189;
     localparam logic [5:0] COARSE_MAX = 6'd45;
     localparam int         WIDTH      = $clog2(THRESHOLD) + 1;
     localparam logic signed [WIDTH-1:0] LIMIT = WIDTH'(THRESHOLD - 1);
+    localparam int         SLOT_WIDTH = (DROP_PERIOD > 1) ? $clog2(DROP_PERIOD) : 1;
+    localparam logic [SLOT_WIDTH-1:0] SLOT_LAST = SLOT_WIDTH'(DROP_PERIOD - 1);
 
     // ==========================================================================
     // Reset release
@@ -72,11 +86,45 @@ module bb_track #(
     assign fast = early_sync[1] ^ pol_sync[1];
 
     // ==========================================================================
+    // Drop schedule
+    // ==========================================================================
+
+    logic                  primed;
+    logic                  tracking;
+    logic [SLOT_WIDTH-1:0] slot;
+    logic [2:0]            dropped;
+
+    assign tracking = primed && track_en && inject && !load;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)                               slot <= '0;
+        else if (!tracking || slot == SLOT_LAST)    slot <= '0;
+        else                                        slot <= slot + 1'b1;
+    end
+
+    // inj_en is launched on the falling edge, half a cycle from the rising
+    // edge whose pulse it gates, so it can never cut a pulse short. Reset sets
+    // it at once, so a runt pulse can occur only when reset is asserted, and
+    // the loop restarts then anyway.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) inj_en <= 1'b1;
+        else          inj_en <= inject && !(tracking && slot == SLOT_LAST);
+    end
+
+    // The sampler result of a dropped edge settles about 100 ps after it,
+    // passes the two synchroniser flops on the next two edges and is read on
+    // the third, so the mark of a dropped edge is delayed by three.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)       dropped <= 3'b000;
+        else if (!tracking) dropped <= 3'b000;
+        else                dropped <= {dropped[1:0], !inj_en};
+    end
+
+    // ==========================================================================
     // Accumulator and fine code
     // ==========================================================================
 
     logic signed [WIDTH-1:0] count;
-    logic                    primed;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -89,16 +137,18 @@ module bb_track #(
             coarse <= (preset_coarse > COARSE_MAX) ? COARSE_MAX : preset_coarse;
             count  <= '0;
             primed <= 1'b1;
-        end else if (!track_en) begin
+        end else if (!tracking) begin
             count <= '0;
-        end else if (fast && count == LIMIT) begin
-            count <= '0;
-            if (fine != FINE_MAX) fine <= fine + 8'd1;
-        end else if (!fast && count == -LIMIT) begin
-            count <= '0;
-            if (fine != 8'd0) fine <= fine - 8'd1;
-        end else begin
-            count <= fast ? count + 1 : count - 1;
+        end else if (dropped[2]) begin
+            if (fast && count == LIMIT) begin
+                count <= '0;
+                if (fine != FINE_MAX) fine <= fine + 8'd1;
+            end else if (!fast && count == -LIMIT) begin
+                count <= '0;
+                if (fine != 8'd0) fine <= fine - 8'd1;
+            end else begin
+                count <= fast ? count + 1'b1 : count - 1'b1;
+            end
         end
     end
 

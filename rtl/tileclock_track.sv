@@ -6,15 +6,16 @@
 
 // The Icarus shim of d_cosim passes each port as one 32-bit word, and the
 // Verilator shim reorders ports, so the top keeps exactly one input and one
-// output vector, each under 32 bits, with the first node of the instance as
-// the MSB.
+// output vector, each of at most 32 bits, with the first node of the instance
+// as the MSB.
 module tileclock_track #(
-    parameter int         THRESHOLD     = 64,
+    parameter int         DROP_PERIOD   = 16,
+    parameter int         THRESHOLD     = 4,
     parameter logic [7:0] PRESET_FINE   = 8'd95,
     parameter logic [5:0] PRESET_COARSE = 6'd23
 ) (
     input  logic [5:0]  pins_in,
-    output logic [30:0] pins_out
+    output logic [31:0] pins_out
 );
 
     // ==========================================================================
@@ -30,10 +31,11 @@ module tileclock_track #(
     logic [5:0] fine0, fine1, fine2;
     logic [3:0] coarse0, coarse1, coarse2;
     logic       fine_rail;
+    logic       inj_en;
 
     assign {clk, rst_n, track_en, load, bb_early, bb_pol} = pins_in;
 
-    assign pins_out = {fine0, fine1, fine2, coarse0, coarse1, coarse2, fine_rail};
+    assign pins_out = {fine0, fine1, fine2, coarse0, coarse1, coarse2, fine_rail, inj_en};
 
     // ==========================================================================
     // Preset codes
@@ -65,8 +67,8 @@ module tileclock_track #(
                 $fatal(1, "tileclock_track: preset coarse %0d is outside 0..45", value);
             preset_coarse = 6'(value);
         end
-        $display("tileclock_track: preset fine %0d coarse %0d threshold %0d",
-                 preset_fine, preset_coarse, THRESHOLD);
+        $display("tileclock_track: preset fine %0d coarse %0d threshold %0d drop period %0d",
+                 preset_fine, preset_coarse, THRESHOLD, DROP_PERIOD);
     end
 `endif
 
@@ -78,10 +80,12 @@ module tileclock_track #(
     logic [5:0] coarse;
 
     bb_track #(
-        .THRESHOLD (THRESHOLD)
+        .DROP_PERIOD (DROP_PERIOD),
+        .THRESHOLD   (THRESHOLD)
     ) tracker (
         .clk           (clk),
         .rst_n         (rst_n),
+        .inject        (1'b1),
         .track_en      (track_en),
         .load          (load),
         .preset_fine   (preset_fine),
@@ -90,7 +94,8 @@ module tileclock_track #(
         .bb_pol        (bb_pol),
         .fine          (fine),
         .coarse        (coarse),
-        .fine_rail     (fine_rail)
+        .fine_rail     (fine_rail),
+        .inj_en        (inj_en)
     );
 
     code_spread spread (

@@ -24,7 +24,7 @@ namespace eval track_cosim {
     foreach bus {coarse0 coarse1 coarse2} {
         for {set bit 3} {$bit >= 0} {incr bit -1} { lappend outputs ${bus}_$bit }
     }
-    lappend outputs fine_rail
+    lappend outputs fine_rail inj_en
 }
 
 proc track_cosim::image {} {
@@ -44,13 +44,16 @@ proc track_cosim::image {} {
 #   -clk refclk -rst_n rst_n -track_en track_en -load track_load
 #   -bb_early bb_early -bb_pol bb_pol     analog nets read by the ADC bridges
 #   -prefix trk                names of the instances and digital nodes
-#   -cell HB1xp67_ASAP7_75t_R  kit buffer before every code net; with an
-#                              inverting cell (INVx1_ASAP7_75t_R) the logic
-#                              outputs are inverted at d_cosim to match
+#   -inj_en inj_en             net that takes the buffered injection enable
+#   -cell HB1xp67_ASAP7_75t_R  kit buffer before every code net and inj_en;
+#                              with an inverting cell (INVx1_ASAP7_75t_R) the
+#                              logic outputs are inverted at d_cosim to match
 #   -vdd vdd -vss vss          buffer supplies
 # The code nets are fine0_5 .. fine0_0, fine1_*, fine2_*, coarse0_3 ..
 # coarse2_0, each with its wire load. fine_rail leaves through a DAC bridge
-# alone and is meant for monitoring only.
+# alone and is meant for monitoring only. The -inj_en net goes to the
+# pulse generator, and a bench that runs without injection leaves it
+# unconnected and ties the pulse generator's enable low instead.
 
 proc track_cosim::deck {args} {
     variable timing
@@ -60,7 +63,7 @@ proc track_cosim::deck {args} {
     set options [dict create \
         -fine 95 -coarse 23 \
         -clk refclk -rst_n rst_n -track_en track_en -load track_load \
-        -bb_early bb_early -bb_pol bb_pol \
+        -bb_early bb_early -bb_pol bb_pol -inj_en inj_en \
         -prefix trk -cell HB1xp67_ASAP7_75t_R -vdd vdd -vss vss]
     if {[llength $args] % 2} {
         error "track_cosim: options come in pairs: $args"
@@ -94,7 +97,11 @@ proc track_cosim::deck {args} {
     set cosim_out {}
     set digital_out {}
     set dac_out {}
+    set nets [dict create inj_en [dict get $options -inj_en]]
     foreach name $outputs {
+        if {![dict exists $nets $name]} {
+            dict set nets $name $name
+        }
         lappend digital_out ${prefix}_d_$name
         if {$invert && $name ne "fine_rail"} {
             lappend cosim_out ~${prefix}_d_$name
@@ -129,9 +136,10 @@ proc track_cosim::deck {args} {
             append text "C${prefix}_$name $name $vss {cwire}\n"
             continue
         }
-        append text "X${prefix}_$name $vss $vdd ${prefix}_a_$name $name $cell\n"
+        set net [dict get $nets $name]
+        append text "X${prefix}_$name $vss $vdd ${prefix}_a_$name $net $cell\n"
         append text "C${prefix}_a_$name ${prefix}_a_$name $vss {cwire}\n"
-        append text "C${prefix}_$name $name $vss {cwire}\n"
+        append text "C${prefix}_$name $net $vss {cwire}\n"
     }
     return $text
 }

@@ -6,10 +6,14 @@
 
 module tb_bb_track;
 
-    localparam int THRESHOLD  = 64;
-    localparam int PERIOD     = 4000;
-    localparam int TOP_FINE   = 100;
-    localparam int TOP_COARSE = 31;
+    localparam int DROP_PERIOD = 16;
+    localparam int THRESHOLD   = 4;
+    localparam int PERIOD      = 4000;
+    localparam int SETTLE      = 100;
+    localparam int LATENCY     = 3;
+    localparam int STEP_CYCLES = DROP_PERIOD * THRESHOLD + LATENCY;
+    localparam int TOP_FINE    = 100;
+    localparam int TOP_COARSE  = 31;
 
     int passed = 0;
     int failed = 0;
@@ -22,6 +26,7 @@ module tb_bb_track;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       inject = 1'b1;
     logic       track_en = 1'b0;
     logic       load = 1'b0;
     logic [7:0] preset_fine = 8'd0;
@@ -31,10 +36,12 @@ module tb_bb_track;
     logic [7:0] fine;
     logic [5:0] coarse;
     logic       fine_rail;
+    logic       inj_en;
 
-    bb_track #(.THRESHOLD(THRESHOLD)) tracker (
+    bb_track #(.DROP_PERIOD(DROP_PERIOD), .THRESHOLD(THRESHOLD)) tracker (
         .clk           (clk),
         .rst_n         (rst_n),
+        .inject        (inject),
         .track_en      (track_en),
         .load          (load),
         .preset_fine   (preset_fine),
@@ -43,7 +50,8 @@ module tb_bb_track;
         .bb_pol        (bb_pol),
         .fine          (fine),
         .coarse        (coarse),
-        .fine_rail     (fine_rail)
+        .fine_rail     (fine_rail),
+        .inj_en        (inj_en)
     );
 
     logic [7:0] spread_fine = 8'd0;
@@ -64,7 +72,7 @@ module tb_bb_track;
         .coarse2 (coarse2)
     );
 
-    logic [30:0] pins_out;
+    logic [31:0] pins_out;
 
     tileclock_track top (
         .pins_in  ({clk, rst_n, track_en, load, bb_early, bb_pol}),
@@ -72,6 +80,60 @@ module tb_bb_track;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // ==========================================================================
+    // Sampler
+    // ==========================================================================
+    // Both results settle SETTLE after the rising edge and hold for the cycle,
+    // as the sense-amplifier latches do. An edge fired with inj_en low
+    // reports early_dropped, a pulsed edge reports early_pulsed.
+
+    bit early_dropped = 1'b0;
+    bit early_pulsed  = 1'b0;
+    bit pol_level     = 1'b0;
+    int edges         = 0;
+    int drop_count    = 0;
+    int last_drop     = 0;
+    int drop_gap      = 0;
+    bit dropped;
+
+    always @(posedge clk) begin
+        dropped = (inj_en === 1'b0);
+        edges++;
+        if (dropped) begin
+            drop_count++;
+            drop_gap  = edges - last_drop;
+            last_drop = edges;
+        end
+        #(SETTLE);
+        bb_early = dropped ? early_dropped : early_pulsed;
+        bb_pol   = pol_level;
+    end
+
+    // ==========================================================================
+    // Monitors
+    // ==========================================================================
+    // inj_en may move only on a falling clock edge, or at once when reset is
+    // asserted. The top's inj_en must follow the tracker's, because both see
+    // the same controls, except while the tracker's inject differs.
+
+    int inj_en_moves  = 0;
+    int inj_en_misses = 0;
+    int top_misses    = 0;
+    bit top_compare   = 1'b1;
+
+    always @(inj_en) begin
+        if ($time > 0 && rst_n === 1'b1) begin
+            inj_en_moves++;
+            if (clk !== 1'b0 || ($time % PERIOD) != 0) begin
+                inj_en_misses++;
+                $display("inj_en moved away from a falling edge at %0t ps", $time);
+            end
+        end
+    end
+
+    always @(posedge clk)
+        if (top_compare && rst_n === 1'b1 && pins_out[0] !== inj_en) top_misses++;
 
     // ==========================================================================
     // Helpers
@@ -92,9 +154,11 @@ module tb_bb_track;
         return (^value) !== 1'bx;
     endfunction
 
-    // Inputs change on the falling edge, away from the sampling edge.
+    // Inputs change a quarter period after the falling edge, away from both
+    // the rising edge and the falling edge that launches inj_en.
     task automatic cycles(input int count);
         repeat (count) @(negedge clk);
+        #(PERIOD / 4);
     endtask
 
     // Stage share counted, not divided: the number of j in 1..code with
@@ -106,16 +170,18 @@ module tb_bb_track;
         return total;
     endfunction
 
-    function automatic logic [30:0] expected_pins(input int code_fine,
+    function automatic logic [31:0] expected_pins(input int code_fine,
                                                   input int code_coarse,
-                                                  input bit rail);
+                                                  input bit rail,
+                                                  input bit injecting);
         return {6'(counted_share(code_fine, 0)),
                 6'(counted_share(code_fine, 1)),
                 6'(counted_share(code_fine, 2)),
                 4'(counted_share(code_coarse, 0)),
                 4'(counted_share(code_coarse, 1)),
                 4'(counted_share(code_coarse, 2)),
-                rail};
+                rail,
+                injecting};
     endfunction
 
     task automatic preset(input int code_fine, input int code_coarse);
@@ -127,11 +193,12 @@ module tb_bb_track;
         load          = 1'b0;
     endtask
 
-    // Sampler levels are set three cycles ahead, so the synchronisers hold
-    // them when tracking starts.
+    // The same result on every edge, set three cycles ahead so the
+    // synchronisers hold it when tracking starts.
     task automatic sampler(input bit early, input bit pol);
-        bb_early = early;
-        bb_pol   = pol;
+        early_dropped = early;
+        early_pulsed  = early;
+        pol_level     = pol;
         cycles(3);
     endtask
 
@@ -154,25 +221,33 @@ module tb_bb_track;
     // ==========================================================================
     // Reference model of the tracker
     // ==========================================================================
+    // The model keeps its own drop schedule, predicts inj_en at every rising
+    // edge and counts a decision only three edges after a predicted drop.
 
     int  model_fine;
     int  model_count;
+    int  model_slot;
+    bit  model_inj_en;
     bit  model_fast;
-    bit  model_primed;
+    bit  model_tracking;
     bit  compare = 1'b0;
     bit  model_ok = 1'b1;
+    bit  schedule_ok = 1'b1;
     logic [1:0] model_early;
     logic [1:0] model_pol;
+    logic [2:0] model_drops;
 
     always @(posedge clk) begin
         if (compare) begin
-            model_fast = model_early[1] ^ model_pol[1];
+            if (inj_en !== model_inj_en) schedule_ok = 1'b0;
+            model_fast     = model_early[1] ^ model_pol[1];
+            model_tracking = track_en && !load;
             if (load) begin
                 model_fine  = (preset_fine > 189) ? 189 : preset_fine;
                 model_count = 0;
             end else if (!track_en) begin
                 model_count = 0;
-            end else begin
+            end else if (model_drops[2]) begin
                 model_count += model_fast ? 1 : -1;
                 if (model_count == THRESHOLD) begin
                     model_count = 0;
@@ -182,13 +257,20 @@ module tb_bb_track;
                     if (model_fine > 0) model_fine--;
                 end
             end
+            model_drops = model_tracking ? {model_drops[1:0], !model_inj_en} : 3'b000;
+            model_slot  = model_tracking ? (model_slot + 1) % DROP_PERIOD : 0;
             model_early = {model_early[0], bb_early};
             model_pol   = {model_pol[0], bb_pol};
         end
     end
 
-    always @(negedge clk)
-        if (compare && fine != model_fine) model_ok = 1'b0;
+    always @(negedge clk) begin
+        if (compare) begin
+            model_inj_en = !(track_en && !load && model_slot == DROP_PERIOD - 1);
+            #1;
+            if (fine != model_fine) model_ok = 1'b0;
+        end
+    end
 
     // ==========================================================================
     // Cases
@@ -197,18 +279,21 @@ module tb_bb_track;
     initial begin
         int steps_at;
         int moved;
+        int drops_before;
+        int fine_before;
 
         // rst_n falls from unknown at time 0, as the cosim shim drives it
         rst_n = 1'b0;
 
         // reset before any clock edge
         #(PERIOD / 8);
-        check(known({fine, coarse, fine_rail}), "tracker known in reset");
+        check(known({fine, coarse, fine_rail, inj_en}), "tracker known in reset");
         check(known({fine0, fine1, fine2, coarse0, coarse1, coarse2}),
               "spread known in reset");
         check(known(pins_out), "top known in reset");
         check(fine == 95 && coarse == 23 && !fine_rail, "tracker reset code");
-        check(pins_out == expected_pins(95, 23, 1'b0), "top reset pins");
+        check(inj_en === 1'b1, "injection on in reset");
+        check(pins_out == expected_pins(95, 23, 1'b0, 1'b1), "top reset pins");
 
         // release loads the preset
         preset_fine   = 8'd120;
@@ -216,11 +301,17 @@ module tb_bb_track;
         cycles(1);
         rst_n = 1'b1;
         cycles(4);
-        check(known({fine, coarse, fine_rail}), "tracker known after release");
+        check(known({fine, coarse, fine_rail, inj_en}), "tracker known after release");
         check(known(pins_out), "top known after release");
         check(fine == 120 && coarse == 12, "tracker preset at release");
-        check(pins_out == expected_pins(TOP_FINE, TOP_COARSE, 1'b0),
+        check(pins_out == expected_pins(TOP_FINE, TOP_COARSE, 1'b0, 1'b1),
               "top preset from plusargs");
+
+        // no drop while tracking is off
+        drops_before = drop_count;
+        cycles(4 * DROP_PERIOD);
+        check(drop_count == drops_before && inj_en === 1'b1,
+              "injection on while tracking is off");
 
         // sign at both lock points
         for (int early = 0; early < 2; early++) begin
@@ -228,81 +319,131 @@ module tb_bb_track;
                 sampler(early[0], pol[0]);
                 preset(100, 20);
                 track_en = 1'b1;
-                cycles(THRESHOLD + 2);
+                cycles(STEP_CYCLES + 2);
                 track_en = 1'b0;
                 check(fine == ((early ^ pol) ? 101 : 99),
                       $sformatf("sign early=%0d pol=%0d", early, pol));
             end
         end
 
-        // exact threshold, both directions
+        // exact drop cadence and step timing, both directions
         for (int direction = 0; direction < 2; direction++) begin
             sampler(direction[0], 1'b0);
             preset(50, 20);
+            cycles(1);
+            drops_before = drop_count;
             track_en = 1'b1;
             steps_at = 0;
-            for (int n = 1; n <= THRESHOLD + 4 && steps_at == 0; n++) begin
+            for (int n = 1; n <= STEP_CYCLES + 4 && steps_at == 0; n++) begin
                 cycles(1);
                 if (fine != 50) steps_at = n;
             end
-            track_en = 1'b0;
-            check(steps_at == THRESHOLD,
-                  $sformatf("threshold direction %0d stepped after %0d cycles",
-                            direction, steps_at));
+            check(steps_at == STEP_CYCLES,
+                  $sformatf("step direction %0d after %0d cycles", direction, steps_at));
             check(fine == (direction ? 51 : 49),
-                  $sformatf("threshold direction %0d step size", direction));
+                  $sformatf("step direction %0d size", direction));
+            check(drop_count - drops_before == THRESHOLD,
+                  $sformatf("drops before the step %0d", drop_count - drops_before));
+            check(edges - last_drop == LATENCY,
+                  $sformatf("step %0d edges after its drop", edges - last_drop));
+            cycles(10 * DROP_PERIOD);
+            track_en = 1'b0;
+            check(drop_count - drops_before == THRESHOLD + 10 && drop_gap == DROP_PERIOD,
+                  $sformatf("drop cadence %0d drops, gap %0d",
+                            drop_count - drops_before, drop_gap));
         end
+        check(inj_en_moves > 0 && inj_en_misses == 0,
+              $sformatf("inj_en moved %0d times, %0d away from the falling edge",
+                        inj_en_moves, inj_en_misses));
+
+        // pulsed edges carry the wrong sign and must be ignored
+        for (int pol = 0; pol < 2; pol++) begin
+            for (int direction = 0; direction < 2; direction++) begin
+                early_dropped = direction[0] ^ pol[0];
+                early_pulsed  = !early_dropped;
+                pol_level     = pol[0];
+                cycles(3);
+                preset(100, 20);
+                track_en = 1'b1;
+                cycles(3 * DROP_PERIOD * THRESHOLD + LATENCY);
+                track_en = 1'b0;
+                check(fine == (direction ? 103 : 97),
+                      $sformatf("dropped edges only, pol=%0d direction %0d gave F=%0d",
+                                pol, direction, fine));
+            end
+        end
+
+        // decisions that cancel on dropped edges, every pulsed edge fast
+        early_pulsed = 1'b1;
+        pol_level    = 1'b0;
+        preset(100, 20);
+        track_en = 1'b1;
+        for (int n = 0; n < 24; n++) begin
+            early_dropped = n[0];
+            cycles(DROP_PERIOD);
+        end
+        track_en = 1'b0;
+        check(fine == 100, "fast pulsed edges do not move F");
 
         // a pause clears the count
         sampler(1'b1, 1'b0);
         preset(50, 20);
         track_en = 1'b1;
-        cycles(THRESHOLD - 10);
+        cycles((THRESHOLD - 1) * DROP_PERIOD + LATENCY + 1);
         track_en = 1'b0;
         cycles(1);
         track_en = 1'b1;
-        cycles(THRESHOLD - 10);
+        cycles((THRESHOLD - 1) * DROP_PERIOD + LATENCY + 1);
         track_en = 1'b0;
         check(fine == 50, "pause clears the count");
 
-        // opposite signs cancel
+        // injection off entirely
+        sampler(1'b1, 1'b0);
         preset(50, 20);
+        top_compare = 1'b0;
+        inject = 1'b0;
         track_en = 1'b1;
-        for (int n = 0; n < 20; n++) begin
-            bb_early = n[0];
-            cycles(THRESHOLD / 2 + 1);
-        end
+        cycles(1);
+        check(inj_en === 1'b0, "injection off");
+        cycles(4 * STEP_CYCLES);
+        check(fine == 50 && inj_en === 1'b0, "no tracking with injection off");
+        inject = 1'b1;
+        cycles(1);
+        check(inj_en === 1'b1, "injection back on");
+        cycles(STEP_CYCLES);
         track_en = 1'b0;
-        check(fine == 50, "alternating runs cancel");
+        check(fine == 51, "tracking resumes with injection");
+        cycles(1);
+        top_compare = 1'b1;
 
         // clamp at both rails
         sampler(1'b0, 1'b0);
         preset(1, 20);
         check(!fine_rail, "rail clear at 1");
         track_en = 1'b1;
-        cycles(THRESHOLD + 2);
+        cycles(STEP_CYCLES + 2);
         check(fine == 0 && fine_rail, "slow reaches 0 with rail");
-        cycles(5 * THRESHOLD);
+        cycles(3 * STEP_CYCLES);
         track_en = 1'b0;
         check(fine == 0 && fine_rail, "clamped at 0");
 
         sampler(1'b1, 1'b0);
         track_en = 1'b1;
-        cycles(THRESHOLD + 2);
+        cycles(STEP_CYCLES + 2);
         track_en = 1'b0;
         check(fine == 1 && !fine_rail, "leaves 0 when fast");
 
         preset(188, 20);
         track_en = 1'b1;
-        cycles(THRESHOLD + 2);
+        cycles(STEP_CYCLES + 2);
         check(fine == 189 && fine_rail, "fast reaches 189 with rail");
-        cycles(5 * THRESHOLD);
+        cycles(3 * STEP_CYCLES);
         track_en = 1'b0;
         check(fine == 189 && fine_rail, "clamped at 189");
 
         sampler(1'b1, 1'b1);
         track_en = 1'b1;
-        cycles(THRESHOLD + 2);
+        cycles(STEP_CYCLES + 2);
         track_en = 1'b0;
         check(fine == 188 && !fine_rail, "leaves 189 when slow");
 
@@ -312,35 +453,42 @@ module tb_bb_track;
         // top follows the tracker through its pins
         sampler(1'b0, 1'b1);
         track_en = 1'b1;
-        cycles(THRESHOLD + 2);
+        cycles(STEP_CYCLES + 2);
         track_en = 1'b0;
-        check(pins_out == expected_pins(TOP_FINE + 1, TOP_COARSE, 1'b0),
+        check(pins_out == expected_pins(TOP_FINE + 1, TOP_COARSE, 1'b0, 1'b1),
               "top steps up through its pins");
+        check(top_misses == 0, $sformatf("top inj_en differed on %0d edges", top_misses));
 
         // random signs against the model
         preset(95, 20);
         model_fine   = 95;
         model_count  = 0;
+        model_slot   = 0;
+        model_inj_en = 1'b1;
+        model_drops  = 3'b000;
         model_early  = {bb_early, bb_early};
         model_pol    = {bb_pol, bb_pol};
         compare      = 1'b1;
-        moved       = 0;
-        for (int n = 0; n < 20000; n++) begin
+        moved        = 0;
+        for (int n = 0; n < 40000; n++) begin
             // bias drifts so the code walks both ways
-            bb_early = ($urandom % 100) < ((n / 2500) % 2 ? 30 : 70);
-            bb_pol   = (n / 5000) % 2;
-            track_en = ($urandom % 50) != 0;
-            load     = ($urandom % 3000) == 0;
+            early_dropped = ($urandom % 100) < ((n / 5000) % 2 ? 25 : 75);
+            early_pulsed  = $urandom % 2;
+            pol_level     = (n / 10000) % 2;
+            track_en = ($urandom % 400) != 0;
+            load     = ($urandom % 6000) == 0;
             preset_fine = 8'($urandom % 256);
             if (fine != 95) moved++;
             cycles(1);
         end
         load     = 1'b0;
         track_en = 1'b0;
-        cycles(1);
+        cycles(2);
         compare = 1'b0;
         check(model_ok, "random signs match the model");
+        check(schedule_ok, "random run drop schedule matches the model");
         check(moved > 1000, "random run moved the code");
+        check(inj_en_misses == 0, "inj_en on the falling edge in the random run");
 
         // spreading in both orders
         for (int code = 0; code <= 189; code++)
@@ -358,14 +506,27 @@ module tb_bb_track;
         check(fine0 == 62 && fine1 == 63 && fine2 == 63 &&
               coarse0 == 14 && coarse1 == 15 && coarse2 == 15, "spread high values");
 
+        // reset while a pulse is dropped turns injection back on at once
+        sampler(1'b1, 1'b0);
+        preset(60, 20);
+        track_en = 1'b1;
+        while (inj_en !== 1'b0) @(clk);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check(inj_en === 1'b1 && pins_out[0] === 1'b1, "reset during a drop");
+        cycles(2);
+        rst_n = 1'b1;
+        cycles(4);
+
         // reset again mid-run
         spread_fine = 8'd7;
         track_en    = 1'b1;
         cycles(2);
         rst_n = 1'b0;
         #(PERIOD / 8);
-        check(fine == 95 && known(pins_out) &&
-              pins_out == expected_pins(95, 23, 1'b0) &&
+        check(fine == 95 && known(pins_out) && inj_en === 1'b1 &&
+              pins_out == expected_pins(95, 23, 1'b0, 1'b1) &&
               fine0 == 31 && fine1 == 32 && fine2 == 32, "reset mid-run");
 
         if (failed) $fatal(1);
