@@ -6,6 +6,10 @@
 # its own MOS models. OSDI devices must start with N, so the devices are
 # renamed, the width (BSIM-CMG takes nfin) and the layout comments ($X=...)
 # are dropped. Output is a build file.
+#
+# Extracted wire resistors down to 1e-5 ohm make the matrix stiff and cut the
+# time step by several times. Every resistor under 1 ohm is raised to 1 ohm,
+# which adds well under a millivolt at the cells' currents.
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/kitcells.tcl OUTPUT CELL ?CELL ...?"
@@ -59,6 +63,10 @@ foreach cell $cells {
     foreach line [dict get $sections $cell] {
         regsub {\s\$.*$} $line {} line
         if {[regexp {^\+\s*$} $line]} continue
+        if {[regexp {^([Rr]\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]
+            && [string is double -strict $value] && $value < 1.0} {
+            set line "${head}1$tail"
+        }
         if {[regexp {^[Mm]} $line]} {
             regsub -nocase {\sW=\S+} $line {} line
             set line "N$line"
