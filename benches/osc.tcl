@@ -8,6 +8,7 @@ source [file join $root lib tcl bench.tcl]
 
 namespace eval osc {
     variable root $::root
+    variable script [file normalize [info script]]
 
     # frequency plan
     variable f_band     3.8e9
@@ -16,21 +17,24 @@ namespace eval osc {
     variable max_coarse 45
     variable max_fine   189
     variable targets    {6g 6.0e9 3g 3.0e9}
-    variable edge_share 0.05
 
     # transient
-    variable skip       2
-    variable periods    2
-    variable tmax       2e-12
-    variable margin     1.2
+    variable steps_per_cycle 50
+    variable max_step        6e-12
+    variable skip            1
+    variable start_skip      5
+    variable slack           1.08
+    variable coarse_weight   112
+    variable edge            30e-12
+    variable jobs            3
+    variable fixed_step      {}
+
+    # run checks, relative
+    variable pair_tolerance    2e-3
+    variable history_tolerance 2e-4
 
     # fine step fit, codes either side of the target
     variable fit_offsets {-8 -4 0 4 8}
-
-    # codes driven through a kit buffer in the drive check
-    variable drive_cell HB1xp67_ASAP7_75t_R
-
-    variable deck_count 0
 }
 
 # ==============================================================================
@@ -59,43 +63,35 @@ proc osc::code_levels {band coarse fine} {
     return $levels
 }
 
-proc osc::code_pins {} {
-    set pins {}
-    foreach {pin level} [osc::code_levels 0 0 0] {
-        lappend pins $pin
-    }
-    return $pins
-}
-
 # ==============================================================================
 # Deck
 # ==============================================================================
-# Every code line and control is a rail level: a DC source at 0 or vdd, altered
-# between runs. With buffered set, the lines come from kit buffer cells whose
-# inputs take those levels instead.
+# Every code line and control is a rail level from a PWL source. The banks
+# decouple their own code inputs, so a kit inverter in place of the source
+# gives the same frequency within 0.1%.
 
-proc osc::netlist {vdd buffered} {
+proc osc::netlist {} {
     variable root
-    variable drive_cell
     set text "* osc bench\n"
     append text [bench::prelude]
     append text ".include [file join $root circuits ring_osc.sp]\n"
-    append text ".option gmin=1e-15 method=trap\n\n"
+    # Every node gets a path to ground (rshunt) because steps above about
+    # 3 ps otherwise stop on "timestep too small". 1 Gohm draws under 1 nA.
+    # KLU instead of the sparse solver warns of a singular matrix at ss_hot.
+    append text ".option gmin=1e-15 method=trap rshunt=1e9\n\n"
 
     append text "* supplies\n"
     append text "Vvdd   vdd    0   {vdd}\n"
     append text "Vvss   vss    0   0\n"
-    append text "Vhdr   vdd_hdr 0  {vdd}\n\n"
-
-    append text "* codes and controls\n"
-    foreach pin [concat [osc::code_pins] pd] {
-        if {$buffered && $pin ne "pd"} {
-            append text "Vset_$pin set_$pin vss 0\n"
-            append text "Xdrv_$pin vss vdd set_$pin $pin $drive_cell\n"
-        } else {
-            append text "Vset_$pin $pin vss 0\n"
-        }
+    append text "Vhdr   vdd_hdr 0  {vdd}\n"
+    # The power-down source carries breakpoints every 2 ps over the first
+    # 200 ps, which hold the step small while the loads charge from uic.
+    set points {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend points [expr {2 * $k}]p 0
     }
+    append text "Vpd    pd     vss pwl([join $points " "])\n\n"
+
     set ports {}
     for {set stage 0} {$stage < 3} {incr stage} {
         foreach bit {3 2 1 0} { lappend ports coarse${stage}_$bit }
@@ -104,7 +100,7 @@ proc osc::netlist {vdd buffered} {
         foreach bit {5 4 3 2 1 0} { lappend ports fine${stage}_$bit }
     }
 
-    append text "\n* ring and header\n"
+    append text "* ring and header\n"
     append text "Xbias  pd bias1 bias0 vring vdd_hdr vss bias_pd\n"
     append text "Xring  p0 n0 p1 n1 p2 n2\n+ [join $ports " "]\n+ vring vdd vss ring_osc\n\n"
 
@@ -118,76 +114,207 @@ proc osc::netlist {vdd buffered} {
     append text "Rspine clk_out spine_far {50*res_scale}\n"
     append text "Cfar   spine_far vss {70f*cap_scale}\n\n"
 
-    # Start every run from a kicked state with uic. Starting from the operating
-    # point, or steps above about 3 ps, fail with "timestep too small" on
-    # static nodes of the loads and the header, so the step is held at 2 ps.
+    # The run starts from a kicked state with uic. The operating point with
+    # the kick held needs gmin stepping at some codes, and the loads then
+    # take a few cycles to settle, so the first point drops five cycles.
     append text ".ic v(p0)=0.5 v(n0)=0 v(p1)=0 v(n1)=0.5 v(p2)=0.5 v(n2)=0 v(vring)=0.5\n"
     return $text
 }
 
-# One ngspice run over a list of cases {band coarse fine period_guess}. Each
-# case is a transient from the kicked state; the period is taken between
-# differential rising crossings of stage 0 after the start-up cycles.
-proc osc::run {name cases {buffered 0}} {
-    variable skip
-    variable periods
-    variable tmax
-    variable margin
-    variable deck_count
+# One continuous transient over a list of points {band coarse fine guess},
+# each with an optional skip of its own. The codes step at the start of each
+# point's window. The first crossing after a step ends a broken cycle and
+# the next cycle still carries about a quarter of a coarse step's
+# disturbance, so both are dropped (skip 1) and the frequency is taken over
+# the two cycles after them. Two cycles are needed because the divider on p1
+# loads alternate cycles unequally.
+proc osc::deck {name points skip {scale 1}} {
+    variable steps_per_cycle
+    variable max_step
+    variable start_skip
+    variable fixed_step
+    variable slack
+    variable edge
     set corner [bench::corner]
     set vdd [dict get $corner vdd]
-    set folder [file join [dict get $corner dir] osc]
-    file mkdir $folder
 
-    set text [osc::netlist $vdd $buffered]
+    # windows and step
+    set starts {}
+    set time 0.0
+    set shortest 1.0
+    set index 0
+    set skips {}
+    foreach point $points {
+        lassign $point band coarse fine guess own
+        set cycles [expr {$own eq "" ? $skip : $own}]
+        set length [expr {($cycles + 3.2) * $guess * $slack}]
+        if {$index == 0} {
+            set cycles $start_skip
+            set length [expr {($cycles + 4.2) * $guess * $slack}]
+        }
+        lappend skips $cycles
+        lappend starts $time
+        set time [expr {$time + $length}]
+        if {$guess < $shortest} { set shortest $guess }
+        incr index
+    }
+    set stop $time
+    if {$fixed_step ne ""} {
+        set shortest [expr {$fixed_step * $steps_per_cycle}]
+    }
+    set step [expr {min($shortest / $steps_per_cycle, $max_step) * $scale}]
 
-    # Buffered code lines start at their first levels, because a kit buffer
-    # takes hundreds of picoseconds to charge a coarse line from 0 V.
-    if {$buffered} {
-        lassign [lindex $cases 0] band coarse fine
+    # code sources
+    set text [osc::netlist]
+    append text "* codes and controls\n"
+    set waves [dict create]
+    foreach point $points start $starts {
+        lassign $point band coarse fine
         foreach {pin level} [osc::code_levels $band $coarse $fine] {
-            append text [format ".ic v(%s)=%g\n" $pin [expr {$level ? $vdd : 0}]]
+            set value [expr {$level ? $vdd : 0}]
+            if {![dict exists $waves $pin]} {
+                dict set waves $pin [list 0 $value]
+                continue
+            }
+            set last [lindex [dict get $waves $pin] end]
+            if {$last == $value} continue
+            dict lappend waves $pin [format %.5g $start] $last \
+                [format %.5g [expr {$start + $edge}]] $value
         }
     }
+    dict for {pin wave} $waves {
+        append text "Vset_$pin $pin vss pwl([join $wave " "])\n"
+    }
+
     append text "\n.control\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
     set index 0
-    set last {}
-    foreach case $cases {
-        lassign $case band coarse fine guess
-        set levels [osc::code_levels $band $coarse $fine]
-        foreach {pin level} $levels {
-            set value [expr {$level ? $vdd : 0}]
-            if {[dict exists $last $pin] && [dict get $last $pin] == $level} continue
-            append text "alter vset_$pin dc = $value\n"
+    foreach start $starts cycles $skips {
+        set first [expr {$cycles + 1}]
+        set delay [format %.5g [expr {$start + ($index == 0 ? 0 : $edge)}]]
+        foreach label {a b c} rise [list $first [expr {$first + 1}] [expr {$first + 2}]] {
+            append text "meas tran ${label}$index when v(p0)=v(n0) rise=$rise td=$delay\n"
         }
-        set last $levels
-        set tstop [expr {($skip + $periods + 1) * $guess * $margin}]
-        append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$tmax / 10}] $tstop $tmax]
-        append text "meas tran ta$index when v(p0)=v(n0) rise=$skip\n"
-        append text "meas tran tb$index when v(p0)=v(n0) rise=[expr {$skip + $periods}]\n"
-        append text "meas tran ih$index avg i(vhdr) from=ta$index to=tb$index\n"
-        append text "destroy all\n"
+        append text "meas tran ih$index avg i(vhdr) from=a$index to=c$index\n"
         incr index
     }
     append text ".endc\n.end\n"
+    return [list $text $starts $stop]
+}
 
-    incr deck_count
-    set deck [file join $folder $name.sp]
-    bench::write $deck $text
-    set log [bench::ngspice $deck]
+# Runs decks, at most $jobs at once, each ngspice single-threaded under its
+# own child tclsh and in its own folder, as every run writes a .spiceinit.
+# Returns a dict of name to {freq power} per point.
+proc osc::run {runs} {
+    variable jobs
+    variable script
+    variable pair_tolerance
+    set corner [bench::corner]
+    set vdd [dict get $corner vdd]
+    set folder [file join [dict get $corner dir] osc]
 
-    set results {}
-    for {set k 0} {$k < $index} {incr k} {
-        set start [bench::meas $log ta$k]
-        set stop [bench::meas $log tb$k]
-        if {$stop <= $start} {
-            error "osc: case $k of $name has no period"
+    set plans [dict create]
+    set queue {}
+    foreach {name skip points} $runs {
+        dict set plans $name [list $points $skip 1]
+        lappend queue $name
+    }
+
+    # Job pool. A run that stops on "timestep too small" is run again with
+    # half the step, twice at most: the fast corner's first edges after the
+    # kicked start can need less than the step the frequency needs.
+    set running [dict create]
+    set failures {}
+    set decks [dict create]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue name]
+            lassign [dict get $plans $name] points skip scale
+            lassign [osc::deck $name $points $skip $scale] text starts stop
+            set deck [file join $folder $name $name.sp]
+            bench::write $deck $text
+            dict set decks $name [list $deck $starts $stop]
+            set channel [open |[list [info nameofexecutable] $script --deck $deck 2>@1] r]
+            set ::osc::output($channel) ""
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list osc::drain $channel]
+            dict set running $channel $name
         }
-        set freq [expr {$periods / ($stop - $start)}]
-        set power [expr {-[bench::meas $log ih$k] * $vdd}]
-        lappend results [list $freq $power]
+        vwait ::osc::finished
+        set channel $::osc::finished
+        set name [dict get $running $channel]
+        dict unset running $channel
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel}]
+        set message [string trim $::osc::output($channel)]
+        unset ::osc::output($channel)
+        if {$status} {
+            lassign [dict get $plans $name] points skip scale
+            set log [file rootname [lindex [dict get $decks $name] 0]].log
+            set stalled 0
+            if {[file readable $log]} {
+                set handle [open $log r]
+                set stalled [regexp -nocase {timestep too small} [read $handle]]
+                close $handle
+            }
+            if {$stalled && $scale > 0.3} {
+                puts stderr "osc: $name stopped on timestep too small, run again with half the step"
+                dict set plans $name [list $points $skip [expr {$scale / 2.0}]]
+                lappend queue $name
+                continue
+            }
+            lappend failures "$name: $message"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+
+    set results [dict create]
+    dict for {name plan} $decks {
+        lassign $plan deck starts stop
+        set handle [open [file rootname $deck].log r]
+        set log [read $handle]
+        close $handle
+        set list {}
+        set count [llength $starts]
+        for {set k 0} {$k < $count} {incr k} {
+            set ta [bench::meas $log a$k]
+            set tb [bench::meas $log b$k]
+            set tc [bench::meas $log c$k]
+            set end [expr {$k + 1 < $count ? [lindex $starts $k+1] : $stop}]
+            if {!($ta < $tb && $tb < $tc && $tc < $end)} {
+                error "osc: point $k of $name does not fit its window"
+            }
+            set first [expr {$tb - $ta}]
+            set second [expr {$tc - $tb}]
+            if {abs($first - $second) > $pair_tolerance * ($first + $second) / 2} {
+                error [format "osc: point %d of %s has not settled (periods %.4g and %.4g ps)" \
+                    $k $name [expr {$first * 1e12}] [expr {$second * 1e12}]]
+            }
+            set power [expr {-[bench::meas $log ih$k] * $vdd}]
+            lappend list [list [expr {2.0 / ($tc - $ta)}] $power]
+        }
+        dict set results $name $list
     }
     return $results
+}
+
+proc osc::drain {channel} {
+    append ::osc::output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set ::osc::finished $channel
+    }
+}
+
+# child side of osc::run
+proc osc::child {deck} {
+    if {[catch {bench::ngspice $deck} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
 }
 
 # ==============================================================================
@@ -218,17 +345,21 @@ proc osc::fit {xs ys} {
 }
 
 # Least overlap of adjacent coarse bands as a share of a band. Band C spans
-# f(C, F = max) to f(C, F = 0); the next band must reach into it.
+# f(C, F = max) to f(C, F = 0), and the share is the part of it that band
+# C + 1 also covers. A band that lands above its neighbour, as after a wrong
+# carry, counts only where the two still meet.
 proc osc::overlap {low high} {
     set least 1e9
     for {set c 0} {$c < [llength $low] - 1} {incr c} {
-        set top_next [lindex $high [expr {$c + 1}]]
+        set next [expr {$c + 1}]
         set bottom [lindex $low $c]
         set width [expr {[lindex $high $c] - $bottom}]
         if {$width <= 0} {
             error "osc: coarse code $c has a band of no width"
         }
-        set share [expr {($top_next - $bottom) / $width}]
+        set top [expr {min([lindex $high $c], [lindex $high $next])}]
+        set base [expr {max($bottom, [lindex $low $next])}]
+        set share [expr {($top - $base) / $width}]
         if {$share < $least} {
             set least $share
         }
@@ -258,6 +389,16 @@ proc osc::locate {low high target} {
     return $best
 }
 
+# Period guess for a code from the two ends of the curve, 1/f linear in
+# capacitance, with a coarse unit taken as its planned 112 fine units.
+proc osc::guess {coarse fine t_fast t_slow} {
+    variable max_coarse
+    variable max_fine
+    variable coarse_weight
+    set share [expr {($coarse * $coarse_weight + $fine) / double($max_coarse * $coarse_weight + $max_fine)}]
+    expr {$t_fast + $share * ($t_slow - $t_fast)}
+}
+
 # ==============================================================================
 # Sequence
 # ==============================================================================
@@ -269,21 +410,28 @@ proc osc::main {} {
     variable max_coarse
     variable max_fine
     variable targets
-    variable edge_share
     variable fit_offsets
+    variable history_tolerance
+    variable skip
 
-    set corner [bench::corner]
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
 
-    # start-up rule: the band whose middle code lies nearest 3.8 GHz
+    # Start-up rule: the band whose middle code lies nearest 3.8 GHz. Bands
+    # run from the slowest, and a window holds a period up to 15% over its
+    # guess.
     set cases {}
-    foreach band {0 1 2 3} {
-        lappend cases [list $band $mid_coarse $mid_fine 420e-12]
+    foreach band {3 2 1 0} guess {500e-12 400e-12 330e-12 280e-12} {
+        lappend cases [list $band $mid_coarse $mid_fine $guess]
     }
-    set results [osc::run band $cases]
+    # A band change moves vring, which takes two more cycles to settle.
+    set results [dict get [osc::run [list band 3 $cases]] band]
     set band -1
     set best 1e9
-    foreach result $results candidate {0 1 2 3} {
+    set mids [dict create]
+    foreach result $results candidate {3 2 1 0} {
         set freq [lindex $result 0]
+        dict set mids $candidate $freq
         puts stderr [format "osc: band %d at the middle code %.4f GHz" $candidate [expr {$freq / 1e9}]]
         set distance [osc::log_distance $freq $f_band]
         if {$distance < $best} {
@@ -293,37 +441,61 @@ proc osc::main {} {
         }
     }
 
-    # code drive: rail levels against kit buffers, at the middle code
-    if {[dict get $corner name] eq "tt"} {
-        set guess [expr {1.0 / $f_mid}]
-        set buffered [lindex [osc::run drive [list [list $band $mid_coarse $mid_fine $guess]] 1] 0 0]
-        set rail [lindex [osc::run rail [list [list $band $mid_coarse $mid_fine $guess]] 0] 0 0]
-        set drive_shift [expr {($buffered - $rail) / 1e6}]
-    }
-
-    # every coarse code at both fine ends; guesses follow 1/f linear in C
-    set ends [osc::run ends [list \
-        [list $band 0 0 [expr {0.5 / $f_mid}]] \
-        [list $band $max_coarse $max_fine [expr {1.0 / $f_mid}]]]]
+    # ends of the curve, for the window guesses
+    set ends [dict get [osc::run [list ends $skip [list \
+        [list $band 0 0 [expr {0.6 / $f_mid}]] \
+        [list $band $max_coarse $max_fine [expr {1.6 / $f_mid}]]]]] ends]
     set t_fast [expr {1.0 / [lindex $ends 0 0]}]
     set t_slow [expr {1.0 / [lindex $ends 1 0]}]
-    set cases {}
+
+    # Every coarse code at both fine ends, in four runs. Each run ends on its
+    # first point again, after a long jump and so with four cycles dropped,
+    # and the two values must agree. That bounds what the kicked start and
+    # the code history leave in the figures.
+    set runs {}
     foreach fine [list 0 $max_fine] {
-        for {set c 0} {$c <= $max_coarse} {incr c} {
-            set share [expr {($c * 3.0 * 63 + $fine) / ($max_coarse * 3.0 * 63 + $max_fine)}]
-            set guess [expr {$t_fast + $share * ($t_slow - $t_fast)}]
-            lappend cases [list $band $c $fine $guess]
+        foreach {from to} [list 0 22 23 $max_coarse] {
+            set points {}
+            for {set c $from} {$c <= $to} {incr c} {
+                lappend points [list $band $c $fine [osc::guess $c $fine $t_fast $t_slow]]
+            }
+            lappend points [concat [lindex $points 0] 4]
+            lappend runs sweep_f${fine}_c$from $skip $points
         }
     }
-    set sweep [osc::run sweep $cases]
+    # One step for all four runs. Trap's error in frequency goes as the
+    # square of step over period, so with one step it is a smooth function
+    # of frequency alone and cancels between bands that overlap. A step per
+    # run gave a least overlap 0.024 low at tt.
+    set shortest 1.0
+    foreach {name - points} $runs {
+        foreach point $points {
+            set shortest [expr {min($shortest, [lindex $point 3])}]
+        }
+    }
+    set osc::fixed_step [expr {$shortest / $osc::steps_per_cycle}]
+    set sweep [osc::run $runs]
+    set osc::fixed_step {}
     set high {}
     set low {}
-    set count [expr {$max_coarse + 1}]
-    foreach result [lrange $sweep 0 [expr {$count - 1}]] {
-        lappend high [lindex $result 0]
-    }
-    foreach result [lrange $sweep $count end] {
-        lappend low [lindex $result 0]
+    set history 0.0
+    foreach {name - points} $runs {
+        set values [dict get $sweep $name]
+        set first [lindex $values 0 0]
+        set again [lindex $values end 0]
+        set drift [expr {abs($again - $first) / $first}]
+        if {$drift > $history} { set history $drift }
+        if {$drift > $history_tolerance} {
+            error [format "osc: %s gives %.6g and then %.6g GHz at its first code" \
+                $name [expr {$first / 1e9}] [expr {$again / 1e9}]]
+        }
+        foreach result [lrange $values 0 end-1] {
+            if {[string match sweep_f0_* $name]} {
+                lappend high [lindex $result 0]
+            } else {
+                lappend low [lindex $result 0]
+            }
+        }
     }
     set fmax 0.0
     set fmin 1e99
@@ -334,25 +506,30 @@ proc osc::main {} {
     set overlap [osc::overlap $low $high]
 
     # fine step by a straight-line fit around each target
-    set fits {}
+    set runs {}
+    set fit_codes [dict create]
     foreach {label target} $targets {
         lassign [osc::locate $low $high $target] coarse fine
         set codes {}
+        set points {}
         foreach offset $fit_offsets {
             set code [expr {$fine + $offset}]
             if {$code < 0 || $code > $max_fine} {
                 error "osc: [expr {$target / 1e9}] GHz lies within [lindex $fit_offsets end] codes of a fine rail"
             }
             lappend codes $code
+            lappend points [list $band $coarse $code [expr {1.0 / $target}]]
         }
-        set cases {}
-        foreach code $codes {
-            lappend cases [list $band $coarse $code [expr {1.0 / $target}]]
-        }
-        set results [osc::run fit_$label $cases]
+        dict set fit_codes $label [list $coarse $codes]
+        lappend runs fit_$label $skip $points
+    }
+    set fit_results [osc::run $runs]
+    set fits {}
+    foreach {label target} $targets {
+        lassign [dict get $fit_codes $label] coarse codes
         set freqs {}
         set powers {}
-        foreach result $results {
+        foreach result [dict get $fit_results fit_$label] {
             lappend freqs [lindex $result 0]
             lappend powers [lindex $result 1]
         }
@@ -365,9 +542,19 @@ proc osc::main {} {
             [lindex $powers [expr {[llength $powers] / 2}]]]
     }
 
+    # Edge of selection: the corner that moves the chosen band half a band
+    # step off 3.8 GHz, taken as the geometric step to its neighbours.
+    set up [expr {$band > 0 ? [dict get $mids [expr {$band - 1}]] / $f_mid : [dict get $mids $band] / [dict get $mids [expr {$band + 1}]]}]
+    set down [expr {$band < 3 ? $f_mid / [dict get $mids [expr {$band + 1}]] : $up}]
+    set fmin_edge [expr {$fmin * $f_band * sqrt($up) / $f_mid}]
+    set fmax_edge [expr {$fmax * $f_band / sqrt($down) / $f_mid}]
+
     # figures
     bench::figure band $band
     bench::figure f_mid_ghz [expr {$f_mid / 1e9}]
+    foreach candidate {0 1 2 3} {
+        bench::figure f_band${candidate}_ghz [expr {[dict get $mids $candidate] / 1e9}]
+    }
     bench::figure fmin_ghz [expr {$fmin / 1e9}]
     bench::figure fmax_ghz [expr {$fmax / 1e9}]
     bench::figure overlap_min $overlap
@@ -378,15 +565,17 @@ proc osc::main {} {
         bench::figure fine_step_${label}_mhz $step
         bench::figure ring_power_${label}_mw [expr {$power * 1e3}]
     }
-    bench::figure fmin_edge_ghz [expr {$fmin * $f_band * (1 + $edge_share) / $f_mid / 1e9}]
-    bench::figure fmax_edge_ghz [expr {$fmax * $f_band * (1 - $edge_share) / $f_mid / 1e9}]
-    if {[info exists drive_shift]} {
-        bench::figure drive_shift_mhz $drive_shift
-    }
-    bench::figure cpu_s [bench::cpu_seconds]
+    bench::figure fmin_edge_ghz [expr {$fmin_edge / 1e9}]
+    bench::figure fmax_edge_ghz [expr {$fmax_edge / 1e9}]
+    bench::figure history_ppm [expr {$history * 1e6}]
+    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[lindex $::argv 0] eq "--deck"} {
+        osc::child [lindex $::argv 1]
+    }
     if {[catch {osc::main} message]} {
         puts stderr "osc: $message"
         exit 1

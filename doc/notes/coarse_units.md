@@ -9,3 +9,9 @@ schematic. A full binary-to-thermometer decoder would give the same steps
 but adds tens of transistors per bank to every simulation step of every
 bench, so it was not built. Mismatch between the groups is not covered by
 this argument and is left to the mismatch runs.
+
+The drivers of the four lines switch at slightly different times, and a
+line that settles slower than the others would let a carry dip by up to
+seven units on its way. Every code input of the bank therefore carries the
+same decoupling capacitance, so the lines share one time constant (see the
+code drive note).

@@ -1,14 +1,20 @@
 # Oscillator bench stopped on "timestep too small"
 
 The first oscillator runs stopped with "timestep too small" on nodes that
-hardly move: the source node between a series power-down switch and the
-header segments, a static node of the power-down inverter, stack nodes in
-the output buffer and internal nodes of the varactors. It happened with a
-step limit above about 3 ps, with the trap and the gear methods, with
-either matrix solver and with looser tolerances, and whether the run
-started from the operating point or from a kicked state.
+hardly move, with a step limit above about 3 ps, with the trap and the gear
+methods and with either matrix solver. Power-down was moved onto the
+segment gates, so the header has no series node, and the step was held at
+2 ps, which made the bench four to five times slower than its budget.
 
-Two changes made every run complete. Power-down now acts on the segment
-gates, so the header has no series node. The bench starts each run from a
-kicked state with uic and holds the step at 2 ps. The fixed step makes the
-bench slower than its budget (see the osc bench's cpu_s figure).
+The stop comes back at larger steps in two places. In the first few
+picoseconds after the kicked start with uic the loads charge from 0 V, so
+the power-down source now carries breakpoints every 2 ps over the first
+200 ps. Elsewhere, steps above about 3 ps still stopped now and then, and
+rshunt = 1 GΩ on every node removed those seen at tt. A run that stops
+anyway is run again with half the step, twice at most, and the bench says
+so on stderr.
+
+Starting from the operating point with the kick held was tried and
+dropped: at some codes it needs gmin stepping, and ngspice then warns of a
+singular matrix, which the shared run procedure treats as a failure. KLU
+gave the same warning at ss_hot.
