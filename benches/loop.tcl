@@ -1,0 +1,656 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# loop.tcl    closed loop on transistors at N = 24
+# ------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib tcl bench.tcl]
+source [file join $root lib tcl lockmeas.tcl]
+source [file join $root benches lib track_cosim.tcl]
+
+namespace eval loop {
+    variable root $::root
+
+    # frequency plan
+    variable ratio      24
+    variable f_ref      250e6
+    variable f_target   6.0e9
+    variable f_band     3.8e9
+    variable mid_coarse 23
+    variable mid_fine   95
+    variable first_band 2
+
+    # timing
+    variable ref_delay  2.0e-9
+    variable skip       3
+    variable periods    4
+    variable pre_stop   0.5e-9
+    variable cycles     13
+    variable window     10
+    variable steps      50
+    variable start_deg  120.0
+
+    # logic
+    variable rst_release 1.0e-9
+    variable driver      INVx1_ASAP7_75t_R
+
+    # parents, included after the leaf cells of $SIGNOFF_NETLIST
+    variable parents [list \
+        [file join $root circuits ring_osc.sp] \
+        [file join $root circuits tileclock_analog.sp]]
+
+    variable rtl [file join $root rtl]
+    variable run_count 0
+    variable cpu [dict create search 0.0 pre 0.0 loop 0.0]
+}
+
+# ==============================================================================
+# Codes
+# ==============================================================================
+
+# stage k takes floor((code + k) / 3)
+proc loop::share {code stage} {
+    expr {($code + $stage) / 3}
+}
+
+proc loop::bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# ==============================================================================
+# Logic image
+# ==============================================================================
+# The tracker resets to compile-time codes and only loads the preset two
+# reference cycles after reset, so a small top sets its reset codes to the
+# preset. The ring then sees the preset from the first step on.
+
+proc loop::build_logic {folder coarse fine} {
+    variable rtl
+    set top [file join $folder loop_track.sv]
+    bench::write $top [string map [list @C@ $coarse @F@ $fine] {`timescale 1ps / 1ps
+module loop_track (
+    input  logic [5:0]  pins_in,
+    output logic [31:0] pins_out
+);
+    tileclock_track #(.PRESET_FINE(8'd@F@), .PRESET_COARSE(6'd@C@)) core (
+        .pins_in  (pins_in),
+        .pins_out (pins_out)
+    );
+    defparam core.tracker.FINE_RESET   = 8'd@F@;
+    defparam core.tracker.COARSE_RESET = 6'd@C@;
+    defparam core.spread.FINE_RESET    = 8'd@F@;
+    defparam core.spread.COARSE_RESET  = 6'd@C@;
+endmodule
+}]
+    set sources [lsort [glob -nocomplain -directory $rtl *.sv]]
+    if {![llength $sources]} {
+        error "loop: no logic sources in $rtl"
+    }
+    set image [file join $folder loop_track.vvp]
+    file delete -force $image
+    set status [catch {
+        exec iverilog -g2012 -s loop_track -o $image $top {*}$sources 2>@1
+    } message]
+    if {$status || [regexp -nocase {error|sorry} $message]} {
+        error "loop: iverilog failed: $message"
+    }
+    if {![file exists $image]} {
+        error "loop: $image was not written"
+    }
+    return $image
+}
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+# One deck serves the run before the first pulse (injection off) and the
+# closed loop, so the ring starts alike in both and the first run gives its
+# phase at the first pulse.
+
+proc loop::deck {title image band coarse fine inject ref_delay stop} {
+    variable parents
+    variable ratio
+    variable f_ref
+    variable steps
+    variable rst_release
+    variable driver
+    variable cycles
+
+    set period [expr {1.0 / $f_ref}]
+    set step [expr {1.0 / ($f_ref * $ratio * $steps)}]
+
+    # held controls
+    set held [dict create rst_n 1 pd 0 sel_ring 1 en 1 park 0]
+    foreach name {m3 m2 m1 m0} bit [bits [expr {$ratio / 2}] 4] {
+        dict set held $name $bit
+    }
+    foreach name {bias1 bias0} bit [bits $band 2] {
+        dict set held $name $bit
+    }
+    set controls {}
+    foreach name {m3 m2 m1 m0 rst_n} {
+        lappend controls [lindex {hold_lo hold_hi} [dict get $held $name]]
+    }
+    lappend controls [expr {$inject ? "inj_en" : "hold_lo"}]
+    foreach name {bias1 bias0 pd sel_ring en park} {
+        lappend controls [lindex {hold_lo hold_hi} [dict get $held $name]]
+    }
+
+    append text "* $title\n"
+    append text [bench::prelude]
+    foreach parent $parents {
+        if {![file readable $parent]} {
+            error "loop: cannot read $parent"
+        }
+        append text ".include $parent\n"
+    }
+    append text [format {
+* ==============================================================================
+* Supplies
+* ==============================================================================
+* The power figure counts vdd (every analog block) and vdd_out (out_buf and
+* the spine load). vdd_logic feeds the reference's BUFx4, the kit cells after
+* the bridges (code lines, inj_en) and the held controls, and is left out.
+Vgnd     vss       0   0
+Vcore    vdd       vss {vdd}
+Vout     vdd_out   vss {vdd}
+Vlogic   vdd_logic vss {vdd}
+
+* ==============================================================================
+* Reference
+* ==============================================================================
+Vref     ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)
+Rref     ref_src   ref_drive {50*res_scale}
+Xrefdrv  vss vdd_logic ref_drive ref_in BUFx4_ASAP7_75t_R
+
+* ==============================================================================
+* Analog blocks and the spine load
+* ==============================================================================
+Xana     ref_in clk_out
++        coarse0_3 coarse0_2 coarse0_1 coarse0_0
++        coarse1_3 coarse1_2 coarse1_1 coarse1_0
++        coarse2_3 coarse2_2 coarse2_1 coarse2_0
++        fine0_5 fine0_4 fine0_3 fine0_2 fine0_1 fine0_0
++        fine1_5 fine1_4 fine1_3 fine1_2 fine1_1 fine1_0
++        fine2_5 fine2_4 fine2_3 fine2_2 fine2_1 fine2_0
++        %s
++        refclk fd_up fd_beat bb_early bb_pol div_i ref_selected
++        vdd vdd_out vss tileclock_analog
+Cspine1  clk_out   vss {30f*cap_scale}
+Rspine   clk_out   spine_end {50*res_scale}
+Cspine2  spine_end vss {70f*cap_scale}
+
+* ==============================================================================
+* Held controls
+* ==============================================================================
+* Controls that stay put for the whole run (modulus 12, bias band %d) share
+* one kit buffer per level.
+Xhold_hi vss vdd_logic vdd_logic hold_hi HB1xp67_ASAP7_75t_R
+Xhold_lo vss vdd_logic vss       hold_lo HB1xp67_ASAP7_75t_R
+
+* ==============================================================================
+* Logic reset
+* ==============================================================================
+Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
+} $ref_delay [expr {$period / 2 - 25e-12}] $period [join $controls] \
+        $band $rst_release [expr {$rst_release + 25e-12}]]
+
+    # The injection enable comes from the logic in the closed loop. The run
+    # before the first pulse ties the pulse generator's enable low and leaves
+    # the logic's inj_en driver on a spare net.
+    set inj_net [expr {$inject ? "inj_en" : "inj_spare"}]
+
+    # The shared fragment names the stock image. This bench's image differs
+    # only in its reset codes, so it replaces that path.
+    set fragment [track_cosim::deck -fine $fine -coarse $coarse \
+        -clk refclk -rst_n logic_rst -track_en hold_hi -load hold_lo \
+        -bb_early bb_early -bb_pol bb_pol -inj_en $inj_net -cell $driver \
+        -vdd vdd_logic -vss vss]
+    set stock [track_cosim::image]
+    if {[string first $stock $fragment] < 0} {
+        error "loop: the cosim fragment does not name $stock"
+    }
+    append text "\n[string map [list $stock $image] $fragment]"
+
+    # Code lines and inj_en start at their levels, because a kit cell takes
+    # nanoseconds to charge a decoupled code line.
+    set levels [code_levels $coarse $fine]
+    lappend levels $inj_net 1
+    set ic {}
+    foreach {name level} $levels {
+        lappend ic "v($name)=[lindex {0 {{vdd}}} $level]"
+    }
+    append text "\n.ic [join $ic]\n"
+
+    # analysis
+    append text [format {
+* ==============================================================================
+* Analysis
+* ==============================================================================
+* The ring starts from a fixed kicked state with uic, so the run before the
+* first pulse and the closed loop start alike. The operating point of the
+* whole deck is not solved, because its latch nodes make the matrix singular.
+* Without rshunt the step collapsed at the end of the third reference ramp, as
+* it does at the oscillator bench's static nodes. 1 Gohm draws under 1 nA.
+.ic v(xana.p0)=0.5 v(xana.n0)=0 v(xana.p1)=0 v(xana.n1)=0.5 v(xana.p2)=0.5
++   v(xana.n2)=0 v(xana.vring)=0.5
+.options method=trap gmin=1e-15 rshunt=1e9
+.control
+save v(xana.p0) v(xana.n0) v(xana.bb_clk) v(%s) i(vcore) i(vout)
+save %s
+tran %g %g 0 %g uic
+rusage totiter accept rejected
+} $inj_net [join [lmap {name level} [code_levels $coarse $fine] {set name "v($name)"}]] \
+        [expr {$step / 10}] $stop $step]
+
+    # code lines at the first pulse
+    foreach {name level} [code_levels $coarse $fine] {
+        append text [format "meas tran at_%s find v(%s) at=%g\n" $name $name $ref_delay]
+    }
+
+    # supply current and enable, one reference cycle at a time
+    if {$inject} {
+        append text [format "meas tran inj_first find v(inj_en) at=%g\n" $ref_delay]
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            set from [expr {$ref_delay + $cycle * $period}]
+            set to [expr {$from + $period}]
+            if {$to > $stop} {
+                error "loop: cycle $cycle ends at $to s, after the stop at $stop s"
+            }
+            append text [format "meas tran i_core%d avg i(vcore) from=%g to=%g\n" $cycle $from $to]
+            append text [format "meas tran i_out%d  avg i(vout)  from=%g to=%g\n" $cycle $from $to]
+        }
+    }
+    append text {wrdata edges.txt v(xana.p0) v(xana.n0) v(xana.bb_clk)
+.endc
+.end
+}
+    return $text
+}
+
+# name and level of every code line
+proc loop::code_levels {coarse fine} {
+    set levels {}
+    foreach stage {0 1 2} {
+        foreach bit {3 2 1 0} {
+            lappend levels coarse${stage}_$bit [expr {([share $coarse $stage] >> $bit) & 1}]
+        }
+        foreach bit {5 4 3 2 1 0} {
+            lappend levels fine${stage}_$bit [expr {([share $fine $stage] >> $bit) & 1}]
+        }
+    }
+    return $levels
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+proc loop::simulate {name band coarse fine inject ref_delay stop} {
+    set corner [bench::corner]
+    set folder [file join [dict get $corner dir] $name]
+    file mkdir $folder
+    set image [build_logic $folder $coarse $fine]
+    set deck [file join $folder $name.sp]
+    bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
+        $image $band $coarse $fine $inject $ref_delay $stop]
+
+    set before [bench::cpu_seconds]
+    set log [bench::ngspice $deck]
+    set cpu [expr {[bench::cpu_seconds] - $before}]
+    track_cosim::check $log $fine $coarse
+
+    # every code line within 10% of its rail when the reference starts
+    set vdd [dict get $corner vdd]
+    foreach {line level} [code_levels $coarse $fine] {
+        set value [bench::meas $log at_$line]
+        if {abs($value - $level * $vdd) > 0.1 * $vdd} {
+            error "loop: $name code line $line is at $value V, not at level $level"
+        }
+    }
+
+    # wrdata pairs: time p0, time n0, time bb_clk
+    set columns [bench::wrdata [file join $folder edges.txt]]
+    if {[llength $columns] != 6} {
+        error "loop: $name edges.txt has [llength $columns] columns, not 6"
+    }
+    set times [lindex $columns 0]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "loop: $name stopped at [lindex $times end] s, before $stop s"
+    }
+    set difference [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
+    set ring [bench::crossings $times $difference 0.0 rise]
+    set half [expr {[dict get $corner vdd] / 2.0}]
+
+    # bb_clk rises once as the supplies come up from uic, before any
+    # reference, so only edges after the source's first edge count
+    set ref {}
+    foreach time [bench::crossings $times [lindex $columns 5] $half rise] {
+        if {$time > $ref_delay} { lappend ref $time }
+    }
+    dict create log $log cpu $cpu ring $ring ref $ref stop $stop
+}
+
+# ==============================================================================
+# Free-running ring
+# ==============================================================================
+# The code search runs the ring with its header and the first gate of every
+# block that hangs on it, each block idle, and the codes as rail levels, as
+# the oscillator bench does. The banks decouple their own code inputs, so the
+# loop's kit inverters move the frequency little. The counter, detector and
+# logic only load the divider's output and are left out to keep the search
+# cheap.
+
+proc loop::ring_deck {band coarse fine stop} {
+    variable parents
+    variable skip
+    variable periods
+    variable f_target
+    variable steps
+
+    set codes [code_levels $coarse $fine]
+    set levels $codes
+    lassign [bits $band 2] bias1 bias0
+    lappend levels bias1 $bias1 bias0 $bias0 pd 0
+
+    append text "* loop code search, band $band C $coarse F $fine\n"
+    append text [bench::prelude]
+    append text ".include [lindex $parents 0]\n"
+    append text "\n* supplies\n"
+    append text "Vgnd   vss     0   0\n"
+    append text "Vcore  vdd     vss {vdd}\n\n"
+    append text "* codes and controls\n"
+    foreach {name level} $levels {
+        append text [format "Vset_%-10s %-10s vss %s\n" $name $name [lindex {0 {{vdd}}} $level]]
+    }
+    set ports {}
+    foreach {name level} $codes { lappend ports $name }
+    set ports [concat \
+        [lsearch -all -inline $ports coarse*] [lsearch -all -inline $ports fine*]]
+    append text "\n* ring and header\n"
+    append text "Xbias  pd bias1 bias0 vring vdd vss bias_pd\n"
+    append text "Xring  p0 n0 p1 n1 p2 n2 [join $ports] vring vdd vss ring_osc\n\n"
+    append text "* loads, each block idle\n"
+    append text "Xinj   vss vdd p0 n0 vss inj_switch\n"
+    append text "Xbb    vss p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
+    append text "Xdiv   p1 div_out vdd vss div2_tspc\n"
+    append text "Cdiv   div_out vss {4f*cap_scale}\n"
+    append text "Xout   n1 vss vss vdd vss clk_out ref_selected vdd vss out_buf\n"
+    append text "Cnear  clk_out vss {30f*cap_scale}\n"
+    append text "Rspine clk_out spine_far {50*res_scale}\n"
+    append text "Cfar   spine_far vss {70f*cap_scale}\n\n"
+    append text ".ic v(p0)=0.5 v(n0)=0 v(p1)=0 v(n1)=0.5 v(p2)=0.5 v(n2)=0 v(vring)=0.5\n"
+    foreach {name level} $levels {
+        append text ".ic v($name)=[lindex {0 {{vdd}}} $level]\n"
+    }
+    append text ".options method=trap gmin=1e-15\n"
+    append text ".control\n"
+    append text [format "tran %g %g 0 %g uic\n" [expr {0.1 / ($f_target * $steps)}] \
+        $stop [expr {1.0 / ($f_target * $steps)}]]
+    append text "meas tran t_first when v(p0)=v(n0) rise=$skip\n"
+    append text "meas tran t_last when v(p0)=v(n0) rise=[expr {$skip + $periods}]\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# free-running frequency of the ring and its loads
+proc loop::free_run {band coarse fine guess} {
+    variable skip
+    variable periods
+    variable run_count
+    incr run_count
+
+    # A ring slower than 0.8 of the guess gets one run twice as long.
+    set stop [expr {($skip + $periods + 1) / (0.8 * $guess)}]
+    set corner [bench::corner]
+    set folder [file join [dict get $corner dir] free$run_count]
+    set deck [file join $folder free$run_count.sp]
+    set cpu 0.0
+    foreach length [list $stop [expr {2 * $stop}]] {
+        bench::write $deck [ring_deck $band $coarse $fine $length]
+        set before [bench::cpu_seconds]
+        set log [bench::ngspice $deck {t_first t_last}]
+        set cpu [expr {$cpu + [bench::cpu_seconds] - $before}]
+        if {![catch {
+            set first [bench::meas $log t_first]
+            set last [bench::meas $log t_last]
+        }]} break
+    }
+    set first [bench::meas $log t_first]
+    set last [bench::meas $log t_last]
+    if {$last <= $first} {
+        error "loop: free run $run_count has no period"
+    }
+    set period [expr {($last - $first) / $periods}]
+    puts stderr [format "loop: free run %d band %d C %d F %d: %.4f GHz, %.1f CPU s" \
+        $run_count $band $coarse $fine [expr {1e-9 / $period}] $cpu]
+    dict create period $period frequency [expr {1.0 / $period}] cpu $cpu
+}
+
+# ==============================================================================
+# Preset codes
+# ==============================================================================
+# Bias band by the start-up rule: the band whose middle code runs closest to
+# f_band on a log scale. Band 3 is the slowest. The walk starts at the
+# typical band and stops once the target lies between two measured bands.
+# Bands step by about 1.2 in frequency, so a band within 5% of the target is
+# taken without measuring its neighbour.
+
+proc loop::pick_band {} {
+    variable f_band
+    variable first_band
+    variable mid_coarse
+    variable mid_fine
+
+    set band $first_band
+    set measured [dict create]
+    set f [dict get [free_run $band $mid_coarse $mid_fine $f_band] frequency]
+    if {abs(log($f / $f_band)) < log(1.05)} {
+        return [list $band $f]
+    }
+    dict set measured $band $f
+    set step [expr {[dict get $measured $band] > $f_band ? 1 : -1}]
+    for {set next [expr {$band + $step}]} {$next >= 0 && $next <= 3} {incr next $step} {
+        set f [dict get [free_run $next $mid_coarse $mid_fine $f_band] frequency]
+        dict set measured $next $f
+        if {($f - $f_band) * ([dict get $measured $band] - $f_band) <= 0} break
+        set band $next
+    }
+
+    set best {}
+    dict for {band f} $measured {
+        set distance [expr {abs(log($f / $f_band))}]
+        if {$best eq {} || $distance < [lindex $best 2]} {
+            set best [list $band $f $distance]
+        }
+    }
+    return [lrange $best 0 1]
+}
+
+# The ring period is close to linear in C and F because every unit adds its
+# own capacitance, so C and F come from secants on the period.
+proc loop::pick_codes {band f_mid} {
+    variable f_target
+    variable mid_coarse
+    variable mid_fine
+    set target [expr {1.0 / $f_target}]
+    set t_mid [expr {1.0 / $f_mid}]
+
+    # coarse slope from C = 0
+    set t_zero [dict get [free_run $band 0 $mid_fine $f_target] period]
+    set per_coarse [expr {($t_mid - $t_zero) / $mid_coarse}]
+    if {$per_coarse <= 0} {
+        error "loop: period does not grow with C (C 0: $t_zero s, C $mid_coarse: $t_mid s)"
+    }
+    set coarse [expr {max(0, min(45, int(round(($target - $t_zero) / $per_coarse))))}]
+
+    # A coarse unit is taken as 112 fine units until two fine codes are known.
+    set per_fine [expr {$per_coarse / 112.0}]
+    set fine $mid_fine
+    set known {}
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set run [free_run $band $coarse $fine $f_target]
+        set period [dict get $run period]
+        if {[llength $known] && [lindex $known 1] != $fine} {
+            set slope [expr {($period - [lindex $known 0]) / ($fine - [lindex $known 1])}]
+            if {$slope > 0} { set per_fine $slope }
+        }
+        set known [list $period $fine]
+        set error_steps [expr {($target - $period) / $per_fine}]
+        if {abs($error_steps) < 1.0} {
+            return [list $coarse $fine $run]
+        }
+        set next [expr {int(round($fine + $error_steps))}]
+        # keep 8 codes of headroom, moving the coarse code if needed
+        if {$next > 181 && $coarse < 45} {
+            incr coarse
+            set next [expr {int(round($next - $per_coarse / $per_fine))}]
+            set known {}
+        } elseif {$next < 8 && $coarse > 0} {
+            incr coarse -1
+            set next [expr {int(round($next + $per_coarse / $per_fine))}]
+            set known {}
+        }
+        set fine [expr {max(0, min(189, $next))}]
+    }
+    error [format "loop: no fine code within one step of %.3f GHz after 4 runs\
+            (band %d C %d F %d gave %.4f GHz)" [expr {$f_target * 1e-9}] \
+            $band $coarse $fine [expr {1e-9 / $period}]]
+}
+
+# ==============================================================================
+# Closed loop
+# ==============================================================================
+# The run before the first pulse gives the ring's edges with the reference
+# running, so shifting the reference by less than half a ring cycle places the
+# first pulse start_deg after a rising p0 - n0 crossing. The closed loop then
+# runs exactly cycles reference cycles from that pulse.
+
+proc loop::closed_loop {band coarse fine} {
+    variable ref_delay
+    variable pre_stop
+    variable start_deg
+    variable cycles
+    variable f_ref
+    variable cpu
+
+    # the loop deck with injection off, up to just after the first pulse
+    set pre [simulate pre $band $coarse $fine 0 $ref_delay [expr {$ref_delay + $pre_stop}]]
+    dict set cpu pre [dict get $pre cpu]
+    set first [lindex [dict get $pre ref] 0]
+    set ring [dict get $pre ring]
+    if {$first eq {} || [llength $ring] < 4} {
+        error "loop: the run before the first pulse gave [llength $ring] ring edges\
+               and no sampler clock edge"
+    }
+    set period [expr {([lindex $ring end] - [lindex $ring end-3]) / 3.0}]
+    set shift {}
+    foreach edge $ring {
+        set candidate [expr {$edge + $start_deg / 360.0 * $period - $first}]
+        if {$shift eq {} || abs($candidate) < abs($shift)} {
+            set shift $candidate
+        }
+    }
+    set delay [expr {$ref_delay + $shift}]
+    set stop [expr {$first + $shift + ($cycles + 0.5) / $f_ref}]
+    set run [simulate closed $band $coarse $fine 1 $delay $stop]
+    dict set cpu loop [dict get $run cpu]
+    dict set run delay $delay
+    dict set run period $period
+    return $run
+}
+
+# The first pulse shortens the ring cycle that holds it, so the error at the
+# first pulse is taken against the free-running period of the run before it,
+# from the last ring edge ahead of the pulse.
+proc loop::initial_error {ring first period} {
+    set before {}
+    foreach edge $ring {
+        if {$edge >= $first} break
+        set before $edge
+    }
+    if {$before eq {}} {
+        error "loop: no ring edge before the first pulse at $first s"
+    }
+    set cycles [expr {($first - $before) / $period}]
+    expr {360.0 * ($cycles - floor($cycles + 0.5))}
+}
+
+proc loop::report {band coarse fine free run} {
+    variable ratio
+    variable window
+    variable f_ref
+    variable cycles
+    variable cpu
+
+    set corner [bench::corner]
+    set vdd [dict get $corner vdd]
+    set ring [dict get $run ring]
+    set ref [dict get $run ref]
+    set log [dict get $run log]
+    if {[llength $ref] != $cycles + 1} {
+        error "loop: [llength $ref] sampler clock edges, not [expr {$cycles + 1}]"
+    }
+
+    # The logic must hold inj_en high at the first pulse, or the start
+    # phase would not be the one placed.
+    if {[bench::meas $log inj_first] < 0.9 * $vdd} {
+        error "loop: inj_en is [bench::meas $log inj_first] V at the first pulse"
+    }
+    set result [lockmeas::analyse $ring $ref $ratio -window $window]
+
+    bench::figure f_free_ghz [expr {[dict get $free frequency] * 1e-9}]
+    bench::figure band $band
+    bench::figure code_c $coarse
+    bench::figure code_f $fine
+    bench::figure initial_error_deg [initial_error $ring [lindex $ref 0] [dict get $run period]]
+    bench::figure locked [dict get $result locked]
+    bench::figure lock_point [dict get $result lock_point]
+    bench::figure slips [dict get $result slips]
+    bench::figure cpu_s_per_ring_cycle [expr {[dict get $run cpu] / [llength $ring]}]
+    foreach phase {search pre loop} {
+        bench::figure cpu_${phase}_s [dict get $cpu $phase]
+    }
+
+    set settle [dict get $result settle_ns]
+    if {![string is double -strict $settle] || $settle == Inf} {
+        puts stderr "loop: the phase error never settled"
+        return
+    }
+    bench::figure settle_ns $settle
+    bench::figure settled_error_deg [expr {[dict get $result settled_error] * 360.0}]
+
+    # Power counts every whole reference cycle after settling, each cycle
+    # taken from the source's edges.
+    set from [expr {int(round($settle * 1e-9 * $f_ref))}]
+    if {$cycles - $from < $window - 1} {
+        puts stderr "loop: settled at $settle ns, fewer than [expr {$window - 1}] cycles before the stop"
+        return
+    }
+    set sum 0.0
+    for {set cycle $from} {$cycle < $cycles} {incr cycle} {
+        set sum [expr {$sum + [bench::meas $log i_core$cycle] + [bench::meas $log i_out$cycle]}]
+    }
+    bench::figure power_mw [expr {-$sum / ($cycles - $from) * $vdd * 1e3}]
+}
+
+proc loop::main {} {
+    variable cpu
+    set before [bench::cpu_seconds]
+    lassign [pick_band] band f_mid
+    lassign [pick_codes $band $f_mid] coarse fine free
+    dict set cpu search [expr {[bench::cpu_seconds] - $before}]
+    set run [closed_loop $band $coarse $fine]
+    report $band $coarse $fine $free $run
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {loop::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
