@@ -226,6 +226,21 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
     }
     append text "\n.ic [join $ic]\n"
 
+    # start-up breakpoints
+    # From the kicked start at ff_cold the first steps ran past the fast
+    # edges of the start and stopped on "timestep too small" near 34 ps. The
+    # logic supply therefore carries breakpoints every half step over the
+    # first 200 ps, which holds the step down there and nowhere else.
+    set points {}
+    for {set index 0} {$index * $step / 2 <= 200e-12} {incr index} {
+        lappend points [format %.6g [expr {$index * $step / 2}]] "{vdd}"
+    }
+    set plain "Vlogic   vdd_logic vss {vdd}\n"
+    if {[string first $plain $text] < 0} {
+        error "loop: logic supply line not found for its breakpoints"
+    }
+    set text [string map [list $plain "Vlogic   vdd_logic vss pwl([join $points])\n"] $text]
+
     # analysis
     append text [format {
 * ==============================================================================
@@ -296,11 +311,25 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     file mkdir $folder
     set image [build_logic $folder $coarse $fine]
     set deck [file join $folder $name.sp]
-    bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
-        $image $band $coarse $fine $inject $ref_delay $stop]
 
+    # A run that stops on a collapsed step is run once more at half the step.
+    # At ff_cold the closed loop stopped this way at 10.16 ns, on a singular
+    # varactor node just after a pulse, and passed at half the step.
+    variable steps
+    set planned $steps
     set before [bench::cpu_seconds]
-    set log [bench::ngspice $deck]
+    foreach attempt {1 2} {
+        bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
+            $image $band $coarse $fine $inject $ref_delay $stop]
+        set failed [catch {bench::ngspice $deck} log options]
+        set steps $planned
+        if {!$failed} break
+        if {$attempt == 2 || ![string match -nocase "*timestep too small*" $log]} {
+            return -options $options $log
+        }
+        puts stderr "loop: $name stopped on a collapsed step, run again at half the step"
+        set steps [expr {2 * $planned}]
+    }
     set cpu [expr {[bench::cpu_seconds] - $before}]
     track_cosim::check $log $fine $coarse
 

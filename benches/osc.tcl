@@ -508,7 +508,15 @@ proc osc::main {} {
     # fine step by a straight-line fit around each target
     set runs {}
     set fit_codes [dict create]
+    set reached {}
     foreach {label target} $targets {
+        # A target outside the range already fails range_low or range_high,
+        # so its codes and step are left out and the range figures stand.
+        if {$target < $fmin || $target > $fmax} {
+            puts stderr "osc: [expr {$target / 1e9}] GHz lies outside the tuning range, so no codes or fine step are given for it"
+            continue
+        }
+        lappend reached $label $target
         lassign [osc::locate $low $high $target] coarse fine
         set codes {}
         set points {}
@@ -525,7 +533,7 @@ proc osc::main {} {
     }
     set fit_results [osc::run $runs]
     set fits {}
-    foreach {label target} $targets {
+    foreach {label target} $reached {
         lassign [dict get $fit_codes $label] coarse codes
         set freqs {}
         set powers {}
@@ -558,7 +566,7 @@ proc osc::main {} {
     bench::figure fmin_ghz [expr {$fmin / 1e9}]
     bench::figure fmax_ghz [expr {$fmax / 1e9}]
     bench::figure overlap_min $overlap
-    foreach {label target} $targets {
+    foreach {label target} $reached {
         lassign [dict get $fits $label] coarse code_f step power
         bench::figure code_c_$label $coarse
         bench::figure code_f_$label $code_f
