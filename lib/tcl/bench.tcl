@@ -114,7 +114,9 @@ proc bench::ngspice {deck {may_fail {}}} {
     set text [read $handle]
     close $handle
     if {$status} {
-        error "bench: ngspice failed on $deck: $message (log $log)"
+        set cause ""
+        regexp -line -nocase {^.*(timestep too small|error).*$} $text cause
+        error "bench: ngspice failed on $deck: $message: '[string trim $cause]' (log $log)"
     }
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name]
