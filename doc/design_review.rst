@@ -42,9 +42,10 @@ The table lists the faults of the first review.
      - bb_sampler has a second sense-amplifier flip-flop on stage 2
        (bb_pol), and the tracker uses bb_early XOR bb_pol as its sign.
      - Built: bb_sampler, rtl/bb_track.sv and its testbench (both bb_pol
-       values); the loop bench starts 120 degrees off, at the second lock
-       point. The ring bench's two zeros and the ten-cycle runs at each
-       crossing are not built yet (pending).
+       values). The loop bench starts about 128 degrees off and locks at
+       the second lock point at tt and ss_hot. The ring bench's two zeros
+       and the ten-cycle runs at each crossing are not built yet
+       (pending).
    * - DR-3
      - The spur budget left out the sampler offset, the held code's second
        step and the pulse feedthrough, giving -28.2 dBc at ss_hot.
@@ -59,15 +60,21 @@ The table lists the faults of the first review.
        with it the sampler's null, by the whole offset budget.
      - high
      - Fixed pulse width, with bb_clk taken from the pulse centre through a
-       replica path.
-     - Built in pulse_gen. The one-pulse check at ss_hot and ff_cold belongs
-       to the ring bench, not built yet (pending).
+       replica path. Sampling the shorted stage itself proved wrong (it
+       reads "fast" at zero offset), so the injection is dropped on one
+       reference cycle in 16 and only that cycle's decision is used.
+     - Built in pulse_gen and rtl/bb_track.sv. Scratch runs put the
+       dropped-cycle null within 0.8 ps (tt), 1.5 ps (ss_hot, a miss,
+       pending) and 0.9 ps (ff_cold) of the zero-correction phase. The
+       ring bench that repeats this in CI is not built yet (pending).
    * - DR-5
      - The range had no margin at either end, so at ss_hot the held F - 1
        of the spur row did not exist and doubled wire load lost 6.0 GHz.
      - high
      - Every corner reaches 6.3 GHz and 2.85 GHz at the chosen bias band,
-       with a 2-bit bias band chosen once at start-up.
+       with a 2-bit bias band chosen once at start-up. The spread between
+       ss_hot and ff_cold proved to be 1.9 times, so the bands lie 15 to
+       23% apart, not within +-15%.
      - osc bench at three corners (built). The wire study and the crossing
        runs are not built yet (pending).
    * - DR-6
@@ -90,8 +97,8 @@ The table lists the faults of the first review.
      - high
      - Budgets rewritten to 33 CPU minutes per corner; the first loop on
        transistors measures the cost of one ring cycle.
-     - loop bench prints cpu_s_per_ring_cycle (built); CPU per bench is in
-       the README.
+     - loop bench prints cpu_s_per_ring_cycle (built, 1.8 CPU s at tt);
+       CPU per bench and corner is in the README.
    * - DR-9
      - With the ring side of the output switch selected and the ring
        stopped, the reference never reaches the tile; a reset at a random
@@ -114,8 +121,10 @@ The table lists the faults of the first review.
      - medium
      - Coarse banks built from identical unit cells, so every C step adds
        the same unit.
-     - Built in cap_coarse; osc bench overlap per band. Model drift rows not
-       built yet (pending).
+     - Built in cap_coarse (bit k switches 2^k identical units; no
+       decoder, to keep device count low); osc bench overlap over every
+       band and the fault coarse_msb_weight. Model drift rows not built
+       yet (pending).
 
 2. Second review
 ----------------

@@ -17,7 +17,39 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (no layout is extracted). No figure comes from the model, which is not built yet. The osc figures and the loop figures at tt and ss_hot were printed by the sign-off run of CI (`signoff run signoff/tileclock.toml`, benches osc and loop). The loop figures at ff_cold come from `signoff sim signoff/tileclock.toml loop --corner ff_cold` on the same netlists, run before the final CI run. The table lists the figures with the specification's limit and the plan's budget.
+
+| Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench |
+|--------|-------|--------|----|--------|---------|-------|
+| lowest frequency, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.680 | 2.820 | 2.560 | osc |
+| highest frequency, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 7.341 | 6.314 | 8.907 | osc |
+| least band overlap, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.424 | 0.353 | osc |
+| fmin with the band at a selection boundary (GHz) | 3.0 or less (own row) | 2.85 or less | 2.837 | 2.985 | 2.742 | osc |
+| fmax with the band at a selection boundary (GHz) | 6.0 or more (own row) | 6.3 or more | 6.499 | **5.777** | 7.787 | osc |
+| fine step at 6.0 GHz (MHz) | none (ring bench row pending) | 2.0 or less | 1.620 | 1.415 | 1.804 | osc |
+| fine step at 3.0 GHz (MHz) | | | 0.405 | 0.351 | 0.456 | osc |
+| codes C / F at 6.0 GHz | | | 5 / 111 | 1 / 103 | 8 / 131 | osc |
+| codes C / F at 3.0 GHz | | | 38 / 89 | 41 / 66 | 36 / 116 | osc |
+| bias band, middle-code frequency (GHz) | | 3.8 target | 2, 3.884 | 0, 3.861 | 3, 3.927 | osc |
+| capacitive range fmax / fmin | | about 2.6 | 2.74 | 2.24 | 3.48 | osc |
+| locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop |
+| settle_ns | | | 8.0 | 8.0 | 8.0 | loop |
+| settled phase error (degrees, second lock point) | | | -167.0 | -160.5 | -165.3 | loop |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.990 | 0.917 | 1.160 | loop |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.99 | 1.76 | 3.94 | loop |
+
+A bold figure misses its limit and stands in signoff/pending. At ss_hot the fastest band is already selected, so the range at a selection boundary cannot reach 6.0 GHz with a capacitive range of 2.24 (doc/notes/band_range_tradeoff.md). The fine step at 6.0 GHz meets its 2.0 MHz budget at every corner. The loop settles within two reference cycles of a start about 128 degrees off and locks at the second lock point at every corner. At ff_cold its closed-loop run stops on a collapsed time step at 10.16 ns and is run again at half the step, which doubles its cost there (doc/notes/loop_cosim_start.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+
+### 2.1 Run time
+
+The table lists the CPU time of each bench at each corner against the plan's budget of 33 CPU minutes per corner for all benches (3 for osc and 6 for loop). osc and loop at tt and ss_hot were timed in the CI run, loop at ff_cold in its own run.
+
+| Bench | tt | ss_hot | ff_cold | Plan |
+|-------|----|--------|---------|------|
+| osc (CPU min) | 8.8 | 7.8 | 10.3 | 3 |
+| loop (CPU min, search + run before the first pulse + closed loop) | 12.6 | 12.2 | 24.7 | 6 |
+
+The whole CI run took 20 minutes on 8 cores (84 CPU minutes) before the rerun at half the step was added at ff_cold, with the sign-off running benches and corners in parallel. The planted fault reruns osc at every corner. On a two-core machine the same run needs about 45 to 60 minutes of wall time, inside CI's two hours but over its 30-minute aim.
 
 ## 3 Getting started
 

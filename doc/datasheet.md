@@ -35,7 +35,7 @@ The parents ring_osc (three stages with their six coarse and six fine banks) and
 
 ## 3 Start-up and band selection
 
-The bias band is chosen once at start-up, with injection off. The band whose free-running frequency at the middle code (C = 23, F = 95) lies closest to 3.8 GHz is selected and held until the next start-up. Frequency goes as 1/C, so the middle code gives the harmonic middle of the tuning range. For a capacitive range of 2.6, 3.8 GHz at the middle code centres the 2.85 GHz and 6.3 GHz range budgets. The oscillator testbench applies the same rule and also reports the range with the selected band at either selection boundary (5% above or below 3.8 GHz).
+The bias band is chosen once at start-up, with injection off. The header of bias_pd has a main segment and three more segments, and a higher band switches segments off and runs slower. Adjacent bands lie 15 to 23% apart, which spans the process, supply and temperature spread of about 1.9 times between the slow-hot and fast-cold corners. The band whose free-running frequency at the middle code (C = 23, F = 95) lies closest to 3.8 GHz is selected and held until the next start-up. Frequency goes as 1/C, so the middle code gives the harmonic middle of the tuning range. For a capacitive range of 2.6, 3.8 GHz at the middle code centres the 2.85 GHz and 6.3 GHz range budgets. The oscillator testbench applies the same rule and also reports the range with the selected band at either selection boundary (5% above or below 3.8 GHz).
 
 The start-up sequencer, coarse band search, lock detector, code table and register block are not built yet. Their rules are given here so that the logic and its bench follow them.
 
@@ -47,4 +47,13 @@ The start-up sequencer, coarse band search, lock detector, code table and regist
 
 ## 4 Tracking
 
-The tracking filter (rtl/bb_track.sv) takes bb_early and bb_pol through two-flop synchronisers, adds +1 or -1 per reference cycle to an accumulator, and steps F by one when the accumulator passes its threshold. The threshold holds the loop's bandwidth under 1 MHz. F is clamped at 0 and 189, and a status bit reports a code at a rail. Coarse rollover is not built yet.
+The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. F is clamped at 0 and 189, and a status bit reports a code at a rail. Coarse rollover is not built yet.
+
+The table lists the tracking parameters.
+
+| Parameter   | Value | Reason |
+|-------------|-------|--------|
+| DROP_PERIOD | 16    | a dropped cycle lets the ring run 2N cycles unpulled, about 2.7 ps of drift at 6 GHz, against about 18 ps of correction per pulse |
+| THRESHOLD   | 4     | 16 x 4 = 64 reference cycles per step, bandwidth about 0.8 MHz |
+| FINE_RESET  | 95    | middle of the fine range |
+| COARSE_RESET| 23    | middle of the coarse range |
