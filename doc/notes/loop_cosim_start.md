@@ -1,5 +1,5 @@
-# Loop start at ff_cold stops at 34 ps
+# Loop at ff_cold stopped on a collapsed step
 
-At ff_cold the loop bench stopped on "Timestep too small" at 34 ps, during the start from uic, in both of its sign-off runs: once in the closed loop and once in the run before the first pulse. The failed closed-loop deck, rerun five times outside the sign-off command with the same image and models, passed that point every time. The accepted time points of the failed run and of a passing rerun differ from the second point on (0.105 ps against 0.054 ps), while the deck and the log up to the abort are identical. The most likely cause is the time at which the Icarus side of d_cosim delivers its first outputs, which is not fixed from run to run. That time decides when the DAC bridges first move the kit cells on the code lines and on inj_en.
+At ff_cold the loop bench stopped on "Timestep too small" in its sign-off runs, first at 34 ps during the start from uic (in the closed loop once and in the run before the first pulse once), and later, with the start fixed, at 10.16 ns in the closed loop. The run before the first pulse has no d_cosim in it and failed in the same way, and the 10.16 ns stop repeated exactly on every rerun of the saved deck, so the cause is the step control, not the start of the cosimulation as first suspected. At 10.16 ns ngspice warned of a singular matrix at the internal drain node of a coarse varactor, just after a pulse.
 
-This is open. A start that does not depend on the first d_cosim outputs (for example every kit cell input held by .ic at its level, or the logic held off the analog nets until the ring has started) has not been tried.
+Two changes fixed both. The logic supply source carries breakpoints every half step over the first 200 ps, which holds the step down at the kicked start only. A run that stops on a collapsed step is run once more at half the step. The saved ff_cold deck passed 10.16 ns at half the step, and the bench then locked at ff_cold (signoff sim, loop, ff_cold: locked 1, settle 8.0 ns, 1.16 mW). The rerun doubles the closed loop's cost at ff_cold, to about 22 CPU minutes.
