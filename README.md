@@ -17,7 +17,7 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below comes from the transistor schematic (no layout is extracted). No figure comes from the model, which is not built yet. The osc figures and the loop figures at tt and ss_hot were printed by the sign-off run of CI (`signoff run signoff/tileclock.toml`, benches osc and loop). The loop figures at ff_cold come from `signoff sim signoff/tileclock.toml loop --corner ff_cold` on the same netlists, run before the final CI run. The table lists the figures with the specification's limit and the plan's budget.
+Every figure below comes from the transistor schematic (no layout is extracted). No figure comes from the model, which is not built yet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc and loop). The table lists the figures with the specification's limit and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench |
 |--------|-------|--------|----|--------|---------|-------|
@@ -36,20 +36,20 @@ Every figure below comes from the transistor schematic (no layout is extracted).
 | settle_ns | | | 8.0 | 8.0 | 8.0 | loop |
 | settled phase error (degrees, second lock point) | | | -167.0 | -160.5 | -165.3 | loop |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.990 | 0.917 | 1.160 | loop |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.99 | 1.76 | 3.94 | loop |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.58 | 1.52 | 3.20 | loop |
 
 A bold figure misses its limit and stands in signoff/pending. At ss_hot the fastest band is already selected, so the range at a selection boundary cannot reach 6.0 GHz with a capacitive range of 2.24 (doc/notes/band_range_tradeoff.md). The fine step at 6.0 GHz meets its 2.0 MHz budget at every corner. The loop settles within two reference cycles of a start about 128 degrees off and locks at the second lock point at every corner. At ff_cold its closed-loop run stops on a collapsed time step at 10.16 ns and is run again at half the step, which doubles its cost there (doc/notes/loop_cosim_start.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 ### 2.1 Run time
 
-The table lists the CPU time of each bench at each corner against the plan's budget of 33 CPU minutes per corner for all benches (3 for osc and 6 for loop). osc and loop at tt and ss_hot were timed in the CI run, loop at ff_cold in its own run.
+The table lists the CPU time of each bench at each corner in the same CI run, against the plan's budget of 33 CPU minutes per corner for all benches (3 for osc and 6 for loop).
 
 | Bench | tt | ss_hot | ff_cold | Plan |
 |-------|----|--------|---------|------|
-| osc (CPU min) | 8.8 | 7.8 | 10.3 | 3 |
-| loop (CPU min, search + run before the first pulse + closed loop) | 12.6 | 12.2 | 24.7 | 6 |
+| osc (CPU min) | 6.6 | 5.9 | 7.7 | 3 |
+| loop (CPU min, search + run before the first pulse + closed loop) | 10.3 | 10.4 | 19.8 | 6 |
 
-The whole CI run took 20 minutes on 8 cores (84 CPU minutes) before the rerun at half the step was added at ff_cold, with the sign-off running benches and corners in parallel. The planted fault reruns osc at every corner. On a two-core machine the same run needs about 45 to 60 minutes of wall time, inside CI's two hours but over its 30-minute aim.
+The whole CI run took 25 minutes on 8 cores (82 CPU minutes), with the sign-off running benches and corners in parallel. The spec check took 20.5 minutes, bounded by the loop at ff_cold, and the planted fault's reruns of osc at every corner took 4.5 minutes. On a two-core machine the same run needs about 45 to 60 minutes of wall time, inside CI's two hours but over its 30-minute aim. Both benches exceed the plan's per-bench figures, while the three corners together stay under the plan's 99 CPU minutes for the analog benches.
 
 ## 3 Getting started
 
