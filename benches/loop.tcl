@@ -148,6 +148,16 @@ proc loop::deck {title image band coarse fine inject ref_delay stop} {
         }
         append text ".include $parent\n"
     }
+    # start-up breakpoints
+    # From the kicked start at ff_cold the first steps ran past the fast
+    # edges of the start and stopped on "timestep too small" near 34 ps. The
+    # logic supply therefore carries breakpoints every half step over the
+    # first 200 ps, which holds the step down there and nowhere else.
+    set points {}
+    for {set index 0} {$index * $step / 2 <= 200e-12} {incr index} {
+        lappend points [format %.6g [expr {$index * $step / 2}]] "{vdd}"
+    }
+
     append text [format {
 * ==============================================================================
 * Supplies
@@ -158,7 +168,7 @@ proc loop::deck {title image band coarse fine inject ref_delay stop} {
 Vgnd     vss       0   0
 Vcore    vdd       vss {vdd}
 Vout     vdd_out   vss {vdd}
-Vlogic   vdd_logic vss {vdd}
+Vlogic   vdd_logic vss pwl(%s)
 
 * ==============================================================================
 * Reference
@@ -196,7 +206,7 @@ Xhold_lo vss vdd_logic vss       hold_lo HB1xp67_ASAP7_75t_R
 * Logic reset
 * ==============================================================================
 Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
-} $ref_delay [expr {$period / 2 - 25e-12}] $period [join $controls] \
+} [join $points] $ref_delay [expr {$period / 2 - 25e-12}] $period [join $controls] \
         $band $rst_release [expr {$rst_release + 25e-12}]]
 
     # The injection enable comes from the logic in the closed loop. The run
@@ -226,20 +236,6 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
     }
     append text "\n.ic [join $ic]\n"
 
-    # start-up breakpoints
-    # From the kicked start at ff_cold the first steps ran past the fast
-    # edges of the start and stopped on "timestep too small" near 34 ps. The
-    # logic supply therefore carries breakpoints every half step over the
-    # first 200 ps, which holds the step down there and nowhere else.
-    set points {}
-    for {set index 0} {$index * $step / 2 <= 200e-12} {incr index} {
-        lappend points [format %.6g [expr {$index * $step / 2}]] "{vdd}"
-    }
-    set plain "Vlogic   vdd_logic vss {vdd}\n"
-    if {[string first $plain $text] < 0} {
-        error "loop: logic supply line not found for its breakpoints"
-    }
-    set text [string map [list $plain "Vlogic   vdd_logic vss pwl([join $points])\n"] $text]
 
     # analysis
     append text [format {
