@@ -2,18 +2,38 @@
 * bb_sampler.sp    bang-bang samplers on ring stages 0 and 2
 * ------------------------------------------------------------------------------
 * Each sampler is a track-and-hold followed by a PMOS-input StrongARM stage
-* and a NOR latch. The hold switches open on the falling edge of clk_b, which
-* sets the sampling instant within a few picoseconds of the bb_clk edge, and
-* they keep the StrongARM kickback off the ring. The StrongARM fires one gate
-* later on clk_late, so it always sees a held input.
+* and a NOR latch. The hold switches track the ring all through the
+* reference cycle except for a window of about 50 ps (tt) that opens on the
+* rising bb_clk edge, because a load that follows bb_clk moves the ring
+* period between the two halves of the reference cycle. clk_b, the NAND of
+* bb_clk and a delayed copy, opens the switches at the instant the former
+* inverter did. The StrongARM fires two gates later on clk_late, decides on
+* the held input and resets two gates after the window closes, and the NOR
+* latch holds the decision for the rest of the cycle.
 
 .subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss
 
 * ==============================================================================
 * Clocks
 * ==============================================================================
-Npck clk_b    bb_clk vdd vdd pmos_lvt l=20n nfin=4      $ drives four hold switches
-Nnck clk_b    bb_clk vss vss nmos_lvt l=20n nfin=4
+* window delay
+Npd1 late1  bb_clk vdd vdd pmos_lvt l=40n nfin=1     $ long channel for delay, light load on bb_clk
+Nnd1 late1  bb_clk vss vss nmos_lvt l=40n nfin=1
+Npd2 late2  late1  vdd vdd pmos_lvt l=40n nfin=1
+Nnd2 late2  late1  vss vss nmos_lvt l=40n nfin=1
+Npd3 late3  late2  vdd vdd pmos_lvt l=40n nfin=1
+Nnd3 late3  late2  vss vss nmos_lvt l=40n nfin=1
+Npd4 late4  late3  vdd vdd pmos_lvt l=40n nfin=1
+Nnd4 late4  late3  vss vss nmos_lvt l=40n nfin=1
+Npd5 late_b late4  vdd vdd pmos_lvt l=40n nfin=1     $ five stages let the StrongARM resolve 1 mV
+Nnd5 late_b late4  vss vss nmos_lvt l=40n nfin=1
+
+* hold gate, clk_b = bb_clk nand late_b
+Npck clk_b    bb_clk vdd   vdd pmos_lvt l=20n nfin=1 $ keeper only, Npcw lifts clk_b first
+Npcw clk_b    late_b vdd   vdd pmos_lvt l=20n nfin=2 $ closes the window, timing not critical
+Nnck clk_b    bb_clk stack vss nmos_lvt l=20n nfin=5 $ sampling edge on top, opens the switches as the former inverter did
+Nncw stack    late_b vss   vss nmos_lvt l=20n nfin=8  $ on and discharged before each edge
+
 Npcd clk_mid  clk_b  vdd vdd pmos_lvt l=20n nfin=2
 Nncd clk_mid  clk_b  vss vss nmos_lvt l=20n nfin=2
 Npcl clk_late clk_mid vdd vdd pmos_lvt l=20n nfin=4     $ drives two tails and eight resets
@@ -25,7 +45,7 @@ Nncl clk_late clk_mid vss vss nmos_lvt l=20n nfin=4
 Nh0p h0p   clk_b   ring0_p vss nmos_slvt l=20n nfin=4  $ hold switch, about 2 ps of tracking lag
 Nh0n h0n   clk_b   ring0_n vss nmos_slvt l=20n nfin=4
 
-Nt0  tail0 clk_late vdd   vdd pmos_lvt l=20n nfin=4    $ tail, twice the pair
+Nt0  tail0 clk_late vdd   vdd pmos_lvt l=20n nfin=8    $ tail, four times the pair to decide inside the window
 Ni0p x0p   h0p     tail0 vdd pmos_lvt l=20n nfin=2     $ small hold capacitance
 Ni0n x0n   h0n     tail0 vdd pmos_lvt l=20n nfin=2
 Nc0p o0p   o0n     x0p   vdd pmos_lvt l=20n nfin=2     $ regeneration
@@ -53,7 +73,7 @@ Nq0h bb_early early_b    vss vss nmos_lvt l=20n nfin=1
 Nh2p h2p   clk_b   ring2_p vss nmos_slvt l=20n nfin=4  $ same as stage 0
 Nh2n h2n   clk_b   ring2_n vss nmos_slvt l=20n nfin=4
 
-Nt2  tail2 clk_late vdd   vdd pmos_lvt l=20n nfin=4
+Nt2  tail2 clk_late vdd   vdd pmos_lvt l=20n nfin=8
 Ni2p x2p   h2p     tail2 vdd pmos_lvt l=20n nfin=2
 Ni2n x2n   h2n     tail2 vdd pmos_lvt l=20n nfin=2
 Nc2p o2p   o2n     x2p   vdd pmos_lvt l=20n nfin=2
@@ -78,7 +98,13 @@ Nq2h bb_pol   pol_b      vss vss nmos_lvt l=20n nfin=1
 * ==============================================================================
 * Wire load
 * ==============================================================================
+Clate1    late1    vss {cwire}
+Clate2    late2    vss {cwire}
+Clate3    late3    vss {cwire}
+Clate4    late4    vss {cwire}
+Clate_b   late_b   vss {cwire}
 Cclk_b    clk_b    vss {cwire}
+Cstack    stack    vss {cwire}
 Cclk_mid  clk_mid  vss {cwire}
 Cclk_late clk_late vss {cwire}
 Ch0p      h0p      vss {cwire}
