@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib tcl bench.tcl]
+source [file join $root lib tcl split.tcl]
 
 namespace eval osc {
     variable root $::root
@@ -400,6 +401,116 @@ proc osc::guess {coarse fine t_fast t_slow} {
 }
 
 # ==============================================================================
+# Period split
+# ==============================================================================
+# One transient of the ring at the 6.0 GHz codes with the reference running
+# through ref_buf and pulse_gen, injection held off and the samplers on
+# bb_clk. The first reference cycle is dropped while pulse_gen and the
+# ring settle from the kicked start.
+
+namespace eval osc {
+    variable split_period   4e-9
+    variable split_start    0.5e-9
+    variable split_settle   1
+    variable split_cycles   1
+}
+
+proc osc::split_deck {band coarse fine {scale 1}} {
+    variable split_period
+    variable split_start
+    variable split_settle
+    variable split_cycles
+    variable steps_per_cycle
+    set vdd [dict get [bench::corner] vdd]
+
+    # reference path and sampler clock in place of the idle loads
+    set text [osc::netlist]
+    foreach {pattern line} {
+        {Xinj\s[^\n]*inj_switch\n}
+        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n"
+        {Xbb\s[^\n]*bb_sampler\n}
+        "Xbb    bb_clk p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
+    } {
+        if {[regsub -- $pattern $text $line text] != 1} {
+            error "osc: the oscillator netlist has no single line matching $pattern"
+        }
+    }
+
+    set stop [expr {$split_start + ($split_settle + $split_cycles + 0.1) * $split_period}]
+    append text [format {
+* reference through the kit buffer, injection held off
+Vref    ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)
+Rref    ref_src   ref_drive {50*res_scale}
+Xrefdrv vss vdd ref_drive ref_in BUFx4_ASAP7_75t_R
+Xref    ref_in refclk refclk_b vdd vss ref_buf
+Xpulse  refclk inj_en inj_p inj_n bb_clk vdd vss pulse_gen
+Xinj_en vss vdd vss inj_en HB1xp67_ASAP7_75t_R
+} $split_start [expr {$split_period / 2 - 25e-12}] $split_period]
+
+    append text "\n* codes\n"
+    foreach {pin level} [osc::code_levels $band $coarse $fine] {
+        append text [format "Vset_%s %s vss %s\n" $pin $pin [expr {$level ? $vdd : 0}]]
+    }
+
+    set step [expr {$scale / (6.0e9 * $steps_per_cycle)}]
+    append text "\n.control\n"
+    append text "save v(p0) v(n0) v(refclk)\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
+    append text "let ring = v(p0) - v(n0)\n"
+    append text "wrdata split.txt ring v(refclk)\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Runs the split transient and returns the dict of split::halves.
+proc osc::split {band coarse fine} {
+    variable split_period
+    variable split_start
+    variable split_settle
+    variable split_cycles
+    set corner [bench::corner]
+    set vdd [dict get $corner vdd]
+    set folder [file join [dict get $corner dir] osc split]
+    file delete -force [file join $folder split.txt]
+
+    # A run that stops on "timestep too small" is run again with a smaller
+    # step, twice at most. At ff_cold the full step stopped at the first
+    # falling reference edge, and 0.75 of it ran through.
+    set deck [file join $folder split.sp]
+    foreach scale {1 0.75 0.5} {
+        bench::write $deck [osc::split_deck $band $coarse $fine $scale]
+        if {![catch {bench::ngspice $deck} message]} break
+        if {$scale == 0.5 || ![regexp -nocase {timestep too small} $message]} {
+            error $message
+        }
+        puts stderr "osc: split stopped on timestep too small at step scale $scale, run again with a smaller step"
+    }
+    lassign [bench::wrdata [file join $folder split.txt]] time ring - refclk
+
+    # Whole cycles after the settling ones. Ring crossings are kept from a
+    # few ring cycles earlier, because the phase at the first reference
+    # edge needs two crossings before it.
+    set from [expr {$split_start + $split_settle * $split_period}]
+    set keep {}
+    foreach list [list \
+        [bench::crossings $time $ring 0.0 rise] \
+        [bench::crossings $time $refclk [expr {$vdd / 2}] rise] \
+        [bench::crossings $time $refclk [expr {$vdd / 2}] fall]] \
+        after [list [expr {$from - $split_period / 8}] $from $from] {
+        set later {}
+        foreach edge $list {
+            if {$edge >= $after} { lappend later $edge }
+        }
+        lappend keep $later
+    }
+    set result [split::halves {*}$keep]
+    if {[dict get $result cycles] != $split_cycles} {
+        error "osc: the split run measured [dict get $result cycles] reference cycles, not $split_cycles"
+    }
+    return $result
+}
+
+# ==============================================================================
 # Sequence
 # ==============================================================================
 
@@ -550,6 +661,15 @@ proc osc::main {} {
             [lindex $powers [expr {[llength $powers] / 2}]]]
     }
 
+    # period split at the 6.0 GHz codes
+    set halves {}
+    if {[dict exists $fits 6g]} {
+        set split_start [bench::cpu_children]
+        lassign [dict get $fits 6g] coarse code_f
+        set halves [osc::split $band $coarse $code_f]
+        set split_cpu [expr {[bench::cpu_children] - $split_start}]
+    }
+
     # Edge of selection: the corner that moves the chosen band half a band
     # step off 3.8 GHz, taken as the geometric step to its neighbours.
     set up [expr {$band > 0 ? [dict get $mids [expr {$band - 1}]] / $f_mid : [dict get $mids $band] / [dict get $mids [expr {$band + 1}]]}]
@@ -576,6 +696,13 @@ proc osc::main {} {
     bench::figure fmin_edge_ghz [expr {$fmin_edge / 1e9}]
     bench::figure fmax_edge_ghz [expr {$fmax_edge / 1e9}]
     bench::figure history_ppm [expr {$history * 1e6}]
+    if {[llength $halves]} {
+        bench::figure period_split_pct [dict get $halves split_pct]
+        bench::figure period_split_signed_pct [dict get $halves split_signed_pct]
+        bench::figure period_high_ps [expr {[dict get $halves period_high] * 1e12}]
+        bench::figure period_low_ps [expr {[dict get $halves period_low] * 1e12}]
+        bench::figure split_cpu_s $split_cpu
+    }
     bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
