@@ -421,6 +421,7 @@ proc osc::split_deck {band coarse fine {scale 1}} {
     variable split_settle
     variable split_cycles
     variable steps_per_cycle
+    variable targets
     set vdd [dict get [bench::corner] vdd]
 
     # reference path and sampler clock in place of the idle loads
@@ -452,7 +453,7 @@ Xinj_en vss vdd vss inj_en HB1xp67_ASAP7_75t_R
         append text [format "Vset_%s %s vss %s\n" $pin $pin [expr {$level ? $vdd : 0}]]
     }
 
-    set step [expr {$scale / (6.0e9 * $steps_per_cycle)}]
+    set step [expr {$scale / ([dict get $targets 6g] * $steps_per_cycle)}]
     append text "\n.control\n"
     append text "save v(p0) v(n0) v(refclk)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
@@ -474,8 +475,8 @@ proc osc::split {band coarse fine} {
     file delete -force [file join $folder split.txt]
 
     # A run that stops on "timestep too small" is run again with a smaller
-    # step, twice at most. At ff_cold the full step stopped at the first
-    # falling reference edge, and 0.75 of it ran through.
+    # step, twice at most. At ss_hot and ff_cold the full step stopped at
+    # the first falling reference edge, and 0.75 of it ran through.
     set deck [file join $folder split.sp]
     foreach scale {1 0.75 0.5} {
         bench::write $deck [osc::split_deck $band $coarse $fine $scale]
@@ -664,10 +665,10 @@ proc osc::main {} {
     # period split at the 6.0 GHz codes
     set halves {}
     if {[dict exists $fits 6g]} {
-        set split_start [bench::cpu_children]
+        set split_cpu [bench::cpu_children]
         lassign [dict get $fits 6g] coarse code_f
         set halves [osc::split $band $coarse $code_f]
-        set split_cpu [expr {[bench::cpu_children] - $split_start}]
+        set split_cpu [expr {[bench::cpu_children] - $split_cpu}]
     }
 
     # Edge of selection: the corner that moves the chosen band half a band
