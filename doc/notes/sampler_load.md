@@ -11,12 +11,12 @@ review, LR-1).
 The split was measured with the period split run of the oscillator bench
 (osc::split, with the ring and its loads, the reference through BUFx4,
 ref_buf and pulse_gen, inj_en held low, one settling and one measured
-reference cycle), on the schematic, at the datasheet's 6.0 GHz codes of each corner
-(tt band 2, C = 5, F = 111; ss_hot band 0, C = 1, F = 103; ff_cold band 3,
-C = 8, F = 131). The run was driven outside signoff with the corner's
-SIGNOFF_* settings. Table 1 lists the mean ring period in each half of the
-reference cycle, with a negative split meaning that the high half is the
-faster one.
+reference cycle), on the schematic, at the datasheet's 6.0 GHz codes of
+each corner (tt band 2, C = 5, F = 111; ss_hot band 0, C = 1, F = 103;
+ff_cold band 3, C = 8, F = 131). The run was driven outside signoff with
+the corner's SIGNOFF_* settings. Table 1 lists the mean ring period in each
+half of the reference cycle, with a negative split meaning that the high
+half is the faster one.
 
 Table 1. Ring period in the two halves of the reference cycle (schematic,
 osc::split).
@@ -40,8 +40,6 @@ the new sampler (signoff sim, two decks at a time) found the same codes and
 gave period_split_pct = 0.0175, with 46 CPU seconds in the split run and
 539 in the bench.
 
-## Fix
-
 The hold switches now track the ring through the whole reference cycle
 except for a short window that opens on the rising bb_clk edge. The switch
 gate clk_b is the NAND of bb_clk and a copy delayed by five long-channel
@@ -53,8 +51,11 @@ still sees the lighter load while the window is open, which leaves the
 residual split of Table 1, roughly the old split scaled by the window over
 half a reference cycle.
 
-Table 2 lists the window and the StrongARM evaluation time, and the shift of the switch gate's falling edge against the former inverter at three levels of clk_b, negative where the new edge comes first (scratch deck of BUFx4, ref_buf, pulse_gen and both
-samplers, old and new, on the same reference).
+Table 2 lists the window and the StrongARM evaluation time, and the shift
+of the switch gate's falling edge against the former inverter at three
+levels of clk_b, negative where the new edge comes first (scratch deck of
+BUFx4, ref_buf, pulse_gen and both samplers, old and new, on the same
+reference).
 
 Table 2. Window and sampling edge (schematic, scratch deck).
 
@@ -65,18 +66,21 @@ Table 2. Window and sampling edge (schematic, scratch deck).
 | ff_cold | 36 ps  | 38 ps      | -0.04 / +0.03 / +0.10 ps   |
 
 The NMOS stack of the NAND (five fins on bb_clk, eight on the delayed
-input) was sized to bring the edge back onto the former one. At tt and 0.4
-V a stack of six and twelve fins had opened the switches 0.6 ps early, and
-one of four and eight 0.3 ps late. The sampling instant therefore moves by
+input) was sized to bring the edge back onto the former one. At tt and
+0.4 V a stack of six and twelve fins had opened the switches 0.6 ps
+early, and one of four and eight 0.3 ps late. The sampling instant therefore moves by
 0.2 ps or less, and the sampler null of the note "Sampler clock placed at
 the pulse centre" is expected to stand. The null itself was not measured
 again.
 
-In the same deck, held inputs of 1 mV at a common level of 0.25 V, with the
-sign changed between reference cycles and opposite at the two stages, gave
-the right bb_early and bb_pol at every edge at the three corners, and both
-outputs held their levels to the end of each cycle. An earlier window of 33
-ps at tt missed 0.5 mV.
+In the same deck, held differential inputs of 1 mV and 0.5 mV at a common
+level of 0.25 V, with the sign changed between reference cycles and
+opposite at the two stages, gave the right bb_early and bb_pol at every
+edge at the three corners, and both outputs held their levels to the end of
+each cycle. The ring crosses at 0.23 V (ff_cold) to 0.28 V (ss_hot), and
+ss_hot was also run at 0.28 V with the same result. At a common level of
+0.35 V the new sampler missed 0.5 mV at tt and ss_hot and kept its previous
+decision, and an earlier window of 33 ps at tt missed 0.5 mV at 0.25 V.
 
 The ring's mean period over the reference cycle now equals its period with
 the samplers tracking, which is the load under which the oscillator bench
