@@ -66,11 +66,11 @@ Table 2. Window and sampling edge (schematic, scratch deck).
 | ff_cold | 36 ps  | 38 ps      | -0.04 / +0.03 / +0.10 ps   |
 
 The NMOS stack of the NAND (five fins on bb_clk, eight on the delayed
-input) was sized to bring the edge back onto the former one. At tt and 0.4
-V a stack of six and twelve fins had opened the switches 0.6 ps early, and
-one of four and eight 0.3 ps late. The sampling instant therefore moves by
-0.2 ps or less, and the sampler null of the note "Sampler clock placed at
-the pulse centre" is expected to stand. The null itself was not measured
+input) was sized to bring the edge back onto the former one. At tt and
+0.4 V a stack of six and twelve fins had opened the switches 0.6 ps early,
+and one of four and eight 0.3 ps late. The sampling instant therefore moves
+by 0.2 ps or less, and the sampler null of the note "Sampler clock placed
+at the pulse centre" is expected to stand. The null itself was not measured
 again.
 
 In the same deck, held differential inputs of 1 mV and 0.5 mV at a common
