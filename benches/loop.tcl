@@ -32,7 +32,7 @@ namespace eval loop {
 
     # logic
     variable rst_release 1.0e-9
-    variable driver      INVx1_ASAP7_75t_R
+    variable driver      INVx2_ASAP7_75t_R
 
     # parents, included after the leaf cells of $SIGNOFF_NETLIST
     variable parents [list \
@@ -226,8 +226,8 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
     }
     append text "\n[string map [list $stock $image] $fragment]"
 
-    # Code lines and inj_en start at their levels, because a kit cell takes
-    # nanoseconds to charge a decoupled code line.
+    # Code lines and inj_en start at their levels, so the ring runs at its
+    # preset codes from the kicked start instead of gliding in from 0 V.
     set levels [code_levels $coarse $fine]
     lappend levels $inj_net 1
     set ic {}
@@ -364,11 +364,11 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
 # Free-running ring
 # ==============================================================================
 # The code search runs the ring with its header and the first gate of every
-# block that hangs on it, each block idle, and the codes as rail levels, as
-# the oscillator bench does. The banks decouple their own code inputs, so the
-# loop's kit inverters move the frequency little. The counter, detector and
-# logic only load the divider's output and are left out to keep the search
-# cheap.
+# block that hangs on it, each block idle. Every code line is driven by the
+# same kit cell as in the closed loop, because the varactors' channel charge
+# through that cell moves the ring by several fine steps. The counter,
+# detector and logic only load the divider's output and are left out to keep
+# the search cheap.
 
 proc loop::ring_deck {band coarse fine stop} {
     variable parents
@@ -376,21 +376,31 @@ proc loop::ring_deck {band coarse fine stop} {
     variable periods
     variable f_target
     variable steps
+    variable driver
 
     set codes [code_levels $coarse $fine]
-    set levels $codes
     lassign [bits $band 2] bias1 bias0
-    lappend levels bias1 $bias1 bias0 $bias0 pd 0
+    set controls [list bias1 $bias1 bias0 $bias0 pd 0]
+    set invert [string match INV* $driver]
 
     append text "* loop code search, band $band C $coarse F $fine\n"
     append text [bench::prelude]
     append text ".include [lindex $parents 0]\n"
     append text "\n* supplies\n"
     append text "Vgnd   vss     0   0\n"
-    append text "Vcore  vdd     vss {vdd}\n\n"
-    append text "* codes and controls\n"
-    foreach {name level} $levels {
+    append text "Vcore  vdd     vss {vdd}\n"
+    append text "Vlogic vdd_logic vss {vdd}\n\n"
+    append text "* controls\n"
+    foreach {name level} $controls {
         append text [format "Vset_%-10s %-10s vss %s\n" $name $name [lindex {0 {{vdd}}} $level]]
+    }
+    append text "\n* codes through $driver\n"
+    foreach {name level} $codes {
+        set input [lindex {0 {{vdd}}} [expr {$level ^ $invert}]]
+        append text [format "Vset_%-10s set_%-10s vss %s\n" $name $name $input]
+        append text [format "Xdrv_%-10s vss vdd_logic set_%s %s %s\n" $name $name $name $driver]
+        append text [format "Cset_%-10s set_%-10s vss {cwire}\n" $name $name]
+        append text [format "Cline_%-9s %-10s vss {cwire}\n" $name $name]
     }
     set ports {}
     foreach {name level} $codes { lappend ports $name }
@@ -409,7 +419,7 @@ proc loop::ring_deck {band coarse fine stop} {
     append text "Rspine clk_out spine_far {50*res_scale}\n"
     append text "Cfar   spine_far vss {70f*cap_scale}\n\n"
     append text ".ic v(p0)=0.5 v(n0)=0 v(p1)=0 v(n1)=0.5 v(p2)=0.5 v(n2)=0 v(vring)=0.5\n"
-    foreach {name level} $levels {
+    foreach {name level} [concat $codes $controls] {
         append text ".ic v($name)=[lindex {0 {{vdd}}} $level]\n"
     }
     append text ".options method=trap gmin=1e-15\n"

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib tcl bench.tcl]
+source [file join $root lib tcl settle.tcl]
 
 namespace eval osc {
     variable root $::root
@@ -66,9 +67,8 @@ proc osc::code_levels {band coarse fine} {
 # ==============================================================================
 # Deck
 # ==============================================================================
-# Every code line and control is a rail level from a PWL source. The banks
-# decouple their own code inputs, so a kit inverter in place of the source
-# gives the same frequency within 0.1%.
+# Every code line and control is a PWL source, at the line itself or at the
+# input of its kit driver (osc::code_sources).
 
 proc osc::netlist {} {
     variable root
@@ -166,25 +166,7 @@ proc osc::deck {name points skip {scale 1}} {
 
     # code sources
     set text [osc::netlist]
-    append text "* codes and controls\n"
-    set waves [dict create]
-    foreach point $points start $starts {
-        lassign $point band coarse fine
-        foreach {pin level} [osc::code_levels $band $coarse $fine] {
-            set value [expr {$level ? $vdd : 0}]
-            if {![dict exists $waves $pin]} {
-                dict set waves $pin [list 0 $value]
-                continue
-            }
-            set last [lindex [dict get $waves $pin] end]
-            if {$last == $value} continue
-            dict lappend waves $pin [format %.5g $start] $last \
-                [format %.5g [expr {$start + $edge}]] $value
-        }
-    }
-    dict for {pin wave} $waves {
-        append text "Vset_$pin $pin vss pwl([join $wave " "])\n"
-    }
+    append text [osc::code_sources $points $starts]
 
     append text "\n.control\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
@@ -315,6 +297,397 @@ proc osc::child {deck} {
         exit 1
     }
     exit 0
+}
+
+# ==============================================================================
+# Code drive
+# ==============================================================================
+# The runs that judge single fine steps and code settling drive every code
+# and bias line through the kit cell that the logic's bank register uses,
+# from PWL sources with 30 ps edges. The band, end, sweep and fit runs keep
+# rail sources, because the 32 drivers make a ring cycle 2.6 times as costly
+# (code drive note). Their figures read the ring 0.2 to 0.9% slower than the
+# driven lines do.
+
+namespace eval osc {
+    # rail or kit, for the next osc::deck
+    variable drive  rail
+    variable driver INVx2_ASAP7_75t_R
+
+    # single fine steps, codes from the fitted code
+    variable step_codes     {-2 -1 0 1 2 3}
+    variable step_skip      3
+    variable step_cycles    10
+    variable step_tolerance 1e-4
+
+    # Settling, one transient from the first codes to the second and back.
+    # The short window is tried first. A ring that has not settled by its
+    # tail is run again with the long window, which less its tail exceeds
+    # the 5 ns limit, and reads as that bound if it still has not settled.
+    variable settle_lead    2e-9
+    variable settle_windows {5e-9 8e-9}
+    variable settle_tail    2.5e-9
+    variable settle_reach   0.03
+}
+
+# Code and bias sources for one run over POINTS, each switching at its
+# start. With kit drive an inverting cell gets the complement.
+proc osc::code_sources {points starts} {
+    variable drive
+    variable driver
+    variable edge
+    set vdd [dict get [bench::corner] vdd]
+    set kit [expr {$drive eq "kit"}]
+    set invert [expr {$kit && [string match INV* $driver]}]
+
+    set waves [dict create]
+    foreach point $points start $starts {
+        lassign $point band coarse fine
+        foreach {pin level} [osc::code_levels $band $coarse $fine] {
+            set value [expr {($level ^ $invert) ? $vdd : 0}]
+            if {![dict exists $waves $pin]} {
+                dict set waves $pin [list 0 $value]
+                continue
+            }
+            set last [lindex [dict get $waves $pin] end]
+            if {$last == $value} continue
+            dict lappend waves $pin [format %.5g $start] $last \
+                [format %.5g [expr {$start + $edge}]] $value
+        }
+    }
+
+    if {!$kit} {
+        set text "* codes and controls\n"
+        dict for {pin wave} $waves {
+            append text "Vset_$pin $pin vss pwl([join $wave " "])\n"
+        }
+        return $text
+    }
+    set text "* codes and controls through $driver\n"
+    append text "Vcode  vdd_code vss {vdd}\n"
+    dict for {pin wave} $waves {
+        append text "Vset_$pin set_$pin vss pwl([join $wave " "])\n"
+        append text "Xdrive_$pin vss vdd_code set_$pin $pin $driver\n"
+        append text "Cset_$pin set_$pin vss {cwire}\n"
+        append text "Cline_$pin $pin vss {cwire}\n"
+    }
+    return $text
+}
+
+# Job pool for the kit-driven runs, the same as osc::run's. JOBS holds name
+# and a command prefix that takes the step scale and returns the deck text.
+# Returns a dict of name to log text.
+proc osc::spawn {jobs} {
+    variable script
+    set folder [file join [dict get [bench::corner] dir] osc]
+    set queue {}
+    set plans [dict create]
+    foreach {name generator} $jobs {
+        dict set plans $name [list $generator 1.0]
+        lappend queue $name
+    }
+    set running [dict create]
+    set failures {}
+    set logs [dict create]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $osc::jobs} {
+            set queue [lassign $queue name]
+            lassign [dict get $plans $name] generator scale
+            set deck [file join $folder $name $name.sp]
+            bench::write $deck [{*}$generator $scale]
+            set channel [open |[list [info nameofexecutable] $script --deck $deck 2>@1] r]
+            set ::osc::output($channel) ""
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list osc::drain $channel]
+            dict set running $channel [list $name $deck]
+        }
+        vwait ::osc::finished
+        set channel $::osc::finished
+        lassign [dict get $running $channel] name deck
+        dict unset running $channel
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel}]
+        set message [string trim $::osc::output($channel)]
+        unset ::osc::output($channel)
+        set log [file rootname $deck].log
+        set text ""
+        if {[file readable $log]} {
+            set handle [open $log r]
+            set text [read $handle]
+            close $handle
+        }
+        if {$status} {
+            lassign [dict get $plans $name] generator scale
+            if {[regexp -nocase {timestep too small} $text] && $scale > 0.3} {
+                puts stderr "osc: $name stopped on timestep too small, run again with half the step"
+                dict set plans $name [list $generator [expr {$scale / 2.0}]]
+                lappend queue $name
+                continue
+            }
+            lappend failures "$name: $message"
+            continue
+        }
+        dict set logs $name $text
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $logs
+}
+
+# ------------------------------------------------------------------------------
+# Single fine steps
+# ------------------------------------------------------------------------------
+# One transient per target walks CODES in order at one fixed step. Each code
+# is held for step_skip cycles and then timed over step_cycles, an even
+# count, so the divider's unequal cycles cancel.
+
+proc osc::step_deck {band coarse codes guess scale} {
+    variable steps_per_cycle
+    variable max_step
+    variable start_skip
+    variable slack
+    variable edge
+    variable step_skip
+    variable step_cycles
+
+    set points {}
+    set starts {}
+    set skips {}
+    set time 0.0
+    foreach code $codes {
+        set skip [expr {[llength $starts] ? $step_skip : $start_skip + $step_skip}]
+        lappend points [list $band $coarse $code]
+        lappend starts $time
+        lappend skips $skip
+        set time [expr {$time + ($skip + $step_cycles + 1.5) * $guess * $slack}]
+    }
+    set step [expr {min($guess / $steps_per_cycle, $max_step) * $scale}]
+
+    set drive $osc::drive
+    set osc::drive kit
+    set text [osc::netlist]
+    append text [osc::code_sources $points $starts]
+    set osc::drive $drive
+
+    append text "\n.control\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $time $step]
+    # Spans rather than edge times, because meas prints six digits and an
+    # edge time near 10 ns would carry 10 fs, a tenth of a fine step.
+    append text "let ring = v(p0) - v(n0)\n"
+    set half [expr {$step_cycles / 2}]
+    set index 0
+    foreach start $starts skip $skips {
+        set delay [format %.5g [expr {$start + ($index == 0 ? 0 : $edge)}]]
+        set middle [expr {$skip + $half}]
+        set last [expr {$skip + $step_cycles}]
+        append text "meas tran first$index trig ring val=0 rise=$skip td=$delay\
+            targ ring val=0 rise=$middle td=$delay\n"
+        append text "meas tran second$index trig ring val=0 rise=$middle td=$delay\
+            targ ring val=0 rise=$last td=$delay\n"
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# frequencies of a step run, one per code
+proc osc::step_freqs {log starts_count} {
+    variable step_cycles
+    variable step_tolerance
+    set freqs {}
+    for {set k 0} {$k < $starts_count} {incr k} {
+        set first [bench::meas $log first$k]
+        set second [bench::meas $log second$k]
+        if {$first <= 0 || $second <= 0} {
+            error "osc: code $k of a fine-step run has a span of no length"
+        }
+        if {abs($first - $second) > $step_tolerance * ($first + $second) / 2} {
+            error [format "osc: code %d of a fine-step run has not settled (halves %.6g and %.6g ps)" \
+                $k [expr {$first * 1e12}] [expr {$second * 1e12}]]
+        }
+        lappend freqs [expr {$step_cycles / ($first + $second)}]
+    }
+    return $freqs
+}
+
+# Steps between consecutive codes over their mean, {least largest mean}.
+# Frequency falls as the code rises, so a step is f(k) - f(k + 1) and a
+# step the wrong way reads below zero.
+proc osc::step_spread {freqs} {
+    if {[llength $freqs] < 3} {
+        error "osc: [llength $freqs] frequencies give fewer than two fine steps"
+    }
+    set steps {}
+    foreach freq [lrange $freqs 0 end-1] next [lrange $freqs 1 end] {
+        foreach value [list $freq $next] {
+            if {![string is double -strict $value] || $value != $value || $value <= 0} {
+                error "osc: fine-step frequency '$value' is not a frequency"
+            }
+        }
+        lappend steps [expr {$freq - $next}]
+    }
+    set mean [expr {([lindex $freqs 0] - [lindex $freqs end]) / double([llength $steps])}]
+    if {$mean <= 0} {
+        error "osc: frequency does not fall over the fine-step codes"
+    }
+    set least 1e99
+    set largest -1e99
+    foreach step $steps {
+        set share [expr {$step / $mean}]
+        if {$share < $least} { set least $share }
+        if {$share > $largest} { set largest $share }
+    }
+    return [list $least $largest $mean]
+}
+
+# ------------------------------------------------------------------------------
+# Code settling
+# ------------------------------------------------------------------------------
+# One transient holds FIRST for settle_lead, steps to SECOND and holds it for
+# WINDOW, then steps back for another window. The step time is the start of
+# the drivers' input edge.
+
+proc osc::settle_deck {first second guess window scale} {
+    variable steps_per_cycle
+    variable max_step
+    variable settle_lead
+
+    set starts [list 0.0 $settle_lead [expr {$settle_lead + $window}]]
+    set stop [expr {$settle_lead + 2 * $window}]
+    set step [expr {min($guess / $steps_per_cycle, $max_step) * $scale}]
+
+    set drive $osc::drive
+    set osc::drive kit
+    set text [osc::netlist]
+    append text [osc::code_sources [list $first $second $first] $starts]
+    set osc::drive $drive
+
+    append text "\n.control\n"
+    append text "save p0 n0\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
+    append text "wrdata settle.txt v(p0) v(n0)\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Ring edges of the settling run and the settling of each step against the
+# fine step at its new frequency. Returns {worst settles finals}.
+proc osc::settle_result {path freqs steps window} {
+    variable settle_lead
+    variable settle_tail
+    variable settle_reach
+
+    set columns [bench::wrdata $path]
+    if {[llength $columns] != 4} {
+        error "osc: $path has [llength $columns] columns, not 4"
+    }
+    set times [lindex $columns 0]
+    set stop [expr {$settle_lead + 2 * $window}]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "osc: the settling run stopped at [lindex $times end] s, before $stop s"
+    }
+    set difference [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
+    set edges [bench::crossings $times $difference 0.0 rise]
+
+    # second codes, then back to the first
+    set from [list $settle_lead [expr {$settle_lead + $window}]]
+    set tolerances [list [lindex $steps 1] [lindex $steps 0]]
+    lassign [settle::steps $edges $from $stop $tolerances $settle_tail] worst settles finals
+    foreach final $finals expected [list [lindex $freqs 1] [lindex $freqs 0]] {
+        if {abs($final / $expected - 1) > $settle_reach} {
+            error [format "osc: the settling run ends a step at %.4f GHz, not near %.4f GHz" \
+                [expr {$final / 1e9}] [expr {$expected / 1e9}]]
+        }
+    }
+    return [list $worst $settles $finals]
+}
+
+# ------------------------------------------------------------------------------
+# Both checks
+# ------------------------------------------------------------------------------
+# CODES maps 3g and 6g to {band coarse fine} at the fitted codes. Runs the
+# fine-step walk at each target and then the settling run, all through the
+# kit drivers, and returns a dict of figures.
+
+proc osc::drive_checks {codes targets} {
+    variable step_codes
+    variable max_fine
+    variable settle_windows
+    variable settle_tail
+
+    set cpu_start [bench::cpu_children]
+    set jobs {}
+    set walks [dict create]
+    foreach {label target} $targets {
+        if {![dict exists $codes $label]} continue
+        lassign [dict get $codes $label] band coarse fine
+        set list {}
+        foreach offset $step_codes {
+            set code [expr {$fine + $offset}]
+            if {$code < 0 || $code > $max_fine} {
+                error "osc: the fine-step codes near $label run past a fine rail"
+            }
+            lappend list $code
+        }
+        dict set walks $label $list
+        lappend jobs steps_$label [list osc::step_deck $band $coarse $list [expr {1.0 / $target}]]
+    }
+    if {![dict size $walks]} {
+        error "osc: no target to walk fine steps at"
+    }
+    set logs [osc::spawn $jobs]
+    set figures [dict create]
+    set least 1e99
+    set largest -1e99
+    set means [dict create]
+    set freqs_at [dict create]
+    foreach {label target} $targets {
+        if {![dict exists $walks $label]} continue
+        set freqs [osc::step_freqs [dict get $logs steps_$label] [llength [dict get $walks $label]]]
+        lassign [osc::step_spread $freqs] low high mean
+        set least [expr {min($least, $low)}]
+        set largest [expr {max($largest, $high)}]
+        dict set means $label $mean
+        dict set freqs_at $label [lindex $freqs [lsearch -exact $osc::step_codes 0]]
+        puts stderr [format "osc: fine steps near %s through %s: %s MHz" $label $osc::driver \
+            [join [lmap a [lrange $freqs 0 end-1] b [lrange $freqs 1 end] {format %.4f [expr {($a - $b) / 1e6}]}] " "]]
+        dict set figures fine_step_driven_${label}_mhz [expr {$mean / 1e6}]
+        dict set figures f_driven_${label}_ghz [expr {[dict get $freqs_at $label] / 1e9}]
+    }
+    dict set figures fine_step_spread_min $least
+    dict set figures fine_step_spread_max $largest
+    dict set figures cpu_steps_s [expr {[bench::cpu_children] - $cpu_start}]
+
+    # settling from the 3.0 GHz codes to the 6.0 GHz codes and back
+    if {![dict exists $walks 3g] || ![dict exists $walks 6g]} {
+        puts stderr "osc: code settling needs both targets in range, so it was not run"
+        return $figures
+    }
+    set cpu_start [bench::cpu_children]
+    set first [dict get $codes 3g]
+    set second [dict get $codes 6g]
+    set guess [expr {1.0 / [dict get $freqs_at 6g]}]
+    set freqs [list [dict get $freqs_at 3g] [dict get $freqs_at 6g]]
+    set steps [list [dict get $means 3g] [dict get $means 6g]]
+    set path [file join [dict get [bench::corner] dir] osc settle settle.txt]
+    foreach window $settle_windows {
+        osc::spawn [list settle [list osc::settle_deck $first $second $guess $window]]
+        if {![catch {osc::settle_result $path $freqs $steps $window} result]} break
+        if {![string match "*never settled*" $result]} {
+            error $result
+        }
+        puts stderr "osc: $result"
+        set result [list [expr {$window - $settle_tail}] {} {}]
+    }
+    lassign $result worst settles
+    if {[llength $settles] == 2} {
+        puts stderr [format "osc: code settling %.3f ns to 6.0 GHz, %.3f ns back to 3.0 GHz" \
+            [expr {[lindex $settles 0] * 1e9}] [expr {[lindex $settles 1] * 1e9}]]
+    }
+    dict set figures code_settle_ns [expr {$worst * 1e9}]
+    dict set figures cpu_settle_s [expr {[bench::cpu_children] - $cpu_start}]
+    return $figures
 }
 
 # ==============================================================================
@@ -550,6 +923,13 @@ proc osc::main {} {
             [lindex $powers [expr {[llength $powers] / 2}]]]
     }
 
+    # single fine steps and code settling through the kit drivers
+    set driven_codes [dict create]
+    foreach {label target} $reached {
+        dict set driven_codes $label [concat $band [lrange [dict get $fits $label] 0 1]]
+    }
+    set driven [osc::drive_checks $driven_codes $reached]
+
     # Edge of selection: the corner that moves the chosen band half a band
     # step off 3.8 GHz, taken as the geometric step to its neighbours.
     set up [expr {$band > 0 ? [dict get $mids [expr {$band - 1}]] / $f_mid : [dict get $mids $band] / [dict get $mids [expr {$band + 1}]]}]
@@ -576,6 +956,9 @@ proc osc::main {} {
     bench::figure fmin_edge_ghz [expr {$fmin_edge / 1e9}]
     bench::figure fmax_edge_ghz [expr {$fmax_edge / 1e9}]
     bench::figure history_ppm [expr {$history * 1e6}]
+    dict for {name value} $driven {
+        bench::figure $name $value
+    }
     bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }

@@ -5,6 +5,8 @@
 * drain on the code line. A code line at vdd inverts the channel over most of
 * the ring swing, so a 1 adds capacitance with no inverter. Bit k switches 2^k
 * identical units (m), so every code step adds or removes exactly one unit.
+* Each code line comes straight from a kit INVx2 with no decoupling, so a
+* code change settles within a ring cycle or two.
 
 .subckt cap_coarse node c3 c2 c1 c0 vdd vss
 
@@ -12,15 +14,5 @@ Nu3  c3 node c3 vdd pmos_lvt l=80n nfin=29 m=8  $ eight units
 Nu2  c2 node c2 vdd pmos_lvt l=80n nfin=29 m=4  $ four units
 Nu1  c1 node c1 vdd pmos_lvt l=80n nfin=29 m=2  $ two units
 Nu0  c0 node c0 vdd pmos_lvt l=80n nfin=29 m=1  $ unit: 4x length for on/off near 8, 29 fins for overlap 0.35 at ff_cold
-
-* code line decoupling
-* Inverted channel charge flows in and out of the code line at twice the ring
-* frequency, and a kit inverter alone lets the line follow it (+1% at tt).
-* Every input gets the same 300 fF, so all lines share one time constant and
-* a carry such as 7 to 8 moves the bank smoothly from one value to the next.
-Cdec3 c3 vss {300f*cap_scale}
-Cdec2 c2 vss {300f*cap_scale}
-Cdec1 c1 vss {300f*cap_scale}
-Cdec0 c0 vss {300f*cap_scale}
 
 .ends cap_coarse

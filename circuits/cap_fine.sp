@@ -13,14 +13,4 @@ Nf2  f2 node f2 vdd pmos_lvt l=20n nfin=4   $ 4 units
 Nf1  f1 node f1 vdd pmos_lvt l=20n nfin=2   $ 2 units
 Nf0  f0 node f0 vdd pmos_lvt l=20n nfin=1   $ unit: one fin at least length, about 25 aF in the ring
 
-* code line decoupling
-* The same 300 fF as every coarse input, so a rollover moves the coarse and
-* fine lines with one time constant.
-Cdec5 f5 vss {300f*cap_scale}
-Cdec4 f4 vss {300f*cap_scale}
-Cdec3 f3 vss {300f*cap_scale}
-Cdec2 f2 vss {300f*cap_scale}
-Cdec1 f1 vss {300f*cap_scale}
-Cdec0 f0 vss {300f*cap_scale}
-
 .ends cap_fine

@@ -46,7 +46,7 @@ proc track_cosim::image {} {
 #   -prefix trk                names of the instances and digital nodes
 #   -inj_en inj_en             net that takes the buffered injection enable
 #   -cell HB1xp67_ASAP7_75t_R  kit buffer before every code net and inj_en;
-#                              with an inverting cell (INVx1_ASAP7_75t_R) the
+#                              with an inverting cell (INVx2_ASAP7_75t_R) the
 #                              logic outputs are inverted at d_cosim to match
 #   -vdd vdd -vss vss          buffer supplies
 # The code nets are fine0_5 .. fine0_0, fine1_*, fine2_*, coarse0_3 ..

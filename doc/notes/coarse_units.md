@@ -11,7 +11,9 @@ bench, so it was not built. Mismatch between the groups is not covered by
 this argument and is left to the mismatch runs.
 
 The drivers of the four lines switch at slightly different times, and a
-line that settles slower than the others would let a carry dip by up to
-seven units on its way. Every code input of the bank therefore carries the
-same decoupling capacitance, so the lines share one time constant (see the
-code drive note).
+line that settles slower than the others would let a carry such as 7 to 8
+dip by up to seven units on its way. Each line is driven by a kit INVx2
+with no decoupling, so every line settles within a fraction of a nanosecond
+and a dip lasts well under one ring cycle. The settling of a whole ratio
+change, and the single fine steps through a 31 to 32 carry of every fine
+line, are given in the code drive note.
