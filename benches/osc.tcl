@@ -305,9 +305,9 @@ proc osc::child {deck} {
 # The runs that judge single fine steps and code settling drive every code
 # and bias line through the kit cell that the logic's bank register uses,
 # from PWL sources with 30 ps edges. The band, end, sweep and fit runs keep
-# rail sources, because the 32 drivers make a ring cycle 2.6 times as costly
-# (code drive note). Their figures read the ring 0.2 to 0.9% slower than the
-# driven lines do.
+# rail sources, because the 32 drivers make a ring cycle up to 2.6 times as
+# costly (code drive note). Their figures read the ring up to 1% slower than
+# the driven lines do.
 
 namespace eval osc {
     # rail or kit, for the next osc::deck
