@@ -5,7 +5,7 @@ driven by one INVx2_ASAP7_75t_R, as the bank register's output stage, with
 no decoupling in the banks. The logic holds the inverted codes, and the
 d_cosim fragment inverts them for an inverting cell. A ratio change from
 3.0 to 6.0 GHz and back settles within 1.2 ns at every corner, and single
-fine steps near both targets stay within 4% of their mean.
+fine steps near both targets stay within 6% of their mean.
 
 ## 1 Fault
 
@@ -58,10 +58,10 @@ to +3) at each target in one transient per target, every line driven
 through INVx2 from PWL sources with 30 ps edges. Each code is held for
 three cycles and timed over the next ten at 50 steps a cycle, and the
 spans are read directly from ngspice, since a printed edge time carries
-only six digits. The same code timed six times in a row at 6.0 GHz (tt,
-eight cycles each) stayed within ±0.02 MHz, about 1% of a step. Table 2
-gives the steps over their mean (fine_step_spread_min and _max, both
-targets).
+only six digits. The same code timed six times in a row stayed within
+±0.018 MHz at 6.0 GHz (eight cycles each) and ±0.008 MHz at 3.0 GHz (ten
+cycles each), 1.1% and 2% of a step (tt, scratch). Table 2 gives the
+steps over their mean (fine_step_spread_min and _max, both targets).
 
 | Corner | Least | Largest | Mean step at 6.0 GHz (MHz) | Mean step at 3.0 GHz (MHz) | Run |
 |---|---|---|---|---|---|
@@ -108,7 +108,10 @@ oscillator bench therefore keep rail sources, and their range and overlap
 figures read the ring up to 1% slower than the driven lines do. A driven
 sweep would also need a longer hold at each code: one run through INVx2 at
 ff_cold stopped on the bench's own check one cycle after a coarse step,
-with successive periods of 251.7 and 252.8 ps (scratch).
+with successive periods of 251.7 and 252.8 ps (scratch). With three cycles
+dropped after each step, the whole bench driven through INVx2 at ff_cold
+gave a least overlap of 0.358 against 0.353 on rails, fmin 2.581 against
+2.560 GHz and fmax 8.908 against 8.907 GHz, for 1371 CPU s (scratch).
 
 Table 4 gives the cost of the driven runs in the oscillator bench (signoff
 sim osc, both walks together, the settling run with 5 ns windows).
