@@ -5,25 +5,33 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib tcl bench.tcl]
+source [file join $root lib tcl bandrule.tcl]
 
 namespace eval osc {
     variable root $::root
     variable script [file normalize [info script]]
 
     # frequency plan
-    variable f_band     3.8e9
-    variable mid_coarse 23
-    variable mid_fine   95
     variable max_coarse 45
     variable max_fine   189
     variable targets    {6g 6.0e9 3g 3.0e9}
 
+    # Period guesses at the band ends, bands 0 to 3 (first ring, schematic).
+    # Windows take the slow hot corner and the step the fast cold one.
+    variable top_slow    {170e-12 190e-12 215e-12 250e-12}
+    variable bottom_slow {375e-12 440e-12 515e-12 630e-12}
+    variable top_fast    80e-12
+    variable bottom_fast 225e-12
+
+    # coarse codes of each sweep run, neighbours sharing their end code
+    variable sweep_spans {{0 15} {15 30} {30 45}}
+
     # transient
-    variable steps_per_cycle 50
+    variable steps_per_cycle 35
     variable max_step        6e-12
     variable skip            1
     variable start_skip      5
-    variable slack           1.08
+    variable slack           1.05
     variable coarse_weight   112
     variable edge            30e-12
     variable jobs            3
@@ -322,10 +330,6 @@ proc osc::child {deck} {
 # ==============================================================================
 # Frequency goes nearly as 1/C, so guesses and interpolations use 1/f.
 
-proc osc::log_distance {freq target} {
-    expr {abs(log($freq / double($target)))}
-}
-
 # straight-line fit of y on x: {slope intercept}
 proc osc::fit {xs ys} {
     set n [llength $xs]
@@ -399,85 +403,131 @@ proc osc::guess {coarse fine t_fast t_slow} {
     expr {$t_fast + $share * ($t_slow - $t_fast)}
 }
 
+# Sweep runs over one band: each span up at F = 0 and back down at F = max,
+# so that every step but the turn moves one coarse unit. The turn adds the
+# whole fine range, 1.7 coarse units, and drops one cycle more. Each run
+# ends on its first point again, after a long jump.
+proc osc::sweep_runs {band t_fast t_slow} {
+    variable sweep_spans
+    variable max_fine
+    variable skip
+    set runs {}
+    foreach span $sweep_spans {
+        lassign $span from to
+        set points {}
+        for {set c $from} {$c <= $to} {incr c} {
+            lappend points [list $band $c 0 [osc::guess $c 0 $t_fast $t_slow]]
+        }
+        set own [expr {$skip + 1}]
+        for {set c $to} {$c >= $from} {incr c -1} {
+            lappend points [list $band $c $max_fine [osc::guess $c $max_fine $t_fast $t_slow] $own]
+            set own {}
+        }
+        lappend points [concat [lindex $points 0] 4]
+        lappend runs sweep_b${band}_c$from $skip $points
+    }
+    return $runs
+}
+
+# {high low}: the F = 0 and F = max frequencies of a sweep run in coarse
+# order, from its results without the repeated first point
+proc osc::band_ends {results} {
+    set count [llength $results]
+    if {$count % 2} {
+        error "osc: a sweep run gave $count points, not pairs"
+    }
+    set high {}
+    foreach result [lrange $results 0 [expr {$count / 2 - 1}]] {
+        lappend high [lindex $result 0]
+    }
+    set low {}
+    foreach result [lreverse [lrange $results [expr {$count / 2}] end]] {
+        lappend low [lindex $result 0]
+    }
+    list $high $low
+}
+
+# Fine codes from the target to the nearer end of its band, with the step
+# growing as f squared from its value at the target.
+proc osc::rail_codes {target step top bottom} {
+    if {$step <= 0 || !($bottom < $target && $target < $top)} {
+        error "osc: [expr {$target / 1e9}] GHz lies outside its band or has no step"
+    }
+    set scale [expr {$target * $target / $step}]
+    expr {min($scale * (1.0 / $target - 1.0 / $top), $scale * (1.0 / $bottom - 1.0 / $target))}
+}
+
 # ==============================================================================
 # Sequence
 # ==============================================================================
 
 proc osc::main {} {
-    variable f_band
-    variable mid_coarse
-    variable mid_fine
     variable max_coarse
     variable max_fine
     variable targets
     variable fit_offsets
     variable history_tolerance
+    variable top_slow
+    variable bottom_slow
+    variable top_fast
+    variable bottom_fast
+    variable steps_per_cycle
     variable skip
 
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
 
-    # Start-up rule: the band whose middle code lies nearest 3.8 GHz. Bands
-    # run from the slowest, and a window holds a period up to 15% over its
-    # guess.
-    set cases {}
-    foreach band {3 2 1 0} guess {500e-12 400e-12 330e-12 280e-12} {
-        lappend cases [list $band $mid_coarse $mid_fine $guess]
-    }
-    # A band change moves vring, which takes two more cycles to settle.
-    set results [dict get [osc::run [list band 3 $cases]] band]
-    set band -1
-    set best 1e9
-    set mids [dict create]
-    foreach result $results candidate {3 2 1 0} {
-        set freq [lindex $result 0]
-        dict set mids $candidate $freq
-        puts stderr [format "osc: band %d at the middle code %.4f GHz" $candidate [expr {$freq / 1e9}]]
-        set distance [osc::log_distance $freq $f_band]
-        if {$distance < $best} {
-            set best $distance
-            set band $candidate
-            set f_mid $freq
+    # Band ends, as calibration counts them. Tops and bottoms run apart,
+    # each stepped for its own fastest period, because one run would step
+    # the slow bottoms at the step of the fastest top. A band change moves
+    # vring, which takes two more cycles to settle.
+    set ends [dict create]
+    foreach {name coarse fine slow fast} [list \
+            tops 0 0 $top_slow $top_fast \
+            bottoms $max_coarse $max_fine $bottom_slow $bottom_fast] {
+        set points {}
+        foreach band {0 1 2 3} {
+            lappend points [list $band $coarse $fine [lindex $slow $band]]
+        }
+        set osc::fixed_step [expr {$fast / $steps_per_cycle}]
+        foreach band {0 1 2 3} result [dict get [osc::run [list $name 3 $points]] $name] {
+            dict lappend ends $band [lindex $result 0]
         }
     }
-
-    # ends of the curve, for the window guesses
-    set ends [dict get [osc::run [list ends $skip [list \
-        [list $band 0 0 [expr {0.6 / $f_mid}]] \
-        [list $band $max_coarse $max_fine [expr {1.6 / $f_mid}]]]]] ends]
-    set t_fast [expr {1.0 / [lindex $ends 0 0]}]
-    set t_slow [expr {1.0 / [lindex $ends 1 0]}]
-
-    # Every coarse code at both fine ends, in four runs. Each run ends on its
-    # first point again, after a long jump and so with four cycles dropped,
-    # and the two values must agree. That bounds what the kicked start and
-    # the code history leave in the figures.
-    set runs {}
-    foreach fine [list 0 $max_fine] {
-        foreach {from to} [list 0 22 23 $max_coarse] {
-            set points {}
-            for {set c $from} {$c <= $to} {incr c} {
-                lappend points [list $band $c $fine [osc::guess $c $fine $t_fast $t_slow]]
-            }
-            lappend points [concat [lindex $points 0] 4]
-            lappend runs sweep_f${fine}_c$from $skip $points
-        }
-    }
-    # One step for all four runs. Trap's error in frequency goes as the
-    # square of step over period, so with one step it is a smooth function
-    # of frequency alone and cancels between bands that overlap. A step per
-    # run gave a least overlap 0.024 low at tt.
-    set shortest 1.0
-    foreach {name - points} $runs {
-        foreach point $points {
-            set shortest [expr {min($shortest, [lindex $point 3])}]
-        }
-    }
-    set osc::fixed_step [expr {$shortest / $osc::steps_per_cycle}]
-    set sweep [osc::run $runs]
     set osc::fixed_step {}
-    set high {}
-    set low {}
+    set cpu_ends [expr {[bench::cpu_children] - $cpu_start}]
+
+    # band per target
+    set choices [dict create]
+    set bands {}
+    foreach {label target} $targets {
+        set choice [bandrule::choose $ends $target]
+        dict set choices $label $choice
+        if {[dict get $choice band] ni $bands} {
+            lappend bands [dict get $choice band]
+        }
+        puts stderr [format "osc: %.1f GHz in band %d" [expr {$target / 1e9}] [dict get $choice band]]
+    }
+
+    # Every coarse code at both fine ends in each chosen band, each run
+    # stepped for its own shortest period. Trap reads the frequency low by
+    # about 3.5 (step / period)^2, 0.29% at 35 steps a cycle. Neighbouring
+    # coarse codes always share a run and so a step, which keeps that error
+    # out of the overlap. A step per run with the fine ends in separate runs
+    # gave a least overlap 0.024 low at tt.
+    set cpu_mark [bench::cpu_children]
+    set runs {}
+    foreach band $bands {
+        lassign [dict get $ends $band] top bottom
+        lappend runs {*}[osc::sweep_runs $band [expr {1.0 / $top}] [expr {1.0 / $bottom}]]
+    }
+    set sweep [osc::run $runs]
+    set cpu_sweep [expr {[bench::cpu_children] - $cpu_mark}]
+
+    # The repeated first point must agree with the first, which bounds what
+    # the kicked start and the code history leave in the figures.
+    set curves [dict create]
+    set overlap 1e9
     set history 0.0
     foreach {name - points} $runs {
         set values [dict get $sweep $name]
@@ -489,31 +539,43 @@ proc osc::main {} {
             error [format "osc: %s gives %.6g and then %.6g GHz at its first code" \
                 $name [expr {$first / 1e9}] [expr {$again / 1e9}]]
         }
-        foreach result [lrange $values 0 end-1] {
-            if {[string match sweep_f0_* $name]} {
-                lappend high [lindex $result 0]
-            } else {
-                lappend low [lindex $result 0]
-            }
+        lassign [osc::band_ends [lrange $values 0 end-1]] high low
+        set overlap [expr {min($overlap, [osc::overlap $low $high])}]
+
+        # join the runs of a band, each shared code taken once
+        lassign [lindex $points 0] band from
+        if {![dict exists $curves $band]} {
+            dict set curves $band [list {} {}]
+        }
+        lassign [dict get $curves $band] highs lows
+        set drop [expr {[llength $highs] - $from}]
+        dict set curves $band [list [concat $highs [lrange $high $drop end]] \
+            [concat $lows [lrange $low $drop end]]]
+    }
+    dict for {band curve} $curves {
+        if {[llength [lindex $curve 0]] != $max_coarse + 1} {
+            error "osc: the sweep of band $band does not give every coarse code"
         }
     }
-    set fmax 0.0
-    set fmin 1e99
-    foreach freq [concat $high $low] {
-        if {$freq > $fmax} { set fmax $freq }
-        if {$freq < $fmin} { set fmin $freq }
-    }
-    set overlap [osc::overlap $low $high]
+    set band_6g [dict get $choices 6g band]
+    set band_3g [dict get $choices 3g band]
+    set fmax [tcl::mathfunc::max {*}[concat {*}[dict get $curves $band_6g]]]
+    set fmin [tcl::mathfunc::min {*}[concat {*}[dict get $curves $band_3g]]]
 
-    # fine step by a straight-line fit around each target
+    # fine step by a straight-line fit around each target in its own band
+    set cpu_mark [bench::cpu_children]
     set runs {}
     set fit_codes [dict create]
     set reached {}
     foreach {label target} $targets {
-        # A target outside the range already fails range_low or range_high,
+        set band [dict get $choices $label band]
+        lassign [dict get $curves $band] high low
+        set top [tcl::mathfunc::max {*}$high {*}$low]
+        set bottom [tcl::mathfunc::min {*}$high {*}$low]
+        # A target outside its band already fails range_low or range_high,
         # so its codes and step are left out and the range figures stand.
-        if {$target < $fmin || $target > $fmax} {
-            puts stderr "osc: [expr {$target / 1e9}] GHz lies outside the tuning range, so no codes or fine step are given for it"
+        if {$target < $bottom || $target > $top} {
+            puts stderr "osc: [expr {$target / 1e9}] GHz lies outside band $band, so no codes or fine step are given for it"
             continue
         }
         lappend reached $label $target
@@ -528,13 +590,14 @@ proc osc::main {} {
             lappend codes $code
             lappend points [list $band $coarse $code [expr {1.0 / $target}]]
         }
-        dict set fit_codes $label [list $coarse $codes]
+        dict set fit_codes $label [list $coarse $codes $top $bottom]
         lappend runs fit_$label $skip $points
     }
     set fit_results [osc::run $runs]
+    set cpu_fit [expr {[bench::cpu_children] - $cpu_mark}]
     set fits {}
     foreach {label target} $reached {
-        lassign [dict get $fit_codes $label] coarse codes
+        lassign [dict get $fit_codes $label] coarse codes top bottom
         set freqs {}
         set powers {}
         foreach result [dict get $fit_results fit_$label] {
@@ -546,36 +609,42 @@ proc osc::main {} {
             error "osc: frequency does not fall with the fine code near $label"
         }
         set code_f [expr {round(($target - $intercept) / $slope)}]
+        set rail [osc::rail_codes $target [expr {-$slope}] $top $bottom]
+        if {$rail < [lindex $fit_offsets end]} {
+            puts stderr [format "osc: %s lies %.1f fine codes from an end of band %d" \
+                $label $rail [dict get $choices $label band]]
+        }
         dict set fits $label [list $coarse $code_f [expr {-$slope / 1e6}] \
-            [lindex $powers [expr {[llength $powers] / 2}]]]
+            [lindex $powers [expr {[llength $powers] / 2}]] $rail]
     }
 
-    # Edge of selection: the corner that moves the chosen band half a band
-    # step off 3.8 GHz, taken as the geometric step to its neighbours.
-    set up [expr {$band > 0 ? [dict get $mids [expr {$band - 1}]] / $f_mid : [dict get $mids $band] / [dict get $mids [expr {$band + 1}]]}]
-    set down [expr {$band < 3 ? $f_mid / [dict get $mids [expr {$band + 1}]] : $up}]
-    set fmin_edge [expr {$fmin * $f_band * sqrt($up) / $f_mid}]
-    set fmax_edge [expr {$fmax * $f_band / sqrt($down) / $f_mid}]
-
     # figures
-    bench::figure band $band
-    bench::figure f_mid_ghz [expr {$f_mid / 1e9}]
-    foreach candidate {0 1 2 3} {
-        bench::figure f_band${candidate}_ghz [expr {[dict get $mids $candidate] / 1e9}]
+    foreach {label target} $targets {
+        set choice [dict get $choices $label]
+        bench::figure band_$label [dict get $choice band]
+        bench::figure margin_${label}_low_pct [expr {100 * [dict get $choice spare_low]}]
+        bench::figure margin_${label}_high_pct [expr {100 * [dict get $choice spare_high]}]
+    }
+    foreach band {0 1 2 3} {
+        lassign [dict get $ends $band] top bottom
+        bench::figure f_top_band${band}_ghz [expr {$top / 1e9}]
+        bench::figure f_bottom_band${band}_ghz [expr {$bottom / 1e9}]
     }
     bench::figure fmin_ghz [expr {$fmin / 1e9}]
     bench::figure fmax_ghz [expr {$fmax / 1e9}]
     bench::figure overlap_min $overlap
     foreach {label target} $reached {
-        lassign [dict get $fits $label] coarse code_f step power
+        lassign [dict get $fits $label] coarse code_f step power rail
         bench::figure code_c_$label $coarse
         bench::figure code_f_$label $code_f
         bench::figure fine_step_${label}_mhz $step
         bench::figure ring_power_${label}_mw [expr {$power * 1e3}]
+        bench::figure rail_codes_$label $rail
     }
-    bench::figure fmin_edge_ghz [expr {$fmin_edge / 1e9}]
-    bench::figure fmax_edge_ghz [expr {$fmax_edge / 1e9}]
     bench::figure history_ppm [expr {$history * 1e6}]
+    bench::figure cpu_ends_s $cpu_ends
+    bench::figure cpu_sweep_s $cpu_sweep
+    bench::figure cpu_fit_s $cpu_fit
     bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }

@@ -104,4 +104,67 @@ test osc-3.3 {a fit over one code fails} -body {
     osc::fit {4 4 4} {1.0 2.0 3.0}
 } -returnCodes error -match glob -result {*single code*}
 
+# ==============================================================================
+# Sweep plan and band ends
+# ==============================================================================
+
+test osc-4.1 {sweep runs share their end codes and repeat their first point} -body {
+    set runs [osc::sweep_runs 2 100e-12 270e-12]
+    set result {}
+    foreach {name skip points} $runs {
+        lappend result $name [llength $points] \
+            [lrange [lindex $points 16] 0 2] [lrange [lindex $points end-1] 0 2] \
+            [expr {[lrange [lindex $points end] 0 3] eq [lindex $points 0]}] \
+            [lindex $points end 4]
+    }
+    set result
+} -result {sweep_b2_c0 33 {2 15 189} {2 0 189} 1 4 sweep_b2_c15 33 {2 30 189} {2 15 189} 1 4 sweep_b2_c30 33 {2 45 189} {2 30 189} 1 4}
+
+test osc-4.2 {every step but the turn and the repeat moves one coarse unit} -body {
+    set steps {}
+    foreach {name skip points} [osc::sweep_runs 0 100e-12 270e-12] {
+        set last {}
+        foreach point [lrange $points 0 end-1] {
+            lassign $point band coarse fine guess own
+            set code [expr {$coarse * 112 + $fine}]
+            if {$last ne ""} {
+                dict incr steps [expr {$code - $last}]
+            }
+            set last $code
+        }
+    }
+    lsort -stride 2 -integer $steps
+} -result {-112 45 112 45 189 3}
+
+test osc-4.3 {the turn drops one cycle more} -body {
+    set points [lindex [osc::sweep_runs 1 100e-12 270e-12] 2]
+    list [lindex $points 15 4] [lindex $points 16 4] [lindex $points 17 4]
+} -result {{} 2 {}}
+
+test osc-4.4 {band ends split a run into F = 0 up and F = max down} -body {
+    osc::band_ends {{8e9 1e-3} {7.5e9 1e-3} {6.5e9 1e-3} {7e9 1e-3}}
+} -result {{8e9 7.5e9} {7e9 6.5e9}}
+
+test osc-4.5 {a run with an odd number of points fails} -body {
+    osc::band_ends {{8e9 1e-3} {7e9 1e-3} {7.5e9 1e-3}}
+} -returnCodes error -match glob -result {*not pairs*}
+
+# ==============================================================================
+# Codes to the band ends
+# ==============================================================================
+# 2 MHz at 6.0 GHz growing as f squared gives 17.9 codes to 6.036 GHz, where a
+# constant step would give 18 and half the step 35.8.
+
+test osc-5.1 {codes to the top of the band} -body {
+    format %.2f [osc::rail_codes 6e9 2e6 6.036e9 2.5e9]
+} -result 17.89
+
+test osc-5.2 {codes to the bottom of the band when it lies nearer} -body {
+    format %.2f [osc::rail_codes 3e9 0.5e6 6e9 2.99e9]
+} -result 20.07
+
+test osc-5.3 {a target outside its band fails} -body {
+    osc::rail_codes 6.1e9 2e6 6.036e9 2.5e9
+} -returnCodes error -match glob -result {*outside its band*}
+
 cleanupTests
