@@ -35,7 +35,35 @@ The parents ring_osc (three stages with their six coarse and six fine banks) and
 
 ## 3 Start-up and band selection
 
-The bias band is chosen once at start-up, with injection off. The header of bias_pd has a main segment and three more segments, and a higher band switches segments off and runs slower. Adjacent bands lie 15 to 23% apart, which spans the process, supply and temperature spread of about 1.9 times between the slow-hot and fast-cold corners. The band whose free-running frequency at the middle code (C = 23, F = 95) lies closest to 3.8 GHz is selected and held until the next start-up. Frequency goes as 1/C, so the middle code gives the harmonic middle of the tuning range. For a capacitive range of 2.6, 3.8 GHz at the middle code centres the 2.85 GHz and 6.3 GHz range budgets. The oscillator testbench applies the same rule and also reports the range with the selected band at either selection boundary (5% above or below 3.8 GHz).
+Each ratio has its own bias band, chosen at calibration with injection off and stored in the code table with its C and F. The header of bias_pd has a main segment and three more segments, and a higher band switches segments off and runs slower. Adjacent bands lie 15 to 23% apart. A ratio change loads band, C and F together.
+
+At a fixed code the ring's frequency falls by 1.19 to 1.28 from -20 to 110 °C, and a tile calibrates at whatever temperature it starts, so the band of a ratio must hold its target over the whole ramp from either end. The tile does not know its temperature. At calibration the logic counts the frequency of every band at both ends of its range, the top at C = 0, F = 0 and the bottom at C = 45, F = 189, and bounds where those ends can move over the ramp:
+
+    hot top     >= max(measured top / TOP_DROP, TOP_SLOW_HOT[band])
+    cold bottom <= min(measured bottom x BOTTOM_RISE, BOTTOM_FAST_COLD[band])
+
+A band serves the target f if f + m lies at or below the hot top and f - m at or above the cold bottom. The margin m is 8 fine steps plus half the lock range, with the fine step taken as FINE_STEP_6G x (f / 6 GHz)^2. Among the bands that serve, the one with the largest min(ln(hot top / (f + m)), ln((f - m) / cold bottom)) is taken, and a tie goes to the faster band. If no band serves a ratio, calibration fails and reports it. A count at the middle code would mislead, because the middle code sits 7 to 18% below the log centre of a band.
+
+The table lists the constants of each band. They are the band ends of the first ring at the slow corner at 110 °C and at the fast corner at -20 °C (schematic, codes at the rails), until the model's fits replace them.
+
+| Band | TOP_SLOW_HOT (GHz) | BOTTOM_FAST_COLD (GHz) |
+|------|--------------------|------------------------|
+| 0    | 6.313              | 4.425                  |
+| 1    | 5.637              | 3.789                  |
+| 2    | 4.971              | 3.189                  |
+| 3    | 4.216              | 2.560                  |
+
+The table lists the constants shared by every band.
+
+| Constant        | Value  | Meaning |
+|-----------------|--------|---------|
+| TOP_DROP        | 1.20   | largest fall of a band's top from -20 to 110 °C |
+| BOTTOM_RISE     | 1.28   | largest rise of a band's bottom from 110 to -20 °C |
+| FINE_STEP_6G    | 2.0 MHz | fine step budget at 6.0 GHz |
+| FINE_MARGIN     | 8      | fine steps kept to either bound |
+| HALF_LOCK_RANGE | 20 MHz | half the two-sided lock range |
+
+With these constants 6.0 GHz needs a hot top of at least 6.036 GHz and 3.0 GHz a cold bottom of at most 2.976 GHz. The oscillator testbench applies the same rule (lib/tcl/bandrule.tcl) to the band ends it measures at the corner's temperature, sweeps the bands chosen for 3.0 and 6.0 GHz, and judges fmin in the band for 3.0 GHz, fmax in the band for 6.0 GHz and the coarse overlap in both.
 
 The start-up sequencer, coarse band search, lock detector, code table and register block are not built yet. Their rules are given here so that the logic and its bench follow them.
 
