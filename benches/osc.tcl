@@ -17,7 +17,8 @@ namespace eval osc {
     variable targets    {6g 6.0e9 3g 3.0e9}
 
     # Period guesses at the band ends, bands 0 to 3 (first ring, schematic).
-    # Windows take the slow hot corner and the step the fast cold one.
+    # Windows take the slow hot corner's periods plus 5%, and the step the
+    # fast cold corner's.
     variable top_slow    {170e-12 190e-12 215e-12 250e-12}
     variable bottom_slow {375e-12 440e-12 515e-12 630e-12}
     variable top_fast    80e-12
@@ -29,6 +30,7 @@ namespace eval osc {
     # transient
     variable steps_per_cycle 35
     variable max_step        6e-12
+    variable step_ceiling    10e-12
     variable skip            1
     variable start_skip      5
     variable slack           1.05
@@ -36,6 +38,10 @@ namespace eval osc {
     variable edge            30e-12
     variable jobs            3
     variable fixed_step      {}
+
+    # Runs that change band stopped on "timestep too small" at 6 ps at
+    # ff_cold, and not at 5.2 ps.
+    variable band_step       4.5e-12
 
     # run checks, relative
     variable pair_tolerance    2e-3
@@ -472,6 +478,9 @@ proc osc::main {} {
     variable top_fast
     variable bottom_fast
     variable steps_per_cycle
+    variable band_step
+    variable max_step
+    variable step_ceiling
     variable skip
 
     set cpu_start [bench::cpu_children]
@@ -489,13 +498,19 @@ proc osc::main {} {
         foreach band {0 1 2 3} {
             lappend points [list $band $coarse $fine [lindex $slow $band]]
         }
-        set osc::fixed_step [expr {$fast / $steps_per_cycle}]
+        set osc::fixed_step [expr {min($fast / $steps_per_cycle, $band_step)}]
         foreach band {0 1 2 3} result [dict get [osc::run [list $name 3 $points]] $name] {
             dict lappend ends $band [lindex $result 0]
         }
     }
     set osc::fixed_step {}
     set cpu_ends [expr {[bench::cpu_children] - $cpu_start}]
+
+    # Steps over 6 ps stopped on "timestep too small" at ff_cold, and 10 ps
+    # held at ss_hot, so the limit follows the corner's speed, read from the
+    # top of band 0 against the fast corner's period there.
+    set limit [expr {min($max_step / ($top_fast * [lindex [dict get $ends 0] 0]), $step_ceiling)}]
+    set osc::max_step $limit
 
     # band per target
     set choices [dict create]
@@ -642,6 +657,7 @@ proc osc::main {} {
         bench::figure rail_codes_$label $rail
     }
     bench::figure history_ppm [expr {$history * 1e6}]
+    bench::figure step_limit_ps [expr {$limit * 1e12}]
     bench::figure cpu_ends_s $cpu_ends
     bench::figure cpu_sweep_s $cpu_sweep
     bench::figure cpu_fit_s $cpu_fit
