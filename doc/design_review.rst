@@ -32,8 +32,10 @@ The table lists the faults of the first review.
      - A Gray-coded count of divided cycles over a window drives the coarse
        search and the lock detector; fd_rot acts only once the count is
        within one of the window.
-     - Model row cal_errors and logic-bench cases at N = 12 from C = 0 and
-       N = 24 from C = 45. Not built yet (pending).
+     - Logic bench: cold starts at every ratio from C = 0 and C = 45 with
+       the slow, typical and fast fits (cases cold_start_*), checked for
+       N x f_ref and not a harmonic (built). Model row cal_errors not built
+       yet (pending).
    * - DR-2
      - The symmetric injection locks on either crossing of stage 0. At the
        second one the bang-bang sign is inverted and the tracker walks out
@@ -81,10 +83,11 @@ The table lists the faults of the first review.
      - The code table goes stale while tracking at another ratio, so a
        ratio change after a temperature ramp cannot lock in 100 ns.
      - high
-     - Tracking moves every stored entry by the active step scaled by the
-       ratio of N.
-     - Model row relock_drift and a logic-bench case. Not built yet
-       (pending).
+     - Tracking moves every stored entry by the temperature change of the
+       active entry, scaled by the ratio of the temperature factors of the
+       two codes (LR-3), with factor sets per process class and band.
+     - Logic-bench cases relock_after_ramp and entry_35mhz_off (built).
+       Model row relock_drift not built yet (pending).
    * - DR-7
      - A continuous Adler pull cannot match a once-per-cycle pulse, so the
        model's settling differs from the transistors' by 30 to 40%.
@@ -106,8 +109,10 @@ The table lists the faults of the first review.
      - medium
      - out_buf has a park input that clears the ring side, a ref_selected
        status and an enable synchronised in the output clock.
-     - Built in out_buf. Row switch_phase (switch bench) is not built yet
-       (pending).
+     - Built in out_buf and the sequencer. Logic-bench cases
+       cal_fail_dead_ring and power_down_park, with the real-number model's
+       switch hanging on a stopped ring until park (built). Row
+       switch_phase (switch bench) is not built yet (pending).
    * - DR-10
      - XSPICE bridges default to 1 ns, which puts a model ratio change at
        the unstable point of the pull.
@@ -123,8 +128,9 @@ The table lists the faults of the first review.
        the same unit.
      - Built in cap_coarse (bit k switches 2^k identical units; no
        decoder, to keep device count low); osc bench overlap over every
-       band and the fault coarse_msb_weight. Model drift rows not built
-       yet (pending).
+       band and the fault coarse_msb_weight; logic-bench cases rollover,
+       ramp_n12 and ramp_n24, which cross several coarse steps (built).
+       Model drift rows not built yet (pending).
 
 2. Second review
 ----------------
@@ -150,9 +156,10 @@ The table lists those that hold for the plan, with what was done.
      - The start-up rule picks the band whose middle-code frequency lies
        closest to 3.8 GHz, which centres the 2.85 and 6.3 GHz budgets for a
        capacitive range of 2.6.
-     - osc bench picks the band by this rule and prints the range with the
-       band at either selection boundary (fmin_edge_ghz, fmax_edge_ghz).
-       The sequencer that applies it in logic is not built yet (pending).
+     - Superseded by LR-2 and LR-9: each ratio now has its own band, chosen
+       by bounds over the temperature ramp, and the rows on the range at a
+       selection boundary were removed. The headroom rows that replace
+       them come from the model and are not built yet (pending).
    * - R2-2
      - A ring slipping at 35 MHz beats at only 1.4 MHz after the divider,
        so an 80 ns count window reads exact most of the time and no
@@ -162,15 +169,18 @@ The table lists those that hold for the plan, with what was done.
      - Lock also requires bb_pol constant through the window (it toggles
        twice per slipped ring cycle), and relock requires a settled phase
        error.
-     - Lock detector and its logic-bench case. Not built yet (pending).
+     - Built in the lock detector. Logic-bench case slip_40mhz (a ring
+       held 40 MHz off never reads locked) and the planted fault
+       logic_lock_ignores_pol.
    * - R2-3
      - In true lock div_i can sit on the synchroniser's sampling edge, so
        a window reads W - 1, W or W + 1 and exact-count lock drops out.
      - medium
      - Capture the Gray count on both reference edges and use the capture
        farther from div_i's edge for the whole window.
-     - Lock detector and a logic case with div_i jittering about the edge.
-       Not built yet (pending).
+     - Built in the cycle counter and lock detector. Logic-bench case
+       div_jitter_lock (div_i placed on the rising and then the falling
+       reference edge with jitter; lock holds).
    * - R2-4
      - A 100 ps code-to-injection tolerance allows a ratio change to start
        0.25 ring cycle off, the unstable point of the pull.
@@ -189,3 +199,111 @@ The table lists those that hold for the plan, with what was done.
        seeds at each corner, and shift the spur run's tracked code by the
        worst offset before applying the held code.
      - Spur and ring benches. Not built yet (pending).
+
+3. Review of the first loop
+---------------------------
+
+The first loop on transistors was read as a design review reads it, with
+short runs of the landed ring at other temperatures and in lock. Each case
+below was measured on the schematic and changed the plan.
+
+The table lists the cases with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The samplers' hold switches loaded the ring only while bb_clk was
+       low, so the ring period split by 0.54 to 0.61% between the halves of
+       a reference cycle and the reference sideband came near -21 dBc.
+     - high
+     - bb_sampler tracks the ring for the whole cycle and holds only for a
+       short window after the bb_clk edge, with the StrongARM evaluating in
+       that window alone.
+     - Own row period_split (osc bench, every corner, 0.05% or less). The
+       spur bench is not built yet (pending).
+   * - LR-2
+     - One bias band cannot hold a target over the temperature ramp, since
+       the ring slows by 1.19 to 1.28 from -20 to 110 C.
+     - high
+     - Each ratio keeps its own band in the code table, chosen at
+       calibration by bounds over the ramp (LR-9).
+     - osc bench picks the bands for 3.0 and 6.0 GHz by the rule
+       (lib/tcl/bandrule.tcl, with tests on the first ring's figures); the
+       logic's band search applies it and the logic bench's ramps at
+       N = 12 and 24 slip no cycle (built). Model drift rows and the
+       headroom rows are not built yet (pending).
+   * - LR-3
+     - A shadow update by the active entry's fractional change leaves other
+       entries 60 to 120 MHz off after a full ramp.
+     - high
+     - Each stored entry moves by its own code's temperature factor, in
+       sets per process class and band picked at calibration, and a slip in
+       the lock window starts the rotation check.
+     - Logic-bench cases relock_after_ramp (N = 24 entry held to the
+       10 MHz residual) and entry_35mhz_off (built). Model row
+       relock_drift is not built yet (pending).
+   * - LR-4
+     - Code lines behind INVx1 and 300 fF settled with a 3.6 ns time
+       constant, so a ratio change glided for about 27 ns.
+     - high
+     - Every code and bias line is driven by a kit INVx2 with no
+       decoupling, and the bank stays monotonic through it.
+     - Own rows code_settle (5 ns or less) and fine_step_spread_low and
+       _high (0.5 to 1.5) on the osc bench at every corner (built). Model
+       relock over arrival phases is not built yet (pending).
+   * - LR-5
+     - The dropped pulse gives sidebands at k f_ref / 16 that no row looks
+       at.
+     - medium
+     - The spur bench reports the largest of them against -30 dBc.
+     - Spur bench, not built yet (pending).
+   * - LR-6
+     - No bang-bang decision is seen on transistors.
+     - medium
+     - The ring bench runs dropped-pulse decisions at both lock points.
+     - Ring bench, not built yet (pending).
+   * - LR-7
+     - Bench cost is twice the plan.
+     - medium
+     - Table 4 rewritten from the measured cost, with the whole CI run
+       under 200 CPU minutes.
+     - CPU minutes per bench and corner in the README, from the CI run.
+   * - LR-8
+     - Settling time is quantised to reference cycles.
+     - low
+     - Settling is interpolated on a log scale to 1% of a ring cycle, one
+       definition for model and transistors.
+     - agree bench, not built yet (pending).
+   * - LR-9
+     - The first per-ratio rule asked for a headroom of 1.30 at the start
+       temperature and rejected both ends of the range.
+     - high
+     - Both ends of every band are counted and bounded over the ramp, and a
+       band serves a target inside both bounds by 8 fine steps plus half
+       the lock range.
+     - lib/tcl/bandrule.tcl tests (6.0 GHz in band 0 at the slow corner,
+       3.0 GHz in band 3 at the fast one); osc bench at every corner;
+       logic-bench cold starts at the three fits (built).
+   * - LR-10
+     - A frequency check before injection made relock overrun 100 ns.
+     - high
+     - Injection and the lock window start at the first edge after the code
+       settling, and the rotation check runs only when the window sees a
+       slip.
+     - Logic-bench case relock_all_pairs (all 42 changes, worst relock
+       printed, 100 ns limit) (built). Model rows relock and relock_drift
+       and the table residual are not built yet (pending).
+   * - LR-11
+     - The CPU table undercounted the transistor benches.
+     - high
+     - Benches simulate as transistors only the blocks that bear on their
+       figure, and faults sit on short benches.
+     - CPU minutes per bench and corner and the whole CI run in the
+       README.
