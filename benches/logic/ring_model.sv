@@ -70,7 +70,7 @@ module ring_model #(
 
     assign coarse_sum  = coarse0 + coarse1 + coarse2;
     assign fine_sum    = fine0 + fine1 + fine2;
-    assign codes_known = !$isunknown({coarse0, coarse1, coarse2, fine0, fine1, fine2});
+    assign codes_known = (^{coarse0, coarse1, coarse2, fine0, fine1, fine2}) !== 1'bx;
     assign bias_known  = !$isunknown(bias);
 
     // first-order code lag

@@ -1,0 +1,889 @@
+// ------------------------------------------------------------------------------
+// tb_logic.sv    self-checking bench of the logic around the analog model
+// ------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_logic;
+
+    import ring_fit::*;
+    import bench_report::*;
+
+    // ==========================================================================
+    // Run lengths, reference cycles
+    // ==========================================================================
+
+    localparam int  PERIOD_PS      = 4000;
+    localparam int  CAL_LIMIT      = 250000;   // 1 ms
+    localparam int  LOCK_LIMIT     = 2500;
+    localparam int  RAMP_CYCLES    = 250000;   // -20 to 110 C in 1 ms
+    localparam int  RAMP_STEP      = 16;
+    localparam int  HOLD_CYCLES    = 200;
+    localparam int  ROLL_CYCLES    = 30000;
+    localparam int  WATCH_CYCLES   = 3000;
+    localparam real RELOCK_LIMIT_NS = 100.0;
+    localparam real LOCK_RANGE_GHZ = 0.020;
+
+    localparam logic [5:0] CTRL        = 6'h00;
+    localparam logic [5:0] CMD         = 6'h01;
+    localparam logic [5:0] STATUS      = 6'h02;
+    localparam logic [5:0] RATIO       = 6'h03;
+    localparam logic [5:0] ACTIVE      = 6'h04;
+    localparam logic [5:0] TABLE_INDEX = 6'h05;
+    localparam logic [5:0] TABLE_ENTRY = 6'h06;
+    localparam logic [5:0] TEMP_SET    = 6'h08;
+
+    localparam int MODE_OFF       = 0;
+    localparam int MODE_CALIBRATE = 1;
+    localparam int MODE_LOCKED    = 3;
+    localparam int MODE_BYPASS    = 4;
+    localparam int MODE_FAILED    = 5;
+
+    // ==========================================================================
+    // Logic and model
+    // ==========================================================================
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [2:0]  pm_ratio;
+    logic        pm_req;
+    logic        psel, penable, pwrite;
+    logic [5:0]  paddr;
+    logic [15:0] pwdata, prdata;
+    logic        pready, pslverr;
+    logic        fd_up, fd_beat, bb_early, bb_pol, div_i, div_q, ref_selected;
+    logic        ring_selected, running;
+    logic        locked, cal_done, cal_fail, req_refused;
+    logic [3:0]  coarse0, coarse1, coarse2, div_m;
+    logic [5:0]  fine0, fine1, fine2;
+    logic [1:0]  bias;
+    logic        inj_en, pd, sel_ring, out_en, park;
+
+    int   fit    = TT;
+    real  temp   = 25.0;
+    logic dead   = 1'b0;
+    real  scale  = 1.0;
+    real  skew   = 0.0;
+    real  jitter = 0.0;
+
+    always #(PERIOD_PS / 2) clk = ~clk;
+
+    tileclock_logic dut (.*);
+
+    analog_model model (.*);
+
+    model_checks checks ();
+
+    // ==========================================================================
+    // Monitors
+    // ==========================================================================
+
+    // Slips: theta - N theta_ref at every reference edge, in half cycles
+    int   watch_n = 0;
+    int   slips;
+    int   lock_drops;
+    real  slip_phase;
+    real  last_theta;
+    logic last_locked;
+
+    always @(model.edge_count) begin
+        if (watch_n > 0) begin
+            slip_phase = slip_phase + model.edge_theta - last_theta - watch_n;
+            if (slip_phase > 0.25 || slip_phase < -0.25) begin
+                slips = slips + 1;
+                slip_phase = slip_phase - $floor(2.0 * slip_phase + 0.5) / 2.0;
+            end
+        end
+        last_theta = model.edge_theta;
+    end
+
+    always @(negedge locked) if (watch_n > 0) lock_drops = lock_drops + 1;
+
+    task automatic watch(input int n);
+        @(posedge clk);
+        #1;
+        slips      = 0;
+        lock_drops = 0;
+        slip_phase = 0.0;
+        watch_n    = n;
+    endtask
+
+    task automatic unwatch();
+        watch_n = 0;
+    endtask
+
+    // A stopped ring that still drives the tile hangs the switch.
+    int hangs = 0;
+    always @(posedge clk)
+        if (ring_selected === 1'b1 && running !== 1'b1 && park !== 1'b1) hangs = hangs + 1;
+
+    // Free-running frequency held at a fixed value whatever the codes do
+    logic pin_on  = 1'b0;
+    real  pin_ghz = 0.0;
+    always @(negedge clk)
+        if (pin_on && (^{bias, coarse0, coarse1, coarse2, fine0, fine1, fine2}) !== 1'bx)
+            scale = pin_ghz / f_free(fit, bias, 112.0 * (int'(coarse0) + int'(coarse1) + int'(coarse2))
+                                               + (int'(fine0) + int'(fine1) + int'(fine2)), temp);
+
+    // ==========================================================================
+    // Bus and request
+    // ==========================================================================
+
+    task automatic apb(input logic write, input logic [5:0] address, input logic [15:0] data,
+                       output logic [15:0] read_data, output logic error);
+        @(posedge clk);
+        #500;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = write;
+        paddr   = address;
+        pwdata  = data;
+        @(posedge clk);
+        #500;
+        penable = 1'b1;
+        do @(posedge clk); while (pready !== 1'b1);
+        read_data = prdata;
+        error     = pslverr;
+        #500;
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    task automatic write_reg(input logic [5:0] address, input logic [15:0] data);
+        logic [15:0] unused;
+        logic        error;
+        apb(1'b1, address, data, unused, error);
+        check(error === 1'b0, $sformatf("write of 0x%04h to register %0d gave pslverr", data, address));
+    endtask
+
+    task automatic read_reg(input logic [5:0] address, output logic [15:0] data);
+        logic error;
+        apb(1'b0, address, 16'h0000, data, error);
+        check(error === 1'b0, $sformatf("read of register %0d gave pslverr", address));
+    endtask
+
+    logic locked_at_request;
+
+    // strobe on one edge; returns the time of the edge that samples it
+    task automatic request(input int index, output real at);
+        @(posedge clk);
+        #500;
+        pm_ratio = 3'(index);
+        pm_req   = 1'b1;
+        @(posedge clk);
+        at = $realtime;
+        #1 locked_at_request = locked;
+        #499;
+        pm_req = 1'b0;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+        #1000;
+    endtask
+
+    // ==========================================================================
+    // Waits and measures
+    // ==========================================================================
+
+    task automatic wait_cal_done(input int limit, output int took);
+        took = 0;
+        while (cal_done !== 1'b1 && took < limit) begin
+            @(posedge clk);
+            took++;
+        end
+    endtask
+
+    // time of the first edge that shows locked, or -1
+    task automatic wait_locked(input int limit, output real at);
+        int count;
+        count = 0;
+        at = -1.0;
+        while (count < limit) begin
+            @(posedge clk);
+            #1;
+            if (locked === 1'b1) begin
+                at = $realtime - 1.0;
+                return;
+            end
+            count++;
+        end
+    endtask
+
+    // ring cycles per reference cycle over count cycles
+    task automatic measure_ratio(input int count, output real ratio);
+        real start;
+        @(model.edge_count);
+        start = model.edge_theta;
+        repeat (count) @(model.edge_count);
+        ratio = (model.edge_theta - start) / count;
+    endtask
+
+    function automatic int ratio_n(input int index);
+        return 12 + 2 * index;
+    endfunction
+
+    function automatic int mode_of(input logic [15:0] status);
+        return int'(status[2:0]);
+    endfunction
+
+    function automatic real entry_ghz(input logic [15:0] entry);
+        return f_free(fit, int'(entry[15:14]), 112.0 * entry[13:8] + entry[7:0], temp) * scale;
+    endfunction
+
+    function automatic bit codes_spread(input int c, input int f);
+        return coarse0 == 4'((c + 0) / 3) && coarse1 == 4'((c + 1) / 3) && coarse2 == 4'((c + 2) / 3)
+            && fine0 == 6'((f + 0) / 3) && fine1 == 6'((f + 1) / 3) && fine2 == 6'((f + 2) / 3);
+    endfunction
+
+    function automatic int expected_set(input int which);
+        return (which == SS) ? 0 : (which == FF) ? 2 : 1;
+    endfunction
+
+    // locked at N times the reference, lock checked over a hold
+    task automatic check_lock(input int index, input string what);
+        real ratio;
+        check(locked === 1'b1, $sformatf("%s: not locked", what));
+        check(div_m === 4'(ratio_n(index) / 2),
+              $sformatf("%s: div_m %0d for N %0d", what, div_m, ratio_n(index)));
+        measure_ratio(64, ratio);
+        check(ratio > ratio_n(index) - 0.01 && ratio < ratio_n(index) + 0.01,
+              $sformatf("%s: ring at %0.3f times the reference, not %0d", what, ratio, ratio_n(index)));
+    endtask
+
+    // ==========================================================================
+    // Start-up
+    // ==========================================================================
+
+    task automatic bus_idle();
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
+        pm_req = 1'b0;
+    endtask
+
+    task automatic reset(input int index);
+        bus_idle();
+        pm_ratio = 3'(index);
+        @(posedge clk);
+        #1300 rst_n = 1'b0;
+        cycles(4);
+        @(posedge clk);
+        #700 rst_n = 1'b1;
+    endtask
+
+    // Calibration from the top of the coarse range is chosen with the tile
+    // disabled, so it starts only when enable rises with search_top set.
+    task automatic calibrate(input int index, input bit top, output int took);
+        reset(index);
+        if (top) begin
+            write_reg(CTRL, 16'h000c);
+            cycles(4);
+            write_reg(CTRL, 16'h000d);
+        end
+        wait_cal_done(CAL_LIMIT, took);
+    endtask
+
+    // calibrated and locked at index, the tile on the ring
+    task automatic start_locked(input int index, output bit ok);
+        int  took;
+        real at;
+        calibrate(index, 1'b0, took);
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        ok = cal_done === 1'b1 && cal_fail === 1'b0 && locked === 1'b1;
+        check(ok, $sformatf("start: cal_done %b cal_fail %b locked %b after %0d cycles",
+                            cal_done, cal_fail, locked, took));
+    endtask
+
+    // locked at index, by a request when needed
+    task automatic go_to(input int index, output real relock_ns);
+        real at, locked_at;
+        relock_ns = 0.0;
+        if (pm_ratio == 3'(index) && locked === 1'b1 && div_m === 4'(ratio_n(index) / 2)) return;
+        request(index, at);
+        wait_locked(LOCK_LIMIT, locked_at);
+        relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
+    endtask
+
+    // ==========================================================================
+    // Cases
+    // ==========================================================================
+
+    real relock_worst = 0.0;
+    int  hangs_before;
+
+    // every case also checks that the switch never hung on a stopped ring
+    task automatic begin_case(input string name);
+        open_case(name);
+        hangs_before = hangs;
+    endtask
+
+    task automatic end_case();
+        check(hangs == hangs_before,
+              $sformatf("the switch hung on a stopped ring for %0d cycles", hangs - hangs_before));
+        close_case();
+    endtask
+
+    // frequency error of a table entry against its target, MHz
+    task automatic entry_error(input int index, output real mhz);
+        logic [15:0] entry;
+        write_reg(TABLE_INDEX, 16'(index));
+        read_reg(TABLE_ENTRY, entry);
+        mhz = (entry_ghz(entry) - ratio_n(index) * 0.25) * 1000.0;
+    endtask
+
+    task automatic cold_start_case(input int which, input bit top, input real at_temp,
+                                   input string name);
+        int          took, index;
+        real         locked_at, relock_ns, ratio, ghz, worst;
+        logic [15:0] status, entry, set;
+        begin_case(name);
+        fit = which; temp = at_temp; scale = 1.0; dead = 1'b0;
+        index = (3 * which + (top ? 4 : 1)) % 7;
+        calibrate(index, top, took);
+        check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
+        check(cal_fail === 1'b0, "cal_fail set");
+        $display("note: %s: calibration took %0d cycles", name, took);
+
+        // every entry at N times the reference
+        for (int k = 0; k < 7; k++) begin
+            write_reg(TABLE_INDEX, 16'(k));
+            read_reg(TABLE_ENTRY, entry);
+            ghz = entry_ghz(entry);
+            check(ghz > ratio_n(k) * 0.25 - LOCK_RANGE_GHZ && ghz < ratio_n(k) * 0.25 + LOCK_RANGE_GHZ,
+                  $sformatf("entry %0d (band %0d C %0d F %0d) runs at %0.4f GHz, not %0.3f", k,
+                            entry[15:14], entry[13:8], entry[7:0], ghz, ratio_n(k) * 0.25));
+        end
+        read_reg(TEMP_SET, set);
+        check(set[1:0] == 2'(expected_set(which)),
+              $sformatf("temperature set %0d, not %0d", set[1:0], expected_set(which)));
+
+        // the requested ratio locks and only then takes the tile
+        wait_locked(LOCK_LIMIT, locked_at);
+        check(locked_at >= 0.0, "no lock after calibration");
+        cycles(20);
+        check(sel_ring === 1'b1 && ring_selected === 1'b1, "tile not moved to the ring after lock");
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_LOCKED, $sformatf("mode %0d when locked", mode_of(status)));
+        read_reg(ACTIVE, entry);
+        check(codes_spread(entry[13:8], entry[7:0]), "stage codes do not spread the active entry");
+        check_lock(index, $sformatf("start at N %0d", ratio_n(index)));
+
+        // and every other ratio
+        worst = 0.0;
+        for (int k = 1; k < 7; k++) begin
+            go_to((index + k) % 7, relock_ns);
+            if (relock_ns < 0.0) relock_ns = 1.0e6;
+            if (relock_ns > worst) worst = relock_ns;
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("relock at N %0d took %0.0f ns",
+                                                         ratio_n((index + k) % 7), relock_ns));
+            cycles(HOLD_CYCLES);
+            check_lock((index + k) % 7, $sformatf("N %0d", ratio_n((index + k) % 7)));
+        end
+        figure({name, "_relock_worst_ns"}, worst);
+        if (worst > relock_worst) relock_worst = worst;
+        end_case();
+    endtask
+
+    task automatic cal_fail_case(input bit no_ring, input string name);
+        int   took, ring_cycles;
+        logic [15:0] status;
+        begin_case(name);
+        fit = TT; temp = 25.0; dead = 1'b0; scale = 1.0;
+        bus_idle();
+        pm_ratio = 3'd3;
+        @(posedge clk);
+        #1300 rst_n = 1'b0;
+        cycles(6);
+        dead  = no_ring;
+        scale = no_ring ? 1.0 : 0.5;
+        cycles(2);
+        @(posedge clk);
+        #700 rst_n = 1'b1;
+        ring_cycles = 0;
+        fork
+            begin : watch_switch
+                forever begin
+                    @(posedge clk);
+                    if (sel_ring === 1'b1 || ring_selected === 1'b1) ring_cycles++;
+                end
+            end
+            begin
+                wait_cal_done(CAL_LIMIT, took);
+                disable watch_switch;
+            end
+        join
+        check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
+        check(cal_fail === 1'b1, "cal_fail not set");
+        $display("note: %s: calibration ended after %0d cycles", name, took);
+        cycles(200);
+        check(locked === 1'b0, "locked set");
+        check(sel_ring === 1'b0 && ref_selected === 1'b1, "the reference does not drive the tile");
+        check(ring_cycles == 0, $sformatf("the ring was selected on %0d cycles", ring_cycles));
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_FAILED && status[5] === 1'b1,
+              $sformatf("STATUS 0x%04h, not failed", status));
+        dead = 1'b0; scale = 1.0;
+        end_case();
+    endtask
+
+    task automatic refused_case();
+        bit          ok;
+        real         at;
+        int          took;
+        logic [15:0] active_before, active_after, status, ratio_before, ratio_after, unused;
+        logic [3:0]  m_before;
+        logic        error;
+        begin_case("refused_requests");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(2, ok);
+        read_reg(ACTIVE, active_before);
+        read_reg(RATIO, ratio_before);
+        m_before = div_m;
+
+        // ratio index 7
+        request(7, at);
+        cycles(60);
+        read_reg(ACTIVE, active_after);
+        read_reg(RATIO, ratio_after);
+        check(req_refused === 1'b1, "index 7 by pm_req not refused");
+        check(locked === 1'b1 && div_m === m_before && ratio_after == ratio_before,
+              "index 7 by pm_req changed lock, modulus or ratio");
+        check(active_after[13:8] == active_before[13:8] && active_after[15:14] == active_before[15:14],
+              "index 7 by pm_req changed the active band or coarse code");
+
+        write_reg(CMD, 16'h0002);
+        cycles(2);
+        check(req_refused === 1'b0, "clear_refused did not clear req_refused");
+
+        apb(1'b1, RATIO, 16'h0007, unused, error);
+        cycles(60);
+        read_reg(RATIO, ratio_after);
+        check(req_refused === 1'b1, "index 7 by RATIO not refused");
+        check(locked === 1'b1 && div_m === m_before && ratio_after == ratio_before,
+              "index 7 by RATIO changed lock, modulus or ratio");
+
+        // a good request clears it
+        go_to(4, at);
+        check(req_refused === 1'b0, "an accepted request left req_refused set");
+
+        // during calibration
+        write_reg(CMD, 16'h0001);
+        cycles(10);
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_CALIBRATE, $sformatf("mode %0d after recalibrate", mode_of(status)));
+        request(1, at);
+        cycles(4);
+        check(req_refused === 1'b1, "request during calibration not refused");
+
+        // calibration ends on pm_ratio's present value, so the host shows 4 again
+        pm_ratio = 3'd4;
+        read_reg(RATIO, ratio_after);
+        check(ratio_after[2:0] == 3'd4, $sformatf("RATIO reads %0d after a refused request", ratio_after[2:0]));
+        wait_cal_done(CAL_LIMIT, took);
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        check(req_refused === 1'b1, "req_refused cleared without a request");
+        check_lock(4, "after recalibration");
+        end_case();
+    endtask
+
+    task automatic relock_case();
+        bit  ok;
+        real at, locked_at, relock_ns, worst, phase_step, residual;
+        logic [15:0] status;
+        int  pairs, in_time;
+        begin_case("relock_all_pairs");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(0, ok);
+        worst  = 0.0;
+        pairs  = 0;
+        in_time = 0;
+        for (int from = 0; from < 7; from++) begin
+            for (int to = 0; to < 7; to++) begin
+                if (to == from) continue;
+                go_to(from, relock_ns);
+                cycles(HOLD_CYCLES + 7 * pairs % 16);
+
+                // arrival phases spread over a ring cycle
+                phase_step = 0.618034 * pairs - $floor(0.618034 * pairs);
+                entry_error(to, residual);
+                request(to, at);
+                model.ring.shift(phase_step);
+                check(locked_at_request === 1'b0,
+                      $sformatf("N %0d to %0d: locked did not fall at the request", ratio_n(from), ratio_n(to)));
+                wait_locked(LOCK_LIMIT, locked_at);
+                relock_ns = (locked_at < 0.0) ? 1.0e6 : (locked_at - at) / 1000.0;
+                if (relock_ns > worst) worst = relock_ns;
+                if (relock_ns < RELOCK_LIMIT_NS) in_time++;
+                check(relock_ns < RELOCK_LIMIT_NS,
+                      $sformatf("N %0d to %0d, shift %0.2f: relock %0.0f ns", ratio_n(from), ratio_n(to),
+                                phase_step, relock_ns));
+                if (relock_ns >= RELOCK_LIMIT_NS) begin
+                    read_reg(STATUS, status);
+                    $display("note: relock_all_pairs: request at %0.0f ns, N %0d entry %0.1f MHz off, rotation check %b",
+                             at / 1000.0, ratio_n(to), residual, status[8]);
+                end
+                watch(ratio_n(to));
+                cycles(HOLD_CYCLES);
+                check(lock_drops == 0 && slips == 0 && locked === 1'b1,
+                      $sformatf("N %0d to %0d: %0d lock drops, %0d slips in the hold", ratio_n(from),
+                                ratio_n(to), lock_drops, slips));
+                unwatch();
+                check_lock(to, $sformatf("N %0d to %0d", ratio_n(from), ratio_n(to)));
+                pairs++;
+            end
+        end
+        if (worst > relock_worst) relock_worst = worst;
+        $display("note: relock_all_pairs: %0d of %0d pairs within %0.0f ns", in_time, pairs, RELOCK_LIMIT_NS);
+        figure("relock_all_pairs_worst_ns", worst);
+        end_case();
+    endtask
+
+    // Temperature runs from one end to the other in steps of RAMP_STEP cycles.
+    task automatic ramp(input real from, input real to, input int count);
+        int steps;
+        steps = count / RAMP_STEP;
+        for (int k = 1; k <= steps; k++) begin
+            repeat (RAMP_STEP) @(posedge clk);
+            temp = from + (to - from) * k / steps;
+        end
+    endtask
+
+    // The drift cases run in one sequence: N = 12 calibrated at -20 C and
+    // ramped to 110 C, every other ratio taken from the shadowed table, the
+    // N = 24 entry pushed 35 MHz off, N = 12 ramped back, then N = 24 ramped
+    // up and back.
+    task automatic drift_cases();
+        bit          ok;
+        int          slips_up, drops_up;
+        real         relock_ns, worst, at, locked_at, residual;
+        logic [15:0] status;
+
+        begin_case("relock_after_ramp");
+        fit = TT; temp = -20.0; scale = 1.0; dead = 1'b0;
+        start_locked(0, ok);
+        watch(12);
+        ramp(-20.0, 110.0, RAMP_CYCLES);
+        slips_up = slips;
+        drops_up = lock_drops;
+        unwatch();
+        $display("note: ramp_n12: -20 to 110 C, %0d slips, %0d lock drops", slips_up, drops_up);
+        for (int k = 0; k < 7; k++) begin
+            entry_error(k, residual);
+            $display("note: relock_after_ramp: N %0d entry %0.1f MHz off at 110 C", ratio_n(k), residual);
+        end
+        worst = 0.0;
+        for (int k = 1; k < 6; k++) begin
+            go_to(k, relock_ns);
+            if (relock_ns < 0.0) relock_ns = 1.0e6;
+            if (relock_ns > worst) worst = relock_ns;
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("N 12 ramp, then N %0d: relock %0.0f ns",
+                                                         ratio_n(k), relock_ns));
+            cycles(HOLD_CYCLES);
+            check_lock(k, $sformatf("N %0d after the ramp", ratio_n(k)));
+        end
+        figure("relock_after_ramp_worst_ns", worst);
+        if (worst > relock_worst) relock_worst = worst;
+        end_case();
+
+        // the rotation check must bring in an entry outside the lock range
+        begin_case("entry_35mhz_off");
+        scale = scale * (1.0 + 0.035 / 6.0);
+        cycles(HOLD_CYCLES);
+        request(6, at);
+        wait_locked(LOCK_LIMIT, locked_at);
+        check(locked_at >= 0.0, "N 24 entry 35 MHz off never locked");
+        relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
+        figure("entry_35mhz_off_relock_ns", relock_ns);
+        read_reg(STATUS, status);
+        check(status[8] === 1'b1, "the rotation check did not run");
+        cycles(HOLD_CYCLES);
+        watch(24);
+        cycles(HOLD_CYCLES);
+        check(slips == 0 && lock_drops == 0, $sformatf("%0d slips, %0d lock drops after relock",
+                                                       slips, lock_drops));
+        unwatch();
+        check_lock(6, "N 24 entry 35 MHz off");
+        end_case();
+
+        begin_case("ramp_n12");
+        check(slips_up == 0 && drops_up == 0,
+              $sformatf("ramp -20 to 110 C: %0d slips, %0d lock drops", slips_up, drops_up));
+        go_to(0, relock_ns);
+        cycles(HOLD_CYCLES);
+        ramp_checked(0, 110.0, -20.0);
+        end_case();
+
+        begin_case("ramp_n24");
+        go_to(6, relock_ns);
+        cycles(HOLD_CYCLES);
+        ramp_checked(6, -20.0, 110.0);
+        ramp_checked(6, 110.0, -20.0);
+        end_case();
+    endtask
+
+    task automatic ramp_checked(input int index, input real from, input real to);
+        watch(ratio_n(index));
+        ramp(from, to, RAMP_CYCLES);
+        check(slips == 0 && lock_drops == 0,
+              $sformatf("ramp %0.0f to %0.0f C: %0d slips, %0d lock drops", from, to, slips, lock_drops));
+        $display("note: %s: %0.0f to %0.0f C, %0d slips, %0d lock drops", case_name, from, to,
+                 slips, lock_drops);
+        unwatch();
+        check_lock(index, $sformatf("after the ramp to %0.0f C", to));
+    endtask
+
+    // A ring held 40 MHz off slips through the pull and must never read locked.
+    task automatic slip_case();
+        bit  ok;
+        int  locked_cycles;
+        begin_case("slip_40mhz");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(0, ok);
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            pin_ghz = 3.0 + sign * 0.040;
+            pin_on  = 1'b1;
+            cycles(100);
+            locked_cycles = 0;
+            watch(12);
+            repeat (WATCH_CYCLES) begin
+                @(posedge clk);
+                if (locked === 1'b1) begin
+                    if (locked_cycles == 0)
+                        $display("note: slip_40mhz: %0d MHz off reads locked at %0.0f ns", sign * 40,
+                                 $realtime / 1000.0);
+                    locked_cycles++;
+                end
+            end
+            check(slips > 100, $sformatf("ring %0d MHz off slipped only %0d times", sign * 40, slips));
+            check(locked_cycles == 0, $sformatf("ring %0d MHz off read locked on %0d cycles",
+                                                sign * 40, locked_cycles));
+            unwatch();
+            pin_on = 1'b0;
+            scale  = 1.0;
+            start_locked(0, ok);
+        end
+        end_case();
+    endtask
+
+    // div_i edges placed on a sampling edge with jitter, in true lock
+    task automatic jitter_case();
+        bit  ok;
+        real at, period, offset;
+        begin_case("div_jitter_lock");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(0, ok);
+        for (int side = 0; side < 2; side++) begin
+            // div_i rises at theta = base + 2M k; put that on the clk side
+            @(posedge clk);
+            #1;
+            offset = model.edge_theta + side * 6.0 - model.divider.base;
+            period = 12.0;
+            skew   = offset - period * $floor(offset / period) + model.divider.skew_applied;
+            jitter = 0.004 * 3.0;
+            wait_locked(LOCK_LIMIT, at);
+            cycles(50);
+            watch(12);
+            repeat (WATCH_CYCLES) @(posedge clk);
+            check(lock_drops == 0 && locked === 1'b1 && slips == 0,
+                  $sformatf("div_i on the %s side: %0d lock drops, %0d slips",
+                            side ? "falling" : "rising", lock_drops, slips));
+            unwatch();
+        end
+        jitter = 0.0;
+        end_case();
+    endtask
+
+    // rollover both ways: the ring pushed over more than the fine range
+    task automatic rollover_case();
+        bit          ok;
+        logic [15:0] entry;
+        int          c_start, c_low, c_high, c_now;
+        begin_case("rollover");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(6, ok);
+        read_reg(ACTIVE, entry);
+        c_start = entry[13:8];
+        c_low   = c_start;
+        c_high  = c_start;
+        watch(24);
+        fork
+            begin : track_c
+                forever begin
+                    @(posedge clk);
+                    c_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
+                    if (c_now < c_low)  c_low  = c_now;
+                    if (c_now > c_high) c_high = c_now;
+                end
+            end
+            begin
+                for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
+                    repeat (RAMP_STEP) @(posedge clk);
+                    scale = 1.0 - 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
+                end
+                check(c_low < c_start, "slowing ring did not roll the coarse code down");
+                c_start = c_low;
+                for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
+                    repeat (RAMP_STEP) @(posedge clk);
+                    scale = 0.935 + 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
+                end
+                disable track_c;
+            end
+        join
+        check(c_high > c_start, "quickening ring did not roll the coarse code up");
+        check(slips == 0 && lock_drops == 0,
+              $sformatf("%0d slips, %0d lock drops across rollover", slips, lock_drops));
+        unwatch();
+        $display("note: rollover: C ranged %0d to %0d", c_low, c_high);
+        end_case();
+    endtask
+
+    task automatic reset_case();
+        bit  ok;
+        real at;
+        int  took;
+        begin_case("reset_mid_run");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(1, ok);
+        request(5, at);
+        @(posedge clk);
+        #1700 rst_n = 1'b0;
+        @(posedge clk);
+        #1;
+        check(pd === 1'b0 && sel_ring === 1'b0 && out_en === 1'b1 && park === 1'b0
+              && locked === 1'b0 && cal_done === 1'b0 && cal_fail === 1'b0 && req_refused === 1'b0,
+              "outputs not at their reset values one edge into reset");
+        @(negedge clk);
+        check(inj_en === 1'b0, "inj_en set in reset");
+        // $isunknown of a wide concatenation misreads in Icarus 13, so X is
+        // found through the reduction instead
+        check((^{locked, cal_done, cal_fail, req_refused, coarse0, coarse1, coarse2,
+                 fine0, fine1, fine2, div_m, inj_en, bias, pd, sel_ring, out_en, park}) !== 1'bx,
+              $sformatf("unknown outputs in reset: status %b%b%b%b, codes %h %h %h %h %h %h, div_m %h, bias %h, inj_en %b pd %b sel_ring %b out_en %b park %b",
+                        locked, cal_done, cal_fail, req_refused, coarse0, coarse1, coarse2, fine0, fine1, fine2,
+                        div_m, bias, inj_en, pd, sel_ring, out_en, park));
+        cycles(5);
+        check(ref_selected === 1'b1, "the reference does not drive the tile in reset");
+        @(posedge clk);
+        #900 rst_n = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        check(cal_done === 1'b1 && cal_fail === 1'b0, "no calibration after reset");
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        check_lock(5, "after reset");
+        end_case();
+    endtask
+
+    task automatic bypass_case();
+        bit          ok;
+        logic [15:0] status;
+        begin_case("bypass");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(3, ok);
+        write_reg(CTRL, 16'h0007);
+        cycles(10);
+        check(sel_ring === 1'b0 && ref_selected === 1'b1, "bypass did not put the tile on the reference");
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_BYPASS, $sformatf("mode %0d in bypass", mode_of(status)));
+
+        // still tracking in bypass
+        watch(18);
+        for (int k = 1; k <= 300; k++) begin
+            repeat (RAMP_STEP) @(posedge clk);
+            scale = 1.0 - 0.004 * k / 300.0;
+        end
+        check(slips == 0 && lock_drops == 0 && locked === 1'b1,
+              $sformatf("bypass: %0d slips, %0d lock drops while the ring drifts", slips, lock_drops));
+        unwatch();
+        write_reg(CTRL, 16'h0005);
+        cycles(10);
+        check(sel_ring === 1'b1 && ring_selected === 1'b1, "leaving bypass did not return to the ring");
+        check_lock(3, "after bypass");
+        end_case();
+    endtask
+
+    task automatic power_down_case();
+        bit          ok;
+        int          took, early_pd;
+        real         at;
+        logic [15:0] status;
+        begin_case("power_down_park");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(2, ok);
+        early_pd = 0;
+        write_reg(CTRL, 16'h0004);
+        fork
+            begin : order
+                forever begin
+                    @(posedge clk);
+                    #1;
+                    if ((pd === 1'b1 || park === 1'b1) && ring_selected === 1'b1) early_pd++;
+                end
+            end
+            begin
+                cycles(100);
+                disable order;
+            end
+        join
+        check(early_pd == 0, $sformatf("pd or park set while the ring drove the tile (%0d cycles)", early_pd));
+        check(sel_ring === 1'b0 && ref_selected === 1'b1, "power-down left the tile off the reference");
+        check(pd === 1'b1 && park === 1'b1 && inj_en === 1'b0 && locked === 1'b0,
+              $sformatf("power-down: pd %b park %b inj_en %b locked %b", pd, park, inj_en, locked));
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_OFF, $sformatf("mode %0d powered down", mode_of(status)));
+
+        write_reg(CTRL, 16'h0005);
+        cycles(4);
+        wait_cal_done(CAL_LIMIT, took);
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        check(cal_done === 1'b1 && pd === 1'b0 && park === 1'b0, "enable did not recalibrate");
+        check(sel_ring === 1'b1 && ring_selected === 1'b1, "enable did not return the tile to the ring");
+        check_lock(2, "after power-up");
+        end_case();
+    endtask
+
+    // ==========================================================================
+    // Run
+    // ==========================================================================
+
+    string only;
+
+    function automatic bit wanted(input string name);
+        return only == "" || only == name;
+    endfunction
+
+    initial begin
+        rst_n = 1'b0;
+        bus_idle();
+        pm_ratio = 3'd0;
+
+        // +case=NAME runs one case while debugging; the bench runs them all
+        if (!$value$plusargs("case=%s", only)) only = "";
+
+        if (wanted("model")) checks.run();
+        if (wanted("cold_start_tt_bottom"))      cold_start_case(TT, 1'b0, 25.0, "cold_start_tt_bottom");
+        if (wanted("cold_start_tt_top"))         cold_start_case(TT, 1'b1, 25.0, "cold_start_tt_top");
+        if (wanted("cold_start_ss_hot_bottom"))  cold_start_case(SS, 1'b0, 110.0, "cold_start_ss_hot_bottom");
+        if (wanted("cold_start_ss_hot_top"))     cold_start_case(SS, 1'b1, 110.0, "cold_start_ss_hot_top");
+        if (wanted("cold_start_ff_cold_bottom")) cold_start_case(FF, 1'b0, -20.0, "cold_start_ff_cold_bottom");
+        if (wanted("cold_start_ff_cold_top"))    cold_start_case(FF, 1'b1, -20.0, "cold_start_ff_cold_top");
+        if (wanted("cal_fail_dead_ring"))        cal_fail_case(1'b1, "cal_fail_dead_ring");
+        if (wanted("cal_fail_outside_bands"))    cal_fail_case(1'b0, "cal_fail_outside_bands");
+        if (wanted("refused_requests"))          refused_case();
+        if (wanted("relock_all_pairs"))          relock_case();
+        if (wanted("slip_40mhz"))                slip_case();
+        if (wanted("div_jitter_lock"))           jitter_case();
+        if (wanted("rollover"))                  rollover_case();
+        if (wanted("reset_mid_run"))             reset_case();
+        if (wanted("bypass"))                    bypass_case();
+        if (wanted("power_down_park"))           power_down_case();
+        if (wanted("drift"))                     drift_cases();
+
+        figure("relock_worst_ns", relock_worst);
+        summary();
+        $finish(0);
+    end
+
+endmodule
