@@ -26,7 +26,11 @@ module bb_track #(
     // more, well inside DROP_PERIOD, so the limit cycle stays one step wide.
     parameter int          THRESHOLD    = 4,
     parameter logic [7:0]  FINE_RESET   = 8'd95,
-    parameter logic [5:0]  COARSE_RESET = 6'd23
+    parameter logic [5:0]  COARSE_RESET = 6'd23,
+
+    // The d_cosim top keeps injection on through reset, the full logic
+    // keeps it off until the sequencer asks for it.
+    parameter logic        INJECT_RESET = 1'b1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,10 +41,16 @@ module bb_track #(
     input  logic [5:0] preset_coarse,
     input  logic       bb_early,
     input  logic       bb_pol,
+    input  logic       roll_en,
+    input  logic [6:0] equiv,
     output logic [7:0] fine,
     output logic [5:0] coarse,
     output logic       fine_rail,
-    output logic       inj_en
+    output logic       inj_en,
+    output logic       step_up,
+    output logic       step_down,
+    output logic       roll_up,
+    output logic       roll_down
 );
 
     localparam logic [7:0] FINE_MAX   = 8'd189;
@@ -107,7 +117,7 @@ module bb_track #(
     // it at once, so a runt pulse can occur only when reset is asserted, and
     // the loop restarts then anyway.
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) inj_en <= 1'b1;
+        if (!reset_n) inj_en <= INJECT_RESET;
         else          inj_en <= inject && !(tracking && slot == SLOT_LAST);
     end
 
@@ -125,6 +135,19 @@ module bb_track #(
     // ==========================================================================
 
     logic signed [WIDTH-1:0] count;
+    logic                    raise;
+    logic                    lower;
+    logic                    top_roll;
+    logic                    bottom_roll;
+
+    assign raise = tracking && dropped[2] && fast && count == LIMIT;
+    assign lower = tracking && dropped[2] && !fast && count == -LIMIT;
+
+    // A step past either end of F moves C by one and F back by the learned
+    // coarse equivalent, in the same register update, so the ring sees one
+    // step of about one fine unit.
+    assign top_roll    = raise && fine == FINE_MAX && roll_en && coarse != COARSE_MAX;
+    assign bottom_roll = lower && fine == 8'd0 && roll_en && coarse != 6'd0;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -140,17 +163,33 @@ module bb_track #(
         end else if (!tracking) begin
             count <= '0;
         end else if (dropped[2]) begin
-            if (fast && count == LIMIT) begin
+            if (raise) begin
                 count <= '0;
-                if (fine != FINE_MAX) fine <= fine + 8'd1;
-            end else if (!fast && count == -LIMIT) begin
+                if (top_roll) begin
+                    coarse <= coarse + 6'd1;
+                    fine   <= FINE_MAX + 8'd1 - {1'b0, equiv};
+                end else if (fine != FINE_MAX) begin
+                    fine <= fine + 8'd1;
+                end
+            end else if (lower) begin
                 count <= '0;
-                if (fine != 8'd0) fine <= fine - 8'd1;
+                if (bottom_roll) begin
+                    coarse <= coarse - 6'd1;
+                    fine   <= {1'b0, equiv} - 8'd1;
+                end else if (fine != 8'd0) begin
+                    fine <= fine - 8'd1;
+                end
             end else begin
                 count <= fast ? count + 1'b1 : count - 1'b1;
             end
         end
     end
+
+    // decision strobes for the code table
+    assign step_up   = raise && (fine != FINE_MAX || top_roll);
+    assign step_down = lower && (fine != 8'd0 || bottom_roll);
+    assign roll_up   = top_roll;
+    assign roll_down = bottom_roll;
 
     assign fine_rail = (fine == 8'd0) || (fine == FINE_MAX);
 

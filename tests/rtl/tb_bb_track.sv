@@ -48,10 +48,16 @@ module tb_bb_track;
         .preset_coarse (preset_coarse),
         .bb_early      (bb_early),
         .bb_pol        (bb_pol),
+        .roll_en       (1'b0),
+        .equiv         (7'd112),
         .fine          (fine),
         .coarse        (coarse),
         .fine_rail     (fine_rail),
-        .inj_en        (inj_en)
+        .inj_en        (inj_en),
+        .step_up       (),
+        .step_down     (),
+        .roll_up       (),
+        .roll_down     ()
     );
 
     logic [7:0] spread_fine = 8'd0;

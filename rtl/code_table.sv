@@ -1,0 +1,339 @@
+// ------------------------------------------------------------------------------
+// code_table.sv    per-ratio codes with the temperature shadow update
+// ------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module code_table (
+    input  logic             clk,
+    input  logic             reset_n,
+
+    input  logic             end_write,
+    input  logic [1:0]       end_band,
+    input  logic             end_top,
+    input  logic [11:0]      end_count,
+    input  logic             ends_done,
+    output logic             ends_ready,
+    output logic [3:0][11:0] top_counts,
+    output logic [3:0][11:0] bottom_counts,
+    output logic [3:0][15:0] slopes,
+    output logic [1:0]       temp_set,
+
+    input  logic             row_write,
+    input  logic [2:0]       row_index,
+    input  logic [1:0]       row_band,
+    input  logic [5:0]       row_coarse,
+    input  logic [7:0]       row_fine,
+
+    input  logic [2:0]       active,
+    input  logic             mirror,
+    input  logic [5:0]       active_coarse,
+    input  logic [7:0]       active_fine,
+    input  logic             shadow_restart,
+    input  logic             shadow_en,
+    input  logic             step_up,
+    input  logic             step_down,
+    input  logic [10:0]      equiv,
+    input  logic             clear_clamped,
+
+    output logic [6:0][1:0]  bands,
+    output logic [6:0][5:0]  coarses,
+    output logic [6:0][7:0]  fines,
+    output logic             clamped
+);
+
+    localparam int X_STEP = 112;
+    localparam int X_MID  = X_STEP * 23 + 95;
+    localparam int X_END  = X_STEP * 45 + 189;
+
+    // ==========================================================================
+    // Temperature factors
+    // ==========================================================================
+    // ln of the frequency ratio from -20 to 110 C, x 4096, at x = 0, X_MID
+    // and X_END (x = 112 C + F), per process class. First ring, schematic:
+    // slow 1.19 1.24 1.26, typical 1.197 1.236 1.250, fast 1.19 1.23 1.24.
+    // Only ratios of these are used, so an entry moves by its own share of
+    // the temperature change the active entry saw.
+
+    function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] point);
+        case ({set, point})
+            4'h0:    return 10'd713;
+            4'h1:    return 10'd881;
+            4'h2:    return 10'd947;
+            4'h4:    return 10'd737;
+            4'h5:    return 10'd868;
+            4'h6:    return 10'd914;
+            4'h8:    return 10'd713;
+            4'h9:    return 10'd848;
+            default: return 10'd881;
+        endcase
+    endfunction
+
+    function automatic logic [12:0] position(input logic [5:0] coarse, input logic [7:0] fine);
+        return 13'(coarse) * 13'(X_STEP) + 13'(fine);
+    endfunction
+
+    // reciprocals of the two segment lengths, x 2^24
+    localparam logic [15:0] SPAN_LOW  = 16'(int'((2.0 ** 24) / X_MID + 0.5));
+    localparam logic [15:0] SPAN_HIGH = 16'(int'((2.0 ** 24) / (X_END - X_MID) + 0.5));
+
+    function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [12:0] x);
+        logic [9:0]  low, middle, high;
+        logic [37:0] product;
+        low    = ln_point(set, 2'd0);
+        middle = ln_point(set, 2'd1);
+        high   = ln_point(set, 2'd2);
+        if (x <= 13'(X_MID)) begin
+            product = 38'(middle - low) * 38'(x) * 38'(SPAN_LOW);
+            return low + 10'(product >> 24);
+        end
+        product = 38'(high - middle) * 38'(x - 13'(X_MID)) * 38'(SPAN_HIGH);
+        return middle + 10'(product >> 24);
+    endfunction
+
+    // ==========================================================================
+    // Band ends, slopes and process class
+    // ==========================================================================
+    // 1/f is close to linear in x within a band, so the relative fine step
+    // at frequency f is b f with b = (1/f_bottom - 1/f_top) / X_END. The
+    // slope kept per band is (top - bottom) / (top x bottom) x 2^24 in
+    // counts, proportional to b.
+
+    typedef enum logic [1:0] {SLOPE_IDLE, SLOPE_START, SLOPE_WAIT} slope_state_t;
+
+    slope_state_t slope_state;
+    logic [1:0]   slope_band;
+    logic         slope_start;
+    logic         slope_done;
+    logic         slope_busy;
+    logic [15:0]  slope_value;
+    logic [11:0]  slope_top, slope_bottom;
+    logic [39:0]  slope_numerator;
+    logic [23:0]  slope_denominator;
+
+    assign slope_top         = top_counts[slope_band];
+    assign slope_bottom      = bottom_counts[slope_band];
+    assign slope_numerator   = (slope_top > slope_bottom) ? (40'(slope_top - slope_bottom) << 24) : 40'd0;
+    assign slope_denominator = 24'(slope_top) * 24'(slope_bottom);
+
+    divider #(
+        .NUM_WIDTH (40),
+        .DEN_WIDTH (24),
+        .QUO_WIDTH (16)
+    ) slope_divide (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (slope_start),
+        .numerator   (slope_numerator),
+        .denominator (slope_denominator),
+        .busy        (slope_busy),
+        .done        (slope_done),
+        .quotient    (slope_value)
+    );
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            top_counts    <= '0;
+            bottom_counts <= '0;
+            slopes        <= '0;
+            slope_state   <= SLOPE_IDLE;
+            slope_band    <= '0;
+            slope_start   <= 1'b0;
+            ends_ready    <= 1'b0;
+            temp_set      <= 2'd1;
+        end else begin
+            slope_start <= 1'b0;
+            if (end_write) begin
+                if (end_top) top_counts[end_band]    <= end_count;
+                else         bottom_counts[end_band] <= end_count;
+                ends_ready <= 1'b0;
+            end
+            case (slope_state)
+                SLOPE_IDLE: if (ends_done) begin
+                    slope_state <= SLOPE_START;
+                    slope_band  <= 2'd0;
+                    ends_ready  <= 1'b0;
+                end
+                SLOPE_START: begin
+                    slope_start <= 1'b1;
+                    slope_state <= SLOPE_WAIT;
+                end
+                default: if (slope_done) begin
+                    slopes[slope_band] <= (slope_top > slope_bottom) ? slope_value : 16'd0;
+                    if (slope_band == 2'd3) begin
+                        slope_state <= SLOPE_IDLE;
+                        ends_ready  <= 1'b1;
+                    end else begin
+                        slope_band  <= slope_band + 2'd1;
+                        slope_state <= SLOPE_START;
+                    end
+                end
+            endcase
+
+            // Process class from the span of band 2: top over bottom is about
+            // 2.3 to 2.4 slow, 2.7 to 2.8 typical and 3.2 to 3.3 fast over
+            // the temperature range, split at 2.55 and 3.0.
+            if (ends_done) begin
+                if (24'(top_counts[2]) * 24'd100 < 24'(bottom_counts[2]) * 24'd255)
+                    temp_set <= 2'd0;
+                else if (24'(top_counts[2]) >= 24'(bottom_counts[2]) * 24'd3)
+                    temp_set <= 2'd2;
+                else
+                    temp_set <= 2'd1;
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Rows
+    // ==========================================================================
+    // Stored F carries 8 fractional bits, so the small shares of the shadow
+    // update add up over a ramp.
+
+    logic [6:0][7:0]  fractions;
+
+    // ==========================================================================
+    // Shadow update
+    // ==========================================================================
+    // moved counts the active entry's net tracking steps, and each other
+    // entry remembers how much of it it has taken. The engine visits the
+    // entries in turn and adds the untaken steps times
+    //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a),
+    // which is the active entry's relative frequency change converted to
+    // the entry's own steps and scaled by its own temperature factor.
+
+    typedef enum logic [1:0] {SHADOW_PICK, SHADOW_START, SHADOW_WAIT} shadow_state_t;
+
+    shadow_state_t           shadow_state;
+    logic [2:0]              target;
+    logic signed [15:0]      moved;
+    logic [6:0][15:0]        taken;
+    logic                    gain_start, gain_done, gain_busy;
+    logic [12:0]             gain;
+    logic [50:0]             gain_numerator;
+    logic [31:0]             gain_denominator;
+    logic [4:0]              active_n, target_n;
+    logic [9:0]              active_ln, target_ln;
+    logic [1:0]              active_band, target_band;
+
+    assign active_band = bands[active];
+    assign target_band = bands[target];
+    assign active_n    = 5'd12 + {1'b0, active, 1'b0};
+    assign target_n    = 5'd12 + {1'b0, target, 1'b0};
+    assign active_ln   = ln_factor(temp_set, position(active_coarse, active_fine));
+    assign target_ln   = ln_factor(temp_set, position(coarses[target], fines[target]));
+
+    assign gain_numerator   = (51'(slopes[active_band]) * 51'(active_n) * 51'(target_ln)) << 10;
+    assign gain_denominator = 32'(slopes[target_band]) * 32'(target_n) * 32'(active_ln);
+
+    divider #(
+        .NUM_WIDTH (51),
+        .DEN_WIDTH (32),
+        .QUO_WIDTH (13)
+    ) gain_divide (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (gain_start),
+        .numerator   (gain_numerator),
+        .denominator (gain_denominator),
+        .busy        (gain_busy),
+        .done        (gain_done),
+        .quotient    (gain)
+    );
+
+    logic signed [15:0] untaken;
+    logic signed [5:0]  share_steps;
+    logic signed [19:0] share;
+    logic signed [19:0] target_code;
+    logic signed [19:0] updated;
+    logic signed [19:0] equiv_code;
+
+    assign untaken     = moved - $signed(taken[target]);
+    assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
+    assign share       = (20'(share_steps) * $signed({7'd0, gain})) >>> 2;
+    assign target_code = $signed({4'd0, fines[target], fractions[target]});
+    assign updated     = target_code + share;
+    assign equiv_code  = $signed({5'd0, equiv, 4'd0});
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            bands        <= '0;
+            coarses      <= '0;
+            fines        <= '0;
+            fractions    <= '0;
+            clamped      <= 1'b0;
+            shadow_state <= SHADOW_PICK;
+            target       <= '0;
+            moved        <= '0;
+            taken        <= '0;
+            gain_start   <= 1'b0;
+        end else begin
+            gain_start <= 1'b0;
+
+            if (shadow_restart) begin
+                moved <= '0;
+                taken <= '0;
+            end else if (shadow_en && step_up && !step_down) begin
+                moved <= moved + 16'sd1;
+            end else if (shadow_en && step_down && !step_up) begin
+                moved <= moved - 16'sd1;
+            end
+
+            case (shadow_state)
+                SHADOW_PICK: begin
+                    if (shadow_en && !shadow_restart && target != active && untaken != 0)
+                        shadow_state <= SHADOW_START;
+                    else
+                        target <= (target == 3'd6) ? 3'd0 : target + 3'd1;
+                end
+                SHADOW_START: begin
+                    gain_start   <= 1'b1;
+                    shadow_state <= SHADOW_WAIT;
+                end
+                default: if (gain_done) begin
+                    shadow_state <= SHADOW_PICK;
+                    target       <= (target == 3'd6) ? 3'd0 : target + 3'd1;
+                    if (shadow_en && !shadow_restart && target != active) begin
+                        taken[target] <= 16'(taken[target] + 16'(share_steps));
+                        if (updated >= $signed(20'(190 * 256))) begin
+                            if (coarses[target] != 6'd45) begin
+                                coarses[target] <= coarses[target] + 6'd1;
+                                {fines[target], fractions[target]} <= 16'(updated - equiv_code);
+                            end else begin
+                                {fines[target], fractions[target]} <= {8'd189, 8'd255};
+                                clamped <= 1'b1;
+                            end
+                        end else if (updated < 0) begin
+                            if (coarses[target] != 6'd0) begin
+                                coarses[target] <= coarses[target] - 6'd1;
+                                {fines[target], fractions[target]} <= 16'(updated + equiv_code);
+                            end else begin
+                                {fines[target], fractions[target]} <= '0;
+                                clamped <= 1'b1;
+                            end
+                        end else begin
+                            {fines[target], fractions[target]} <= 16'(updated);
+                        end
+                    end
+                end
+            endcase
+
+            // the active row follows the tracker
+            if (mirror) begin
+                coarses[active]   <= active_coarse;
+                fines[active]     <= active_fine;
+                fractions[active] <= 8'd0;
+            end
+
+            if (row_write) begin
+                bands[row_index]     <= row_band;
+                coarses[row_index]   <= row_coarse;
+                fines[row_index]     <= row_fine;
+                fractions[row_index] <= 8'd0;
+            end
+
+            if (clear_clamped) clamped <= 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,887 @@
+// ------------------------------------------------------------------------------
+// sequencer.sv    start-up, band search, relock and power sequencing
+// ------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module sequencer #(
+    parameter int COUNT_CYCLES = 768,
+    parameter int COUNT_SETTLE = 10,
+    parameter int DWELL_CYCLES = 256,
+    parameter int DWELL_LIMIT  = 2048
+) (
+    input  logic              clk,
+    input  logic              reset_n,
+
+    input  logic              enable,
+    input  logic              bypass,
+    input  logic              track_en,
+    input  logic              search_top,
+    input  logic              recalibrate,
+    input  logic              clear_refused,
+    input  logic              request,
+    input  logic [2:0]        request_ratio,
+    input  logic [2:0]        present_ratio,
+    input  logic              ref_selected,
+
+    input  logic [11:0]       count,
+    input  logic              lock_ok,
+    input  logic              slip,
+    output logic              window_restart,
+
+    output logic              rotation_start,
+    input  logic              rotation_done,
+    input  logic signed [8:0] rotation_steps,
+
+    output logic              tracker_load,
+    output logic [5:0]        load_coarse,
+    output logic [7:0]        load_fine,
+    output logic              inject,
+    output logic              tracking,
+    output logic              roll_en,
+    input  logic [5:0]        tracker_coarse,
+    input  logic [7:0]        tracker_fine,
+    input  logic              step_up,
+    input  logic              step_down,
+
+    output logic              end_write,
+    output logic [1:0]        end_band,
+    output logic              end_top,
+    output logic [11:0]       end_count,
+    output logic              ends_done,
+    input  logic              ends_ready,
+    input  logic [3:0][11:0]  top_counts,
+    input  logic [3:0][11:0]  bottom_counts,
+
+    output logic              row_write,
+    output logic [2:0]        row_index,
+    output logic [1:0]        row_band,
+    output logic [2:0]        entry,
+    output logic              mirror,
+    output logic              shadow_restart,
+    output logic              shadow_en,
+    output logic              clear_clamped,
+    input  logic [6:0][1:0]   bands,
+    input  logic [6:0][5:0]   coarses,
+    input  logic [6:0][7:0]   fines,
+
+    output logic              learn,
+    output logic [6:0]        learned,
+    input  logic [6:0]        equiv_whole,
+
+    output logic [1:0]        bias,
+    output logic [3:0]        div_m,
+    output logic              pd,
+    output logic              park,
+    output logic              sel_ring,
+    output logic              out_en,
+    output logic              locked,
+    output logic              cal_done,
+    output logic              cal_fail,
+    output logic              req_refused,
+    output logic              rotation_ran,
+    output logic [2:0]        mode,
+    output logic [2:0]        ratio
+);
+
+    // ==========================================================================
+    // Design constants
+    // ==========================================================================
+    // Counts are taken with div_m = 12 over COUNT_CYCLES reference cycles, so
+    // one count is 7.8125 MHz of ring frequency and ratio N's target is 32 N.
+    // Band bounds are held in counts x 1024.
+
+    localparam int  X_STEP = 112;
+    localparam int  X_END  = X_STEP * 45 + 189;
+
+    // slowest corner's top at 110 C: 6.313 5.637 4.971 4.216 GHz
+    function automatic logic [23:0] top_slow_hot(input logic [1:0] band);
+        case (band)
+            2'd0:    return 24'd827458;
+            2'd1:    return 24'd738853;
+            2'd2:    return 24'd651559;
+            default: return 24'd552600;
+        endcase
+    endfunction
+
+    // fastest corner's bottom at -20 C: 4.425 3.789 3.189 2.560 GHz
+    function automatic logic [23:0] bottom_fast_cold(input logic [1:0] band);
+        case (band)
+            2'd0:    return 24'd579994;
+            2'd1:    return 24'd496632;
+            2'd2:    return 24'd417989;
+            default: return 24'd335544;
+        endcase
+    endfunction
+
+    // 8 fine steps of 2.0 MHz (f / 6 GHz)^2 plus 20 MHz
+    function automatic logic [23:0] margin(input logic [2:0] index);
+        case (index)
+            3'd0:    return 24'd3146;
+            3'd1:    return 24'd3335;
+            3'd2:    return 24'd3554;
+            3'd3:    return 24'd3801;
+            3'd4:    return 24'd4078;
+            3'd5:    return 24'd4384;
+            default: return 24'd4719;
+        endcase
+    endfunction
+
+    // measured top / 1.20 and bottom x 1.28, x 1024
+    localparam logic [11:0] HOT_SCALE  = 12'd853;
+    localparam logic [11:0] COLD_SCALE = 12'd1311;
+
+    localparam int LOCK_RESTART  = 4;
+    localparam int LOCK_TIMEOUT  = 40;
+    localparam int ROTATE_DELAY  = 3;
+    localparam int PARK_TIMEOUT  = 64;
+    localparam int WAKE_CYCLES   = 16;
+    localparam int PARK_DELAY    = 12;
+    localparam int SEARCH_LIMIT  = 8;
+    localparam int ROTATE_LIMIT  = 3;
+
+    typedef enum logic [4:0] {
+        OFF, WAKE, LEAVE, ENDS, SLOPES, SELECT,
+        SEARCH_START, SEARCH_DIVIDE, SEARCH_COUNT,
+        LOCK_LOAD, LOCK_SETTLE, LOCK_WINDOW, ROTATE, ROTATE_APPLY,
+        DWELL, LEARN_JUMP, LEARN_DWELL, FINISH, FINISH_LOAD,
+        LOCKED, PARK_SELECT, FAILED
+    } state_t;
+
+    state_t       state;
+    logic         calibrating;
+    logic [15:0]  timer;
+
+    function automatic logic [4:0] ratio_n(input logic [2:0] index);
+        return 5'd12 + {1'b0, index, 1'b0};
+    endfunction
+
+    function automatic logic [11:0] target_count(input logic [2:0] index);
+        return {2'b00, ratio_n(index), 5'd0};
+    endfunction
+
+    // ==========================================================================
+    // Count window
+    // ==========================================================================
+    // A window starts COUNT_SETTLE cycles after the code is set, which covers
+    // the 5 ns code settling, the divider's modulus change and the
+    // synchroniser.
+
+    logic        window_start;
+    logic        window_busy;
+    logic        window_done;
+    logic [10:0] window_timer;
+    logic [11:0] window_first;
+    logic [11:0] window_result;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            window_busy   <= 1'b0;
+            window_done   <= 1'b0;
+            window_timer  <= '0;
+            window_first  <= '0;
+            window_result <= '0;
+        end else begin
+            window_done <= 1'b0;
+            if (window_start) begin
+                window_busy  <= 1'b1;
+                window_timer <= '0;
+            end else if (window_busy) begin
+                window_timer <= window_timer + 11'd1;
+                if (window_timer == 11'(COUNT_SETTLE))
+                    window_first <= count;
+                if (window_timer == 11'(COUNT_SETTLE + COUNT_CYCLES)) begin
+                    window_result <= count - window_first;
+                    window_busy   <= 1'b0;
+                    window_done   <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Band choice
+    // ==========================================================================
+    // Over the temperature ramp a band's top can fall to its measured top /
+    // 1.20 but not below the slowest corner's hot top, and its bottom can
+    // rise to its measured bottom x 1.28 but not above the fastest corner's
+    // cold bottom. A band serves ratio N if 32 N lies inside both bounds by
+    // the margin, and the band with the larger smaller margin wins.
+
+    logic [2:0]         select_ratio;
+    logic [1:0]         select_band;
+    logic               select_serves;
+    logic signed [24:0] select_score;
+    logic [6:0]         select_found;
+    logic [6:0][1:0]    select_best;
+    logic [6:0][24:0]   select_best_score;
+
+    always_comb begin
+        logic [23:0]        hot, cold, goal;
+        logic signed [24:0] upper, lower;
+        hot    = 24'(top_counts[select_band]) * 24'(HOT_SCALE);
+        cold   = 24'(bottom_counts[select_band]) * 24'(COLD_SCALE);
+        if (hot < top_slow_hot(select_band))      hot  = top_slow_hot(select_band);
+        if (cold > bottom_fast_cold(select_band)) cold = bottom_fast_cold(select_band);
+        goal   = 24'(target_count(select_ratio)) << 10;
+        upper  = $signed({1'b0, hot}) - $signed({1'b0, goal}) - $signed({1'b0, margin(select_ratio)});
+        lower  = $signed({1'b0, goal}) - $signed({1'b0, cold}) - $signed({1'b0, margin(select_ratio)});
+        select_serves = upper >= 0 && lower >= 0 &&
+                        top_counts[select_band] > target_count(select_ratio) + 12'd1 &&
+                        bottom_counts[select_band] + 12'd1 < target_count(select_ratio);
+        select_score  = (upper < lower) ? upper : lower;
+    end
+
+    // ==========================================================================
+    // Code search
+    // ==========================================================================
+    // 1/f is close to linear in x = 112 C + F, so the next code is read off
+    // the chord between the nearest fast and slow points measured so far
+    // (the band ends at first), each as a count:
+    //   x = x_fast + (x_slow - x_fast) (c_fast - t) c_slow / ((c_fast - c_slow) t)
+    // The search ends once the count is within one of the target.
+
+    logic [12:0] fast_x, slow_x, probe_x;
+    logic [11:0] fast_count, slow_count;
+    logic [3:0]  probes;
+    logic        search_go, search_done, search_busy;
+    logic [13:0] search_step;
+    logic [39:0] search_numerator;
+    logic [23:0] search_denominator;
+    logic [11:0] target;
+
+    assign target             = target_count(entry);
+    assign search_numerator   = 40'(slow_x - fast_x) * 40'(fast_count - target) * 40'(slow_count);
+    assign search_denominator = 24'(fast_count - slow_count) * 24'(target);
+
+    divider #(
+        .NUM_WIDTH (40),
+        .DEN_WIDTH (24),
+        .QUO_WIDTH (14)
+    ) search_divide (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (search_go),
+        .numerator   (search_numerator),
+        .denominator (search_denominator),
+        .busy        (search_busy),
+        .done        (search_done),
+        .quotient    (search_step)
+    );
+
+    // code nearest x with F near the middle of its range
+    function automatic logic [13:0] code_of(input logic [12:0] x);
+        logic [5:0]  coarse;
+        logic [32:0] scaled;
+        logic [12:0] rest;
+        scaled = (x > 13'd39) ? 33'(x - 13'd39) * 33'd9363 : 33'd0;
+        coarse = ((scaled >> 20) > 33'd45) ? 6'd45 : 6'(scaled >> 20);
+        rest   = x - 13'(coarse) * 13'(X_STEP);
+        if (x < 13'(coarse) * 13'(X_STEP)) rest = 13'd0;
+        if (rest > 13'd189) rest = 13'd189;
+        return {coarse, 8'(rest)};
+    endfunction
+
+    // next probe strictly inside the bracket
+    logic [13:0] chord_x;
+    logic [12:0] next_x;
+
+    assign chord_x = 14'(fast_x) + search_step;
+    assign next_x  = (chord_x >= 14'(slow_x)) ? slow_x - 13'd1 :
+                     (chord_x <= 14'(fast_x)) ? fast_x + 13'd1 : 13'(chord_x);
+
+    // ==========================================================================
+    // Offset correction
+    // ==========================================================================
+    // F past either end rolls C by one with the learned equivalent.
+
+    logic [5:0]  corrected_coarse;
+    logic [7:0]  corrected_fine;
+
+    always_comb begin
+        logic signed [9:0] moved;
+        moved            = $signed({2'b00, tracker_fine}) + 10'(rotation_steps);
+        corrected_coarse = tracker_coarse;
+        if (moved > 10'sd189) begin
+            if (tracker_coarse != 6'd45) begin
+                corrected_coarse = tracker_coarse + 6'd1;
+                moved            = moved - $signed({3'b000, equiv_whole});
+            end
+            if (moved > 10'sd189) moved = 10'sd189;
+        end else if (moved < 10'sd0) begin
+            if (tracker_coarse != 6'd0) begin
+                corrected_coarse = tracker_coarse - 6'd1;
+                moved            = moved + $signed({3'b000, equiv_whole});
+            end
+            if (moved < 10'sd0) moved = 10'sd0;
+        end
+        corrected_fine = 8'(moved);
+    end
+
+    // ==========================================================================
+    // Requests
+    // ==========================================================================
+    // A request is judged in the cycle it arrives. Only a calibrated tile
+    // outside calibration takes one, and a refused one changes nothing but
+    // req_refused.
+
+    logic serving;
+    logic accept;
+    logic refuse;
+
+    assign serving = cal_done && !cal_fail && !calibrating &&
+                     (state == LOCKED || state == LOCK_LOAD || state == LOCK_SETTLE ||
+                      state == LOCK_WINDOW || state == ROTATE || state == ROTATE_APPLY ||
+                      state == LEAVE || state == SEARCH_START || state == SEARCH_DIVIDE ||
+                      state == SEARCH_COUNT);
+    assign accept  = request && request_ratio != 3'd7 && serving && enable;
+    assign refuse  = request && !accept;
+
+    // ==========================================================================
+    // Sequence
+    // ==========================================================================
+
+    logic [1:0]  lock_band;
+    logic [5:0]  lock_coarse;
+    logic [7:0]  lock_fine;
+    logic [2:0]  end_index;
+    logic [4:0]  select_step;
+    logic [1:0]  attempts;
+    logic        learned_done;
+    logic        learn_upward;
+    logic [7:0]  learn_from;
+    logic        leave_to_search;
+    logic [7:0]  span;
+    logic        seen_up;
+    logic        seen_down;
+    logic [1:0]  load_band;
+    logic [3:0]  load_div;
+
+    logic [1:0] end_band_now;
+    logic       end_bottom_now;
+
+    assign end_band_now   = end_index[2:1];
+    assign end_bottom_now = end_index[0] ^ search_top;
+
+    always_comb begin
+        tracker_load   = 1'b0;
+        load_coarse    = lock_coarse;
+        load_fine      = lock_fine;
+        load_band      = lock_band;
+        load_div       = 4'd6 + {1'b0, entry};
+        case (state)
+            WAKE, ENDS, SLOPES, SELECT: begin
+                tracker_load = 1'b1;
+                load_band    = end_band_now;
+                load_div     = 4'd12;
+                if (end_bottom_now) begin
+                    load_coarse = 6'd45;
+                    load_fine   = 8'd189;
+                end else begin
+                    load_coarse = 6'd0;
+                    load_fine   = 8'd0;
+                end
+            end
+            SEARCH_START, SEARCH_DIVIDE, SEARCH_COUNT: begin
+                tracker_load = 1'b1;
+                load_band    = bands[entry];
+                load_div     = 4'd12;
+                {load_coarse, load_fine} = code_of(probe_x);
+            end
+            LOCK_LOAD, LEARN_JUMP: tracker_load = 1'b1;
+            default: ;
+        endcase
+    end
+
+    assign span = learn_upward ? learn_from - tracker_fine : tracker_fine - learn_from;
+
+    assign inject    = state == LOCK_WINDOW || state == DWELL || state == LEARN_JUMP ||
+                       state == LEARN_DWELL || state == LOCKED;
+    assign tracking  = state == DWELL || state == LEARN_DWELL || (state == LOCKED && track_en);
+    assign roll_en   = 1'b1;
+    assign mirror    = state == LOCK_SETTLE || state == LOCK_WINDOW || state == ROTATE ||
+                       state == ROTATE_APPLY || state == DWELL || state == LEARN_DWELL ||
+                       state == LOCKED;
+    assign shadow_en = state == LOCKED;
+    assign window_restart = !(state == LOCK_WINDOW && timer >= 16'(LOCK_RESTART)) &&
+                            !(state == DWELL || state == LEARN_JUMP || state == LEARN_DWELL ||
+                              state == LOCKED);
+
+    // codes and modulus move on the edge after the load, with the tracker
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            bias  <= 2'd0;
+            div_m <= 4'd12;
+        end else if (tracker_load) begin
+            bias  <= load_band;
+            div_m <= load_div;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state           <= WAKE;
+            calibrating     <= 1'b1;
+            timer           <= '0;
+            entry           <= '0;
+            ratio           <= '0;
+            lock_band       <= '0;
+            lock_coarse     <= '0;
+            lock_fine       <= '0;
+            end_index       <= '0;
+            select_step     <= '0;
+            select_ratio    <= '0;
+            select_band     <= '0;
+            select_found    <= '0;
+            select_best     <= '0;
+            select_best_score <= '0;
+            fast_x          <= '0;
+            slow_x          <= '0;
+            probe_x         <= '0;
+            fast_count      <= '0;
+            slow_count      <= '0;
+            probes          <= '0;
+            attempts        <= '0;
+            learned_done    <= 1'b0;
+            learn_upward    <= 1'b0;
+            learn_from      <= '0;
+            leave_to_search <= 1'b0;
+            seen_up         <= 1'b0;
+            seen_down       <= 1'b0;
+            window_start    <= 1'b0;
+            search_go       <= 1'b0;
+            rotation_start  <= 1'b0;
+            end_write       <= 1'b0;
+            end_band        <= '0;
+            end_top         <= 1'b0;
+            end_count       <= '0;
+            ends_done       <= 1'b0;
+            row_write       <= 1'b0;
+            row_index       <= '0;
+            row_band        <= '0;
+            shadow_restart  <= 1'b0;
+            clear_clamped   <= 1'b0;
+            learn           <= 1'b0;
+            learned         <= '0;
+            pd              <= 1'b0;
+            park            <= 1'b0;
+            sel_ring        <= 1'b0;
+            out_en          <= 1'b1;
+            locked          <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_fail        <= 1'b0;
+            req_refused     <= 1'b0;
+            rotation_ran    <= 1'b0;
+        end else begin
+            window_start   <= 1'b0;
+            search_go      <= 1'b0;
+            rotation_start <= 1'b0;
+            end_write      <= 1'b0;
+            ends_done      <= 1'b0;
+            row_write      <= 1'b0;
+            shadow_restart <= 1'b0;
+            clear_clamped  <= 1'b0;
+            learn          <= 1'b0;
+            timer          <= timer + 16'd1;
+            out_en         <= 1'b1;
+
+            if (clear_refused) req_refused <= 1'b0;
+            if (refuse)        req_refused <= 1'b1;
+
+            case (state)
+
+                // ---------------------------------------------------------------
+                // Power
+                // ---------------------------------------------------------------
+
+                OFF: if (enable) begin
+                    state       <= WAKE;
+                    timer       <= '0;
+                    calibrating <= 1'b1;
+                    pd          <= 1'b0;
+                    park        <= 1'b0;
+                end
+
+                // A ring stopped while it drove the tile holds the switch's
+                // ring side, so the side is parked if the reference is not
+                // back within PARK_DELAY cycles. A running ring releases it
+                // well before then.
+                WAKE: if (!ref_selected && timer >= 16'(PARK_DELAY)) begin
+                    park <= 1'b1;
+                end else if (ref_selected && park) begin
+                    park <= 1'b0;
+                end else if (timer >= 16'(WAKE_CYCLES) && ref_selected && !park) begin
+                    state     <= ENDS;
+                    timer     <= '0;
+                    end_index <= '0;
+                    cal_done  <= 1'b0;
+                    cal_fail  <= 1'b0;
+                    learned_done  <= 1'b0;
+                    clear_clamped <= 1'b1;
+                    window_start  <= 1'b1;
+                end
+
+                // sel_ring low and the reference back on the tile before the
+                // ring's codes move far
+                LEAVE: begin
+                    sel_ring <= 1'b0;
+                    if ((ref_selected && !sel_ring) || timer == 16'(PARK_TIMEOUT)) begin
+                        timer <= '0;
+                        if (leave_to_search) begin
+                            state <= SEARCH_START;
+                        end else begin
+                            state     <= ENDS;
+                            end_index <= '0;
+                            cal_done  <= 1'b0;
+                            cal_fail  <= 1'b0;
+                            learned_done  <= 1'b0;
+                            clear_clamped <= 1'b1;
+                            window_start  <= 1'b1;
+                        end
+                    end
+                end
+
+                PARK_SELECT: begin
+                    sel_ring <= 1'b0;
+                    if ((ref_selected && !sel_ring) || timer == 16'(PARK_TIMEOUT)) begin
+                        state <= OFF;
+                        pd    <= 1'b1;
+                        park  <= 1'b1;
+                    end
+                end
+
+                FAILED: begin
+                    pd   <= 1'b1;
+                    park <= 1'b1;
+                end
+
+                // ---------------------------------------------------------------
+                // Band ends: top (C = 0, F = 0) and bottom (C = 45, F = 189)
+                // ---------------------------------------------------------------
+
+                ENDS: if (window_done) begin
+                    end_write <= 1'b1;
+                    end_band  <= end_index[2:1];
+                    end_top   <= !(end_index[0] ^ search_top);
+                    end_count <= window_result;
+                    if (end_index == 3'd7) begin
+                        state     <= SLOPES;
+                        ends_done <= 1'b1;
+                    end else begin
+                        end_index    <= end_index + 3'd1;
+                        window_start <= 1'b1;
+                    end
+                end
+
+                SLOPES: if (ends_ready) begin
+                    state        <= SELECT;
+                    select_step  <= '0;
+                    select_ratio <= '0;
+                    select_band  <= '0;
+                    select_found <= '0;
+                end
+
+                SELECT: begin
+                    if (select_step < 5'd28) begin
+                        if (select_serves && (!select_found[select_ratio] ||
+                            select_score > $signed(select_best_score[select_ratio]))) begin
+                            select_found[select_ratio]      <= 1'b1;
+                            select_best[select_ratio]       <= select_band;
+                            select_best_score[select_ratio] <= select_score;
+                        end
+                        select_band <= select_band + 2'd1;
+                        if (select_band == 2'd3) select_ratio <= select_ratio + 3'd1;
+                        select_step <= select_step + 5'd1;
+                    end else if (select_found != 7'h7f) begin
+                        state       <= FAILED;
+                        cal_fail    <= 1'b1;
+                        cal_done    <= 1'b1;
+                        calibrating <= 1'b0;
+                    end else begin
+                        state     <= SEARCH_START;
+                        entry     <= '0;
+                        row_write <= 1'b1;
+                        row_index <= '0;
+                        row_band  <= select_best[0];
+                    end
+                end
+
+                // ---------------------------------------------------------------
+                // Code search for one entry
+                // ---------------------------------------------------------------
+
+                SEARCH_START: if (!row_write) begin
+                    state      <= SEARCH_DIVIDE;
+                    fast_x     <= '0;
+                    slow_x     <= 13'(X_END);
+                    fast_count <= top_counts[bands[entry]];
+                    slow_count <= bottom_counts[bands[entry]];
+                    probes     <= '0;
+                    search_go  <= 1'b1;
+                end
+
+                SEARCH_DIVIDE: if (search_done) begin
+                    probe_x      <= next_x;
+                    state        <= SEARCH_COUNT;
+                    window_start <= 1'b1;
+                end
+
+                SEARCH_COUNT: if (window_done) begin
+                    probes <= probes + 4'd1;
+                    if (window_result + 12'd1 >= target && window_result <= target + 12'd1) begin
+                        state       <= ROTATE;
+                        timer       <= '0;
+                        lock_band   <= bands[entry];
+                        {lock_coarse, lock_fine} <= code_of(probe_x);
+                        attempts    <= '0;
+                    end else if (probes == 4'(SEARCH_LIMIT - 1) || slow_x - fast_x < 13'd3) begin
+                        state       <= FAILED;
+                        cal_fail    <= 1'b1;
+                        cal_done    <= 1'b1;
+                        calibrating <= 1'b0;
+                        locked      <= 1'b0;
+                        sel_ring    <= 1'b0;
+                    end else begin
+                        if (window_result > target) begin
+                            fast_x     <= probe_x;
+                            fast_count <= window_result;
+                        end else begin
+                            slow_x     <= probe_x;
+                            slow_count <= window_result;
+                        end
+                        state     <= SEARCH_DIVIDE;
+                        search_go <= 1'b1;
+                    end
+                end
+
+                // ---------------------------------------------------------------
+                // Relock: load at an injection edge, injection after the code
+                // settling, then the lock window
+                // ---------------------------------------------------------------
+
+                LOCK_LOAD: begin
+                    state          <= LOCK_SETTLE;
+                    timer          <= '0;
+                    shadow_restart <= 1'b1;
+                end
+
+                // The pins move two edges after the load. Injection resumes at
+                // the second edge after that, 8 ns on, the first one past the
+                // 5 ns settling.
+                LOCK_SETTLE: if (timer == 16'd1) begin
+                    state <= LOCK_WINDOW;
+                    timer <= '0;
+                end
+
+                LOCK_WINDOW: begin
+                    if (timer >= 16'(LOCK_RESTART) && lock_ok) begin
+                        attempts  <= '0;
+                        timer     <= '0;
+                        seen_up   <= 1'b0;
+                        seen_down <= 1'b0;
+                        if (calibrating) begin
+                            state <= DWELL;
+                        end else begin
+                            state  <= LOCKED;
+                            locked <= 1'b1;
+                        end
+                    end else if ((timer >= 16'(LOCK_RESTART) && slip) ||
+                                 timer == 16'(LOCK_RESTART + LOCK_TIMEOUT)) begin
+                        timer <= '0;
+                        if (attempts == 2'(ROTATE_LIMIT)) begin
+                            if (calibrating) begin
+                                state       <= FAILED;
+                                cal_fail    <= 1'b1;
+                                cal_done    <= 1'b1;
+                                calibrating <= 1'b0;
+                            end else begin
+                                state           <= LEAVE;
+                                leave_to_search <= 1'b1;
+                            end
+                        end else begin
+                            state    <= ROTATE;
+                            attempts <= attempts + 2'd1;
+                        end
+                    end
+                end
+
+                // injection off, then the sampler rotation gives the offset
+                ROTATE: begin
+                    if (timer == 16'(ROTATE_DELAY)) rotation_start <= 1'b1;
+                    if (rotation_done) begin
+                        state        <= ROTATE_APPLY;
+                        rotation_ran <= 1'b1;
+                        lock_coarse  <= corrected_coarse;
+                        lock_fine    <= corrected_fine;
+                    end
+                end
+
+                ROTATE_APPLY: state <= LOCK_LOAD;
+
+                // ---------------------------------------------------------------
+                // Calibration tracking and the coarse equivalent
+                // ---------------------------------------------------------------
+
+                // The tracker has converged once it has stepped both ways.
+                DWELL: begin
+                    if (step_up)   seen_up   <= 1'b1;
+                    if (step_down) seen_down <= 1'b1;
+                    if (!lock_ok) begin
+                        state <= ROTATE;
+                        timer <= '0;
+                    end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
+                                 timer == 16'(DWELL_LIMIT)) begin
+                        timer     <= '0;
+                        seen_up   <= 1'b0;
+                        seen_down <= 1'b0;
+                        if (!learned_done && tracker_fine >= {1'b0, equiv_whole} &&
+                            tracker_coarse != 6'd45) begin
+                            state        <= LEARN_JUMP;
+                            learn_upward <= 1'b1;
+                            learn_from   <= tracker_fine;
+                            lock_coarse  <= tracker_coarse + 6'd1;
+                            lock_fine    <= tracker_fine - {1'b0, equiv_whole};
+                        end else if (!learned_done && tracker_fine + {1'b0, equiv_whole} <= 8'd189 &&
+                                     tracker_coarse != 6'd0) begin
+                            state        <= LEARN_JUMP;
+                            learn_upward <= 1'b0;
+                            learn_from   <= tracker_fine;
+                            lock_coarse  <= tracker_coarse - 6'd1;
+                            lock_fine    <= tracker_fine + {1'b0, equiv_whole};
+                        end else begin
+                            state <= FINISH;
+                        end
+                    end
+                end
+
+                LEARN_JUMP: begin
+                    state        <= LEARN_DWELL;
+                    timer        <= '0;
+                    learned_done <= 1'b1;
+                end
+
+                // the same frequency one coarse step over, once converged
+                LEARN_DWELL: begin
+                    if (step_up)   seen_up   <= 1'b1;
+                    if (step_down) seen_down <= 1'b1;
+                    if (!lock_ok) begin
+                        state <= ROTATE;
+                        timer <= '0;
+                    end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
+                                 timer == 16'(DWELL_LIMIT)) begin
+                        seen_up   <= 1'b0;
+                        seen_down <= 1'b0;
+                        if (seen_up && seen_down && span >= 8'd96 && span <= 8'd127) begin
+                            learn   <= 1'b1;
+                            learned <= 7'(span);
+                        end
+                        state <= FINISH;
+                    end
+                end
+
+                // next entry, or the end of calibration
+                FINISH: begin
+                    timer <= '0;
+                    if (calibrating && entry != 3'd6) begin
+                        entry     <= entry + 3'd1;
+                        state     <= SEARCH_START;
+                        row_write <= 1'b1;
+                        row_index <= entry + 3'd1;
+                        row_band  <= select_best[entry + 3'd1];
+                    end else begin
+                        calibrating <= 1'b0;
+                        cal_done    <= 1'b1;
+                        if (present_ratio != 3'd7) begin
+                            entry <= present_ratio;
+                            ratio <= present_ratio;
+                        end else begin
+                            entry <= ratio;
+                        end
+                        state <= FINISH_LOAD;
+                    end
+                end
+
+                // ---------------------------------------------------------------
+                // Locked
+                // ---------------------------------------------------------------
+
+                LOCKED: begin
+                    if (!lock_ok) begin
+                        locked   <= 1'b0;
+                        state    <= ROTATE;
+                        timer    <= '0;
+                        attempts <= 2'd1;
+                    end
+                end
+
+                default: ;
+            endcase
+
+            // a loaded entry is read from the table one cycle on
+            if (state == FINISH_LOAD) begin
+                state       <= LOCK_LOAD;
+                lock_band   <= bands[entry];
+                lock_coarse <= coarses[entry];
+                lock_fine   <= fines[entry];
+                attempts    <= '0;
+            end
+
+            // the tile moves to the ring only once locked
+            if (state == LOCKED && lock_ok && !bypass) sel_ring <= 1'b1;
+            if (bypass) sel_ring <= 1'b0;
+
+            // ratio request
+            if (accept) begin
+                state           <= LOCK_LOAD;
+                entry           <= request_ratio;
+                ratio           <= request_ratio;
+                lock_band       <= bands[request_ratio];
+                lock_coarse     <= coarses[request_ratio];
+                lock_fine       <= fines[request_ratio];
+                attempts        <= '0;
+                locked          <= 1'b0;
+                req_refused     <= 1'b0;
+                rotation_ran    <= 1'b0;
+                leave_to_search <= 1'b0;
+            end
+
+            // recalibration from any powered state
+            if (recalibrate && enable && state != OFF && state != PARK_SELECT) begin
+                locked          <= 1'b0;
+                calibrating     <= 1'b1;
+                leave_to_search <= 1'b0;
+                timer           <= '0;
+                if (state == FAILED) begin
+                    state <= WAKE;
+                    pd    <= 1'b0;
+                    park  <= 1'b0;
+                end else begin
+                    state <= LEAVE;
+                end
+            end
+
+            // power-down parks the switch on the reference first
+            if (!enable && state != OFF && state != PARK_SELECT) begin
+                state       <= PARK_SELECT;
+                timer       <= '0;
+                locked      <= 1'b0;
+                cal_done    <= 1'b0;
+                calibrating <= 1'b0;
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Mode
+    // ==========================================================================
+
+    always_comb begin
+        case (state)
+            OFF, PARK_SELECT: mode = 3'd0;
+            FAILED:           mode = 3'd5;
+            LOCKED:           mode = bypass ? 3'd4 : 3'd3;
+            default:          mode = calibrating ? 3'd1 : 3'd2;
+        endcase
+    end
+
+endmodule
