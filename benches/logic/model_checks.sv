@@ -139,9 +139,9 @@ module model_checks;
         fit = TT; temp = 25.0; bias = 2'd2; scale = 1.0; inj_en = 1'b0;
         set_codes(5, 111);
         cycles(3);
-        @(posedge clk);
-        #1000 set_codes(23, 95);
         @(negedge clk);
+        set_codes(23, 95);
+        @(posedge clk);
         #1001;
         x_after = dut.ring.x_at($realtime);
         check(x_after > 671.0 + 2000.0 * 0.62 && x_after < 671.0 + 2000.0 * 0.645,

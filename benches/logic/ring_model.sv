@@ -163,6 +163,20 @@ module ring_model #(
             @(clk);
             edge_time = $realtime;
             theta     = theta + rate * (edge_time - t_mark);
+            t_mark    = edge_time;
+
+            // Falling edge: only the split changes, because codes and
+            // controls are read after the rising edge. A glide keeps its
+            // own steps.
+            if (clk !== 1'b1 && !gliding) begin
+                rate      = running ? cache_rate * (1.0 - SPLIT) : 0.0;
+                seg_t0    = edge_time;
+                seg_t1    = edge_time + HALF_PS;
+                seg_theta = theta;
+                seg_rate  = rate;
+                seg       = seg + 1;
+                continue;
+            end
 
             // rising edge: sample, then pull
             if (clk === 1'b1) begin
@@ -182,17 +196,19 @@ module ring_model #(
             theta  = theta + rate;
             t_mark = now;
 
-            // controls
-            x_new = codes_known ? 112.0 * coarse_sum + fine_sum : x_target;
-            if (gliding || x_new != x_target) begin
-                x_start  = x_at(now);
-                x_target = x_new;
-                t_code   = now;
-                gliding  = (x_start - x_target > 0.05) || (x_target - x_start > 0.05);
+            // controls, registered on the rising edge
+            if (clk === 1'b1) begin
+                x_new = codes_known ? 112.0 * coarse_sum + fine_sum : x_target;
+                if (gliding || x_new != x_target) begin
+                    x_start  = x_at(now);
+                    x_target = x_new;
+                    t_code   = now;
+                    gliding  = (x_start - x_target > 0.05) || (x_target - x_start > 0.05);
+                end
+                if (bias_known) band = bias;
+                running = (pd !== 1'b1) && (dead !== 1'b1) && scale > 0.0;
             end
-            if (bias_known) band = bias;
-            running = (pd !== 1'b1) && (dead !== 1'b1) && scale > 0.0;
-            split   = (clk === 1'b1) ? 1.0 + SPLIT : 1.0 - SPLIT;
+            split = (clk === 1'b1) ? 1.0 + SPLIT : 1.0 - SPLIT;
 
             // one segment to the next edge, or a few while the code glides
             if (!gliding) begin

@@ -325,11 +325,21 @@ module tb_logic;
     endtask
 
     // frequency error of a table entry against its target, MHz
+    logic [15:0] last_entry;
+
     task automatic entry_error(input int index, output real mhz);
-        logic [15:0] entry;
         write_reg(TABLE_INDEX, 16'(index));
-        read_reg(TABLE_ENTRY, entry);
-        mhz = (entry_ghz(entry) - ratio_n(index) * 0.25) * 1000.0;
+        read_reg(TABLE_ENTRY, last_entry);
+        mhz = (entry_ghz(last_entry) - ratio_n(index) * 0.25) * 1000.0;
+    endtask
+
+    task automatic print_table(input string when);
+        real mhz;
+        for (int k = 0; k < 7; k++) begin
+            entry_error(k, mhz);
+            $display("note: %s: N %0d entry band %0d C %0d F %0d, %0.1f MHz off %s", case_name, ratio_n(k),
+                     last_entry[15:14], last_entry[13:8], last_entry[7:0], mhz, when);
+        end
     endtask
 
     task automatic cold_start_case(input int which, input bit top, input real at_temp,
@@ -563,16 +573,14 @@ module tb_logic;
         begin_case("relock_after_ramp");
         fit = TT; temp = -20.0; scale = 1.0; dead = 1'b0;
         start_locked(0, ok);
+        print_table("at -20 C");
         watch(12);
         ramp(-20.0, 110.0, RAMP_CYCLES);
         slips_up = slips;
         drops_up = lock_drops;
         unwatch();
         $display("note: ramp_n12: -20 to 110 C, %0d slips, %0d lock drops", slips_up, drops_up);
-        for (int k = 0; k < 7; k++) begin
-            entry_error(k, residual);
-            $display("note: relock_after_ramp: N %0d entry %0.1f MHz off at 110 C", ratio_n(k), residual);
-        end
+        print_table("at 110 C");
         worst = 0.0;
         for (int k = 1; k < 6; k++) begin
             go_to(k, relock_ns);
