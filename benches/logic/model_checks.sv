@@ -25,8 +25,8 @@ module model_checks;
     logic       ref_selected, ring_selected, running;
 
     always begin
-        #(PERIOD_PS / 2);
-        if (clock_on) clk = ~clk;
+        wait (clock_on);
+        #(PERIOD_PS / 2) clk = ~clk;
     end
 
     analog_model dut (.*);

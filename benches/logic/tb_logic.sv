@@ -595,11 +595,15 @@ module tb_logic;
         if (worst > relock_worst) relock_worst = worst;
         end_case();
 
-        // the rotation check must bring in an entry outside the lock range
+        // The rotation check must bring in an entry outside the lock range.
+        // The ring is made 35 MHz faster than the stored N = 24 entry at the
+        // request edge, because the entry is loaded at a later injection edge
+        // and the ring's phase is arbitrary there anyway.
         begin_case("entry_35mhz_off");
-        scale = scale * (1.0 + 0.035 / 6.0);
         cycles(HOLD_CYCLES);
+        entry_error(6, residual);
         request(6, at);
+        scale = scale * (6.0 + 0.035) / (6.0 + residual / 1000.0);
         wait_locked(LOCK_LIMIT, locked_at);
         check(locked_at >= 0.0, "N 24 entry 35 MHz off never locked");
         relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
@@ -646,6 +650,7 @@ module tb_logic;
     task automatic slip_case();
         bit  ok;
         int  locked_cycles;
+        real at;
         begin_case("slip_40mhz");
         fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
         start_locked(0, ok);
@@ -668,9 +673,15 @@ module tb_logic;
             check(locked_cycles == 0, $sformatf("ring %0d MHz off read locked on %0d cycles",
                                                 sign * 40, locked_cycles));
             unwatch();
+
+            // released, it must relock without a new calibration
             pin_on = 1'b0;
             scale  = 1.0;
-            start_locked(0, ok);
+            wait_locked(LOCK_LIMIT, at);
+            check(at >= 0.0 && cal_done === 1'b1,
+                  $sformatf("no relock within %0d cycles of the release from %0d MHz", LOCK_LIMIT, sign * 40));
+            cycles(HOLD_CYCLES);
+            check_lock(0, $sformatf("released from %0d MHz", sign * 40));
         end
         end_case();
     endtask
