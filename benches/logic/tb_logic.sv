@@ -84,7 +84,6 @@ module tb_logic;
     int   lock_drops;
     real  slip_phase;
     real  last_theta;
-    logic last_locked;
 
     always @(model.edge_count) begin
         if (watch_n > 0) begin
@@ -301,6 +300,8 @@ module tb_logic;
         relock_ns = 0.0;
         if (pm_ratio == 3'(index) && locked === 1'b1 && div_m === 4'(ratio_n(index) / 2)) return;
         request(index, at);
+        check(locked_at_request === 1'b0,
+              $sformatf("locked did not fall at the request for N %0d", ratio_n(index)));
         wait_locked(LOCK_LIMIT, locked_at);
         relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
     endtask
@@ -396,7 +397,8 @@ module tb_logic;
     endtask
 
     task automatic cal_fail_case(input bit no_ring, input string name);
-        int   took, ring_cycles;
+        int   took, off_reference;
+        real  at;
         logic [15:0] status;
         begin_case(name);
         fit = TT; temp = 25.0; dead = 1'b0; scale = 1.0;
@@ -410,12 +412,13 @@ module tb_logic;
         cycles(2);
         @(posedge clk);
         #700 rst_n = 1'b1;
-        ring_cycles = 0;
+        off_reference = 0;
         fork
             begin : watch_switch
                 forever begin
                     @(posedge clk);
-                    if (sel_ring === 1'b1 || ring_selected === 1'b1) ring_cycles++;
+                    if (sel_ring === 1'b1 || ring_selected === 1'b1 || ref_selected !== 1'b1)
+                        off_reference++;
                 end
             end
             begin
@@ -429,10 +432,16 @@ module tb_logic;
         cycles(200);
         check(locked === 1'b0, "locked set");
         check(sel_ring === 1'b0 && ref_selected === 1'b1, "the reference does not drive the tile");
-        check(ring_cycles == 0, $sformatf("the ring was selected on %0d cycles", ring_cycles));
+        check(off_reference == 0, $sformatf("the tile was off the reference on %0d cycles", off_reference));
         read_reg(STATUS, status);
         check(mode_of(status) == MODE_FAILED && status[5] === 1'b1,
               $sformatf("STATUS 0x%04h, not failed", status));
+
+        // and a request after the failure is refused
+        request(2, at);
+        cycles(20);
+        check(req_refused === 1'b1 && locked === 1'b0 && sel_ring === 1'b0 && cal_fail === 1'b1,
+              "a request after cal_fail was not refused");
         dead = 1'b0; scale = 1.0;
         end_case();
     endtask
