@@ -174,7 +174,6 @@ proc logic::main {} {
     set image [file join $folder tb_logic.vvp]
     logic::compile tb_logic $image [concat $model $rtl [list [file join $root benches logic tb_logic.sv]]]
     set text [logic::simulate $image [file join $folder tb_logic.log]]
-    set cpu [expr {[bench::cpu_children] - $start}]
     foreach line [split [string trimright $text] "\n"] {
         puts "tb_logic: $line"
     }
@@ -188,6 +187,7 @@ proc logic::main {} {
         puts "tb_reset: $line"
     }
     set unknown [logic::parse_reset $reset_text]
+    set cpu [expr {[bench::cpu_children] - $start}]
 
     set figures [dict get $result figures]
     dict for {name outcome} [dict get $result cases] {
