@@ -470,6 +470,8 @@ module tb_logic;
               "index 7 by pm_req changed lock, modulus or ratio");
         check(active_after[13:8] == active_before[13:8] && active_after[15:14] == active_before[15:14],
               "index 7 by pm_req changed the active band or coarse code");
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_LOCKED, $sformatf("mode %0d after a refused request", mode_of(status)));
 
         write_reg(CMD, 16'h0002);
         cycles(2);
@@ -499,6 +501,9 @@ module tb_logic;
         pm_ratio = 3'd4;
         read_reg(RATIO, ratio_after);
         check(ratio_after[2:0] == 3'd4, $sformatf("RATIO reads %0d after a refused request", ratio_after[2:0]));
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_CALIBRATE,
+              $sformatf("mode %0d after a request refused in calibration", mode_of(status)));
         wait_cal_done(CAL_LIMIT, took);
         wait_locked(LOCK_LIMIT, at);
         cycles(20);
