@@ -50,23 +50,31 @@ module code_table (
     // Temperature factors
     // ==========================================================================
     // ln of the frequency ratio from -20 to 110 C, x 4096, at x = 0, X_MID
-    // and X_END (x = 112 C + F), per process class. First ring, schematic:
-    // slow 1.19 1.24 1.26, typical 1.197 1.236 1.250, fast 1.19 1.23 1.24.
-    // Only ratios of these are used, so an entry moves by its own share of
-    // the temperature change the active entry saw.
+    // and X_END (x = 112 C + F), per process class and band, from the first
+    // ring (schematic). The typical class was measured over the codes in
+    // band 2 only, so its other bands carry band 2's curve moved by their
+    // own ratio at C = 5, F = 111, band 0 taking band 1's. Only ratios of
+    // these are used, so an entry moves by its own share of the temperature
+    // change that the active entry saw.
 
-    function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] point);
-        case ({set, point})
-            4'h0:    return 10'd713;
-            4'h1:    return 10'd881;
-            4'h2:    return 10'd947;
-            4'h4:    return 10'd737;
-            4'h5:    return 10'd868;
-            4'h6:    return 10'd914;
-            4'h8:    return 10'd713;
-            4'h9:    return 10'd848;
-            default: return 10'd881;
+    function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] band,
+                                            input logic [1:0] point);
+        logic [29:0] row;
+        case ({set, band})
+            4'h0:    row = {10'd708, 10'd914,  10'd1006};
+            4'h1:    row = {10'd726, 10'd924,  10'd1007};
+            4'h2:    row = {10'd720, 10'd882,  10'd946};
+            4'h3:    row = {10'd687, 10'd781,  10'd816};
+            4'h4:    row = {10'd752, 10'd883,  10'd927};
+            4'h5:    row = {10'd752, 10'd883,  10'd927};
+            4'h6:    row = {10'd738, 10'd869,  10'd913};
+            4'h7:    row = {10'd684, 10'd815,  10'd859};
+            4'h8:    row = {10'd698, 10'd877,  10'd937};
+            4'h9:    row = {10'd728, 10'd882,  10'd928};
+            4'ha:    row = {10'd739, 10'd835,  10'd860};
+            default: row = {10'd724, 10'd739,  10'd740};
         endcase
+        return 10'(row >> (10 * (2 - point)));
     endfunction
 
     function automatic logic [12:0] position(input logic [5:0] coarse, input logic [7:0] fine);
@@ -77,12 +85,13 @@ module code_table (
     localparam logic [15:0] SPAN_LOW  = 16'(int'((2.0 ** 24) / X_MID + 0.5));
     localparam logic [15:0] SPAN_HIGH = 16'(int'((2.0 ** 24) / (X_END - X_MID) + 0.5));
 
-    function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [12:0] x);
+    function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [1:0] band,
+                                             input logic [12:0] x);
         logic [9:0]  low, middle, high;
         logic [37:0] product;
-        low    = ln_point(set, 2'd0);
-        middle = ln_point(set, 2'd1);
-        high   = ln_point(set, 2'd2);
+        low    = ln_point(set, band, 2'd0);
+        middle = ln_point(set, band, 2'd1);
+        high   = ln_point(set, band, 2'd2);
         if (x <= 13'(X_MID)) begin
             product = 38'(middle - low) * 38'(x) * 38'(SPAN_LOW);
             return low + 10'(product >> 24);
@@ -220,8 +229,8 @@ module code_table (
     assign target_band = bands[target];
     assign active_n    = 5'd12 + {1'b0, active, 1'b0};
     assign target_n    = 5'd12 + {1'b0, target, 1'b0};
-    assign active_ln   = ln_factor(temp_set, position(active_coarse, active_fine));
-    assign target_ln   = ln_factor(temp_set, position(coarses[target], fines[target]));
+    assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
+    assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
 
     assign gain_numerator   = (51'(slopes[active_band]) * 51'(active_n) * 51'(target_ln)) << 10;
     assign gain_denominator = 32'(slopes[target_band]) * 32'(target_n) * 32'(active_ln);
