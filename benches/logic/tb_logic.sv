@@ -595,6 +595,11 @@ module tb_logic;
         unwatch();
         $display("note: ramp_n12: -20 to 110 C, %0d slips, %0d lock drops", slips_up, drops_up);
         print_table("at 110 C");
+
+        // the table's budget after a full ramp, at 6.0 GHz
+        entry_error(6, residual);
+        check(residual <= 10.0 && residual >= -10.0,
+              $sformatf("N 24 entry %0.1f MHz off after the ramp, over 10 MHz", residual));
         worst = 0.0;
         for (int k = 1; k < 6; k++) begin
             go_to(k, relock_ns);
