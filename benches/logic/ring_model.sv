@@ -11,11 +11,11 @@
 // HALF_PS half period, because each segment ends at the next expected edge.
 
 module ring_model #(
-    parameter int  HALF_PS    = 2000,
-    parameter real LAG_PS     = 1000.0,
-    parameter real SPLIT      = 2.5e-4,
-    parameter real PULL_SLOPE = 0.5,
-    parameter real PULL_PEAK  = 0.08,
+    parameter int  HALF_PS     = 2000,
+    parameter real LAG_PS      = 1000.0,
+    parameter real SPLIT       = 2.5e-4,
+    parameter real PULL_SLOPE  = 0.5,
+    parameter real PULL_PEAK   = 0.08,
     parameter int  GLIDE_STEPS = 8
 ) (
     input  logic       clk,

@@ -13,16 +13,16 @@ module tb_logic;
     // Run lengths, reference cycles
     // ==========================================================================
 
-    localparam int  PERIOD_PS      = 4000;
-    localparam int  CAL_LIMIT      = 250000;   // 1 ms
-    localparam int  LOCK_LIMIT     = 2500;
-    localparam int  RAMP_CYCLES    = 250000;   // -20 to 110 C in 1 ms
-    localparam int  RAMP_STEP      = 16;
-    localparam int  HOLD_CYCLES    = 200;
-    localparam int  ROLL_CYCLES    = 30000;
-    localparam int  WATCH_CYCLES   = 3000;
+    localparam int  PERIOD_PS       = 4000;
+    localparam int  CAL_LIMIT       = 250000;   // 1 ms
+    localparam int  LOCK_LIMIT      = 2500;
+    localparam int  RAMP_CYCLES     = 250000;   // -20 to 110 C in 1 ms
+    localparam int  RAMP_STEP       = 16;
+    localparam int  HOLD_CYCLES     = 200;
+    localparam int  ROLL_CYCLES     = 30000;
+    localparam int  WATCH_CYCLES    = 3000;
     localparam real RELOCK_LIMIT_NS = 100.0;
-    localparam real LOCK_RANGE_GHZ = 0.020;
+    localparam real LOCK_RANGE_GHZ  = 0.020;
 
     localparam logic [5:0] CTRL        = 6'h00;
     localparam logic [5:0] CMD         = 6'h01;
