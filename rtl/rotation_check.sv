@@ -137,7 +137,7 @@ module rotation_check #(
                         first_edge <= edge_index;
                     end
                     turns <= turns_next;
-                    if (turns_next != 0 && !turns_next[0]) begin
+                    if (started && (forward || backward) && turns_next != 0 && !turns_next[0]) begin
                         timed_turns <= turns_next;
                         timed_edges <= edge_index - first_edge;
                     end

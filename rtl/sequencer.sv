@@ -402,7 +402,9 @@ module sequencer #(
     assign mirror    = state == LOCK_SETTLE || state == LOCK_WINDOW || state == ROTATE ||
                        state == ROTATE_APPLY || state == DWELL || state == LEARN_DWELL ||
                        state == LOCKED;
-    assign shadow_en = state == LOCKED;
+    // Steps before the tracker first turns back after a load take out the
+    // entry's own residual, not temperature, so other entries ignore them.
+    assign shadow_en = state == LOCKED && seen_up && seen_down;
     assign window_restart = !(state == LOCK_WINDOW && timer >= 16'(LOCK_RESTART)) &&
                             !(state == DWELL || state == LEARN_JUMP || state == LEARN_DWELL ||
                               state == LOCKED);
@@ -806,6 +808,8 @@ module sequencer #(
                 // ---------------------------------------------------------------
 
                 LOCKED: begin
+                    if (step_up)   seen_up   <= 1'b1;
+                    if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
                         locked   <= 1'b0;
                         state    <= ROTATE;
@@ -848,6 +852,8 @@ module sequencer #(
             // recalibration from any powered state
             if (recalibrate && enable && state != OFF && state != PARK_SELECT) begin
                 locked          <= 1'b0;
+                cal_done        <= 1'b0;
+                cal_fail        <= 1'b0;
                 calibrating     <= 1'b1;
                 leave_to_search <= 1'b0;
                 timer           <= '0;

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# run.tcl    run the fine tracking testbench in Icarus
+# run.tcl    run one logic testbench in Icarus
 # ------------------------------------------------------------------------------
+# Usage: run.tcl ?BENCH?, BENCH one of tb_bb_track (the default),
+# tb_logic_parts and tb_logic_top.
 
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set folder [file join $root build tests rtl]
-set image  [file join $folder tb_bb_track.vvp]
 
 proc fail {message} {
     puts stderr "tests/rtl: $message"
@@ -19,23 +20,61 @@ foreach tool {iverilog vvp} {
 }
 
 # ==============================================================================
-# Compile
+# Benches
 # ==============================================================================
+# The tracking bench also runs the cosim top, whose preset is given as
+# plusargs the way d_cosim passes it, and the testbench expects exactly these
+# values.
 
-set sources [list \
-    [file join $root rtl bb_track.sv] \
-    [file join $root rtl code_spread.sv] \
-    [file join $root rtl tileclock_track.sv] \
-    [file join $root tests rtl tb_bb_track.sv]]
+set logic_sources {}
+foreach source [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]] {
+    if {[file tail $source] ne "tileclock_track.sv"} {
+        lappend logic_sources $source
+    }
+}
+
+set benches [dict create \
+    tb_bb_track [dict create \
+        sources [list rtl/bb_track.sv rtl/code_spread.sv rtl/tileclock_track.sv] \
+        plusargs {+fine=100 +coarse=31}] \
+    tb_logic_parts [dict create \
+        sources [list rtl/divider.sv rtl/lock_detect.sv rtl/rotation_check.sv \
+                     rtl/bb_track.sv rtl/coarse_equiv.sv] \
+        plusargs {}] \
+    tb_logic_top [dict create \
+        sources $logic_sources \
+        plusargs {}]]
+
+set bench tb_bb_track
+if {[llength $argv] > 1} {
+    fail "usage: run.tcl ?bench?"
+}
+if {[llength $argv] == 1} {
+    set bench [lindex $argv 0]
+}
+if {![dict exists $benches $bench]} {
+    fail "unknown bench $bench"
+}
+
+set sources {}
+foreach source [dict get $benches $bench sources] {
+    lappend sources [file join $root $source]
+}
+lappend sources [file join $root tests rtl $bench.sv]
 foreach source $sources {
     if {![file readable $source]} {
         fail "cannot read $source"
     }
 }
 
+# ==============================================================================
+# Compile
+# ==============================================================================
+
+set image [file join $folder $bench.vvp]
 file mkdir $folder
 file delete -force $image
-if {[catch {exec iverilog -g2012 -Wall -s tb_bb_track -o $image {*}$sources 2>@1} result]} {
+if {[catch {exec iverilog -g2012 -Wall -s $bench -o $image {*}$sources 2>@1} result]} {
     puts $result
     fail "iverilog failed"
 }
@@ -47,14 +86,15 @@ if {[regexp -nocase {error|sorry} $result]} {
 # ==============================================================================
 # Simulate
 # ==============================================================================
-# The top's preset is given as plusargs, the way d_cosim passes it, and the
-# testbench expects exactly these values.
 
 set status [catch {
-    exec vvp -n $image +fine=100 +coarse=31 2>@1
+    exec vvp -n $image {*}[dict get $benches $bench plusargs] 2>@1
 } output]
 set lines [split [string trim $output] "\n"]
 if {$status && [lindex $lines end] eq "child process exited abnormally"} {
+    set lines [lrange $lines 0 end-1]
+}
+if {[regexp {\$finish called} [lindex $lines end]]} {
     set lines [lrange $lines 0 end-1]
 }
 puts [join $lines "\n"]
