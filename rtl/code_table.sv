@@ -49,55 +49,76 @@ module code_table (
     // ==========================================================================
     // Temperature factors
     // ==========================================================================
-    // ln of the frequency ratio from -20 to 110 C, x 4096, at x = 0, X_MID
-    // and X_END (x = 112 C + F), per process class and band, from the first
-    // ring (schematic). The typical class was measured over the codes in
-    // band 2 only, so its other bands carry band 2's curve moved by their
-    // own ratio at C = 5, F = 111, band 0 taking band 1's. Only ratios of
-    // these are used, so an entry moves by its own share of the temperature
-    // change that the active entry saw.
+    // ln of the frequency ratio from -20 to 110 C, x 4096, per process class
+    // and band, at x = 112 C + F = 0, 1336, 2671, 3950 and 5229. They follow
+    // from the first ring's frequencies (schematic) at x = 0, 2671 and 5229
+    // with 1/f linear in x between them, because ln k itself is not linear in
+    // x and three points alone leave up to 2.4% between them. The typical
+    // class was measured over the codes in band 2 only, so its other bands
+    // carry band 2's curve moved by their own ratio at C = 5, F = 111, band 0
+    // taking band 1's. Only ratios of these are used, so an entry moves by
+    // its own share of the temperature change that the active entry saw.
+
+    localparam int X_QUARTER       = 1336;
+    localparam int X_THREE_QUARTER = 3950;
 
     function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] band,
-                                            input logic [1:0] point);
-        logic [29:0] row;
+                                            input logic [2:0] point);
+        logic [49:0] row;
         case ({set, band})
-            4'h0:    row = {10'd708, 10'd914,  10'd1006};
-            4'h1:    row = {10'd726, 10'd924,  10'd1007};
-            4'h2:    row = {10'd720, 10'd882,  10'd946};
-            4'h3:    row = {10'd687, 10'd781,  10'd816};
-            4'h4:    row = {10'd752, 10'd883,  10'd927};
-            4'h5:    row = {10'd752, 10'd883,  10'd927};
-            4'h6:    row = {10'd738, 10'd869,  10'd913};
-            4'h7:    row = {10'd684, 10'd815,  10'd859};
-            4'h8:    row = {10'd698, 10'd877,  10'd937};
-            4'h9:    row = {10'd728, 10'd882,  10'd928};
-            4'ha:    row = {10'd739, 10'd835,  10'd860};
-            default: row = {10'd724, 10'd739,  10'd740};
+            4'h0:     row = {10'd708, 10'd834, 10'd914, 10'd967, 10'd1006};
+            4'h1:     row = {10'd726, 10'd849, 10'd924, 10'd972, 10'd1007};
+            4'h2:     row = {10'd720, 10'd822, 10'd882, 10'd920, 10'd946};
+            4'h3:     row = {10'd687, 10'd747, 10'd781, 10'd802, 10'd816};
+            4'h4:     row = {10'd752, 10'd837, 10'd883, 10'd909, 10'd927};
+            4'h5:     row = {10'd752, 10'd837, 10'd883, 10'd909, 10'd927};
+            4'h6:     row = {10'd738, 10'd823, 10'd869, 10'd895, 10'd913};
+            4'h7:     row = {10'd683, 10'd769, 10'd814, 10'd841, 10'd859};
+            4'h8:     row = {10'd698, 10'd816, 10'd877, 10'd913, 10'd937};
+            4'h9:     row = {10'd728, 10'd832, 10'd882, 10'd909, 10'd928};
+            4'ha:     row = {10'd739, 10'd805, 10'd835, 10'd850, 10'd860};
+            default:  row = {10'd724, 10'd734, 10'd739, 10'd739, 10'd740};
         endcase
-        return 10'(row >> (10 * (2 - point)));
+        return 10'(row >> (10 * (4 - point)));
     endfunction
 
     function automatic logic [12:0] position(input logic [5:0] coarse, input logic [7:0] fine);
         return 13'(coarse) * 13'(X_STEP) + 13'(fine);
     endfunction
 
-    // reciprocals of the two segment lengths, x 2^24
-    localparam logic [15:0] SPAN_LOW  = 16'(int'((2.0 ** 24) / X_MID + 0.5));
-    localparam logic [15:0] SPAN_HIGH = 16'(int'((2.0 ** 24) / (X_END - X_MID) + 0.5));
+    // reciprocals of the segment lengths, x 2^24
+    localparam logic [15:0] SPAN_FIRST  = 16'(int'((2.0 ** 24) / X_QUARTER + 0.5));
+    localparam logic [15:0] SPAN_SECOND = 16'(int'((2.0 ** 24) / (X_MID - X_QUARTER) + 0.5));
+    localparam logic [15:0] SPAN_UPPER  = 16'(int'((2.0 ** 24) / (X_END - X_THREE_QUARTER) + 0.5));
 
     function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [1:0] band,
                                              input logic [12:0] x);
-        logic [9:0]  low, middle, high;
+        logic [2:0]  point;
+        logic [12:0] start;
+        logic [15:0] span;
+        logic [9:0]  low, high;
         logic [37:0] product;
-        low    = ln_point(set, band, 2'd0);
-        middle = ln_point(set, band, 2'd1);
-        high   = ln_point(set, band, 2'd2);
-        if (x <= 13'(X_MID)) begin
-            product = 38'(middle - low) * 38'(x) * 38'(SPAN_LOW);
-            return low + 10'(product >> 24);
+        if (x <= 13'(X_QUARTER)) begin
+            point = 3'd0;
+            start = 13'd0;
+            span  = SPAN_FIRST;
+        end else if (x <= 13'(X_MID)) begin
+            point = 3'd1;
+            start = 13'(X_QUARTER);
+            span  = SPAN_SECOND;
+        end else if (x <= 13'(X_THREE_QUARTER)) begin
+            point = 3'd2;
+            start = 13'(X_MID);
+            span  = SPAN_UPPER;
+        end else begin
+            point = 3'd3;
+            start = 13'(X_THREE_QUARTER);
+            span  = SPAN_UPPER;
         end
-        product = 38'(high - middle) * 38'(x - 13'(X_MID)) * 38'(SPAN_HIGH);
-        return middle + 10'(product >> 24);
+        low     = ln_point(set, band, point);
+        high    = ln_point(set, band, point + 3'd1);
+        product = 38'(high - low) * 38'(x - start) * 38'(span);
+        return low + 10'(product >> 24);
     endfunction
 
     // ==========================================================================

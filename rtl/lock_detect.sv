@@ -26,10 +26,13 @@ module lock_detect #(
     // ==========================================================================
     // Each condition keeps a run of cycles in which it held, saturating at the
     // window, so lock means the last WINDOW cycles were all good: one count
-    // per cycle on either capture, the lock point unchanged and no beat of
-    // the rotational detector.
+    // per cycle on either capture and the lock point unchanged. The
+    // rotational detector must show no ordered rotation, which takes two
+    // beats. A single beat is allowed, because a quadrant edge of the divided
+    // clock that sits on the sampling edge in true lock can set fd_beat once.
 
-    logic [RUN_WIDTH-1:0] rise_run, fall_run, pol_run, beat_run;
+    logic [RUN_WIDTH-1:0] rise_run, fall_run, pol_run;
+    logic [WINDOW-1:0]    beats;
     logic                 pol_last, beat_last;
 
     function automatic logic [RUN_WIDTH-1:0] advance(input logic [RUN_WIDTH-1:0] run,
@@ -44,7 +47,7 @@ module lock_detect #(
             rise_run  <= '0;
             fall_run  <= '0;
             pol_run   <= '0;
-            beat_run  <= '0;
+            beats     <= '0;
             pol_last  <= 1'b0;
             beat_last <= 1'b0;
         end else begin
@@ -54,17 +57,17 @@ module lock_detect #(
                 rise_run <= '0;
                 fall_run <= '0;
                 pol_run  <= '0;
-                beat_run <= '0;
+                beats    <= '0;
             end else begin
                 rise_run <= advance(rise_run, exact_rise);
                 fall_run <= advance(fall_run, exact_fall);
                 pol_run  <= advance(pol_run, pol == pol_last);
-                beat_run <= advance(beat_run, beat == beat_last);
+                beats    <= {beats[WINDOW-2:0], beat != beat_last};
             end
         end
     end
 
-    assign lock_ok = (rise_run == FULL || fall_run == FULL) && pol_run == FULL && beat_run == FULL;
+    assign lock_ok = (rise_run == FULL || fall_run == FULL) && pol_run == FULL && $countones(beats) < 2;
 
     // ==========================================================================
     // Slip since the restart

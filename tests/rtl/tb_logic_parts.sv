@@ -290,14 +290,19 @@ module tb_logic_parts;
         cycles(2);
         check(!lock_ok && slip, "second lock point change is a slip");
 
-        // a beat drops lock but is no slip
+        // one beat keeps lock, a second inside the window drops it, no slip
         restart = 1'b1;
         cycles(1);
         restart = 1'b0;
         cycles(10);
         beat = 1'b1;
+        cycles(3);
+        check(lock_ok && !slip, "a single beat keeps lock");
+        beat = 1'b0;
         cycles(2);
-        check(!lock_ok && !slip, "a beat drops lock without a slip");
+        check(!lock_ok && !slip, "two beats in a window drop lock without a slip");
+        cycles(9);
+        check(lock_ok, "locked again a window after the beats");
 
         // rotation check: sign and size both ways, zero offset
         rotate(0.1, steps_fast);
