@@ -86,7 +86,7 @@ The band rule follows the architecture. Over the temperature range a band's top 
 | 2    | 4.971 GHz                    | 3.189 GHz                       |
 | 3    | 4.216 GHz                    | 2.560 GHz                       |
 
-The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes, accepted between 96 and 127 steps; otherwise the reset value of 112 stays.
+The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes, accepted between 96 and 127 steps; otherwise the reset value of 112 stays.
 
 Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,448 to 15,017 cycles (58 to 60 µs) at the typical, slow-hot and fast-cold fits from either code end.
 
@@ -133,7 +133,7 @@ The active table entry follows the tracker. Each other entry moves by the active
 
   g = (s_a N_a L_e) / (s_e N_e L_a),
 
-where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 2671 and 5229. The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, the other entries were within 4.4 to 15.2 MHz of their targets (N = 24 within 5.0 MHz), and every ratio then relocked without the offset check.
+where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1336, 2671, 3950 and 5229. The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 7.1 MHz of its target (N = 24 within 6.4 MHz), and every ratio then relocked without the offset check.
 
 ## 8 Register map
 
