@@ -272,13 +272,17 @@ module tb_logic;
 
     // Calibration from the top of the coarse range is chosen with the tile
     // disabled, so it starts only when enable rises with search_top set.
+    logic cal_armed = 1'b0;
+
     task automatic calibrate(input int index, input bit top, output int took);
+        cal_armed = 1'b0;
         reset(index);
         if (top) begin
             write_reg(CTRL, 16'h000c);
             cycles(4);
             write_reg(CTRL, 16'h000d);
         end
+        cal_armed = 1'b1;
         wait_cal_done(CAL_LIMIT, took);
     endtask
 
@@ -345,13 +349,31 @@ module tb_logic;
 
     task automatic cold_start_case(input int which, input bit top, input real at_temp,
                                    input string name);
-        int          took, index;
+        int          took, index, first_end, coarse_now;
         real         locked_at, relock_ns, ratio, ghz, worst;
         logic [15:0] status, entry, set;
         begin_case(name);
         fit = which; temp = at_temp; scale = 1.0; dead = 1'b0;
         index = (3 * which + (top ? 4 : 1)) % 7;
-        calibrate(index, top, took);
+
+        // the first code end the search visits is the chosen one
+        first_end = -1;
+        fork
+            begin : first_code
+                while (first_end < 0) begin
+                    @(posedge clk);
+                    coarse_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
+                    if (cal_armed && cal_done !== 1'b1 && (coarse_now == 0 || coarse_now == 45))
+                        first_end = coarse_now;
+                end
+            end
+            begin
+                calibrate(index, top, took);
+                disable first_code;
+            end
+        join
+        check(first_end == (top ? 45 : 0),
+              $sformatf("calibration began at C %0d, not at C %0d", first_end, top ? 45 : 0));
         check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
         check(cal_fail === 1'b0, "cal_fail set");
         $display("note: %s: calibration took %0d cycles", name, took);
