@@ -43,82 +43,58 @@ module code_table (
 );
 
     localparam int X_STEP = 112;
-    localparam int X_MID  = X_STEP * 23 + 95;
     localparam int X_END  = X_STEP * 45 + 189;
 
     // ==========================================================================
     // Temperature factors
     // ==========================================================================
     // ln of the frequency ratio from -20 to 110 C, x 4096, per process class
-    // and band, at x = 112 C + F = 0, 1336, 2671, 3950 and 5229. They follow
-    // from the first ring's frequencies (schematic) at x = 0, 2671 and 5229
-    // with 1/f linear in x between them, because ln k itself is not linear in
-    // x and three points alone leave up to 2.4% between them. The typical
-    // class was measured over the codes in band 2 only, so its other bands
-    // carry band 2's curve moved by their own ratio at C = 5, F = 111, band 0
-    // taking band 1's. Only ratios of these are used, so an entry moves by
-    // its own share of the temperature change that the active entry saw.
-
-    localparam int X_QUARTER       = 1336;
-    localparam int X_THREE_QUARTER = 3950;
+    // and band, at x = 112 C + F = 0, 1024, ..., 5120, the last segment
+    // running on to 5229. They follow from the first ring's frequencies
+    // (schematic) at x = 0, 2671 and 5229 with 1/f linear in x between them,
+    // because ln k itself is not linear in x and three points alone leave up
+    // to 2.4% between them. The typical class was measured over the codes in
+    // band 2 only, so its other bands carry band 2's curve moved by their own
+    // ratio at C = 5, F = 111, band 0 taking band 1's. Only ratios of these
+    // are used, so an entry moves by its own share of the temperature change
+    // that the active entry saw.
 
     function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] band,
                                             input logic [2:0] point);
-        logic [49:0] row;
+        logic [59:0] row;
         case ({set, band})
-            4'h0:     row = {10'd708, 10'd834, 10'd914, 10'd967, 10'd1006};
-            4'h1:     row = {10'd726, 10'd849, 10'd924, 10'd972, 10'd1007};
-            4'h2:     row = {10'd720, 10'd822, 10'd882, 10'd920, 10'd946};
-            4'h3:     row = {10'd687, 10'd747, 10'd781, 10'd802, 10'd816};
-            4'h4:     row = {10'd752, 10'd837, 10'd883, 10'd909, 10'd927};
-            4'h5:     row = {10'd752, 10'd837, 10'd883, 10'd909, 10'd927};
-            4'h6:     row = {10'd738, 10'd823, 10'd869, 10'd895, 10'd913};
-            4'h7:     row = {10'd683, 10'd769, 10'd814, 10'd841, 10'd859};
-            4'h8:     row = {10'd698, 10'd816, 10'd877, 10'd913, 10'd937};
-            4'h9:     row = {10'd728, 10'd832, 10'd882, 10'd909, 10'd928};
-            4'ha:     row = {10'd739, 10'd805, 10'd835, 10'd850, 10'd860};
-            default:  row = {10'd724, 10'd734, 10'd739, 10'd739, 10'd740};
+            4'h0:     row = {10'd708, 10'd810, 10'd881, 10'd932, 10'd972, 10'd1003};
+            4'h1:     row = {10'd726, 10'd826, 10'd893, 10'd941, 10'd977, 10'd1005};
+            4'h2:     row = {10'd720, 10'd803, 10'd858, 10'd896, 10'd923, 10'd944};
+            4'h3:     row = {10'd687, 10'd736, 10'd767, 10'd789, 10'd804, 10'd815};
+            4'h4:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
+            4'h5:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
+            4'h6:     row = {10'd738, 10'd808, 10'd850, 10'd878, 10'd897, 10'd912};
+            4'h7:     row = {10'd683, 10'd754, 10'd796, 10'd824, 10'd843, 10'd857};
+            4'h8:     row = {10'd698, 10'd796, 10'd853, 10'd890, 10'd916, 10'd935};
+            4'h9:     row = {10'd728, 10'd815, 10'd862, 10'd892, 10'd912, 10'd926};
+            4'ha:     row = {10'd739, 10'd794, 10'd823, 10'd841, 10'd851, 10'd859};
+            default:  row = {10'd724, 10'd733, 10'd737, 10'd739, 10'd739, 10'd740};
         endcase
-        return 10'(row >> (10 * (4 - point)));
+        return 10'(row >> (10 * (5 - point)));
     endfunction
 
     function automatic logic [12:0] position(input logic [5:0] coarse, input logic [7:0] fine);
         return 13'(coarse) * 13'(X_STEP) + 13'(fine);
     endfunction
 
-    // reciprocals of the segment lengths, x 2^24
-    localparam logic [15:0] SPAN_FIRST  = 16'(int'((2.0 ** 24) / X_QUARTER + 0.5));
-    localparam logic [15:0] SPAN_SECOND = 16'(int'((2.0 ** 24) / (X_MID - X_QUARTER) + 0.5));
-    localparam logic [15:0] SPAN_UPPER  = 16'(int'((2.0 ** 24) / (X_END - X_THREE_QUARTER) + 0.5));
-
     function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [1:0] band,
                                              input logic [12:0] x);
         logic [2:0]  point;
-        logic [12:0] start;
-        logic [15:0] span;
+        logic [10:0] offset;
         logic [9:0]  low, high;
-        logic [37:0] product;
-        if (x <= 13'(X_QUARTER)) begin
-            point = 3'd0;
-            start = 13'd0;
-            span  = SPAN_FIRST;
-        end else if (x <= 13'(X_MID)) begin
-            point = 3'd1;
-            start = 13'(X_QUARTER);
-            span  = SPAN_SECOND;
-        end else if (x <= 13'(X_THREE_QUARTER)) begin
-            point = 3'd2;
-            start = 13'(X_MID);
-            span  = SPAN_UPPER;
-        end else begin
-            point = 3'd3;
-            start = 13'(X_THREE_QUARTER);
-            span  = SPAN_UPPER;
-        end
+        logic [18:0] product;
+        point   = (x[12:10] > 3'd4) ? 3'd4 : x[12:10];
+        offset  = 11'(x - {point, 10'd0});
         low     = ln_point(set, band, point);
         high    = ln_point(set, band, point + 3'd1);
-        product = 38'(high - low) * 38'(x - start) * 38'(span);
-        return low + 10'(product >> 24);
+        product = 19'(high - low) * 19'(offset);
+        return low + 10'(product >> 10);
     endfunction
 
     // ==========================================================================

@@ -133,7 +133,7 @@ The active table entry follows the tracker. Each other entry moves by the active
 
   g = (s_a N_a L_e) / (s_e N_e L_a),
 
-where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1336, 2671, 3950 and 5229. The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 7.1 MHz of its target (N = 24 within 6.4 MHz), and every ratio then relocked without the offset check.
+where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1024, 2048, 3072, 4096 and 5120 (the last segment runs on to 5229). The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 7.1 MHz of its target (N = 24 within 6.4 MHz), and every ratio then relocked without the offset check.
 
 ## 8 Register map
 
