@@ -240,7 +240,7 @@ module tb_logic;
         return (which == SS) ? 0 : (which == FF) ? 2 : 1;
     endfunction
 
-    // locked at N times the reference, lock checked over a hold
+    // locked at N times the reference, measured over 64 cycles
     task automatic check_lock(input int index, input string what);
         real ratio;
         check(locked === 1'b1, $sformatf("%s: not locked", what));
@@ -727,31 +727,60 @@ module tb_logic;
         end_case();
     endtask
 
-    // div_i edges placed on a sampling edge with jitter, in true lock
+    // div_i edges moved onto a sampling edge with jitter, in true lock. The
+    // divider's phase slews 0.01 ring cycle per reference cycle, so the count
+    // stays exact on the way and the lock must hold from start to end.
     task automatic jitter_case();
         bit  ok;
-        real at, period, offset;
+        real offset, target, start, near_fraction;
+        int  steps, near, rises;
         begin_case("div_jitter_lock");
-        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0; jitter = 0.0;
         start_locked(0, ok);
+        watch(12);
         for (int side = 0; side < 2; side++) begin
-            // div_i rises at theta = base + 2M k; put that on the clk side
+            // div_i rises at theta = base + 2M k; the nearest such point is
+            // moved onto the rising (side 0) or the falling (side 1) clk edge
             @(posedge clk);
             #1;
             offset = model.edge_theta + side * 6.0 - model.divider.base;
-            period = 12.0;
-            skew   = offset - period * $floor(offset / period) + model.divider.skew_applied;
-            jitter = 0.004 * 3.0;
-            wait_locked(LOCK_LIMIT, at);
-            cycles(50);
-            watch(12);
-            repeat (WATCH_CYCLES) @(posedge clk);
-            check(lock_drops == 0 && locked === 1'b1 && slips == 0,
-                  $sformatf("div_i on the %s side: %0d lock drops, %0d slips",
-                            side ? "falling" : "rising", lock_drops, slips));
-            unwatch();
+            offset = offset - 12.0 * $floor(offset / 12.0 + 0.5);
+            start  = skew;
+            target = skew + offset;
+            steps  = int'($ceil((offset < 0.0 ? -offset : offset) / 0.01));
+            for (int k = 1; k <= steps; k++) begin
+                @(posedge clk);
+                skew = start + (target - start) * k / steps;
+            end
+            jitter = 0.012;   // 4 ps at 3 GHz
+
+            near  = 0;
+            rises = 0;
+            fork
+                begin : count_near
+                    forever begin
+                        @(posedge div_i);
+                        rises++;
+                        offset = $realtime - PERIOD_PS * $floor($realtime / PERIOD_PS)
+                                 - (side ? 0.0 : PERIOD_PS / 2);
+                        if (offset > PERIOD_PS / 2) offset = offset - PERIOD_PS;
+                        if (offset < 6.0 && offset > -6.0) near++;
+                    end
+                end
+                begin
+                    repeat (WATCH_CYCLES) @(posedge clk);
+                    disable count_near;
+                end
+            join
+            near_fraction = real'(near) / (rises > 0 ? rises : 1);
+            check(near_fraction > 0.9,
+                  $sformatf("only %0.0f%% of div_i rises within 6 ps of the clk edge (side %0d)",
+                            100.0 * near_fraction, side));
+            jitter = 0.0;
         end
-        jitter = 0.0;
+        check(lock_drops == 0 && locked === 1'b1 && slips == 0,
+              $sformatf("div_i on the sampling edges: %0d lock drops, %0d slips", lock_drops, slips));
+        unwatch();
         end_case();
     endtask
 
