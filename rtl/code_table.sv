@@ -206,9 +206,11 @@ module code_table (
     // entries in turn and adds the untaken steps times
     //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a),
     // which is the active entry's relative frequency change converted to
-    // the entry's own steps and scaled by its own temperature factor.
+    // the entry's own steps and scaled by its own temperature factor. Both
+    // slope products are formed by shift and add over 16 cycles, because the
+    // engine has time and two parallel multipliers would double the block.
 
-    typedef enum logic [1:0] {SHADOW_PICK, SHADOW_START, SHADOW_WAIT} shadow_state_t;
+    typedef enum logic [1:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT} shadow_state_t;
 
     shadow_state_t           shadow_state;
     logic [2:0]              target;
@@ -216,8 +218,12 @@ module code_table (
     logic [6:0][15:0]        taken;
     logic                    gain_start, gain_done, gain_busy;
     logic [12:0]             gain;
-    logic [50:0]             gain_numerator;
+    logic [40:0]             gain_numerator;
     logic [31:0]             gain_denominator;
+    logic [15:0]             slope_num, slope_den;
+    logic [14:0]             factor_num, factor_den;
+    logic [30:0]             product_num, product_den;
+    logic [3:0]              multiply_step;
     logic [4:0]              active_n, target_n;
     logic [9:0]              active_ln, target_ln;
     logic [1:0]              active_band, target_band;
@@ -229,11 +235,11 @@ module code_table (
     assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
     assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
 
-    assign gain_numerator   = (51'(slopes[active_band]) * 51'(active_n) * 51'(target_ln)) << 10;
-    assign gain_denominator = 32'(slopes[target_band]) * 32'(target_n) * 32'(active_ln);
+    assign gain_numerator   = {product_num, 10'd0};
+    assign gain_denominator = {1'b0, product_den};
 
     divider #(
-        .NUM_WIDTH (51),
+        .NUM_WIDTH (41),
         .DEN_WIDTH (32),
         .QUO_WIDTH (13)
     ) gain_divide (
@@ -273,6 +279,13 @@ module code_table (
             moved        <= '0;
             taken        <= '0;
             gain_start   <= 1'b0;
+            slope_num     <= '0;
+            slope_den     <= '0;
+            factor_num    <= '0;
+            factor_den    <= '0;
+            product_num   <= '0;
+            product_den   <= '0;
+            multiply_step <= '0;
         end else begin
             gain_start <= 1'b0;
 
@@ -293,10 +306,27 @@ module code_table (
                         target <= (target == 3'd6) ? 3'd0 : target + 3'd1;
                 end
                 SHADOW_START: begin
-                    gain_start   <= 1'b1;
-                    shadow_state <= SHADOW_WAIT;
+                    slope_num     <= slopes[active_band];
+                    slope_den     <= slopes[target_band];
+                    factor_num    <= 15'(active_n * target_ln);
+                    factor_den    <= 15'(target_n * active_ln);
+                    product_num   <= '0;
+                    product_den   <= '0;
+                    multiply_step <= '0;
+                    shadow_state  <= SHADOW_MULTIPLY;
                 end
-                default: if (gain_done) begin
+                SHADOW_MULTIPLY: begin
+                    product_num   <= (product_num << 1) + (slope_num[15] ? 31'(factor_num) : 31'd0);
+                    product_den   <= (product_den << 1) + (slope_den[15] ? 31'(factor_den) : 31'd0);
+                    slope_num     <= slope_num << 1;
+                    slope_den     <= slope_den << 1;
+                    multiply_step <= multiply_step + 4'd1;
+                    if (multiply_step == 4'd15) begin
+                        gain_start   <= 1'b1;
+                        shadow_state <= SHADOW_WAIT;
+                    end
+                end
+                SHADOW_WAIT: if (gain_done) begin
                     shadow_state <= SHADOW_PICK;
                     target       <= (target == 3'd6) ? 3'd0 : target + 3'd1;
                     if (shadow_en && !shadow_restart && target != active) begin
