@@ -139,6 +139,8 @@ module sequencer #(
     localparam int PARK_DELAY    = 12;
     localparam int SEARCH_LIMIT  = 8;
     localparam int ROTATE_LIMIT  = 3;
+    localparam int RETUNE_PROBES   = 3;
+    localparam int RETUNE_SEARCHES = 8;
 
     typedef enum logic [4:0] {
         OFF, WAKE, LEAVE, ENDS, SLOPES, SELECT,
@@ -190,7 +192,7 @@ module sequencer #(
                 window_timer <= window_timer + 11'd1;
                 if (window_timer == 11'(COUNT_SETTLE))
                     window_first <= count;
-                if (window_timer == 11'(COUNT_SETTLE + COUNT_CYCLES)) begin
+                if (window_timer == 11'(COUNT_SETTLE + (calibrating ? COUNT_CYCLES : COUNT_CYCLES / 2))) begin
                     window_result <= count - window_first;
                     window_busy   <= 1'b0;
                     window_done   <= 1'b1;
@@ -239,19 +241,60 @@ module sequencer #(
     // the chord between the nearest fast and slow points measured so far
     // (the band ends at first), each as a count:
     //   x = x_fast + (x_slow - x_fast) (c_fast - t) c_slow / ((c_fast - c_slow) t)
-    // The search ends once the count is within one of the target.
+    // The search ends once the count is within one of the target. The
+    // product by c_slow is formed by shift and add over 12 cycles, beside a
+    // count window of 768.
+    //
+    // A search after a loss of lock counts over half the window, because the
+    // offset check that follows resolves 42 MHz, and starts again from the
+    // band ends after three probes or a count outside its bracket, because a
+    // disturbance that ends during the search leaves its points stale. It
+    // gives up only after eight such searches.
 
     logic [12:0] fast_x, slow_x, probe_x;
     logic [11:0] fast_count, slow_count;
     logic [3:0]  probes;
     logic        search_go, search_done, search_busy;
+    logic        chord_start, chord_busy;
+    logic [3:0]  chord_step;
+    logic [24:0] chord_span;
+    logic [11:0] chord_bits;
+    logic [39:0] chord_product;
     logic [13:0] search_step;
     logic [39:0] search_numerator;
     logic [23:0] search_denominator;
     logic [11:0] target;
 
-    assign target             = target_count(entry);
-    assign search_numerator   = 40'(slow_x - fast_x) * 40'(fast_count - target) * 40'(slow_count);
+    assign target             = calibrating ? target_count(entry) : target_count(entry) >> 1;
+    assign search_numerator   = chord_product;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            chord_busy    <= 1'b0;
+            chord_step    <= '0;
+            chord_span    <= '0;
+            chord_bits    <= '0;
+            chord_product <= '0;
+            search_go     <= 1'b0;
+        end else begin
+            search_go <= 1'b0;
+            if (chord_start) begin
+                chord_busy    <= 1'b1;
+                chord_step    <= '0;
+                chord_span    <= 25'(slow_x - fast_x) * 25'(fast_count - target);
+                chord_bits    <= slow_count;
+                chord_product <= '0;
+            end else if (chord_busy) begin
+                chord_product <= (chord_product << 1) + (chord_bits[11] ? 40'(chord_span) : 40'd0);
+                chord_bits    <= chord_bits << 1;
+                chord_step    <= chord_step + 4'd1;
+                if (chord_step == 4'd11) begin
+                    chord_busy <= 1'b0;
+                    search_go  <= 1'b1;
+                end
+            end
+        end
+    end
     assign search_denominator = 24'(fast_count - slow_count) * 24'(target);
 
     divider #(
@@ -354,6 +397,7 @@ module sequencer #(
     logic [7:0]  span;
     logic        seen_up;
     logic        seen_down;
+    logic [2:0]  searches;
     logic [1:0]  load_band;
     logic [3:0]  load_div;
 
@@ -450,8 +494,9 @@ module sequencer #(
             leave_to_search <= 1'b0;
             seen_up         <= 1'b0;
             seen_down       <= 1'b0;
+            searches        <= '0;
             window_start    <= 1'b0;
-            search_go       <= 1'b0;
+            chord_start     <= 1'b0;
             rotation_start  <= 1'b0;
             end_write       <= 1'b0;
             end_band        <= '0;
@@ -476,7 +521,7 @@ module sequencer #(
             rotation_ran    <= 1'b0;
         end else begin
             window_start   <= 1'b0;
-            search_go      <= 1'b0;
+            chord_start    <= 1'b0;
             rotation_start <= 1'b0;
             end_write      <= 1'b0;
             ends_done      <= 1'b0;
@@ -616,10 +661,10 @@ module sequencer #(
                     state      <= SEARCH_DIVIDE;
                     fast_x     <= '0;
                     slow_x     <= 13'(X_END);
-                    fast_count <= top_counts[bands[entry]];
-                    slow_count <= bottom_counts[bands[entry]];
-                    probes     <= '0;
-                    search_go  <= 1'b1;
+                    fast_count <= calibrating ? top_counts[bands[entry]] : top_counts[bands[entry]] >> 1;
+                    slow_count <= calibrating ? bottom_counts[bands[entry]] : bottom_counts[bands[entry]] >> 1;
+                    probes      <= '0;
+                    chord_start <= 1'b1;
                 end
 
                 SEARCH_DIVIDE: if (search_done) begin
@@ -636,7 +681,13 @@ module sequencer #(
                         lock_band   <= bands[entry];
                         {lock_coarse, lock_fine} <= code_of(probe_x);
                         attempts    <= '0;
-                    end else if (probes == 4'(SEARCH_LIMIT - 1) || slow_x - fast_x < 13'd3) begin
+                    end else if (!calibrating && (probes == 4'(RETUNE_PROBES - 1) || slow_x - fast_x < 13'd3 ||
+                                 window_result > fast_count + 12'd1 || window_result + 12'd1 < slow_count) &&
+                                 searches != 3'(RETUNE_SEARCHES - 1)) begin
+                        state    <= SEARCH_START;
+                        searches <= searches + 3'd1;
+                    end else if (probes == 4'(SEARCH_LIMIT - 1) || slow_x - fast_x < 13'd3 ||
+                                 (!calibrating && probes == 4'(RETUNE_PROBES - 1))) begin
                         state       <= FAILED;
                         cal_fail    <= 1'b1;
                         cal_done    <= 1'b1;
@@ -651,8 +702,8 @@ module sequencer #(
                             slow_x     <= probe_x;
                             slow_count <= window_result;
                         end
-                        state     <= SEARCH_DIVIDE;
-                        search_go <= 1'b1;
+                        state       <= SEARCH_DIVIDE;
+                        chord_start <= 1'b1;
                     end
                 end
 
@@ -699,6 +750,7 @@ module sequencer #(
                             end else begin
                                 state           <= LEAVE;
                                 leave_to_search <= 1'b1;
+                                searches        <= '0;
                             end
                         end else begin
                             state    <= ROTATE;

@@ -66,11 +66,11 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 
 | Step | Action | Cycles |
 |------|--------|--------|
-| Wake | ring powered, switch released to the reference; if ref_selected is not back within 12 cycles the ring is taken as stopped and park is asserted until it is | 16 or more |
+| Wake | ring powered and the switch released to the reference, with park asserted if ref_selected is not back within 12 cycles, because the ring has then stopped | 16 or more |
 | Band ends | count at C = 0, F = 0 (top) and C = 45, F = 189 (bottom) in each of the four bias bands | 8 x 779 |
 | Slopes and class | per band slope (top - bottom) / (top x bottom), process class from band 2's top over bottom | about 80 |
 | Band choice | bounds rule for each ratio and band | 28 |
-| Code search | per entry, chord of 1/f between the nearest fast and slow points so far, until the count is within one of 32 N | 795 per probe, at most 8 probes |
+| Code search | per entry, chord of 1/f between the nearest fast and slow points so far, until the count is within one of 32 N | about 810 per probe, at most 8 probes |
 | Offset check | per entry, sampler rotation with injection off, F corrected once | at most 40 |
 | Lock | injection on, lock window | 16 or more |
 | Dwell | per entry, tracking until F has stepped both ways | 256 to 2048 |
@@ -86,9 +86,9 @@ The band rule follows the architecture. Over the temperature range a band's top 
 | 2    | 4.971 GHz                    | 3.189 GHz                       |
 | 3    | 4.216 GHz                    | 2.560 GHz                       |
 
-The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes, accepted between 96 and 127 steps; otherwise the reset value of 112 stays.
+The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,448 to 15,017 cycles (58 to 60 µs) at the typical, slow-hot and fast-cold fits from either code end.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,609 to 15,312 cycles (58 to 61 µs) at the typical, slow-hot and fast-cold fits from either code end.
 
 ## 6 Modes
 
@@ -109,21 +109,21 @@ Power-down first clears sel_ring and waits for ref_selected, then sets inj_en = 
 
 CMD.recalibrate is taken in any mode but off. The tile is moved back to the reference first, then cal_done and cal_fail are cleared and calibration starts again.
 
-A loss of lock in locked or bypass clears locked and runs the offset check (section 7) without a calibration. If three offset checks in a row do not lock, the tile is moved to the reference and the entry is searched again by count, as at calibration. A search that fails ends in failed.
+A loss of lock in locked or bypass clears locked and runs the offset check (section 7) without a calibration. If three offset checks in a row do not lock, the tile is moved to the reference and the entry is searched again by count, as at calibration but over windows of 384 cycles, because the offset check that follows resolves 42 MHz. Such a search starts again from the band ends after three probes, or after a count outside its bracket, because a disturbance that ends during the search leaves its earlier points stale. Only eight searches without a result end in failed.
 
 ## 7 Ratio change and lock detection
 
 A request comes from pm_req with pm_ratio, sampled on a rising refclk edge, or from an APB write to RATIO. If both arrive in the same cycle, pm_req is taken and the write is dropped. A request is accepted when its index is 6 or less, calibration has finished without failure and CTRL.enable is set. Any other request sets req_refused and changes nothing else. req_refused is cleared by the next accepted request or by CMD.clear_refused.
 
-An accepted request clears locked and loads the entry (band, C and F, with div_m = N / 2) on the next rising edge. The bank codes, bias and div_m leave their flops one edge later, on the same edge. Injection is held off on the three edges that follow the request, and resumes on the first edge at least 5 ns after the codes move, 8 ns after them. The lock detector is restarted until four edges after injection resumes, to clear the synchroniser of the edges without pulses, and locked rises once the window below has held for 8 consecutive cycles. Without a slip, locked rises 16 to 22 cycles after the request edge (64 to 88 ns in the logic testbench over all 42 ratio pairs at every arrival phase).
+An accepted request clears locked and loads the entry (band, C and F, with div_m = N / 2) on the next rising edge. The bank codes, bias and div_m leave their flops one edge later, on the same edge. Injection is held off on the three edges that follow the request, and resumes on the first edge at least 5 ns after the codes move, 8 ns after them. The lock detector is restarted until four edges after injection resumes, to clear the synchroniser of the edges without pulses, and locked rises once the window below has held for 8 consecutive cycles. Without a slip, locked rises 16 to 23 cycles after the request edge (64 to 92 ns in the logic testbench, over all 42 ratio pairs at every arrival phase and after the temperature ramp below).
 
 Lock holds on a cycle when all three conditions below are met over the last 8 reference cycles.
 
 | Condition | Rule |
 |-----------|------|
-| Count | the Gray count of one capture edge moved by exactly one on each of the 8 cycles; in lock the divided clock runs at the reference, so the capture farther from div_i's edge stays exact while the nearer one can read 0 and 2 in turn |
+| Count | the Gray count of one capture edge moved by exactly one on each of the 8 cycles, which holds in lock for the capture farther from div_i's edge while the nearer one can read 0 and 2 in turn |
 | Lock point | bb_pol, through its synchroniser, did not change |
-| Rotation | fd_beat, through its synchroniser, changed at most once; an ordered rotation of the detector changes it at every half turn, while a quadrant edge of the divided clock that sits on the sampling edge in true lock can set it once |
+| Rotation | fd_beat, through its synchroniser, changed at most once, since an ordered rotation changes it at every half turn and a quadrant edge of the divided clock sitting on the sampling edge in true lock can set it once |
 
 During the lock window a slip is two or more changes of bb_pol, or a miss on both count captures. A single change of bb_pol is taken as the pull-in settling on the other lock point, and fd_beat takes no part in it. A slip, or no lock within 40 cycles, starts the offset check. Injection is turned off, and after 3 cycles the sectors of (bb_early, bb_pol) are followed for at most 24 edges or 4 sector changes. The order 10, 11, 01, 00 means the ring is fast. The phase moves by half a ring cycle over any two successive sectors, so the time between the first change and the last even-numbered change gives the offset. It is converted to fine steps with the band's measured slope and applied to F once (rolling C if F would leave 0 to 189), and the entry is loaded again as for a request. STATUS bit 8 records that the check ran since the last request.
 
@@ -133,7 +133,7 @@ The active table entry follows the tracker. Each other entry moves by the active
 
   g = (s_a N_a L_e) / (s_e N_e L_a),
 
-where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1024, 2048, 3072, 4096 and 5120 (the last segment runs on to 5229). The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 7.1 MHz of its target (N = 24 within 6.4 MHz), and every ratio then relocked without the offset check.
+where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1024, 2048, 3072, 4096 and 5120 (the last segment runs on to 5229). The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 3.6 MHz of its target (N = 24 within 3.5 MHz), and every ratio then relocked without the offset check.
 
 ## 8 Register map
 
@@ -144,10 +144,10 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x00 | CTRL | rw | 0x0005 | [0] enable, [1] bypass, [2] track_en, [3] search_top (1 measures each band's bottom before its top) |
 | 0x01 | CMD | wo, reads 0 | 0x0000 | [0] recalibrate, [1] clear_refused, each acting when written as 1 |
 | 0x02 | STATUS | ro | 0x0001 | [2:0] mode, [3] locked, [4] cal_done, [5] cal_fail, [6] req_refused, [7] ref_selected, [8] offset check ran since the last request, [9] a table entry clamped |
-| 0x03 | RATIO | rw | 0x0000 | [2:0] active ratio index; a write is a ratio request |
+| 0x03 | RATIO | rw | 0x0000 | [2:0] active ratio index, and a write is a ratio request |
 | 0x04 | ACTIVE | ro | 0x0000 | [7:0] F, [13:8] C, [15:14] band of the active entry |
-| 0x05 | TABLE_INDEX | rw | 0x0000 | [2:0] entry shown in TABLE_ENTRY; [1:0] also selects the band shown in BAND_TOP and BAND_BOTTOM |
-| 0x06 | TABLE_ENTRY | ro | 0x0000 | packed as ACTIVE; index 7 reads 0 |
+| 0x05 | TABLE_INDEX | rw | 0x0000 | [2:0] entry shown in TABLE_ENTRY, with [1:0] also selecting the band shown in BAND_TOP and BAND_BOTTOM |
+| 0x06 | TABLE_ENTRY | ro | 0x0000 | packed as ACTIVE, 0 for index 7 |
 | 0x07 | COARSE_EQUIV | ro | 0x0700 | [10:0] fine steps per coarse step, 4 fractional bits (112.0 at reset) |
 | 0x08 | TEMP_SET | ro | 0x0001 | [1:0] temperature-factor class, 0 slow, 1 typical, 2 fast |
 | 0x09 | BAND_TOP | ro | 0x0000 | [11:0] count of the selected band at C = 0, F = 0 |
