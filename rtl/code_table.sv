@@ -43,7 +43,6 @@ module code_table (
 );
 
     localparam int X_STEP = 112;
-    localparam int X_END  = X_STEP * 45 + 189;
 
     // ==========================================================================
     // Temperature factors
@@ -101,7 +100,7 @@ module code_table (
     // Band ends, slopes and process class
     // ==========================================================================
     // 1/f is close to linear in x within a band, so the relative fine step
-    // at frequency f is b f with b = (1/f_bottom - 1/f_top) / X_END. The
+    // at frequency f is b f with b = (1/f_bottom - 1/f_top) / 5229. The
     // slope kept per band is (top - bottom) / (top x bottom) x 2^24 in
     // counts, proportional to b.
 

@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 // The Icarus shim of d_cosim passes each port as one 32-bit word, and the
-// Verilator shim reorders ports, so the top keeps exactly one input and one
+// shim for Verilator reorders ports, so the top keeps exactly one input and one
 // output vector, each of at most 32 bits, with the first node of the instance
 // as the MSB.
 module tileclock_track #(
