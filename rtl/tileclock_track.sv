@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 // The Icarus shim of d_cosim passes each port as one 32-bit word, and the
-// Verilator shim reorders ports, so the top keeps exactly one input and one
+// shim for Verilator reorders ports, so the top keeps exactly one input and one
 // output vector, each of at most 32 bits, with the first node of the instance
 // as the MSB.
 module tileclock_track #(
@@ -92,10 +92,16 @@ module tileclock_track #(
         .preset_coarse (preset_coarse),
         .bb_early      (bb_early),
         .bb_pol        (bb_pol),
+        .roll_en       (1'b0),
+        .equiv         (7'd112),
         .fine          (fine),
         .coarse        (coarse),
         .fine_rail     (fine_rail),
-        .inj_en        (inj_en)
+        .inj_en        (inj_en),
+        .step_up       (),
+        .step_down     (),
+        .roll_up       (),
+        .roll_down     ()
     );
 
     code_spread spread (

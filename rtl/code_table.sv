@@ -1,0 +1,374 @@
+// ------------------------------------------------------------------------------
+// code_table.sv    per-ratio codes with the temperature shadow update
+// ------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module code_table (
+    input  logic             clk,
+    input  logic             reset_n,
+
+    input  logic             end_write,
+    input  logic [1:0]       end_band,
+    input  logic             end_top,
+    input  logic [11:0]      end_count,
+    input  logic             ends_done,
+    output logic             ends_ready,
+    output logic [3:0][11:0] top_counts,
+    output logic [3:0][11:0] bottom_counts,
+    output logic [3:0][15:0] slopes,
+    output logic [1:0]       temp_set,
+
+    input  logic             row_write,
+    input  logic [2:0]       row_index,
+    input  logic [1:0]       row_band,
+    input  logic [5:0]       row_coarse,
+    input  logic [7:0]       row_fine,
+
+    input  logic [2:0]       active,
+    input  logic             mirror,
+    input  logic [5:0]       active_coarse,
+    input  logic [7:0]       active_fine,
+    input  logic             shadow_restart,
+    input  logic             shadow_en,
+    input  logic             step_up,
+    input  logic             step_down,
+    input  logic [10:0]      equiv,
+    input  logic             clear_clamped,
+
+    output logic [6:0][1:0]  bands,
+    output logic [6:0][5:0]  coarses,
+    output logic [6:0][7:0]  fines,
+    output logic             clamped
+);
+
+    localparam int X_STEP = 112;
+
+    // ==========================================================================
+    // Temperature factors
+    // ==========================================================================
+    // ln of the frequency ratio from -20 to 110 C, x 4096, per process class
+    // and band, at x = 112 C + F = 0, 1024, ..., 5120, the last segment
+    // running on to 5229. They follow from the first ring's frequencies
+    // (schematic) at x = 0, 2671 and 5229 with 1/f linear in x between them,
+    // because ln k itself is not linear in x and three points alone leave up
+    // to 2.4% between them. The typical class was measured over the codes in
+    // band 2 only, so its other bands carry band 2's curve moved by their own
+    // ratio at C = 5, F = 111, band 0 taking band 1's. Only ratios of these
+    // are used, so an entry moves by its own share of the temperature change
+    // that the active entry saw.
+
+    function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] band,
+                                            input logic [2:0] point);
+        logic [59:0] row;
+        case ({set, band})
+            4'h0:     row = {10'd708, 10'd810, 10'd881, 10'd932, 10'd972, 10'd1003};
+            4'h1:     row = {10'd726, 10'd826, 10'd893, 10'd941, 10'd977, 10'd1005};
+            4'h2:     row = {10'd720, 10'd803, 10'd858, 10'd896, 10'd923, 10'd944};
+            4'h3:     row = {10'd687, 10'd736, 10'd767, 10'd789, 10'd804, 10'd815};
+            4'h4:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
+            4'h5:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
+            4'h6:     row = {10'd738, 10'd808, 10'd850, 10'd878, 10'd897, 10'd912};
+            4'h7:     row = {10'd683, 10'd754, 10'd796, 10'd824, 10'd843, 10'd857};
+            4'h8:     row = {10'd698, 10'd796, 10'd853, 10'd890, 10'd916, 10'd935};
+            4'h9:     row = {10'd728, 10'd815, 10'd862, 10'd892, 10'd912, 10'd926};
+            4'ha:     row = {10'd739, 10'd794, 10'd823, 10'd841, 10'd851, 10'd859};
+            default:  row = {10'd724, 10'd733, 10'd737, 10'd739, 10'd739, 10'd740};
+        endcase
+        return 10'(row >> (10 * (5 - point)));
+    endfunction
+
+    function automatic logic [12:0] position(input logic [5:0] coarse, input logic [7:0] fine);
+        return 13'(coarse) * 13'(X_STEP) + 13'(fine);
+    endfunction
+
+    function automatic logic [9:0] ln_factor(input logic [1:0] set, input logic [1:0] band,
+                                             input logic [12:0] x);
+        logic [2:0]  point;
+        logic [10:0] offset;
+        logic [9:0]  low, high;
+        logic [18:0] product;
+        point   = (x[12:10] > 3'd4) ? 3'd4 : x[12:10];
+        offset  = 11'(x - {point, 10'd0});
+        low     = ln_point(set, band, point);
+        high    = ln_point(set, band, point + 3'd1);
+        product = 19'(high - low) * 19'(offset);
+        return low + 10'(product >> 10);
+    endfunction
+
+    // ==========================================================================
+    // Band ends, slopes and process class
+    // ==========================================================================
+    // 1/f is close to linear in x within a band, so the relative fine step
+    // at frequency f is b f with b = (1/f_bottom - 1/f_top) / 5229. The
+    // slope kept per band is (top - bottom) / (top x bottom) x 2^24 in
+    // counts, proportional to b.
+
+    typedef enum logic [1:0] {SLOPE_IDLE, SLOPE_START, SLOPE_WAIT} slope_state_t;
+
+    slope_state_t slope_state;
+    logic [1:0]   slope_band;
+    logic         slope_start;
+    logic         slope_done;
+    logic         slope_busy;
+    logic [15:0]  slope_value;
+    logic [11:0]  slope_top, slope_bottom;
+    logic [39:0]  slope_numerator;
+    logic [23:0]  slope_denominator;
+
+    assign slope_top         = top_counts[slope_band];
+    assign slope_bottom      = bottom_counts[slope_band];
+    assign slope_numerator   = (slope_top > slope_bottom) ? (40'(slope_top - slope_bottom) << 24) : 40'd0;
+    assign slope_denominator = 24'(slope_top) * 24'(slope_bottom);
+
+    divider #(
+        .NUM_WIDTH (40),
+        .DEN_WIDTH (24),
+        .QUO_WIDTH (16)
+    ) slope_divide (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (slope_start),
+        .numerator   (slope_numerator),
+        .denominator (slope_denominator),
+        .busy        (slope_busy),
+        .done        (slope_done),
+        .quotient    (slope_value)
+    );
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            top_counts    <= '0;
+            bottom_counts <= '0;
+            slopes        <= '0;
+            slope_state   <= SLOPE_IDLE;
+            slope_band    <= '0;
+            slope_start   <= 1'b0;
+            ends_ready    <= 1'b0;
+            temp_set      <= 2'd1;
+        end else begin
+            slope_start <= 1'b0;
+            if (end_write) begin
+                if (end_top) top_counts[end_band]    <= end_count;
+                else         bottom_counts[end_band] <= end_count;
+                ends_ready <= 1'b0;
+            end
+            case (slope_state)
+                SLOPE_IDLE: if (ends_done) begin
+                    slope_state <= SLOPE_START;
+                    slope_band  <= 2'd0;
+                    ends_ready  <= 1'b0;
+                end
+                SLOPE_START: begin
+                    slope_start <= 1'b1;
+                    slope_state <= SLOPE_WAIT;
+                end
+                default: if (slope_done) begin
+                    slopes[slope_band] <= (slope_top > slope_bottom) ? slope_value : 16'd0;
+                    if (slope_band == 2'd3) begin
+                        slope_state <= SLOPE_IDLE;
+                        ends_ready  <= 1'b1;
+                    end else begin
+                        slope_band  <= slope_band + 2'd1;
+                        slope_state <= SLOPE_START;
+                    end
+                end
+            endcase
+
+            // Process class from the span of band 2: top over bottom is about
+            // 2.3 to 2.4 slow, 2.7 to 2.8 typical and 3.2 to 3.3 fast over
+            // the temperature range, split at 2.55 and 3.0.
+            if (ends_done) begin
+                if (24'(top_counts[2]) * 24'd100 < 24'(bottom_counts[2]) * 24'd255)
+                    temp_set <= 2'd0;
+                else if (24'(top_counts[2]) >= 24'(bottom_counts[2]) * 24'd3)
+                    temp_set <= 2'd2;
+                else
+                    temp_set <= 2'd1;
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Rows
+    // ==========================================================================
+    // Stored F carries 8 fractional bits, so the small shares of the shadow
+    // update add up over a ramp.
+
+    logic [6:0][7:0]  fractions;
+
+    // ==========================================================================
+    // Shadow update
+    // ==========================================================================
+    // moved counts the active entry's net tracking steps, and each other
+    // entry remembers how much of it it has taken. The engine visits the
+    // entries in turn and adds the untaken steps times
+    //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a),
+    // which is the active entry's relative frequency change converted to
+    // the entry's own steps and scaled by its own temperature factor. Both
+    // slope products are formed by shift and add over 16 cycles, because the
+    // engine has time and two parallel multipliers would double the block.
+
+    typedef enum logic [1:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT} shadow_state_t;
+
+    shadow_state_t           shadow_state;
+    logic [2:0]              target;
+    logic signed [15:0]      moved;
+    logic [6:0][15:0]        taken;
+    logic                    gain_start, gain_done, gain_busy;
+    logic [12:0]             gain;
+    logic [40:0]             gain_numerator;
+    logic [31:0]             gain_denominator;
+    logic [15:0]             slope_num, slope_den;
+    logic [14:0]             factor_num, factor_den;
+    logic [30:0]             product_num, product_den;
+    logic [3:0]              multiply_step;
+    logic [4:0]              active_n, target_n;
+    logic [9:0]              active_ln, target_ln;
+    logic [1:0]              active_band, target_band;
+
+    assign active_band = bands[active];
+    assign target_band = bands[target];
+    assign active_n    = 5'd12 + {1'b0, active, 1'b0};
+    assign target_n    = 5'd12 + {1'b0, target, 1'b0};
+    assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
+    assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
+
+    assign gain_numerator   = {product_num, 10'd0};
+    assign gain_denominator = {1'b0, product_den};
+
+    divider #(
+        .NUM_WIDTH (41),
+        .DEN_WIDTH (32),
+        .QUO_WIDTH (13)
+    ) gain_divide (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (gain_start),
+        .numerator   (gain_numerator),
+        .denominator (gain_denominator),
+        .busy        (gain_busy),
+        .done        (gain_done),
+        .quotient    (gain)
+    );
+
+    logic signed [15:0] untaken;
+    logic signed [5:0]  share_steps;
+    logic signed [19:0] share;
+    logic signed [19:0] target_code;
+    logic signed [19:0] updated;
+    logic signed [19:0] equiv_code;
+
+    assign untaken     = moved - $signed(taken[target]);
+    assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
+    assign share       = (20'(share_steps) * $signed({7'd0, gain})) >>> 2;
+    assign target_code = $signed({4'd0, fines[target], fractions[target]});
+    assign updated     = target_code + share;
+    assign equiv_code  = $signed({5'd0, equiv, 4'd0});
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            bands        <= '0;
+            coarses      <= '0;
+            fines        <= '0;
+            fractions    <= '0;
+            clamped      <= 1'b0;
+            shadow_state <= SHADOW_PICK;
+            target       <= '0;
+            moved        <= '0;
+            taken        <= '0;
+            gain_start   <= 1'b0;
+            slope_num     <= '0;
+            slope_den     <= '0;
+            factor_num    <= '0;
+            factor_den    <= '0;
+            product_num   <= '0;
+            product_den   <= '0;
+            multiply_step <= '0;
+        end else begin
+            gain_start <= 1'b0;
+
+            if (shadow_restart) begin
+                moved <= '0;
+                taken <= '0;
+            end else if (shadow_en && step_up && !step_down) begin
+                moved <= moved + 16'sd1;
+            end else if (shadow_en && step_down && !step_up) begin
+                moved <= moved - 16'sd1;
+            end
+
+            case (shadow_state)
+                SHADOW_PICK: begin
+                    if (shadow_en && !shadow_restart && target != active && untaken != 0)
+                        shadow_state <= SHADOW_START;
+                    else
+                        target <= (target == 3'd6) ? 3'd0 : target + 3'd1;
+                end
+                SHADOW_START: begin
+                    slope_num     <= slopes[active_band];
+                    slope_den     <= slopes[target_band];
+                    factor_num    <= 15'(active_n * target_ln);
+                    factor_den    <= 15'(target_n * active_ln);
+                    product_num   <= '0;
+                    product_den   <= '0;
+                    multiply_step <= '0;
+                    shadow_state  <= SHADOW_MULTIPLY;
+                end
+                SHADOW_MULTIPLY: begin
+                    product_num   <= (product_num << 1) + (slope_num[15] ? 31'(factor_num) : 31'd0);
+                    product_den   <= (product_den << 1) + (slope_den[15] ? 31'(factor_den) : 31'd0);
+                    slope_num     <= slope_num << 1;
+                    slope_den     <= slope_den << 1;
+                    multiply_step <= multiply_step + 4'd1;
+                    if (multiply_step == 4'd15) begin
+                        gain_start   <= 1'b1;
+                        shadow_state <= SHADOW_WAIT;
+                    end
+                end
+                SHADOW_WAIT: if (gain_done) begin
+                    shadow_state <= SHADOW_PICK;
+                    target       <= (target == 3'd6) ? 3'd0 : target + 3'd1;
+                    if (shadow_en && !shadow_restart && target != active) begin
+                        taken[target] <= 16'(taken[target] + 16'(share_steps));
+                        if (updated >= $signed(20'(190 * 256))) begin
+                            if (coarses[target] != 6'd45) begin
+                                coarses[target] <= coarses[target] + 6'd1;
+                                {fines[target], fractions[target]} <= 16'(updated - equiv_code);
+                            end else begin
+                                {fines[target], fractions[target]} <= {8'd189, 8'd255};
+                                clamped <= 1'b1;
+                            end
+                        end else if (updated < 0) begin
+                            if (coarses[target] != 6'd0) begin
+                                coarses[target] <= coarses[target] - 6'd1;
+                                {fines[target], fractions[target]} <= 16'(updated + equiv_code);
+                            end else begin
+                                {fines[target], fractions[target]} <= '0;
+                                clamped <= 1'b1;
+                            end
+                        end else begin
+                            {fines[target], fractions[target]} <= 16'(updated);
+                        end
+                    end
+                end
+            endcase
+
+            // the active row follows the tracker
+            if (mirror) begin
+                coarses[active]   <= active_coarse;
+                fines[active]     <= active_fine;
+                fractions[active] <= 8'd0;
+            end
+
+            if (row_write) begin
+                bands[row_index]     <= row_band;
+                coarses[row_index]   <= row_coarse;
+                fines[row_index]     <= row_fine;
+                fractions[row_index] <= 8'd0;
+            end
+
+            if (clear_clamped) clamped <= 1'b0;
+        end
+    end
+
+endmodule
