@@ -469,8 +469,11 @@ proc loop::free_run {band coarse fine guess} {
 # ==============================================================================
 # Preset codes
 # ==============================================================================
-# Bias band by the start-up rule: the band whose middle code runs closest to
-# f_band on a log scale. Band 3 is the slowest. The walk starts at the
+# Preset band: the band whose middle code runs closest to f_band on a log
+# scale. Calibration picks a band per ratio by its bounds over the
+# temperature ramp, which needs every band's ends; the loop only needs a
+# band that holds 6.0 GHz clear of its rails, and this walk measures two or
+# three bands at one code. Band 3 is the slowest. The walk starts at the
 # typical band and stops once the target lies between two measured bands.
 # Bands step by about 1.2 in frequency, so a band within 5% of the target is
 # taken without measuring its neighbour.

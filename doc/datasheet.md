@@ -6,7 +6,7 @@
 
 ## 1 Design
 
-hazardfree-tileclock multiplies a shared 250 MHz reference by N = 12, 14, ..., 24 into a 3.0 to 6.0 GHz tile clock. A three-stage differential ring is injection locked to the reference once per reference cycle. A pulse of about 20 ps, fired on each rising reference edge, shorts the two outputs of ring stage 0, which pulls the ring's phase to the reference every N ring cycles. The injection corrects phase only, so the ring's free-running frequency is held inside the lock range by switched capacitor banks on every stage. A static bias band in the ring's light starving header takes out the process and supply spread once at start-up.
+hazardfree-tileclock multiplies a shared 250 MHz reference by N = 12, 14, ..., 24 into a 3.0 to 6.0 GHz tile clock. A three-stage differential ring is injection locked to the reference once per reference cycle. A pulse of about 20 ps, fired on each rising reference edge, shorts the two outputs of ring stage 0, which pulls the ring's phase to the reference every N ring cycles. The injection corrects phase only, so the ring's free-running frequency is held inside the lock range by switched capacitor banks on every stage. A bias band in the ring's light starving header takes out the process and supply spread, and each ratio keeps its own band, chosen at calibration.
 
 The ring's free-running frequency is set by an effective coarse code C (0 to 45) and fine code F (0 to 189). Stage k (0, 1, 2) receives floor((C + k) / 3) and floor((F + k) / 3), so every step of C or F moves exactly one stage's bank by one unit. A higher code adds capacitance and lowers the frequency. Coarse units are identical cells, so every C step adds the same capacitance. Fine units are weighted by fin count.
 
@@ -30,6 +30,8 @@ Every analog block is a subcircuit in circuits/, one block a file. The table lis
 | bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2 |
 | out_buf     | ring_in refclk sel_ring en park clk_out ref_selected vdd vss | glitch-free ring and reference switch, tapered driver into the spine |
 | bias_pd     | pd bias1 bias0 vring vdd vss                            | starving header, 2-bit bias band and power-down |
+
+Every code and bias line is driven by a kit INVx2_ASAP7_75t_R with no decoupling, and the ring comes within one fine step of its new frequency about 1.2 ns after a code step of a ratio change. The varactors' channel charge shifts the ring by a fixed 0.2 to 1.0% at each code, which calibration absorbs. The samplers track the ring through the whole reference cycle and hold it only for a short window after the bb_clk edge, so the ring's load does not follow the reference level.
 
 The parents ring_osc (three stages with their six coarse and six fine banks) and tileclock_analog (every block joined) are included by the testbenches. Every local net carries 0.15 fF of wire capacitance (parameter cwire), doubled in the wire study.
 
@@ -65,17 +67,11 @@ The table lists the constants shared by every band.
 
 With these constants 6.0 GHz needs a hot top of at least 6.036 GHz and 3.0 GHz a cold bottom of at most 2.976 GHz. The oscillator testbench applies the same rule (lib/tcl/bandrule.tcl) to the band ends it measures at the corner's temperature, sweeps the bands chosen for 3.0 and 6.0 GHz, and judges fmin in the band for 3.0 GHz, fmax in the band for 6.0 GHz and the coarse overlap in both.
 
-The start-up sequencer, coarse band search, lock detector, code table and register block are not built yet. Their rules are given here so that the logic and its bench follow them.
-
-- The coarse search uses a Gray-coded count of divided ring cycles over a window of reference cycles. fd_rot is used only once the count is within one of the window, because a sampled detector aliases at whole multiples of the reference.
-- Lock requires an exact count over the window, no ordered rotation of fd_rot, and bb_pol constant through the window. A slipping ring toggles bb_pol twice per slipped ring cycle, while its divided count can still read exact.
-- The Gray count is captured on both reference edges, and the capture farther from div_i's edge is used for the whole window, so a div_i edge on the sampling edge cannot give W - 1 or W + 1 in true lock.
-- The register that drives the banks and the divider modulus is placed beside the pulse generator and clocked from its edge, matched to the injection within 20 ps at every corner. A ratio change then starts within 0.06 ring cycle of the injection.
-- A ratio change is accepted only between 12 and 24 and outside calibration; any other request is refused with a status bit and changes nothing.
+The register that drives the banks and the divider modulus is placed beside the pulse generator and clocked from its edge, to be matched to the injection within 20 ps at every corner, so a ratio change starts within 0.06 ring cycle of the injection. The logic's calibration applies the rule in counts (section 5).
 
 ## 4 Tracking
 
-The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. F is clamped at 0 and 189, and a status bit reports a code at a rail. Coarse rollover is not built yet.
+The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7). The d_cosim top used by the transistor loop testbench (rtl/tileclock_track.sv) has rollover off and clamps F at 0 and 189.
 
 The table lists the tracking parameters.
 
@@ -105,14 +101,7 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 | Equivalent | on the first entry with room, one coarse step with F moved back by the equivalent, then a second dwell | 256 to 2048 |
 | Load | entry of pm_ratio loaded at an injection edge, relock, then sel_ring = 1 | about 17 |
 
-The band rule follows the architecture. Over the temperature range a band's top can fall to its counted top divided by 1.20, but not below the top that the slowest corner gives at 110 °C, and its bottom can rise to its counted bottom times 1.28, but not above the bottom that the fastest corner gives at -20 °C. A band serves ratio N if 32 N counts lie inside both bounds by 8 fine steps of 2.0 MHz (f / 6 GHz)² plus 20 MHz, and if the counted band reaches 32 N now. Among the bands that serve, the one whose smaller margin is largest is taken. The design constants are held in counts.
-
-| Band | Slowest corner top at 110 °C | Fastest corner bottom at -20 °C |
-|------|------------------------------|---------------------------------|
-| 0    | 6.313 GHz                    | 4.425 GHz                       |
-| 1    | 5.637 GHz                    | 3.789 GHz                       |
-| 2    | 4.971 GHz                    | 3.189 GHz                       |
-| 3    | 4.216 GHz                    | 2.560 GHz                       |
+The band rule is that of section 3, held in counts, and a band must also reach 32 N counts at the present temperature.
 
 The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
