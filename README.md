@@ -17,39 +17,49 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below comes from the transistor schematic (no layout is extracted). No figure comes from the model, which is not built yet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc and loop). The table lists the figures with the specification's limit and the plan's budget.
+The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice is not built yet. Every figure was printed by one sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20). The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench |
 |--------|-------|--------|----|--------|---------|-------|
-| lowest frequency, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.680 | 2.820 | 2.560 | osc |
-| highest frequency, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 7.341 | 6.314 | 8.907 | osc |
-| least band overlap, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.424 | 0.353 | osc |
-| fmin with the band at a selection boundary (GHz) | 3.0 or less (own row) | 2.85 or less | 2.837 | 2.985 | 2.742 | osc |
-| fmax with the band at a selection boundary (GHz) | 6.0 or more (own row) | 6.3 or more | 6.499 | **5.777** | 7.787 | osc |
-| fine step at 6.0 GHz (MHz) | none (ring bench row pending) | 2.0 or less | 1.620 | 1.415 | 1.804 | osc |
-| fine step at 3.0 GHz (MHz) | | | 0.405 | 0.351 | 0.456 | osc |
-| codes C / F at 6.0 GHz | | | 5 / 111 | 1 / 103 | 8 / 131 | osc |
-| codes C / F at 3.0 GHz | | | 38 / 89 | 41 / 66 | 36 / 116 | osc |
-| bias band, middle-code frequency (GHz) | | 3.8 target | 2, 3.884 | 0, 3.861 | 3, 3.927 | osc |
-| capacitive range fmax / fmin | | about 2.6 | 2.74 | 2.24 | 3.48 | osc |
+| band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 1 | osc |
+| lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc |
+| highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc |
+| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc |
+| spare beyond the band rule's margin, 6.0 GHz low / high (%) | | | 25.7 / 26.2 | 39.3 / 4.6 | 36.3 / 58.6 | osc |
+| spare beyond the band rule's margin, 3.0 GHz low / high (%) | | | 13.9 / 73.0 | 27.6 / 39.7 | 13.9 / 146.6 | osc |
+| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.030 | 0.007 | osc |
+| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.16 | 1.06 | 1.10 | osc |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.971 / 1.035 | 0.938 / 1.040 | 0.941 / 1.051 | osc |
+| fine step at 6.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less | 1.075 | 1.428 | 1.137 | osc |
+| fine step at 3.0 GHz, fit on rail-driven codes (MHz) | | | 0.517 | 0.641 | 0.453 | osc |
+| codes C / F at 6.0 GHz | | | 16 / 85 | 1 / 96 | 20 / 102 | osc |
+| codes C / F at 3.0 GHz | | | 26 / 79 | 12 / 46 | 36 / 116 | osc |
+| coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry |
 | locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop |
 | settle_ns | | | 8.0 | 8.0 | 8.0 | loop |
-| settled phase error (degrees, second lock point) | | | -167.0 | -160.5 | -165.3 | loop |
-| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.990 | 0.917 | 1.160 | loop |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.58 | 1.52 | 3.20 | loop |
+| settled phase error (degrees, second lock point) | | | 177.7 | -176.0 | -179.0 | loop |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.161 | loop |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.10 | 1.95 | 3.54 | loop |
+| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 29 | | | logic |
+| logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic |
+| worst relock in the logic testbench (ns) | | 100 | 92 | | | logic |
 
-A bold figure misses its limit and stands in signoff/pending. At ss_hot the fastest band is already selected, so the range at a selection boundary cannot reach 6.0 GHz with a capacitive range of 2.24 (doc/notes/band_range_tradeoff.md). The fine step at 6.0 GHz meets its 2.0 MHz budget at every corner. The loop settles within two reference cycles of a start about 128 degrees off and locks at the second lock point at every corner. At ff_cold its closed-loop run stops on a collapsed time step at 10.16 ns and is run again at half the step, which doubles its cost there (doc/notes/loop_cosim_start.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+Every row that CI judges is met at every corner. The loop bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, and runs the tracker alone in d_cosim. The fine-step fits run on rail-driven code lines for cost, and the spread and settling figures come from single-step walks through the kit INVx2 drivers. At the codes that the fit puts on 6.0 GHz those walks read 6.08, 6.01 and 6.12 GHz, a difference that holds both the varactors' channel charge on the driven lines and the sweep's coarser time step (35 points a cycle against 50), and that calibration absorbs. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+
+The logic testbench runs 29 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping 40 MHz off, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass and power-down with park. The entry 35 MHz off relocks through the offset check, in 216 ns, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. A whole calibration of the seven entries takes 58 to 61 µs of simulated time.
 
 ### 2.1 Run time
 
-The table lists the CPU time of each bench at each corner in the same CI run, against the plan's budget of 33 CPU minutes per corner for all benches (3 for osc and 6 for loop).
+The table lists the CPU time of each bench at each corner in the same CI run, against the budgets of architecture Table 4 (osc 8, loop 12 and logic 1 CPU minutes a corner; carry is not in the table).
 
-| Bench | tt | ss_hot | ff_cold | Plan |
-|-------|----|--------|---------|------|
-| osc (CPU min) | 6.6 | 5.9 | 7.7 | 3 |
-| loop (CPU min, search + run before the first pulse + closed loop) | 10.3 | 10.4 | 19.8 | 6 |
+| Bench | tt | ss_hot | ff_cold | Budget |
+|-------|----|--------|---------|--------|
+| osc (CPU min) | 15.1 | 14.2 | 19.1 | 8 |
+| carry (CPU min) | 0.9 | 1.0 | 1.2 | |
+| loop (CPU min, search + run before the first pulse + closed loop) | 14.4 | 14.7 | 23.5 | 12 |
+| logic (CPU min, no corners) | 6.6 | | | 1 |
 
-The whole CI run took 25 minutes on 8 cores (82 CPU minutes), with the sign-off running benches and corners in parallel. The spec check took 20.5 minutes, bounded by the loop at ff_cold, and the planted fault's reruns of osc at every corner took 4.5 minutes. On a two-core machine the same run needs about 45 to 60 minutes of wall time, inside CI's two hours but over its 30-minute aim. Both benches exceed the plan's per-bench figures, while the three corners together stay under the plan's 99 CPU minutes for the analog benches.
+The whole CI run took 34 minutes of wall time on 8 cores and about 122 CPU minutes, under the 200 of architecture Table 4: 3 for the unit tests and builds, 111 for the spec check (osc 48, carry 3, loop 53, logic 7) and 8 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.5, logic_lock_ignores_pol reruns the logic testbench in 5.9). The spec check took 26 minutes of wall time, bounded by the loop at ff_cold. The coarse fault sits on the carry bench, which sweeps only the codes around the banks' carry, because on the oscillator bench it would cost about 48 CPU minutes. On a two-core machine the same run needs about 65 to 75 minutes of wall time, inside CI's two hours. The oscillator, loop and logic benches miss their own Table 4 figures, and each miss is listed in signoff/pending.
 
 ## 3 Getting started
 
@@ -71,8 +81,8 @@ The project needs these tools, which the machine image provides.
 | signoff | the project's sign-off (`signoff run signoff/tileclock.toml`); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list |
 | ngspice 45 with OSDI and XSPICE d_cosim | every circuit bench |
 | ASAP7 under $PDK_ROOT | BSIM-CMG models (compiled OSDI) and the standard-cell netlists |
-| Icarus Verilog 13 | the logic in d_cosim and its testbench |
-| Yosys with read_slang | synthesis check of the logic |
+| Icarus Verilog 13 | the logic in d_cosim, its testbench and the reset test |
+| Yosys with read_slang | synthesis check of the logic (no latch, no multiply driven net) |
 | Tcl 8.6 with tcltest | run scripts, benches and tests |
 
 ## 5 Repository
@@ -83,8 +93,8 @@ The table lists where things are.
 |--------|----------|
 | circuits/ | one analog block a file; ring_osc and tileclock_analog are the parents |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | command benches (osc, loop) and the d_cosim deck fragment |
-| lib/tcl/ | shared bench procs and the slip and lock measurement |
+| benches/ | command benches (osc, carry, loop, logic), the d_cosim deck fragment, and benches/logic/ with the real-number model of the analog and the logic testbench |
+| lib/tcl/ | shared bench procs and the measurements: slip and lock, period split, code settling, band rule |
 | scripts/ | build scripts (kit cells for OSDI, logic image, open-item list) |
 | signoff/ | sign-off configuration, the locked limits and the open-item list (signoff/pending) |
 | tests/ | unit tests, test cases and planted faults |

@@ -32,3 +32,16 @@ About 50,000 steps are spent a corner, two thirds of each step in the 166
 devices of the loads, and 96 of the 112 windows are the coarse sweep that
 the overlap row needs. ff_cold costs most because its sweep runs up to
 8.9 GHz and takes the smallest step.
+
+## Cost with bands per ratio
+
+The bench now measures every band's ends, sweeps the bands chosen for 3.0
+and 6.0 GHz, walks single fine codes near both targets and steps the codes
+of a ratio change through the kit drivers, and runs the period split with
+the reference running. In the CI sign-off run of 2026-12-20 it took 15.1,
+14.2 and 19.1 CPU minutes at tt, ss_hot and ff_cold, against the 8 of
+architecture Table 4. The driven fine-step walks take about 6 of them,
+because the 30 INVx2 drivers double the cost of a deck and a single step
+needs 10 timed cycles a code to read within 2% of a step. The sweep steps
+35 points a cycle, which reads every frequency about 0.3% low and leaves
+the overlap alone. The miss is listed in signoff/pending as cpu-osc.
