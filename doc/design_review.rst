@@ -45,7 +45,7 @@ The table lists the faults of the first review.
        (bb_pol), and the tracker uses bb_early XOR bb_pol as its sign.
      - Built: bb_sampler, rtl/bb_track.sv and its testbench (both bb_pol
        values). The loop bench starts about 128 degrees off and locks at
-       the second lock point at tt and ss_hot. The ring bench's two zeros
+       the second lock point at tt, ss_hot and ff_cold. The ring bench's two zeros
        and the ten-cycle runs at each crossing are not built yet
        (pending).
    * - DR-3
@@ -100,7 +100,7 @@ The table lists the faults of the first review.
      - high
      - Budgets rewritten to 33 CPU minutes per corner; the first loop on
        transistors measures the cost of one ring cycle.
-     - loop bench prints cpu_s_per_ring_cycle (built, 1.8 CPU s at tt);
+     - loop bench prints cpu_s_per_ring_cycle (built, 2.1, 1.9 and 3.5 CPU s at tt, ss_hot and ff_cold);
        CPU per bench and corner is in the README.
    * - DR-9
      - With the ring side of the output switch selected and the ring

@@ -17,32 +17,32 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice is not built yet. Every figure was printed by one sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20). The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice is not built yet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20), and a second CI run on the final commit printed the same figures. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
-| Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench |
-|--------|-------|--------|----|--------|---------|-------|
-| band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 1 | osc |
-| lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc |
-| highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc |
-| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc |
-| spare beyond the band rule's margin, 6.0 GHz low / high (%) | | | 25.7 / 26.2 | 39.3 / 4.6 | 36.3 / 58.6 | osc |
-| spare beyond the band rule's margin, 3.0 GHz low / high (%) | | | 13.9 / 73.0 | 27.6 / 39.7 | 13.9 / 146.6 | osc |
-| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.030 | 0.007 | osc |
-| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.16 | 1.06 | 1.10 | osc |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.971 / 1.035 | 0.938 / 1.040 | 0.941 / 1.051 | osc |
-| fine step at 6.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less | 1.075 | 1.428 | 1.137 | osc |
-| fine step at 3.0 GHz, fit on rail-driven codes (MHz) | | | 0.517 | 0.641 | 0.453 | osc |
-| codes C / F at 6.0 GHz | | | 16 / 85 | 1 / 96 | 20 / 102 | osc |
-| codes C / F at 3.0 GHz | | | 26 / 79 | 12 / 46 | 36 / 116 | osc |
-| coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry |
-| locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop |
-| settle_ns | | | 8.0 | 8.0 | 8.0 | loop |
-| settled phase error (degrees, second lock point) | | | 177.7 | -176.0 | -179.0 | loop |
-| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.161 | loop |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.10 | 1.95 | 3.54 | loop |
-| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 29 | | | logic |
-| logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic |
-| worst relock in the logic testbench (ns) | | 100 | 92 | | | logic |
+| Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
+|--------|-------|--------|----|--------|---------|-------|--------|
+| band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 1 | osc | schematic |
+| lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
+| highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc | schematic |
+| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
+| spare beyond the band rule's margin, 6.0 GHz low / high (%) | | | 25.7 / 26.2 | 39.3 / 4.6 | 36.3 / 58.6 | osc | schematic |
+| spare beyond the band rule's margin, 3.0 GHz low / high (%) | | | 13.9 / 73.0 | 27.6 / 39.7 | 13.9 / 146.6 | osc | schematic |
+| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.030 | 0.007 | osc | schematic |
+| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.16 | 1.06 | 1.10 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.971 / 1.035 | 0.938 / 1.040 | 0.941 / 1.051 | osc | schematic |
+| fine step at 6.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less | 1.075 | 1.428 | 1.137 | osc | schematic |
+| fine step at 3.0 GHz, fit on rail-driven codes (MHz) | | | 0.517 | 0.641 | 0.453 | osc | schematic |
+| codes C / F at 6.0 GHz | | | 16 / 85 | 1 / 96 | 20 / 102 | osc | schematic |
+| codes C / F at 3.0 GHz | | | 26 / 79 | 12 / 46 | 36 / 116 | osc | schematic |
+| coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
+| locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop | schematic |
+| settle_ns | | | 8.0 | 8.0 | 8.0 | loop | schematic |
+| settled phase error (degrees, second lock point) | | | 177.7 | -176.0 | -179.0 | loop | schematic |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.161 | loop | schematic |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.10 | 1.95 | 3.54 | loop | schematic |
+| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 29 | | | logic | real-number model |
+| logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic | real-number model |
+| worst relock in the logic testbench (ns) | | 100 | 92 | | | logic | real-number model |
 
 Every row that CI judges is met at every corner. The loop bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, and runs the tracker alone in d_cosim. The fine-step fits run on rail-driven code lines for cost, and the spread and settling figures come from single-step walks through the kit INVx2 drivers. At the codes that the fit puts on 6.0 GHz those walks read 6.08, 6.01 and 6.12 GHz, a difference that holds both the varactors' channel charge on the driven lines and the sweep's coarser time step (35 points a cycle against 50), and that calibration absorbs. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
