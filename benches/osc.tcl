@@ -41,6 +41,11 @@ namespace eval osc {
     variable jobs            3
     variable fixed_step      {}
 
+    # Run folder under $SIGNOFF_DIR, and a temperature for the next decks
+    # in place of the corner's (empty keeps the corner's).
+    variable folder          osc
+    variable temp            {}
+
     # Runs that change band stopped on "timestep too small" at 6 ps at
     # ff_cold, and not at 5.2 ps.
     variable band_step       4.5e-12
@@ -92,8 +97,12 @@ proc osc::code_levels {band coarse fine} {
 
 proc osc::netlist {} {
     variable root
+    variable temp
     set text "* osc bench\n"
     append text [bench::prelude]
+    if {$temp ne ""} {
+        append text ".temp $temp\n"
+    }
     append text ".include [file join $root circuits ring_osc.sp]\n"
     # Every node gets a path to ground (rshunt) because steps above about
     # 3 ps otherwise stop on "timestep too small". 1 Gohm draws under 1 nA.
@@ -213,7 +222,7 @@ proc osc::run {runs} {
     variable pair_tolerance
     set corner [bench::corner]
     set vdd [dict get $corner vdd]
-    set folder [file join [dict get $corner dir] osc]
+    set folder [file join [dict get $corner dir] $osc::folder]
 
     set plans [dict create]
     set queue {}
@@ -399,7 +408,7 @@ proc osc::code_sources {points starts} {
 # Returns a dict of name to log text.
 proc osc::spawn {jobs} {
     variable script
-    set folder [file join [dict get [bench::corner] dir] osc]
+    set folder [file join [dict get [bench::corner] dir] $osc::folder]
     set queue {}
     set plans [dict create]
     foreach {name generator} $jobs {
@@ -569,18 +578,23 @@ proc osc::step_spread {freqs} {
 # the drivers' input edge.
 
 proc osc::settle_deck {first second guess window scale} {
-    variable check_steps
-    variable check_max_step
     variable settle_lead
-
     set starts [list 0.0 $settle_lead [expr {$settle_lead + $window}]]
     set stop [expr {$settle_lead + 2 * $window}]
+    osc::driven_deck [list $first $second $first] $starts $stop $guess $scale
+}
+
+# Kit-driven run through POINTS {band coarse fine}, each from its start,
+# that writes the ring's nodes to settle.txt.
+proc osc::driven_deck {points starts stop guess scale} {
+    variable check_steps
+    variable check_max_step
     set step [expr {min($guess / $check_steps, $check_max_step) * $scale}]
 
     set drive $osc::drive
     set osc::drive kit
     set text [osc::netlist]
-    append text [osc::code_sources [list $first $second $first] $starts]
+    append text [osc::code_sources $points $starts]
     set osc::drive $drive
 
     append text "\n.control\n"
@@ -690,7 +704,7 @@ proc osc::drive_checks {codes targets} {
     set guess [expr {1.0 / [dict get $freqs_at 6g]}]
     set freqs [list [dict get $freqs_at 3g] [dict get $freqs_at 6g]]
     set steps [list [dict get $means 3g] [dict get $means 6g]]
-    set path [file join [dict get [bench::corner] dir] osc settle settle.txt]
+    set path [file join [dict get [bench::corner] dir] $osc::folder settle settle.txt]
     foreach window $settle_windows {
         osc::spawn [list settle [list osc::settle_deck $first $second $guess $window]]
         if {![catch {osc::settle_result $path $freqs $steps $window} result]} break
@@ -913,7 +927,7 @@ proc osc::split {band coarse fine} {
     variable split_cycles
     set corner [bench::corner]
     set vdd [dict get $corner vdd]
-    set folder [file join [dict get $corner dir] osc split]
+    set folder [file join [dict get $corner dir] $osc::folder split]
     file delete -force [file join $folder split.txt]
 
     # A run that stops on "timestep too small" is run again with a smaller
