@@ -113,62 +113,65 @@ proc tt_records {temp {scale 1.0}} {
 # First-order lag
 # ==============================================================================
 
-test fits-1.1 {a lag of 0.3 ns up from 3 to 6 GHz is found with its plateaus} -body {
-    set fit [fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] 2e-9]
-    list [near [dict get $fit tau] 0.3e-9 0.01] [near [dict get $fit from] 3e9 1e-5] \
-        [near [dict get $fit to] 6e9 1e-5]
-} -result {1 1 1}
+test fits-1.1 {a lag of 0.3 ns up from 3 to 6 GHz is found} -body {
+    set fit [fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] 2e-9 3e9 6e9]
+    list [near [dict get $fit tau] 0.3e-9 0.01] [expr {[dict get $fit rms] < 1e3}]
+} -result {1 1}
 
 test fits-1.2 {lags of 0.15 and 0.6 ns are told apart from 0.3 ns} -body {
-    set short [dict get [fits::lag_fit [lag_edges 3e9 6e9 0.15e-9 2e-9 5e-9] 2e-9] tau]
-    set long [dict get [fits::lag_fit [lag_edges 3e9 6e9 0.6e-9 2e-9 5e-9] 2e-9] tau]
+    set short [dict get [fits::lag_fit [lag_edges 3e9 6e9 0.15e-9 2e-9 5e-9] 2e-9 3e9 6e9] tau]
+    set long [dict get [fits::lag_fit [lag_edges 3e9 6e9 0.6e-9 2e-9 5e-9] 2e-9 3e9 6e9] tau]
     list [near $short 0.15e-9 0.02] [near $long 0.6e-9 0.02]
 } -result {1 1}
 
 test fits-1.3 {a step down from 6 to 3 GHz is found} -body {
-    set fit [fits::lag_fit [lag_edges 6e9 3e9 0.4e-9 1e-9 5e-9] 1e-9]
-    list [near [dict get $fit tau] 0.4e-9 0.01] [near [dict get $fit from] 6e9 1e-5] \
-        [near [dict get $fit to] 3e9 1e-5]
-} -result {1 1 1}
+    near [dict get [fits::lag_fit [lag_edges 6e9 3e9 0.4e-9 1e-9 5e-9] 1e-9 6e9 3e9] tau] 0.4e-9 0.01
+} -result 1
 
-test fits-1.4 {the divider's alternate cycles leave the lag within 3%} -body {
-    set fit [fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9 2e-4] 2e-9]
+test fits-1.4 {a lag shorter than a ring cycle is found} -body {
+    near [dict get [fits::lag_fit [lag_edges 3e9 6e9 0.05e-9 2e-9 5e-9] 2e-9 3e9 6e9] tau] 0.05e-9 0.01
+} -result 1
+
+test fits-1.5 {the divider's alternate cycles leave the lag within 3%} -body {
+    set fit [fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9 2e-4] 2e-9 3e9 6e9]
     near [dict get $fit tau] 0.3e-9 0.03
 } -result 1
 
-test fits-1.5 {a step placed a cycle early does not pass for the true lag} -body {
-    set edges [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9]
-    set fit [fits::lag_fit $edges [expr {2e-9 - 0.33e-9}]]
-    near [dict get $fit tau] 0.3e-9 0.1
-} -result 0
+test fits-1.6 {a step placed a cycle early fails on its residual} -body {
+    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] [expr {2e-9 - 0.33e-9}] 3e9 6e9
+} -returnCodes error -match glob -result {*leaves a residual of*}
 
-test fits-1.6 {a step placed a cycle late fails} -body {
-    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] [expr {2e-9 + 0.33e-9}]
+test fits-1.7 {a step placed a cycle late fails} -body {
+    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] [expr {2e-9 + 0.33e-9}] 3e9 6e9
 } -returnCodes error -match glob -result {*end of its search*}
 
-test fits-1.7 {no edges fail} -body {
-    fits::lag_fit {} 2e-9
+test fits-1.8 {no edges fail} -body {
+    fits::lag_fit {} 2e-9 3e9 6e9
 } -returnCodes error -match glob -result {*too few for a lag*}
 
-test fits-1.8 {a trajectory that ends at the step fails} -body {
-    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 2.1e-9] 2e-9
+test fits-1.9 {a trajectory that ends at the step fails} -body {
+    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 2.1e-9] 2e-9 3e9 6e9
 } -returnCodes error -match glob -result {*too few for a lag*}
 
-test fits-1.9 {a garbled edge fails} -body {
+test fits-1.10 {a garbled edge fails} -body {
     set edges [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9]
     lset edges 10 1.2e-9x
-    fits::lag_fit $edges 2e-9
+    fits::lag_fit $edges 2e-9 3e9 6e9
 } -returnCodes error -match glob -result {*edge 10 is not a finite number*}
 
-test fits-1.10 {edges out of order fail} -body {
+test fits-1.11 {edges out of order fail} -body {
     set edges [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9]
     set swapped [lreplace $edges 4 5 [lindex $edges 5] [lindex $edges 4]]
-    fits::lag_fit $swapped 2e-9
+    fits::lag_fit $swapped 2e-9 3e9 6e9
 } -returnCodes error -match glob -result {*does not follow*}
 
-test fits-1.11 {a ring that never moves has no lag to find} -body {
-    fits::lag_fit [lag_edges 3e9 3e9 0.3e-9 2e-9 5e-9] 2e-9
-} -returnCodes error -match glob -result {*lost in a residual*}
+test fits-1.12 {a ring that never moves has no lag to find} -body {
+    fits::lag_fit [lag_edges 3e9 3e9 0.3e-9 2e-9 5e-9] 2e-9 3e9 3e9
+} -returnCodes error -match glob -result {*no lag to give*}
+
+test fits-1.13 {a garbled plateau fails} -body {
+    fits::lag_fit [lag_edges 3e9 6e9 0.3e-9 2e-9 5e-9] 2e-9 3e9 {}
+} -returnCodes error -match glob -result {*second plateau is not a finite number*}
 
 # ==============================================================================
 # Window frequency

@@ -322,26 +322,28 @@ proc fits::window_freq {edges from to skip timed} {
 # judged against.
 
 namespace eval fits {
-    variable lead_cycles    8
-    variable plateau_cycles 3
-    variable lag_windows    {3e-9 5e-9}
-    variable lag_tail       1.5e-9
+    variable lead_cycles    7
+    variable lead_settle    3
+    variable lag_allowances {1.5e-9 3.5e-9}
+    variable tail_cycles    8
     variable probe_codes    16
     variable probe_cycles   6
     variable probe_settle   3
 
-    # tau search, s
-    variable tau_low  0.1e-12
-    variable tau_high 20e-9
+    # tau search, s, and the largest residual as a share of the step
+    variable tau_low   0.1e-12
+    variable tau_high  20e-9
+    variable rms_limit 0.05
 }
 
-# dict tau_ns settle_ns from_hz to_hz fine_step_hz at the corner temperature
+# dict tau_ns settle_ns from_hz to_hz fine_step_hz fit_rms_hz at the corner
+# temperature
 proc fits::code_lag {from to} {
     variable jobs
     variable lead_cycles
-    variable plateau_cycles
-    variable lag_windows
-    variable lag_tail
+    variable lead_settle
+    variable lag_allowances
+    variable tail_cycles
     variable probe_codes
     variable probe_cycles
     variable probe_settle
@@ -363,9 +365,13 @@ proc fits::code_lag {from to} {
     set offset [expr {$fine + $probe_codes <= 189 ? $probe_codes : -$probe_codes}]
     set probe [list $band $coarse [expr {$fine + $offset}]]
 
+    # The window after the step is an allowance for settling and a tail that
+    # gives the final frequency. The short allowance is tried first.
     set step [expr {$lead_cycles * $guess_from}]
+    set tail [expr {$tail_cycles * $guess_to}]
     set path [file join [dict get $corner dir] fits_lag lag settle.txt]
-    foreach window $lag_windows {
+    foreach allowance $lag_allowances {
+        set window [expr {$allowance + $tail}]
         set probe_start [expr {$step + $window}]
         set stop [expr {$probe_start + $probe_cycles * $guess_to}]
         set starts [list 0.0 $step $probe_start]
@@ -386,34 +392,34 @@ proc fits::code_lag {from to} {
         set edges [bench::crossings $times $ring 0.0 rise]
 
         # plateaus before the step and on the probe codes
-        set from_hz [fits::Mean $edges [expr {$step - $plateau_cycles * $guess_from}] $step]
+        set from_hz [fits::Mean $edges [expr {$lead_settle * $guess_from}] $step]
         set probe_hz [fits::Mean $edges [expr {$probe_start + $probe_settle * $guess_to}] $stop]
 
         # the fine step at the second codes from the probe
-        set to_guess [fits::Mean $edges [expr {$probe_start - $lag_tail}] $probe_start]
+        set to_guess [fits::Mean $edges [expr {$probe_start - $tail}] $probe_start]
         set fine_step [expr {abs($probe_hz - $to_guess) / $probe_codes}]
         if {$fine_step <= 0 || $fine_step > 0.01 * $to_guess} {
             error [format "fits: %d fine codes moved the ring by %.4g MHz at %.4f GHz" \
                 $probe_codes [expr {($probe_hz - $to_guess) / 1e6}] [expr {$to_guess / 1e9}]]
         }
 
-        if {![catch {settle::time $edges $step $probe_start $fine_step $lag_tail} result]} break
-        if {$window == [lindex $lag_windows end] || ![string match "*never settled*" $result]} {
+        if {![catch {settle::time $edges $step $probe_start $fine_step $tail} result]} break
+        if {$allowance == [lindex $lag_allowances end] || ![string match "*never settled*" $result]} {
             error "fits: $result"
         }
-        puts stderr "fits: $result, so the lag runs again with a [expr {[lindex $lag_windows end] * 1e9}] ns window"
+        puts stderr "fits: $result, so the lag runs again with [expr {[lindex $lag_allowances end] * 1e9}] ns to settle"
     }
     lassign $result settle to_hz
 
-    # The fit takes every two-cycle average from the plateau before the step
-    # to the end of the window.
+    # The fit takes every two-cycle average from the settled lead to the end
+    # of the window.
     set used {}
     foreach edge $edges {
-        if {$edge >= $step - $plateau_cycles * $guess_from && $edge <= $probe_start} {
+        if {$edge >= $lead_settle * $guess_from && $edge <= $probe_start} {
             lappend used $edge
         }
     }
-    set fit [fits::lag_fit $used $step]
+    set fit [fits::lag_fit $used $step $from_hz $to_hz]
     set tau [dict get $fit tau]
     if {$tau > ($probe_start - $step) / 3} {
         error [format "fits: the fitted lag of %.4g ns is too long for the %.4g ns window" \
@@ -429,7 +435,8 @@ proc fits::code_lag {from to} {
         settle_ns    [expr {$settle * 1e9}] \
         from_hz      $from_hz \
         to_hz        $to_hz \
-        fine_step_hz $fine_step
+        fine_step_hz $fine_step \
+        fit_rms_hz   [dict get $fit rms]
 }
 
 # Mean frequency over the whole cycles between FROM and TO.
@@ -453,20 +460,31 @@ proc fits::Mean {edges from to} {
 # ------------------------------------------------------------------------------
 # First-order lag
 # ------------------------------------------------------------------------------
-# The frequency follows f_to + (f_from - f_to) exp(-(t - step) / tau) after
-# STEP and is f_from before it. Each two-cycle average of EDGES is compared
-# with that response's mean over the same span, so the fit does not depend
-# on where an average is stamped. For a given tau both plateaus enter
-# linearly and are solved for, and tau is searched on a log scale. Returns a
-# dict tau, from, to (Hz) and rms (Hz, residual).
+# The frequency is FROM before STEP and follows TO + (FROM - TO)
+# exp(-(t - STEP) / tau) after it. Each two-cycle average of EDGES is
+# compared with that response's mean over the same span, so the fit does
+# not depend on where an average is stamped. The plateaus are the measured
+# ones, so tau carries the phase that the ring loses in the step, which is
+# (TO - FROM) tau cycles. tau is searched on a log scale. Returns a dict
+# tau (s) and rms (Hz, residual).
 
-proc fits::lag_fit {edges step} {
+proc fits::lag_fit {edges step from to} {
     variable tau_low
     variable tau_high
+    variable rms_limit
     if {[catch {llength $edges} count]} {
         error "fits: the edge list is not a list"
     }
     fits::Number $step "step time"
+    fits::Number $from "first plateau"
+    fits::Number $to "second plateau"
+    if {$from <= 0 || $to <= 0} {
+        error "fits: plateaus of $from and $to Hz are not frequencies"
+    }
+    if {abs($to - $from) < 1e-4 * $from} {
+        error [format "fits: a step from %.6g to %.6g GHz has no lag to give" \
+            [expr {$from / 1e9}] [expr {$to / 1e9}]]
+    }
     set last -Inf
     set index 0
     foreach edge $edges {
@@ -497,7 +515,7 @@ proc fits::lag_fit {edges step} {
     set best {}
     for {set k 0} {$k < $points} {incr k} {
         set tau [expr {$tau_low * exp($ratio * $k)}]
-        set cost [lindex [fits::LagCost $spans $step $tau] 0]
+        set cost [fits::LagCost $spans $step $from $to $tau]
         if {$best eq "" || $cost < [lindex $best 1]} {
             set best [list $k $cost]
         }
@@ -513,62 +531,38 @@ proc fits::lag_fit {edges step} {
     for {set k 0} {$k < 60} {incr k} {
         set left [expr {$high - $golden * ($high - $low)}]
         set right [expr {$low + $golden * ($high - $low)}]
-        if {[lindex [fits::LagCost $spans $step [expr {exp($left)}]] 0]
-            < [lindex [fits::LagCost $spans $step [expr {exp($right)}]] 0]} {
+        if {[fits::LagCost $spans $step $from $to [expr {exp($left)}]]
+            < [fits::LagCost $spans $step $from $to [expr {exp($right)}]]} {
             set high $right
         } else {
             set low $left
         }
     }
     set tau [expr {exp(($low + $high) / 2)}]
-    lassign [fits::LagCost $spans $step $tau] cost from to
-    set rms [expr {sqrt($cost / [llength $spans])}]
+    set rms [expr {sqrt([fits::LagCost $spans $step $from $to $tau] / [llength $spans])}]
 
-    # A step lost in the residual has no lag to give.
-    if {abs($to - $from) < 10 * $rms || abs($to - $from) < 1e-4 * abs($from)} {
-        error [format "fits: the step of %.4g MHz is lost in a residual of %.4g MHz" \
-            [expr {($to - $from) / 1e6}] [expr {$rms / 1e6}]]
+    # The ring's own response leaves a residual of 1 to 3% of the step
+    # (schematic, tt), so 5% means the step or the plateaus are misplaced.
+    if {$rms > $rms_limit * abs($to - $from)} {
+        error [format "fits: a first-order lag leaves a residual of %.3g%% of the step" \
+            [expr {100 * $rms / abs($to - $from)}]]
     }
-    dict create tau $tau from $from to $to rms $rms
+    dict create tau $tau rms $rms
 }
 
-# {squared error, f_from, f_to} of the best plateaus for one tau
-proc fits::LagCost {spans step tau} {
-    # Each average is f_to (1 - h) + f_from h, h being the share of the
-    # span still at the old frequency.
-    set saa 0.0; set sab 0.0; set sbb 0.0; set say 0.0; set sby 0.0; set syy 0.0
-    foreach span $spans {
-        lassign $span start end freq
-        set held [expr {min($end, $step) - min($start, $step)}]
-        set decay [expr {$tau * (exp(-(max($start, $step) - $step) / $tau)
-            - exp(-(max($end, $step) - $step) / $tau))}]
-        set h [expr {($held + $decay) / ($end - $start)}]
-        set a $h
-        set b [expr {1.0 - $h}]
-        set saa [expr {$saa + $a * $a}]
-        set sab [expr {$sab + $a * $b}]
-        set sbb [expr {$sbb + $b * $b}]
-        set say [expr {$say + $a * $freq}]
-        set sby [expr {$sby + $b * $freq}]
-        set syy [expr {$syy + $freq * $freq}]
-    }
-    set det [expr {$saa * $sbb - $sab * $sab}]
-    if {$det <= 0} {
-        error "fits: the lag fit has no span on one side of the step"
-    }
-    set from [expr {($say * $sbb - $sby * $sab) / $det}]
-    set to [expr {($sby * $saa - $say * $sab) / $det}]
+# squared error of the two-cycle averages for one tau
+proc fits::LagCost {spans step from to tau} {
     set cost 0.0
     foreach span $spans {
         lassign $span start end freq
         set held [expr {min($end, $step) - min($start, $step)}]
         set decay [expr {$tau * (exp(-(max($start, $step) - $step) / $tau)
             - exp(-(max($end, $step) - $step) / $tau))}]
-        set h [expr {($held + $decay) / ($end - $start)}]
-        set residual [expr {$freq - $to - ($from - $to) * $h}]
+        set share [expr {($held + $decay) / ($end - $start)}]
+        set residual [expr {$freq - $to - ($from - $to) * $share}]
         set cost [expr {$cost + $residual * $residual}]
     }
-    list $cost $from $to
+    return $cost
 }
 
 # ==============================================================================
