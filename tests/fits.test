@@ -191,6 +191,25 @@ test fits-2.3 {a garbled edge fails} -body {
     fits::window_freq {1e-10 2e-10 nan 4e-10 5e-10} 0 1e-9 1 1
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test fits-2.4 {a mean over even cycles cancels the divider's alternate cycles} -body {
+    set edges [lag_edges 4e9 4e9 1e-12 1e-9 3e-9 2e-4]
+    near [fits::Mean $edges 0.5e-9 2.9e-9] 4e9 1e-6
+} -result 1
+
+test fits-2.5 {a mean over an odd count of cycles drops the last one} -body {
+    set edges [lag_edges 4e9 4e9 1e-12 1e-9 3e-9 2e-4]
+    set inside [lrange $edges 2 9]
+    near [fits::Mean $inside 0 1] 4e9 1e-6
+} -result 1
+
+test fits-2.6 {a mean over fewer than two cycles fails} -body {
+    fits::Mean {1e-9 1.25e-9 1.5e-9} 1.1e-9 2e-9
+} -returnCodes error -match glob -result {*fewer than two ring cycles*}
+
+test fits-2.7 {a garbled edge in a mean fails} -body {
+    fits::Mean {1e-9 1.25e-9 1.5e-9x 1.75e-9 2e-9} 0.5e-9 3e-9
+} -returnCodes error -match glob -result {*ring edge is not a finite number*}
+
 # ==============================================================================
 # Period split
 # ==============================================================================

@@ -443,6 +443,7 @@ proc fits::code_lag {from to} {
 proc fits::Mean {edges from to} {
     set inside {}
     foreach edge $edges {
+        fits::Number $edge "ring edge"
         if {$edge >= $from && $edge <= $to} {
             lappend inside $edge
         }
