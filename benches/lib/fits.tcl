@@ -24,10 +24,6 @@ namespace eval fits {
         110 {{10.482 3.520} {9.566 3.021} {8.603 2.585} {7.451 2.137}}
     }
 
-    # Period against temperature bends about 1.2% beyond the straight line
-    # through -20 and 110 C, so the guesses are lengthened by this much.
-    variable guess_margin 1.04
-
     # Hold per code. The first code drops start_skip cycles after the kicked
     # start and every later one the broken cycle and one more, and each is
     # timed over two cycles.
@@ -78,7 +74,6 @@ proc fits::Codes {codes where} {
 proc fits::guess {band coarse fine temp} {
     variable ends_ss
     variable ends_ff
-    variable guess_margin
     set process [string tolower [dict get [bench::corner] process]]
 
     set share [expr {($temp + 20.0) / 130.0}]
@@ -99,7 +94,7 @@ proc fits::guess {band coarse fine temp} {
         }
     }
     lassign $periods top bottom
-    expr {$guess_margin * [osc::guess $coarse $fine $top $bottom]}
+    osc::guess $coarse $fine $top $bottom
 }
 
 # ==============================================================================
@@ -179,7 +174,7 @@ proc fits::freq_points {temps} {
         set again [dict create]
         dict for {name layout} $layouts {
             lassign [dict get $plans $name] temp band lengthen
-            lassign $layout points starts stop
+            lassign $layout points starts stop shortest
             set columns [bench::wrdata [file join $folder $name points.txt]]
             if {[llength $columns] != 2} {
                 error "fits: $name wrote [llength $columns] columns, not 2"
@@ -225,9 +220,12 @@ proc fits::freq_points {temps} {
     return $records
 }
 
-# {points starts stop} of one band's run. Each window holds the code edge,
-# the broken cycle, the skipped ones and the timed one, plus 0.2 of a
-# cycle, at the guess lengthened by osc's slack.
+# {points starts stop shortest} of one band's run. Each window holds the
+# code edge and, at the guess lengthened by osc's slack, the broken cycle,
+# the skipped ones and the timed one. The guesses run up to 1.2% short at
+# 45 C, because the period bends against temperature, and the slack covers
+# that. Shortest is the fastest code's guess as typed, which sets the step
+# whatever the windows.
 proc fits::PointsLayout {temp band lengthen} {
     variable codes
     variable start_skip
@@ -236,24 +234,22 @@ proc fits::PointsLayout {temp band lengthen} {
     set points {}
     set starts {}
     set time 0.0
+    set shortest Inf
     foreach code $codes {
         lassign $code coarse fine
-        set guess [expr {$lengthen * [fits::guess $band $coarse $fine $temp]}]
+        set typed [fits::guess $band $coarse $fine $temp]
+        set shortest [expr {min($shortest, $typed)}]
+        set guess [expr {$lengthen * $typed}]
         set cycles [expr {[llength $starts] ? $skip : $start_skip}]
         lappend points [list $band $coarse $fine $guess]
         lappend starts $time
-        set time [expr {$time + $osc::edge + ($cycles + $timed + 1.2) * $guess * $osc::slack}]
+        set time [expr {$time + $osc::edge + ($cycles + $timed + 1) * $guess * $osc::slack}]
     }
-    list $points $starts $time
+    list $points $starts $time $shortest
 }
 
-# Deck of one band's run at TEMP, the step from its fastest guess.
-proc fits::points_deck {temp points starts stop scale} {
-    variable guess_margin
-    set shortest Inf
-    foreach point $points {
-        set shortest [expr {min($shortest, [lindex $point 3] / $guess_margin)}]
-    }
+# Deck of one band's run at TEMP.
+proc fits::points_deck {temp points starts stop shortest scale} {
     set step [expr {min($shortest / $osc::steps_per_cycle, $osc::max_step) * $scale}]
     fits::Osc [list temp $temp drive rail] {
         set text [osc::netlist]
