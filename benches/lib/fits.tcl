@@ -24,11 +24,12 @@ namespace eval fits {
         110 {{10.482 3.520} {9.566 3.021} {8.603 2.585} {7.451 2.137}}
     }
 
-    # Hold per code. The first code drops start_skip cycles after the kicked
-    # start and every later one the broken cycle and one more, and each is
-    # timed over two cycles.
+    # Hold per code in ring cycles. The first code drops start_skip cycles
+    # after the kicked start, every later one the cycle broken by its step
+    # and skip more, and each is timed over the next.
     variable start_skip 2
     variable skip       1
+    variable timed      1
 }
 
 # ==============================================================================
@@ -109,7 +110,7 @@ proc fits::Osc {settings script} {
         lappend saved $name [set osc::$name]
         set osc::$name $value
     }
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     foreach {name value} $saved {
         set osc::$name $value
     }
@@ -130,10 +131,6 @@ proc fits::Tag {temp} {
 # the last whole cycle of its window, after the cycle broken by the step
 # and one more. A single cycle carries the divider's unequal load on
 # alternate cycles, about 0.02%.
-
-namespace eval fits {
-    variable timed 1
-}
 
 # Records {temp band coarse fine f_hz} at every temperature, band and code.
 proc fits::freq_points {temps} {
