@@ -22,18 +22,18 @@ code about 0.3% low and the slowest code about 0.03% low. Against runs at
 low (tt, band 2, 25 °C, scratch).
 
 Table 1 compares the bench's points with the same codes held for 16
-cycles each at the same step (scratch runs against the bench run of the
-same corner).
+cycles each at the same step (signoff sim fits against scratch runs).
 
 | Corner, band, temperature | (0, 0) | (0, 189) | (23, 95) | (45, 0) | (45, 189) |
 |---|---|---|---|---|---|
-| tt, band 2, 45 °C | +0.023% | -0.019% | -0.010% | -0.009% | -0.008% |
-| ff_cold, band 0, -20 °C | +0.025% | +0.021% | +0.018% | -0.009% | -0.010% |
+| tt, band 2, 45 °C | -0.023% | -0.027% | +0.013% | -0.008% | -0.009% |
+| ff_cold, band 0, -20 °C | -0.026% | -0.021% | +0.014% | +0.009% | -0.009% |
 
 The windows come from the first ring's band ends at -20 and 110 °C,
-straight in temperature and in capacitance, lengthened by 4%. A window
-that turns out too short fails its own check, and that run is repeated
-once with windows 1.3 times as long.
+straight in temperature and in capacitance, with the oscillator bench's
+5% slack. A window that turns out too short fails its own check, and
+that run is repeated once with windows 1.3 times as long (tried with
+every guess cut to 0.8 of itself at tt, scratch).
 
 ## 2 Code lag
 
@@ -45,6 +45,11 @@ the two averages across the step, with a residual of 31 MHz (tt, 3.0 to
 alone is fitted to the two-cycle averages, each against the first-order
 response's mean over the same span. The residual is then 1.1% of the
 step up and 2.8% of the step down (tt), and a residual above 5% fails.
+
+The fitted tau depends on where in the ring cycle the step lands. Leads
+4% apart gave 0.102 and 0.093 ns at ss_hot and 0.095 and 0.093 ns at tt
+for the same codes, so tau is good to about 10%, which is 0.03 of a
+ring cycle of phase after a step from 3.0 to 6.0 GHz.
 
 Settling is judged against the fine step at the new codes, taken from
 the ring moved by 16 fine codes at the end of the run. The tail that
@@ -60,15 +65,18 @@ after the start brought it to 42 s. A step left to ngspice's own
 control under a 10.6 ps limit stopped on "timestep too small" at
 xbias.pd_b after 0.47 ns, as the oscillator bench's first runs did.
 
-Table 2 gives the CPU seconds of each run (signoff sim fits, run at
--20, 45 and 110 °C, the lag from the 3.0 GHz codes to the 6.0 GHz codes).
+Table 2 gives the CPU seconds of each run (signoff sim fits, points at
+-20, 45 and 110 °C, the lag from the 3.0 GHz codes to the 6.0 GHz codes,
+with the machine's other cores busy).
 
 | Corner | Points | Lag | Split | All three |
 |---|---|---|---|---|
-| tt | 126 | 26 | 30 | 181 |
-| ss_hot | 138 | 32 | 24 | 194 |
-| ff_cold | 151 | 30 | 48 | 229 |
+| tt | 119 | 35 | 31 | 185 |
+| ss_hot | 123 | 26 | 29 | 178 |
+| ff_cold | 137 | 37 | 54 | 228 |
 
-At ff_cold the split run stops on "timestep too small" at its full step
-and runs again at 0.75 of it, as in the oscillator bench, which costs
-about 13 s. The target of 180 CPU s is met at tt only.
+The same lag deck took 26 and 35 CPU s in two runs at tt, so the figures
+scatter by about 15% with the machine's load. At ff_cold the split run
+stops on "timestep too small" at its full step and runs again at 0.75
+of it, as in the oscillator bench, which costs about 15 s. The target of
+180 CPU s is missed at ff_cold by about a quarter.
