@@ -53,6 +53,8 @@ proc fitsbench::main {} {
         bench::figure from_${name}_ghz [expr {[dict get $lag from_hz] / 1e9}]
         bench::figure to_${name}_ghz [expr {[dict get $lag to_hz] / 1e9}]
         bench::figure fine_step_${name}_mhz [expr {[dict get $lag fine_step_hz] / 1e6}]
+        bench::figure fit_residual_${name}_pct [expr {100 * [dict get $lag fit_rms_hz]
+            / abs([dict get $lag to_hz] - [dict get $lag from_hz])}]
     }
 
     # period split at the 6.0 GHz codes
