@@ -43,8 +43,10 @@ were free as well pulled them 17 and 7 MHz off the measured ones to suit
 the two averages across the step, with a residual of 31 MHz (tt, 3.0 to
 6.0 GHz, scratch). The plateaus are therefore the measured ones, and tau
 alone is fitted to the two-cycle averages, each against the first-order
-response's mean over the same span. The residual is then 1.1% of the
-step up and 2.8% of the step down (tt), and a residual above 5% fails.
+response's mean over the same span. The residual is then 0.7% of the
+step up and 2.1% of the step down at tt, and 1.8% and 1.2% of the step
+down at ss_hot and ff_cold (signoff sim fits). A residual above 5%
+fails.
 
 The fitted tau depends on where in the ring cycle the step lands. Leads
 4% apart gave 0.102 and 0.093 ns at ss_hot and 0.095 and 0.093 ns at tt
