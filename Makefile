@@ -11,7 +11,7 @@ BENCH   ?= osc
 KIT_CELLS := BUFx4_ASAP7_75t_R BUFx2_ASAP7_75t_R HB1xp67_ASAP7_75t_R \
              INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
 
-.PHONY: all build kit rtl test lock bench signoff pending check clean
+.PHONY: all build kit rtl model test lock bench signoff pending check clean
 
 all: build
 
@@ -19,7 +19,7 @@ all: build
 # Build
 # ==============================================================================
 
-build: kit rtl
+build: kit rtl model
 
 kit: build/kit/asap7_cells.sp
 
@@ -28,6 +28,11 @@ build/kit/asap7_cells.sp: scripts/kitcells.tcl Makefile
 
 rtl:
 	$(TCLSH) scripts/build_rtl.tcl
+
+model: build/model/ring_phase.osdi
+
+build/model/ring_phase.osdi: model/ring_phase.va scripts/build_model.tcl
+	$(TCLSH) scripts/build_model.tcl
 
 # ==============================================================================
 # Runs

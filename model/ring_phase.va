@@ -1,0 +1,202 @@
+// ------------------------------------------------------------------------------
+// ring_phase.va    phase-domain ring with code lag, split and gated pull
+// ------------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Phases are node voltages in ring cycles and codes arrive as DAC levels of
+// 0 to vdd. Every phase integrator and hold carries the small charge scale
+// kq, so ngspice's step control leaves them alone, because their rates are
+// piecewise constant between the reference's breakpoints. The code lag runs
+// on the deviation from the target with its own scale kx, which holds its
+// step control near 0.1 of a code.
+//
+// The reference input only carries breakpoints: a triangle whose corners
+// are the reference edges, one a half cycle, because ramp pairs restart the
+// step at a tenth of their width. ref_delay (first rising edge) and fref
+// must match it. The reference level is read from time, so the clock
+// output, the period split, the sample and the pull all switch on the
+// edge's time point. A step that ends on a rising edge belongs to the low
+// half before it, so hold takes the ring phase exactly at the edge.
+// On the next time point q1 takes the pull at that phase as one jump, which
+// makes the pull of one edge exactly dtheta(phase) whatever the step.
+// q2 and hold2 are the second halves of the two holds and change only in the
+// low and high half respectively.
+
+module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
+                  b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off,
+                  th, q1, q2, hold, hold2, dc, df,
+                  clk, div_i, fd_i, fd_q, stage0, stage2);
+
+    inout c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
+    inout b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off;
+    inout th, q1, q2, hold, hold2, dc, df;
+    inout clk, div_i, fd_i, fd_q, stage0, stage2;
+    electrical c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
+    electrical b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off;
+    electrical th, q1, q2, hold, hold2, dc, df;
+    electrical clk, div_i, fd_i, fd_q, stage0, stage2;
+
+    // ==========================================================================
+    // Parameters
+    // ==========================================================================
+
+    // free-running frequency per band at three temperatures and five codes,
+    // (C, F) = (0, 0) ll, (0, 189) lh, (23, 95) mid, (45, 0) hl, (45, 189) hh
+    parameter real freq_b0_cold_ll = 4.0e9, freq_b0_cold_lh = 4.0e9, freq_b0_cold_mid = 4.0e9, freq_b0_cold_hl = 4.0e9, freq_b0_cold_hh = 4.0e9;
+    parameter real freq_b0_warm_ll = 4.0e9, freq_b0_warm_lh = 4.0e9, freq_b0_warm_mid = 4.0e9, freq_b0_warm_hl = 4.0e9, freq_b0_warm_hh = 4.0e9;
+    parameter real freq_b0_hot_ll = 4.0e9, freq_b0_hot_lh = 4.0e9, freq_b0_hot_mid = 4.0e9, freq_b0_hot_hl = 4.0e9, freq_b0_hot_hh = 4.0e9;
+    parameter real freq_b1_cold_ll = 4.0e9, freq_b1_cold_lh = 4.0e9, freq_b1_cold_mid = 4.0e9, freq_b1_cold_hl = 4.0e9, freq_b1_cold_hh = 4.0e9;
+    parameter real freq_b1_warm_ll = 4.0e9, freq_b1_warm_lh = 4.0e9, freq_b1_warm_mid = 4.0e9, freq_b1_warm_hl = 4.0e9, freq_b1_warm_hh = 4.0e9;
+    parameter real freq_b1_hot_ll = 4.0e9, freq_b1_hot_lh = 4.0e9, freq_b1_hot_mid = 4.0e9, freq_b1_hot_hl = 4.0e9, freq_b1_hot_hh = 4.0e9;
+    parameter real freq_b2_cold_ll = 4.0e9, freq_b2_cold_lh = 4.0e9, freq_b2_cold_mid = 4.0e9, freq_b2_cold_hl = 4.0e9, freq_b2_cold_hh = 4.0e9;
+    parameter real freq_b2_warm_ll = 4.0e9, freq_b2_warm_lh = 4.0e9, freq_b2_warm_mid = 4.0e9, freq_b2_warm_hl = 4.0e9, freq_b2_warm_hh = 4.0e9;
+    parameter real freq_b2_hot_ll = 4.0e9, freq_b2_hot_lh = 4.0e9, freq_b2_hot_mid = 4.0e9, freq_b2_hot_hl = 4.0e9, freq_b2_hot_hh = 4.0e9;
+    parameter real freq_b3_cold_ll = 4.0e9, freq_b3_cold_lh = 4.0e9, freq_b3_cold_mid = 4.0e9, freq_b3_cold_hl = 4.0e9, freq_b3_cold_hh = 4.0e9;
+    parameter real freq_b3_warm_ll = 4.0e9, freq_b3_warm_lh = 4.0e9, freq_b3_warm_mid = 4.0e9, freq_b3_warm_hl = 4.0e9, freq_b3_warm_hh = 4.0e9;
+    parameter real freq_b3_hot_ll = 4.0e9, freq_b3_hot_lh = 4.0e9, freq_b3_hot_mid = 4.0e9, freq_b3_hot_hl = 4.0e9, freq_b3_hot_hh = 4.0e9;
+    parameter real temp_cold = -20.0;
+    parameter real temp_warm = 45.0;
+    parameter real temp_hot  = 110.0;
+
+    // code lag, period split, pull and samplers
+    parameter real tau          = 200e-12 from (0:inf);
+    parameter real period_split = 0.0;
+    parameter real pull_slope   = 0.5 from [0:inf);
+    parameter real pull_peak    = 0.08 from [0:0.25);
+    parameter real lock_phase   = 0.0;
+    parameter real ref_delay    = 2e-9;
+    parameter real bb_offset    = 0.0;
+    parameter real fref         = 250e6 from (0:inf);
+    parameter real vdd          = 0.7 from (0:inf);
+
+    // integrator scales and the track time of the holds
+    parameter real kq      = 1e-15 from (0:inf);
+    parameter real kx      = 1e-12 from (0:inf);
+    parameter real tau_hold = 1e-18 from (0:inf);
+    parameter real eps_half = 1e-6 from (0:0.1);
+    parameter real gout    = 1e-3 from (0:inf);
+
+    // ==========================================================================
+    // Functions
+    // ==========================================================================
+
+    // 1/f bilinear over the code corners, bowed along C through the middle
+    analog function real period;
+        input u, v, ll, lh, mid, hl, hh;
+        real u, v, ll, lh, mid, hl, hh;
+        real um, vm, corners, middle;
+        begin
+            um = 23.0 / 45.0;
+            vm = 95.0 / 189.0;
+            corners = (1 - u) * (1 - v) / ll + (1 - u) * v / lh + u * (1 - v) / hl + u * v / hh;
+            middle  = (1 - um) * (1 - vm) / ll + (1 - um) * vm / lh + um * (1 - vm) / hl
+                      + um * vm / hh;
+            period  = corners + (1.0 / mid - middle) * u * (1 - u) / (um * (1 - um));
+        end
+    endfunction
+
+    analog function real level;
+        input x, vdd;
+        real x, vdd;
+        level = (x > 0.5 * vdd) ? 1.0 : 0.0;
+    endfunction
+
+    // ==========================================================================
+    // Equations
+    // ==========================================================================
+
+    real coarse, fine, u, v, band, modulus;
+    real period_cold, period_warm, period_hot, lnf, f_free;
+    real rate, cycles, high, clock, error, knee, size, pull;
+    real ring, phase, divided, ph0, ph2;
+
+    analog begin
+        // codes
+        coarse  = 32 * level(V(c5), vdd) + 16 * level(V(c4), vdd) + 8 * level(V(c3), vdd)
+                  + 4 * level(V(c2), vdd) + 2 * level(V(c1), vdd) + level(V(c0), vdd);
+        fine    = 128 * level(V(f7), vdd) + 64 * level(V(f6), vdd) + 32 * level(V(f5), vdd)
+                  + 16 * level(V(f4), vdd) + 8 * level(V(f3), vdd) + 4 * level(V(f2), vdd)
+                  + 2 * level(V(f1), vdd) + level(V(f0), vdd);
+        band    = 2 * level(V(b1), vdd) + level(V(b0), vdd);
+        modulus = 8 * level(V(m3), vdd) + 4 * level(V(m2), vdd) + 2 * level(V(m1), vdd)
+                  + level(V(m0), vdd);
+        if (modulus < 6) modulus = 6;
+        if (modulus > 12) modulus = 12;
+
+        // first-order lag of the bank codes
+        I(dc) <+ kx * (ddt(V(dc) + coarse) + V(dc) / tau);
+        I(df) <+ kx * (ddt(V(df) + fine) + V(df) / tau);
+        u = (coarse + V(dc)) / 45.0;
+        v = (fine + V(df)) / 189.0;
+
+        // free-running frequency, ln f piecewise linear in temperature
+            if (band == 0) period_cold = period(u, v, freq_b0_cold_ll, freq_b0_cold_lh, freq_b0_cold_mid, freq_b0_cold_hl, freq_b0_cold_hh);
+            else if (band == 1) period_cold = period(u, v, freq_b1_cold_ll, freq_b1_cold_lh, freq_b1_cold_mid, freq_b1_cold_hl, freq_b1_cold_hh);
+            else if (band == 2) period_cold = period(u, v, freq_b2_cold_ll, freq_b2_cold_lh, freq_b2_cold_mid, freq_b2_cold_hl, freq_b2_cold_hh);
+            else period_cold = period(u, v, freq_b3_cold_ll, freq_b3_cold_lh, freq_b3_cold_mid, freq_b3_cold_hl, freq_b3_cold_hh);
+            if (band == 0) period_warm = period(u, v, freq_b0_warm_ll, freq_b0_warm_lh, freq_b0_warm_mid, freq_b0_warm_hl, freq_b0_warm_hh);
+            else if (band == 1) period_warm = period(u, v, freq_b1_warm_ll, freq_b1_warm_lh, freq_b1_warm_mid, freq_b1_warm_hl, freq_b1_warm_hh);
+            else if (band == 2) period_warm = period(u, v, freq_b2_warm_ll, freq_b2_warm_lh, freq_b2_warm_mid, freq_b2_warm_hl, freq_b2_warm_hh);
+            else period_warm = period(u, v, freq_b3_warm_ll, freq_b3_warm_lh, freq_b3_warm_mid, freq_b3_warm_hl, freq_b3_warm_hh);
+            if (band == 0) period_hot = period(u, v, freq_b0_hot_ll, freq_b0_hot_lh, freq_b0_hot_mid, freq_b0_hot_hl, freq_b0_hot_hh);
+            else if (band == 1) period_hot = period(u, v, freq_b1_hot_ll, freq_b1_hot_lh, freq_b1_hot_mid, freq_b1_hot_hl, freq_b1_hot_hh);
+            else if (band == 2) period_hot = period(u, v, freq_b2_hot_ll, freq_b2_hot_lh, freq_b2_hot_mid, freq_b2_hot_hl, freq_b2_hot_hh);
+            else period_hot = period(u, v, freq_b3_hot_ll, freq_b3_hot_lh, freq_b3_hot_mid, freq_b3_hot_hl, freq_b3_hot_hh);
+        if (V(temp) <= temp_warm)
+            lnf = -ln(period_cold) + (V(temp) - temp_cold) / (temp_warm - temp_cold)
+                  * (ln(period_cold) - ln(period_warm));
+        else
+            lnf = -ln(period_warm) + (V(temp) - temp_warm) / (temp_hot - temp_warm)
+                  * (ln(period_warm) - ln(period_hot));
+        f_free = exp(lnf);
+
+        // reference halves: high for steps ending after a rising edge,
+        // the clock output already high on the edge itself
+        cycles = 2 * fref * ($abstime - ref_delay);
+        high   = (floor(cycles - eps_half) >= 0 && floor(floor(cycles - eps_half) / 2) * 2
+                  == floor(cycles - eps_half)) ? 1 : 0;
+        clock  = (floor(cycles + eps_half) >= 0 && floor(floor(cycles + eps_half) / 2) * 2
+                  == floor(cycles + eps_half)) ? 1 : 0;
+
+        // period split by the reference level, ring stopped in power-down
+        rate = f_free * (1 + 0.5 * period_split * (2 * high - 1)) * (1 - level(V(pd), vdd));
+        I(th) <+ kq * (ddt(V(th)) - rate);
+
+        // pull at the held phase, lock points half a cycle apart
+        error = V(hold) - lock_phase;
+        error = error - floor(2 * error + 0.5) / 2;
+        knee  = pull_peak / pull_slope;
+        size  = abs(error);
+        if (size <= knee) size = pull_slope * size;
+        else size = pull_peak * (0.25 - size) / (0.25 - knee);
+        pull  = (error < 0) ? size : -size;
+
+        // two-phase holds: hold and q2 track in the low half, q1 and hold2 in
+        // the high half
+        ring = V(th) + V(q1) + V(off);
+        I(hold)  <+ kq * (ddt(V(hold))  + (1 - high) * (V(hold) - ring) / tau_hold);
+        I(q2)    <+ kq * (ddt(V(q2))    + (1 - high) * (V(q2) - V(q1)) / tau_hold);
+        I(q1)    <+ kq * (ddt(V(q1))    + high * (V(q1) - V(q2) - pull * level(V(inj), vdd))
+                                          / tau_hold);
+        I(hold2) <+ kq * (ddt(V(hold2)) + high * (V(hold2) - V(hold)) / tau_hold);
+
+        // clock, divider and samplers
+        divided = ring / (2 * modulus);
+        phase   = divided - floor(divided);
+        I(clk)   <+ gout * (V(clk) - clock * vdd);
+        I(div_i) <+ gout * (V(div_i) - ((phase < 0.5) ? vdd : 0));
+        divided = V(hold2) / (2 * modulus);
+        phase   = divided - floor(divided);
+        I(fd_i)  <+ gout * (V(fd_i) - ((phase < 0.5) ? vdd : 0));
+        I(fd_q)  <+ gout * (V(fd_q) - ((phase >= 0.25 && phase < 0.75) ? vdd : 0));
+        ph0 = V(hold2) + bb_offset * f_free;
+        ph0 = ph0 - floor(ph0);
+        ph2 = ph0 - 1.0 / 3.0;
+        ph2 = ph2 - floor(ph2);
+        I(stage0) <+ gout * (V(stage0) - ((ph0 < 0.5) ? vdd : 0));
+        I(stage2) <+ gout * (V(stage2) - ((ph2 < 0.5) ? vdd : 0));
+    end
+
+endmodule
