@@ -31,7 +31,7 @@ rtl:
 
 model: build/model/ring_phase.osdi
 
-build/model/ring_phase.osdi: model/ring_phase.va scripts/build_model.tcl
+build/model/ring_phase.osdi: model/ring_phase.va scripts/build_model.tcl benches/model/model_logic.sv benches/logic/out_buf_model.sv $(wildcard rtl/*.sv)
 	$(TCLSH) scripts/build_model.tcl
 
 # ==============================================================================

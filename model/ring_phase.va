@@ -6,11 +6,13 @@
 `include "disciplines.vams"
 
 // Phases are node voltages in ring cycles and codes arrive as DAC levels of
-// 0 to vdd. Every phase integrator and hold carries the small charge scale
-// kq, so ngspice's step control leaves them alone, because their rates are
-// piecewise constant between the reference's breakpoints. The code lag runs
-// on the deviation from the target with its own scale kx, which holds its
-// step control near 0.1 of a code.
+// 0 to vdd. Every integrator and hold carries the tiny charge scale kq, so
+// ngspice's step control never rejects a step on them, because a rejected
+// step after the logic has run stops d_cosim (time reversal). Their rates
+// are piecewise constant between the reference's breakpoints, so the steps
+// need no control there. The code lag runs on the deviation from the
+// target, and its step is bound to half the lag while the deviation exceeds
+// glide (in fine steps, a coarse step counted as 112).
 //
 // The reference input only carries breakpoints: a triangle whose corners
 // are the reference edges, one a half cycle, because ramp pairs restart the
@@ -72,8 +74,8 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real vdd          = 0.7 from (0:inf);
 
     // integrator scales and the track time of the holds
-    parameter real kq      = 1e-15 from (0:inf);
-    parameter real kx      = 1e-12 from (0:inf);
+    parameter real kq      = 1e-18 from (0:inf);
+    parameter real glide   = 0.05 from (0:inf);
     parameter real tau_hold = 1e-18 from (0:inf);
     parameter real eps_half = 1e-6 from (0:0.1);
     parameter real gout    = 1e-3 from (0:inf);
@@ -126,8 +128,10 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         if (modulus > 12) modulus = 12;
 
         // first-order lag of the bank codes
-        I(dc) <+ kx * (ddt(V(dc) + coarse) + V(dc) / tau);
-        I(df) <+ kx * (ddt(V(df) + fine) + V(df) / tau);
+        I(dc) <+ kq * (ddt(V(dc) + coarse) + V(dc) / tau);
+        I(df) <+ kq * (ddt(V(df) + fine) + V(df) / tau);
+        if (abs(V(dc)) * 112 + abs(V(df)) > glide)
+            $bound_step(tau / 2);
         u = (coarse + V(dc)) / 45.0;
         v = (fine + V(df)) / 189.0;
 

@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------------------
+# model_deck.tcl    phase-domain deck of the loop with the logic
+# ------------------------------------------------------------------------------
+
+namespace eval model_deck {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    variable f_ref     250e6
+    variable vdd       0.7
+    variable ref_delay 2e-9
+
+    # Every bridge and gate delay is set here. The clock leaves the ring
+    # model 20 ps after the edge on which it samples and pulls, and the codes
+    # reach the ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps after
+    # the pull, as the bank register beside the pulse generator does. div_i
+    # is seen 10 ps after a crossing, before a clock edge it preceded. The
+    # sampled detector levels follow the clock by 100 ps, as the
+    # sense-amplifier decisions do.
+    variable timing {
+        clk_delay    20p
+        div_delay    10p
+        detect_delay 100p
+        ctl_delay    1p
+        cosim_delay  1p
+        dac_ramp     10p
+        ctl_ramp     1p
+    }
+
+    variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
+    variable outputs {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
+                      inj pd locked cal_done cal_fail refused}
+}
+
+proc model_deck::images {} {
+    variable root
+    set folder [file join $root build model]
+    set paths [dict create osdi [file join $folder ring_phase.osdi] \
+        logic [file join $folder model_logic.so]]
+    dict for {key path} $paths {
+        if {![file readable $path]} {
+            error "model_deck: $path is missing (run make model)"
+        }
+    }
+    return $paths
+}
+
+# ==============================================================================
+# Schedule
+# ==============================================================================
+# Times are in reference cycles from the first rising edge. Controls change
+# on falling edges, which are breakpoints already, and a request raised on
+# the falling edge before edge k is sampled on edge k.
+
+proc model_deck::edge_time {cycle} {
+    variable f_ref
+    variable ref_delay
+    return [expr {$ref_delay + $cycle / $f_ref}]
+}
+
+proc model_deck::fall_time {cycle} {
+    variable f_ref
+    return [expr {[edge_time $cycle] - 0.5 / $f_ref}]
+}
+
+proc model_deck::pwl {points} {
+    set text {}
+    foreach {time value} $points {
+        lappend text [format %.12g $time] [format %.9g $value]
+    }
+    return "pwl([join $text])"
+}
+
+# A level that steps at the given times, each step with the control ramp.
+proc model_deck::steps {initial changes ramp} {
+    set points [list 0 $initial]
+    set level $initial
+    foreach {time value} $changes {
+        lappend points $time $level [expr {$time + $ramp}] $value
+        set level $value
+    }
+    return [pwl $points]
+}
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+# scenario keys:
+#   cycles       reference cycles to run
+#   release      cycle on whose falling edge before it rst_n rises
+#   ratio        pm_ratio index at reset
+#   search_top   0 or 1
+#   requests     {cycle index ...}: pm_req sampled on edge cycle
+#   temp         {cycle celsius ...} piecewise linear, held beyond the ends
+#   offset       {cycle ring_cycles ...} piecewise linear ring phase offset
+
+proc model_deck::deck {title params scenario} {
+    variable vdd
+    variable f_ref
+    variable ref_delay
+    variable timing
+    variable inputs
+    variable outputs
+
+    foreach key {cycles release ratio search_top requests temp offset} {
+        if {![dict exists $scenario $key]} {
+            error "model_deck: scenario lacks $key"
+        }
+    }
+    set images [images]
+    set cycles [dict get $scenario cycles]
+    set ramp 1e-12
+    # one cycle more, so the last wanted grid point lies inside the run
+    set stop [edge_time [expr {$cycles + 1}]]
+
+    # controls
+    set ratio [dict get $scenario ratio]
+    set ratio_changes {}
+    set req_changes {}
+    foreach {cycle index} [dict get $scenario requests] {
+        if {$cycle < 1 || $cycle >= $cycles || $index < 0 || $index > 7} {
+            error "model_deck: request '$cycle $index' is outside the run"
+        }
+        lappend ratio_changes [fall_time $cycle] $index
+        lappend req_changes [fall_time $cycle] 1 [fall_time [expr {$cycle + 1}]] 0
+    }
+    set bits {}
+    foreach bit {2 1 0} {
+        set changes {}
+        foreach {time index} $ratio_changes {
+            lappend changes $time [expr {(($index >> $bit) & 1) * $vdd}]
+        }
+        lappend bits [steps [expr {(($ratio >> $bit) & 1) * $vdd}] $changes $ramp]
+    }
+    set req [steps 0 $req_changes $ramp]
+    # The corner at 2 ps gives d_cosim a time point for the logic's reset
+    # outputs, which it schedules 1 ps after time 0.
+    set rst [pwl [list 0 0 2e-12 0 [fall_time [dict get $scenario release]] 0 \
+        [expr {[fall_time [dict get $scenario release]] + $ramp}] $vdd]]
+    set temp_points {}
+    foreach {cycle value} [dict get $scenario temp] {
+        lappend temp_points [fall_time $cycle] $value
+    }
+    set offset_points {}
+    foreach {cycle value} [dict get $scenario offset] {
+        lappend offset_points [fall_time $cycle] $value
+    }
+
+    set text "* $title\n"
+    append text "* generated by benches/lib/model_deck.tcl\n"
+    append text [format {
+* ==============================================================================
+* Reference and controls
+* ==============================================================================
+* The reference only carries breakpoints, one on each edge.
+Vref     ref      0 pwl(0 0 %g 0 %g %g %g 0) r=%g
+Vrst     rst      0 %s
+Vreq     pm_req   0 %s
+Vr2      r2       0 %s
+Vr1      r1       0 %s
+Vr0      r0       0 %s
+Vtop     top      0 %s
+Vtemp    temp     0 %s
+Voff     off      0 %s
+} $ref_delay [expr {$ref_delay + 0.5 / $f_ref}] $vdd [expr {$ref_delay + 1.0 / $f_ref}] \
+        $ref_delay $rst $req {*}$bits [expr {[dict get $scenario search_top] ? $vdd : 0}] \
+        [pwl $temp_points] [pwl $offset_points]]
+
+    append text [format {
+* ==============================================================================
+* Ring
+* ==============================================================================
+Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref temp off
++        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
+.model ring ring_phase fref=%g vdd=%g ref_delay=%g
++ %s
+} $f_ref $vdd $ref_delay [join [ringfit::va_params $params] "\n+ "]]
+
+    set d [dict create {*}$timing]
+    append text [format {
+* ==============================================================================
+* Bridges and logic
+* ==============================================================================
+Aclk     [clk]    [d_clk]    adc_clk
+Adiv     [div_i]  [d_div_i]  adc_div
+Adet     [fd_i fd_q stage0 stage2] [d_fd_i d_fd_q d_stage0 d_stage2] adc_det
+Actl     [rst pm_req r2 r1 r0 top] [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] adc_ctl
+.model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+.model adc_det adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+.model adc_ctl adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+Alogic   [%s] [%s] logic
+.model logic d_cosim simulation="%s" delay=%s
+Adac     [%s] [%s] dac
+.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
+} {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d clk_delay] [dict get $d clk_delay] \
+        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d div_delay] [dict get $d div_delay] \
+        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d detect_delay] [dict get $d detect_delay] \
+        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d ctl_delay] [dict get $d ctl_delay] \
+        [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
+        [dict get $images logic] [dict get $d cosim_delay] \
+        [join [lmap name $outputs {set name d_$name}]] [join $outputs] \
+        $vdd [expr {$vdd / 2}] [dict get $d dac_ramp] [dict get $d dac_ramp]]
+
+    append text [format {
+* ==============================================================================
+* Analysis
+* ==============================================================================
+* No operating point: the phases start at zero. Gear holds the two-phase
+* holds without ringing, and the 4 ns step of the transient puts the
+* linearized grid on the falling edges, where every held value is settled.
+.options method=gear maxord=2
+.control
+pre_osdi %s
+save v(hold2) v(locked) v(cal_done) v(cal_fail) v(th)
+tran %g %.12g 0 %g uic
+rusage totiter accept rejected
+linearize v(hold2) v(locked) v(cal_done) v(cal_fail)
+set wr_singlescale
+wrdata grid.txt v(hold2) v(locked) v(cal_done) v(cal_fail)
+.endc
+.end
+} [dict get $images osdi] [expr {1.0 / $f_ref}] $stop [expr {1.0 / $f_ref}]]
+    return $text
+}
+
+# ==============================================================================
+# Run and results
+# ==============================================================================
+# Returns a dict: cycles (count), theta (ring phase at each rising edge from
+# cycle 0 on), locked, cal_done, cal_fail (0/1 after each edge), tables (list
+# of {when entries}, entries a list of {band coarse fine}), log.
+
+proc model_deck::run {folder title params scenario} {
+    variable f_ref
+    variable ref_delay
+    file mkdir $folder
+    set deck [bench::write [file join $folder model.cir] [deck $title $params $scenario]]
+    file delete -force [file join $folder grid.txt]
+    set log [bench::ngspice $deck]
+    check_log $log [dict get $scenario search_top]
+
+    set columns [bench::wrdata [file join $folder grid.txt]]
+    if {[llength $columns] != 5} {
+        error "model_deck: grid.txt holds [llength $columns] columns, not 5"
+    }
+    lassign $columns times hold locked cal_done cal_fail
+    set cycles [dict get $scenario cycles]
+
+    # the grid point that belongs to edge c is the falling edge after it
+    set result [dict create cycles $cycles log $log]
+    foreach name {theta locked cal_done cal_fail} { dict set result $name {} }
+    set period [expr {1.0 / $f_ref}]
+    set index 0
+    foreach time $times phase $hold lock $locked done $cal_done fail $cal_fail {
+        set cycle [expr {($time - $ref_delay - 0.5 * $period) / $period}]
+        if {abs($cycle - round($cycle)) > 1e-3} {
+            error "model_deck: grid time $time is not half a cycle after an edge"
+        }
+        if {round($cycle) < 0 || round($cycle) >= $cycles} continue
+        if {round($cycle) != $index} {
+            error "model_deck: grid jumps to cycle [expr {round($cycle)}] after $index"
+        }
+        dict lappend result theta $phase
+        dict lappend result locked [expr {$lock > 0.35 ? 1 : 0}]
+        dict lappend result cal_done [expr {$done > 0.35 ? 1 : 0}]
+        dict lappend result cal_fail [expr {$fail > 0.35 ? 1 : 0}]
+        incr index
+    }
+    if {$index < $cycles} {
+        error "model_deck: grid ends after $index cycles of $cycles"
+    }
+
+    # Verilator's time does not follow ngspice's, so each table is told
+    # apart by its order and reason only.
+    set tables {}
+    set current {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^model_logic: (\w+) at \S+ entry (\d) band (\d+) coarse (\d+) fine (\d+)} \
+                 $line -> when entry band coarse fine]} {
+            if {$entry != [llength $current]} {
+                error "model_deck: table line out of order: $line"
+            }
+            lappend current [list $band $coarse $fine]
+            if {$entry == 6} {
+                lappend tables [list $when $current]
+                set current {}
+            }
+        }
+    }
+    if {[llength $current]} {
+        error "model_deck: the log ends inside a table"
+    }
+    dict set result tables $tables
+    return $result
+}
+
+# d_cosim reports a failed load only as text and carries on with frozen
+# outputs, so the start echo must be there and no failure marker.
+proc model_deck::check_log {log search_top} {
+    if {[string first "model_logic: start" $log] < 0} {
+        error "model_deck: the log lacks the logic's start echo"
+    }
+    foreach marker {
+        {d_cosim failed} {Icarus shim failed} {Cannot open shared library}
+        {Unable to open input file} {mismatched XSPICE/co-simulator} {FATAL}
+        {no entry function} {time reversal} {impossible delay}
+        {simulated event is in the past} {requested output in the past}
+        {queue overflow} {is not 0 or 1}
+    } {
+        if {[string first $marker $log] >= 0} {
+            error "model_deck: the log reports '$marker'"
+        }
+    }
+}

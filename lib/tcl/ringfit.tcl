@@ -1,0 +1,328 @@
+# ------------------------------------------------------------------------------
+# ringfit.tcl    parameters of the phase-domain ring model
+# ------------------------------------------------------------------------------
+
+namespace eval ringfit {
+    variable temps  {-20 45 110}
+    variable points {ll lh mid hl hh}
+    variable codes  {ll {0 0} lh {0 189} mid {23 95} hl {45 0} hh {45 189}}
+    variable bands  {0 1 2 3}
+}
+
+# ==============================================================================
+# Parameter dict
+# ==============================================================================
+# Keys of the dict that ringfit returns and model_deck reads:
+#   source        typed or fits
+#   temps         the three fit temperatures, C
+#   freq          band -> temperature -> five frequencies (Hz) at the codes
+#                 ll (C 0, F 0), lh (0, 189), mid (23, 95), hl (45, 0),
+#                 hh (45, 189)
+#   tau_s         first-order code lag
+#   period_split  signed period split by the reference level, a fraction
+#   pull_slope    -d dtheta / d phase at a lock point
+#   pull_peak     largest |dtheta| of one pulse, ring cycles
+#   lock_phase    phase of a stable zero of dtheta, ring cycles in [0, 0.5)
+#   bb_offset_s   timing sampler's offset against the pulse centre
+
+proc ringfit::check {params} {
+    variable temps
+    variable points
+    variable bands
+    foreach key {source temps freq tau_s period_split pull_slope pull_peak lock_phase bb_offset_s} {
+        if {![dict exists $params $key]} {
+            error "ringfit: parameter dict lacks $key"
+        }
+    }
+    if {[dict get $params temps] ne $temps} {
+        error "ringfit: temperatures [dict get $params temps], not $temps"
+    }
+    foreach band $bands {
+        foreach temp $temps {
+            if {![dict exists $params freq $band $temp]} {
+                error "ringfit: no frequencies for band $band at $temp C"
+            }
+            set values [dict get $params freq $band $temp]
+            if {[llength $values] != [llength $points]} {
+                error "ringfit: band $band at $temp C has [llength $values] frequencies, not 5"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || $value < 0.5e9 || $value > 20e9} {
+                    error "ringfit: band $band at $temp C holds implausible frequency $value"
+                }
+            }
+        }
+    }
+    foreach {key low high} {
+        tau_s        1e-12 5e-9
+        period_split -0.05 0.05
+        pull_slope   0.01  1.9
+        pull_peak    0.001 0.24
+        lock_phase   0.0   0.5
+        bb_offset_s  -50e-12 50e-12
+    } {
+        set value [dict get $params $key]
+        if {![string is double -strict $value] || $value < $low || $value > $high} {
+            error "ringfit: $key $value is outside $low .. $high"
+        }
+    }
+    if {[dict get $params pull_peak] / [dict get $params pull_slope] >= 0.25} {
+        error "ringfit: the pull's knee lies beyond a quarter cycle"
+    }
+    return $params
+}
+
+# ==============================================================================
+# Typed first-ring figures
+# ==============================================================================
+# Typical process, schematic, codes at rail levels. Band 2 was measured at
+# three codes and -20, 25 and 110 C; the other bands are band 2 scaled by
+# their ratio at C = 5, F = 111, and band 0 by 1.152 over band 1. 1/f is
+# linear in x = 112 C + F between the measured codes, ln f linear in
+# temperature between the measured temperatures. Code lag from the
+# oscillator bench's 1.16 ns settling over a 3.0 to 6.0 GHz step, about
+# eight time constants; split from its 0.014%; pull from a 40 MHz lock range
+# and half the error taken back per pulse.
+
+namespace eval ringfit {
+    variable typed_band2 {
+        -20 {7.907e9 4.255e9 2.948e9}
+        25  {7.336e9 3.888e9 2.680e9}
+        110 {6.604e9 3.442e9 2.359e9}
+    }
+    variable typed_c5f111 {
+        1 {7.424e9 6.852e9 6.103e9}
+        2 {6.505e9 6.000e9 5.366e9}
+        3 {5.436e9 5.032e9 4.544e9}
+    }
+    variable typed_band0_over_band1 1.152
+}
+
+proc ringfit::along_code {ends x} {
+    lassign $ends at_zero at_mid at_top
+    set x_mid 2671.0
+    set x_top 5229.0
+    if {$x <= $x_mid} {
+        set period [expr {1.0 / $at_zero + (1.0 / $at_mid - 1.0 / $at_zero) * $x / $x_mid}]
+    } else {
+        set period [expr {1.0 / $at_mid + (1.0 / $at_top - 1.0 / $at_mid) * ($x - $x_mid) / ($x_top - $x_mid)}]
+    }
+    return [expr {1.0 / $period}]
+}
+
+proc ringfit::along_temp {temps values temp} {
+    lassign $temps cold room hot
+    lassign $values f_cold f_room f_hot
+    if {$temp <= $room} {
+        return [expr {$f_cold * exp(($temp - $cold) / double($room - $cold) * log($f_room / $f_cold))}]
+    }
+    return [expr {$f_room * exp(($temp - $room) / double($hot - $room) * log($f_hot / $f_room))}]
+}
+
+proc ringfit::typed {} {
+    variable temps
+    variable codes
+    variable bands
+    variable typed_band2
+    variable typed_c5f111
+    variable typed_band0_over_band1
+    set measured {-20 25 110}
+    set freq [dict create]
+    foreach band $bands {
+        set ratios {}
+        foreach step {0 1 2} {
+            if {$band == 2} {
+                lappend ratios 1.0
+            } elseif {$band == 0} {
+                lappend ratios [expr {[lindex [dict get $typed_c5f111 1] $step]
+                    / [lindex [dict get $typed_c5f111 2] $step] * $typed_band0_over_band1}]
+            } else {
+                lappend ratios [expr {[lindex [dict get $typed_c5f111 $band] $step]
+                    / [lindex [dict get $typed_c5f111 2] $step]}]
+            }
+        }
+        foreach temp $temps {
+            set values {}
+            foreach {name code} $codes {
+                lassign $code coarse fine
+                set x [expr {112 * $coarse + $fine}]
+                set at {}
+                foreach step $measured {
+                    lappend at [along_code [dict get $typed_band2 $step] $x]
+                }
+                set f [expr {[along_temp $measured $at $temp] * [along_temp $measured $ratios $temp]}]
+                lappend values [format %.6g $f]
+            }
+            dict set freq $band $temp $values
+        }
+    }
+    return [check [dict create source typed temps $temps freq $freq \
+        tau_s 145e-12 period_split 1.4e-4 pull_slope 0.5 pull_peak 0.08 \
+        lock_phase 0.0 bb_offset_s 0.0]]
+}
+
+# ==============================================================================
+# Fit from block runs
+# ==============================================================================
+# records: fits::freq_points, {temp band coarse fine f_hz} each
+# lag: fits::code_lag dict (tau_ns)
+# split: fits::period_split fraction
+# response: onepulse::response, {phase dtheta early pol} each
+
+proc ringfit::fit {records lag split response} {
+    variable temps
+    variable codes
+    variable bands
+    set freq [dict create]
+    foreach record $records {
+        if {[llength $record] != 5} {
+            error "ringfit: frequency record '$record' does not hold five fields"
+        }
+        lassign $record temp band coarse fine f_hz
+        set name ""
+        foreach {key code} $codes {
+            if {$code eq [list $coarse $fine]} {
+                set name $key
+            }
+        }
+        if {$name eq "" || $band ni $bands || $temp ni $temps} {
+            error "ringfit: frequency record '$record' is not at a fit point"
+        }
+        dict set freq $band $temp $name $f_hz
+    }
+    set table [dict create]
+    foreach band $bands {
+        foreach temp $temps {
+            set values {}
+            foreach {key code} $codes {
+                if {![dict exists $freq $band $temp $key]} {
+                    error "ringfit: no record for band $band at $temp C, code $code"
+                }
+                lappend values [dict get $freq $band $temp $key]
+            }
+            dict set table $band $temp $values
+        }
+    }
+    if {![dict exists $lag tau_ns]} {
+        error "ringfit: code lag record lacks tau_ns"
+    }
+    set pull [pull $response]
+    return [check [dict create source fits temps $temps freq $table \
+        tau_s [expr {[dict get $lag tau_ns] * 1e-9}] period_split $split \
+        pull_slope [dict get $pull slope] pull_peak [dict get $pull peak] \
+        lock_phase [dict get $pull lock_phase] bb_offset_s 0.0]]
+}
+
+# Stable zero: dtheta falls through zero as the phase grows. The slope is
+# the least-squares line through the points within 0.06 cycle of it, and
+# the peak the mean of the largest advance and the largest delay.
+proc ringfit::pull {response} {
+    if {[llength $response] < 16} {
+        error "ringfit: one-pulse response has [llength $response] phases, fewer than 16"
+    }
+    set rows {}
+    foreach record $response {
+        if {[llength $record] != 4} {
+            error "ringfit: response record '$record' does not hold four fields"
+        }
+        lassign $record phase dtheta
+        if {![string is double -strict $phase] || ![string is double -strict $dtheta]
+            || $phase < 0.0 || $phase >= 1.0 || abs($dtheta) >= 0.5} {
+            error "ringfit: response record '$record' is out of range"
+        }
+        lappend rows [list $phase $dtheta]
+    }
+    set rows [lsort -real -index 0 $rows]
+    set zeros {}
+    set count [llength $rows]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $rows $k] p0 d0
+        lassign [lindex $rows [expr {($k + 1) % $count}]] p1 d1
+        if {$p1 <= $p0} {
+            set p1 [expr {$p1 + 1.0}]
+        }
+        if {$d0 > 0.0 && $d1 <= 0.0} {
+            lappend zeros [expr {$p0 + ($p1 - $p0) * $d0 / ($d0 - $d1)}]
+        }
+    }
+    if {[llength $zeros] != 2} {
+        error "ringfit: the response has [llength $zeros] stable zeros, not 2"
+    }
+    set zero [expr {[lindex $zeros 0] - floor([lindex $zeros 0])}]
+    set lock [expr {$zero - floor(2.0 * $zero) / 2.0}]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set n 0
+    foreach row $rows {
+        lassign $row phase dtheta
+        set offset [expr {$phase - $lock}]
+        set offset [expr {$offset - floor(2.0 * $offset + 0.5) / 2.0}]
+        if {abs($offset) <= 0.06} {
+            set sx [expr {$sx + $offset}]
+            set sy [expr {$sy + $dtheta}]
+            set sxx [expr {$sxx + $offset * $offset}]
+            set sxy [expr {$sxy + $offset * $dtheta}]
+            incr n
+        }
+    }
+    if {$n < 3} {
+        error "ringfit: only $n response points near the lock point"
+    }
+    set slope [expr {-($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set high -1.0
+    set low 1.0
+    foreach row $rows {
+        set high [expr {max($high, [lindex $row 1])}]
+        set low [expr {min($low, [lindex $row 1])}]
+    }
+    return [dict create slope $slope peak [expr {($high - $low) / 2.0}] lock_phase $lock]
+}
+
+# ==============================================================================
+# Evaluation
+# ==============================================================================
+# The same equations as model/ring_phase.va.
+
+proc ringfit::period {u v values} {
+    lassign $values ll lh mid hl hh
+    set um [expr {23.0 / 45.0}]
+    set vm [expr {95.0 / 189.0}]
+    set corners [expr {(1 - $u) * (1 - $v) / $ll + (1 - $u) * $v / $lh + $u * (1 - $v) / $hl + $u * $v / $hh}]
+    set middle [expr {(1 - $um) * (1 - $vm) / $ll + (1 - $um) * $vm / $lh + $um * (1 - $vm) / $hl + $um * $vm / $hh}]
+    return [expr {$corners + (1.0 / $mid - $middle) * $u * (1 - $u) / ($um * (1 - $um))}]
+}
+
+proc ringfit::f_free {params band coarse fine temp} {
+    lassign [dict get $params temps] cold warm hot
+    set u [expr {$coarse / 45.0}]
+    set v [expr {$fine / 189.0}]
+    foreach name {cold warm hot} at [list $cold $warm $hot] {
+        set p($name) [period $u $v [dict get $params freq $band $at]]
+    }
+    if {$temp <= $warm} {
+        set lnf [expr {-log($p(cold)) + ($temp - $cold) / double($warm - $cold) * (log($p(cold)) - log($p(warm)))}]
+    } else {
+        set lnf [expr {-log($p(warm)) + ($temp - $warm) / double($hot - $warm) * (log($p(warm)) - log($p(hot)))}]
+    }
+    return [expr {exp($lnf)}]
+}
+
+# instance parameters of ring_phase
+proc ringfit::va_params {params} {
+    variable points
+    variable bands
+    check $params
+    lassign [dict get $params temps] cold warm hot
+    set text {}
+    foreach band $bands {
+        foreach name {cold warm hot} temp [list $cold $warm $hot] {
+            foreach point $points value [dict get $params freq $band $temp] {
+                lappend text "freq_b${band}_${name}_$point=$value"
+            }
+        }
+    }
+    lappend text "temp_cold=$cold" "temp_warm=$warm" "temp_hot=$hot"
+    foreach {key name} {tau_s tau period_split period_split pull_slope pull_slope
+                        pull_peak pull_peak lock_phase lock_phase bb_offset_s bb_offset} {
+        lappend text "$name=[dict get $params $key]"
+    }
+    return $text
+}
