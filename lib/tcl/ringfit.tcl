@@ -213,9 +213,10 @@ proc ringfit::fit {records lag split response} {
         lock_phase [dict get $pull lock_phase] bb_offset_s 0.0]]
 }
 
-# Stable zero: dtheta falls through zero as the phase grows. The slope is
-# the least-squares line through the points within 0.06 cycle of it, and
-# the peak the mean of the largest advance and the largest delay.
+# Stable zero: dtheta falls through zero as the phase grows. The peak is the
+# mean of the largest advance and the largest delay, and the slope the
+# least-squares line through the points within 0.1 cycle of the zero whose
+# pull stays under 0.7 of the peak, which keeps to the linear part.
 proc ringfit::pull {response} {
     if {[llength $response] < 16} {
         error "ringfit: one-pulse response has [llength $response] phases, fewer than 16"
@@ -250,12 +251,19 @@ proc ringfit::pull {response} {
     }
     set zero [expr {[lindex $zeros 0] - floor([lindex $zeros 0])}]
     set lock [expr {$zero - floor(2.0 * $zero) / 2.0}]
+    set high -1.0
+    set low 1.0
+    foreach row $rows {
+        set high [expr {max($high, [lindex $row 1])}]
+        set low [expr {min($low, [lindex $row 1])}]
+    }
+    set peak [expr {($high - $low) / 2.0}]
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set n 0
     foreach row $rows {
         lassign $row phase dtheta
         set offset [expr {$phase - $lock}]
         set offset [expr {$offset - floor(2.0 * $offset + 0.5) / 2.0}]
-        if {abs($offset) <= 0.06} {
+        if {abs($offset) <= 0.1 && abs($dtheta) <= 0.7 * $peak} {
             set sx [expr {$sx + $offset}]
             set sy [expr {$sy + $dtheta}]
             set sxx [expr {$sxx + $offset * $offset}]
@@ -267,13 +275,7 @@ proc ringfit::pull {response} {
         error "ringfit: only $n response points near the lock point"
     }
     set slope [expr {-($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set high -1.0
-    set low 1.0
-    foreach row $rows {
-        set high [expr {max($high, [lindex $row 1])}]
-        set low [expr {min($low, [lindex $row 1])}]
-    }
-    return [dict create slope $slope peak [expr {($high - $low) / 2.0}] lock_phase $lock]
+    return [dict create slope $slope peak $peak lock_phase $lock]
 }
 
 # ==============================================================================
