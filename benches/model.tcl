@@ -1,0 +1,334 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# model.tcl    phase-domain model of the loop: start, relock and drift
+# ------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib tcl bench.tcl]
+source [file join $root lib tcl ringfit.tcl]
+source [file join $root lib tcl slips.tcl]
+source [file join $root lib tcl relock.tcl]
+source [file join $root benches lib model_deck.tcl]
+
+namespace eval model {
+    variable f_ref    250e6
+    variable period_ns 4.0
+    variable ratios   {12 14 16 18 20 22 24}
+
+    # run lengths, reference cycles
+    variable cal_cycles    20000
+    variable ramp_cycles   250000
+    variable change_cycles 48
+    variable settle_cycles 200
+    variable phases        8
+
+    # temperatures of the ramps
+    variable cold -20.0
+    variable hot  110.0
+
+    # limits that the figures are judged against elsewhere, used here only
+    # to tell a wrong-harmonic entry and to place the headroom
+    variable fine_margin 8
+}
+
+# ==============================================================================
+# Ratio changes
+# ==============================================================================
+# Every ordered pair once: steps of d = 1 .. 6 around the seven indices,
+# each round returning to the index it began at. The arrival phase is moved
+# by phase / phases of a ring cycle at every change, through the model's
+# offset input on the falling edge after the request, while injection is off.
+
+proc model::circuit {start} {
+    set order {}
+    for {set d 1} {$d <= 6} {incr d} {
+        set index $start
+        for {set k 0} {$k < 7} {incr k} {
+            set next [expr {($index + $d) % 7}]
+            lappend order [list $index $next]
+            set index $next
+        }
+    }
+    return $order
+}
+
+# requests and offset points for a run of changes from cycle first on
+proc model::changes {start first phase_list} {
+    variable change_cycles
+    variable phases
+    set requests {}
+    set offset {0 0.0}
+    set total 0.0
+    set cycle $first
+    set plan {}
+    foreach phase $phase_list {
+        foreach pair [circuit $start] {
+            lassign $pair from to
+            lappend requests $cycle $to
+            set total [expr {$total + double($phase) / $phases}]
+            lappend offset [expr {$cycle + 1}] [expr {$total - double($phase) / $phases}] \
+                           [expr {$cycle + 1.001}] $total
+            lappend plan [list $cycle $from $to $phase]
+            incr cycle $change_cycles
+        }
+    }
+    return [list $requests $offset $plan $cycle]
+}
+
+# ==============================================================================
+# Measures on one run
+# ==============================================================================
+
+proc model::ratio_n {index} {
+    expr {12 + 2 * $index}
+}
+
+# table after calibration, checked entry by entry against N f_ref
+proc model::cal_errors {params result temp} {
+    variable f_ref
+    set tables [dict get $result tables]
+    set done [lsearch [dict get $result cal_done] 1]
+    if {$done < 0 || [lsearch [dict get $result cal_fail] 1] >= 0} {
+        puts "note: calibration at $temp C failed or did not end"
+        return 7
+    }
+    set first [lindex $tables 0]
+    if {[lindex $first 0] ne "calibrated"} {
+        error "model: the first table printed is '[lindex $first 0]', not the calibrated one"
+    }
+    set errors 0
+    set index 0
+    set half_range [expr {[dict get $params pull_peak] * $f_ref}]
+    foreach entry [lindex $first 1] {
+        lassign $entry band coarse fine
+        set f [ringfit::f_free $params $band $coarse $fine $temp]
+        set target [expr {[ratio_n $index] * $f_ref}]
+        if {abs($f - $target) > $half_range} {
+            puts [format "note: entry N %d at band %d C %d F %d runs at %.4f GHz, not %.3f" \
+                [ratio_n $index] $band $coarse $fine [expr {$f / 1e9}] [expr {$target / 1e9}]]
+            incr errors
+        }
+        incr index
+    }
+    return $errors
+}
+
+# lock at the initial ratio before the first request
+proc model::first_lock {result ratio first} {
+    variable settle_cycles
+    set locked [lrange [dict get $result locked] [expr {$first - $settle_cycles}] [expr {$first - 1}]]
+    if {[lsearch $locked 0] >= 0} {
+        error "model: not locked over the $settle_cycles cycles before the first request at $first"
+    }
+    set phases [lrange [dict get $result theta] [expr {$first - $settle_cycles}] [expr {$first - 1}]]
+    return [dict get [slips::count $phases $ratio $settle_cycles] slips]
+}
+
+# worst relock over the planned changes, and the count that did not hold
+proc model::relocks {result plan label} {
+    variable change_cycles
+    variable period_ns
+    set worst 0.0
+    set failures 0
+    foreach step $plan {
+        lassign $step cycle from to phase
+        set last [expr {$cycle + $change_cycles - 1}]
+        set phases [lrange [dict get $result theta] $cycle $last]
+        set locked [lrange [dict get $result locked] $cycle $last]
+        if {[catch {relock::time $phases $locked [ratio_n $to] $period_ns} time]} {
+            puts "note: $label change N [ratio_n $from] to [ratio_n $to] at phase $phase/8: $time"
+            incr failures
+            continue
+        }
+        set worst [expr {max($worst, $time)}]
+    }
+    return [list $worst $failures]
+}
+
+# least headroom in fine steps of the entry's band over the temperature
+# range, from the model's own f_fr: distance of the target to either band
+# end over the local fine step
+proc model::headroom {params entry target} {
+    variable cold
+    variable hot
+    lassign $entry band coarse fine
+    set least 1e9
+    for {set temp $cold} {$temp <= $hot} {set temp [expr {$temp + 5.0}]} {
+        set top [ringfit::f_free $params $band 0 0 $temp]
+        set bottom [ringfit::f_free $params $band 45 189 $temp]
+        set step [expr {[ringfit::f_free $params $band $coarse [expr {min($fine, 188)}] $temp]
+                        - [ringfit::f_free $params $band $coarse [expr {min($fine, 188) + 1}] $temp]}]
+        if {$step <= 0} {
+            error "model: fine step at band $band C $coarse F $fine is not positive"
+        }
+        set least [expr {min($least, ($top - $target) / $step, ($target - $bottom) / $step)}]
+    }
+    return $least
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+proc model::folder {name} {
+    file join [bench::env SIGNOFF_DIR] model $name
+}
+
+# cold start at temp from one code end, then every change at half the
+# arrival phases
+proc model::start_run {params name temp top start phase_list} {
+    variable cal_cycles
+    lassign [changes $start $cal_cycles $phase_list] requests offset plan stop
+    set scenario [dict create cycles [expr {$stop + 8}] release 4 ratio $start search_top $top \
+        requests $requests temp [list 0 $temp] offset $offset]
+    set result [model_deck::run [folder $name] "model $name" $params $scenario]
+    set errors [cal_errors $params $result $temp]
+    if {[catch {first_lock $result [ratio_n $start] $cal_cycles} slipped]} {
+        puts "note: $name: $slipped"
+        incr errors
+    } elseif {$slipped} {
+        incr errors
+    }
+    lassign [relocks $result $plan $name] worst failures
+    return [dict create cal_errors $errors relock_ns $worst relock_failures $failures]
+}
+
+# calibrate at one end of the range, ramp to the other in 1 ms at ratio
+# index start, then every change at every arrival phase
+proc model::ramp_run {params name from to start with_changes} {
+    variable cal_cycles
+    variable ramp_cycles
+    variable phases
+    variable f_ref
+    set ramp_end [expr {$cal_cycles + $ramp_cycles}]
+    set first [expr {$ramp_end + 100}]
+    if {$with_changes} {
+        set phase_list {}
+        for {set k 0} {$k < $phases} {incr k} {
+            lappend phase_list $k
+        }
+        lassign [changes $start $first $phase_list] requests offset plan stop
+    } else {
+        set requests {}
+        set offset {0 0.0}
+        set plan {}
+        set stop $first
+    }
+    set scenario [dict create cycles [expr {$stop + 8}] release 4 ratio $start search_top 0 \
+        requests $requests temp [list 0 $from $cal_cycles $from $ramp_end $to] offset $offset]
+    set result [model_deck::run [folder $name] "model $name" $params $scenario]
+    if {[cal_errors $params $result $from] != 0} {
+        error "model: $name: calibration at $from C did not give a clean table"
+    }
+    first_lock $result [ratio_n $start] $cal_cycles
+
+    # slips over the ramp and the cycles up to the first change
+    set theta [lrange [dict get $result theta] $cal_cycles [expr {$first - 1}]]
+    set counted [slips::count $theta [ratio_n $start] [expr {$first - $cal_cycles}]]
+    set locked [lrange [dict get $result locked] $cal_cycles [expr {$first - 1}]]
+    set drops [expr {[llength [lsearch -all $locked 0]]}]
+    puts "note: $name: [dict get $counted slips] slips, [dict get $counted moves] lock-point moves,\
+          locked low on $drops cycles over the ramp"
+
+    set outcome [dict create slips [dict get $counted slips] \
+        band_entry [lindex [lindex [dict get $result tables] 0] 1 $start]]
+    if {$with_changes} {
+        set table [lindex [dict get $result tables] 1]
+        if {[lindex $table 0] ne "request"} {
+            error "model: $name: no table printed at the first request"
+        }
+        lassign [lindex $table 1 6] band coarse fine
+        set f [ringfit::f_free $params $band $coarse $fine $to]
+        dict set outcome residual_mhz [expr {abs($f - 24 * $f_ref) / 1e6}]
+        lassign [relocks $result $plan $name] worst failures
+        dict set outcome relock_ns $worst
+        dict set outcome relock_failures $failures
+    }
+    return $outcome
+}
+
+# ==============================================================================
+# Modes
+# ==============================================================================
+
+proc model::parameters {} {
+    # The block fits (fits, onepulse) are joined here once they land; until
+    # then the typed first-ring figures at the typical corner stand in.
+    puts "note: ring parameters from the typed first-ring figures (typical process)"
+    return [ringfit::typed]
+}
+
+proc model::main_model {} {
+    variable cold
+    variable hot
+    variable phases
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
+    set corner [bench::corner]
+    set temp [dict get $corner temp]
+    set params [parameters]
+
+    # cold start from both code ends, each with half the arrival phases
+    set low {}
+    set high {}
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend [expr {$k < $phases / 2 ? "low" : "high"}] $k
+    }
+    set bottom [start_run $params start_bottom $temp 0 0 $low]
+    set top [start_run $params start_top $temp 1 6 $high]
+    set cal_errors [expr {[dict get $bottom cal_errors] + [dict get $top cal_errors]}]
+    set relock [expr {max([dict get $bottom relock_ns], [dict get $top relock_ns])}]
+    set relock_failures [expr {[dict get $bottom relock_failures] + [dict get $top relock_failures]}]
+
+    # ramps at N = 12 with the changes after them, at N = 24 alone
+    set up12 [ramp_run $params ramp_up_n12 $cold $hot 0 1]
+    set down12 [ramp_run $params ramp_down_n12 $hot $cold 0 1]
+    set up24 [ramp_run $params ramp_up_n24 $cold $hot 6 0]
+    set down24 [ramp_run $params ramp_down_n24 $hot $cold 6 0]
+
+    set headroom 1e9
+    foreach run [list $up12 $down12] {
+        set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 3.0e9])}]
+    }
+    foreach run [list $up24 $down24] {
+        set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 6.0e9])}]
+    }
+
+    bench::figure cal_errors $cal_errors
+    if {$relock_failures == 0} {
+        bench::figure relock_ns $relock
+    } else {
+        puts "note: $relock_failures changes did not hold lock; relock_ns is not printed"
+    }
+    bench::figure relock_failures $relock_failures
+    set drift_failures [expr {[dict get $up12 relock_failures] + [dict get $down12 relock_failures]}]
+    if {$drift_failures == 0} {
+        bench::figure relock_drift_ns [expr {max([dict get $up12 relock_ns], [dict get $down12 relock_ns])}]
+    } else {
+        puts "note: $drift_failures changes after a ramp did not hold lock; relock_drift_ns is not printed"
+    }
+    bench::figure relock_drift_failures $drift_failures
+    bench::figure slips_n12 [expr {max([dict get $up12 slips], [dict get $down12 slips])}]
+    bench::figure slips_n24 [expr {max([dict get $up24 slips], [dict get $down24 slips])}]
+    bench::figure headroom_steps $headroom
+    bench::figure table_residual_mhz [expr {max([dict get $up12 residual_mhz], [dict get $down12 residual_mhz])}]
+    set cpu [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure cpu_s $cpu
+    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+}
+
+proc model::main {mode} {
+    switch -- $mode {
+        model   { main_model }
+        agree   { error "the agree mode is not built" }
+        default { error "mode must be model or agree, not '$mode'" }
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    set mode [expr {[llength $argv] ? [lindex $argv 0] : "model"}]
+    if {[catch {model::main $mode} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
