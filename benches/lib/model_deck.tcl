@@ -121,7 +121,7 @@ proc model_deck::deck {title params scenario} {
             error "model_deck: request '$cycle $index' is outside the run"
         }
         lappend ratio_changes [fall_time $cycle] $index
-        lappend req_changes [fall_time $cycle] 1 [fall_time [expr {$cycle + 1}]] 0
+        lappend req_changes [fall_time $cycle] $vdd [fall_time [expr {$cycle + 1}]] 0
     }
     set bits {}
     foreach bit {2 1 0} {
