@@ -76,4 +76,12 @@ test model-deck-log-marker {a log with a cosim failure marker fails} -body {
     model_deck::check_log "model_logic: start\nError: time reversal (1 -> 0) in shim\n" 0
 } -returnCodes error -match glob -result {*time reversal*}
 
+test model-deck-vtime-equal {a cosim time equal to the accepted time passes} -body {
+    model_deck::check_log "model_logic: start\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.00108\nCosim  0.00108\n" 0
+} -result {}
+
+test model-deck-vtime-ahead {a cosim time after the accepted time fails} -body {
+    model_deck::check_log "model_logic: start\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.00107\nCosim  0.00108\n" 0
+} -returnCodes error -match glob -result {*ran ahead*}
+
 cleanupTests

@@ -296,9 +296,21 @@ proc model_deck::run {folder title params scenario} {
 
 # d_cosim reports a failed load only as text and carries on with frozen
 # outputs, so the start echo must be there and no failure marker.
+#
+# d_cosim warns "XSPICE time is behind vtime" whenever an accepted time is
+# not after the co-simulator's own time. Equal times are the normal case of
+# a logic output that stopped the co-simulator on that very time point; an
+# earlier XSPICE time would mean the logic ran ahead of a rejected step.
 proc model_deck::check_log {log search_top} {
     if {[string first "model_logic: start" $log] < 0} {
         error "model_deck: the log lacks the logic's start echo"
+    }
+    foreach {match xspice cosim} [regexp -all -inline \
+            {XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)} $log] {
+        if {![string is double -strict $xspice] || ![string is double -strict $cosim]
+            || $xspice < $cosim} {
+            error "model_deck: d_cosim ran ahead of ngspice (XSPICE $xspice, cosim $cosim)"
+        }
     }
     foreach marker {
         {d_cosim failed} {Icarus shim failed} {Cannot open shared library}

@@ -172,3 +172,62 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x0B | DETECTORS | ro | 0x0000 | [0] bb_pol, [1] bb_early, [2] fd_beat, [3] fd_up, each after its synchroniser |
 
 STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. A write of reserved CTRL bits is ignored, and they read 0.
+
+## 9 Phase-domain model
+
+The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim. The ring integrates its free-running frequency in ring cycles, and everything the logic sees is derived from that phase: div_i from the phase over 2M, and the detector levels (fd_i, fd_q, stage 0 and stage 2) from the phase held on each rising reference edge. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F, holds the rotational detector and the output switch as the logic sees them, and runs as a Verilator library, because Icarus through d_cosim costs three times as much per cycle.
+
+The free-running frequency is 1/f bilinear over the four code corners with a bow along C through the middle code, per band, at -20, 45 and 110 °C, and ln f is piecewise linear in temperature, which arrives as a node voltage so that a ramp can run. The codes reach it through a first-order lag. The period split by the reference level enters as a rate higher in the first half of the reference cycle than in the second. The pull acts once per reference cycle: the phase is held exactly on the rising edge, and on the next time point the ring's phase jumps by dtheta at that phase when inj_en is high. dtheta has a slope at lock and a peak fitted separately, and it repeats every half ring cycle, so the ring locks on either crossing of stage 0.
+
+The table lists the model's parameters. The bench fills them from the block runs through lib/tcl/ringfit.tcl, and until those runs exist from the first ring's typical figures.
+
+| Parameter | Meaning |
+|-----------|---------|
+| freq_bB_T_P | free-running frequency (Hz) of band B at temperature T (cold, warm, hot) and code P: ll (C 0, F 0), lh (0, 189), mid (23, 95), hl (45, 0), hh (45, 189) |
+| temp_cold, temp_warm, temp_hot | the three fit temperatures (°C), -20, 45 and 110 |
+| tau | code lag (s) |
+| period_split | signed period split, second half of the reference cycle over the first, a fraction |
+| pull_slope, pull_peak | -d dtheta / d phase at a lock point, and the largest pull (ring cycles) |
+| lock_phase | phase of a stable zero of dtheta (ring cycles) |
+| bb_offset | timing sampler's offset to the pulse centre (s) |
+| fref, ref_delay | reference frequency and its first rising edge, matching the reference source |
+
+The deck's reference source carries only breakpoints, one on each edge, and the model reads the reference's level from time. Every bridge delay is set in benches/lib/model_deck.tcl. The table lists them.
+
+| Path | Delay | Reason |
+|------|-------|--------|
+| clock to the logic | 20 ps | the logic's edge follows the pull of the same edge |
+| logic to the DACs | 1 ps, 10 ps ramp | codes reach the ring 26 ps after the pull, as the bank register beside the pulse generator |
+| div_i | 10 ps | a crossing before a clock edge reaches the logic before that edge |
+| detector levels | 100 ps | the samplers' decisions after bb_clk |
+| controls (reset, requests, search direction) | 1 ps | |
+
+Because the detector levels arrive after the edge they were sampled on, the model's rotational detector takes them one edge later than the circuit's does.
+
+A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
+
+The table lists the bench's runs. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/8 ring cycle while injection is off, so each pair meets eight arrival phases across a ring cycle.
+
+| Run | Steps | Figures |
+|-----|-------|---------|
+| start_bottom | calibration at the corner's temperature from C = 0, then every change at arrival phases 0 to 3/8 | cal_errors, relock_ns |
+| start_top | the same from C = 45 (CTRL.search_top), phases 4/8 to 7/8 | cal_errors, relock_ns |
+| ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all eight phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
+| ramp_up_n24, ramp_down_n24 | calibration and ramp as above at N = 24 | slips_n24, headroom_steps |
+
+An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
+
+The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. No other corner has been run, since the typed figures do not change with the corner.
+
+| Figure | Wanted | tt |
+|--------|--------|----|
+| cal_errors (entries off N f_ref, both code ends) | 0 | 0 |
+| relock_ns, worst of 336 changes at 25 °C | 100 or less | 92 |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 2 changes not held (N = 24 to 14 after -20 to 110 °C), others 92 or less |
+| slips_n12, larger of both ramp directions | 0 | 0 |
+| slips_n24, larger of both ramp directions | 0 | 0 |
+| headroom_steps, least over both targets and start ends | 8 or more | 824 |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2 (-20 to 110 °C), 5.9 (110 to -20 °C) |
+| CPU per corner (s) | about 240 | 707 |
+
+The two changes that did not hold are described in the note on the relock crawl. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is about 0.5 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains.
