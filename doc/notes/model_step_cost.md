@@ -12,4 +12,6 @@ The model bench simulates about 1.14 million reference cycles per corner (four 1
 
 After every breakpoint ngspice restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, and grows it by at most a factor of two a point. A pulse edge is a pair of breakpoints one ramp apart, so each edge restarted the step at a tenth of the ramp and cost 12 to 15 points, and every window of the one-shot added its own pair. The reference input of the ring is therefore a triangle whose only corners are the edges, the model reads the reference's level from time, and the pull is taken as one jump on the first point after the rising edge, at the phase held on the edge itself. The one-shot is gone, because the edge's own time point is the window. The clock, sampler and divider outputs reach the logic through bridges whose events add no time point.
 
+A reference source with a corner on the rising edges only cut the points to 5.0 a cycle and the CPU by 30% (3,000 cycles of calibration, 1.79 against 2.54 s), but it is not used. Without a time point on the falling edge, a div_i crossing up to one step before that edge reaches the logic after it, so the falling capture of the cycle count would no longer see the order of the circuit, and the period split would switch inside a step.
+
 The logic costs more than the ring. Icarus through d_cosim took 0.8 ms a cycle, Verilator 0.3 ms, so the logic runs as a Verilator library built by vlnggen. At 0.52 ms a cycle the bench needs about 10 CPU minutes a corner, against about 4 in architecture Table 4 (7 minutes including about 3 for the block fits). The ramps alone are 1,000,000 cycles, 8.5 CPU minutes.
