@@ -11,6 +11,7 @@ source [file join $root lib tcl relock.tcl]
 source [file join $root benches lib model_deck.tcl]
 
 namespace eval model {
+    variable root     $::root
     variable f_ref    250e6
     variable period_ns 4.0
     variable ratios   {12 14 16 18 20 22 24}
@@ -251,11 +252,30 @@ proc model::ramp_run {params name from to start with_changes} {
 # Modes
 # ==============================================================================
 
+# The block fits come from benches/lib/fits.tcl (free-running points at
+# three temperatures, code lag, period split) and benches/lib/onepulse.tcl
+# (codes and one-pulse response), run on the corner's netlist. Until both
+# exist the typed first-ring figures of the typical process stand in, and
+# the bench says so.
 proc model::parameters {} {
-    # The block fits (fits, onepulse) are joined here once they land; until
-    # then the typed first-ring figures at the typical corner stand in.
-    puts "note: ring parameters from the typed first-ring figures (typical process)"
-    return [ringfit::typed]
+    variable root
+    set fits [file join $root benches lib fits.tcl]
+    set onepulse [file join $root benches lib onepulse.tcl]
+    if {![file exists $fits] || ![file exists $onepulse]} {
+        puts "note: ring parameters from the typed first-ring figures (typical process),\
+              the block fits are not in this tree"
+        return [ringfit::typed]
+    }
+    source $fits
+    source $onepulse
+    set high [onepulse::codes 6.0e9]
+    set low [onepulse::codes 3.0e9]
+    set records [fits::freq_points {-20 45 110}]
+    set lag [fits::code_lag [dict remove $low f_hz] [dict remove $high f_hz]]
+    set split [fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]]
+    set response [onepulse::response [dict get $high band] [dict get $high coarse] [dict get $high fine]]
+    puts "note: ring parameters fitted to the block runs at this corner"
+    return [ringfit::fit $records $lag $split $response]
 }
 
 proc model::main_model {} {
