@@ -17,7 +17,7 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice is not built yet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20), and a second CI run on the final commit printed the same figures. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice (bench model) runs from the typed first-ring figures until the block fits are joined, and its figures at tt are in section 9 of the datasheet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20), and a second CI run on the final commit printed the same figures. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
@@ -82,6 +82,8 @@ The project needs these tools, which the machine image provides.
 | ngspice 45 with OSDI and XSPICE d_cosim | every circuit bench |
 | ASAP7 under $PDK_ROOT | BSIM-CMG models (compiled OSDI) and the standard-cell netlists |
 | Icarus Verilog 13 | the logic in d_cosim, its testbench and the reset test |
+| Verilator 5 | the logic as a d_cosim library in the model bench (built by ngspice's vlnggen) |
+| OpenVAF | the model's Verilog-A ring |
 | Yosys with read_slang | synthesis check of the logic (no latch, no multiply driven net) |
 | Tcl 8.6 with tcltest | run scripts, benches and tests |
 
@@ -93,9 +95,10 @@ The table lists where things are.
 |--------|----------|
 | circuits/ | one analog block a file; ring_osc and tileclock_analog are the parents |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | command benches (osc, carry, loop, logic), the d_cosim deck fragment, and benches/logic/ with the real-number model of the analog and the logic testbench |
-| lib/tcl/ | shared bench procs and the measurements: slip and lock, period split, code settling, band rule |
-| scripts/ | build scripts (kit cells for OSDI, logic image, open-item list) |
+| benches/ | command benches (osc, carry, loop, logic, model), the d_cosim deck fragments, benches/logic/ with the real-number model of the analog and the logic testbench, and benches/model/ with the model's logic top |
+| lib/tcl/ | shared bench procs and the measurements: slip and lock, slips against N, relock time, period split, code settling, band rule, model parameter fits |
+| model/ | Verilog-A phase model of the ring, compiled by OpenVAF (`make model`) |
+| scripts/ | build scripts (kit cells for OSDI, logic image, model and its logic library, open-item list) |
 | signoff/ | sign-off configuration, the locked limits and the open-item list (signoff/pending) |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review and design notes |
