@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# ring_phase.test    Verilog-A ring against its own equations
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib tcl ringfit.tcl]
+
+set osdi [file join $root build model ring_phase.osdi]
+set folder [file join $root build model tests]
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+# The ring alone at fixed codes. inj is high only around the rising edge of
+# cycle pulse (-1 for none), and the offset input sets the phase there. The
+# held phase is read once a cycle on the falling edges, as the bench does.
+
+proc bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
+    }
+    return $result
+}
+
+proc ring_run {name cycles args} {
+    global osdi folder
+    if {![file readable $osdi]} {
+        error "ring_phase.test: $osdi is missing (run make model)"
+    }
+    set options [dict merge {band 2 coarse 23 fine 95 modulus 8 temp 45 offset 0.0
+                             pulse -1 extra {}} $args]
+    dict with options {}
+    set period 4e-9
+    if {$pulse >= 0} {
+        set rise [expr {2e-9 + ($pulse - 0.5) * $period}]
+        set fall [expr {$rise + $period}]
+        set inj "pwl(0 0 $rise 0 [expr {$rise + 1e-12}] 0.7 $fall 0.7 [expr {$fall + 1e-12}] 0)"
+    } else {
+        set inj 0
+    }
+    set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] lo inj ref temp off]
+    file mkdir $folder
+    set deck [file join $folder $name.cir]
+    set handle [open $deck w]
+    puts $handle "* ring_phase test $name"
+    puts $handle "Vhi hi 0 0.7\nVlo lo 0 0\nVinj inj 0 $inj\nVtemp temp 0 $temp\nVoff off 0 $offset"
+    puts $handle "Vref ref 0 pwl(0 0 2e-09 0 4e-09 0.7 6e-09 0) r=2e-09"
+    puts $handle "N1 [join $nodes] th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring"
+    puts $handle ".model ring ring_phase fref=2.5e8 vdd=0.7 ref_delay=2e-9 [join [ringfit::va_params [ringfit::typed]]] $extra"
+    puts $handle ".options method=gear maxord=2"
+    puts $handle ".control\npre_osdi $osdi\nsave v(hold2)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
+    puts $handle "linearize v(hold2)\nset wr_singlescale\nwrdata [file join $folder $name.txt] v(hold2)\n.endc\n.end"
+    close $handle
+    exec sh -c "cd '$folder' && ngspice -b '$name.cir' > '$name.log' 2>&1"
+    set handle [open [file join $folder $name.txt]]
+    set phases {}
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] == 2} {
+            lappend phases [lindex $line 1]
+        }
+    }
+    close $handle
+    # row k + 1 is the falling edge after rising edge k
+    return [lrange $phases 1 $cycles]
+}
+
+proc pull {phase params} {
+    set slope [dict get $params pull_slope]
+    set peak [dict get $params pull_peak]
+    set error [expr {$phase - [dict get $params lock_phase]}]
+    set error [expr {$error - floor(2.0 * $error + 0.5) / 2.0}]
+    set knee [expr {$peak / $slope}]
+    set size [expr {abs($error)}]
+    set size [expr {$size <= $knee ? $slope * $size : $peak * (0.25 - $size) / (0.25 - $knee)}]
+    expr {$error < 0 ? $size : -$size}
+}
+
+# ==============================================================================
+# Cases
+# ==============================================================================
+
+test ring-phase-free {free-running phase per cycle is f_free over f_ref} -body {
+    set phases [ring_run free 20 band 1 coarse 17 fine 91 temp 70]
+    set step [expr {([lindex $phases end] - [lindex $phases 5]) / ([llength $phases] - 6)}]
+    set f [ringfit::f_free [ringfit::typed] 1 17 91 70]
+    expr {abs($step - $f / 250e6) < 1e-6}
+} -result 1
+
+test ring-phase-pull {one edge pulls by dtheta at the held phase, both lock points} -body {
+    set params [ringfit::typed]
+    set f [ringfit::f_free $params 2 23 95 45]
+    set results {}
+    foreach offset {0.05 0.21 0.55 0.71 0.95} {
+        set phases [ring_run pull 12 offset $offset pulse 6]
+        set phase [lindex $phases 6]
+        set jump [expr {[lindex $phases 7] - $phase - $f / 250e6}]
+        set quiet [expr {[lindex $phases 6] - [lindex $phases 5] - $f / 250e6}]
+        set wanted [pull [expr {$phase - floor($phase)}] $params]
+        lappend results [expr {abs($jump - $wanted) < 1e-6 && abs($quiet) < 1e-6 && abs($wanted) > 0.005}]
+    }
+    set results
+} -result {1 1 1 1 1}
+
+test ring-phase-split {the period split leaves the mean frequency alone} -body {
+    set phases [ring_run split 20 extra period_split=0.02]
+    set step [expr {([lindex $phases end] - [lindex $phases 5]) / ([llength $phases] - 6)}]
+    expr {abs($step - [ringfit::f_free [ringfit::typed] 2 23 95 45] / 250e6) < 1e-6}
+} -result 1
+
+cleanupTests
