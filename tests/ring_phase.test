@@ -93,16 +93,16 @@ test ring-phase-free {free-running phase per cycle is f_free over f_ref} -body {
 test ring-phase-pull {one edge pulls by dtheta at the held phase, both lock points} -body {
     set params [ringfit::typed]
     set f [ringfit::f_free $params 2 23 95 45]
-    set results {}
+    set verdicts {}
     foreach offset {0.05 0.21 0.55 0.71 0.95} {
         set phases [ring_run pull 12 offset $offset pulse 6]
         set phase [lindex $phases 6]
         set jump [expr {[lindex $phases 7] - $phase - $f / 250e6}]
         set quiet [expr {[lindex $phases 6] - [lindex $phases 5] - $f / 250e6}]
         set wanted [pull [expr {$phase - floor($phase)}] $params]
-        lappend results [expr {abs($jump - $wanted) < 1e-6 && abs($quiet) < 1e-6 && abs($wanted) > 0.005}]
+        lappend verdicts [expr {abs($jump - $wanted) < 1e-6 && abs($quiet) < 1e-6 && abs($wanted) > 0.005}]
     }
-    set results
+    set verdicts
 } -result {1 1 1 1 1}
 
 test ring-phase-split {the period split leaves the mean frequency alone} -body {
