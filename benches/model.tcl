@@ -11,25 +11,21 @@ source [file join $root lib tcl relock.tcl]
 source [file join $root benches lib model_deck.tcl]
 
 namespace eval model {
-    variable root     $::root
-    variable f_ref    250e6
+    variable root      $::root
+    variable f_ref     250e6
     variable period_ns 4.0
-    variable ratios   {12 14 16 18 20 22 24}
 
-    # run lengths, reference cycles
+    # run lengths, reference cycles; a calibration took 14,609 to 15,312
+    # cycles in the logic testbench
     variable cal_cycles    20000
     variable ramp_cycles   250000
     variable change_cycles 48
     variable settle_cycles 200
     variable phases        8
 
-    # temperatures of the ramps
+    # ends of the temperature ramps
     variable cold -20.0
     variable hot  110.0
-
-    # limits that the figures are judged against elsewhere, used here only
-    # to tell a wrong-harmonic entry and to place the headroom
-    variable fine_margin 8
 }
 
 # ==============================================================================
