@@ -245,7 +245,7 @@ proc model::ramp_run {params name from to start with_changes} {
 }
 
 # ==============================================================================
-# Modes
+# Parameters
 # ==============================================================================
 
 # The block fits come from benches/lib/fits.tcl (free-running points at
@@ -274,39 +274,99 @@ proc model::parameters {} {
     return [ringfit::fit $records $lag $split $response]
 }
 
-proc model::main_model {} {
+# ==============================================================================
+# Modes
+# ==============================================================================
+# The six runs go two at a time, each in its own tclsh, which reads the
+# parameters and run lengths from a file and prints its notes and one
+# result line. Pairs are of equal length so neither waits
+# long. A run's CPU reaches this process's children when its pipe closes.
+
+namespace eval model {
+    variable pairs {
+        {ramp_up_n12 ramp_down_n12}
+        {ramp_up_n24 ramp_down_n24}
+        {start_bottom start_top}
+    }
+}
+
+proc model::one_run {params name} {
     variable cold
     variable hot
     variable phases
-    set cpu_start [bench::cpu_children]
-    set wall_start [clock milliseconds]
-    set corner [bench::corner]
-    set temp [dict get $corner temp]
-    set params [parameters]
-
-    # cold start from both code ends, each with half the arrival phases
     set low {}
     set high {}
     for {set k 0} {$k < $phases} {incr k} {
         lappend [expr {$k < $phases / 2 ? "low" : "high"}] $k
     }
-    set bottom [start_run $params start_bottom $temp 0 0 $low]
-    set top [start_run $params start_top $temp 1 6 $high]
-    set cal_errors [expr {[dict get $bottom cal_errors] + [dict get $top cal_errors]}]
-    set relock [expr {max([dict get $bottom relock_ns], [dict get $top relock_ns])}]
-    set relock_failures [expr {[dict get $bottom relock_failures] + [dict get $top relock_failures]}]
+    set temp [dict get [bench::corner] temp]
+    switch -- $name {
+        start_bottom  { start_run $params start_bottom $temp 0 0 $low }
+        start_top     { start_run $params start_top $temp 1 6 $high }
+        ramp_up_n12   { ramp_run $params ramp_up_n12 $cold $hot 0 1 }
+        ramp_down_n12 { ramp_run $params ramp_down_n12 $hot $cold 0 1 }
+        ramp_up_n24   { ramp_run $params ramp_up_n24 $cold $hot 6 0 }
+        ramp_down_n24 { ramp_run $params ramp_down_n24 $hot $cold 6 0 }
+        default       { error "model: no run named '$name'" }
+    }
+}
 
-    # ramps at N = 12 with the changes after them, at N = 24 alone
-    set up12 [ramp_run $params ramp_up_n12 $cold $hot 0 1]
-    set down12 [ramp_run $params ramp_down_n12 $hot $cold 0 1]
-    set up24 [ramp_run $params ramp_up_n24 $cold $hot 6 0]
-    set down24 [ramp_run $params ramp_down_n24 $hot $cold 6 0]
+proc model::run_pairs {params} {
+    variable root
+    variable pairs
+    set settings [dict create]
+    foreach name {cal_cycles ramp_cycles change_cycles settle_cycles phases} {
+        dict set settings $name [set [namespace current]::$name]
+    }
+    set file [bench::write [file join [bench::env SIGNOFF_DIR] model runs.txt] \
+        [dict create params $params settings $settings]]
+    set script [file join $root benches model.tcl]
+    set results [dict create]
+    foreach pair $pairs {
+        set channels {}
+        foreach name $pair {
+            lappend channels $name [open [list | tclsh $script run $name $file 2>@1] r]
+        }
+        foreach {name channel} $channels {
+            set text [read $channel]
+            if {[catch {close $channel} message]} {
+                puts $text
+                error "model: run $name failed: $message"
+            }
+            set result ""
+            foreach line [split $text "\n"] {
+                if {[regexp {^model_run: (.*)$} $line -> result]} continue
+                if {$line ne ""} {
+                    puts $line
+                }
+            }
+            if {$result eq "" || [catch {dict size $result}]} {
+                error "model: run $name printed no result"
+            }
+            dict set results $name $result
+        }
+    }
+    return $results
+}
+
+proc model::main_model {} {
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
+    bench::corner
+    set params [parameters]
+    set runs [run_pairs $params]
+    dict with runs {}
+
+    set cal_errors [expr {[dict get $start_bottom cal_errors] + [dict get $start_top cal_errors]}]
+    set relock [expr {max([dict get $start_bottom relock_ns], [dict get $start_top relock_ns])}]
+    set relock_failures [expr {[dict get $start_bottom relock_failures]
+                               + [dict get $start_top relock_failures]}]
 
     set headroom 1e9
-    foreach run [list $up12 $down12] {
+    foreach run [list $ramp_up_n12 $ramp_down_n12] {
         set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 3.0e9])}]
     }
-    foreach run [list $up24 $down24] {
+    foreach run [list $ramp_up_n24 $ramp_down_n24] {
         set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 6.0e9])}]
     }
 
@@ -317,33 +377,46 @@ proc model::main_model {} {
         puts "note: $relock_failures changes did not hold lock; relock_ns is not printed"
     }
     bench::figure relock_failures $relock_failures
-    set drift_failures [expr {[dict get $up12 relock_failures] + [dict get $down12 relock_failures]}]
+    set drift_failures [expr {[dict get $ramp_up_n12 relock_failures]
+                              + [dict get $ramp_down_n12 relock_failures]}]
     if {$drift_failures == 0} {
-        bench::figure relock_drift_ns [expr {max([dict get $up12 relock_ns], [dict get $down12 relock_ns])}]
+        bench::figure relock_drift_ns [expr {max([dict get $ramp_up_n12 relock_ns],
+                                                 [dict get $ramp_down_n12 relock_ns])}]
     } else {
         puts "note: $drift_failures changes after a ramp did not hold lock; relock_drift_ns is not printed"
     }
     bench::figure relock_drift_failures $drift_failures
-    bench::figure slips_n12 [expr {max([dict get $up12 slips], [dict get $down12 slips])}]
-    bench::figure slips_n24 [expr {max([dict get $up24 slips], [dict get $down24 slips])}]
+    bench::figure slips_n12 [expr {max([dict get $ramp_up_n12 slips], [dict get $ramp_down_n12 slips])}]
+    bench::figure slips_n24 [expr {max([dict get $ramp_up_n24 slips], [dict get $ramp_down_n24 slips])}]
     bench::figure headroom_steps $headroom
-    bench::figure table_residual_mhz [expr {max([dict get $up12 residual_mhz], [dict get $down12 residual_mhz])}]
-    set cpu [expr {[bench::cpu_children] - $cpu_start}]
-    bench::figure cpu_s $cpu
+    bench::figure table_residual_mhz [expr {max([dict get $ramp_up_n12 residual_mhz],
+                                                [dict get $ramp_down_n12 residual_mhz])}]
+    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
 
-proc model::main {mode} {
+proc model::main {arguments} {
+    set mode [lindex $arguments 0]
     switch -- $mode {
         model   { main_model }
         agree   { error "the agree mode is not built" }
+        run {
+            lassign $arguments mode name file
+            set handle [open $file r]
+            set runs [read $handle]
+            close $handle
+            dict for {key value} [dict get $runs settings] {
+                variable $key $value
+            }
+            puts "model_run: [one_run [ringfit::check [dict get $runs params]] $name]"
+        }
         default { error "mode must be model or agree, not '$mode'" }
     }
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    set mode [expr {[llength $argv] ? [lindex $argv 0] : "model"}]
-    if {[catch {model::main $mode} message]} {
+    set arguments [expr {[llength $argv] ? $argv : "model"}]
+    if {[catch {model::main $arguments} message]} {
         puts stderr "model: $message"
         exit 1
     }
