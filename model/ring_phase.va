@@ -5,26 +5,17 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Phases are node voltages in ring cycles and codes arrive as DAC levels of
-// 0 to vdd. Every integrator and hold carries the tiny charge scale kq, so
-// ngspice's step control never rejects a step on them, because a rejected
-// step after the logic has run stops d_cosim (time reversal). Their rates
-// are piecewise constant between the reference's breakpoints, so the steps
-// need no control there. The code lag runs on the deviation from the
-// target, and its step is bound to half the lag while the deviation exceeds
-// glide (in fine steps, a coarse step counted as 112).
+// Phases are node voltages in ring cycles, codes arrive as DAC levels.
+// Integrators and holds carry the tiny charge scale kq so that the step
+// control never rejects a point on them, because a rejected point after the
+// logic has run stops d_cosim. Their rates are constant between the
+// reference's breakpoints, so they need no step control. The code lag runs
+// on the deviation from the target and bounds its own step while it glides.
 //
-// The reference input only carries breakpoints: a triangle whose corners
-// are the reference edges, one a half cycle, because ramp pairs restart the
-// step at a tenth of their width. ref_delay (first rising edge) and fref
-// must match it. The reference level is read from time, so the clock
-// output, the period split, the sample and the pull all switch on the
-// edge's time point. A step that ends on a rising edge belongs to the low
-// half before it, so hold takes the ring phase exactly at the edge.
-// On the next time point q1 takes the pull at that phase as one jump, which
-// makes the pull of one edge exactly dtheta(phase) whatever the step.
-// q2 and hold2 are the second halves of the two holds and change only in the
-// low and high half respectively.
+// The reference input only carries breakpoints, one on each edge, and
+// ref_delay and fref must match it. A step that ends on a rising edge
+// belongs to the low half before it, so hold takes the phase exactly on the
+// edge, and on the next point q1 takes the pull at that phase as one jump.
 
 module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                   b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off,
@@ -39,6 +30,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     electrical b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off;
     electrical th, q1, q2, hold, hold2, dc, df;
     electrical clk, div_i, fd_i, fd_q, stage0, stage2;
+    electrical on_edge;
 
     // ==========================================================================
     // Parameters
@@ -73,9 +65,9 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real fref         = 250e6 from (0:inf);
     parameter real vdd          = 0.7 from (0:inf);
 
-    // integrator scales and the track time of the holds
-    parameter real kq      = 1e-18 from (0:inf);
-    parameter real glide   = 0.05 from (0:inf);
+    // charge scale, glide threshold (fine steps), hold time, edge tolerance
+    parameter real kq       = 1e-18 from (0:inf);
+    parameter real glide    = 0.05 from (0:inf);
     parameter real tau_hold = 1e-18 from (0:inf);
     parameter real eps_half = 1e-6 from (0:0.1);
     parameter real gout    = 1e-3 from (0:inf);
@@ -136,18 +128,18 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         v = (fine + V(df)) / 189.0;
 
         // free-running frequency, ln f piecewise linear in temperature
-            if (band == 0) period_cold = period(u, v, freq_b0_cold_ll, freq_b0_cold_lh, freq_b0_cold_mid, freq_b0_cold_hl, freq_b0_cold_hh);
-            else if (band == 1) period_cold = period(u, v, freq_b1_cold_ll, freq_b1_cold_lh, freq_b1_cold_mid, freq_b1_cold_hl, freq_b1_cold_hh);
-            else if (band == 2) period_cold = period(u, v, freq_b2_cold_ll, freq_b2_cold_lh, freq_b2_cold_mid, freq_b2_cold_hl, freq_b2_cold_hh);
-            else period_cold = period(u, v, freq_b3_cold_ll, freq_b3_cold_lh, freq_b3_cold_mid, freq_b3_cold_hl, freq_b3_cold_hh);
-            if (band == 0) period_warm = period(u, v, freq_b0_warm_ll, freq_b0_warm_lh, freq_b0_warm_mid, freq_b0_warm_hl, freq_b0_warm_hh);
-            else if (band == 1) period_warm = period(u, v, freq_b1_warm_ll, freq_b1_warm_lh, freq_b1_warm_mid, freq_b1_warm_hl, freq_b1_warm_hh);
-            else if (band == 2) period_warm = period(u, v, freq_b2_warm_ll, freq_b2_warm_lh, freq_b2_warm_mid, freq_b2_warm_hl, freq_b2_warm_hh);
-            else period_warm = period(u, v, freq_b3_warm_ll, freq_b3_warm_lh, freq_b3_warm_mid, freq_b3_warm_hl, freq_b3_warm_hh);
-            if (band == 0) period_hot = period(u, v, freq_b0_hot_ll, freq_b0_hot_lh, freq_b0_hot_mid, freq_b0_hot_hl, freq_b0_hot_hh);
-            else if (band == 1) period_hot = period(u, v, freq_b1_hot_ll, freq_b1_hot_lh, freq_b1_hot_mid, freq_b1_hot_hl, freq_b1_hot_hh);
-            else if (band == 2) period_hot = period(u, v, freq_b2_hot_ll, freq_b2_hot_lh, freq_b2_hot_mid, freq_b2_hot_hl, freq_b2_hot_hh);
-            else period_hot = period(u, v, freq_b3_hot_ll, freq_b3_hot_lh, freq_b3_hot_mid, freq_b3_hot_hl, freq_b3_hot_hh);
+        if (band == 0) period_cold = period(u, v, freq_b0_cold_ll, freq_b0_cold_lh, freq_b0_cold_mid, freq_b0_cold_hl, freq_b0_cold_hh);
+        else if (band == 1) period_cold = period(u, v, freq_b1_cold_ll, freq_b1_cold_lh, freq_b1_cold_mid, freq_b1_cold_hl, freq_b1_cold_hh);
+        else if (band == 2) period_cold = period(u, v, freq_b2_cold_ll, freq_b2_cold_lh, freq_b2_cold_mid, freq_b2_cold_hl, freq_b2_cold_hh);
+        else period_cold = period(u, v, freq_b3_cold_ll, freq_b3_cold_lh, freq_b3_cold_mid, freq_b3_cold_hl, freq_b3_cold_hh);
+        if (band == 0) period_warm = period(u, v, freq_b0_warm_ll, freq_b0_warm_lh, freq_b0_warm_mid, freq_b0_warm_hl, freq_b0_warm_hh);
+        else if (band == 1) period_warm = period(u, v, freq_b1_warm_ll, freq_b1_warm_lh, freq_b1_warm_mid, freq_b1_warm_hl, freq_b1_warm_hh);
+        else if (band == 2) period_warm = period(u, v, freq_b2_warm_ll, freq_b2_warm_lh, freq_b2_warm_mid, freq_b2_warm_hl, freq_b2_warm_hh);
+        else period_warm = period(u, v, freq_b3_warm_ll, freq_b3_warm_lh, freq_b3_warm_mid, freq_b3_warm_hl, freq_b3_warm_hh);
+        if (band == 0) period_hot = period(u, v, freq_b0_hot_ll, freq_b0_hot_lh, freq_b0_hot_mid, freq_b0_hot_hl, freq_b0_hot_hh);
+        else if (band == 1) period_hot = period(u, v, freq_b1_hot_ll, freq_b1_hot_lh, freq_b1_hot_mid, freq_b1_hot_hl, freq_b1_hot_hh);
+        else if (band == 2) period_hot = period(u, v, freq_b2_hot_ll, freq_b2_hot_lh, freq_b2_hot_mid, freq_b2_hot_hl, freq_b2_hot_hh);
+        else period_hot = period(u, v, freq_b3_hot_ll, freq_b3_hot_lh, freq_b3_hot_mid, freq_b3_hot_hl, freq_b3_hot_hh);
         if (V(temp) <= temp_warm)
             lnf = -ln(period_cold) + (V(temp) - temp_cold) / (temp_warm - temp_cold)
                   * (ln(period_cold) - ln(period_warm));
@@ -186,12 +178,16 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                                           / tau_hold);
         I(hold2) <+ kq * (ddt(V(hold2)) + high * (V(hold2) - V(hold)) / tau_hold);
 
+        // the phase on the edge's own time point, so that the sampled
+        // divider levels reach the logic before the clock they belong to
+        I(on_edge) <+ kq * (ddt(V(on_edge)) + (clock > high) * (V(on_edge) - ring) / tau_hold);
+
         // clock, divider and samplers
         divided = ring / (2 * modulus);
         phase   = divided - floor(divided);
         I(clk)   <+ gout * (V(clk) - clock * vdd);
         I(div_i) <+ gout * (V(div_i) - ((phase < 0.5) ? vdd : 0));
-        divided = V(hold2) / (2 * modulus);
+        divided = V(on_edge) / (2 * modulus);
         phase   = divided - floor(divided);
         I(fd_i)  <+ gout * (V(fd_i) - ((phase < 0.5) ? vdd : 0));
         I(fd_q)  <+ gout * (V(fd_q) - ((phase >= 0.25 && phase < 0.75) ? vdd : 0));

@@ -9,13 +9,13 @@ namespace eval model_deck {
     variable vdd       0.7
     variable ref_delay 2e-9
 
-    # Every bridge and gate delay is set here. The clock leaves the ring
-    # model 20 ps after the edge on which it samples and pulls, and the codes
-    # reach the ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps after
-    # the pull, as the bank register beside the pulse generator does. div_i
-    # is seen 10 ps after a crossing, before a clock edge it preceded. The
-    # sampled detector levels follow the clock by 100 ps, as the
-    # sense-amplifier decisions do.
+    # Every bridge delay is set here. The clock leaves the ring model 20 ps
+    # after the edge on which it samples and pulls, and the codes reach the
+    # ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps after the pull,
+    # as the bank register beside the pulse generator does. div_i and the
+    # divider levels sampled on the edge reach the logic after 10 ps, before
+    # the clock edge they belong to. The sampler levels follow the clock by
+    # 100 ps, as the sense-amplifier decisions do.
     variable timing {
         clk_delay    20p
         div_delay    10p
@@ -182,7 +182,8 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref 
 * ==============================================================================
 Aclk     [clk]    [d_clk]    adc_clk
 Adiv     [div_i]  [d_div_i]  adc_div
-Adet     [fd_i fd_q stage0 stage2] [d_fd_i d_fd_q d_stage0 d_stage2] adc_det
+Afd      [fd_i fd_q] [d_fd_i d_fd_q] adc_div
+Adet     [stage0 stage2] [d_stage0 d_stage2] adc_det
 Actl     [rst pm_req r2 r1 r0 top] [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] adc_ctl
 .model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s

@@ -4,12 +4,12 @@
 
 `timescale 1ps / 1ps
 
-// The Icarus shim of d_cosim passes each port as one 32-bit word, so the top
-// keeps one input and one output vector, the first node of the instance as
-// the MSB. The ring model delivers the detector inputs already sampled at
-// the rising reference edge (fd_i, fd_q, stage0, stage2), and they arrive
-// after that edge, so the rotational detector takes them one edge later than
-// the circuit's does. Only div_i runs free, for the cycle counter.
+// d_cosim passes each port as one 32-bit word, so the top keeps one input
+// and one output vector, the first node of the instance as the MSB. The
+// ring model delivers the divider levels for the rotational detector
+// (fd_i, fd_q) already sampled on the rising reference edge and ahead of
+// that clock edge, and the sampler levels (stage0, stage2) after it, as the
+// sense amplifiers decide. Only div_i runs free, for the cycle counter.
 module model_logic (
     input  logic [11:0] pins_in,
     output logic [25:0] pins_out

@@ -175,7 +175,7 @@ STATUS reads mode 1 from the first cycle after reset, because calibration starts
 
 ## 9 Phase-domain model
 
-The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim. The ring integrates its free-running frequency in ring cycles, and everything the logic sees is derived from that phase: div_i from the phase over 2M, and the detector levels (fd_i, fd_q, stage 0 and stage 2) from the phase held on each rising reference edge. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F, holds the rotational detector and the output switch as the logic sees them, and runs as a Verilator library, because Icarus through d_cosim costs three times as much per cycle.
+The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim. The ring integrates its free-running frequency in ring cycles, and everything the logic sees is derived from that phase: div_i from the phase over 2M, and the detector levels (fd_i, fd_q, stage 0 and stage 2) from the phase held on each rising reference edge, fd_i and fd_q on the edge's own time point so that they reach the logic ahead of its clock. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F, holds the rotational detector and the output switch as the logic sees them, and runs as a Verilator library, because Icarus through d_cosim costs three times as much per cycle.
 
 The free-running frequency is 1/f bilinear over the four code corners with a bow along C through the middle code, per band, at -20, 45 and 110 °C, and ln f is piecewise linear in temperature, which arrives as a node voltage so that a ramp can run. The codes reach it through a first-order lag. The period split by the reference level enters as a rate higher in the first half of the reference cycle than in the second. The pull acts once per reference cycle: the phase is held exactly on the rising edge, and on the next time point the ring's phase jumps by dtheta at that phase when inj_en is high. dtheta has a slope at lock and a peak fitted separately, and it repeats every half ring cycle, so the ring locks on either crossing of stage 0.
 
@@ -198,11 +198,10 @@ The deck's reference source carries only breakpoints, one on each edge, and the 
 |------|-------|--------|
 | clock to the logic | 20 ps | the logic's edge follows the pull of the same edge |
 | logic to the DACs | 1 ps, 10 ps ramp | codes reach the ring 26 ps after the pull, as the bank register beside the pulse generator |
-| div_i | 10 ps | a crossing before a clock edge reaches the logic before that edge |
-| detector levels | 100 ps | the samplers' decisions after bb_clk |
+| div_i, and fd_i and fd_q sampled on the edge | 10 ps | a crossing before a clock edge, and the levels on it, reach the logic before that edge |
+| sampler levels (stage 0, stage 2) | 100 ps | the samplers' decisions after bb_clk |
 | controls (reset, requests, search direction) | 1 ps | |
 
-Because the detector levels arrive after the edge they were sampled on, the model's rotational detector takes them one edge later than the circuit's does.
 
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
