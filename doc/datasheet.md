@@ -216,7 +216,7 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. No other corner has been run, since the typed figures do not change with the corner.
+The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, three runs with the same figures), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. No other corner has been run, since the typed figures do not change with the corner.
 
 | Figure | Wanted | tt |
 |--------|--------|----|
@@ -227,6 +227,6 @@ The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-
 | slips_n24, larger of both ramp directions | 0 | 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 824 |
 | table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2 (-20 to 110 °C), 5.9 (110 to -20 °C) |
-| CPU per corner (s) | about 240 | 707 |
+| CPU per corner (s) | about 240 | 707 to 793 (three runs on a loaded machine), 400 s of wall time with the runs in pairs |
 
-The two changes that did not hold are described in the note on the relock crawl. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is about 0.5 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains.
+The two changes that did not hold are described in the note on the relock crawl. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is about 0.5 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains.
