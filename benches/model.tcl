@@ -187,7 +187,8 @@ proc model::start_run {params name temp top start phase_list} {
         incr errors
     }
     lassign [relocks $result $plan $name] worst failures
-    return [dict create cal_errors $errors relock_ns $worst relock_failures $failures]
+    return [dict create cal_errors $errors relock_ns $worst relock_failures $failures \
+        cycles [dict get $scenario cycles]]
 }
 
 # calibrate at one end of the range, ramp to the other in 1 ms at ratio
@@ -227,7 +228,7 @@ proc model::ramp_run {params name from to start with_changes} {
     puts "note: $name: [dict get $counted slips] slips, [dict get $counted moves] lock-point moves,\
           locked low on $drops cycles over the ramp"
 
-    set outcome [dict create slips [dict get $counted slips] \
+    set outcome [dict create cycles [dict get $scenario cycles] slips [dict get $counted slips] \
         band_entry [lindex [lindex [dict get $result tables] 0] 1 $start]]
     if {$with_changes} {
         set table [lindex [dict get $result tables] 1]
@@ -391,7 +392,14 @@ proc model::main_model {} {
     bench::figure headroom_steps $headroom
     bench::figure table_residual_mhz [expr {max([dict get $ramp_up_n12 residual_mhz],
                                                 [dict get $ramp_down_n12 residual_mhz])}]
-    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
+    set cycles 0
+    dict for {name result} $runs {
+        incr cycles [dict get $result cycles]
+    }
+    set cpu [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure reference_cycles $cycles
+    bench::figure cpu_us_per_cycle [expr {$cpu / $cycles * 1e6}]
+    bench::figure cpu_s $cpu
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
 

@@ -1,6 +1,6 @@
 # Cost of the phase-domain deck per reference cycle
 
-The model bench simulates about 1.14 million reference cycles per corner (four 1 ms ramps, two calibrations and 672 ratio changes), so its cost is set by the time points per cycle and the cost of a point. Table 1 lists the decks tried, each at tt with the typed first-ring figures.
+The model bench simulates 1.17 million reference cycles per corner (four 1 ms ramps, six calibrations and 1,008 ratio changes), so its cost is set by the time points per cycle and the cost of a point. Table 1 lists the decks tried, each at tt with the typed first-ring figures.
 
 | Deck | Points per cycle | CPU per cycle |
 |------|------------------|---------------|
@@ -14,4 +14,4 @@ After every breakpoint ngspice restarts the step at a tenth of the smaller of th
 
 A reference source with a corner on the rising edges only cut the points to 5.0 a cycle and the CPU by 30% (3,000 cycles of calibration, 1.79 against 2.54 s), but it is not used. Without a time point on the falling edge, a div_i crossing up to one step before that edge reaches the logic after it, so the falling capture of the cycle count would no longer see the order of the circuit, and the period split would switch inside a step.
 
-The logic costs more than the ring. Icarus through d_cosim took 0.8 ms a cycle, Verilator 0.3 ms, so the logic runs as a Verilator library built by vlnggen. At 0.52 ms a cycle the bench needs about 10 CPU minutes a corner, against about 4 in architecture Table 4 (7 minutes including about 3 for the block fits). The ramps alone are 1,000,000 cycles, 8.5 CPU minutes.
+The logic costs more than the ring. Icarus through d_cosim took 0.8 ms a cycle, Verilator 0.3 ms, so the logic runs as a Verilator library built by vlnggen. The whole bench at tt (1.17 million cycles) took 707 to 793 CPU s in three runs, 0.60 to 0.68 ms a cycle on a machine loaded with other runs, against about 240 s in architecture Table 4 (7 minutes including about 3 for the block fits). The four ramps alone are 1,000,000 cycles. The bench prints its cycles and CPU per cycle beside its figures.
