@@ -29,9 +29,9 @@ build/kit/asap7_cells.sp: scripts/kitcells.tcl Makefile
 rtl:
 	$(TCLSH) scripts/build_rtl.tcl
 
-model: build/model/ring_phase.osdi
+model: build/model/ring_phase.osdi build/model/model_logic.so
 
-build/model/ring_phase.osdi: model/ring_phase.va scripts/build_model.tcl benches/model/model_logic.sv benches/logic/out_buf_model.sv $(wildcard rtl/*.sv)
+build/model/ring_phase.osdi build/model/model_logic.so &: model/ring_phase.va scripts/build_model.tcl benches/model/model_logic.sv benches/logic/out_buf_model.sv $(wildcard rtl/*.sv)
 	$(TCLSH) scripts/build_model.tcl
 
 # ==============================================================================
