@@ -202,7 +202,6 @@ The deck's reference source carries only breakpoints, one on each edge, and the 
 | sampler levels (stage 0, stage 2) | 100 ps | the samplers' decisions after bb_clk |
 | controls (reset, requests, search direction) | 1 ps | |
 
-
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
 The table lists the bench's runs. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/8 ring cycle while injection is off, so each pair meets eight arrival phases across a ring cycle.
@@ -229,4 +228,4 @@ The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-
 | table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2 (-20 to 110 °C), 5.9 (110 to -20 °C) |
 | CPU per corner (s) | about 240 | 707 to 793 (three runs on a loaded machine), 400 s of wall time with the runs in pairs |
 
-The two changes that did not hold are described in the note on the relock crawl. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is about 0.5 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains.
+The two changes that did not hold are described in the note on the relock crawl. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.6 to 0.7 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains. The two start runs repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
