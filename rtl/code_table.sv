@@ -49,31 +49,29 @@ module code_table (
     // ==========================================================================
     // ln of the frequency ratio from -20 to 110 C, x 4096, per process class
     // and band, at x = 112 C + F = 0, 1024, ..., 5120, the last segment
-    // running on to 5229. They follow from the first ring's frequencies
-    // (schematic) at x = 0, 2671 and 5229 with 1/f linear in x between them,
-    // because ln k itself is not linear in x and three points alone leave up
-    // to 2.4% between them. The typical class was measured over the codes in
-    // band 2 only, so its other bands carry band 2's curve moved by their own
-    // ratio at C = 5, F = 111, band 0 taking band 1's. Only ratios of these
-    // are used, so an entry moves by its own share of the temperature change
-    // that the active entry saw.
+    // running on to 5229. They follow from the model bench's block fits
+    // (schematic, five codes a band at each corner's process and supply)
+    // with 1/f linear in x between the codes, because ln k itself is not
+    // linear in x. The rows are printed by scripts/ring_tables.tcl. Only
+    // ratios of these are used, so an entry moves by its own share of the
+    // temperature change that the active entry saw.
 
     function automatic logic [9:0] ln_point(input logic [1:0] set, input logic [1:0] band,
                                             input logic [2:0] point);
         logic [59:0] row;
         case ({set, band})
-            4'h0:     row = {10'd708, 10'd810, 10'd881, 10'd932, 10'd972, 10'd1003};
-            4'h1:     row = {10'd726, 10'd826, 10'd893, 10'd941, 10'd977, 10'd1005};
-            4'h2:     row = {10'd720, 10'd803, 10'd858, 10'd896, 10'd923, 10'd944};
-            4'h3:     row = {10'd687, 10'd736, 10'd767, 10'd789, 10'd804, 10'd815};
-            4'h4:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
-            4'h5:     row = {10'd752, 10'd822, 10'd864, 10'd892, 10'd911, 10'd926};
-            4'h6:     row = {10'd738, 10'd808, 10'd850, 10'd878, 10'd897, 10'd912};
-            4'h7:     row = {10'd683, 10'd754, 10'd796, 10'd824, 10'd843, 10'd857};
-            4'h8:     row = {10'd698, 10'd796, 10'd853, 10'd890, 10'd916, 10'd935};
-            4'h9:     row = {10'd728, 10'd815, 10'd862, 10'd892, 10'd912, 10'd926};
-            4'ha:     row = {10'd739, 10'd794, 10'd823, 10'd841, 10'd851, 10'd859};
-            default:  row = {10'd724, 10'd733, 10'd737, 10'd739, 10'd739, 10'd740};
+            4'h0:     row = {10'd711, 10'd812, 10'd882, 10'd933, 10'd973, 10'd1004};
+            4'h1:     row = {10'd728, 10'd828, 10'd894, 10'd941, 10'd977, 10'd1005};
+            4'h2:     row = {10'd722, 10'd805, 10'd858, 10'd896, 10'd924, 10'd945};
+            4'h3:     row = {10'd686, 10'd736, 10'd767, 10'd789, 10'd804, 10'd816};
+            4'h4:     row = {10'd715, 10'd814, 10'd878, 10'd923, 10'd956, 10'd982};
+            4'h5:     row = {10'd739, 10'd833, 10'd890, 10'd929, 10'd957, 10'd978};
+            4'h6:     row = {10'd741, 10'd810, 10'd852, 10'd879, 10'd898, 10'd912};
+            4'h7:     row = {10'd715, 10'd744, 10'd761, 10'd772, 10'd779, 10'd785};
+            4'h8:     row = {10'd707, 10'd801, 10'd856, 10'd893, 10'd919, 10'd938};
+            4'h9:     row = {10'd736, 10'd818, 10'd865, 10'd894, 10'd913, 10'd927};
+            4'ha:     row = {10'd744, 10'd796, 10'd825, 10'd842, 10'd853, 10'd860};
+            default:  row = {10'd725, 10'd733, 10'd738, 10'd740, 10'd740, 10'd741};
         endcase
         return 10'(row >> (10 * (5 - point)));
     endfunction

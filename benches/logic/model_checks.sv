@@ -101,27 +101,27 @@ module model_checks;
         check(ghz > 2.137 * 0.998 && ghz < 2.137 * 1.002,
               $sformatf("ff band 3 110 C at C 45 F 189 gave %0.4f GHz, not 2.137", ghz));
 
-        fit = TT; temp = 25.0; bias = 2'd2; set_codes(0, 0);
+        fit = TT; temp = 45.0; bias = 2'd2; set_codes(0, 0);
         measure_ghz(20, ghz);
-        check(ghz > 7.336 * 0.998 && ghz < 7.336 * 1.002,
-              $sformatf("tt band 2 25 C at C 0 F 0 gave %0.4f GHz, not 7.336", ghz));
+        check(ghz > 7.122 * 0.998 && ghz < 7.122 * 1.002,
+              $sformatf("tt band 2 45 C at C 0 F 0 gave %0.4f GHz, not 7.122", ghz));
 
         temp = -20.0; bias = 2'd1; set_codes(5, 111);
         measure_ghz(20, ghz);
-        check(ghz > 7.424 * 0.998 && ghz < 7.424 * 1.002,
-              $sformatf("tt band 1 -20 C at C 5 F 111 gave %0.4f GHz, not 7.424", ghz));
+        check(ghz > 7.426 * 0.998 && ghz < 7.426 * 1.002,
+              $sformatf("tt band 1 -20 C at C 5 F 111 gave %0.4f GHz, not 7.426", ghz));
 
         temp = 110.0; bias = 2'd2; set_codes(23, 95);
         measure_ghz(20, ghz);
-        check(ghz > 3.442 * 0.998 && ghz < 3.442 * 1.002,
-              $sformatf("tt band 2 110 C at C 23 F 95 gave %0.4f GHz, not 3.442", ghz));
+        check(ghz > 3.441 * 0.998 && ghz < 3.441 * 1.002,
+              $sformatf("tt band 2 110 C at C 23 F 95 gave %0.4f GHz, not 3.441", ghz));
 
         // halfway in temperature, ln f halfway
-        fit = SS; temp = 45.0; bias = 2'd0; set_codes(0, 0);
+        fit = SS; temp = 77.5; bias = 2'd0; set_codes(0, 0);
         measure_ghz(20, ghz);
-        check(ghz > $sqrt(7.504 * 6.313) * 0.998 && ghz < $sqrt(7.504 * 6.313) * 1.002,
-              $sformatf("ss band 0 45 C at C 0 F 0 gave %0.4f GHz, not %0.4f", ghz,
-                        $sqrt(7.504 * 6.313)));
+        check(ghz > $sqrt(6.780 * 6.303) * 0.998 && ghz < $sqrt(6.780 * 6.303) * 1.002,
+              $sformatf("ss band 0 77.5 C at C 0 F 0 gave %0.4f GHz, not %0.4f", ghz,
+                        $sqrt(6.780 * 6.303)));
 
         // sums of the three stages' codes: one fine step on stage 2 alone
         fit = TT; temp = 25.0; bias = 2'd2; set_codes(23, 95);
@@ -389,8 +389,8 @@ module model_checks;
         scale = 0.5;
         bias = 2'd0; set_codes(0, 0);
         measure_ghz(10, ghz);
-        check(ghz > 0.5 * 7.336 * 1.152 * 6.852 / 6.000 * 0.99
-              && ghz < 0.5 * 7.336 * 1.152 * 6.852 / 6.000 * 1.01,
+        check(ghz > 0.5 * f_free(TT, 0, 0.0, 25.0) * 0.99
+              && ghz < 0.5 * f_free(TT, 0, 0.0, 25.0) * 1.01,
               $sformatf("band shift 0.5 gave %0.3f GHz at the fastest code", ghz));
         close_case();
     endtask
