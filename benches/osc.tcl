@@ -38,7 +38,7 @@ namespace eval osc {
     variable slack           1.05
     variable coarse_weight   112
     variable edge            30e-12
-    variable jobs            3
+    variable jobs            2
     variable fixed_step      {}
 
     # Run folder under $SIGNOFF_DIR, and a temperature for the next decks
@@ -346,7 +346,7 @@ namespace eval osc {
     # single fine steps, codes from the fitted code
     variable step_codes     {-2 -1 0 1 2 3}
     variable step_skip      3
-    variable step_cycles    10
+    variable step_cycles    6
     variable step_tolerance 1e-4
 
     # Settling, one transient from the first codes to the second and back.
@@ -467,19 +467,20 @@ proc osc::spawn {jobs} {
 # ------------------------------------------------------------------------------
 # Single fine steps
 # ------------------------------------------------------------------------------
-# One transient per target walks CODES in order at one fixed step. Each code
-# is held for step_skip cycles and then timed over step_cycles, an even
-# count, so the divider's unequal cycles cancel.
+# One transient per target walks CODES in order at one fixed step and writes
+# the three stage outputs. Each code is held for step_skip cycles and then
+# timed over step_cycles, an even count, so the divider's unequal cycles
+# cancel. Every code is timed on the rising and falling crossings of all
+# three stages over the same cycles. Six cycles so timed read a code as
+# repeatably as ten on the rising crossings of p0 - n0 alone (oscillator
+# bench cost note).
 
-proc osc::step_deck {band coarse codes guess scale} {
-    variable check_steps
-    variable check_max_step
+# {points starts skips stop} of a walk through CODES
+proc osc::step_layout {band coarse codes guess} {
     variable start_skip
     variable slack
-    variable edge
     variable step_skip
     variable step_cycles
-
     set points {}
     set starts {}
     set skips {}
@@ -491,6 +492,13 @@ proc osc::step_deck {band coarse codes guess scale} {
         lappend skips $skip
         set time [expr {$time + ($skip + $step_cycles + 1.5) * $guess * $slack}]
     }
+    list $points $starts $skips $time
+}
+
+proc osc::step_deck {band coarse codes guess scale} {
+    variable check_steps
+    variable check_max_step
+    lassign [osc::step_layout $band $coarse $codes $guess] points starts skips stop
     set step [expr {min($guess / $check_steps, $check_max_step) * $scale}]
 
     set drive $osc::drive
@@ -500,44 +508,104 @@ proc osc::step_deck {band coarse codes guess scale} {
     set osc::drive $drive
 
     append text "\n.control\n"
-    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $time $step]
-    # Spans rather than edge times, because meas prints six digits and an
-    # edge time near 10 ns would carry 10 fs, a tenth of a fine step.
-    append text "let ring = v(p0) - v(n0)\n"
-    set half [expr {$step_cycles / 2}]
-    set index 0
-    foreach start $starts skip $skips {
-        set delay [format %.5g [expr {$start + ($index == 0 ? 0 : $edge)}]]
-        set middle [expr {$skip + $half}]
-        set last [expr {$skip + $step_cycles}]
-        append text "meas tran first$index trig ring val=0 rise=$skip td=$delay\
-            targ ring val=0 rise=$middle td=$delay\n"
-        append text "meas tran second$index trig ring val=0 rise=$middle td=$delay\
-            targ ring val=0 rise=$last td=$delay\n"
-        incr index
-    }
+    append text "save p0 n0 p1 n1 p2 n2\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
+    append text "wrdata steps.txt v(p0) v(n0) v(p1) v(n1) v(p2) v(n2)\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# frequencies of a step run, one per code
-proc osc::step_freqs {log starts_count} {
-    variable step_cycles
-    variable step_tolerance
-    set freqs {}
-    for {set k 0} {$k < $starts_count} {incr k} {
-        set first [bench::meas $log first$k]
-        set second [bench::meas $log second$k]
-        if {$first <= 0 || $second <= 0} {
-            error "osc: code $k of a fine-step run has a span of no length"
-        }
-        if {abs($first - $second) > $step_tolerance * ($first + $second) / 2} {
-            error [format "osc: code %d of a fine-step run has not settled (halves %.6g and %.6g ps)" \
-                $k [expr {$first * 1e12}] [expr {$second * 1e12}]]
-        }
-        lappend freqs [expr {$step_cycles / ($first + $second)}]
+# Crossing lists of a walk's written stage outputs: rising and falling
+# crossings of p - n for each stage, rising p0 - n0 first.
+proc osc::stage_crossings {path stop} {
+    set columns [bench::wrdata $path]
+    if {[llength $columns] != 12} {
+        error "osc: $path has [llength $columns] columns, not 12"
     }
-    return $freqs
+    set times [lindex $columns 0]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "osc: the walk stopped at [lindex $times end] s, before $stop s"
+    }
+    set lists {}
+    foreach {p n} {1 3 5 7 9 11} {
+        set difference [lmap a [lindex $columns $p] b [lindex $columns $n] {expr {$a - $b}}]
+        lappend lists [bench::crossings $times $difference 0.0 rise] \
+            [bench::crossings $times $difference 0.0 fall]
+    }
+    return $lists
+}
+
+# Frequency of one held code from crossing LISTS, the first of which holds
+# the rising crossings of p0 - n0. Timing starts at the SKIP-th of those
+# after FROM, as ngspice's rise=SKIP td=FROM, and every list is timed over
+# CYCLES cycles from its first crossing at or after that start, all before
+# TO. The divider's unequal cycles would split an odd half, so the first
+# and the last CYCLES - 2 cycles are compared instead, and they must agree
+# within step_tolerance.
+proc osc::span_freq {lists from to skip cycles} {
+    variable step_tolerance
+    if {![string is integer -strict $cycles] || $cycles < 4 || $cycles % 2} {
+        error "osc: a code must be timed over an even number of cycles from 4, not '$cycles'"
+    }
+    if {![string is integer -strict $skip] || $skip < 1} {
+        error "osc: the skip before a timed code must be a whole count of 1 or more, not '$skip'"
+    }
+    if {[catch {llength $lists} count] || $count < 1} {
+        error "osc: no crossing lists to time a code on"
+    }
+    set checked {}
+    foreach list $lists {
+        set last -Inf
+        foreach edge $list {
+            if {![string is double -strict $edge] || $edge != $edge || abs($edge) == Inf} {
+                error "osc: ring crossing '$edge' is not a time"
+            }
+            if {$edge <= $last} {
+                error "osc: ring crossing at $edge s does not follow $last s"
+            }
+            set last $edge
+        }
+        lappend checked $list
+    }
+
+    set after {}
+    foreach edge [lindex $checked 0] {
+        if {$edge > $from} { lappend after $edge }
+    }
+    if {[llength $after] < $skip} {
+        error [format "osc: %d rising crossings after %.4g ns, fewer than the %d to skip" \
+            [llength $after] [expr {$from * 1e9}] $skip]
+    }
+    set start [lindex $after $skip-1]
+
+    set span 0.0
+    set first 0.0
+    set last 0.0
+    foreach list $checked {
+        set index 0
+        while {$index < [llength $list] && [lindex $list $index] < $start} {
+            incr index
+        }
+        set end [lindex $list $index+$cycles]
+        if {$end eq "" || $end > $to} {
+            error [format "osc: the code from %.4g ns ends before %d cycles are timed" \
+                [expr {$from * 1e9}] $cycles]
+        }
+        set begin [lindex $list $index]
+        set span [expr {$span + $end - $begin}]
+        set first [expr {$first + [lindex $list [expr {$index + $cycles - 2}]] - $begin}]
+        set last [expr {$last + $end - [lindex $list $index+2]}]
+    }
+    if {$first <= 0 || $last <= 0} {
+        error "osc: a timed code has a span of no length"
+    }
+    if {abs($first - $last) > $step_tolerance * ($first + $last) / 2} {
+        set count [llength $checked]
+        error [format "osc: the code from %.4g ns has not settled (first and last %d cycles %.6g and %.6g ps)" \
+            [expr {$from * 1e9}] [expr {$cycles - 2}] [expr {$first * 1e12 / $count}] \
+            [expr {$last * 1e12 / $count}]]
+    }
+    expr {$cycles * [llength $checked] / $span}
 }
 
 # Steps between consecutive codes over their mean, {least largest mean}.
@@ -665,12 +733,13 @@ proc osc::drive_checks {codes targets} {
             lappend list $code
         }
         dict set walks $label $list
+        file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
         lappend jobs steps_$label [list osc::step_deck $band $coarse $list [expr {1.0 / $target}]]
     }
     if {![dict size $walks]} {
         error "osc: no target to walk fine steps at"
     }
-    set logs [osc::spawn $jobs]
+    osc::spawn $jobs
     set figures [dict create]
     set least 1e99
     set largest -1e99
@@ -678,7 +747,17 @@ proc osc::drive_checks {codes targets} {
     set freqs_at [dict create]
     foreach {label target} $targets {
         if {![dict exists $walks $label]} continue
-        set freqs [osc::step_freqs [dict get $logs steps_$label] [llength [dict get $walks $label]]]
+        lassign [dict get $codes $label] band coarse
+        lassign [osc::step_layout $band $coarse [dict get $walks $label] [expr {1.0 / $target}]] \
+            - starts skips stop
+        set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
+        set lists [osc::stage_crossings $path $stop]
+        set bounds [concat $starts [list $stop]]
+        set freqs {}
+        foreach start $starts skip $skips to [lrange $bounds 1 end] {
+            set from [expr {$start + ($start == 0 ? 0 : $osc::edge)}]
+            lappend freqs [osc::span_freq $lists $from $to $skip $osc::step_cycles]
+        }
         lassign [osc::step_spread $freqs] low high mean
         set least [expr {min($least, $low)}]
         set largest [expr {max($largest, $high)}]

@@ -74,34 +74,141 @@ test steps-2.4 {no frequencies fail} -body {
 # ==============================================================================
 # Timed codes
 # ==============================================================================
-# A log with the two spans of each code, as ngspice prints them.
+# Crossing lists of a ring at PERIOD from 0.1 ns, the rising p0 - n0 list
+# first, each further list offset by a share of a period. STRETCH
+# lengthens every period from AT on by that factor.
 
-proc step_log {spans} {
-    set text ""
-    set index 0
-    foreach {first second} $spans {
-        append text "first$index              =  $first targ=  0 trig=  0\n"
-        append text "second$index             =  $second targ=  0 trig=  0\n"
-        incr index
+proc ring_lists {period count offsets {at Inf} {stretch 1.0}} {
+    set lists {}
+    foreach offset $offsets {
+        set list {}
+        set time [expr {0.1e-9 + $offset * $period}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend list $time
+            set time [expr {$time + ($time >= $at ? $stretch : 1.0) * $period}]
+        }
+        lappend lists $list
     }
-    return $text
+    return $lists
 }
 
-test steps-3.1 {twelve cycles give the frequency} -body {
-    set osc::step_cycles 12
-    format %.6g [lindex [osc::step_freqs [step_log {1e-9 1e-9}] 1] 0]
+test steps-3.1 {six lists over four cycles give the frequency} -body {
+    set lists [ring_lists [expr {1.0 / 6e9}] 20 {0 0.17 0.33 0.5 0.67 0.83}]
+    format %.6g [osc::span_freq $lists 0.0 10e-9 3 4]
 } -result 6e+09
 
-test steps-3.2 {halves that differ fail as unsettled} -body {
-    osc::step_freqs [step_log {1e-9 1.001e-9}] 1
+test steps-3.2 {a ring at half the rate reads half the frequency} -body {
+    set lists [ring_lists [expr {1.0 / 3e9}] 20 {0 0.5}]
+    format %.6g [osc::span_freq $lists 0.0 10e-9 3 4]
+} -result 3e+09
+
+test steps-3.3 {timing starts at the skip-th rising crossing after the start} -body {
+    # periods stretch by 2% after the fifth crossing, so only a start
+    # at the fifth crossing or later reads the stretched rate alone
+    set period 200e-12
+    set lists [ring_lists $period 20 {0 0.5} [expr {0.1e-9 + 3.5 * $period}] 1.02]
+    list [format %.5g [osc::span_freq $lists 0.0 10e-9 5 4]] \
+        [format %.5g [osc::span_freq $lists 0.2e-9 10e-9 4 4]]
+} -result {4.902e+09 4.902e+09}
+
+test steps-3.4 {halves that differ fail as unsettled} -body {
+    set period 200e-12
+    set lists [ring_lists $period 20 {0 0.5} [expr {0.1e-9 + 4.5 * $period}] 1.001]
+    osc::span_freq $lists 0.0 10e-9 3 4
 } -returnCodes error -match glob -result {*not settled*}
 
-test steps-3.3 {a failed measure fails} -body {
-    osc::step_freqs "first0 = 1e-9\nsecond0 = failed\n" 1
-} -returnCodes error -match glob -result {*second0*}
+test steps-3.5 {a window too short for the timed cycles fails} -body {
+    set lists [ring_lists 200e-12 20 {0 0.5}]
+    osc::span_freq $lists 0.0 1.2e-9 3 4
+} -returnCodes error -match glob -result {*before 4 cycles*}
 
-test steps-3.4 {a missing code fails} -body {
-    osc::step_freqs [step_log {1e-9 1e-9}] 2
-} -returnCodes error -match glob -result {*first1*}
+test steps-3.6 {too few crossings to skip fail} -body {
+    osc::span_freq [ring_lists 200e-12 2 {0}] 0.0 10e-9 3 4
+} -returnCodes error -match glob -result {*fewer than the 3*}
+
+test steps-3.7 {a garbled crossing fails} -body {
+    set lists [ring_lists 200e-12 20 {0 0.5}]
+    lset lists 1 6 abc
+    osc::span_freq $lists 0.0 10e-9 3 4
+} -returnCodes error -match glob -result {*not a time*}
+
+test steps-3.8 {crossings out of order fail} -body {
+    set lists [ring_lists 200e-12 20 {0 0.5}]
+    lset lists 0 6 [lindex $lists 0 4]
+    osc::span_freq $lists 0.0 10e-9 3 4
+} -returnCodes error -match glob -result {*does not follow*}
+
+test steps-3.9 {an odd count of timed cycles fails} -body {
+    osc::span_freq [ring_lists 200e-12 20 {0}] 0.0 10e-9 3 5
+} -returnCodes error -match glob -result {*even number*}
+
+test steps-3.11 {two timed cycles fail} -body {
+    osc::span_freq [ring_lists 200e-12 20 {0}] 0.0 10e-9 3 2
+} -returnCodes error -match glob -result {*even number*}
+
+test steps-3.12 {alternating cycles of the divider cancel over six cycles} -body {
+    # periods 200.1 and 199.9 ps in turn: a three-cycle half would differ by
+    # 0.03%, three times the tolerance
+    set list {}
+    set time 0.1e-9
+    for {set k 0} {$k < 20} {incr k} {
+        lappend list $time
+        set time [expr {$time + ($k % 2 ? 199.9e-12 : 200.1e-12)}]
+    }
+    format %.6g [osc::span_freq [list $list] 0.0 10e-9 3 6]
+} -result 5e+09
+
+test steps-3.10 {no crossing lists fail} -body {
+    osc::span_freq {} 0.0 10e-9 3 4
+} -returnCodes error -match glob -result {*no crossing lists*}
+
+# ==============================================================================
+# Written stage outputs
+# ==============================================================================
+
+# wrdata text of three stages as sines at FREQ, stage k lagging by k/3 of
+# a cycle, every vector with its own time column
+proc stage_file {path freq stop {points 4000}} {
+    set handle [open $path w]
+    for {set k 0} {$k <= $points} {incr k} {
+        set time [expr {$stop * $k / $points}]
+        set line {}
+        foreach stage {0 1 2} {
+            set phase [expr {2 * acos(-1) * ($freq * $time - $stage / 3.0)}]
+            set p [expr {0.35 + 0.3 * sin($phase)}]
+            set n [expr {0.35 - 0.3 * sin($phase)}]
+            lappend line [format %.9e $time] [format %.9e $p] [format %.9e $time] [format %.9e $n]
+        }
+        puts $handle " [join $line "  "]"
+    }
+    close $handle
+    return $path
+}
+
+test steps-4.1 {six crossing lists at the written frequency} -body {
+    set path [stage_file [makeFile {} stages.txt] 5e9 4e-9]
+    set lists [osc::stage_crossings $path 4e-9]
+    list [llength $lists] [format %.4g [osc::span_freq $lists 0.0 4e-9 3 4]]
+} -cleanup {
+    removeFile stages.txt
+} -result {6 5e+09}
+
+test steps-4.2 {a run that stopped early fails} -body {
+    set path [stage_file [makeFile {} stages.txt] 5e9 4e-9]
+    osc::stage_crossings $path 8e-9
+} -cleanup {
+    removeFile stages.txt
+} -returnCodes error -match glob -result {*stopped at*}
+
+test steps-4.3 {a file of two vectors fails} -body {
+    set path [makeFile " 0 0.1 0 0.2\n 1e-12 0.2 1e-12 0.1\n" stages.txt]
+    osc::stage_crossings $path 1e-12
+} -cleanup {
+    removeFile stages.txt
+} -returnCodes error -match glob -result {*not 12*}
+
+test steps-4.4 {a missing file fails} -body {
+    osc::stage_crossings /nonexistent/stages.txt 1e-9
+} -returnCodes error -match glob -result {*missing*}
 
 cleanupTests
