@@ -472,8 +472,8 @@ proc osc::spawn {jobs} {
 # timed over step_cycles, an even count, so the divider's unequal cycles
 # cancel. Every code is timed on the rising and falling crossings of all
 # three stages over the same cycles. Six cycles so timed read a code as
-# repeatably as ten on the rising crossings of p0 - n0 alone (oscillator
-# bench cost note).
+# repeatably as ten on the rising crossings of p0 - n0 alone (note on the
+# oscillator bench's cost trials, section 4).
 
 # {points starts skips stop} of a walk through CODES
 proc osc::step_layout {band coarse codes guess} {

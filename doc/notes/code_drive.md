@@ -62,6 +62,9 @@ only six digits. The same code timed six times in a row stayed within
 ±0.018 MHz at 6.0 GHz (eight cycles each) and ±0.008 MHz at 3.0 GHz (ten
 cycles each), 1.1% and 2% of a step (tt, scratch). Table 2 gives the
 steps over their mean (fine_step_spread_min and _max, both targets).
+The walks have since moved to six cycles a code timed on the written
+crossings of all three stages, at the same step (note on the oscillator
+bench's cost trials).
 
 | Corner | Least | Largest | Mean step at 6.0 GHz (MHz) | Mean step at 3.0 GHz (MHz) | Run |
 |---|---|---|---|---|---|
