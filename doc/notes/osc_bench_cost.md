@@ -72,9 +72,10 @@ the change was made on the same machine the same day, at tt only.
 | whole bench (CPU min) | 11.9 | 10.8 | 10.1 | 12.6 |
 
 The walks cost a third less. The same settling deck took 56 and 71 CPU s
-at tt, so the parts scatter by about 20% with the machine's load, and the
-CI run of 2026-12-20 took 15.1 minutes at tt for the 11.9 measured here
-before the change. The sweep is now three fifths of the bench and is
+at tt, and a second run of the changed bench at tt took 737 CPU s with
+every figure the same, so the costs scatter by about 15% with the
+machine's load. The CI run of 2026-12-20 took 15.1 minutes at tt for the
+11.9 measured here before the change. The sweep is now three fifths of the bench and is
 held by two limits. Its step cannot grow, because band 0 stopped on
 "timestep too small" at 8 ps, and each code needs the cycle broken by
 its step, one more cycle and two timed ones, because the first full cycle
