@@ -6,7 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib tcl bench.tcl]
 source [file join $root lib tcl lockmeas.tcl]
-source [file join $root benches lib track_cosim.tcl]
+source [file join $root benches lib logic_cosim.tcl]
 
 namespace eval loop {
     variable root $::root
@@ -39,7 +39,6 @@ namespace eval loop {
         [file join $root circuits ring_osc.sp] \
         [file join $root circuits tileclock_analog.sp]]
 
-    variable rtl [file join $root rtl]
     variable run_count 0
     variable cpu [dict create search 0.0 pre 0.0 loop 0.0]
 }
@@ -59,49 +58,6 @@ proc loop::bits {value width} {
         lappend result [expr {($value >> $bit) & 1}]
     }
     return $result
-}
-
-# ==============================================================================
-# Logic image
-# ==============================================================================
-# The tracker resets to compile-time codes and only loads the preset two
-# reference cycles after reset, so a small top sets its reset codes to the
-# preset. The ring then sees the preset from the first step on.
-
-proc loop::build_logic {folder coarse fine} {
-    variable rtl
-    set top [file join $folder loop_track.sv]
-    bench::write $top [string map [list @C@ $coarse @F@ $fine] {`timescale 1ps / 1ps
-module loop_track (
-    input  logic [5:0]  pins_in,
-    output logic [31:0] pins_out
-);
-    tileclock_track #(.PRESET_FINE(8'd@F@), .PRESET_COARSE(6'd@C@)) core (
-        .pins_in  (pins_in),
-        .pins_out (pins_out)
-    );
-    defparam core.tracker.FINE_RESET   = 8'd@F@;
-    defparam core.tracker.COARSE_RESET = 6'd@C@;
-    defparam core.spread.FINE_RESET    = 8'd@F@;
-    defparam core.spread.COARSE_RESET  = 6'd@C@;
-endmodule
-}]
-    set sources [lsort [glob -nocomplain -directory $rtl *.sv]]
-    if {![llength $sources]} {
-        error "loop: no logic sources in $rtl"
-    }
-    set image [file join $folder loop_track.vvp]
-    file delete -force $image
-    set status [catch {
-        exec iverilog -g2012 -s loop_track -o $image $top {*}$sources 2>@1
-    } message]
-    if {$status || [regexp -nocase {error|sorry} $message]} {
-        error "loop: iverilog failed: $message"
-    }
-    if {![file exists $image]} {
-        error "loop: $image was not written"
-    }
-    return $image
 }
 
 # ==============================================================================
@@ -198,7 +154,11 @@ Cspine2  spine_end vss {70f*cap_scale}
 * Held controls
 * ==============================================================================
 * Controls that stay put for the whole run (modulus 12, bias band %d) share
-* one kit buffer per level.
+* one kit buffer per level. The logic drives the same levels, and its d_cosim
+* top reports any cycle in which it does not. sel_ring is the exception: the
+* logic raises it only once it has declared lock, and it is held at 1 so that
+* out_buf and the spine carry the ring for the whole run, as the power figure
+* needs.
 Xhold_hi vss vdd_logic vdd_logic hold_hi HB1xp67_ASAP7_75t_R
 Xhold_lo vss vdd_logic vss       hold_lo HB1xp67_ASAP7_75t_R
 
@@ -214,17 +174,10 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
     # the logic's inj_en driver on a spare net.
     set inj_net [expr {$inject ? "inj_en" : "inj_spare"}]
 
-    # The shared fragment names the stock image. This bench's image differs
-    # only in its reset codes, so it replaces that path.
-    set fragment [track_cosim::deck -fine $fine -coarse $coarse \
-        -clk refclk -rst_n logic_rst -track_en hold_hi -load hold_lo \
-        -bb_early bb_early -bb_pol bb_pol -inj_en $inj_net -cell $driver \
-        -vdd vdd_logic -vss vss]
-    set stock [track_cosim::image]
-    if {[string first $stock $fragment] < 0} {
-        error "loop: the cosim fragment does not name $stock"
-    }
-    append text "\n[string map [list $stock $image] $fragment]"
+    append text "\n[logic_cosim::deck -image $image -clk refclk -rst_n logic_rst \
+        -bb_early bb_early -bb_pol bb_pol -fd_up fd_up -fd_beat fd_beat -div_i div_i \
+        -ref_selected ref_selected -inj_en $inj_net -cell $driver \
+        -vdd vdd_logic -vss vss]"
 
     # Code lines and inj_en start at their levels, so the ring runs at its
     # preset codes from the kicked start instead of gliding in from 0 V.
@@ -305,7 +258,8 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     set corner [bench::corner]
     set folder [file join [dict get $corner dir] $name]
     file mkdir $folder
-    set image [build_logic $folder $coarse $fine]
+    variable ratio
+    set image [logic_cosim::build $folder [expr {($ratio - 12) / 2}] $band $coarse $fine]
     set deck [file join $folder $name.sp]
 
     # A run that stops on a collapsed step is run once more at half the step.
@@ -327,7 +281,7 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
         set steps [expr {2 * $planned}]
     }
     set cpu [expr {[bench::cpu_seconds] - $before}]
-    track_cosim::check $log $fine $coarse
+    set record [logic_cosim::check $log [expr {($ratio - 12) / 2}] $band $coarse $fine]
 
     # every code line within 10% of its rail when the reference starts
     set vdd [dict get $corner vdd]
@@ -357,7 +311,7 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     foreach time [bench::crossings $times [lindex $columns 5] $half rise] {
         if {$time > $ref_delay} { lappend ref $time }
     }
-    dict create log $log cpu $cpu ring $ring ref $ref stop $stop
+    dict create log $log cpu $cpu ring $ring ref $ref stop $stop logic $record
 }
 
 # ==============================================================================
@@ -640,6 +594,36 @@ proc loop::report {band coarse fine free run} {
         error "loop: inj_en is [bench::meas $log inj_first] V at the first pulse"
     }
     set result [lockmeas::analyse $ring $ref $ratio -window $window]
+
+    # the logic's own account of the run, times from the first pulse
+    set logic [dict get $run logic]
+    set first [lindex $ref 0]
+    set modes {}
+    foreach item [dict get $logic modes] {
+        lassign $item mode time
+        lappend modes [format "%d from %.1f ns" $mode [expr {$time * 1e-3 - $first * 1e9}]]
+    }
+    puts stderr "loop: logic mode [join $modes {, mode }]"
+    foreach what {inject tracking locked sel_ring} {
+        set time [dict get $logic $what]
+        if {$time eq ""} {
+            puts stderr "loop: logic $what did not start within the run"
+        } else {
+            puts stderr [format "loop: logic %s at %.1f ns" $what [expr {$time * 1e-3 - $first * 1e9}]]
+        }
+    }
+    if {[llength [dict get $logic window]]} {
+        lassign [dict get $logic window] rise fall pol time
+        puts stderr [format "loop: logic lock window at %.1f ns: runs of %d, %d and %d good cycles\
+                (count rising, count falling, lock point) of the 8 that lock needs" \
+                [expr {$time * 1e-3 - $first * 1e9}] $rise $fall $pol]
+    }
+    if {[llength [dict get $logic inj_low]]} {
+        puts stderr "loop: logic dropped inj_en at [join [dict get $logic inj_low] {, }] ps"
+    }
+    if {[dict get $logic locked] ne ""} {
+        bench::figure logic_lock_ns [expr {[dict get $logic locked] * 1e-3 - $first * 1e9}]
+    }
 
     bench::figure f_free_ghz [expr {[dict get $free frequency] * 1e-9}]
     bench::figure band $band

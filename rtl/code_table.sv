@@ -4,7 +4,13 @@
 
 `timescale 1ps / 1ps
 
-module code_table (
+module code_table #(
+    parameter logic       PRESET_LOCK   = 1'b0,
+    parameter logic [2:0] PRESET_RATIO  = 3'd6,
+    parameter logic [1:0] PRESET_BAND   = 2'd0,
+    parameter logic [5:0] PRESET_COARSE = 6'd23,
+    parameter logic [7:0] PRESET_FINE   = 8'd95
+) (
     input  logic             clk,
     input  logic             reset_n,
 
@@ -272,6 +278,11 @@ module code_table (
             coarses      <= '0;
             fines        <= '0;
             fractions    <= '0;
+            if (PRESET_LOCK) begin
+                bands[PRESET_RATIO]   <= PRESET_BAND;
+                coarses[PRESET_RATIO] <= PRESET_COARSE;
+                fines[PRESET_RATIO]   <= PRESET_FINE;
+            end
             clamped      <= 1'b0;
             shadow_state <= SHADOW_PICK;
             target       <= '0;

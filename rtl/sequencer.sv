@@ -5,10 +5,15 @@
 `timescale 1ps / 1ps
 
 module sequencer #(
-    parameter int COUNT_CYCLES = 768,
-    parameter int COUNT_SETTLE = 10,
-    parameter int DWELL_CYCLES = 256,
-    parameter int DWELL_LIMIT  = 2048
+    parameter int         COUNT_CYCLES  = 768,
+    parameter int         COUNT_SETTLE  = 10,
+    parameter int         DWELL_CYCLES  = 256,
+    parameter int         DWELL_LIMIT   = 2048,
+    parameter logic       PRESET_LOCK   = 1'b0,
+    parameter logic [2:0] PRESET_RATIO  = 3'd6,
+    parameter logic [1:0] PRESET_BAND   = 2'd0,
+    parameter logic [5:0] PRESET_COARSE = 6'd23,
+    parameter logic [7:0] PRESET_FINE   = 8'd95
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -456,8 +461,8 @@ module sequencer #(
     // codes and modulus move on the edge after the load, with the tracker
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            bias  <= 2'd0;
-            div_m <= 4'd12;
+            bias  <= PRESET_LOCK ? PRESET_BAND : 2'd0;
+            div_m <= PRESET_LOCK ? 4'd6 + {1'b0, PRESET_RATIO} : 4'd12;
         end else if (tracker_load) begin
             bias  <= load_band;
             div_m <= load_div;
@@ -466,14 +471,14 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state           <= WAKE;
-            calibrating     <= 1'b1;
+            state           <= PRESET_LOCK ? LOCK_WINDOW : WAKE;
+            calibrating     <= !PRESET_LOCK;
             timer           <= '0;
-            entry           <= '0;
-            ratio           <= '0;
-            lock_band       <= '0;
-            lock_coarse     <= '0;
-            lock_fine       <= '0;
+            entry           <= PRESET_LOCK ? PRESET_RATIO : 3'd0;
+            ratio           <= PRESET_LOCK ? PRESET_RATIO : 3'd0;
+            lock_band       <= PRESET_LOCK ? PRESET_BAND : 2'd0;
+            lock_coarse     <= PRESET_LOCK ? PRESET_COARSE : 6'd0;
+            lock_fine       <= PRESET_LOCK ? PRESET_FINE : 8'd0;
             end_index       <= '0;
             select_step     <= '0;
             select_ratio    <= '0;

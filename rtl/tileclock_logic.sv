@@ -4,7 +4,17 @@
 
 `timescale 1ps / 1ps
 
-module tileclock_logic (
+// With PRESET_LOCK set, reset enters the lock window of entry PRESET_RATIO
+// at the preset band and codes, with injection on from reset and no
+// calibration. cal_done stays 0, so requests are refused until
+// CMD.recalibrate has run a calibration.
+module tileclock_logic #(
+    parameter logic       PRESET_LOCK   = 1'b0,
+    parameter logic [2:0] PRESET_RATIO  = 3'd6,
+    parameter logic [1:0] PRESET_BAND   = 2'd0,
+    parameter logic [5:0] PRESET_COARSE = 6'd23,
+    parameter logic [7:0] PRESET_FINE   = 8'd95
+) (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -191,7 +201,9 @@ module tileclock_logic (
     logic [6:0] learned;
 
     bb_track #(
-        .INJECT_RESET (1'b0)
+        .FINE_RESET   (PRESET_FINE),
+        .COARSE_RESET (PRESET_COARSE),
+        .INJECT_RESET (PRESET_LOCK)
     ) tracker (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -240,7 +252,13 @@ module tileclock_logic (
     logic [1:0]  row_band;
     logic        mirror, shadow_restart, shadow_en, clear_clamped;
 
-    code_table codes (
+    code_table #(
+        .PRESET_LOCK   (PRESET_LOCK),
+        .PRESET_RATIO  (PRESET_RATIO),
+        .PRESET_BAND   (PRESET_BAND),
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_FINE)
+    ) codes (
         .clk            (clk),
         .reset_n        (reset_n),
         .end_write      (end_write),
@@ -281,7 +299,13 @@ module tileclock_logic (
     logic [1:0] bias_next;
     logic [3:0] div_next;
 
-    sequencer control (
+    sequencer #(
+        .PRESET_LOCK   (PRESET_LOCK),
+        .PRESET_RATIO  (PRESET_RATIO),
+        .PRESET_BAND   (PRESET_BAND),
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_FINE)
+    ) control (
         .clk            (clk),
         .reset_n        (reset_n),
         .enable         (enable),
@@ -354,7 +378,10 @@ module tileclock_logic (
     // All of them leave flops on the same rising edge, the one that fires
     // the injection.
 
-    code_spread spread (
+    code_spread #(
+        .FINE_RESET   (PRESET_FINE),
+        .COARSE_RESET (PRESET_COARSE)
+    ) spread (
         .clk     (clk),
         .rst_n   (reset_n),
         .fine    (tracker_fine),
@@ -369,8 +396,8 @@ module tileclock_logic (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            bias  <= 2'd0;
-            div_m <= 4'd12;
+            bias  <= PRESET_LOCK ? PRESET_BAND : 2'd0;
+            div_m <= PRESET_LOCK ? 4'd6 + {1'b0, PRESET_RATIO} : 4'd12;
         end else begin
             bias  <= bias_next;
             div_m <= div_next;

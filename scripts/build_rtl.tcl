@@ -5,7 +5,7 @@
 
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set folder  [file join $root build rtl]
-set top     tileclock_track
+set top     loop_logic
 set output  [file join $folder $top.vvp]
 set logic   tileclock_logic
 set yosys_log [file join $folder $logic.yosys.log]
@@ -21,16 +21,19 @@ foreach tool {iverilog yosys} {
     }
 }
 
-set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
-if {![llength $sources]} {
+set logic_sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
+if {![llength $logic_sources]} {
     fail "no sources in [file join $root rtl]"
 }
+set sources [concat $logic_sources [list [file join $root benches loop $top.sv]]]
 
 # ==============================================================================
-# Icarus image of the tracking top
+# Icarus image of the loop bench's d_cosim top
 # ==============================================================================
-# Icarus can exit 0 after printing an error for some constructs, so its
-# output is read as well as its status.
+# The loop bench compiles its own image with its preset. This one, at the
+# top's default preset, checks the top and the logic with -Wall. Icarus can
+# exit 0 after printing an error for some constructs, so its output is read
+# as well as its status.
 
 file mkdir $folder
 file delete -force $output
@@ -62,13 +65,6 @@ puts "build_rtl: [file tail $output] from [llength $sources] sources"
 # which takes a quarter of the default script's time. The check pass reports
 # multiple drivers, undriven bits and loops, and any latch left after proc is
 # counted from the cell list.
-
-set logic_sources {}
-foreach source $sources {
-    if {[file tail $source] ne "$top.sv"} {
-        lappend logic_sources $source
-    }
-}
 
 set script [join [list \
     "read_slang [join $logic_sources] --top $logic" \

@@ -27,8 +27,9 @@ proc planted_tree {name patch} {
     file mkdir $tree
     file copy [file join $root rtl] [file join $tree rtl]
     file copy [file join $root scripts] [file join $tree scripts]
-    file mkdir [file join $tree benches logic]
+    file mkdir [file join $tree benches logic] [file join $tree benches loop]
     file copy [file join $root benches logic tb_reset.sv] [file join $tree benches logic tb_reset.sv]
+    file copy [file join $root benches loop loop_logic.sv] [file join $tree benches loop loop_logic.sv]
     if {$patch ne ""} {
         exec patch -s -p1 -d $tree -i [file join $root tests rtl $patch]
     }
@@ -39,12 +40,7 @@ proc planted_tree {name patch} {
 proc reset_count {tree} {
     set image [file join $tree build tb_reset.vvp]
     file mkdir [file dirname $image]
-    set sources {}
-    foreach source [lsort [glob -directory [file join $tree rtl] *.sv]] {
-        if {[file tail $source] ne "tileclock_track.sv"} {
-            lappend sources $source
-        }
-    }
+    set sources [lsort [glob -directory [file join $tree rtl] *.sv]]
     lappend sources [file join $tree benches logic tb_reset.sv]
     exec iverilog -g2012 -s tb_reset -o $image {*}$sources 2>@1
     set output [exec vvp -n $image 2>@1]

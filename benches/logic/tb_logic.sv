@@ -68,11 +68,73 @@ module tb_logic;
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
-    tileclock_logic dut (.*);
+    // The bus and pm_req reach the preset instance below instead while
+    // preset_bus is set.
+    logic preset_bus = 1'b0;
+
+    tileclock_logic dut (.*, .psel(psel && !preset_bus), .pm_req(pm_req && !preset_bus));
 
     analog_model model (.*);
 
     model_checks checks ();
+
+    // ==========================================================================
+    // Preset instance
+    // ==========================================================================
+    // A second logic, built with the preset path at a typical-fit code for
+    // N = 24 in the band that calibration chooses for it, runs around its
+    // own model. Its clock runs only during its case.
+
+    localparam logic [1:0] PRESET_BAND   = 2'd0;
+    localparam logic [5:0] PRESET_COARSE = 6'd16;
+    localparam logic [7:0] PRESET_FINE   = 8'd41;
+
+    logic        preset_on = 1'b0;
+    logic        preset_clk;
+    logic        preset_rst_n;
+    logic [15:0] preset_prdata;
+    logic        preset_pready, preset_pslverr;
+    logic        preset_up, preset_beat, preset_early, preset_pol, preset_div_i, preset_div_q;
+    logic        preset_ref_selected, preset_ring_selected, preset_running;
+    logic        preset_locked, preset_cal_done, preset_cal_fail, preset_refused;
+    logic [3:0]  preset_coarse0, preset_coarse1, preset_coarse2, preset_div_m;
+    logic [5:0]  preset_fine0, preset_fine1, preset_fine2;
+    logic [1:0]  preset_bias;
+    logic        preset_inj_en, preset_pd, preset_sel_ring, preset_out_en, preset_park;
+
+    assign preset_clk = clk && preset_on;
+
+    tileclock_logic #(
+        .PRESET_LOCK   (1'b1),
+        .PRESET_RATIO  (3'd6),
+        .PRESET_BAND   (PRESET_BAND),
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_FINE)
+    ) preset_dut (
+        .clk (preset_clk), .rst_n (preset_rst_n), .pm_ratio, .pm_req (pm_req && preset_bus),
+        .psel (psel && preset_bus), .penable, .pwrite, .paddr, .pwdata,
+        .prdata (preset_prdata), .pready (preset_pready), .pslverr (preset_pslverr),
+        .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
+        .div_i (preset_div_i), .ref_selected (preset_ref_selected),
+        .locked (preset_locked), .cal_done (preset_cal_done), .cal_fail (preset_cal_fail),
+        .req_refused (preset_refused),
+        .coarse0 (preset_coarse0), .coarse1 (preset_coarse1), .coarse2 (preset_coarse2),
+        .fine0 (preset_fine0), .fine1 (preset_fine1), .fine2 (preset_fine2),
+        .div_m (preset_div_m), .inj_en (preset_inj_en), .bias (preset_bias), .pd (preset_pd),
+        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park)
+    );
+
+    analog_model preset_model (
+        .clk (preset_clk),
+        .coarse0 (preset_coarse0), .coarse1 (preset_coarse1), .coarse2 (preset_coarse2),
+        .fine0 (preset_fine0), .fine1 (preset_fine1), .fine2 (preset_fine2),
+        .div_m (preset_div_m), .bias (preset_bias), .pd (preset_pd), .inj_en (preset_inj_en),
+        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
+        .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (1.0), .skew (0.0), .jitter (0.0),
+        .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
+        .div_i (preset_div_i), .div_q (preset_div_q), .ref_selected (preset_ref_selected),
+        .ring_selected (preset_ring_selected), .running (preset_running)
+    );
 
     // ==========================================================================
     // Monitors
@@ -141,8 +203,8 @@ module tb_logic;
         #500;
         penable = 1'b1;
         do @(posedge clk); while (pready !== 1'b1);
-        read_data = prdata;
-        error     = pslverr;
+        read_data = preset_bus ? preset_prdata : prdata;
+        error     = preset_bus ? preset_pslverr : pslverr;
         #500;
         psel    = 1'b0;
         penable = 1'b0;
@@ -933,6 +995,120 @@ module tb_logic;
         end_case();
     endtask
 
+    // Preset path: the preset codes and injection from reset, lock and
+    // tracking without a calibration, requests refused until CMD.recalibrate
+    task automatic preset_case();
+        int          edges, injected, drops, took;
+        real         at, locked_at, start, ratio;
+        logic [15:0] status, entry;
+        begin_case("preset_lock");
+        bus_idle();
+        pm_ratio     = 3'd6;
+        preset_bus   = 1'b1;
+        preset_rst_n = 1'b0;
+        @(negedge clk);
+        preset_on = 1'b1;
+        cycles(4);
+
+        // in reset
+        check(preset_inj_en === 1'b1 && preset_bias === PRESET_BAND && preset_div_m === 4'd12
+              && preset_pd === 1'b0 && preset_park === 1'b0 && preset_out_en === 1'b1
+              && preset_sel_ring === 1'b0 && preset_locked === 1'b0 && preset_cal_done === 1'b0,
+              $sformatf("in reset: inj_en %b bias %0d div_m %0d pd %b park %b out_en %b sel_ring %b locked %b cal_done %b",
+                        preset_inj_en, preset_bias, preset_div_m, preset_pd, preset_park, preset_out_en,
+                        preset_sel_ring, preset_locked, preset_cal_done));
+        check(int'(preset_coarse0) + int'(preset_coarse1) + int'(preset_coarse2) == int'(PRESET_COARSE)
+              && int'(preset_fine0) + int'(preset_fine1) + int'(preset_fine2) == int'(PRESET_FINE)
+              && preset_fine0 == 6'(PRESET_FINE / 3) && preset_coarse0 == 4'(PRESET_COARSE / 3),
+              "in reset: the bank codes do not spread the preset");
+
+        // injection on every edge until lock
+        @(posedge clk);
+        #700 preset_rst_n = 1'b1;
+        edges     = 0;
+        injected  = 0;
+        locked_at = -1.0;
+        while (edges < 100 && locked_at < 0.0) begin
+            @(posedge clk);
+            #1;
+            edges++;
+            if (preset_inj_en === 1'b1) injected++;
+            if (preset_locked === 1'b1) locked_at = $realtime - 1.0;
+        end
+        $display("note: preset_lock: locked on the %0dth edge after the release", edges);
+        check(locked_at >= 0.0, "no lock within 100 cycles of the release");
+        check(edges <= 24, $sformatf("lock took %0d cycles, more than a request's 23", edges));
+        check(injected == edges, $sformatf("injection off on %0d edges before lock", edges - injected));
+        cycles(20);
+        check(preset_sel_ring === 1'b1 && preset_ring_selected === 1'b1, "tile not moved to the ring after lock");
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_LOCKED && status[4] === 1'b0 && status[5] === 1'b0 && status[8] === 1'b0,
+              $sformatf("STATUS 0x%04h after lock, not locked without cal_done and the offset check", status));
+        read_reg(ACTIVE, entry);
+        check(entry[15:14] == PRESET_BAND && entry[13:8] == PRESET_COARSE
+              && int'(entry[7:0]) >= int'(PRESET_FINE) - 2 && int'(entry[7:0]) <= int'(PRESET_FINE) + 2,
+              $sformatf("ACTIVE 0x%04h, not the preset", entry));
+
+        // ring at 24 times the reference, tracking dropping one edge in 16
+        @(preset_model.edge_count);
+        start = preset_model.edge_theta;
+        drops = 0;
+        fork
+            begin : count_drops
+                forever @(negedge preset_inj_en) drops++;
+            end
+            begin
+                repeat (160) @(preset_model.edge_count);
+                disable count_drops;
+            end
+        join
+        ratio = (preset_model.edge_theta - start) / 160.0;
+        check(ratio > 23.99 && ratio < 24.01, $sformatf("ring at %0.3f times the reference, not 24", ratio));
+        check(drops >= 9 && drops <= 11, $sformatf("%0d dropped edges in 160 cycles of tracking, not 10", drops));
+        check(preset_locked === 1'b1, "lock lost while tracking");
+
+        // no request before a calibration
+        request(3, at);
+        cycles(20);
+        check(preset_refused === 1'b1 && preset_locked === 1'b1 && preset_div_m === 4'd12,
+              $sformatf("request before calibration: req_refused %b locked %b div_m %0d",
+                        preset_refused, preset_locked, preset_div_m));
+
+        // recalibration leaves the preset path
+        pm_ratio = 3'd6;
+        write_reg(CMD, 16'h0001);
+        took = 0;
+        while (preset_cal_done !== 1'b1 && took < CAL_LIMIT) begin
+            @(posedge clk);
+            took++;
+        end
+        check(preset_cal_done === 1'b1 && preset_cal_fail === 1'b0,
+              $sformatf("recalibration: cal_done %b cal_fail %b after %0d cycles", preset_cal_done,
+                        preset_cal_fail, took));
+        edges = 0;
+        while (preset_locked !== 1'b1 && edges < LOCK_LIMIT) begin
+            @(posedge clk);
+            edges++;
+        end
+        check(preset_locked === 1'b1, "no lock after the recalibration");
+
+        request(3, at);
+        edges = 0;
+        while (preset_locked !== 1'b1 && edges < LOCK_LIMIT) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        check(preset_locked === 1'b1 && preset_div_m === 4'd9 && preset_refused === 1'b0,
+              $sformatf("request after the recalibration: locked %b div_m %0d req_refused %b",
+                        preset_locked, preset_div_m, preset_refused));
+
+        @(negedge clk);
+        preset_on  = 1'b0;
+        preset_bus = 1'b0;
+        end_case();
+    endtask
+
     // ==========================================================================
     // Run
     // ==========================================================================
@@ -944,7 +1120,8 @@ module tb_logic;
     endfunction
 
     initial begin
-        rst_n = 1'b0;
+        rst_n        = 1'b0;
+        preset_rst_n = 1'b0;
         bus_idle();
         pm_ratio = 3'd0;
 
@@ -969,6 +1146,7 @@ module tb_logic;
         if (wanted("bypass"))                    bypass_case();
         if (wanted("power_down_park"))           power_down_case();
         if (wanted("drift"))                     drift_cases();
+        if (wanted("preset_lock"))               preset_case();
 
         figure("relock_worst_ns", relock_worst);
         summary();

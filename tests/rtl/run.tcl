@@ -22,21 +22,13 @@ foreach tool {iverilog vvp} {
 # ==============================================================================
 # Benches
 # ==============================================================================
-# The tracking bench also runs the cosim top, whose preset is given as
-# plusargs the way d_cosim passes it, and the testbench expects exactly these
-# values.
 
-set logic_sources {}
-foreach source [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]] {
-    if {[file tail $source] ne "tileclock_track.sv"} {
-        lappend logic_sources $source
-    }
-}
+set logic_sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 
 set benches [dict create \
     tb_bb_track [dict create \
-        sources [list rtl/bb_track.sv rtl/code_spread.sv rtl/tileclock_track.sv] \
-        plusargs {+fine=100 +coarse=31}] \
+        sources [list rtl/bb_track.sv rtl/code_spread.sv] \
+        plusargs {}] \
     tb_logic_parts [dict create \
         sources [list rtl/divider.sv rtl/lock_detect.sv rtl/rotation_check.sv \
                      rtl/bb_track.sv rtl/coarse_equiv.sv] \

@@ -12,8 +12,6 @@ module tb_bb_track;
     localparam int SETTLE      = 100;
     localparam int LATENCY     = 3;
     localparam int STEP_CYCLES = DROP_PERIOD * THRESHOLD + LATENCY;
-    localparam int TOP_FINE    = 100;
-    localparam int TOP_COARSE  = 31;
 
     int passed = 0;
     int failed = 0;
@@ -21,8 +19,7 @@ module tb_bb_track;
     // ==========================================================================
     // Devices under test
     // ==========================================================================
-    // The tracker and the spreader are driven directly. The cosim top runs
-    // beside them with its preset from the plusargs +fine=100 +coarse=31.
+    // The tracker and the spreader are driven directly.
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -78,13 +75,6 @@ module tb_bb_track;
         .coarse2 (coarse2)
     );
 
-    logic [31:0] pins_out;
-
-    tileclock_track top (
-        .pins_in  ({clk, rst_n, track_en, load, bb_early, bb_pol}),
-        .pins_out (pins_out)
-    );
-
     always #(PERIOD / 2) clk = ~clk;
 
     // ==========================================================================
@@ -120,13 +110,10 @@ module tb_bb_track;
     // Monitors
     // ==========================================================================
     // inj_en may move only on a falling clock edge, or at once when reset is
-    // asserted. The top's inj_en must follow the tracker's, because both see
-    // the same controls, except while the tracker's inject differs.
+    // asserted.
 
     int inj_en_moves  = 0;
     int inj_en_misses = 0;
-    int top_misses    = 0;
-    bit top_compare   = 1'b1;
 
     always @(inj_en) begin
         if ($time > 0 && rst_n === 1'b1) begin
@@ -137,9 +124,6 @@ module tb_bb_track;
             end
         end
     end
-
-    always @(posedge clk)
-        if (top_compare && rst_n === 1'b1 && pins_out[0] !== inj_en) top_misses++;
 
     // ==========================================================================
     // Helpers
@@ -174,20 +158,6 @@ module tb_bb_track;
         for (int j = 1; j <= code; j++)
             if ((j + stage) % 3 == 0) total++;
         return total;
-    endfunction
-
-    function automatic logic [31:0] expected_pins(input int code_fine,
-                                                  input int code_coarse,
-                                                  input bit rail,
-                                                  input bit injecting);
-        return {6'(counted_share(code_fine, 0)),
-                6'(counted_share(code_fine, 1)),
-                6'(counted_share(code_fine, 2)),
-                4'(counted_share(code_coarse, 0)),
-                4'(counted_share(code_coarse, 1)),
-                4'(counted_share(code_coarse, 2)),
-                rail,
-                injecting};
     endfunction
 
     task automatic preset(input int code_fine, input int code_coarse);
@@ -296,10 +266,8 @@ module tb_bb_track;
         check(known({fine, coarse, fine_rail, inj_en}), "tracker known in reset");
         check(known({fine0, fine1, fine2, coarse0, coarse1, coarse2}),
               "spread known in reset");
-        check(known(pins_out), "top known in reset");
         check(fine == 95 && coarse == 23 && !fine_rail, "tracker reset code");
         check(inj_en === 1'b1, "injection on in reset");
-        check(pins_out == expected_pins(95, 23, 1'b0, 1'b1), "top reset pins");
 
         // release loads the preset
         preset_fine   = 8'd120;
@@ -308,10 +276,7 @@ module tb_bb_track;
         rst_n = 1'b1;
         cycles(4);
         check(known({fine, coarse, fine_rail, inj_en}), "tracker known after release");
-        check(known(pins_out), "top known after release");
         check(fine == 120 && coarse == 12, "tracker preset at release");
-        check(pins_out == expected_pins(TOP_FINE, TOP_COARSE, 1'b0, 1'b1),
-              "top preset from plusargs");
 
         // no drop while tracking is off
         drops_before = drop_count;
@@ -406,7 +371,6 @@ module tb_bb_track;
         // injection off entirely
         sampler(1'b1, 1'b0);
         preset(50, 20);
-        top_compare = 1'b0;
         inject = 1'b0;
         track_en = 1'b1;
         cycles(1);
@@ -419,8 +383,6 @@ module tb_bb_track;
         cycles(STEP_CYCLES);
         track_en = 1'b0;
         check(fine == 51, "tracking resumes with injection");
-        cycles(1);
-        top_compare = 1'b1;
 
         // clamp at both rails
         sampler(1'b0, 1'b0);
@@ -455,15 +417,6 @@ module tb_bb_track;
 
         preset(250, 60);
         check(fine == 189 && coarse == 45, "preset clamped");
-
-        // top follows the tracker through its pins
-        sampler(1'b0, 1'b1);
-        track_en = 1'b1;
-        cycles(STEP_CYCLES + 2);
-        track_en = 1'b0;
-        check(pins_out == expected_pins(TOP_FINE + 1, TOP_COARSE, 1'b0, 1'b1),
-              "top steps up through its pins");
-        check(top_misses == 0, $sformatf("top inj_en differed on %0d edges", top_misses));
 
         // random signs against the model
         preset(95, 20);
@@ -520,7 +473,7 @@ module tb_bb_track;
         #(PERIOD / 4);
         rst_n = 1'b0;
         #1;
-        check(inj_en === 1'b1 && pins_out[0] === 1'b1, "reset during a drop");
+        check(inj_en === 1'b1, "reset during a drop");
         cycles(2);
         rst_n = 1'b1;
         cycles(4);
@@ -531,8 +484,7 @@ module tb_bb_track;
         cycles(2);
         rst_n = 1'b0;
         #(PERIOD / 8);
-        check(fine == 95 && known(pins_out) && inj_en === 1'b1 &&
-              pins_out == expected_pins(95, 23, 1'b0, 1'b1) &&
+        check(fine == 95 && inj_en === 1'b1 &&
               fine0 == 31 && fine1 == 32 && fine2 == 32, "reset mid-run");
 
         if (failed) $fatal(1);
