@@ -746,7 +746,13 @@ module sequencer #(
                     end else if ((timer >= 16'(LOCK_RESTART) && slip) ||
                                  timer == 16'(LOCK_RESTART + LOCK_TIMEOUT)) begin
                         timer <= '0;
-                        if (attempts == 2'(ROTATE_LIMIT)) begin
+                        // Before any calibration (the preset path) the offset
+                        // check has no band slope, so the tile calibrates.
+                        if (!calibrating && !cal_done) begin
+                            state           <= LEAVE;
+                            calibrating     <= 1'b1;
+                            leave_to_search <= 1'b0;
+                        end else if (attempts == 2'(ROTATE_LIMIT)) begin
                             if (calibrating) begin
                                 state       <= FAILED;
                                 cal_fail    <= 1'b1;
@@ -869,9 +875,15 @@ module sequencer #(
                     if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
                         locked   <= 1'b0;
-                        state    <= ROTATE;
                         timer    <= '0;
                         attempts <= 2'd1;
+                        if (!cal_done) begin
+                            state           <= LEAVE;
+                            calibrating     <= 1'b1;
+                            leave_to_search <= 1'b0;
+                        end else begin
+                            state <= ROTATE;
+                        end
                     end
                 end
 

@@ -90,6 +90,7 @@ module tb_logic;
     localparam logic [7:0] PRESET_FINE   = 8'd41;
 
     logic        preset_on = 1'b0;
+    real         preset_scale = 1.0;
     logic        preset_clk;
     logic        preset_rst_n;
     logic [15:0] preset_prdata;
@@ -130,7 +131,7 @@ module tb_logic;
         .fine0 (preset_fine0), .fine1 (preset_fine1), .fine2 (preset_fine2),
         .div_m (preset_div_m), .bias (preset_bias), .pd (preset_pd), .inj_en (preset_inj_en),
         .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
-        .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (1.0), .skew (0.0), .jitter (0.0),
+        .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (preset_scale), .skew (0.0), .jitter (0.0),
         .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
         .div_i (preset_div_i), .div_q (preset_div_q), .ref_selected (preset_ref_selected),
         .ring_selected (preset_ring_selected), .running (preset_running)
@@ -996,7 +997,8 @@ module tb_logic;
     endtask
 
     // Preset path: the preset codes and injection from reset, lock and
-    // tracking without a calibration, requests refused until CMD.recalibrate
+    // tracking without a calibration, requests refused until a calibration,
+    // and a lost lock that calibrates instead of running the offset check
     task automatic preset_case();
         int          edges, injected, drops, took;
         real         at, locked_at, start, ratio;
@@ -1074,23 +1076,34 @@ module tb_logic;
               $sformatf("request before calibration: req_refused %b locked %b div_m %0d",
                         preset_refused, preset_locked, preset_div_m));
 
-        // recalibration leaves the preset path
-        pm_ratio = 3'd6;
-        write_reg(CMD, 16'h0001);
+        // a ring pushed 40 MHz fast loses the lock and the tile calibrates
+        pm_ratio     = 3'd6;
+        preset_scale = 1.0 + 0.040 / 6.0;
+        edges = 0;
+        while (preset_locked === 1'b1 && edges < WATCH_CYCLES) begin
+            @(posedge clk);
+            edges++;
+        end
+        check(preset_locked === 1'b0, "a ring 40 MHz fast kept the preset lock");
+        cycles(4);
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_CALIBRATE && status[8] === 1'b0,
+              $sformatf("STATUS 0x%04h after the lost lock, not calibrating without the offset check", status));
+        preset_scale = 1.0;
         took = 0;
         while (preset_cal_done !== 1'b1 && took < CAL_LIMIT) begin
             @(posedge clk);
             took++;
         end
         check(preset_cal_done === 1'b1 && preset_cal_fail === 1'b0,
-              $sformatf("recalibration: cal_done %b cal_fail %b after %0d cycles", preset_cal_done,
+              $sformatf("calibration: cal_done %b cal_fail %b after %0d cycles", preset_cal_done,
                         preset_cal_fail, took));
         edges = 0;
         while (preset_locked !== 1'b1 && edges < LOCK_LIMIT) begin
             @(posedge clk);
             edges++;
         end
-        check(preset_locked === 1'b1, "no lock after the recalibration");
+        check(preset_locked === 1'b1, "no lock after the calibration");
 
         request(3, at);
         edges = 0;
@@ -1100,7 +1113,7 @@ module tb_logic;
             edges++;
         end
         check(preset_locked === 1'b1 && preset_div_m === 4'd9 && preset_refused === 1'b0,
-              $sformatf("request after the recalibration: locked %b div_m %0d req_refused %b",
+              $sformatf("request after the calibration: locked %b div_m %0d req_refused %b",
                         preset_locked, preset_div_m, preset_refused));
 
         @(negedge clk);
