@@ -71,7 +71,7 @@ The register that drives the banks and the divider modulus is placed beside the 
 
 ## 4 Tracking
 
-The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7). The d_cosim top used by the transistor loop testbench (rtl/tileclock_track.sv) has rollover off and clamps F at 0 and 189.
+The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7).
 
 The table lists the tracking parameters.
 
@@ -79,8 +79,8 @@ The table lists the tracking parameters.
 |-------------|-------|--------|
 | DROP_PERIOD | 16    | a dropped cycle lets the ring run 2N cycles unpulled, about 2.7 ps of drift at 6 GHz, against about 18 ps of correction per pulse |
 | THRESHOLD   | 4     | 16 x 4 = 64 reference cycles per step, bandwidth about 0.8 MHz |
-| FINE_RESET  | 95    | middle of the fine range |
-| COARSE_RESET| 23    | middle of the coarse range |
+| FINE_RESET  | 95    | middle of the fine range, or PRESET_FINE (section 5.1) |
+| COARSE_RESET| 23    | middle of the coarse range, or PRESET_COARSE (section 5.1) |
 
 ## 5 Start-up sequence
 
@@ -107,6 +107,22 @@ The rotational detector aliases at whole multiples of the reference, so it takes
 
 Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,609 to 15,312 cycles (58 to 61 µs) at the typical, slow-hot and fast-cold fits from either code end.
 
+### 5.1 Preset start
+
+For bring-up, and in the transistor loop testbench, the logic can start from one known entry without calibrating. The parameters of tileclock_logic below select it. With PRESET_LOCK at its default of 0 they have no effect.
+
+| Parameter | Default | Meaning |
+|-----------|---------|---------|
+| PRESET_LOCK | 0 | 1 starts from the preset entry at reset release |
+| PRESET_RATIO | 6 | ratio index of the preset entry (N = 12 + 2 x index) |
+| PRESET_BAND | 0 | bias band of the preset entry |
+| PRESET_COARSE | 23 | C of the preset entry, also the tracker's reset code |
+| PRESET_FINE | 95 | F of the preset entry, also the tracker's reset code |
+
+With PRESET_LOCK = 1, reset holds the bank codes, the bias band and div_m = N / 2 at the preset entry and holds inj_en at 1, so the ring is injected at the preset codes from the first reference edge. The table row of PRESET_RATIO and RATIO hold the preset. At release the sequencer enters the lock window of section 7 directly, without the code settling, because the codes have not moved. locked and sel_ring rise once the window has held, and tracking starts with them. In the logic testbench (case preset_lock, typical fit, band 0, C = 16, F = 41 at N = 24) locked rose on the 15th reference edge after release.
+
+cal_done stays 0 on this path, so every request is refused until a calibration has run, and the band slopes that the offset check needs are not measured. A lock window that fails, or a loss of lock, therefore starts the whole calibration of this section instead of the offset check, and CMD.recalibrate starts it at any time. After that calibration the tile works as after an ordinary start.
+
 ## 6 Modes
 
 STATUS.mode reports the sequencer's mode. The table lists each mode with its entry, its exit and the outputs it holds.
@@ -114,13 +130,13 @@ STATUS.mode reports the sequencer's mode. The table lists each mode with its ent
 | Mode | Value | Entered | Left | pd | park | inj_en | sel_ring | locked |
 |------|-------|---------|------|----|------|--------|----------|--------|
 | off | 0 | CTRL.enable cleared, after the park sequence | CTRL.enable set, to calibrate | 1 | 1 | 0 | 0 | 0 |
-| calibrate | 1 | reset release, CMD.recalibrate, enable set | end of calibration, or failed | 0 | 0 unless the ring is stopped at wake | 0, 1 while locking an entry | 0 | 0 |
-| retune | 2 | accepted ratio request, loss of lock | lock, or failed | 0 | 0 | 0 during code settling and offset checks | unchanged, 0 if a code search is needed | 0 |
+| calibrate | 1 | reset release, CMD.recalibrate, enable set, a failed or lost lock of the preset start | end of calibration, or failed | 0 | 0 unless the ring is stopped at wake | 0, 1 while locking an entry | 0 | 0 |
+| retune | 2 | accepted ratio request, loss of lock, reset with the preset start | lock, or failed | 0 | 0 | 0 during code settling and offset checks | unchanged, 0 if a code search is needed | 0 |
 | locked | 3 | lock detected outside calibration | request, loss of lock, recalibrate, power-down | 0 | 0 | 1, dropped 1 edge in 16 | 1 | 1 |
 | bypass | 4 | locked with CTRL.bypass set | CTRL.bypass cleared, or as locked | 0 | 0 | 1, dropped 1 edge in 16 | 0 | 1 |
 | failed | 5 | failed calibration or code search | CMD.recalibrate, power-down, reset | 1 | 1 | 0 | 0 | 0 |
 
-In every mode out_en is 1, so the switch always drives the tile, from the reference whenever sel_ring is 0. In reset pd, park, inj_en, sel_ring, locked, cal_done, cal_fail and req_refused are 0 and out_en is 1.
+In every mode out_en is 1, so the switch always drives the tile, from the reference whenever sel_ring is 0. In reset pd, park, inj_en, sel_ring, locked, cal_done, cal_fail and req_refused are 0 and out_en is 1, except that the preset start (section 5.1) holds inj_en at 1.
 
 Power-down first clears sel_ring and waits for ref_selected, then sets inj_en = 0, park = 1 and pd = 1 together. If ref_selected does not return within 64 cycles the ring is taken as stopped and the same outputs are set, because only park can then release the switch. Power-down clears locked and cal_done and keeps cal_fail. Setting CTRL.enable again powers the ring up and recalibrates.
 
@@ -171,4 +187,4 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x0A | BAND_BOTTOM | ro | 0x0000 | [11:0] count of the selected band at C = 45, F = 189 |
 | 0x0B | DETECTORS | ro | 0x0000 | [0] bb_pol, [1] bb_early, [2] fd_beat, [3] fd_up, each after its synchroniser |
 
-STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. A write of reserved CTRL bits is ignored, and they read 0.
+STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0.
