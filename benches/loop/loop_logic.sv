@@ -93,7 +93,10 @@ module loop_logic #(
     // Run record
     // ==========================================================================
     // Lines start with "loop_logic:" and the bench reads them from the log.
-    // State is read on the falling edge, after the rising edge has moved it.
+    // State is read 1 ps after the falling edge, after the rising edge has
+    // moved it. The shim drives every input from unknown to 0 at time 0, and
+    // the delay lets reset reach the flops when clk's first falling edge
+    // comes in the same instant.
 
 `ifndef SYNTHESIS
     logic [2:0] mode_seen = 3'd7;
@@ -107,6 +110,7 @@ module loop_logic #(
                  PRESET_RATIO, PRESET_BAND, PRESET_COARSE, PRESET_FINE);
 
     always @(negedge clk) begin
+        #1;
         if (logic_core.mode !== mode_seen) begin
             $display("loop_logic: mode %0d at %0t ps", logic_core.mode, $time);
             mode_seen = logic_core.mode;
