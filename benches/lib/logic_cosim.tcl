@@ -81,6 +81,7 @@ proc logic_cosim::build {folder ratio band coarse fine} {
 #                              with an inverting cell (INVx2_ASAP7_75t_R) the
 #                              logic outputs are inverted at d_cosim to match
 #   -vdd vdd -vss vss          buffer supplies
+# Every net the ADC bridges read takes a wire load for the logic's input.
 # The code nets are fine0_5 .. fine0_0, fine1_*, fine2_*, coarse0_3 ..
 # coarse2_0, each with its wire load. locked leaves through a DAC bridge
 # alone, onto the net logic_locked, and is meant for monitoring only.
@@ -143,6 +144,9 @@ proc logic_cosim::deck {args} {
 
     set text ""
     append text "* logic through d_cosim\n"
+    foreach net $analog_in name $inputs {
+        append text "C${prefix}_in_$name $net $vss {cwire}\n"
+    }
     append text "A${prefix}_adc \[[join $analog_in]\] \[[join $digital_in]\] ${prefix}_adc\n"
     append text ".model ${prefix}_adc adc_bridge in_low={vdd/2} in_high={vdd/2}"
     append text " rise_delay=[dict get $timing adc_delay] fall_delay=[dict get $timing adc_delay]\n"
