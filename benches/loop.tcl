@@ -21,11 +21,14 @@ namespace eval loop {
     variable first_band 2
 
     # timing
+    # The logic's lock window holds from the 14th reference edge after reset
+    # release, and the logic declares lock on the 15th, so the closed loop
+    # runs 14 cycles after the first pulse and ends half a cycle later.
     variable ref_delay  2.0e-9
     variable skip       3
     variable periods    4
     variable pre_stop   0.5e-9
-    variable cycles     13
+    variable cycles     14
     variable window     10
     variable steps      50
     variable start_deg  120.0

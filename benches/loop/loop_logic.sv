@@ -93,10 +93,10 @@ module loop_logic #(
     // Run record
     // ==========================================================================
     // Lines start with "loop_logic:" and the bench reads them from the log.
-    // State is read 1 ps after the falling edge, after the rising edge has
-    // moved it. The shim drives every input from unknown to 0 at time 0, and
-    // the delay lets reset reach the flops when clk's first falling edge
-    // comes in the same instant.
+    // State is read 1 ps after each rising edge, once the edge has moved it.
+    // The shim drives every input from unknown to 0 at time 0, and reading
+    // on an edge itself showed unknown state when a clock edge came in the
+    // same instant as the reset.
 
 `ifndef SYNTHESIS
     logic [2:0] mode_seen = 3'd7;
@@ -109,7 +109,7 @@ module loop_logic #(
         $display("loop_logic: preset ratio %0d band %0d coarse %0d fine %0d",
                  PRESET_RATIO, PRESET_BAND, PRESET_COARSE, PRESET_FINE);
 
-    always @(negedge clk) begin
+    always @(posedge clk) begin
         #1;
         if (logic_core.mode !== mode_seen) begin
             $display("loop_logic: mode %0d at %0t ps", logic_core.mode, $time);
