@@ -6,8 +6,9 @@
 
 // With PRESET_LOCK set, reset enters the lock window of entry PRESET_RATIO
 // at the preset band and codes, with injection on from reset and no
-// calibration. cal_done stays 0, so requests are refused until
-// CMD.recalibrate has run a calibration.
+// calibration. cal_done stays 0, so requests are refused until a
+// calibration has run, started by CMD.recalibrate or by a failed or lost
+// lock.
 module tileclock_logic #(
     parameter logic       PRESET_LOCK   = 1'b0,
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
