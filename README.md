@@ -44,7 +44,7 @@ The circuit figures below come from the transistor schematic (no layout is extra
 | logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 92 | | | logic | real-number model |
 
-Every row that CI judges is met at every corner. The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset. The logic's lock window needs about 15 reference cycles after reset release, so within the 13 cycles of the closed loop the logic stays in retune and has not yet declared lock or started tracking. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The fine-step fits run on rail-driven code lines for cost, and the spread and settling figures come from single-step walks through the kit INVx2 drivers. At the codes that the fit puts on 6.0 GHz those walks read 6.08, 6.01 and 6.12 GHz, a difference that holds both the varactors' channel charge on the driven lines and the sweep's coarser time step (35 points a cycle against 50), and that calibration absorbs. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+Every row that CI judges is met at every corner. The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset. The logic stays in retune while its lock window fills, and declares lock on the 15th reference edge after reset release, about 56 ns after the first pulse, when it enters locked and starts tracking. The closed loop runs 14 reference cycles so that this edge falls inside it. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The fine-step fits run on rail-driven code lines for cost, and the spread and settling figures come from single-step walks through the kit INVx2 drivers. At the codes that the fit puts on 6.0 GHz those walks read 6.08, 6.01 and 6.12 GHz, a difference that holds both the varactors' channel charge on the driven lines and the sweep's coarser time step (35 points a cycle against 50), and that calibration absorbs. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping 40 MHz off, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start (lock and tracking without calibration, requests refused, a lost lock that calibrates). The entry 35 MHz off relocks through the offset check, in 216 ns, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. A whole calibration of the seven entries takes 58 to 61 µs of simulated time.
 
