@@ -33,6 +33,9 @@ namespace eval loop {
     variable steps      50
     variable start_deg  120.0
 
+    # corners whose closed loop starts at half the step (loop::simulate)
+    variable half_step_corners {ff_cold}
+
     # logic
     variable rst_release 1.0e-9
     variable driver      INVx2_ASAP7_75t_R
@@ -267,11 +270,20 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
 
     # A run that stops on a collapsed step is run once more at half the step.
     # At ff_cold the closed loop stopped this way at 10.16 ns, on a singular
-    # varactor node just after a pulse, and passed at half the step.
+    # varactor node just after a pulse, and passed at half the step. It has
+    # stopped so in every ff_cold run since, at times late enough that the
+    # failed run cost as much as the rerun, so there the closed loop starts
+    # at half the step.
     variable steps
+    variable half_step_corners
     set planned $steps
+    set first $planned
+    if {$inject && [dict get $corner name] in $half_step_corners} {
+        set first [expr {2 * $planned}]
+    }
     set before [bench::cpu_seconds]
     foreach attempt {1 2} {
+        set steps [expr {$attempt == 1 ? $first : 2 * $first}]
         bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
             $image $band $coarse $fine $inject $ref_delay $stop]
         set failed [catch {bench::ngspice $deck} log options]
@@ -280,8 +292,7 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
         if {$attempt == 2 || ![string match -nocase "*timestep too small*" $log]} {
             return -options $options $log
         }
-        puts stderr "loop: $name stopped on a collapsed step, run again at half the step"
-        set steps [expr {2 * $planned}]
+        puts stderr "loop: $name stopped on a collapsed step ($log), run again at half the step"
     }
     set cpu [expr {[bench::cpu_seconds] - $before}]
     set record [logic_cosim::check $log [expr {($ratio - 12) / 2}] $band $coarse $fine]
