@@ -30,6 +30,9 @@ namespace eval loop {
     variable steps      50
     variable start_deg  120.0
 
+    # reference phase step {edge shift_s}, none in this bench
+    variable ref_step   {}
+
     # logic
     variable rst_release 1.0e-9
     variable driver      INVx2_ASAP7_75t_R
@@ -173,7 +176,7 @@ Vlogic   vdd_logic vss pwl(%s)
 * ==============================================================================
 * Reference
 * ==============================================================================
-Vref     ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)
+%s
 Rref     ref_src   ref_drive {50*res_scale}
 Xrefdrv  vss vdd_logic ref_drive ref_in BUFx4_ASAP7_75t_R
 
@@ -206,7 +209,7 @@ Xhold_lo vss vdd_logic vss       hold_lo HB1xp67_ASAP7_75t_R
 * Logic reset
 * ==============================================================================
 Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
-} [join $points] $ref_delay [expr {$period / 2 - 25e-12}] $period [join $controls] \
+} [join $points] [reference $ref_delay $stop] [join $controls] \
         $band $rst_release [expr {$rst_release + 25e-12}]]
 
     # The injection enable comes from the logic in the closed loop. The run
@@ -281,6 +284,42 @@ rusage totiter accept rejected
 .end
 }
     return $text
+}
+
+# The reference source. With ref_step set, every source edge from rising
+# edge number edge on (the first is 0) comes shift_s later, through the same
+# 25 ps ramps, so one reference cycle is stretched or shortened by shift_s.
+proc loop::reference {delay stop} {
+    variable f_ref
+    variable ref_step
+    set period [expr {1.0 / $f_ref}]
+    set ramp 25e-12
+    if {![llength $ref_step]} {
+        return [format "Vref     ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)" \
+            $delay [expr {$period / 2 - $ramp}] $period]
+    }
+
+    lassign $ref_step edge shift
+    if {![string is integer -strict $edge] || $edge < 1
+            || ![string is double -strict $shift]
+            || abs($shift) > $period / 2 - 2 * $ramp} {
+        error "loop: reference step '$ref_step' is not {edge shift_s}\
+               with edge 1 or more and |shift_s| under half a cycle"
+    }
+    set points [list 0 0]
+    for {set index 0} {1} {incr index} {
+        set rise [expr {$delay + $index * $period + ($index >= $edge ? $shift : 0.0)}]
+        if {$rise > $stop} break
+        foreach time [list $rise [expr {$rise + $ramp}] \
+                [expr {$rise + $period / 2}] [expr {$rise + $period / 2 + $ramp}]] \
+                level {0 {{vdd}} {{vdd}} 0} {
+            lappend points [format %.9g $time] $level
+        }
+    }
+    if {$index <= $edge} {
+        error "loop: the stop at $stop s comes before reference step edge $edge"
+    }
+    return "Vref     ref_src   vss pwl([join $points])"
 }
 
 # name and level of every code line
@@ -586,13 +625,7 @@ proc loop::closed_loop {band coarse fine} {
                and no sampler clock edge"
     }
     set period [expr {([lindex $ring end] - [lindex $ring end-3]) / 3.0}]
-    set shift {}
-    foreach edge $ring {
-        set candidate [expr {$edge + $start_deg / 360.0 * $period - $first}]
-        if {$shift eq {} || abs($candidate) < abs($shift)} {
-            set shift $candidate
-        }
-    }
+    set shift [place $ring $first $period $start_deg]
     set delay [expr {$ref_delay + $shift}]
     set stop [expr {$first + $shift + ($cycles + 0.5) / $f_ref}]
     set run [simulate closed $band $coarse $fine 1 $delay $stop]
@@ -600,6 +633,18 @@ proc loop::closed_loop {band coarse fine} {
     dict set run delay $delay
     dict set run period $period
     return $run
+}
+
+# least shift of the reference that puts FIRST DEGREES after a ring edge
+proc loop::place {ring first period degrees} {
+    set shift {}
+    foreach edge $ring {
+        set candidate [expr {$edge + $degrees / 360.0 * $period - $first}]
+        if {$shift eq {} || abs($candidate) < abs($shift)} {
+            set shift $candidate
+        }
+    }
+    return $shift
 }
 
 # The first pulse shortens the ring cycle that holds it, so the error at the
