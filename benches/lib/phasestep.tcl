@@ -11,10 +11,11 @@ namespace eval phasestep {
     variable cycles     6
     variable tail       100e-12
 
-    # Time points per ring cycle. The loop bench takes 50. The step only
-    # compares settling, which a common integration error shifts alike before
-    # and after the step, so it takes 35 to stay inside its CPU budget.
-    variable steps      35
+    # Time points per ring cycle, as in the loop bench. At 35 the typical
+    # run collapsed its step once, and its ring phase at the first pulse,
+    # 12 ring cycles from the start, missed that of a run at 70 by 0.04
+    # ring cycle, about 0.3% in frequency.
+    variable steps      50
 
     # The first pulse is aimed at the second lock point. Aimed at 173 degrees
     # after a rising p0 - n0 crossing of the run before the first pulse, the

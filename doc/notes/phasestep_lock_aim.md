@@ -5,3 +5,7 @@ The first phase step at tt (band 2, C 5, F 118, N = 24, step of 0.125 ring cycle
 The same run shows how fast the pulse pulls. Read ahead of each pulse, the error went from 0.045 to 0.008 at the next pulse, and after the step from 0.125 to 0.012 and then to under 0.0001. The lock point read in the loop bench's way, across the pulse, was 169 degrees, not the 177.7 of the loop bench's own codes.
 
 The step bench now aims the first pulse at 157 degrees and steps at the fourth reference edge, with six reference cycles in all as before, so three pulses come before the step. A miss of 0.1 ring cycle at the first pulse then leaves well under 0.001 at the reference pulse. The lock check fails a run in which the last pulse before the step still moves the phase by more than 0.01 ring cycle.
+
+## Time step
+
+The step bench first ran at 35 time points per ring cycle to save CPU time. The second typical run collapsed its step at that density and was run again at 70 by the loop bench's retry, while its run before the first pulse had been at 35. The first pulse then landed 0.040 ring cycle after the lock point instead of within 0.001 of it, a miss of about 0.3% in ring frequency over the 12 ring cycles before the pulse. Three pulses still locked the loop before the step (the last moved the phase by 0.004 ring cycle), and the step settled in 4.06 ns. The bench now runs at 50 points, as the loop bench and the oscillator bench do, so that its ring runs at the frequency that the fits see.
