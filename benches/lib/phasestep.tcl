@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. lib tcl se
 
 namespace eval phasestep {
     # timing, in reference cycles from the first pulse
-    variable step_edge  3
+    variable step_edge  4
     variable cycles     6
     variable tail       100e-12
 
@@ -17,20 +17,21 @@ namespace eval phasestep {
     # ring cycle, about 0.3% in frequency.
     variable steps      50
 
-    # The first pulse is aimed at the second lock point. Aimed at 173 degrees
-    # after a rising p0 - n0 crossing of the run before the first pulse, the
-    # typical run locked 16 degrees earlier, so the aim is 157. A pulse takes
-    # out about 85% of a small error, and three pulses before the step leave
-    # a miss of a tenth of a cycle well under 0.001.
-    variable aim_deg    157.0
+    # The first pulse is aimed at the second lock point, which the typical
+    # run at this time step found 170 degrees after a rising p0 - n0
+    # crossing of the run before the first pulse. A pulse takes out 80 to
+    # 95% of a small error, so four pulses before the step leave a miss of
+    # a tenth of a cycle at the first under 0.001 at the step.
+    variable aim_deg    170.0
 
     # Each pulse's error is read this many ring cycles ahead of its centre,
     # from the two free-running edges around that instant, so the pulse
     # itself never distorts the cycle it is read from.
     variable lead       1.5
 
-    # the last pulse before the step may move the phase by no more
-    variable lock_limit 0.01
+    # The last pulse before the step may move the phase by no more, which
+    # leaves its own reading within about 0.001 of the lock point.
+    variable lock_limit 0.005
 }
 
 # ==============================================================================
