@@ -11,17 +11,18 @@ namespace eval phasestep {
     variable cycles     6
     variable tail       100e-12
 
-    # Time points per ring cycle, as in the loop bench. At 35 the typical
-    # run collapsed its step once, and its ring phase at the first pulse,
-    # 12 ring cycles from the start, missed that of a run at 70 by 0.04
-    # ring cycle, about 0.3% in frequency.
-    variable steps      50
+    # Time points per ring cycle. The pulse takes out over 90% of the step,
+    # so settling rests on the small error left after the first pulse, and
+    # that needs a finer step than the loop bench's 50. At tt the first
+    # error after the step read 0.0066 at 50 points, 0.0099 at 70 and 0.0100
+    # at 100, and settling 3.45, 3.98 and 4.01 ns.
+    variable steps      70
 
     # The first pulse is aimed at the second lock point, which the typical
-    # run at this time step found 170 degrees after a rising p0 - n0
-    # crossing of the run before the first pulse. A pulse takes out 80 to
-    # 95% of a small error, so four pulses before the step leave a miss of
-    # a tenth of a cycle at the first under 0.001 at the step.
+    # run found 170 degrees after a rising p0 - n0 crossing of the run before
+    # the first pulse at 50 time points and 177 at 70. A pulse takes out 80
+    # to 95% of a small error, so four pulses before the step leave a miss
+    # of a tenth of a cycle at the first under 0.001 at the step.
     variable aim_deg    170.0
 
     # Each pulse's error is read this many ring cycles ahead of its centre,

@@ -6,10 +6,6 @@ The same run shows how fast the pulse pulls. Read ahead of each pulse, the error
 
 The step bench now aims the first pulse at 157 degrees and steps at the fourth reference edge, with six reference cycles in all as before, so three pulses come before the step. A miss of 0.1 ring cycle at the first pulse then leaves well under 0.001 at the reference pulse. The lock check fails a run in which the last pulse before the step still moves the phase by more than 0.01 ring cycle.
 
-## Time step
+## Lock before the step
 
-The step bench first ran at 35 time points per ring cycle to save CPU time. The second typical run collapsed its step at that density and was run again at 70 by the loop bench's retry, while its run before the first pulse had been at 35. The first pulse then landed 0.040 ring cycle after the lock point instead of within 0.001 of it, a miss of about 0.3% in ring frequency over the 12 ring cycles before the pulse. Three pulses still locked the loop before the step (the last moved the phase by 0.004 ring cycle), and the step settled in 4.06 ns. The bench now runs at 50 points, as the loop bench and the oscillator bench do, so that its ring runs at the frequency that the fits see.
-
-## Lock before the step at 50 points
-
-At 50 points the typical run (aimed at 157 degrees, three pulses before the step) placed its first pulse 0.037 ring cycle before the lock point, and the last pulse before the step still moved the phase by 0.0058 ring cycle. The errors after the step fell from 0.128 to 0.0078 and then stayed near 0.0011 to 0.0018 instead of decaying, which is the residual of the reference pulse itself, and the step read 3.64 ns. The lock point at this time step lies near 170 degrees. The bench now aims there, steps at the fifth reference edge after four pulses in lock, and fails a run whose last pulse before the step moves the phase by more than 0.005 ring cycle. Six reference cycles in all leave three pulses from the step on.
+At 50 time points per ring cycle the typical run (aimed at 157 degrees, three pulses before the step) placed its first pulse 0.037 ring cycle from the lock point, and the last pulse before the step still moved the phase by 0.0058 ring cycle. The errors after the step fell from 0.128 to 0.0078 and then stayed near 0.0011 to 0.0018 instead of decaying, which is the residual of the reference pulse itself, and the step read 3.64 ns. The lock point at that time step lay near 170 degrees. The bench now aims there, steps at the fifth reference edge after four pulses in lock, and fails a run whose last pulse before the step moves the phase by more than 0.005 ring cycle. Six reference cycles in all leave three pulses from the step on.
