@@ -11,3 +11,15 @@ At 50 points the settling read 3.45 ns at tt against 4.01 ns at 100, 14% short, 
 | 100 | 0.1251 | 0.01004 | 4.01 | 564 |
 
 The bench now runs at 70 points, where the figure lies within 1% of the run at 100. A run that collapses at 70 is run again at 140 by the loop bench's retry, at twice the cost.
+
+Table 2 lists the runs at 70 points at every corner (signoff sim phasestep, N = 24, step of 0.125 ring cycle, schematic). Codes come from the loop bench's code search at each corner, and the CPU time is that of the run before the first pulse and the closed loop, without the search.
+
+| Corner | Band, C, F | Error at the step | Error one pulse later | Two pulses later | settle_ns | CPU s of the step |
+|---|---|---|---|---|---|---|
+| tt | 2, 5, 118 | 0.1249 | 0.00989 | 0.00099 | 3.98 | 444 |
+| ss_hot | 0, 1, 104 | 0.1250 | 0.01212 | 0.00120 | 4.33 | 434 |
+| ff_cold | 3, 8, 141 | 0.1245 | 0.00989 | 0.00134 | 3.98 | 492 |
+
+At ff_cold an earlier run, whose closed loop was run at 100 points after its step collapsed at 50, read 4.22 ns (0.01169 one pulse after the step), 6% above the run at 70. The time step therefore still moves the figure by a few per cent at ff_cold.
+
+The step costs 7.2 to 8.2 CPU minutes a corner, over the 4 minutes aimed at and over the agree bench's 6 minutes on its own. The code search of the loop bench adds 1.3 to 2.3 CPU minutes when the codes are not given.
