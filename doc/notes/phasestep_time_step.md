@@ -20,6 +20,6 @@ Table 2 lists the runs at 70 points at every corner (signoff sim phasestep, N = 
 | ss_hot | 0, 1, 104 | 0.1250 | 0.01212 | 0.00120 | 4.33 | 434 |
 | ff_cold | 3, 8, 141 | 0.1245 | 0.00989 | 0.00134 | 3.98 | 492 |
 
-At ff_cold an earlier run, whose closed loop was run at 100 points after its step collapsed at 50, read 4.22 ns (0.01169 one pulse after the step), 6% above the run at 70. The time step therefore still moves the figure by a few per cent at ff_cold.
+At ff_cold a run at 100 points read 4.22 ns (0.01170 one pulse after the step, 570 CPU s), 6% above the run at 70, and an earlier run whose closed loop went to 100 points after its step collapsed at 50 read the same. The time step therefore still moves the figure by about 6% at ff_cold, against under 1% at tt.
 
 The step costs 7.2 to 8.2 CPU minutes a corner, over the 4 minutes aimed at and over the agree bench's 6 minutes on its own. The code search of the loop bench adds 1.3 to 2.3 CPU minutes when the codes are not given.
