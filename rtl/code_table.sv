@@ -94,6 +94,19 @@ module code_table (
         return low + 10'(product >> 10);
     endfunction
 
+    // ln of the band's slope at 110 C over its slope at -20 C, x 4096, per
+    // process class, bands 0 to 3, from the same fits and printed by the
+    // same script
+    function automatic logic [10:0] slope_growth(input logic [1:0] set, input logic [1:0] band);
+        logic [3:0][10:0] row;
+        case (set)
+            2'd0:     row = {11'd1262, 11'd1228, 11'd1112, 11'd906};
+            2'd1:     row = {11'd1169, 11'd1130, 11'd1012, 11'd821};
+            default:  row = {11'd1062, 11'd1020, 11'd911, 11'd746};
+        endcase
+        return row[2'd3 - band];
+    endfunction
+
     // ==========================================================================
     // Band ends, slopes and process class
     // ==========================================================================
@@ -201,18 +214,35 @@ module code_table (
     // moved counts the active entry's net tracking steps, and each other
     // entry remembers how much of it it has taken. The engine visits the
     // entries in turn and adds the untaken steps times
-    //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a),
+    //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a) x exp((growth_a - growth_b) p),
     // which is the active entry's relative frequency change converted to
-    // the entry's own steps and scaled by its own temperature factor. Both
-    // slope products are formed by shift and add over 16 cycles, because the
-    // engine has time and two parallel multipliers would double the block.
+    // the entry's own steps and scaled by its own temperature factor. The
+    // slopes were counted at calibration and grow with temperature by a
+    // factor of their own band, so their ratio is corrected by the slope
+    // growth over the temperature progress p since calibration (0 there,
+    // 1 after a full ramp up). The exponential is taken as 1 + x, because x
+    // stays within 0.09 for an entry, and the dropped square term moves an
+    // entry by about 1 MHz over a full ramp. The slope products, the
+    // exponent and the correction are each formed by shift and add,
+    // because the engine has time and parallel multipliers would double the
+    // block.
+    //
+    // Slot 7 holds p. Its gain is the active entry's relative frequency step
+    // over its own ln k, in 1/2048 of a full ramp, with the active slope
+    // corrected alike, so p is taken from the same steps as the entries.
 
-    typedef enum logic [1:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT} shadow_state_t;
+    typedef enum logic [2:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT,
+                              SHADOW_SPAN, SHADOW_SCALE, SHADOW_APPLY} shadow_state_t;
+
+    localparam logic [2:0]  PROGRESS_SLOT  = 3'd7;
+    localparam logic [15:0] PROGRESS_SLOPE = 16'd5229;
 
     shadow_state_t           shadow_state;
     logic [2:0]              target;
+    logic                    progress_slot;
     logic signed [15:0]      moved;
-    logic [6:0][15:0]        taken;
+    logic [7:0][15:0]        taken;
+    logic signed [20:0]      progress;
     logic                    gain_start, gain_done, gain_busy;
     logic [12:0]             gain;
     logic [40:0]             gain_numerator;
@@ -231,6 +261,7 @@ module code_table (
     assign target_n    = 5'd12 + {1'b0, target, 1'b0};
     assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
     assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
+    assign progress_slot = target == PROGRESS_SLOT;
 
     assign gain_numerator   = {product_num, 10'd0};
     assign gain_denominator = {1'b0, product_den};
@@ -250,19 +281,43 @@ module code_table (
         .quotient    (gain)
     );
 
+    // slope-growth correction
+    logic signed [11:0] growth_difference;
+    logic [10:0]        growth_size;
+    logic signed [12:0] progress_top;
+    logic signed [13:0] span_operand;
+    logic signed [12:0] exponent;
+    logic signed [13:0] correction;
+    logic signed [14:0] scaled_sum;
+    logic [13:0]        scaled_gain;
+
+    assign growth_difference = $signed({1'b0, slope_growth(temp_set, active_band)})
+                             - (progress_slot ? 12'sd0 : $signed({1'b0, slope_growth(temp_set, target_band)}));
+    assign growth_size       = 11'(growth_difference < 0 ? -growth_difference : growth_difference);
+    assign progress_top      = progress[20:8];
+    assign span_operand      = (growth_difference < 0) ? -14'(progress_top) : 14'(progress_top);
+    assign exponent          = $signed(product_num[23:11]);
+    assign correction        = $signed(product_den[25:12]);
+    assign scaled_sum        = $signed({2'b00, gain}) + 15'(correction);
+    assign scaled_gain       = (scaled_sum < 0) ? 14'd0 : 14'(scaled_sum);
+
     logic signed [15:0] untaken;
     logic signed [5:0]  share_steps;
     logic signed [19:0] share;
+    logic signed [21:0] progress_next;
     logic signed [19:0] target_code;
     logic signed [19:0] updated;
     logic signed [19:0] equiv_code;
 
     assign untaken     = moved - $signed(taken[target]);
     assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
-    assign share       = (20'(share_steps) * $signed({7'd0, gain})) >>> 2;
+    assign share       = (20'(share_steps) * $signed({6'd0, scaled_gain})) >>> 2;
     assign target_code = $signed({4'd0, fines[target], fractions[target]});
     assign updated     = target_code + share;
     assign equiv_code  = $signed({5'd0, equiv, 4'd0});
+
+    // p rises as the ring slows, when the active entry steps down
+    assign progress_next = 22'(progress) - 22'(share);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -275,6 +330,7 @@ module code_table (
             target       <= '0;
             moved        <= '0;
             taken        <= '0;
+            progress     <= '0;
             gain_start   <= 1'b0;
             slope_num     <= '0;
             slope_den     <= '0;
@@ -285,6 +341,8 @@ module code_table (
             multiply_step <= '0;
         end else begin
             gain_start <= 1'b0;
+
+            if (ends_done) progress <= '0;
 
             if (shadow_restart) begin
                 moved <= '0;
@@ -300,13 +358,13 @@ module code_table (
                     if (shadow_en && !shadow_restart && target != active && untaken != 0)
                         shadow_state <= SHADOW_START;
                     else
-                        target <= (target == 3'd6) ? 3'd0 : target + 3'd1;
+                        target <= target + 3'd1;
                 end
                 SHADOW_START: begin
                     slope_num     <= slopes[active_band];
-                    slope_den     <= slopes[target_band];
-                    factor_num    <= 15'(active_n * target_ln);
-                    factor_den    <= 15'(target_n * active_ln);
+                    slope_den     <= progress_slot ? PROGRESS_SLOPE : slopes[target_band];
+                    factor_num    <= progress_slot ? 15'(active_n) << 4 : 15'(active_n * target_ln);
+                    factor_den    <= progress_slot ? 15'(active_ln) : 15'(target_n * active_ln);
                     product_num   <= '0;
                     product_den   <= '0;
                     multiply_step <= '0;
@@ -324,9 +382,42 @@ module code_table (
                     end
                 end
                 SHADOW_WAIT: if (gain_done) begin
+                    slope_num     <= {growth_size, 5'd0};
+                    product_num   <= '0;
+                    multiply_step <= '0;
+                    shadow_state  <= SHADOW_SPAN;
+                end
+
+                // exponent = (growth_a - growth_b) p, x 4096
+                SHADOW_SPAN: begin
+                    product_num   <= (product_num << 1) + (slope_num[15] ? {{17{span_operand[13]}}, span_operand} : 31'd0);
+                    slope_num     <= slope_num << 1;
+                    multiply_step <= multiply_step + 4'd1;
+                    if (multiply_step == 4'd10) begin
+                        slope_num     <= {gain, 3'd0};
+                        product_den   <= '0;
+                        multiply_step <= '0;
+                        shadow_state  <= SHADOW_SCALE;
+                    end
+                end
+
+                // correction = gain x exponent, x 4096
+                SHADOW_SCALE: begin
+                    product_den   <= (product_den << 1) + (slope_num[15] ? {{18{exponent[12]}}, exponent} : 31'd0);
+                    slope_num     <= slope_num << 1;
+                    multiply_step <= multiply_step + 4'd1;
+                    if (multiply_step == 4'd12) shadow_state <= SHADOW_APPLY;
+                end
+
+                default: begin
                     shadow_state <= SHADOW_PICK;
-                    target       <= (target == 3'd6) ? 3'd0 : target + 3'd1;
-                    if (shadow_en && !shadow_restart && target != active) begin
+                    target       <= target + 3'd1;
+                    if (shadow_en && !shadow_restart && progress_slot) begin
+                        taken[target] <= 16'(taken[target] + 16'(share_steps));
+                        if (progress_next > 22'sd1048575)       progress <= 21'sd1048575;
+                        else if (progress_next < -22'sd1048575) progress <= -21'sd1048575;
+                        else                                    progress <= 21'(progress_next);
+                    end else if (shadow_en && !shadow_restart && target != active) begin
                         taken[target] <= 16'(taken[target] + 16'(share_steps));
                         if (updated >= $signed(20'(190 * 256))) begin
                             if (coarses[target] != 6'd45) begin

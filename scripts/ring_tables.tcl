@@ -2,9 +2,9 @@
 # ------------------------------------------------------------------------------
 # ring_tables.tcl    logic constants from the ring's fitted frequencies
 # ------------------------------------------------------------------------------
-# Prints the temperature-factor rows of rtl/code_table.sv and the frequency
-# tables of benches/logic/ring_fit.sv. Both files say that their figures come
-# from here.
+# Prints the temperature-factor and slope-growth rows of rtl/code_table.sv
+# and the frequency tables of benches/logic/ring_fit.sv. Both files say that
+# their figures come from here.
 
 # ==============================================================================
 # Measured points
@@ -119,6 +119,37 @@ proc factor_rows {} {
 }
 
 # ==============================================================================
+# Slope-growth rows
+# ==============================================================================
+# ln of the band's slope of 1/f in x at 110 C over that at -20 C, x 4096,
+# with the slope taken between the band ends as calibration counts it. Sets
+# as above.
+
+proc slope_rows {} {
+    global points
+    set text ""
+    set set 0
+    foreach corner {ss_hot tt ff_cold} {
+        set row {}
+        for {set band 0} {$band < 4} {incr band} {
+            set slopes {}
+            foreach temp {-20 110} {
+                set frequencies [lindex [dict get $points $corner $temp] $band]
+                lappend slopes [expr {1.0 / [lindex $frequencies 4] - 1.0 / [lindex $frequencies 0]}]
+            }
+            lappend row "11'd[expr {round(log([lindex $slopes 1] / [lindex $slopes 0]) * 4096)}]"
+        }
+        set label [format "2'd%d:" $set]
+        if {$set == 2} {
+            set label "default:"
+        }
+        append text [format "            %-9s row = {%s};\n" $label [join $row ", "]]
+        incr set
+    }
+    return $text
+}
+
+# ==============================================================================
 # Real-number model tables
 # ==============================================================================
 # The real-number model keeps three codes a band, x = 0, 2671 and 5229.
@@ -153,6 +184,9 @@ proc model_tables {} {
 
 puts "// code_table.sv ln_point rows"
 puts -nonewline [factor_rows]
+puts ""
+puts "// code_table.sv slope_growth rows, bands 0 to 3"
+puts -nonewline [slope_rows]
 puts ""
 puts "// ring_fit.sv table_ghz cases, GHz at x = 0, 2671, 5229"
 puts -nonewline [model_tables]
