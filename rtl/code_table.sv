@@ -220,19 +220,18 @@ module code_table (
     // slopes were counted at calibration and grow with temperature by a
     // factor of their own band, so their ratio is corrected by the slope
     // growth over the temperature progress p since calibration (0 there,
-    // 1 after a full ramp up). The exponential is taken as 1 + x, because x
-    // stays within 0.09 for an entry, and the dropped square term moves an
-    // entry by about 1 MHz over a full ramp. The slope products, the
-    // exponent and the correction are each formed by shift and add,
-    // because the engine has time and parallel multipliers would double the
-    // block.
+    // 1 after a full ramp up). The exponential is taken as 1 + x + x^2 / 2,
+    // because the square term alone moves an entry by about 1 MHz over a
+    // full ramp. The slope products, the exponent, its square and the
+    // correction are each formed by shift and add, because the engine has
+    // time and parallel multipliers would double the block.
     //
     // Slot 7 holds p. Its gain is the active entry's relative frequency step
     // over its own ln k, in 1/2048 of a full ramp, with the active slope
     // corrected alike, so p is taken from the same steps as the entries.
 
     typedef enum logic [2:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT,
-                              SHADOW_SPAN, SHADOW_SCALE, SHADOW_APPLY} shadow_state_t;
+                              SHADOW_SPAN, SHADOW_SQUARE, SHADOW_SCALE, SHADOW_APPLY} shadow_state_t;
 
     localparam logic [2:0]  PROGRESS_SLOT  = 3'd7;
     localparam logic [15:0] PROGRESS_SLOPE = 16'd5229;
@@ -287,6 +286,8 @@ module code_table (
     logic signed [12:0] progress_top;
     logic signed [13:0] span_operand;
     logic signed [12:0] exponent;
+    logic [11:0]        exponent_size;
+    logic signed [14:0] series;
     logic signed [13:0] correction;
     logic signed [14:0] scaled_sum;
     logic [13:0]        scaled_gain;
@@ -297,8 +298,13 @@ module code_table (
     assign progress_top      = progress[20:8];
     assign span_operand      = (growth_difference < 0) ? -14'(progress_top) : 14'(progress_top);
     assign exponent          = $signed(product_num[23:11]);
+    assign exponent_size     = 12'(exponent < 0 ? -exponent : exponent);
+    assign series            = 15'(exponent) + $signed({2'b00, product_den[25:13]});
     assign correction        = $signed(product_den[25:12]);
-    assign scaled_sum        = $signed({2'b00, gain}) + 15'(correction);
+
+    // The quotient and the correction are both truncated, so one unit is
+    // added back to keep the gain from running low.
+    assign scaled_sum        = $signed({2'b00, gain}) + 15'(correction) + 15'sd1;
     assign scaled_gain       = (scaled_sum < 0) ? 14'd0 : 14'(scaled_sum);
 
     logic signed [15:0] untaken;
@@ -311,7 +317,7 @@ module code_table (
 
     assign untaken     = moved - $signed(taken[target]);
     assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
-    assign share       = (20'(share_steps) * $signed({6'd0, scaled_gain})) >>> 2;
+    assign share       = (20'(share_steps) * $signed({6'd0, scaled_gain}) + 20'sd2) >>> 2;
     assign target_code = $signed({4'd0, fines[target], fractions[target]});
     assign updated     = target_code + share;
     assign equiv_code  = $signed({5'd0, equiv, 4'd0});
@@ -394,16 +400,32 @@ module code_table (
                     slope_num     <= slope_num << 1;
                     multiply_step <= multiply_step + 4'd1;
                     if (multiply_step == 4'd10) begin
+                        product_den   <= '0;
+                        multiply_step <= '0;
+                        shadow_state  <= SHADOW_SQUARE;
+                    end
+                end
+
+                // series = exponent + exponent^2 / 2, held in factor_num
+                SHADOW_SQUARE: begin
+                    multiply_step <= multiply_step + 4'd1;
+                    if (multiply_step == 4'd0) begin
+                        slope_num <= {exponent_size, 4'd0};
+                    end else if (multiply_step == 4'd13) begin
+                        factor_num    <= 15'(series);
                         slope_num     <= {gain, 3'd0};
                         product_den   <= '0;
                         multiply_step <= '0;
                         shadow_state  <= SHADOW_SCALE;
+                    end else begin
+                        product_den <= (product_den << 1) + (slope_num[15] ? 31'(exponent_size) : 31'd0);
+                        slope_num   <= slope_num << 1;
                     end
                 end
 
-                // correction = gain x exponent, x 4096
+                // correction = gain x series, x 4096
                 SHADOW_SCALE: begin
-                    product_den   <= (product_den << 1) + (slope_num[15] ? {{18{exponent[12]}}, exponent} : 31'd0);
+                    product_den   <= (product_den << 1) + (slope_num[15] ? {{16{factor_num[14]}}, factor_num} : 31'd0);
                     slope_num     <= slope_num << 1;
                     multiply_step <= multiply_step + 4'd1;
                     if (multiply_step == 4'd12) shadow_state <= SHADOW_APPLY;
