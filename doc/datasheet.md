@@ -148,9 +148,9 @@ In locked and bypass the tracker of section 4 runs with coarse rollover. A step 
 
 The active table entry follows the tracker. Each other entry moves by the active entry's net tracking steps times
 
-  g = (s_a N_a L_e) / (s_e N_e L_a),
+  g = (s_a N_a L_e) / (s_e N_e L_a) x exp((G_a - G_e) p),
 
-where s is the slope of the entry's band, N its ratio and L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1024, 2048, 3072, 4096 and 5120 (the last segment runs on to 5229). The factors are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 3.6 MHz of its target (N = 24 within 3.5 MHz), and every ratio then relocked without the offset check.
+where s is the slope of the entry's band as counted at calibration, N its ratio, L the natural logarithm of its code's temperature factor from -20 to 110 °C, interpolated in x = 112 C + F between x = 0, 1024, 2048, 3072, 4096 and 5120 (the last segment runs on to 5229), and G the natural logarithm of the growth of its band's slope from -20 to 110 °C (1.20 to 1.36). The last factor is needed because the slopes grow by different factors per band as the ring warms. p is the temperature progress since calibration, 0 there and 1 after a full ramp up, and moves at each step of the active entry by its relative frequency step over its own L. The exponential is evaluated to its square term. The factors L and G are kept per band for each process class, and the class is chosen at calibration from band 2's counted top over bottom (slow below 2.55, fast from 3.0). Stored F carries 8 fractional bits. A stored entry that leaves 0 to 189 rolls C with the equivalent, and one that would leave C = 0 to 45 is clamped and sets STATUS bit 9. Steps taken after a load until the tracker first turns back are the entry's own residual, not temperature, and are not passed on. In the logic testbench at the typical fit, after a ramp from -20 to 110 °C in 1 ms at N = 12, every other entry was within 6.9 MHz of its target (N = 24 within 4.4 MHz), and every ratio then relocked without the offset check. One-off runs of the same case at the slow and fast fits, and from 110 to -20 °C at all three fits, left every entry within 8.5 MHz.
 
 ## 8 Register map
 
