@@ -69,15 +69,23 @@ real-number model with the ring's block fits.
 | ff, 110 to -20 °C, before | none | 47.4 | 25.4 | 2.8 |
 | ff, 110 to -20 °C, after | none | 8.2 | 4.6 | 1.7 |
 
-Every entry now stays within the 10 MHz table residual, and every ratio
-relocks after the ramp without the offset check. The tightest entries are
+Every entry now stays within the 10 MHz table residual, and in the
+testbench every ratio relocked after the ramp without the offset check, in
+64 ns at most (the one-off runs stop after the table). With N = 24 active
+instead (one-off runs, slow fit up and fast fit down) every entry stayed
+within 4.2 MHz. The tightest entries are
 N = 24 at about 8 MHz at the slow fit and in the fast fit's ramp down. Two
 errors remain that the slope growth does not cover. The slope is taken as
 the band's mean, while the step at an entry's own code differs from it by
 up to a few percent, and ln f is not exactly proportional between codes
 over the ramp. The continuous model puts these at up to about 8 MHz. The
-one-off runs also differ from that model by up to 6 MHz in either
-direction, and from one another by up to 4 MHz for the same ramp, as the
-learned coarse equivalent moves (111.0 to 113.0 against the model's 112).
-The slow and fast ramps are not cases of the testbench, because each
-would add about 70 CPU seconds to its 330.
+testbench runs differ from that model by up to 5 MHz, and two runs of the
+same ramp with a different history by up to 7 MHz (N = 18 at tt, -6.9 MHz
+in the whole testbench and 0.5 MHz in a run of the case alone). Holding the
+coarse equivalent at the model's 112 moved no residual of the slow ramp by
+more than 2.2 MHz, and only 2 of 3,640 tracker steps fell outside the
+update, so the cause of that spread is not found yet.
+
+The slow and fast ramps are not cases of the testbench, because each would
+add 60 to 90 CPU seconds (calibration and a 1 ms ramp, as the one-off runs
+took) to its 330 to 350.
