@@ -40,11 +40,12 @@ and band from the same fits (scripts/ring_tables.tcl prints the rows), and
 p is the temperature progress since calibration, 0 there and 1 after a
 full ramp up. p is kept in an eighth slot of the update engine, which
 moves it by the active entry's relative frequency step over its own ln k,
-with the active slope scaled alike, and calibration clears it. The
-exponential is taken to its square term. The linear form alone left about
-1 MHz more, and the truncated quotient and share about 2 MHz more, so the
-gain also gets back the unit that the two truncations lose, and the share
-is rounded. The correction costs 46 flops and about 2,000 generic cells
+with the active slope scaled alike, and calibration clears it. A first
+version with the exponential taken as 1 + x and the quotient and share
+truncated left the N = 24 entry 10.6 MHz off in the fast fit's ramp down.
+The exponential is now taken to its square term, the gain gets back the
+unit that its two truncations lose, and the share is rounded, which
+brought that entry to 8.2 MHz. The correction costs 46 flops and about 2,000 generic cells
 (27,985 cells and 1,791 flops before, 29,957 and 1,837 after, `make rtl`),
 and the engine takes about 70 cycles a slot instead of 32.
 
