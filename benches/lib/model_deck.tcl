@@ -176,31 +176,39 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref 
 } $f_ref $vdd $ref_delay [join [ringfit::va_params $params] "\n+ "]]
 
     set d [dict create {*}$timing]
-    append text [format {
+    set threshold [expr {$vdd / 2}]
+    append text {
 * ==============================================================================
 * Bridges and logic
 * ==============================================================================
-Aclk     [clk]    [d_clk]    adc_clk
-Adiv     [div_i]  [d_div_i]  adc_div
-Afd      [fd_i fd_q] [d_fd_i d_fd_q] adc_div
-Adet     [stage0 stage2] [d_stage0 d_stage2] adc_det
-Actl     [rst pm_req r2 r1 r0 top] [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] adc_ctl
-.model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+* One bridge a signal, because XSPICE clears every output-input pair of a
+* code model on each iteration, so a wide bridge costs the square of its width.
+}
+    foreach {model nodes} {clk {clk} div {div_i fd_i fd_q} det {stage0 stage2}} {
+        foreach node $nodes {
+            append text [format "A%-12s \[%s\] \[d_%s\] adc_%s\n" $node $node $node $model]
+        }
+    }
+    foreach node {rst pm_req r2 r1 r0 top} target {rst_n pm_req r2 r1 r0 search_top} {
+        append text [format "A%-12s \[%s\] \[d_%s\] adc_ctl\n" $node $node $target]
+    }
+    append text [format {.model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_det adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_ctl adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 Alogic   [%s] [%s] logic
 .model logic d_cosim simulation="%s" delay=%s
-Adac     [%s] [%s] dac
-.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
-} {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d clk_delay] [dict get $d clk_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d div_delay] [dict get $d div_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d detect_delay] [dict get $d detect_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d ctl_delay] [dict get $d ctl_delay] \
+} {*}[lrepeat 2 $threshold] [dict get $d clk_delay] [dict get $d clk_delay] \
+        {*}[lrepeat 2 $threshold] [dict get $d div_delay] [dict get $d div_delay] \
+        {*}[lrepeat 2 $threshold] [dict get $d detect_delay] [dict get $d detect_delay] \
+        {*}[lrepeat 2 $threshold] [dict get $d ctl_delay] [dict get $d ctl_delay] \
         [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
-        [dict get $images logic] [dict get $d cosim_delay] \
-        [join [lmap name $outputs {set name d_$name}]] [join $outputs] \
-        $vdd [expr {$vdd / 2}] [dict get $d dac_ramp] [dict get $d dac_ramp]]
+        [dict get $images logic] [dict get $d cosim_delay]]
+    foreach name $outputs {
+        append text [format "Adac_%-10s \[d_%s\] \[%s\] dac\n" $name $name $name]
+    }
+    append text [format {.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
+} $vdd $threshold [dict get $d dac_ramp] [dict get $d dac_ramp]]
 
     append text [format {
 * ==============================================================================
