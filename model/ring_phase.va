@@ -8,29 +8,34 @@
 // Phases are node voltages in ring cycles, codes arrive as DAC levels.
 // Integrators and holds carry the tiny charge scale kq so that the step
 // control never rejects a point on them, because a rejected point after the
-// logic has run stops d_cosim. Their rates are constant between the
-// reference's breakpoints, so they need no step control. The code lag runs
-// on the deviation from the target and bounds its own step while it glides.
+// logic has run stops d_cosim. The code lag runs on the deviation from the
+// target and bounds its own step while it glides. The deck must integrate
+// in first order (gear, maxord=1), so that a hold keeps exactly the value
+// of the point before it opens or closes.
 //
-// The reference input only carries breakpoints, one on each edge, and
-// ref_delay and fref must match it. A step that ends on a rising edge
-// belongs to the low half before it, so hold takes the phase exactly on the
-// edge, and on the next point q1 takes the pull at that phase as one jump.
+// The reference edges are computed from time and set no breakpoint, because
+// each breakpoint restarts ngspice's step at a tenth and costs four points.
+// The step is bounded to a quarter of the reference period and of the
+// divided period instead, so every half cycle holds a time point and no
+// divided edge is lost. In the low half the hold takes the phase extrapolated
+// to the coming rising edge, which is exact while the rate stays constant, so
+// the first point after the edge takes the pull at the edge's own phase. The
+// period split enters as a closed form in time for the same reason.
 
 module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
-                  b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off,
+                  b1, b0, m3, m2, m1, m0, pd, inj, temp, off,
                   th, q1, q2, hold, hold2, dc, df,
                   clk, div_i, fd_i, fd_q, stage0, stage2);
 
     inout c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    inout b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off;
+    inout b1, b0, m3, m2, m1, m0, pd, inj, temp, off;
     inout th, q1, q2, hold, hold2, dc, df;
     inout clk, div_i, fd_i, fd_q, stage0, stage2;
     electrical c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    electrical b1, b0, m3, m2, m1, m0, pd, inj, ref, temp, off;
+    electrical b1, b0, m3, m2, m1, m0, pd, inj, temp, off;
     electrical th, q1, q2, hold, hold2, dc, df;
     electrical clk, div_i, fd_i, fd_q, stage0, stage2;
-    electrical on_edge;
+    electrical gate;
 
     // ==========================================================================
     // Parameters
@@ -65,12 +70,13 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real fref         = 250e6 from (0:inf);
     parameter real vdd          = 0.7 from (0:inf);
 
-    // charge scale, glide threshold (fine steps), hold time, edge tolerance
+    // charge scale, glide threshold (fine steps), hold time, step as a share
+    // of the reference and divided periods
     parameter real kq       = 1e-18 from (0:inf);
     parameter real glide    = 0.05 from (0:inf);
     parameter real tau_hold = 1e-18 from (0:inf);
-    parameter real eps_half = 1e-6 from (0:0.1);
-    parameter real gout    = 1e-3 from (0:inf);
+    parameter real gout     = 1e-3 from (0:inf);
+    parameter real share    = 0.25 from (0:0.5);
 
     // ==========================================================================
     // Functions
@@ -103,8 +109,8 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
 
     real coarse, fine, u, v, band, modulus;
     real period_cold, period_warm, period_hot, lnf, f_free;
-    real rate, cycles, high, clock, error, knee, size, pull;
-    real ring, phase, divided, ph0, ph2;
+    real rate, cycles, fraction, high, to_edge, swing, error, knee, size, pull;
+    real ring, ahead, phase, divided, ph0, ph2;
 
     analog begin
         // codes
@@ -123,7 +129,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         I(dc) <+ kq * (ddt(V(dc) + coarse) + V(dc) / tau);
         I(df) <+ kq * (ddt(V(df) + fine) + V(df) / tau);
         if (abs(V(dc)) * 112 + abs(V(df)) > glide)
-            $bound_step(tau / 2);
+            $bound_step(tau / 8);
         u = (coarse + V(dc)) / 45.0;
         v = (fine + V(df)) / 189.0;
 
@@ -148,17 +154,22 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                   * (ln(period_warm) - ln(period_hot));
         f_free = exp(lnf);
 
-        // reference halves: high for steps ending after a rising edge,
-        // the clock output already high on the edge itself
-        cycles = 2 * fref * ($abstime - ref_delay);
-        high   = (floor(cycles - eps_half) >= 0 && floor(floor(cycles - eps_half) / 2) * 2
-                  == floor(cycles - eps_half)) ? 1 : 0;
-        clock  = (floor(cycles + eps_half) >= 0 && floor(floor(cycles + eps_half) / 2) * 2
-                  == floor(cycles + eps_half)) ? 1 : 0;
+        // reference from time: rising edges at whole cycles, high in the
+        // first half, and the time left to the next rising edge
+        cycles   = fref * ($abstime - ref_delay);
+        fraction = cycles - floor(cycles);
+        high     = (fraction < 0.5) ? 1 : 0;
+        to_edge  = (1 - fraction) / fref;
+        $bound_step(share * min(1 / fref, 2 * modulus / max(f_free, 1.0)));
 
-        // period split by the reference level, ring stopped in power-down
-        rate = f_free * (1 + 0.5 * period_split * (2 * high - 1)) * (1 - level(V(pd), vdd));
+        // Ring phase, ring stopped in power-down. The period split is the
+        // integral of a rate higher by split / 2 in the high half and lower
+        // in the low half, a triangle that is zero on every rising edge.
+        rate  = f_free * (1 - level(V(pd), vdd));
+        swing = 0.5 * period_split * rate * min(fraction, 1 - fraction) / fref;
         I(th) <+ kq * (ddt(V(th)) - rate);
+        ring  = V(th) + swing + V(q1) + V(off);
+        ahead = ring - swing + rate * to_edge;
 
         // pull at the held phase, lock points half a cycle apart
         error = V(hold) - lock_phase;
@@ -169,25 +180,22 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         else size = pull_peak * (0.25 - size) / (0.25 - knee);
         pull  = (error < 0) ? size : -size;
 
-        // two-phase holds: hold and q2 track in the low half, q1 and hold2 in
-        // the high half
-        ring = V(th) + V(q1) + V(off);
-        I(hold)  <+ kq * (ddt(V(hold))  + (1 - high) * (V(hold) - ring) / tau_hold);
+        // Two-phase holds: hold, gate and q2 track in the low half, q1 and
+        // hold2 in the high half. hold and gate carry the phase and the
+        // injection enable as they will be on the coming rising edge.
+        I(hold)  <+ kq * (ddt(V(hold))  + (1 - high) * (V(hold) - ahead) / tau_hold);
+        I(gate)  <+ kq * (ddt(V(gate))  + (1 - high) * (V(gate) - level(V(inj), vdd)) / tau_hold);
         I(q2)    <+ kq * (ddt(V(q2))    + (1 - high) * (V(q2) - V(q1)) / tau_hold);
-        I(q1)    <+ kq * (ddt(V(q1))    + high * (V(q1) - V(q2) - pull * level(V(inj), vdd))
-                                          / tau_hold);
+        I(q1)    <+ kq * (ddt(V(q1))    + high * (V(q1) - V(q2) - pull * V(gate)) / tau_hold);
         I(hold2) <+ kq * (ddt(V(hold2)) + high * (V(hold2) - V(hold)) / tau_hold);
 
-        // the phase on the edge's own time point, so that the sampled
-        // divider levels reach the logic before the clock they belong to
-        I(on_edge) <+ kq * (ddt(V(on_edge)) + (clock > high) * (V(on_edge) - ring) / tau_hold);
-
-        // clock, divider and samplers
+        // Clock, divider and samplers. The detector levels come from the
+        // phase held for the edge, which is settled before the clock rises.
         divided = ring / (2 * modulus);
         phase   = divided - floor(divided);
-        I(clk)   <+ gout * (V(clk) - clock * vdd);
+        I(clk)   <+ gout * (V(clk) - high * vdd);
         I(div_i) <+ gout * (V(div_i) - ((phase < 0.5) ? vdd : 0));
-        divided = V(on_edge) / (2 * modulus);
+        divided = V(hold) / (2 * modulus);
         phase   = divided - floor(divided);
         I(fd_i)  <+ gout * (V(fd_i) - ((phase < 0.5) ? vdd : 0));
         I(fd_q)  <+ gout * (V(fd_q) - ((phase >= 0.25 && phase < 0.75) ? vdd : 0));

@@ -36,7 +36,15 @@ test model-deck-bridge-delays {every bridge and the logic carry explicit delays}
         }
     }
     list $missing [llength [regexp -all -inline -line {^\.model \S+ (adc_bridge|dac_bridge|d_cosim)} $text]]
-} -result {{} 12}
+} -result {{} 10}
+
+test model-deck-clock {the logic's clock turns 20 ps after each reference edge} -body {
+    lrange [split [model_deck::clock_lines 1.2e-08] "\n"] 0 end
+} -result {{0 0s} {2.02e-09 1s} {4.02e-09 0s} {6.02e-09 1s} {8.02e-09 0s} {1.002e-08 1s} {1.202e-08 0s}}
+
+test model-deck-clock-source {the deck reads the clock from the file it is given} -body {
+    regexp -line -inline {^\.model clock d_source.*$} [model_deck::deck test [ringfit::typed] [scenario] /tmp/c.txt]
+} -result {{.model clock d_source input_file="/tmp/c.txt"}}
 
 test model-deck-edges {edges fall 2 ns after the first at 4 ns spacing} -body {
     lmap time [list [model_deck::edge_time 0] [model_deck::edge_time 3] [model_deck::fall_time 3]] {
@@ -83,5 +91,52 @@ test model-deck-vtime-equal {a cosim time equal to the accepted time passes} -bo
 test model-deck-vtime-ahead {a cosim time after the accepted time fails} -body {
     model_deck::check_log "model_logic: start\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.00107\nCosim  0.00108\n" 0
 } -returnCodes error -match glob -result {*ran ahead*}
+
+# ==============================================================================
+# Phase step
+# ==============================================================================
+# Inside the pull's linear part each pulse takes back pull_slope of the error,
+# so a step decays by exactly 1 - pull_slope a pulse (0.5 with the typed pull).
+
+proc step_run {step_cycles args} {
+    global root
+    set codes [dict create band 0 coarse 16 fine 73 n 24 step_cycles $step_cycles]
+    model_deck::phase_step [file join $root build model tests step] [ringfit::typed] \
+        [dict merge $codes [dict create {*}$args]]
+}
+
+proc rounded {values} {
+    lmap value $values {format %.5f $value}
+}
+
+test model-deck-step-decay {a step of 0.05 cycle halves at every pulse after it} -body {
+    set result [step_run 0.05]
+    list [rounded [dict get $result errors]] [llength [dict get $result times]]
+} -result {{0.05000 0.02500 0.01250 0.00625} 4}
+
+test model-deck-step-sign {a step the other way gives errors of the other sign} -body {
+    rounded [dict get [step_run -0.08 edge 2 cycles 7] errors]
+} -result {-0.08000 -0.04000 -0.02000 -0.01000}
+
+test model-deck-step-times {pulse times are the delayed reference edges after the step} -body {
+    set result [step_run 0.12]
+    set times [dict get $result times]
+    list [format %.4g [expr {[lindex $times 0] - [model_deck::edge_time 2]}]] \
+         [format %.4g [expr {[lindex $times 1] - [lindex $times 0]}]] \
+         [format %.4g [dict get $result step_at_s]]
+} -result {2e-11 4e-09 7e-09}
+
+test model-deck-step-far {a ratio the codes cannot hold fails} -body {
+    step_run 0.05 n 12
+} -returnCodes error -match glob -result {*beyond the pull*}
+
+test model-deck-step-missing {a step without codes fails} -body {
+    model_deck::phase_step [file join $root build model tests step] [ringfit::typed] \
+        {band 0 coarse 16 n 24 step_cycles 0.1}
+} -returnCodes error -match glob -result {*lacks fine*}
+
+test model-deck-step-short {a step that leaves fewer than three pulses fails} -body {
+    step_run 0.05 edge 3 cycles 6
+} -returnCodes error -match glob -result {*fewer than 3 pulses*}
 
 cleanupTests

@@ -32,30 +32,39 @@ proc ring_run {name cycles args} {
         error "ring_phase.test: $osdi is missing (run make model)"
     }
     set options [dict merge {band 2 coarse 23 fine 95 modulus 8 temp 45 offset 0.0
-                             pulse -1 extra {}} $args]
+                             pulse -1 late 0.0 extra {} raw 0} $args]
     dict with options {}
     set period 4e-9
     if {$pulse >= 0} {
-        set rise [expr {2e-9 + ($pulse - 0.5) * $period}]
+        set rise [expr {2e-9 + ($pulse - 0.5) * $period + $late}]
         set fall [expr {$rise + $period}]
         set inj "pwl(0 0 $rise 0 [expr {$rise + 1e-12}] 0.7 $fall 0.7 [expr {$fall + 1e-12}] 0)"
     } else {
         set inj 0
     }
-    set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] lo inj ref temp off]
+    set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] lo inj temp off]
     file mkdir $folder
     set deck [file join $folder $name.cir]
     set handle [open $deck w]
     puts $handle "* ring_phase test $name"
     puts $handle "Vhi hi 0 0.7\nVlo lo 0 0\nVinj inj 0 $inj\nVtemp temp 0 $temp\nVoff off 0 $offset"
-    puts $handle "Vref ref 0 pwl(0 0 2e-09 0 4e-09 0.7 6e-09 0) r=2e-09"
     puts $handle "N1 [join $nodes] th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring"
     puts $handle ".model ring ring_phase fref=2.5e8 vdd=0.7 ref_delay=2e-9 [join [ringfit::va_params [ringfit::typed]]] $extra"
-    puts $handle ".options method=gear maxord=2"
-    puts $handle ".control\npre_osdi $osdi\nsave v(hold2)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
-    puts $handle "linearize v(hold2)\nset wr_singlescale\nwrdata [file join $folder $name.txt] v(hold2)\n.endc\n.end"
+    puts $handle ".options method=gear maxord=1"
+    puts $handle ".control\npre_osdi $osdi\nsave v(hold2) v(clk)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
+    if {$raw} {
+        puts $handle "set wr_singlescale\nwrdata [file join $folder $name.txt] v(clk)\n.endc\n.end"
+    } else {
+        puts $handle "linearize v(hold2)\nset wr_singlescale\nwrdata [file join $folder $name.txt] v(hold2)\n.endc\n.end"
+    }
     close $handle
     exec sh -c "cd '$folder' && ngspice -b '$name.cir' > '$name.log' 2>&1"
+    if {$raw} {
+        set handle [open [file join $folder $name.txt]]
+        set rows [split [string trim [read $handle]] "\n"]
+        close $handle
+        return $rows
+    }
     set handle [open [file join $folder $name.txt]]
     set phases {}
     while {[gets $handle line] >= 0} {
@@ -104,6 +113,57 @@ test ring-phase-pull {one edge pulls by dtheta at the held phase, both lock poin
     }
     set verdicts
 } -result {1 1 1 1 1}
+
+test ring-phase-edges {edges 4 ns apart hold f_free times 4 ns, split or not} -body {
+    # the codes glide in from zero during the first cycle, so edge 1 is the origin
+    set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
+    set runs {}
+    foreach extra {{} period_split=0.02} {
+        lappend runs [ring_run edges 12 extra $extra]
+    }
+    set worst 0.0
+    foreach plain [lindex $runs 0] split [lindex $runs 1] k [lsearch -all [lindex $runs 0] *] {
+        if {$k >= 1} {
+            set wanted [expr {[lindex $runs 0 1] + $f * ($k - 1) * 4e-9}]
+            set worst [expr {max($worst, abs($plain - $wanted), abs($split - $plain))}]
+        }
+    }
+    expr {$worst < 1e-6}
+} -result 1
+
+test ring-phase-clock {the clock rises on the first point at or after each edge and falls likewise} -body {
+    set rows [ring_run clock 8 raw 1]
+    set last_time -1.0
+    set last_level 0
+    set wrong 0
+    set rises 0
+    foreach row $rows {
+        lassign $row time level
+        set high [expr {$level > 0.35}]
+        if {$high != $last_level} {
+            # the edge this transition belongs to lies in (last_time, time]
+            set edge [expr {$high ? 2e-9 + ceil(($last_time - 2e-9) / 4e-9 + 1e-9) * 4e-9
+                                  : 4e-9 + ceil(($last_time - 4e-9) / 4e-9 + 1e-9) * 4e-9}]
+            if {!($edge > $last_time && $edge <= $time + 1e-18)} {
+                incr wrong
+            }
+            incr rises $high
+        }
+        set last_time $time
+        set last_level $high
+    }
+    list $wrong $rises
+} -result {0 10}
+
+test ring-phase-late-enable {an enable that rises after the edge pulls on the next edge only} -body {
+    set params [ringfit::typed]
+    set f [ringfit::f_free $params 2 23 95 45]
+    set phases [ring_run late 12 offset 0.05 pulse 6 late 2.03e-9]
+    set quiet [expr {[lindex $phases 7] - [lindex $phases 6] - $f / 250e6}]
+    set jump [expr {[lindex $phases 8] - [lindex $phases 7] - $f / 250e6}]
+    set wanted [pull [expr {[lindex $phases 7] - floor([lindex $phases 7])}] $params]
+    list [expr {abs($quiet) < 1e-6}] [expr {abs($jump - $wanted) < 1e-6 && abs($wanted) > 0.005}]
+} -result {1 1}
 
 test ring-phase-split {the period split leaves the mean frequency alone} -body {
     set phases [ring_run split 20 extra period_split=0.02]

@@ -9,13 +9,14 @@ namespace eval model_deck {
     variable vdd       0.7
     variable ref_delay 2e-9
 
-    # Every bridge delay is set here. The clock leaves the ring model 20 ps
-    # after the edge on which it samples and pulls, and the codes reach the
-    # ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps after the pull,
-    # as the bank register beside the pulse generator does. div_i and the
-    # divider levels sampled on the edge reach the logic after 10 ps, before
-    # the clock edge they belong to. The sampler levels follow the clock by
-    # 100 ps, as the sense-amplifier decisions do.
+    # Every bridge delay is set here. The logic's clock follows each
+    # reference edge, on which the ring samples and pulls, by 20 ps, and the
+    # codes reach the ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps
+    # after the edge, as the bank register beside the pulse generator does.
+    # div_i reaches the logic 10 ps after the time point on which it turns.
+    # The divider levels sampled on the edge are settled on the last point
+    # before it. The sampler levels follow the first point after the edge by
+    # 100 ps, as the sense-amplifier decisions follow bb_clk.
     variable timing {
         clk_delay    20p
         div_delay    10p
@@ -81,6 +82,22 @@ proc model_deck::steps {initial changes ramp} {
     return [pwl $points]
 }
 
+# The logic's clock is an event source read from a file, so its edges fall
+# exactly clk_delay after the reference edges without an analog time point.
+# Each line holds a time and a strong level.
+proc model_deck::clock_lines {stop} {
+    variable f_ref
+    variable timing
+    set delay [dict get $timing clk_delay]
+    set delay [expr {[string map {p e-12} $delay]}]
+    set lines [list "0 0s"]
+    for {set k 0} {[edge_time $k] + $delay <= $stop} {incr k} {
+        lappend lines [format "%.12g 1s" [expr {[edge_time $k] + $delay}]]
+        lappend lines [format "%.12g 0s" [expr {[edge_time $k] + 0.5 / $f_ref + $delay}]]
+    }
+    return [join $lines "\n"]
+}
+
 # ==============================================================================
 # Deck
 # ==============================================================================
@@ -93,7 +110,7 @@ proc model_deck::steps {initial changes ramp} {
 #   temp         {cycle celsius ...} piecewise linear, held beyond the ends
 #   offset       {cycle ring_cycles ...} piecewise linear ring phase offset
 
-proc model_deck::deck {title params scenario} {
+proc model_deck::deck {title params scenario {clock clock.txt}} {
     variable vdd
     variable f_ref
     variable ref_delay
@@ -151,8 +168,7 @@ proc model_deck::deck {title params scenario} {
 * ==============================================================================
 * Reference and controls
 * ==============================================================================
-* The reference only carries breakpoints, one on each edge.
-Vref     ref      0 pwl(0 0 %g 0 %g %g %g 0) r=%g
+* The ring model takes the reference edges from time.
 Vrst     rst      0 %s
 Vreq     pm_req   0 %s
 Vr2      r2       0 %s
@@ -161,15 +177,14 @@ Vr0      r0       0 %s
 Vtop     top      0 %s
 Vtemp    temp     0 %s
 Voff     off      0 %s
-} $ref_delay [expr {$ref_delay + 0.5 / $f_ref}] $vdd [expr {$ref_delay + 1.0 / $f_ref}] \
-        $ref_delay $rst $req {*}$bits [expr {[dict get $scenario search_top] ? $vdd : 0}] \
+} $rst $req {*}$bits [expr {[dict get $scenario search_top] ? $vdd : 0}] \
         [pwl $temp_points] [pwl $offset_points]]
 
     append text [format {
 * ==============================================================================
 * Ring
 * ==============================================================================
-Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref temp off
+Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp off
 +        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
 + %s
@@ -184,7 +199,8 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref 
 * One bridge a signal, because XSPICE clears every output-input pair of a
 * code model on each iteration, so a wide bridge costs the square of its width.
 }
-    foreach {model nodes} {clk {clk} div {div_i fd_i fd_q} det {stage0 stage2}} {
+    append text [format "Aclock        \[d_clk\] clock\n.model clock d_source input_file=\"%s\"\n" $clock]
+    foreach {model nodes} {div {div_i fd_i fd_q} det {stage0 stage2}} {
         foreach node $nodes {
             append text [format "A%-12s \[%s\] \[d_%s\] adc_%s\n" $node $node $node $model]
         }
@@ -192,14 +208,12 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref 
     foreach node {rst pm_req r2 r1 r0 top} target {rst_n pm_req r2 r1 r0 search_top} {
         append text [format "A%-12s \[%s\] \[d_%s\] adc_ctl\n" $node $node $target]
     }
-    append text [format {.model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
-.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+    append text [format {.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_det adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_ctl adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 Alogic   [%s] [%s] logic
 .model logic d_cosim simulation="%s" delay=%s
-} {*}[lrepeat 2 $threshold] [dict get $d clk_delay] [dict get $d clk_delay] \
-        {*}[lrepeat 2 $threshold] [dict get $d div_delay] [dict get $d div_delay] \
+} {*}[lrepeat 2 $threshold] [dict get $d div_delay] [dict get $d div_delay] \
         {*}[lrepeat 2 $threshold] [dict get $d detect_delay] [dict get $d detect_delay] \
         {*}[lrepeat 2 $threshold] [dict get $d ctl_delay] [dict get $d ctl_delay] \
         [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
@@ -214,10 +228,11 @@ Alogic   [%s] [%s] logic
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* No operating point: the phases start at zero. Gear holds the two-phase
-* holds without ringing, and the 4 ns step of the transient puts the
-* linearized grid on the falling edges, where every held value is settled.
-.options method=gear maxord=2
+* No operating point: the phases start at zero. First-order gear keeps a
+* closed hold at exactly its last value, and the 4 ns step of the transient
+* puts the linearized grid on the falling edges, where every held value is
+* settled.
+.options method=gear maxord=1
 .control
 pre_osdi %s
 save v(hold2) v(locked) v(cal_done) v(cal_fail) v(th)
@@ -243,7 +258,9 @@ proc model_deck::run {folder title params scenario} {
     variable f_ref
     variable ref_delay
     file mkdir $folder
-    set deck [bench::write [file join $folder model.cir] [deck $title $params $scenario]]
+    set clock [file join $folder clock.txt]
+    bench::write $clock [clock_lines [edge_time [expr {[dict get $scenario cycles] + 1}]]]
+    set deck [bench::write [file join $folder model.cir] [deck $title $params $scenario $clock]]
     file delete -force [file join $folder grid.txt]
     set log [bench::ngspice $deck]
     check_log $log [dict get $scenario search_top]
@@ -332,4 +349,149 @@ proc model_deck::check_log {log search_top} {
             error "model_deck: the log reports '$marker'"
         }
     }
+}
+
+# ==============================================================================
+# Phase step
+# ==============================================================================
+# The ring alone at static codes with a pulse on every edge, as the loop runs
+# between two of the tracker's dropped pulses. No logic runs, so the tracker
+# cannot act, and the transistor step must be placed where no drop falls in
+# its six cycles. The ring starts on its lock point for the free-running
+# offset at the codes, so it is locked from the first edge. After the pulse
+# of edge `edge` the reference is delayed by step_cycles ring cycles, which
+# the deck applies as the same advance of the ring's phase, and the phase at
+# every later edge is returned against the final lock point.
+#
+# step keys: band coarse fine n step_cycles, and optionally edge (default
+# 1), cycles (default 6) and temp (default 25).
+# Returns a dict: times (s, the delayed reference edges after the step),
+# errors (ring cycles, signed, positive when the ring is ahead), step_at_s.
+
+proc model_deck::lock_point {params band coarse fine n temp} {
+    variable f_ref
+    set f [ringfit::f_free $params $band $coarse $fine $temp]
+    set excess [expr {$f / $f_ref - $n}]
+    set slope [dict get $params pull_slope]
+    set peak [dict get $params pull_peak]
+    if {abs($excess) > $peak} {
+        error [format "model_deck: ratio %d is %.4f cycles a reference cycle off the codes' %.4f GHz,\
+            beyond the pull of %.4f" $n $excess [expr {$f / 1e9}] $peak]
+    }
+    return [expr {[dict get $params lock_phase] + $excess / $slope}]
+}
+
+proc model_deck::phase_step {folder params step} {
+    variable vdd
+    variable f_ref
+    variable ref_delay
+    set step [dict merge {edge 1 cycles 6 temp 25} $step]
+    foreach key {band coarse fine n step_cycles edge cycles temp} {
+        if {![dict exists $step $key]} {
+            error "model_deck: phase step lacks $key"
+        }
+        if {![string is double -strict [dict get $step $key]]} {
+            error "model_deck: phase step $key '[dict get $step $key]' is not a number"
+        }
+    }
+    dict with step {}
+    if {$n % 2 || $n < 12 || $n > 24} {
+        error "model_deck: ratio $n is not an even number from 12 to 24"
+    }
+    if {$edge < 1 || $cycles - $edge < 4} {
+        error "model_deck: edge $edge leaves fewer than 3 pulses after the step in $cycles cycles"
+    }
+    if {abs($step_cycles) >= 0.5} {
+        error "model_deck: a step of $step_cycles ring cycles is not below half a cycle"
+    }
+    set start [lock_point $params $band $coarse $fine $n $temp]
+
+    # The phase starts so that it lies on the lock point at edge 0, and the
+    # code nodes start at their levels, so the code lag has nothing to glide.
+    set origin [expr {$start - [ringfit::f_free $params $band $coarse $fine $temp] * $ref_delay}]
+
+    # static codes, modulus n / 2, injection on every edge
+    set levels {}
+    foreach {value width} [list $coarse 6 $fine 8 $band 2 [expr {$n / 2}] 4] {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend levels [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
+        }
+    }
+    set moved [expr {[edge_time $edge] + 0.25 / $f_ref}]
+    set offset [pwl [list 0 $origin $moved $origin [expr {$moved + 1e-12}] \
+        [expr {$origin + $step_cycles}]]]
+    set images [images]
+    set text "* model phase step\n"
+    append text "* generated by benches/lib/model_deck.tcl\n"
+    append text [format {
+Vhi      hi       0 %g
+Vlo      lo       0 0
+Vtemp    temp     0 %g
+Voff     off      0 %s
+Nring    %s lo hi temp off
++        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
+.model ring ring_phase fref=%g vdd=%g ref_delay=%g
++ %s
+.ic v(hi)=%g
+.options method=gear maxord=1
+.control
+pre_osdi %s
+save v(hold2)
+tran %g %.12g 0 %g uic
+linearize v(hold2)
+set wr_singlescale
+wrdata step.txt v(hold2)
+.endc
+.end
+} $vdd $temp $offset [join $levels] $f_ref $vdd $ref_delay \
+        [join [ringfit::va_params $params] "\n+ "] $vdd [dict get $images osdi] \
+        [expr {1.0 / $f_ref}] [edge_time [expr {$cycles + 1}]] [expr {1.0 / $f_ref}]]
+
+    file mkdir $folder
+    set deck [bench::write [file join $folder step.cir] $text]
+    file delete -force [file join $folder step.txt]
+    bench::ngspice $deck
+    lassign [bench::wrdata [file join $folder step.txt]] times held
+    set period [expr {1.0 / $f_ref}]
+
+    # the grid point after edge k holds the phase on edge k
+    set phases {}
+    foreach time $times phase $held {
+        set cycle [expr {($time - $ref_delay - 0.5 * $period) / $period}]
+        if {abs($cycle - round($cycle)) > 1e-3} {
+            error "model_deck: step grid time $time is not half a cycle after an edge"
+        }
+        if {round($cycle) >= 0 && round($cycle) < $cycles} {
+            lappend phases $phase
+        }
+    }
+    if {[llength $phases] != $cycles} {
+        error "model_deck: the step run holds [llength $phases] edges, not $cycles"
+    }
+    foreach phase $phases {
+        if {[regexp -nocase {inf|nan} $phase]} {
+            error "model_deck: the step run holds phase '$phase'"
+        }
+    }
+
+    # relative phase at each edge after the step, in the delayed reference,
+    # counted from the phase the ring was given on edge 0
+    set base [expr {[lindex $phases 0] - $start}]
+    if {abs($base - round($base)) > 1e-3} {
+        error "model_deck: the step run starts [format %.4f [expr {$base - round($base)}]] cycle off its lock point"
+    }
+    set relative {}
+    set result [dict create times {} errors {} step_at_s [format %.6g $moved]]
+    for {set k [expr {$edge + 1}]} {$k < $cycles} {incr k} {
+        lappend relative [expr {[lindex $phases $k] - $n * $k - round($base)}]
+        dict lappend result times [format %.12g [expr {[edge_time $k] + $step_cycles / ($n * $f_ref)}]]
+    }
+
+    # the final lock point is the start point or the other one half a cycle on
+    set last [lindex $relative end]
+    set final [expr {$start + round(2.0 * ($last - $start)) / 2.0}]
+    foreach value $relative {
+        dict lappend result errors [format %.6g [expr {$value - $final}]]
+    }
+    return $result
 }
