@@ -36,7 +36,7 @@ test model-deck-bridge-delays {every bridge and the logic carry explicit delays}
         }
     }
     list $missing [llength [regexp -all -inline -line {^\.model \S+ (adc_bridge|dac_bridge|d_cosim)} $text]]
-} -result {{} 10}
+} -result {{} 8}
 
 test model-deck-clock {the logic's clock turns 20 ps after each reference edge} -body {
     lrange [split [model_deck::clock_lines 1.2e-08] "\n"] 0 end
@@ -52,21 +52,26 @@ test model-deck-edges {edges fall 2 ns after the first at 4 ns spacing} -body {
     }
 } -result {2e-09 1.4e-08 1.2e-08}
 
-test model-deck-request {a request rises on the falling edge before its edge and falls on the next} -body {
-    set text [deck requests {50 5}]
-    regexp -line {^Vreq\s+pm_req\s+0\s+pwl\((.*)\)$} $text -> points
-    lrange $points 2 end
-} -result {2e-07 0 2.00001e-07 0.7 2.04e-07 0.7 2.04001e-07 0}
+test model-deck-request {a request rises 1 ps after the falling edge before its edge and falls a cycle on} -body {
+    set lines [split [model_deck::control_lines [scenario requests {50 5}]] "\n"]
+    lmap line [lrange $lines 2 end] {lrange $line 0 2}
+} -result {{2.00001e-07 1s 1s} {2.04001e-07 1s 0s}}
 
-test model-deck-ratio-bits {the ratio index appears on its three bits} -body {
-    set text [deck requests {50 5}]
-    set levels {}
-    foreach bit {r2 r1 r0} {
-        regexp -line "^V$bit\\s+$bit\\s+0\\s+pwl\\((.*)\\)\$" $text -> points
-        lappend levels [lindex $points end]
-    }
-    set levels
-} -result {0.7 0 0.7}
+test model-deck-ratio-bits {the ratio index appears on its three bits with the request} -body {
+    set lines [split [model_deck::control_lines [scenario ratio 3 requests {50 5}]] "\n"]
+    list [lrange [lindex $lines 0] 3 5] [lrange [lindex $lines 2] 3 5] [lrange [lindex $lines 3] 3 5]
+} -result {{0s 1s 1s} {1s 0s 1s} {1s 0s 1s}}
+
+test model-deck-reset {reset releases 1 ps after the falling edge before the release edge} -body {
+    set lines [split [model_deck::control_lines [scenario release 4 search_top 1 requests {}]] "\n"]
+    list [lindex $lines 0] [lindex $lines 1] [llength $lines]
+} -result {{0 0s 0s 0s 0s 0s 1s} {1.6001e-08 1s 0s 0s 0s 0s 1s} 2}
+
+test model-deck-requests-order {requests given out of order still give controls in time order} -body {
+    set lines [split [model_deck::control_lines [scenario requests {70 2 50 5}]] "\n"]
+    set times [lmap line $lines {lindex $line 0}]
+    expr {$times eq [lsort -real $times] && [llength $times] == 6}
+} -result 1
 
 test model-deck-late-request {a request beyond the run fails} -body {
     deck requests {100 3}

@@ -24,7 +24,6 @@ namespace eval model_deck {
         ctl_delay    1p
         cosim_delay  1p
         dac_ramp     10p
-        ctl_ramp     1p
     }
 
     variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
@@ -71,17 +70,6 @@ proc model_deck::pwl {points} {
     return "pwl([join $text])"
 }
 
-# A level that steps at the given times, each step with the control ramp.
-proc model_deck::steps {initial changes ramp} {
-    set points [list 0 $initial]
-    set level $initial
-    foreach {time value} $changes {
-        lappend points $time $level [expr {$time + $ramp}] $value
-        set level $value
-    }
-    return [pwl $points]
-}
-
 # The logic's clock is an event source read from a file, so its edges fall
 # exactly clk_delay after the reference edges without an analog time point.
 # Each line holds a time and a strong level.
@@ -98,6 +86,39 @@ proc model_deck::clock_lines {stop} {
     return [join $lines "\n"]
 }
 
+# Reset, request strobe, ratio index and search direction change ctl_delay
+# after the falling edge before the edge that samples them, and a request
+# falls again one cycle later.
+proc model_deck::control_lines {scenario} {
+    variable timing
+    set delay [expr {[string map {p e-12} [dict get $timing ctl_delay]]}]
+    set ratio [dict get $scenario ratio]
+    set state [dict create rst_n 0 pm_req 0 r2 [expr {($ratio >> 2) & 1}] \
+        r1 [expr {($ratio >> 1) & 1}] r0 [expr {$ratio & 1}] top [dict get $scenario search_top]]
+    set changes [list [list [fall_time [dict get $scenario release]] rst_n 1]]
+    foreach {cycle index} [dict get $scenario requests] {
+        lappend changes [list [fall_time $cycle] pm_req 1 r2 [expr {($index >> 2) & 1}] \
+            r1 [expr {($index >> 1) & 1}] r0 [expr {$index & 1}]]
+        lappend changes [list [fall_time [expr {$cycle + 1}]] pm_req 0]
+    }
+    set lines [list "0 [join [lmap value [dict values $state] {set value ${value}s}]]"]
+    set last -1.0
+    foreach change [lsort -real -index 0 $changes] {
+        set time [expr {[lindex $change 0] + $delay}]
+        dict for {key value} [lrange $change 1 end] {
+            dict set state $key $value
+        }
+        set line "[format %.12g $time] [join [lmap value [dict values $state] {set value ${value}s}]]"
+        if {$time == $last} {
+            lset lines end $line
+        } else {
+            lappend lines $line
+        }
+        set last $time
+    }
+    return [join $lines "\n"]
+}
+
 # ==============================================================================
 # Deck
 # ==============================================================================
@@ -110,7 +131,7 @@ proc model_deck::clock_lines {stop} {
 #   temp         {cycle celsius ...} piecewise linear, held beyond the ends
 #   offset       {cycle ring_cycles ...} piecewise linear ring phase offset
 
-proc model_deck::deck {title params scenario {clock clock.txt}} {
+proc model_deck::deck {title params scenario {clock clock.txt} {controls controls.txt}} {
     variable vdd
     variable f_ref
     variable ref_delay
@@ -125,34 +146,14 @@ proc model_deck::deck {title params scenario {clock clock.txt}} {
     }
     set images [images]
     set cycles [dict get $scenario cycles]
-    set ramp 1e-12
     # one cycle more, so the last wanted grid point lies inside the run
     set stop [edge_time [expr {$cycles + 1}]]
 
-    # controls
-    set ratio [dict get $scenario ratio]
-    set ratio_changes {}
-    set req_changes {}
     foreach {cycle index} [dict get $scenario requests] {
         if {$cycle < 1 || $cycle >= $cycles || $index < 0 || $index > 7} {
             error "model_deck: request '$cycle $index' is outside the run"
         }
-        lappend ratio_changes [fall_time $cycle] $index
-        lappend req_changes [fall_time $cycle] $vdd [fall_time [expr {$cycle + 1}]] 0
     }
-    set bits {}
-    foreach bit {2 1 0} {
-        set changes {}
-        foreach {time index} $ratio_changes {
-            lappend changes $time [expr {(($index >> $bit) & 1) * $vdd}]
-        }
-        lappend bits [steps [expr {(($ratio >> $bit) & 1) * $vdd}] $changes $ramp]
-    }
-    set req [steps 0 $req_changes $ramp]
-    # The corner at 2 ps gives d_cosim a time point for the logic's reset
-    # outputs, which it schedules 1 ps after time 0.
-    set rst [pwl [list 0 0 2e-12 0 [fall_time [dict get $scenario release]] 0 \
-        [expr {[fall_time [dict get $scenario release]] + $ramp}] $vdd]]
     set temp_points {}
     foreach {cycle value} [dict get $scenario temp] {
         lappend temp_points [fall_time $cycle] $value
@@ -168,17 +169,15 @@ proc model_deck::deck {title params scenario {clock clock.txt}} {
 * ==============================================================================
 * Reference and controls
 * ==============================================================================
-* The ring model takes the reference edges from time.
-Vrst     rst      0 %s
-Vreq     pm_req   0 %s
-Vr2      r2       0 %s
-Vr1      r1       0 %s
-Vr0      r0       0 %s
-Vtop     top      0 %s
+* The ring model takes the reference edges from time. The logic's clock and
+* controls are event sources read from files.
+Aclock   [d_clk] clock
+.model clock d_source input_file="%s"
+Acontrol [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] control
+.model control d_source input_file="%s"
 Vtemp    temp     0 %s
 Voff     off      0 %s
-} $rst $req {*}$bits [expr {[dict get $scenario search_top] ? $vdd : 0}] \
-        [pwl $temp_points] [pwl $offset_points]]
+} $clock $controls [pwl $temp_points] [pwl $offset_points]]
 
     append text [format {
 * ==============================================================================
@@ -199,23 +198,17 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp
 * One bridge a signal, because XSPICE clears every output-input pair of a
 * code model on each iteration, so a wide bridge costs the square of its width.
 }
-    append text [format "Aclock        \[d_clk\] clock\n.model clock d_source input_file=\"%s\"\n" $clock]
     foreach {model nodes} {div {div_i fd_i fd_q} det {stage0 stage2}} {
         foreach node $nodes {
             append text [format "A%-12s \[%s\] \[d_%s\] adc_%s\n" $node $node $node $model]
         }
     }
-    foreach node {rst pm_req r2 r1 r0 top} target {rst_n pm_req r2 r1 r0 search_top} {
-        append text [format "A%-12s \[%s\] \[d_%s\] adc_ctl\n" $node $node $target]
-    }
     append text [format {.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_det adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
-.model adc_ctl adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 Alogic   [%s] [%s] logic
 .model logic d_cosim simulation="%s" delay=%s
 } {*}[lrepeat 2 $threshold] [dict get $d div_delay] [dict get $d div_delay] \
         {*}[lrepeat 2 $threshold] [dict get $d detect_delay] [dict get $d detect_delay] \
-        {*}[lrepeat 2 $threshold] [dict get $d ctl_delay] [dict get $d ctl_delay] \
         [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
         [dict get $images logic] [dict get $d cosim_delay]]
     foreach name $outputs {
@@ -259,8 +252,11 @@ proc model_deck::run {folder title params scenario} {
     variable ref_delay
     file mkdir $folder
     set clock [file join $folder clock.txt]
+    set controls [file join $folder controls.txt]
+    set deck [bench::write [file join $folder model.cir] \
+        [deck $title $params $scenario $clock $controls]]
     bench::write $clock [clock_lines [edge_time [expr {[dict get $scenario cycles] + 1}]]]
-    set deck [bench::write [file join $folder model.cir] [deck $title $params $scenario $clock]]
+    bench::write $controls [control_lines $scenario]
     file delete -force [file join $folder grid.txt]
     set log [bench::ngspice $deck]
     check_log $log [dict get $scenario search_top]
