@@ -177,7 +177,7 @@ STATUS reads mode 1 from the first cycle after reset, because calibration starts
 
 The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim. The ring integrates its free-running frequency in ring cycles, and everything the logic sees is derived from that phase: div_i from the phase over 2M, and the detector levels (fd_i, fd_q, stage 0 and stage 2) from the phase held on each rising reference edge, fd_i and fd_q on the edge's own time point so that they reach the logic ahead of its clock. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F, holds the rotational detector and the output switch as the logic sees them, and runs as a Verilator library, because Icarus through d_cosim costs three times as much per cycle.
 
-The free-running frequency is 1/f bilinear over the four code corners with a bow along C through the middle code, per band, at -20, 45 and 110 °C, and ln f is piecewise linear in temperature, which arrives as a node voltage so that a ramp can run. The codes reach it through a first-order lag. The period split by the reference level enters as a rate higher in the first half of the reference cycle than in the second. The pull acts once per reference cycle: the phase is held exactly on the rising edge, and on the next time point the ring's phase jumps by dtheta at that phase when inj_en is high. dtheta has a slope at lock and a peak fitted separately, and it repeats every half ring cycle, so the ring locks on either crossing of stage 0.
+The free-running frequency is 1/f bilinear over the four code corners with a bow along C through the middle code, per band, at -20, 45 and 110 °C, and ln f is piecewise linear in temperature, which arrives as a node voltage so that a ramp can run. The codes reach it through a first-order lag. The period split by the reference level enters as a rate higher in the first half of the reference cycle than in the second, in closed form in time. The pull acts once per reference cycle: in the low half the model holds the phase extrapolated to the coming rising edge and the level of inj_en, and on the first time point after the edge the ring's phase jumps by dtheta at the held phase when inj_en was high. dtheta has a slope at lock and a peak fitted separately, and it repeats every half ring cycle, so the ring locks on either crossing of stage 0.
 
 The table lists the model's parameters. The bench fills them from the block runs through lib/tcl/ringfit.tcl, and until those runs exist from the first ring's typical figures.
 
@@ -192,15 +192,16 @@ The table lists the model's parameters. The bench fills them from the block runs
 | bb_offset | timing sampler's offset to the pulse centre (s) |
 | fref, ref_delay | reference frequency and its first rising edge, matching the reference source |
 
-The deck's reference source carries only breakpoints, one on each edge, and the model reads the reference's level from time. Every bridge delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to a quarter of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
-| clock to the logic | 20 ps | the logic's edge follows the pull of the same edge |
+| reference edge to the logic's clock | 20 ps | the logic's edge follows the pull of the same edge |
 | logic to the DACs | 1 ps, 10 ps ramp | codes reach the ring 26 ps after the pull, as the bank register beside the pulse generator |
-| div_i, and fd_i and fd_q sampled on the edge | 10 ps | a crossing before a clock edge, and the levels on it, reach the logic before that edge |
-| sampler levels (stage 0, stage 2) | 100 ps | the samplers' decisions after bb_clk |
-| controls (reset, requests, search direction) | 1 ps | |
+| div_i, from the time point on which it turns | 10 ps | a divided edge moved to the next point crosses at most one of the two capture edges |
+| fd_i and fd_q | settled on the last point before the edge | the levels sampled on the edge reach the logic before that edge |
+| sampler levels (stage 0, stage 2), from the first point after the edge | 100 ps | the samplers' decisions after bb_clk |
+| controls (reset, requests, ratio index, search direction), after the falling edge | 1 ps | |
 
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
@@ -215,17 +216,17 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, three runs with the same figures), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. No other corner has been run, since the typed figures do not change with the corner.
+The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, deck with the reference edges from time), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. The note on the model's step cost compares them with the earlier deck. No other corner has been run, since the typed figures do not change with the corner.
 
 | Figure | Wanted | tt |
 |--------|--------|----|
 | cal_errors (entries off N f_ref, both code ends) | 0 | 0 |
-| relock_ns, worst of 336 changes at 25 °C | 100 or less | 92 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 2 changes not held (N = 24 to 14 after -20 to 110 °C), others 92 or less |
+| relock_ns, worst of 336 changes at 25 °C | 100 or less | 1 change not held (N = 16 to 14 at phase 5/8), others 88 or less |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 2 changes not held (N = 20 to 24 at phases 3/8 and 7/8 after -20 to 110 °C) |
 | slips_n12, larger of both ramp directions | 0 | 0 |
 | slips_n24, larger of both ramp directions | 0 | 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 824 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2 (-20 to 110 °C), 5.9 (110 to -20 °C) |
-| CPU per corner (s) | about 240 | 707 to 793 (three runs on a loaded machine), 400 s of wall time with the runs in pairs |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2, the larger of both directions |
+| CPU per corner (s) | about 240 | 476 (one run on a loaded machine), 240 s of wall time with the runs in pairs |
 
-The two changes that did not hold are described in the note on the relock crawl. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.6 to 0.7 ms of CPU per reference cycle, three times the plan, as the note on the model's step cost explains. The two start runs repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
+The changes that did not hold are the crawl described in the note on the relock crawl. Which changes meet it moves when the whole schedule is shifted by one reference cycle, as the note on the model's step cost shows. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.41 ms of CPU per reference cycle, twice the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.

@@ -1,17 +1,68 @@
 # Cost of the phase-domain deck per reference cycle
 
-The model bench simulates 1.17 million reference cycles per corner (four 1 ms ramps, six calibrations and 1,008 ratio changes), so its cost is set by the time points per cycle and the cost of a point. Table 1 lists the decks tried, each at tt with the typed first-ring figures.
+The model bench simulates 1.17 million reference cycles per corner (four 1 ms ramps, six calibrations and 1,008 ratio changes), so its cost is set by the time points per cycle, the Newton iterations per point and the cost of an iteration. The deck now places no breakpoint on the reference edges. The ring model computes the edges from time, bounds its step to a quarter of the reference period and of the divided period, and in the low half of each cycle holds the phase extrapolated to the coming rising edge, so the first point after the edge takes the pull at the edge's own phase. The logic's clock and its controls (reset, request, ratio index, search direction) are XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times without an analog time point, and every remaining bridge carries one signal.
 
-| Deck | Points per cycle | CPU per cycle |
-|------|------------------|---------------|
-| reference pulse with 1 ps edges, one-shot of XSPICE gates and DAC windows, ring only | 52 | 1.3 ms |
-| same, reference pulse with 100 ps edges, no one-shot | 23 | 0.35 ms |
-| triangle reference with one corner per edge, pull on the edge's time point, ring only | 9.2 | 0.24 ms |
-| same with the logic in Icarus through d_cosim | 10.7 | 1.2 ms |
-| same with the logic in Verilator through d_cosim | 9.4 | 0.52 ms |
+## 1. Decks tried
 
-After every breakpoint ngspice restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, and grows it by at most a factor of two a point. A pulse edge is a pair of breakpoints one ramp apart, so each edge restarted the step at a tenth of the ramp and cost 12 to 15 points, and every window of the one-shot added its own pair. The reference input of the ring is therefore a triangle whose only corners are the edges, the model reads the reference's level from time, and the pull is taken as one jump on the first point after the rising edge, at the phase held on the edge itself. The one-shot is gone, because the edge's own time point is the window. The clock, sampler and divider outputs reach the logic through bridges whose events add no time point.
+Table 1 lists the decks tried, each at tt with the typed first-ring figures. The last four rows are the run start_bottom of the model bench (28,072 cycles, calibration at 25 °C and 168 ratio changes), run with `tclsh benches/model.tcl run` on a machine loaded with other runs, so the CPU column carries about 10% of load noise. The last two rows ran side by side.
 
-A reference source with a corner on the rising edges only cut the points to 5.0 a cycle and the CPU by 30% (3,000 cycles of calibration, 1.79 against 2.54 s), but it is not used. Without a time point on the falling edge, a div_i crossing up to one step before that edge reaches the logic after it, so the falling capture of the cycle count would no longer see the order of the circuit, and the period split would switch inside a step.
+| Deck | Points per cycle | Iterations per point | CPU per cycle |
+|------|------------------|----------------------|---------------|
+| reference pulse with 1 ps edges, one-shot of XSPICE gates and DAC windows, ring only | 52 | | 1.3 ms |
+| same, reference pulse with 100 ps edges, no one-shot | 23 | | 0.35 ms |
+| triangle reference with one corner per edge, pull on the edge's time point, ring only | 9.2 | | 0.24 ms |
+| same with the logic in Icarus through d_cosim | 10.7 | | 1.2 ms |
+| same with the logic in Verilator through d_cosim | 9.4 | 4.5 | 0.52 ms |
+| same with one bridge a signal (start_bottom) | 9.8 | 4.3 | 0.62 ms |
+| edges from time, step at 1/4 period, clock from a d_source | 5.2 | 4.9 | 0.43 ms |
+| same with the controls from a d_source | 5.0 | 5.0 | 0.39 ms |
+| same with the step at 0.45 period (not used) | 3.3 | 6.3 | 0.31 ms |
 
-The logic costs more than the ring. Icarus through d_cosim took 0.8 ms a cycle, Verilator 0.3 ms, so the logic runs as a Verilator library built by vlnggen. The whole bench at tt (1.17 million cycles) took 707 to 793 CPU s in three runs, 0.60 to 0.68 ms a cycle on a machine loaded with other runs, against about 240 s in architecture Table 4 (7 minutes including about 3 for the block fits). The four ramps alone are 1,000,000 cycles. The bench prints its cycles and CPU per cycle beside its figures.
+XSPICE clears every output-input pair of an analog code model on each iteration, so the one 26-bit DAC bridge and the six-bit control bridge cost the square of their width. One bridge a signal gave the same grid to the last digit and 14% less CPU on a 5,000-cycle calibration (3.28 against 3.82 s).
+
+After a breakpoint ngspice restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, and grows it by at most a factor of two a point, so each reference edge cost about four points. An event of an XSPICE digital source needs no analog point, so the clock file keeps the logic's edges exactly 20 ps after the reference edges while the ring model sees the edges only through time. The codes then reach the ring 26 ps after the edge as before. Taking the clock from the ring model's own output instead moved it, and the codes, by up to one step, which lost relock at 97 changes (note on the model's edge clock).
+
+div_i still turns on the ring model's time points, so a divided edge reaches the logic up to one step late. A step below half the reference period can move it across only one of the two reference edges on which the logic captures its count, and the lock detector runs on each capture separately, so one capture stays exact. A step below half the divided period loses no divided edge and leaves a time point in every half cycle, which the holds need. The step is held at a quarter of both. At 0.45 the start runs gave the same figures for 19% less CPU, but the whole bench lost relock at 50 changes after the ramp from -20 to 110 °C and read table_residual_mhz = 19.9, against 2 and 14.2 before, so the step also bears on the tracking over the ramp. Its cause is not known, and the bound stays at a quarter.
+
+The remaining cost is in the iterations. The ring model alone takes 2.4 iterations a point, and with its bridges and no logic (old deck, fixed codes) 6.4, because a level that turns on a point needs one more iteration to be seen and XSPICE then runs the event solution. At 3.3 points a cycle most points carry a turn of div_i. Two loops in one deck, to share the fixed cost of a point, fail in d_cosim (note on two logic instances). Splitting the phase modulo whole divided cycles was not needed, because the integrators are linear and carry about 6 million cycles in a double with 1e-9 cycle of rounding.
+
+## 2. Whole bench
+
+Table 2 lists the model bench at tt (signoff sim model, typed first-ring figures) before and after. The runs of this note ran on the same machine as the earlier ones, with a load average of 5 to 6 on 8 cores.
+
+| Deck | CPU per corner | CPU per cycle | Wall |
+|------|----------------|---------------|------|
+| triangle reference, wide bridges (three earlier runs) | 707 to 793 s | 0.60 to 0.68 ms | 400 s |
+| edges from time, clock from the ring model's output | 604 s | 0.52 ms | 362 s |
+| edges from time, clock from a d_source | 503 s | 0.43 ms | 264 s |
+| same with the controls from a d_source | 476 s | 0.41 ms | 240 s |
+| same with the step at 0.45 period (not used, figures moved) | 437 s | 0.37 ms | 225 s |
+
+The bench in use (the fourth row) takes two thirds of the CPU it took, and stays twice the 240 s of architecture Table 4.
+
+## 3. Figures before and after
+
+Table 3 compares the figures of the same bench at tt.
+
+| Figure | Before | After |
+|--------|--------|-------|
+| cal_errors | 0 | 0 |
+| relock_ns, 336 changes at 25 °C | 92 | not printed, one change not held (N = 16 to 14 at phase 5/8 of start_top), the others 88 or less |
+| relock_failures | 0 | 1 |
+| relock_drift, 336 changes after each N = 12 ramp | 2 not held (N = 24 to 14 at 3/8 and 7/8 after -20 to 110 °C) | 2 not held (N = 20 to 24 at 3/8 and 7/8 after -20 to 110 °C) |
+| slips_n12, slips_n24 | 0, 0 | 0, 0 |
+| headroom_steps | 824 | 824.33 |
+| table_residual_mhz | 14.2 | 14.17 |
+
+The changes that were not held are all the crawl of the note on the relock crawl: the ring arrives within 0.015 cycle of the pull's unstable point and drifts past the polarity sampler after locked has risen. Which changes meet that point depends on the calibrated and tracked table to a fine step, and the table depends on the exact timing of the calibration windows. The two decks calibrate at 25 °C to tables that differ by one fine step in one entry, and the failing start_top change met an N = 14 entry two fine steps from the old deck's at that moment.
+
+The spread is the model's own. Both decks were run again with the whole schedule one reference cycle later (ref_delay 6 ns instead of 2 ns), which changes nothing but the phase of the start against the reference. Table 4 lists the start runs (scratch runs at tt; the new deck before the controls moved to a d_source, with the step at 1/4 period).
+
+| Deck | start_bottom | start_top |
+|------|--------------|-----------|
+| old, ref_delay 2 ns | 84 ns | 92 ns |
+| old, ref_delay 6 ns | 88 ns | 84 ns |
+| new, ref_delay 2 ns | 80 ns | 88 ns, one change not held |
+| new, ref_delay 6 ns | 80 ns | 84 ns |
+
+The shift moves relock_ns by up to 8 ns in the old deck and removes the one change that the new deck does not hold, so the relock figures and the set of crawling changes are not resolved better than that by either deck. The drift, slip, headroom and residual figures agree within 0.05 MHz and 0.05 fine step.
