@@ -18,6 +18,8 @@ Table 1 lists the decks tried, each at tt with the typed first-ring figures. The
 | same with the controls from a d_source | 5.0 | 5.0 | 0.39 ms |
 | same with the step at 0.45 period (not used) | 3.3 | 6.3 | 0.31 ms |
 
+Run side by side on the same load, the deck before these changes (triangle reference, wide bridges) took 24.3 s of CPU for start_bottom and the deck in use 13.9 s, 0.87 against 0.50 ms a cycle, with 276,100 against 141,615 points.
+
 XSPICE clears every output-input pair of an analog code model on each iteration, so the one 26-bit DAC bridge and the six-bit control bridge cost the square of their width. One bridge a signal gave the same grid to the last digit and 14% less CPU on a 5,000-cycle calibration (3.28 against 3.82 s).
 
 After a breakpoint ngspice restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, and grows it by at most a factor of two a point, so each reference edge cost about four points. An event of an XSPICE digital source needs no analog point, so the clock file keeps the logic's edges exactly 20 ps after the reference edges while the ring model sees the edges only through time. The codes then reach the ring 26 ps after the edge as before. Taking the clock from the ring model's own output instead moved it, and the codes, by up to one step, which lost relock at 97 changes (note on the model's edge clock).
