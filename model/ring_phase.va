@@ -15,11 +15,10 @@
 //
 // The reference edges are computed from time and set no breakpoint, because
 // each breakpoint restarts ngspice's step at a tenth and costs four points.
-// The step is bounded to a quarter of the reference period and of the
-// divided period instead, so every half cycle holds a time point, no divided
-// edge is lost, and a divided edge moved to the next point can cross only
-// one of the two reference edges on which the logic captures its count. A
-// bound of 0.45 moved the table residual after a ramp by 6 MHz.
+// The step is bounded to 0.45 of the reference period and of the divided
+// period instead, so every half cycle holds a time point, no divided edge is
+// lost, and a divided edge moved to the next point can cross only one of the
+// two reference edges on which the logic captures its count.
 //
 // In the low half the hold takes the phase extrapolated to the coming rising
 // edge, which is exact while the rate stays constant, so the first point
@@ -80,7 +79,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real glide    = 0.05 from (0:inf);
     parameter real tau_hold = 1e-18 from (0:inf);
     parameter real gout     = 1e-3 from (0:inf);
-    parameter real share    = 0.25 from (0:0.5);
+    parameter real share    = 0.45 from (0:0.5);
 
     // ==========================================================================
     // Functions

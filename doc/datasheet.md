@@ -192,7 +192,7 @@ The table lists the model's parameters. The bench fills them from the block runs
 | bb_offset | timing sampler's offset to the pulse centre (s) |
 | fref, ref_delay | reference frequency and its first rising edge, matching the reference source |
 
-The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to a quarter of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Every delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
@@ -221,12 +221,12 @@ The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-
 | Figure | Wanted | tt |
 |--------|--------|----|
 | cal_errors (entries off N f_ref, both code ends) | 0 | 0 |
-| relock_ns, worst of 336 changes at 25 °C | 100 or less | 1 change not held (N = 16 to 14 at phase 5/8), others 88 or less |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 2 changes not held (N = 20 to 24 at phases 3/8 and 7/8 after -20 to 110 °C) |
+| relock_ns, worst of 336 changes at 25 °C | 100 or less | 88 |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 50 changes not held (48 of the 48 changes to N = 24 and 2 from N = 16 to 20, after -20 to 110 °C) |
 | slips_n12, larger of both ramp directions | 0 | 0 |
 | slips_n24, larger of both ramp directions | 0 | 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 824 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.2, the larger of both directions |
-| CPU per corner (s) | about 240 | 476 (one run on a loaded machine), 240 s of wall time with the runs in pairs |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 19.9, the larger of both directions |
+| CPU per corner (s) | about 240 | 437 (one run on a loaded machine), 225 s of wall time with the runs in pairs |
 
-The changes that did not hold are the crawl described in the note on the relock crawl. Which changes meet it moves when the whole schedule is shifted by one reference cycle, as the note on the model's step cost shows. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.41 ms of CPU per reference cycle, twice the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
+After the ramp from -20 to 110 °C the N = 24 entry is 19.9 MHz off, at the edge of the 20 MHz lock range, so the changes to N = 24 do not hold. Calibration at -20 °C chose C 20, F 41 for N = 24, and C 19, F 152 in other runs, two codes of the same frequency, and the table's temperature compensation over the ramp differs by about 6 MHz between them. Which code calibration chooses depends on the exact timing of its windows: the earlier deck chose C 19, F 152 (residual 14.2 MHz, 2 changes not held) and, with the whole schedule one reference cycle later, C 20, F 41 (19.9 MHz, 48 changes not held), as the note on the model's step cost shows. The residual and the drift relock must therefore be judged over both codes. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 to 19.9 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.37 ms of CPU per reference cycle, 1.8 times the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
