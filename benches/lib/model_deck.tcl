@@ -48,8 +48,8 @@ proc model_deck::images {} {
 # Schedule
 # ==============================================================================
 # Times are in reference cycles from the first rising edge. Controls change
-# on falling edges, which are breakpoints already, and a request raised on
-# the falling edge before edge k is sampled on edge k.
+# on falling edges, and a request raised on the falling edge before edge k is
+# sampled on edge k.
 
 proc model_deck::edge_time {cycle} {
     variable f_ref
