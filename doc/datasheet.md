@@ -216,7 +216,7 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, deck with the reference edges from time), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. The note on the model's step cost compares them with the earlier deck. No other corner has been run, since the typed figures do not change with the corner.
+The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, deck with the reference edges from time, two runs with the same figures), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. The note on the model's step cost compares them with the earlier deck. No other corner has been run, since the typed figures do not change with the corner.
 
 | Figure | Wanted | tt |
 |--------|--------|----|
@@ -227,6 +227,6 @@ The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-
 | slips_n24, larger of both ramp directions | 0 | 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 824 |
 | table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 19.9, the larger of both directions |
-| CPU per corner (s) | about 240 | 437 (one run on a loaded machine), 225 s of wall time with the runs in pairs |
+| CPU per corner (s) | about 240 | 400 and 437 (two runs on a loaded machine), 202 and 225 s of wall time with the runs in pairs |
 
-After the ramp from -20 to 110 °C the N = 24 entry is 19.9 MHz off, at the edge of the 20 MHz lock range, so the changes to N = 24 do not hold. Calibration at -20 °C chose C 20, F 41 for N = 24, and C 19, F 152 in other runs, two codes of the same frequency, and the table's temperature compensation over the ramp differs by about 6 MHz between them. Which code calibration chooses depends on the exact timing of its windows: the earlier deck chose C 19, F 152 (residual 14.2 MHz, 2 changes not held) and, with the whole schedule one reference cycle later, C 20, F 41 (19.9 MHz, 48 changes not held), as the note on the model's step cost shows. The residual and the drift relock must therefore be judged over both codes. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 to 19.9 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.37 ms of CPU per reference cycle, 1.8 times the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
+After the ramp from -20 to 110 °C the N = 24 entry is 19.9 MHz off, at the edge of the 20 MHz lock range, so the changes to N = 24 do not hold. Calibration at -20 °C chose C 20, F 41 for N = 24, and C 19, F 152 in other runs, two codes of the same frequency, and the table's temperature compensation over the ramp differs by about 6 MHz between them. Which code calibration chooses depends on the exact timing of its windows: the earlier deck chose C 19, F 152 (residual 14.2 MHz, 2 changes not held) and, with the whole schedule one reference cycle later, C 20, F 41 (19.9 MHz, 48 changes not held), as the note on the model's step cost shows. The residual and the drift relock must therefore be judged over both codes. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 to 19.9 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.34 to 0.37 ms of CPU per reference cycle, 1.7 to 1.8 times the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.

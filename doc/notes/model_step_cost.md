@@ -38,9 +38,9 @@ Table 2 lists the model bench at tt (signoff sim model, typed first-ring figures
 | edges from time, clock from the ring model's output | 604 s | 0.52 ms | 362 s |
 | edges from time, clock from a d_source | 503 s | 0.43 ms | 264 s |
 | same with the controls from a d_source | 476 s | 0.41 ms | 240 s |
-| same with the step at 0.45 period | 437 s | 0.37 ms | 225 s |
+| same with the step at 0.45 period (two runs) | 400 and 437 s | 0.34 and 0.37 ms | 202 and 225 s |
 
-The bench in use (the last row) takes 0.6 of the CPU it took, and stays 1.8 times the 240 s of architecture Table 4.
+The bench in use (the last row) takes 0.5 to 0.6 of the CPU it took, and stays 1.7 to 1.8 times the 240 s of architecture Table 4.
 
 ## 3. Figures before and after
 
