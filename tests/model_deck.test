@@ -140,6 +140,10 @@ test model-deck-step-missing {a step without codes fails} -body {
         {band 0 coarse 16 n 24 step_cycles 0.1}
 } -returnCodes error -match glob -result {*lacks fine*}
 
+test model-deck-step-garbled {a step size that is not a number fails before any run} -body {
+    step_run 0.1x
+} -returnCodes error -match glob -result {*step_cycles '0.1x' is not a number*}
+
 test model-deck-step-short {a step that leaves fewer than three pulses fails} -body {
     step_run 0.05 edge 3 cycles 6
 } -returnCodes error -match glob -result {*fewer than 3 pulses*}
