@@ -9,13 +9,14 @@ namespace eval model_deck {
     variable vdd       0.7
     variable ref_delay 2e-9
 
-    # Every bridge delay is set here. The clock leaves the ring model 20 ps
-    # after the edge on which it samples and pulls, and the codes reach the
-    # ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps after the pull,
-    # as the bank register beside the pulse generator does. div_i and the
-    # divider levels sampled on the edge reach the logic after 10 ps, before
-    # the clock edge they belong to. The sampler levels follow the clock by
-    # 100 ps, as the sense-amplifier decisions do.
+    # Every bridge delay is set here. The logic's clock follows each
+    # reference edge, on which the ring samples and pulls, by 20 ps, and the
+    # codes reach the ring 20 + 1 ps later and halfway up a 10 ps ramp, 26 ps
+    # after the edge, as the bank register beside the pulse generator does.
+    # div_i reaches the logic 10 ps after the time point on which it turns.
+    # The divider levels sampled on the edge are settled on the last point
+    # before it. The sampler levels follow the first point after the edge by
+    # 100 ps, as the sense-amplifier decisions follow bb_clk.
     variable timing {
         clk_delay    20p
         div_delay    10p
@@ -23,7 +24,6 @@ namespace eval model_deck {
         ctl_delay    1p
         cosim_delay  1p
         dac_ramp     10p
-        ctl_ramp     1p
     }
 
     variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
@@ -48,8 +48,8 @@ proc model_deck::images {} {
 # Schedule
 # ==============================================================================
 # Times are in reference cycles from the first rising edge. Controls change
-# on falling edges, which are breakpoints already, and a request raised on
-# the falling edge before edge k is sampled on edge k.
+# on falling edges, and a request raised on the falling edge before edge k is
+# sampled on edge k.
 
 proc model_deck::edge_time {cycle} {
     variable f_ref
@@ -70,15 +70,53 @@ proc model_deck::pwl {points} {
     return "pwl([join $text])"
 }
 
-# A level that steps at the given times, each step with the control ramp.
-proc model_deck::steps {initial changes ramp} {
-    set points [list 0 $initial]
-    set level $initial
-    foreach {time value} $changes {
-        lappend points $time $level [expr {$time + $ramp}] $value
-        set level $value
+# The logic's clock is an event source read from a file, so its edges fall
+# exactly clk_delay after the reference edges without an analog time point.
+# Each line holds a time and a strong level.
+proc model_deck::clock_lines {stop} {
+    variable f_ref
+    variable timing
+    set delay [dict get $timing clk_delay]
+    set delay [expr {[string map {p e-12} $delay]}]
+    set lines [list "0 0s"]
+    for {set k 0} {[edge_time $k] + $delay <= $stop} {incr k} {
+        lappend lines [format "%.12g 1s" [expr {[edge_time $k] + $delay}]]
+        lappend lines [format "%.12g 0s" [expr {[edge_time $k] + 0.5 / $f_ref + $delay}]]
     }
-    return [pwl $points]
+    return [join $lines "\n"]
+}
+
+# Reset, request strobe, ratio index and search direction change ctl_delay
+# after the falling edge before the edge that samples them, and a request
+# falls again one cycle later.
+proc model_deck::control_lines {scenario} {
+    variable timing
+    set delay [expr {[string map {p e-12} [dict get $timing ctl_delay]]}]
+    set ratio [dict get $scenario ratio]
+    set state [dict create rst_n 0 pm_req 0 r2 [expr {($ratio >> 2) & 1}] \
+        r1 [expr {($ratio >> 1) & 1}] r0 [expr {$ratio & 1}] top [dict get $scenario search_top]]
+    set changes [list [list [fall_time [dict get $scenario release]] rst_n 1]]
+    foreach {cycle index} [dict get $scenario requests] {
+        lappend changes [list [fall_time $cycle] pm_req 1 r2 [expr {($index >> 2) & 1}] \
+            r1 [expr {($index >> 1) & 1}] r0 [expr {$index & 1}]]
+        lappend changes [list [fall_time [expr {$cycle + 1}]] pm_req 0]
+    }
+    set lines [list "0 [join [lmap value [dict values $state] {set value ${value}s}]]"]
+    set last -1.0
+    foreach change [lsort -real -index 0 $changes] {
+        set time [expr {[lindex $change 0] + $delay}]
+        dict for {key value} [lrange $change 1 end] {
+            dict set state $key $value
+        }
+        set line "[format %.12g $time] [join [lmap value [dict values $state] {set value ${value}s}]]"
+        if {$time == $last} {
+            lset lines end $line
+        } else {
+            lappend lines $line
+        }
+        set last $time
+    }
+    return [join $lines "\n"]
 }
 
 # ==============================================================================
@@ -93,7 +131,7 @@ proc model_deck::steps {initial changes ramp} {
 #   temp         {cycle celsius ...} piecewise linear, held beyond the ends
 #   offset       {cycle ring_cycles ...} piecewise linear ring phase offset
 
-proc model_deck::deck {title params scenario} {
+proc model_deck::deck {title params scenario {clock clock.txt} {controls controls.txt}} {
     variable vdd
     variable f_ref
     variable ref_delay
@@ -108,34 +146,14 @@ proc model_deck::deck {title params scenario} {
     }
     set images [images]
     set cycles [dict get $scenario cycles]
-    set ramp 1e-12
     # one cycle more, so the last wanted grid point lies inside the run
     set stop [edge_time [expr {$cycles + 1}]]
 
-    # controls
-    set ratio [dict get $scenario ratio]
-    set ratio_changes {}
-    set req_changes {}
     foreach {cycle index} [dict get $scenario requests] {
         if {$cycle < 1 || $cycle >= $cycles || $index < 0 || $index > 7} {
             error "model_deck: request '$cycle $index' is outside the run"
         }
-        lappend ratio_changes [fall_time $cycle] $index
-        lappend req_changes [fall_time $cycle] $vdd [fall_time [expr {$cycle + 1}]] 0
     }
-    set bits {}
-    foreach bit {2 1 0} {
-        set changes {}
-        foreach {time index} $ratio_changes {
-            lappend changes $time [expr {(($index >> $bit) & 1) * $vdd}]
-        }
-        lappend bits [steps [expr {(($ratio >> $bit) & 1) * $vdd}] $changes $ramp]
-    }
-    set req [steps 0 $req_changes $ramp]
-    # The corner at 2 ps gives d_cosim a time point for the logic's reset
-    # outputs, which it schedules 1 ps after time 0.
-    set rst [pwl [list 0 0 2e-12 0 [fall_time [dict get $scenario release]] 0 \
-        [expr {[fall_time [dict get $scenario release]] + $ramp}] $vdd]]
     set temp_points {}
     foreach {cycle value} [dict get $scenario temp] {
         lappend temp_points [fall_time $cycle] $value
@@ -151,65 +169,63 @@ proc model_deck::deck {title params scenario} {
 * ==============================================================================
 * Reference and controls
 * ==============================================================================
-* The reference only carries breakpoints, one on each edge.
-Vref     ref      0 pwl(0 0 %g 0 %g %g %g 0) r=%g
-Vrst     rst      0 %s
-Vreq     pm_req   0 %s
-Vr2      r2       0 %s
-Vr1      r1       0 %s
-Vr0      r0       0 %s
-Vtop     top      0 %s
+* The ring model takes the reference edges from time. The logic's clock and
+* controls are event sources read from files.
+Aclock   [d_clk] clock
+.model clock d_source input_file="%s"
+Acontrol [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] control
+.model control d_source input_file="%s"
 Vtemp    temp     0 %s
 Voff     off      0 %s
-} $ref_delay [expr {$ref_delay + 0.5 / $f_ref}] $vdd [expr {$ref_delay + 1.0 / $f_ref}] \
-        $ref_delay $rst $req {*}$bits [expr {[dict get $scenario search_top] ? $vdd : 0}] \
-        [pwl $temp_points] [pwl $offset_points]]
+} $clock $controls [pwl $temp_points] [pwl $offset_points]]
 
     append text [format {
 * ==============================================================================
 * Ring
 * ==============================================================================
-Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj ref temp off
+Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp off
 +        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
 + %s
 } $f_ref $vdd $ref_delay [join [ringfit::va_params $params] "\n+ "]]
 
     set d [dict create {*}$timing]
-    append text [format {
+    set threshold [expr {$vdd / 2}]
+    append text {
 * ==============================================================================
 * Bridges and logic
 * ==============================================================================
-Aclk     [clk]    [d_clk]    adc_clk
-Adiv     [div_i]  [d_div_i]  adc_div
-Afd      [fd_i fd_q] [d_fd_i d_fd_q] adc_div
-Adet     [stage0 stage2] [d_stage0 d_stage2] adc_det
-Actl     [rst pm_req r2 r1 r0 top] [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] adc_ctl
-.model adc_clk adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
-.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
+* One bridge a signal, because XSPICE clears every output-input pair of a
+* code model on each iteration, so a wide bridge costs the square of its width.
+}
+    foreach {model nodes} {div {div_i fd_i fd_q} det {stage0 stage2}} {
+        foreach node $nodes {
+            append text [format "A%-12s \[%s\] \[d_%s\] adc_%s\n" $node $node $node $model]
+        }
+    }
+    append text [format {.model adc_div adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 .model adc_det adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
-.model adc_ctl adc_bridge in_low=%g in_high=%g rise_delay=%s fall_delay=%s
 Alogic   [%s] [%s] logic
 .model logic d_cosim simulation="%s" delay=%s
-Adac     [%s] [%s] dac
-.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
-} {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d clk_delay] [dict get $d clk_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d div_delay] [dict get $d div_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d detect_delay] [dict get $d detect_delay] \
-        {*}[lrepeat 2 [expr {$vdd / 2}]] [dict get $d ctl_delay] [dict get $d ctl_delay] \
+} {*}[lrepeat 2 $threshold] [dict get $d div_delay] [dict get $d div_delay] \
+        {*}[lrepeat 2 $threshold] [dict get $d detect_delay] [dict get $d detect_delay] \
         [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
-        [dict get $images logic] [dict get $d cosim_delay] \
-        [join [lmap name $outputs {set name d_$name}]] [join $outputs] \
-        $vdd [expr {$vdd / 2}] [dict get $d dac_ramp] [dict get $d dac_ramp]]
+        [dict get $images logic] [dict get $d cosim_delay]]
+    foreach name $outputs {
+        append text [format "Adac_%-10s \[d_%s\] \[%s\] dac\n" $name $name $name]
+    }
+    append text [format {.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
+} $vdd $threshold [dict get $d dac_ramp] [dict get $d dac_ramp]]
 
     append text [format {
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* No operating point: the phases start at zero. Gear holds the two-phase
-* holds without ringing, and the 4 ns step of the transient puts the
-* linearized grid on the falling edges, where every held value is settled.
-.options method=gear maxord=2
+* No operating point: the phases start at zero. First-order gear keeps a
+* closed hold at exactly its last value, and the 4 ns step of the transient
+* puts the linearized grid on the falling edges, where every held value is
+* settled.
+.options method=gear maxord=1
 .control
 pre_osdi %s
 save v(hold2) v(locked) v(cal_done) v(cal_fail) v(th)
@@ -235,7 +251,12 @@ proc model_deck::run {folder title params scenario} {
     variable f_ref
     variable ref_delay
     file mkdir $folder
-    set deck [bench::write [file join $folder model.cir] [deck $title $params $scenario]]
+    set clock [file join $folder clock.txt]
+    set controls [file join $folder controls.txt]
+    set deck [bench::write [file join $folder model.cir] \
+        [deck $title $params $scenario $clock $controls]]
+    bench::write $clock [clock_lines [edge_time [expr {[dict get $scenario cycles] + 1}]]]
+    bench::write $controls [control_lines $scenario]
     file delete -force [file join $folder grid.txt]
     set log [bench::ngspice $deck]
     check_log $log [dict get $scenario search_top]
@@ -324,4 +345,149 @@ proc model_deck::check_log {log search_top} {
             error "model_deck: the log reports '$marker'"
         }
     }
+}
+
+# ==============================================================================
+# Phase step
+# ==============================================================================
+# The ring alone at static codes with a pulse on every edge, as the loop runs
+# between two of the tracker's dropped pulses. No logic runs, so the tracker
+# cannot act, and the transistor step must be placed where no drop falls in
+# its six cycles. The ring starts on its lock point for the free-running
+# offset at the codes, so it is locked from the first edge. After the pulse
+# of edge `edge` the reference is delayed by step_cycles ring cycles, which
+# the deck applies as the same advance of the ring's phase, and the phase at
+# every later edge is returned against the final lock point.
+#
+# step keys: band coarse fine n step_cycles, and optionally edge (default
+# 1), cycles (default 6) and temp (default 25).
+# Returns a dict: times (s, the delayed reference edges after the step),
+# errors (ring cycles, signed, positive when the ring is ahead), step_at_s.
+
+proc model_deck::lock_point {params band coarse fine n temp} {
+    variable f_ref
+    set f [ringfit::f_free $params $band $coarse $fine $temp]
+    set excess [expr {$f / $f_ref - $n}]
+    set slope [dict get $params pull_slope]
+    set peak [dict get $params pull_peak]
+    if {abs($excess) > $peak} {
+        error [format "model_deck: ratio %d is %.4f cycles a reference cycle off the codes' %.4f GHz,\
+            beyond the pull of %.4f" $n $excess [expr {$f / 1e9}] $peak]
+    }
+    return [expr {[dict get $params lock_phase] + $excess / $slope}]
+}
+
+proc model_deck::phase_step {folder params step} {
+    variable vdd
+    variable f_ref
+    variable ref_delay
+    set step [dict merge {edge 1 cycles 6 temp 25} $step]
+    foreach key {band coarse fine n step_cycles edge cycles temp} {
+        if {![dict exists $step $key]} {
+            error "model_deck: phase step lacks $key"
+        }
+        if {![string is double -strict [dict get $step $key]]} {
+            error "model_deck: phase step $key '[dict get $step $key]' is not a number"
+        }
+    }
+    dict with step {}
+    if {$n % 2 || $n < 12 || $n > 24} {
+        error "model_deck: ratio $n is not an even number from 12 to 24"
+    }
+    if {$edge < 1 || $cycles - $edge < 4} {
+        error "model_deck: edge $edge leaves fewer than 3 pulses after the step in $cycles cycles"
+    }
+    if {abs($step_cycles) >= 0.5} {
+        error "model_deck: a step of $step_cycles ring cycles is not below half a cycle"
+    }
+    set start [lock_point $params $band $coarse $fine $n $temp]
+
+    # The phase starts so that it lies on the lock point at edge 0, and the
+    # code nodes start at their levels, so the code lag has nothing to glide.
+    set origin [expr {$start - [ringfit::f_free $params $band $coarse $fine $temp] * $ref_delay}]
+
+    # static codes, modulus n / 2, injection on every edge
+    set levels {}
+    foreach {value width} [list $coarse 6 $fine 8 $band 2 [expr {$n / 2}] 4] {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend levels [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
+        }
+    }
+    set moved [expr {[edge_time $edge] + 0.25 / $f_ref}]
+    set offset [pwl [list 0 $origin $moved $origin [expr {$moved + 1e-12}] \
+        [expr {$origin + $step_cycles}]]]
+    set images [images]
+    set text "* model phase step\n"
+    append text "* generated by benches/lib/model_deck.tcl\n"
+    append text [format {
+Vhi      hi       0 %g
+Vlo      lo       0 0
+Vtemp    temp     0 %g
+Voff     off      0 %s
+Nring    %s lo hi temp off
++        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
+.model ring ring_phase fref=%g vdd=%g ref_delay=%g
++ %s
+.ic v(hi)=%g
+.options method=gear maxord=1
+.control
+pre_osdi %s
+save v(hold2)
+tran %g %.12g 0 %g uic
+linearize v(hold2)
+set wr_singlescale
+wrdata step.txt v(hold2)
+.endc
+.end
+} $vdd $temp $offset [join $levels] $f_ref $vdd $ref_delay \
+        [join [ringfit::va_params $params] "\n+ "] $vdd [dict get $images osdi] \
+        [expr {1.0 / $f_ref}] [edge_time [expr {$cycles + 1}]] [expr {1.0 / $f_ref}]]
+
+    file mkdir $folder
+    set deck [bench::write [file join $folder step.cir] $text]
+    file delete -force [file join $folder step.txt]
+    bench::ngspice $deck
+    lassign [bench::wrdata [file join $folder step.txt]] times held
+    set period [expr {1.0 / $f_ref}]
+
+    # the grid point after edge k holds the phase on edge k
+    set phases {}
+    foreach time $times phase $held {
+        set cycle [expr {($time - $ref_delay - 0.5 * $period) / $period}]
+        if {abs($cycle - round($cycle)) > 1e-3} {
+            error "model_deck: step grid time $time is not half a cycle after an edge"
+        }
+        if {round($cycle) >= 0 && round($cycle) < $cycles} {
+            lappend phases $phase
+        }
+    }
+    if {[llength $phases] != $cycles} {
+        error "model_deck: the step run holds [llength $phases] edges, not $cycles"
+    }
+    foreach phase $phases {
+        if {[regexp -nocase {inf|nan} $phase]} {
+            error "model_deck: the step run holds phase '$phase'"
+        }
+    }
+
+    # relative phase at each edge after the step, in the delayed reference,
+    # counted from the phase the ring was given on edge 0
+    set base [expr {[lindex $phases 0] - $start}]
+    if {abs($base - round($base)) > 1e-3} {
+        error "model_deck: the step run starts [format %.4f [expr {$base - round($base)}]] cycle off its lock point"
+    }
+    set relative {}
+    set result [dict create times {} errors {} step_at_s [format %.6g $moved]]
+    for {set k [expr {$edge + 1}]} {$k < $cycles} {incr k} {
+        lappend relative [expr {[lindex $phases $k] - $n * $k - round($base)}]
+        dict lappend result times [format %.12g [expr {[edge_time $k] + $step_cycles / ($n * $f_ref)}]]
+    }
+
+    # the final lock point is the start point or the other one half a cycle on
+    set last [lindex $relative end]
+    set final [expr {$start + round(2.0 * ($last - $start)) / 2.0}]
+    foreach value $relative {
+        dict lappend result errors [format %.6g [expr {$value - $final}]]
+    }
+    return $result
 }
