@@ -87,7 +87,7 @@ module tb_logic;
 
     localparam logic [1:0] PRESET_BAND   = 2'd0;
     localparam logic [5:0] PRESET_COARSE = 6'd16;
-    localparam logic [7:0] PRESET_FINE   = 8'd41;
+    localparam logic [7:0] PRESET_FINE   = 8'd110;
 
     logic        preset_on = 1'b0;
     real         preset_scale = 1.0;
