@@ -403,11 +403,103 @@ proc model::main_model {} {
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
 
+# ==============================================================================
+# Agreement
+# ==============================================================================
+# The transistor deck and the model take the same reference phase step at
+# N = 24 from the codes that the loop bench's own search gives. The model's
+# ring runs at the frequency that the search measured at those codes, flat
+# over code and temperature because neither moves in the step, and pulls
+# with the one-pulse response measured at the same codes. The period split
+# is left out: it repeats every reference cycle, so it moves every pulse's
+# error alike and drops out of the error relative to the final lock point.
+
+namespace eval model {
+    variable agree_ratio 24
+    variable agree_step  0.125
+}
+
+proc model::agree_params {band frequency response} {
+    set params [ringfit::typed]
+    foreach temp [dict get $params temps] {
+        dict set params freq $band $temp [lrepeat 5 $frequency]
+    }
+    set pull [ringfit::pull $response]
+    dict set params source agree
+    dict set params period_split 0.0
+    dict set params pull_slope [dict get $pull slope]
+    dict set params pull_peak [dict get $pull peak]
+    dict set params lock_phase [dict get $pull lock_phase]
+    return [ringfit::check $params]
+}
+
+proc model::settle_from {result} {
+    set settle [settling::time [dict get $result times] [dict get $result errors]]
+    return [expr {($settle - [dict get $result step_at_s]) * 1e9}]
+}
+
+proc model::main_agree {} {
+    variable root
+    variable agree_ratio
+    variable agree_step
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
+    set corner [bench::corner]
+    source [file join $root lib tcl settling.tcl]
+    source [file join $root benches lib phasestep.tcl]
+    source [file join $root benches lib onepulse.tcl]
+
+    # codes as the loop bench finds them
+    lassign [loop::pick_band] band f_mid
+    lassign [loop::pick_codes $band $f_mid] coarse fine free
+    set frequency [dict get $free frequency]
+
+    # transistors
+    set transistors [phasestep::transistors $band $coarse $fine $agree_ratio $agree_step]
+    set settle_transistors [dict get $transistors settle_ns]
+
+    # model fitted at the same codes
+    set response [onepulse::response $band $coarse $fine]
+    set params [agree_params $band $frequency $response]
+    set folder [file join [dict get $corner dir] model_step]
+    set model [model_deck::phase_step $folder $params [dict create band $band \
+        coarse $coarse fine $fine n $agree_ratio step_cycles $agree_step \
+        temp [dict get $corner temp]]]
+    set settle_model [settle_from $model]
+
+    # per-pulse errors side by side
+    set lines [list "# pulse  transistors_ns  transistors_cycles  model_ns  model_cycles"]
+    set count [expr {min([llength [dict get $transistors times]], [llength [dict get $model times]])}]
+    for {set k 0} {$k < $count} {incr k} {
+        set time_t [expr {([lindex [dict get $transistors times] $k] \
+            - [dict get $transistors step_at_s]) * 1e9}]
+        set time_m [expr {([lindex [dict get $model times] $k] - [dict get $model step_at_s]) * 1e9}]
+        set error_t [lindex [dict get $transistors errors] $k]
+        set error_m [lindex [dict get $model errors] $k]
+        lappend lines [format "%d %.4f %.6f %.4f %.6f" $k $time_t $error_t $time_m $error_m]
+        bench::figure error_transistors_$k $error_t
+        bench::figure error_model_$k $error_m
+    }
+    bench::write [file join [dict get $corner dir] lock_transient.dat] "[join $lines \n]\n"
+
+    bench::figure band $band
+    bench::figure code_c $coarse
+    bench::figure code_f $fine
+    bench::figure f_free_ghz [expr {$frequency * 1e-9}]
+    bench::figure pull_peak [dict get $params pull_peak]
+    bench::figure pull_slope [dict get $params pull_slope]
+    bench::figure settle_transistors_ns $settle_transistors
+    bench::figure settle_model_ns $settle_model
+    bench::figure settle_error_pct [settling::error_pct $settle_model $settle_transistors]
+    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+}
+
 proc model::main {arguments} {
     set mode [lindex $arguments 0]
     switch -- $mode {
         model   { main_model }
-        agree   { error "the agree mode is not built" }
+        agree   { main_agree }
         run {
             lassign $arguments mode name file
             set handle [open $file r]
