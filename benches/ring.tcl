@@ -61,71 +61,43 @@ proc ring::main {} {
     }
     set cpu_sweep [expr {[bench::cpu_children] - $mark}]
 
-    # lock points at the nominal devices, then each seed
+    # lock points at the nominal devices
     set mark [bench::cpu_children]
-    set jobs {}
+    set jobs [dict create]
+    set responses [dict create]
     foreach {label ratio} $targets {
         set sweep [dict get $sweeps sweep_$label]
+        set pulses [onepulse::pairs [dict get $sweep records]]
+        dict set responses $label $pulses
         set zeros [lmap branch [dict get $branches $label] {lindex $branch 0}]
-        set items [onepulse::point_items [dict get $branches $label] $zeros [dict get $sweep period]]
-        lassign [onepulse::plan $sweep [onepulse::pairs [dict get $sweep records]] \
-            [onepulse::kick [dict get $sweep records]] $items] events
         dict with codes $label {
-            lappend jobs points_$label [list $band $coarse $fine [expr {1.0 / $f_hz}] $events {}]
+            dict set jobs points_$label [dict create \
+                spec [list $band $coarse $fine [expr {1.0 / $f_hz}] {}] \
+                base $sweep response $pulses kick [onepulse::kick [dict get $sweep records]] \
+                branches [dict get $branches $label] nulls $zeros]
         }
     }
-    set nominal [onepulse::run_jobs $jobs]
-    set points [dict create]
-    foreach {label ratio} $targets {
-        set sweep [dict get $sweeps sweep_$label]
-        dict set points $label nominal [onepulse::point_figures \
-            [dict get $nominal points_$label records] [dict get $sweep period]]
-    }
+    set nominal [onepulse::point_runs $jobs]
     set cpu_nominal [expr {[bench::cpu_children] - $mark}]
-
-    set mark [bench::cpu_children]
-    set jobs {}
-    foreach seed $seeds {
-        foreach {label ratio} $targets {
-            set sweep [dict get $sweeps sweep_$label]
-            set found [dict get $points $label nominal]
-            set items [onepulse::point_items [dict get $branches $label] \
-                [dict get $found nulls] [dict get $sweep period]]
-            lassign [onepulse::plan $sweep [onepulse::pairs [dict get $sweep records]] \
-                [onepulse::kick [dict get $sweep records]] $items] events
-            set name seed${seed}_$label
-            set folder [file join [dict get [bench::corner] dir] onepulse $name]
-            dict with codes $label {
-                lappend jobs $name [list $band $coarse $fine [expr {1.0 / $f_hz}] $events \
-                    [dict create cells [onepulse::seeded $seed $folder]]]
-            }
-        }
-    }
-    set seeded [onepulse::run_jobs $jobs]
-    foreach seed $seeds {
-        foreach {label ratio} $targets {
-            dict set points $label $seed [onepulse::point_figures \
-                [dict get $seeded seed${seed}_$label records] [dict get $sweeps sweep_$label period]]
-        }
-    }
-    set cpu_seeds [expr {[bench::cpu_children] - $mark}]
 
     # dropped-edge decisions at both lock points, F two codes either side
     set mark [bench::cpu_children]
     set jobs {}
     set plans [dict create]
     foreach {label ratio} $targets {
+        lassign [dict get $nominal points_$label] run figures
+        set pulses [concat [dict get $responses $label] [dict get $figures pulses]]
+        dict set responses $label $pulses
+        set zeros [dict get $figures zeros]
         set sweep [dict get $sweeps sweep_$label]
-        set pulses [onepulse::pairs [concat [dict get $sweep records] \
-            [dict get $nominal points_$label records]]]
-        set zeros [dict get $points $label nominal zeros]
         dict with codes $label {
             foreach offset [list -$decision_offset $decision_offset] {
                 set code [expr {$fine + $offset}]
                 set f_code [expr {1.0 / ($intercept + $slope * $code)}]
                 set drift [expr {$f_code / $f_ref - $ratio}]
                 lassign [onepulse::decision_items $pulses $zeros $drift] items holds
-                set base [dict replace $sweep period [expr {[dict get $sweep period] * $f_hz / $f_code}]]
+                set base [dict replace $sweep period [expr {[dict get $sweep period] * $f_hz / $f_code}] \
+                    drop_delay [dict get $run drop_delay]]
                 lassign [onepulse::plan $base $pulses [onepulse::kick [dict get $sweep records]] \
                     $items] events
                 set name decide_${label}_f$code
@@ -137,14 +109,28 @@ proc ring::main {} {
     set decided [onepulse::run_jobs $jobs]
     set decision_errors 0
     set signs {}
+    set real [dict create]
     dict for {name plan} $plans {
         lassign $plan label ratio offset code holds
         set run [dict get $decided $name]
         set drift [expr {1.0 / ([dict get $run period] * $f_ref) - $ratio}]
         set expected [expr {$drift > 0 ? 1 : -1}]
         set drops {}
+        set before ""
         foreach record [dict get $run records] {
-            if {[lindex $record 0] eq "drop"} { lappend drops $record }
+            if {[lindex $record 0] eq "drop"} {
+                lappend drops $record
+                # sampler clock of the dropped edge after the pulse centre
+                # that a pulse a reference cycle earlier had, both after
+                # their own source edges
+                lassign $before kind - - - - centre source
+                lassign $record - - - - - - drop_source clock
+                if {$kind ne "pulse" || abs($drop_source - $source - 1.0 / $f_ref) > 1e-12} {
+                    error "$name: a dropped edge does not follow a pulse by a reference cycle"
+                }
+                dict lappend real $label [expr {($clock - $drop_source) - ($centre - $source)}]
+            }
+            set before $record
         }
         foreach drop $drops point {a b} hold $holds {
             lassign $drop - phase - early pol
@@ -157,6 +143,71 @@ proc ring::main {} {
         }
     }
     set cpu_decide [expr {[bench::cpu_children] - $mark}]
+
+    # Nulls with the dropped edges placed as at the reference rate. Close
+    # edges move the sampler clock against the pulse by a few ps, so the
+    # clock's lag behind the pulse centre is taken from the decision runs,
+    # where every edge follows a whole reference cycle.
+    set points [dict create]
+    set lags [dict create]
+    foreach {label ratio} $targets {
+        set values [dict get $real $label]
+        set lag [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        lassign [dict get $nominal points_$label] run
+        dict set lags $label [list $lag [dict get $run offset]]
+        lassign [onepulse::point_refigure $run $lag] - figures
+        dict set points $label nominal $figures
+        puts stderr [format "ring: %s sampler clock %.2f ps after the pulse centre at the reference rate, %.2f ps in the close runs" \
+            $label [expr {$lag * 1e12}] [expr {[dict get $run offset] * 1e12}]]
+    }
+
+    # each seed: a run to the first pulse for its own period and phase, then
+    # the lock points planned from the nominal response
+    set mark [bench::cpu_children]
+    set jobs {}
+    set options [dict create]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            set name seed${seed}_$label
+            set folder [file join [dict get [bench::corner] dir] onepulse $name]
+            dict set options $name [dict create cells [onepulse::seeded $seed $folder]]
+            dict with codes $label {
+                lappend jobs pilot_$name [onepulse::pilot_spec $band $coarse $fine \
+                    [expr {1.0 / $f_hz}] [dict get $options $name]]
+            }
+        }
+    }
+    set pilots [onepulse::run_jobs $jobs]
+    set jobs [dict create]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            set name seed${seed}_$label
+            lassign [dict get $nominal points_$label] run figures
+            set base [dict get $pilots pilot_$name]
+            dict set base drop_delay [expr {[dict get $base delay] + [dict get $run drop_delay] - [dict get $run delay]}]
+            set seed_branches {}
+            foreach branch [dict get $branches $label] zero [dict get $figures zeros] {
+                lappend seed_branches [lreplace $branch 0 0 $zero]
+            }
+            dict with codes $label {
+                dict set jobs $name [dict create \
+                    spec [list $band $coarse $fine [expr {1.0 / $f_hz}] [dict get $options $name]] \
+                    base $base response [dict get $responses $label] \
+                    kick [onepulse::kick [dict get $sweeps sweep_$label records]] \
+                    branches $seed_branches nulls [dict get $figures nulls]]
+            }
+        }
+    }
+    set seeded [onepulse::point_runs $jobs]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            lassign [dict get $seeded seed${seed}_$label] run
+            lassign [dict get $lags $label] lag offset
+            lassign [onepulse::point_refigure $run [expr {[dict get $run offset] + $lag - $offset}]] - figures
+            dict set points $label $seed $figures
+        }
+    }
+    set cpu_seeds [expr {[bench::cpu_children] - $mark}]
 
     # figures
     foreach {label ratio} $targets {
@@ -171,7 +222,7 @@ proc ring::main {} {
 
         # nominal response: sweep and lock-point runs together
         set found [dict get $points $label nominal]
-        set pulses [concat [onepulse::pairs [dict get $sweep records]] [dict get $found pulses]]
+        set pulses [dict get $responses $label]
         set range [onepulse::lock_range $pulses $f_ref]
         lassign [pulseresp::extremes $pulses] least greatest
         bench::figure lock_range_${label}_mhz [expr {[dict get $range range_hz] / 1e6}]
@@ -200,6 +251,7 @@ proc ring::main {} {
                 set worst_ratio [expr {max($worst_ratio, $step / $seed_range)}]
             }
             foreach error [dict get $figures errors_ps] width [dict get $figures resolution_ps] {
+                puts stderr [format "ring: %s %s null %+.2f ps from the lock point, read to %.2f ps" $label $key $error $width]
                 if {abs($error) > abs($worst_null)} { set worst_null $error }
                 set resolution [expr {max($resolution, $width)}]
             }

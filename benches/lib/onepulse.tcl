@@ -2,11 +2,13 @@
 # onepulse.tcl    one-pulse phase response of the ring on transistors
 # ------------------------------------------------------------------------------
 
+# The oscillator bench runs its own sequence when it is the main script, so
+# argv0 is cleared while it is sourced.
 if {![namespace exists ::osc]} {
-    set ::onepulse_saved_argv0 $::argv0
+    set ::onepulse_argv0 [expr {[info exists ::argv0] ? $::argv0 : ""}]
     set ::argv0 ""
     source [file join [file dirname [file normalize [info script]]] .. osc.tcl]
-    set ::argv0 $::onepulse_saved_argv0
+    set ::argv0 $::onepulse_argv0
 }
 source [file join $::osc::root lib tcl pulseresp.tcl]
 
@@ -371,7 +373,7 @@ proc onepulse::Sample {times values time} {
 # centre source} per event), period, origin (crossing of cycle 0 on the line
 # after the settling edge), delay (pulse centre after its source edge) and
 # residual.
-proc onepulse::analyse {path times kinds stop period} {
+proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
     variable start_cycles
     set vdd [dict get [bench::corner] vdd]
     set half [expr {$vdd / 2.0}]
@@ -433,8 +435,9 @@ proc onepulse::analyse {path times kinds stop period} {
     }
     set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set shift [expr {$drop_offset eq "" ? $offset : $drop_offset}]
     set centres [lmap kind $kinds clock $clocks centre $centres {
-        expr {$kind eq "pulse" ? $centre : $clock - $offset}
+        expr {$kind eq "pulse" ? $centre : $clock - $shift}
     }]
 
     set fit [pulseresp::events $crossings $centres [expr {$start_cycles * $period}]]
@@ -452,15 +455,30 @@ proc onepulse::analyse {path times kinds stop period} {
             }
             lappend decisions [expr {$level > $half}]
         }
-        lappend records [list $kind $phase $dtheta {*}$decisions $centre $source]
+        lappend records [list $kind $phase $dtheta {*}$decisions $centre $source $clock]
     }
 
     # a crossing on the line after the settling edge, for planning
     set period [dict get $fit period]
     lassign [lindex $records 0] - phase dtheta - - centre
     set origin [expr {$centre - ($phase + $dtheta) * $period}]
+    set drop_delays {}
+    foreach record [lrange $records 1 end] {
+        if {[lindex $record 0] eq "drop"} {
+            lappend drop_delays [expr {[lindex $record 5] - [lindex $record 6]}]
+        }
+    }
+    set drop_delay [expr {[llength $drop_delays]
+        ? [tcl::mathop::+ {*}$drop_delays] / [llength $drop_delays] : $delay}]
     dict create records [lrange $records 1 end] period $period origin $origin \
-        delay $delay residual [dict get $fit residual]
+        delay $delay drop_delay $drop_delay offset $offset residual [dict get $fit residual] \
+        input [list $path $times $kinds $stop $period]
+}
+
+# The same run analysed again with the drop centres OFFSET before their
+# sampler clock edges.
+proc onepulse::reanalyse {run offset} {
+    analyse {*}[dict get $run input] $offset
 }
 
 # ==============================================================================
@@ -479,6 +497,7 @@ proc onepulse::plan {base response kick items} {
     foreach key {origin period delay} {
         set $key [dict get $base $key]
     }
+    set drop_delay [expr {[dict exists $base drop_delay] ? [dict get $base drop_delay] : $delay}]
     set source [expr {$settle_edge * $period}]
     set centre [expr {$source + $delay}]
     set shift 0.0
@@ -486,15 +505,16 @@ proc onepulse::plan {base response kick items} {
     set phases {}
     foreach item $items {
         lassign $item kind how value gap
+        set lag [expr {$kind eq "pulse" ? $delay : $drop_delay}]
         if {$how eq "phase"} {
             set line [expr {$origin - $shift * $period}]
             set earliest [expr {$centre + $gap * $period}]
             set cycle [expr {ceil(($earliest - $line) / $period - $value)}]
             set centre [expr {$line + ($cycle + $value) * $period}]
-            set source [expr {$centre - $delay}]
+            set source [expr {$centre - $lag}]
         } elseif {$how eq "after"} {
             set source [expr {$source + $value}]
-            set centre [expr {$source + $delay}]
+            set centre [expr {$source + $lag}]
         } else {
             error "onepulse: plan item \"$item\" is neither phase nor after"
         }
@@ -761,11 +781,11 @@ namespace eval onepulse {
     variable zero_offset 0.02
 
     # dropped edges across the expected sampler null
-    variable scan_count   6
+    variable scan_count   8
     variable scan_step_ps 0.6
 
     # pulses before each dropped decision edge
-    variable hold_pulses 1
+    variable hold_pulses 2
 }
 
 # The two stable lock points of a response and the peaks of their branches:
@@ -829,14 +849,17 @@ proc onepulse::point_items {branches nulls period} {
 # Figures of one run at the lock points, from its records in item order.
 # Returns a dict: zeros, nulls (phases), errors_ps (null after zero, ps,
 # per lock point), resolution_ps, wrong (dropped edges whose sign points the
-# wrong way), pulses (phase and dtheta of every pulse) and range (lock_range).
+# wrong way), status per lock point, pulses (phase and dtheta of every
+# pulse) and range (lock_range). A status is ok, or below or above when the
+# scan lies wholly on the fast or the slow side of the null, or outside when
+# the two pulses do not bracket the lock point.
 proc onepulse::point_figures {records period} {
     variable scan_count
     set per [expr {4 + $scan_count}]
     if {[llength $records] != 2 * $per} {
         error "onepulse: a lock-point run gave [llength $records] records, not [expr {2 * $per}]"
     }
-    set result [dict create zeros {} nulls {} errors_ps {} resolution_ps {} wrong 0]
+    set result [dict create zeros {} nulls {} errors_ps {} resolution_ps {} wrong 0 status {}]
     for {set point 0} {$point < 2} {incr point} {
         set group [lrange $records [expr {$point * $per}] [expr {($point + 1) * $per - 1}]]
         lassign [lindex $group 0] - p0 d0
@@ -846,28 +869,48 @@ proc onepulse::point_figures {records period} {
             error "onepulse: the pulses around lock point $point gave equal dtheta"
         }
         set zero [expr {$p0 + $d0 * ($p1 - $p0) / ($d0 - $d1)}]
-        if {abs($zero - ($p0 + $p1) / 2) > 2 * abs($p1 - $p0)} {
-            error "onepulse: lock point $point lies far outside the pulses placed around it"
+        set status ok
+        if {$d0 * $d1 > 0} {
+            set status outside
         }
         set scan {}
+        set fast 0
         foreach record [lrange $group 2 end-2] {
             lassign $record kind phase - early pol
             set offset [expr {$phase - $zero - round($phase - $zero)}]
             set sign [pulseresp::sign $early $pol]
             lappend scan [list $offset [expr {$sign > 0}]]
+            incr fast [expr {$sign > 0}]
         }
-        lassign [pulseresp::flip $scan] flip resolution
-        # a ring ahead of the null must read fast
-        foreach pair $scan {
-            lassign $pair offset fast
-            if {($offset > $flip) != $fast} {
-                dict incr result wrong
+        set flip ""
+        set resolution ""
+        if {$status eq "ok"} {
+            if {$fast == $scan_count} {
+                set status below
+            } elseif {$fast == 0} {
+                set status above
+            } else {
+                lassign [pulseresp::flip $scan] flip resolution
+                # a ring ahead of the null must read fast
+                foreach pair $scan {
+                    lassign $pair offset fast
+                    if {($offset > $flip) != $fast} {
+                        dict incr result wrong
+                    }
+                }
             }
         }
+        dict lappend result status $status
         dict lappend result zeros [pulseresp::Fold $zero]
-        dict lappend result nulls [pulseresp::Fold [expr {$zero + $flip}]]
-        dict lappend result errors_ps [expr {$flip * $period * 1e12}]
-        dict lappend result resolution_ps [expr {$resolution * $period * 1e12}]
+        if {$flip eq ""} {
+            dict lappend result nulls {}
+            dict lappend result errors_ps {}
+            dict lappend result resolution_ps {}
+        } else {
+            dict lappend result nulls [pulseresp::Fold [expr {$zero + $flip}]]
+            dict lappend result errors_ps [expr {$flip * $period * 1e12}]
+            dict lappend result resolution_ps [expr {$resolution * $period * 1e12}]
+        }
     }
     set pulses [pairs $records]
     dict set result pulses $pulses
@@ -894,4 +937,88 @@ proc onepulse::decision_items {pulses zeros drift} {
         lappend items [list drop after [expr {1.0 / $f_ref}]]
     }
     list $items $holds
+}
+
+# ==============================================================================
+# Lock-point runs with re-centring
+# ==============================================================================
+# JOBS maps a name to a dict: spec {band coarse fine period options}, base,
+# response, kick, branches and nulls (onepulse::plan, point_items). A run
+# whose scan misses its null or whose pulses miss their lock point is planned
+# again around what it found, twice at most. Returns a dict of name to
+# {run figures}.
+
+namespace eval onepulse {
+    variable point_attempts 3
+}
+
+proc onepulse::point_runs {jobs} {
+    variable point_attempts
+    variable scan_count
+    variable scan_step_ps
+    variable zero_offset
+    set done [dict create]
+    set pending $jobs
+    for {set attempt 1} {[dict size $pending] && $attempt <= $point_attempts} {incr attempt} {
+        set list {}
+        dict for {name job} $pending {
+            dict with job {
+                lassign $spec band coarse fine period options
+                set items [point_items $branches $nulls [dict get $base period]]
+                lassign [plan $base $response $kick $items] events
+                lappend list ${name}_try$attempt [list $band $coarse $fine $period $events $options]
+            }
+        }
+        set runs [run_jobs $list]
+        set again [dict create]
+        dict for {name job} $pending {
+            set run [dict get $runs ${name}_try$attempt]
+            set run_period [dict get $run period]
+            set figures [point_figures [dict get $run records] $run_period]
+            if {[lsearch -exact -not [dict get $figures status] ok] < 0} {
+                dict set done $name [list $run $figures]
+                continue
+            }
+            set span [expr {$scan_count * $scan_step_ps * 1e-12 / $run_period}]
+            set branches {}
+            set nulls {}
+            foreach branch [dict get $job branches] null [dict get $job nulls] \
+                    status [dict get $figures status] zero [dict get $figures zeros] {
+                switch -- $status {
+                    below   { set null [expr {$null - 0.8 * $span}] }
+                    above   { set null [expr {$null + 0.8 * $span}] }
+                    outside {
+                        set null [expr {$null + $zero - [lindex $branch 0]}]
+                        lset branch 0 $zero
+                    }
+                }
+                lappend branches $branch
+                lappend nulls [pulseresp::Fold $null]
+            }
+            puts stderr "onepulse: $name missed ([dict get $figures status]), planned again"
+            dict set job branches $branches
+            dict set job nulls $nulls
+            dict set again $name $job
+        }
+        set pending $again
+    }
+    if {[dict size $pending]} {
+        error "onepulse: [join [dict keys $pending] {, }] found no null or lock point after $point_attempts runs"
+    }
+    return $done
+}
+
+# Figures of a lock-point run again, its dropped edges taken OFFSET after
+# the centres they stand for.
+proc onepulse::point_refigure {run offset} {
+    set again [reanalyse $run $offset]
+    list $again [point_figures [dict get $again records] [dict get $again period]]
+}
+
+# Short run to the first pulse, for the origin, period and delays of a deck.
+proc onepulse::pilot_spec {band coarse fine period options} {
+    variable settle_edge
+    variable first_gap
+    list $band $coarse $fine $period \
+        [list [list pulse [expr {($settle_edge + $first_gap + 1) * $period}]]] $options
 }

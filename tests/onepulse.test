@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# onepulse.test    planning, lock-point figures and mismatch of the ring bench
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib onepulse.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ==============================================================================
+# Mismatch
+# ==============================================================================
+# The spread of many draws must follow 30 mV / sqrt(nfin m L / 20 nm).
+
+proc spread {line count} {
+    expr {srand(7)}
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        regexp {delvtrand=(\S+)} [onepulse::Seed_line $line] -> value
+        set sum [expr {$sum + $value * $value}]
+    }
+    expr {sqrt($sum / $count)}
+}
+
+test onepulse-1.1 {one fin at 20 nm draws 30 mV} -body {
+    near [spread "Nf0 f0 node f0 vdd pmos_lvt l=20n nfin=1" 4000] 0.030 0.0015
+} -result 1
+
+test onepulse-1.2 {fins, multiplier and length each shrink the spread as a square root} -body {
+    list [near [spread "Nu0 c0 node c0 vdd pmos_lvt l=80n nfin=4 m=2" 4000] [expr {0.030 / sqrt(32)}] 0.0003] \
+         [near [spread "Nmpa outp inp vring vring pmos_slvt l=40n nfin=48" 4000] [expr {0.030 / sqrt(96)}] 0.0002]
+} -result {1 1}
+
+test onepulse-1.3 {the comment stays after the offset} -body {
+    expr {srand(1)}
+    regexp {^Nsw +outp inj_p outn vss nmos_slvt l=20n nfin=48 delvtrand=\S+ \$ main$} \
+        [onepulse::Seed_line {Nsw   outp inj_p outn vss nmos_slvt l=20n nfin=48  $ main}]
+} -result 1
+
+test onepulse-1.4 {a device without a length fails} -body {
+    onepulse::Seed_line {Nsw outp inj_p outn vss nmos_slvt nfin=48}
+} -returnCodes error -match glob -result {*no length*}
+
+test onepulse-1.5 {the same seed draws the same offsets} -body {
+    set line {Nsw outp inj_p outn vss nmos_slvt l=20n nfin=48}
+    expr {srand(3)}
+    set first [onepulse::Seed_line $line]
+    expr {srand(3)}
+    string equal $first [onepulse::Seed_line $line]
+} -result 1
+
+# ==============================================================================
+# Planning
+# ==============================================================================
+# With no pull, every event lands on its phase of the free ring.
+
+set base [dict create origin 1.0e-9 period 200e-12 delay 90e-12]
+
+test onepulse-2.1 {events land on their phases of the free ring} -body {
+    lassign [onepulse::plan $base {} 0.0 {{pulse phase 0.25 3} {drop phase 0.9 2} {pulse phase 0.05 3}}] events phases
+    set result {}
+    foreach event $events {
+        lassign $event kind source
+        set centre [expr {$source + 90e-12}]
+        lappend result $kind [format %.4f [pulseresp::Fold [expr {($centre - 1.0e-9) / 200e-12}]]]
+    }
+    set result
+} -result {pulse 0.2500 drop 0.9000 pulse 0.0500}
+
+test onepulse-2.2 {a pull moves the later events with the ring} -body {
+    # a pulse at 0.25 pulls the ring 0.1 cycles ahead, so the next event
+    # must come 0.1 cycles early on the free timeline
+    set response {{0.0 0.1} {0.5 0.1} {0.99 0.1}}
+    lassign [onepulse::plan $base $response 0.0 {{pulse phase 0.25 3} {pulse phase 0.25 3}}] events
+    set first [lindex $events 0 1]
+    set second [lindex $events 1 1]
+    format %.4f [expr {($second - $first) / 200e-12}]
+} -result 3.9000
+
+test onepulse-2.3 {an edge a reference cycle after the last} -body {
+    lassign [onepulse::plan $base {} 0.0 {{pulse phase 0.3 3} {drop after 4e-9}}] events
+    format %.4g [expr {[lindex $events 1 1] - [lindex $events 0 1]}]
+} -result 4e-09
+
+test onepulse-2.4 {an unknown item fails} -body {
+    onepulse::plan $base {} 0.0 {{pulse sometime 0.3 3}}
+} -returnCodes error -match glob -result {*neither phase nor after*}
+
+# ==============================================================================
+# Lock-point figures
+# ==============================================================================
+# Records in item order: two pulses around each zero, the scan, two peaks.
+# Lock points at 0.96 and 0.46, the null 0.5 ps after the first and 0.8 ps
+# before the second, 6 GHz. The scan reads the null to the midpoint of its
+# neighbours, 0.617 and -0.583 ps.
+
+set period 166.667e-12
+set onepulse::scan_count 6
+set onepulse::scan_step_ps 0.6
+proc point_records {zero null_ps {wrong -1} {reverse 0}} {
+    set step [expr {0.6e-12 / $::period}]
+    set records [list [list pulse [pulseresp::Fold [expr {$zero - 0.02}]] 0.012 0 0] \
+                      [list pulse [pulseresp::Fold [expr {$zero + 0.02}]] -0.012 0 0]]
+    set null [expr {$null_ps * 1e-12 / $::period}]
+    for {set k 0} {$k < $onepulse::scan_count} {incr k} {
+        set offset [expr {($k - ($onepulse::scan_count - 1) / 2.0) * $step + 0.0001}]
+        set fast [expr {($offset > $null) ^ $reverse}]
+        if {$k == $wrong} { set fast [expr {!$fast}] }
+        lappend records [list drop [pulseresp::Fold [expr {$zero + $offset}]] 0.001 $fast 0]
+    }
+    lappend records [list pulse [pulseresp::Fold [expr {$zero - 0.2}]] 0.10 0 0]
+    lappend records [list pulse [pulseresp::Fold [expr {$zero + 0.2}]] -0.12 0 0]
+    return $records
+}
+
+test onepulse-3.1 {null errors of both lock points, with their signs} -body {
+    set records [concat [point_records 0.96 0.5] [point_records 0.46 -0.8]]
+    set figures [onepulse::point_figures $records $period]
+    list [lmap value [dict get $figures zeros] {format %.3f $value}] \
+         [lmap value [dict get $figures errors_ps] {format %.2f $value}] \
+         [dict get $figures wrong] \
+         [format %.1f [expr {[dict get $figures range range_hz] / 1e6}]]
+} -result {{0.960 0.460} {0.62 -0.58} 0 55.0}
+
+test onepulse-3.2 {a scan edge on the wrong side gives a second change and fails} -body {
+    set records [concat [point_records 0.96 0.0 0] [point_records 0.46 0.0]]
+    onepulse::point_figures $records $period
+} -returnCodes error -match glob -result {*changes*}
+
+test onepulse-3.3 {a run with a record missing fails} -body {
+    set records [concat [point_records 0.96 0.5] [lrange [point_records 0.46 -0.8] 0 end-1]]
+    onepulse::point_figures $records $period
+} -returnCodes error -match glob -result {*records, not*}
+
+test onepulse-3.5 {a sampler that reads fast behind its null counts every scan edge wrong} -body {
+    set records [concat [point_records 0.96 0.5 -1 1] [point_records 0.46 -0.8]]
+    dict get [onepulse::point_figures $records $period] wrong
+} -result 6
+
+test onepulse-3.6 {pulses beside their lock point and a scan above its null are told apart} -body {
+    set first [point_records 0.96 3.0]
+    set second [point_records 0.46 -3.0]
+    lset first 1 2 0.005
+    dict get [onepulse::point_figures [concat $first $second] $period] status
+} -result {outside below}
+
+test onepulse-3.7 {a scan wholly on the fast side reads below} -body {
+    dict get [onepulse::point_figures [concat [point_records 0.96 -3.0] [point_records 0.46 0.0]] $period] status
+} -result {below ok}
+
+test onepulse-3.8 {a scan wholly on the slow side reads above} -body {
+    dict get [onepulse::point_figures [concat [point_records 0.96 0.0] [point_records 0.46 3.0]] $period] status
+} -result {ok above}
+
+test onepulse-3.4 {the branches of a known response} -body {
+    set response {}
+    for {set k 0} {$k < 40} {incr k} {
+        set phase [expr {$k / 40.0}]
+        lappend response [list $phase [expr {-0.1 * sin(4 * acos(-1) * ($phase - 0.05))}]]
+    }
+    lmap branch [onepulse::branches $response] {lmap value $branch {format %.3f $value}}
+} -result {{0.050 0.925 0.175} {0.550 0.425 0.675}}
+
+cleanupTests
