@@ -12,6 +12,10 @@ namespace eval ring {
 
     # fine codes either side of the null in the decision runs
     variable decision_offset 2
+
+    # Expected null against the lock point in the close runs, where edges a
+    # few ring cycles apart bring the sampler clock about 1.5 ps early (tt).
+    variable null_guess_ps -3.0
 }
 
 # ==============================================================================
@@ -22,6 +26,7 @@ proc ring::main {} {
     variable targets
     variable seeds
     variable decision_offset
+    variable null_guess_ps
     set f_ref $onepulse::f_ref
 
     set cpu_start [bench::cpu_children]
@@ -69,12 +74,14 @@ proc ring::main {} {
         set sweep [dict get $sweeps sweep_$label]
         set pulses [onepulse::pairs [dict get $sweep records]]
         dict set responses $label $pulses
-        set zeros [lmap branch [dict get $branches $label] {lindex $branch 0}]
+        set nulls [lmap branch [dict get $branches $label] {
+            pulseresp::Fold [expr {[lindex $branch 0] + $null_guess_ps * 1e-12 * $f_ref * $ratio}]
+        }]
         dict with codes $label {
             dict set jobs points_$label [dict create \
                 spec [list $band $coarse $fine [expr {1.0 / $f_hz}] {}] \
                 base $sweep response $pulses kick [onepulse::kick [dict get $sweep records]] \
-                branches [dict get $branches $label] nulls $zeros]
+                branches [dict get $branches $label] nulls $nulls]
         }
     }
     set nominal [onepulse::point_runs $jobs]

@@ -127,10 +127,10 @@ test onepulse-3.1 {null errors of both lock points, with their signs} -body {
          [format %.1f [expr {[dict get $figures range range_hz] / 1e6}]]
 } -result {{0.960 0.460} {0.62 -0.58} 0 55.0}
 
-test onepulse-3.2 {a scan edge on the wrong side gives a second change and fails} -body {
-    set records [concat [point_records 0.96 0.0 0] [point_records 0.46 0.0]]
-    onepulse::point_figures $records $period
-} -returnCodes error -match glob -result {*changes*}
+test onepulse-3.2 {a stray scan edge is counted and leaves the null in place} -body {
+    set figures [onepulse::point_figures [concat [point_records 0.96 0.0 0] [point_records 0.46 0.0]] $period]
+    list [dict get $figures wrong] [format %.2f [lindex [dict get $figures errors_ps] 0]]
+} -result {1 0.02}
 
 test onepulse-3.3 {a run with a record missing fails} -body {
     set records [concat [point_records 0.96 0.5] [lrange [point_records 0.46 -0.8] 0 end-1]]

@@ -198,19 +198,31 @@ test pulseresp-2.12 {interpolated dtheta between neighbours and across the wrap}
 
 test pulseresp-3.1 {flip midway between the last 0 and the first 1} -body {
     pulseresp::flip {{-0.004 0} {-0.002 0} {0.000 0} {0.002 1} {0.004 1}}
-} -result {0.001 0.002}
+} -result {0.001 0.002 0}
 
 test pulseresp-3.2 {a flip from 1 to 0 is found the same way} -body {
     pulseresp::flip {{0.004 0} {0.002 0} {-0.002 1} {-0.004 1}}
-} -result {0.0 0.004}
+} -result {0.0 0.004 0}
 
 test pulseresp-3.3 {no change over the scan fails} -body {
     pulseresp::flip {{0.0 1} {0.1 1} {0.2 1}}
 } -returnCodes error -match glob -result {*does not change*}
 
-test pulseresp-3.4 {two changes over the scan fail} -body {
-    pulseresp::flip {{0.0 0} {0.1 1} {0.2 0}}
-} -returnCodes error -match glob -result {*changes 2 times*}
+test pulseresp-3.4 {a stray point is outvoted and widens the resolution} -body {
+    lmap value [pulseresp::flip {{0.0 0} {0.1 0} {0.2 1} {0.3 0} {0.4 1} {0.5 1} {0.6 1} {0.7 1}}] {
+        format %.2f $value
+    }
+} -result {0.25 0.30 1.00}
+
+test pulseresp-3.4b {a stray point below the change is outvoted the same way} -body {
+    lmap value [pulseresp::flip {{0.0 0} {0.1 0} {0.2 0} {0.3 0} {0.4 1} {0.5 0} {0.6 1} {0.7 1}}] {
+        format %.2f $value
+    }
+} -result {0.45 0.30 1.00}
+
+test pulseresp-3.4c {a scan with no clear change fails} -body {
+    pulseresp::flip {{0.0 0} {0.1 1} {0.2 0} {0.3 1}}
+} -returnCodes error -match glob -result {*no clear change*}
 
 test pulseresp-3.5 {a garbled decision fails} -body {
     pulseresp::flip {{0.0 0} {0.1 x}}

@@ -342,11 +342,13 @@ proc pulseresp::lock_range {response f_ref} {
 # ==============================================================================
 # Sampler decisions
 # ==============================================================================
-# SCAN is a list of {phase decision} over a short span of phases with one
-# change of decision. Returns the phase midway between the last phase of one
-# decision and the first of the other, and the spacing there, as
-# {phase resolution}. Phases are taken as they come, without folding, so a
-# scan across the wrap must be given unwrapped.
+# SCAN is a list of {phase decision} over a short span of phases across one
+# change of decision. The change is put where the fewest points fall on the
+# wrong side of it, midway between the two points that bracket it, and a
+# sampler that decides near its null can leave a few stray points. Returns
+# {phase resolution strays}, resolution being the span from the first to
+# the last point that either decision could claim. Phases are taken as they
+# come, without folding, so a scan across the wrap must be given unwrapped.
 
 proc pulseresp::flip {scan} {
     set pairs {}
@@ -365,21 +367,49 @@ proc pulseresp::flip {scan} {
         error "pulseresp: a scan needs two points or more"
     }
     set pairs [lsort -real -index 0 $pairs]
-    set changes {}
-    foreach this [lrange $pairs 0 end-1] that [lrange $pairs 1 end] {
-        if {[lindex $this 1] != [lindex $that 1]} {
-            lappend changes [list $this $that]
-        }
-    }
-    if {[llength $changes] == 0} {
+    set count [llength $pairs]
+    set ones 0
+    foreach pair $pairs { incr ones [lindex $pair 1] }
+    if {$ones == 0 || $ones == $count} {
         error "pulseresp: the decision does not change over the scan"
     }
-    if {[llength $changes] > 1} {
-        error "pulseresp: the decision changes [llength $changes] times over the scan"
+
+    # Cut k lies between points k - 1 and k, for either order of decisions.
+    # Cuts that leave equally few strays share the change.
+    set fewest $count
+    set cuts {}
+    for {set cut 1} {$cut < $count} {incr cut} {
+        foreach low {0 1} {
+            set strays 0
+            set index 0
+            foreach pair $pairs {
+                set want [expr {$index < $cut ? $low : 1 - $low}]
+                if {[lindex $pair 1] != $want} { incr strays }
+                incr index
+            }
+            if {$strays < $fewest} {
+                set fewest $strays
+                set cuts {}
+            }
+            if {$strays == $fewest} {
+                lappend cuts $cut
+            }
+        }
     }
-    lassign [lindex $changes 0] this that
-    list [expr {([lindex $this 0] + [lindex $that 0]) / 2.0}] \
-        [expr {[lindex $that 0] - [lindex $this 0]}]
+    if {$fewest * 4 >= $count} {
+        error "pulseresp: the decision shows no clear change over the scan ($fewest of $count points astray)"
+    }
+    set sum 0.0
+    set first Inf
+    set last -Inf
+    foreach cut $cuts {
+        set below [lindex $pairs $cut-1 0]
+        set above [lindex $pairs $cut 0]
+        set sum [expr {$sum + ($below + $above) / 2.0}]
+        set first [expr {min($first, $below)}]
+        set last [expr {max($last, $above)}]
+    }
+    list [expr {$sum / [llength $cuts]}] [expr {$last - $first}] $fewest
 }
 
 # Tracker sign of one decision: +1 raises F (ring fast), -1 lowers it.
