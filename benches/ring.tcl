@@ -124,6 +124,7 @@ proc ring::main {} {
         set expected [expr {$drift > 0 ? 1 : -1}]
         set drops {}
         set before ""
+        set moves {}
         foreach record [dict get $run records] {
             if {[lindex $record 0] eq "drop"} {
                 lappend drops $record
@@ -135,12 +136,15 @@ proc ring::main {} {
                 if {$kind ne "pulse" || abs($drop_source - $source - 1.0 / $f_ref) > 1e-12} {
                     error "$name: a dropped edge does not follow a pulse by a reference cycle"
                 }
-                dict lappend real $label [expr {($clock - $drop_source) - ($centre - $source)}]
+                set lag [expr {($clock - $drop_source) - ($centre - $source)}]
+                dict lappend real $label $lag
+                lappend moves [expr {([dict get $run offset] - $lag) / [dict get $run period]}]
             }
             set before $record
         }
-        foreach drop $drops point {a b} hold $holds {
+        foreach drop $drops point {a b} hold $holds move $moves {
             lassign $drop - phase - early pol
+            set phase [pulseresp::Fold [expr {$phase + $move}]]
             set sign [pulseresp::sign $early $pol]
             if {$sign != $expected} { incr decision_errors }
             set side [expr {$offset < 0 ? "minus" : "plus"}]
@@ -201,7 +205,10 @@ proc ring::main {} {
                     spec [list $band $coarse $fine [expr {1.0 / $f_hz}] [dict get $options $name]] \
                     base $base response [dict get $responses $label] \
                     kick [onepulse::kick [dict get $sweeps sweep_$label records]] \
-                    branches $seed_branches nulls [dict get $figures nulls]]
+                    branches $seed_branches nulls [lmap null [dict get $figures nulls] zero [dict get $figures zeros] {
+                        expr {$null ne "" ? $null
+                            : [pulseresp::Fold [expr {$zero + $null_guess_ps * 1e-12 * $f_ref * $ratio}]]}
+                    }]]
             }
         }
     }
@@ -250,6 +257,8 @@ proc ring::main {} {
         set resolution 0.0
         set least_range [dict get $range range_hz]
         set wrong 0
+        set unresolved 0
+        set worst_bound 0.0
         foreach key [concat nominal $seeds] {
             set figures [dict get $points $label $key]
             if {$key ne "nominal"} {
@@ -257,8 +266,21 @@ proc ring::main {} {
                 set least_range [expr {min($least_range, $seed_range)}]
                 set worst_ratio [expr {max($worst_ratio, $step / $seed_range)}]
             }
-            foreach error [dict get $figures errors_ps] width [dict get $figures resolution_ps] {
-                puts stderr [format "ring: %s %s null %+.2f ps from the lock point, read to %.2f ps" $label $key $error $width]
+            foreach error [dict get $figures errors_ps] width [dict get $figures resolution_ps] \
+                    bound [dict get $figures bounds_ps] status [dict get $figures status] point {a b} {
+                if {$error eq ""} {
+                    incr unresolved
+                    if {$bound ne ""} {
+                        puts stderr [format "ring: %s %s lock point %s: null beyond the scan, %s %+.2f ps from the lock point" \
+                            $label $key $point [expr {$status eq "below" ? "below" : "above"}] $bound]
+                        if {abs($bound) > abs($worst_bound)} { set worst_bound $bound }
+                    } else {
+                        puts stderr "ring: $label $key lock point $point: the pulses did not bracket the lock point, no null"
+                    }
+                    continue
+                }
+                puts stderr [format "ring: %s %s lock point %s: null %+.2f ps from the lock point, read to %.2f ps" \
+                    $label $key $point $error $width]
                 if {abs($error) > abs($worst_null)} { set worst_null $error }
                 set resolution [expr {max($resolution, $width)}]
             }
@@ -269,6 +291,10 @@ proc ring::main {} {
         bench::figure sampler_null_${label}_ps $worst_null
         bench::figure null_resolution_${label}_ps $resolution
         bench::figure scan_wrong_${label} $wrong
+        bench::figure null_unresolved_${label} $unresolved
+        if {$unresolved} {
+            bench::figure null_beyond_${label}_ps $worst_bound
+        }
         lappend nulls $worst_null
     }
     set worst 0.0

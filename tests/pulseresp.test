@@ -221,7 +221,7 @@ test pulseresp-3.4b {a stray point below the change is outvoted the same way} -b
 } -result {0.45 0.30 1.00}
 
 test pulseresp-3.4c {a scan with no clear change fails} -body {
-    pulseresp::flip {{0.0 0} {0.1 1} {0.2 0} {0.3 1}}
+    pulseresp::flip {{0.0 0} {0.1 1} {0.2 0} {0.3 1} {0.4 0} {0.5 1}}
 } -returnCodes error -match glob -result {*no clear change*}
 
 test pulseresp-3.5 {a garbled decision fails} -body {

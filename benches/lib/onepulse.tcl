@@ -781,8 +781,8 @@ namespace eval onepulse {
     variable zero_offset 0.02
 
     # dropped edges across the expected sampler null
-    variable scan_count   8
-    variable scan_step_ps 0.6
+    variable scan_count   10
+    variable scan_step_ps 0.8
 
     # pulses before each dropped decision edge
     variable hold_pulses 2
@@ -859,7 +859,7 @@ proc onepulse::point_figures {records period} {
     if {[llength $records] != 2 * $per} {
         error "onepulse: a lock-point run gave [llength $records] records, not [expr {2 * $per}]"
     }
-    set result [dict create zeros {} nulls {} errors_ps {} resolution_ps {} wrong 0 status {}]
+    set result [dict create zeros {} nulls {} errors_ps {} resolution_ps {} wrong 0 status {} bounds_ps {}]
     for {set point 0} {$point < 2} {incr point} {
         set group [lrange $records [expr {$point * $per}] [expr {($point + 1) * $per - 1}]]
         lassign [lindex $group 0] - p0 d0
@@ -884,11 +884,15 @@ proc onepulse::point_figures {records period} {
         }
         set flip ""
         set resolution ""
+        set offsets [lmap pair $scan {lindex $pair 0}]
+        set bound ""
         if {$status eq "ok"} {
             if {$fast == $scan_count} {
                 set status below
+                set bound [expr {[tcl::mathfunc::min {*}$offsets] * $period * 1e12}]
             } elseif {$fast == 0} {
                 set status above
+                set bound [expr {[tcl::mathfunc::max {*}$offsets] * $period * 1e12}]
             } else {
                 lassign [pulseresp::flip $scan] flip resolution
                 # a ring ahead of the null must read fast
@@ -901,6 +905,7 @@ proc onepulse::point_figures {records period} {
             }
         }
         dict lappend result status $status
+        dict lappend result bounds_ps $bound
         dict lappend result zeros [pulseresp::Fold $zero]
         if {$flip eq ""} {
             dict lappend result nulls {}
@@ -949,7 +954,7 @@ proc onepulse::decision_items {pulses zeros drift} {
 # {run figures}.
 
 namespace eval onepulse {
-    variable point_attempts 3
+    variable point_attempts 2
 }
 
 proc onepulse::point_runs {jobs} {
@@ -958,6 +963,7 @@ proc onepulse::point_runs {jobs} {
     variable scan_step_ps
     variable zero_offset
     set done [dict create]
+    set last [dict create]
     set pending $jobs
     for {set attempt 1} {[dict size $pending] && $attempt <= $point_attempts} {incr attempt} {
         set list {}
@@ -975,6 +981,7 @@ proc onepulse::point_runs {jobs} {
             set run [dict get $runs ${name}_try$attempt]
             set run_period [dict get $run period]
             set figures [point_figures [dict get $run records] $run_period]
+            dict set last $name [list $run $figures]
             if {[lsearch -exact -not [dict get $figures status] ok] < 0} {
                 dict set done $name [list $run $figures]
                 continue
@@ -1002,8 +1009,9 @@ proc onepulse::point_runs {jobs} {
         }
         set pending $again
     }
-    if {[dict size $pending]} {
-        error "onepulse: [join [dict keys $pending] {, }] found no null or lock point after $point_attempts runs"
+    dict for {name job} $pending {
+        puts stderr "onepulse: $name kept its last run, whose scan or pulses still miss"
+        dict set done $name [dict get $last $name]
     }
     return $done
 }

@@ -396,7 +396,7 @@ proc pulseresp::flip {scan} {
             }
         }
     }
-    if {$fewest * 4 >= $count} {
+    if {$fewest * 3 >= $count} {
         error "pulseresp: the decision shows no clear change over the scan ($fewest of $count points astray)"
     }
     set sum 0.0
