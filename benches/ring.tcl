@@ -13,8 +13,8 @@ namespace eval ring {
     # fine codes either side of the null in the decision runs
     variable decision_offset 2
 
-    # Expected null against the lock point in the close runs, where edges a
-    # few ring cycles apart bring the sampler clock about 1.5 ps early (tt).
+    # Null against the lock point as the close runs read it, from tt. The
+    # scans start there and move if they miss.
     variable null_guess_ps -3.0
 }
 
