@@ -258,7 +258,7 @@ proc ring::main {} {
         set least_range [dict get $range range_hz]
         set wrong 0
         set unresolved 0
-        set worst_bound 0.0
+        set worst_bound ""
         foreach key [concat nominal $seeds] {
             set figures [dict get $points $label $key]
             if {$key ne "nominal"} {
@@ -270,10 +270,15 @@ proc ring::main {} {
                     bound [dict get $figures bounds_ps] status [dict get $figures status] point {a b} {
                 if {$error eq ""} {
                     incr unresolved
-                    if {$bound ne ""} {
-                        puts stderr [format "ring: %s %s lock point %s: null beyond the scan, %s %+.2f ps from the lock point" \
-                            $label $key $point [expr {$status eq "below" ? "below" : "above"}] $bound]
-                        if {abs($bound) > abs($worst_bound)} { set worst_bound $bound }
+                    if {$status in {below above}} {
+                        set side [expr {$status eq "below" ? "before" : "after"}]
+                        if {$bound eq ""} {
+                            puts stderr "ring: $label $key lock point $point: null beyond the scan, $side it"
+                        } else {
+                            puts stderr [format "ring: %s %s lock point %s: null beyond the scan, %s %+.2f ps from the lock point" \
+                                $label $key $point $side $bound]
+                            if {$worst_bound eq "" || abs($bound) > abs($worst_bound)} { set worst_bound $bound }
+                        }
                     } else {
                         puts stderr "ring: $label $key lock point $point: the pulses did not bracket the lock point, no null"
                     }
@@ -292,7 +297,7 @@ proc ring::main {} {
         bench::figure null_resolution_${label}_ps $resolution
         bench::figure scan_wrong_${label} $wrong
         bench::figure null_unresolved_${label} $unresolved
-        if {$unresolved} {
+        if {$worst_bound ne ""} {
             bench::figure null_beyond_${label}_ps $worst_bound
         }
         lappend nulls $worst_null

@@ -157,6 +157,12 @@ test onepulse-3.8 {a scan wholly on the slow side reads above} -body {
     dict get [onepulse::point_figures [concat [point_records 0.96 0.0] [point_records 0.46 3.0]] $period] status
 } -result {ok above}
 
+test onepulse-3.9 {a null beyond either end of a scan is bounded by that end} -body {
+    set figures [onepulse::point_figures [concat [point_records 0.96 -3.0] [point_records 0.46 3.0]] $period]
+    list [format %.2f [lindex [dict get $figures bounds_ps] 0]] \
+         [format %.2f [lindex [dict get $figures bounds_ps] 1]]
+} -result {-1.48 1.52}
+
 test onepulse-3.4 {the branches of a known response} -body {
     set response {}
     for {set k 0} {$k < 40} {incr k} {

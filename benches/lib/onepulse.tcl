@@ -887,12 +887,16 @@ proc onepulse::point_figures {records period} {
         set offsets [lmap pair $scan {lindex $pair 0}]
         set bound ""
         if {$status eq "ok"} {
+            # A null beyond the scan is bounded only by the scan's far end,
+            # and only when that end lies on the far side of the lock point.
             if {$fast == $scan_count} {
                 set status below
-                set bound [expr {[tcl::mathfunc::min {*}$offsets] * $period * 1e12}]
+                set end [tcl::mathfunc::min {*}$offsets]
+                if {$end < 0} { set bound [expr {$end * $period * 1e12}] }
             } elseif {$fast == 0} {
                 set status above
-                set bound [expr {[tcl::mathfunc::max {*}$offsets] * $period * 1e12}]
+                set end [tcl::mathfunc::max {*}$offsets]
+                if {$end > 0} { set bound [expr {$end * $period * 1e12}] }
             } else {
                 lassign [pulseresp::flip $scan] flip resolution
                 # a ring ahead of the null must read fast
