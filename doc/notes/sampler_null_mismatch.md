@@ -10,7 +10,7 @@ that the same reference edge would have given (note "Close reference edges
 moved the sampler clock"). A negative null means that the sampler changes
 its decision before the ring reaches the lock point. Table 1 lists the
 results of `signoff sim ring` at tt, with five delvtrand seeds (30 mV for
-one fin at 20 nm).
+one fin at 20 nm), each read to about 0.8 ps.
 
 Table 1. Sampler null against the lock point, ps (tt, schematic).
 
@@ -23,14 +23,30 @@ Table 1. Sampler null against the lock point, ps (tt, schematic).
 | seed 4  | +1.14           | -6.84           | -3.10           | -5.75           |
 | seed 5  | -1.79           | -0.22           | -3.04           | -2.24           |
 
+Table 2 lists the same at ss_hot. Seed 3 gave no null at point a of
+N = 12 (its scan lay wholly after the null after two runs) and no lock
+point at point b of N = 24 (its two pulses did not bracket it).
+
+Table 2. Sampler null against the lock point, ps (ss_hot, schematic).
+
+| Devices | N = 12, point a | N = 12, point b | N = 24, point a | N = 24, point b |
+|---------|-----------------|-----------------|-----------------|-----------------|
+| nominal | -1.66           | -1.51           | -3.73           | -3.64           |
+| seed 1  | -11.10          | -0.27           | -8.58           | -6.23           |
+| seed 2  | -1.58           | -1.48           | -3.29           | -3.20           |
+| seed 3  | none            | -6.97           | -2.31           | none            |
+| seed 4  | +4.52           | -9.48           | -3.14           | -6.28           |
+| seed 5  | -2.28           | -0.72           | -3.57           | -2.83           |
+
 The budget is 1 ps at every corner with mismatch. At the nominal devices
 the null misses it at N = 24 by 1.7 ps, and the seeds spread it over about
 9 ps. The decision runs show the effect on the tracker: with F two codes
 above the code for 6.0 GHz the ring runs 2.3 MHz slow and, in lock, meets
 the pulse 1.7 ps before the lock point, which is still after the null, so
 the dropped edge reads fast at both lock points and the tracker would raise
-F further (decision_errors = 2). At N = 12, and at N = 24 with F two codes
-below, every sign was right.
+F further (decision_errors = 2 at tt and at ss_hot, where the ring runs
+3.2 MHz slow). At N = 12, and at N = 24 with F two codes below, every sign
+was right.
 
 Two causes are seen. At the reference rate bb_clk of a dropped edge comes
 5.95 ps after the centre that a pulse on the same edge has at 6.0 GHz, and
