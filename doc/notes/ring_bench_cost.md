@@ -2,7 +2,7 @@
 
 The ring bench was planned at 6 CPU minutes a corner. At tt it took 1808
 CPU seconds and 1012 s of wall time with two decks at a time (`signoff sim
-ring`, schematic). Table 1 lists where the time goes.
+ring`, schematic), and at ss_hot 1814 CPU seconds and 1083 s. Table 1 lists where the time goes.
 
 Table 1. CPU seconds per part of the ring bench (tt).
 
