@@ -1,0 +1,336 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# ring.tcl    one-pulse response, lock range and sampler null
+# ------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib onepulse.tcl]
+
+namespace eval ring {
+    variable targets {n12 12 n24 24}
+    variable seeds   {1 2 3 4 5}
+
+    # fine codes either side of the null in the decision runs
+    variable decision_offset 2
+
+    # Null against the lock point as the close runs read it, from tt. The
+    # scans start there and move if they miss.
+    variable null_guess_ps -3.0
+}
+
+# ==============================================================================
+# Sequence
+# ==============================================================================
+
+proc ring::main {} {
+    variable targets
+    variable seeds
+    variable decision_offset
+    variable null_guess_ps
+    set f_ref $onepulse::f_ref
+
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
+
+    # codes at the corner
+    set codes [dict create]
+    foreach {label ratio} $targets {
+        set target [expr {$ratio * $f_ref}]
+        dict set codes $label [onepulse::codes $target]
+        dict with codes $label {
+            puts stderr [format "ring: %s band %d C %d F %d at %.4f GHz, step %.3f MHz" \
+                $label $band $coarse $fine [expr {$f_hz / 1e9}] [expr {$step_hz / 1e6}]]
+        }
+    }
+    set cpu_codes [expr {[bench::cpu_children] - $cpu_start}]
+
+    # sweeps over the ring cycle
+    set mark [bench::cpu_children]
+    set jobs {}
+    foreach {label ratio} $targets {
+        dict with codes $label {
+            set period [expr {1.0 / $f_hz}]
+            lappend jobs sweep_$label [list $band $coarse $fine $period \
+                [onepulse::sweep_events $period] {}]
+        }
+    }
+    set sweeps [onepulse::run_jobs $jobs]
+    set branches [dict create]
+    foreach {label ratio} $targets {
+        set pulses [onepulse::pairs [dict get $sweeps sweep_$label records]]
+        set gap [pulseresp::largest_gap $pulses]
+        if {$gap > $onepulse::sweep_gap} {
+            error [format "the %s sweep leaves a gap of %.3f cycles between pulse phases" $label $gap]
+        }
+        dict set branches $label [onepulse::branches $pulses]
+    }
+    set cpu_sweep [expr {[bench::cpu_children] - $mark}]
+
+    # lock points at the nominal devices
+    set mark [bench::cpu_children]
+    set jobs [dict create]
+    set responses [dict create]
+    foreach {label ratio} $targets {
+        set sweep [dict get $sweeps sweep_$label]
+        set pulses [onepulse::pairs [dict get $sweep records]]
+        dict set responses $label $pulses
+        set nulls [lmap branch [dict get $branches $label] {
+            pulseresp::Fold [expr {[lindex $branch 0] + $null_guess_ps * 1e-12 * $f_ref * $ratio}]
+        }]
+        dict with codes $label {
+            dict set jobs points_$label [dict create \
+                spec [list $band $coarse $fine [expr {1.0 / $f_hz}] {}] \
+                base $sweep response $pulses kick [onepulse::kick [dict get $sweep records]] \
+                branches [dict get $branches $label] nulls $nulls]
+        }
+    }
+    set nominal [onepulse::point_runs $jobs]
+    set cpu_nominal [expr {[bench::cpu_children] - $mark}]
+
+    # dropped-edge decisions at both lock points, F two codes either side
+    set mark [bench::cpu_children]
+    set jobs {}
+    set plans [dict create]
+    foreach {label ratio} $targets {
+        lassign [dict get $nominal points_$label] run figures
+        set pulses [concat [dict get $responses $label] [dict get $figures pulses]]
+        dict set responses $label $pulses
+        set zeros [dict get $figures zeros]
+        set sweep [dict get $sweeps sweep_$label]
+        dict with codes $label {
+            foreach offset [list -$decision_offset $decision_offset] {
+                set code [expr {$fine + $offset}]
+                set f_code [expr {1.0 / ($intercept + $slope * $code)}]
+                set drift [expr {$f_code / $f_ref - $ratio}]
+                lassign [onepulse::decision_items $pulses $zeros $drift] items holds
+                set base [dict replace $sweep period [expr {[dict get $sweep period] * $f_hz / $f_code}] \
+                    drop_delay [dict get $run drop_delay]]
+                lassign [onepulse::plan $base $pulses [onepulse::kick [dict get $sweep records]] \
+                    $items] events
+                set name decide_${label}_f$code
+                dict set plans $name [list $label $ratio $offset $code $holds]
+                lappend jobs $name [list $band $coarse $code [expr {1.0 / $f_hz}] $events {}]
+            }
+        }
+    }
+    set decided [onepulse::run_jobs $jobs]
+    set decision_errors 0
+    set signs {}
+    set real [dict create]
+    dict for {name plan} $plans {
+        lassign $plan label ratio offset code holds
+        set run [dict get $decided $name]
+        set drift [expr {1.0 / ([dict get $run period] * $f_ref) - $ratio}]
+        set expected [expr {$drift > 0 ? 1 : -1}]
+        set drops {}
+        set before ""
+        set moves {}
+        foreach record [dict get $run records] {
+            if {[lindex $record 0] eq "drop"} {
+                lappend drops $record
+                # sampler clock of the dropped edge after the pulse centre
+                # that a pulse a reference cycle earlier had, both after
+                # their own source edges
+                lassign $before kind - - - - centre source
+                lassign $record - - - - - - drop_source clock
+                if {$kind ne "pulse" || abs($drop_source - $source - 1.0 / $f_ref) > 1e-12} {
+                    error "$name: a dropped edge does not follow a pulse by a reference cycle"
+                }
+                set lag [expr {($clock - $drop_source) - ($centre - $source)}]
+                dict lappend real $label $lag
+                lappend moves [expr {([dict get $run offset] - $lag) / [dict get $run period]}]
+            }
+            set before $record
+        }
+        foreach drop $drops point {a b} hold $holds move $moves {
+            lassign $drop - phase - early pol
+            set phase [pulseresp::Fold [expr {$phase + $move}]]
+            set sign [pulseresp::sign $early $pol]
+            if {$sign != $expected} { incr decision_errors }
+            set side [expr {$offset < 0 ? "minus" : "plus"}]
+            lappend signs decision_${label}_${point}_f${side}2 $sign
+            puts stderr [format "ring: %s F %d lock point %s: ring %+.3f MHz off, held at %.4f (planned %.4f), early %d pol %d, sign %+d, expected %+d" \
+                $label $code $point [expr {$drift * $f_ref / 1e6}] $phase $hold $early $pol $sign $expected]
+        }
+    }
+    set cpu_decide [expr {[bench::cpu_children] - $mark}]
+
+    # Nulls with the dropped edges placed as at the reference rate. Close
+    # edges move the sampler clock against the pulse by a few ps, so the
+    # clock's lag behind the pulse centre is taken from the decision runs,
+    # where every edge follows a whole reference cycle.
+    set points [dict create]
+    set lags [dict create]
+    foreach {label ratio} $targets {
+        set values [dict get $real $label]
+        set lag [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        lassign [dict get $nominal points_$label] run
+        dict set lags $label [list $lag [dict get $run offset]]
+        lassign [onepulse::point_refigure $run $lag] - figures
+        dict set points $label nominal $figures
+        puts stderr [format "ring: %s sampler clock %.2f ps after the pulse centre at the reference rate, %.2f ps in the close runs" \
+            $label [expr {$lag * 1e12}] [expr {[dict get $run offset] * 1e12}]]
+    }
+
+    # each seed: a run to the first pulse for its own period and phase, then
+    # the lock points planned from the nominal response
+    set mark [bench::cpu_children]
+    set jobs {}
+    set options [dict create]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            set name seed${seed}_$label
+            set folder [file join [dict get [bench::corner] dir] onepulse $name]
+            dict set options $name [dict create cells [onepulse::seeded $seed $folder]]
+            dict with codes $label {
+                lappend jobs pilot_$name [onepulse::pilot_spec $band $coarse $fine \
+                    [expr {1.0 / $f_hz}] [dict get $options $name]]
+            }
+        }
+    }
+    set pilots [onepulse::run_jobs $jobs]
+    set jobs [dict create]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            set name seed${seed}_$label
+            lassign [dict get $nominal points_$label] run figures
+            set base [dict get $pilots pilot_$name]
+            dict set base drop_delay [expr {[dict get $base delay] + [dict get $run drop_delay] - [dict get $run delay]}]
+            set seed_branches {}
+            foreach branch [dict get $branches $label] zero [dict get $figures zeros] {
+                lappend seed_branches [lreplace $branch 0 0 $zero]
+            }
+            dict with codes $label {
+                dict set jobs $name [dict create \
+                    spec [list $band $coarse $fine [expr {1.0 / $f_hz}] [dict get $options $name]] \
+                    base $base response [dict get $responses $label] \
+                    kick [onepulse::kick [dict get $sweeps sweep_$label records]] \
+                    branches $seed_branches nulls [lmap null [dict get $figures nulls] zero [dict get $figures zeros] {
+                        expr {$null ne "" ? $null
+                            : [pulseresp::Fold [expr {$zero + $null_guess_ps * 1e-12 * $f_ref * $ratio}]]}
+                    }]]
+            }
+        }
+    }
+    set seeded [onepulse::point_runs $jobs]
+    foreach seed $seeds {
+        foreach {label ratio} $targets {
+            lassign [dict get $seeded seed${seed}_$label] run
+            lassign [dict get $lags $label] lag offset
+            lassign [onepulse::point_refigure $run [expr {[dict get $run offset] + $lag - $offset}]] - figures
+            dict set points $label $seed $figures
+        }
+    }
+    set cpu_seeds [expr {[bench::cpu_children] - $mark}]
+
+    # figures
+    foreach {label ratio} $targets {
+        set code [dict get $codes $label]
+        set sweep [dict get $sweeps sweep_$label]
+        set period [dict get $sweep period]
+        bench::figure band_$label [dict get $code band]
+        bench::figure code_c_$label [dict get $code coarse]
+        bench::figure code_f_$label [dict get $code fine]
+        bench::figure f_free_${label}_ghz [expr {[dict get $code f_hz] / 1e9}]
+        bench::figure fine_step_${label}_mhz [expr {[dict get $code step_hz] / 1e6}]
+
+        # nominal response: sweep and lock-point runs together
+        set found [dict get $points $label nominal]
+        set pulses [dict get $responses $label]
+        set range [onepulse::lock_range $pulses $f_ref]
+        lassign [pulseresp::extremes $pulses] least greatest
+        bench::figure lock_range_${label}_mhz [expr {[dict get $range range_hz] / 1e6}]
+        bench::figure lock_low_${label}_mhz [expr {[dict get $range low_hz] / 1e6}]
+        bench::figure lock_high_${label}_mhz [expr {[dict get $range high_hz] / 1e6}]
+        bench::figure pull_max_${label}_ps [expr {[lindex $greatest 1] * $period * 1e12}]
+        bench::figure pull_min_${label}_ps [expr {[lindex $least 1] * $period * 1e12}]
+        foreach zero [dict get $found zeros] point {a b} {
+            bench::figure lock_point_${label}_${point}_ps [expr {$zero * $period * 1e12}]
+        }
+        bench::figure lock_points_apart_${label} [expr {abs([lindex [dict get $found zeros] 1] \
+            - [lindex [dict get $found zeros] 0])}]
+
+        # step ratio and null, nominal and every seed
+        set step [dict get $code step_hz]
+        set worst_ratio [expr {$step / [dict get $range range_hz]}]
+        set worst_null 0.0
+        set resolution 0.0
+        set least_range [dict get $range range_hz]
+        set wrong 0
+        set unresolved 0
+        set worst_bound ""
+        foreach key [concat nominal $seeds] {
+            set figures [dict get $points $label $key]
+            if {$key ne "nominal"} {
+                set seed_range [dict get $figures range range_hz]
+                set least_range [expr {min($least_range, $seed_range)}]
+                set worst_ratio [expr {max($worst_ratio, $step / $seed_range)}]
+            }
+            foreach error [dict get $figures errors_ps] width [dict get $figures resolution_ps] \
+                    bound [dict get $figures bounds_ps] status [dict get $figures status] point {a b} {
+                if {$error eq ""} {
+                    incr unresolved
+                    if {$status in {below above}} {
+                        set side [expr {$status eq "below" ? "before" : "after"}]
+                        if {$bound eq ""} {
+                            puts stderr "ring: $label $key lock point $point: null beyond the scan, $side it"
+                        } else {
+                            puts stderr [format "ring: %s %s lock point %s: null beyond the scan, %s %+.2f ps from the lock point" \
+                                $label $key $point $side $bound]
+                            if {$worst_bound eq "" || abs($bound) > abs($worst_bound)} { set worst_bound $bound }
+                        }
+                    } else {
+                        puts stderr "ring: $label $key lock point $point: the pulses did not bracket the lock point, no null"
+                    }
+                    continue
+                }
+                puts stderr [format "ring: %s %s lock point %s: null %+.2f ps from the lock point, read to %.2f ps" \
+                    $label $key $point $error $width]
+                if {abs($error) > abs($worst_null)} { set worst_null $error }
+                set resolution [expr {max($resolution, $width)}]
+            }
+            incr wrong [dict get $figures wrong]
+        }
+        bench::figure lock_range_seeds_min_${label}_mhz [expr {$least_range / 1e6}]
+        bench::figure step_ratio_$label $worst_ratio
+        bench::figure sampler_null_${label}_ps $worst_null
+        bench::figure null_resolution_${label}_ps $resolution
+        bench::figure scan_wrong_${label} $wrong
+        bench::figure null_unresolved_${label} $unresolved
+        if {$worst_bound ne ""} {
+            bench::figure null_beyond_${label}_ps $worst_bound
+        }
+        lappend nulls $worst_null
+    }
+    set worst 0.0
+    foreach value $nulls {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    bench::figure sampler_null_ps $worst
+    foreach {name sign} $signs {
+        bench::figure $name $sign
+    }
+    bench::figure decision_errors $decision_errors
+    if {$decision_errors} {
+        puts stderr "ring: $decision_errors dropped-edge decisions point the tracker the wrong way"
+    } else {
+        puts stderr "ring: every dropped-edge decision points the tracker the right way"
+    }
+    bench::figure cpu_codes_s $cpu_codes
+    bench::figure cpu_sweep_s $cpu_sweep
+    bench::figure cpu_nominal_s $cpu_nominal
+    bench::figure cpu_seeds_s $cpu_seeds
+    bench::figure cpu_decide_s $cpu_decide
+    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[lindex $::argv 0] eq "--deck"} {
+        osc::child [lindex $::argv 1]
+    }
+    if {[catch {ring::main} message]} {
+        puts stderr "ring: $message"
+        exit 1
+    }
+}
