@@ -11,7 +11,7 @@ BENCH   ?= osc
 KIT_CELLS := BUFx4_ASAP7_75t_R BUFx2_ASAP7_75t_R HB1xp67_ASAP7_75t_R \
              INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
 
-.PHONY: all build kit rtl model test lock bench signoff pending check clean
+.PHONY: all build kit rtl model test lock bench signoff pending check plots clean
 
 all: build
 
@@ -58,6 +58,10 @@ pending:
 # what CI runs; the pending list is printed whatever the verdict
 check:
 	$(MAKE) test && $(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# datasheet plots from an agree run: make plots RUN=build/signoff/tileclock.sim.agree/spec/agree/tt LABEL="..."
+plots:
+	$(TCLSH) scripts/plots.tcl $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf build

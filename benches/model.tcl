@@ -263,12 +263,16 @@ proc model::parameters {} {
               the block fits are not in this tree"
         return [ringfit::typed]
     }
-    source $fits
-    source $onepulse
-    set high [onepulse::codes 6.0e9]
-    set low [onepulse::codes 3.0e9]
+    uplevel #0 [list source $fits]
+    uplevel #0 [list source $onepulse]
+    # codes for 3.0 and 6.0 GHz from the fitted points, which saves the
+    # ring bench's own code search; the pull is taken at 6.0 GHz, where the
+    # ring bench finds a lock range within 8% of the one at 3.0 GHz
     set records [fits::freq_points {-20 45 110}]
-    set lag [fits::code_lag [dict remove $low f_hz] [dict remove $high f_hz]]
+    set temp [dict get [bench::corner] temp]
+    set high [fits::codes_for $records $temp 6.0e9]
+    set low [fits::codes_for $records $temp 3.0e9]
+    set lag [fits::code_lag $low $high]
     set split [fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]]
     set response [onepulse::response [dict get $high band] [dict get $high coarse] [dict get $high fine]]
     puts "note: ring parameters fitted to the block runs at this corner"
@@ -445,9 +449,9 @@ proc model::main_agree {} {
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
     set corner [bench::corner]
-    source [file join $root lib tcl settling.tcl]
-    source [file join $root benches lib phasestep.tcl]
-    source [file join $root benches lib onepulse.tcl]
+    uplevel #0 [list source [file join $root lib tcl settling.tcl]]
+    uplevel #0 [list source [file join $root benches lib phasestep.tcl]]
+    uplevel #0 [list source [file join $root benches lib onepulse.tcl]]
 
     # codes as the loop bench finds them
     lassign [loop::pick_band] band f_mid
