@@ -274,7 +274,7 @@ proc model::parameters {} {
     set low [fits::codes_for $records $temp 3.0e9]
     set lag [fits::code_lag $low $high]
     set split [fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]]
-    set response [onepulse::response [dict get $high band] [dict get $high coarse] [dict get $high fine]]
+    set response [onepulse::response [dict get $high band] [dict get $high coarse] [dict get $high fine] -phases 32]
     puts "note: ring parameters fitted to the block runs at this corner"
     return [ringfit::fit $records $lag $split $response]
 }
@@ -375,6 +375,23 @@ proc model::main_model {} {
         set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 6.0e9])}]
     }
 
+    # fitted parameters, for the datasheet's table
+    bench::figure fit_pull_peak [dict get $params pull_peak]
+    bench::figure fit_pull_slope [dict get $params pull_slope]
+    bench::figure fit_lock_phase [dict get $params lock_phase]
+    bench::figure fit_lock_range_mhz [expr {2.0 * [dict get $params pull_peak] * 250.0}]
+    bench::figure fit_tau_ps [expr {[dict get $params tau_s] * 1e12}]
+    bench::figure fit_period_split_pct [expr {[dict get $params period_split] * 100.0}]
+    foreach band {0 3} {
+        foreach temp [dict get $params temps] {
+            set values [dict get $params freq $band $temp]
+            bench::figure [format "fit_b%d_%s_top_ghz" $band [string map {- m} $temp]] \
+                [expr {[lindex $values 0] * 1e-9}]
+            bench::figure [format "fit_b%d_%s_bottom_ghz" $band [string map {- m} $temp]] \
+                [expr {[lindex $values end] * 1e-9}]
+        }
+    }
+
     bench::figure cal_errors $cal_errors
     if {$relock_failures == 0} {
         bench::figure relock_ns $relock
@@ -437,9 +454,11 @@ proc model::agree_params {band frequency response} {
     return [ringfit::check $params]
 }
 
+# Both settling times run from the first pulse that meets the stepped
+# reference, as the transistor step measures its own.
 proc model::settle_from {result} {
     set settle [settling::time [dict get $result times] [dict get $result errors]]
-    return [expr {($settle - [dict get $result step_at_s]) * 1e9}]
+    return [expr {($settle - [lindex [dict get $result times] 0]) * 1e9}]
 }
 
 proc model::main_agree {} {
@@ -463,7 +482,7 @@ proc model::main_agree {} {
     set settle_transistors [dict get $transistors settle_ns]
 
     # model fitted at the same codes
-    set response [onepulse::response $band $coarse $fine]
+    set response [onepulse::response $band $coarse $fine -phases 32 -f_hz $frequency]
     set params [agree_params $band $frequency $response]
     set folder [file join [dict get $corner dir] model_step]
     set model [model_deck::phase_step $folder $params [dict create band $band \
@@ -477,7 +496,7 @@ proc model::main_agree {} {
     for {set k 0} {$k < $count} {incr k} {
         set time_t [expr {([lindex [dict get $transistors times] $k] \
             - [dict get $transistors step_at_s]) * 1e9}]
-        set time_m [expr {([lindex [dict get $model times] $k] - [dict get $model step_at_s]) * 1e9}]
+        set time_m [expr {([lindex [dict get $model times] $k] - [lindex [dict get $model times] 0]) * 1e9}]
         set error_t [lindex [dict get $transistors errors] $k]
         set error_m [lindex [dict get $model errors] $k]
         lappend lines [format "%d %.4f %.6f %.4f %.6f" $k $time_t $error_t $time_m $error_m]

@@ -88,6 +88,26 @@ test ringfit-pull {slope, peak and lock phase of a known response} -body {
          [near [dict get $pull lock_phase] 0.1 0.002]
 } -result {1 1 1}
 
+# A response that bends towards its peak, slope 1.0 at lock: the slope is
+# read near the zero, not over the bend.
+proc bent_response {slope peak lock {count 32}} {
+    set records {}
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set phase [expr {($k + 0.5) / $count}]
+        set error [expr {$phase - $lock}]
+        set error [expr {$error - floor(2.0 * $error + 0.5) / 2.0}]
+        set pull [expr {-$peak * tanh($slope * $error / $peak) * cos(2.0 * $pi * $error)}]
+        lappend records [list $phase $pull 0 0]
+    }
+    return $records
+}
+
+test ringfit-pull-bend {the slope at lock of a bending response} -body {
+    set slope [dict get [ringfit::pull [bent_response 1.0 0.128 0.2]] slope]
+    list [near $slope 1.0 0.06] [expr {$slope > 0.9}]
+} -result {1 1}
+
 test ringfit-pull-order {a steeper response gives the larger slope} -body {
     set low [dict get [ringfit::pull [response 0.3 0.05 0.2]] slope]
     set high [dict get [ringfit::pull [response 0.9 0.05 0.2]] slope]

@@ -142,11 +142,11 @@ module model_checks;
         @(negedge clk);
         set_codes(23, 95);
         @(posedge clk);
-        #1001;
+        #(dut.ring.LAG_PS + 1.0);
         x_after = dut.ring.x_at($realtime);
         check(x_after > 671.0 + 2000.0 * 0.62 && x_after < 671.0 + 2000.0 * 0.645,
               $sformatf("code one lag constant after a step of 2000 reads %0.1f, not 1935", x_after));
-        #4000;
+        #(4.0 * dut.ring.LAG_PS);
         x_before = dut.ring.x_at($realtime);
         check(x_before > 2671.0 - 2000.0 * 0.008 && x_before < 2671.0 - 2000.0 * 0.005,
               $sformatf("code five lag constants after a step reads %0.1f, not 2657.5", x_before));
@@ -310,24 +310,29 @@ module model_checks;
         @(negedge clk) inj_en = 1'b0;
     endtask
 
+    // An offset df is held where the pull takes back df / f_ref a cycle,
+    // and the pull's peak bounds the offset that holds.
     task automatic pull_case();
-        real error;
+        real error, hold, edge_mhz;
         int  slips;
         open_case("model_pull");
         fit = TT; temp = 25.0; div_m = 4'd12;
+        hold     = 10.0 / 250.0 / dut.ring.PULL_SLOPE;
+        edge_mhz = dut.ring.PULL_PEAK * 250.0;
 
         pull_run(10.0, 100, error, slips);
-        check(slips == 0 && error > 0.075 && error < 0.085,
-              $sformatf("10 MHz fast held %0.4f cycle with %0d slips, not 0.080", error, slips));
+        check(slips == 0 && error > hold * 0.94 && error < hold * 1.06,
+              $sformatf("10 MHz fast held %0.4f cycle with %0d slips, not %0.4f", error, slips, hold));
         pull_run(-10.0, 100, error, slips);
-        check(slips == 0 && error < -0.075 && error > -0.085,
-              $sformatf("10 MHz slow held %0.4f cycle with %0d slips, not -0.080", error, slips));
-        pull_run(19.0, 200, error, slips);
-        check(slips == 0, $sformatf("19 MHz fast slipped %0d times", slips));
-        pull_run(-21.0, 200, error, slips);
-        check(slips > 0, "21 MHz slow did not slip");
-        pull_run(40.0, 200, error, slips);
-        check(slips >= 10, $sformatf("40 MHz fast slipped only %0d times in 200 cycles", slips));
+        check(slips == 0 && error < -hold * 0.94 && error > -hold * 1.06,
+              $sformatf("10 MHz slow held %0.4f cycle with %0d slips, not %0.4f", error, slips, -hold));
+        pull_run(0.95 * edge_mhz, 200, error, slips);
+        check(slips == 0, $sformatf("%0.1f MHz fast slipped %0d times", 0.95 * edge_mhz, slips));
+        pull_run(-1.05 * edge_mhz, 200, error, slips);
+        check(slips > 0, $sformatf("%0.1f MHz slow did not slip", 1.05 * edge_mhz));
+        pull_run(2.0 * edge_mhz, 200, error, slips);
+        check(slips >= 10, $sformatf("%0.1f MHz fast slipped only %0d times in 200 cycles",
+                                     2.0 * edge_mhz, slips));
         close_case();
     endtask
 

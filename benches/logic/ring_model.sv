@@ -10,12 +10,16 @@
 // runs at the ring frequency. The reference must be a steady square wave of
 // HALF_PS half period, because each segment ends at the next expected edge.
 
+// The lag, split and pull defaults are the model bench's fits at tt
+// (signoff sim model, tt, 2026-12-20): code lag 92.8 ps, split 1.135e-4,
+// pull slope 0.864 and peak 0.112 ring cycle.
+
 module ring_model #(
     parameter int  HALF_PS     = 2000,
-    parameter real LAG_PS      = 1000.0,
-    parameter real SPLIT       = 2.5e-4,
-    parameter real PULL_SLOPE  = 0.5,
-    parameter real PULL_PEAK   = 0.08,
+    parameter real LAG_PS      = 92.8,
+    parameter real SPLIT       = 1.135e-4,
+    parameter real PULL_SLOPE  = 0.864,
+    parameter real PULL_PEAK   = 0.112,
     parameter int  GLIDE_STEPS = 8
 ) (
     input  logic       clk,

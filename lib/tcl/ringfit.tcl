@@ -215,8 +215,10 @@ proc ringfit::fit {records lag split response} {
 
 # Stable zero: dtheta falls through zero as the phase grows. The peak is the
 # mean of the largest advance and the largest delay, and the slope the
-# least-squares line through the points within 0.1 cycle of the zero whose
-# pull stays under 0.7 of the peak, which keeps to the linear part.
+# least-squares line through the points within 0.05 cycle of the zero whose
+# pull stays under 0.7 of the peak. A wider window took in the response's
+# bend towards its peak and read the slope at lock 17% low against the
+# per-pulse correction of the transistor phase step (doc/notes/agree_pull_slope.md).
 proc ringfit::pull {response} {
     if {[llength $response] < 16} {
         error "ringfit: one-pulse response has [llength $response] phases, fewer than 16"
@@ -263,7 +265,7 @@ proc ringfit::pull {response} {
         lassign $row phase dtheta
         set offset [expr {$phase - $lock}]
         set offset [expr {$offset - floor(2.0 * $offset + 0.5) / 2.0}]
-        if {abs($offset) <= 0.1 && abs($dtheta) <= 0.7 * $peak} {
+        if {abs($offset) <= 0.05 && abs($dtheta) <= 0.7 * $peak} {
             set sx [expr {$sx + $offset}]
             set sy [expr {$sy + $dtheta}]
             set sxx [expr {$sxx + $offset * $offset}]
