@@ -13,24 +13,51 @@ namespace eval ring {
     # fine codes either side of the null in the decision runs
     variable decision_offset 2
 
-    # Null against the lock point as the close runs read it, from tt. The
-    # scans start there and move if they miss.
-    variable null_guess_ps -3.0
+    # Null against the lock point as the close runs read it, between the
+    # -3.1 and -5.9 ps of tt and ss_hot. The scans start there and move if
+    # they miss.
+    variable null_guess_ps -4.0
 }
 
 # ==============================================================================
 # Sequence
 # ==============================================================================
+# MODE bench gives the CI figures, with the seeds at the response's peaks
+# only. MODE mismatch finds the sampler null of every seed as well, which
+# takes about 1,100 CPU s a corner and is run by make ring-mismatch. A deck
+# that stops on its step stops the sequence, and the whole sequence is run
+# again at half the corner's step, so that fits and decks keep one step.
 
-proc ring::main {} {
+proc ring::main {{mode bench}} {
+    if {$mode ni {bench mismatch}} {
+        error "mode must be bench or mismatch, not \"$mode\""
+    }
+    set cpu_start [bench::cpu_children]
+    set wall_start [clock milliseconds]
+    for {set attempt 1} {1} {incr attempt} {
+        set status [catch {Sequence $mode} message options]
+        if {$status && $attempt == 1 && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
+            puts stderr "ring: $message; every deck runs again at half the step"
+            set onepulse::step_scale [expr {$onepulse::step_scale / 2.0}]
+            continue
+        }
+        if {$status} {
+            return -options $options $message
+        }
+        break
+    }
+    bench::figure step_ps [expr {[onepulse::step] * 1e12}]
+    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
+    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+}
+
+proc ring::Sequence {mode} {
     variable targets
     variable seeds
     variable decision_offset
     variable null_guess_ps
     set f_ref $onepulse::f_ref
-
     set cpu_start [bench::cpu_children]
-    set wall_start [clock milliseconds]
 
     # codes at the corner
     set codes [dict create]
@@ -172,58 +199,95 @@ proc ring::main {} {
             $label [expr {$lag * 1e12}] [expr {[dict get $run offset] * 1e12}]]
     }
 
-    # each seed: a run to the first pulse for its own period and phase, then
-    # the lock points planned from the nominal response
     set mark [bench::cpu_children]
-    set jobs {}
-    set options [dict create]
-    foreach seed $seeds {
-        foreach {label ratio} $targets {
-            set name seed${seed}_$label
-            set folder [file join [dict get [bench::corner] dir] onepulse $name]
-            dict set options $name [dict create cells [onepulse::seeded $seed $folder]]
-            dict with codes $label {
-                lappend jobs pilot_$name [onepulse::pilot_spec $band $coarse $fine \
-                    [expr {1.0 / $f_hz}] [dict get $options $name]]
+    set peaks [dict create]
+    if {$mode eq "mismatch"} {
+        # each seed: a run to the first pulse for its own period and phase,
+        # then the lock points planned from the nominal response
+        set jobs {}
+        set options [dict create]
+        foreach seed $seeds {
+            foreach {label ratio} $targets {
+                set name seed${seed}_$label
+                set folder [file join [dict get [bench::corner] dir] onepulse $name]
+                dict set options $name [dict create cells [onepulse::seeded $seed $folder]]
+                dict with codes $label {
+                    lappend jobs pilot_$name [onepulse::pilot_spec $band $coarse $fine \
+                        [expr {1.0 / $f_hz}] [dict get $options $name]]
+                }
             }
         }
-    }
-    set pilots [onepulse::run_jobs $jobs]
-    set jobs [dict create]
-    foreach seed $seeds {
-        foreach {label ratio} $targets {
-            set name seed${seed}_$label
-            lassign [dict get $nominal points_$label] run figures
-            set base [dict get $pilots pilot_$name]
-            dict set base drop_delay [expr {[dict get $base delay] + [dict get $run drop_delay] - [dict get $run delay]}]
-            set seed_branches {}
-            foreach branch [dict get $branches $label] zero [dict get $figures zeros] {
-                lappend seed_branches [lreplace $branch 0 0 $zero]
-            }
-            dict with codes $label {
-                dict set jobs $name [dict create \
-                    spec [list $band $coarse $fine [expr {1.0 / $f_hz}] [dict get $options $name]] \
-                    base $base response [dict get $responses $label] \
-                    kick [onepulse::kick [dict get $sweeps sweep_$label records]] \
-                    branches $seed_branches nulls [lmap null [dict get $figures nulls] zero [dict get $figures zeros] {
-                        expr {$null ne "" ? $null
-                            : [pulseresp::Fold [expr {$zero + $null_guess_ps * 1e-12 * $f_ref * $ratio}]]}
-                    }]]
+        set pilots [onepulse::run_jobs $jobs]
+        set jobs [dict create]
+        foreach seed $seeds {
+            foreach {label ratio} $targets {
+                set name seed${seed}_$label
+                lassign [dict get $nominal points_$label] run figures
+                set base [dict get $pilots pilot_$name]
+                dict set base drop_delay [expr {[dict get $base delay] + [dict get $run drop_delay] - [dict get $run delay]}]
+                set seed_branches {}
+                foreach branch [dict get $branches $label] zero [dict get $figures zeros] {
+                    lappend seed_branches [lreplace $branch 0 0 $zero]
+                }
+                dict with codes $label {
+                    dict set jobs $name [dict create \
+                        spec [list $band $coarse $fine [expr {1.0 / $f_hz}] [dict get $options $name]] \
+                        base $base response [dict get $responses $label] \
+                        kick [onepulse::kick [dict get $sweeps sweep_$label records]] \
+                        branches $seed_branches nulls [lmap null [dict get $figures nulls] zero [dict get $figures zeros] {
+                            expr {$null ne "" ? $null
+                                : [pulseresp::Fold [expr {$zero + $null_guess_ps * 1e-12 * $f_ref * $ratio}]]}
+                        }]]
+                }
             }
         }
-    }
-    set seeded [onepulse::point_runs $jobs]
-    foreach seed $seeds {
-        foreach {label ratio} $targets {
-            lassign [dict get $seeded seed${seed}_$label] run
-            lassign [dict get $lags $label] lag offset
-            lassign [onepulse::point_refigure $run [expr {[dict get $run offset] + $lag - $offset}]] - figures
-            dict set points $label $seed $figures
+        set seeded [onepulse::point_runs $jobs]
+        foreach seed $seeds {
+            foreach {label ratio} $targets {
+                lassign [dict get $seeded seed${seed}_$label] run
+                lassign [dict get $lags $label] lag offset
+                lassign [onepulse::point_refigure $run [expr {[dict get $run offset] + $lag - $offset}]] - figures
+                dict set points $label $seed $figures
+            }
+        }
+    } else {
+        # each seed: the response's peaks on the nominal timeline
+        set jobs {}
+        set options [dict create]
+        foreach seed $seeds {
+            foreach {label ratio} $targets {
+                set name seed${seed}_$label
+                set folder [file join [dict get [bench::corner] dir] onepulse $name]
+                set sweep [dict get $sweeps sweep_$label]
+                set branch [lindex [dict get $branches $label] 0]
+                lset branch 0 [lindex [dict get $points $label nominal zeros] 0]
+                set items [onepulse::peak_items $branch]
+                lassign [onepulse::plan $sweep [dict get $responses $label] \
+                    [onepulse::kick [dict get $sweep records]] $items] events planned
+                dict set options $name $planned
+                dict with codes $label {
+                    lappend jobs $name [list $band $coarse $fine [expr {1.0 / $f_hz}] $events \
+                        [dict create cells [onepulse::seeded $seed $folder]]]
+                }
+            }
+        }
+        set runs [onepulse::run_jobs $jobs]
+        foreach seed $seeds {
+            foreach {label ratio} $targets {
+                set name seed${seed}_$label
+                set figures [onepulse::peak_figures [dict get $runs $name records]]
+                dict set peaks $label $seed $figures
+                set planned [dict get $options $name]
+                puts stderr [format "ring: %s seed %d: greatest pull %+.4f at %.4f (planned %.4f), least %+.4f at %.4f (planned %.4f)" \
+                    $label $seed {*}[lreverse [dict get $figures greatest]] [lindex $planned 1] \
+                    {*}[lreverse [dict get $figures least]] [lindex $planned 3]]
+            }
         }
     }
     set cpu_seeds [expr {[bench::cpu_children] - $mark}]
 
     # figures
+    set worst_nulls {}
     foreach {label ratio} $targets {
         set code [dict get $codes $label]
         set sweep [dict get $sweeps sweep_$label]
@@ -252,20 +316,24 @@ proc ring::main {} {
 
         # step ratio and null, nominal and every seed
         set step [dict get $code step_hz]
-        set worst_ratio [expr {$step / [dict get $range range_hz]}]
         set worst_null 0.0
         set resolution 0.0
-        set least_range [dict get $range range_hz]
         set wrong 0
         set unresolved 0
         set worst_bound ""
-        foreach key [concat nominal $seeds] {
-            set figures [dict get $points $label $key]
-            if {$key ne "nominal"} {
-                set seed_range [dict get $figures range range_hz]
-                set least_range [expr {min($least_range, $seed_range)}]
-                set worst_ratio [expr {max($worst_ratio, $step / $seed_range)}]
+        set ranges [list [dict get $range range_hz]]
+        foreach seed $seeds {
+            if {$mode eq "mismatch"} {
+                lappend ranges [dict get $points $label $seed range range_hz]
+            } else {
+                lappend ranges [dict get $peaks $label $seed range range_hz]
             }
+        }
+        set least_range [tcl::mathfunc::min {*}$ranges]
+        set worst_ratio [pulseresp::worst_ratio $step $ranges]
+        set keys [expr {$mode eq "mismatch" ? [concat nominal $seeds] : "nominal"}]
+        foreach key $keys {
+            set figures [dict get $points $label $key]
             foreach error [dict get $figures errors_ps] width [dict get $figures resolution_ps] \
                     bound [dict get $figures bounds_ps] status [dict get $figures status] point {a b} {
                 if {$error eq ""} {
@@ -300,10 +368,10 @@ proc ring::main {} {
         if {$worst_bound ne ""} {
             bench::figure null_beyond_${label}_ps $worst_bound
         }
-        lappend nulls $worst_null
+        lappend worst_nulls $worst_null
     }
     set worst 0.0
-    foreach value $nulls {
+    foreach value $worst_nulls {
         if {abs($value) > abs($worst)} { set worst $value }
     }
     bench::figure sampler_null_ps $worst
@@ -321,15 +389,16 @@ proc ring::main {} {
     bench::figure cpu_nominal_s $cpu_nominal
     bench::figure cpu_seeds_s $cpu_seeds
     bench::figure cpu_decide_s $cpu_decide
-    bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
-    bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+    if {$mode eq "bench"} {
+        puts stderr "ring: note: the sampler null is read at the nominal devices only; make ring-mismatch reads it over the five seeds (doc/notes/sampler_null_mismatch.md)"
+    }
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[lindex $::argv 0] eq "--deck"} {
         osc::child [lindex $::argv 1]
     }
-    if {[catch {ring::main} message]} {
+    if {[catch {ring::main {*}[lrange $::argv 0 0]} message]} {
         puts stderr "ring: $message"
         exit 1
     }

@@ -172,4 +172,126 @@ test onepulse-3.4 {the branches of a known response} -body {
     lmap branch [onepulse::branches $response] {lmap value $branch {format %.3f $value}}
 } -result {{0.050 0.925 0.175} {0.550 0.425 0.675}}
 
+# ==============================================================================
+# Peaks of a seeded run
+# ==============================================================================
+
+test onepulse-4.1 {peak items visit the lock point before each peak} -body {
+    lmap item [onepulse::peak_items {0.96 0.80 1.15}] {
+        lassign $item kind how phase gap
+        list $kind [format %.2f $phase] $gap
+    }
+} -result {{pulse 0.96 3} {pulse 0.80 3} {pulse 0.96 3} {pulse 0.15 3}}
+
+proc peak_records {greatest least} {
+    list [list pulse 0.96 0.001 0 0] [list pulse 0.80 $greatest 0 0] \
+         [list pulse 0.96 -0.002 0 0] [list pulse 0.15 $least 0 0]
+}
+
+test onepulse-4.2 {the lock range of a peak run comes from its two peaks} -body {
+    set figures [onepulse::peak_figures [peak_records 0.10 -0.12]]
+    list [dict get $figures greatest] [dict get $figures least] \
+         [format %.1f [expr {[dict get $figures range low_hz] / 1e6}]] \
+         [format %.1f [expr {[dict get $figures range high_hz] / 1e6}]]
+} -result {{0.80 0.10} {0.15 -0.12} -25.0 30.0}
+
+test onepulse-4.3 {peaks in the wrong order fail} -body {
+    onepulse::peak_figures [peak_records -0.12 0.10]
+} -returnCodes error -match glob -result {*less than the one at the least*}
+
+test onepulse-4.4 {a peak run with a pulse missing fails} -body {
+    onepulse::peak_figures [lrange [peak_records 0.10 -0.12] 0 2]
+} -returnCodes error -match glob -result {*not 4 pulses*}
+
+test onepulse-4.5 {a dropped edge in place of a peak pulse fails} -body {
+    set records [peak_records 0.10 -0.12]
+    lset records 3 0 drop
+    onepulse::peak_figures $records
+} -returnCodes error -match glob -result {*not 4 pulses*}
+
+# ==============================================================================
+# Time step of a corner
+# ==============================================================================
+# The corner comes from the environment, as signoff sets it.
+
+set runs [makeDirectory onepulse_runs]
+set header [makeFile "* header" step_header.sp $runs]
+set netlist [makeFile "* cells" step_cells.sp $runs]
+proc with_corner {name body} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {key value} [list CORNER $name PROCESS tt VDD 0.7 TEMP 25 RES_SCALE 1 \
+            CAP_SCALE 1 DIR $::runs HEADER $::header NETLIST $::netlist] {
+        set ::env(SIGNOFF_$key) $value
+    }
+    set status [catch {uplevel 1 $body} result]
+    foreach key [array names ::env SIGNOFF_*] { unset ::env($key) }
+    array set ::env $saved
+    return -code $status $result
+}
+
+test onepulse-5.1 {each corner has its own step and an unknown one the least} -body {
+    lmap name {tt ss_hot ff_cold nocorner} {
+        with_corner $name { format %.3g [expr {[onepulse::step] * 1e12}] }
+    }
+} -result {3.3 3.3 1.65 1.65}
+
+test onepulse-5.2 {the step scale halves every deck's step} -body {
+    set onepulse::step_scale 0.5
+    set value [with_corner tt { onepulse::step }]
+    set onepulse::step_scale 1.0
+    format %.3g [expr {$value * 1e12}]
+} -result 1.65
+
+test onepulse-5.3 {a stalled deck raises the stall error code} -body {
+    with_corner ff_cold { catch {onepulse::Stalled fit_b3} message options }
+    list [dict get $options -errorcode] $message
+} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 1.65 ps}}
+
+# osc::run is replaced by one that leaves a deck at half the step, as the
+# oscillator bench's own retry does.
+test onepulse-5.4 {a fit that osc ran again at half the step fails as stalled} -setup {
+    rename osc::run osc::run_saved
+    proc osc::run {runs} {
+        set step [expr {$osc::fixed_step * [lindex $::osc_scale 0]}]
+        foreach {name skip points} $runs {
+            set path [file join [dict get [bench::corner] dir] $osc::folder $name $name.sp]
+            bench::write $path [format "* deck\n.control\ntran %.4g 1e-9 0 %.4g uic\n.endc\n" \
+                [expr {$step / 10}] $step]
+        }
+        return {}
+    }
+} -body {
+    set result {}
+    foreach ::osc_scale {1.0 0.5} {
+        with_corner tt {
+            set status [catch {onepulse::Osc_run {fit_b0 1 {}}} message options]
+            lappend result $status [expr {$status ? [lrange [dict get $options -errorcode] 0 1] : ""}]
+        }
+    }
+    set result
+} -cleanup {
+    rename osc::run {}
+    rename osc::run_saved osc::run
+} -result {0 {} 1 {ONEPULSE STALLED}}
+
+test onepulse-5.5 {the fit leaves the oscillator bench's own step as it was} -setup {
+    rename osc::run osc::run_saved
+    proc osc::run {runs} {
+        foreach {name skip points} $runs {
+            set path [file join [dict get [bench::corner] dir] $osc::folder $name $name.sp]
+            bench::write $path [format "tran %.4g 1e-9 0 %.4g uic\n" \
+                [expr {$osc::fixed_step / 10}] $osc::fixed_step]
+        }
+        return {}
+    }
+} -body {
+    set before [list $osc::max_step $osc::fixed_step $osc::steps_per_cycle]
+    with_corner tt { onepulse::Osc_run {fit_b0 1 {}} }
+    expr {$before eq [list $osc::max_step $osc::fixed_step $osc::steps_per_cycle]}
+} -cleanup {
+    rename osc::run {}
+    rename osc::run_saved osc::run
+} -result 1
+
+removeDirectory onepulse_runs
 cleanupTests

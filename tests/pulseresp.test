@@ -236,4 +236,22 @@ test pulseresp-3.7 {an undecided sampler level fails} -body {
     pulseresp::sign 0.5 0
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
+# ==============================================================================
+# Worst step ratio
+# ==============================================================================
+
+test pulseresp-4.1 {the least range gives the worst ratio in either order} -body {
+    list [format %.4f [pulseresp::worst_ratio 1e6 {50e6 40e6 60e6}]] \
+         [format %.4f [pulseresp::worst_ratio 1e6 {60e6 50e6 40e6}]] \
+         [format %.4f [pulseresp::worst_ratio 1e6 {40e6 60e6}]]
+} -result {0.0250 0.0250 0.0250}
+
+test pulseresp-4.2 {a range that is not positive fails} -body {
+    pulseresp::worst_ratio 1e6 {50e6 -40e6}
+} -returnCodes error -match glob -result {*not positive*}
+
+test pulseresp-4.3 {no range or a garbled one fails} -body {
+    list [catch {pulseresp::worst_ratio 1e6 {}}] [catch {pulseresp::worst_ratio 1e6 {50e6 x}}]
+} -result {1 1}
+
 cleanupTests

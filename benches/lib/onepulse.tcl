@@ -20,7 +20,6 @@ namespace eval onepulse {
 
     # transient
     variable steps_per_cycle 50
-    variable max_step        3.4e-12
     variable start_cycles    1.5
     variable settle_edge     5.0
     variable first_gap       3.0
@@ -31,8 +30,8 @@ namespace eval onepulse {
     # golden section so that the pull never locks the ring to the train
     variable pulse_spacing 3
     variable drop_spacing  2
-    variable sweep_pulses  24
-    variable sweep_drops   4
+    variable sweep_pulses  16
+    variable sweep_drops   2
     variable sweep_step    0.381966
     variable sweep_gap     0.16
 
@@ -46,6 +45,69 @@ namespace eval onepulse {
     variable fine_low    8
     variable fine_high   181
     variable searches    4
+}
+
+# ==============================================================================
+# Time step
+# ==============================================================================
+# Every deck of a corner, code fits included, runs at one step, because trap
+# reads a ring's frequency low by about 3.5 (step / period)^2 and a step
+# that differed between a fit and a deck would move the ring by several fine
+# steps. At ff_cold every deck stopped on "timestep too small" at 3.4 ps and
+# ran through at half of it. A corner not listed takes the least step.
+
+namespace eval onepulse {
+    variable corner_steps {
+        tt      3.3e-12
+        ss_hot  3.3e-12
+        ff_cold 1.65e-12
+    }
+    variable step_scale 1.0
+}
+
+proc onepulse::step {} {
+    variable corner_steps
+    variable step_scale
+    set name [dict get [bench::corner] name]
+    if {[dict exists $corner_steps $name]} {
+        set step [dict get $corner_steps $name]
+    } else {
+        set step [tcl::mathfunc::min {*}[dict values $corner_steps]]
+    }
+    expr {$step * $step_scale}
+}
+
+# A deck that stops on its step fails the whole sequence with this error
+# code, so the caller can run every deck again at a smaller common step.
+proc onepulse::Stalled {name} {
+    return -code error -errorcode {ONEPULSE STALLED} \
+        [format "onepulse: %s stopped on timestep too small at %.3g ps" $name [expr {[step] * 1e12}]]
+}
+
+# osc::run runs a stalled deck again at half the step on its own, so the
+# step of the deck it kept is read back from the deck file. The band ends
+# keep the oscillator bench's own step, because they only choose the band.
+proc onepulse::Osc_run {runs} {
+    set saved [list $osc::max_step $osc::fixed_step $osc::steps_per_cycle]
+    set osc::max_step [step]
+    set osc::fixed_step [step]
+    set osc::steps_per_cycle $::onepulse::steps_per_cycle
+    set osc::jobs $::onepulse::jobs
+    set result [osc::run $runs]
+    lassign $saved osc::max_step osc::fixed_step osc::steps_per_cycle
+    foreach {name skip points} $runs {
+        set path [file join [dict get [bench::corner] dir] $osc::folder $name $name.sp]
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^tran \S+ \S+ 0 (\S+) uic} $text -> used]} {
+            error "onepulse: no transient line in $path"
+        }
+        if {abs($used / [step] - 1.0) > 1e-3} {
+            Stalled $name
+        }
+    }
+    return $result
 }
 
 # ==============================================================================
@@ -182,7 +244,6 @@ proc onepulse::seeded {seed folder} {
 # of their start-up state.
 
 proc onepulse::deck {band coarse fine period events options} {
-    variable steps_per_cycle
     variable settle_edge
     variable edge
     set corner [bench::corner]
@@ -265,12 +326,7 @@ Cinj    inj_set   vss {cwire}
         append text [format "Vset_%s %s vss %s\n" $pin $pin [expr {$level ? $vdd : 0}]]
     }
 
-    # At 3 GHz steps of 4.5 ps and more stopped on "timestep too small" at
-    # the first reference edge (tt), and 3.4 ps ran through.
-    set step [expr {min($period / $steps_per_cycle, $::onepulse::max_step)}]
-    if {[dict exists $options scale]} {
-        set step [expr {$step * [dict get $options scale]}]
-    }
+    set step [step]
     append text "\n.control\n"
     append text "save v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
@@ -284,26 +340,27 @@ Cinj    inj_set   vss {cwire}
 # ==============================================================================
 # JOBS is a list of name and deck spec {band coarse fine period events
 # options}. Decks run at most $jobs at once, each in its own folder under
-# $SIGNOFF_DIR/onepulse. A deck that stops on "timestep too small" is run
-# again at half the step, once. Returns a dict of name to the analysed run.
+# $SIGNOFF_DIR/onepulse. A deck that stops on "timestep too small" fails
+# the sequence (onepulse::Stalled), because a deck run again at a step of
+# its own would put the ring off its fitted code. Returns a dict of name to
+# the analysed run.
 
 proc onepulse::run_jobs {jobs} {
     set folder [file join [dict get [bench::corner] dir] onepulse]
     set queue {}
     set plans [dict create]
     foreach {name spec} $jobs {
-        dict set plans $name [list $spec 1.0]
+        dict set plans $name $spec
         lappend queue $name
     }
     set running [dict create]
     set failures {}
+    set stalled {}
     set results [dict create]
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
-            lassign [dict get $plans $name] spec scale
-            lassign $spec band coarse fine period events options
-            dict set options scale $scale
+            lassign [dict get $plans $name] band coarse fine period events options
             lassign [deck $band $coarse $fine $period $events $options] text times kinds stop
             set deck [file join $folder $name $name.sp]
             file delete -force [file join $folder $name wave.txt]
@@ -323,15 +380,8 @@ proc onepulse::run_jobs {jobs} {
         set message [string trim $::osc::output($channel)]
         unset ::osc::output($channel)
         if {$status} {
-            lassign [dict get $plans $name] spec scale
-            if {[regexp -nocase {timestep too small} $message] && $scale > 0.6} {
-                set log [file rootname $deck].log
-                if {[file exists $log]} {
-                    file rename -force $log [file rootname $deck].stalled.log
-                }
-                puts stderr "onepulse: $name stopped on timestep too small, run again with half the step"
-                dict set plans $name [list $spec [expr {$scale / 2.0}]]
-                lappend queue $name
+            if {[regexp -nocase {timestep too small} $message]} {
+                lappend stalled $name
                 continue
             }
             lappend failures "$name: $message"
@@ -345,6 +395,9 @@ proc onepulse::run_jobs {jobs} {
     }
     if {[llength $failures]} {
         error [join $failures "; "]
+    }
+    if {[llength $stalled]} {
+        Stalled [join $stalled ", "]
     }
     return $results
 }
@@ -613,10 +666,7 @@ proc onepulse::Deck_options {options name} {
 
 # Free-running frequency of one code, rail-driven, as the code search reads it.
 proc onepulse::free_hz {band coarse fine guess} {
-    set osc::steps_per_cycle $::onepulse::steps_per_cycle
-    set osc::max_step $::onepulse::max_step
-    set osc::jobs $::onepulse::jobs
-    set result [osc::run [list free_c${coarse}_f$fine 1 [list [list $band $coarse $fine [expr {1.0 / $guess}]]]]]
+    set result [Osc_run [list free_c${coarse}_f$fine 1 [list [list $band $coarse $fine [expr {1.0 / $guess}]]]]]
     lindex [dict get $result free_c${coarse}_f$fine] 0 0
 }
 
@@ -718,12 +768,9 @@ proc onepulse::band_ends {} {
 
 # 1/f over CODES at BAND, COARSE: {slope intercept freqs}
 proc onepulse::Fine_fit {band coarse codes target} {
-    set osc::steps_per_cycle $::onepulse::steps_per_cycle
-    set osc::max_step $::onepulse::max_step
-    set osc::jobs $::onepulse::jobs
     set points [lmap code $codes {list $band $coarse $code [expr {1.0 / $target}]}]
     set name fit_b${band}_c${coarse}_f[lindex $codes 0]
-    set freqs [lmap value [dict get [osc::run [list $name 1 $points]] $name] {lindex $value 0}]
+    set freqs [lmap value [dict get [Osc_run [list $name 1 $points]] $name] {lindex $value 0}]
     lassign [osc::fit $codes [lmap f $freqs {expr {1.0 / $f}}]] slope intercept
     if {$slope <= 0} {
         error "onepulse: the period does not grow with F at band $band, C $coarse"
@@ -781,11 +828,11 @@ namespace eval onepulse {
     variable zero_offset 0.02
 
     # dropped edges across the expected sampler null
-    variable scan_count   10
+    variable scan_count   8
     variable scan_step_ps 0.8
 
     # pulses before each dropped decision edge
-    variable hold_pulses 2
+    variable hold_pulses 1
 }
 
 # The two stable lock points of a response and the peaks of their branches:
@@ -946,6 +993,34 @@ proc onepulse::decision_items {pulses zeros drift} {
         lappend items [list drop after [expr {1.0 / $f_ref}]]
     }
     list $items $holds
+}
+
+# Items of a seeded run at the response's peaks: a pulse at the lock point,
+# which pulls a ring that has drifted from the planned timeline back onto
+# it, the greatest pull, the lock point again and the least pull. BRANCH is
+# {zero greatest_phase least_phase} (onepulse::branches).
+proc onepulse::peak_items {branch} {
+    variable pulse_spacing
+    lassign $branch zero greatest least
+    lmap phase [list $zero $greatest $zero $least] {
+        list pulse phase [pulseresp::Fold $phase] $pulse_spacing
+    }
+}
+
+# Lock range of a peak run from its two peak pulses, with the phases they
+# met: dict range (lock_range), greatest and least ({phase dtheta}).
+proc onepulse::peak_figures {records} {
+    set pulses [pairs $records]
+    if {[llength $pulses] != 4 || [llength $records] != 4} {
+        error "onepulse: a peak run gave [llength $records] records, not 4 pulses"
+    }
+    set greatest [lindex $pulses 1]
+    set least [lindex $pulses 3]
+    if {[lindex $greatest 1] <= [lindex $least 1]} {
+        error "onepulse: the pulse at the greatest pull moved the ring less than the one at the least"
+    }
+    dict create greatest $greatest least $least \
+        range [pulseresp::lock_range [list $greatest $least] $::onepulse::f_ref]
 }
 
 # ==============================================================================

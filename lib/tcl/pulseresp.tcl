@@ -339,6 +339,24 @@ proc pulseresp::lock_range {response f_ref} {
     dict create low_hz $low high_hz $high range_hz [expr {$high - $low}]
 }
 
+# Worst ratio of STEP to each lock range of RANGES (Hz), the least range
+# taken whatever its place in the list.
+proc pulseresp::worst_ratio {step ranges} {
+    set step [Number $step "fine step"]
+    if {![llength $ranges]} {
+        error "pulseresp: no lock range given"
+    }
+    set worst 0.0
+    foreach range $ranges {
+        set range [Number $range "lock range"]
+        if {$range <= 0} {
+            error "pulseresp: lock range $range is not positive"
+        }
+        set worst [expr {max($worst, $step / $range)}]
+    }
+    return $worst
+}
+
 # ==============================================================================
 # Sampler decisions
 # ==============================================================================
