@@ -11,7 +11,7 @@ BENCH   ?= osc
 KIT_CELLS := BUFx4_ASAP7_75t_R BUFx2_ASAP7_75t_R HB1xp67_ASAP7_75t_R \
              INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
 
-.PHONY: all build kit rtl model test lock bench signoff pending check clean
+.PHONY: all build kit rtl model test lock bench ring-mismatch signoff pending check clean
 
 all: build
 
@@ -45,6 +45,11 @@ lock: build
 # one bench at one corner: make bench BENCH=osc CORNER=ss_hot
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# sampler null of the ring bench over five seeds, outside CI (about 20 CPU
+# minutes a corner): make ring-mismatch CORNER=ss_hot
+ring-mismatch: build
+	$(TCLSH) scripts/ring_mismatch.tcl $(CORNER)
 
 test: build
 	$(TCLSH) tests/all.tcl
