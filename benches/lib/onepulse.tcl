@@ -30,7 +30,7 @@ namespace eval onepulse {
     # golden section so that the pull never locks the ring to the train
     variable pulse_spacing 3
     variable drop_spacing  2
-    variable sweep_pulses  16
+    variable sweep_pulses  24
     variable sweep_drops   2
     variable sweep_step    0.381966
     variable sweep_gap     0.16

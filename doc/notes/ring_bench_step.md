@@ -13,4 +13,5 @@ share the step of the one-pulse decks because trap reads a ring's frequency
 low by about 3.5 (step / period)^2, and a step that differed between the
 two would move the ring by several fine steps between the code fit and the
 decision runs. At 3.0 GHz the limit costs about twice the steps a cycle.
-A deck that still stops is run again at half the step, once.
+The step is now one per corner for every deck (note "Half-step reruns
+moved the ring at ff_cold").

@@ -13,10 +13,17 @@ in lock landed up to 0.03 cycle from their planned phases (signoff sim
 ring, ff_cold, schematic).
 
 The expected sign of each decision is taken from the drift the decision
-run itself measures, so the count of wrong decisions stays correct, but at
-N = 24 no decision at ff_cold tested a slow ring. The fix is to run every
-deck of a corner, code fits included, at one step that the corner's decks
-all survive, rather than halving a single deck: a limit of 1.7 ps at
-ff_cold, or a rerun of the whole target at half the step once any of its
-decks stalls. It is not made yet, and the ff_cold decision figures should
-be read with this in mind.
+run itself measures, so the count of wrong decisions stayed correct, but at
+N = 24 no decision at ff_cold tested a slow ring.
+
+Every deck of a corner, the code fits included, now runs at one step taken
+from a table of corners: 3.3 ps at tt and ss_hot and 1.65 ps at ff_cold,
+the step at which the halved ff_cold decks had run through, and the least
+of the table at a corner it does not list. A deck that still stops is not
+run again on its own. The whole sequence stops and runs again from the code
+fits at half the corner's step, so that the ring always runs at the code
+that its fit chose. A fit that the oscillator bench's own retry ran at half
+the step counts as stopped too, which is read back from the fit's deck. The
+band ends keep the oscillator bench's step, because they only choose the
+band. At ss_hot the code fit that had stopped at 3.4 ps (band 3, C = 12,
+F = 50, 58 and 66) ran through at 3.3 ps in 17.6 CPU s.

@@ -59,6 +59,17 @@ two-fin and four-fin devices at the least length, whose offsets (about 21
 and 15 mV at one sigma) divided by the slope of the stage-0 difference at
 its crossing come to several picoseconds.
 
+The seeded nulls cost about 1,100 CPU s a corner, a run to the first
+pulse and one or two lock-point runs for every seed and ratio, so they are
+no longer part of the ring bench in CI. `make ring-mismatch CORNER=tt` runs
+the bench's mismatch mode at one corner (scripts/ring_mismatch.tcl, run
+folder build/ring_mismatch), which reads the null at the nominal devices
+and at every seed as Tables 1 and 2 do. The CI bench reads the null at the
+nominal devices only, prints it as sampler_null_ps and says on its output
+that the seeds are left to this target, and its seeds give the lock range
+at the response's peaks. Tables 1 and 2 were made by the bench before the
+split, with the same decks and steps of 3.4 ps.
+
 No circuit was changed here. The figures stand as the ring bench's
 sampler_null_ps and decision_errors, and the rows that depend on them
 (the spur budget and the review cases on the sampler null and the
