@@ -832,7 +832,7 @@ namespace eval onepulse {
     variable scan_step_ps 0.8
 
     # pulses before each dropped decision edge
-    variable hold_pulses 1
+    variable hold_pulses 2
 }
 
 # The two stable lock points of a response and the peaks of their branches:
