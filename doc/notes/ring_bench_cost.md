@@ -37,32 +37,35 @@ The sampler null over the seeds now runs outside CI (make ring-mismatch,
 note "Sampler null off the lock point, and wide with mismatch"). In CI each
 seed and ratio runs one short deck with four pulses planned on the nominal
 sweep's timeline: at the lock point, at the greatest pull, at the lock
-point again and at the least pull. The decision runs hold each lock point
-with one pulse before the dropped edge instead of two, the null scans take
-8 dropped edges instead of 10, and every deck of a corner runs at one step
-(note "Half-step reruns moved the ring at ff_cold"). A sweep of 16 pulses
-and 2 dropped edges was tried first. At ff_cold the pull bunched its phases
-and left a gap of 0.278 cycle, against the bench's limit of 0.16, so the
-sweep keeps 24 pulses with 2 dropped edges.
+point again and at the least pull. The null scans take 8 dropped edges
+instead of 10, and every deck of a corner runs at one step (note "Half-step
+reruns moved the ring at ff_cold"). A sweep of 16 pulses and 2 dropped
+edges was tried first. At ff_cold the pull bunched its phases and left a
+gap of 0.278 cycle, against the bench's limit of 0.16, so the sweep keeps
+24 pulses with 2 dropped edges. A decision run with one hold pulse instead
+of two was tried and dropped (note "One hold pulse moved the decisions and
+the null").
 
 Table 2 lists the runs of the cut bench (`signoff sim ring`, schematic).
+The ff_cold run and the first tt run had one hold pulse in their decision
+runs.
 
 Table 2. CPU seconds per part of the cut ring bench.
 
-| Part | Decks | ff_cold, 1.65 ps |
-|------|-------|------------------|
-| band ends and code fits | 2 + 2 | 135 |
-| sweeps | 2 | 342 |
-| lock-point runs at the nominal devices | 2 | 288 |
-| seeds at the peaks | 10 | 502 |
-| decisions | 4 | 419 |
-| all | | 1686 |
+| Part | Decks | ff_cold, 1.65 ps, one hold pulse | tt, 3.3 ps, one hold pulse |
+|------|-------|------------------|------------------|
+| band ends and code fits | 2 + 2 | 135 | 120 |
+| sweeps | 2 | 342 | 229 |
+| lock-point runs at the nominal devices | 2 | 288 | 156 |
+| seeds at the peaks | 10 | 502 | 296 |
+| decisions | 4 | 419 | 177 |
+| all | | 1686 | 979 |
 
 At ff_cold the step is half that of tt and ss_hot, so every deck costs
 about twice as much, and the bench takes 28.1 CPU minutes against the
-6 of the plan. The peak decks of the seeds are planned on the nominal
-timeline, and a seed that moves the ring's period by about 1% puts its
-peak pulses up to 0.04 cycle from the planned phases. At ff_cold seed 2 at
-N = 12 met its greatest pull 0.041 cycle late and read 0.054 cycle against
-0.093 at the nominal devices, so the least seeded lock range (31.5 MHz at
-N = 12) is a lower bound, and step_ratio errs high.
+6 of the plan. At tt it takes 16.3. The peak decks of the seeds are
+planned on the nominal timeline, and a seed that moves the ring's period
+by about 1% puts its peak pulses up to 0.04 cycle from the planned phases.
+At ff_cold seed 2 at N = 12 met its greatest pull 0.041 cycle late and read
+0.054 cycle against 0.093 at the nominal devices, so the least seeded lock
+range (31.5 MHz at N = 12) is a lower bound, and step_ratio errs high.
