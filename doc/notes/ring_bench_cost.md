@@ -42,9 +42,10 @@ instead of 10, and every deck of a corner runs at one step (note "Half-step
 reruns moved the ring at ff_cold"). A sweep of 16 pulses and 2 dropped
 edges was tried first. At ff_cold the pull bunched its phases and left a
 gap of 0.278 cycle, against the bench's limit of 0.16, so the sweep keeps
-24 pulses with 2 dropped edges. A decision run with one hold pulse instead
-of two was tried and dropped (note "One hold pulse moved the decisions and
-the null").
+24 pulses with 2 dropped edges. Decision runs with one hold pulse instead
+of two were tried at ff_cold and tt. At tt they gave the same decisions
+and lags as two (note "Sampler null moved between ring bench runs at tt"),
+but the bench keeps two, as the tracker sees them in lock.
 
 Table 2 lists the runs of the cut bench (`signoff sim ring`, schematic).
 The ff_cold run and the first tt run had one hold pulse in their decision
