@@ -49,22 +49,22 @@ but the bench keeps two, as the tracker sees them in lock.
 
 Table 2 lists the runs of the cut bench (`signoff sim ring`, schematic).
 The ff_cold run and the first tt run had one hold pulse in their decision
-runs.
+runs, and the second tt run two, as the bench has now.
 
 Table 2. CPU seconds per part of the cut ring bench.
 
-| Part | Decks | ff_cold, 1.65 ps, one hold pulse | tt, 3.3 ps, one hold pulse |
-|------|-------|------------------|------------------|
-| band ends and code fits | 2 + 2 | 135 | 120 |
-| sweeps | 2 | 342 | 229 |
-| lock-point runs at the nominal devices | 2 | 288 | 156 |
-| seeds at the peaks | 10 | 502 | 296 |
-| decisions | 4 | 419 | 177 |
-| all | | 1686 | 979 |
+| Part | Decks | ff_cold, 1.65 ps, one hold pulse | tt, 3.3 ps, one hold pulse | tt, 3.3 ps, two hold pulses |
+|------|-------|------|------|------|
+| band ends and code fits | 2 + 2 | 135 | 120 | 133 |
+| sweeps | 2 | 342 | 229 | 222 |
+| lock-point runs at the nominal devices | 2 | 288 | 156 | 177 |
+| seeds at the peaks | 10 | 502 | 296 | 252 |
+| decisions | 4 | 419 | 177 | 371 |
+| all | | 1686 | 979 | 1156 |
 
 At ff_cold the step is half that of tt and ss_hot, so every deck costs
 about twice as much, and the bench takes 28.1 CPU minutes against the
-6 of the plan. At tt it takes 16.3. The peak decks of the seeds are
+6 of the plan. At tt it takes 19.3 with two hold pulses. The peak decks of the seeds are
 planned on the nominal timeline, and a seed that moves the ring's period
 by about 1% puts its peak pulses up to 0.04 cycle from the planned phases.
 At ff_cold seed 2 at N = 12 met its greatest pull 0.041 cycle late and read
