@@ -34,8 +34,8 @@ The table lists the faults of the first review.
        within one of the window.
      - Logic bench: cold starts at every ratio from C = 0 and C = 45 with
        the slow, typical and fast fits (cases cold_start_*), checked for
-       N x f_ref and not a harmonic (built). Model row cal_errors not built
-       yet (pending).
+       N x f_ref and not a harmonic (built). Model row cal_errors: 0 at
+       every corner, cold starts from C = 0 and C = 45 (CI run).
    * - DR-2
      - The symmetric injection locks on either crossing of stage 0. At the
        second one the bang-bang sign is inverted and the tracker walks out
@@ -45,9 +45,10 @@ The table lists the faults of the first review.
        (bb_pol), and the tracker uses bb_early XOR bb_pol as its sign.
      - Built: bb_sampler, rtl/bb_track.sv and its testbench (both bb_pol
        values). The loop bench starts about 128 degrees off and locks at
-       the second lock point at tt, ss_hot and ff_cold. The ring bench's two zeros
-       and the ten-cycle runs at each crossing are not built yet
-       (pending).
+       the second lock point at tt, ss_hot and ff_cold. The ring bench's
+       one-pulse response shows both zeros half a cycle apart at tt and
+       ff_cold (at ss_hot its analysis stopped, pending). The decisions at
+       each crossing are under LR-6.
    * - DR-3
      - The spur budget left out the sampler offset, the held code's second
        step and the pulse feedthrough, giving -28.2 dBc at ss_hot.
@@ -65,10 +66,11 @@ The table lists the faults of the first review.
        replica path. Sampling the shorted stage itself proved wrong (it
        reads "fast" at zero offset), so the injection is dropped on one
        reference cycle in 16 and only that cycle's decision is used.
-     - Built in pulse_gen and rtl/bb_track.sv. Scratch runs put the
-       dropped-cycle null within 0.8 ps (tt), 1.5 ps (ss_hot, a miss,
-       pending) and 0.9 ps (ff_cold) of the zero-correction phase. The
-       ring bench that repeats this in CI is not built yet (pending).
+     - Built in pulse_gen and rtl/bb_track.sv. The ring bench measures the
+       dropped-edge null against the phase of zero correction with nominal
+       devices: -4.0 ps at tt and -1.7 ps at ff_cold in the CI run, a miss
+       of the 1 ps budget (pending); the five seeds run in the make target
+       ring-mismatch.
    * - DR-5
      - The range had no margin at either end, so at ss_hot the held F - 1
        of the spur row did not exist and doubled wire load lost 6.0 GHz.
@@ -87,14 +89,19 @@ The table lists the faults of the first review.
        active entry, scaled by the ratio of the temperature factors of the
        two codes (LR-3), with factor sets per process class and band.
      - Logic-bench cases relock_after_ramp and entry_35mhz_off (built).
-       Model row relock_drift not built yet (pending).
+       Model row relock_drift: 1, 48 and 3 of 336 changes after the ramps
+       not held at tt, ss_hot and ff_cold (pending).
    * - DR-7
      - A continuous Adler pull cannot match a once-per-cycle pulse, so the
        model's settling differs from the transistors' by 30 to 40%.
      - high
      - The model's pull is gated by a window raised at each reference edge,
        with slope and peak fitted separately.
-     - agree bench. Not built yet (pending).
+     - agree bench: settling 3.96 ns on transistors and 4.63 ns in the
+       model at tt, 16.8% apart (CI run). The model's lock range is
+       f_ref times the spread of the fitted pull, which the ring model's
+       test shows applied exactly at each pulse; a separate lock-range
+       sweep of the model is not run.
    * - DR-8
      - The benches summed to more CPU time than CI allows on two cores.
      - high
@@ -118,8 +125,11 @@ The table lists the faults of the first review.
        the unstable point of the pull.
      - medium
      - Every bridge and gate delay is set explicitly.
-     - Bridge delays are explicit in the loop bench (built). Model relock
-       sweep not built yet (pending).
+     - Bridge delays are explicit in the loop bench and the model deck
+       (built). The model's relock runs every change at eight arrival
+       phases across a ring cycle, which covers the code arrival's effect
+       on the first pulse; the +-100 ps sweep of the arrival is not run on
+       its own.
    * - DR-11
      - Binary coarse weights make a major-carry step differ from its
        neighbours by about 11 fine steps, so a second rollover can slip.
@@ -130,7 +140,8 @@ The table lists the faults of the first review.
        decoder, to keep device count low); osc bench overlap over every
        band and the fault coarse_msb_weight; logic-bench cases rollover,
        ramp_n12 and ramp_n24, which cross several coarse steps (built).
-       Model drift rows not built yet (pending).
+       Model rows drift_n12 and drift_n24: no slip at any corner (CI
+       run).
 
 2. Second review
 ----------------
@@ -188,8 +199,8 @@ The table lists those that hold for the plan, with what was done.
      - Match the bank register to the injection within 20 ps at every
        corner, with the register beside the pulse generator and clocked
        from its edge.
-     - Relock at both ends of the tolerance in the model. Not built yet
-       (pending).
+     - Relock at both ends of the tolerance in the model. Not run on its
+       own (pending); the model's arrival phases span a whole ring cycle.
    * - R2-5
      - No bench measures the sampler's offset with mismatch, so the spur
        run sees a nearly ideal sampler and can pass while a real tile
@@ -198,7 +209,10 @@ The table lists those that hold for the plan, with what was done.
      - Measure the sampler's null against the injection null over the five
        seeds at each corner, and shift the spur run's tracked code by the
        worst offset before applying the held code.
-     - Spur and ring benches. Not built yet (pending).
+     - Ring bench: null with nominal devices in CI, over the five seeds
+       in the make target ring-mismatch (8.4 ps at tt and 11.1 ps at
+       ss_hot on the earlier bench). The spur run shifted by the worst
+       offset is not built (pending).
 
 3. Review of the first loop
 ---------------------------
@@ -237,8 +251,9 @@ The table lists the cases with their fixes and cover.
      - osc bench picks the bands for 3.0 and 6.0 GHz by the rule
        (lib/tcl/bandrule.tcl, with tests on the first ring's figures); the
        logic's band search applies it and the logic bench's ramps at
-       N = 12 and 24 slip no cycle (built). Model drift rows and the
-       headroom rows are not built yet (pending).
+       N = 12 and 24 slip no cycle (built). Model rows drift_n12 and
+       drift_n24 (no slip) and own row ramp_headroom (213 fine steps or
+       more) at every corner (CI run).
    * - LR-3
      - A shadow update by the active entry's fractional change leaves other
        entries 60 to 120 MHz off after a full ramp.
@@ -248,7 +263,9 @@ The table lists the cases with their fixes and cover.
        the lock window starts the rotation check.
      - Logic-bench cases relock_after_ramp (N = 24 entry held to the
        10 MHz residual) and entry_35mhz_off (built). Model row
-       relock_drift is not built yet (pending).
+       relock_drift and own row table_residual miss at ss_hot, where the
+       N = 24 entry is 24 MHz off after the ramp (pending,
+       doc/notes/table_residual.md).
    * - LR-4
      - Code lines behind INVx1 and 300 fF settled with a 3.6 ns time
        constant, so a ratio change glided for about 27 ns.
@@ -257,7 +274,9 @@ The table lists the cases with their fixes and cover.
        decoupling, and the bank stays monotonic through it.
      - Own rows code_settle (5 ns or less) and fine_step_spread_low and
        _high (0.5 to 1.5) on the osc bench at every corner (built). Model
-       relock over arrival phases is not built yet (pending).
+       relock over eight arrival phases carries the fitted code lag
+       (92 to 97 ps): 92 ns at tt and ss_hot, one change not held at
+       ff_cold (pending).
    * - LR-5
      - The dropped pulse gives sidebands at k f_ref / 16 that no row looks
        at.
@@ -268,7 +287,9 @@ The table lists the cases with their fixes and cover.
      - No bang-bang decision is seen on transistors.
      - medium
      - The ring bench runs dropped-pulse decisions at both lock points.
-     - Ring bench, not built yet (pending).
+     - Ring bench: four of the eight signs are wrong at tt and ff_cold,
+       where a ring two codes slow reads fast, because the null sits
+       2 to 4 ps off (pending, doc/notes/ring_null_shift.md).
    * - LR-7
      - Bench cost is twice the plan.
      - medium
@@ -280,7 +301,7 @@ The table lists the cases with their fixes and cover.
      - low
      - Settling is interpolated on a log scale to 1% of a ring cycle, one
        definition for model and transistors.
-     - agree bench, not built yet (pending).
+     - lib/tcl/settling.tcl with its tests; agree bench at every corner.
    * - LR-9
      - The first per-ratio rule asked for a headroom of 1.30 at the start
        temperature and rejected both ends of the range.
@@ -299,7 +320,8 @@ The table lists the cases with their fixes and cover.
        slip.
      - Logic-bench case relock_all_pairs (all 42 changes, worst relock
        printed, 100 ns limit) (built). Model rows relock and relock_drift
-       and the table residual are not built yet (pending).
+       and own row table_residual at every corner (CI run); the misses are
+       pending.
    * - LR-11
      - The CPU table undercounted the transistor benches.
      - high

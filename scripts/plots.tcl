@@ -87,7 +87,7 @@ puts $handle [join [list \
     "set xlabel 'time after the step (ns)'" \
     "set ylabel '|phase error| (ring cycles)'" \
     "set logscale y" \
-    "set yrange \[1e-4:0.3\]" \
+    "set yrange \[1e-5:0.3\]" \
     "set grid" \
     "set key top right" \
     "plot '$data' using 2:(abs(\$3)) with linespoints pt 7 title 'transistors', \\" \

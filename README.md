@@ -17,7 +17,7 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-The circuit figures below come from the transistor schematic (no layout is extracted). The logic figures come from the logic testbench, which closes the loops of rtl/ around a real-number model of the analog in Icarus, with the first ring's schematic figures typed in as its fits. The phase-domain model in ngspice (bench model) runs from the typed first-ring figures until the block fits are joined, and its figures at tt are in section 9 of the datasheet. Every figure was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml`, benches osc, carry, loop and logic, 2026-12-20), and a second CI run on the final commit printed the same figures. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone, 2026-12-20). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
@@ -25,41 +25,53 @@ The circuit figures below come from the transistor schematic (no layout is extra
 | lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
 | highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc | schematic |
 | least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
-| spare beyond the band rule's margin, 6.0 GHz low / high (%) | | | 25.7 / 26.2 | 39.3 / 4.6 | 36.3 / 58.6 | osc | schematic |
-| spare beyond the band rule's margin, 3.0 GHz low / high (%) | | | 13.9 / 73.0 | 27.6 / 39.7 | 13.9 / 146.6 | osc | schematic |
 | ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.030 | 0.007 | osc | schematic |
 | code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.16 | 1.06 | 1.10 | osc | schematic |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.971 / 1.035 | 0.938 / 1.040 | 0.941 / 1.051 | osc | schematic |
-| fine step at 6.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less | 1.075 | 1.428 | 1.137 | osc | schematic |
-| fine step at 3.0 GHz, fit on rail-driven codes (MHz) | | | 0.517 | 0.641 | 0.453 | osc | schematic |
-| codes C / F at 6.0 GHz | | | 16 / 85 | 1 / 96 | 20 / 102 | osc | schematic |
-| codes C / F at 3.0 GHz | | | 26 / 79 | 12 / 46 | 36 / 116 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.009 | 0.973 / 1.044 | 0.991 / 1.004 | osc | schematic |
+| fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.428 / 0.641 | 1.137 / 0.453 | osc | schematic |
 | coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
+| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.4 | not measured | 46.4 / 51.4 | ring | schematic |
+| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 44.8 / 44.7 | not measured | 31.5 / 41.8 | ring | schematic |
+| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0116 / 0.0245 | not measured | 0.0144 / 0.0276 | ring | schematic |
+| timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -3.99 | not measured | -1.72 | ring | schematic |
+| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | not measured | 4 | ring | schematic |
 | locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop | schematic |
 | settle_ns | | | 8.0 | 8.0 | 8.0 | loop | schematic |
-| settled phase error (degrees, second lock point) | | | 177.7 | -176.0 | -179.0 | loop | schematic |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.161 | loop | schematic |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.10 | 1.95 | 3.54 | loop | schematic |
-| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 29 | | | logic | real-number model |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.23 | 2.06 | 3.96 | loop | schematic |
+| cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
+| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 92 | 92 | 1 change not held | model | model |
+| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 1 change not held | 48 changes not held | 3 changes not held | model | model |
+| slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
+| headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
+| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 12.5 | 24.1 | 7.4 | model | model |
+| settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.63 | 4.31 / 4.79 | 3.93 / 4.52 | agree | schematic and model |
+| settle_error_pct (%) | 20 or less | | 16.8 | 11.1 | 15.2 | agree | schematic and model |
+| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
 | logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic | real-number model |
-| worst relock in the logic testbench (ns) | | 100 | 92 | | | logic | real-number model |
+| worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-Every row that CI judges is met at every corner. The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset. The logic stays in retune while its lock window fills, and declares lock on the 15th reference edge after reset release, about 56 ns after the first pulse, when it enters locked and starts tracking. The closed loop runs 14 reference cycles so that this edge falls inside it. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The fine-step fits run on rail-driven code lines for cost, and the spread and settling figures come from single-step walks through the kit INVx2 drivers. At the codes that the fit puts on 6.0 GHz those walks read 6.08, 6.01 and 6.12 GHz, a difference that holds both the varactors' channel charge on the driven lines and the sweep's coarser time step (35 points a cycle against 50), and that calibration absorbs. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies. The reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The rows that miss are on the open list with their reasons. The ring bench stopped at ss_hot because its one-pulse analysis found two events with no clean ring crossing between them (doc/notes/onepulse_ss_hot_crossing.md), so its rows have no figure there. In the model, relock holds within 92 ns at tt and ss_hot, but one change at ff_cold lands near the pull's unstable point and loses the lock it declared, and after the ramps the N = 24 entry of the code table is left up to 24 MHz from 6.0 GHz at ss_hot, more than the 10 MHz of the table residual, so changes to it after the ramp do not hold. No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping 40 MHz off, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start (lock and tracking without calibration, requests refused, a lost lock that calibrates). The entry 35 MHz off relocks through the offset check, in 216 ns, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. A whole calibration of the seven entries takes 58 to 61 µs of simulated time.
+The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset, and the logic declares lock on the 15th reference edge after reset release, about 56 ns after the first pulse. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+
+The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only.
 
 ### 2.1 Run time
 
-The table lists the CPU time of each bench at each corner in the same CI run, against the budgets of architecture Table 4 (osc 8, loop 12 and logic 1 CPU minutes a corner; carry is not in the table).
+The table lists the CPU minutes of each bench at each corner in the same CI run, against the budgets of architecture Table 4 (carry is not in the table).
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc (CPU min) | 15.1 | 14.2 | 19.1 | 8 |
-| carry (CPU min) | 0.9 | 1.0 | 1.2 | |
-| loop (CPU min, search + run before the first pulse + closed loop) | 14.4 | 14.7 | 23.5 | 12 |
-| logic (CPU min, no corners) | 6.6 | | | 1 |
+| osc | 15.8 | 15.0 | 17.3 | 8 |
+| carry | 1.1 | 1.0 | 1.3 | |
+| ring | 20.1 | about 10, stopped | 31.2 | 6 |
+| loop (search + run before the first pulse + closed loop) | 16.2 | 16.5 | 27.9 | 12 |
+| model (block fits included) | 12.8 | 12.5 | 15.8 | 7 |
+| agree | 12.6 | 13.5 | 15.6 | 6 |
+| logic (no corners) | 7.3 | | | 1 |
 
-The whole CI run took 34 minutes of wall time on 8 cores and about 122 CPU minutes, under the 200 of architecture Table 4: 3 for the unit tests and builds, 111 for the spec check (osc 48, carry 3, loop 53, logic 7) and 8 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.5, logic_lock_ignores_pol reruns the logic testbench in 5.9). The spec check took 26 minutes of wall time, bounded by the loop at ff_cold. The coarse fault sits on the carry bench, which sweeps only the codes around the banks' carry, because on the oscillator bench it would cost about 48 CPU minutes. On a two-core machine the same run needs about 65 to 75 minutes of wall time, inside CI's two hours. The oscillator, loop and logic benches miss their own Table 4 figures, and each miss is listed in signoff/pending.
+The whole CI run took 50 minutes of wall time on 8 cores and about 275 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 263 for the spec check (osc 48, carry 3, ring about 61, loop 61, model 41, agree 42, logic 7) and 9 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.8, logic_lock_ignores_pol reruns the logic testbench in 6.2). The ring figure at ss_hot is an estimate from the bench's wall time, because the bench stopped there before printing its CPU. On a two-core machine the same run would need more than CI's two hours, so the total is on the open list with every bench that misses its own figure. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 41 CPU minutes more.
 
 ## 3 Getting started
 
@@ -70,7 +82,7 @@ A fresh machine needs the tools listed in section 4. Two commands run the projec
 | `make lock`  | the main job: the closed loop on transistors at the typical corner (bench loop) |
 | `make check` | the tests that CI runs: unit tests, the whole sign-off and the list of open items |
 
-`make bench BENCH=osc CORNER=ss_hot` runs one bench at one corner. `make signoff` runs the sign-off alone.
+`make bench BENCH=osc CORNER=ss_hot` runs one bench at one corner. `make signoff` runs the sign-off alone. Two longer runs sit outside CI: `make ring-mismatch CORNER=tt` runs the sampler null over the five delvtrand seeds, and `make plots RUN=... LABEL=...` draws the datasheet's lock transient from an agree run's folder.
 
 ## 4 Tools
 
@@ -86,6 +98,7 @@ The project needs these tools, which the machine image provides.
 | OpenVAF | the model's Verilog-A ring |
 | Yosys with read_slang | synthesis check of the logic (no latch, no multiply driven net) |
 | Tcl 8.6 with tcltest | run scripts, benches and tests |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plot only; `make plots` installs it when it is missing |
 
 ## 5 Repository
 
@@ -95,13 +108,13 @@ The table lists where things are.
 |--------|----------|
 | circuits/ | one analog block a file; ring_osc and tileclock_analog are the parents |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | command benches (osc, carry, loop, logic, model), the d_cosim deck fragments, benches/loop/ with the loop's d_cosim top, benches/logic/ with the real-number model of the analog and the logic testbench, and benches/model/ with the model's logic top |
-| lib/tcl/ | shared bench procs and the measurements: slip and lock, slips against N, relock time, period split, code settling, band rule, model parameter fits |
+| benches/ | command benches (osc, carry, ring, loop, model and agree in one script, logic), benches/lib/ with the block runs that the model fits (fits, onepulse), the transistor phase step and the deck writers, benches/loop/ and benches/model/ with the d_cosim tops, and benches/logic/ with the real-number model of the analog and the logic testbench |
+| lib/tcl/ | shared bench procs and the measurements: slip and lock, slips against N, relock time, settling, one-pulse response, period split, code settling, band rule, model parameter fits |
 | model/ | Verilog-A phase model of the ring, compiled by OpenVAF (`make model`) |
-| scripts/ | build scripts (kit cells for OSDI, logic image, model and its logic library, open-item list) |
+| scripts/ | build scripts (kit cells for OSDI, logic image, model and its logic library), the logic's tables from the ring's fits, the plot, the ring's mismatch run and the open-item list |
 | signoff/ | sign-off configuration, the locked limits and the open-item list (signoff/pending) |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, and doc/plots/ with the lock transient and its data |
 
 ## 6 Open items
 

@@ -191,22 +191,51 @@ STATUS reads mode 1 from the first cycle after reset, because calibration starts
 
 ## 9 Phase-domain model
 
-The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim. The ring integrates its free-running frequency in ring cycles, and everything the logic sees is derived from that phase: div_i from the phase over 2M, and the detector levels (fd_i, fd_q, stage 0 and stage 2) from the phase held on each rising reference edge, fd_i and fd_q on the edge's own time point so that they reach the logic ahead of its clock. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F, holds the rotational detector and the output switch as the logic sees them, and runs as a Verilator library, because Icarus through d_cosim costs three times as much per cycle.
+The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim, built as a Verilator library because Icarus through d_cosim costs three times as much per cycle. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F and holds the rotational detector and the output switch as the logic sees them. Before it runs the loop, the bench measures the blocks it fits on transistors at the corner's process, supply and passive scales, so every parameter of a run comes from the same run. The agree bench (the same script, `tclsh benches/model.tcl agree`) compares the model with the whole transistor deck on a reference phase step.
 
-The free-running frequency is 1/f bilinear over the four code corners with a bow along C through the middle code, per band, at -20, 45 and 110 °C, and ln f is piecewise linear in temperature, which arrives as a node voltage so that a ramp can run. The codes reach it through a first-order lag. The period split by the reference level enters as a rate higher in the first half of the reference cycle than in the second, in closed form in time. The pull acts once per reference cycle: in the low half the model holds the phase extrapolated to the coming rising edge and the level of inj_en, and on the first time point after the edge the ring's phase jumps by dtheta at the held phase when inj_en was high. dtheta has a slope at lock and a peak fitted separately, and it repeats every half ring cycle, so the ring locks on either crossing of stage 0.
+### 9.1 Equations
 
-The table lists the model's parameters. The bench fills them from the block runs through lib/tcl/ringfit.tcl, and until those runs exist from the first ring's typical figures.
+The ring's phase θ is counted in ring cycles. Its free-running frequency is
 
-| Parameter | Meaning |
-|-----------|---------|
-| freq_bB_T_P | free-running frequency (Hz) of band B at temperature T (cold, warm, hot) and code P: ll (C 0, F 0), lh (0, 189), mid (23, 95), hl (45, 0), hh (45, 189) |
-| temp_cold, temp_warm, temp_hot | the three fit temperatures (°C), -20, 45 and 110 |
-| tau | code lag (s) |
-| period_split | signed period split, second half of the reference cycle over the first, a fraction |
-| pull_slope, pull_peak | -d dtheta / d phase at a lock point, and the largest pull (ring cycles) |
-| lock_phase | phase of a stable zero of dtheta (ring cycles) |
-| bb_offset | timing sampler's offset to the pulse centre (s) |
-| fref, ref_delay | reference frequency and its first rising edge, matching the reference source |
+    1/f(b, C, F, T) = bilinear in u = C/45 and v = F/189 over the four code corners,
+                      plus a bow along C through the middle code (C 23, F 95),
+    ln f            = piecewise linear in T through -20, 45 and 110 °C,
+
+with one set of five frequencies per band and temperature. The codes reach the ring through a first-order lag, dc/dt = (c_code - c)/τ, and the temperature arrives as a node voltage so that a ramp can run. Between reference edges
+
+    dθ/dt = f(b, C_lag, F_lag, T) (1 + s/2)   while the reference is high,
+    dθ/dt = f(b, C_lag, F_lag, T) (1 - s/2)   while it is low,
+
+with s the measured period split. On each rising reference edge with inj_en high the phase jumps by the pull
+
+    θ ← θ + g(e),   e = θ_edge - φ_lock wrapped to [-1/4, 1/4) (lock points half a cycle apart),
+    g(e) = -S e                                      for |e| ≤ P/S,
+    g(e) = -sign(e) P (1/4 - |e|) / (1/4 - P/S)      beyond,
+
+with S the slope at lock and P the peak, fitted separately. Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, fd_i and fd_q are the divided quadrature levels on the edge, and the samplers read the sign of e (bb_early) and the lock point it belongs to (bb_pol). Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band, and its tables, lag, split and pull are this bench's fits (scripts/ring_tables.tcl prints the tables; the lag, split and pull are the tt fits).
+
+### 9.2 Fitted parameters
+
+The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, and P half the distance between the largest advance and the largest delay. The table lists the fits at each corner in the CI run of 2026-12-20 (schematic).
+
+| Parameter | tt | ss_hot | ff_cold |
+|-----------|----|--------|---------|
+| pull slope at lock S | 0.888 | 0.879 | 0.898 |
+| pull peak P (ring cycles) | 0.112 | 0.133 | 0.106 |
+| lock range 2 P f_ref (MHz) | 56.2 | 66.5 | 52.9 |
+| lock phase φ_lock (ring cycles from the stage-0 crossing) | 0.467 | 0.447 | 0.472 |
+| code lag τ (ps) | 92.8 | 92.5 | 97.3 |
+| period split s (%) | 0.0114 | 0.0302 | 0.0053 |
+| band 0 top / bottom at -20 °C (GHz) | 9.790 / 4.107 | 7.498 / 3.604 | 12.471 / 4.427 |
+| band 0 top / bottom at 45 °C (GHz) | 8.868 / 3.597 | 6.780 / 3.142 | 11.330 / 3.907 |
+| band 0 top / bottom at 110 °C (GHz) | 8.223 / 3.230 | 6.303 / 2.819 | 10.495 / 3.520 |
+| band 3 top / bottom at -20 °C (GHz) | 6.720 / 2.355 | 4.976 / 2.048 | 8.892 / 2.560 |
+| band 3 top / bottom at 45 °C (GHz) | 6.071 / 2.099 | 4.502 / 1.811 | 8.038 / 2.303 |
+| band 3 top / bottom at 110 °C (GHz) | 5.643 / 1.944 | 4.209 / 1.677 | 7.449 / 2.137 |
+
+The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
+
+### 9.3 Deck
 
 The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
@@ -221,6 +250,8 @@ The model computes the reference edges from time, and the deck sets no breakpoin
 
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
+### 9.4 Runs and figures
+
 The table lists the bench's runs. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/8 ring cycle while injection is off, so each pair meets eight arrival phases across a ring cycle.
 
 | Run | Steps | Figures |
@@ -232,17 +263,48 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures at tt (signoff sim model, tt, 2026-12-20, deck with the reference edges from time, two runs with the same figures), from the model with the typed first-ring figures of the typical process, because the block fits are not joined yet. The note on the model's step cost compares them with the earlier deck. No other corner has been run, since the typed figures do not change with the corner.
+The table lists the model bench's figures in the CI run of 2026-12-20, from the model fitted at each corner.
 
-| Figure | Wanted | tt |
-|--------|--------|----|
-| cal_errors (entries off N f_ref, both code ends) | 0 | 0 |
-| relock_ns, worst of 336 changes at 25 °C | 100 or less | 88 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 50 changes not held (48 of the 48 changes to N = 24 and 2 from N = 16 to 20, after -20 to 110 °C) |
-| slips_n12, larger of both ramp directions | 0 | 0 |
-| slips_n24, larger of both ramp directions | 0 | 0 |
-| headroom_steps, least over both targets and start ends | 8 or more | 824 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 19.9, the larger of both directions |
-| CPU per corner (s) | about 240 | 400 and 437 (two runs on a loaded machine), 202 and 225 s of wall time with the runs in pairs |
+| Figure | Wanted | tt | ss_hot | ff_cold |
+|--------|--------|----|--------|---------|
+| cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
+| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 92 | 92 | 1 change not held |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 1 change not held | 48 changes not held | 3 changes not held |
+| slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 12.5 | 24.1 | 7.4 |
+| reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
+| CPU (s), block fits included | | 765 | 753 | 948 |
 
-After the ramp from -20 to 110 °C the N = 24 entry is 19.9 MHz off, at the edge of the 20 MHz lock range, so the changes to N = 24 do not hold. Calibration at -20 °C chose C 20, F 41 for N = 24, and C 19, F 152 in other runs, two codes of the same frequency, and the table's temperature compensation over the ramp differs by about 6 MHz between them. Which code calibration chooses depends on the exact timing of its windows: the earlier deck chose C 19, F 152 (residual 14.2 MHz, 2 changes not held) and, with the whole schedule one reference cycle later, C 20, F 41 (19.9 MHz, 48 changes not held), as the note on the model's step cost shows. The residual and the drift relock must therefore be judged over both codes. The time at which the codes reach the ring after the pull is not swept on its own, because moving it only moves the phase at the first pulse after the injection resumes, and the arrival phases already cover a whole ring cycle. The residual of 14.2 to 19.9 MHz exceeds the 10 MHz of architecture Table 1 while the logic's temperature factors were derived from the real-number model of the logic testbench (1/f linear in x, ln f through -20, 25 and 110 °C), and the model here interpolates its own fits (a bilinear code surface with a bow, ln f through -20, 45 and 110 °C), so the factors and the model disagree by the difference of the two fits. The residual must be judged again once the factors and the model come from the same block fits. The cost is 0.34 to 0.37 ms of CPU per reference cycle, 1.7 to 1.8 times the plan, as the note on the model's step cost explains. The two start runs of the earlier deck repeated with 16 arrival phases (672 changes at 25 °C, outside the sign-off) gave the same 92 ns and no change that failed to hold.
+The changes that did not hold land near the pull's unstable point, halfway between the lock points, where the phase crawls; the logic declares lock while it crawls and loses it when the phase crosses the polarity sampler's threshold (doc/notes/model_relock_crawl.md). After the ramps the table's N = 24 entry is left farther from 6.0 GHz than the 10 MHz of architecture Table 1 at tt and ss_hot, and at ss_hot, 24 MHz off, the changes to it do not hold (doc/notes/table_residual.md). No ramp slips a cycle at any corner.
+
+### 9.5 Agreement with transistors
+
+The agree bench takes the loop bench's own code search for N = 24, runs the whole transistor deck with the logic in d_cosim (benches/lib/phasestep.tcl) through four pulses in lock and then a reference phase step of 1/8 ring cycle at a real edge of the reference source, and runs the model's same step (model_deck::phase_step) with the ring at the frequency the search measured and the pull fitted to the one-pulse response at the same codes. Settling is the time from the first pulse after the step at which the phase error, interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. The period split is left out of this step, because it moves every pulse's error alike.
+
+The table lists the agree bench's figures in the CI run of 2026-12-20.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| codes (band, C, F) | 2, 5, 118 | 0, 1, 104 | 3, 8, 141 |
+| error after the first pulse, transistors / model (ring cycles) | 0.0098 / 0.0141 | 0.0120 / 0.0152 | 0.0096 / 0.0134 |
+| settling, transistors / model (ns) | 3.96 / 4.63 | 4.31 / 4.79 | 3.93 / 4.52 |
+| settle_error_pct (limit 20) | 16.8 | 11.1 | 15.2 |
+| CPU (s) | 755 | 807 | 937 |
+
+The model settles later at every corner, because its pull at 1/8 cycle of error is the symmetric mean of the two measured peaks, while a reference that steps later meets the ring's stronger delaying side.
+
+The figure shows the per-pulse phase error after the step at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the CI run's agree folder).
+
+![Lock transient after a reference phase step](plots/lock_transient.png)
+
+### 9.6 What the model leaves out
+
+The model is a phase model and leaves these out:
+- the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
+- the pull's asymmetry: the measured response delays by up to 0.167 cycle and advances by up to 0.090 at tt, and the model pulls both ways with their mean (doc/notes/agree_pull_slope.md);
+- the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
+- the sampler's offset to the pulse centre (bb_offset is 0; the ring bench measures the null on transistors);
+- device noise and mismatch, which belong to the jitter bench and the ring bench's seeds;
+- the dropped-pulse sidebands and every spur, which belong to the spur bench;
+- any code between the five fitted codes a band other than by the interpolation above, which is where the table residual comes from (doc/notes/table_residual.md).
