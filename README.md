@@ -71,7 +71,7 @@ The table lists the CPU minutes of each bench at each corner in the same CI run,
 | agree | 12.6 | 13.5 | 15.6 | 6 |
 | logic (no corners) | 7.3 | | | 1 |
 
-The whole CI run took 50 minutes of wall time on 8 cores and about 275 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 263 for the spec check (osc 48, carry 3, ring about 61, loop 61, model 41, agree 42, logic 7) and 9 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.8, logic_lock_ignores_pol reruns the logic testbench in 6.2). The ring figure at ss_hot is an estimate from the bench's wall time, because the bench stopped there before printing its CPU. On a two-core machine the same run would need more than CI's two hours, so the total is on the open list with every bench that misses its own figure. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 41 CPU minutes more.
+The CI run ended SIGNOFF FAIL on one point: the ring bench stopped at ss_hot, and its two rows, which then had no figure, were not yet on the open list. They are now, and nothing that the benches run has changed since, so every failing row of that run is on the list and no row on the list passed. The whole CI run took 50 minutes of wall time on 8 cores and about 275 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 263 for the spec check (osc 48, carry 3, ring about 61, loop 61, model 41, agree 42, logic 7) and 9 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.8, logic_lock_ignores_pol reruns the logic testbench in 6.2). The ring figure at ss_hot is an estimate from the bench's wall time, because the bench stopped there before printing its CPU. On a two-core machine the same run would need more than CI's two hours, so the total is on the open list with every bench that misses its own figure. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 41 CPU minutes more.
 
 ## 3 Getting started
 
