@@ -51,7 +51,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. The ring bench stopped at ss_hot because its one-pulse analysis found two events with no clean ring crossing between them (doc/notes/onepulse_ss_hot_crossing.md), so its rows have no figure there. In the model, relock holds within 92 ns at tt and ss_hot, but one change at ff_cold lands near the pull's unstable point and loses the lock it declared, and after the ramps the N = 24 entry of the code table is left up to 24 MHz from 6.0 GHz at ss_hot, more than the 10 MHz of the table residual, so changes to it after the ramp do not hold. No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. The ring bench stopped at ss_hot because its one-pulse analysis found two events with no clean ring crossing between them (doc/notes/onepulse_ss_hot_crossing.md), so its rows have no figure there. In the model, relock holds within 92 ns at tt and ss_hot, but one change at ff_cold (N = 12 to 14 after calibration) is not locked at the end of its 48-cycle interval, and after the ramps the N = 24 entry of the code table is left up to 24 MHz from 6.0 GHz at ss_hot, more than the 10 MHz of the table residual, so all 48 changes to N = 24 after the ramp down do not hold there. The single misses after the ramps at tt (1) and ff_cold (3) are changes that are not locked at the end of their interval, with the entry inside the residual; their cause is not traced yet. No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
 The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset, and the logic declares lock on the 15th reference edge after reset release, about 56 ns after the first pulse. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 

@@ -276,7 +276,7 @@ The table lists the model bench's figures in the CI run of 2026-12-20, from the 
 | reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
 | CPU (s), block fits included | | 765 | 753 | 948 |
 
-The changes that did not hold land near the pull's unstable point, halfway between the lock points, where the phase crawls; the logic declares lock while it crawls and loses it when the phase crosses the polarity sampler's threshold (doc/notes/model_relock_crawl.md). After the ramps the table's N = 24 entry is left farther from 6.0 GHz than the 10 MHz of architecture Table 1 at tt and ss_hot, and at ss_hot, 24 MHz off, the changes to it do not hold (doc/notes/table_residual.md). No ramp slips a cycle at any corner.
+At ss_hot every change to N = 24 after the ramp down does not hold, because the table's N = 24 entry is left 24 MHz from 6.0 GHz (doc/notes/table_residual.md). The single misses at tt and ff_cold are changes that are not locked at the end of their 48-cycle interval although their entries lie inside the residual; their cause is not traced yet. Earlier runs on typed figures lost lock on a crawl near the pull's unstable point (doc/notes/model_relock_crawl.md), and whether these misses are the same is not known. No ramp slips a cycle at any corner.
 
 ### 9.5 Agreement with transistors
 
