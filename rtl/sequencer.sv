@@ -138,6 +138,7 @@ module sequencer #(
 
     localparam int LOCK_RESTART  = 4;
     localparam int LOCK_TIMEOUT  = 40;
+    localparam int LOCK_GRACE    = 8;
     localparam int ROTATE_DELAY  = 3;
     localparam int PARK_TIMEOUT  = 64;
     localparam int WAKE_CYCLES   = 16;
@@ -158,6 +159,7 @@ module sequencer #(
     state_t       state;
     logic         calibrating;
     logic [15:0]  timer;
+    logic         fresh_lock;
 
     function automatic logic [4:0] ratio_n(input logic [2:0] index);
         return 5'd12 + {1'b0, index, 1'b0};
@@ -474,6 +476,7 @@ module sequencer #(
             state           <= PRESET_LOCK ? LOCK_WINDOW : WAKE;
             calibrating     <= !PRESET_LOCK;
             timer           <= '0;
+            fresh_lock      <= 1'b0;
             entry           <= PRESET_LOCK ? PRESET_RATIO : 3'd0;
             ratio           <= PRESET_LOCK ? PRESET_RATIO : 3'd0;
             lock_band       <= PRESET_LOCK ? PRESET_BAND : 2'd0;
@@ -740,8 +743,9 @@ module sequencer #(
                         if (calibrating) begin
                             state <= DWELL;
                         end else begin
-                            state  <= LOCKED;
-                            locked <= 1'b1;
+                            state      <= LOCKED;
+                            locked     <= 1'b1;
+                            fresh_lock <= 1'b1;
                         end
                     end else if ((timer >= 16'(LOCK_RESTART) && slip) ||
                                  timer == 16'(LOCK_RESTART + LOCK_TIMEOUT)) begin
@@ -870,19 +874,32 @@ module sequencer #(
                 // Locked
                 // ---------------------------------------------------------------
 
+                // A ring that arrived next to the pull's unstable point
+                // crawls away from it for ten cycles or more, with bb_pol
+                // constant, and can pass the lock window before it reaches
+                // its lock point. The one lock-point change that ends such a
+                // pull-in arrives within a window of the lock, so it sends
+                // the sequencer back to the window with injection on. The
+                // offset check would stop injection and lose a ring that has
+                // just locked.
                 LOCKED: begin
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
+                    if (timer == 16'(LOCK_GRACE)) fresh_lock <= 1'b0;
                     if (!lock_ok) begin
-                        locked   <= 1'b0;
-                        timer    <= '0;
-                        attempts <= 2'd1;
+                        locked     <= 1'b0;
+                        timer      <= '0;
+                        fresh_lock <= 1'b0;
                         if (!cal_done) begin
                             state           <= LEAVE;
                             calibrating     <= 1'b1;
                             leave_to_search <= 1'b0;
+                            attempts        <= 2'd1;
+                        end else if (fresh_lock && !slip) begin
+                            state <= LOCK_WINDOW;
                         end else begin
-                            state <= ROTATE;
+                            state    <= ROTATE;
+                            attempts <= 2'd1;
                         end
                     end
                 end
