@@ -113,44 +113,6 @@ module code_table #(
         return row[2'd3 - band];
     endfunction
 
-    // Fine step of 1/f at x over the band's mean slope, x 1024, per process
-    // class and band, at the same six points. The fits measure the fine step
-    // at both coarse ends of a band and it is taken linear in C between
-    // them, as the mean of -20 and 110 C. Printed by the same script.
-    function automatic logic [10:0] shape_point(input logic [1:0] set, input logic [1:0] band,
-                                                input logic [2:0] point);
-        logic [65:0] row;
-        case ({set, band})
-            4'h0:     row = {11'd1081, 11'd1080, 11'd1078, 11'd1076, 11'd1075, 11'd1073};
-            4'h1:     row = {11'd1076, 11'd1075, 11'd1075, 11'd1074, 11'd1074, 11'd1073};
-            4'h2:     row = {11'd1076, 11'd1075, 11'd1074, 11'd1074, 11'd1073, 11'd1073};
-            4'h3:     row = {11'd1074, 11'd1074, 11'd1074, 11'd1074, 11'd1074, 11'd1074};
-            4'h4:     row = {11'd1026, 11'd1028, 11'd1029, 11'd1031, 11'd1033, 11'd1034};
-            4'h5:     row = {11'd1024, 11'd1026, 11'd1028, 11'd1030, 11'd1032, 11'd1034};
-            4'h6:     row = {11'd1022, 11'd1024, 11'd1025, 11'd1026, 11'd1028, 11'd1029};
-            4'h7:     row = {11'd1022, 11'd1024, 11'd1025, 11'd1026, 11'd1027, 11'd1028};
-            4'h8:     row = {11'd973, 11'd974, 11'd976, 11'd977, 11'd979, 11'd980};
-            4'h9:     row = {11'd970, 11'd971, 11'd972, 11'd973, 11'd974, 11'd976};
-            4'ha:     row = {11'd969, 11'd970, 11'd971, 11'd973, 11'd974, 11'd975};
-            default:  row = {11'd968, 11'd969, 11'd970, 11'd972, 11'd973, 11'd975};
-        endcase
-        return 11'(row >> (11 * (5 - point)));
-    endfunction
-
-    function automatic logic [10:0] shape_factor(input logic [1:0] set, input logic [1:0] band,
-                                                 input logic [12:0] x);
-        logic [2:0]         point;
-        logic [10:0]        offset;
-        logic signed [11:0] low, high;
-        logic signed [23:0] product;
-        point   = (x[12:10] > 3'd4) ? 3'd4 : x[12:10];
-        offset  = 11'(x - {point, 10'd0});
-        low     = $signed({1'b0, shape_point(set, band, point)});
-        high    = $signed({1'b0, shape_point(set, band, point + 3'd1)});
-        product = 24'(high - low) * $signed({13'd0, offset});
-        return 11'(low + 12'(product >>> 10));
-    endfunction
-
     // ==========================================================================
     // Band ends, slopes and process class
     // ==========================================================================
@@ -258,11 +220,9 @@ module code_table #(
     // moved counts the active entry's net tracking steps, and each other
     // entry remembers how much of it it has taken. The engine visits the
     // entries in turn and adds the untaken steps times
-    //   gain = (slope_a shape_a N_a ln_b) / (slope_b shape_b N_b ln_a)
-    //          x exp((growth_a - growth_b) p),
+    //   gain = (slope_a N_a ln_b) / (slope_b N_b ln_a) x exp((growth_a - growth_b) p),
     // which is the active entry's relative frequency change converted to
-    // the entry's own steps and scaled by its own temperature factor. Each
-    // band's mean slope is scaled by the shape at the entry's own code. The
+    // the entry's own steps and scaled by its own temperature factor. The
     // slopes were counted at calibration and grow with temperature by a
     // factor of their own band, so their ratio is corrected by the slope
     // growth over the temperature progress p since calibration (0 there,
@@ -325,15 +285,6 @@ module code_table #(
         .done        (gain_done),
         .quotient    (gain)
     );
-
-    // slopes at the entries' own codes
-    logic [10:0] active_shape, target_shape;
-    logic [25:0] scaled_num, scaled_den;
-
-    assign active_shape = shape_factor(temp_set, active_band, position(active_coarse, active_fine));
-    assign target_shape = shape_factor(temp_set, target_band, position(coarses[target], fines[target]));
-    assign scaled_num   = (progress_slot ? 26'(active_n) << 4 : 26'(active_n * target_ln)) * 26'(active_shape);
-    assign scaled_den   = 26'(target_n * active_ln) * 26'(target_shape);
 
     // slope-growth correction
     logic signed [11:0] growth_difference;
@@ -429,8 +380,8 @@ module code_table #(
                 SHADOW_START: begin
                     slope_num     <= slopes[active_band];
                     slope_den     <= progress_slot ? PROGRESS_SLOPE : slopes[target_band];
-                    factor_num    <= 15'(scaled_num >> 10);
-                    factor_den    <= progress_slot ? 15'(active_ln) : 15'(scaled_den >> 10);
+                    factor_num    <= progress_slot ? 15'(active_n) << 4 : 15'(active_n * target_ln);
+                    factor_den    <= progress_slot ? 15'(active_ln) : 15'(target_n * active_ln);
                     product_num   <= '0;
                     product_den   <= '0;
                     multiply_step <= '0;

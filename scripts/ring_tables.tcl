@@ -2,9 +2,9 @@
 # ------------------------------------------------------------------------------
 # ring_tables.tcl    logic constants from the ring's fitted frequencies
 # ------------------------------------------------------------------------------
-# Prints the temperature-factor, slope-growth and slope-shape rows of
-# rtl/code_table.sv and the frequency tables of benches/logic/ring_fit.sv.
-# Both files say that their figures come from here.
+# Prints the temperature-factor and slope-growth rows of rtl/code_table.sv
+# and the frequency tables of benches/logic/ring_fit.sv. Both files say that
+# their figures come from here.
 
 # ==============================================================================
 # Measured points
@@ -150,46 +150,6 @@ proc slope_rows {} {
 }
 
 # ==============================================================================
-# Slope-shape rows
-# ==============================================================================
-# Fine step of 1/f at x over the band's mean slope (1/f_bottom - 1/f_top) /
-# 5229, x 1024, at x = 0, 1024, ..., 5120. The fits measure the fine step at
-# both coarse ends of a band, (0, 0) to (0, 189) and (45, 0) to (45, 189),
-# and it is taken linear in C between them, with C = x / 112. The shape is
-# the mean of -20 and 110 C, because the logic does not know the
-# temperature it was calibrated at. Sets as above.
-
-proc shape_rows {} {
-    global points
-    set text ""
-    set set 0
-    foreach corner {ss_hot tt ff_cold} {
-        for {set band 0} {$band < 4} {incr band} {
-            set row {}
-            foreach x {0 1024 2048 3072 4096 5120} {
-                set coarse [expr {min($x / 112.0, 45.0) / 45.0}]
-                set sum 0.0
-                foreach temp {-20 110} {
-                    lassign [lindex [dict get $points $corner $temp] $band] ll lh mid hl hh
-                    set low [expr {(1.0 / $lh - 1.0 / $ll) / 189.0}]
-                    set high [expr {(1.0 / $hh - 1.0 / $hl) / 189.0}]
-                    set mean [expr {(1.0 / $hh - 1.0 / $ll) / 5229.0}]
-                    set sum [expr {$sum + ($low + ($high - $low) * $coarse) / $mean}]
-                }
-                lappend row "11'd[expr {round($sum / 2.0 * 1024)}]"
-            }
-            set label [format "4'h%x:" [expr {4 * $set + $band}]]
-            if {$set == 2 && $band == 3} {
-                set label "default:"
-            }
-            append text [format "            %-9s row = {%s};\n" $label [join $row ", "]]
-        }
-        incr set
-    }
-    return $text
-}
-
-# ==============================================================================
 # Real-number model tables
 # ==============================================================================
 # The real-number model keeps three codes a band, x = 0, 2671 and 5229.
@@ -227,9 +187,6 @@ puts -nonewline [factor_rows]
 puts ""
 puts "// code_table.sv slope_growth rows, bands 0 to 3"
 puts -nonewline [slope_rows]
-puts ""
-puts "// code_table.sv slope_shape rows"
-puts -nonewline [shape_rows]
 puts ""
 puts "// ring_fit.sv table_ghz cases, GHz at x = 0, 2671, 5229"
 puts -nonewline [model_tables]
