@@ -1,7 +1,71 @@
-# Relock after a ramp lost as the phase crawls past the polarity sampler
+# Relock lost as the phase crawls away from the pull's unstable point
 
-In the model bench at tt (typed first-ring figures, signoff sim model, 2026-12-20), 334 of the 336 ratio changes that follow the 1 ms ramp from -20 to 110 °C at N = 12 held lock within 92 ns. The change from N = 24 to 14 at arrival phases 3/8 and 7/8 (the same arrival relative to the two lock points) did not hold. The ramp from 110 to -20 °C and both cold starts at 25 °C held at every change.
+In the model bench at tt on typed first-ring figures (signoff sim model, tt,
+2026-12-20), 334 of the 336 ratio changes that follow the 1 ms ramp from -20
+to 110 °C at N = 12 held lock within 92 ns. The change from N = 24 to 14 at
+arrival phases 3/8 and 7/8 did not hold. The N = 14 entry was only 1.2 MHz
+off, but the ring arrived next to the pull's unstable point, halfway between
+the lock points, crawled for about ten cycles with bb_pol constant, and the
+8-cycle lock window passed. On the next edges the phase crossed the stage-2
+sampling point, bb_pol changed, and the logic took it as a loss of lock.
 
-The logic trace of the failing change shows the cause. The N = 14 entry was only 1.2 MHz off after the ramp, but this arrival phase put the ring close to the pull's unstable point, halfway between the lock points, where the pull is weak, and the phase crawls by 0.01 to 0.08 ring cycle per reference cycle for about ten cycles. The 8-cycle lock window passed in that time, because bb_pol stayed constant, and locked rose 17 cycles (68 ns) after the request. On the next edge the crawling phase crossed the stage-2 sampling point a third of a cycle from the lock point, bb_pol changed, and the logic took it as a loss of lock. The offset check that followed saw no rotation in 24 edges and left F as it was, and the next request came before a new lock window could end. Lock was therefore detected within the limit but not held, and the relock row fails for these two cases.
+## Misses of the CI run
 
-The pull used here is typed (slope 0.5 at lock, peak 0.08, falling linearly to zero at a quarter cycle), so the speed of the crawl near the unstable point is a guess until the ring bench's one-pulse response is fitted. Two changes in the logic would close the case if the fitted pull shows the same crawl: hold the lock window until bb_pol has been constant for the window and the count has been exact since the first pulse, or start the window only once the phase error at the samplers has stopped moving (the sampler pair can tell a crawl from lock by the sector it reads). Neither is made here, because the logic is not this bench's to change.
+The CI run with the fitted pull (signoff sim model at tt, ss_hot and
+ff_cold) missed one change at ff_cold in start_bottom (N = 12 to 14 at
+phase 1/8), three at ff_cold after the ramp down (N = 20 to 14 at phases 0
+and 4/8, N = 22 to 18 at 1/8) and one at tt after the ramp up (N = 22 to 18
+at 0/8). The start_bottom and ramp-down runs were repeated alone with the
+CI run's fitted parameters, and they missed the same changes. Both traces
+that were read show the same crawl.
+
+Table 1 follows the change from N = 12 to 14 in start_bottom at ff_cold
+(pull peak 0.106, slope 0.898, lock point 0.472). The N = 14 entry runs
+8.4 MHz fast, 0.034 ring cycle per reference cycle, which the falling part
+of the pull balances 0.208 cycle from the lock point. The ring arrived
+within about 0.0002 cycle of that balance point. The distance from it grows
+by about 1.8 a cycle, so the phase stood still for eight cycles and then ran
+to its lock point.
+
+| Edge after the request | Phase (cycles, mod 1) | Phase step less N | locked |
+|---|---|---|---|
+| 4 to 8 | 0.180 to 0.183 | 0.000 to 0.002 | 0 |
+| 9 to 12 | 0.185 to 0.211 | 0.002 to 0.014 | 0 |
+| 13 to 15 | 0.236 to 0.363 | 0.025 to 0.081 | 0 |
+| 16 | 0.494 | 0.131 | 1 |
+| 17 to 18 | 0.508 to 0.509 | 0.014 to 0.001 | 1 |
+| 19 on | 0.509, then free-running | 0.034 | 0 |
+
+The stage-2 sampling point at 1/3 cycle was crossed between edges 14 and
+15, after the window's last sample, and the synchroniser passed the change
+to the detector after lock had risen. The sequencer read it as a loss and
+started the offset check, which turned injection off for 3 cycles plus up
+to 24 edges, and the interval of 48 cycles ended before the next window.
+In the ramp-down change from N = 20 to 14 at phase 0 the window passed at
+edge 16, with the phase still 0.25 cycle from the lock point it reached at
+edge 20, so there lock was declared too early as well.
+
+## Fix
+
+A loss of lock within 8 cycles of locked rising, without a slip (two
+changes of bb_pol or a miss on both count captures since the window
+began), now clears locked and returns the sequencer to the lock window
+with injection on. Any later loss, or one with a slip, starts the offset
+check as before. The change costs one flop and 45 generic cells (30,002
+cells and 1,838 flops, `make rtl`).
+
+With the fix, the start_bottom change above relocks and holds from edge 32
+(128 ns), and the three ramp-down changes at ff_cold hold, the worst at
+120 ns (one-off runs with the CI run's parameters). Neither run left a
+change unlocked at the end of its interval. The logic bench passed all 30
+cases (signoff sim logic, 402 CPU s).
+
+## Limit
+
+A ring that arrives within about 0.001 cycle of the balance point crawls
+for 12 cycles or more, because the pull there is weak, and the 8-cycle
+window can end only after it has reached its lock point. Such a relock
+takes about 30 cycles, more than the 100 ns of the relock rows, and no
+lock rule can shorten it. Moving the phase off the balance point, for
+example by leaving out one pulse, could shorten it. That is neither made
+nor tried.
