@@ -881,7 +881,8 @@ module sequencer #(
                 // pull-in arrives within a window of the lock, so it sends
                 // the sequencer back to the window with injection on. The
                 // offset check would stop injection and lose a ring that has
-                // just locked.
+                // just locked. Injection never stopped, so the window skips
+                // its restart and counts on from the change.
                 LOCKED: begin
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
@@ -897,6 +898,7 @@ module sequencer #(
                             attempts        <= 2'd1;
                         end else if (fresh_lock && !slip) begin
                             state <= LOCK_WINDOW;
+                            timer <= 16'(LOCK_RESTART);
                         end else begin
                             state    <= ROTATE;
                             attempts <= 2'd1;
