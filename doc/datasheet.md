@@ -142,7 +142,7 @@ Power-down first clears sel_ring and waits for ref_selected, then sets inj_en = 
 
 CMD.recalibrate is taken in any mode but off. The tile is moved back to the reference first, then cal_done and cal_fail are cleared and calibration starts again.
 
-A loss of lock in locked or bypass clears locked and runs the offset check (section 7) without a calibration. Within 8 cycles of locked rising, a loss without a slip returns to the lock window with injection on instead, because a ring that arrived next to the pull's unstable point can pass the window while it still crawls towards its lock point, and the offset check would stop injection just as it locks (doc/notes/model_relock_crawl.md). If three offset checks in a row do not lock, the tile is moved to the reference and the entry is searched again by count, as at calibration but over windows of 384 cycles, because the offset check that follows resolves 42 MHz. Such a search starts again from the band ends after three probes, or after a count outside its bracket, because a disturbance that ends during the search leaves its earlier points stale. Only eight searches without a result end in failed.
+A loss of lock in locked or bypass clears locked and runs the offset check (section 7) without a calibration. Within 8 cycles of locked rising, a loss without a slip returns to the lock window with injection on instead, and the window counts on from the loss without restarting the detector, because a ring that arrived next to the pull's unstable point can pass the window while it still crawls towards its lock point, and the offset check would stop injection just as it locks (doc/notes/model_relock_crawl.md). If three offset checks in a row do not lock, the tile is moved to the reference and the entry is searched again by count, as at calibration but over windows of 384 cycles, because the offset check that follows resolves 42 MHz. Such a search starts again from the band ends after three probes, or after a count outside its bracket, because a disturbance that ends during the search leaves its earlier points stale. Only eight searches without a result end in failed.
 
 ## 7 Ratio change and lock detection
 

@@ -50,22 +50,26 @@ edge 20, so there lock was declared too early as well.
 A loss of lock within 8 cycles of locked rising, without a slip (two
 changes of bb_pol or a miss on both count captures since the window
 began), now clears locked and returns the sequencer to the lock window
-with injection on. Any later loss, or one with a slip, starts the offset
-check as before. The change costs one flop and 45 generic cells (30,002
-cells and 1,838 flops, `make rtl`).
+with injection on. Injection never stopped, so the window leaves out its
+restart of four edges and counts on from the change. Any later loss, or
+one with a slip, starts the offset check as before. The change costs one
+flop and 92 generic cells (30,049 cells and 1,838 flops against 29,957
+and 1,837, `make rtl`).
 
-With the fix, the start_bottom change above relocks and holds from edge 32
-(128 ns), and the three ramp-down changes at ff_cold hold, the worst at
-120 ns (one-off runs with the CI run's parameters). Neither run left a
-change unlocked at the end of its interval. The logic bench passed all 30
-cases (signoff sim logic, 402 CPU s).
+With the fix, the model bench at ff_cold (signoff sim model, ff_cold,
+2026-12-20, 15.3 CPU min) left no change unlocked at the end of its
+interval. The start_bottom change above holds from edge 32 (relock_ns
+128), and the three ramp-down changes hold, the worst at 148 ns
+(relock_drift_ns). Every other change at ff_cold relocked within 100 ns.
+The logic bench passed all 30 cases (signoff sim logic, 402 CPU s).
 
 ## Limit
 
-A ring that arrives within about 0.001 cycle of the balance point crawls
-for 12 cycles or more, because the pull there is weak, and the 8-cycle
+A ring that arrives within about 0.0002 cycle of the balance point crawls
+for about 12 cycles, because the pull there is weak, and the 8-cycle
 window can end only after it has reached its lock point. Such a relock
-takes about 30 cycles, more than the 100 ns of the relock rows, and no
-lock rule can shorten it. Moving the phase off the balance point, for
+took 32 to 37 cycles in these runs, more than the 100 ns of the relock
+rows, and no lock rule can shorten it without declaring lock before the
+ring reaches its lock point. Moving the phase off the balance point, for
 example by leaving out one pulse, could shorten it. That is neither made
 nor tried.

@@ -79,6 +79,8 @@ entry's own code, together with rollover by its own equivalent, kept tt
 (8.0 MHz) and ff_cold (7.9 MHz) within the limit, and ss_hot still ended at
 13.3 MHz from the calibrated offset alone.
 
-The logic is back at the second attempt. The row stays open with the CI
-run's figures, and at ss_hot it cannot close before the sampler null
-does.
+The logic is back at the second attempt. The model bench with it and the
+relock fix of doc/notes/model_relock_crawl.md gave the CI run's figures
+again (signoff sim model at tt, ss_hot and ff_cold, 2026-12-20: 12.5, 24.1
+and 7.4 MHz). The row stays open with them, and at ss_hot it cannot close
+before the sampler null does.
