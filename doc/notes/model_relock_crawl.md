@@ -16,8 +16,9 @@ ff_cold) missed one change at ff_cold in start_bottom (N = 12 to 14 at
 phase 1/8), three at ff_cold after the ramp down (N = 20 to 14 at phases 0
 and 4/8, N = 22 to 18 at 1/8) and one at tt after the ramp up (N = 22 to 18
 at 0/8). The start_bottom and ramp-down runs were repeated alone with the
-CI run's fitted parameters, and they missed the same changes. Both traces
-that were read show the same crawl.
+CI run's fitted parameters, and they missed the same changes. The three
+traces that were read (start_bottom and N = 20 to 14 at 0/8 at ff_cold,
+and the change at tt) show the same crawl.
 
 Table 1 follows the change from N = 12 to 14 in start_bottom at ff_cold
 (pull peak 0.106, slope 0.898, lock point 0.472). The N = 14 entry runs
@@ -56,20 +57,27 @@ one with a slip, starts the offset check as before. The change costs one
 flop and 92 generic cells (30,049 cells and 1,838 flops against 29,957
 and 1,837, `make rtl`).
 
-With the fix, the model bench at ff_cold (signoff sim model, ff_cold,
-2026-12-20, 15.3 CPU min) left no change unlocked at the end of its
-interval. The start_bottom change above holds from edge 32 (relock_ns
-128), and the three ramp-down changes hold, the worst at 148 ns
-(relock_drift_ns). Every other change at ff_cold relocked within 100 ns.
-The logic bench passed all 30 cases (signoff sim logic, 402 CPU s).
+With the fix no change was left unlocked at the end of its interval at tt
+or ff_cold (signoff sim model, 2026-12-20). Table 2 gives the relock
+figures. The first version restarted the lock detector for four edges on
+its return to the window, as after a request, and took 20 ns longer.
+
+| Corner | relock_ns | relock_drift_ns | Changes over 100 ns |
+|---|---|---|---|
+| tt | 92 | 100 | none; N = 22 to 18 at 0/8 after the ramp up, the same crawl, took 100 ns |
+| ff_cold | 108 | 128 | N = 12 to 14 at 1/8 in start_bottom (108 ns), and the three ramp-down changes above (about 120 to 128 ns) |
+
+Every other change relocked within 100 ns. The logic bench passed all 30
+cases (signoff sim logic, 423 CPU s), and the planted logic_lock_ignores_pol
+still failed 10 of them, slip_40mhz among them.
 
 ## Limit
 
 A ring that arrives within about 0.0002 cycle of the balance point crawls
 for about 12 cycles, because the pull there is weak, and the 8-cycle
 window can end only after it has reached its lock point. Such a relock
-took 32 to 37 cycles in these runs, more than the 100 ns of the relock
-rows, and no lock rule can shorten it without declaring lock before the
+took 27 to 32 cycles at ff_cold, more than the 100 ns of the relock rows,
+and no lock rule can shorten it without declaring lock before the
 ring reaches its lock point. Moving the phase off the balance point, for
 example by leaving out one pulse, could shorten it. That is neither made
 nor tried.
