@@ -188,7 +188,7 @@ proc model::start_run {params name temp top start phase_list} {
     }
     lassign [relocks $result $plan $name] worst failures
     return [dict create cal_errors $errors relock_ns $worst relock_failures $failures \
-        cycles [dict get $scenario cycles]]
+        cycles [dict get $scenario cycles] cal_end [lsearch [dict get $result cal_done] 1]]
 }
 
 # calibrate at one end of the range, ramp to the other in 1 ms at ratio
@@ -229,6 +229,7 @@ proc model::ramp_run {params name from to start with_changes} {
           locked low on $drops cycles over the ramp"
 
     set outcome [dict create cycles [dict get $scenario cycles] slips [dict get $counted slips] \
+        cal_end [lsearch [dict get $result cal_done] 1] \
         band_entry [lindex [lindex [dict get $result tables] 0] 1 $start]]
     if {$with_changes} {
         set table [lindex [dict get $result tables] 1]
@@ -243,6 +244,27 @@ proc model::ramp_run {params name from to start with_changes} {
         dict set outcome relock_failures $failures
     }
     return $outcome
+}
+
+# CPU seconds of each part of a bench, printed with its figures
+namespace eval model {
+    variable parts {}
+}
+
+proc model::part {name script} {
+    variable parts
+    set start [bench::cpu_children]
+    set result [uplevel 1 $script]
+    dict incr parts $name 0
+    dict set parts $name [expr {[dict get $parts $name] + [bench::cpu_children] - $start}]
+    return $result
+}
+
+proc model::print_parts {} {
+    variable parts
+    dict for {name cpu} $parts {
+        bench::figure cpu_${name}_s $cpu
+    }
 }
 
 # ==============================================================================
@@ -268,13 +290,14 @@ proc model::parameters {} {
     # codes for 3.0 and 6.0 GHz from the fitted points, which saves the
     # ring bench's own code search; the pull is taken at 6.0 GHz, where the
     # ring bench finds a lock range within 8% of the one at 3.0 GHz
-    set records [fits::freq_points {-20 45 110}]
+    set records [part points {fits::freq_points {-20 45 110}}]
     set temp [dict get [bench::corner] temp]
     set high [fits::codes_for $records $temp 6.0e9]
     set low [fits::codes_for $records $temp 3.0e9]
-    set lag [fits::code_lag $low $high]
-    set split [fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]]
-    set response [onepulse::response [dict get $high band] [dict get $high coarse] [dict get $high fine] -phases 32]
+    set lag [part lag {fits::code_lag $low $high}]
+    set split [part split {fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]}]
+    set response [part pull {onepulse::response [dict get $high band] [dict get $high coarse] \
+        [dict get $high fine] -phases 32}]
     puts "note: ring parameters fitted to the block runs at this corner"
     return [ringfit::fit $records $lag $split $response]
 }
@@ -416,7 +439,10 @@ proc model::main_model {} {
     set cycles 0
     dict for {name result} $runs {
         incr cycles [dict get $result cycles]
+        bench::figure cpu_${name}_s [dict get $result cpu_s]
+        puts "note: $name: calibration done on cycle [dict get $result cal_end]"
     }
+    print_parts
     set cpu [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure reference_cycles $cycles
     bench::figure cpu_us_per_cycle [expr {$cpu / $cycles * 1e6}]
@@ -473,21 +499,21 @@ proc model::main_agree {} {
     uplevel #0 [list source [file join $root benches lib onepulse.tcl]]
 
     # codes as the loop bench finds them
-    lassign [loop::pick_band] band f_mid
-    lassign [loop::pick_codes $band $f_mid] coarse fine free
+    lassign [part search {loop::pick_band}] band f_mid
+    lassign [part search {loop::pick_codes $band $f_mid}] coarse fine free
     set frequency [dict get $free frequency]
 
     # transistors
-    set transistors [phasestep::transistors $band $coarse $fine $agree_ratio $agree_step]
+    set transistors [part step {phasestep::transistors $band $coarse $fine $agree_ratio $agree_step}]
     set settle_transistors [dict get $transistors settle_ns]
 
     # model fitted at the same codes
-    set response [onepulse::response $band $coarse $fine -phases 32 -f_hz $frequency]
+    set response [part pull {onepulse::response $band $coarse $fine -phases 32 -f_hz $frequency}]
     set params [agree_params $band $frequency $response]
     set folder [file join [dict get $corner dir] model_step]
-    set model [model_deck::phase_step $folder $params [dict create band $band \
+    set model [part model_step {model_deck::phase_step $folder $params [dict create band $band \
         coarse $coarse fine $fine n $agree_ratio step_cycles $agree_step \
-        temp [dict get $corner temp]]]
+        temp [dict get $corner temp]]}]
     set settle_model [settle_from $model]
 
     # per-pulse errors side by side
@@ -514,6 +540,7 @@ proc model::main_agree {} {
     bench::figure settle_transistors_ns $settle_transistors
     bench::figure settle_model_ns $settle_model
     bench::figure settle_error_pct [settling::error_pct $settle_model $settle_transistors]
+    print_parts
     bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
 }
@@ -531,7 +558,9 @@ proc model::main {arguments} {
             dict for {key value} [dict get $runs settings] {
                 variable $key $value
             }
-            puts "model_run: [one_run [ringfit::check [dict get $runs params]] $name]"
+            set result [one_run [ringfit::check [dict get $runs params]] $name]
+            dict set result cpu_s [bench::cpu_children]
+            puts "model_run: $result"
         }
         default { error "mode must be model or agree, not '$mode'" }
     }

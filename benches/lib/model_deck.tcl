@@ -29,6 +29,9 @@ namespace eval model_deck {
     variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
     variable outputs {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
                       inj pd locked cal_done cal_fail refused}
+
+    # outputs that the ring reads; the status comes from the log
+    variable bridged {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 inj pd}
 }
 
 proc model_deck::images {} {
@@ -138,6 +141,7 @@ proc model_deck::deck {title params scenario {clock clock.txt} {controls control
     variable timing
     variable inputs
     variable outputs
+    variable bridged
 
     foreach key {cycles release ratio search_top requests temp offset} {
         if {![dict exists $scenario $key]} {
@@ -197,6 +201,8 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp
 * ==============================================================================
 * One bridge a signal, because XSPICE clears every output-input pair of a
 * code model on each iteration, so a wide bridge costs the square of its width.
+* Only the outputs that the ring reads are bridged. The logic prints its
+* status instead, because four bridges cost about a tenth of the CPU time.
 }
     foreach {model nodes} {div {div_i fd_i fd_q} det {stage0 stage2}} {
         foreach node $nodes {
@@ -211,7 +217,7 @@ Alogic   [%s] [%s] logic
         {*}[lrepeat 2 $threshold] [dict get $d detect_delay] [dict get $d detect_delay] \
         [join [lmap name $inputs {set name d_$name}]] [join [lmap name $outputs {set name d_$name}]] \
         [dict get $images logic] [dict get $d cosim_delay]]
-    foreach name $outputs {
+    foreach name $bridged {
         append text [format "Adac_%-10s \[d_%s\] \[%s\] dac\n" $name $name $name]
     }
     append text [format {.model dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%s t_fall=%s
@@ -228,12 +234,12 @@ Alogic   [%s] [%s] logic
 .options method=gear maxord=1
 .control
 pre_osdi %s
-save v(hold2) v(locked) v(cal_done) v(cal_fail) v(th)
+save v(hold2)
 tran %g %.12g 0 %g uic
 rusage totiter accept rejected
-linearize v(hold2) v(locked) v(cal_done) v(cal_fail)
+linearize v(hold2)
 set wr_singlescale
-wrdata grid.txt v(hold2) v(locked) v(cal_done) v(cal_fail)
+wrdata grid.txt v(hold2)
 .endc
 .end
 } [dict get $images osdi] [expr {1.0 / $f_ref}] $stop [expr {1.0 / $f_ref}]]
@@ -262,18 +268,17 @@ proc model_deck::run {folder title params scenario} {
     check_log $log [dict get $scenario search_top]
 
     set columns [bench::wrdata [file join $folder grid.txt]]
-    if {[llength $columns] != 5} {
-        error "model_deck: grid.txt holds [llength $columns] columns, not 5"
+    if {[llength $columns] != 2} {
+        error "model_deck: grid.txt holds [llength $columns] columns, not 2"
     }
-    lassign $columns times hold locked cal_done cal_fail
+    lassign $columns times hold
     set cycles [dict get $scenario cycles]
 
     # the grid point that belongs to edge c is the falling edge after it
-    set result [dict create cycles $cycles log $log]
-    foreach name {theta locked cal_done cal_fail} { dict set result $name {} }
+    set result [dict merge [dict create cycles $cycles log $log theta {}] [status $log $cycles]]
     set period [expr {1.0 / $f_ref}]
     set index 0
-    foreach time $times phase $hold lock $locked done $cal_done fail $cal_fail {
+    foreach time $times phase $hold {
         set cycle [expr {($time - $ref_delay - 0.5 * $period) / $period}]
         if {abs($cycle - round($cycle)) > 1e-3} {
             error "model_deck: grid time $time is not half a cycle after an edge"
@@ -283,9 +288,6 @@ proc model_deck::run {folder title params scenario} {
             error "model_deck: grid jumps to cycle [expr {round($cycle)}] after $index"
         }
         dict lappend result theta $phase
-        dict lappend result locked [expr {$lock > 0.35 ? 1 : 0}]
-        dict lappend result cal_done [expr {$done > 0.35 ? 1 : 0}]
-        dict lappend result cal_fail [expr {$fail > 0.35 ? 1 : 0}]
         incr index
     }
     if {$index < $cycles} {
@@ -313,6 +315,38 @@ proc model_deck::run {folder title params scenario} {
         error "model_deck: the log ends inside a table"
     }
     dict set result tables $tables
+    return $result
+}
+
+# locked, cal_done and cal_fail (0/1) after each edge from 0 to cycles - 1,
+# from the logic's status lines, each of which holds from its edge on
+proc model_deck::status {log cycles} {
+    set changes {}
+    foreach line [split $log "\n"] {
+        if {[string match "model_logic: status*" $line]} {
+            if {![regexp {^model_logic: status edge (\d+) locked ([01]) done ([01]) fail ([01])$} \
+                    [string trim $line] -> edge locked done fail]} {
+                error "model_deck: status line not understood: $line"
+            }
+            if {[llength $changes] && $edge <= [lindex $changes end 0]} {
+                error "model_deck: status line out of order: $line"
+            }
+            lappend changes [list $edge $locked $done $fail]
+        }
+    }
+    if {![llength $changes] || [lindex $changes 0 0] != 0} {
+        error "model_deck: the log holds no status for edge 0"
+    }
+    set result [dict create locked {} cal_done {} cal_fail {}]
+    lappend changes [list $cycles]
+    for {set k 0} {$k + 1 < [llength $changes]} {incr k} {
+        lassign [lindex $changes $k] edge locked done fail
+        if {$edge >= $cycles} break
+        set count [expr {min([lindex $changes $k+1 0], $cycles) - $edge}]
+        dict lappend result locked {*}[lrepeat $count $locked]
+        dict lappend result cal_done {*}[lrepeat $count $done]
+        dict lappend result cal_fail {*}[lrepeat $count $fail]
+    }
     return $result
 }
 

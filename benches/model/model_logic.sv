@@ -170,4 +170,34 @@ module model_logic (
             print_table("request");
     end
 
+    // ==========================================================================
+    // Status report
+    // ==========================================================================
+    // locked, cal_done and cal_fail reach the bench as text instead of through
+    // bridges, because every bridge is evaluated on each iteration of every
+    // time point. They are printed on the falling clock edge after the rising
+    // edge they follow, numbered from 0, once at the first and then on every
+    // change.
+
+    int         edge_count;
+    logic [2:0] status_last;
+    logic       status_sent;
+
+    initial begin
+        edge_count  = -1;
+        status_last = 3'b000;
+        status_sent = 1'b0;
+    end
+
+    always @(posedge clk) edge_count <= edge_count + 1;
+
+    always @(negedge clk) begin
+        if (edge_count >= 0 && (!status_sent || {locked, cal_done, cal_fail} != status_last)) begin
+            $display("model_logic: status edge %0d locked %0d done %0d fail %0d", edge_count,
+                     locked, cal_done, cal_fail);
+            status_last <= {locked, cal_done, cal_fail};
+            status_sent <= 1'b1;
+        end
+    end
+
 endmodule
