@@ -97,6 +97,36 @@ test model-deck-vtime-ahead {a cosim time after the accepted time fails} -body {
     model_deck::check_log "model_logic: start\nInstance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.00107\nCosim  0.00108\n" 0
 } -returnCodes error -match glob -result {*ran ahead*}
 
+# status lines of the logic
+proc status_log {args} {
+    set lines {"model_logic: start"}
+    foreach {edge locked done fail} $args {
+        lappend lines "model_logic: status edge $edge locked $locked done $done fail $fail"
+    }
+    join $lines "\n"
+}
+
+test model-deck-status-hold {each status holds from its own edge to the next} -body {
+    set result [model_deck::status [status_log 0 0 0 0 3 1 0 0 5 0 1 0 6 1 1 1] 8]
+    list [dict get $result locked] [dict get $result cal_done] [dict get $result cal_fail]
+} -result {{0 0 0 1 1 0 1 1} {0 0 0 0 0 1 1 1} {0 0 0 0 0 0 1 1}}
+
+test model-deck-status-beyond {a change after the last cycle is dropped} -body {
+    dict get [model_deck::status [status_log 0 1 0 0 4 0 0 0] 3] locked
+} -result {1 1 1}
+
+test model-deck-status-first {a log without the status of edge 0 fails} -body {
+    model_deck::status [status_log 2 1 0 0] 4
+} -returnCodes error -match glob -result {*no status for edge 0*}
+
+test model-deck-status-order {a status line that goes back in edges fails} -body {
+    model_deck::status [status_log 0 0 0 0 5 1 0 0 4 0 0 0] 8
+} -returnCodes error -match glob -result {*out of order*}
+
+test model-deck-status-garbled {a status line with a level other than 0 or 1 fails} -body {
+    model_deck::status "[status_log 0 0 0 0]\nmodel_logic: status edge 3 locked x done 0 fail 0" 8
+} -returnCodes error -match glob -result {*not understood*}
+
 # ==============================================================================
 # Phase step
 # ==============================================================================
