@@ -255,8 +255,8 @@ proc model::part {name script} {
     variable parts
     set start [bench::cpu_children]
     set result [uplevel 1 $script]
-    dict incr parts $name 0
-    dict set parts $name [expr {[dict get $parts $name] + [bench::cpu_children] - $start}]
+    set before [expr {[dict exists $parts $name] ? [dict get $parts $name] : 0.0}]
+    dict set parts $name [expr {$before + [bench::cpu_children] - $start}]
     return $result
 }
 

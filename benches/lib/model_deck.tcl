@@ -202,7 +202,7 @@ Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp
 * One bridge a signal, because XSPICE clears every output-input pair of a
 * code model on each iteration, so a wide bridge costs the square of its width.
 * Only the outputs that the ring reads are bridged. The logic prints its
-* status instead, because four bridges cost about a tenth of the CPU time.
+* status instead, because those four bridges took 15% of the CPU time.
 }
     foreach {model nodes} {div {div_i fd_i fd_q} det {stage0 stage2}} {
         foreach node $nodes {
