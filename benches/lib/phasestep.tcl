@@ -6,9 +6,12 @@ source [file join [file dirname [file normalize [info script]]] .. loop.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. lib tcl settling.tcl]
 
 namespace eval phasestep {
-    # timing, in reference cycles from the first pulse
-    variable step_edge  4
-    variable cycles     6
+    # Timing, in reference cycles from the first pulse. Each pulse takes out
+    # about nine tenths of the error left, so the three pulses ahead of the
+    # step leave under 0.0005 ring cycle at it (0.0186, 0.0018 and 0.0001
+    # ahead of the first three at tt, 70 points).
+    variable step_edge  3
+    variable cycles     5
     variable tail       100e-12
 
     # Time points per ring cycle. The pulse takes out over 90% of the step,
@@ -20,9 +23,7 @@ namespace eval phasestep {
 
     # The first pulse is aimed at the second lock point, which the typical
     # run found 170 degrees after a rising p0 - n0 crossing of the run before
-    # the first pulse at 50 time points and 177 at 70. A pulse takes out 80
-    # to 95% of a small error, so four pulses before the step leave a miss
-    # of a tenth of a cycle at the first under 0.001 at the step.
+    # the first pulse at 50 time points and 177 at 70.
     variable aim_deg    170.0
 
     # Each pulse's error is read this many ring cycles ahead of its centre,
