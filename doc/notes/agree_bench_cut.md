@@ -41,9 +41,19 @@ Table 3 lists the figures of the two runs of Table 1. The transistors' error one
 | settle_model_ns | 4.628 | 4.628 |
 | settle_error_pct | 16.83 | 16.76 |
 
+At ff_cold the bench after the cut took 883 CPU s (signoff sim agree --corner ff_cold, 2026-12-20: search 192 with six free runs, step 509, response 182) against 936 in the CI run before it. Table 4 compares its figures with that run's, at the same codes (band 3, C 8, F 141).
+
+| Figure | CI run, four pulses | Three pulses |
+|--------|--------------------|--------------|
+| settle_transistors_ns | 3.93 | 4.088 |
+| settle_model_ns | 4.52 | 4.524 |
+| settle_error_pct | 15.2 | 10.67 |
+
+Read from the run's edges, the three pulses before the step gave -0.0173, -0.0020 and 0 ring cycle, so the last pulse ahead of the step moved the phase by 0.0020. The step landed at 0.1260 ring cycle and left 0.0104 after one pulse, against 0.1245 and 0.0099 in the phase step bench's four-pulse run at ff_cold (note on the phase step's time step). That note finds the ff_cold step 6% apart between 70 and 100 time points (3.98 and 4.22 ns), and 4.09 ns lies between the two, so the move is taken as the step's own numerical spread at ff_cold. It is larger than at tt, where three pulses moved the figure by 0.003 ns, and it has not been run side by side with four pulses on the same machine.
+
 ## 3. Cuts refused
 
-Table 4 lists the cuts that were looked at and not made.
+Table 5 lists the cuts that were looked at and not made.
 
 | Cut | Why refused |
 |-----|-------------|

@@ -54,3 +54,8 @@ Table 3 lists the cuts that were looked at and not made.
 | frequency of the response's sweep from the fitted points instead of its own free run | saves about 10 s, but moves the phases that the sweep samples and so the fitted pull |
 | no period split run | the architecture's model carries the split as a periodic frequency term |
 | the ring model's clock output held still, since no bridge reads it | a 40,000-cycle run took the same 3.344 points a cycle and 6.286 iterations a point (scratch), so the output costs nothing |
+
+## 4. Where the deck's time points go
+
+A 40,000-cycle run with the raw time points written (typed figures, 25 °C, scratch) took 3.75 points a reference cycle over its last 2,000 cycles, locked. Against a floor of about 0.1 point in every fortieth of a cycle, 0.78 point a cycle fell within 0.05 of a cycle after the falling reference edge, where the logic's clock falls 20 ps after it. With the clock's falling edge moved to 0.4 of the cycle the extra points moved with it, so each falling clock event costs an analog time point, while the rising events do not show. The bound of the step to 0.45 of the period allows about 2.2 points a cycle, so these points are about a fifth of the deck's points in lock. A deck that kept the falling clock event off the analog grid, or placed it where the step bound puts a point anyway, is the next place to look. It was not tried, because the logic's negative-edge processes and the figures' spread under a changed grid need their own runs.
+
