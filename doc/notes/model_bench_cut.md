@@ -57,5 +57,5 @@ Table 3 lists the cuts that were looked at and not made.
 
 ## 4. Where the deck's time points go
 
-A 40,000-cycle run with the raw time points written (typed figures, 25 °C, scratch) took 3.75 points a reference cycle over its last 2,000 cycles, locked. Against a floor of about 0.1 point in every fortieth of a cycle, 0.78 point a cycle fell within 0.05 of a cycle after the falling reference edge, where the logic's clock falls 20 ps after it. With the clock's falling edge moved to 0.4 of the cycle the extra points moved with it, so each falling clock event costs an analog time point, while the rising events do not show. The bound of the step to 0.45 of the period allows about 2.2 points a cycle, so these points are about a fifth of the deck's points in lock. A clock that fell 5 ps after it rose took 2.29 points a cycle and 3.2 iterations a point, but calibration failed on cycle 7,439, because the logic reads the samplers' levels on the falling clock edge and they arrive 100 ps after the rising one. A deck that keeps the falling clock event off the analog grid without moving it is the next place to look. It was not tried here, because the figures' spread under a changed grid needs its own runs.
+A 40,000-cycle run with the raw time points written (typed figures, 25 °C, scratch) took 3.75 points a reference cycle over its last 2,000 cycles, locked. Against a floor of about 0.1 point in every fortieth of a cycle, 0.78 point a cycle fell within 0.05 of a cycle after the falling reference edge, where the logic's clock falls 20 ps after it. With the clock's falling edge moved to 0.4 of the cycle the extra points moved with it, so each falling clock event costs an analog time point, while the rising events do not show. The bound of the step to 0.45 of the period allows about 2.2 points a cycle, so these points are about a fifth of the deck's points in lock. A clock that fell 5 ps after it rose took 2.29 points a cycle and 3.2 iterations a point, but calibration failed on cycle 7,439 with its table empty. The logic launches inj_en on the falling edge (bb_track), and the cause of the failure was not traced. A deck that keeps the falling clock event off the analog grid without moving it is the next place to look. It was not tried here, because the figures' spread under a changed grid needs its own runs.
 
