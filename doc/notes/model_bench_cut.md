@@ -4,7 +4,7 @@ The model bench prints the CPU seconds of every part it runs (cpu_points_s, cpu_
 
 ## 1. CPU by part
 
-Table 1 lists the parts at tt before and after the one cut kept (signoff sim model --corner tt, 2026-12-20, one run each, the machine's other cores busy with other runs at a load average of 6 to 8). Block fits run on the schematic; the deck runs are the phase-domain model.
+Table 1 lists the parts at tt before and after the one cut kept (signoff sim model --corner tt, 2026-12-20, one run each, the machine's other cores busy with other runs at a load average of 6 to 8). Block fits run on the schematic, and the deck runs are the phase-domain model.
 
 | Part | Before (s) | After (s) |
 |------|-----------:|----------:|
@@ -57,5 +57,5 @@ Table 3 lists the cuts that were looked at and not made.
 
 ## 4. Where the deck's time points go
 
-A 40,000-cycle run with the raw time points written (typed figures, 25 °C, scratch) took 3.75 points a reference cycle over its last 2,000 cycles, locked. Against a floor of about 0.1 point in every fortieth of a cycle, 0.78 point a cycle fell within 0.05 of a cycle after the falling reference edge, where the logic's clock falls 20 ps after it. With the clock's falling edge moved to 0.4 of the cycle the extra points moved with it, so each falling clock event costs an analog time point, while the rising events do not show. The bound of the step to 0.45 of the period allows about 2.2 points a cycle, so these points are about a fifth of the deck's points in lock. A clock that fell 5 ps after it rose took 2.29 points a cycle and 3.2 iterations a point, but calibration failed on cycle 7,439 with its table empty. The logic launches inj_en on the falling edge (bb_track), and the cause of the failure was not traced. A deck that keeps the falling clock event off the analog grid without moving it is the next place to look. It was not tried here, because the figures' spread under a changed grid needs its own runs.
+A 40,000-cycle run with the raw time points written (typed figures, 25 °C, scratch) took 3.75 points a reference cycle over its last 2,000 cycles, locked. Against a floor of about 0.1 point in every fortieth of a cycle, 0.78 point a cycle fell within 0.05 of a cycle after the falling reference edge, where the logic's clock falls 20 ps after it. With the clock's falling edge moved to 0.4 of the cycle the extra points moved with it, so each falling clock event costs an analog time point, while the rising events do not show. The bound of the step to 0.45 of the period allows about 2.2 points a cycle, so these points are about a fifth of the deck's points in lock. A clock that fell 5 ps after it rose took 2.29 points a cycle and 3.2 iterations a point, but calibration failed on cycle 7,439 with its table empty. The logic launches inj_en on the falling edge (bb_track), and the cause of the failure was not traced. With inj held high by a source instead of its bridge the deck took 2.52 points a cycle, although inj_en changes only twice in 16 cycles, and a d_buffer between the logic and that bridge left 3.25, so the extra point belongs to the inj bridge at the falling clock event and not to a change of its level. A deck that keeps that event off the analog grid without moving the clock is the next place to look. It was not tried here, because the figures' spread under a changed grid needs its own runs.
 
