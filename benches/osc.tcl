@@ -349,10 +349,10 @@ namespace eval osc {
     variable step_cycles    6
     variable step_tolerance 1e-4
 
-    # Settling, one transient from the first codes to the second and back.
-    # The short window is tried first. A ring that has not settled by its
-    # tail is run again with the long window, which less its tail exceeds
-    # the 5 ns limit, and reads as that bound if it still has not settled.
+    # Settling of the ratio change at the head of each walk. The short
+    # window is tried first. A ring that has not settled by its tail is run
+    # again with the long window, which less its tail exceeds the 5 ns
+    # limit, and reads as that bound if it still has not settled.
     variable settle_lead    2e-9
     variable settle_windows {5e-9 8e-9}
     variable settle_tail    2.5e-9
@@ -474,31 +474,56 @@ proc osc::spawn {jobs} {
 # three stages over the same cycles. Six cycles so timed read a code as
 # repeatably as ten on the rising crossings of p0 - n0 alone (note on the
 # oscillator bench's cost trials, section 4).
+#
+# With both targets in range each walk starts with the ratio change that
+# leads to it: the other target's codes from the kicked start for
+# settle_lead, then the walk's first code for the settling window. That code
+# is timed at the end of its window, once the ring has settled.
 
-# {points starts skips stop} of a walk through CODES
-proc osc::step_layout {band coarse codes guess} {
+# {points starts stop timings} of a walk through CODES, each code timed as
+# {from to skip}. LEAD, if given, holds {band coarse fine} of the codes
+# before the ratio change.
+proc osc::step_layout {band coarse codes guess {lead {}} {window 0}} {
     variable start_skip
     variable slack
     variable step_skip
     variable step_cycles
+    variable settle_lead
+    variable edge
     set points {}
     set starts {}
-    set skips {}
+    set timings {}
     set time 0.0
-    foreach code $codes {
-        set skip [expr {[llength $starts] ? $step_skip : $start_skip + $step_skip}]
-        lappend points [list $band $coarse $code]
-        lappend starts $time
-        lappend skips $skip
-        set time [expr {$time + ($skip + $step_cycles + 1.5) * $guess * $slack}]
+    if {[llength $lead]} {
+        lappend points $lead
+        lappend starts 0.0
+        set time $settle_lead
     }
-    list $points $starts $skips $time
+    foreach code $codes {
+        set start $time
+        if {[llength $lead] && ![llength $timings]} {
+            set time [expr {$start + $window}]
+            set skip 1
+            set from [expr {$time - ($skip + $step_cycles + 1.5) * $guess * $slack}]
+            if {$from < $start + $edge} {
+                error "osc: a settling window of [expr {$window * 1e9}] ns is too short to time its code"
+            }
+        } else {
+            set skip [expr {[llength $starts] ? $step_skip : $start_skip + $step_skip}]
+            set from [expr {$start + ([llength $starts] ? $edge : 0.0)}]
+            set time [expr {$start + ($skip + $step_cycles + 1.5) * $guess * $slack}]
+        }
+        lappend points [list $band $coarse $code]
+        lappend starts $start
+        lappend timings [list $from $time $skip]
+    }
+    list $points $starts $time $timings
 }
 
-proc osc::step_deck {band coarse codes guess scale} {
+proc osc::step_deck {band coarse codes guess lead window scale} {
     variable check_steps
     variable check_max_step
-    lassign [osc::step_layout $band $coarse $codes $guess] points starts skips stop
+    lassign [osc::step_layout $band $coarse $codes $guess $lead $window] points starts stop
     set step [expr {min($guess / $check_steps, $check_max_step) * $scale}]
 
     set drive $osc::drive
@@ -641,16 +666,9 @@ proc osc::step_spread {freqs} {
 # ------------------------------------------------------------------------------
 # Code settling
 # ------------------------------------------------------------------------------
-# One transient holds FIRST for settle_lead, steps to SECOND and holds it for
-# WINDOW, then steps back for another window. The step time is the start of
-# the drivers' input edge.
-
-proc osc::settle_deck {first second guess window scale} {
-    variable settle_lead
-    set starts [list 0.0 $settle_lead [expr {$settle_lead + $window}]]
-    set stop [expr {$settle_lead + 2 * $window}]
-    osc::driven_deck [list $first $second $first] $starts $stop $guess $scale
-}
+# A walk that starts with a ratio change gives its settling: the rising
+# crossings of p0 - n0 from the step, the start of the drivers' input edge,
+# to the end of the window, against the fine step at the new frequency.
 
 # Kit-driven run through POINTS {band coarse fine}, each from its start,
 # that writes the ring's nodes to settle.txt.
@@ -673,44 +691,30 @@ proc osc::driven_deck {points starts stop guess scale} {
     return $text
 }
 
-# Ring edges of the settling run and the settling of each step against the
-# fine step at its new frequency. Returns {worst settles finals}.
-proc osc::settle_result {path freqs steps window} {
+# {settle final} of the ratio change at the head of a walk, from its rising
+# crossings EDGES, with STEP the fine step and TARGET the frequency the codes
+# were fitted to.
+proc osc::walk_settle {edges window step target} {
     variable settle_lead
     variable settle_tail
     variable settle_reach
-
-    set columns [bench::wrdata $path]
-    if {[llength $columns] != 4} {
-        error "osc: $path has [llength $columns] columns, not 4"
+    lassign [settle::steps $edges [list $settle_lead] [expr {$settle_lead + $window}] \
+        [list $step] $settle_tail] - settles finals
+    set final [lindex $finals 0]
+    if {abs($final / $target - 1) > $settle_reach} {
+        error [format "osc: the ratio change ends at %.4f GHz, not near %.4f GHz" \
+            [expr {$final / 1e9}] [expr {$target / 1e9}]]
     }
-    set times [lindex $columns 0]
-    set stop [expr {$settle_lead + 2 * $window}]
-    if {[lindex $times end] < 0.999 * $stop} {
-        error "osc: the settling run stopped at [lindex $times end] s, before $stop s"
-    }
-    set difference [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
-    set edges [bench::crossings $times $difference 0.0 rise]
-
-    # second codes, then back to the first
-    set from [list $settle_lead [expr {$settle_lead + $window}]]
-    set tolerances [list [lindex $steps 1] [lindex $steps 0]]
-    lassign [settle::steps $edges $from $stop $tolerances $settle_tail] worst settles finals
-    foreach final $finals expected [list [lindex $freqs 1] [lindex $freqs 0]] {
-        if {abs($final / $expected - 1) > $settle_reach} {
-            error [format "osc: the settling run ends a step at %.4f GHz, not near %.4f GHz" \
-                [expr {$final / 1e9}] [expr {$expected / 1e9}]]
-        }
-    }
-    return [list $worst $settles $finals]
+    list [lindex $settles 0] $final
 }
 
 # ------------------------------------------------------------------------------
 # Both checks
 # ------------------------------------------------------------------------------
 # CODES maps 3g and 6g to {band coarse fine} at the fitted codes. Runs the
-# fine-step walk at each target and then the settling run, all through the
-# kit drivers, and returns a dict of figures.
+# fine-step walk at each target through the kit drivers, each after the
+# ratio change from the other target's codes when both are in range, and
+# returns a dict of figures.
 
 proc osc::drive_checks {codes targets} {
     variable step_codes
@@ -719,11 +723,11 @@ proc osc::drive_checks {codes targets} {
     variable settle_tail
 
     set cpu_start [bench::cpu_children]
-    set jobs {}
     set walks [dict create]
+    set guesses [dict create]
     foreach {label target} $targets {
         if {![dict exists $codes $label]} continue
-        lassign [dict get $codes $label] band coarse fine
+        set fine [lindex [dict get $codes $label] 2]
         set list {}
         foreach offset $step_codes {
             set code [expr {$fine + $offset}]
@@ -733,73 +737,117 @@ proc osc::drive_checks {codes targets} {
             lappend list $code
         }
         dict set walks $label $list
-        file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
-        lappend jobs steps_$label [list osc::step_deck $band $coarse $list [expr {1.0 / $target}]]
+        dict set guesses $label [expr {1.0 / $target}]
     }
     if {![dict size $walks]} {
         error "osc: no target to walk fine steps at"
     }
-    osc::spawn $jobs
+    set both [expr {[dict exists $walks 3g] && [dict exists $walks 6g]}]
+    if {!$both} {
+        puts stderr "osc: code settling needs both targets in range, so it was not run"
+    }
+
+    # Walks, each run again with the long window if its ratio change has not
+    # settled by its tail. One that never settles reads as the long window
+    # less its tail, and its first code is left out of the walk.
+    set pending [dict keys $walks]
+    set windows [dict create]
+    set results [dict create]
+    foreach window $settle_windows {
+        if {![llength $pending]} break
+        set jobs {}
+        foreach label $pending {
+            lassign [dict get $codes $label] band coarse
+            set lead {}
+            if {$both} {
+                set lead [dict get $codes [expr {$label eq "6g" ? "3g" : "6g"}]]
+            }
+            dict set windows $label [list $lead $window]
+            file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
+            lappend jobs steps_$label [list osc::step_deck $band $coarse [dict get $walks $label] \
+                [dict get $guesses $label] $lead $window]
+        }
+        osc::spawn $jobs
+        set again {}
+        foreach label $pending {
+            lassign [dict get $codes $label] band coarse
+            lassign [dict get $windows $label] lead
+            lassign [osc::step_layout $band $coarse [dict get $walks $label] \
+                [dict get $guesses $label] $lead $window] - - stop timings
+            set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
+            set lists [osc::stage_crossings $path $stop]
+            set freqs {}
+            set failures {}
+            foreach timing $timings {
+                lassign $timing from to skip
+                if {[catch {osc::span_freq $lists $from $to $skip $osc::step_cycles} freq]} {
+                    lappend failures $freq
+                    set freq {}
+                }
+                lappend freqs $freq
+            }
+            set settled {}
+            if {$both} {
+                set timed {}
+                foreach freq $freqs {
+                    if {$freq ne ""} { lappend timed $freq }
+                }
+                if {[llength $timed] < 3} {
+                    error [join $failures "; "]
+                }
+                set step [lindex [osc::step_spread $timed] 2]
+                set target [dict get $targets $label]
+                if {[catch {osc::walk_settle [lindex $lists 0] $window $step $target} settled]} {
+                    if {![string match "*never settled*" $settled]} {
+                        error $settled
+                    }
+                    puts stderr "osc: $label: $settled"
+                    if {$window != [lindex $settle_windows end]} {
+                        lappend again $label
+                        continue
+                    }
+                    set settled [list [expr {$window - $settle_tail}] {}]
+                    set freqs [lrange $freqs 1 end]
+                }
+            }
+            if {"" in $freqs} {
+                error [join $failures "; "]
+            }
+            dict set results $label [list $freqs $settled]
+        }
+        set pending $again
+    }
+
     set figures [dict create]
     set least 1e99
     set largest -1e99
-    set means [dict create]
-    set freqs_at [dict create]
+    set settles {}
     foreach {label target} $targets {
-        if {![dict exists $walks $label]} continue
-        lassign [dict get $codes $label] band coarse
-        lassign [osc::step_layout $band $coarse [dict get $walks $label] [expr {1.0 / $target}]] \
-            - starts skips stop
-        set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
-        set lists [osc::stage_crossings $path $stop]
-        set bounds [concat $starts [list $stop]]
-        set freqs {}
-        foreach start $starts skip $skips to [lrange $bounds 1 end] {
-            set from [expr {$start + ($start == 0 ? 0 : $osc::edge)}]
-            lappend freqs [osc::span_freq $lists $from $to $skip $osc::step_cycles]
-        }
+        if {![dict exists $results $label]} continue
+        lassign [dict get $results $label] freqs settled
         lassign [osc::step_spread $freqs] low high mean
         set least [expr {min($least, $low)}]
         set largest [expr {max($largest, $high)}]
-        dict set means $label $mean
-        dict set freqs_at $label [lindex $freqs [lsearch -exact $osc::step_codes 0]]
+        set index [lsearch -exact $osc::step_codes 0]
+        if {[llength $freqs] < [llength $osc::step_codes]} {
+            incr index -1
+        }
         puts stderr [format "osc: fine steps near %s through %s: %s MHz" $label $osc::driver \
             [join [lmap a [lrange $freqs 0 end-1] b [lrange $freqs 1 end] {format %.4f [expr {($a - $b) / 1e6}]}] " "]]
         dict set figures fine_step_driven_${label}_mhz [expr {$mean / 1e6}]
-        dict set figures f_driven_${label}_ghz [expr {[dict get $freqs_at $label] / 1e9}]
+        dict set figures f_driven_${label}_ghz [expr {[lindex $freqs $index] / 1e9}]
+        if {[llength $settled]} {
+            lappend settles $label [lindex $settled 0]
+        }
     }
     dict set figures fine_step_spread_min $least
     dict set figures fine_step_spread_max $largest
-    dict set figures cpu_steps_s [expr {[bench::cpu_children] - $cpu_start}]
-
-    # settling from the 3.0 GHz codes to the 6.0 GHz codes and back
-    if {![dict exists $walks 3g] || ![dict exists $walks 6g]} {
-        puts stderr "osc: code settling needs both targets in range, so it was not run"
-        return $figures
-    }
-    set cpu_start [bench::cpu_children]
-    set first [dict get $codes 3g]
-    set second [dict get $codes 6g]
-    set guess [expr {1.0 / [dict get $freqs_at 6g]}]
-    set freqs [list [dict get $freqs_at 3g] [dict get $freqs_at 6g]]
-    set steps [list [dict get $means 3g] [dict get $means 6g]]
-    set path [file join [dict get [bench::corner] dir] $osc::folder settle settle.txt]
-    foreach window $settle_windows {
-        osc::spawn [list settle [list osc::settle_deck $first $second $guess $window]]
-        if {![catch {osc::settle_result $path $freqs $steps $window} result]} break
-        if {![string match "*never settled*" $result]} {
-            error $result
-        }
-        puts stderr "osc: $result"
-        set result [list [expr {$window - $settle_tail}] {} {}]
-    }
-    lassign $result worst settles
-    if {[llength $settles] == 2} {
+    if {[llength $settles]} {
         puts stderr [format "osc: code settling %.3f ns to 6.0 GHz, %.3f ns back to 3.0 GHz" \
-            [expr {[lindex $settles 0] * 1e9}] [expr {[lindex $settles 1] * 1e9}]]
+            [expr {[dict get $settles 6g] * 1e9}] [expr {[dict get $settles 3g] * 1e9}]]
+        dict set figures code_settle_ns [expr {max([dict get $settles 6g], [dict get $settles 3g]) * 1e9}]
     }
-    dict set figures code_settle_ns [expr {$worst * 1e9}]
-    dict set figures cpu_settle_s [expr {[bench::cpu_children] - $cpu_start}]
+    dict set figures cpu_steps_s [expr {[bench::cpu_children] - $cpu_start}]
     return $figures
 }
 
@@ -940,13 +988,14 @@ proc osc::rail_codes {target step top bottom} {
 # ==============================================================================
 # One transient of the ring at the 6.0 GHz codes with the reference running
 # through ref_buf and pulse_gen, injection held off and the samplers on
-# bb_clk. The first reference cycle is dropped while pulse_gen and the
-# ring settle from the kicked start.
+# bb_clk. The reference starts high, so pulse_gen sees a falling edge
+# before the first rising one, and the cycle from that rising edge is
+# measured. The ring settles from the kicked start within a nanosecond.
 
 namespace eval osc {
     variable split_period   4e-9
     variable split_start    0.5e-9
-    variable split_settle   1
+    variable split_settle   0.5
     variable split_cycles   1
 }
 
@@ -975,7 +1024,7 @@ proc osc::split_deck {band coarse fine {scale 1}} {
     set stop [expr {$split_start + ($split_settle + $split_cycles + 0.1) * $split_period}]
     append text [format {
 * reference through the kit buffer, injection held off
-Vref    ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)
+Vref    ref_src   vss pulse({vdd} 0 %g 25p 25p %g %g)
 Rref    ref_src   ref_drive {50*res_scale}
 Xrefdrv vss vdd ref_drive ref_in BUFx4_ASAP7_75t_R
 Xref    ref_in refclk refclk_b vdd vss ref_buf

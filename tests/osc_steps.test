@@ -211,4 +211,57 @@ test steps-4.4 {a missing file fails} -body {
     osc::stage_crossings /nonexistent/stages.txt 1e-9
 } -returnCodes error -match glob -result {*missing*}
 
+# ==============================================================================
+# Walks after a ratio change
+# ==============================================================================
+
+test steps-5.1 {a walk without a lead starts from the kicked start} -body {
+    lassign [osc::step_layout 0 16 {83 84 85} 200e-12] points starts stop timings
+    list $points [lmap timing $timings {lindex $timing 2}] [format %.4g [lindex $timings 1 0]]
+} -result {{{0 16 83} {0 16 84} {0 16 85}} {8 3 3} 3.285e-09}
+
+test steps-5.2 {after a lead the first code is timed at the end of its window} -body {
+    lassign [osc::step_layout 0 16 {83 84} 200e-12 {3 26 79} 5e-9] points starts stop timings
+    lassign [lindex $timings 0] from to skip
+    list [lindex $points 0] [lrange $starts 0 1] [format %.4g $from] [format %.4g $to] $skip \
+        [format %.4g [lindex $timings 1 0]]
+} -result {{3 26 79} {0.0 2e-9} 5.215e-09 7e-09 1 7.03e-09}
+
+test steps-5.3 {a window too short to time its code fails} -body {
+    osc::step_layout 3 26 {77 78} 333e-12 {0 16 85} 2e-9
+} -returnCodes error -match glob -result {*too short to time*}
+
+# rising crossings of a ring at FIRST Hz that steps to SECOND Hz at STEP
+proc stepped_edges {first second step stop} {
+    set edges {}
+    set time [expr {0.3 / $first}]
+    while {$time < $stop} {
+        lappend edges $time
+        set time [expr {$time + 1.0 / ($time < $step ? $first : $second)}]
+    }
+    return $edges
+}
+
+test steps-5.4 {a clean ratio change settles at once on its new frequency} -body {
+    set edges [stepped_edges 3e9 6e9 2e-9 7e-9]
+    lassign [osc::walk_settle $edges 5e-9 1e6 6e9] settle final
+    list [expr {$settle < 0.2e-9}] [format %.5g $final]
+} -result {1 6e+09}
+
+test steps-5.5 {a ratio change that lands far from its target fails} -body {
+    osc::walk_settle [stepped_edges 3e9 6e9 2e-9 7e-9] 5e-9 1e6 3e9
+} -returnCodes error -match glob -result {*not near 3.0000 GHz*}
+
+test steps-5.6 {a ring still drifting in its tail has never settled} -body {
+    set edges {}
+    set time 0.0
+    set freq 6e9
+    while {$time < 7e-9} {
+        lappend edges $time
+        if {$time > 2e-9} { set freq [expr {$freq + 2e5}] }
+        set time [expr {$time + 1.0 / $freq}]
+    }
+    osc::walk_settle $edges 5e-9 1e6 6e9
+} -returnCodes error -match glob -result {*never settled*}
+
 cleanupTests
