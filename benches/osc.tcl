@@ -475,14 +475,15 @@ proc osc::spawn {jobs} {
 # repeatably as ten on the rising crossings of p0 - n0 alone (note on the
 # oscillator bench's cost trials, section 4).
 #
-# With both targets in range each walk starts with the ratio change that
-# leads to it: the other target's codes from the kicked start for
-# settle_lead, then the walk's first code for the settling window. That code
-# is timed at the end of its window, once the ring has settled.
+# With both targets in range the 6.0 GHz walk carries the ratio change both
+# ways: the 3.0 GHz codes from the kicked start for settle_lead, the walk's
+# first code for the settling window, the walk, and the 3.0 GHz codes again
+# for another window. The first code is timed at the end of its window, once
+# the ring has settled. The 3.0 GHz walk runs alone at its own coarser step.
 
 # {points starts stop timings} of a walk through CODES, each code timed as
 # {from to skip}. LEAD, if given, holds {band coarse fine} of the codes
-# before the ratio change.
+# before and after the walk.
 proc osc::step_layout {band coarse codes guess {lead {}} {window 0}} {
     variable start_skip
     variable slack
@@ -516,6 +517,11 @@ proc osc::step_layout {band coarse codes guess {lead {}} {window 0}} {
         lappend points [list $band $coarse $code]
         lappend starts $start
         lappend timings [list $from $time $skip]
+    }
+    if {[llength $lead]} {
+        lappend points $lead
+        lappend starts $time
+        set time [expr {$time + $window}]
     }
     list $points $starts $time $timings
 }
@@ -666,9 +672,9 @@ proc osc::step_spread {freqs} {
 # ------------------------------------------------------------------------------
 # Code settling
 # ------------------------------------------------------------------------------
-# A walk that starts with a ratio change gives its settling: the rising
-# crossings of p0 - n0 from the step, the start of the drivers' input edge,
-# to the end of the window, against the fine step at the new frequency.
+# The 6.0 GHz walk gives the settling of both ratio changes: the rising
+# crossings of p0 - n0 from each step, the start of the drivers' input edge,
+# to the end of its window, against the fine step at the new frequency.
 
 # Kit-driven run through POINTS {band coarse fine}, each from its start,
 # that writes the ring's nodes to settle.txt.
@@ -691,29 +697,26 @@ proc osc::driven_deck {points starts stop guess scale} {
     return $text
 }
 
-# {settle final} of the ratio change at the head of a walk, from its rising
-# crossings EDGES, with STEP the fine step and TARGET the frequency the codes
-# were fitted to.
-proc osc::walk_settle {edges window step target} {
-    variable settle_lead
+# {settle final} of the ratio change at FROM, from the rising crossings
+# EDGES up to FROM + WINDOW, with STEP the fine step and TARGET the
+# frequency the new codes were fitted to.
+proc osc::walk_settle {edges from window step target} {
     variable settle_tail
     variable settle_reach
-    lassign [settle::steps $edges [list $settle_lead] [expr {$settle_lead + $window}] \
-        [list $step] $settle_tail] - settles finals
-    set final [lindex $finals 0]
+    lassign [settle::time $edges $from [expr {$from + $window}] $step $settle_tail] settle final
     if {abs($final / $target - 1) > $settle_reach} {
         error [format "osc: the ratio change ends at %.4f GHz, not near %.4f GHz" \
             [expr {$final / 1e9}] [expr {$target / 1e9}]]
     }
-    list [lindex $settles 0] $final
+    list $settle $final
 }
 
 # ------------------------------------------------------------------------------
 # Both checks
 # ------------------------------------------------------------------------------
 # CODES maps 3g and 6g to {band coarse fine} at the fitted codes. Runs the
-# fine-step walk at each target through the kit drivers, each after the
-# ratio change from the other target's codes when both are in range, and
+# fine-step walk at each target through the kit drivers, the 6.0 GHz one
+# with the ratio change both ways when both targets are in range, and
 # returns a dict of figures.
 
 proc osc::drive_checks {codes targets} {
@@ -721,6 +724,7 @@ proc osc::drive_checks {codes targets} {
     variable max_fine
     variable settle_windows
     variable settle_tail
+    variable settle_lead
 
     set cpu_start [bench::cpu_children]
     set walks [dict create]
@@ -742,89 +746,111 @@ proc osc::drive_checks {codes targets} {
     if {![dict size $walks]} {
         error "osc: no target to walk fine steps at"
     }
-    set both [expr {[dict exists $walks 3g] && [dict exists $walks 6g]}]
-    if {!$both} {
+    set carrier {}
+    if {[dict exists $walks 3g] && [dict exists $walks 6g]} {
+        set carrier 6g
+        set lead [dict get $codes 3g]
+    } else {
         puts stderr "osc: code settling needs both targets in range, so it was not run"
     }
 
-    # Walks, each run again with the long window if its ratio change has not
-    # settled by its tail. One that never settles reads as the long window
-    # less its tail, and its first code is left out of the walk.
+    # Walks. The 6.0 GHz walk is run again with the long window if a ratio
+    # change has not settled by its tail. One that never settles reads as
+    # the long window less its tail, and a first code that could not be
+    # timed is then left out of the walk.
     set pending [dict keys $walks]
-    set windows [dict create]
-    set results [dict create]
+    set freqs_at [dict create]
+    set failures [dict create]
+    set settles {}
     foreach window $settle_windows {
-        if {![llength $pending]} break
         set jobs {}
         foreach label $pending {
             lassign [dict get $codes $label] band coarse
-            set lead {}
-            if {$both} {
-                set lead [dict get $codes [expr {$label eq "6g" ? "3g" : "6g"}]]
-            }
-            dict set windows $label [list $lead $window]
             file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
-            lappend jobs steps_$label [list osc::step_deck $band $coarse [dict get $walks $label] \
-                [dict get $guesses $label] $lead $window]
+            set arguments [list $band $coarse [dict get $walks $label] [dict get $guesses $label]]
+            if {$label eq $carrier} {
+                lappend arguments $lead $window
+            } else {
+                lappend arguments {} 0
+            }
+            lappend jobs steps_$label [list osc::step_deck {*}$arguments]
         }
         osc::spawn $jobs
-        set again {}
+
         foreach label $pending {
+            dict unset failures $label
             lassign [dict get $codes $label] band coarse
-            lassign [dict get $windows $label] lead
-            lassign [osc::step_layout $band $coarse [dict get $walks $label] \
-                [dict get $guesses $label] $lead $window] - - stop timings
+            set arguments [list $band $coarse [dict get $walks $label] [dict get $guesses $label]]
+            if {$label eq $carrier} {
+                lappend arguments $lead $window
+            }
+            lassign [osc::step_layout {*}$arguments] - starts stop timings
             set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
             set lists [osc::stage_crossings $path $stop]
+            if {$label eq $carrier} {
+                set edges [lindex $lists 0]
+                set back [lindex $starts end]
+            }
             set freqs {}
-            set failures {}
             foreach timing $timings {
                 lassign $timing from to skip
                 if {[catch {osc::span_freq $lists $from $to $skip $osc::step_cycles} freq]} {
-                    lappend failures $freq
+                    dict lappend failures $label $freq
                     set freq {}
                 }
                 lappend freqs $freq
             }
-            set settled {}
-            if {$both} {
-                set timed {}
-                foreach freq $freqs {
-                    if {$freq ne ""} { lappend timed $freq }
-                }
-                if {[llength $timed] < 3} {
-                    error [join $failures "; "]
-                }
-                set step [lindex [osc::step_spread $timed] 2]
-                set target [dict get $targets $label]
-                if {[catch {osc::walk_settle [lindex $lists 0] $window $step $target} settled]} {
-                    if {![string match "*never settled*" $settled]} {
-                        error $settled
-                    }
-                    puts stderr "osc: $label: $settled"
-                    if {$window != [lindex $settle_windows end]} {
-                        lappend again $label
-                        continue
-                    }
-                    set settled [list [expr {$window - $settle_tail}] {}]
-                    set freqs [lrange $freqs 1 end]
-                }
-            }
-            if {"" in $freqs} {
-                error [join $failures "; "]
-            }
-            dict set results $label [list $freqs $settled]
+            dict set freqs_at $label $freqs
         }
-        set pending $again
+        if {$carrier eq ""} break
+
+        # settling to 6.0 GHz and back to 3.0 GHz
+        set means [dict create]
+        foreach label {6g 3g} {
+            set timed {}
+            foreach freq [dict get $freqs_at $label] {
+                if {$freq ne ""} { lappend timed $freq }
+            }
+            if {[llength $timed] < 3} {
+                error [join [dict get $failures $label] "; "]
+            }
+            dict set means $label [lindex [osc::step_spread $timed] 2]
+        }
+        set settles {}
+        set again 0
+        foreach label {6g 3g} from [list $settle_lead $back] {
+            if {[catch {osc::walk_settle $edges $from $window [dict get $means $label] \
+                    [dict get $targets $label]} result]} {
+                if {![string match "*never settled*" $result]} {
+                    error $result
+                }
+                puts stderr "osc: settling to $label: $result"
+                set again 1
+                set result [list [expr {$window - $settle_tail}] {}]
+            }
+            lappend settles $label [lindex $result 0]
+        }
+        if {!$again || $window == [lindex $settle_windows end]} {
+            if {$again && [lindex [dict get $freqs_at 6g] 0] eq ""} {
+                dict set freqs_at 6g [lrange [dict get $freqs_at 6g] 1 end]
+                dict set failures 6g [lrange [dict get $failures 6g] 1 end]
+            }
+            break
+        }
+        set pending [list $carrier]
+    }
+    dict for {label freqs} $freqs_at {
+        if {"" in $freqs} {
+            error [join [dict get $failures $label] "; "]
+        }
     }
 
     set figures [dict create]
     set least 1e99
     set largest -1e99
-    set settles {}
     foreach {label target} $targets {
-        if {![dict exists $results $label]} continue
-        lassign [dict get $results $label] freqs settled
+        if {![dict exists $freqs_at $label]} continue
+        set freqs [dict get $freqs_at $label]
         lassign [osc::step_spread $freqs] low high mean
         set least [expr {min($least, $low)}]
         set largest [expr {max($largest, $high)}]
@@ -836,9 +862,6 @@ proc osc::drive_checks {codes targets} {
             [join [lmap a [lrange $freqs 0 end-1] b [lrange $freqs 1 end] {format %.4f [expr {($a - $b) / 1e6}]}] " "]]
         dict set figures fine_step_driven_${label}_mhz [expr {$mean / 1e6}]
         dict set figures f_driven_${label}_ghz [expr {[lindex $freqs $index] / 1e9}]
-        if {[llength $settled]} {
-            lappend settles $label [lindex $settled 0]
-        }
     }
     dict set figures fine_step_spread_min $least
     dict set figures fine_step_spread_max $largest

@@ -227,7 +227,12 @@ test steps-5.2 {after a lead the first code is timed at the end of its window} -
         [format %.4g [lindex $timings 1 0]]
 } -result {{3 26 79} {0.0 2e-9} 5.215e-09 7e-09 1 7.03e-09}
 
-test steps-5.3 {a window too short to time its code fails} -body {
+test steps-5.3 {the walk ends back on the lead codes for another window} -body {
+    lassign [osc::step_layout 0 16 {83 84} 200e-12 {3 26 79} 5e-9] points starts stop timings
+    list [lindex $points end] [format %.4g [lindex $starts end]] [format %.4g $stop] [llength $timings]
+} -result {{3 26 79} 9.205e-09 1.421e-08 2}
+
+test steps-5.4 {a window too short to time its code fails} -body {
     osc::step_layout 3 26 {77 78} 333e-12 {0 16 85} 2e-9
 } -returnCodes error -match glob -result {*too short to time*}
 
@@ -242,17 +247,17 @@ proc stepped_edges {first second step stop} {
     return $edges
 }
 
-test steps-5.4 {a clean ratio change settles at once on its new frequency} -body {
+test steps-5.5 {a clean ratio change settles at once on its new frequency} -body {
     set edges [stepped_edges 3e9 6e9 2e-9 7e-9]
-    lassign [osc::walk_settle $edges 5e-9 1e6 6e9] settle final
+    lassign [osc::walk_settle $edges 2e-9 5e-9 1e6 6e9] settle final
     list [expr {$settle < 0.2e-9}] [format %.5g $final]
 } -result {1 6e+09}
 
-test steps-5.5 {a ratio change that lands far from its target fails} -body {
-    osc::walk_settle [stepped_edges 3e9 6e9 2e-9 7e-9] 5e-9 1e6 3e9
+test steps-5.6 {a ratio change that lands far from its target fails} -body {
+    osc::walk_settle [stepped_edges 3e9 6e9 2e-9 7e-9] 2e-9 5e-9 1e6 3e9
 } -returnCodes error -match glob -result {*not near 3.0000 GHz*}
 
-test steps-5.6 {a ring still drifting in its tail has never settled} -body {
+test steps-5.7 {a ring still drifting in its tail has never settled} -body {
     set edges {}
     set time 0.0
     set freq 6e9
@@ -261,7 +266,14 @@ test steps-5.6 {a ring still drifting in its tail has never settled} -body {
         if {$time > 2e-9} { set freq [expr {$freq + 2e5}] }
         set time [expr {$time + 1.0 / $freq}]
     }
-    osc::walk_settle $edges 5e-9 1e6 6e9
+    osc::walk_settle $edges 2e-9 5e-9 1e6 6e9
 } -returnCodes error -match glob -result {*never settled*}
+
+test steps-5.8 {only the window after its own step is read} -body {
+    set edges [stepped_edges 3e9 6e9 2e-9 7e-9]
+    set later [lmap edge [stepped_edges 6e9 3e9 2e-9 5e-9] {expr {$edge + 7e-9}}]
+    lassign [osc::walk_settle [concat $edges $later] 2e-9 5e-9 1e6 6e9] settle final
+    format %.5g $final
+} -result 6e+09
 
 cleanupTests
