@@ -349,8 +349,8 @@ namespace eval osc {
     variable step_cycles    6
     variable step_tolerance 1e-4
 
-    # Settling of the ratio change at the head of each walk. The short
-    # window is tried first. A ring that has not settled by its tail is run
+    # Settling of the ratio changes in the 6.0 GHz walk. The short window
+    # is tried first. A ring that has not settled by its tail is run
     # again with the long window, which less its tail exceeds the 5 ns
     # limit, and reads as that bound if it still has not settled.
     variable settle_lead    2e-9

@@ -102,3 +102,10 @@ unchanged deck and reads the same to every printed digit.
 
 The history figure of the tt run before the change comes from the run of
 Table 2, as the CI run's figures list none.
+
+## Cost by part
+
+The time points and CPU time of each part, the time in them that no
+figure reads, and the two cuts made after this run (settling carried by
+the 6.0 GHz walk, one reference cycle less in the split run) are in the
+note on the oscillator bench's cost by part.
