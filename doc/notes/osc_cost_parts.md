@@ -49,7 +49,12 @@ sweep deck against 68 in the next 200 ps), about 7% of the bench. The
 train cannot be shortened. With breakpoints to 100 ps only, a band 3
 sweep deck at ff_cold stopped on "timestep too small" at xbias.pd_b at
 201 ps with 6.55 ps steps, and with no train a band 3 deck at ss_hot with
-10 ps steps stopped at 27 ps. With the full train both ran.
+10 ps steps stopped at 27 ps. With the full train both ran. Decks at
+steps of 2.3 to 4.5 ps (the band-end runs at all three corners, the band 0
+sweep deck at ff_cold) ran their first 1.5 ns without the train, so a
+train kept only above some step would save about 2,000 time points at tt.
+That was not made, because the stops come and go with the phase of the
+start and a stopped deck runs again at half its step.
 
 The band-end windows are sized for the slow hot corner, so at tt 4 to 7
 cycles were left after each timed code, about 40% of those runs. Shorter
@@ -65,9 +70,12 @@ is run again at 0.75 of it.
 The overlap row reads the 45 pairs of adjacent coarse codes in each band
 that a target uses, and the two bands differ at every corner (3 and 0 at
 tt and ss_hot, 3 and 1 at ff_cold), so neither sweep can go. Within a band
-the runs can be cut in other ways. Table 2 gives the time points that the
-bench's own window and step rules give for the tt band ends, with every
-run stepped at 35 points of its fastest code's period.
+the codes can be split into runs in other ways. Table 2 gives the time
+points that the bench's own window and step rules give for the tt band
+ends, with every run stepped at 35 points of its fastest code's period
+(computed from those rules with 9 time points for each code step's edges,
+not run; the bench's own sweep took 44,070, the rest being the
+power-down breakpoints).
 
 | Runs a band | Time points, bands 0 and 3 |
 |---|---|
