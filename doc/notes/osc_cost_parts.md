@@ -117,8 +117,8 @@ checks against 233 now), so it was dropped.
 
 ## 4. Figures
 
-Table 3 compares the figures of the two tt runs, and of the ff_cold runs
-of the changed parts with the CI run.
+Table 3 compares the figures of the two tt runs, and of the ff_cold run
+of the bench after the cuts with the CI run.
 
 | Figure | tt before | tt after | ff_cold CI run | ff_cold after |
 |---|---|---|---|---|
@@ -146,16 +146,22 @@ reading stays inside that. At ff_cold the step back read 1.10 ns in the CI
 run, 1.150 in the first form and 1.041 now, so the scatter there is at
 least ±0.05 ns, and the row's limit is 5 ns.
 
-The ff_cold figures after come from two runs, the whole bench with the
-first form of the walk cut (sweep, ends, fit and split) and the changed
-checks alone at that run's codes (band 1, C = 20, F = 102 and band 3,
-C = 36, F = 116, scratch run).
+At ff_cold the sweep, band-end, fit and split figures after the cuts are
+those of the first form's run to every printed digit, and the sweep
+figures those of the CI run. The walks and settling gave the same figures
+as a scratch run of the changed checks alone at the same codes.
 
 ## 5. Result
 
 The cuts take about 6% off the bench at tt (Table 1, scaled for load),
-which would bring the CI run's 15.8 CPU minutes at tt to about 14.8. The
-kit-driven checks took 233 CPU s at ff_cold in the scratch run. The bench still misses the 8
-CPU minutes of architecture Table 4 at every corner. The sweep is three
-fifths of it, and its step, windows, codes and runs are each at the limit
-that the cost trials or section 2 set.
+which would bring the CI run's 15.8 CPU minutes at tt to about 14.8. At
+ff_cold the bench took 916.0 CPU s (15.3 min) over 70,831 time points,
+against 1,086.3 CPU s and 73,795 points for the first form of the walk
+cut in a run under the same load, in which the 3.0 GHz walk ran again at
+half its step. By the layouts, the kit-driven checks at ff_cold fell from
+about 12,500 time points to 11,216 and the split, with its stopped first
+attempt, from about 5,100 to 3,600.
+
+The bench still misses the 8 CPU minutes of architecture Table 4 at every
+corner. The sweep is three fifths of it, and its step, windows, codes and
+runs are each at the limit that the cost trials or section 2 set.
