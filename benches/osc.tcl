@@ -349,10 +349,10 @@ namespace eval osc {
     variable step_cycles    6
     variable step_tolerance 1e-4
 
-    # Settling, one transient from the first codes to the second and back.
-    # The short window is tried first. A ring that has not settled by its
-    # tail is run again with the long window, which less its tail exceeds
-    # the 5 ns limit, and reads as that bound if it still has not settled.
+    # Settling of the ratio changes in the 6.0 GHz walk. The short window
+    # is tried first. A ring that has not settled by its tail is run
+    # again with the long window, which less its tail exceeds the 5 ns
+    # limit, and reads as that bound if it still has not settled.
     variable settle_lead    2e-9
     variable settle_windows {5e-9 8e-9}
     variable settle_tail    2.5e-9
@@ -474,31 +474,62 @@ proc osc::spawn {jobs} {
 # three stages over the same cycles. Six cycles so timed read a code as
 # repeatably as ten on the rising crossings of p0 - n0 alone (note on the
 # oscillator bench's cost trials, section 4).
+#
+# With both targets in range the 6.0 GHz walk carries the ratio change both
+# ways: the 3.0 GHz codes from the kicked start for settle_lead, the walk's
+# first code for the settling window, the walk, and the 3.0 GHz codes again
+# for another window. The first code is timed at the end of its window, once
+# the ring has settled. The 3.0 GHz walk runs alone at its own coarser step.
 
-# {points starts skips stop} of a walk through CODES
-proc osc::step_layout {band coarse codes guess} {
+# {points starts stop timings} of a walk through CODES, each code timed as
+# {from to skip}. LEAD, if given, holds {band coarse fine} of the codes
+# before and after the walk.
+proc osc::step_layout {band coarse codes guess {lead {}} {window 0}} {
     variable start_skip
     variable slack
     variable step_skip
     variable step_cycles
+    variable settle_lead
+    variable edge
     set points {}
     set starts {}
-    set skips {}
+    set timings {}
     set time 0.0
-    foreach code $codes {
-        set skip [expr {[llength $starts] ? $step_skip : $start_skip + $step_skip}]
-        lappend points [list $band $coarse $code]
-        lappend starts $time
-        lappend skips $skip
-        set time [expr {$time + ($skip + $step_cycles + 1.5) * $guess * $slack}]
+    if {[llength $lead]} {
+        lappend points $lead
+        lappend starts 0.0
+        set time $settle_lead
     }
-    list $points $starts $skips $time
+    foreach code $codes {
+        set start $time
+        if {[llength $lead] && ![llength $timings]} {
+            set time [expr {$start + $window}]
+            set skip 1
+            set from [expr {$time - ($skip + $step_cycles + 1.5) * $guess * $slack}]
+            if {$from < $start + $edge} {
+                error "osc: a settling window of [expr {$window * 1e9}] ns is too short to time its code"
+            }
+        } else {
+            set skip [expr {[llength $starts] ? $step_skip : $start_skip + $step_skip}]
+            set from [expr {$start + ([llength $starts] ? $edge : 0.0)}]
+            set time [expr {$start + ($skip + $step_cycles + 1.5) * $guess * $slack}]
+        }
+        lappend points [list $band $coarse $code]
+        lappend starts $start
+        lappend timings [list $from $time $skip]
+    }
+    if {[llength $lead]} {
+        lappend points $lead
+        lappend starts $time
+        set time [expr {$time + $window}]
+    }
+    list $points $starts $time $timings
 }
 
-proc osc::step_deck {band coarse codes guess scale} {
+proc osc::step_deck {band coarse codes guess lead window scale} {
     variable check_steps
     variable check_max_step
-    lassign [osc::step_layout $band $coarse $codes $guess] points starts skips stop
+    lassign [osc::step_layout $band $coarse $codes $guess $lead $window] points starts stop
     set step [expr {min($guess / $check_steps, $check_max_step) * $scale}]
 
     set drive $osc::drive
@@ -641,16 +672,9 @@ proc osc::step_spread {freqs} {
 # ------------------------------------------------------------------------------
 # Code settling
 # ------------------------------------------------------------------------------
-# One transient holds FIRST for settle_lead, steps to SECOND and holds it for
-# WINDOW, then steps back for another window. The step time is the start of
-# the drivers' input edge.
-
-proc osc::settle_deck {first second guess window scale} {
-    variable settle_lead
-    set starts [list 0.0 $settle_lead [expr {$settle_lead + $window}]]
-    set stop [expr {$settle_lead + 2 * $window}]
-    osc::driven_deck [list $first $second $first] $starts $stop $guess $scale
-}
+# The 6.0 GHz walk gives the settling of both ratio changes: the rising
+# crossings of p0 - n0 from each step, the start of the drivers' input edge,
+# to the end of its window, against the fine step at the new frequency.
 
 # Kit-driven run through POINTS {band coarse fine}, each from its start,
 # that writes the ring's nodes to settle.txt.
@@ -673,57 +697,41 @@ proc osc::driven_deck {points starts stop guess scale} {
     return $text
 }
 
-# Ring edges of the settling run and the settling of each step against the
-# fine step at its new frequency. Returns {worst settles finals}.
-proc osc::settle_result {path freqs steps window} {
-    variable settle_lead
+# {settle final} of the ratio change at FROM, from the rising crossings
+# EDGES up to FROM + WINDOW, with STEP the fine step and TARGET the
+# frequency the new codes were fitted to.
+proc osc::walk_settle {edges from window step target} {
     variable settle_tail
     variable settle_reach
-
-    set columns [bench::wrdata $path]
-    if {[llength $columns] != 4} {
-        error "osc: $path has [llength $columns] columns, not 4"
+    lassign [settle::time $edges $from [expr {$from + $window}] $step $settle_tail] settle final
+    if {abs($final / $target - 1) > $settle_reach} {
+        error [format "osc: the ratio change ends at %.4f GHz, not near %.4f GHz" \
+            [expr {$final / 1e9}] [expr {$target / 1e9}]]
     }
-    set times [lindex $columns 0]
-    set stop [expr {$settle_lead + 2 * $window}]
-    if {[lindex $times end] < 0.999 * $stop} {
-        error "osc: the settling run stopped at [lindex $times end] s, before $stop s"
-    }
-    set difference [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
-    set edges [bench::crossings $times $difference 0.0 rise]
-
-    # second codes, then back to the first
-    set from [list $settle_lead [expr {$settle_lead + $window}]]
-    set tolerances [list [lindex $steps 1] [lindex $steps 0]]
-    lassign [settle::steps $edges $from $stop $tolerances $settle_tail] worst settles finals
-    foreach final $finals expected [list [lindex $freqs 1] [lindex $freqs 0]] {
-        if {abs($final / $expected - 1) > $settle_reach} {
-            error [format "osc: the settling run ends a step at %.4f GHz, not near %.4f GHz" \
-                [expr {$final / 1e9}] [expr {$expected / 1e9}]]
-        }
-    }
-    return [list $worst $settles $finals]
+    list $settle $final
 }
 
 # ------------------------------------------------------------------------------
 # Both checks
 # ------------------------------------------------------------------------------
 # CODES maps 3g and 6g to {band coarse fine} at the fitted codes. Runs the
-# fine-step walk at each target and then the settling run, all through the
-# kit drivers, and returns a dict of figures.
+# fine-step walk at each target through the kit drivers, the 6.0 GHz one
+# with the ratio change both ways when both targets are in range, and
+# returns a dict of figures.
 
 proc osc::drive_checks {codes targets} {
     variable step_codes
     variable max_fine
     variable settle_windows
     variable settle_tail
+    variable settle_lead
 
     set cpu_start [bench::cpu_children]
-    set jobs {}
     set walks [dict create]
+    set guesses [dict create]
     foreach {label target} $targets {
         if {![dict exists $codes $label]} continue
-        lassign [dict get $codes $label] band coarse fine
+        set fine [lindex [dict get $codes $label] 2]
         set list {}
         foreach offset $step_codes {
             set code [expr {$fine + $offset}]
@@ -733,73 +741,136 @@ proc osc::drive_checks {codes targets} {
             lappend list $code
         }
         dict set walks $label $list
-        file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
-        lappend jobs steps_$label [list osc::step_deck $band $coarse $list [expr {1.0 / $target}]]
+        dict set guesses $label [expr {1.0 / $target}]
     }
     if {![dict size $walks]} {
         error "osc: no target to walk fine steps at"
     }
-    osc::spawn $jobs
+    set carrier {}
+    if {[dict exists $walks 3g] && [dict exists $walks 6g]} {
+        set carrier 6g
+        set lead [dict get $codes 3g]
+    } else {
+        puts stderr "osc: code settling needs both targets in range, so it was not run"
+    }
+
+    # Walks. The 6.0 GHz walk is run again with the long window if a ratio
+    # change has not settled by its tail. One that never settles reads as
+    # the long window less its tail, and a first code that could not be
+    # timed is then left out of the walk.
+    set pending [dict keys $walks]
+    set freqs_at [dict create]
+    set failures [dict create]
+    set settles {}
+    foreach window $settle_windows {
+        set jobs {}
+        foreach label $pending {
+            lassign [dict get $codes $label] band coarse
+            file delete -force [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
+            set arguments [list $band $coarse [dict get $walks $label] [dict get $guesses $label]]
+            if {$label eq $carrier} {
+                lappend arguments $lead $window
+            } else {
+                lappend arguments {} 0
+            }
+            lappend jobs steps_$label [list osc::step_deck {*}$arguments]
+        }
+        osc::spawn $jobs
+
+        foreach label $pending {
+            dict unset failures $label
+            lassign [dict get $codes $label] band coarse
+            set arguments [list $band $coarse [dict get $walks $label] [dict get $guesses $label]]
+            if {$label eq $carrier} {
+                lappend arguments $lead $window
+            }
+            lassign [osc::step_layout {*}$arguments] - starts stop timings
+            set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
+            set lists [osc::stage_crossings $path $stop]
+            if {$label eq $carrier} {
+                set edges [lindex $lists 0]
+                set back [lindex $starts end]
+            }
+            set freqs {}
+            foreach timing $timings {
+                lassign $timing from to skip
+                if {[catch {osc::span_freq $lists $from $to $skip $osc::step_cycles} freq]} {
+                    dict lappend failures $label $freq
+                    set freq {}
+                }
+                lappend freqs $freq
+            }
+            dict set freqs_at $label $freqs
+        }
+        if {$carrier eq ""} break
+
+        # settling to 6.0 GHz and back to 3.0 GHz
+        set means [dict create]
+        foreach label {6g 3g} {
+            set timed {}
+            foreach freq [dict get $freqs_at $label] {
+                if {$freq ne ""} { lappend timed $freq }
+            }
+            if {[llength $timed] < 3} {
+                error [join [dict get $failures $label] "; "]
+            }
+            dict set means $label [lindex [osc::step_spread $timed] 2]
+        }
+        set settles {}
+        set again 0
+        foreach label {6g 3g} from [list $settle_lead $back] {
+            if {[catch {osc::walk_settle $edges $from $window [dict get $means $label] \
+                    [dict get $targets $label]} result]} {
+                if {![string match "*never settled*" $result]} {
+                    error $result
+                }
+                puts stderr "osc: settling to $label: $result"
+                set again 1
+                set result [list [expr {$window - $settle_tail}] {}]
+            }
+            lappend settles $label [lindex $result 0]
+        }
+        if {!$again || $window == [lindex $settle_windows end]} {
+            if {$again && [lindex [dict get $freqs_at 6g] 0] eq ""} {
+                dict set freqs_at 6g [lrange [dict get $freqs_at 6g] 1 end]
+                dict set failures 6g [lrange [dict get $failures 6g] 1 end]
+            }
+            break
+        }
+        set pending [list $carrier]
+    }
+    dict for {label freqs} $freqs_at {
+        if {"" in $freqs} {
+            error [join [dict get $failures $label] "; "]
+        }
+    }
+
     set figures [dict create]
     set least 1e99
     set largest -1e99
-    set means [dict create]
-    set freqs_at [dict create]
     foreach {label target} $targets {
-        if {![dict exists $walks $label]} continue
-        lassign [dict get $codes $label] band coarse
-        lassign [osc::step_layout $band $coarse [dict get $walks $label] [expr {1.0 / $target}]] \
-            - starts skips stop
-        set path [file join [dict get [bench::corner] dir] $osc::folder steps_$label steps.txt]
-        set lists [osc::stage_crossings $path $stop]
-        set bounds [concat $starts [list $stop]]
-        set freqs {}
-        foreach start $starts skip $skips to [lrange $bounds 1 end] {
-            set from [expr {$start + ($start == 0 ? 0 : $osc::edge)}]
-            lappend freqs [osc::span_freq $lists $from $to $skip $osc::step_cycles]
-        }
+        if {![dict exists $freqs_at $label]} continue
+        set freqs [dict get $freqs_at $label]
         lassign [osc::step_spread $freqs] low high mean
         set least [expr {min($least, $low)}]
         set largest [expr {max($largest, $high)}]
-        dict set means $label $mean
-        dict set freqs_at $label [lindex $freqs [lsearch -exact $osc::step_codes 0]]
+        set index [lsearch -exact $osc::step_codes 0]
+        if {[llength $freqs] < [llength $osc::step_codes]} {
+            incr index -1
+        }
         puts stderr [format "osc: fine steps near %s through %s: %s MHz" $label $osc::driver \
             [join [lmap a [lrange $freqs 0 end-1] b [lrange $freqs 1 end] {format %.4f [expr {($a - $b) / 1e6}]}] " "]]
         dict set figures fine_step_driven_${label}_mhz [expr {$mean / 1e6}]
-        dict set figures f_driven_${label}_ghz [expr {[dict get $freqs_at $label] / 1e9}]
+        dict set figures f_driven_${label}_ghz [expr {[lindex $freqs $index] / 1e9}]
     }
     dict set figures fine_step_spread_min $least
     dict set figures fine_step_spread_max $largest
-    dict set figures cpu_steps_s [expr {[bench::cpu_children] - $cpu_start}]
-
-    # settling from the 3.0 GHz codes to the 6.0 GHz codes and back
-    if {![dict exists $walks 3g] || ![dict exists $walks 6g]} {
-        puts stderr "osc: code settling needs both targets in range, so it was not run"
-        return $figures
-    }
-    set cpu_start [bench::cpu_children]
-    set first [dict get $codes 3g]
-    set second [dict get $codes 6g]
-    set guess [expr {1.0 / [dict get $freqs_at 6g]}]
-    set freqs [list [dict get $freqs_at 3g] [dict get $freqs_at 6g]]
-    set steps [list [dict get $means 3g] [dict get $means 6g]]
-    set path [file join [dict get [bench::corner] dir] $osc::folder settle settle.txt]
-    foreach window $settle_windows {
-        osc::spawn [list settle [list osc::settle_deck $first $second $guess $window]]
-        if {![catch {osc::settle_result $path $freqs $steps $window} result]} break
-        if {![string match "*never settled*" $result]} {
-            error $result
-        }
-        puts stderr "osc: $result"
-        set result [list [expr {$window - $settle_tail}] {} {}]
-    }
-    lassign $result worst settles
-    if {[llength $settles] == 2} {
+    if {[llength $settles]} {
         puts stderr [format "osc: code settling %.3f ns to 6.0 GHz, %.3f ns back to 3.0 GHz" \
-            [expr {[lindex $settles 0] * 1e9}] [expr {[lindex $settles 1] * 1e9}]]
+            [expr {[dict get $settles 6g] * 1e9}] [expr {[dict get $settles 3g] * 1e9}]]
+        dict set figures code_settle_ns [expr {max([dict get $settles 6g], [dict get $settles 3g]) * 1e9}]
     }
-    dict set figures code_settle_ns [expr {$worst * 1e9}]
-    dict set figures cpu_settle_s [expr {[bench::cpu_children] - $cpu_start}]
+    dict set figures cpu_steps_s [expr {[bench::cpu_children] - $cpu_start}]
     return $figures
 }
 
@@ -940,13 +1011,14 @@ proc osc::rail_codes {target step top bottom} {
 # ==============================================================================
 # One transient of the ring at the 6.0 GHz codes with the reference running
 # through ref_buf and pulse_gen, injection held off and the samplers on
-# bb_clk. The first reference cycle is dropped while pulse_gen and the
-# ring settle from the kicked start.
+# bb_clk. The reference starts high, so pulse_gen sees a falling edge
+# before the first rising one, and the cycle from that rising edge is
+# measured. The ring settles from the kicked start within a nanosecond.
 
 namespace eval osc {
     variable split_period   4e-9
     variable split_start    0.5e-9
-    variable split_settle   1
+    variable split_settle   0.5
     variable split_cycles   1
 }
 
@@ -975,7 +1047,7 @@ proc osc::split_deck {band coarse fine {scale 1}} {
     set stop [expr {$split_start + ($split_settle + $split_cycles + 0.1) * $split_period}]
     append text [format {
 * reference through the kit buffer, injection held off
-Vref    ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)
+Vref    ref_src   vss pulse({vdd} 0 %g 25p 25p %g %g)
 Rref    ref_src   ref_drive {50*res_scale}
 Xrefdrv vss vdd ref_drive ref_in BUFx4_ASAP7_75t_R
 Xref    ref_in refclk refclk_b vdd vss ref_buf
