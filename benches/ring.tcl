@@ -26,7 +26,8 @@ namespace eval ring {
 # only. MODE mismatch finds the sampler null of every seed as well, which
 # takes about 1,100 CPU s a corner and is run by make ring-mismatch. A deck
 # that stops on its step stops the sequence, and the whole sequence is run
-# again at half the corner's step, so that fits and decks keep one step.
+# again at the corner's next step, or at half its last, so that fits and
+# decks keep one step.
 
 proc ring::main {{mode bench}} {
     if {$mode ni {bench mismatch}} {
@@ -34,11 +35,12 @@ proc ring::main {{mode bench}} {
     }
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
+    set fallbacks [llength [onepulse::Steps]]
     for {set attempt 1} {1} {incr attempt} {
         set status [catch {Sequence $mode} message options]
-        if {$status && $attempt == 1 && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
-            puts stderr "ring: $message; every deck runs again at half the step"
-            set onepulse::step_scale [expr {$onepulse::step_scale / 2.0}]
+        if {$status && $attempt <= $fallbacks && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
+            set step [onepulse::next_step]
+            puts stderr [format "ring: %s; every deck runs again at %.3g ps" $message [expr {$step * 1e12}]]
             continue
         }
         if {$status} {

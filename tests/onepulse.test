@@ -91,6 +91,68 @@ test onepulse-2.4 {an unknown item fails} -body {
     onepulse::plan $base {} 0.0 {{pulse sometime 0.3 3}}
 } -returnCodes error -match glob -result {*neither phase nor after*}
 
+# Schedules with close events, typed in tests/cases.
+
+proc close_case {} {
+    set handle [open [file join $::root tests cases onepulse_close_events.txt] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*#} $line]} { lappend lines $line }
+    }
+    join $lines "\n"
+}
+
+test onepulse-2.5 {a pulse after a dropped edge with a shorter lag keeps its source edge apart} -body {
+    set case [dict get [close_case] close]
+    set period [expr {[dict get $case period_ps] * 1e-12}]
+    set close_base [dict create origin 1.0e-9 period $period \
+        delay [expr {[dict get $case delay_ps] * 1e-12}] \
+        drop_delay [expr {[dict get $case drop_delay_ps] * 1e-12}]]
+    lassign [onepulse::plan $close_base {} 0.0 [dict get $case items]] events phases
+    set sources [lmap event $events {lindex $event 1}]
+    list [lmap phase $phases {format %.2f $phase}] \
+         [lmap this [lrange $sources 0 end-1] that [lrange $sources 1 end] {
+             format %.2f [expr {($that - $this) / $period}]
+         }]
+} -result {{0.50 0.50 0.10} {2.75 2.60}}
+
+test onepulse-2.6 {the first event keeps the first gap after the settling edge} -body {
+    lassign [onepulse::plan $base {} 0.0 {{pulse phase 0.05 2}}] events
+    set settle [expr {$onepulse::settle_edge * 200e-12 + 90e-12}]
+    expr {([lindex $events 0 1] + 90e-12 - $settle) / 200e-12 >= $onepulse::first_gap}
+} -result 1
+
+# The ss_hot tail: the run stopped 2.2 cycles after the last source edge
+# left no crossing clear of the guard after the last centre, and the
+# analysis stopped there. The deck's end now leaves one.
+proc tail_run {stop_cycles} {
+    set case [close_case]
+    set period [expr {[dict get $case period_ps] * 1e-12}]
+    set centres {}
+    foreach {kind source lag} [dict get $case events] {
+        lappend centres [expr {($source + $lag) * $period}]
+        set last $source
+    }
+    set stop [expr {$stop_cycles eq "deck" ? [onepulse::stop_time [expr {$last * $period}] $period]
+        : ($last + $stop_cycles) * $period}]
+    set crossings {}
+    for {set k 0} {($k + [dict get $case crossing]) * $period <= $stop} {incr k} {
+        lappend crossings [expr {($k + [dict get $case crossing]) * $period}]
+    }
+    pulseresp::events $crossings $centres [expr {1.5 * $period}]
+}
+
+test onepulse-2.7 {a tail of 2.2 cycles after the last edge leaves no clean crossing} -body {
+    tail_run 2.2
+} -returnCodes error -result {pulseresp: no clean crossing between events 5 and 6}
+
+test onepulse-2.8 {the deck's end leaves a clean crossing after the last event} -body {
+    llength [dict get [tail_run deck] events]
+} -result 5
+
+
 # ==============================================================================
 # Lock-point figures
 # ==============================================================================
@@ -181,7 +243,7 @@ test onepulse-4.1 {peak items visit the lock point before each peak} -body {
         lassign $item kind how phase gap
         list $kind [format %.2f $phase] $gap
     }
-} -result {{pulse 0.96 3} {pulse 0.80 3} {pulse 0.96 3} {pulse 0.15 3}}
+} -result {{pulse 0.96 2} {pulse 0.80 2} {pulse 0.96 2} {pulse 0.15 2}}
 
 proc peak_records {greatest least} {
     list [list pulse 0.96 0.001 0 0] [list pulse 0.80 $greatest 0 0] \
@@ -233,7 +295,16 @@ test onepulse-5.1 {each corner has its own step and an unknown one the least} -b
     lmap name {tt ss_hot ff_cold nocorner} {
         with_corner $name { format %.3g [expr {[onepulse::step] * 1e12}] }
     }
-} -result {3.3 3.3 1.65 1.65}
+} -result {3.3 3.3 2.5 1.65}
+
+test onepulse-5.1b {a stall takes the corner's next step, then half the last} -body {
+    set result [with_corner ff_cold {
+        list [onepulse::next_step] [onepulse::next_step] [onepulse::next_step]
+    }]
+    set onepulse::step_index 0
+    set onepulse::step_scale 1.0
+    lmap value $result { format %.4g [expr {$value * 1e12}] }
+} -result {1.65 0.825 0.4125}
 
 test onepulse-5.2 {the step scale halves every deck's step} -body {
     set onepulse::step_scale 0.5
@@ -245,7 +316,7 @@ test onepulse-5.2 {the step scale halves every deck's step} -body {
 test onepulse-5.3 {a stalled deck raises the stall error code} -body {
     with_corner ff_cold { catch {onepulse::Stalled fit_b3} message options }
     list [dict get $options -errorcode] $message
-} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 1.65 ps}}
+} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 2.5 ps}}
 
 # osc::run is replaced by one that leaves a deck at half the step, as the
 # oscillator bench's own retry does.
@@ -292,6 +363,18 @@ test onepulse-5.5 {the fit leaves the oscillator bench's own step as it was} -se
     rename osc::run {}
     rename osc::run_saved osc::run
 } -result 1
+
+test onepulse-5.6 {events closer than two cycles fail in the deck} -setup {
+    rename osc::netlist osc::netlist_saved
+    proc osc::netlist {} { return "* ring\nXinj a b inj_switch\nXbb c d bb_sampler\n" }
+} -body {
+    with_corner tt {
+        onepulse::deck 0 1 103 200e-12 {{pulse 1.8e-9} {pulse 2.15e-9}} {}
+    }
+} -cleanup {
+    rename osc::netlist {}
+    rename osc::netlist_saved osc::netlist
+} -returnCodes error -match glob -result {*1.75 ring cycles after the one before, under 1.90*}
 
 removeDirectory onepulse_runs
 cleanupTests

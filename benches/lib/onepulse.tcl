@@ -26,9 +26,20 @@ namespace eval onepulse {
     variable edge            25e-12
     variable jobs            2
 
+    # The segment between two event centres needs one whole cycle clear of
+    # the analysis guards, so events come two cycles apart at least, and
+    # the first one first_gap cycles after the settling edge.
+    variable least_spacing 1.9
+
+    # The last segment needs a crossing 0.75 cycle past its centre, which
+    # comes up to 0.7 cycle (115 ps at ss_hot, 6.0 GHz) after its source
+    # edge. A tail of 2.2 cycles after the source edge left none at ss_hot.
+    variable tail_delay  150e-12
+    variable tail_cycles 2.0
+
     # sweep: pulses every spacing cycles, planned phase stepping by the
     # golden section so that the pull never locks the ring to the train
-    variable pulse_spacing 3
+    variable pulse_spacing 2
     variable drop_spacing  2
     variable sweep_pulses  24
     variable sweep_drops   2
@@ -53,28 +64,49 @@ namespace eval onepulse {
 # Every deck of a corner, code fits included, runs at one step, because trap
 # reads a ring's frequency low by about 3.5 (step / period)^2 and a step
 # that differed between a fit and a deck would move the ring by several fine
-# steps. At ff_cold every deck stopped on "timestep too small" at 3.4 ps and
-# ran through at half of it. A corner not listed takes the least step.
+# steps. A corner lists the steps to try in turn. At ff_cold the one-pulse
+# decks stopped on "timestep too small" at 3.3 ps, at the first reference
+# edge, and ran through at 2.5 ps, so 2.5 ps is tried first and 1.65 ps
+# kept for a deck that still stops. A corner not listed takes the least
+# step of the table.
 
 namespace eval onepulse {
     variable corner_steps {
-        tt      3.3e-12
-        ss_hot  3.3e-12
-        ff_cold 1.65e-12
+        tt      {3.3e-12}
+        ss_hot  {3.3e-12}
+        ff_cold {2.5e-12 1.65e-12}
     }
+    variable step_index 0
     variable step_scale 1.0
 }
 
-proc onepulse::step {} {
+proc onepulse::Steps {} {
     variable corner_steps
-    variable step_scale
     set name [dict get [bench::corner] name]
     if {[dict exists $corner_steps $name]} {
-        set step [dict get $corner_steps $name]
-    } else {
-        set step [tcl::mathfunc::min {*}[dict values $corner_steps]]
+        return [dict get $corner_steps $name]
     }
-    expr {$step * $step_scale}
+    list [tcl::mathfunc::min {*}[concat {*}[dict values $corner_steps]]]
+}
+
+proc onepulse::step {} {
+    variable step_index
+    variable step_scale
+    set steps [Steps]
+    expr {[lindex $steps [expr {min($step_index, [llength $steps] - 1)}]] * $step_scale}
+}
+
+# After a stall: the next step of the corner's list, or half the last one.
+# Returns the new step.
+proc onepulse::next_step {} {
+    variable step_index
+    variable step_scale
+    if {$step_index < [llength [Steps]] - 1} {
+        incr step_index
+    } else {
+        set step_scale [expr {$step_scale / 2.0}]
+    }
+    step
 }
 
 # A deck that stops on its step fails the whole sequence with this error
@@ -243,6 +275,13 @@ proc onepulse::seeded {seed folder} {
 # dropped edge before the events brings the reference path and samplers out
 # of their start-up state.
 
+# end of a deck whose last source edge comes at LAST
+proc onepulse::stop_time {last period} {
+    variable tail_delay
+    variable tail_cycles
+    expr {$last + $tail_delay + $tail_cycles * $period}
+}
+
 proc onepulse::deck {band coarse fine period events options} {
     variable settle_edge
     variable edge
@@ -283,13 +322,14 @@ proc onepulse::deck {band coarse fine period events options} {
         if {$kind ni {pulse drop}} {
             error "onepulse: event kind \"$kind\" is not pulse or drop"
         }
-        if {$time <= [lindex $times end] + $period} {
-            error "onepulse: event at $time s comes less than a ring cycle after the one before"
+        if {$time < [lindex $times end] + $::onepulse::least_spacing * $period} {
+            error [format "onepulse: event at %.6g s comes %.2f ring cycles after the one before, under %.2f" \
+                $time [expr {($time - [lindex $times end]) / $period}] $::onepulse::least_spacing]
         }
         lappend times $time
         lappend kinds $kind
     }
-    set stop [expr {[lindex $times end] + 2.2 * $period}]
+    set stop [stop_time [lindex $times end] $period]
     set reference [list 0 0]
     set enable [list 0 0]
     set level 0
@@ -547,6 +587,8 @@ proc onepulse::reanalyse {run offset} {
 
 proc onepulse::plan {base response kick items} {
     variable settle_edge
+    variable first_gap
+    variable least_spacing
     foreach key {origin period delay} {
         set $key [dict get $base $key]
     }
@@ -560,9 +602,18 @@ proc onepulse::plan {base response kick items} {
         lassign $item kind how value gap
         set lag [expr {$kind eq "pulse" ? $delay : $drop_delay}]
         if {$how eq "phase"} {
+            if {![llength $events]} {
+                set gap [expr {max($gap, $first_gap)}]
+            }
             set line [expr {$origin - $shift * $period}]
             set earliest [expr {$centre + $gap * $period}]
             set cycle [expr {ceil(($earliest - $line) / $period - $value)}]
+
+            # a pulse after a dropped edge has its own lag, so the source
+            # edges can come closer than the centres
+            while {$line + ($cycle + $value) * $period - $lag < $source + $least_spacing * $period} {
+                set cycle [expr {$cycle + 1}]
+            }
             set centre [expr {$line + ($cycle + $value) * $period}]
             set source [expr {$centre - $lag}]
         } elseif {$how eq "after"} {
@@ -608,7 +659,7 @@ proc onepulse::kick {records} {
 # Sweep
 # ==============================================================================
 # Pulses every pulse_spacing cycles plus a share of a cycle that steps by the
-# golden section, with every sixth edge dropped. A train whose phase step
+# golden section, with sweep_drops edges dropped evenly among them. A train whose phase step
 # stays inside the pull would lock the ring, and this one never does. The
 # phases come from the ring's edges, not from the plan.
 
@@ -702,17 +753,35 @@ proc onepulse::sweep {band coarse fine args} {
         }
         set sweep_pulses $count
     }
-    if {[dict exists $options f_hz]} {
-        set f_hz [dict get $options f_hz]
-    } else {
-        set f_hz [free_hz $band $coarse $fine 4e9]
-    }
     set name [expr {[dict exists $options name] ? [dict get $options name] : "sweep_c${coarse}_f$fine"}]
-    set period [expr {1.0 / $f_hz}]
-    set events [sweep_events $period]
+
+    # A stall runs the sweep again at the corner's next step, which is kept
+    # only for this sweep.
+    set steps [list $::onepulse::step_index $::onepulse::step_scale]
+    for {set attempt 0} {1} {incr attempt} {
+        set status [catch {
+            if {[dict exists $options f_hz]} {
+                set f_hz [dict get $options f_hz]
+            } else {
+                set f_hz [free_hz $band $coarse $fine 4e9]
+            }
+            set period [expr {1.0 / $f_hz}]
+            set events [sweep_events $period]
+            dict get [run_jobs [list $name [list $band $coarse $fine $period $events \
+                [Deck_options $options $name]]]] $name
+        } result details]
+        if {$status && $attempt < [llength [Steps]] - 1
+                && [lrange [dict get $details -errorcode] 0 1] eq {ONEPULSE STALLED}} {
+            puts stderr [format "onepulse: %s; the sweep runs again at %.3g ps" $result [expr {[next_step] * 1e12}]]
+            continue
+        }
+        break
+    }
+    lassign $steps ::onepulse::step_index ::onepulse::step_scale
     set sweep_pulses $saved
-    set result [dict get [run_jobs [list $name [list $band $coarse $fine $period $events \
-        [Deck_options $options $name]]]] $name]
+    if {$status} {
+        return -options $details $result
+    }
     set pulses [pairs [dict get $result records]]
     set gap [pulseresp::largest_gap $pulses]
     if {$gap > $sweep_gap} {
@@ -730,7 +799,8 @@ proc onepulse::lock_range {response f_ref_hz} {
 # Codes
 # ==============================================================================
 # Band ends as the oscillator bench measures them, kept for the life of the
-# process so that both targets share them, then a search in the chosen band
+# process so that both targets share them, at the corner's step where that
+# is the coarser, then a search in the chosen band
 # with 1/f taken as linear in x = 112 C + F. Each search run fits 1/f over
 # three fine codes, and the code that the fit puts nearest the target is
 # taken once the target lies inside the fitted span.
@@ -756,7 +826,7 @@ proc onepulse::band_ends {} {
         }
         lappend runs $name 3 $points
     }
-    set osc::fixed_step [expr {min($osc::top_fast / $osc::steps_per_cycle, $osc::band_step)}]
+    set osc::fixed_step [expr {max(min($osc::top_fast / $osc::steps_per_cycle, $osc::band_step), [step])}]
     set values [osc::run $runs]
     set osc::fixed_step {}
     foreach band {0 1 2 3} top [dict get $values tops] bottom [dict get $values bottoms] {
@@ -832,7 +902,7 @@ namespace eval onepulse {
     variable scan_step_ps 0.8
 
     # pulses before each dropped decision edge
-    variable hold_pulses 2
+    variable hold_pulses 1
 }
 
 # The two stable lock points of a response and the peaks of their branches:
@@ -979,14 +1049,14 @@ proc onepulse::point_figures {records period} {
 # more a reference cycle apart, and a dropped edge a reference cycle later.
 proc onepulse::decision_items {pulses zeros drift} {
     variable hold_pulses
-    variable pulse_spacing
+    variable first_gap
     variable f_ref
     set items {}
     set holds {}
     foreach zero $zeros {
         set hold [pulseresp::hold_phase $pulses $zero [expr {-$drift}]]
         lappend holds $hold
-        lappend items [list pulse phase $hold $pulse_spacing]
+        lappend items [list pulse phase $hold $first_gap]
         for {set k 1} {$k < $hold_pulses} {incr k} {
             lappend items [list pulse after [expr {1.0 / $f_ref}]]
         }
