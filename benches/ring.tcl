@@ -26,8 +26,7 @@ namespace eval ring {
 # only. MODE mismatch finds the sampler null of every seed as well, which
 # takes about 1,100 CPU s a corner and is run by make ring-mismatch. A deck
 # that stops on its step stops the sequence, and the whole sequence is run
-# again at the corner's next step, or at half its last, so that fits and
-# decks keep one step.
+# again at half the corner's step, so that fits and decks keep one step.
 
 proc ring::main {{mode bench}} {
     if {$mode ni {bench mismatch}} {
@@ -35,12 +34,11 @@ proc ring::main {{mode bench}} {
     }
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
-    set fallbacks [llength [onepulse::Steps]]
     for {set attempt 1} {1} {incr attempt} {
         set status [catch {Sequence $mode} message options]
-        if {$status && $attempt <= $fallbacks && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
-            set step [onepulse::next_step]
-            puts stderr [format "ring: %s; every deck runs again at %.3g ps" $message [expr {$step * 1e12}]]
+        if {$status && $attempt == 1 && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
+            puts stderr "ring: $message; every deck runs again at half the step"
+            set onepulse::step_scale [expr {$onepulse::step_scale / 2.0}]
             continue
         }
         if {$status} {
@@ -84,9 +82,32 @@ proc ring::Sequence {mode} {
         }
     }
     set sweeps [onepulse::run_jobs $jobs]
-    set branches [dict create]
+
+    # pulses planned into the gaps that a strong pull left
+    set jobs {}
+    foreach {label ratio} $targets {
+        set events [onepulse::fill_events [dict get $sweeps sweep_$label]]
+        if {[llength $events]} {
+            dict with codes $label {
+                lappend jobs fill_$label [list $band $coarse $fine [expr {1.0 / $f_hz}] $events {}]
+            }
+        }
+    }
+    set fills [onepulse::run_jobs $jobs]
+    set swept [dict create]
     foreach {label ratio} $targets {
         set pulses [onepulse::pairs [dict get $sweeps sweep_$label records]]
+        if {[dict exists $fills fill_$label]} {
+            set added [onepulse::pairs [dict get $fills fill_$label records]]
+            puts stderr [format "ring: %s sweep gaps filled by %d pulse%s at %s" $label [llength $added] \
+                [expr {[llength $added] == 1 ? "" : "s"}] [join [lmap pair $added {format %.4f [lindex $pair 0]}] {, }]]
+            lappend pulses {*}$added
+        }
+        dict set swept $label $pulses
+    }
+    set branches [dict create]
+    foreach {label ratio} $targets {
+        set pulses [dict get $swept $label]
         set gap [pulseresp::largest_gap $pulses]
         if {$gap > $onepulse::sweep_gap} {
             error [format "the %s sweep leaves a gap of %.3f cycles between pulse phases" $label $gap]
@@ -101,7 +122,7 @@ proc ring::Sequence {mode} {
     set responses [dict create]
     foreach {label ratio} $targets {
         set sweep [dict get $sweeps sweep_$label]
-        set pulses [onepulse::pairs [dict get $sweep records]]
+        set pulses [dict get $swept $label]
         dict set responses $label $pulses
         set nulls [lmap branch [dict get $branches $label] {
             pulseresp::Fold [expr {[lindex $branch 0] + $null_guess_ps * 1e-12 * $f_ref * $ratio}]

@@ -124,6 +124,29 @@ test onepulse-2.6 {the first event keeps the first gap after the settling edge} 
     expr {([lindex $events 0 1] + 90e-12 - $settle) / 200e-12 >= $onepulse::first_gap}
 } -result 1
 
+# Sweep records with one gap of 0.2 cycle, from 0.30 to 0.50, and no pull.
+proc gap_run {} {
+    set records {}
+    foreach phase {0.0 0.1 0.2 0.3 0.5 0.6 0.7 0.8 0.9} {
+        lappend records [list pulse $phase 0.0 0 0]
+    }
+    dict create records $records origin 1.0e-9 period 200e-12 delay 90e-12
+}
+
+test onepulse-2.10 {a sweep's gap over the limit gets one pulse planned into it} -body {
+    set events [onepulse::fill_events [gap_run]]
+    lmap event $events {
+        lassign $event kind source
+        list $kind [format %.4f [pulseresp::Fold [expr {($source + 90e-12 - 1.0e-9) / 200e-12}]]]
+    }
+} -result {{pulse 0.4000}}
+
+test onepulse-2.11 {a sweep without a wide gap gets no pulses} -body {
+    set run [gap_run]
+    dict lappend run records {pulse 0.4 0.0 0 0}
+    onepulse::fill_events $run
+} -result {}
+
 # The ss_hot tail: the run stopped 2.2 cycles after the last source edge
 # left no crossing clear of the guard after the last centre, and the
 # analysis stopped there. The deck's end now leaves one.
@@ -295,16 +318,7 @@ test onepulse-5.1 {each corner has its own step and an unknown one the least} -b
     lmap name {tt ss_hot ff_cold nocorner} {
         with_corner $name { format %.3g [expr {[onepulse::step] * 1e12}] }
     }
-} -result {3.3 3.3 2.5 1.65}
-
-test onepulse-5.1b {a stall takes the corner's next step, then half the last} -body {
-    set result [with_corner ff_cold {
-        list [onepulse::next_step] [onepulse::next_step] [onepulse::next_step]
-    }]
-    set onepulse::step_index 0
-    set onepulse::step_scale 1.0
-    lmap value $result { format %.4g [expr {$value * 1e12}] }
-} -result {1.65 0.825 0.4125}
+} -result {3.3 3.3 1.65 1.65}
 
 test onepulse-5.2 {the step scale halves every deck's step} -body {
     set onepulse::step_scale 0.5
@@ -316,7 +330,7 @@ test onepulse-5.2 {the step scale halves every deck's step} -body {
 test onepulse-5.3 {a stalled deck raises the stall error code} -body {
     with_corner ff_cold { catch {onepulse::Stalled fit_b3} message options }
     list [dict get $options -errorcode] $message
-} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 2.5 ps}}
+} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 1.65 ps}}
 
 # osc::run is replaced by one that leaves a deck at half the step, as the
 # oscillator bench's own retry does.

@@ -187,6 +187,24 @@ test pulseresp-2.11 {largest gap, across the wrap and inside} -body {
         [format %.2f [pulseresp::largest_gap {{0.05 0} {0.15 0} {0.85 0} {0.95 0}}]]
 } -result {0.50 0.70}
 
+test pulseresp-2.13 {a gap over the limit is split, inside and across the wrap} -body {
+    list [lmap phase [pulseresp::fill {{0.10 0} {0.27 0} {0.40 0} {0.55 0} {0.70 0} {0.85 0} {0.98 0}} 0.16] {format %.3f $phase}] \
+         [lmap phase [pulseresp::fill {{0.05 0} {0.20 0} {0.35 0} {0.50 0} {0.65 0} {0.80 0}} 0.16] {format %.3f $phase}]
+} -result {0.185 0.925}
+
+test pulseresp-2.14 {a wide gap takes as many phases as its parts need, in either order of records} -body {
+    list [lmap phase [pulseresp::fill {{0.30 0} {0.0 0} {0.10 0} {0.20 0}} 0.16 0.02] {format %.3f $phase}] \
+         [lmap phase [pulseresp::fill {{0.20 0} {0.10 0} {0.0 0} {0.30 0}} 0.16 0.02] {format %.3f $phase}]
+} -result {{0.440 0.580 0.720 0.860} {0.440 0.580 0.720 0.860}}
+
+test pulseresp-2.15 {no gap over the limit gives no phase} -body {
+    pulseresp::fill {{0.0 0} {0.15 0} {0.30 0} {0.45 0} {0.60 0} {0.75 0} {0.90 0}} 0.16
+} -result {}
+
+test pulseresp-2.16 {a margin as wide as the limit fails} -body {
+    pulseresp::fill {{0.0 0} {0.5 0}} 0.16 0.16
+} -returnCodes error -match glob -result {*must lie between 0 and the limit*}
+
 test pulseresp-2.12 {interpolated dtheta between neighbours and across the wrap} -body {
     set response {{0.2 0.1} {0.4 -0.1} {0.9 0.0}}
     list [format %.3f [pulseresp::at $response 0.3]] [format %.3f [pulseresp::at $response 0.05]]

@@ -64,49 +64,28 @@ namespace eval onepulse {
 # Every deck of a corner, code fits included, runs at one step, because trap
 # reads a ring's frequency low by about 3.5 (step / period)^2 and a step
 # that differed between a fit and a deck would move the ring by several fine
-# steps. A corner lists the steps to try in turn. At ff_cold the one-pulse
-# decks stopped on "timestep too small" at 3.3 ps, at the first reference
-# edge, and ran through at 2.5 ps, so 2.5 ps is tried first and 1.65 ps
-# kept for a deck that still stops. A corner not listed takes the least
-# step of the table.
+# steps. At ff_cold every deck stopped on "timestep too small" at 3.4 ps and
+# ran through at half of it. A corner not listed takes the least step.
 
 namespace eval onepulse {
     variable corner_steps {
-        tt      {3.3e-12}
-        ss_hot  {3.3e-12}
-        ff_cold {2.5e-12 1.65e-12}
+        tt      3.3e-12
+        ss_hot  3.3e-12
+        ff_cold 1.65e-12
     }
-    variable step_index 0
     variable step_scale 1.0
 }
 
-proc onepulse::Steps {} {
+proc onepulse::step {} {
     variable corner_steps
+    variable step_scale
     set name [dict get [bench::corner] name]
     if {[dict exists $corner_steps $name]} {
-        return [dict get $corner_steps $name]
-    }
-    list [tcl::mathfunc::min {*}[concat {*}[dict values $corner_steps]]]
-}
-
-proc onepulse::step {} {
-    variable step_index
-    variable step_scale
-    set steps [Steps]
-    expr {[lindex $steps [expr {min($step_index, [llength $steps] - 1)}]] * $step_scale}
-}
-
-# After a stall: the next step of the corner's list, or half the last one.
-# Returns the new step.
-proc onepulse::next_step {} {
-    variable step_index
-    variable step_scale
-    if {$step_index < [llength [Steps]] - 1} {
-        incr step_index
+        set step [dict get $corner_steps $name]
     } else {
-        set step_scale [expr {$step_scale / 2.0}]
+        set step [tcl::mathfunc::min {*}[dict values $corner_steps]]
     }
-    step
+    expr {$step * $step_scale}
 }
 
 # A deck that stops on its step fails the whole sequence with this error
@@ -659,9 +638,9 @@ proc onepulse::kick {records} {
 # Sweep
 # ==============================================================================
 # Pulses every pulse_spacing cycles plus a share of a cycle that steps by the
-# golden section, with sweep_drops edges dropped evenly among them. A train whose phase step
-# stays inside the pull would lock the ring, and this one never does. The
-# phases come from the ring's edges, not from the plan.
+# golden section, with sweep_drops edges dropped evenly among them. A train
+# whose phase step stays inside the pull would lock the ring, and this one
+# never does. The phases come from the ring's edges, not from the plan.
 
 proc onepulse::sweep_events {period} {
     variable settle_edge
@@ -682,6 +661,23 @@ proc onepulse::sweep_events {period} {
         set time [expr {$time + ($pulse_spacing + $share) * $period}]
     }
     return $events
+}
+
+# Pulses that fill the gaps a sweep left wider than sweep_gap, planned on
+# the sweep's timeline with its response. A strong pull bunches the sweep's
+# phases (0.162 cycle at ss_hot, 6.0 GHz, with 24 pulses), and a few planned
+# pulses cost less than a longer sweep. Returns the deck's events, or an
+# empty list when no gap needs filling.
+proc onepulse::fill_events {run} {
+    variable sweep_gap
+    variable pulse_spacing
+    set pulses [pairs [dict get $run records]]
+    set phases [pulseresp::fill $pulses $sweep_gap]
+    if {![llength $phases]} {
+        return {}
+    }
+    set items [lmap phase $phases {list pulse phase $phase $pulse_spacing}]
+    lindex [plan $run $pulses [kick [dict get $run records]] $items] 0
 }
 
 proc onepulse::Options {args names} {
@@ -753,34 +749,22 @@ proc onepulse::sweep {band coarse fine args} {
         }
         set sweep_pulses $count
     }
-    set name [expr {[dict exists $options name] ? [dict get $options name] : "sweep_c${coarse}_f$fine"}]
-
-    # A stall runs the sweep again at the corner's next step, which is kept
-    # only for this sweep.
-    set steps [list $::onepulse::step_index $::onepulse::step_scale]
-    for {set attempt 0} {1} {incr attempt} {
-        set status [catch {
-            if {[dict exists $options f_hz]} {
-                set f_hz [dict get $options f_hz]
-            } else {
-                set f_hz [free_hz $band $coarse $fine 4e9]
-            }
-            set period [expr {1.0 / $f_hz}]
-            set events [sweep_events $period]
-            dict get [run_jobs [list $name [list $band $coarse $fine $period $events \
-                [Deck_options $options $name]]]] $name
-        } result details]
-        if {$status && $attempt < [llength [Steps]] - 1
-                && [lrange [dict get $details -errorcode] 0 1] eq {ONEPULSE STALLED}} {
-            puts stderr [format "onepulse: %s; the sweep runs again at %.3g ps" $result [expr {[next_step] * 1e12}]]
-            continue
-        }
-        break
+    if {[dict exists $options f_hz]} {
+        set f_hz [dict get $options f_hz]
+    } else {
+        set f_hz [free_hz $band $coarse $fine 4e9]
     }
-    lassign $steps ::onepulse::step_index ::onepulse::step_scale
+    set name [expr {[dict exists $options name] ? [dict get $options name] : "sweep_c${coarse}_f$fine"}]
+    set period [expr {1.0 / $f_hz}]
+    set events [sweep_events $period]
     set sweep_pulses $saved
-    if {$status} {
-        return -options $details $result
+    set result [dict get [run_jobs [list $name [list $band $coarse $fine $period $events \
+        [Deck_options $options $name]]]] $name]
+    set events [fill_events $result]
+    if {[llength $events]} {
+        set fill [dict get [run_jobs [list ${name}_fill [list $band $coarse $fine $period $events \
+            [Deck_options $options ${name}_fill]]]] ${name}_fill]
+        dict lappend result records {*}[dict get $fill records]
     }
     set pulses [pairs [dict get $result records]]
     set gap [pulseresp::largest_gap $pulses]

@@ -258,6 +258,28 @@ proc pulseresp::largest_gap {response} {
     return $gap
 }
 
+# Phases that split every gap wider than LIMIT between neighbouring phases,
+# across the wrap, into equal parts no wider than LIMIT less MARGIN, the
+# margin taking up the error of placing a pulse at a planned phase.
+proc pulseresp::fill {response limit {margin 0.02}} {
+    set limit [Number $limit "gap limit"]
+    set margin [Number $margin "gap margin"]
+    if {$margin < 0 || $margin >= $limit} {
+        error "pulseresp: margin $margin must lie between 0 and the limit $limit"
+    }
+    set phases [lmap pair [Sorted $response 2] {lindex $pair 0}]
+    set result {}
+    foreach this $phases that [concat [lrange $phases 1 end] [expr {[lindex $phases 0] + 1.0}]] {
+        set gap [expr {$that - $this}]
+        if {$gap <= $limit} continue
+        set parts [expr {int(ceil($gap / ($limit - $margin)))}]
+        for {set k 1} {$k < $parts} {incr k} {
+            lappend result [Fold [expr {$this + $k * $gap / $parts}]]
+        }
+    }
+    return $result
+}
+
 # dtheta at PHASE, linear between neighbours and across the wrap
 proc pulseresp::at {response phase} {
     set phase [Fold [Number $phase phase]]

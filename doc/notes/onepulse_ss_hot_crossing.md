@@ -1,4 +1,4 @@
-# One-pulse analysis stops at ss_hot
+# One-pulse analysis stopped at ss_hot
 
 The one-pulse response fits a line to the ring's crossings between every
 two events (pulses and dropped edges), leaving out the crossings from 0.25
@@ -6,15 +6,73 @@ cycle before an event to 0.75 cycle after it, and stops when a segment is
 left with no crossing. At ss_hot, band 0, C 1, F 103 (6.0 GHz), the ring
 bench's sweep at N = 24 stopped so between events 27 and 28 in the CI run
 of 2026-12-20, and the agree bench's 32-pulse sweep at C 1, F 104 between
-events 37 and 38 in a run before it. The events are planned two to three
-ring cycles apart on the free-running timeline, and the pulses pull the
-ring by up to a sixth of a cycle, so two events can land within one cycle
-of each other, where no crossing clears both guards.
+events 37 and 38 in a run before it.
 
-The step ratio rows at ss_hot and the agreement row at ss_hot are therefore
-not measured. The fix is in the planning rather than the analysis: place
-each event from the ring's phase as pulled by the events before it (the
-response is known to within its peak), or keep every event three cycles
-from the next, and let a segment without a clean crossing merge with its
-neighbour only where the events on both sides are dropped edges. Until
-then the rows stay on the open list.
+## 1 Cause
+
+Both failures were in the last segment, after the last event, and not
+between two close events. The ring bench's sweep had the settling edge and
+26 events, so segment 27 is the tail, and the agree bench's sweep had 36
+events then. Every deck ended 2.2 ring cycles after its last source edge,
+and the last event of a sweep is a dropped edge. At ss_hot the pulse path
+puts the centre 0.68 cycle (113 ps) after its source edge at 6.0 GHz, so
+only 1.5 cycles of ring followed the centre. The ring crossed 0.60 cycle
+after it, inside the guard, and the next crossing fell after the end of
+the run. Table 1 gives the tail of every sweep of the CI run, read from its
+waves. A crossing clears the guard when it comes more than about 0.68 cycle
+after the last sampler clock edge.
+
+Table 1. Tail of the sweeps in the CI run, ring cycles.
+
+| Corner | Sweep | Clock edge after source edge | Last crossing after clock edge |
+|--------|-------|------------------------------|--------------------------------|
+| tt | ring, N = 12 | 0.290 | 1.332 |
+| tt | ring, N = 24 | 0.580 | 1.462 |
+| tt | agree, C 5, F 118 | 0.580 | 0.909 |
+| ss_hot | ring, N = 12 | 0.371 | 1.490 |
+| ss_hot | ring, N = 24 | 0.742 | 0.536 |
+| ss_hot | agree, C 1, F 104 | 0.742 | 1.378 |
+| ff_cold | ring, N = 12 | 0.237 | 0.964 |
+| ff_cold | ring, N = 24 | 0.473 | 1.480 |
+| ff_cold | agree, C 8, F 141 | 0.473 | 1.416 |
+
+Whether the tail held a clean crossing depended on where the ring's phase
+happened to fall, so the same deck could pass at one code and stop at the
+next.
+
+## 2 Fix
+
+Every deck now ends 150 ps and two ring cycles after its last source edge,
+which leaves at least 1.25 cycles after the guard at every corner and
+ratio. The events are placed so that every segment holds a whole cycle
+between the guards. Each planned event comes at least two cycles after the
+centre of the one before, and at least three after the settling edge. A
+pulse that follows a dropped edge has a longer lag from its source edge, so
+the planning moves it on by a cycle when the source edges would come less
+than 1.9 cycles apart, and the deck refuses such a pair. The planning still
+places each event from the ring's phase as pulled by the events before it.
+The analysis keeps its guards, and a segment with no clean crossing still
+stops it.
+
+With the tail fixed, the ss_hot sweep at N = 24 ran through and showed a
+second limit. Its pulses left a gap of 0.162 cycle between neighbouring
+phases, against the bench's limit of 0.16, because the strong pull at
+ss_hot (-0.165 to +0.100 cycle) bunches them. The CI run's sweep had the
+same gap, read from its wave without the last edge. The bench now plans one
+short run of pulses into every gap wider than the limit, on the sweep's
+timeline and with its response, and joins their records to the sweep's. At
+ss_hot one pulse at phase 0.091 filled the gap from 0.011 to 0.173. A gap
+that the filled response still leaves over the limit stops the bench as
+before. The model bench's 32-pulse sweep takes the same filling through
+onepulse::response.
+
+## 3 Runs
+
+The ring bench at ss_hot (`signoff sim ring --corner ss_hot`, schematic,
+2026-12-20) gave the figures in Table 2.
+
+Table 2. Ring bench at ss_hot after the fix.
+
+| Figure | N = 12 | N = 24 |
+|--------|--------|--------|
+RESULTS_SS_HOT
