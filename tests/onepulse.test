@@ -121,8 +121,8 @@ test onepulse-2.5 {a pulse after a dropped edge with a shorter lag keeps its sou
 test onepulse-2.6 {the first event keeps the first gap after the settling edge} -body {
     lassign [onepulse::plan $base {} 0.0 {{pulse phase 0.05 2}}] events
     set settle [expr {$onepulse::settle_edge * 200e-12 + 90e-12}]
-    expr {([lindex $events 0 1] + 90e-12 - $settle) / 200e-12 >= $onepulse::first_gap}
-} -result 1
+    format %.2f [expr {([lindex $events 0 1] + 90e-12 - $settle) / 200e-12}]
+} -result 3.60
 
 # Sweep records with one gap of 0.2 cycle, from 0.30 to 0.50, and no pull.
 proc gap_run {} {
@@ -133,7 +133,7 @@ proc gap_run {} {
     dict create records $records origin 1.0e-9 period 200e-12 delay 90e-12
 }
 
-test onepulse-2.10 {a sweep's gap over the limit gets one pulse planned into it} -body {
+test onepulse-2.7 {a sweep's gap over the limit gets one pulse planned into it} -body {
     set events [onepulse::fill_events [gap_run]]
     lmap event $events {
         lassign $event kind source
@@ -141,7 +141,7 @@ test onepulse-2.10 {a sweep's gap over the limit gets one pulse planned into it}
     }
 } -result {{pulse 0.4000}}
 
-test onepulse-2.11 {a sweep without a wide gap gets no pulses} -body {
+test onepulse-2.8 {a sweep without a wide gap gets no pulses} -body {
     set run [gap_run]
     dict lappend run records {pulse 0.4 0.0 0 0}
     onepulse::fill_events $run
@@ -167,14 +167,13 @@ proc tail_run {stop_cycles} {
     pulseresp::events $crossings $centres [expr {1.5 * $period}]
 }
 
-test onepulse-2.7 {a tail of 2.2 cycles after the last edge leaves no clean crossing} -body {
+test onepulse-2.9 {a tail of 2.2 cycles after the last edge leaves no clean crossing} -body {
     tail_run 2.2
 } -returnCodes error -result {pulseresp: no clean crossing between events 5 and 6}
 
-test onepulse-2.8 {the deck's end leaves a clean crossing after the last event} -body {
+test onepulse-2.10 {the deck's end leaves a clean crossing after the last event} -body {
     llength [dict get [tail_run deck] events]
 } -result 5
-
 
 # ==============================================================================
 # Lock-point figures

@@ -724,7 +724,8 @@ proc onepulse::free_hz {band coarse fine guess} {
 # Sweep of single pulses over the ring cycle. Options -seed, -temp, -phases
 # (pulses in the sweep, 16 or more) and -f_hz (the ring's frequency, measured
 # when not given). Returns one {phase dtheta early pol} per pulse, in time
-# order, the decisions latched at that pulse's sampler clock.
+# order, the decisions latched at that pulse's sampler clock. Pulses that
+# fill a gap in the sweep come last, from a run of their own.
 proc onepulse::response {band coarse fine args} {
     set result [sweep $band $coarse $fine {*}$args]
     set records {}
@@ -736,7 +737,8 @@ proc onepulse::response {band coarse fine args} {
     return $records
 }
 
-# The sweep run itself, returning the analysed run (onepulse::analyse).
+# The sweep run itself, returning the analysed run (onepulse::analyse) with
+# the records of any filling pulses after its own.
 proc onepulse::sweep {band coarse fine args} {
     variable sweep_pulses
     variable sweep_gap

@@ -69,10 +69,25 @@ onepulse::response.
 ## 3 Runs
 
 The ring bench at ss_hot (`signoff sim ring --corner ss_hot`, schematic,
-2026-12-20) gave the figures in Table 2.
+run of 2026-12-20 after the fix, 773.7 CPU s) gave the figures in Table 2.
+The seeds' least lock range sets the step ratio at both ratios.
 
-Table 2. Ring bench at ss_hot after the fix.
+Table 2. Ring bench at ss_hot after the fix (schematic).
 
 | Figure | N = 12 | N = 24 |
 |--------|--------|--------|
-RESULTS_SS_HOT
+| codes (band, C, F) | 3, 12, 57 | 0, 1, 103 |
+| fine step (MHz) | 0.648 | 1.416 |
+| lock range, nominal (MHz) | 59.75 | 66.48 |
+| least lock range of the five seeds (MHz) | 55.60 | 60.95 |
+| step_ratio | 0.0117 | 0.0232 |
+| sampler null, nominal (ps) | -1.57 | -3.85 |
+
+The eight dropped-edge decisions gave decision_errors = 4, the ring two
+codes slow reading fast at both ratios, as at tt.
+
+The model bench's call, `onepulse::response 0 1 F -phases 32` at ss_hot
+with the frequency measured, was run on its own for F = 103 and F = 104.
+Each gave 32 records with a largest gap of 0.134 and 0.133 cycle, so no
+pulse was added, and a lock range of 66.49 and 66.48 MHz, in 98 and 100
+CPU s.

@@ -45,7 +45,8 @@ gap of 0.278 cycle, against the bench's limit of 0.16, so the sweep keeps
 24 pulses with 2 dropped edges. Decision runs with one hold pulse instead
 of two were tried at ff_cold and tt. At tt they gave the same decisions
 and lags as two (note "Sampler null moved between ring bench runs at tt"),
-but the bench keeps two, as the tracker sees them in lock.
+but the bench kept two, as the tracker sees them in lock, until the second
+cut below.
 
 Table 2 lists the runs of the cut bench (`signoff sim ring`, schematic).
 The ff_cold run and the first tt run had one hold pulse in their decision
@@ -70,3 +71,78 @@ by about 1% puts its peak pulses up to 0.04 cycle from the planned phases.
 At ff_cold seed 2 at N = 12 met its greatest pull 0.041 cycle late and read
 0.054 cycle against 0.093 at the nominal devices, so the least seeded lock
 range (31.5 MHz at N = 12) is a lower bound, and step_ratio errs high.
+
+## Second cut
+
+Four changes were made together and measured side by side against the
+bench before them at tt, both benches running at once with one deck each
+(`signoff sim ring --corner tt`, schematic, 2026-12-20).
+
+- Events come two ring cycles apart instead of three, and three after the
+  settling edge as before. The planned phases are unchanged, because only
+  whole cycles are removed, so the sweep meets the ring at nearly the same
+  phases and its greatest and least dtheta moved by less than 0.0002 cycle.
+- The decision runs hold the ring with one pulse a reference cycle before
+  the dropped edge instead of two, which had given the same decisions and
+  lags at tt before (note "Sampler null moved between ring bench runs at
+  tt").
+- The band ends run at the corner's step where that is coarser than the
+  oscillator bench's 2.29 ps, which chose the same bands and codes.
+- Every deck ends 150 ps and two cycles after its last edge, which costs
+  about 0.1 ns a deck (note "One-pulse analysis stopped at ss_hot").
+
+Table 3 lists the CPU seconds of both runs.
+
+Table 3. CPU seconds per part at tt, before and after the second cut.
+
+| Part | Before | After |
+|------|--------|-------|
+| band ends and code fits | 125.6 | 98.0 |
+| sweeps | 228.5 | 182.0 |
+| lock-point runs at the nominal devices | 157.5 | 148.9 |
+| seeds at the peaks | 235.6 | 237.5 |
+| decisions | 336.7 | 216.9 |
+| all | 1083.8 | 883.4 |
+
+The seeds' decks are 12% shorter but took no less CPU time, so a seeded
+deck's cost is set largely by its start, which every deck pays once.
+Table 4 lists the figures of both runs.
+
+Table 4. Figures at tt, before and after the second cut.
+
+| Figure | Before | After |
+|--------|--------|-------|
+| lock range, N = 12 / 24 (MHz) | 51.92 / 54.39 | 51.91 / 54.35 |
+| least seeded lock range, N = 12 / 24 (MHz) | 44.80 / 44.75 | 45.36 / 46.56 |
+| step_ratio, N = 12 / 24 | 0.0116 / 0.0245 | 0.0115 / 0.0234 |
+| lock points, N = 24 (ps) | 77.89, 161.22 | 77.91, 161.24 |
+| sampler null, N = 12, points a, b (ps) | -2.63, -2.77 | -3.39, -2.70 |
+| sampler null, N = 24, points a, b (ps) | -3.99, -3.95 | -4.04, -4.02 |
+| sampler clock lag at the reference rate, N = 12 / 24 (ps) | 5.58 / 5.76 | 5.62 / 5.76 |
+| decision_errors | 4 | 4, the same eight signs |
+
+Every figure stayed within its resolution except the least seeded lock
+range at N = 24. The seeds' peak pulses are planned on the nominal
+timeline, and a seed whose period differs drifts from it between the pulse
+at the lock point and the peak pulse that follows. Two cycles leave less
+drift than three. Seed 1 at N = 24 met its least pull at 0.5593 against
+0.5514 before, with 0.5773 planned, and read -0.0806 against -0.0739 cycle.
+The seeded range is a lower bound set by how near its pulses come to the
+peaks, so the figure moved towards the seed's own range, and step_ratio
+down with it.
+
+At ss_hot the bench took 773.7 CPU s (12.9 minutes), with one more short
+run to fill a gap in the sweep at N = 24. The run before it had stopped
+(note "One-pulse analysis stopped at ss_hot"). At ff_cold it took
+FFCOLD_CPU CPU s at 1.65 ps (FFCOLD_MIN minutes) against 1872 s in the CI
+run. A step of 2.5 ps at ff_cold took 1010 s but moved the sampler null
+and the decisions, and was refused (note "Half-step reruns moved the ring
+at ff_cold").
+
+The bench still takes about twice the 6 minutes of the plan at tt and
+ss_hot and FFCOLD_RATIO at ff_cold. What is left is set by what the bench
+must show. The decision runs hold the ring for a whole reference cycle
+before each of their eight dropped edges, the seeds need ten decks of
+their own, and the sweeps need 24 pulses to bound their gaps. Each deck
+also pays about eight cycles to start the ring and the reference path.
+

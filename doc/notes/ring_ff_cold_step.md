@@ -27,3 +27,20 @@ the step counts as stopped too, which is read back from the fit's deck. The
 band ends keep the oscillator bench's step, because they only choose the
 band. At ss_hot the code fit that had stopped at 3.4 ps (band 3, C = 12,
 F = 50, 58 and 66) ran through at 3.3 ps in 17.6 CPU s.
+
+## Coarser steps tried again
+
+The two sweeps of the CI run at ff_cold (band 3, C = 36 and band 1, C = 20)
+were run again from their decks at other steps. At 3.3 ps both stopped on
+"timestep too small" at xbias.pd_b, at 1.16 ns (N = 24) and 1.76 ns
+(N = 12), just after the first reference edge, with singular-matrix
+warnings at a fine varactor's internal node. At 2.5 ps both ran through,
+in 101 and 190 CPU s, and their lock ranges came within 1.3% of the
+1.65 ps decks'. The whole bench at 2.5 ps (signoff sim ring, ff_cold,
+schematic, with the cuts of note "Ring bench cost") ran through in 1010 CPU
+s against 1872 s, but it moved the sampler null from -1.72 to -2.87 ps at
+N = 12 and from -1.26 to -2.62 ps at N = 24, beyond the 0.8 ps of its scan,
+and the dropped-edge decisions from four wrong to none. The same cuts at tt,
+at an unchanged step, kept the null within its scan, so the step moves it.
+ff_cold stays at 1.65 ps.
+
