@@ -133,14 +133,31 @@ down with it.
 
 At ss_hot the bench took 773.7 CPU s (12.9 minutes), with one more short
 run to fill a gap in the sweep at N = 24. The run before it had stopped
-(note "One-pulse analysis stopped at ss_hot"). At ff_cold it took
-FFCOLD_CPU CPU s at 1.65 ps (FFCOLD_MIN minutes) against 1872 s in the CI
-run. A step of 2.5 ps at ff_cold took 1010 s but moved the sampler null
-and the decisions, and was refused (note "Half-step reruns moved the ring
-at ff_cold").
+(note "One-pulse analysis stopped at ss_hot"). At ff_cold it took 1590.3
+CPU s (26.5 minutes) at 1.65 ps against 1872.1 s in the CI run, on a
+machine loaded differently. Table 5 compares its figures with the CI run's.
+The least seeded lock range rose for the reason given above, most at
+N = 12, where seed 2 met its greatest pull at 0.4132 against 0.4213 before
+(0.3798 planned) and read +0.0597 against +0.0539 cycle.
+
+Table 5. Figures at ff_cold, CI run and after the second cut (1.65 ps).
+
+| Figure | CI run | After |
+|--------|--------|-------|
+| lock range, N = 12 / 24 (MHz) | 46.39 / 51.43 | 46.42 / 51.43 |
+| least seeded lock range, N = 12 / 24 (MHz) | 31.48 / 41.81 | 34.24 / 43.33 |
+| step_ratio, N = 12 / 24 | 0.0144 / 0.0276 | 0.0133 / 0.0266 |
+| sampler null, N = 12, points a, b (ps) | -1.63, -1.72 | -1.66, -1.81 |
+| sampler null, N = 24, points a, b (ps) | -1.26, -1.25 | -1.40, -1.39 |
+| sampler clock lag at the reference rate, N = 12 / 24 (ps) | 3.57 / 3.59 | 3.59 / 3.59 |
+| decision_errors | 4 | 4, the same eight signs |
+
+A step of 2.5 ps at ff_cold took 1010 CPU s with the same cuts, but moved
+the sampler null by 1.1 to 1.4 ps and the decisions, and was refused (note
+"Half-step reruns moved the ring at ff_cold").
 
 The bench still takes about twice the 6 minutes of the plan at tt and
-ss_hot and FFCOLD_RATIO at ff_cold. What is left is set by what the bench
+ss_hot and four times at ff_cold. What is left is set by what the bench
 must show. The decision runs hold the ring for a whole reference cycle
 before each of their eight dropped edges, the seeds need ten decks of
 their own, and the sweeps need 24 pulses to bound their gaps. Each deck

@@ -40,7 +40,8 @@ in 101 and 190 CPU s, and their lock ranges came within 1.3% of the
 schematic, with the cuts of note "Ring bench cost") ran through in 1010 CPU
 s against 1872 s, but it moved the sampler null from -1.72 to -2.87 ps at
 N = 12 and from -1.26 to -2.62 ps at N = 24, beyond the 0.8 ps of its scan,
-and the dropped-edge decisions from four wrong to none. The same cuts at tt,
-at an unchanged step, kept the null within its scan, so the step moves it.
-ff_cold stays at 1.65 ps.
+and the dropped-edge decisions from four wrong to none. The same bench at
+1.65 ps read -1.66 to -1.81 ps and -1.39 to -1.40 ps with four wrong
+decisions, as the CI run did, so the step moves the null. ff_cold stays at
+1.65 ps.
 
