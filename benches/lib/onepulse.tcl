@@ -27,12 +27,13 @@ namespace eval onepulse {
     variable jobs            2
 
     # The segment between two event centres needs one whole cycle clear of
-    # the analysis guards, so events come two cycles apart at least, and
-    # the first one first_gap cycles after the settling edge.
+    # the analysis guards, so centres are planned two cycles apart at least.
+    # A dropped edge lags its source edge by a few ps less than a pulse, so
+    # the deck refuses source edges under 1.9 cycles apart.
     variable least_spacing 1.9
 
     # The last segment needs a crossing 0.75 cycle past its centre, which
-    # comes up to 0.7 cycle (115 ps at ss_hot, 6.0 GHz) after its source
+    # comes up to 0.7 cycle (113 ps at ss_hot, 6.0 GHz) after its source
     # edge. A tail of 2.2 cycles after the source edge left none at ss_hot.
     variable tail_delay  150e-12
     variable tail_cycles 2.0
@@ -1042,6 +1043,8 @@ proc onepulse::decision_items {pulses zeros drift} {
     foreach zero $zeros {
         set hold [pulseresp::hold_phase $pulses $zero [expr {-$drift}]]
         lappend holds $hold
+        # A hold pulse follows the edge before it by first_gap cycles,
+        # because a closer edge moves the pulse against its source edge.
         lappend items [list pulse phase $hold $first_gap]
         for {set k 1} {$k < $hold_pulses} {incr k} {
             lappend items [list pulse after [expr {1.0 / $f_ref}]]

@@ -19,7 +19,7 @@ puts the centre 0.68 cycle (113 ps) after its source edge at 6.0 GHz, so
 only 1.5 cycles of ring followed the centre. The ring crossed 0.60 cycle
 after it, inside the guard, and the next crossing fell after the end of
 the run. Table 1 gives the tail of every sweep of the CI run, read from its
-waves. A crossing clears the guard when it comes more than about 0.68 cycle
+waves. A crossing clears the guard when it comes more than about 0.7 cycle
 after the last sampler clock edge.
 
 Table 1. Tail of the sweeps in the CI run, ring cycles.
@@ -43,8 +43,8 @@ next.
 ## 2 Fix
 
 Every deck now ends 150 ps and two ring cycles after its last source edge,
-which leaves at least 1.25 cycles after the guard at every corner and
-ratio. The events are placed so that every segment holds a whole cycle
+which leaves more than 1.25 cycles after the guard while a centre comes
+less than 150 ps after its source edge (113 ps at the slowest, ss_hot). The events are placed so that every segment holds a whole cycle
 between the guards. Each planned event comes at least two cycles after the
 centre of the one before, and at least three after the settling edge. A
 pulse that follows a dropped edge has a longer lag from its source edge, so

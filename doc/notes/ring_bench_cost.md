@@ -156,7 +156,7 @@ A step of 2.5 ps at ff_cold took 1010 CPU s with the same cuts, but moved
 the sampler null by 1.1 to 1.4 ps and the decisions, and was refused (note
 "Half-step reruns moved the ring at ff_cold").
 
-The bench still takes about twice the 6 minutes of the plan at tt and
+The bench still takes two to two and a half times the 6 minutes of the plan at tt and
 ss_hot and four times at ff_cold. What is left is set by what the bench
 must show. The decision runs hold the ring for a whole reference cycle
 before each of their eight dropped edges, the seeds need ten decks of
