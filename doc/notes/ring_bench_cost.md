@@ -152,6 +152,20 @@ Table 5. Figures at ff_cold, CI run and after the second cut (1.65 ps).
 | sampler clock lag at the reference rate, N = 12 / 24 (ps) | 3.57 / 3.59 | 3.59 / 3.59 |
 | decision_errors | 4 | 4, the same eight signs |
 
+Table 6 lists the CPU seconds per part of the bench after the second cut at
+every corner.
+
+Table 6. CPU seconds per part after the second cut.
+
+| Part | tt, 3.3 ps | ss_hot, 3.3 ps | ff_cold, 1.65 ps |
+|------|------------|----------------|------------------|
+| band ends and code fits | 98.0 | 88.5 | 169.8 |
+| sweeps, and the filling run at ss_hot | 182.0 | 161.4 | 315.3 |
+| lock-point runs at the nominal devices | 148.9 | 139.1 | 269.6 |
+| seeds at the peaks | 237.5 | 192.1 | 461.8 |
+| decisions | 216.9 | 192.6 | 373.8 |
+| all | 883.4 | 773.7 | 1590.3 |
+
 A step of 2.5 ps at ff_cold took 1010 CPU s with the same cuts, but moved
 the sampler null by 1.1 to 1.4 ps and the decisions, and was refused (note
 "Half-step reruns moved the ring at ff_cold").
