@@ -317,7 +317,7 @@ test onepulse-5.1 {each corner has its own step and an unknown one the least} -b
     lmap name {tt ss_hot ff_cold nocorner} {
         with_corner $name { format %.3g [expr {[onepulse::step] * 1e12}] }
     }
-} -result {3.3 3.3 1.65 1.65}
+} -result {3.3 3.3 2 2}
 
 test onepulse-5.2 {the step scale halves every deck's step} -body {
     set onepulse::step_scale 0.5
@@ -329,7 +329,7 @@ test onepulse-5.2 {the step scale halves every deck's step} -body {
 test onepulse-5.3 {a stalled deck raises the stall error code} -body {
     with_corner ff_cold { catch {onepulse::Stalled fit_b3} message options }
     list [dict get $options -errorcode] $message
-} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 1.65 ps}}
+} -result {{ONEPULSE STALLED} {onepulse: fit_b3 stopped on timestep too small at 2 ps}}
 
 # osc::run is replaced by one that leaves a deck at half the step, as the
 # oscillator bench's own retry does.

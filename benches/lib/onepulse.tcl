@@ -65,14 +65,17 @@ namespace eval onepulse {
 # Every deck of a corner, code fits included, runs at one step, because trap
 # reads a ring's frequency low by about 3.5 (step / period)^2 and a step
 # that differed between a fit and a deck would move the ring by several fine
-# steps. At ff_cold every deck stopped on "timestep too small" at 3.4 ps and
-# ran through at half of it. A corner not listed takes the least step.
+# steps. At ff_cold the one-pulse decks stopped on "timestep too small" at
+# 3.3 ps, at the first reference edge, and ran through at 2.5 and 2.0 ps.
+# At 2.5 ps the sampler null moved by 1.1 to 1.4 ps from the one at 1.65 ps,
+# and at 2.0 ps by 0.6 ps at most, inside its scan's 0.8 ps. A corner not
+# listed takes the least step.
 
 namespace eval onepulse {
     variable corner_steps {
         tt      3.3e-12
         ss_hot  3.3e-12
-        ff_cold 1.65e-12
+        ff_cold 2.0e-12
     }
     variable step_scale 1.0
 }

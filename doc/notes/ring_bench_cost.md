@@ -157,23 +157,26 @@ every corner.
 
 Table 6. CPU seconds per part after the second cut.
 
-| Part | tt, 3.3 ps | ss_hot, 3.3 ps | ff_cold, 1.65 ps |
-|------|------------|----------------|------------------|
-| band ends and code fits | 98.0 | 88.5 | 169.8 |
-| sweeps, and the filling run at ss_hot | 182.0 | 161.4 | 315.3 |
-| lock-point runs at the nominal devices | 148.9 | 139.1 | 269.6 |
-| seeds at the peaks | 237.5 | 192.1 | 461.8 |
-| decisions | 216.9 | 192.6 | 373.8 |
-| all | 883.4 | 773.7 | 1590.3 |
+| Part | tt, 3.3 ps | ss_hot, 3.3 ps | ff_cold, 1.65 ps | ff_cold, 2.0 ps |
+|------|------------|----------------|------------------|-----------------|
+| band ends and code fits | 98.0 | 88.5 | 169.8 | 152.4 |
+| sweeps, and the filling run at ss_hot | 182.0 | 161.4 | 315.3 | 267.1 |
+| lock-point runs at the nominal devices | 148.9 | 139.1 | 269.6 | 230.6 |
+| seeds at the peaks | 237.5 | 192.1 | 461.8 | 348.1 |
+| decisions | 216.9 | 192.6 | 373.8 | 339.9 |
+| all | 883.4 | 773.7 | 1590.3 | 1338.1 |
 
 A step of 2.5 ps at ff_cold took 1010 CPU s with the same cuts, but moved
-the sampler null by 1.1 to 1.4 ps and the decisions, and was refused (note
-"Half-step reruns moved the ring at ff_cold").
+the sampler null by 1.1 to 1.4 ps and the decisions, and was refused. A
+step of 2.0 ps took 1338.1 CPU s (22.3 minutes) and kept every figure
+within its resolution, and ff_cold now runs at 2.0 ps (note "Half-step
+reruns moved the ring at ff_cold").
 
-The bench still takes two to two and a half times the 6 minutes of the plan at tt and
-ss_hot and four times at ff_cold. What is left is set by what the bench
-must show. The decision runs hold the ring for a whole reference cycle
-before each of their eight dropped edges, the seeds need ten decks of
-their own, and the sweeps need 24 pulses to bound their gaps. Each deck
-also pays about eight cycles to start the ring and the reference path.
+The bench still takes two to two and a half times the 6 minutes of the
+plan at tt and ss_hot and nearly four times at ff_cold. What is left is
+set by what the bench must show. The decision runs hold the ring for a
+whole reference cycle before each of their eight dropped edges, the seeds
+need ten decks of their own, and the sweeps need 24 pulses to bound their
+gaps. Each deck also pays about eight cycles to start the ring and the
+reference path.
 

@@ -17,7 +17,7 @@ run itself measures, so the count of wrong decisions stayed correct, but at
 N = 24 no decision at ff_cold tested a slow ring.
 
 Every deck of a corner, the code fits included, now runs at one step taken
-from a table of corners: 3.3 ps at tt and ss_hot and 1.65 ps at ff_cold,
+from a table of corners: 3.3 ps at tt and ss_hot and 1.65 ps at ff_cold (2.0 ps since, below),
 the step at which the halved ff_cold decks had run through, and the least
 of the table at a corner it does not list. A deck that still stops is not
 run again on its own. The whole sequence stops and runs again from the code
@@ -42,6 +42,29 @@ s against 1872 s, but it moved the sampler null from -1.72 to -2.87 ps at
 N = 12 and from -1.26 to -2.62 ps at N = 24, beyond the 0.8 ps of its scan,
 and the dropped-edge decisions from four wrong to none. The same bench at
 1.65 ps read -1.66 to -1.81 ps and -1.39 to -1.40 ps with four wrong
-decisions, as the CI run did, so the step moves the null. ff_cold stays at
-1.65 ps.
+decisions, as the CI run did, so the step moves the null, and 2.5 ps was
+refused.
+
+At 2.0 ps the bench ran through in 1338 CPU s against 1590 s at 1.65 ps,
+one run after the other on the same machine. Table 1 compares the figures.
+The null moved by 0.61 ps at most, inside the 0.8 ps of its scan, and every
+other figure by less than 0.5%. ff_cold now runs at 2.0 ps.
+
+Table 1. Ring bench at ff_cold at two steps (signoff sim ring, schematic).
+
+| Figure | 1.65 ps | 2.0 ps |
+|--------|---------|--------|
+| codes at N = 12 / 24 (band, C, F) | 3, 36, 122 / 1, 20, 117 | 3, 36, 122 / 1, 20, 116 |
+| lock range, N = 12 / 24 (MHz) | 46.42 / 51.43 | 46.52 / 51.55 |
+| least seeded lock range, N = 12 / 24 (MHz) | 34.24 / 43.33 | 34.17 / 43.31 |
+| step_ratio, N = 12 / 24 | 0.0133 / 0.0266 | 0.0133 / 0.0267 |
+| sampler null, N = 12, points a, b (ps) | -1.66, -1.81 | -2.27, -1.69 |
+| sampler null, N = 24, points a, b (ps) | -1.40, -1.39 | -1.22, -1.23 |
+| decision_errors | 4 | 4, the same eight signs |
+| CPU s | 1590.3 | 1338.1 |
+
+The null still depends on the step by up to about 1 ps between 1.65 and
+2.5 ps, as it did at tt between 3.3 and 3.4 ps (note "Sampler null moved
+between ring bench runs at tt"), so no step of this bench reads it to
+better than about 1 ps.
 
