@@ -48,7 +48,10 @@ refused.
 At 2.0 ps the bench ran through in 1338 CPU s against 1590 s at 1.65 ps,
 one run after the other on the same machine. Table 1 compares the figures.
 The null moved by 0.61 ps at most, inside the 0.8 ps of its scan, and every
-other figure by less than 0.5%. ff_cold now runs at 2.0 ps.
+other figure by less than 0.5%. ff_cold now runs at 2.0 ps. The one-pulse
+sweeps of the model and agree benches at ff_cold (C 20, F 114 and C 8,
+F 141), run again from the CI run's decks at 2.0 ps, ran through in 173
+and 164 CPU s.
 
 Table 1. Ring bench at ff_cold at two steps (signoff sim ring, schematic).
 
