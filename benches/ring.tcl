@@ -82,9 +82,32 @@ proc ring::Sequence {mode} {
         }
     }
     set sweeps [onepulse::run_jobs $jobs]
-    set branches [dict create]
+
+    # pulses planned into the gaps that a strong pull left
+    set jobs {}
+    foreach {label ratio} $targets {
+        set events [onepulse::fill_events [dict get $sweeps sweep_$label]]
+        if {[llength $events]} {
+            dict with codes $label {
+                lappend jobs fill_$label [list $band $coarse $fine [expr {1.0 / $f_hz}] $events {}]
+            }
+        }
+    }
+    set fills [onepulse::run_jobs $jobs]
+    set swept [dict create]
     foreach {label ratio} $targets {
         set pulses [onepulse::pairs [dict get $sweeps sweep_$label records]]
+        if {[dict exists $fills fill_$label]} {
+            set added [onepulse::pairs [dict get $fills fill_$label records]]
+            puts stderr [format "ring: %s sweep gaps filled by %d pulse%s at %s" $label [llength $added] \
+                [expr {[llength $added] == 1 ? "" : "s"}] [join [lmap pair $added {format %.4f [lindex $pair 0]}] {, }]]
+            lappend pulses {*}$added
+        }
+        dict set swept $label $pulses
+    }
+    set branches [dict create]
+    foreach {label ratio} $targets {
+        set pulses [dict get $swept $label]
         set gap [pulseresp::largest_gap $pulses]
         if {$gap > $onepulse::sweep_gap} {
             error [format "the %s sweep leaves a gap of %.3f cycles between pulse phases" $label $gap]
@@ -99,7 +122,7 @@ proc ring::Sequence {mode} {
     set responses [dict create]
     foreach {label ratio} $targets {
         set sweep [dict get $sweeps sweep_$label]
-        set pulses [onepulse::pairs [dict get $sweep records]]
+        set pulses [dict get $swept $label]
         dict set responses $label $pulses
         set nulls [lmap branch [dict get $branches $label] {
             pulseresp::Fold [expr {[lindex $branch 0] + $null_guess_ps * 1e-12 * $f_ref * $ratio}]
