@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# logic.tcl    logic bench and reset test in Icarus
+# logic.tcl    logic bench in Verilator and reset test in Icarus
 # ------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,9 +11,20 @@ namespace eval logic {
 
     # packages first, then the blocks of the model
     variable model_files {
-        ring_fit.sv bench_report.sv ring_model.sv div_model.sv bb_sampler_model.sv
-        fd_rot_model.sv out_buf_model.sv analog_model.sv model_checks.sv
+        ring_fit.sv free_run.sv bench_report.sv ring_model.sv div_model.sv
+        bb_sampler_model.sv fd_rot_model.sv out_buf_model.sv analog_model.sv
+        model_checks.sv
     }
+
+    # The model's delays are computed at run time, where a zero one is meant,
+    # and the bench widens codes into int and real arithmetic throughout.
+    variable verilator_flags {
+        --cc --exe --main --timing -Wno-ZERODLY -Wno-WIDTH
+    }
+
+    # -O1 gives the least CPU for build and run together. -Os takes longer
+    # to compile for no faster run, and -O0 runs several times slower.
+    variable make_flags {OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1}
 }
 
 # ==============================================================================
@@ -126,21 +137,73 @@ proc logic::compile {top image sources} {
     }
 }
 
-# vvp output; an abnormal exit or a message on stderr voids the run
-proc logic::simulate {image log} {
-    set status [catch {exec vvp -n $image > $log 2> $log.err} message]
+# ==============================================================================
+# Verilator
+# ==============================================================================
+# The self-checking bench has no X to follow, and runs about fifteen times
+# faster verilated than in Icarus. Every warning left on fails the build.
+
+proc logic::verilate {top folder sources} {
+    variable verilator_flags
+    variable make_flags
+    foreach source $sources {
+        if {![file readable $source]} {
+            error "logic: cannot read $source"
+        }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    if {[catch {
+        exec verilator {*}$verilator_flags --top-module $top -Mdir $folder {*}$sources 2>@1
+    } output]} {
+        puts $output
+        error "logic: verilator failed on $top"
+    }
+    if {[regexp -line {^%(Error|Warning)\S*:.*$} $output line]} {
+        puts $output
+        error "logic: verilator reported '$line' on $top"
+    }
+
+    set jobs 2
+    catch {set jobs [exec nproc]}
+    if {[catch {
+        exec make -s -C $folder -f V$top.mk -j $jobs {*}$make_flags V$top 2>@1
+    } output]} {
+        puts $output
+        error "logic: the C++ build of $top failed"
+    }
+    set image [file join $folder V$top]
+    if {![file executable $image]} {
+        error "logic: the build left no image for $top"
+    }
+
+    # objects and precompiled headers, about 150 MB
+    file delete {*}[glob -nocomplain -directory $folder *.o *.a *.gch]
+    return $image
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+# Output of a run; an abnormal exit or a message on stderr voids it. The line
+# that a verilated $finish prints is left out of the transcript.
+proc logic::simulate {command log} {
+    set status [catch {exec {*}$command > $log 2> $log.err} message]
     set handle [open $log r]
     set text [read $handle]
     close $handle
     set handle [open $log.err r]
     set errors [string trim [read $handle]]
     close $handle
+    set name [file rootname [file tail $log]]
     if {$status} {
-        error "logic: vvp failed on [file tail $image]: $message (log $log)"
+        error "logic: the run of $name failed: $message (log $log)"
     }
     if {$errors ne ""} {
-        error "logic: vvp wrote to stderr on [file tail $image]: [lindex [split $errors \n] 0]"
+        error "logic: the run of $name wrote to stderr: [lindex [split $errors \n] 0]"
     }
+    regsub -all -line {^- \S+:\d+: Verilog \$finish\n?} $text {} text
     return $text
 }
 
@@ -148,7 +211,7 @@ proc logic::main {} {
     variable root
     variable model_files
 
-    foreach tool {iverilog vvp} {
+    foreach tool {iverilog vvp verilator make} {
         if {[auto_execok $tool] eq ""} {
             error "logic: $tool is not on the PATH"
         }
@@ -171,9 +234,9 @@ proc logic::main {} {
 
     # self-checking bench
     set start [bench::cpu_children]
-    set image [file join $folder tb_logic.vvp]
-    logic::compile tb_logic $image [concat $model $rtl [list [file join $root benches logic tb_logic.sv]]]
-    set text [logic::simulate $image [file join $folder tb_logic.log]]
+    set image [logic::verilate tb_logic [file join $folder tb_logic] \
+                   [concat $model $rtl [list [file join $root benches logic tb_logic.sv]]]]
+    set text [logic::simulate [list $image +verilator+quiet] [file join $folder tb_logic.log]]
     foreach line [split [string trimright $text] "\n"] {
         puts "tb_logic: $line"
     }
@@ -182,7 +245,7 @@ proc logic::main {} {
     # reset test
     set image [file join $folder tb_reset.vvp]
     logic::compile tb_reset $image [concat $rtl [list [file join $root benches logic tb_reset.sv]]]
-    set reset_text [logic::simulate $image [file join $folder tb_reset.log]]
+    set reset_text [logic::simulate [list vvp -n $image] [file join $folder tb_reset.log]]
     foreach line [split [string trimright $reset_text] "\n"] {
         puts "tb_reset: $line"
     }

@@ -7,6 +7,7 @@
 module model_checks;
 
     import ring_fit::*;
+    import free_run::*;
     import bench_report::*;
 
     localparam int  PERIOD_PS = 4000;
@@ -30,6 +31,31 @@ module model_checks;
     end
 
     analog_model dut (.*);
+
+    // ==========================================================================
+    // Divider monitors
+    // ==========================================================================
+    // Each is switched on and off by a flag, because a fork branch disabled
+    // by name from its sibling never returns in Verilator 5.046. A fall is
+    // checked only after a rise seen with the flag set.
+
+    logic quadrature = 1'b0;
+    logic counting   = 1'b0;
+    logic risen      = 1'b0;
+    int   rises, edges;
+
+    always @(posedge div_i) begin
+        risen = quadrature;
+        if (quadrature) begin
+            rises++;
+            #1 check(div_q === 1'b0, "div_q is high at div_i rising");
+        end
+    end
+
+    always @(negedge div_i)
+        if (quadrature && risen) #1 check(div_q === 1'b1, "div_q is low at div_i falling");
+
+    always @(div_i) if (counting) edges++;
 
     // ==========================================================================
     // Helpers
@@ -63,7 +89,7 @@ module model_checks;
                         input real ratio);
         bias = 2'(band);
         set_codes(c, f);
-        scale = target_ghz * ratio / f_free(fit, band, 112.0 * c + f, temp);
+        scale = target_ghz * ratio / free_ghz(fit, band, 112.0 * c + f, temp);
     endtask
 
     // place the ring's phase at lock point plus error on a later edge,
@@ -127,9 +153,9 @@ module model_checks;
         fit = TT; temp = 25.0; bias = 2'd2; set_codes(23, 95);
         fine2 = fine2 + 6'd1;
         measure_ghz(20, ghz);
-        check(ghz < f_free(TT, 2, 2671.0, 25.0) && ghz > f_free(TT, 2, 2672.5, 25.0),
+        check(ghz < free_ghz(TT, 2, 2671.0, 25.0) && ghz > free_ghz(TT, 2, 2672.5, 25.0),
               $sformatf("one step on stage 2 gave %0.5f GHz, not one fine step below %0.5f",
-                        ghz, f_free(TT, 2, 2671.0, 25.0)));
+                        ghz, free_ghz(TT, 2, 2671.0, 25.0)));
         close_case();
     endtask
 
@@ -198,27 +224,14 @@ module model_checks;
     endtask
 
     task automatic divider_case();
-        int rises;
         open_case("model_divider");
         fit = TT; temp = 25.0; inj_en = 1'b0; div_m = 4'd9;
         tune(2, 5, 111, 4.5, 1.25);
         cycles(10);
-        rises = 0;
-        fork
-            begin : count
-                forever begin
-                    @(posedge div_i);
-                    rises++;
-                    #1 check(div_q === 1'b0, "div_q is high at div_i rising");
-                    @(negedge div_i);
-                    #1 check(div_q === 1'b1, "div_q is low at div_i falling");
-                end
-            end
-            begin
-                cycles(400);
-                disable count;
-            end
-        join
+        rises      = 0;
+        quadrature = 1'b1;
+        cycles(400);
+        quadrature = 1'b0;
         // 4.5 GHz x 1.25 / 18 is 1.25 times the reference
         check(rises >= 499 && rises <= 501, $sformatf("div_i rose %0d times in 400 cycles, not 500", rises));
         close_case();
@@ -362,27 +375,17 @@ module model_checks;
     endtask
 
     task automatic stop_case();
-        int rises;
         real ghz;
         open_case("model_stopped_ring");
         fit = TT; temp = 25.0; inj_en = 1'b0; div_m = 4'd12;
         tune(2, 5, 111, 6.0, 1.0);
         dead = 1'b1;
         cycles(2);
-        rises = 0;
-        fork
-            begin : count
-                forever begin
-                    @(div_i);
-                    rises++;
-                end
-            end
-            begin
-                cycles(50);
-                disable count;
-            end
-        join
-        check(rises == 0, $sformatf("a dead ring gave %0d div_i edges", rises));
+        edges    = 0;
+        counting = 1'b1;
+        cycles(50);
+        counting = 1'b0;
+        check(edges == 0, $sformatf("a dead ring gave %0d div_i edges", edges));
         dead = 1'b0;
         pd   = 1'b1;
         cycles(2);
@@ -394,8 +397,8 @@ module model_checks;
         scale = 0.5;
         bias = 2'd0; set_codes(0, 0);
         measure_ghz(10, ghz);
-        check(ghz > 0.5 * f_free(TT, 0, 0.0, 25.0) * 0.99
-              && ghz < 0.5 * f_free(TT, 0, 0.0, 25.0) * 1.01,
+        check(ghz > 0.5 * free_ghz(TT, 0, 0.0, 25.0) * 0.99
+              && ghz < 0.5 * free_ghz(TT, 0, 0.0, 25.0) * 1.01,
               $sformatf("band shift 0.5 gave %0.3f GHz at the fastest code", ghz));
         close_case();
     endtask

@@ -92,7 +92,7 @@ module ring_model #(
             cache_temp  = temp;
             cache_fit   = fit;
             cache_scale = scale;
-            cache_rate  = f_free(fit, band, x, temp) * scale * 1.0e-3;
+            cache_rate  = free_run::free_ghz(fit, band, x, temp) * scale * 1.0e-3;
         end
         return cache_rate;
     endfunction

@@ -7,6 +7,7 @@
 module tb_logic;
 
     import ring_fit::*;
+    import free_run::*;
     import bench_report::*;
 
     // ==========================================================================
@@ -174,6 +175,74 @@ module tb_logic;
         watch_n = 0;
     endtask
 
+    // Watchers that last for part of a case are monitors switched on and off
+    // by a flag, because a fork branch disabled by name from its sibling
+    // never returns in Verilator 5.046.
+
+    // Calibration from the top of the coarse range is chosen with the tile
+    // disabled, so it starts only when enable rises with search_top set.
+    logic cal_armed = 1'b0;
+
+    // first code end that calibration visits
+    logic first_on = 1'b0;
+    int   first_end;
+    always @(posedge clk) begin : first_code
+        int coarse_now;
+        if (first_on && first_end < 0) begin
+            coarse_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
+            if (cal_armed && cal_done !== 1'b1 && (coarse_now == 0 || coarse_now == 45))
+                first_end = coarse_now;
+        end
+    end
+
+    // cycles with the tile off the reference
+    logic switch_on = 1'b0;
+    int   off_reference;
+    always @(posedge clk)
+        if (switch_on && (sel_ring === 1'b1 || ring_selected === 1'b1 || ref_selected !== 1'b1))
+            off_reference++;
+
+    // div_i rises within 6 ps of the rising (side 0) or falling (side 1) clk edge
+    logic near_on = 1'b0;
+    int   near_side, near, rises;
+    always @(posedge div_i) begin : count_near
+        real offset;
+        if (near_on) begin
+            rises++;
+            offset = $realtime - PERIOD_PS * $floor($realtime / PERIOD_PS)
+                     - (near_side ? 0.0 : PERIOD_PS / 2);
+            if (offset > PERIOD_PS / 2) offset = offset - PERIOD_PS;
+            if (offset < 6.0 && offset > -6.0) near++;
+        end
+    end
+
+    // range of the coarse sum
+    logic range_on = 1'b0;
+    int   c_low, c_high;
+    always @(posedge clk) begin : track_c
+        int c_now;
+        if (range_on) begin
+            c_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
+            if (c_now < c_low)  c_low  = c_now;
+            if (c_now > c_high) c_high = c_now;
+        end
+    end
+
+    // pd or park while the ring drives the tile
+    logic order_on = 1'b0;
+    int   early_pd;
+    always @(posedge clk) begin : order
+        if (order_on) begin
+            #1;
+            if ((pd === 1'b1 || park === 1'b1) && ring_selected === 1'b1) early_pd++;
+        end
+    end
+
+    // injection edges dropped by the preset instance
+    logic drops_on = 1'b0;
+    int   drops;
+    always @(negedge preset_inj_en) if (drops_on) drops++;
+
     // A stopped ring that still drives the tile hangs the switch.
     int hangs = 0;
     always @(posedge clk)
@@ -182,34 +251,56 @@ module tb_logic;
     // Free-running frequency held at a fixed value whatever the codes do
     logic pin_on  = 1'b0;
     real  pin_ghz = 0.0;
-    always @(negedge clk)
+    always @(negedge clk) begin : pin
+        int coarse, fine;
+        coarse = coarse0 + coarse1 + coarse2;
+        fine   = fine0 + fine1 + fine2;
         if (pin_on && (^{bias, coarse0, coarse1, coarse2, fine0, fine1, fine2}) !== 1'bx)
-            scale = pin_ghz / f_free(fit, bias, 112.0 * (int'(coarse0) + int'(coarse1) + int'(coarse2))
-                                               + (int'(fine0) + int'(fine1) + int'(fine2)), temp);
+            scale = pin_ghz / free_ghz(fit, bias, 112.0 * coarse + fine, temp);
+    end
 
     // ==========================================================================
     // Bus and request
     // ==========================================================================
 
-    task automatic apb(input logic write, input logic [5:0] address, input logic [15:0] data,
-                       output logic [15:0] read_data, output logic error);
+    // One process makes every access and the task only hands it over, so
+    // that the access is verilated once rather than at each of its calls.
+    event        bus_go, bus_done;
+    logic        bus_write;
+    logic [5:0]  bus_address;
+    logic [15:0] bus_data, bus_read;
+    logic        bus_error;
+
+    always @(bus_go) begin
         @(posedge clk);
         #500;
         psel    = 1'b1;
         penable = 1'b0;
-        pwrite  = write;
-        paddr   = address;
-        pwdata  = data;
+        pwrite  = bus_write;
+        paddr   = bus_address;
+        pwdata  = bus_data;
         @(posedge clk);
         #500;
         penable = 1'b1;
         do @(posedge clk); while (pready !== 1'b1);
-        read_data = preset_bus ? preset_prdata : prdata;
-        error     = preset_bus ? preset_pslverr : pslverr;
+        bus_read  = preset_bus ? preset_prdata : prdata;
+        bus_error = preset_bus ? preset_pslverr : pslverr;
         #500;
         psel    = 1'b0;
         penable = 1'b0;
         pwrite  = 1'b0;
+        -> bus_done;
+    end
+
+    task automatic apb(input logic write, input logic [5:0] address, input logic [15:0] data,
+                       output logic [15:0] read_data, output logic error);
+        bus_write   = write;
+        bus_address = address;
+        bus_data    = data;
+        -> bus_go;
+        @(bus_done);
+        read_data = bus_read;
+        error     = bus_error;
     endtask
 
     task automatic write_reg(input logic [5:0] address, input logic [15:0] data);
@@ -291,7 +382,7 @@ module tb_logic;
     endfunction
 
     function automatic real entry_ghz(input logic [15:0] entry);
-        return f_free(fit, int'(entry[15:14]), 112.0 * entry[13:8] + entry[7:0], temp) * scale;
+        return free_ghz(fit, int'(entry[15:14]), 112.0 * entry[13:8] + entry[7:0], temp) * scale;
     endfunction
 
     function automatic bit codes_spread(input int c, input int f);
@@ -332,10 +423,6 @@ module tb_logic;
         @(posedge clk);
         #700 rst_n = 1'b1;
     endtask
-
-    // Calibration from the top of the coarse range is chosen with the tile
-    // disabled, so it starts only when enable rises with search_top set.
-    logic cal_armed = 1'b0;
 
     task automatic calibrate(input int index, input bit top, output int took);
         cal_armed = 1'b0;
@@ -412,7 +499,7 @@ module tb_logic;
 
     task automatic cold_start_case(input int which, input bit top, input real at_temp,
                                    input string name);
-        int          took, index, first_end, coarse_now;
+        int          took, index;
         real         locked_at, relock_ns, ratio, ghz, worst;
         logic [15:0] status, entry, set;
         begin_case(name);
@@ -421,20 +508,9 @@ module tb_logic;
 
         // the first code end the search visits is the chosen one
         first_end = -1;
-        fork
-            begin : first_code
-                while (first_end < 0) begin
-                    @(posedge clk);
-                    coarse_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
-                    if (cal_armed && cal_done !== 1'b1 && (coarse_now == 0 || coarse_now == 45))
-                        first_end = coarse_now;
-                end
-            end
-            begin
-                calibrate(index, top, took);
-                disable first_code;
-            end
-        join
+        first_on  = 1'b1;
+        calibrate(index, top, took);
+        first_on  = 1'b0;
         check(first_end == (top ? 45 : 0),
               $sformatf("calibration began at C %0d, not at C %0d", first_end, top ? 45 : 0));
         check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
@@ -482,7 +558,7 @@ module tb_logic;
     endtask
 
     task automatic cal_fail_case(input bit no_ring, input string name);
-        int   took, off_reference;
+        int   took;
         real  at;
         logic [15:0] status;
         begin_case(name);
@@ -498,19 +574,9 @@ module tb_logic;
         @(posedge clk);
         #700 rst_n = 1'b1;
         off_reference = 0;
-        fork
-            begin : watch_switch
-                forever begin
-                    @(posedge clk);
-                    if (sel_ring === 1'b1 || ring_selected === 1'b1 || ref_selected !== 1'b1)
-                        off_reference++;
-                end
-            end
-            begin
-                wait_cal_done(CAL_LIMIT, took);
-                disable watch_switch;
-            end
-        join
+        switch_on     = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        switch_on     = 1'b0;
         check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
         check(cal_fail === 1'b1, "cal_fail not set");
         $display("note: %s: calibration ended after %0d cycles", name, took);
@@ -796,7 +862,7 @@ module tb_logic;
     task automatic jitter_case();
         bit  ok;
         real offset, target, start, near_fraction;
-        int  steps, near, rises;
+        int  steps;
         begin_case("div_jitter_lock");
         fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0; jitter = 0.0;
         start_locked(0, ok);
@@ -817,24 +883,12 @@ module tb_logic;
             end
             jitter = 0.012;   // 4 ps at 3 GHz
 
-            near  = 0;
-            rises = 0;
-            fork
-                begin : count_near
-                    forever begin
-                        @(posedge div_i);
-                        rises++;
-                        offset = $realtime - PERIOD_PS * $floor($realtime / PERIOD_PS)
-                                 - (side ? 0.0 : PERIOD_PS / 2);
-                        if (offset > PERIOD_PS / 2) offset = offset - PERIOD_PS;
-                        if (offset < 6.0 && offset > -6.0) near++;
-                    end
-                end
-                begin
-                    repeat (WATCH_CYCLES) @(posedge clk);
-                    disable count_near;
-                end
-            join
+            near      = 0;
+            rises     = 0;
+            near_side = side;
+            near_on   = 1'b1;
+            repeat (WATCH_CYCLES) @(posedge clk);
+            near_on   = 1'b0;
             near_fraction = real'(near) / (rises > 0 ? rises : 1);
             check(near_fraction > 0.9,
                   $sformatf("only %0.0f%% of div_i rises within 6 ps of the clk edge (side %0d)",
@@ -851,7 +905,7 @@ module tb_logic;
     task automatic rollover_case();
         bit          ok;
         logic [15:0] entry;
-        int          c_start, c_low, c_high, c_now;
+        int          c_start;
         begin_case("rollover");
         fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
         start_locked(6, ok);
@@ -860,29 +914,18 @@ module tb_logic;
         c_low   = c_start;
         c_high  = c_start;
         watch(24);
-        fork
-            begin : track_c
-                forever begin
-                    @(posedge clk);
-                    c_now = int'(coarse0) + int'(coarse1) + int'(coarse2);
-                    if (c_now < c_low)  c_low  = c_now;
-                    if (c_now > c_high) c_high = c_now;
-                end
-            end
-            begin
-                for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
-                    repeat (RAMP_STEP) @(posedge clk);
-                    scale = 1.0 - 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
-                end
-                check(c_low < c_start, "slowing ring did not roll the coarse code down");
-                c_start = c_low;
-                for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
-                    repeat (RAMP_STEP) @(posedge clk);
-                    scale = 0.935 + 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
-                end
-                disable track_c;
-            end
-        join
+        range_on = 1'b1;
+        for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
+            repeat (RAMP_STEP) @(posedge clk);
+            scale = 1.0 - 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
+        end
+        check(c_low < c_start, "slowing ring did not roll the coarse code down");
+        c_start = c_low;
+        for (int k = 1; k <= ROLL_CYCLES / RAMP_STEP; k++) begin
+            repeat (RAMP_STEP) @(posedge clk);
+            scale = 0.935 + 0.065 * k / (ROLL_CYCLES / RAMP_STEP);
+        end
+        range_on = 1'b0;
         check(c_high > c_start, "quickening ring did not roll the coarse code up");
         check(slips == 0 && lock_drops == 0,
               $sformatf("%0d slips, %0d lock drops across rollover", slips, lock_drops));
@@ -957,7 +1000,7 @@ module tb_logic;
 
     task automatic power_down_case();
         bit          ok;
-        int          took, early_pd;
+        int          took;
         real         at;
         logic [15:0] status;
         begin_case("power_down_park");
@@ -965,19 +1008,9 @@ module tb_logic;
         start_locked(2, ok);
         early_pd = 0;
         write_reg(CTRL, 16'h0004);
-        fork
-            begin : order
-                forever begin
-                    @(posedge clk);
-                    #1;
-                    if ((pd === 1'b1 || park === 1'b1) && ring_selected === 1'b1) early_pd++;
-                end
-            end
-            begin
-                cycles(100);
-                disable order;
-            end
-        join
+        order_on = 1'b1;
+        cycles(100);
+        order_on = 1'b0;
         check(early_pd == 0, $sformatf("pd or park set while the ring drove the tile (%0d cycles)", early_pd));
         check(sel_ring === 1'b0 && ref_selected === 1'b1, "power-down left the tile off the reference");
         check(pd === 1'b1 && park === 1'b1 && inj_en === 1'b0 && locked === 1'b0,
@@ -1000,7 +1033,7 @@ module tb_logic;
     // tracking without a calibration, requests refused until a calibration,
     // and a lost lock that calibrates instead of running the offset check
     task automatic preset_case();
-        int          edges, injected, drops, took;
+        int          edges, injected, took;
         real         at, locked_at, start, ratio;
         logic [15:0] status, entry;
         begin_case("preset_lock");
@@ -1054,16 +1087,10 @@ module tb_logic;
         // ring at 24 times the reference, tracking dropping one edge in 16
         @(preset_model.edge_count);
         start = preset_model.edge_theta;
-        drops = 0;
-        fork
-            begin : count_drops
-                forever @(negedge preset_inj_en) drops++;
-            end
-            begin
-                repeat (160) @(preset_model.edge_count);
-                disable count_drops;
-            end
-        join
+        drops    = 0;
+        drops_on = 1'b1;
+        repeat (160) @(preset_model.edge_count);
+        drops_on = 1'b0;
         ratio = (preset_model.edge_theta - start) / 160.0;
         check(ratio > 23.99 && ratio < 24.01, $sformatf("ring at %0.3f times the reference, not 24", ratio));
         check(drops >= 9 && drops <= 11, $sformatf("%0d dropped edges in 160 cycles of tracking, not 10", drops));
@@ -1127,6 +1154,22 @@ module tb_logic;
     // ==========================================================================
 
     string only;
+    string case_start;
+
+    // cold starts in pairs, from the bottom and then from the top
+    function automatic int start_fit(input int pair);
+        return (pair == 0) ? TT : (pair == 1) ? SS : FF;
+    endfunction
+
+    function automatic real start_temp(input int pair);
+        return (pair == 0) ? 25.0 : (pair == 1) ? 110.0 : -20.0;
+    endfunction
+
+    function automatic string start_name(input int start);
+        string corner;
+        corner = (start / 2 == 0) ? "tt" : (start / 2 == 1) ? "ss_hot" : "ff_cold";
+        return {"cold_start_", corner, (start % 2) ? "_top" : "_bottom"};
+    endfunction
 
     function automatic bit wanted(input string name);
         return only == "" || only == name;
@@ -1142,14 +1185,19 @@ module tb_logic;
         if (!$value$plusargs("case=%s", only)) only = "";
 
         if (wanted("model")) checks.run();
-        if (wanted("cold_start_tt_bottom"))      cold_start_case(TT, 1'b0, 25.0, "cold_start_tt_bottom");
-        if (wanted("cold_start_tt_top"))         cold_start_case(TT, 1'b1, 25.0, "cold_start_tt_top");
-        if (wanted("cold_start_ss_hot_bottom"))  cold_start_case(SS, 1'b0, 110.0, "cold_start_ss_hot_bottom");
-        if (wanted("cold_start_ss_hot_top"))     cold_start_case(SS, 1'b1, 110.0, "cold_start_ss_hot_top");
-        if (wanted("cold_start_ff_cold_bottom")) cold_start_case(FF, 1'b0, -20.0, "cold_start_ff_cold_bottom");
-        if (wanted("cold_start_ff_cold_top"))    cold_start_case(FF, 1'b1, -20.0, "cold_start_ff_cold_top");
-        if (wanted("cal_fail_dead_ring"))        cal_fail_case(1'b1, "cal_fail_dead_ring");
-        if (wanted("cal_fail_outside_bands"))    cal_fail_case(1'b0, "cal_fail_outside_bands");
+
+        // Repeated cases run from one call each, because every call of a
+        // task is a copy of it in the verilated model.
+        for (int start = 0; start < 6; start++) begin
+            case_start = start_name(start);
+            if (wanted(case_start))
+                cold_start_case(start_fit(start / 2), start % 2, start_temp(start / 2), case_start);
+        end
+        for (int dead_ring = 1; dead_ring >= 0; dead_ring--) begin
+            case_start = dead_ring ? "cal_fail_dead_ring" : "cal_fail_outside_bands";
+            if (wanted(case_start)) cal_fail_case(dead_ring, case_start);
+        end
+
         if (wanted("refused_requests"))          refused_case();
         if (wanted("relock_all_pairs"))          relock_case();
         if (wanted("slip_40mhz"))                slip_case();
