@@ -61,4 +61,36 @@ test logic-2.2 {a reset test without its count fails} -body {
     logic::parse_reset [case_text logic_reset_missing.txt]
 } -returnCodes error -match glob -result {*printed no unknown_outputs*}
 
+# runs of a stand-in command in a scratch folder
+proc scratch_log {name} {
+    set folder [file join $::root build tests logic]
+    file mkdir $folder
+    return [file join $folder $name]
+}
+
+test logic-3.1 {the verilated $finish line is left out and the rest kept} -body {
+    logic::simulate [list printf {case bypass: PASS\n- tb_logic.sv:12: Verilog $finish\ncases = 1\n}] \
+        [scratch_log finish.log]
+} -result "case bypass: PASS\ncases = 1\n"
+
+test logic-3.2 {a run that writes to stderr fails} -body {
+    logic::simulate [list sh -c {echo "cases = 1"; echo "%Error: stopped" >&2}] [scratch_log stderr.log]
+} -returnCodes error -match glob -result {*wrote to stderr: %Error: stopped*}
+
+test logic-3.3 {a run that exits non-zero fails} -body {
+    logic::simulate [list sh -c {echo "cases = 1"; exit 3}] [scratch_log status.log]
+} -returnCodes error -match glob -result {*the run of status failed*}
+
+test logic-3.4 {a missing source stops the build before verilator runs} -body {
+    logic::verilate tb_logic [scratch_log verilated] [list [file join $::root benches logic nosuch.sv]]
+} -returnCodes error -match glob -result {*cannot read*nosuch.sv*}
+
+test logic-3.5 {a source that verilator rejects fails the build} -body {
+    set source [scratch_log broken.sv]
+    set handle [open $source w]
+    puts $handle "module tb_logic; initial begin x = ; end endmodule"
+    close $handle
+    logic::verilate tb_logic [scratch_log verilated] [list $source]
+} -returnCodes error -match glob -result {*verilator failed on tb_logic*}
+
 cleanupTests
