@@ -394,17 +394,6 @@ module tb_logic;
         return (which == SS) ? 0 : (which == FF) ? 2 : 1;
     endfunction
 
-    // locked at N times the reference, measured over 64 cycles
-    task automatic check_lock(input int index, input string what);
-        real ratio;
-        check(locked === 1'b1, $sformatf("%s: not locked", what));
-        check(div_m === 4'(ratio_n(index) / 2),
-              $sformatf("%s: div_m %0d for N %0d", what, div_m, ratio_n(index)));
-        measure_ratio(64, ratio);
-        check(ratio > ratio_n(index) - 0.01 && ratio < ratio_n(index) + 0.01,
-              $sformatf("%s: ring at %0.3f times the reference, not %0d", what, ratio, ratio_n(index)));
-    endtask
-
     // ==========================================================================
     // Start-up
     // ==========================================================================
@@ -436,28 +425,82 @@ module tb_logic;
         wait_cal_done(CAL_LIMIT, took);
     endtask
 
-    // calibrated and locked at index, the tile on the ring
-    task automatic start_locked(input int index, output bit ok);
+    // ==========================================================================
+    // Shared steps
+    // ==========================================================================
+    // The longer steps that many cases take each run in a process of their
+    // own, and their tasks below only hand them over, as the bus task does.
+
+    event  lock_go, lock_done;
+    int    lock_index;
+    string lock_what;
+
+    always @(lock_go) begin : lock_checker
+        real ratio;
+        check(locked === 1'b1, $sformatf("%s: not locked", lock_what));
+        check(div_m === 4'(ratio_n(lock_index) / 2),
+              $sformatf("%s: div_m %0d for N %0d", lock_what, div_m, ratio_n(lock_index)));
+        measure_ratio(64, ratio);
+        check(ratio > ratio_n(lock_index) - 0.01 && ratio < ratio_n(lock_index) + 0.01,
+              $sformatf("%s: ring at %0.3f times the reference, not %0d", lock_what, ratio,
+                        ratio_n(lock_index)));
+        -> lock_done;
+    end
+
+    event start_go, start_done;
+    int   start_index;
+    bit   start_ok;
+
+    always @(start_go) begin : starter
         int  took;
         real at;
-        calibrate(index, 1'b0, took);
+        calibrate(start_index, 1'b0, took);
         wait_locked(LOCK_LIMIT, at);
         cycles(20);
-        ok = cal_done === 1'b1 && cal_fail === 1'b0 && locked === 1'b1;
-        check(ok, $sformatf("start: cal_done %b cal_fail %b locked %b after %0d cycles",
-                            cal_done, cal_fail, locked, took));
+        start_ok = cal_done === 1'b1 && cal_fail === 1'b0 && locked === 1'b1;
+        check(start_ok, $sformatf("start: cal_done %b cal_fail %b locked %b after %0d cycles",
+                                  cal_done, cal_fail, locked, took));
+        -> start_done;
+    end
+
+    event move_go, move_done;
+    int   move_index;
+    real  move_relock_ns;
+
+    always @(move_go) begin : mover
+        real at, locked_at;
+        request(move_index, at);
+        check(locked_at_request === 1'b0,
+              $sformatf("locked did not fall at the request for N %0d", ratio_n(move_index)));
+        wait_locked(LOCK_LIMIT, locked_at);
+        move_relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
+        -> move_done;
+    end
+
+    // locked at N times the reference, measured over 64 cycles
+    task automatic check_lock(input int index, input string what);
+        lock_index = index;
+        lock_what  = what;
+        -> lock_go;
+        @(lock_done);
+    endtask
+
+    // calibrated and locked at index, the tile on the ring
+    task automatic start_locked(input int index, output bit ok);
+        start_index = index;
+        -> start_go;
+        @(start_done);
+        ok = start_ok;
     endtask
 
     // locked at index, by a request when needed
     task automatic go_to(input int index, output real relock_ns);
-        real at, locked_at;
         relock_ns = 0.0;
         if (pm_ratio == 3'(index) && locked === 1'b1 && div_m === 4'(ratio_n(index) / 2)) return;
-        request(index, at);
-        check(locked_at_request === 1'b0,
-              $sformatf("locked did not fall at the request for N %0d", ratio_n(index)));
-        wait_locked(LOCK_LIMIT, locked_at);
-        relock_ns = (locked_at < 0.0) ? -1.0 : (locked_at - at) / 1000.0;
+        move_index = index;
+        -> move_go;
+        @(move_done);
+        relock_ns = move_relock_ns;
     endtask
 
     // ==========================================================================
