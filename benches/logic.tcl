@@ -140,8 +140,9 @@ proc logic::compile {top image sources} {
 # ==============================================================================
 # Verilator
 # ==============================================================================
-# The self-checking bench has no X to follow, and runs about fifteen times
-# faster verilated than in Icarus. Every warning left on fails the build.
+# The self-checking bench runs about twenty times faster verilated than in
+# Icarus. Verilator has no X, so unknown outputs are judged by the reset test
+# in Icarus. Every warning left on fails the build.
 
 proc logic::verilate {top folder sources} {
     variable verilator_flags
