@@ -162,13 +162,23 @@ module tb_logic;
 
     always @(negedge locked) if (watch_n > 0) lock_drops = lock_drops + 1;
 
-    task automatic watch(input int n);
+    event watch_go, watch_done;
+    int   watch_next;
+
+    always @(watch_go) begin
         @(posedge clk);
         #1;
         slips      = 0;
         lock_drops = 0;
         slip_phase = 0.0;
-        watch_n    = n;
+        watch_n    = watch_next;
+        -> watch_done;
+    end
+
+    task automatic watch(input int n);
+        watch_next = n;
+        -> watch_go;
+        @(watch_done);
     endtask
 
     task automatic unwatch();
@@ -270,6 +280,7 @@ module tb_logic;
     logic [5:0]  bus_address;
     logic [15:0] bus_data, bus_read;
     logic        bus_error;
+    bit          bus_checked;
 
     always @(bus_go) begin
         @(posedge clk);
@@ -289,51 +300,84 @@ module tb_logic;
         psel    = 1'b0;
         penable = 1'b0;
         pwrite  = 1'b0;
+        if (bus_checked && bus_write)
+            check(bus_error === 1'b0, $sformatf("write of 0x%04h to register %0d gave pslverr",
+                                                bus_data, bus_address));
+        else if (bus_checked)
+            check(bus_error === 1'b0, $sformatf("read of register %0d gave pslverr", bus_address));
         -> bus_done;
     end
 
-    task automatic apb(input logic write, input logic [5:0] address, input logic [15:0] data,
-                       output logic [15:0] read_data, output logic error);
+    task automatic bus(input logic write, input logic [5:0] address, input logic [15:0] data,
+                       input bit checked, output logic [15:0] read_data, output logic error);
         bus_write   = write;
         bus_address = address;
         bus_data    = data;
+        bus_checked = checked;
         -> bus_go;
         @(bus_done);
         read_data = bus_read;
         error     = bus_error;
     endtask
 
+    task automatic apb(input logic write, input logic [5:0] address, input logic [15:0] data,
+                       output logic [15:0] read_data, output logic error);
+        bus(write, address, data, 1'b0, read_data, error);
+    endtask
+
+    // pslverr checked
     task automatic write_reg(input logic [5:0] address, input logic [15:0] data);
         logic [15:0] unused;
         logic        error;
-        apb(1'b1, address, data, unused, error);
-        check(error === 1'b0, $sformatf("write of 0x%04h to register %0d gave pslverr", data, address));
+        bus(1'b1, address, data, 1'b1, unused, error);
     endtask
 
     task automatic read_reg(input logic [5:0] address, output logic [15:0] data);
         logic error;
-        apb(1'b0, address, 16'h0000, data, error);
-        check(error === 1'b0, $sformatf("read of register %0d gave pslverr", address));
+        bus(1'b0, address, 16'h0000, 1'b1, data, error);
     endtask
 
     logic locked_at_request;
 
-    // strobe on one edge; returns the time of the edge that samples it
-    task automatic request(input int index, output real at);
+    // Requests and waits run in processes of their own too.
+    event request_go, request_done;
+    int   request_index;
+    real  request_at;
+
+    always @(request_go) begin
         @(posedge clk);
         #500;
-        pm_ratio = 3'(index);
+        pm_ratio = 3'(request_index);
         pm_req   = 1'b1;
         @(posedge clk);
-        at = $realtime;
+        request_at = $realtime;
         #1 locked_at_request = locked;
         #499;
         pm_req = 1'b0;
+        -> request_done;
+    end
+
+    event wait_go, wait_done;
+    int   wait_count;
+
+    always @(wait_go) begin
+        repeat (wait_count) @(posedge clk);
+        #1000;
+        -> wait_done;
+    end
+
+    // strobe on one edge; returns the time of the edge that samples it
+    task automatic request(input int index, output real at);
+        request_index = index;
+        -> request_go;
+        @(request_done);
+        at = request_at;
     endtask
 
     task automatic cycles(input int count);
-        repeat (count) @(posedge clk);
-        #1000;
+        wait_count = count;
+        -> wait_go;
+        @(wait_done);
     endtask
 
     // ==========================================================================
@@ -349,19 +393,28 @@ module tb_logic;
     endtask
 
     // time of the first edge that shows locked, or -1
-    task automatic wait_locked(input int limit, output real at);
+    event locked_go, locked_done;
+    int   locked_limit;
+    real  locked_seen;
+
+    always @(locked_go) begin : lock_waiter
         int count;
-        count = 0;
-        at = -1.0;
-        while (count < limit) begin
+        count       = 0;
+        locked_seen = -1.0;
+        while (count < locked_limit && locked_seen < 0.0) begin
             @(posedge clk);
             #1;
-            if (locked === 1'b1) begin
-                at = $realtime - 1.0;
-                return;
-            end
-            count++;
+            if (locked === 1'b1) locked_seen = $realtime - 1.0;
+            else                 count++;
         end
+        -> locked_done;
+    end
+
+    task automatic wait_locked(input int limit, output real at);
+        locked_limit = limit;
+        -> locked_go;
+        @(locked_done);
+        at = locked_seen;
     endtask
 
     // ring cycles per reference cycle over count cycles
