@@ -1280,6 +1280,10 @@ module tb_logic;
         // +case=NAME runs one case while debugging; the bench runs them all
         if (!$value$plusargs("case=%s", only)) only = "";
 
+        // Cases hand their steps to processes that wait on an event, so
+        // every process first reaches its event control.
+        #0;
+
         if (wanted("model")) checks.run();
 
         // Repeated cases run from one call each, because every call of a
