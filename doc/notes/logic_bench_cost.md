@@ -1,6 +1,6 @@
 # Cost of the logic bench
 
-The self-checking testbench (tb_logic with the analog model) is now built with Verilator 5.046 (`--timing`) and run as a C++ image, while the reset test (tb_reset) stays in Icarus, where unknown values propagate. The bench builds the image itself on every run, so the fault rerun judges the patched RTL, and the build is counted in the bench's CPU. The C++ build is about three quarters of that CPU and the run about a quarter. Every case runs in full, with the same lengths, cases and checks as in Icarus.
+The self-checking testbench (tb_logic with the analog model) is now built with Verilator 5.046 (`--timing`) and run as a C++ image, while the reset test (tb_reset) stays in Icarus, where unknown values propagate. The bench builds the image itself on every run, so the fault rerun judges the patched RTL, and the build is counted in the bench's CPU. The C++ build is about two thirds of that CPU and the run about a third. Every case runs in full, with the same lengths, cases and checks as in Icarus.
 
 ## 1. CPU and figures
 
