@@ -48,7 +48,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.63 | 4.31 / 4.79 | 3.93 / 4.52 | agree | schematic and model |
 | settle_error_pct (%) | 20 or less | | 16.8 | 11.1 | 15.2 | agree | schematic and model |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
-| logic outputs unknown after reset (Icarus) | 0 | | 0 | | | logic | real-number model |
+| logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
 The rows that miss are on the open list with their reasons. The ring bench stopped at ss_hot because its one-pulse analysis found two events with no clean ring crossing between them (doc/notes/onepulse_ss_hot_crossing.md), so its rows have no figure there. In the model, relock holds within 92 ns at tt and ss_hot, but one change at ff_cold (N = 12 to 14 after calibration) is not locked at the end of its 48-cycle interval, and after the ramps the N = 24 entry of the code table is left up to 24 MHz from 6.0 GHz at ss_hot, more than the 10 MHz of the table residual, so all 48 changes to N = 24 after the ramp down do not hold there. The single misses after the ramps at tt (1) and ff_cold (3) are changes that are not locked at the end of their interval, with the entry inside the residual; their cause is not traced yet. No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
@@ -93,8 +93,8 @@ The project needs these tools, which the machine image provides.
 | signoff | the project's sign-off (`signoff run signoff/tileclock.toml`); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list |
 | ngspice 45 with OSDI and XSPICE d_cosim | every circuit bench |
 | ASAP7 under $PDK_ROOT | BSIM-CMG models (compiled OSDI) and the standard-cell netlists |
-| Icarus Verilog 13 | the logic in d_cosim, its testbench and the reset test |
-| Verilator 5 | the logic as a d_cosim library in the model bench (built by ngspice's vlnggen) |
+| Icarus Verilog 13 | the logic in d_cosim in the loop and agree benches, and the reset test |
+| Verilator 5 | the logic as a d_cosim library in the model bench (built by ngspice's vlnggen), and the logic's self-checking testbench |
 | OpenVAF | the model's Verilog-A ring |
 | Yosys with read_slang | synthesis check of the logic (no latch, no multiply driven net) |
 | Tcl 8.6 with tcltest | run scripts, benches and tests |
