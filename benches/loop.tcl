@@ -21,20 +21,31 @@ namespace eval loop {
     variable first_band 2
 
     # timing
-    # The logic's lock window holds from the 14th reference edge after reset
-    # release, and the logic declares lock on the 15th, so the closed loop
-    # runs 14 cycles after the first pulse and ends half a cycle later.
+    # The lock measurement needs window + 2 reference cycles, so the closed
+    # loop runs 12 cycles after the first pulse and ends post_stop after the
+    # last, about two ring cycles, which the edge measurement needs. The
+    # logic declares lock on the 15th reference edge after reset release,
+    # two cycles later, which no figure of the bench reads.
     variable ref_delay  2.0e-9
     variable skip       3
     variable periods    4
     variable pre_stop   0.5e-9
-    variable cycles     14
+    variable post_stop  0.4e-9
+    variable kick_span  200e-12
+    variable cycles     12
     variable window     10
     variable steps      50
     variable start_deg  120.0
 
-    # corners whose closed loop starts at half the step (loop::simulate)
+    # corners whose closed loop starts at corner_points a ring cycle
+    # (loop::simulate)
     variable half_step_corners {ff_cold}
+    variable corner_points     70
+
+    # transient tolerance of the loop deck, empty for ngspice's own
+    # (loop::closed_loop)
+    variable trtol       {}
+    variable bench_trtol 7
 
     # reference phase step {edge shift_s}, none in this bench
     variable ref_step   {}
@@ -77,6 +88,8 @@ proc loop::bits {value width} {
 # phase at the first pulse.
 
 proc loop::deck {title image band coarse fine inject ref_delay stop} {
+    variable trtol
+    variable kick_span
     variable parents
     variable ratio
     variable f_ref
@@ -119,7 +132,7 @@ proc loop::deck {title image band coarse fine inject ref_delay stop} {
     # logic supply therefore carries breakpoints every half step over the
     # first 200 ps, which holds the step down there and nowhere else.
     set points {}
-    for {set index 0} {$index * $step / 2 <= 200e-12} {incr index} {
+    for {set index 0} {$index * $step / 2 <= $kick_span} {incr index} {
         lappend points [format %.6g [expr {$index * $step / 2}]] "{vdd}"
     }
 
@@ -215,10 +228,10 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
 .control
 save v(xana.p0) v(xana.n0) v(xana.bb_clk) v(%s) i(vcore) i(vout)
 save %s
-tran %g %g 0 %g uic
+%stran %g %g 0 %g uic
 rusage totiter accept rejected
 } $inj_net [join [lmap {name level} [code_levels $coarse $fine] {set name "v($name)"}]] \
-        [expr {$step / 10}] $stop $step]
+        [expr {$trtol eq "" ? "" : "set xtrtol=$trtol\n"}] [expr {$step / 10}] $stop $step]
 
     # code lines at the first pulse
     foreach {name level} [code_levels $coarse $fine] {
@@ -307,22 +320,23 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     set image [logic_cosim::build $folder [expr {($ratio - 12) / 2}] $band $coarse $fine]
     set deck [file join $folder $name.sp]
 
-    # A run that stops on a collapsed step is run once more at half the step.
-    # At ff_cold the closed loop stopped this way at 10.16 ns, on a singular
-    # varactor node just after a pulse, and passed at half the step. It has
-    # stopped so in every ff_cold run since, at times late enough that the
-    # failed run cost as much as the rerun, so there the closed loop starts
-    # at half the step.
+    # A run that stops on a collapsed step is run once more at half the
+    # planned step. At ff_cold the closed loop has stopped this way in every
+    # run at the planned step, late enough that the failed run cost as much
+    # as the rerun, so there it starts at the step of the phase step bench,
+    # 1/70 of a ring cycle, which has run through at ff_cold
+    # (loop_bench_cost.md).
     variable steps
     variable half_step_corners
+    variable corner_points
     set planned $steps
     set first $planned
     if {$inject && [dict get $corner name] in $half_step_corners} {
-        set first [expr {2 * $planned}]
+        set first [expr {max($planned, $corner_points)}]
     }
     set before [bench::cpu_seconds]
     foreach attempt {1 2} {
-        set steps [expr {$attempt == 1 ? $first : 2 * $first}]
+        set steps [expr {$attempt == 1 ? $first : 2 * $planned}]
         bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
             $image $band $coarse $fine $inject $ref_delay $stop]
         set failed [catch {bench::ngspice $deck} log options]
@@ -446,8 +460,10 @@ proc loop::free_run {band coarse fine guess} {
     variable run_count
     incr run_count
 
-    # A ring slower than 0.8 of the guess gets one run twice as long.
-    set stop [expr {($skip + $periods + 1) / (0.8 * $guess)}]
+    # The last timed rise comes 6.3 to 6.6 periods after the kicked start,
+    # so skip + periods cycles of a ring at 0.8 of the guess hold it. A
+    # slower ring gets one run twice as long.
+    set stop [expr {($skip + $periods) / (0.8 * $guess)}]
     set corner [bench::corner]
     set folder [file join [dict get $corner dir] free$run_count]
     set deck [file join $folder free$run_count.sp]
@@ -576,8 +592,21 @@ proc loop::pick_codes {band f_mid} {
 # runs exactly cycles reference cycles from that pulse.
 
 proc loop::closed_loop {band coarse fine} {
+    variable trtol
+    variable bench_trtol
+    set saved $trtol
+    set trtol $bench_trtol
+    try {
+        return [closed_runs $band $coarse $fine]
+    } finally {
+        set trtol $saved
+    }
+}
+
+proc loop::closed_runs {band coarse fine} {
     variable ref_delay
     variable pre_stop
+    variable post_stop
     variable start_deg
     variable cycles
     variable f_ref
@@ -595,7 +624,7 @@ proc loop::closed_loop {band coarse fine} {
     set period [expr {([lindex $ring end] - [lindex $ring end-3]) / 3.0}]
     set shift [place $ring $first $period $start_deg]
     set delay [expr {$ref_delay + $shift}]
-    set stop [expr {$first + $shift + ($cycles + 0.5) / $f_ref}]
+    set stop [expr {$first + $shift + $cycles / $f_ref + $post_stop}]
     set run [simulate closed $band $coarse $fine 1 $delay $stop]
     dict set cpu loop [dict get $run cpu]
     dict set run delay $delay
