@@ -322,21 +322,15 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
 
     # A run that stops on a collapsed step is run once more at half the
     # planned step. At ff_cold the closed loop has stopped this way in every
-    # run at the planned step, late enough that the failed run cost as much
-    # as the rerun, so there it starts at the step of the phase step bench,
-    # 1/70 of a ring cycle, which has run through at ff_cold
-    # (loop_bench_cost.md).
+    # run at the planned step, so there it starts at corner_points, at which
+    # the phase step bench and this bench have run through (note "Loop bench
+    # cost").
     variable steps
-    variable half_step_corners
-    variable corner_points
     set planned $steps
-    set first $planned
-    if {$inject && [dict get $corner name] in $half_step_corners} {
-        set first [expr {max($planned, $corner_points)}]
-    }
+    set points [attempt_points [dict get $corner name] $inject]
     set before [bench::cpu_seconds]
     foreach attempt {1 2} {
-        set steps [expr {$attempt == 1 ? $first : 2 * $planned}]
+        set steps [lindex $points [expr {$attempt - 1}]]
         bench::write $deck [deck "loop $name, band $band, C $coarse, F $fine" \
             $image $band $coarse $fine $inject $ref_delay $stop]
         set failed [catch {bench::ngspice $deck} log options]
@@ -379,6 +373,18 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
         if {$time > $ref_delay} { lappend ref $time }
     }
     dict create log $log cpu $cpu ring $ring ref $ref stop $stop logic $record
+}
+
+# points a ring cycle of the first run and of the rerun
+proc loop::attempt_points {corner inject} {
+    variable steps
+    variable half_step_corners
+    variable corner_points
+    set first $steps
+    if {$inject && $corner in $half_step_corners} {
+        set first [expr {max($steps, $corner_points)}]
+    }
+    list $first [expr {2 * $steps}]
 }
 
 # ==============================================================================

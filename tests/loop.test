@@ -123,4 +123,30 @@ test loop-2.3 {a free run holds seven cycles of a ring at 0.8 of the guess} -bod
     format %.4f [expr {$stop * 0.8 * 6.0e9}]
 } -result 7.0000
 
+# ==============================================================================
+# Points a ring cycle
+# ==============================================================================
+
+test loop-3.1 {the closed loop at tt runs at the planned points, rerun at twice} -body {
+    loop::attempt_points tt 1
+} -result {50 100}
+
+test loop-3.2 {the closed loop at ff_cold starts at its own points} -body {
+    loop::attempt_points ff_cold 1
+} -result {70 100}
+
+test loop-3.3 {the run before the first pulse keeps the planned points} -body {
+    loop::attempt_points ff_cold 0
+} -result {50 100}
+
+test loop-3.4 {a run planned finer than the corner's points keeps its own} -body {
+    set saved [list $loop::steps $loop::half_step_corners]
+    set loop::steps 70
+    set first [loop::attempt_points ff_cold 1]
+    set loop::half_step_corners {}
+    set second [loop::attempt_points ff_cold 1]
+    lassign $saved loop::steps loop::half_step_corners
+    list $first $second
+} -result {{70 140} {70 140}}
+
 cleanupTests
