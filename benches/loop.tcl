@@ -43,7 +43,10 @@ namespace eval loop {
     variable corner_points     70
 
     # transient tolerance of the loop deck, empty for ngspice's own
-    # (loop::closed_loop)
+    # ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and
+    # the free runs that choose the codes have none, so the closed loop and
+    # the run before it take 7 back (loop::closed_loop). The phase step
+    # bench's decks keep ngspice's own.
     variable trtol       {}
     variable bench_trtol 7
 

@@ -26,8 +26,8 @@ The table lists the cuts that the bench now makes.
 
 | Cut | Saving at tt |
 |-----|--------------|
-| The closed loop and the run before the first pulse run with the transient tolerance trtol of 7, set by `set xtrtol=7`. ngspice lowers it to 1 for any deck with an XSPICE device, and the free runs of the code search have none, so the loop ran at a tighter step control than the runs that chose its codes. At tt the closed loop took 18,468 time points against 19,519, with 1 rejected point against 892 and 73,466 Newton iterations against 80,031. | about 10% of the closed loop |
-| The closed loop runs 12 reference cycles from the first pulse instead of 14. The lock measurement needs its window of 10 cycles and 2 more, settling is read 2 cycles in, and the power window then holds the last 10 cycles. The logic declares lock on the 15th reference edge after reset release, which now falls after the run, so logic_lock_ns is no longer printed. | 2 of 14.5 cycles |
+| The closed loop and the run before the first pulse run with the transient tolerance trtol of 7, set by `set xtrtol=7`. ngspice lowers it to 1 for any deck with an XSPICE device, and the free runs of the code search have none, so the loop ran at a tighter step control than the runs that chose its codes. At tt and over the same 14 cycles, the closed loop took 18,468 time points against about 19,000 and 73,466 Newton iterations against about 78,000, with 1 rejected point against 892. | about 6% of the closed loop |
+| The closed loop runs 12 reference cycles from the first pulse instead of 14. The lock measurement needs its window of 10 cycles and 2 more, settling is read 2 cycles in, and the power window then holds the last 10 cycles. The logic declares lock on the 15th reference edge after reset release, which now falls after the run, so logic_lock_ns is no longer printed. The bench still prints the logic's lock window, which at the last pulse at tt held runs of 7, 6 and 7 good cycles of the 8 that lock needs. | 2 of 14.5 cycles |
 | The closed loop ends 0.4 ns after its last pulse instead of 2 ns. No measure reads that time beyond the ring edge that follows the last pulse. | 1.6 ns |
 | Each free run stops after (skip + periods) cycles of a ring at 0.8 of its guess instead of one cycle more. Its time points up to the last timed rise are unchanged, so t_first and t_last are the same to the printed digit (four free runs at tt, 811 against 710 points in the first). The search still returns the same codes to the model and agree benches. | 12% of the search |
 | At ff_cold the closed loop starts at 70 time points a ring cycle instead of 100 (section 3), and a run that stops on a collapsed step is run again at 100. | 30% of the ff_cold closed loop |
