@@ -84,6 +84,6 @@ Table 3 lists every figure of the bench before and after. "Before" at tt is the 
 
 A run with only the tolerance, the shorter tail and the shorter free runs (tt, 14 cycles) gave 127.79, 178.25 and 0.99057 mW and logic_lock_ns 55.951 for 893 CPU s, so the 12-cycle cut moves no figure by more than 0.02 degree, and the moves of initial_error_deg and settled_error_deg by 0.45 and 1.1 degrees at tt come from the tolerance. With trtol of 7 the closed loop's steps near the pulses grow to the bench's step, as in the free runs that set the codes, and the first pulse and the lock point shift by under 0.005 of a ring cycle. At ff_cold the step went from 100 to 70 points as well, and the settled error moved by 1.7 degrees across the wrap at 180 degrees. locked and settle_ns keep their figures. power_mw moved by 0.0003 mW at tt and 0.0005 mW at ff_cold (0.03 and 0.04%), which still reads 0.991 mW at tt and turns 1.161 into 1.162 mW at ff_cold at the datasheet's three digits. Neither error is a row.
 
-A second tt run of the cut bench gave the same figures to the printed digit for 820 CPU s (13.7 minutes). The bench stays over its 12 minutes. At tt it takes 13.7 to 13.8 CPU minutes on this machine, where the bench before the cuts took 16.8, against 16.2 in the CI run, which puts it near 13.3 minutes in a CI run. At ff_cold it takes 18.7, where 22.7 was taken on a quieter machine and 27.9 in the CI run, because the closed loop still runs at 70 points. At ss_hot the cut bench took 874 CPU s (14.6 minutes, against 16.5 in the CI run), with search 171.7, run before the first pulse 52.2 and closed loop 645.7 CPU s, and locked 1, settle_ns 8, power_mw 0.91763, initial_error_deg 127.9 and settled_error_deg -176.18, against 0.91765, 127.8 and -176.15 in the ss_hot run of the old bench that same afternoon. Its band walk measures three bands and takes 118 CPU s of the search.
+A second tt run of the cut bench gave the same figures to the printed digit for 820 CPU s (13.7 minutes). The bench stays over its 12 minutes. At tt it takes 13.7 to 13.8 CPU minutes on this machine, where the bench before the cuts took 16.8, against 16.2 in the CI run, which puts it near 13.3 minutes in a CI run. At ff_cold it takes 18.7, where 22.7 was taken on a quieter machine and 27.9 in the CI run, because the closed loop still runs at 70 points. At ss_hot the cut bench took 874 CPU s (14.6 minutes, against 16.5 in the CI run), with search 171.7, run before the first pulse 52.2 and closed loop 645.7 CPU s, and locked 1, settle_ns 8, power_mw 0.91763, initial_error_deg 127.9 and settled_error_deg -176.18, against 0.91765, 127.8 and -176.15 in an ss_hot run of the old bench earlier that day. Its band walk measures three bands and takes 118 CPU s of the search.
 
 Two parts remain that no figure reads, and neither was cut. The start-up breakpoints cost about 20 CPU s in each of the two runs at tt, and they are needed at ff_cold for the run before the first pulse. The 2 ns before the first pulse in both runs is longer than the ring needs (its period is steady within 0.3 ns of the kicked start), but it also sets the phase of the free-running divider against the reference, and the phase step bench shares it. Together they come to under a minute at tt, which would still leave the bench over 12 minutes.
