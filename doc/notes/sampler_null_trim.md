@@ -85,6 +85,41 @@ schematic).
 | Corner  | Run      | N = 12, a | N = 12, b | N = 24, a | N = 24, b | decision_errors | CPU s  |
 |---------|----------|-----------|-----------|-----------|-----------|-----------------|--------|
 | tt      | tryB_tt  | -0.03     | -0.23     | -1.42     | -1.39     | 0               | 1085   |
+| ss_hot  | tryB_ss  | +1.36     | +1.49     | +0.15     | -0.09     | 0               | 950    |
+
+At ss_hot the lag fell to 4.69 and 4.75 ps, and the null now lies after
+the lock point at N = 12, by 1.5 ps, against 1.6 ps before it with the
+replica. The worst null improved from 4.04 to 1.42 ps at tt and from 3.85
+to 1.49 ps at ss_hot, so the 1 ps budget is still missed at both. The
+spread between the two ratios at ss_hot (2.3 ps with the replica, 1.6 ps
+now) leaves no single delay that holds all four nulls within 1 ps there.
+At ff_cold no ring bench run was completed with the new circuit. The
+scratch deck moved bb_clk 1.3 ps earlier there, which would put the nulls
+near -1.0 and -0.4 ps at N = 12 and +0.1 ps at N = 24, if they move by the
+lag as they did at tt (2.5 ps of lag, 2.6 to 3.4 ps of null) and ss_hot
+(5.1 ps of lag at the reference rate, 2.9 to 3.9 ps of null).
+
+Table 5 lists the lock ranges and step ratios against the runs before the
+change (run tryA_tt for tt, whose nominal figures are those of the replica
+within the noise, and note "Crossing of the one-pulse deck at ss_hot" for
+ss_hot). The nominal lock ranges stayed within 0.6 MHz. The least seeded
+ranges fell, each time at seed 1 of N = 12, whose greatest pull was met
+0.05 to 0.06 cycle before its planned phase (0.2450 against 0.2955 at tt,
+0.2731 against 0.3295 at ss_hot). The delvtrand draws land on other devices
+once the pulse generator's device list changes, so seed 1 is not the same
+mismatch as before, and no run separated the planning error from a real
+loss of range.
+
+Table 5. Lock ranges and step ratios (ring bench, schematic).
+
+| Figure                          | tt before | tt now | ss_hot before | ss_hot now |
+|---------------------------------|-----------|--------|---------------|------------|
+| lock range, N = 12 (MHz)        | 51.87     | 51.69  | 59.75         | 59.62      |
+| lock range, N = 24 (MHz)        | 54.32     | 53.77  | 66.48         | 66.44      |
+| least seeded range, N = 12 (MHz) | 45.37    | 24.68  | 55.60         | 44.22      |
+| least seeded range, N = 24 (MHz) | 46.52    | 45.79  | 60.95         | 56.72      |
+| step_ratio, N = 12              | 0.0115    | 0.0211 | 0.0117        | 0.0147     |
+| step_ratio, N = 24              | 0.0235    | 0.0238 | 0.0232        | 0.0250     |
 
 The null is read to 0.8 ps at N = 24 and 1.6 ps at N = 12 in these runs,
 and it is known only to 1 to 2 ps at the bench's time step (note "Sampler
@@ -98,3 +133,4 @@ Table 4. CPU and wall time of the ring bench runs.
 |----------|---------------------------------------|--------|-------|--------|
 | tryA_tt  | replica, stack 8 fins, output 2 fins  | tt     | 788   | 455    |
 | tryB_tt  | inverter on n3, pull-up 3 fins, dummy | tt     | 1085  | 687    |
+| tryB_ss  | inverter on n3, pull-up 3 fins, dummy | ss_hot | 950   | 556    |
