@@ -96,8 +96,8 @@ now) leaves no single delay that holds all four nulls within 1 ps there.
 At ff_cold no ring bench run was completed with the new circuit. The
 scratch deck moved bb_clk 1.3 ps earlier there, which would put the nulls
 near -1.0 and -0.4 ps at N = 12 and +0.1 ps at N = 24, if they move by the
-lag as they did at tt (2.5 ps of lag, 2.6 to 3.4 ps of null) and ss_hot
-(5.1 ps of lag at the reference rate, 2.9 to 3.9 ps of null).
+scratch deck's lag about as they did at tt (2.5 ps of lag, 2.5 to 3.4 ps of
+null) and ss_hot (4.2 ps of lag, 2.9 to 4.0 ps of null).
 
 Table 5 lists the lock ranges and step ratios against the runs before the
 change (run tryA_tt for tt, whose nominal figures are those of the replica
@@ -112,14 +112,14 @@ loss of range.
 
 Table 5. Lock ranges and step ratios (ring bench, schematic).
 
-| Figure                          | tt before | tt now | ss_hot before | ss_hot now |
-|---------------------------------|-----------|--------|---------------|------------|
-| lock range, N = 12 (MHz)        | 51.87     | 51.69  | 59.75         | 59.62      |
-| lock range, N = 24 (MHz)        | 54.32     | 53.77  | 66.48         | 66.44      |
-| least seeded range, N = 12 (MHz) | 45.37    | 24.68  | 55.60         | 44.22      |
-| least seeded range, N = 24 (MHz) | 46.52    | 45.79  | 60.95         | 56.72      |
-| step_ratio, N = 12              | 0.0115    | 0.0211 | 0.0117        | 0.0147     |
-| step_ratio, N = 24              | 0.0235    | 0.0238 | 0.0232        | 0.0250     |
+| Figure                           | tt before | tt now | ss_hot before | ss_hot now |
+|----------------------------------|-----------|--------|---------------|------------|
+| lock range, N = 12 (MHz)         | 51.87     | 51.69  | 59.75         | 59.62      |
+| lock range, N = 24 (MHz)         | 54.32     | 53.77  | 66.48         | 66.44      |
+| least seeded range, N = 12 (MHz) | 45.37     | 24.68  | 55.60         | 44.22      |
+| least seeded range, N = 24 (MHz) | 46.52     | 45.79  | 60.95         | 56.72      |
+| step_ratio, N = 12               | 0.0115    | 0.0211 | 0.0117        | 0.0147     |
+| step_ratio, N = 24               | 0.0235    | 0.0238 | 0.0232        | 0.0250     |
 
 The null is read to 0.8 ps at N = 24 and 1.6 ps at N = 12 in these runs,
 and it is known only to 1 to 2 ps at the bench's time step (note "Sampler
