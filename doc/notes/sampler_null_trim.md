@@ -1,11 +1,11 @@
-# Sampler clock moved to one inverter on n3
+# Sampler clock trims for the null
 
 With bb_clk taken from p3 through a replica of the pulse gate and an
 inverter, the ring bench read the sampler null at the nominal devices
 2.7 to 4.0 ps before the lock point at tt, and four of the eight
 dropped-edge decisions pointed the tracker the wrong way at every corner.
 Table 1 lists those figures, which are the starting point of the trials
-below (`signoff sim ring`, schematic).
+below (`signoff sim ring` before the trials, schematic, not run again here).
 
 Table 1. Sampler null before the trim, ps (ring bench, schematic).
 
@@ -30,11 +30,12 @@ N = 24 (tt, run tryA_tt), with decision_errors = 4. The trim was reverted.
 ## 2. Sizing on the pulse generator alone
 
 Widening the replica's stack and output devices brings bb_clk earlier by
-0.9 ps at most, against the 3 ps needed, so the second gate was removed.
-The sampler clock is now a single inverter on n3, which falls as p3 rises.
-The balancing inverter that sat on n3 (4 and 8 fins) now sits on p3, and a
-1-fin PMOS with source and drain on vdd makes up the gate load of n3, so the
-two rails of stage 3 still see the same load. The pull-up of the inverter
+0.9 ps at most, against the 3 ps needed, so the second trial removed the
+second gate. The sampler clock was taken from a single inverter on n3, which
+falls as p3 rises. The balancing inverter that sat on n3 (4 and 8 fins)
+was moved to p3, and a
+1-fin PMOS with source and drain on vdd made up the gate load of n3, so the
+two rails of stage 3 saw the same load. The pull-up of the inverter
 was cut to 3 fins to hold back some of the 3.5 ps that a 4-fin pull-up
 gained at tt, because the same change gained 5.6 ps at ss_hot, where the
 null needs the least correction.
@@ -57,7 +58,7 @@ Table 2. Pulse width and bb_clk lag on the scratch deck, ps (schematic).
 | inverter on n3, pull-up 3 fins, no dummy | 27.07    | 4.17   | 36.84        | 5.51       | 21.37         | 3.62        |
 | inverter on n3, pull-up 3 fins, dummy    | 27.42    | 4.28   | 37.31        | 5.66       | 21.65         | 3.71        |
 
-The last row is the circuit now in pulse_gen. Its pulse is 0.3 ps narrower
+The last row is the second trial. Its pulse is 0.3 ps narrower
 than before at tt and 0.4 ps at ss_hot, because the dummy gate carries no
 Miller charge. In the ring bench's sweep decks at tt the mean width read
 27.63 ps at N = 24 and 28.05 ps at N = 12 against 28.03 and 28.51 ps with
@@ -66,7 +67,7 @@ under 0.05 ps on the scratch deck).
 
 ## 3. Results
 
-Table 3 lists the ring bench with the inverter on n3. At tt the reference-rate
+Table 3 lists the ring bench with the second trial. At tt the reference-rate
 lag of bb_clk fell to 3.08 ps at N = 12 and 3.21 ps at N = 24, every
 dropped-edge decision had the right sign, and the nulls read within 1 ps of
 the lock point at N = 12 and 1.4 ps before it at N = 24. One lock-point run
@@ -134,3 +135,14 @@ Table 4. CPU and wall time of the ring bench runs.
 | tryA_tt  | replica, stack 8 fins, output 2 fins  | tt     | 788   | 455    |
 | tryB_tt  | inverter on n3, pull-up 3 fins, dummy | tt     | 1085  | 687    |
 | tryB_ss  | inverter on n3, pull-up 3 fins, dummy | ss_hot | 950   | 556    |
+
+## 4. Outcome
+
+The second trial was not kept, and pulse_gen keeps the replica gate of
+Table 1. It brought every dropped-edge decision to the right sign at tt and
+ss_hot and cut the worst null to 1.4 and 1.5 ps, but it was not run at
+ff_cold, it narrowed the pulse by 0.4 ps in the ring decks, and the least
+seeded lock range and step_ratio at N = 12 moved at both corners run. To
+take it up, the ring bench must be run at ff_cold and seed 1 at N = 12 must
+be run with its peak pulses placed on its own timeline, to show whether the
+range it lost is real.
