@@ -59,8 +59,8 @@ Table 2. Pulse width and bb_clk lag on the scratch deck, ps (schematic).
 | inverter on n3, pull-up 3 fins, dummy    | 27.42    | 4.28   | 37.31        | 5.66       | 21.65         | 3.71        |
 
 The last row is the second trial. Its pulse is 0.3 ps narrower
-than before at tt and 0.4 ps at ss_hot, because the dummy gate carries no
-Miller charge. In the ring bench's sweep decks at tt the mean width read
+than before at tt and 0.4 ps at ss_hot, most likely because the dummy gate
+carries no Miller charge from a switching drain. In the ring bench's sweep decks at tt the mean width read
 27.63 ps at N = 24 and 28.05 ps at N = 12 against 28.03 and 28.51 ps with
 the replica (runs tryB_tt and tryA_tt, whose replica trim moved the width by
 under 0.05 ps on the scratch deck).
@@ -88,19 +88,19 @@ schematic).
 | tt      | tryB_tt  | -0.03     | -0.23     | -1.42     | -1.39     | 0               | 1085   |
 | ss_hot  | tryB_ss  | +1.36     | +1.49     | +0.15     | -0.09     | 0               | 950    |
 
-At ss_hot the lag fell to 4.69 and 4.75 ps, and the null now lies after
-the lock point at N = 12, by 1.5 ps, against 1.6 ps before it with the
+At ss_hot the lag fell to 4.69 and 4.75 ps, and the null lay after the
+lock point at N = 12, by 1.5 ps, against 1.6 ps before it with the
 replica. The worst null improved from 4.04 to 1.42 ps at tt and from 3.85
 to 1.49 ps at ss_hot, so the 1 ps budget is still missed at both. The
 spread between the two ratios at ss_hot (2.3 ps with the replica, 1.6 ps
-now) leaves no single delay that holds all four nulls within 1 ps there.
-At ff_cold no ring bench run was completed with the new circuit. The
+with the second trial) leaves no single delay that holds all four nulls within 1 ps there.
+At ff_cold no ring bench run was completed with the second trial. The
 scratch deck moved bb_clk 1.3 ps earlier there, which would put the nulls
 near -1.0 and -0.4 ps at N = 12 and +0.1 ps at N = 24, if they move by the
 scratch deck's lag about as they did at tt (2.5 ps of lag, 2.5 to 3.4 ps of
 null) and ss_hot (4.2 ps of lag, 2.9 to 4.0 ps of null).
 
-Table 5 lists the lock ranges and step ratios against the runs before the
+Table 4 lists the lock ranges and step ratios against the runs before the
 change (run tryA_tt for tt, whose nominal figures are those of the replica
 within the noise, and note "Crossing of the one-pulse deck at ss_hot" for
 ss_hot). The nominal lock ranges stayed within 0.6 MHz. The least seeded
@@ -111,7 +111,7 @@ once the pulse generator's device list changes, so seed 1 is not the same
 mismatch as before, and no run separated the planning error from a real
 loss of range.
 
-Table 5. Lock ranges and step ratios (ring bench, schematic).
+Table 4. Lock ranges and step ratios (ring bench, schematic).
 
 | Figure                           | tt before | tt now | ss_hot before | ss_hot now |
 |----------------------------------|-----------|--------|---------------|------------|
@@ -126,9 +126,9 @@ The null is read to 0.8 ps at N = 24 and 1.6 ps at N = 12 in these runs,
 and it is known only to 1 to 2 ps at the bench's time step (note "Sampler
 null moved between ring bench runs at tt").
 
-Table 4 lists the cost of the runs made for this note.
+Table 5 lists the cost of the runs made for this note.
 
-Table 4. CPU and wall time of the ring bench runs.
+Table 5. CPU and wall time of the ring bench runs.
 
 | Run      | Sampler clock                         | Corner | CPU s | Wall s |
 |----------|---------------------------------------|--------|-------|--------|
