@@ -267,6 +267,26 @@ proc model::print_parts {} {
     }
 }
 
+# A one-pulse sweep that stops on "timestep too small" stops at the first
+# reference edge on a stuck iteration, not on the step's accuracy (note on
+# the loop bench's ff_cold half step), so it runs once more at 0.8 of the
+# step. The sweep is a fit of its own with the ring's frequency given, and
+# no other deck of the bench shares its step. A second stop fails.
+proc model::response {band coarse fine args} {
+    set saved $onepulse::step_scale
+    set status [catch {onepulse::response $band $coarse $fine {*}$args} result options]
+    if {$status && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
+        puts stderr "model: $result; the sweep runs again at 0.8 of the step"
+        set onepulse::step_scale [expr {$saved * 0.8}]
+        set status [catch {onepulse::response $band $coarse $fine {*}$args} result options]
+        set onepulse::step_scale $saved
+    }
+    if {$status} {
+        return -options $options $result
+    }
+    return $result
+}
+
 # ==============================================================================
 # Parameters
 # ==============================================================================
@@ -296,7 +316,7 @@ proc model::parameters {} {
     set low [fits::codes_for $records $temp 3.0e9]
     set lag [part lag {fits::code_lag $low $high}]
     set split [part split {fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]}]
-    set response [part pull {onepulse::response [dict get $high band] [dict get $high coarse] \
+    set response [part pull {model::response [dict get $high band] [dict get $high coarse] \
         [dict get $high fine] -phases 32}]
     puts "note: ring parameters fitted to the block runs at this corner"
     return [ringfit::fit $records $lag $split $response]
@@ -508,7 +528,7 @@ proc model::main_agree {} {
     set settle_transistors [dict get $transistors settle_ns]
 
     # model fitted at the same codes
-    set response [part pull {onepulse::response $band $coarse $fine -phases 32 -f_hz $frequency}]
+    set response [part pull {model::response $band $coarse $fine -phases 32 -f_hz $frequency}]
     set params [agree_params $band $frequency $response]
     set folder [file join [dict get $corner dir] model_step]
     set model [part model_step {model_deck::phase_step $folder $params [dict create band $band \
