@@ -89,8 +89,8 @@ The table lists the faults of the first review.
        active entry, scaled by the ratio of the temperature factors of the
        two codes (LR-3), with factor sets per process class and band.
      - Logic-bench cases relock_after_ramp and entry_35mhz_off (built).
-       Model row relock_drift: 1, 48 and 3 of 336 changes after the ramps
-       not held at tt, ss_hot and ff_cold (pending).
+       Model row relock_drift: 100 ns at tt and ff_cold, 48 of 336
+       changes after the ramps not held at ss_hot (pending).
    * - DR-7
      - A continuous Adler pull cannot match a once-per-cycle pulse, so the
        model's settling differs from the transistors' by 30 to 40%.
@@ -265,8 +265,8 @@ The table lists the cases with their fixes and cover.
      - Logic-bench cases relock_after_ramp (N = 24 entry held to the
        10 MHz residual) and entry_35mhz_off (built). Model row
        relock_drift and own row table_residual miss at ss_hot, where the
-       N = 24 entry is 24 MHz off after the ramp (pending,
-       doc/notes/table_residual.md).
+       N = 24 entry is 25 MHz off after the ramp, three attempts recorded
+       (pending, doc/notes/table_residual.md).
    * - LR-4
      - Code lines behind INVx1 and 300 fF settled with a 3.6 ns time
        constant, so a ratio change glided for about 27 ns.
@@ -276,8 +276,7 @@ The table lists the cases with their fixes and cover.
      - Own rows code_settle (5 ns or less) and fine_step_spread_low and
        _high (0.5 to 1.5) on the osc bench at every corner (built). Model
        relock over eight arrival phases carries the fitted code lag
-       (92 to 97 ps): 92 ns at tt and ss_hot, one change not held at
-       ff_cold (pending).
+       (92 to 97 ps): 92, 92 and 96 ns at tt, ss_hot and ff_cold (met).
    * - LR-5
      - The dropped pulse gives sidebands at k f_ref / 16 that no row looks
        at.
@@ -288,15 +287,17 @@ The table lists the cases with their fixes and cover.
      - No bang-bang decision is seen on transistors.
      - medium
      - The ring bench runs dropped-pulse decisions at both lock points.
-     - Ring bench: four of the eight signs are wrong at tt and ff_cold,
+     - Ring bench: four of the eight signs are wrong at every corner,
        where a ring two codes slow reads fast, because the null sits
-       2 to 4 ps off (pending, doc/notes/ring_null_shift.md).
+       1.2 to 4.0 ps before the lock point (pending,
+       doc/notes/ring_null_shift.md, doc/notes/sampler_null_trim.md).
    * - LR-7
      - Bench cost is twice the plan.
      - medium
      - Table 4 rewritten from the measured cost, with the whole CI run
        under 200 CPU minutes.
-     - CPU minutes per bench and corner in the README, from the CI run.
+     - CPU minutes per bench and corner in the README, from the CI run:
+       about 222 in all, over 200 (pending, doc/notes/ci_run_time.md).
    * - LR-8
      - Settling time is quantised to reference cycles.
      - low

@@ -17,7 +17,7 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone, 2026-12-20). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
@@ -25,37 +25,37 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
 | highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc | schematic |
 | least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
-| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.030 | 0.007 | osc | schematic |
-| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.16 | 1.06 | 1.10 | osc | schematic |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.009 | 0.973 / 1.044 | 0.991 / 1.004 | osc | schematic |
+| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.029 | 0.007 | osc | schematic |
+| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.19 | 1.00 | 1.04 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.019 | 0.958 / 1.048 | 0.992 / 1.006 | osc | schematic |
 | fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.428 / 0.641 | 1.137 / 0.453 | osc | schematic |
 | coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
-| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.4 | not measured | 46.4 / 51.4 | ring | schematic |
-| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 44.8 / 44.7 | not measured | 31.5 / 41.8 | ring | schematic |
-| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0116 / 0.0245 | not measured | 0.0144 / 0.0276 | ring | schematic |
-| timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -3.99 | not measured | -1.72 | ring | schematic |
-| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | not measured | 4 | ring | schematic |
+| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.3 | 59.7 / 66.5 | 46.5 / 51.6 | ring | schematic |
+| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 45.4 / 46.6 | 55.6 / 60.9 | 34.2 / 43.3 | ring | schematic |
+| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0267 | ring | schematic |
+| timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -4.04 | -3.85 | -2.27 | ring | schematic |
+| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 4 | ring | schematic |
 | locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop | schematic |
 | settle_ns | | | 8.0 | 8.0 | 8.0 | loop | schematic |
-| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.161 | loop | schematic |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 2.23 | 2.06 | 3.96 | loop | schematic |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.162 | loop | schematic |
+| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.88 | 2.14 | 3.11 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
-| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 92 | 92 | 1 change not held | model | model |
-| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 1 change not held | 48 changes not held | 3 changes not held | model | model |
+| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 92 | 92 | 96 | model | model |
+| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 100 | 48 changes not held | 100 | model | model |
 | slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
-| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 12.5 | 24.1 | 7.4 | model | model |
-| settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.63 | 4.31 / 4.79 | 3.93 / 4.52 | agree | schematic and model |
-| settle_error_pct (%) | 20 or less | | 16.8 | 11.1 | 15.2 | agree | schematic and model |
+| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 25.2 | 6.0 | model | model |
+| settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.35 | 4.41 / 4.76 | 4.09 / 4.39 | agree | schematic and model |
+| settle_error_pct (%) | 20 or less | | 9.6 | 8.0 | 7.3 | agree | schematic and model |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. The ring bench stopped at ss_hot because its one-pulse analysis found two events with no clean ring crossing between them (doc/notes/onepulse_ss_hot_crossing.md), so its rows have no figure there. In the model, relock holds within 92 ns at tt and ss_hot, but one change at ff_cold (N = 12 to 14 after calibration) is not locked at the end of its 48-cycle interval, and after the ramps the N = 24 entry of the code table is left up to 24 MHz from 6.0 GHz at ss_hot, more than the 10 MHz of the table residual, so all 48 changes to N = 24 after the ramp down do not hold there. The single misses after the ramps at tt (1) and ff_cold (3) are changes that are not locked at the end of their interval, with the entry inside the residual; their cause is not traced yet. No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 96 ns at every corner, and after the ramps within 100 ns at tt and ff_cold. At ss_hot the N = 24 entry of the code table is left 25 MHz from 6.0 GHz after the ramp down, more than the 10 MHz of the table residual, and the first dropped pulse after a change to N = 24 then moves the ring to the other lock point, so all 48 of those changes do not hold (doc/notes/model_relock_drift.md). Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl for up to 32 reference cycles, and the sequencer now lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset, and the logic declares lock on the 15th reference edge after reset release, about 56 ns after the first pulse. The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) with injection on from reset. The bench runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The bench still presets the band whose middle code runs nearest 3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), not the band that calibration would choose for N = 24, because that rule needs both ends of all four bands, eight free runs that the bench does not make. The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
-The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only.
+The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 
 ### 2.1 Run time
 
@@ -63,15 +63,15 @@ The table lists the CPU minutes of each bench at each corner in the same CI run,
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 15.8 | 15.0 | 17.3 | 8 |
-| carry | 1.1 | 1.0 | 1.3 | |
-| ring | 20.1 | about 10, stopped | 31.2 | 6 |
-| loop (search + run before the first pulse + closed loop) | 16.2 | 16.5 | 27.9 | 12 |
-| model (block fits included) | 12.8 | 12.5 | 15.8 | 7 |
-| agree | 12.6 | 13.5 | 15.6 | 6 |
-| logic (no corners) | 7.3 | | | 1 |
+| osc | 14.0 | 13.3 | 15.3 | 8 |
+| carry | 0.9 | 1.0 | 1.2 | |
+| ring | 14.8 | 14.5 | 21.6 | 6 |
+| loop (search + run before the first pulse + closed loop) | 13.0 | 13.9 | 19.1 | 12 |
+| model (block fits included) | 11.6 | 11.0 | 13.2 | 7 |
+| agree | 10.2 | 11.1 | 14.8 | 6 |
+| logic (no corners) | 1.2 | | | 1 |
 
-The CI run ended SIGNOFF FAIL on one point: the ring bench stopped at ss_hot, and its two rows, which then had no figure, were not yet on the open list. They are now, and nothing that the benches run has changed since, so every failing row of that run is on the list and no row on the list passed. The whole CI run took 50 minutes of wall time on 8 cores and about 275 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 263 for the spec check (osc 48, carry 3, ring about 61, loop 61, model 41, agree 42, logic 7) and 9 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.8, logic_lock_ignores_pol reruns the logic testbench in 6.2). The ring figure at ss_hot is an estimate from the bench's wall time, because the bench stopped there before printing its CPU. On a two-core machine the same run would need more than CI's two hours, so the total is on the open list with every bench that misses its own figure. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 41 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 38 minutes of wall time on 8 cores and about 222 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 216 for the spec check (osc 43, carry 3, ring 51, loop 46, model 36, agree 36, logic 1) and 4 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.5, logic_lock_ignores_pol reruns the logic testbench in 1.4). The cuts made to each bench since the run before (about 275 CPU minutes) and what is left in each are in doc/notes/ci_run_time.md. On a two-core machine the run would need close to CI's two hours, so the total is on the open list with every bench that misses its own figure. At ff_cold the agree bench's one-pulse sweep stopped on its step at 2.0 ps and ran through at 1.6 ps, which the bench does on its own. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ## 3 Getting started
 

@@ -216,16 +216,16 @@ with S the slope at lock and P the peak, fitted separately. Everything the logic
 
 ### 9.2 Fitted parameters
 
-The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, and P half the distance between the largest advance and the largest delay. The table lists the fits at each corner in the CI run of 2026-12-20 (schematic).
+The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, and P half the distance between the largest advance and the largest delay. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
-| pull slope at lock S | 0.888 | 0.879 | 0.898 |
+| pull slope at lock S | 0.887 | 0.881 | 0.897 |
 | pull peak P (ring cycles) | 0.112 | 0.133 | 0.106 |
-| lock range 2 P f_ref (MHz) | 56.2 | 66.5 | 52.9 |
-| lock phase φ_lock (ring cycles from the stage-0 crossing) | 0.467 | 0.447 | 0.472 |
+| lock range 2 P f_ref (MHz) | 56.2 | 66.6 | 52.9 |
+| lock phase φ_lock (ring cycles from the stage-0 crossing) | 0.467 | 0.447 | 0.471 |
 | code lag τ (ps) | 92.8 | 92.5 | 97.3 |
-| period split s (%) | 0.0114 | 0.0302 | 0.0053 |
+| period split s (%) | 0.0118 | 0.0303 | 0.0056 |
 | band 0 top / bottom at -20 °C (GHz) | 9.790 / 4.107 | 7.498 / 3.604 | 12.471 / 4.427 |
 | band 0 top / bottom at 45 °C (GHz) | 8.868 / 3.597 | 6.780 / 3.142 | 11.330 / 3.907 |
 | band 0 top / bottom at 110 °C (GHz) | 8.223 / 3.230 | 6.303 / 2.819 | 10.495 / 3.520 |
@@ -237,7 +237,7 @@ The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band an
 
 ### 9.3 Deck
 
-The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Every delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
@@ -263,34 +263,34 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures in the CI run of 2026-12-20, from the model fitted at each corner.
+The table lists the model bench's figures in the CI run of 2026-12-21, from the model fitted at each corner.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 92 | 92 | 1 change not held |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 1 change not held | 48 changes not held | 3 changes not held |
+| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 92 | 92 | 96 |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 100 | 48 changes not held | 100 |
 | slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 12.5 | 24.1 | 7.4 |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 25.2 | 6.0 |
 | reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
-| CPU (s), block fits included | | 765 | 753 | 948 |
+| CPU (s), block fits included | | 697 | 661 | 790 |
 
-At ss_hot every change to N = 24 after the ramp down does not hold, because the table's N = 24 entry is left 24 MHz from 6.0 GHz (doc/notes/table_residual.md). The single misses at tt and ff_cold are changes that are not locked at the end of their 48-cycle interval although their entries lie inside the residual; their cause is not traced yet. Earlier runs on typed figures lost lock on a crawl near the pull's unstable point (doc/notes/model_relock_crawl.md), and whether these misses are the same is not known. No ramp slips a cycle at any corner.
+At ss_hot every change to N = 24 after the ramp down does not hold, because the table's N = 24 entry is left 25 MHz from 6.0 GHz and the tracker's first dropped pulse moves a ring held that far off to the other lock point (doc/notes/model_relock_drift.md, doc/notes/table_residual.md). The slowest relocks at tt and ff_cold are changes that arrive next to the pull's unstable point and crawl towards a lock point for up to 32 reference cycles; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
 
 ### 9.5 Agreement with transistors
 
-The agree bench takes the loop bench's own code search for N = 24, runs the whole transistor deck with the logic in d_cosim (benches/lib/phasestep.tcl) through four pulses in lock and then a reference phase step of 1/8 ring cycle at a real edge of the reference source, and runs the model's same step (model_deck::phase_step) with the ring at the frequency the search measured and the pull fitted to the one-pulse response at the same codes. Settling is the time from the first pulse after the step at which the phase error, interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. The period split is left out of this step, because it moves every pulse's error alike.
+The agree bench takes the loop bench's own code search for N = 24, runs the whole transistor deck with the logic in d_cosim (benches/lib/phasestep.tcl) through three pulses in lock and then a reference phase step of 1/8 ring cycle at a real edge of the reference source, and runs the model's same step (model_deck::phase_step) with the ring at the frequency the search measured and the pull fitted to the one-pulse response at the same codes. Settling is the time from the first pulse after the step at which the phase error, interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. The period split is left out of this step, because it moves every pulse's error alike.
 
-The table lists the agree bench's figures in the CI run of 2026-12-20.
+The table lists the agree bench's figures in the CI run of 2026-12-21.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
 | codes (band, C, F) | 2, 5, 118 | 0, 1, 104 | 3, 8, 141 |
-| error after the first pulse, transistors / model (ring cycles) | 0.0098 / 0.0141 | 0.0120 / 0.0152 | 0.0096 / 0.0134 |
-| settling, transistors / model (ns) | 3.96 / 4.63 | 4.31 / 4.79 | 3.93 / 4.52 |
-| settle_error_pct (limit 20) | 16.8 | 11.1 | 15.2 |
-| CPU (s) | 755 | 807 | 937 |
+| error after the first pulse, transistors / model (ring cycles) | 0.0098 / 0.0122 | 0.0124 / 0.0150 | 0.0104 / 0.0125 |
+| settling, transistors / model (ns) | 3.96 / 4.35 | 4.41 / 4.76 | 4.09 / 4.39 |
+| settle_error_pct (limit 20) | 9.6 | 8.0 | 7.3 |
+| CPU (s) | 610 | 664 | 886 |
 
 The model settles later at every corner, because its pull at 1/8 cycle of error is the symmetric mean of the two measured peaks, while a reference that steps later meets the ring's stronger delaying side.
 
