@@ -46,7 +46,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
 | N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 25.2 | 6.0 | model | model |
 | settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.35 | 4.41 / 4.76 | 4.09 / 4.39 | agree | schematic and model |
-| settle_error_pct (%) | 20 or less | | 9.6 | 8.0 | 7.3 | agree | schematic and model |
+| agree.settle_error_pct (%), the agreement row now reads loop.settle_error_pct and is open until the loop bench prints it | 20 or less | | 9.6 | 8.0 | 7.3 | agree | schematic and model |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
