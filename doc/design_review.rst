@@ -303,7 +303,9 @@ The table lists the cases with their fixes and cover.
      - low
      - Settling is interpolated on a log scale to 1% of a ring cycle, one
        definition for model and transistors.
-     - lib/tcl/settling.tcl with its tests; agree bench at every corner.
+     - lib/tcl/settling.tcl with its tests; the loop bench of the model
+       script (benches/model.tcl loop), which gives the settling of model
+       and transistors from one whole-deck run, at every corner.
    * - LR-9
      - The first per-ratio rule asked for a headroom of 1.30 at the start
        temperature and rejected both ends of the range.
@@ -331,3 +333,205 @@ The table lists the cases with their fixes and cover.
        figure, and faults sit on short benches.
      - CPU minutes per bench and corner and the whole CI run in the
        README.
+
+4. Review of the model landing
+------------------------------
+
+The design as landed with the logic, the model, the ring bench and the
+agreement run was read from its netlists, decks, notes and the CI run's
+figures, and the logic was mapped to the kit's cells. Rows MR-1 to MR-5
+came from that reading. The plan as revised for them was then read with the
+specification by working cases through it, and rows MR-6 to MR-10 came from
+that second reading. Each fault was checked against the plan's numbers and
+the measured figures, and fixed in the plan. Measured figures come from the
+CI run of 2026-12-21 unless the row names another run; the others are
+arithmetic on the plan's numbers.
+
+The table lists the faults with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - The tracker centres the ring on the sampler's null, not on the lock
+       point. The null sits 1.2 to 4.0 ps before the lock point with
+       nominal devices (ring bench, schematic, three corners), and the
+       stated mismatch spreads it over 9 ps, the two lock points moving in
+       opposite directions (one seed at N = 12: -8.4 and -1.2 ps). Each
+       picosecond holds the ring about 1.3 MHz off its lock point at
+       6.0 GHz. Four of eight dropped-pulse decisions have the wrong sign
+       at every corner. In the model the calibrated table sits 6 to
+       12 MHz fast, the N = 24 entry ends 14.4 (tt) and 25.2 MHz (ss_hot)
+       from 6.0 GHz after a ramp, and at ss_hot no change to N = 24 after
+       the ramp down holds. With the spur row's held code, the plan's
+       estimate gives about -29.5 dBc at tt before any mismatch, over the
+       -30 dBc limit.
+     - high
+     - The sampler carries a trim. Calibration centres each ratio on its
+       lock range (F scanned to both edges, middle code taken) and trims
+       the sampler's decision onto it at both lock points. The model
+       carries the untrimmed null and the trim step, so the centring runs
+       there too.
+     - Not built yet: the sampler trim, the centring at the end of
+       calibration and the ring bench's own rows on the calibrated null
+       (1 ps or less, both lock points, both ratios) and on decision
+       signs. Today the ring bench prints the untrimmed null, -4.04, -3.85
+       and -2.27 ps at tt, ss_hot and ff_cold (schematic, CI run), and 4
+       of 8 decisions of the wrong sign, both on the open list
+       (sampler-null, review-LR-6). The model's table_residual and
+       relock_drift are measured and miss at ss_hot (pending). The make
+       target ring-mismatch runs the untrimmed null over the five seeds,
+       outside CI.
+   * - MR-2
+     - The whole deck ran twice per corner: the agree bench's transistor
+       phase step (441 to 525 CPU s a corner) and the loop bench's closed
+       loop were runs of the same deck from a phase error. The CI run took
+       about 222 CPU minutes against 200, with the spur, switch, jitter and
+       flow benches and two faults still to come, about 60 more by
+       architecture Table 4. On two cores, 230 to 280 CPU minutes cannot
+       finish within CI's two hours with any margin.
+     - high
+     - One whole-deck transient per corner in the loop bench of the model
+       script gives lock, settling, power and the agreement, and the
+       agreement row reads loop.settle_error_pct. Faults sit on short
+       benches. Table 4 is rebuilt to about 200 CPU minutes in all.
+     - The loop bench of the model script (tclsh benches/model.tcl loop)
+       runs one whole-deck transient per corner and gives locked,
+       settle_ns, power_mw and settle_error_pct; the separate agree bench
+       is gone. The whole CI run's CPU against 200 minutes is in README
+       section 2.1 at every landing. While it is over 200, the total is on
+       the open list (cpu-total).
+   * - MR-3
+     - The logic synthesises to 30,049 generic cells and 1,838 flip-flops,
+       and a mapping run outside CI gives 18,783 ASAP7 cells, most of them
+       parallel multipliers of the band rule, the searches and the shadow
+       update. The stock flow on a block that size takes tens of CPU
+       minutes, twice with its planted fault, and the logic's power at
+       250 MHz is missing from the power figure.
+     - high
+     - The arithmetic is serialised over several reference cycles, since
+       temperature needs an update only every 64 cycles or more. The logic
+       stays under 6,000 ASAP7 cells, and the flow reports its power beside
+       the analog power.
+     - Not built yet: the serialised arithmetic and the 6,000-cell limit
+       do not exist, and make rtl prints the generic cell count today. The
+       planned cover, the ASAP7 cell count printed by the build and the
+       1 ms ramps of the logic testbench and the model with the serialised
+       update, is not built.
+   * - MR-4
+     - The loop bench presets the band whose middle code runs nearest
+       3.8 GHz (band 2 at tt, 0 at ss_hot, 3 at ff_cold), while calibration
+       picks band 0 at tt for 6.0 GHz. Lock at the corners is then shown at
+       a capacitance and pull the tile never has at 6.0 GHz.
+     - medium
+     - The merged loop bench fits the band ends it needs and applies the
+       calibration rule before the whole-deck run.
+     - The loop bench applies the band rule of architecture section 2
+       (lib/tcl/bandrule.tcl) to band ends it measures at the corner's
+       temperature and prints the band it used (loop.band). The model
+       bench prints the band its calibration picks for N = 24
+       (model.cal_band_n24). The README's results table shows both at
+       every corner.
+   * - MR-5
+     - The circuit fault that must move a model row is not in CI. The
+       halved injection switch fails relock at tt in a model run outside
+       CI, but as a [[fault]] entry it reruns the model bench at three
+       corners for about 36 CPU minutes, so it was left out.
+     - medium
+     - A short pull bench fits the one-pulse response at N = 24 as the
+       model does and prints the model's two-sided lock range (own row,
+       40 MHz or more, architecture Table 1). The fault sits there for
+       about 6 CPU minutes.
+     - Not built yet: the short pull bench and its [[fault]] entry do not
+       exist. tests/faults/inj_switch_half.patch is written and was run
+       once on the model bench outside CI, where it failed relock and
+       relock_drift at tt (open list, fault-circuit-model).
+   * - MR-6
+     - Relock is judged at 8 arrival phases, which reach only 4 distinct
+       points 45 degrees apart. In a model run at tt outside CI at 24
+       phases, 291 of 1,008 changes see one bb_pol change during pull-in
+       (mean 72 ns against 64), and relock after a ramp reaches 108 ns in
+       1 of 2,016 changes: an arrival a few degrees from the pull's
+       unstable point crawls until locked rises, drops and the window runs
+       again. A noiseless model can find longer crawls on a finer grid.
+     - high
+     - Relock and relock after a ramp are judged at 24 arrival phases at
+       every corner. The design bounds the crawl near the unstable point,
+       for example by a stronger pull for the first pulses after a change
+       or a code load timed to put the arrival at a lock point. The model
+       carries the ring's per-cycle jitter as a seeded random term sized
+       from the jitter estimate. bb_pol is not judged until the third
+       pulse after injection resumes, and one change with an exact count is
+       not a slip.
+     - Not built yet. The model bench judges relock at 8 arrival phases
+       today. The sequencer lets the lock window run on after a loss
+       within 8 cycles of lock (design note on relock lost near the pull's
+       unstable point), which does not bound the crawl. The 24-phase
+       sweep, the seeded jitter term and the logic-testbench case with an
+       arrival beside the unstable point are not built.
+   * - MR-7
+     - The seed reading -8.4 and -1.2 ps splits into a common -4.8 ps and
+       a comparator part of +-3.6 ps. With one timing trim and a chopped
+       comparator, alternate decisions cancel inside a 7.2 ps zone, and
+       during a ramp the tracker rides the zone's edge 3.6 ps off. At
+       N = 24 that is 4.7 MHz, and the plan's spur estimate
+       (4.7 + 1.3 + 2.0) / 250 + 0.005 gives -28.6 dBc against -30 dBc.
+     - high
+     - Two stored trims per ratio, one for each lock point, chosen by
+       bb_pol; no chopping.
+     - Not built yet: the two stored trims and the ring bench's calibrated
+       null at both lock points do not exist. No chopping exists in the
+       design today.
+   * - MR-8
+     - Table 4 budgeted osc, ring, loop and model at 11, 8, 16 and 10 CPU
+       minutes a corner against 14 to 15, 15 to 22, 13 to 19 and 11 to 13
+       in the CI run, with no work removed, and a trim search of dropped
+       pulses on the ring deck would cost about 8 more a corner. CI would
+       need 249 to 297 CPU minutes, 125 to 149 minutes of wall time on two
+       cores. A fresh-clone run outside CI on a less loaded machine took
+       10.0 to 10.9, 10.4 to 15.9, 11.0 to 15.7 and 8.2 to 9.0, so the
+       fault stands for ring and for the trim search.
+     - high
+     - Table 4 states the fresh-clone costs less the work the revision
+       removes, about 203 CPU minutes in all, and defines CPU time as the
+       user and system time of the whole run. The trim scan runs on the
+       sampler and pulse generator alone, driven by the ring's own
+       waveform through a real source impedance; only the sign checks run
+       on the ring deck.
+     - CPU minutes per bench and corner and the whole run's CPU are in
+       README section 2.1. The trim scan on the sampler and pulse
+       generator alone is not built yet.
+   * - MR-9
+     - The trim search follows the edge scans, and each microsecond of a
+       1 ms ramp between them leaves 1.3 MHz (1 ps) at 6.0 GHz in a trim
+       that the tracker obeys until the next calibration. At 5
+       microseconds the ring is held 6.5 MHz off, and the plan's spur
+       estimate (6.5 + 2 x 1.43) / 250 + 0.005 gives -27.4 dBc; after 13
+       microseconds the worst seed's 17 MHz half range is used up.
+     - medium
+     - The first edge is scanned again at the end of centring, and
+       centring starts again if it moved by more than one code.
+     - Not built yet: the rescan, the logic-testbench case with the 1 ms
+       ramp running during calibration and the model's cold start under
+       the ramp do not exist.
+   * - MR-10
+     - With the fitted pull (slope 0.88, peak 0.13 cycle), a code 0.1 step
+       past an edge first slips after 22 to 25 reference cycles and a code
+       a full step past after 7 to 8. An 8-cycle window sees each edge 0.7
+       to 2.6 codes late, so the middle rounded to a whole code lies up to
+       2.0 MHz (1.5 ps) from the centre. The ring bench measures the null
+       at the known centre, so it would pass while the tile misses.
+     - medium
+     - Each edge is approached again from three codes inside with 32-cycle
+       dwells. When the middle falls between two codes, the trim is
+       searched at both and their mean stored. The model reports each
+       stored entry's distance from its lock range's centre.
+     - Not built yet: the model's own row on each stored entry's distance
+       from its lock range's centre (1.3 MHz or less, the 1 ps of
+       architecture Table 1, every corner) does not exist.
