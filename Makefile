@@ -64,7 +64,7 @@ pending:
 check:
 	$(MAKE) test && $(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-# datasheet plots from an agree run: make plots RUN=build/signoff/tileclock.sim.agree/spec/agree/tt LABEL="..."
+# datasheet plots from a loop run: make plots RUN=build/signoff/tileclock.sim.loop/spec/loop/tt LABEL="..."
 plots:
 	$(TCLSH) scripts/plots.tcl $(RUN) "$(LABEL)"
 

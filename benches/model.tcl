@@ -187,8 +187,10 @@ proc model::start_run {params name temp top start phase_list} {
         incr errors
     }
     lassign [relocks $result $plan $name] worst failures
+    set calibrated [lindex [dict get $result tables] 0 1]
     return [dict create cal_errors $errors relock_ns $worst relock_failures $failures \
-        cycles [dict get $scenario cycles] cal_end [lsearch [dict get $result cal_done] 1]]
+        cycles [dict get $scenario cycles] cal_end [lsearch [dict get $result cal_done] 1] \
+        band_n24 [lindex $calibrated 6 0]]
 }
 
 # calibrate at one end of the range, ramp to the other in 1 ms at ratio
@@ -421,6 +423,9 @@ proc model::main_model {} {
     # fitted parameters, for the datasheet's table
     bench::figure fit_pull_peak [dict get $params pull_peak]
     bench::figure fit_pull_slope [dict get $params pull_slope]
+    bench::figure fit_pull_advance [dict get $params pull_advance]
+    bench::figure fit_pull_delay [dict get $params pull_delay]
+    bench::figure fit_pull_fall [dict get $params pull_fall]
     bench::figure fit_lock_phase [dict get $params lock_phase]
     bench::figure fit_lock_range_mhz [expr {2.0 * [dict get $params pull_peak] * 250.0}]
     bench::figure fit_tau_ps [expr {[dict get $params tau_s] * 1e12}]
@@ -436,6 +441,20 @@ proc model::main_model {} {
     }
 
     bench::figure cal_errors $cal_errors
+
+    # band that calibration picks for N = 24 at the corner's temperature,
+    # from either code end; the loop bench prints the band the rule gives it
+    set band_bottom [dict get $start_bottom band_n24]
+    set band_top [dict get $start_top band_n24]
+    if {![string is integer -strict $band_bottom] || ![string is integer -strict $band_top]} {
+        puts "note: no band for N = 24 in the calibrated tables ('$band_bottom', '$band_top');\
+              cal_band_n24 is not printed"
+    } elseif {$band_bottom == $band_top} {
+        bench::figure cal_band_n24 $band_bottom
+    } else {
+        puts "note: calibration picks band $band_bottom for N = 24 from C = 0\
+              and band $band_top from C = 45; cal_band_n24 is not printed"
+    }
     if {$relock_failures == 0} {
         bench::figure relock_ns $relock
     } else {
@@ -471,95 +490,184 @@ proc model::main_model {} {
 }
 
 # ==============================================================================
-# Agreement
+# Loop
 # ==============================================================================
-# The transistor deck and the model take the same reference phase step at
-# N = 24 from the codes that the loop bench's own search gives. The model's
-# ring runs at the frequency that the search measured at those codes, flat
-# over code and temperature because neither moves in the step, and pulls
-# with the one-pulse response measured at the same codes. The period split
-# is left out: it repeats every reference cycle, so it moves every pulse's
-# error alike and drops out of the error relative to the final lock point.
+# One whole-deck transient per corner gives lock, settling and power, and the
+# model's run from the same start gives the agreement. The bench measures
+# what it needs at the corner's temperature: the ends of the four bands
+# (fits::freq_points at one temperature), from which the band rule of
+# architecture section 2 picks the band for 6.0 GHz as calibration does;
+# the ring's free-running frequency at the run's codes (loop::refine, which
+# moves F until the ring lies within one fine step of 6.0 GHz); and the pull
+# at those codes (the one-pulse response). The transistor deck runs with
+# the logic in d_cosim from its preset codes (datasheet section 5.1) with
+# the first pulse placed off the lock point (closed_run::transistors). The
+# model's ring runs at the free-running frequency measured at the codes,
+# flat over code and temperature because neither moves in the run, pulls
+# with the response measured there, and starts from the transistors' error
+# at the first pulse. The period split is left out of the model's run: it
+# repeats every reference cycle, so it moves every pulse's error alike and
+# drops out of the error against the final lock point.
 
 namespace eval model {
-    variable agree_ratio 24
-    variable agree_step  0.125
+    variable loop_ratio 24
 }
 
-proc model::agree_params {band frequency response} {
+proc model::loop_params {band frequency response} {
     set params [ringfit::typed]
     foreach temp [dict get $params temps] {
         dict set params freq $band $temp [lrepeat 5 $frequency]
     }
     set pull [ringfit::pull $response]
-    dict set params source agree
+    dict set params source loop
     dict set params period_split 0.0
-    dict set params pull_slope [dict get $pull slope]
-    dict set params pull_peak [dict get $pull peak]
-    dict set params lock_phase [dict get $pull lock_phase]
+    foreach {key name} {pull_slope slope pull_peak peak pull_advance advance
+                        pull_delay delay pull_fall fall lock_phase lock_phase} {
+        dict set params $key [dict get $pull $name]
+    }
     return [ringfit::check $params]
 }
 
-# Both settling times run from the first pulse that meets the stepped
-# reference, as the transistor step measures its own.
+# Both settling times run from the first pulse.
 proc model::settle_from {result} {
     set settle [settling::time [dict get $result times] [dict get $result errors]]
     return [expr {($settle - [lindex [dict get $result times] 0]) * 1e9}]
 }
 
-proc model::main_agree {} {
+# First guesses of the period step of one fine and one coarse code in BAND
+# at TEMP, from the band's ends in the fitted points: the period is close to
+# linear in the capacitance, and a coarse code weighs coarse_weight fine ones.
+proc model::period_steps {records band temp} {
+    set periods [fits::Periods $records $temp]
+    set span [expr {[dict get $periods $band 45 189] - [dict get $periods $band 0 0]}]
+    set weight $osc::coarse_weight
+    set per_fine [expr {$span / (45 * $weight + 189)}]
+    list $per_fine [expr {$per_fine * $weight}]
+}
+
+proc model::print_logic {logic first} {
+    set modes {}
+    foreach item [dict get $logic modes] {
+        lassign $item mode time
+        lappend modes [format "%d from %.1f ns" $mode [expr {$time * 1e-3 - $first * 1e9}]]
+    }
+    puts "note: logic mode [join $modes {, mode }]"
+    foreach what {inject tracking locked sel_ring} {
+        set time [dict get $logic $what]
+        if {$time eq ""} {
+            puts "note: logic $what did not start within the run"
+        } else {
+            puts [format "note: logic %s at %.1f ns" $what [expr {$time * 1e-3 - $first * 1e9}]]
+        }
+    }
+    if {[llength [dict get $logic window]]} {
+        lassign [dict get $logic window] rise fall pol time
+        puts [format "note: logic lock window at %.1f ns: runs of %d, %d and %d good cycles\
+                (count rising, count falling, lock point) of the 8 that lock needs" \
+                [expr {$time * 1e-3 - $first * 1e9}] $rise $fall $pol]
+    }
+    if {[llength [dict get $logic inj_low]]} {
+        puts "note: logic dropped inj_en at [join [dict get $logic inj_low] {, }] ps"
+    }
+}
+
+proc model::main_loop {} {
     variable root
-    variable agree_ratio
-    variable agree_step
+    variable loop_ratio
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
     set corner [bench::corner]
-    uplevel #0 [list source [file join $root lib tcl settling.tcl]]
-    uplevel #0 [list source [file join $root benches lib phasestep.tcl]]
-    uplevel #0 [list source [file join $root benches lib onepulse.tcl]]
+    set temp [dict get $corner temp]
+    foreach file {lib/tcl/bandrule.tcl lib/tcl/settling.tcl benches/lib/fits.tcl
+                  benches/lib/onepulse.tcl benches/lib/closed_run.tcl} {
+        uplevel #0 [list source [file join $root $file]]
+    }
+    set f_target [expr {$loop_ratio * $loop::f_ref}]
 
-    # codes as the loop bench finds them
-    lassign [part search {loop::pick_band}] band f_mid
-    lassign [part search {loop::pick_codes $band $f_mid}] coarse fine free
+    # band by the rule, from the band ends at the corner's temperature
+    set records [part points [list fits::freq_points [list $temp]]]
+    set ends [dict create]
+    dict for {band periods} [fits::Periods $records $temp] {
+        dict set ends $band [list [expr {1.0 / [dict get $periods 0 0]}] \
+            [expr {1.0 / [dict get $periods 45 189]}]]
+    }
+    set rule [bandrule::choose $ends $f_target]
+    set codes [fits::codes_for $records $temp $f_target]
+    set band [dict get $codes band]
+    if {$band != [dict get $rule band]} {
+        error "model: the codes lie in band $band, not in the rule's band [dict get $rule band]"
+    }
+
+    # codes within one fine step of 6.0 GHz through the kit drivers
+    lassign [period_steps $records $band $temp] per_fine per_coarse
+    lassign [part search {loop::refine $band [dict get $codes coarse] [dict get $codes fine] \
+        $per_fine $per_coarse}] coarse fine free
     set frequency [dict get $free frequency]
 
-    # transistors
-    set transistors [part step {phasestep::transistors $band $coarse $fine $agree_ratio $agree_step}]
-    set settle_transistors [dict get $transistors settle_ns]
-
-    # model fitted at the same codes
+    # pull at the run's codes
     set response [part pull {model::response $band $coarse $fine -phases 32 -f_hz $frequency}]
-    set params [agree_params $band $frequency $response]
-    set folder [file join [dict get $corner dir] model_step]
-    set model [part model_step {model_deck::phase_step $folder $params [dict create band $band \
-        coarse $coarse fine $fine n $agree_ratio step_cycles $agree_step \
-        temp [dict get $corner temp]]}]
-    set settle_model [settle_from $model]
+    set params [loop_params $band $frequency $response]
+
+    # the whole deck
+    set run [closed_run::transistors $band $coarse $fine $loop_ratio]
+    variable parts
+    dict set parts pre [dict get $run cpu_pre_s]
+    dict set parts closed [dict get $run cpu_closed_s]
+    print_logic [dict get $run logic] [lindex [dict get $run times] 0]
+    set lock [dict get $run lock]
+
+    # the model from the same start
+    set times [dict get $run times]
+    set errors [dict get $run errors]
+    set folder [file join [dict get $corner dir] model_settle]
+    set model [part model_run {model_deck::settle_run $folder $params [dict create band $band \
+        coarse $coarse fine $fine n $loop_ratio error_cycles [lindex $errors 0] \
+        cycles [llength $times] temp $temp]}]
 
     # per-pulse errors side by side
     set lines [list "# pulse  transistors_ns  transistors_cycles  model_ns  model_cycles"]
-    set count [expr {min([llength [dict get $transistors times]], [llength [dict get $model times]])}]
-    for {set k 0} {$k < $count} {incr k} {
-        set time_t [expr {([lindex [dict get $transistors times] $k] \
-            - [dict get $transistors step_at_s]) * 1e9}]
-        set time_m [expr {([lindex [dict get $model times] $k] - [lindex [dict get $model times] 0]) * 1e9}]
-        set error_t [lindex [dict get $transistors errors] $k]
-        set error_m [lindex [dict get $model errors] $k]
-        lappend lines [format "%d %.4f %.6f %.4f %.6f" $k $time_t $error_t $time_m $error_m]
+    foreach time_t $times error_t $errors time_m [dict get $model times] \
+            error_m [dict get $model errors] k [lsearch -all $times *] {
+        set from_t [expr {($time_t - [lindex $times 0]) * 1e9}]
+        set from_m [expr {($time_m - [lindex [dict get $model times] 0]) * 1e9}]
+        lappend lines [format "%d %.4f %.6f %.4f %.6f" $k $from_t $error_t $from_m $error_m]
         bench::figure error_transistors_$k $error_t
         bench::figure error_model_$k $error_m
     }
     bench::write [file join [dict get $corner dir] lock_transient.dat] "[join $lines \n]\n"
 
+    # figures
     bench::figure band $band
+    bench::figure rule_balance [dict get $rule balance]
     bench::figure code_c $coarse
     bench::figure code_f $fine
     bench::figure f_free_ghz [expr {$frequency * 1e-9}]
     bench::figure pull_peak [dict get $params pull_peak]
+    bench::figure pull_advance [dict get $params pull_advance]
+    bench::figure pull_delay [dict get $params pull_delay]
+    bench::figure pull_fall [dict get $params pull_fall]
     bench::figure pull_slope [dict get $params pull_slope]
-    bench::figure settle_transistors_ns $settle_transistors
-    bench::figure settle_model_ns $settle_model
-    bench::figure settle_error_pct [settling::error_pct $settle_model $settle_transistors]
+    bench::figure initial_error_deg [dict get $run initial_error_deg]
+    bench::figure start_error_cycles [lindex $errors 0]
+    bench::figure locked [dict get $lock locked]
+    bench::figure lock_point [dict get $lock lock_point]
+    bench::figure slips [dict get $lock slips]
+    bench::figure settled_error_deg [expr {[dict get $lock settled_error] * 360.0}]
+    set settle_t [dict get $run settle_ns]
+    if {$settle_t eq ""} {
+        puts "note: the transistors' phase error never entered 1% of a ring cycle;\
+              settle_ns, settle_error_pct and power_mw are not printed"
+    } else {
+        set settle_m [settle_from $model]
+        bench::figure settle_ns $settle_t
+        bench::figure settle_model_ns $settle_m
+        bench::figure settle_error_pct [settling::error_pct $settle_m $settle_t]
+    }
+    if {[dict get $run power_mw] ne ""} {
+        bench::figure power_mw [dict get $run power_mw]
+        bench::figure power_cycles [dict get $run power_cycles]
+    }
+    bench::figure cpu_s_per_ring_cycle [expr {[dict get $run cpu_closed_s] / [dict get $run ring_cycles]}]
     print_parts
     bench::figure cpu_s [expr {[bench::cpu_children] - $cpu_start}]
     bench::figure wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}]
@@ -569,7 +677,7 @@ proc model::main {arguments} {
     set mode [lindex $arguments 0]
     switch -- $mode {
         model   { main_model }
-        agree   { main_agree }
+        loop    { main_loop }
         run {
             lassign $arguments mode name file
             set handle [open $file r]
@@ -582,7 +690,7 @@ proc model::main {arguments} {
             dict set result cpu_s [bench::cpu_children]
             puts "model_run: $result"
         }
-        default { error "mode must be model or agree, not '$mode'" }
+        default { error "mode must be model or loop, not '$mode'" }
     }
 }
 

@@ -97,11 +97,15 @@ The table lists the faults of the first review.
      - high
      - The model's pull is gated by a window raised at each reference edge,
        with slope and peak fitted separately.
-     - agree bench: settling 3.96 ns on transistors and 4.63 ns in the
-       model at tt, 16.8% apart (CI run). The model's lock range is
-       f_ref times the spread of the fitted pull, which the ring model's
-       test shows applied exactly at each pulse; a separate lock-range
-       sweep of the model is not run.
+     - loop bench: from preset codes and an error of about -0.17 ring
+       cycle, the whole deck settles in 7.10, 7.47 and 6.98 ns and the
+       model in 7.70, 7.85 and 7.59 ns at tt, ss_hot and ff_cold, 8.6,
+       5.0 and 8.7% apart (signoff sim loop, 2026-12-21), after the pull
+       took a flat peak for each side and a fitted fall (the triangle
+       missed at tt by 20.8%, doc/notes/loop_pull_shape.md). The model's
+       lock range is f_ref times the spread of the fitted pull, which the
+       ring model's tests show applied exactly at each pulse; a separate
+       lock-range sweep of the model is not run.
    * - DR-8
      - The benches summed to more CPU time than CI allows on two cores.
      - high
@@ -437,7 +441,11 @@ The table lists the faults with their fixes and cover.
        temperature and prints the band it used (loop.band). The model
        bench prints the band its calibration picks for N = 24
        (model.cal_band_n24). The README's results table shows both at
-       every corner.
+       every corner: band 0 for both at tt and ss_hot, and at ff_cold
+       band 1 for the loop bench against band 2 for calibration, because
+       the logic compares the band margins in counts and the benches as
+       logarithms, as the datasheet states the rule (open,
+       loop-band-ff_cold; doc/notes/band_rule_margin.md).
    * - MR-5
      - The circuit fault that must move a model row is not in CI. The
        halved injection switch fails relock at tt in a model run outside

@@ -66,7 +66,9 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real tau          = 200e-12 from (0:inf);
     parameter real period_split = 0.0;
     parameter real pull_slope   = 0.5 from [0:inf);
-    parameter real pull_peak    = 0.08 from [0:0.25);
+    parameter real pull_advance = 0.08 from [0:0.25);
+    parameter real pull_delay   = 0.08 from [0:0.25);
+    parameter real pull_fall    = 0.889 from (0:inf);
     parameter real lock_phase   = 0.0;
     parameter real ref_delay    = 2e-9;
     parameter real bb_offset    = 0.0;
@@ -112,7 +114,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
 
     real coarse, fine, u, v, band, modulus;
     real period_cold, period_warm, period_hot, lnf, f_free;
-    real rate, cycles, fraction, high, to_edge, swing, error, knee, size, pull;
+    real rate, cycles, fraction, high, to_edge, swing, error, peak, size, pull;
     real ring, ahead, phase, divided, ph0, ph2;
 
     analog begin
@@ -174,13 +176,14 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         ring  = V(th) + swing + V(q1) + V(off);
         ahead = ring - swing + rate * to_edge;
 
-        // pull at the held phase, lock points half a cycle apart
+        // pull at the held phase, lock points half a cycle apart: the
+        // slope at lock, a flat peak of its own on either side, and the
+        // fall into the unstable zero a quarter cycle from lock
         error = V(hold) - lock_phase;
         error = error - floor(2 * error + 0.5) / 2;
-        knee  = pull_peak / pull_slope;
+        peak  = (error < 0) ? pull_advance : pull_delay;
         size  = abs(error);
-        if (size <= knee) size = pull_slope * size;
-        else size = pull_peak * (0.25 - size) / (0.25 - knee);
+        size  = min(min(pull_slope * size, peak), pull_fall * (0.25 - size));
         pull  = (error < 0) ? size : -size;
 
         // Two-phase holds: hold, gate and q2 track in the low half, q1 and

@@ -3,7 +3,7 @@
 # plots.tcl    datasheet plots from a bench's run folder
 # ------------------------------------------------------------------------------
 # usage: tclsh scripts/plots.tcl RUN_DIR LABEL
-# RUN_DIR holds lock_transient.dat as the agree bench writes it, and LABEL
+# RUN_DIR holds lock_transient.dat as the loop bench writes it, and LABEL
 # names the run in the plot's data file. gnuplot comes from Debian's
 # gnuplot-nox, installed here when it is missing.
 
@@ -37,7 +37,7 @@ if {[auto_execok gnuplot] eq ""} {
 # ==============================================================================
 # Data
 # ==============================================================================
-# Rows: pulse, time after the step (ns) and error (ring cycles), first the
+# Rows: pulse, time after the first pulse (ns) and error (ring cycles), first the
 # transistors' and then the model's.
 
 set handle [open $source r]
@@ -65,7 +65,7 @@ set folder [file join $root doc plots]
 file mkdir $folder
 set data [file join $folder lock_transient.dat]
 set handle [open $data w]
-puts $handle "# Written by scripts/plots.tcl from the agree bench, $label."
+puts $handle "# Written by scripts/plots.tcl from the loop bench, $label."
 puts $handle "# pulse  transistors_ns  transistors_cycles  model_ns  model_cycles"
 foreach row $rows {
     puts $handle $row
@@ -83,8 +83,8 @@ set handle [open $script w]
 puts $handle [join [list \
     "set terminal pngcairo size 640,420 font ',10'" \
     "set output '[file join $folder lock_transient.png]'" \
-    "set title 'Reference phase step of 1/8 ring cycle, N = 24 ($label)'" \
-    "set xlabel 'time after the step (ns)'" \
+    "set title 'Closed loop from a phase error, N = 24, $label' font ',10'" \
+    "set xlabel 'time after the first pulse (ns)'" \
     "set ylabel '|phase error| (ring cycles)'" \
     "set logscale y" \
     "set yrange \[1e-5:0.3\]" \

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# loop.test    loop bench decks, run lengths and step control
+# loop.test    whole-deck and free-run decks, code refinement and step control
 # ------------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::argv0 [info script]
-source [file join $root benches loop.tcl]
+source [file join $root benches lib loop_deck.tcl]
 
 # ==============================================================================
 # Corner
@@ -56,58 +56,9 @@ test loop-1.2 {the bench's tolerance comes just before the transient} -body {
     list [lindex $lines $at] [string match "tran *" [lindex $lines [expr {$at + 1}]]]
 } -result {{set xtrtol=7} 1}
 
-# loop::simulate is replaced by one that records the tolerance of each run
-# and gives a ring of 6.0 GHz with a sampler edge 50 ps after the source's.
-proc fake_simulate {name band coarse fine inject ref_delay stop} {
-    lappend ::seen [list $name $loop::trtol $ref_delay $stop]
-    if {$::fail_closed && $name eq "closed"} {
-        error "closed run failed"
-    }
-    set period [expr {1.0 / 6.0e9}]
-    set ring {}
-    for {set time 0.1e-9} {$time < $stop} {set time [expr {$time + $period}]} {
-        lappend ring $time
-    }
-    dict create cpu 1.0 ring $ring ref [list [expr {$ref_delay + 50e-12}]] log {} stop $stop
-}
-
-proc with_fake_simulate {fail body} {
-    set ::seen {}
-    set ::fail_closed $fail
-    rename loop::simulate loop::simulate_saved
-    proc loop::simulate {args} { fake_simulate {*}$args }
-    set status [catch {uplevel 1 $body} result]
-    rename loop::simulate {}
-    rename loop::simulate_saved loop::simulate
-    return -code $status $result
-}
-
-test loop-1.3 {both runs of the closed loop take the bench's tolerance} -body {
-    with_fake_simulate 0 { loop::closed_loop 2 5 118 }
-    list [lmap run $::seen { lrange $run 0 1 }] $loop::trtol
-} -result {{{pre 7} {closed 7}} {}}
-
-test loop-1.4 {a failed closed run leaves ngspice's own tolerance behind} -body {
-    set status [with_fake_simulate 1 { catch {loop::closed_loop 2 5 118} }]
-    list $status $loop::trtol
-} -result {1 {}}
-
 # ==============================================================================
-# Run lengths
+# Free runs
 # ==============================================================================
-
-test loop-2.1 {the closed loop ends post_stop after its last pulse} -body {
-    with_fake_simulate 0 { loop::closed_loop 2 5 118 }
-    lassign [lindex $::seen 1] name trtol delay stop
-    set last [expr {$delay + 50e-12 + $loop::cycles / $loop::f_ref}]
-    format %.1f [expr {($stop - $last) * 1e12}]
-} -result 400.0
-
-test loop-2.2 {the closed loop holds every power window} -body {
-    with_fake_simulate 0 { loop::closed_loop 2 5 118 }
-    lassign [lindex $::seen 1] name trtol delay stop
-    expr {$delay + $loop::cycles / $loop::f_ref < $stop}
-} -result 1
 
 test loop-2.3 {a free run holds seven cycles of a ring at 0.8 of the guess} -body {
     rename bench::ngspice bench::ngspice_saved
@@ -122,6 +73,44 @@ test loop-2.3 {a free run holds seven cycles of a ring at 0.8 of the guess} -bod
     regexp -line {^tran \S+ (\S+) } $::free_deck -> stop
     format %.4f [expr {$stop * 0.8 * 6.0e9}]
 } -result 7.0000
+
+# loop::free_run is replaced by a ring that runs at 6.0 GHz at C = 20,
+# F = 100, whose period grows by 30 as per fine code and 3.3 fs per coarse
+# code.
+proc fake_free_run {band coarse fine guess} {
+    lappend ::runs [list $coarse $fine]
+    set period [expr {1.0 / 6.0e9 + 30e-18 * ($fine - 100) + 3.3e-15 * ($coarse - 20)}]
+    dict create period $period frequency [expr {1.0 / $period}] cpu 1.0
+}
+
+proc with_fake_free_run {body} {
+    set ::runs {}
+    rename loop::free_run loop::free_run_saved
+    proc loop::free_run {args} { fake_free_run {*}$args }
+    set status [catch {uplevel 1 $body} result]
+    rename loop::free_run {}
+    rename loop::free_run_saved loop::free_run
+    return -code $status $result
+}
+
+test loop-2.4 {refinement walks F to within one step of 6.0 GHz} -body {
+    set result [with_fake_free_run { loop::refine 2 20 80 20e-18 3.3e-15 }]
+    list [lrange $result 0 1] [llength $::runs]
+} -result {{20 100} 3}
+
+test loop-2.5 {refinement from the right code takes one run} -body {
+    set result [with_fake_free_run { loop::refine 2 20 100 30e-18 3.3e-15 }]
+    list [lrange $result 0 1] [llength $::runs]
+} -result {{20 100} 1}
+
+test loop-2.6 {a fine code past the top rail moves the coarse code up} -body {
+    set result [with_fake_free_run { loop::refine 2 19 150 30e-18 3.3e-15 }]
+    lindex $::runs 1
+} -result {20 100}
+
+test loop-2.7 {a period step that is not positive fails before any run} -body {
+    with_fake_free_run { loop::refine 2 20 80 0 3.3e-15 }
+} -returnCodes error -match glob -result {*per_fine '0' is not a positive period step*}
 
 # ==============================================================================
 # Points a ring cycle

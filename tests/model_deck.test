@@ -128,15 +128,16 @@ test model-deck-status-garbled {a status line with a level other than 0 or 1 fai
 } -returnCodes error -match glob -result {*not understood*}
 
 # ==============================================================================
-# Phase step
+# Settling from a phase error
 # ==============================================================================
 # Inside the pull's linear part each pulse takes back pull_slope of the error,
-# so a step decays by exactly 1 - pull_slope a pulse (0.5 with the typed pull).
+# so an error decays by exactly 1 - pull_slope a pulse (0.5 with the typed
+# pull).
 
-proc step_run {step_cycles args} {
+proc settle_run {error_cycles args} {
     global root
-    set codes [dict create band 0 coarse 16 fine 73 n 24 step_cycles $step_cycles]
-    model_deck::phase_step [file join $root build model tests step] [ringfit::typed] \
+    set codes [dict create band 0 coarse 16 fine 73 n 24 error_cycles $error_cycles]
+    model_deck::settle_run [file join $root build model tests settle] [ringfit::typed] \
         [dict merge $codes [dict create {*}$args]]
 }
 
@@ -144,38 +145,40 @@ proc rounded {values} {
     lmap value $values {format %.5f $value}
 }
 
-test model-deck-step-decay {a step of 0.05 cycle halves at every pulse after it} -body {
-    set result [step_run 0.05]
+test model-deck-settle-decay {an error of 0.05 cycle halves at every pulse} -body {
+    set result [settle_run 0.05 cycles 4]
     list [rounded [dict get $result errors]] [llength [dict get $result times]]
 } -result {{0.05000 0.02500 0.01250 0.00625} 4}
 
-test model-deck-step-sign {a step the other way gives errors of the other sign} -body {
-    rounded [dict get [step_run -0.08 edge 2 cycles 7] errors]
+test model-deck-settle-sign {an error the other way gives errors of the other sign} -body {
+    rounded [dict get [settle_run -0.08 cycles 4] errors]
 } -result {-0.08000 -0.04000 -0.02000 -0.01000}
 
-test model-deck-step-times {pulse times are the delayed reference edges after the step} -body {
-    set result [step_run 0.12]
-    set times [dict get $result times]
-    list [format %.4g [expr {[lindex $times 0] - [model_deck::edge_time 2]}]] \
-         [format %.4g [expr {[lindex $times 1] - [lindex $times 0]}]] \
-         [format %.4g [dict get $result step_at_s]]
-} -result {2e-11 4e-09 7e-09}
+test model-deck-settle-times {pulse times are the delayed reference edges from edge 0} -body {
+    set times [dict get [settle_run 0.12] times]
+    list [format %.4g [expr {[lindex $times 0] - [model_deck::edge_time 0]}]] \
+         [format %.4g [expr {[lindex $times 1] - [lindex $times 0]}]] [llength $times]
+} -result {0 4e-09 6}
 
-test model-deck-step-far {a ratio the codes cannot hold fails} -body {
-    step_run 0.05 n 12
+test model-deck-settle-far {a ratio the codes cannot hold fails} -body {
+    settle_run 0.05 n 12
 } -returnCodes error -match glob -result {*beyond the pull*}
 
-test model-deck-step-missing {a step without codes fails} -body {
-    model_deck::phase_step [file join $root build model tests step] [ringfit::typed] \
-        {band 0 coarse 16 n 24 step_cycles 0.1}
+test model-deck-settle-missing {a run without codes fails} -body {
+    model_deck::settle_run [file join $root build model tests settle] [ringfit::typed] \
+        {band 0 coarse 16 n 24 error_cycles 0.1}
 } -returnCodes error -match glob -result {*lacks fine*}
 
-test model-deck-step-garbled {a step size that is not a number fails before any run} -body {
-    step_run 0.1x
-} -returnCodes error -match glob -result {*step_cycles '0.1x' is not a number*}
+test model-deck-settle-garbled {an error that is not a number fails before any run} -body {
+    settle_run 0.1x
+} -returnCodes error -match glob -result {*error_cycles '0.1x' is not a number*}
 
-test model-deck-step-short {a step that leaves fewer than three pulses fails} -body {
-    step_run 0.05 edge 3 cycles 6
+test model-deck-settle-short {a run of fewer than three pulses fails} -body {
+    settle_run 0.05 cycles 2
 } -returnCodes error -match glob -result {*fewer than 3 pulses*}
+
+test model-deck-settle-half {an error of half a cycle fails} -body {
+    settle_run -0.5
+} -returnCodes error -match glob -result {*not below half a cycle*}
 
 cleanupTests

@@ -78,13 +78,12 @@ proc ring_run {name cycles args} {
 }
 
 proc pull {phase params} {
-    set slope [dict get $params pull_slope]
-    set peak [dict get $params pull_peak]
     set error [expr {$phase - [dict get $params lock_phase]}]
     set error [expr {$error - floor(2.0 * $error + 0.5) / 2.0}]
-    set knee [expr {$peak / $slope}]
+    set peak [dict get $params [expr {$error < 0 ? "pull_advance" : "pull_delay"}]]
     set size [expr {abs($error)}]
-    set size [expr {$size <= $knee ? $slope * $size : $peak * (0.25 - $size) / (0.25 - $knee)}]
+    set size [expr {min([dict get $params pull_slope] * $size, $peak,
+                        [dict get $params pull_fall] * (0.25 - $size))}]
     expr {$error < 0 ? $size : -$size}
 }
 
@@ -113,6 +112,28 @@ test ring-phase-pull {one edge pulls by dtheta at the held phase, both lock poin
     }
     set verdicts
 } -result {1 1 1 1 1}
+
+# Unequal sides and a steep fall. The pulse meets the ring 0.565 cycle past
+# the offset, so the four offsets land on the delaying side's flat top
+# (-0.110), its fall (-0.071), the advancing side's fall (0.029) and its
+# flat top (0.060), each against its own side's figure.
+test ring-phase-pull-sides {each side pulls with its own peak, the fall with its slope} -body {
+    set params [ringfit::typed]
+    foreach {key value} {pull_slope 0.8 pull_advance 0.06 pull_delay 0.11 pull_fall 2.0} {
+        dict set params $key $value
+    }
+    set extra "pull_slope=0.8 pull_advance=0.06 pull_delay=0.11 pull_fall=2.0"
+    set f [ringfit::f_free $params 2 23 95 45]
+    set verdicts {}
+    foreach offset {0.1 0.15 0.2 0.3} {
+        set phases [ring_run sides 12 offset $offset pulse 6 extra $extra]
+        set phase [lindex $phases 6]
+        set jump [expr {[lindex $phases 7] - $phase - $f / 250e6}]
+        set wanted [pull [expr {$phase - floor($phase)}] $params]
+        lappend verdicts [expr {abs($jump - $wanted) < 1e-6 && abs($wanted) > 0.005}]
+    }
+    set verdicts
+} -result {1 1 1 1}
 
 test ring-phase-edges {edges 4 ns apart hold f_free times 4 ns, split or not} -body {
     # the codes glide in from zero at the start, so edge 2 is the origin, and

@@ -37,7 +37,7 @@ test ringfit-typed-order {bands run slower from 0 to 3 and colder runs faster} -
 test ringfit-va-params {every model parameter is named once} -body {
     set text [ringfit::va_params [ringfit::typed]]
     list [llength $text] [llength [lsort -unique [lmap item $text {lindex [split $item =] 0}]]]
-} -result {69 69}
+} -result {71 71}
 
 # ==============================================================================
 # Fit from records
@@ -57,19 +57,24 @@ proc records_from {params} {
     return $records
 }
 
-proc response {slope peak lock {count 32}} {
+# A pull of slope SLOPE at lock, flat peaks PEAK (advance) and DELAY
+# (delay, PEAK when empty) and a fall FALL into the unstable zero (the
+# triangle's when empty), as model/ring_phase.va computes it.
+proc response {slope peak lock {count 32} {fall ""} {delay ""}} {
+    if {$delay eq ""} {
+        set delay $peak
+    }
+    if {$fall eq ""} {
+        set fall [expr {$peak / (0.25 - $peak / $slope)}]
+    }
     set records {}
-    set knee [expr {$peak / $slope}]
     for {set k 0} {$k < $count} {incr k} {
         set phase [expr {($k + 0.5) / $count}]
         set error [expr {$phase - $lock}]
         set error [expr {$error - floor(2.0 * $error + 0.5) / 2.0}]
         set size [expr {abs($error)}]
-        if {$size <= $knee} {
-            set size [expr {$slope * $size}]
-        } else {
-            set size [expr {$peak * (0.25 - $size) / (0.25 - $knee)}]
-        }
+        set top [expr {$error < 0 ? $peak : $delay}]
+        set size [expr {min($slope * $size, $top, $fall * (0.25 - $size))}]
         lappend records [list $phase [expr {$error < 0 ? $size : -$size}] 0 0]
     }
     return $records
@@ -102,6 +107,43 @@ proc bent_response {slope peak lock {count 32}} {
     }
     return $records
 }
+
+# Unequal sides in both orders, and the fall: a factor of 2 in any of them
+# or the two sides swapped must show.
+test ringfit-pull-sides {each side's peak and the fall of a known response} -body {
+    set first [ringfit::pull [response 0.8 0.09 0.3 32 2.5 0.12]]
+    set second [ringfit::pull [response 0.8 0.12 0.3 32 2.5 0.09]]
+    list [near [dict get $first advance] 0.09 0.002] [near [dict get $first delay] 0.12 0.002] \
+         [near [dict get $first peak] 0.105 0.002] [near [dict get $first fall] 2.5 0.1] \
+         [near [dict get $second advance] 0.12 0.002] [near [dict get $second delay] 0.09 0.002] \
+         [near [dict get $second fall] 2.5 0.1] [near [dict get $first slope] 0.8 0.02]
+} -result {1 1 1 1 1 1 1 1}
+
+# Sixteen phases leave one point within 0.05 cycle of each unstable zero,
+# so the fall is the secant across the zero at 0.25: 0.078 either side of
+# it, 0.0625 cycle apart.
+test ringfit-pull-fall-secant {the fall from the narrowest bracket} -body {
+    set pull [ringfit::pull [response 0.8 0.1 0.0 16 2.5]]
+    near [dict get $pull fall] 2.5 0.01
+} -result 1
+
+test ringfit-pull-fall-order {a steeper fall gives the larger figure} -body {
+    set low [dict get [ringfit::pull [response 0.8 0.1 0.3 32 1.2]] fall]
+    set high [dict get [ringfit::pull [response 0.8 0.1 0.3 32 3.0]] fall]
+    list [near $low 1.2 0.05] [near $high 3.0 0.1]
+} -result {1 1}
+
+test ringfit-typed-triangle {the typed pull is the triangle from its peak to a quarter cycle} -body {
+    set typed [ringfit::typed]
+    set knee [expr {[dict get $typed pull_advance] / [dict get $typed pull_slope]}]
+    near [expr {[dict get $typed pull_fall] * (0.25 - $knee)}] [dict get $typed pull_advance] 1e-9
+} -result 1
+
+test ringfit-peak-mean {a pull_peak other than the sides' mean fails} -body {
+    set typed [ringfit::typed]
+    dict set typed pull_delay 0.1
+    ringfit::check $typed
+} -returnCodes error -match glob -result {*not the mean*}
 
 test ringfit-pull-bend {the slope at lock of a bending response} -body {
     set slope [dict get [ringfit::pull [bent_response 1.0 0.128 0.2]] slope]

@@ -382,28 +382,27 @@ proc model_deck::check_log {log search_top} {
 }
 
 # ==============================================================================
-# Phase step
+# Settling from a phase error
 # ==============================================================================
-# The ring alone at static codes with a pulse on every edge, as the loop runs
-# between two of the tracker's dropped pulses. No logic runs, so the tracker
-# cannot act, and the transistor step must be placed where no drop falls in
-# its six cycles. The ring starts on its lock point for the free-running
-# offset at the codes, so it is locked from the first edge. After the pulse
-# of edge `edge` the reference is delayed by step_cycles ring cycles, which
-# the deck applies as the same advance of the ring's phase, and the phase at
-# every later edge is returned against the final lock point.
+# The ring alone at static codes with a pulse on every edge, as the loop
+# runs between two of the tracker's dropped pulses. No logic runs, so the
+# tracker cannot act. The ring starts error_cycles ring cycles away from
+# its lock point for the free-running offset at the codes, so the first
+# pulse (edge 0) meets that error, and the phase ahead of every pulse is
+# returned against the final lock point.
 #
-# step keys: band coarse fine n step_cycles, and optionally edge (default
-# 1), cycles (default 6) and temp (default 25).
-# Returns a dict: times (s, the delayed reference edges after the step),
-# errors (ring cycles, signed, positive when the ring is ahead), step_at_s.
+# start keys: band coarse fine n error_cycles, and optionally cycles
+# (default 6) and temp (default 25).
+# Returns a dict: times (s, the delayed reference edges 0 to cycles - 1)
+# and errors (ring cycles, signed, positive when the ring is ahead).
 
 proc model_deck::lock_point {params band coarse fine n temp} {
     variable f_ref
     set f [ringfit::f_free $params $band $coarse $fine $temp]
     set excess [expr {$f / $f_ref - $n}]
     set slope [dict get $params pull_slope]
-    set peak [dict get $params pull_peak]
+    # a fast ring leads, and the delaying side holds it
+    set peak [dict get $params [expr {$excess > 0 ? "pull_delay" : "pull_advance"}]]
     if {abs($excess) > $peak} {
         error [format "model_deck: ratio %d is %.4f cycles a reference cycle off the codes' %.4f GHz,\
             beyond the pull of %.4f" $n $excess [expr {$f / 1e9}] $peak]
@@ -411,34 +410,36 @@ proc model_deck::lock_point {params band coarse fine n temp} {
     return [expr {[dict get $params lock_phase] + $excess / $slope}]
 }
 
-proc model_deck::phase_step {folder params step} {
+proc model_deck::settle_run {folder params start} {
     variable vdd
     variable f_ref
     variable ref_delay
-    set step [dict merge {edge 1 cycles 6 temp 25} $step]
-    foreach key {band coarse fine n step_cycles edge cycles temp} {
-        if {![dict exists $step $key]} {
-            error "model_deck: phase step lacks $key"
+    set start [dict merge {cycles 6 temp 25} $start]
+    foreach key {band coarse fine n error_cycles cycles temp} {
+        if {![dict exists $start $key]} {
+            error "model_deck: settling run lacks $key"
         }
-        if {![string is double -strict [dict get $step $key]]} {
-            error "model_deck: phase step $key '[dict get $step $key]' is not a number"
+        if {![string is double -strict [dict get $start $key]]} {
+            error "model_deck: settling run $key '[dict get $start $key]' is not a number"
         }
     }
-    dict with step {}
+    dict with start {}
     if {$n % 2 || $n < 12 || $n > 24} {
         error "model_deck: ratio $n is not an even number from 12 to 24"
     }
-    if {$edge < 1 || $cycles - $edge < 4} {
-        error "model_deck: edge $edge leaves fewer than 3 pulses after the step in $cycles cycles"
+    if {$cycles < 3} {
+        error "model_deck: $cycles cycles hold fewer than 3 pulses"
     }
-    if {abs($step_cycles) >= 0.5} {
-        error "model_deck: a step of $step_cycles ring cycles is not below half a cycle"
+    if {abs($error_cycles) >= 0.5} {
+        error "model_deck: an error of $error_cycles ring cycles is not below half a cycle"
     }
-    set start [lock_point $params $band $coarse $fine $n $temp]
+    set lock [lock_point $params $band $coarse $fine $n $temp]
 
-    # The phase starts so that it lies on the lock point at edge 0, and the
-    # code nodes start at their levels, so the code lag has nothing to glide.
-    set origin [expr {$start - [ringfit::f_free $params $band $coarse $fine $temp] * $ref_delay}]
+    # The phase starts so that it lies error_cycles from the lock point at
+    # edge 0, and the code nodes start at their levels, so the code lag has
+    # nothing to glide.
+    set origin [expr {$lock + $error_cycles
+                      - [ringfit::f_free $params $band $coarse $fine $temp] * $ref_delay}]
 
     # static codes, modulus n / 2, injection on every edge
     set levels {}
@@ -447,17 +448,14 @@ proc model_deck::phase_step {folder params step} {
             lappend levels [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
         }
     }
-    set moved [expr {[edge_time $edge] + 0.25 / $f_ref}]
-    set offset [pwl [list 0 $origin $moved $origin [expr {$moved + 1e-12}] \
-        [expr {$origin + $step_cycles}]]]
     set images [images]
-    set text "* model phase step\n"
+    set text "* model settling from a phase error\n"
     append text "* generated by benches/lib/model_deck.tcl\n"
     append text [format {
 Vhi      hi       0 %g
 Vlo      lo       0 0
 Vtemp    temp     0 %g
-Voff     off      0 %s
+Voff     off      0 %.12g
 Nring    %s lo hi temp off
 +        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
@@ -470,18 +468,18 @@ save v(hold2)
 tran %g %.12g 0 %g uic
 linearize v(hold2)
 set wr_singlescale
-wrdata step.txt v(hold2)
+wrdata settle.txt v(hold2)
 .endc
 .end
-} $vdd $temp $offset [join $levels] $f_ref $vdd $ref_delay \
+} $vdd $temp $origin [join $levels] $f_ref $vdd $ref_delay \
         [join [ringfit::va_params $params] "\n+ "] $vdd [dict get $images osdi] \
         [expr {1.0 / $f_ref}] [edge_time [expr {$cycles + 1}]] [expr {1.0 / $f_ref}]]
 
     file mkdir $folder
-    set deck [bench::write [file join $folder step.cir] $text]
-    file delete -force [file join $folder step.txt]
+    set deck [bench::write [file join $folder settle.cir] $text]
+    file delete -force [file join $folder settle.txt]
     bench::ngspice $deck
-    lassign [bench::wrdata [file join $folder step.txt]] times held
+    lassign [bench::wrdata [file join $folder settle.txt]] times held
     set period [expr {1.0 / $f_ref}]
 
     # the grid point after edge k holds the phase on edge k
@@ -489,37 +487,37 @@ wrdata step.txt v(hold2)
     foreach time $times phase $held {
         set cycle [expr {($time - $ref_delay - 0.5 * $period) / $period}]
         if {abs($cycle - round($cycle)) > 1e-3} {
-            error "model_deck: step grid time $time is not half a cycle after an edge"
+            error "model_deck: settling grid time $time is not half a cycle after an edge"
         }
         if {round($cycle) >= 0 && round($cycle) < $cycles} {
             lappend phases $phase
         }
     }
     if {[llength $phases] != $cycles} {
-        error "model_deck: the step run holds [llength $phases] edges, not $cycles"
+        error "model_deck: the settling run holds [llength $phases] edges, not $cycles"
     }
     foreach phase $phases {
         if {[regexp -nocase {inf|nan} $phase]} {
-            error "model_deck: the step run holds phase '$phase'"
+            error "model_deck: the settling run holds phase '$phase'"
         }
     }
 
-    # relative phase at each edge after the step, in the delayed reference,
-    # counted from the phase the ring was given on edge 0
-    set base [expr {[lindex $phases 0] - $start}]
+    # relative phase at each edge, in the reference's frame
+    set base [expr {[lindex $phases 0] - $lock - $error_cycles}]
     if {abs($base - round($base)) > 1e-3} {
-        error "model_deck: the step run starts [format %.4f [expr {$base - round($base)}]] cycle off its lock point"
+        error "model_deck: the settling run starts [format %.4f [expr {$base - round($base)}]]\
+               cycle off its planned phase"
     }
     set relative {}
-    set result [dict create times {} errors {} step_at_s [format %.6g $moved]]
-    for {set k [expr {$edge + 1}]} {$k < $cycles} {incr k} {
+    set result [dict create times {} errors {}]
+    for {set k 0} {$k < $cycles} {incr k} {
         lappend relative [expr {[lindex $phases $k] - $n * $k - round($base)}]
-        dict lappend result times [format %.12g [expr {[edge_time $k] + $step_cycles / ($n * $f_ref)}]]
+        dict lappend result times [format %.12g [edge_time $k]]
     }
 
-    # the final lock point is the start point or the other one half a cycle on
+    # the final lock point is the start's or the other one half a cycle on
     set last [lindex $relative end]
-    set final [expr {$start + round(2.0 * ($last - $start)) / 2.0}]
+    set final [expr {$lock + round(2.0 * ($last - $lock)) / 2.0}]
     foreach value $relative {
         dict lappend result errors [format %.6g [expr {$value - $final}]]
     }

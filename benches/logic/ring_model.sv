@@ -20,6 +20,9 @@ module ring_model #(
     parameter real SPLIT       = 1.135e-4,
     parameter real PULL_SLOPE  = 0.864,
     parameter real PULL_PEAK   = 0.112,
+    // fall into the unstable zero; the default meets the peak where the
+    // slope does, a triangle from the peak to a quarter cycle
+    parameter real PULL_FALL   = PULL_PEAK / (0.25 - PULL_PEAK / PULL_SLOPE),
     parameter int  GLIDE_STEPS = 8
 ) (
     input  logic       clk,
@@ -102,13 +105,14 @@ module ring_model #(
         return phase - $floor(2.0 * phase + 0.5) / 2.0;
     endfunction
 
-    // pull: slope PULL_SLOPE at lock, peak PULL_PEAK, zero at a quarter cycle
+    // pull: slope PULL_SLOPE at lock, flat peak PULL_PEAK, fall PULL_FALL
+    // into the unstable zero a quarter cycle from lock (model/ring_phase.va
+    // with both sides' peaks equal)
     function real pull(input real error);
-        real knee, size;
-        knee = PULL_PEAK / PULL_SLOPE;
-        size = (error < 0.0) ? -error : error;
-        if (size <= knee) size = PULL_SLOPE * size;
-        else              size = PULL_PEAK * (0.25 - size) / (0.25 - knee);
+        real distance, size;
+        distance = (error < 0.0) ? -error : error;
+        size = (PULL_SLOPE * distance < PULL_PEAK) ? PULL_SLOPE * distance : PULL_PEAK;
+        if (PULL_FALL * (0.25 - distance) < size) size = PULL_FALL * (0.25 - distance);
         return (error < 0.0) ? -size : size;
     endfunction
 

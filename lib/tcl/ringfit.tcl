@@ -21,7 +21,13 @@ namespace eval ringfit {
 #   tau_s         first-order code lag
 #   period_split  signed period split by the reference level, a fraction
 #   pull_slope    -d dtheta / d phase at a lock point
-#   pull_peak     largest |dtheta| of one pulse, ring cycles
+#   pull_peak     mean of pull_advance and pull_delay, which sets the lock
+#                 range, f_ref times twice the peak
+#   pull_advance  largest advance of one pulse (dtheta > 0), ring cycles,
+#                 the flat top of the side where the ring lags
+#   pull_delay    largest delay of one pulse (-dtheta), the side where it leads
+#   pull_fall     d dtheta / d phase at the unstable zero, a quarter cycle
+#                 from lock
 #   lock_phase    phase of a stable zero of dtheta, ring cycles in [0, 0.5)
 #   bb_offset_s   timing sampler's offset against the pulse centre
 
@@ -29,7 +35,8 @@ proc ringfit::check {params} {
     variable temps
     variable points
     variable bands
-    foreach key {source temps freq tau_s period_split pull_slope pull_peak lock_phase bb_offset_s} {
+    foreach key {source temps freq tau_s period_split pull_slope pull_peak pull_advance pull_delay
+                 pull_fall lock_phase bb_offset_s} {
         if {![dict exists $params $key]} {
             error "ringfit: parameter dict lacks $key"
         }
@@ -58,6 +65,9 @@ proc ringfit::check {params} {
         period_split -0.05 0.05
         pull_slope   0.01  1.9
         pull_peak    0.001 0.24
+        pull_advance 0.001 0.24
+        pull_delay   0.001 0.24
+        pull_fall    0.1   20.0
         lock_phase   0.0   0.5
         bb_offset_s  -50e-12 50e-12
     } {
@@ -66,8 +76,9 @@ proc ringfit::check {params} {
             error "ringfit: $key $value is outside $low .. $high"
         }
     }
-    if {[dict get $params pull_peak] / [dict get $params pull_slope] >= 0.25} {
-        error "ringfit: the pull's knee lies beyond a quarter cycle"
+    set mean [expr {([dict get $params pull_advance] + [dict get $params pull_delay]) / 2.0}]
+    if {abs([dict get $params pull_peak] - $mean) > 1e-9} {
+        error "ringfit: pull_peak [dict get $params pull_peak] is not the mean of the two sides' peaks"
     }
     return $params
 }
@@ -82,7 +93,8 @@ proc ringfit::check {params} {
 # temperature between the measured temperatures. Code lag from the
 # oscillator bench's 1.16 ns settling over a 3.0 to 6.0 GHz step, about
 # eight time constants; split from its 0.014%; pull from a 40 MHz lock range
-# and half the error taken back per pulse.
+# and half the error taken back per pulse, with a fall that meets the peak
+# where the slope does, a triangle.
 
 namespace eval ringfit {
     variable typed_band2 {
@@ -158,6 +170,7 @@ proc ringfit::typed {} {
     }
     return [check [dict create source typed temps $temps freq $freq \
         tau_s 145e-12 period_split 1.4e-4 pull_slope 0.5 pull_peak 0.08 \
+        pull_advance 0.08 pull_delay 0.08 pull_fall [expr {0.08 / (0.25 - 0.08 / 0.5)}] \
         lock_phase 0.0 bb_offset_s 0.0]]
 }
 
@@ -210,15 +223,23 @@ proc ringfit::fit {records lag split response} {
     return [check [dict create source fits temps $temps freq $table \
         tau_s [expr {[dict get $lag tau_ns] * 1e-9}] period_split $split \
         pull_slope [dict get $pull slope] pull_peak [dict get $pull peak] \
-        lock_phase [dict get $pull lock_phase] bb_offset_s 0.0]]
+        pull_advance [dict get $pull advance] pull_delay [dict get $pull delay] \
+        pull_fall [dict get $pull fall] lock_phase [dict get $pull lock_phase] bb_offset_s 0.0]]
 }
 
-# Stable zero: dtheta falls through zero as the phase grows. The peak is the
-# mean of the largest advance and the largest delay, and the slope the
-# least-squares line through the points within 0.05 cycle of the zero whose
-# pull stays under 0.7 of the peak. A wider window took in the response's
-# bend towards its peak and read the slope at lock 17% low against the
-# per-pulse correction of the transistor phase step (doc/notes/agree_pull_slope.md).
+# Stable zero: dtheta falls through zero as the phase grows, and an
+# unstable zero: dtheta rises through zero. Each side's peak is its largest
+# |dtheta| (advance where dtheta > 0, delay where it is negative), and
+# pull_peak their mean. The slope at lock is the least-squares line through
+# the points within 0.05 cycle of the stable zero whose pull stays under 0.7
+# of the peak. A wider window took in the response's bend towards its peak
+# and read the slope at lock 17% low against the per-pulse correction of
+# the transistor phase step (doc/notes/agree_pull_slope.md). The fall is
+# read the same way at the unstable zeros, both taken half a cycle apart;
+# with fewer than three points there, it is the secant of the narrowest
+# pair of points that brackets an unstable zero. A triangle from the peak
+# to the unstable zero read the pull 40% low a sixth of a cycle from lock,
+# where the response stays near its peak (doc/notes/loop_pull_shape.md).
 proc ringfit::pull {response} {
     if {[llength $response] < 16} {
         error "ringfit: one-pulse response has [llength $response] phases, fewer than 16"
@@ -237,6 +258,8 @@ proc ringfit::pull {response} {
     }
     set rows [lsort -real -index 0 $rows]
     set zeros {}
+    set rising {}
+    set brackets {}
     set count [llength $rows]
     for {set k 0} {$k < $count} {incr k} {
         lassign [lindex $rows $k] p0 d0
@@ -247,9 +270,16 @@ proc ringfit::pull {response} {
         if {$d0 > 0.0 && $d1 <= 0.0} {
             lappend zeros [expr {$p0 + ($p1 - $p0) * $d0 / ($d0 - $d1)}]
         }
+        if {$d0 < 0.0 && $d1 >= 0.0} {
+            lappend rising [expr {$p0 - ($p1 - $p0) * $d0 / ($d1 - $d0)}]
+            lappend brackets [list [expr {$p1 - $p0}] [expr {($d1 - $d0) / ($p1 - $p0)}]]
+        }
     }
     if {[llength $zeros] != 2} {
         error "ringfit: the response has [llength $zeros] stable zeros, not 2"
+    }
+    if {[llength $rising] != 2} {
+        error "ringfit: the response has [llength $rising] unstable zeros, not 2"
     }
     set zero [expr {[lindex $zeros 0] - floor([lindex $zeros 0])}]
     set lock [expr {$zero - floor(2.0 * $zero) / 2.0}]
@@ -259,11 +289,36 @@ proc ringfit::pull {response} {
         set high [expr {max($high, [lindex $row 1])}]
         set low [expr {min($low, [lindex $row 1])}]
     }
+    if {$high <= 0.0 || $low >= 0.0} {
+        error "ringfit: the response does not both advance and delay the ring"
+    }
     set peak [expr {($high - $low) / 2.0}]
+    set slope [Line $rows $lock $peak]
+    if {$slope eq ""} {
+        error "ringfit: fewer than 3 response points near the lock point"
+    }
+    set slope [expr {-$slope}]
+    set zero [lindex $rising 0]
+    set zero [expr {$zero - floor(2.0 * $zero) / 2.0}]
+    set fall [Line $rows $zero $peak]
+    if {$fall eq ""} {
+        set fall [lindex [lindex [lsort -real -index 0 $brackets] 0] 1]
+    }
+    if {$fall <= 0.0} {
+        error "ringfit: the pull does not rise through its unstable zero"
+    }
+    return [dict create slope $slope peak $peak advance $high delay [expr {-$low}] \
+        fall $fall lock_phase $lock]
+}
+
+# Least-squares d dtheta / d phase through the points within 0.05 cycle of
+# CENTRE or of CENTRE + 0.5 whose |dtheta| stays under 0.7 of PEAK, or empty
+# with fewer than three such points.
+proc ringfit::Line {rows centre peak} {
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set n 0
     foreach row $rows {
         lassign $row phase dtheta
-        set offset [expr {$phase - $lock}]
+        set offset [expr {$phase - $centre}]
         set offset [expr {$offset - floor(2.0 * $offset + 0.5) / 2.0}]
         if {abs($offset) <= 0.05 && abs($dtheta) <= 0.7 * $peak} {
             set sx [expr {$sx + $offset}]
@@ -274,10 +329,9 @@ proc ringfit::pull {response} {
         }
     }
     if {$n < 3} {
-        error "ringfit: only $n response points near the lock point"
+        return ""
     }
-    set slope [expr {-($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    return [dict create slope $slope peak $peak lock_phase $lock]
+    return [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
 }
 
 # ==============================================================================
@@ -325,7 +379,8 @@ proc ringfit::va_params {params} {
     }
     lappend text "temp_cold=$cold" "temp_warm=$warm" "temp_hot=$hot"
     foreach {key name} {tau_s tau period_split period_split pull_slope pull_slope
-                        pull_peak pull_peak lock_phase lock_phase bb_offset_s bb_offset} {
+                        pull_advance pull_advance pull_delay pull_delay pull_fall pull_fall
+                        lock_phase lock_phase bb_offset_s bb_offset} {
         lappend text "$name=[dict get $params $key]"
     }
     return $text

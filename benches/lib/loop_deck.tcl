@@ -1,9 +1,13 @@
-#!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# loop.tcl    closed loop on transistors at N = 24
+# loop_deck.tcl    whole transistor deck with the logic, and the free-running ring
 # ------------------------------------------------------------------------------
+# The loop bench of benches/model.tcl runs the corner's whole deck from
+# these procs: loop::simulate writes and runs one deck with the logic in
+# d_cosim, loop::free_run times the ring with its loads and no logic, and
+# loop::refine moves the fine code of a band until the free-running ring
+# lies within one fine step of the target.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root lib tcl bench.tcl]
 source [file join $root lib tcl lockmeas.tcl]
 source [file join $root benches lib logic_cosim.tcl]
@@ -15,17 +19,11 @@ namespace eval loop {
     variable ratio      24
     variable f_ref      250e6
     variable f_target   6.0e9
-    variable f_band     3.8e9
-    variable mid_coarse 23
-    variable mid_fine   95
-    variable first_band 2
 
     # timing
-    # The lock measurement needs window + 2 reference cycles, so the closed
-    # loop runs 12 cycles after the first pulse and ends post_stop after the
-    # last, about two ring cycles, which the edge measurement needs. The
-    # logic declares lock on the 15th reference edge after reset release,
-    # two cycles later, which no figure of the bench reads.
+    # The closed loop runs cycles reference cycles after the first pulse and
+    # ends post_stop after the last, about two ring cycles, which the edge
+    # measurement needs.
     variable ref_delay  2.0e-9
     variable skip       3
     variable periods    4
@@ -33,9 +31,7 @@ namespace eval loop {
     variable post_stop  0.4e-9
     variable kick_span  200e-12
     variable cycles     12
-    variable window     10
     variable steps      50
-    variable start_deg  120.0
 
     # corners whose closed loop starts at corner_points a ring cycle
     # (loop::simulate)
@@ -45,13 +41,9 @@ namespace eval loop {
     # transient tolerance of the loop deck, empty for ngspice's own
     # ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and
     # the free runs that choose the codes have none, so the closed loop and
-    # the run before it take 7 back (loop::closed_loop). The phase step
-    # bench's decks keep ngspice's own.
+    # the run before it take 7 back (closed_run::transistors).
     variable trtol       {}
     variable bench_trtol 7
-
-    # reference phase step {edge shift_s}, none in this bench
-    variable ref_step   {}
 
     # logic
     variable rst_release 1.0e-9
@@ -63,7 +55,6 @@ namespace eval loop {
         [file join $root circuits tileclock_analog.sp]]
 
     variable run_count 0
-    variable cpu [dict create search 0.0 pre 0.0 loop 0.0]
 }
 
 # ==============================================================================
@@ -261,40 +252,13 @@ rusage totiter accept rejected
     return $text
 }
 
-# The reference source. With ref_step set, every source edge from rising
-# edge number edge on (the first is 0) comes shift_s later, through the same
-# 25 ps ramps, so one reference cycle is stretched or shortened by shift_s.
+# The reference source: 25 ps ramps, half a cycle high.
 proc loop::reference {delay stop} {
     variable f_ref
-    variable ref_step
     set period [expr {1.0 / $f_ref}]
     set ramp 25e-12
-    if {![llength $ref_step]} {
-        return [format "Vref     ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)" \
-            $delay [expr {$period / 2 - $ramp}] $period]
-    }
-
-    lassign $ref_step edge shift
-    if {![string is integer -strict $edge] || $edge < 1
-            || ![string is double -strict $shift]
-            || abs($shift) > $period / 2 - 2 * $ramp} {
-        error "loop: reference step '$ref_step' is not {edge shift_s}\
-               with edge 1 or more and |shift_s| under half a cycle"
-    }
-    set points [list 0 0]
-    for {set index 0} {1} {incr index} {
-        set rise [expr {$delay + $index * $period + ($index >= $edge ? $shift : 0.0)}]
-        if {$rise > $stop} break
-        foreach time [list $rise [expr {$rise + $ramp}] \
-                [expr {$rise + $period / 2}] [expr {$rise + $period / 2 + $ramp}]] \
-                level {0 {{vdd}} {{vdd}} 0} {
-            lappend points [format %.9g $time] $level
-        }
-    }
-    if {$index <= $edge} {
-        error "loop: the stop at $stop s comes before reference step edge $edge"
-    }
-    return "Vref     ref_src   vss pwl([join $points])"
+    format "Vref     ref_src   vss pulse(0 {vdd} %g 25p 25p %g %g)" \
+        $delay [expr {$period / 2 - $ramp}] $period
 }
 
 # name and level of every code line
@@ -499,68 +463,26 @@ proc loop::free_run {band coarse fine guess} {
 }
 
 # ==============================================================================
-# Preset codes
+# Codes for the target
 # ==============================================================================
-# Preset band: the band whose middle code runs closest to f_band on a log
-# scale. Calibration picks a band per ratio by its bounds over the
-# temperature ramp, which needs every band's ends; the loop only needs a
-# band that holds 6.0 GHz clear of its rails, and this walk measures two or
-# three bands at one code. Band 3 is the slowest. The walk starts at the
-# typical band and stops once the target lies between two measured bands.
-# Bands step by about 1.2 in frequency, so a band within 5% of the target is
-# taken without measuring its neighbour.
+# The codes that the band's points put nearest the target are a first
+# guess: the points run on rail sources and this ring's lines run through
+# the kit drivers, whose channel charge moves the ring by several fine
+# steps. The fine code then moves by secants on the period, which is close
+# to linear in F because every unit adds its own capacitance, until the
+# free-running ring lies within one fine step of the target. The coarse
+# code moves by one when the fine code would come within 8 codes of a rail.
+# PER_FINE is the first guess of the period step of one fine code (s),
+# PER_COARSE that of one coarse code. Returns {coarse fine free_run}.
 
-proc loop::pick_band {} {
-    variable f_band
-    variable first_band
-    variable mid_coarse
-    variable mid_fine
-
-    set band $first_band
-    set measured [dict create]
-    set f [dict get [free_run $band $mid_coarse $mid_fine $f_band] frequency]
-    if {abs(log($f / $f_band)) < log(1.05)} {
-        return [list $band $f]
-    }
-    dict set measured $band $f
-    set step [expr {[dict get $measured $band] > $f_band ? 1 : -1}]
-    for {set next [expr {$band + $step}]} {$next >= 0 && $next <= 3} {incr next $step} {
-        set f [dict get [free_run $next $mid_coarse $mid_fine $f_band] frequency]
-        dict set measured $next $f
-        if {($f - $f_band) * ([dict get $measured $band] - $f_band) <= 0} break
-        set band $next
-    }
-
-    set best {}
-    dict for {band f} $measured {
-        set distance [expr {abs(log($f / $f_band))}]
-        if {$best eq {} || $distance < [lindex $best 2]} {
-            set best [list $band $f $distance]
+proc loop::refine {band coarse fine per_fine per_coarse} {
+    variable f_target
+    foreach {name value} [list per_fine $per_fine per_coarse $per_coarse] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "loop: $name '$value' is not a positive period step"
         }
     }
-    return [lrange $best 0 1]
-}
-
-# The ring period is close to linear in C and F because every unit adds its
-# own capacitance, so C and F come from secants on the period.
-proc loop::pick_codes {band f_mid} {
-    variable f_target
-    variable mid_coarse
-    variable mid_fine
     set target [expr {1.0 / $f_target}]
-    set t_mid [expr {1.0 / $f_mid}]
-
-    # coarse slope from C = 0
-    set t_zero [dict get [free_run $band 0 $mid_fine $f_target] period]
-    set per_coarse [expr {($t_mid - $t_zero) / $mid_coarse}]
-    if {$per_coarse <= 0} {
-        error "loop: period does not grow with C (C 0: $t_zero s, C $mid_coarse: $t_mid s)"
-    }
-    set coarse [expr {max(0, min(45, int(round(($target - $t_zero) / $per_coarse))))}]
-
-    # A coarse unit is taken as 112 fine units until two fine codes are known.
-    set per_fine [expr {$per_coarse / 112.0}]
-    set fine $mid_fine
     set known {}
     for {set attempt 0} {$attempt < 4} {incr attempt} {
         set run [free_run $band $coarse $fine $f_target]
@@ -575,7 +497,6 @@ proc loop::pick_codes {band f_mid} {
             return [list $coarse $fine $run]
         }
         set next [expr {int(round($fine + $error_steps))}]
-        # keep 8 codes of headroom, moving the coarse code if needed
         if {$next > 181 && $coarse < 45} {
             incr coarse
             set next [expr {int(round($next - $per_coarse / $per_fine))}]
@@ -597,49 +518,8 @@ proc loop::pick_codes {band f_mid} {
 # ==============================================================================
 # The run before the first pulse gives the ring's edges with the reference
 # running, so shifting the reference by less than half a ring cycle places the
-# first pulse start_deg after a rising p0 - n0 crossing. The closed loop then
-# runs exactly cycles reference cycles from that pulse.
-
-proc loop::closed_loop {band coarse fine} {
-    variable trtol
-    variable bench_trtol
-    set saved $trtol
-    set trtol $bench_trtol
-    try {
-        return [closed_runs $band $coarse $fine]
-    } finally {
-        set trtol $saved
-    }
-}
-
-proc loop::closed_runs {band coarse fine} {
-    variable ref_delay
-    variable pre_stop
-    variable post_stop
-    variable start_deg
-    variable cycles
-    variable f_ref
-    variable cpu
-
-    # the loop deck with injection off, up to just after the first pulse
-    set pre [simulate pre $band $coarse $fine 0 $ref_delay [expr {$ref_delay + $pre_stop}]]
-    dict set cpu pre [dict get $pre cpu]
-    set first [lindex [dict get $pre ref] 0]
-    set ring [dict get $pre ring]
-    if {$first eq {} || [llength $ring] < 4} {
-        error "loop: the run before the first pulse gave [llength $ring] ring edges\
-               and no sampler clock edge"
-    }
-    set period [expr {([lindex $ring end] - [lindex $ring end-3]) / 3.0}]
-    set shift [place $ring $first $period $start_deg]
-    set delay [expr {$ref_delay + $shift}]
-    set stop [expr {$first + $shift + $cycles / $f_ref + $post_stop}]
-    set run [simulate closed $band $coarse $fine 1 $delay $stop]
-    dict set cpu loop [dict get $run cpu]
-    dict set run delay $delay
-    dict set run period $period
-    return $run
-}
+# first pulse a chosen angle after a rising p0 - n0 crossing
+# (closed_run::transistors).
 
 # least shift of the reference that puts FIRST DEGREES after a ring edge
 proc loop::place {ring first period degrees} {
@@ -667,109 +547,4 @@ proc loop::initial_error {ring first period} {
     }
     set cycles [expr {($first - $before) / $period}]
     expr {360.0 * ($cycles - floor($cycles + 0.5))}
-}
-
-proc loop::report {band coarse fine free run} {
-    variable ratio
-    variable window
-    variable f_ref
-    variable cycles
-    variable cpu
-
-    set corner [bench::corner]
-    set vdd [dict get $corner vdd]
-    set ring [dict get $run ring]
-    set ref [dict get $run ref]
-    set log [dict get $run log]
-    if {[llength $ref] != $cycles + 1} {
-        error "loop: [llength $ref] sampler clock edges, not [expr {$cycles + 1}]"
-    }
-
-    # The logic must hold inj_en high at the first pulse, or the start
-    # phase would not be the one placed.
-    if {[bench::meas $log inj_first] < 0.9 * $vdd} {
-        error "loop: inj_en is [bench::meas $log inj_first] V at the first pulse"
-    }
-    set result [lockmeas::analyse $ring $ref $ratio -window $window]
-
-    # the logic's own account of the run, times from the first pulse
-    set logic [dict get $run logic]
-    set first [lindex $ref 0]
-    set modes {}
-    foreach item [dict get $logic modes] {
-        lassign $item mode time
-        lappend modes [format "%d from %.1f ns" $mode [expr {$time * 1e-3 - $first * 1e9}]]
-    }
-    puts stderr "loop: logic mode [join $modes {, mode }]"
-    foreach what {inject tracking locked sel_ring} {
-        set time [dict get $logic $what]
-        if {$time eq ""} {
-            puts stderr "loop: logic $what did not start within the run"
-        } else {
-            puts stderr [format "loop: logic %s at %.1f ns" $what [expr {$time * 1e-3 - $first * 1e9}]]
-        }
-    }
-    if {[llength [dict get $logic window]]} {
-        lassign [dict get $logic window] rise fall pol time
-        puts stderr [format "loop: logic lock window at %.1f ns: runs of %d, %d and %d good cycles\
-                (count rising, count falling, lock point) of the 8 that lock needs" \
-                [expr {$time * 1e-3 - $first * 1e9}] $rise $fall $pol]
-    }
-    if {[llength [dict get $logic inj_low]]} {
-        puts stderr "loop: logic dropped inj_en at [join [dict get $logic inj_low] {, }] ps"
-    }
-    if {[dict get $logic locked] ne ""} {
-        bench::figure logic_lock_ns [expr {[dict get $logic locked] * 1e-3 - $first * 1e9}]
-    }
-
-    bench::figure f_free_ghz [expr {[dict get $free frequency] * 1e-9}]
-    bench::figure band $band
-    bench::figure code_c $coarse
-    bench::figure code_f $fine
-    bench::figure initial_error_deg [initial_error $ring [lindex $ref 0] [dict get $run period]]
-    bench::figure locked [dict get $result locked]
-    bench::figure lock_point [dict get $result lock_point]
-    bench::figure slips [dict get $result slips]
-    bench::figure cpu_s_per_ring_cycle [expr {[dict get $run cpu] / [llength $ring]}]
-    foreach phase {search pre loop} {
-        bench::figure cpu_${phase}_s [dict get $cpu $phase]
-    }
-
-    set settle [dict get $result settle_ns]
-    if {![string is double -strict $settle] || $settle == Inf} {
-        puts stderr "loop: the phase error never settled"
-        return
-    }
-    bench::figure settle_ns $settle
-    bench::figure settled_error_deg [expr {[dict get $result settled_error] * 360.0}]
-
-    # Power counts every whole reference cycle after settling, each cycle
-    # taken from the source's edges.
-    set from [expr {int(round($settle * 1e-9 * $f_ref))}]
-    if {$cycles - $from < $window - 1} {
-        puts stderr "loop: settled at $settle ns, fewer than [expr {$window - 1}] cycles before the stop"
-        return
-    }
-    set sum 0.0
-    for {set cycle $from} {$cycle < $cycles} {incr cycle} {
-        set sum [expr {$sum + [bench::meas $log i_core$cycle] + [bench::meas $log i_out$cycle]}]
-    }
-    bench::figure power_mw [expr {-$sum / ($cycles - $from) * $vdd * 1e3}]
-}
-
-proc loop::main {} {
-    variable cpu
-    set before [bench::cpu_seconds]
-    lassign [pick_band] band f_mid
-    lassign [pick_codes $band $f_mid] coarse fine free
-    dict set cpu search [expr {[bench::cpu_seconds] - $before}]
-    set run [closed_loop $band $coarse $fine]
-    report $band $coarse $fine $free $run
-}
-
-if {[info script] eq $::argv0} {
-    if {[catch {loop::main} message]} {
-        puts stderr $message
-        exit 1
-    }
 }

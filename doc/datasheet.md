@@ -44,7 +44,7 @@ At a fixed code the ring's frequency falls by 1.19 to 1.28 from -20 to 110 °C, 
     hot top     >= max(measured top / TOP_DROP, TOP_SLOW_HOT[band])
     cold bottom <= min(measured bottom x BOTTOM_RISE, BOTTOM_FAST_COLD[band])
 
-A band serves the target f if f + m lies at or below the hot top and f - m at or above the cold bottom. The margin m is 8 fine steps plus half the lock range, with the fine step taken as FINE_STEP_6G x (f / 6 GHz)^2. Among the bands that serve, the one with the largest min(ln(hot top / (f + m)), ln((f - m) / cold bottom)) is taken, and a tie goes to the faster band. If no band serves a ratio, calibration fails and reports it. A count at the middle code would mislead, because the middle code sits 7 to 18% below the log centre of a band.
+A band serves the target f if f + m lies at or below the hot top and f - m at or above the cold bottom. The margin m is 8 fine steps plus half the lock range, with the fine step taken as FINE_STEP_6G x (f / 6 GHz)^2. Among the bands that serve, the one with the largest min(ln(hot top / (f + m)), ln((f - m) / cold bottom)) is taken, and a tie goes to the faster band. The logic's calibration compares the two margins in counts rather than as logarithms, and picks another band where two bands serve with room to spare (band 2 instead of 1 for 6.0 GHz at ff_cold); the logic is to follow this rule (doc/notes/band_rule_margin.md). If no band serves a ratio, calibration fails and reports it. A count at the middle code would mislead, because the middle code sits 7 to 18% below the log centre of a band.
 
 The table lists the constants of each band. They are the band ends of the first ring at the slow corner at 110 °C and at the fast corner at -20 °C (schematic, codes at the rails), until the model's fits replace them.
 
@@ -191,7 +191,7 @@ STATUS reads mode 1 from the first cycle after reset, because calibration starts
 
 ## 9 Phase-domain model
 
-The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim, built as a Verilator library because Icarus through d_cosim costs three times as much per cycle. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F and holds the rotational detector and the output switch as the logic sees them. Before it runs the loop, the bench measures the blocks it fits on transistors at the corner's process, supply and passive scales, so every parameter of a run comes from the same run. The agree bench (the same script, `tclsh benches/model.tcl agree`) compares the model with the whole transistor deck on a reference phase step.
+The model bench (benches/model.tcl) runs the loop in ngspice with the ring as a Verilog-A phase model (model/ring_phase.va, compiled by OpenVAF with `make model`) and the whole logic of rtl/ in d_cosim, built as a Verilator library because Icarus through d_cosim costs three times as much per cycle. The logic's top (benches/model/model_logic.sv) sums the three stages' codes into C and F and holds the rotational detector and the output switch as the logic sees them. Before it runs the loop, the bench measures the blocks it fits on transistors at the corner's process, supply and passive scales, so every parameter of a run comes from the same run. The loop bench (the same script, `tclsh benches/model.tcl loop`) runs the whole transistor deck with the logic in d_cosim from preset codes and a phase error, and the model from the same start, and compares their settling.
 
 ### 9.1 Equations
 
@@ -209,14 +209,14 @@ with one set of five frequencies per band and temperature. The codes reach the r
 with s the measured period split. On each rising reference edge with inj_en high the phase jumps by the pull
 
     θ ← θ + g(e),   e = θ_edge - φ_lock wrapped to [-1/4, 1/4) (lock points half a cycle apart),
-    g(e) = -S e                                      for |e| ≤ P/S,
-    g(e) = -sign(e) P (1/4 - |e|) / (1/4 - P/S)      beyond,
+    g(e) = -sign(e) min(S |e|, P_side, K (1/4 - |e|)),
+    P_side = P_a (the largest advance) for e < 0, P_d (the largest delay) for e > 0,
 
-with S the slope at lock and P the peak, fitted separately. Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, fd_i and fd_q are the divided quadrature levels on the edge, and the samplers read the sign of e (bb_early) and the lock point it belongs to (bb_pol). Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band, and its tables, lag, split and pull are this bench's fits (scripts/ring_tables.tcl prints the tables; the lag, split and pull are the tt fits).
+with S the slope at lock, the two peaks and the fall K into the unstable zero fitted separately. The pull is flat at its peak between the slope and the fall, as the one-pulse response is: a triangle from the peak to the unstable zero read the pull 40% low a sixth of a cycle from lock (doc/notes/loop_pull_shape.md). Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, fd_i and fd_q are the divided quadrature levels on the edge, and the samplers read the sign of e (bb_early) and the lock point it belongs to (bb_pol). Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
 
 ### 9.2 Fitted parameters
 
-The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, and P half the distance between the largest advance and the largest delay. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
+The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
@@ -278,31 +278,36 @@ The table lists the model bench's figures in the CI run of 2026-12-21, from the 
 
 At ss_hot every change to N = 24 after the ramp down does not hold, because the table's N = 24 entry is left 25 MHz from 6.0 GHz and the tracker's first dropped pulse moves a ring held that far off to the other lock point (doc/notes/model_relock_drift.md, doc/notes/table_residual.md). The slowest relocks at tt and ff_cold are changes that arrive next to the pull's unstable point and crawl towards a lock point for up to 32 reference cycles; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
 
-### 9.5 Agreement with transistors
+### 9.5 Lock on transistors and agreement with the model
 
-The agree bench takes the loop bench's own code search for N = 24, runs the whole transistor deck with the logic in d_cosim (benches/lib/phasestep.tcl) through three pulses in lock and then a reference phase step of 1/8 ring cycle at a real edge of the reference source, and runs the model's same step (model_deck::phase_step) with the ring at the frequency the search measured and the pull fitted to the one-pulse response at the same codes. Settling is the time from the first pulse after the step at which the phase error, interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. The period split is left out of this step, because it moves every pulse's error alike.
+The loop bench makes one whole-deck transient per corner. It measures what it needs at the corner's temperature: the ends of the four bands (fits::freq_points), from which the band rule of section 3 picks the band for 6.0 GHz as calibration does; the codes in that band, moved until the free-running ring with its loads lies within one fine step of 6.0 GHz (loop::refine, two free runs at each corner); and the one-pulse response at those codes (32 pulses), fitted as the model's pull. The whole transistor deck with the logic in d_cosim then starts from the logic's preset codes (section 5.1, loaded through the logic's own reset path) with the first pulse placed 120 degrees of the ring after a rising crossing of the run before it with injection off, which meets an error of about -0.17 ring cycle (benches/lib/closed_run.tcl), and runs 12 reference cycles. The model (model_deck::settle_run) runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted there. Settling is the time from the first pulse at which the phase error, read ahead of each pulse and interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. Power is the mean of vdd and vdd_out over the whole reference cycles after settling. The period split is left out of the model's run, because it moves every pulse's error alike.
 
-The table lists the agree bench's figures in the CI run of 2026-12-21.
+The table lists the loop bench's figures from `signoff sim signoff/tileclock.toml loop` at each corner on 2026-12-21 (schematic and model, one run a corner, three corners side by side on 8 cores).
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
-| codes (band, C, F) | 2, 5, 118 | 0, 1, 104 | 3, 8, 141 |
-| error after the first pulse, transistors / model (ring cycles) | 0.0098 / 0.0122 | 0.0124 / 0.0150 | 0.0104 / 0.0125 |
-| settling, transistors / model (ns) | 3.96 / 4.35 | 4.41 / 4.76 | 4.09 / 4.39 |
-| settle_error_pct (limit 20) | 9.6 | 8.0 | 7.3 |
-| CPU (s) | 610 | 664 | 886 |
+| band by the rule / codes C, F | 0 / 16, 159 | 0 / 1, 104 | 1 / 21, 86 |
+| free-running ring at the codes (GHz) | 5.9996 | 5.9991 | 5.9989 |
+| pull: slope, advance, delay, fall | 0.884, 0.106, 0.115, 2.34 | 0.880, 0.100, 0.166, 3.46 | 0.891, 0.102, 0.109, 2.53 |
+| error at the first pulse (ring cycles) | -0.1773 | -0.1731 | -0.1703 |
+| error after the first pulse, transistors / model | -0.0540 / -0.0734 | -0.0594 / -0.0769 | -0.0531 / -0.0730 |
+| locked, slips | 1, 0 | 1, 0 | 1, 0 |
+| settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 |
+| settle_error_pct (limit 20) | 8.6 | 5.0 | 8.7 |
+| power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.67 |
+| CPU (s), whole bench / closed loop | 1,202 / 937 | 1,078 / 840 | 1,285 / 963 |
 
-The model settles later at every corner, because its pull at 1/8 cycle of error is the symmetric mean of the two measured peaks, while a reference that steps later meets the ring's stronger delaying side.
+The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
 
-The figure shows the per-pulse phase error after the step at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the CI run's agree folder).
+The figure shows the per-pulse phase error at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the tt run above).
 
-![Lock transient after a reference phase step](plots/lock_transient.png)
+![Closed loop from a phase error](plots/lock_transient.png)
 
 ### 9.6 What the model leaves out
 
 The model is a phase model and leaves these out:
 - the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
-- the pull's asymmetry: the measured response delays by up to 0.167 cycle and advances by up to 0.090 at tt, and the model pulls both ways with their mean (doc/notes/agree_pull_slope.md);
+- the position of the unstable zero, which the model puts a quarter cycle from lock on both sides, and any difference between the one-pulse deck's pull and the whole deck's (doc/notes/loop_pull_shape.md);
 - the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
 - the sampler's offset to the pulse centre (bb_offset is 0; the ring bench measures the null on transistors);
 - device noise and mismatch, which belong to the jitter bench and the ring bench's seeds;
