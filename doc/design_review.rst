@@ -89,8 +89,8 @@ The table lists the faults of the first review.
        active entry, scaled by the ratio of the temperature factors of the
        two codes (LR-3), with factor sets per process class and band.
      - Logic-bench cases relock_after_ramp and entry_35mhz_off (built).
-       Model row relock_drift: 100 ns at tt and ff_cold, 48 of 336
-       changes after the ramps not held at ss_hot (pending).
+       Model row relock_drift: 84, 84 and 80 ns at tt, ss_hot and
+       ff_cold (met, CI run of 2026-12-21).
    * - DR-7
      - A continuous Adler pull cannot match a once-per-cycle pulse, so the
        model's settling differs from the transistors' by 30 to 40%.
@@ -111,7 +111,7 @@ The table lists the faults of the first review.
      - high
      - Budgets rewritten to 33 CPU minutes per corner; the first loop on
        transistors measures the cost of one ring cycle.
-     - loop bench prints cpu_s_per_ring_cycle (built, 2.1, 1.9 and 3.5 CPU s at tt, ss_hot and ff_cold);
+     - loop bench prints cpu_s_per_ring_cycle (built, 2.73, 2.55 and 2.79 CPU s at tt, ss_hot and ff_cold in the CI run of 2026-12-21);
        CPU per bench and corner is in the README.
    * - DR-9
      - With the ring side of the output switch selected and the ring
@@ -268,9 +268,11 @@ The table lists the cases with their fixes and cover.
        the lock window starts the rotation check.
      - Logic-bench cases relock_after_ramp (N = 24 entry held to the
        10 MHz residual) and entry_35mhz_off (built). Model row
-       relock_drift and own row table_residual miss at ss_hot, where the
-       N = 24 entry is 25 MHz off after the ramp, three attempts recorded
-       (pending, doc/notes/table_residual.md).
+       relock_drift is met at every corner since the pull took its flat
+       peaks (CI run of 2026-12-21); own row table_residual misses at tt
+       and ss_hot, where the N = 24 entry is 14.4 and 25.2 MHz off after
+       the ramp, three attempts recorded (pending,
+       doc/notes/table_residual.md).
    * - LR-4
      - Code lines behind INVx1 and 300 fF settled with a 3.6 ns time
        constant, so a ratio change glided for about 27 ns.
@@ -388,8 +390,9 @@ The table lists the faults with their fixes and cover.
        signs. Today the ring bench prints the untrimmed null, -4.04, -3.85
        and -2.27 ps at tt, ss_hot and ff_cold (schematic, CI run), and 4
        of 8 decisions of the wrong sign, both on the open list
-       (sampler-null, review-LR-6). The model's table_residual and
-       relock_drift are measured and miss at ss_hot (pending). The make
+       (sampler-null, review-LR-6). The model's table_residual is
+       measured and misses at tt and ss_hot (pending); relock_drift is
+       met. The make
        target ring-mismatch runs the untrimmed null over the five seeds,
        outside CI.
    * - MR-2

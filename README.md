@@ -35,43 +35,42 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0267 | ring | schematic |
 | timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -4.04 | -3.85 | -2.27 | ring | schematic |
 | dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 4 | ring | schematic |
-| locked at N = 24 from a 128 degree start | 1 | | 1 | 1 | 1 | loop | schematic |
-| settle_ns | | | 8.0 | 8.0 | 8.0 | loop | schematic |
-| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 0.991 | 0.918 | 1.162 | loop | schematic |
-| CPU s per ring cycle, cpu_s_per_ring_cycle | | | 1.88 | 2.14 | 3.11 | loop | schematic |
+| band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 1 / 2 | loop, model | schematic, model |
+| locked at N = 24 from preset codes and a -0.17 cycle error, locked | 1 | | 1 | 1 | 1 | loop | schematic |
+| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 | loop | schematic and model |
+| model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 8.7 | loop | schematic and model |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.67 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.73 | 2.55 | 2.79 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
-| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 92 | 92 | 96 | model | model |
-| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 100 | 48 changes not held | 100 | model | model |
+| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 80 | 88 | 76 | model | model |
+| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 84 | 84 | 80 | model | model |
 | slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
 | N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 25.2 | 6.0 | model | model |
-| settling after a 1/8-cycle phase step, transistors / model (ns) | | | 3.96 / 4.35 | 4.41 / 4.76 | 4.09 / 4.39 | agree | schematic and model |
-| agree.settle_error_pct (%), the agreement row now reads loop.settle_error_pct and is open until the loop bench prints it | 20 or less | | 9.6 | 8.0 | 7.3 | agree | schematic and model |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 96 ns at every corner, and after the ramps within 100 ns at tt and ff_cold. At ss_hot the N = 24 entry of the code table is left 25 MHz from 6.0 GHz after the ramp down, more than the 10 MHz of the table residual, and the first dropped pulse after a change to N = 24 then moves the ring to the other lock point, so all 48 of those changes do not hold (doc/notes/model_relock_drift.md). Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl for up to 32 reference cycles, and the sequencer now lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 88 ns at every corner, and after the ramps within 84 ns. The pull now has a flat peak on either side and a fitted fall into its unstable zero, as the one-pulse response has (datasheet section 9.1, doc/notes/loop_pull_shape.md); with the triangle pull before it, the changes to N = 24 after the ramp down at ss_hot did not hold, and they hold now. At tt and ss_hot the N = 24 entry of the code table is still left 14.4 and 25.2 MHz from 6.0 GHz after the ramp at N = 12, more than the 10 MHz of the table residual. Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl towards a lock point, and the sequencer lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the calibration rule picks for N = 24 from band ends it measures at the corner's temperature, at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature (the logic's calibration agrees at tt and ss_hot and picks band 2 at ff_cold, where the bench runs band 1: the logic compares the margins in counts, the rule as logarithms; open as loop-band-ff_cold, doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 
 ### 2.1 Run time
 
-The table lists the CPU minutes of each bench at each corner in the same CI run, against the budgets of architecture Table 4 (carry is not in the table).
+The table lists the CPU minutes of each bench at each corner in the same CI run (cpu_s as each bench prints it), against the budgets of architecture Table 4.
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 14.0 | 13.3 | 15.3 | 8 |
-| carry | 0.9 | 1.0 | 1.2 | |
-| ring | 14.8 | 14.5 | 21.6 | 6 |
-| loop (search + run before the first pulse + closed loop) | 13.0 | 13.9 | 19.1 | 12 |
-| model (block fits included) | 11.6 | 11.0 | 13.2 | 7 |
-| agree | 10.2 | 11.1 | 14.8 | 6 |
-| logic (no corners) | 1.2 | | | 1 |
+| osc | 13.4 | 12.3 | 14.3 | 11 |
+| carry | 0.9 | 1.0 | 1.3 | 1 |
+| ring | 13.8 | 13.7 | 20.4 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 17.8 | 16.4 | 18.8 | 14 |
+| model (block fits included) | 11.8 | 11.5 | 12.6 | 10 |
+| logic (no corners) | 1.3 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 38 minutes of wall time on 8 cores and about 222 CPU minutes, over the 200 of architecture Table 4: about 3 for the unit tests and builds, 216 for the spec check (osc 43, carry 3, ring 51, loop 46, model 36, agree 36, logic 1) and 4 for the two planted faults (coarse_msb_weight reruns carry at every corner in 2.5, logic_lock_ignores_pol reruns the logic testbench in 1.4). The cuts made to each bench since the run before (about 275 CPU minutes) and what is left in each are in doc/notes/ci_run_time.md. On a two-core machine the run would need close to CI's two hours, so the total is on the open list with every bench that misses its own figure. At ff_cold the agree bench's one-pulse sweep stopped on its step at 2.0 ps and ran through at 1.6 ps, which the bench does on its own. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 39 minutes of wall time on 8 cores and 187 CPU minutes (user 11,046 s and system 164 s of .ci/run), under the 200 of architecture Table 4, with other runs sharing the machine for most of it, which makes every figure a little high: about 181 for the spec check (osc 40, carry 3, ring 48, loop 53, model 36, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 94 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ## 3 Getting started
 

@@ -221,8 +221,9 @@ The bench fits the frequencies from one free-running transient per band and temp
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
 | pull slope at lock S | 0.887 | 0.881 | 0.897 |
-| pull peak P (ring cycles) | 0.112 | 0.133 | 0.106 |
-| lock range 2 P f_ref (MHz) | 56.2 | 66.6 | 52.9 |
+| largest advance P_a / delay P_d (ring cycles) | 0.107 / 0.118 | 0.100 / 0.166 | 0.100 / 0.112 |
+| fall into the unstable zero K | 2.52 | 3.49 | 2.32 |
+| lock range 2 P f_ref, P the mean peak (MHz) | 56.2 | 66.6 | 52.9 |
 | lock phase φ_lock (ring cycles from the stage-0 crossing) | 0.467 | 0.447 | 0.471 |
 | code lag τ (ps) | 92.8 | 92.5 | 97.3 |
 | period split s (%) | 0.0118 | 0.0303 | 0.0056 |
@@ -268,21 +269,22 @@ The table lists the model bench's figures in the CI run of 2026-12-21, from the 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 92 | 92 | 96 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 100 | 48 changes not held | 100 |
+| cal_band_n24, band that calibration picks for N = 24 | | 0 | 0 | 2 |
+| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 80 | 88 | 76 |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 84 | 84 | 80 |
 | slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
 | table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 25.2 | 6.0 |
 | reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
-| CPU (s), block fits included | | 697 | 661 | 790 |
+| CPU (s), block fits included | | 711 | 689 | 755 |
 
-At ss_hot every change to N = 24 after the ramp down does not hold, because the table's N = 24 entry is left 25 MHz from 6.0 GHz and the tracker's first dropped pulse moves a ring held that far off to the other lock point (doc/notes/model_relock_drift.md, doc/notes/table_residual.md). The slowest relocks at tt and ff_cold are changes that arrive next to the pull's unstable point and crawl towards a lock point for up to 32 reference cycles; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
+With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 25 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
 
 ### 9.5 Lock on transistors and agreement with the model
 
 The loop bench makes one whole-deck transient per corner. It measures what it needs at the corner's temperature: the ends of the four bands (fits::freq_points), from which the band rule of section 3 picks the band for 6.0 GHz as calibration does; the codes in that band, moved until the free-running ring with its loads lies within one fine step of 6.0 GHz (loop::refine, two free runs at each corner); and the one-pulse response at those codes (32 pulses), fitted as the model's pull. The whole transistor deck with the logic in d_cosim then starts from the logic's preset codes (section 5.1, loaded through the logic's own reset path) with the first pulse placed 120 degrees of the ring after a rising crossing of the run before it with injection off, which meets an error of about -0.17 ring cycle (benches/lib/closed_run.tcl), and runs 12 reference cycles. The model (model_deck::settle_run) runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted there. Settling is the time from the first pulse at which the phase error, read ahead of each pulse and interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. Power is the mean of vdd and vdd_out over the whole reference cycles after settling. The period split is left out of the model's run, because it moves every pulse's error alike.
 
-The table lists the loop bench's figures from `signoff sim signoff/tileclock.toml loop` at each corner on 2026-12-21 (schematic and model, one run a corner, three corners side by side on 8 cores).
+The table lists the loop bench's figures in the CI run of 2026-12-21 (schematic and model); the runs of the bench alone that day gave the same figures.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -295,11 +297,12 @@ The table lists the loop bench's figures from `signoff sim signoff/tileclock.tom
 | settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 |
 | settle_error_pct (limit 20) | 8.6 | 5.0 | 8.7 |
 | power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.67 |
-| CPU (s), whole bench / closed loop | 1,202 / 937 | 1,078 / 840 | 1,285 / 963 |
+| CPU (s), whole bench / closed loop | 1,066 / 827 | 985 / 771 | 1,129 / 844 |
+| band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
 
-The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
+At ff_cold the bench runs band 1, where the logic's calibration picks band 2: the logic compares the band margins in counts and the benches as logarithms, as section 3 states the rule; two attempts to make them one are recorded in doc/notes/band_rule_margin.md, and a run of the whole deck in band 2 at ff_cold also locked (5.7% agreement). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
 
-The figure shows the per-pulse phase error at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the tt run above).
+The figure shows the per-pulse phase error at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the CI run's tt folder).
 
 ![Closed loop from a phase error](plots/lock_transient.png)
 

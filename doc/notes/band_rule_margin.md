@@ -18,6 +18,18 @@ The Tcl rule was changed to the logic's (smaller spare in hertz, one-count reach
 
 The change would have turned two met model rows into misses, so it was taken back; the benches keep the datasheet's rule. Why calibration from the top end fails with the band 2 pull was not traced.
 
+## Attempt: the logic takes the datasheet's rule
+
+The sequencer was changed to compare the log margins as the datasheet states them, without a logarithm: for each band that serves, one shift-and-add multiplier forms hot top x cold bottom and (32 N - m)(32 N + m) in 24 cycles, which tells which of the two margins is the smaller as a ratio, and then that ratio against the best band's so far, again by cross-multiplying, a tie keeping the faster band. Synthesis grew from 30,049 to 30,876 generic cells and from 1,838 to 1,910 flops. The logic testbench's cold starts gained a check of every stored entry's band against the rule computed in real numbers from the model ring's band ends: on the present sequencer it fails in 6 of the 30 cases (the slow-hot fit puts N = 16 in band 2 where the rule gives band 1, the fast-cold fit N = 20 in band 3 where it gives band 2), on the changed one in none (logic bench, 2026-12-21). Both are kept, not applied, in doc/notes/attempts/band_rule_log_rtl.patch.
+
+The model bench then ran once at each corner with the changed sequencer (`signoff sim model`, 2026-12-21, model):
+
+- tt: every row as before or better, relock 76 ns, relock_drift 92 ns, cal_band_n24 0, table_residual 12.5 MHz (still over 10);
+- ff_cold: cal_band_n24 1, as the loop bench; but the cold start from the top code end ended in cal_fail on reference edge 24,230, so cal_errors read 8 and 168 ratio changes did not hold; relock_drift 88 ns;
+- ss_hot: the calibration from 110 °C ended on edge 19,931, after the 20,000 cycles less 200 that the bench gives it, because the band choice adds about 50 cycles for each band that serves; the run with a longer window was not finished.
+
+The same cold start failed on about the same edge (24,231) in the first attempt, in band 2 with the pull fitted there, and passed with the present sequencer and the pull fitted in band 1. So the failure belongs to calibration from the top code end at ff_cold with some band choices, and the present choice happens to pass it; which entry fails was not traced. The change was taken back, because it turned two met rows into misses.
+
 ## Left open
 
-The logic is to apply the datasheet's rule. Comparing the two log margins needs ratios, min(hot / (f + m), (f - m) / cold) for each band and the comparison with the best so far, which a serial shift-and-add multiplier can give in about 50 cycles a band, with the serialised arithmetic of architecture section 4. Until then the loop bench runs band 1 at ff_cold where calibration picks band 2, and signoff/pending says so (loop-band-ff_cold). The failing cold start with the band 2 pull stands as a case for the centring that architecture section 4 adds.
+The loop bench runs band 1 at ff_cold where the logic's calibration picks band 2, and signoff/pending says so (loop-band-ff_cold). The logic is to take the datasheet's rule once the cold start from the top code end at ff_cold passes with it, a case for the centring of architecture section 4. The transistor loop at ff_cold was also run once in band 2, with the benches on the logic's rule: it locked, settled in 6.96 ns against the model's 7.36 (5.7%) and drew 1.42 mW (`signoff sim loop --corner ff_cold`, 2026-12-21, schematic and model), so lock on transistors holds in either band.

@@ -30,3 +30,7 @@ The misses therefore follow the table residual, and only a smaller
 residual closes them. The 10 MHz of architecture Table 1 leaves room for
 the dropped pulse, but the calibrated offset of the sampler null alone is
 11 MHz at ss_hot.
+
+## Later run
+
+In the CI run of 2026-12-21 with the pull's flat peaks and fitted fall (doc/notes/loop_pull_shape.md), every change after the ramps held at every corner, relock_drift 84, 84 and 80 ns at tt, ss_hot and ff_cold (model), with the N = 24 entry still 25.2 MHz from 6.0 GHz at ss_hot. How the new pull keeps the ring on its lock point after the first dropped pulse was not traced.
