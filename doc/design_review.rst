@@ -111,7 +111,7 @@ The table lists the faults of the first review.
      - high
      - Budgets rewritten to 33 CPU minutes per corner; the first loop on
        transistors measures the cost of one ring cycle.
-     - loop bench prints cpu_s_per_ring_cycle (built, 2.73, 2.55 and 2.79 CPU s at tt, ss_hot and ff_cold in the CI run of 2026-12-21);
+     - loop bench prints cpu_s_per_ring_cycle (built, 2.80, 2.61 and 2.94 CPU s at tt, ss_hot and ff_cold in the CI run of 2026-12-21);
        CPU per bench and corner is in the README.
    * - DR-9
      - With the ring side of the output switch selected and the ring

@@ -290,8 +290,8 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     # A run that stops on a collapsed step is run once more at half the
     # planned step. At ff_cold the closed loop has stopped this way in every
     # run at the planned step, so there it starts at corner_points, at which
-    # the phase step bench and this bench have run through (note "Loop bench
-    # cost").
+    # the earlier phase step runs and this bench have run through (note "Loop
+    # bench cost").
     variable steps
     set planned $steps
     set points [attempt_points [dict get $corner name] $inject]

@@ -40,7 +40,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 | loop | schematic and model |
 | model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 8.7 | loop | schematic and model |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.67 | loop | schematic |
-| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.73 | 2.55 | 2.79 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.80 | 2.61 | 2.94 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
 | worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 80 | 88 | 76 | model | model |
 | relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 84 | 84 | 80 | model | model |
@@ -63,14 +63,14 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 13.4 | 12.3 | 14.3 | 11 |
-| carry | 0.9 | 1.0 | 1.3 | 1 |
-| ring | 13.8 | 13.7 | 20.4 | 11 |
-| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 17.8 | 16.4 | 18.8 | 14 |
-| model (block fits included) | 11.8 | 11.5 | 12.6 | 10 |
-| logic (no corners) | 1.3 | | | 1 |
+| osc | 12.8 | 12.5 | 14.4 | 11 |
+| carry | 1.1 | 1.0 | 1.0 | 1 |
+| ring | 13.9 | 13.8 | 21.6 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 18.1 | 16.7 | 19.8 | 14 |
+| model (block fits included) | 12.1 | 12.0 | 13.5 | 10 |
+| logic (no corners) | 1.4 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 39 minutes of wall time on 8 cores and 187 CPU minutes (user 11,046 s and system 164 s of .ci/run), under the 200 of architecture Table 4, with other runs sharing the machine for most of it, which makes every figure a little high: about 181 for the spec check (osc 40, carry 3, ring 48, loop 53, model 36, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 94 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 36 minutes of wall time on 8 cores, alone on the machine, and 193 CPU minutes (user 11,401 s and system 159 s of .ci/run), under the 200 of architecture Table 4: about 186 for the spec check (osc 40, carry 3, ring 49, loop 55, model 38, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). A CI run of the commit before, with other runs on the machine, took 187. The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 97 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ## 3 Getting started
 

@@ -276,7 +276,7 @@ The table lists the model bench's figures in the CI run of 2026-12-21, from the 
 | headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
 | table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 25.2 | 6.0 |
 | reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
-| CPU (s), block fits included | | 711 | 689 | 755 |
+| CPU (s), block fits included | | 724 | 719 | 809 |
 
 With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 25 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
 
@@ -297,7 +297,7 @@ The table lists the loop bench's figures in the CI run of 2026-12-21 (schematic 
 | settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 |
 | settle_error_pct (limit 20) | 8.6 | 5.0 | 8.7 |
 | power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.67 |
-| CPU (s), whole bench / closed loop | 1,066 / 827 | 985 / 771 | 1,129 / 844 |
+| CPU (s), whole bench / closed loop | 1,088 / 847 | 1,000 / 791 | 1,189 / 890 |
 | band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
 
 At ff_cold the bench runs band 1, where the logic's calibration picks band 2: the logic compares the band margins in counts and the benches as logarithms, as section 3 states the rule; two attempts to make them one are recorded in doc/notes/band_rule_margin.md, and a run of the whole deck in band 2 at ff_cold also locked (5.7% agreement). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).

@@ -28,8 +28,10 @@ The model bench then ran once at each corner with the changed sequencer (`signof
 - ff_cold: cal_band_n24 1, as the loop bench; but the cold start from the top code end ended in cal_fail on reference edge 24,230, so cal_errors read 8 and 168 ratio changes did not hold; relock_drift 88 ns;
 - ss_hot: the calibration from 110 °C ended on edge 19,931, after the 20,000 cycles less 200 that the bench gives it, because the band choice adds about 50 cycles for each band that serves; the run with a longer window was not finished.
 
-The same cold start failed on about the same edge (24,231) in the first attempt, in band 2 with the pull fitted there, and passed with the present sequencer and the pull fitted in band 1. So the failure belongs to calibration from the top code end at ff_cold with some band choices, and the present choice happens to pass it; which entry fails was not traced. The change was taken back, because it turned two met rows into misses.
+The same cold start failed on about the same edge (24,231) in the first attempt, in band 2 with the pull fitted there, and passed with the present sequencer and the pull fitted in band 1. So the failure belongs to calibration from the top code end at ff_cold with some band choices, and the present choice happens to pass it.
+
+A trace of the failing run (the same deck rerun on a copy whose model logic top prints the sequencer's state at every change; the print is not in the product) shows where. The N = 24 entry, band 1, C 20, F 109, passes its lock window from reference edge 21,673 and enters the dwell in which the tracker converges; after 40 cycles of dwell the lock detector drops, the rotation check with injection off finds no offset and reloads the same codes, the window passes again, and the round repeats every 96 cycles. A passed window clears the attempt count and a loss in the dwell does not add to it, so nothing bounds the rounds; the calibration ended only when three windows in a row failed, on edge 24,230. The loss is a lock-point change: 38 cycles into the dwell bb_pol flips once while both cycle counts stay exact and the tracker has not stepped F, the detector's run of unchanged bb_pol restarts, and its slip flag rises because this is the second lock-point change since the window's restart. That fits the tracker's dropped pulses moving a ring held off its lock point onto the other one, which architecture section 4 answers with the trimmed sampler null, the centring and the lock detector's rule for bb_pol (MR-6). The change was taken back, because it turned two met rows into misses.
 
 ## Left open
 
-The loop bench runs band 1 at ff_cold where the logic's calibration picks band 2, and signoff/pending says so (loop-band-ff_cold). The logic is to take the datasheet's rule once the cold start from the top code end at ff_cold passes with it, a case for the centring of architecture section 4. The transistor loop at ff_cold was also run once in band 2, with the benches on the logic's rule: it locked, settled in 6.96 ns against the model's 7.36 (5.7%) and drew 1.42 mW (`signoff sim loop --corner ff_cold`, 2026-12-21, schematic and model), so lock on transistors holds in either band.
+The loop bench runs band 1 at ff_cold where the logic's calibration picks band 2, and signoff/pending says so (loop-band-ff_cold). The logic is to take the datasheet's rule once the cold start from the top code end at ff_cold passes with it, a case for the centring and the lock detector's bb_pol rule of architecture section 4. The unbounded rounds of lock window, dwell and rotation check are a weakness of the sequencer in their own right, whatever ends the lock in the dwell. The transistor loop at ff_cold was also run once in band 2, with the benches on the logic's rule: it locked, settled in 6.96 ns against the model's 7.36 (5.7%) and drew 1.42 mW (`signoff sim loop --corner ff_cold`, 2026-12-21, schematic and model), so lock on transistors holds in either band.
