@@ -70,7 +70,7 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 | model (block fits included) | 12.1 | 12.0 | 13.5 | 10 |
 | logic (no corners) | 1.4 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 36 minutes of wall time on 8 cores, alone on the machine, and 193 CPU minutes (user 11,401 s and system 159 s of .ci/run), under the 200 of architecture Table 4: about 186 for the spec check (osc 40, carry 3, ring 49, loop 55, model 38, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). A CI run of the commit before, with other runs on the machine, took 187. The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 97 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 36 minutes of wall time on 8 cores, alone on the machine, and 193 CPU minutes (user 11,401 s and system 159 s of .ci/run), under the 200 of architecture Table 4: about 186 for the spec check (osc 40, carry 3, ring 49, loop 55, model 38, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). Two more CI runs the same day, of the commit before (with other runs on the machine) and of the commit after (a documentation change, alone on the machine), took 187 and 214 CPU minutes, every bench 10 to 15% dearer in the last, so a run's CPU time moves by about 15% between runs of the same benches and the total is not yet held under 200; it stays on the open list (cpu-total). The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 97 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ## 3 Getting started
 
