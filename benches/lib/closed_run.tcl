@@ -80,14 +80,7 @@ proc closed_run::errors_to_final {phases count} {
     if {$count < 1 || [llength $phases] < $count} {
         error "closed_run: [llength $phases] pulse phases, need $count or more for the final phase"
     }
-    set turn [expr {2.0 * acos(-1)}]
-    set sine 0.0
-    set cosine 0.0
-    foreach value [lrange $phases end-[expr {$count - 1}] end] {
-        set sine [expr {$sine + sin($turn * $value)}]
-        set cosine [expr {$cosine + cos($turn * $value)}]
-    }
-    set final [expr {atan2($sine, $cosine) / $turn}]
+    set final [lockmeas::circular_mean [lrange $phases end-[expr {$count - 1}] end]]
     lmap value $phases { wrap [expr {$value - $final}] }
 }
 

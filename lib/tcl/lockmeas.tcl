@@ -214,6 +214,18 @@ proc lockmeas::CheckPeriods {ring ref} {
 }
 
 # wrap to [-0.5, 0.5)
+# Circular mean of phases in cycles, in (-0.5, 0.5].
+proc lockmeas::circular_mean {phases} {
+    set turn   [expr {2.0 * acos(-1)}]
+    set sine   0.0
+    set cosine 0.0
+    foreach value $phases {
+        set sine   [expr {$sine + sin($turn * $value)}]
+        set cosine [expr {$cosine + cos($turn * $value)}]
+    }
+    expr {atan2($sine, $cosine) / $turn}
+}
+
 proc lockmeas::Wrap {value} {
     expr {$value - floor($value + 0.5)}
 }
@@ -318,14 +330,7 @@ proc lockmeas::Judge {phase ref ratio options} {
     }
 
     # settled error, circular mean of the last W
-    set turn   [expr {2.0 * acos(-1)}]
-    set sine   0.0
-    set cosine 0.0
-    foreach value [lrange $errors end-[expr {$window - 1}] end] {
-        set sine   [expr {$sine + sin($turn * $value)}]
-        set cosine [expr {$cosine + cos($turn * $value)}]
-    }
-    set settled [Wrap [expr {atan2($sine, $cosine) / $turn}]]
+    set settled [Wrap [circular_mean [lrange $errors end-[expr {$window - 1}] end]]]
 
     set deviations {}
     foreach value $errors {
