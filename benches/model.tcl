@@ -15,9 +15,9 @@ namespace eval model {
     variable f_ref     250e6
     variable period_ns 4.0
 
-    # run lengths, reference cycles; a calibration took 14,609 to 15,312
-    # cycles in the logic testbench
-    variable cal_cycles    20000
+    # run lengths, reference cycles; a calibration took 15,454 to 22,200
+    # cycles in the model runs at the three corners
+    variable cal_cycles    26000
     variable ramp_cycles   250000
     variable change_cycles 48
     variable settle_cycles 200
@@ -87,6 +87,17 @@ proc model::cal_errors {params result temp} {
     set done [lsearch [dict get $result cal_done] 1]
     if {$done < 0 || [lsearch [dict get $result cal_fail] 1] >= 0} {
         puts "note: calibration at $temp C failed or did not end"
+        return 7
+    }
+
+    # The bench's requests and arrival offsets begin at cal_cycles, so a
+    # calibration still running in the settle window before them is hit by
+    # them and would be judged on a disturbed run.
+    variable cal_cycles
+    variable settle_cycles
+    if {$done > $cal_cycles - $settle_cycles} {
+        puts "note: calibration at $temp C ended on cycle $done, later than the\
+              [expr {$cal_cycles - $settle_cycles}] that the bench allows"
         return 7
     }
     set first [lindex $tables 0]

@@ -88,4 +88,37 @@ test model-response-other-error {any other error fails at once, without a second
     rename ::saved_response ::onepulse::response
 } -result {1 {onepulse: no clean crossing} 1.0}
 
+# calibration judged only when it ended before the bench's window
+
+proc calibration_result {done fail} {
+    set length [expr {$model::cal_cycles + 10}]
+    set flags [lrepeat $length 0]
+    if {$done >= 0} {
+        set flags [lreplace $flags $done end {*}[lrepeat [expr {$length - $done}] 1]]
+    }
+    set failed [lrepeat $length 0]
+    if {$fail} {
+        lset failed end 1
+    }
+    dict create cal_done $flags cal_fail $failed tables {{request {}}}
+}
+
+test model-cal-window-late {a calibration that ends inside the settle window counts every entry} -body {
+    set late [expr {$model::cal_cycles - $model::settle_cycles + 1}]
+    model::cal_errors {} [calibration_result $late 0] 25
+} -output "note: calibration at 25 C ended on cycle [expr {$model::cal_cycles - $model::settle_cycles + 1}], later than the [expr {$model::cal_cycles - $model::settle_cycles}] that the bench allows\n" -result 7
+
+test model-cal-window-last {a calibration ending on the window's last cycle goes on to the table} -body {
+    set last [expr {$model::cal_cycles - $model::settle_cycles}]
+    list [catch {model::cal_errors {} [calibration_result $last 0] 25} message] $message
+} -result {1 {model: the first table printed is 'request', not the calibrated one}}
+
+test model-cal-window-never {a calibration that never ends counts every entry} -body {
+    model::cal_errors {} [calibration_result -1 0] 25
+} -output "note: calibration at 25 C failed or did not end\n" -result 7
+
+test model-cal-window-failed {cal_fail counts every entry, however early calibration ended} -body {
+    model::cal_errors {} [calibration_result 100 1] 25
+} -output "note: calibration at 25 C failed or did not end\n" -result 7
+
 cleanupTests
