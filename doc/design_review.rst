@@ -444,11 +444,9 @@ The table lists the faults with their fixes and cover.
        temperature and prints the band it used (loop.band). The model
        bench prints the band its calibration picks for N = 24
        (model.cal_band_n24). The README's results table shows both at
-       every corner: band 0 for both at tt and ss_hot, and at ff_cold
-       band 1 for the loop bench against band 2 for calibration, because
-       the logic compares the band margins in counts and the benches as
-       logarithms, as the datasheet states the rule (open,
-       loop-band-ff_cold; doc/notes/band_rule_margin.md).
+       every corner: band 0 for both at tt and ss_hot and band 2 for both
+       at ff_cold, since the benches take the logic's rule in counts
+       (doc/notes/band_rule_margin.md).
    * - MR-5
      - The circuit fault that must move a model row is not in CI. The
        halved injection switch fails relock at tt in a model run outside

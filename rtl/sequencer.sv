@@ -215,51 +215,31 @@ module sequencer #(
     // 1.20 but not below the slowest corner's hot top, and its bottom can
     // rise to its measured bottom x 1.28 but not above the fastest corner's
     // cold bottom. A band serves ratio N if 32 N lies inside both bounds by
-    // the margin m and the band reaches beyond 32 N by a count now. Among the
-    // bands that serve, the one whose smaller log margin,
-    // min(hot / (32 N + m), (32 N - m) / cold), is the larger wins, and a tie
-    // goes to the faster band. Both comparisons of ratios are made by
-    // cross-multiplying, on a shift-and-add multiplier that forms two
-    // products in 24 cycles: first hot x cold against (32 N - m)(32 N + m),
-    // which picks the smaller margin, then that margin against the best band
-    // so far.
+    // the margin, and the band with the larger smaller margin wins.
 
     logic [2:0]         select_ratio;
     logic [1:0]         select_band;
     logic               select_serves;
-    logic [23:0]        select_hot, select_cold, select_plus, select_minus;
+    logic signed [24:0] select_score;
     logic [6:0]         select_found;
     logic [6:0][1:0]    select_best;
-    typedef enum logic [2:0] {SEL_JUDGE, SEL_SMALLER, SEL_LOAD, SEL_BEST, SEL_TAKE} select_phase_t;
-    select_phase_t      select_phase;
-    logic               select_hot_side;   // the hot margin is the smaller
-    logic [23:0]        select_num, select_den;
-    logic [23:0]        select_best_num, select_best_den;
+    logic [6:0][24:0]   select_best_score;
 
     always_comb begin
-        logic [23:0]        goal;
+        logic [23:0]        hot, cold, goal;
         logic signed [24:0] upper, lower;
-        select_hot  = 24'(top_counts[select_band]) * 24'(HOT_SCALE);
-        select_cold = 24'(bottom_counts[select_band]) * 24'(COLD_SCALE);
-        if (select_hot < top_slow_hot(select_band))      select_hot  = top_slow_hot(select_band);
-        if (select_cold > bottom_fast_cold(select_band)) select_cold = bottom_fast_cold(select_band);
-        goal         = 24'(target_count(select_ratio)) << 10;
-        select_plus  = goal + margin(select_ratio);
-        select_minus = goal - margin(select_ratio);
-        upper  = $signed({1'b0, select_hot}) - $signed({1'b0, select_plus});
-        lower  = $signed({1'b0, select_minus}) - $signed({1'b0, select_cold});
+        hot    = 24'(top_counts[select_band]) * 24'(HOT_SCALE);
+        cold   = 24'(bottom_counts[select_band]) * 24'(COLD_SCALE);
+        if (hot < top_slow_hot(select_band))      hot  = top_slow_hot(select_band);
+        if (cold > bottom_fast_cold(select_band)) cold = bottom_fast_cold(select_band);
+        goal   = 24'(target_count(select_ratio)) << 10;
+        upper  = $signed({1'b0, hot}) - $signed({1'b0, goal}) - $signed({1'b0, margin(select_ratio)});
+        lower  = $signed({1'b0, goal}) - $signed({1'b0, cold}) - $signed({1'b0, margin(select_ratio)});
         select_serves = upper >= 0 && lower >= 0 &&
                         top_counts[select_band] > target_count(select_ratio) + 12'd1 &&
                         bottom_counts[select_band] + 12'd1 < target_count(select_ratio);
-        // the smaller margin as a ratio num / den
-        select_num = select_hot_side ? select_hot  : select_minus;
-        select_den = select_hot_side ? select_plus : select_cold;
+        select_score  = (upper < lower) ? upper : lower;
     end
-
-    // two products at once, most significant multiplier bit first
-    logic [23:0] mul_x1, mul_y1, mul_x2, mul_y2;
-    logic [47:0] mul_p1, mul_p2;
-    logic [4:0]  mul_count;
 
     // ==========================================================================
     // Code search
@@ -508,17 +488,7 @@ module sequencer #(
             select_band     <= '0;
             select_found    <= '0;
             select_best     <= '0;
-            select_phase    <= SEL_JUDGE;
-            select_hot_side <= 1'b0;
-            select_best_num <= '0;
-            select_best_den <= '0;
-            mul_x1          <= '0;
-            mul_y1          <= '0;
-            mul_x2          <= '0;
-            mul_y2          <= '0;
-            mul_p1          <= '0;
-            mul_p2          <= '0;
-            mul_count       <= '0;
+            select_best_score <= '0;
             fast_x          <= '0;
             slow_x          <= '0;
             probe_x         <= '0;
@@ -664,91 +634,30 @@ module sequencer #(
                     select_ratio <= '0;
                     select_band  <= '0;
                     select_found <= '0;
-                    select_phase <= SEL_JUDGE;
                 end
 
                 SELECT: begin
-                    case (select_phase)
-                        SEL_JUDGE: begin
-                            if (select_step < 5'd28) begin
-                                if (select_serves) begin
-                                    // hot x cold against (32 N - m)(32 N + m)
-                                    mul_x1       <= select_hot;
-                                    mul_y1       <= select_cold;
-                                    mul_x2       <= select_minus;
-                                    mul_y2       <= select_plus;
-                                    mul_p1       <= '0;
-                                    mul_p2       <= '0;
-                                    mul_count    <= '0;
-                                    select_phase <= SEL_SMALLER;
-                                end else begin
-                                    select_band <= select_band + 2'd1;
-                                    if (select_band == 2'd3) select_ratio <= select_ratio + 3'd1;
-                                    select_step <= select_step + 5'd1;
-                                end
-                            end
+                    if (select_step < 5'd28) begin
+                        if (select_serves && (!select_found[select_ratio] ||
+                            select_score > $signed(select_best_score[select_ratio]))) begin
+                            select_found[select_ratio]      <= 1'b1;
+                            select_best[select_ratio]       <= select_band;
+                            select_best_score[select_ratio] <= select_score;
                         end
-                        SEL_SMALLER, SEL_BEST: begin
-                            if (mul_count != 5'd24) begin
-                                // one bit of both products a cycle
-                                mul_p1    <= {mul_p1[46:0], 1'b0} + (mul_y1[23] ? {24'd0, mul_x1} : 48'd0);
-                                mul_p2    <= {mul_p2[46:0], 1'b0} + (mul_y2[23] ? {24'd0, mul_x2} : 48'd0);
-                                mul_y1    <= {mul_y1[22:0], 1'b0};
-                                mul_y2    <= {mul_y2[22:0], 1'b0};
-                                mul_count <= mul_count + 5'd1;
-                            end else if (select_phase == SEL_SMALLER) begin
-                                select_hot_side <= mul_p1 < mul_p2;
-                                if (select_found[select_ratio]) select_phase <= SEL_LOAD;
-                                else                            select_phase <= SEL_TAKE;
-                            end else begin
-                                // num / den beats best_num / best_den
-                                if (mul_p1 > mul_p2) begin
-                                    select_best[select_ratio] <= select_band;
-                                    select_best_num           <= select_num;
-                                    select_best_den           <= select_den;
-                                end
-                                select_phase <= SEL_JUDGE;
-                                select_band  <= select_band + 2'd1;
-                                if (select_band == 2'd3) select_ratio <= select_ratio + 3'd1;
-                                select_step  <= select_step + 5'd1;
-                            end
-                        end
-                        SEL_LOAD: begin
-                            // num x best_den against best_num x den
-                            mul_x1       <= select_num;
-                            mul_y1       <= select_best_den;
-                            mul_x2       <= select_best_num;
-                            mul_y2       <= select_den;
-                            mul_p1       <= '0;
-                            mul_p2       <= '0;
-                            mul_count    <= '0;
-                            select_phase <= SEL_BEST;
-                        end
-                        default: begin
-                            // SEL_TAKE: the first band that serves this ratio
-                            select_found[select_ratio] <= 1'b1;
-                            select_best[select_ratio]  <= select_band;
-                            select_best_num            <= select_num;
-                            select_best_den            <= select_den;
-                            select_phase <= SEL_JUDGE;
-                            select_band  <= select_band + 2'd1;
-                            if (select_band == 2'd3) select_ratio <= select_ratio + 3'd1;
-                            select_step  <= select_step + 5'd1;
-                        end
-                    endcase
-                    if (select_phase == SEL_JUDGE && select_step >= 5'd28) begin
-                        if (select_found != 7'h7f) begin
-                            state       <= FAILED;
-                            cal_fail    <= 1'b1;
-                            cal_done    <= 1'b1;
-                            calibrating <= 1'b0;
-                        end else begin
-                            state     <= SEARCH_START;
-                            entry     <= '0;
-                            row_write <= 1'b1;
-                            row_index <= '0;
-                            row_band  <= select_best[0];
-                        end
+                        select_band <= select_band + 2'd1;
+                        if (select_band == 2'd3) select_ratio <= select_ratio + 3'd1;
+                        select_step <= select_step + 5'd1;
+                    end else if (select_found != 7'h7f) begin
+                        state       <= FAILED;
+                        cal_fail    <= 1'b1;
+                        cal_done    <= 1'b1;
+                        calibrating <= 1'b0;
+                    end else begin
+                        state     <= SEARCH_START;
+                        entry     <= '0;
+                        row_write <= 1'b1;
+                        row_index <= '0;
+                        row_band  <= select_best[0];
                     end
                 end
 

@@ -59,33 +59,52 @@ test bandrule-1.3 {fast corner cold: 3.0 GHz in band 3 against its cold bottom} 
 test bandrule-1.4 {slow corner hot: 3.0 GHz balanced in band 3, not band 2} -body {
     set choice [bandrule::choose [hz $ss_hot] 3e9]
     list [dict get $choice band] [format %.4f [dict get $choice balance]]
-} -result {3 0.3261}
+} -result {3 0.2761}
 
 # ==============================================================================
 # Most balanced of several
 # ==============================================================================
-# At the fast cold corner every band serves 6.0 GHz. Band 1 is the most
-# balanced (0.454), band 2 next (0.353). Band 0 has the largest cold margin
-# and band 3 the largest hot margin.
+# At the fast cold corner every band serves 6.0 GHz. The smaller spare, as
+# a share of 6.0 GHz, is 0.257, 0.363, 0.425 and 0.229 for bands 0 to 3, so
+# band 2 is taken. A balance of log margins would take band 1 (0.454 against
+# 0.353); the logic compares counts, so the rule does too.
 
-test bandrule-2.1 {several serve: band 1, input from band 0 up} -body {
+test bandrule-2.1 {several serve: band 2, input from band 0 up} -body {
     set choice [bandrule::choose [hz $ff_cold] 6e9]
     list [dict get $choice band] [format %.4f [dict get $choice balance]]
-} -result {1 0.4536}
+} -result {2 0.4251}
 
-test bandrule-2.2 {several serve: band 1, input from band 3 down} -body {
+test bandrule-2.2 {several serve: band 2, input from band 3 down} -body {
     set choice [bandrule::choose [reversed [hz $ff_cold]] 6e9]
     list [dict get $choice band] [format %.4f [dict get $choice balance]]
-} -result {1 0.4536}
+} -result {2 0.4251}
 
-test bandrule-2.3 {several serve: figures of bands 1 and 2 swapped gives band 2} -body {
+# Band 3 then holds band 2's ends under its own constants (hot top 8.587,
+# cold bottom 2.560 GHz), and band 2 band 3's ends under band 2's (7.410 and
+# 3.189 GHz, 0.229).
+test bandrule-2.3 {several serve: figures of bands 2 and 3 swapped gives band 3} -body {
     set ends [hz $ff_cold]
-    set one [dict get $ends 1]
-    dict set ends 1 [dict get $ends 2]
-    dict set ends 2 $one
+    set two [dict get $ends 2]
+    dict set ends 2 [dict get $ends 3]
+    dict set ends 3 $two
     set choice [bandrule::choose $ends 6e9]
     list [dict get $choice band] [format %.4f [dict get $choice balance]]
-} -result {2 0.4560}
+} -result {3 0.4251}
+
+# Band 0's constant hot top of 6.313 GHz serves 6.0 GHz over the ramp, but a
+# measured top of 6.005 GHz lies within one count (7.8 MHz) of the target,
+# so the band does not reach it now, as the logic's count check says.
+test bandrule-2.4 {a band that does not reach the target by a count is not taken} -body {
+    set ends [hz $ss_hot]
+    dict set ends 0 {6.005e9 2.82e9}
+    bandrule::choose $ends 6e9
+} -returnCodes error -match glob -result {*no band serves 6.000 GHz*}
+
+test bandrule-2.5 {the same band reaching 6.010 GHz is taken} -body {
+    set ends [hz $ss_hot]
+    dict set ends 0 {6.010e9 2.82e9}
+    dict get [bandrule::choose $ends 6e9] band
+} -result 0
 
 # ==============================================================================
 # Bounds

@@ -438,37 +438,6 @@ module tb_logic;
         return free_ghz(fit, int'(entry[15:14]), 112.0 * entry[13:8] + entry[7:0], temp) * scale;
     endfunction
 
-    // The band that datasheet section 3's rule gives ratio k from the
-    // model ring's band ends now: bounds over the ramp, a margin of 8 fine
-    // steps and half the lock range, a reach of one count (7.8125 MHz), and
-    // the larger of the two log margins' smaller, ties to the faster band.
-    function automatic int rule_band(input int k);
-        real top_slow_hot[4]     = '{6.313, 5.637, 4.971, 4.216};
-        real bottom_fast_cold[4] = '{4.425, 3.789, 3.189, 2.560};
-        real target, need, top, bottom, hot, cold, margin, best;
-        int  band;
-        target = ratio_n(k) * 0.25;
-        need   = 8 * 0.002 * (target / 6.0) * (target / 6.0) + 0.020;
-        band   = -1;
-        best   = 0.0;
-        for (int b = 0; b < 4; b++) begin
-            top    = free_ghz(fit, b, 0.0, temp) * scale;
-            bottom = free_ghz(fit, b, 112.0 * 45 + 189, temp) * scale;
-            hot    = (top / 1.20 > top_slow_hot[b]) ? top / 1.20 : top_slow_hot[b];
-            cold   = (bottom * 1.28 < bottom_fast_cold[b]) ? bottom * 1.28 : bottom_fast_cold[b];
-            if (target + need <= hot && target - need >= cold &&
-                top > target + 0.0078125 && bottom < target - 0.0078125) begin
-                margin = $ln(hot / (target + need));
-                if ($ln((target - need) / cold) < margin) margin = $ln((target - need) / cold);
-                if (band < 0 || margin > best) begin
-                    band = b;
-                    best = margin;
-                end
-            end
-        end
-        return band;
-    endfunction
-
     function automatic bit codes_spread(input int c, input int f);
         return coarse0 == 4'((c + 0) / 3) && coarse1 == 4'((c + 1) / 3) && coarse2 == 4'((c + 2) / 3)
             && fine0 == 6'((f + 0) / 3) && fine1 == 6'((f + 1) / 3) && fine2 == 6'((f + 2) / 3);
@@ -652,9 +621,6 @@ module tb_logic;
             check(ghz > ratio_n(k) * 0.25 - LOCK_RANGE_GHZ && ghz < ratio_n(k) * 0.25 + LOCK_RANGE_GHZ,
                   $sformatf("entry %0d (band %0d C %0d F %0d) runs at %0.4f GHz, not %0.3f", k,
                             entry[15:14], entry[13:8], entry[7:0], ghz, ratio_n(k) * 0.25));
-            check(int'(entry[15:14]) == rule_band(k),
-                  $sformatf("entry %0d in band %0d, where the band rule gives band %0d", k,
-                            entry[15:14], rule_band(k)));
         end
         read_reg(TEMP_SET, set);
         check(set[1:0] == 2'(expected_set(which)),

@@ -18,6 +18,9 @@ namespace eval bandrule {
     variable fine_codes       8
     variable fine_step_6g     2.0e6
     variable half_lock_range  20e6
+
+    # one count of the logic's frequency count (div_m 12, 32 N counts at N)
+    variable count_hz 7.8125e6
 }
 
 # ==============================================================================
@@ -95,14 +98,20 @@ proc bandrule::bounds {ends} {
     return $result
 }
 
-# The band that serves the target with the most balanced margin. Returns a
-# dict: band, need (Hz), hot_top and cold_bottom of that band (Hz), spare_high
-# and spare_low (bound beyond target and need, as a share of the target),
-# balance (least log margin) and bounds of every band. Equal balance goes to
-# the faster band.
+# The band that serves the target with the most balanced margin, as the
+# logic's calibration chooses it (rtl/sequencer.sv, in counts of 7.8125 MHz):
+# the larger of the two spares beyond the bounds and the margin, hot top -
+# (f + m) and (f - m) - cold bottom, the smaller of them the larger, and the
+# band reaching beyond the target by more than one count at the present
+# temperature. Returns a dict: band, need (Hz), hot_top and cold_bottom of
+# that band (Hz), spare_high and spare_low (bound beyond target and need, as
+# a share of the target), balance (the smaller spare, as a share of the
+# target) and bounds of every band. Equal balance goes to the faster band.
 proc bandrule::choose {ends target} {
+    variable count_hz
     set target [Number $target target]
-    set bounds [bounds $ends]
+    set checked [Ends $ends]
+    set bounds [bounds $checked]
     set need [need $target]
     set upper [expr {$target + $need}]
     set lower [expr {$target - $need}]
@@ -110,8 +119,10 @@ proc bandrule::choose {ends target} {
     set best {}
     foreach band {0 1 2 3} {
         lassign [dict get $bounds $band] hot cold
+        lassign [dict get $checked $band] top bottom
         if {$upper > $hot || $lower < $cold} continue
-        set balance [expr {min(log($hot / $upper), log($lower / $cold))}]
+        if {$top <= $target + $count_hz || $bottom >= $target - $count_hz} continue
+        set balance [expr {min($hot - $upper, $lower - $cold) / $target}]
         if {$best eq "" || $balance > [dict get $best balance]} {
             set best [dict create band $band balance $balance hot_top $hot cold_bottom $cold]
         }

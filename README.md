@@ -35,7 +35,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0267 | ring | schematic |
 | timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -4.04 | -3.85 | -2.27 | ring | schematic |
 | dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 4 | ring | schematic |
-| band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 1 / 2 | loop, model | schematic, model |
+| band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 2 / 2 | loop, model | schematic, model |
 | locked at N = 24 from preset codes and a -0.17 cycle error, locked | 1 | | 1 | 1 | 1 | loop | schematic |
 | settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 | loop | schematic and model |
 | model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 8.7 | loop | schematic and model |
@@ -53,7 +53,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 
 The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 88 ns at every corner, and after the ramps within 84 ns. The pull now has a flat peak on either side and a fitted fall into its unstable zero, as the one-pulse response has (datasheet section 9.1, doc/notes/loop_pull_shape.md); with the triangle pull before it, the changes to N = 24 after the ramp down at ss_hot did not hold, and they hold now. At tt and ss_hot the N = 24 entry of the code table is still left 14.4 and 25.2 MHz from 6.0 GHz after the ramp at N = 12, more than the 10 MHz of the table residual. Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl towards a lock point, and the sequencer lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature (the logic's calibration agrees at tt and ss_hot and picks band 2 at ff_cold, where the bench runs band 1: the logic compares the margins in counts, the rule as logarithms; open as loop-band-ff_cold, doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 

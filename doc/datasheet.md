@@ -44,7 +44,7 @@ At a fixed code the ring's frequency falls by 1.19 to 1.28 from -20 to 110 °C, 
     hot top     >= max(measured top / TOP_DROP, TOP_SLOW_HOT[band])
     cold bottom <= min(measured bottom x BOTTOM_RISE, BOTTOM_FAST_COLD[band])
 
-A band serves the target f if f + m lies at or below the hot top and f - m at or above the cold bottom. The margin m is 8 fine steps plus half the lock range, with the fine step taken as FINE_STEP_6G x (f / 6 GHz)^2. Among the bands that serve, the one with the largest min(ln(hot top / (f + m)), ln((f - m) / cold bottom)) is taken, and a tie goes to the faster band. The logic's calibration compares the two margins in counts rather than as logarithms, and picks another band where two bands serve with room to spare (band 2 instead of 1 for 6.0 GHz at ff_cold); the logic is to follow this rule (doc/notes/band_rule_margin.md). If no band serves a ratio, calibration fails and reports it. A count at the middle code would mislead, because the middle code sits 7 to 18% below the log centre of a band.
+A band serves the target f if f + m lies at or below the hot top and f - m at or above the cold bottom, and if the top and bottom measured now lie more than one count (7.8125 MHz) beyond f. The margin m is 8 fine steps plus half the lock range, with the fine step taken as FINE_STEP_6G x (f / 6 GHz)^2. Among the bands that serve, the one with the largest min(hot top - (f + m), (f - m) - cold bottom) is taken, both spares in counts of the frequency count, and a tie goes to the faster band. Where two bands serve with room to spare, this rule and a balance of log margins can rank them the other way (band 2 against band 1 for 6.0 GHz at ff_cold). The logic keeps the spares in counts, because it needs no multiplier for them and because band 2 holds the N = 24 entry within 6 MHz after the 1 ms ramp at ff_cold, where band 1 left it 17 MHz off (doc/notes/band_rule_margin.md). If no band serves a ratio, calibration fails and reports it. A count at the middle code would mislead, because the middle code sits 7 to 18% below the log centre of a band.
 
 The table lists the constants of each band. They are the band ends of the first ring at the slow corner at 110 °C and at the fast corner at -20 °C (schematic, codes at the rails), until the model's fits replace them.
 
@@ -65,7 +65,7 @@ The table lists the constants shared by every band.
 | FINE_MARGIN     | 8      | fine steps kept to either bound |
 | HALF_LOCK_RANGE | 20 MHz | half the two-sided lock range |
 
-With these constants 6.0 GHz needs a hot top of at least 6.036 GHz and 3.0 GHz a cold bottom of at most 2.976 GHz. The oscillator testbench applies the same rule (lib/tcl/bandrule.tcl) to the band ends it measures at the corner's temperature, sweeps the bands chosen for 3.0 and 6.0 GHz, and judges fmin in the band for 3.0 GHz, fmax in the band for 6.0 GHz and the coarse overlap in both.
+With these constants 6.0 GHz needs a hot top of at least 6.036 GHz and 3.0 GHz a cold bottom of at most 2.976 GHz. The oscillator, ring, loop and model benches apply the same rule (lib/tcl/bandrule.tcl) to the band ends it measures at the corner's temperature, sweeps the bands chosen for 3.0 and 6.0 GHz, and judges fmin in the band for 3.0 GHz, fmax in the band for 6.0 GHz and the coarse overlap in both.
 
 The register that drives the banks and the divider modulus is placed beside the pulse generator and clocked from its edge, to be matched to the injection within 20 ps at every corner, so a ratio change starts within 0.06 ring cycle of the injection. The logic's calibration applies the rule in counts (section 5).
 
@@ -300,7 +300,7 @@ The table lists the loop bench's figures in the CI run of 2026-12-21 (schematic 
 | CPU (s), whole bench / closed loop | 1,088 / 847 | 1,000 / 791 | 1,189 / 890 |
 | band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
 
-At ff_cold the bench runs band 1, where the logic's calibration picks band 2: the logic compares the band margins in counts and the benches as logarithms, as section 3 states the rule; two attempts to make them one are recorded in doc/notes/band_rule_margin.md, and a run of the whole deck in band 2 at ff_cold also locked (5.7% agreement). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
+The bench runs the band that the logic's calibration picks at every corner, band 2 at ff_cold (doc/notes/band_rule_margin.md). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
 
 The figure shows the per-pulse phase error at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the CI run's tt folder).
 

@@ -1,4 +1,4 @@
-# Band rule: the benches compare log margins, the logic compares counts
+# Band rule: log margins against counts
 
 ## Failure
 
@@ -16,7 +16,7 @@ The Tcl rule was changed to the logic's (smaller spare in hertz, one-count reach
 - ring: fine_step_n12 and fine_step_n24 met (0.0133, 0.0280);
 - model: with the pull, lag and split fitted at band 2, C 14, F 122, the cold start from the top code end ended in cal_fail on reference edge 24,231 (its calibration had ended on edge 16,729 with the pull fitted in band 1), so cal_errors read 8 and 168 of 336 ratio changes did not hold; relock_drift (92 ns), the drifts, headroom and table_residual (5.95 MHz) were met. The pull fitted in band 2 advances by up to 0.094 and delays by up to 0.132 ring cycle, against 0.100 and 0.112 in band 1.
 
-The change would have turned two met model rows into misses, so it was taken back; the benches keep the datasheet's rule. Why calibration from the top end fails with the band 2 pull was not traced.
+The change would have turned two met model rows into misses, so it was taken back at the time; the cause of the cold-start failure is given below.
 
 ## Attempt: the logic takes the datasheet's rule
 
@@ -32,6 +32,18 @@ The same cold start failed on about the same edge (24,231) in the first attempt,
 
 A trace of the failing run (the same deck rerun on a copy whose model logic top prints the sequencer's state at every change; the print is not in the product) shows where. The N = 24 entry, band 1, C 20, F 109, passes its lock window from reference edge 21,673 and enters the dwell in which the tracker converges; after 40 cycles of dwell the lock detector drops, the rotation check with injection off finds no offset and reloads the same codes, the window passes again, and the round repeats every 96 cycles. A passed window clears the attempt count and a loss in the dwell does not add to it, so nothing bounds the rounds; the calibration ended only when three windows in a row failed, on edge 24,230. The loss is a lock-point change: 38 cycles into the dwell bb_pol flips once while both cycle counts stay exact and the tracker has not stepped F, the detector's run of unchanged bb_pol restarts, and its slip flag rises because this is the second lock-point change since the window's restart. That fits the tracker's dropped pulses moving a ring held off its lock point onto the other one, which architecture section 4 answers with the trimmed sampler null, the centring and the lock detector's rule for bb_pol (MR-6). The change was taken back, because it turned two met rows into misses.
 
-## Left open
+## Cause of the cold-start failure
 
-The loop bench runs band 1 at ff_cold where the logic's calibration picks band 2, and signoff/pending says so (loop-band-ff_cold). The logic is to take the datasheet's rule once the cold start from the top code end at ff_cold passes with it, a case for the centring and the lock detector's bb_pol rule of architecture section 4. The unbounded rounds of lock window, dwell and rotation check are a weakness of the sequencer in their own right, whatever ends the lock in the dwell. The transistor loop at ff_cold was also run once in band 2, with the benches on the logic's rule: it locked, settled in 6.96 ns against the model's 7.36 (5.7%) and drew 1.42 mW (`signoff sim loop --corner ff_cold`, 2026-12-21, schematic and model), so lock on transistors holds in either band.
+The lock-point changes in the trace were not the ring's. The model bench starts its ratio changes on cycle 20,000 and moves the model ring's phase by half a cycle, through the arrival offset, 48 cycles apart from there on. At ff_cold the calibration from the top code end had not ended by then: the N = 24 entry began its search on edge 19,787 with the changed sequencer. The half-cycle jumps of the ring phase on edges 21,682 and 21,730 are those offsets, and each one changed bb_pol. Both attempts failed the same way because both calibrations ran past 20,000 cycles, while the present sequencer with the pull fitted in band 1 ends on edge 15,454. At ss_hot the changed sequencer ended on 19,931, inside the 200 cycles the bench keeps before its first request.
+
+## Fix
+
+The model bench now gives calibration 26,000 cycles and reports a calibration that ends inside the 200 settle cycles before the first request as a calibration error with the cycle it ended on (tests/model_bench.test), so a calibration that overruns can no longer show up as a lock failure.
+
+With that window both rules calibrate cleanly at ff_cold, and the choice between them falls to the rows after the ramps. The model bench ran once at each corner with the sequencer on the datasheet's log rule (`signoff sim model`, 2026-12-21, model): tt and ss_hot as before (cal_band_n24 0, relock 76 and 88 ns, relock_drift 80 and 76 ns), ff_cold cal_errors 0 with cal_band_n24 1 as the loop bench, but table_residual 17.2 MHz and 48 changes to N = 24 after the ramp up not held, because band 1 leaves the N = 24 entry 17 MHz off after the ramp. The present sequencer's band 2 left it 6.0 MHz off in the CI run. The benches therefore take the logic's rule (lib/tcl/bandrule.tcl, spares in hertz with the one-count reach check, tests/bandrule.test), and the sequencer keeps its rule in counts. The changed sequencer and its testbench check stay in doc/notes/attempts/band_rule_log_rtl.patch.
+
+At tt and ss_hot the two rules take the same bands for 3.0 and 6.0 GHz with the oscillator bench's band ends of the CI run; at ff_cold the bench's band for 6.0 GHz moves from 1 to 2.
+
+With the benches on the logic's rule and the longer window, the model bench at ff_cold ran clean in band 2 (`signoff sim model --corner ff_cold`, 2026-12-21, model): cal_errors 0, cal_band_n24 2, relock 72 ns, relock_drift 80 ns, table_residual 5.69 MHz, calibration from the top end done on cycle 20,906. The loop bench ran band 2 at ff_cold (`signoff sim loop --corner ff_cold`, 2026-12-21, schematic and model): locked, power 1.42 mW, settle_error_pct 5.7.
+
+The rounds of lock window, dwell and rotation check that a passed window restarts are still unbounded in the sequencer.
