@@ -17,41 +17,41 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit 70b2a28, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
-| band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 1 | osc | schematic |
+| band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 2 | osc | schematic |
 | lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
-| highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 11.456 | osc | schematic |
+| highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 10.317 | osc | schematic |
 | least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
-| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.029 | 0.007 | osc | schematic |
-| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.19 | 1.00 | 1.04 | osc | schematic |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.019 | 0.958 / 1.048 | 0.992 / 1.006 | osc | schematic |
-| fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.428 / 0.641 | 1.137 / 0.453 | osc | schematic |
+| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.029 | 0.008 | osc | schematic |
+| code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.19 | 1.00 | 1.15 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.019 | 0.958 / 1.048 | 0.995 / 1.005 | osc | schematic |
+| fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.428 / 0.641 | 1.406 / 0.453 | osc | schematic |
 | coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
-| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.3 | 59.7 / 66.5 | 46.5 / 51.6 | ring | schematic |
-| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 45.4 / 46.6 | 55.6 / 60.9 | 34.2 / 43.3 | ring | schematic |
-| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0267 | ring | schematic |
+| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.3 | 59.7 / 66.5 | 46.5 / 56.7 | ring | schematic |
+| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 45.4 / 46.6 | 55.6 / 60.9 | 34.2 / 50.6 | ring | schematic |
+| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0280 | ring | schematic |
 | timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -4.04 | -3.85 | -2.27 | ring | schematic |
-| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 4 | ring | schematic |
+| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 2 | ring | schematic |
 | band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 2 / 2 | loop, model | schematic, model |
 | locked at N = 24 from preset codes and a -0.17 cycle error, locked | 1 | | 1 | 1 | 1 | loop | schematic |
-| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 | loop | schematic and model |
-| model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 8.7 | loop | schematic and model |
-| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.67 | loop | schematic |
-| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.80 | 2.61 | 2.94 | loop | schematic |
+| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.96 / 7.36 | loop | schematic and model |
+| model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 5.7 | loop | schematic and model |
+| power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.42 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.64 | 2.52 | 2.31 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
-| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 80 | 88 | 76 | model | model |
-| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 84 | 84 | 80 | model | model |
+| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 80 | 88 | 72 | model | model |
+| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 88 | 80 | 80 | model | model |
 | slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
-| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 25.2 | 6.0 | model | model |
+| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 20.9 | 5.7 | model | model |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 88 ns at every corner, and after the ramps within 84 ns. The pull now has a flat peak on either side and a fitted fall into its unstable zero, as the one-pulse response has (datasheet section 9.1, doc/notes/loop_pull_shape.md); with the triangle pull before it, the changes to N = 24 after the ramp down at ss_hot did not hold, and they hold now. At tt and ss_hot the N = 24 entry of the code table is still left 14.4 and 25.2 MHz from 6.0 GHz after the ramp at N = 12, more than the 10 MHz of the table residual. Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl towards a lock point, and the sequencer lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 88 ns at every corner, and after the ramps within 88 ns. The pull now has a flat peak on either side and a fitted fall into its unstable zero, as the one-pulse response has (datasheet section 9.1, doc/notes/loop_pull_shape.md); with the triangle pull before it, the changes to N = 24 after the ramp down at ss_hot did not hold, and they hold now. At tt and ss_hot the N = 24 entry of the code table is still left 14.4 and 20.9 MHz from 6.0 GHz after the ramp at N = 12, more than the 10 MHz of the table residual. Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl towards a lock point, and the sequencer lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
 The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
@@ -63,14 +63,14 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 12.8 | 12.5 | 14.4 | 11 |
-| carry | 1.1 | 1.0 | 1.0 | 1 |
-| ring | 13.9 | 13.8 | 21.6 | 11 |
-| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 18.1 | 16.7 | 19.8 | 14 |
-| model (block fits included) | 12.1 | 12.0 | 13.5 | 10 |
-| logic (no corners) | 1.4 | | | 1 |
+| osc | 13.5 | 12.8 | 14.6 | 11 |
+| carry | 0.8 | 0.8 | 0.9 | 1 |
+| ring | 14.4 | 14.2 | 21.6 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 17.5 | 16.4 | 16.7 | 14 |
+| model (block fits included) | 11.1 | 10.9 | 14.2 | 10 |
+| logic (no corners) | 1.3 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 36 minutes of wall time on 8 cores, alone on the machine, and 193 CPU minutes (user 11,401 s and system 159 s of .ci/run), under the 200 of architecture Table 4: about 186 for the spec check (osc 40, carry 3, ring 49, loop 55, model 38, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). Two more CI runs the same day, of the commit before (with other runs on the machine) and of the commit after (a documentation change, alone on the machine), took 187 and 214 CPU minutes, every bench 10 to 15% dearer in the last, so a run's CPU time moves by about 15% between runs of the same benches and the total is not yet held under 200; it stays on the open list (cpu-total). The loop bench replaces the loop and agree benches of the run before, which took 46 and 36 CPU minutes (doc/notes/loop_bench_merged.md). On a two-core machine the run would take at least 97 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 46 minutes of wall time on 8 cores, with other simulation runs on the machine beside it, and 188 CPU minutes (user 11,131 s and system 158 s of .ci/run), under the 200 of architecture Table 4: about 182 for the spec check (osc 41, carry 3, ring 50, loop 51, model 36, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). Four CI runs of the benches before the band rule change took 187, 193, 214 and 200 CPU minutes, so a run's CPU time moves by about 15% between runs of the same benches and the total is not yet held under 200; it stays on the open list (cpu-total). On a two-core machine the run would take at least 94 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ## 3 Getting started
 

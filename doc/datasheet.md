@@ -264,40 +264,40 @@ The table lists the bench's runs. Each change visits all 42 ordered pairs in one
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
 
-The table lists the model bench's figures in the CI run of 2026-12-21, from the model fitted at each corner.
+The table lists the model bench's figures in the CI run of commit 70b2a28 (2026-12-21), from the model fitted at each corner.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
 | cal_band_n24, band that calibration picks for N = 24 | | 0 | 0 | 2 |
-| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 80 | 88 | 76 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 84 | 84 | 80 |
+| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 80 | 88 | 72 |
+| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 88 | 80 | 80 |
 | slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 25.2 | 6.0 |
-| reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
-| CPU (s), block fits included | | 724 | 719 | 809 |
+| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 20.9 | 5.7 |
+| reference cycles simulated | | 1,204,830 | 1,204,830 | 1,204,830 |
+| CPU (s), block fits included | | 666 | 652 | 853 |
 
-With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 25 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
+With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 21 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
 
 ### 9.5 Lock on transistors and agreement with the model
 
 The loop bench makes one whole-deck transient per corner. It measures what it needs at the corner's temperature: the ends of the four bands (fits::freq_points), from which the band rule of section 3 picks the band for 6.0 GHz as calibration does; the codes in that band, moved until the free-running ring with its loads lies within one fine step of 6.0 GHz (loop::refine, two free runs at each corner); and the one-pulse response at those codes (32 pulses), fitted as the model's pull. The whole transistor deck with the logic in d_cosim then starts from the logic's preset codes (section 5.1, loaded through the logic's own reset path) with the first pulse placed 120 degrees of the ring after a rising crossing of the run before it with injection off, which meets an error of about -0.17 ring cycle (benches/lib/closed_run.tcl), and runs 12 reference cycles. The model (model_deck::settle_run) runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted there. Settling is the time from the first pulse at which the phase error, read ahead of each pulse and interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. Power is the mean of vdd and vdd_out over the whole reference cycles after settling. The period split is left out of the model's run, because it moves every pulse's error alike.
 
-The table lists the loop bench's figures in the CI run of 2026-12-21 (schematic and model); the runs of the bench alone that day gave the same figures.
+The table lists the loop bench's figures in the CI run of commit 70b2a28 (2026-12-21, schematic and model).
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
-| band by the rule / codes C, F | 0 / 16, 159 | 0 / 1, 104 | 1 / 21, 86 |
-| free-running ring at the codes (GHz) | 5.9996 | 5.9991 | 5.9989 |
-| pull: slope, advance, delay, fall | 0.884, 0.106, 0.115, 2.34 | 0.880, 0.100, 0.166, 3.46 | 0.891, 0.102, 0.109, 2.53 |
-| error at the first pulse (ring cycles) | -0.1773 | -0.1731 | -0.1703 |
-| error after the first pulse, transistors / model | -0.0540 / -0.0734 | -0.0594 / -0.0769 | -0.0531 / -0.0730 |
+| band by the rule / codes C, F | 0 / 16, 159 | 0 / 1, 104 | 2 / 14, 170 |
+| free-running ring at the codes (GHz) | 5.9996 | 5.9991 | 6.0007 |
+| pull: slope, advance, delay, fall | 0.884, 0.106, 0.115, 2.34 | 0.880, 0.100, 0.166, 3.46 | 0.903, 0.094, 0.131, 2.51 |
+| error at the first pulse (ring cycles) | -0.1773 | -0.1731 | -0.1680 |
+| error after the first pulse, transistors / model | -0.0540 / -0.0734 | -0.0594 / -0.0769 | -0.0542 / -0.0711 |
 | locked, slips | 1, 0 | 1, 0 | 1, 0 |
-| settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.98 / 7.59 |
-| settle_error_pct (limit 20) | 8.6 | 5.0 | 8.7 |
-| power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.67 |
-| CPU (s), whole bench / closed loop | 1,088 / 847 | 1,000 / 791 | 1,189 / 890 |
+| settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.96 / 7.36 |
+| settle_error_pct (limit 20) | 8.6 | 5.0 | 5.7 |
+| power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.42 |
+| CPU (s), whole bench / closed loop | 1,047 / 801 | 984 / 763 | 1,001 / 699 |
 | band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
 
 The bench runs the band that the logic's calibration picks at every corner, band 2 at ff_cold (doc/notes/band_rule_margin.md). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
