@@ -35,7 +35,9 @@ module apb_regs (
     input  logic [1:0]  temp_set,
     input  logic [11:0] band_top,
     input  logic [11:0] band_bottom,
-    input  logic [3:0]  detectors
+    input  logic [3:0]  detectors,
+    input  logic [15:0] table_trims,
+    input  logic [7:0]  trim
 );
 
     localparam logic [5:0] CTRL         = 6'h00;
@@ -50,6 +52,8 @@ module apb_regs (
     localparam logic [5:0] BAND_TOP     = 6'h09;
     localparam logic [5:0] BAND_BOTTOM  = 6'h0a;
     localparam logic [5:0] DETECTORS    = 6'h0b;
+    localparam logic [5:0] TABLE_TRIM   = 6'h0c;
+    localparam logic [5:0] TRIM         = 6'h0d;
 
     assign pready = 1'b1;
 
@@ -87,6 +91,8 @@ module apb_regs (
             BAND_TOP:     read_value = {4'd0, band_top};
             BAND_BOTTOM:  read_value = {4'd0, band_bottom};
             DETECTORS:    read_value = {12'd0, detectors};
+            TABLE_TRIM:   read_value = table_trims;
+            TRIM:         read_value = {8'd0, trim};
             default:      mapped = 1'b0;
         endcase
     end

@@ -30,7 +30,8 @@ module bb_track #(
 
     // The d_cosim top keeps injection on through reset, the full logic
     // keeps it off until the sequencer asks for it.
-    parameter logic        INJECT_RESET = 1'b1
+    parameter logic        INJECT_RESET = 1'b1,
+    parameter int          TRIM_BITS    = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -43,6 +44,11 @@ module bb_track #(
     input  logic       bb_pol,
     input  logic       roll_en,
     input  logic [6:0] equiv,
+    input  logic       judge,
+    input  logic [TRIM_BITS-1:0] trim_zero,
+    input  logic [TRIM_BITS-1:0] trim_one,
+    input  logic       trim_hold,
+    input  logic [TRIM_BITS-1:0] trim_held,
     output logic [7:0] fine,
     output logic [5:0] coarse,
     output logic       fine_rail,
@@ -50,7 +56,10 @@ module bb_track #(
     output logic       step_up,
     output logic       step_down,
     output logic       roll_up,
-    output logic       roll_down
+    output logic       roll_down,
+    output logic       decided,
+    output logic       decision,
+    output logic [TRIM_BITS-1:0] trim
 );
 
     localparam logic [7:0] FINE_MAX   = 8'd189;
@@ -104,7 +113,9 @@ module bb_track #(
     logic [SLOT_WIDTH-1:0] slot;
     logic [2:0]            dropped;
 
-    assign tracking = primed && track_en && inject && !load;
+    // judge drops pulses and reports each decision with F held, for the
+    // trim search of calibration
+    assign tracking = primed && (track_en || judge) && inject && !load;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)                               slot <= '0;
@@ -140,8 +151,8 @@ module bb_track #(
     logic                    top_roll;
     logic                    bottom_roll;
 
-    assign raise = tracking && dropped[2] && fast && count == LIMIT;
-    assign lower = tracking && dropped[2] && !fast && count == -LIMIT;
+    assign raise = tracking && !judge && dropped[2] && fast && count == LIMIT;
+    assign lower = tracking && !judge && dropped[2] && !fast && count == -LIMIT;
 
     // A step past either end of F moves C by one and F back by the learned
     // coarse equivalent, in the same register update, so the ring sees one
@@ -160,7 +171,7 @@ module bb_track #(
             coarse <= (preset_coarse > COARSE_MAX) ? COARSE_MAX : preset_coarse;
             count  <= '0;
             primed <= 1'b1;
-        end else if (!tracking) begin
+        end else if (!tracking || judge) begin
             count <= '0;
         end else if (dropped[2]) begin
             if (raise) begin
@@ -192,5 +203,20 @@ module bb_track #(
     assign roll_down = bottom_roll;
 
     assign fine_rail = (fine == 8'd0) || (fine == FINE_MAX);
+
+    assign decided  = tracking && dropped[2];
+    assign decision = fast;
+
+    // ==========================================================================
+    // Sampler trim
+    // ==========================================================================
+    // Each lock point has its own trim, because the comparator's offset
+    // changes sign with the direction of the stage-0 crossing.
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)       trim <= TRIM_BITS'(1 << (TRIM_BITS - 1));
+        else if (trim_hold) trim <= trim_held;
+        else                trim <= pol_sync[1] ? trim_one : trim_zero;
+    end
 
 endmodule

@@ -9,7 +9,8 @@ module code_table #(
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [7:0] PRESET_FINE   = 8'd95,
+    parameter int         TRIM_BITS     = 6
 ) (
     input  logic             clk,
     input  logic             reset_n,
@@ -31,6 +32,11 @@ module code_table #(
     input  logic [5:0]       row_coarse,
     input  logic [7:0]       row_fine,
 
+    input  logic             trim_write,
+    input  logic [2:0]       trim_index,
+    input  logic [TRIM_BITS-1:0] trim_zero,
+    input  logic [TRIM_BITS-1:0] trim_one,
+
     input  logic [2:0]       active,
     input  logic             mirror,
     input  logic [5:0]       active_coarse,
@@ -45,6 +51,8 @@ module code_table #(
     output logic [6:0][1:0]  bands,
     output logic [6:0][5:0]  coarses,
     output logic [6:0][7:0]  fines,
+    output logic [6:0][TRIM_BITS-1:0] trims_zero,
+    output logic [6:0][TRIM_BITS-1:0] trims_one,
     output logic             clamped
 );
 
@@ -490,6 +498,28 @@ module code_table #(
             end
 
             if (clear_clamped) clamped <= 1'b0;
+        end
+    end
+
+    // ==========================================================================
+    // Sampler trims
+    // ==========================================================================
+    // A row written at the start of its calibration takes the trims of the
+    // row before, because the sampler's null moves little with the ratio
+    // and the tracker runs on them until the row's own centring.
+
+    localparam logic [TRIM_BITS-1:0] TRIM_MIDDLE = TRIM_BITS'(1 << (TRIM_BITS - 1));
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trims_zero <= {7{TRIM_MIDDLE}};
+            trims_one  <= {7{TRIM_MIDDLE}};
+        end else if (trim_write) begin
+            trims_zero[trim_index] <= trim_zero;
+            trims_one[trim_index]  <= trim_one;
+        end else if (row_write) begin
+            trims_zero[row_index] <= (row_index == 3'd0) ? TRIM_MIDDLE : trims_zero[row_index - 3'd1];
+            trims_one[row_index]  <= (row_index == 3'd0) ? TRIM_MIDDLE : trims_one[row_index - 3'd1];
         end
     end
 

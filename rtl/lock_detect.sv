@@ -5,7 +5,8 @@
 `timescale 1ps / 1ps
 
 module lock_detect #(
-    parameter int WINDOW = 8
+    parameter int WINDOW     = 8,
+    parameter int POL_SETTLE = 2
 ) (
     input  logic clk,
     input  logic reset_n,
@@ -34,6 +35,16 @@ module lock_detect #(
     logic [RUN_WIDTH-1:0] rise_run, fall_run, pol_run;
     logic [WINDOW-1:0]    beats;
     logic                 pol_last, beat_last;
+    logic [1:0]           settle;
+    logic                 pol_judged;
+
+    // The sequencer releases restart four edges after injection resumes, so
+    // the first comparison here sets the second pulse's bb_pol against the
+    // first. A ring that arrived between stage 2's crossing and the unstable
+    // point changes bb_pol once on its way to the lock point, within those
+    // pulses, so bb_pol is judged from the third pulse on and the cycles
+    // before count as good.
+    assign pol_judged = settle == 2'(POL_SETTLE);
 
     function automatic logic [RUN_WIDTH-1:0] advance(input logic [RUN_WIDTH-1:0] run,
                                                      input logic good);
@@ -50,6 +61,7 @@ module lock_detect #(
             beats     <= '0;
             pol_last  <= 1'b0;
             beat_last <= 1'b0;
+            settle    <= '0;
         end else begin
             pol_last  <= pol;
             beat_last <= beat;
@@ -58,11 +70,13 @@ module lock_detect #(
                 fall_run <= '0;
                 pol_run  <= '0;
                 beats    <= '0;
+                settle   <= '0;
             end else begin
                 rise_run <= advance(rise_run, exact_rise);
                 fall_run <= advance(fall_run, exact_fall);
-                pol_run  <= advance(pol_run, pol == pol_last);
+                pol_run  <= advance(pol_run, pol == pol_last || !pol_judged);
                 beats    <= {beats[WINDOW-2:0], beat != beat_last};
+                if (!pol_judged) settle <= settle + 2'd1;
             end
         end
     end
@@ -73,9 +87,9 @@ module lock_detect #(
     // Slip since the restart
     // ==========================================================================
     // A slipping ring moves the lock point twice per slipped ring cycle. One
-    // change alone can be the pull-in choosing the other lock point, so it is
-    // not taken as a slip, and neither is a beat, because a pull-in across a
-    // quadrant of the divided clock gives one.
+    // change with an exact count can be the pull-in choosing the other lock
+    // point, so it is not taken as a slip, and neither is a beat, because a
+    // pull-in across a quadrant of the divided clock gives one.
 
     logic [1:0] pol_changes;
     logic       rise_missed, fall_missed;
@@ -90,7 +104,7 @@ module lock_detect #(
             rise_missed <= 1'b0;
             fall_missed <= 1'b0;
         end else begin
-            if (pol != pol_last && pol_changes != 2'd3) pol_changes <= pol_changes + 2'd1;
+            if (pol != pol_last && pol_judged && pol_changes != 2'd3) pol_changes <= pol_changes + 2'd1;
             if (!exact_rise) rise_missed <= 1'b1;
             if (!exact_fall) fall_missed <= 1'b1;
         end

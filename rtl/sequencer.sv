@@ -13,7 +13,8 @@ module sequencer #(
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [7:0] PRESET_FINE   = 8'd95,
+    parameter int         TRIM_BITS     = 6
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -32,6 +33,7 @@ module sequencer #(
     input  logic [11:0]       count,
     input  logic              lock_ok,
     input  logic              slip,
+    input  logic              pol,
     output logic              window_restart,
 
     output logic              rotation_start,
@@ -48,6 +50,14 @@ module sequencer #(
     input  logic [7:0]        tracker_fine,
     input  logic              step_up,
     input  logic              step_down,
+    output logic              judge,
+    input  logic              decided,
+    input  logic              decision,
+    output logic              trim_hold,
+    output logic [TRIM_BITS-1:0] trim_held,
+    output logic              trim_write,
+    output logic [TRIM_BITS-1:0] trim_zero,
+    output logic [TRIM_BITS-1:0] trim_one,
 
     output logic              end_write,
     output logic [1:0]        end_band,
@@ -147,13 +157,24 @@ module sequencer #(
     localparam int ROTATE_LIMIT  = 3;
     localparam int RETUNE_PROBES   = 3;
     localparam int RETUNE_SEARCHES = 8;
+    localparam int ROUND_LIMIT     = 4;
+    localparam int ROUGH_DWELL     = 8;
+    localparam int EDGE_DWELL      = 32;
+    localparam int PASS_DWELL      = 2;
+    localparam int EDGE_BACKOFF    = 3;
+    localparam int HOP_TIMEOUT     = 64;
+    localparam int HOP_LIMIT       = 4;
+    localparam int CENTRE_LIMIT    = 4;
+    localparam int JUDGE_SETTLE    = 8;
 
     typedef enum logic [4:0] {
         OFF, WAKE, LEAVE, ENDS, SLOPES, SELECT,
         SEARCH_START, SEARCH_DIVIDE, SEARCH_COUNT,
         LOCK_LOAD, LOCK_SETTLE, LOCK_WINDOW, ROTATE, ROTATE_APPLY,
         DWELL, LEARN_JUMP, LEARN_DWELL, FINISH, FINISH_LOAD,
-        LOCKED, PARK_SELECT, FAILED
+        LOCKED, PARK_SELECT, FAILED,
+        CENTRE_START, CENTRE_RETURN, CENTRE_SCAN, CENTRE_WALK, CENTRE_JUDGE,
+        CENTRE_HOP, CENTRE_STORE
     } state_t;
 
     state_t       state;
@@ -389,6 +410,87 @@ module sequencer #(
     end
 
     // ==========================================================================
+    // Centring
+    // ==========================================================================
+    // Offsets count fine steps from the code the dwell ended on, and an
+    // offset past either end of F rolls C by one with the learned
+    // equivalent. A scan that would need a second roll fails calibration.
+
+    typedef enum logic [2:0] {
+        ROUGH_UP, ROUGH_DOWN, FINE_UP, FINE_DOWN, TRIM_FIRST, TRIM_SECOND, RECHECK
+    } centre_step_t;
+
+    centre_step_t      centre_step;
+    logic [5:0]        base_coarse;
+    logic [7:0]        base_fine;
+    logic signed [8:0] offset, scan_start, walk_target;
+    logic signed [8:0] rough_up, rough_down, edge_up, edge_down, middle;
+    logic              scan_up, scan_rough, middle_odd, second_code;
+    logic              pol_armed, pol_first, hop_up;
+    logic [1:0]        hops, restarts;
+    logic [2:0]        rounds;
+    logic [TRIM_BITS-1:0] trim_code_one, trim_first, trim_second, trim_combined;
+    logic [5:0]        middle_coarse;
+    logic [7:0]        middle_fine;
+    logic              passing, moved;
+    logic [5:0]        offset_coarse;
+    logic [7:0]        offset_fine;
+    logic              offset_bad;
+    logic signed [9:0] edge_sum;
+    logic signed [8:0] edge_shift;
+    logic [5:0]        scan_dwell;
+
+    always_comb begin
+        logic signed [10:0] moved_fine;
+        moved_fine    = $signed({3'b000, base_fine}) + 11'(offset);
+        offset_coarse = base_coarse;
+        if (moved_fine > 11'sd189 && base_coarse != 6'd45) begin
+            offset_coarse = base_coarse + 6'd1;
+            moved_fine    = moved_fine - $signed({4'd0, equiv_whole});
+        end else if (moved_fine < 11'sd0 && base_coarse != 6'd0) begin
+            offset_coarse = base_coarse - 6'd1;
+            moved_fine    = moved_fine + $signed({4'd0, equiv_whole});
+        end
+        offset_bad  = moved_fine > 11'sd189 || moved_fine < 11'sd0;
+        offset_fine = offset_bad ? base_fine : 8'(moved_fine);
+    end
+
+    assign passing    = scan_up ? offset < scan_start : offset > scan_start;
+    assign scan_dwell = passing ? 6'(PASS_DWELL) : scan_rough ? 6'(ROUGH_DWELL) : 6'(EDGE_DWELL);
+    assign moved      = pol != pol_armed || slip;
+    assign edge_sum   = 10'(edge_up) + 10'(offset);
+    assign edge_shift = offset - edge_up;
+
+    logic                 trim_start, trim_done, trim_fail, trim_busy;
+    logic [TRIM_BITS-1:0] trim_now, trim_found;
+    logic [TRIM_BITS:0]   trim_sum;
+
+    trim_search #(
+        .TRIM_BITS (TRIM_BITS)
+    ) trimmer (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .start    (trim_start),
+        .decided  (decided),
+        .decision (decision),
+        .busy     (trim_busy),
+        .done     (trim_done),
+        .fail     (trim_fail),
+        .trim     (trim_now),
+        .result   (trim_found)
+    );
+
+    // mean of the two codes' trims, rounded
+    assign trim_sum      = {1'b0, trim_code_one} + {1'b0, trim_found} + 1'b1;
+    assign trim_combined = middle_odd ? TRIM_BITS'(trim_sum >> 1) : trim_found;
+
+    assign judge     = state == CENTRE_JUDGE;
+    assign trim_hold = state == CENTRE_JUDGE;
+    assign trim_held = trim_now;
+    assign trim_zero = pol_first ? trim_second : trim_first;
+    assign trim_one  = pol_first ? trim_first : trim_second;
+
+    // ==========================================================================
     // Requests
     // ==========================================================================
     // A request is judged in the cycle it arrives. Only a calibrated tile
@@ -460,6 +562,11 @@ module sequencer #(
                 {load_coarse, load_fine} = code_of(probe_x);
             end
             LOCK_LOAD, LEARN_JUMP: tracker_load = 1'b1;
+            CENTRE_RETURN, CENTRE_SCAN, CENTRE_WALK, CENTRE_HOP, CENTRE_STORE: begin
+                tracker_load = 1'b1;
+                load_coarse  = offset_coarse;
+                load_fine    = offset_fine;
+            end
             default: ;
         endcase
     end
@@ -467,18 +574,23 @@ module sequencer #(
     assign span = learn_upward ? learn_from - tracker_fine : tracker_fine - learn_from;
 
     assign inject    = state == LOCK_WINDOW || state == DWELL || state == LEARN_JUMP ||
-                       state == LEARN_DWELL || state == LOCKED;
+                       state == LEARN_DWELL || state == LOCKED || state == CENTRE_START ||
+                       state == CENTRE_RETURN || state == CENTRE_SCAN || state == CENTRE_WALK ||
+                       state == CENTRE_JUDGE || state == CENTRE_HOP || state == CENTRE_STORE;
     assign tracking  = state == DWELL || state == LEARN_DWELL || (state == LOCKED && track_en);
     assign roll_en   = 1'b1;
     assign mirror    = state == LOCK_SETTLE || state == LOCK_WINDOW || state == ROTATE ||
                        state == ROTATE_APPLY || state == DWELL || state == LEARN_DWELL ||
-                       state == LOCKED;
+                       state == LOCKED || (state == CENTRE_STORE && timer == 16'd1);
     // Steps before the tracker first turns back after a load take out the
     // entry's own residual, not temperature, so other entries ignore them.
     assign shadow_en = state == LOCKED && seen_up && seen_down;
-    assign window_restart = !(state == LOCK_WINDOW && timer >= 16'(LOCK_RESTART)) &&
+    assign window_restart = !((state == LOCK_WINDOW || state == CENTRE_RETURN) &&
+                              timer >= 16'(LOCK_RESTART)) &&
                             !(state == DWELL || state == LEARN_JUMP || state == LEARN_DWELL ||
-                              state == LOCKED);
+                              state == LOCKED || state == CENTRE_START || state == CENTRE_SCAN ||
+                              state == CENTRE_WALK || state == CENTRE_JUDGE || state == CENTRE_HOP ||
+                              state == CENTRE_STORE);
 
     // codes and modulus move on the edge after the load, with the tracker
     always_ff @(posedge clk or negedge reset_n) begin
@@ -492,6 +604,7 @@ module sequencer #(
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
+        logic lose_now, fail_now;
         if (!reset_n) begin
             state           <= PRESET_LOCK ? LOCK_WINDOW : WAKE;
             calibrating     <= !PRESET_LOCK;
@@ -557,7 +670,39 @@ module sequencer #(
             cal_fail        <= 1'b0;
             req_refused     <= 1'b0;
             rotation_ran    <= 1'b0;
+            centre_step     <= ROUGH_UP;
+            base_coarse     <= '0;
+            base_fine       <= '0;
+            offset          <= '0;
+            scan_start      <= '0;
+            walk_target     <= '0;
+            rough_up        <= '0;
+            rough_down      <= '0;
+            edge_up         <= '0;
+            edge_down       <= '0;
+            middle          <= '0;
+            scan_up         <= 1'b0;
+            scan_rough      <= 1'b0;
+            middle_odd      <= 1'b0;
+            second_code     <= 1'b0;
+            pol_armed       <= 1'b0;
+            pol_first       <= 1'b0;
+            hop_up          <= 1'b0;
+            hops            <= '0;
+            restarts        <= '0;
+            rounds          <= '0;
+            trim_code_one   <= '0;
+            trim_first      <= '0;
+            trim_second     <= '0;
+            middle_coarse   <= '0;
+            middle_fine     <= '0;
+            trim_start    <= 1'b0;
+            trim_write      <= 1'b0;
         end else begin
+            lose_now        = 1'b0;
+            fail_now        = 1'b0;
+            trim_start   <= 1'b0;
+            trim_write     <= 1'b0;
             window_start   <= 1'b0;
             chord_start    <= 1'b0;
             rotation_start <= 1'b0;
@@ -780,6 +925,7 @@ module sequencer #(
                         lock_band   <= bands[entry];
                         {lock_coarse, lock_fine} <= code_of(probe_x);
                         attempts    <= '0;
+                        rounds      <= '0;
                     end else if (!calibrating && (probes == 4'(RETUNE_PROBES - 1) || slow_x - fast_x < 13'd3 ||
                                  window_result > fast_count + 12'd1 || window_result + 12'd1 < slow_count) &&
                                  searches != 3'(RETUNE_SEARCHES - 1)) begin
@@ -887,8 +1033,7 @@ module sequencer #(
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
-                        state <= ROTATE;
-                        timer <= '0;
+                        lose_now = 1'b1;
                     end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
                                  timer == 16'(DWELL_LIMIT)) begin
                         timer     <= '0;
@@ -909,7 +1054,8 @@ module sequencer #(
                             lock_coarse  <= tracker_coarse - 6'd1;
                             lock_fine    <= tracker_fine + {1'b0, equiv_whole};
                         end else begin
-                            state <= FINISH;
+                            state    <= CENTRE_START;
+                            restarts <= '0;
                         end
                     end
                 end
@@ -925,8 +1071,7 @@ module sequencer #(
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
-                        state <= ROTATE;
-                        timer <= '0;
+                        lose_now = 1'b1;
                     end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
                                  timer == 16'(DWELL_LIMIT)) begin
                         seen_up   <= 1'b0;
@@ -935,7 +1080,195 @@ module sequencer #(
                             learn   <= 1'b1;
                             learned <= 7'(span);
                         end
-                        state <= FINISH;
+                        state    <= CENTRE_START;
+                        restarts <= '0;
+                    end
+                end
+
+                // ---------------------------------------------------------------
+                // Centring on the lock range
+                // ---------------------------------------------------------------
+                // Injection on every edge. Each scan steps F from the base
+                // until the ring leaves its lock point, then returns to the
+                // base and relocks. The rough scans dwell ROUGH_DWELL cycles
+                // a code, the edge scans pass to EDGE_BACKOFF codes inside
+                // the rough edge and dwell EDGE_DWELL cycles a code from
+                // there, because a code just past an edge takes tens of
+                // cycles to slip.
+
+                // A base near either end of F is moved one coarse step
+                // over, so that few scans need to roll C, because each roll
+                // carries the learned equivalent's error into an edge.
+                CENTRE_START: begin
+                    base_coarse <= tracker_coarse;
+                    base_fine   <= tracker_fine;
+                    if (tracker_fine < 8'd39 && tracker_coarse != 6'd0) begin
+                        base_coarse <= tracker_coarse - 6'd1;
+                        base_fine   <= tracker_fine + {1'b0, equiv_whole};
+                    end else if (tracker_fine > 8'd150 && tracker_coarse != 6'd45) begin
+                        base_coarse <= tracker_coarse + 6'd1;
+                        base_fine   <= tracker_fine - {1'b0, equiv_whole};
+                    end
+                    offset      <= '0;
+                    centre_step <= ROUGH_UP;
+                    state       <= CENTRE_RETURN;
+                    timer       <= '0;
+                end
+
+                CENTRE_RETURN: begin
+                    if (timer >= 16'(LOCK_RESTART) && lock_ok) begin
+                        timer       <= '0;
+                        pol_armed   <= pol;
+                        second_code <= 1'b0;
+                        case (centre_step)
+                            ROUGH_UP, ROUGH_DOWN, FINE_UP, FINE_DOWN: begin
+                                state      <= CENTRE_SCAN;
+                                scan_up    <= centre_step == ROUGH_UP || centre_step == FINE_UP;
+                                scan_rough <= centre_step == ROUGH_UP || centre_step == ROUGH_DOWN;
+                                offset     <= (centre_step == ROUGH_UP || centre_step == FINE_UP) ? 9'sd1 : -9'sd1;
+                                scan_start <= (centre_step == FINE_UP)   ? rough_up - 9'(EDGE_BACKOFF) :
+                                              (centre_step == FINE_DOWN) ? rough_down + 9'(EDGE_BACKOFF) :
+                                              '0;
+                            end
+                            TRIM_FIRST: begin
+                                state       <= CENTRE_WALK;
+                                walk_target <= middle;
+                            end
+                            default: begin
+                                // after a hop the ring must sit on the other lock point
+                                if (pol != pol_first) begin
+                                    state       <= CENTRE_WALK;
+                                    walk_target <= middle;
+                                end else if (hops == 2'(HOP_LIMIT - 1)) begin
+                                    fail_now = 1'b1;
+                                end else begin
+                                    state  <= CENTRE_HOP;
+                                    hops   <= hops + 2'd1;
+                                    hop_up <= !hop_up;
+                                    offset <= hop_up ? edge_down - 9'sd1 : edge_up + 9'sd1;
+                                end
+                            end
+                        endcase
+                    end else if (timer == 16'(LOCK_RESTART + LOCK_TIMEOUT)) begin
+                        lose_now = 1'b1;
+                    end
+                end
+
+                CENTRE_SCAN: begin
+                    if (moved) begin
+                        state  <= CENTRE_RETURN;
+                        timer  <= '0;
+                        offset <= '0;
+                        case (centre_step)
+                            ROUGH_UP: begin
+                                rough_up    <= offset;
+                                centre_step <= ROUGH_DOWN;
+                            end
+                            ROUGH_DOWN: begin
+                                rough_down  <= offset;
+                                centre_step <= FINE_UP;
+                            end
+                            FINE_UP: begin
+                                edge_up     <= offset;
+                                centre_step <= FINE_DOWN;
+                            end
+                            FINE_DOWN: begin
+                                edge_down   <= offset;
+                                middle      <= 9'(edge_sum >>> 1);
+                                middle_odd  <= edge_sum[0];
+                                centre_step <= TRIM_FIRST;
+                            end
+                            default: begin
+                                // The first edge moved with temperature, so
+                                // centring starts again about the last middle.
+                                if ((edge_shift > 9'sd1 || edge_shift < -9'sd1) &&
+                                    restarts != 2'(CENTRE_LIMIT - 1)) begin
+                                    restarts    <= restarts + 2'd1;
+                                    base_coarse <= middle_coarse;
+                                    base_fine   <= middle_fine;
+                                    centre_step <= ROUGH_UP;
+                                end else begin
+                                    state  <= CENTRE_STORE;
+                                    offset <= middle;
+                                end
+                            end
+                        endcase
+                    end else if (timer >= 16'(scan_dwell - 6'd1)) begin
+                        timer <= '0;
+                        if (scan_up) offset <= offset + 9'sd1;
+                        else         offset <= offset - 9'sd1;
+                    end
+                    if (offset_bad) fail_now = 1'b1;
+                end
+
+                CENTRE_WALK: begin
+                    if (moved) begin
+                        lose_now = 1'b1;
+                    end else if (offset != walk_target) begin
+                        if (timer >= 16'(PASS_DWELL - 1)) begin
+                            timer  <= '0;
+                            offset <= (walk_target > offset) ? offset + 9'sd1 : offset - 9'sd1;
+                        end
+                    end else if (timer >= 16'(JUDGE_SETTLE)) begin
+                        state        <= CENTRE_JUDGE;
+                        timer        <= '0;
+                        trim_start <= 1'b1;
+                        if (!second_code) begin
+                            middle_coarse <= offset_coarse;
+                            middle_fine   <= offset_fine;
+                        end
+                    end
+                    if (offset_bad) fail_now = 1'b1;
+                end
+
+                CENTRE_JUDGE: begin
+                    if (moved) begin
+                        lose_now = 1'b1;
+                    end else if (trim_done && trim_fail) begin
+                        fail_now = 1'b1;
+                    end else if (trim_done) begin
+                        timer <= '0;
+                        if (middle_odd && !second_code) begin
+                            // the middle falls between two codes: judge both
+                            second_code   <= 1'b1;
+                            trim_code_one <= trim_found;
+                            walk_target   <= middle + 9'sd1;
+                            state         <= CENTRE_WALK;
+                        end else begin
+                            if (centre_step == TRIM_FIRST) begin
+                                trim_first  <= trim_combined;
+                                pol_first   <= pol;
+                                centre_step <= TRIM_SECOND;
+                                hops        <= '0;
+                                hop_up      <= 1'b0;
+                                state       <= CENTRE_HOP;
+                                offset      <= edge_down - 9'sd1;
+                            end else begin
+                                trim_second <= trim_combined;
+                                centre_step <= RECHECK;
+                                state       <= CENTRE_SCAN;
+                                scan_up     <= 1'b1;
+                                scan_rough  <= 1'b0;
+                                scan_start  <= edge_up - 9'(EDGE_BACKOFF);
+                            end
+                        end
+                    end
+                end
+
+                // Past an edge the ring slips, and its first change of lock
+                // point ends the hop at the middle code.
+                CENTRE_HOP: begin
+                    if (pol != pol_armed || timer == 16'(HOP_TIMEOUT)) begin
+                        state  <= CENTRE_RETURN;
+                        timer  <= '0;
+                        offset <= middle;
+                    end
+                end
+
+                CENTRE_STORE: begin
+                    if (timer == 16'd1) begin
+                        trim_write <= 1'b1;
+                        state      <= FINISH;
                     end
                 end
 
@@ -999,6 +1332,22 @@ module sequencer #(
 
                 default: ;
             endcase
+
+            // A ring that keeps losing lock while calibration dwells or
+            // centres on it fails after ROUND_LIMIT rounds.
+            if (lose_now && rounds != 3'(ROUND_LIMIT - 1)) begin
+                state  <= ROTATE;
+                timer  <= '0;
+                rounds <= rounds + 3'd1;
+            end
+            if (fail_now || (lose_now && rounds == 3'(ROUND_LIMIT - 1))) begin
+                state       <= FAILED;
+                cal_fail    <= 1'b1;
+                cal_done    <= 1'b1;
+                calibrating <= 1'b0;
+                locked      <= 1'b0;
+                sel_ring    <= 1'b0;
+            end
 
             // a loaded entry is read from the table one cycle on
             if (state == FINISH_LOAD) begin

@@ -14,7 +14,8 @@ module tileclock_logic #(
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [7:0] PRESET_FINE   = 8'd95,
+    parameter int         TRIM_BITS     = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -55,7 +56,8 @@ module tileclock_logic #(
     output logic        pd,
     output logic        sel_ring,
     output logic        out_en,
-    output logic        park
+    output logic        park,
+    output logic [TRIM_BITS-1:0] trim
 );
 
     // ==========================================================================
@@ -94,6 +96,7 @@ module tileclock_logic #(
     logic [6:0][1:0] bands;
     logic [6:0][5:0] coarses;
     logic [6:0][7:0] fines;
+    logic [6:0][TRIM_BITS-1:0] trims_zero, trims_one;
     logic [3:0][11:0] top_counts, bottom_counts;
     logic [3:0][15:0] slopes;
 
@@ -134,7 +137,10 @@ module tileclock_logic #(
         .temp_set      (temp_set),
         .band_top      (top_counts[table_index[1:0]]),
         .band_bottom   (bottom_counts[table_index[1:0]]),
-        .detectors     ({up_sync, beat_sync, early_sync, pol_sync})
+        .detectors     ({up_sync, beat_sync, early_sync, pol_sync}),
+        .table_trims   (table_index == 3'd7 ? 16'd0 :
+                        {8'(trims_one[table_index]), 8'(trims_zero[table_index])}),
+        .trim          (8'(trim))
     );
 
     // ==========================================================================
@@ -200,11 +206,14 @@ module tileclock_logic #(
     logic       step_up, step_down, roll_up, roll_down;
     logic       learn;
     logic [6:0] learned;
+    logic       judge, decided, decision, trim_hold;
+    logic [TRIM_BITS-1:0] trim_held;
 
     bb_track #(
         .FINE_RESET   (PRESET_FINE),
         .COARSE_RESET (PRESET_COARSE),
-        .INJECT_RESET (PRESET_LOCK)
+        .INJECT_RESET (PRESET_LOCK),
+        .TRIM_BITS    (TRIM_BITS)
     ) tracker (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -217,6 +226,11 @@ module tileclock_logic #(
         .bb_pol        (bb_pol),
         .roll_en       (roll_en),
         .equiv         (equiv_whole),
+        .judge         (judge),
+        .trim_zero     (trims_zero[entry]),
+        .trim_one      (trims_one[entry]),
+        .trim_hold     (trim_hold),
+        .trim_held     (trim_held),
         .fine          (tracker_fine),
         .coarse        (tracker_coarse),
         .fine_rail     (fine_rail),
@@ -224,7 +238,10 @@ module tileclock_logic #(
         .step_up       (step_up),
         .step_down     (step_down),
         .roll_up       (roll_up),
-        .roll_down     (roll_down)
+        .roll_down     (roll_down),
+        .decided       (decided),
+        .decision      (decision),
+        .trim          (trim)
     );
 
     coarse_equiv equivalent (
@@ -252,13 +269,16 @@ module tileclock_logic #(
     logic [2:0]  row_index;
     logic [1:0]  row_band;
     logic        mirror, shadow_restart, shadow_en, clear_clamped;
+    logic        trim_write;
+    logic [TRIM_BITS-1:0] trim_zero, trim_one;
 
     code_table #(
         .PRESET_LOCK   (PRESET_LOCK),
         .PRESET_RATIO  (PRESET_RATIO),
         .PRESET_BAND   (PRESET_BAND),
         .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE)
+        .PRESET_FINE   (PRESET_FINE),
+        .TRIM_BITS     (TRIM_BITS)
     ) codes (
         .clk            (clk),
         .reset_n        (reset_n),
@@ -277,6 +297,10 @@ module tileclock_logic #(
         .row_band       (row_band),
         .row_coarse     (6'd0),
         .row_fine       (8'd0),
+        .trim_write     (trim_write),
+        .trim_index     (entry),
+        .trim_zero      (trim_zero),
+        .trim_one       (trim_one),
         .active         (entry),
         .mirror         (mirror),
         .active_coarse  (tracker_coarse),
@@ -290,6 +314,8 @@ module tileclock_logic #(
         .bands          (bands),
         .coarses        (coarses),
         .fines          (fines),
+        .trims_zero     (trims_zero),
+        .trims_one      (trims_one),
         .clamped        (clamped)
     );
 
@@ -305,7 +331,8 @@ module tileclock_logic #(
         .PRESET_RATIO  (PRESET_RATIO),
         .PRESET_BAND   (PRESET_BAND),
         .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE)
+        .PRESET_FINE   (PRESET_FINE),
+        .TRIM_BITS     (TRIM_BITS)
     ) control (
         .clk            (clk),
         .reset_n        (reset_n),
@@ -322,6 +349,7 @@ module tileclock_logic #(
         .count          (count),
         .lock_ok        (lock_ok),
         .slip           (slip),
+        .pol            (pol_sync),
         .window_restart (window_restart),
         .rotation_start (rotation_start),
         .rotation_done  (rotation_done),
@@ -336,6 +364,14 @@ module tileclock_logic #(
         .tracker_fine   (tracker_fine),
         .step_up        (step_up),
         .step_down      (step_down),
+        .judge          (judge),
+        .decided        (decided),
+        .decision       (decision),
+        .trim_hold      (trim_hold),
+        .trim_held      (trim_held),
+        .trim_write     (trim_write),
+        .trim_zero      (trim_zero),
+        .trim_one       (trim_one),
         .end_write      (end_write),
         .end_band       (end_band),
         .end_top        (end_top),

@@ -4,9 +4,7 @@
 
 `timescale 1ps / 1ps
 
-module analog_model #(
-    parameter real OFFSET_PS = 0.5
-) (
+module analog_model (
     input  logic       clk,
     input  logic [3:0] coarse0,
     input  logic [3:0] coarse1,
@@ -27,6 +25,10 @@ module analog_model #(
     input  real        scale,
     input  real        skew,
     input  real        jitter,
+    input  logic [5:0] trim,
+    input  real        null_zero,
+    input  real        null_one,
+    input  real        trim_step,
     output logic       fd_up,
     output logic       fd_beat,
     output logic       bb_early,
@@ -54,8 +56,9 @@ module analog_model #(
         .seg, .seg_t0, .seg_t1, .seg_theta, .seg_rate, .div_m, .skew, .jitter, .div_i, .div_q
     );
 
-    bb_sampler_model #(.OFFSET_PS(OFFSET_PS)) sampler (
-        .edge_count, .edge_theta, .edge_rate, .edge_pulsed, .bb_early, .bb_pol
+    bb_sampler_model sampler (
+        .edge_count, .edge_theta, .edge_rate, .edge_pulsed, .trim, .null_zero, .null_one,
+        .trim_step, .bb_early, .bb_pol
     );
 
     fd_rot_model detector (

@@ -22,6 +22,8 @@ module model_checks;
     int         fit;
     real        temp, scale;
     real        skew = 0.0, jitter = 0.0;
+    logic [5:0] trim = 6'd32;
+    real        null_zero = -0.5, null_one = -0.5, trim_step = 0.5;
     logic       fd_up, fd_beat, bb_early, bb_pol, div_i, div_q;
     logic       ref_selected, ring_selected, running;
 
@@ -257,6 +259,33 @@ module model_checks;
         @(posedge clk) #200;
         check((bb_early ^ bb_pol) === 1'b1, "a pulsed edge does not read fast");
         @(negedge clk) inj_en = 1'b0;
+
+        // Nulls of -3 and +2 ps at the two lock points, 0.006 cycle a ps at
+        // 6 GHz, then the trim 8 codes up with either sign of its step.
+        null_zero = -3.0;
+        null_one  = 2.0;
+        place_phase(0.0, -0.012);
+        check((bb_early ^ bb_pol) === 1'b1, "-2 ps reads slow against a -3 ps null at lock point 0");
+        place_phase(0.0, -0.024);
+        check((bb_early ^ bb_pol) === 1'b0, "-4 ps reads fast against a -3 ps null at lock point 0");
+        place_phase(0.5, 0.006);
+        check(bb_pol === 1'b1 && (bb_early ^ bb_pol) === 1'b0, "+1 ps reads fast against a +2 ps null at lock point 1");
+        place_phase(0.5, 0.018);
+        check(bb_pol === 1'b1 && (bb_early ^ bb_pol) === 1'b1, "+3 ps reads slow against a +2 ps null at lock point 1");
+        trim = 6'd40;
+        place_phase(0.0, 0.0);
+        check((bb_early ^ bb_pol) === 1'b0, "trim +8 codes of +0.5 ps did not move the null past 0 ps");
+        place_phase(0.0, 0.012);
+        check((bb_early ^ bb_pol) === 1'b1, "trim +8 codes of +0.5 ps moved the null past +2 ps");
+        trim_step = -0.5;
+        place_phase(0.0, -0.036);
+        check((bb_early ^ bb_pol) === 1'b1, "trim +8 codes of -0.5 ps did not move the null below -6 ps");
+        place_phase(0.0, -0.048);
+        check((bb_early ^ bb_pol) === 1'b0, "trim +8 codes of -0.5 ps moved the null below -8 ps");
+        trim      = 6'd32;
+        trim_step = 0.5;
+        null_zero = -0.5;
+        null_one  = -0.5;
         close_case();
     endtask
 

@@ -60,6 +60,9 @@ module ring_model #(
     real x_target;
     real t_code;
     real kick;
+    real arrival;
+    bit  arrival_armed;
+    int  arrival_edge;
     int  band;
     logic gliding;
 
@@ -125,6 +128,14 @@ module ring_model #(
         kick = kick + cycles;
     endtask
 
+    // Phase at the next pulsed edge, reached by a step of at most half a
+    // cycle just before it, as a ring gliding to a new code arrives.
+    task arrive_at(input real phase);
+        arrival       = phase;
+        arrival_armed = 1'b1;
+        arrival_edge  = -1;
+    endtask
+
     function real phase_now();
         return seg_theta + seg_rate * ($realtime - seg_t0);
     endfunction
@@ -137,7 +148,7 @@ module ring_model #(
     // Phase
     // ==========================================================================
 
-    real  now, edge_time, stop, x_new, split;
+    real  now, edge_time, stop, x_new, split, jump;
     int   step;
 
     initial begin
@@ -148,6 +159,9 @@ module ring_model #(
         x_target    = 0.0;
         t_code      = 0.0;
         kick        = 0.0;
+        arrival     = 0.0;
+        arrival_armed = 1'b0;
+        arrival_edge  = -1;
         band        = 0;
         gliding     = 1'b0;
         cache_x     = -1.0;
@@ -188,6 +202,12 @@ module ring_model #(
 
             // rising edge: sample, then pull
             if (clk === 1'b1) begin
+                if (arrival_armed && inj_en === 1'b1 && running) begin
+                    jump  = arrival - (theta - $floor(theta));
+                    theta = theta + jump - $floor(jump + 0.5);
+                    arrival_armed = 1'b0;
+                    arrival_edge  = edge_count + 1;
+                end
                 edge_theta  = theta;
                 edge_rate   = rate;
                 edge_pulsed = (inj_en === 1'b1) && running;

@@ -24,6 +24,8 @@ module tb_logic;
     localparam int  WATCH_CYCLES    = 3000;
     localparam real RELOCK_LIMIT_NS = 100.0;
     localparam real LOCK_RANGE_GHZ  = 0.020;
+    localparam real CENTRE_MHZ      = 1.3;
+    localparam real NULL_PS         = 1.0;
 
     localparam logic [5:0] CTRL        = 6'h00;
     localparam logic [5:0] CMD         = 6'h01;
@@ -33,6 +35,7 @@ module tb_logic;
     localparam logic [5:0] TABLE_INDEX = 6'h05;
     localparam logic [5:0] TABLE_ENTRY = 6'h06;
     localparam logic [5:0] TEMP_SET    = 6'h08;
+    localparam logic [5:0] TABLE_TRIM  = 6'h0c;
 
     localparam int MODE_OFF       = 0;
     localparam int MODE_CALIBRATE = 1;
@@ -59,6 +62,7 @@ module tb_logic;
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
+    logic [5:0]  trim;
 
     int   fit    = TT;
     real  temp   = 25.0;
@@ -66,6 +70,12 @@ module tb_logic;
     real  scale  = 1.0;
     real  skew   = 0.0;
     real  jitter = 0.0;
+
+    // Sampler nulls at the two lock points, a common part of -2.6 ps and a
+    // comparator part of 1.0 ps, and the trim's step as the model takes them
+    real  null_zero = -3.6;
+    real  null_one  = -1.6;
+    real  trim_step = 0.5;
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
@@ -103,6 +113,7 @@ module tb_logic;
     logic [5:0]  preset_fine0, preset_fine1, preset_fine2;
     logic [1:0]  preset_bias;
     logic        preset_inj_en, preset_pd, preset_sel_ring, preset_out_en, preset_park;
+    logic [5:0]  preset_trim;
 
     assign preset_clk = clk && preset_on;
 
@@ -123,7 +134,8 @@ module tb_logic;
         .coarse0 (preset_coarse0), .coarse1 (preset_coarse1), .coarse2 (preset_coarse2),
         .fine0 (preset_fine0), .fine1 (preset_fine1), .fine2 (preset_fine2),
         .div_m (preset_div_m), .inj_en (preset_inj_en), .bias (preset_bias), .pd (preset_pd),
-        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park)
+        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
+        .trim (preset_trim)
     );
 
     analog_model preset_model (
@@ -133,6 +145,7 @@ module tb_logic;
         .div_m (preset_div_m), .bias (preset_bias), .pd (preset_pd), .inj_en (preset_inj_en),
         .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
         .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (preset_scale), .skew (0.0), .jitter (0.0),
+        .trim (preset_trim), .null_zero (null_zero), .null_one (null_one), .trim_step (trim_step),
         .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
         .div_i (preset_div_i), .div_q (preset_div_q), .ref_selected (preset_ref_selected),
         .ring_selected (preset_ring_selected), .running (preset_running)
@@ -624,14 +637,59 @@ module tb_logic;
         end
     endtask
 
+    // The model's pull has equal peaks either side and the split averages
+    // out, so the centre of a lock range is exactly N times the reference.
+    // Every stored entry must lie within CENTRE_MHZ of it and each trimmed
+    // null within NULL_PS of the lock point.
+    real worst_centre_mhz = 0.0;
+    real worst_null_ps    = 0.0;
+
+    task automatic check_centring(input real limit_mhz, output real worst_mhz, output real worst_ps);
+        logic [15:0] entry, trims;
+        real         mhz, ps;
+        worst_mhz = 0.0;
+        worst_ps  = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            write_reg(TABLE_INDEX, 16'(k));
+            read_reg(TABLE_ENTRY, entry);
+            read_reg(TABLE_TRIM, trims);
+            mhz = (entry_ghz(entry) - ratio_n(k) * 0.25) * 1000.0;
+            if (mhz < 0.0) mhz = -mhz;
+            if (mhz > worst_mhz) worst_mhz = mhz;
+            check(mhz <= limit_mhz,
+                  $sformatf("N %0d entry (band %0d C %0d F %0d) lies %0.2f MHz from its lock range's centre",
+                            ratio_n(k), entry[15:14], entry[13:8], entry[7:0], mhz));
+            for (int point = 0; point < 2; point++) begin
+                ps = (point ? null_one : null_zero)
+                     + trim_step * (real'(point ? trims[13:8] : trims[5:0]) - 32.0);
+                $display("note: %s: N %0d lock point %0d trim %0d, null %0.2f ps", case_name, ratio_n(k),
+                         point, point ? trims[13:8] : trims[5:0], ps);
+                if (ps < 0.0) ps = -ps;
+                if (ps > worst_ps) worst_ps = ps;
+                check(ps <= NULL_PS, $sformatf("N %0d lock point %0d: trimmed null %0.2f ps from the lock point",
+                                               ratio_n(k), point, ps));
+            end
+        end
+        if (worst_mhz > worst_centre_mhz) worst_centre_mhz = worst_mhz;
+        if (worst_ps > worst_null_ps)     worst_null_ps = worst_ps;
+    endtask
+
     task automatic cold_start_case(input int which, input bit top, input real at_temp,
                                    input string name);
         int          took, index;
         real         locked_at, relock_ns, ratio, ghz, worst;
+        real         centre_mhz, null_ps;
         logic [15:0] status, entry, set;
         begin_case(name);
         fit = which; temp = at_temp; scale = 1.0; dead = 1'b0;
         index = (3 * which + (top ? 4 : 1)) % 7;
+
+        // Nulls of -11, 0 and +5 ps at lock point 0 at the three fits, the
+        // comparator part reversed at lock point 1, and the trim's step of
+        // either sign
+        null_zero = (which == TT) ? -11.0 : (which == SS) ? 0.0 : 5.0;
+        null_one  = (which == TT) ? -1.0  : (which == SS) ? -4.0 : -1.0;
+        trim_step = top ? -0.5 : 0.5;
 
         // the first code end the search visits is the chosen one
         first_end = -1;
@@ -643,6 +701,9 @@ module tb_logic;
         check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
         check(cal_fail === 1'b0, "cal_fail set");
         $display("note: %s: calibration took %0d cycles", name, took);
+        check_centring(CENTRE_MHZ, centre_mhz, null_ps);
+        figure({name, "_centre_mhz"}, centre_mhz);
+        figure({name, "_null_ps"}, null_ps);
 
         // every entry at N times the reference
         for (int k = 0; k < 7; k++) begin
@@ -684,6 +745,7 @@ module tb_logic;
         end
         figure({name, "_relock_worst_ns"}, worst);
         if (worst > relock_worst) relock_worst = worst;
+        null_zero = -3.6; null_one = -1.6; trim_step = 0.5;
         end_case();
     endtask
 
@@ -1344,6 +1406,8 @@ module tb_logic;
         if (wanted("preset_lock"))               preset_case();
 
         figure("relock_worst_ns", relock_worst);
+        figure("centre_worst_mhz", worst_centre_mhz);
+        figure("null_worst_ps", worst_null_ps);
         summary();
         $finish(0);
     end
