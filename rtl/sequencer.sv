@@ -162,7 +162,7 @@ module sequencer #(
     localparam int EDGE_DWELL      = 32;
     localparam int PASS_DWELL      = 2;
     localparam int EDGE_BACKOFF    = 3;
-    localparam int HOP_TIMEOUT     = 64;
+    localparam int HOP_TIMEOUT     = 256;
     localparam int HOP_LIMIT       = 4;
     localparam int CENTRE_LIMIT    = 4;
     localparam int JUDGE_SETTLE    = 8;
@@ -605,6 +605,8 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         logic lose_now, fail_now;
+        lose_now = 1'b0;
+        fail_now = 1'b0;
         if (!reset_n) begin
             state           <= PRESET_LOCK ? LOCK_WINDOW : WAKE;
             calibrating     <= !PRESET_LOCK;
@@ -699,8 +701,6 @@ module sequencer #(
             trim_start    <= 1'b0;
             trim_write      <= 1'b0;
         end else begin
-            lose_now        = 1'b0;
-            fail_now        = 1'b0;
             trim_start   <= 1'b0;
             trim_write     <= 1'b0;
             window_start   <= 1'b0;
@@ -1140,12 +1140,11 @@ module sequencer #(
                                     state       <= CENTRE_WALK;
                                     walk_target <= middle;
                                 end else if (hops == 2'(HOP_LIMIT - 1)) begin
-                                    fail_now = 1'b1;
+                                    lose_now = 1'b1;
                                 end else begin
                                     state  <= CENTRE_HOP;
                                     hops   <= hops + 2'd1;
                                     hop_up <= !hop_up;
-                                    offset <= hop_up ? edge_down - 9'sd1 : edge_up + 9'sd1;
                                 end
                             end
                         endcase
@@ -1242,7 +1241,6 @@ module sequencer #(
                                 hops        <= '0;
                                 hop_up      <= 1'b0;
                                 state       <= CENTRE_HOP;
-                                offset      <= edge_down - 9'sd1;
                             end else begin
                                 trim_second <= trim_combined;
                                 centre_step <= RECHECK;
@@ -1255,14 +1253,20 @@ module sequencer #(
                     end
                 end
 
-                // Past an edge the ring slips, and its first change of lock
-                // point ends the hop at the middle code.
+                // F moves out from the middle a code every two cycles until
+                // the ring slips, and its first change of lock point sends F
+                // back to the middle. Scanning rather than jumping to a
+                // stored edge keeps the hop working while temperature moves
+                // the edges. Hops alternate between the two edges.
                 CENTRE_HOP: begin
                     if (pol != pol_armed || timer == 16'(HOP_TIMEOUT)) begin
                         state  <= CENTRE_RETURN;
                         timer  <= '0;
                         offset <= middle;
+                    end else if (timer[0]) begin
+                        offset <= hop_up ? offset + 9'sd1 : offset - 9'sd1;
                     end
+                    if (offset_bad) fail_now = 1'b1;
                 end
 
                 CENTRE_STORE: begin

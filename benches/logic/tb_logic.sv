@@ -25,7 +25,6 @@ module tb_logic;
     localparam real RELOCK_LIMIT_NS = 100.0;
     localparam real LOCK_RANGE_GHZ  = 0.020;
     localparam real CENTRE_MHZ      = 1.3;
-    localparam real NULL_PS         = 1.0;
 
     localparam logic [5:0] CTRL        = 6'h00;
     localparam logic [5:0] CMD         = 6'h01;
@@ -217,6 +216,44 @@ module tb_logic;
                 first_end = coarse_now;
         end
     end
+
+    // A half-cycle kick onto the other lock point while the first rough
+    // scan up has reached offset 5
+    logic kick_on = 1'b0;
+    bit   kicked;
+    always @(posedge clk)
+        if (kick_on && !kicked && dut.control.state == dut.control.CENTRE_SCAN
+            && dut.control.centre_step == dut.control.ROUGH_UP && dut.control.offset == 9'sd5) begin
+            model.ring.shift(0.5);
+            kicked = 1'b1;
+        end
+
+    // trim searches that ran off the trim's span, and centrings restarted
+    int trim_failures = 0;
+    int centre_restarts = 0;
+    always @(posedge clk) begin
+        if (dut.control.trim_done === 1'b1 && dut.control.trim_fail === 1'b1) trim_failures++;
+        if (dut.control.state == dut.control.CENTRE_SCAN && dut.control.moved === 1'b1
+            && dut.control.centre_step == dut.control.RECHECK
+            && (dut.control.edge_shift > 9'sd1 || dut.control.edge_shift < -9'sd1))
+            centre_restarts++;
+    end
+
+    // the 1 ms ramp from -20 C while calibration runs
+    logic cal_ramp_on = 1'b0;
+    always @(posedge clk) begin : cal_ramp
+        int count;
+        if (!cal_ramp_on) count = 0;
+        else if (++count == RAMP_STEP) begin
+            count = 0;
+            if (temp < 110.0) temp = temp + 130.0 * RAMP_STEP / RAMP_CYCLES;
+        end
+    end
+
+    // lock-point changes of the model's sampler
+    logic pol_count_on = 1'b0;
+    int   pol_changes;
+    always @(model.bb_pol) if (pol_count_on) pol_changes++;
 
     // cycles with the tile off the reference
     logic switch_on = 1'b0;
@@ -639,8 +676,12 @@ module tb_logic;
 
     // The model's pull has equal peaks either side and the split averages
     // out, so the centre of a lock range is exactly N times the reference.
-    // Every stored entry must lie within CENTRE_MHZ of it and each trimmed
-    // null within NULL_PS of the lock point.
+    // Every stored entry must lie within CENTRE_MHZ of it. A trimmed null
+    // d ps from the lock point holds the ring PULL_SLOPE x d x f_ring x
+    // f_ref off the centre (1.3 MHz a ps at 6.0 GHz), and that must lie
+    // within CENTRE_MHZ too. A trim step of 0.5 ps and half a fine step
+    // leave up to about 1.1 ps at 3.0 GHz, so the null is printed but
+    // judged by the offset it holds.
     real worst_centre_mhz = 0.0;
     real worst_null_ps    = 0.0;
 
@@ -666,8 +707,10 @@ module tb_logic;
                          point, point ? trims[13:8] : trims[5:0], ps);
                 if (ps < 0.0) ps = -ps;
                 if (ps > worst_ps) worst_ps = ps;
-                check(ps <= NULL_PS, $sformatf("N %0d lock point %0d: trimmed null %0.2f ps from the lock point",
-                                               ratio_n(k), point, ps));
+                mhz = model.ring.PULL_SLOPE * ps * ratio_n(k) * 0.25 * 0.25;
+                check(mhz <= limit_mhz,
+                      $sformatf("N %0d lock point %0d: trimmed null %0.2f ps holds the ring %0.2f MHz off",
+                                ratio_n(k), point, ps, mhz));
             end
         end
         if (worst_mhz > worst_centre_mhz) worst_centre_mhz = worst_mhz;
@@ -786,6 +829,122 @@ module tb_logic;
         check(req_refused === 1'b1 && locked === 1'b0 && sel_ring === 1'b0 && cal_fail === 1'b1,
               "a request after cal_fail was not refused");
         dead = 1'b0; scale = 1.0;
+        end_case();
+    endtask
+
+    // Centring cases: a trim too weak for the null, a kick onto the other
+    // lock point during the first scan, and the temperature ramp running
+    // through calibration.
+    task automatic trim_range_case();
+        int          took;
+        logic [15:0] status;
+        begin_case("trim_out_of_range");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        null_zero = -5.0; null_one = -5.0; trim_step = 0.1;
+        trim_failures = 0;
+        cal_armed     = 1'b0;
+        reset(3);
+        off_reference = 0;
+        switch_on     = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        switch_on     = 1'b0;
+        $display("note: trim_out_of_range: calibration ended after %0d cycles", took);
+        check(cal_done === 1'b1 && cal_fail === 1'b1, "a null of -5 ps against a span of 3.2 ps did not fail");
+        check(trim_failures > 0, "calibration failed, but not in a trim search");
+        cycles(200);
+        check(locked === 1'b0 && sel_ring === 1'b0 && ref_selected === 1'b1,
+              "the reference does not drive the tile after the failed trim search");
+        check(off_reference == 0, $sformatf("the tile was off the reference on %0d cycles", off_reference));
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_FAILED, $sformatf("STATUS 0x%04h, not failed", status));
+        null_zero = -3.6; null_one = -1.6; trim_step = 0.5;
+        end_case();
+    endtask
+
+    task automatic scan_kick_case();
+        int  took;
+        real at, centre_mhz, null_ps;
+        begin_case("scan_slip_other_point");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        kicked  = 1'b0;
+        kick_on = 1'b1;
+        calibrate(2, 1'b0, took);
+        kick_on = 1'b0;
+        check(kicked, "the kick never met the first scan");
+        check(cal_done === 1'b1 && cal_fail === 1'b0, "calibration failed after the kick");
+        check_centring(CENTRE_MHZ, centre_mhz, null_ps);
+        figure("scan_slip_other_point_centre_mhz", centre_mhz);
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        check_lock(2, "after the kicked calibration");
+        end_case();
+    endtask
+
+    task automatic cal_ramp_case();
+        int  took;
+        real at, relock_ns;
+        begin_case("ramp_during_calibration");
+        fit = TT; temp = -20.0; scale = 1.0; dead = 1'b0;
+        centre_restarts = 0;
+        cal_armed   = 1'b0;
+        reset(6);
+        cal_ramp_on = 1'b1;
+        cal_armed   = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        $display("note: ramp_during_calibration: calibration took %0d cycles, ended at %0.1f C, %0d centrings restarted",
+                 took, temp, centre_restarts);
+        check(cal_done === 1'b1 && cal_fail === 1'b0, "calibration under the ramp failed");
+        check(centre_restarts > 0, "no centring saw its first edge move under the ramp");
+        wait_locked(LOCK_LIMIT, at);
+        cal_ramp_on = 1'b0;
+        check(at >= 0.0, "no lock after the calibration under the ramp");
+        cycles(20);
+        check_lock(6, "after the calibration under the ramp");
+        print_table($sformatf("at %0.1f C", temp));
+        end_case();
+    endtask
+
+    // Arrivals between stage 2's crossing and the unstable point, beside
+    // either lock point: bb_pol changes once during the pull-in, and the
+    // relock must neither slip nor run the offset check.
+    task automatic unstable_arrival_case();
+        bit          ok;
+        real         at, locked_at, relock_ns, worst;
+        real         arrivals[6] = '{0.82, 0.79, 0.76, 0.32, 0.29, 0.26};
+        int          to;
+        logic [15:0] status;
+        begin_case("relock_unstable_arrival");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(3, ok);
+        worst = 0.0;
+        for (int k = 0; k < 6; k++) begin
+            to = (k % 2) ? 3 : 4;
+            cycles(HOLD_CYCLES);
+            request(to, at);
+            model.ring.arrive_at(arrivals[k]);
+            wait (model.ring.arrival_armed == 1'b0);
+            #200;
+            pol_changes  = 0;
+            pol_count_on = 1'b1;
+            wait_locked(LOCK_LIMIT, locked_at);
+            pol_count_on = 1'b0;
+            relock_ns = (locked_at < 0.0) ? 1.0e6 : (locked_at - at) / 1000.0;
+            if (relock_ns > worst) worst = relock_ns;
+            read_reg(STATUS, status);
+            $display("note: relock_unstable_arrival: arrival %0.2f, relock %0.0f ns, %0d lock-point changes",
+                     arrivals[k], relock_ns, pol_changes);
+            check(pol_changes == 1, $sformatf("arrival %0.2f: %0d lock-point changes, not one", arrivals[k],
+                                              pol_changes));
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("arrival %0.2f: relock %0.0f ns", arrivals[k], relock_ns));
+            check(status[8] === 1'b0, $sformatf("arrival %0.2f: the offset check ran", arrivals[k]));
+            watch(ratio_n(to));
+            cycles(HOLD_CYCLES);
+            check(slips == 0 && lock_drops == 0 && locked === 1'b1,
+                  $sformatf("arrival %0.2f: %0d slips, %0d lock drops in the hold", arrivals[k], slips, lock_drops));
+            unwatch();
+        end
+        figure("relock_unstable_arrival_worst_ns", worst);
+        if (worst > relock_worst) relock_worst = worst;
         end_case();
     endtask
 
@@ -1394,6 +1553,10 @@ module tb_logic;
             if (wanted(case_start)) cal_fail_case(dead_ring, case_start);
         end
 
+        if (wanted("trim_out_of_range"))         trim_range_case();
+        if (wanted("scan_slip_other_point"))     scan_kick_case();
+        if (wanted("ramp_during_calibration"))   cal_ramp_case();
+        if (wanted("relock_unstable_arrival"))   unstable_arrival_case();
         if (wanted("refused_requests"))          refused_case();
         if (wanted("relock_all_pairs"))          relock_case();
         if (wanted("slip_40mhz"))                slip_case();
