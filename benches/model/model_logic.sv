@@ -57,7 +57,7 @@ module model_logic (
         .prdata, .pready, .pslverr, .fd_up, .fd_beat, .bb_early, .bb_pol, .div_i,
         .ref_selected, .locked, .cal_done, .cal_fail, .req_refused, .coarse0, .coarse1,
         .coarse2, .fine0, .fine1, .fine2, .div_m, .inj_en, .bias, .pd, .sel_ring, .out_en,
-        .park
+        .park, .trim ()
     );
 
     // rotational detector, as benches/logic/fd_rot_model.sv without its

@@ -47,6 +47,11 @@ module tb_bb_track;
         .bb_pol        (bb_pol),
         .roll_en       (1'b0),
         .equiv         (7'd112),
+        .judge         (1'b0),
+        .trim_zero     (6'd20),
+        .trim_one      (6'd40),
+        .trim_hold     (1'b0),
+        .trim_held     (6'd0),
         .fine          (fine),
         .coarse        (coarse),
         .fine_rail     (fine_rail),
@@ -54,7 +59,10 @@ module tb_bb_track;
         .step_up       (),
         .step_down     (),
         .roll_up       (),
-        .roll_down     ()
+        .roll_down     (),
+        .decided       (),
+        .decision      (),
+        .trim          ()
     );
 
     logic [7:0] spread_fine = 8'd0;

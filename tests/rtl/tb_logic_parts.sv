@@ -130,9 +130,10 @@ module tb_logic_parts;
     bb_track #(.INJECT_RESET(1'b0)) tracker (
         .clk (clk), .rst_n (rst_n), .inject (1'b1), .track_en (track_en), .load (load),
         .preset_fine (preset_fine), .preset_coarse (preset_coarse), .bb_early (bb_early),
-        .bb_pol (bb_pol), .roll_en (1'b1), .equiv (7'd112), .fine (fine), .coarse (coarse),
+        .bb_pol (bb_pol), .roll_en (1'b1), .equiv (7'd112), .judge (1'b0), .trim_zero (6'd20),
+        .trim_one (6'd40), .trim_hold (1'b0), .trim_held (6'd0), .fine (fine), .coarse (coarse),
         .fine_rail (fine_rail), .inj_en (inj_en), .step_up (step_up), .step_down (step_down),
-        .roll_up (roll_up), .roll_down (roll_down));
+        .roll_up (roll_up), .roll_down (roll_down), .decided (), .decision (), .trim ());
 
     always @(posedge clk) begin
         if (roll_up)   rolls_up++;

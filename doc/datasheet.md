@@ -82,6 +82,8 @@ The table lists the tracking parameters.
 | FINE_RESET  | 95    | middle of the fine range, or PRESET_FINE (section 5.1) |
 | COARSE_RESET| 23    | middle of the coarse range, or PRESET_COARSE (section 5.1) |
 
+The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The logic makes no assumption about the direction in which a higher code moves the null.
+
 ## 5 Start-up sequence
 
 The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
@@ -99,13 +101,18 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 | Lock | injection on, lock window | 16 or more |
 | Dwell | per entry, tracking until F has stepped both ways | 256 to 2048 |
 | Equivalent | on the first entry with room, one coarse step with F moved back by the equivalent, then a second dwell | 256 to 2048 |
+| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,500 to 4,000 |
 | Load | entry of pm_ratio loaded at an injection edge, relock, then sel_ring = 1 | about 17 |
 
 The band rule is that of section 3, held in counts, and a band must also reach 32 N counts at the present temperature.
 
-The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
+The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,609 to 15,312 cycles (58 to 61 µs) at the typical, slow-hot and fast-cold fits from either code end.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved six times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. F is then moved out from the middle a code every two cycles until bb_pol changes, and returned to the middle, so the ring relocks on the other lock point, where the search runs again. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+
+The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
+
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 32,611 to 39,822 cycles (130 to 159 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,500 to 3,400 cycles (10 to 14 µs) a ratio. Every stored entry lay within 0.92 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (logic bench, one run). Under the 1 ms temperature ramp the calibration restarted its centrings 28 times and took 106,331 cycles, and the table it left was up to 227 MHz stale at the ramp's temperature, because no shadow update runs during calibration (doc/notes/centring_under_ramp.md).
 
 ### 5.1 Preset start
 
@@ -155,10 +162,10 @@ Lock holds on a cycle when all three conditions below are met over the last 8 re
 | Condition | Rule |
 |-----------|------|
 | Count | the Gray count of one capture edge moved by exactly one on each of the 8 cycles, which holds in lock for the capture farther from div_i's edge while the nearer one can read 0 and 2 in turn |
-| Lock point | bb_pol, through its synchroniser, did not change |
+| Lock point | bb_pol, through its synchroniser, did not change, where the first two pulses after injection resumes count as unchanged |
 | Rotation | fd_beat, through its synchroniser, changed at most once, since an ordered rotation changes it at every half turn and a quadrant edge of the divided clock sitting on the sampling edge in true lock can set it once |
 
-During the lock window a slip is two or more changes of bb_pol, or a miss on both count captures. A single change of bb_pol is taken as the pull-in settling on the other lock point, and fd_beat takes no part in it. A slip, or no lock within 40 cycles, starts the offset check. Injection is turned off, and after 3 cycles the sectors of (bb_early, bb_pol) are followed for at most 24 edges or 4 sector changes. The order 10, 11, 01, 00 means the ring is fast. The phase moves by half a ring cycle over any two successive sectors, so the time between the first change and the last even-numbered change gives the offset. It is converted to fine steps with the band's measured slope and applied to F once (rolling C if F would leave 0 to 189), and the entry is loaded again as for a request. STATUS bit 8 records that the check ran since the last request.
+bb_pol is not judged until the third pulse after injection resumes. A ring that arrives between stage 2's crossing and the unstable point reads the other lock point's bb_pol until the pull has moved it past stage 2's crossing, and this takes the first pulse or two. During the lock window a slip is two or more changes of bb_pol from the third pulse on, or a miss on both count captures. One change with an exact count is taken as the pull-in settling on the other lock point, and restarts only the lock point's run, and fd_beat takes no part in it. In the logic testbench, arrivals at 0.76 to 0.82 of a ring cycle from either lock point relocked in 64 to 80 ns with one change of bb_pol and no offset check (case relock_unstable_arrival). A slip, or no lock within 40 cycles, starts the offset check. Injection is turned off, and after 3 cycles the sectors of (bb_early, bb_pol) are followed for at most 24 edges or 4 sector changes. The order 10, 11, 01, 00 means the ring is fast. The phase moves by half a ring cycle over any two successive sectors, so the time between the first change and the last even-numbered change gives the offset. It is converted to fine steps with the band's measured slope and applied to F once (rolling C if F would leave 0 to 189), and the entry is loaded again as for a request. STATUS bit 8 records that the check ran since the last request.
 
 In locked and bypass the tracker of section 4 runs with coarse rollover. A step past F = 189 sets C to C + 1 and F to 190 minus the coarse equivalent, and a step below F = 0 sets C to C - 1 and F to the equivalent minus 1, in the same register update. After each rollover the net walk of F over the next 1,024 cycles, less the walk of the 1,024 cycles before it, is the equivalent's error, and half of it is applied. A second rollover inside the interval abandons the estimate.
 
@@ -186,8 +193,10 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x09 | BAND_TOP | ro | 0x0000 | [11:0] count of the selected band at C = 0, F = 0 |
 | 0x0A | BAND_BOTTOM | ro | 0x0000 | [11:0] count of the selected band at C = 45, F = 189 |
 | 0x0B | DETECTORS | ro | 0x0000 | [0] bb_pol, [1] bb_early, [2] fd_beat, [3] fd_up, each after its synchroniser |
+| 0x0C | TABLE_TRIM | ro | 0x2020 | [7:0] trim at the lock point with bb_pol = 0, [15:8] at bb_pol = 1, of the entry selected by TABLE_INDEX, 0 for index 7 |
+| 0x0D | TRIM | ro | 0x0020 | [7:0] trim driven on the trim port now |
 
-STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0.
+STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (6 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1).
 
 ## 9 Phase-domain model
 
