@@ -15,17 +15,45 @@ namespace eval model {
     variable f_ref     250e6
     variable period_ns 4.0
 
-    # run lengths, reference cycles; a calibration took 15,454 to 22,200
-    # cycles in the model runs at the three corners
+    # run lengths, reference cycles
     variable cal_cycles    26000
     variable ramp_cycles   250000
     variable change_cycles 48
     variable settle_cycles 200
-    variable phases        8
+    variable phases        24
 
     # ends of the temperature ramps
     variable cold -20.0
     variable hot  110.0
+
+    # Untrimmed nulls of the timing sampler, ps, at lock points a and b for
+    # N = 12 and 24: the ring bench's figures of its last CI run with
+    # nominal devices. They stand until the ring bench's trim scan fits them
+    # per corner. The model takes the null linear in N between the two.
+    variable sampler_nulls {
+        tt      {a_n12 -3.39 b_n12 -2.70 a_n24 -4.04 b_n24 -4.02}
+        ss_hot  {a_n12 -1.57 b_n12 -1.41 a_n24 -3.85 b_n24 -3.69}
+        ff_cold {a_n12 -2.27 b_n12 -1.69 a_n24 -1.22 b_n24 -1.23}
+    }
+
+    # trim step (ps a code), its nominal code, and +1 as a higher code moves
+    # the null later
+    variable trim_step_ps 0.5
+    variable trim_nominal 32
+    variable trim_sign    1
+    variable trim_top     63
+
+    # Jitter of the ring, fs rms a ring cycle, until the jitter bench gives
+    # its own. A ring oscillator with a figure of merit of -160 dBc/Hz at
+    # 1.3 mW and 6.0 GHz has -85.6 dBc/Hz at 1 MHz, which is 113 fs a cycle.
+    # The lower round figure is taken because less jitter lets an arrival
+    # at the pull's unstable point crawl longer.
+    variable jitter_fs 100.0
+
+    # seed of each run's jitter sequence
+    variable seeds {
+        start_bottom 1 start_top 2 ramp_up_n12 3 ramp_down_n12 4 ramp_up_n24 5 ramp_down_n24 6
+    }
 }
 
 # ==============================================================================
@@ -132,25 +160,117 @@ proc model::first_lock {result ratio first} {
     return [dict get [slips::count $phases $ratio $settle_cycles] slips]
 }
 
-# worst relock over the planned changes, and the count that did not hold
-proc model::relocks {result plan label} {
+# Worst relock over the planned changes, the count that did not hold and
+# the count slower than slow_ns. A change that did not hold counts as its
+# whole interval, the least its relock can be.
+proc model::relocks {result plan label {slow_ns 100.0}} {
     variable change_cycles
     variable period_ns
+    variable phases
     set worst 0.0
     set failures 0
+    set slow 0
     foreach step $plan {
         lassign $step cycle from to phase
         set last [expr {$cycle + $change_cycles - 1}]
-        set phases [lrange [dict get $result theta] $cycle $last]
+        set theta [lrange [dict get $result theta] $cycle $last]
         set locked [lrange [dict get $result locked] $cycle $last]
-        if {[catch {relock::time $phases $locked [ratio_n $to] $period_ns} time]} {
-            puts "note: $label change N [ratio_n $from] to [ratio_n $to] at phase $phase/8: $time"
+        set case "$label change N [ratio_n $from] to [ratio_n $to] at phase $phase/$phases"
+        if {[catch {relock::time $theta $locked [ratio_n $to] $period_ns} time]} {
+            puts "note: $case: $time"
             incr failures
-            continue
+            set time [expr {$change_cycles * $period_ns}]
+        } elseif {$time > $slow_ns} {
+            puts [format "note: %s relocked in %.0f ns" $case $time]
+        }
+        if {$time > $slow_ns} {
+            incr slow
         }
         set worst [expr {max($worst, $time)}]
     }
-    return [list $worst $failures]
+    return [list $worst $failures $slow]
+}
+
+# Distance of each stored entry's free-running frequency at temp from the
+# centre of the model's lock range at its ratio, MHz, signed, one per entry
+proc model::centre_errors {params entries temp} {
+    variable f_ref
+    if {[llength $entries] != 7} {
+        error "model: the table holds [llength $entries] entries, not 7"
+    }
+    set errors {}
+    set index 0
+    foreach entry $entries {
+        lassign $entry band coarse fine
+        foreach value [list $band $coarse $fine] {
+            if {![string is integer -strict $value]} {
+                error "model: table entry '$entry' is not a band and two codes"
+            }
+        }
+        lassign [ringfit::lock_range $params [ratio_n $index] $f_ref] low high
+        set f [ringfit::f_free $params $band $coarse $fine $temp]
+        lappend errors [expr {($f - ($low + $high) / 2.0) / 1e6}]
+        incr index
+    }
+    return $errors
+}
+
+# largest magnitude in a list of signed figures
+proc model::worst {values} {
+    if {![llength $values]} {
+        error "model: no figures to take the worst of"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "model: figure '$value' is not a number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [expr {abs($worst)}]
+}
+
+# least distance of any stored trim from either end of its range, codes
+proc model::trim_margin {entries} {
+    variable trim_top
+    set least $trim_top
+    foreach entry $entries {
+        foreach trim [lrange $entry 3 4] {
+            if {![string is integer -strict $trim] || $trim < 0 || $trim > $trim_top} {
+                error "model: table entry '$entry' holds no trim within 0 to $trim_top"
+            }
+            set least [expr {min($least, $trim, $trim_top - $trim)}]
+        }
+    }
+    return $least
+}
+
+# Timing sampler's null after the trim that the logic stored, ps, at every
+# entry and lock point. bb_pol reads 1 at the lock point whose phase lies
+# within half a cycle after stage 2's crossing at 1/3.
+proc model::trimmed_nulls {params entries} {
+    set lock [dict get $params lock_phase]
+    set part [expr {$lock - 1.0 / 3.0 - floor($lock - 1.0 / 3.0)}]
+    set a_reads_one [expr {$part < 0.5}]
+    set step [expr {[dict get $params trim_sign] * [dict get $params trim_step_s] * 1e12}]
+    set nominal [dict get $params trim_nominal]
+    set nulls {}
+    set index 0
+    foreach entry $entries {
+        lassign $entry band coarse fine trim_zero trim_one
+        set share [expr {([ratio_n $index] - 12) / 12.0}]
+        foreach point {a b} {
+            set untrimmed [expr {([dict get $params null_${point}_n12_s] * (1 - $share)
+                                  + [dict get $params null_${point}_n24_s] * $share) * 1e12}]
+            set one [expr {($point eq "a") == $a_reads_one}]
+            set trim [expr {$one ? $trim_one : $trim_zero}]
+            lappend nulls [expr {$untrimmed + ($trim - $nominal) * $step}]
+        }
+        incr index
+    }
+    return $nulls
 }
 
 # least headroom in fine steps of the entry's band over the temperature
@@ -186,9 +306,10 @@ proc model::folder {name} {
 # arrival phases
 proc model::start_run {params name temp top start phase_list} {
     variable cal_cycles
+    variable seeds
     lassign [changes $start $cal_cycles $phase_list] requests offset plan stop
     set scenario [dict create cycles [expr {$stop + 8}] release 4 ratio $start search_top $top \
-        requests $requests temp [list 0 $temp] offset $offset]
+        requests $requests temp [list 0 $temp] offset $offset seed [dict get $seeds $name]]
     set result [model_deck::run [folder $name] "model $name" $params $scenario]
     set errors [cal_errors $params $result $temp]
     if {[catch {first_lock $result [ratio_n $start] $cal_cycles} slipped]} {
@@ -197,11 +318,24 @@ proc model::start_run {params name temp top start phase_list} {
     } elseif {$slipped} {
         incr errors
     }
-    lassign [relocks $result $plan $name] worst failures
+    lassign [relocks $result $plan $name] worst failures slow
     set calibrated [lindex [dict get $result tables] 0 1]
-    return [dict create cal_errors $errors relock_ns $worst relock_failures $failures \
-        cycles [dict get $scenario cycles] cal_end [lsearch [dict get $result cal_done] 1] \
-        band_n24 [lindex $calibrated 6 0]]
+    set outcome [dict create cal_errors $errors relock_ns $worst relock_failures $failures \
+        relock_slow $slow cycles [dict get $scenario cycles] \
+        cal_end [lsearch [dict get $result cal_done] 1] band_n24 [lindex $calibrated 6 0]]
+
+    # centring of the calibrated table
+    if {[lindex [dict get $result tables] 0 0] eq "calibrated"} {
+        set centre [centre_errors $params $calibrated $temp]
+        set nulls [trimmed_nulls $params $calibrated]
+        puts "note: $name: entries from the lock range's centre (MHz)\
+              [join [lmap value $centre {format %+.2f $value}]]"
+        puts "note: $name: trimmed nulls, lock points a and b a ratio (ps)\
+              [join [lmap value $nulls {format %+.2f $value}]]"
+        dict set outcome centre_error_mhz [worst $centre]
+        dict set outcome trim_margin [trim_margin $calibrated]
+    }
+    return $outcome
 }
 
 # calibrate at one end of the range, ramp to the other in 1 ms at ratio
@@ -225,13 +359,22 @@ proc model::ramp_run {params name from to start with_changes} {
         set plan {}
         set stop $first
     }
+    variable seeds
     set scenario [dict create cycles [expr {$stop + 8}] release 4 ratio $start search_top 0 \
-        requests $requests temp [list 0 $from $cal_cycles $from $ramp_end $to] offset $offset]
+        requests $requests temp [list 0 $from $cal_cycles $from $ramp_end $to] offset $offset \
+        seed [dict get $seeds $name]]
     set result [model_deck::run [folder $name] "model $name" $params $scenario]
+    # A ramp after a failed calibration judges nothing, so its figures are
+    # left out and their rows fail.
+    set cal_end [lsearch [dict get $result cal_done] 1]
     if {[cal_errors $params $result $from] != 0} {
-        error "model: $name: calibration at $from C did not give a clean table"
+        puts "note: $name: calibration at $from C did not give a clean table; the run is not judged"
+        return [dict create cycles [dict get $scenario cycles] cal_end $cal_end judged 0]
     }
-    first_lock $result [ratio_n $start] $cal_cycles
+    if {[catch {first_lock $result [ratio_n $start] $cal_cycles} message]} {
+        puts "note: $name: $message; the run is not judged"
+        return [dict create cycles [dict get $scenario cycles] cal_end $cal_end judged 0]
+    }
 
     # slips over the ramp and the cycles up to the first change
     set theta [lrange [dict get $result theta] $cal_cycles [expr {$first - 1}]]
@@ -242,8 +385,7 @@ proc model::ramp_run {params name from to start with_changes} {
           locked low on $drops cycles over the ramp"
 
     set outcome [dict create cycles [dict get $scenario cycles] slips [dict get $counted slips] \
-        cal_end [lsearch [dict get $result cal_done] 1] \
-        band_entry [lindex [lindex [dict get $result tables] 0] 1 $start]]
+        cal_end $cal_end judged 1 band_entry [lindex [lindex [dict get $result tables] 0] 1 $start]]
     if {$with_changes} {
         set table [lindex [dict get $result tables] 1]
         if {[lindex $table 0] ne "request"} {
@@ -252,9 +394,10 @@ proc model::ramp_run {params name from to start with_changes} {
         lassign [lindex $table 1 6] band coarse fine
         set f [ringfit::f_free $params $band $coarse $fine $to]
         dict set outcome residual_mhz [expr {abs($f - 24 * $f_ref) / 1e6}]
-        lassign [relocks $result $plan $name] worst failures
+        lassign [relocks $result $plan $name] worst failures slow
         dict set outcome relock_ns $worst
         dict set outcome relock_failures $failures
+        dict set outcome relock_slow $slow
     }
     return $outcome
 }
@@ -316,7 +459,7 @@ proc model::parameters {} {
     if {![file exists $fits] || ![file exists $onepulse]} {
         puts "note: ring parameters from the typed first-ring figures (typical process),\
               the block fits are not in this tree"
-        return [ringfit::typed]
+        return [sampler [ringfit::typed]]
     }
     uplevel #0 [list source $fits]
     uplevel #0 [list source $onepulse]
@@ -332,7 +475,32 @@ proc model::parameters {} {
     set response [part pull {model::response [dict get $high band] [dict get $high coarse] \
         [dict get $high fine] -phases 32}]
     puts "note: ring parameters fitted to the block runs at this corner"
-    return [ringfit::fit $records $lag $split $response]
+    return [sampler [ringfit::fit $records $lag $split $response]]
+}
+
+# The corner's stated sampler nulls, the trim and the jitter, into params
+proc model::sampler {params} {
+    variable sampler_nulls
+    variable trim_step_ps
+    variable trim_nominal
+    variable trim_sign
+    variable jitter_fs
+    set corner [bench::env SIGNOFF_CORNER]
+    if {![dict exists $sampler_nulls $corner]} {
+        error "model: no sampler nulls are stated for corner '$corner'"
+    }
+    set nulls [dict get $sampler_nulls $corner]
+    foreach key {a_n12 b_n12 a_n24 b_n24} {
+        dict set params null_${key}_s [expr {[dict get $nulls $key] * 1e-12}]
+    }
+    dict set params trim_step_s [expr {$trim_step_ps * 1e-12}]
+    dict set params trim_nominal $trim_nominal
+    dict set params trim_sign $trim_sign
+    dict set params jitter_s [expr {$jitter_fs * 1e-15}]
+    puts "note: sampler nulls at $corner (ps, a and b at N = 12, a and b at N = 24, stated):\
+          [join [lmap key {a_n12 b_n12 a_n24 b_n24} {dict get $nulls $key}]];\
+          trim $trim_step_ps ps a code from $trim_nominal; jitter $jitter_fs fs a ring cycle (stated)"
+    return [ringfit::check $params]
 }
 
 # ==============================================================================
@@ -411,6 +579,7 @@ proc model::run_pairs {params} {
 }
 
 proc model::main_model {} {
+    variable phases
     set cpu_start [bench::cpu_children]
     set wall_start [clock milliseconds]
     bench::corner
@@ -423,12 +592,16 @@ proc model::main_model {} {
     set relock_failures [expr {[dict get $start_bottom relock_failures]
                                + [dict get $start_top relock_failures]}]
 
+    set judged_n12 [expr {[dict get $ramp_up_n12 judged] && [dict get $ramp_down_n12 judged]}]
+    set judged_n24 [expr {[dict get $ramp_up_n24 judged] && [dict get $ramp_down_n24 judged]}]
     set headroom 1e9
-    foreach run [list $ramp_up_n12 $ramp_down_n12] {
-        set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 3.0e9])}]
-    }
-    foreach run [list $ramp_up_n24 $ramp_down_n24] {
-        set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 6.0e9])}]
+    if {$judged_n12 && $judged_n24} {
+        foreach run [list $ramp_up_n12 $ramp_down_n12] {
+            set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 3.0e9])}]
+        }
+        foreach run [list $ramp_up_n24 $ramp_down_n24] {
+            set headroom [expr {min($headroom, [headroom $params [dict get $run band_entry] 6.0e9])}]
+        }
     }
 
     # fitted parameters, for the datasheet's table
@@ -466,26 +639,59 @@ proc model::main_model {} {
         puts "note: calibration picks band $band_bottom for N = 24 from C = 0\
               and band $band_top from C = 45; cal_band_n24 is not printed"
     }
-    if {$relock_failures == 0} {
-        bench::figure relock_ns $relock
-    } else {
-        puts "note: $relock_failures changes did not hold lock; relock_ns is not printed"
+    # a change that did not hold counts as its whole interval in the worst
+    if {$relock_failures} {
+        puts "note: $relock_failures changes did not hold lock; each counts as its interval in relock_ns"
     }
+    bench::figure relock_ns $relock
     bench::figure relock_failures $relock_failures
-    set drift_failures [expr {[dict get $ramp_up_n12 relock_failures]
-                              + [dict get $ramp_down_n12 relock_failures]}]
-    if {$drift_failures == 0} {
+    bench::figure relock_slow [expr {[dict get $start_bottom relock_slow] + [dict get $start_top relock_slow]}]
+    if {$judged_n12} {
+        set drift_failures [expr {[dict get $ramp_up_n12 relock_failures]
+                                  + [dict get $ramp_down_n12 relock_failures]}]
+        if {$drift_failures} {
+            puts "note: $drift_failures changes after a ramp did not hold lock; each counts as its\
+                  interval in relock_drift_ns"
+        }
         bench::figure relock_drift_ns [expr {max([dict get $ramp_up_n12 relock_ns],
                                                  [dict get $ramp_down_n12 relock_ns])}]
+        bench::figure relock_drift_failures $drift_failures
+        bench::figure relock_drift_slow [expr {[dict get $ramp_up_n12 relock_slow]
+                                               + [dict get $ramp_down_n12 relock_slow]}]
+        bench::figure slips_n12 [expr {max([dict get $ramp_up_n12 slips], [dict get $ramp_down_n12 slips])}]
+        bench::figure table_residual_mhz [expr {max([dict get $ramp_up_n12 residual_mhz],
+                                                    [dict get $ramp_down_n12 residual_mhz])}]
     } else {
-        puts "note: $drift_failures changes after a ramp did not hold lock; relock_drift_ns is not printed"
+        puts "note: a ramp at N = 12 was not judged; relock_drift_ns, slips_n12 and\
+              table_residual_mhz are not printed"
     }
-    bench::figure relock_drift_failures $drift_failures
-    bench::figure slips_n12 [expr {max([dict get $ramp_up_n12 slips], [dict get $ramp_down_n12 slips])}]
-    bench::figure slips_n24 [expr {max([dict get $ramp_up_n24 slips], [dict get $ramp_down_n24 slips])}]
-    bench::figure headroom_steps $headroom
-    bench::figure table_residual_mhz [expr {max([dict get $ramp_up_n12 residual_mhz],
-                                                [dict get $ramp_down_n12 residual_mhz])}]
+    if {$judged_n24} {
+        bench::figure slips_n24 [expr {max([dict get $ramp_up_n24 slips], [dict get $ramp_down_n24 slips])}]
+    } else {
+        puts "note: a ramp at N = 24 was not judged; slips_n24 is not printed"
+    }
+    if {$judged_n12 && $judged_n24} {
+        bench::figure headroom_steps $headroom
+    } else {
+        puts "note: headroom_steps is not printed, a ramp was not judged"
+    }
+    bench::figure relock_changes [expr {[llength [circuit 0]] * $phases}]
+
+    # centring, from both cold starts
+    set centre {}
+    set nulls {}
+    foreach run [list $start_bottom $start_top] {
+        if {[dict exists $run centre_error_mhz]} {
+            lappend centre [dict get $run centre_error_mhz]
+            lappend nulls [dict get $run trim_margin]
+        }
+    }
+    if {[llength $centre] == 2} {
+        bench::figure centre_error_mhz [worst $centre]
+        bench::figure trim_margin_codes [tcl::mathfunc::min {*}$nulls]
+    } else {
+        puts "note: a cold start left no calibrated table; centre_error_mhz is not printed"
+    }
     set cycles 0
     dict for {name result} $runs {
         incr cycles [dict get $result cycles]

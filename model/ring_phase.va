@@ -26,16 +26,16 @@
 // enters as a closed form in time for the same reason.
 
 module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
-                  b1, b0, m3, m2, m1, m0, pd, inj, temp, off,
+                  b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise,
                   th, q1, q2, hold, hold2, dc, df,
                   clk, div_i, fd_i, fd_q, stage0, stage2);
 
     inout c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    inout b1, b0, m3, m2, m1, m0, pd, inj, temp, off;
+    inout b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
     inout th, q1, q2, hold, hold2, dc, df;
     inout clk, div_i, fd_i, fd_q, stage0, stage2;
     electrical c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    electrical b1, b0, m3, m2, m1, m0, pd, inj, temp, off;
+    electrical b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
     electrical th, q1, q2, hold, hold2, dc, df;
     electrical clk, div_i, fd_i, fd_q, stage0, stage2;
     electrical gate;
@@ -71,9 +71,24 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real pull_fall    = 0.889 from (0:inf);
     parameter real lock_phase   = 0.0;
     parameter real ref_delay    = 2e-9;
-    parameter real bb_offset    = 0.0;
     parameter real fref         = 250e6 from (0:inf);
     parameter real vdd          = 0.7 from (0:inf);
+
+    // Timing sampler: untrimmed null at lock points a (lock_phase) and b
+    // (half a cycle on) for N = 12 and 24, negative when it decides before
+    // the lock point, and the trim, which moves both by trim_sign x
+    // trim_step a code from trim_nominal
+    parameter real null_a_n12   = 0.0;
+    parameter real null_b_n12   = 0.0;
+    parameter real null_a_n24   = 0.0;
+    parameter real null_b_n24   = 0.0;
+    parameter real trim_step    = 0.5e-12 from [0:inf);
+    parameter real trim_sign    = 1.0 from [-1:1] exclude (-1:1);
+    parameter real trim_nominal = 32.0;
+
+    // per-cycle jitter (s rms a ring cycle), scaling the unit normal that
+    // the noise input holds for each reference cycle
+    parameter real jitter       = 0.0 from [0:inf);
 
     // charge scale, glide threshold (fine steps), hold time, step as a share
     // of the reference and divided periods
@@ -116,6 +131,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     real period_cold, period_warm, period_hot, lnf, f_free;
     real rate, cycles, fraction, high, to_edge, swing, error, peak, size, pull;
     real ring, ahead, phase, divided, ph0, ph2;
+    real trim, ratio, part, null_a, null_b, shift, kick;
 
     analog begin
         // codes
@@ -129,6 +145,8 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                   + level(V(m0), vdd);
         if (modulus < 6) modulus = 6;
         if (modulus > 12) modulus = 12;
+        trim    = 32 * level(V(t5), vdd) + 16 * level(V(t4), vdd) + 8 * level(V(t3), vdd)
+                  + 4 * level(V(t2), vdd) + 2 * level(V(t1), vdd) + level(V(t0), vdd);
 
         // first-order lag of the bank codes
         I(dc) <+ kq * (ddt(V(dc) + coarse) + V(dc) / tau);
@@ -170,7 +188,10 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         // Ring phase, ring stopped in power-down. The period split is the
         // integral of a rate higher by split / 2 in the high half and lower
         // in the low half, a triangle that is zero on every rising edge.
+        // The jitter of the reference cycle's f / f_ref ring cycles enters
+        // with the pull, as one kick on each edge.
         rate  = f_free * (1 - level(V(pd), vdd));
+        kick  = jitter * rate * sqrt(f_free / fref) * V(noise);
         swing = 0.5 * period_split * rate * min(fraction, 1 - fraction) / fref;
         I(th) <+ kq * (ddt(V(th)) - rate);
         ring  = V(th) + swing + V(q1) + V(off);
@@ -192,7 +213,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         I(hold)  <+ kq * (ddt(V(hold))  + (1 - high) * (V(hold) - ahead) / tau_hold);
         I(gate)  <+ kq * (ddt(V(gate))  + (1 - high) * (V(gate) - level(V(inj), vdd)) / tau_hold);
         I(q2)    <+ kq * (ddt(V(q2))    + (1 - high) * (V(q2) - V(q1)) / tau_hold);
-        I(q1)    <+ kq * (ddt(V(q1))    + high * (V(q1) - V(q2) - pull * V(gate)) / tau_hold);
+        I(q1)    <+ kq * (ddt(V(q1))    + high * (V(q1) - V(q2) - pull * V(gate) - kick) / tau_hold);
         I(hold2) <+ kq * (ddt(V(hold2)) + high * (V(hold2) - V(hold)) / tau_hold);
 
         // Clock, divider and samplers. The detector levels come from the
@@ -205,9 +226,21 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
         phase   = divided - floor(divided);
         I(fd_i)  <+ gout * (V(fd_i) - ((phase < 0.5) ? vdd : 0));
         I(fd_q)  <+ gout * (V(fd_q) - ((phase >= 0.25 && phase < 0.75) ? vdd : 0));
-        ph0 = V(hold2) + bb_offset * f_free;
+
+        // Timing sampler: the sign of the held phase against its lock point
+        // moved by that point's null and the trim, the null linear in N
+        // between 12 and 24. bb_pol is stage 2's own sign, whichever lock
+        // point the ring is nearer.
+        ratio  = min(max((2 * modulus - 12) / 12.0, 0), 1);
+        null_a = null_a_n12 + ratio * (null_a_n24 - null_a_n12);
+        null_b = null_b_n12 + ratio * (null_b_n24 - null_b_n12);
+        part   = V(hold2) - lock_phase;
+        part   = part - floor(part);
+        shift  = ((part >= 0.25 && part < 0.75) ? null_b : null_a)
+                 + trim_sign * (trim - trim_nominal) * trim_step;
+        ph0 = V(hold2) - lock_phase - shift * f_free + 0.5;
         ph0 = ph0 - floor(ph0);
-        ph2 = ph0 - 1.0 / 3.0;
+        ph2 = V(hold2) - 1.0 / 3.0;
         ph2 = ph2 - floor(ph2);
         I(stage0) <+ gout * (V(stage0) - ((ph0 < 0.5) ? vdd : 0));
         I(stage2) <+ gout * (V(stage2) - ((ph2 < 0.5) ? vdd : 0));

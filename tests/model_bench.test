@@ -29,13 +29,13 @@ test model-circuit-chain {each change starts where the last ended, from the star
     list $broken [lindex $pairs 0 0] $at
 } -result {0 6 6}
 
-test model-changes-offsets {the offset steps by phase / 8 after each request, in time order} -body {
+test model-changes-offsets {the offset steps by phase / 24 after each request, in time order} -body {
     lassign [model::changes 0 1000 {3}] requests offset plan stop
     set times [lmap {time value} $offset {set time}]
     set values [lmap {time value} $offset {set value}]
     list [llength $requests] [expr {$times eq [lsort -real $times]}] \
          [format %.4f [lindex $values end]] [lindex $plan 1] $stop
-} -result {84 1 15.7500 {1048 1 2 3} 3016}
+} -result {84 1 5.2500 {1048 1 2 3} 3016}
 
 # one-pulse sweep run again at a smaller step
 
@@ -120,5 +120,100 @@ test model-cal-window-never {a calibration that never ends counts every entry} -
 test model-cal-window-failed {cal_fail counts every entry, however early calibration ended} -body {
     model::cal_errors {} [calibration_result 100 1] 25
 } -output "note: calibration at 25 C failed or did not end\n" -result 7
+
+# ==============================================================================
+# Relock count, centring and trimmed nulls
+# ==============================================================================
+
+source [file join $root lib tcl slips.tcl]
+source [file join $root lib tcl relock.tcl]
+
+# Three changes of 48 cycles: locked from edge 20 (80 ns), from edge 27
+# (108 ns) and never.
+proc relock_result {} {
+    set theta {}
+    set locked {}
+    foreach {to from} {14 20 16 27 18 -1} {
+        for {set k 0} {$k < 48} {incr k} {
+            lappend theta [expr {0.3 + $to * $k}]
+            lappend locked [expr {$from >= 0 && $k >= $from}]
+        }
+    }
+    dict create theta $theta locked $locked
+}
+
+test model-relocks-count {a change that does not hold counts as its interval, and slow ones are counted} -body {
+    model::relocks [relock_result] {{0 0 1 0} {48 1 2 1} {96 2 3 2}} t
+} -output "note: t change N 14 to 16 at phase 1/24 relocked in 108 ns
+note: t change N 16 to 18 at phase 2/24: relock: not locked at the end of the interval
+" -result {192.0 1 2}
+
+test model-relocks-threshold {slow counts only changes over the threshold} -body {
+    model::relocks [relock_result] {{0 0 1 0} {48 1 2 1} {96 2 3 2}} t 120.0
+} -output "note: t change N 16 to 18 at phase 2/24: relock: not locked at the end of the interval
+" -result {192.0 1 1}
+
+# Flat bands: every code of band b runs at one frequency. The pull holds
+# 0.10 cycle slow and 0.14 fast, so the centre of ratio N lies 5 MHz above
+# N f_ref; the sides swapped would put it 5 MHz below.
+proc flat_params {} {
+    set params [dict merge [ringfit::typed] {pull_advance 0.10 pull_delay 0.14 pull_peak 0.12}]
+    foreach band {0 1 2 3} f {6006.3e6 3505.4e6 4504.2e6 2997.9e6} {
+        foreach temp [dict get $params temps] {
+            dict set params freq $band $temp [lrepeat 5 $f]
+        }
+    }
+    return $params
+}
+
+test model-centre-errors {each entry against its lock range's centre, signed} -body {
+    set entries {{3 5 9} {1 0 0} {2 0 0} {2 45 189} {1 3 3} {0 1 1} {0 23 95}}
+    lmap value [model::centre_errors [flat_params] $entries 25] {format %.1f $value}
+} -result {-7.1 0.4 499.2 -0.8 -1499.6 501.3 1.3}
+
+test model-worst-orders {the worst magnitude is found in either order} -body {
+    list [model::worst {1.3 -7.1 0.4}] [model::worst {-7.1 1.3 0.4}] [model::worst {0.4 1.3 -7.1}]
+} -result {7.1 7.1 7.1}
+
+test model-worst-empty {no figures fail} -body {
+    model::worst {}
+} -returnCodes error -match glob -result {*no figures*}
+
+test model-worst-garbled {a figure that is not a number fails} -body {
+    model::worst {1.0 1.3x}
+} -returnCodes error -match glob -result {*'1.3x'*}
+
+test model-centre-short {a table of six entries fails} -body {
+    model::centre_errors [flat_params] {{0 1 1} {0 1 1} {0 1 1} {0 1 1} {0 1 1} {0 1 1}} 25
+} -returnCodes error -match glob -result {*6 entries, not 7*}
+
+test model-centre-garbled {an entry whose code is not a number fails} -body {
+    model::centre_errors [flat_params] {{0 1 1} {0 1 1} {0 1 1} {0 1 1} {0 1 1} {0 x 1} {0 1 1}} 25
+} -returnCodes error -match glob -result {*'0 x 1'*}
+
+# Nulls of the tt statement. With the lock point at 0.467 bb_pol reads 1 at
+# point a, so a takes the trim of bb_pol = 1; at 0.2 it takes the other.
+proc null_params {lock} {
+    dict merge [ringfit::typed] [dict create lock_phase $lock null_a_n12_s -3.39e-12 \
+        null_b_n12_s -2.70e-12 null_a_n24_s -4.04e-12 null_b_n24_s -4.02e-12]
+}
+
+test model-trimmed-nulls {each lock point's null with its own trim, linear in N between 12 and 24} -body {
+    set entries {{0 0 0 37 39} {0 0 0 32 32} {0 0 0 32 32} {0 0 0 32 32} {0 0 0 32 32}
+                 {0 0 0 32 32} {0 0 0 40 40}}
+    set first [model::trimmed_nulls [null_params 0.467] $entries]
+    set second [model::trimmed_nulls [null_params 0.2] $entries]
+    list [lmap value [concat [lrange $first 0 1] [lrange $first 6 7] [lrange $first 12 13]] {format %.3f $value}] \
+         [lmap value [lrange $second 0 1] {format %.3f $value}]
+} -result {{0.110 -0.200 -3.715 -3.360 -0.040 -0.020} {-0.890 0.800}}
+
+test model-trim-margin {the least distance of a trim from 0 or 63, over both trims of every entry} -body {
+    list [model::trim_margin {{0 0 0 37 39} {0 0 0 60 32} {0 0 0 32 32}}] \
+         [model::trim_margin {{0 0 0 32 32} {0 0 0 5 32} {0 0 0 32 59}}]
+} -result {3 4}
+
+test model-trim-margin-garbled {a trim outside the range fails} -body {
+    model::trim_margin {{0 0 0 37 64}}
+} -returnCodes error -match glob -result {*no trim within 0 to 63*}
 
 cleanupTests

@@ -12,7 +12,7 @@ source [file join $root benches lib model_deck.tcl]
 
 proc scenario {args} {
     dict merge [dict create cycles 100 release 4 ratio 0 search_top 0 requests {50 6} \
-        temp {0 25} offset {0 0}] [dict create {*}$args]
+        temp {0 25} offset {0 0} seed 1] [dict create {*}$args]
 }
 
 proc deck {args} {
@@ -126,6 +126,49 @@ test model-deck-status-order {a status line that goes back in edges fails} -body
 test model-deck-status-garbled {a status line with a level other than 0 or 1 fails} -body {
     model_deck::status "[status_log 0 0 0 0]\nmodel_logic: status edge 3 locked x done 0 fail 0" 8
 } -returnCodes error -match glob -result {*not understood*}
+
+# ==============================================================================
+# Jitter sequence
+# ==============================================================================
+
+test model-deck-noise-times {one value a cycle from time 0, on the falling edges} -body {
+    set lines [split [model_deck::noise_lines 3 7] "\n"]
+    list [llength $lines] [lmap line $lines {lindex $line 0}]
+} -result {4 {0 4e-09 8e-09 1.2e-08}}
+
+test model-deck-noise-moments {the values are unit normals about zero} -body {
+    set sum 0.0
+    set squares 0.0
+    set count 20000
+    foreach line [split [model_deck::noise_lines [expr {$count - 1}] 3] "\n"] {
+        set value [lindex $line 1]
+        set sum [expr {$sum + $value}]
+        set squares [expr {$squares + $value * $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set rms [expr {sqrt($squares / $count - $mean * $mean)}]
+    list [expr {abs($mean) < 0.03}] [expr {abs($rms - 1.0) < 0.03}]
+} -result {1 1}
+
+test model-deck-noise-seed {a seed gives the same sequence again and another seed another} -body {
+    list [expr {[model_deck::noise_lines 50 5] eq [model_deck::noise_lines 50 5]}] \
+         [expr {[model_deck::noise_lines 50 5] eq [model_deck::noise_lines 50 6]}]
+} -result {1 0}
+
+test model-deck-noise-garbled {a seed that is not a positive integer fails} -body {
+    model_deck::noise_lines 50 1.5
+} -returnCodes error -match glob -result {*jitter seed '1.5'*}
+
+test model-deck-noise-source {the ring reads the jitter file and the trim bits} -body {
+    set text [model_deck::deck test [ringfit::typed] [scenario] c.txt k.txt /tmp/n.txt]
+    list [regexp -line {^\.model jitter_source filesource file="/tmp/n.txt" .*amplstep=true$} $text] \
+         [regexp -line {^Nring .* t5 t4 t3 t2 t1 t0$} $text] [regexp -line {^\+ +pd inj temp off noise } $text] \
+         [llength [regexp -all -inline -line {^Adac_t\d} $text]]
+} -result {1 1 1 6}
+
+test model-deck-noise-missing {a scenario without a jitter seed fails} -body {
+    model_deck::deck test [ringfit::typed] [dict remove [scenario] seed]
+} -returnCodes error -match glob -result {*lacks seed*}
 
 # ==============================================================================
 # Settling from a phase error

@@ -32,7 +32,7 @@ proc ring_run {name cycles args} {
         error "ring_phase.test: $osdi is missing (run make model)"
     }
     set options [dict merge {band 2 coarse 23 fine 95 modulus 8 temp 45 offset 0.0
-                             pulse -1 late 0.0 extra {} raw 0} $args]
+                             pulse -1 late 0.0 extra {} raw 0 trim 32 noise 0 save hold2} $args]
     dict with options {}
     set period 4e-9
     if {$pulse >= 0} {
@@ -42,20 +42,21 @@ proc ring_run {name cycles args} {
     } else {
         set inj 0
     }
-    set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] lo inj temp off]
+    set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] \
+        [bits $trim 6] lo inj temp off noise]
     file mkdir $folder
     set deck [file join $folder $name.cir]
     set handle [open $deck w]
     puts $handle "* ring_phase test $name"
-    puts $handle "Vhi hi 0 0.7\nVlo lo 0 0\nVinj inj 0 $inj\nVtemp temp 0 $temp\nVoff off 0 $offset"
+    puts $handle "Vhi hi 0 0.7\nVlo lo 0 0\nVinj inj 0 $inj\nVtemp temp 0 $temp\nVoff off 0 $offset\nVnoise noise 0 $noise"
     puts $handle "N1 [join $nodes] th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring"
     puts $handle ".model ring ring_phase fref=2.5e8 vdd=0.7 ref_delay=2e-9 [join [ringfit::va_params [ringfit::typed]]] $extra"
     puts $handle ".options method=gear maxord=1"
-    puts $handle ".control\npre_osdi $osdi\nsave v(hold2) v(clk)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
+    puts $handle ".control\npre_osdi $osdi\nsave v(hold2) v(clk) v(stage0) v(stage2)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
     if {$raw} {
         puts $handle "set wr_singlescale\nwrdata [file join $folder $name.txt] v(clk)\n.endc\n.end"
     } else {
-        puts $handle "linearize v(hold2)\nset wr_singlescale\nwrdata [file join $folder $name.txt] v(hold2)\n.endc\n.end"
+        puts $handle "linearize v($save)\nset wr_singlescale\nwrdata [file join $folder $name.txt] v($save)\n.endc\n.end"
     }
     close $handle
     exec sh -c "cd '$folder' && ngspice -b '$name.cir' > '$name.log' 2>&1"
@@ -192,5 +193,76 @@ test ring-phase-split {the period split leaves the mean frequency alone} -body {
     set step [expr {([lindex $phases end] - [lindex $phases 5]) / ([llength $phases] - 6)}]
     expr {abs($step - [ringfit::f_free [ringfit::typed] 2 23 95 45] / 250e6) < 1e-6}
 } -result 1
+
+# ==============================================================================
+# Samplers and jitter
+# ==============================================================================
+# Levels on the falling edge after rising edge k belong to the phase held on
+# edge k. The ring runs free, and the offset input sets its phase on edge 6.
+
+# The offset moves the held phase by a little less than itself from a start
+# at rest, so it is corrected twice.
+proc levels_at {name phase args} {
+    set offset 0.0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set held [lindex [ring_run $name 8 offset $offset {*}$args] 6]
+        set offset [expr {$offset + $phase - $held}]
+    }
+    set held [lindex [ring_run $name 8 offset $offset {*}$args] 6]
+    set stage0 [lindex [ring_run $name 8 offset $offset save stage0 {*}$args] 6]
+    set stage2 [lindex [ring_run $name 8 offset $offset save stage2 {*}$args] 6]
+    list [expr {abs($held - $phase) < 1e-6}] [expr {$stage0 > 0.35}] [expr {$stage2 > 0.35}]
+}
+
+# Lock point a at 0.1, b at 0.6. Modulus 8 is N = 16, a third of the way
+# from 12 to 24, so the null at a is -8 + (4 + 8) / 3 = -4 ps, at b
+# 6 + (-6 - 6) / 3 = 2 ps, and trim 40 moves both 4 ps later. Each phase
+# lies 0.4 ps either side of the trimmed null, so a null at N = 12 or 24, a
+# trim of the other sign or twice the size would turn a level.
+set sampler_extra "lock_phase=0.1 null_a_n12=-8e-12 null_a_n24=4e-12 null_b_n12=6e-12\
+    null_b_n24=-6e-12 trim_step=0.5e-12 trim_nominal=32"
+
+test ring-phase-timing-null {the timing decision changes sign at the trimmed null of each lock point} -body {
+    set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
+    set verdicts {}
+    foreach {point null} {0.1 0.0 0.6 6e-12} {
+        foreach side {-0.4e-12 0.4e-12} {
+            set phase [expr {$point + ($null + $side) * $f}]
+            lappend verdicts {*}[lrange [levels_at timing $phase trim 40 extra $sampler_extra] 0 1]
+        }
+    }
+    set verdicts
+} -result {1 1 1 0 1 0 1 1}
+
+test ring-phase-trim-sign {trim_sign -1 moves the null earlier by the same step} -body {
+    set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
+    set phase [expr {0.1 + (-8e-12 + 0.4e-12) * $f}]
+    lrange [levels_at sign $phase trim 40 extra "$sampler_extra trim_sign=-1"] 0 1
+} -result {1 0}
+
+# Stage 2 crosses at 1/3 and 5/6. 0.30 and 0.36 both lie nearer lock point
+# b, and 0.80 and 0.86 nearer a.
+test ring-phase-pol-stage2 {bb_pol follows stage 2's sign, not the nearer lock point} -body {
+    set verdicts {}
+    foreach phase {0.30 0.36 0.80 0.86} {
+        lassign [levels_at pol $phase extra $sampler_extra] placed stage0 stage2
+        lappend verdicts $placed $stage2
+    }
+    set verdicts
+} -result {1 0 1 1 1 1 1 0}
+
+# A noise level of +1 or -1 adds jitter x f x sqrt(f / f_ref) to every
+# reference cycle's phase step, 0.0146 cycle at 1 ps and 3.78 GHz.
+test ring-phase-jitter {the noise input kicks the phase once an edge, scaled by the jitter} -body {
+    set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
+    set kick [expr {1e-12 * $f * sqrt($f / 250e6)}]
+    set verdicts {}
+    foreach level {1 -1 0} {
+        set phases [ring_run jitter 12 noise $level extra jitter=1e-12]
+        set step [expr {([lindex $phases end] - [lindex $phases 5]) / ([llength $phases] - 6)}]
+        lappend verdicts [expr {abs($step - $f / 250e6 - $level * $kick) < 1e-6}]
+    }
+    lappend verdicts [expr {abs($kick - 0.0146) < 0.0005}]
+} -result {1 1 1 1}
 
 cleanupTests

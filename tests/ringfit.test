@@ -37,7 +37,7 @@ test ringfit-typed-order {bands run slower from 0 to 3 and colder runs faster} -
 test ringfit-va-params {every model parameter is named once} -body {
     set text [ringfit::va_params [ringfit::typed]]
     list [llength $text] [llength [lsort -unique [lmap item $text {lindex [split $item =] 0}]]]
-} -result {71 71}
+} -result {78 78}
 
 # ==============================================================================
 # Fit from records
@@ -179,5 +179,36 @@ test ringfit-few-phases {a response of fewer than 16 phases fails} -body {
 test ringfit-flat {a response with no stable zero fails} -body {
     ringfit::pull [lmap record [response 0.5 0.08 0.0] {lset record 1 0.01}]
 } -returnCodes error -match glob -result {*0 stable zeros*}
+
+# ==============================================================================
+# Lock range and sampler parameters
+# ==============================================================================
+
+test ringfit-lock-range {a slow ring is held to the advance, a fast one to the delay} -body {
+    set params [dict merge [ringfit::typed] {pull_advance 0.10 pull_delay 0.14}]
+    lassign [ringfit::lock_range $params 24 250e6] low high
+    lassign [ringfit::lock_range [dict merge $params {pull_advance 0.14 pull_delay 0.10}] 12 250e6] low2 high2
+    list [format %.1f [expr {$low / 1e6}]] [format %.1f [expr {$high / 1e6}]] \
+         [format %.1f [expr {$low2 / 1e6}]] [format %.1f [expr {$high2 / 1e6}]]
+} -result {5975.0 6035.0 2965.0 3025.0}
+
+test ringfit-lock-range-missing {a dict without a side's peak fails} -body {
+    ringfit::lock_range [dict remove [ringfit::typed] pull_delay] 24 250e6
+} -returnCodes error -match glob -result {*lacks pull_delay*}
+
+test ringfit-lock-range-garbled {a ratio that is not a number fails} -body {
+    ringfit::lock_range [ringfit::typed] 24x 250e6
+} -returnCodes error -match glob -result {*ratio '24x'*}
+
+test ringfit-trim-sign {a trim sign other than +1 or -1 fails} -body {
+    ringfit::check [dict merge [ringfit::typed] {trim_sign 0.5}]
+} -returnCodes error -match glob -result {*trim_sign 0.5*}
+
+test ringfit-sampler-params {the nulls, trim and jitter reach the instance in seconds} -body {
+    set params [dict merge [ringfit::typed] {null_b_n24_s -4.02e-12 jitter_s 1e-13 trim_sign -1}]
+    set text [ringfit::va_params $params]
+    list [lsearch -inline $text null_b_n24=*] [lsearch -inline $text jitter=*] \
+         [lsearch -inline $text trim_sign=*] [lsearch -inline $text trim_nominal=*]
+} -result {null_b_n24=-4.02e-12 jitter=1e-13 trim_sign=-1 trim_nominal=32}
 
 cleanupTests

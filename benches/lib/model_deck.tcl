@@ -28,10 +28,11 @@ namespace eval model_deck {
 
     variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
     variable outputs {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
-                      inj pd locked cal_done cal_fail refused}
+                      t5 t4 t3 t2 t1 t0 inj pd locked cal_done cal_fail refused}
 
     # outputs that the ring reads; the status comes from the log
-    variable bridged {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 inj pd}
+    variable bridged {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
+                      t5 t4 t3 t2 t1 t0 inj pd}
 }
 
 proc model_deck::images {} {
@@ -122,6 +123,23 @@ proc model_deck::control_lines {scenario} {
     return [join $lines "\n"]
 }
 
+# One unit normal a reference cycle for the ring's jitter, from Tcl's seeded
+# generator by Box-Muller. The value of edge k starts on the falling edge
+# before it and holds through the high half in which the ring takes its kick.
+proc model_deck::noise_lines {cycles seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "model_deck: jitter seed '$seed' is not a positive integer"
+    }
+    expr {srand($seed)}
+    set lines {}
+    for {set k 0} {$k <= $cycles} {incr k} {
+        set u [expr {1.0 - rand()}]
+        set z [expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}]
+        lappend lines [format "%.12g %.6f" [fall_time $k] $z]
+    }
+    return [join $lines "\n"]
+}
+
 # ==============================================================================
 # Deck
 # ==============================================================================
@@ -133,8 +151,10 @@ proc model_deck::control_lines {scenario} {
 #   requests     {cycle index ...}: pm_req sampled on edge cycle
 #   temp         {cycle celsius ...} piecewise linear, held beyond the ends
 #   offset       {cycle ring_cycles ...} piecewise linear ring phase offset
+#   seed         seed of the ring's jitter sequence
 
-proc model_deck::deck {title params scenario {clock clock.txt} {controls controls.txt}} {
+proc model_deck::deck {title params scenario {clock clock.txt} {controls controls.txt}
+                       {noise noise.txt}} {
     variable vdd
     variable f_ref
     variable ref_delay
@@ -143,7 +163,7 @@ proc model_deck::deck {title params scenario {clock clock.txt} {controls control
     variable outputs
     variable bridged
 
-    foreach key {cycles release ratio search_top requests temp offset} {
+    foreach key {cycles release ratio search_top requests temp offset seed} {
         if {![dict exists $scenario $key]} {
             error "model_deck: scenario lacks $key"
         }
@@ -174,21 +194,24 @@ proc model_deck::deck {title params scenario {clock clock.txt} {controls control
 * Reference and controls
 * ==============================================================================
 * The ring model takes the reference edges from time. The logic's clock and
-* controls are event sources read from files.
+* controls are event sources read from files, and so is the jitter sequence,
+* a step a reference cycle that sets no breakpoint.
 Aclock   [d_clk] clock
 .model clock d_source input_file="%s"
 Acontrol [d_rst_n d_pm_req d_r2 d_r1 d_r0 d_search_top] control
 .model control d_source input_file="%s"
+Anoise   [noise] jitter_source
+.model jitter_source filesource file="%s" amploffset=[0] amplscale=[1] amplstep=true
 Vtemp    temp     0 %s
 Voff     off      0 %s
-} $clock $controls [pwl $temp_points] [pwl $offset_points]]
+} $clock $controls $noise [pwl $temp_points] [pwl $offset_points]]
 
     append text [format {
 * ==============================================================================
 * Ring
 * ==============================================================================
-Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 pd inj temp off
-+        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
+Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 t5 t4 t3 t2 t1 t0
++        pd inj temp off noise th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
 + %s
 } $f_ref $vdd $ref_delay [join [ringfit::va_params $params] "\n+ "]]
@@ -251,7 +274,8 @@ wrdata grid.txt v(hold2)
 # ==============================================================================
 # Returns a dict: cycles (count), theta (ring phase at each rising edge from
 # cycle 0 on), locked, cal_done, cal_fail (0/1 after each edge), tables (list
-# of {when entries}, entries a list of {band coarse fine}), log.
+# of {when entries}, entries a list of {band coarse fine trim_zero trim_one},
+# the trims those of the lock points with bb_pol 0 and 1), log.
 
 proc model_deck::run {folder title params scenario} {
     variable f_ref
@@ -259,10 +283,12 @@ proc model_deck::run {folder title params scenario} {
     file mkdir $folder
     set clock [file join $folder clock.txt]
     set controls [file join $folder controls.txt]
+    set noise [file join $folder noise.txt]
     set deck [bench::write [file join $folder model.cir] \
-        [deck $title $params $scenario $clock $controls]]
+        [deck $title $params $scenario $clock $controls $noise]]
     bench::write $clock [clock_lines [edge_time [expr {[dict get $scenario cycles] + 1}]]]
     bench::write $controls [control_lines $scenario]
+    bench::write $noise [noise_lines [expr {[dict get $scenario cycles] + 2}] [dict get $scenario seed]]
     file delete -force [file join $folder grid.txt]
     set log [bench::ngspice $deck]
     check_log $log [dict get $scenario search_top]
@@ -299,12 +325,15 @@ proc model_deck::run {folder title params scenario} {
     set tables {}
     set current {}
     foreach line [split $log "\n"] {
-        if {[regexp {^model_logic: (\w+) at \S+ entry (\d) band (\d+) coarse (\d+) fine (\d+)} \
-                 $line -> when entry band coarse fine]} {
+        if {[string match "model_logic: * entry *" $line]} {
+            if {![regexp {^model_logic: (\w+) at \S+ entry (\d) band (\d+) coarse (\d+) fine (\d+) trim (\d+) (\d+)$} \
+                     [string trim $line] -> when entry band coarse fine trim_zero trim_one]} {
+                error "model_deck: table line not understood: $line"
+            }
             if {$entry != [llength $current]} {
                 error "model_deck: table line out of order: $line"
             }
-            lappend current [list $band $coarse $fine]
+            lappend current [list $band $coarse $fine $trim_zero $trim_one]
             if {$entry == 6} {
                 lappend tables [list $when $current]
                 set current {}
@@ -441,9 +470,10 @@ proc model_deck::settle_run {folder params start} {
     set origin [expr {$lock + $error_cycles
                       - [ringfit::f_free $params $band $coarse $fine $temp] * $ref_delay}]
 
-    # static codes, modulus n / 2, injection on every edge
+    # static codes, modulus n / 2, the nominal trim, injection on every edge
     set levels {}
-    foreach {value width} [list $coarse 6 $fine 8 $band 2 [expr {$n / 2}] 4] {
+    foreach {value width} [list $coarse 6 $fine 8 $band 2 [expr {$n / 2}] 4 \
+                               [expr {int([dict get $params trim_nominal])}] 6] {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
             lappend levels [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
         }
@@ -456,7 +486,7 @@ Vhi      hi       0 %g
 Vlo      lo       0 0
 Vtemp    temp     0 %g
 Voff     off      0 %.12g
-Nring    %s lo hi temp off
+Nring    %s lo hi temp off lo
 +        th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
 + %s

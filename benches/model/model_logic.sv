@@ -12,7 +12,7 @@
 // sense amplifiers decide. Only div_i runs free, for the cycle counter.
 module model_logic (
     input  logic [11:0] pins_in,
-    output logic [25:0] pins_out
+    output logic [31:0] pins_out
 );
 
     // ==========================================================================
@@ -31,6 +31,7 @@ module model_logic (
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
+    logic [5:0]  trim;
     logic        psel, penable, pwrite;
     logic [5:0]  paddr;
     logic [15:0] pwdata;
@@ -45,7 +46,7 @@ module model_logic (
     assign coarse = 6'(coarse0) + 6'(coarse1) + 6'(coarse2);
     assign fine   = 8'(fine0) + 8'(fine1) + 8'(fine2);
 
-    assign pins_out = {coarse, fine, bias, div_m, inj_en, pd, locked, cal_done, cal_fail,
+    assign pins_out = {coarse, fine, bias, div_m, trim, inj_en, pd, locked, cal_done, cal_fail,
                        req_refused};
 
     // ==========================================================================
@@ -57,7 +58,7 @@ module model_logic (
         .prdata, .pready, .pslverr, .fd_up, .fd_beat, .bb_early, .bb_pol, .div_i,
         .ref_selected, .locked, .cal_done, .cal_fail, .req_refused, .coarse0, .coarse1,
         .coarse2, .fine0, .fine1, .fine2, .div_m, .inj_en, .bias, .pd, .sel_ring, .out_en,
-        .park, .trim ()
+        .park, .trim
     );
 
     // rotational detector, as benches/logic/fd_rot_model.sv without its
@@ -158,8 +159,9 @@ module model_logic (
 
     task automatic print_table(input string when);
         for (int k = 0; k < 7; k++)
-            $display("model_logic: %s at %0t entry %0d band %0d coarse %0d fine %0d", when,
-                     $time, k, dut.bands[k], dut.coarses[k], dut.fines[k]);
+            $display("model_logic: %s at %0t entry %0d band %0d coarse %0d fine %0d trim %0d %0d",
+                     when, $time, k, dut.bands[k], dut.coarses[k], dut.fines[k],
+                     dut.trims_zero[k], dut.trims_one[k]);
     endtask
 
     always @(posedge clk) begin

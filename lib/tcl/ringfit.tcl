@@ -29,14 +29,22 @@ namespace eval ringfit {
 #   pull_fall     d dtheta / d phase at the unstable zero, a quarter cycle
 #                 from lock
 #   lock_phase    phase of a stable zero of dtheta, ring cycles in [0, 0.5)
-#   bb_offset_s   timing sampler's offset against the pulse centre
+#   null_a_n12_s, null_b_n12_s, null_a_n24_s, null_b_n24_s
+#                 timing sampler's untrimmed null at lock points a
+#                 (lock_phase) and b (lock_phase + 1/2), N = 12 and 24,
+#                 negative when it decides before the lock point
+#   trim_step_s   null moved by one trim code
+#   trim_sign     +1 when a higher trim code moves the null later, else -1
+#   trim_nominal  trim code of the untrimmed null
+#   jitter_s      ring's jitter, rms a ring cycle
 
 proc ringfit::check {params} {
     variable temps
     variable points
     variable bands
     foreach key {source temps freq tau_s period_split pull_slope pull_peak pull_advance pull_delay
-                 pull_fall lock_phase bb_offset_s} {
+                 pull_fall lock_phase null_a_n12_s null_b_n12_s null_a_n24_s null_b_n24_s
+                 trim_step_s trim_sign trim_nominal jitter_s} {
         if {![dict exists $params $key]} {
             error "ringfit: parameter dict lacks $key"
         }
@@ -69,18 +77,35 @@ proc ringfit::check {params} {
         pull_delay   0.001 0.24
         pull_fall    0.1   20.0
         lock_phase   0.0   0.5
-        bb_offset_s  -50e-12 50e-12
+        null_a_n12_s -20e-12 20e-12
+        null_b_n12_s -20e-12 20e-12
+        null_a_n24_s -20e-12 20e-12
+        null_b_n24_s -20e-12 20e-12
+        trim_step_s  0.0     5e-12
+        trim_nominal 0       63
+        jitter_s     0.0     2e-12
     } {
         set value [dict get $params $key]
         if {![string is double -strict $value] || $value < $low || $value > $high} {
             error "ringfit: $key $value is outside $low .. $high"
         }
     }
+    if {[dict get $params trim_sign] ni {1 -1 1.0 -1.0}} {
+        error "ringfit: trim_sign [dict get $params trim_sign] is not +1 or -1"
+    }
     set mean [expr {([dict get $params pull_advance] + [dict get $params pull_delay]) / 2.0}]
     if {abs([dict get $params pull_peak] - $mean) > 1e-9} {
         error "ringfit: pull_peak [dict get $params pull_peak] is not the mean of the two sides' peaks"
     }
     return $params
+}
+
+# A sampler that decides on the lock point, a trim of 0.5 ps a code about 32
+# that moves the null later as the code rises, and a noiseless ring. The
+# model bench replaces the nulls and the jitter with its stated figures.
+proc ringfit::sampler_defaults {} {
+    dict create null_a_n12_s 0.0 null_b_n12_s 0.0 null_a_n24_s 0.0 null_b_n24_s 0.0 \
+        trim_step_s 0.5e-12 trim_sign 1 trim_nominal 32 jitter_s 0.0
 }
 
 # ==============================================================================
@@ -171,7 +196,7 @@ proc ringfit::typed {} {
     return [check [dict create source typed temps $temps freq $freq \
         tau_s 145e-12 period_split 1.4e-4 pull_slope 0.5 pull_peak 0.08 \
         pull_advance 0.08 pull_delay 0.08 pull_fall [expr {0.08 / (0.25 - 0.08 / 0.5)}] \
-        lock_phase 0.0 bb_offset_s 0.0]]
+        lock_phase 0.0 {*}[sampler_defaults]]]
 }
 
 # ==============================================================================
@@ -224,7 +249,7 @@ proc ringfit::fit {records lag split response} {
         tau_s [expr {[dict get $lag tau_ns] * 1e-9}] period_split $split \
         pull_slope [dict get $pull slope] pull_peak [dict get $pull peak] \
         pull_advance [dict get $pull advance] pull_delay [dict get $pull delay] \
-        pull_fall [dict get $pull fall] lock_phase [dict get $pull lock_phase] bb_offset_s 0.0]]
+        pull_fall [dict get $pull fall] lock_phase [dict get $pull lock_phase] {*}[sampler_defaults]]]
 }
 
 # Stable zero: dtheta falls through zero as the phase grows, and an
@@ -363,6 +388,29 @@ proc ringfit::f_free {params band coarse fine temp} {
     return [expr {exp($lnf)}]
 }
 
+# Free-running frequencies (Hz) that the pull holds at ratio n, {low high}:
+# a slow ring needs an advance of up to pull_advance cycles a reference
+# cycle, a fast one a delay of up to pull_delay.
+proc ringfit::lock_range {params n f_ref} {
+    foreach key {pull_advance pull_delay} {
+        if {![dict exists $params $key]} {
+            error "ringfit: parameter dict lacks $key"
+        }
+        set value [dict get $params $key]
+        if {![string is double -strict $value] || $value <= 0 || $value >= 0.25} {
+            error "ringfit: $key '$value' is not a pull peak"
+        }
+    }
+    if {![string is double -strict $n] || $n <= 0} {
+        error "ringfit: ratio '$n' is not positive"
+    }
+    if {![string is double -strict $f_ref] || $f_ref <= 0} {
+        error "ringfit: reference '$f_ref' is not positive"
+    }
+    list [expr {($n - [dict get $params pull_advance]) * $f_ref}] \
+         [expr {($n + [dict get $params pull_delay]) * $f_ref}]
+}
+
 # instance parameters of ring_phase
 proc ringfit::va_params {params} {
     variable points
@@ -380,7 +428,9 @@ proc ringfit::va_params {params} {
     lappend text "temp_cold=$cold" "temp_warm=$warm" "temp_hot=$hot"
     foreach {key name} {tau_s tau period_split period_split pull_slope pull_slope
                         pull_advance pull_advance pull_delay pull_delay pull_fall pull_fall
-                        lock_phase lock_phase bb_offset_s bb_offset} {
+                        lock_phase lock_phase null_a_n12_s null_a_n12 null_b_n12_s null_b_n12
+                        null_a_n24_s null_a_n24 null_b_n24_s null_b_n24 trim_step_s trim_step
+                        trim_sign trim_sign trim_nominal trim_nominal jitter_s jitter} {
         lappend text "$name=[dict get $params $key]"
     }
     return $text
