@@ -15,8 +15,10 @@ namespace eval model {
     variable f_ref     250e6
     variable period_ns 4.0
 
-    # run lengths, reference cycles
-    variable cal_cycles    26000
+    # run lengths, reference cycles; a calibration with centring took up to
+    # 51,654 cycles (ss_hot from C = 45) in the model runs of the note on
+    # the centring hop
+    variable cal_cycles    60000
     variable ramp_cycles   250000
     variable change_cycles 48
     variable settle_cycles 200

@@ -1,0 +1,69 @@
+# Centring hop returns the ring to the lock point it left
+
+The model bench's cold starts with the centring logic of this branch fail
+calibration at tt and ss_hot. The runs were calibrations alone on the model
+deck (benches/lib/model_deck.tcl) with the fitted parameters of the CI run
+of 2026-12-21, the stated sampler nulls of section 9.2 of the datasheet and
+the 100 fs jitter, no ratio changes. Table 1 lists them.
+
+| Corner, start | Entries stored | Ended |
+|---|---|---|
+| tt 25 °C, C = 0 | N = 12 and 14 | cal_fail on cycle 26,752, N = 16 lost four rounds |
+| tt 25 °C, C = 45 | N = 12, 14 and 16 | cal_fail on cycle 30,061, N = 18 lost four rounds |
+| ss_hot 110 °C, C = 0 | none | cal_fail on cycle 18,351, N = 12 lost four rounds |
+
+In every round that was lost, the trim search at the first lock point ended
+and the hop to the other lock point (CENTRE_HOP) was tried four times. Each
+hop moved F out until bb_pol changed, and the ring was back on the lock
+point it had left when F returned to the middle, so the fourth hop counted
+as a loss of lock.
+
+## Trace
+
+Table 2 follows one hop at ss_hot, N = 12 (pull advance 0.100, delay 0.166,
+slope 0.881, fall 3.49, lock points at 0.447 and 0.947, stage 2 crossing at
+0.333 and 0.833). The ring left lock point a on its fast side.
+
+| Edge | Phase (cycles, mod 1) | Where |
+|---|---|---|
+| 9,976 | 0.654 | a's delaying side, F past the edge |
+| 9,977 | 0.680 | a's fall |
+| 9,978 | 0.796 | past the unstable point at 0.697 |
+| 9,979 | 0.072 | past stage 2's crossing (bb_pol changes) and lock point b |
+| 9,980 to 9,982 | 0.139 to 0.181 | b's delaying side, still slipping |
+| 9,983 | 0.306 | b's fall |
+| 9,984 | 0.590 | past the unstable point at 0.197, back in a's basin |
+| 9,986 on | 0.488 | on a, F at the middle |
+
+bb_pol changed on edge 9,979, the sequencer saw it on edge 9,982 (the
+sampler's 100 ps and the two-flop synchroniser), and the middle code reached
+the ring on edge 9,984. The ring needs 0.37 cycle from stage 2's crossing to
+the next unstable point, and it covered that in those five edges.
+
+## Cause
+
+The hop steps F a code every two cycles. A code just past the edge of the
+lock range takes tens of cycles to slip (design review MR-10), so when the
+ring leaves its lock point F has run on by 10 to 15 codes, 8 to 15 MHz over
+the edge. Past the unstable point the other lock point's advancing pull
+adds to that offset and carries the ring onto the other point's delaying
+side within a cycle, and the offset over the edge then walks it through
+that side's flat top in the five edges that bb_pol and the code take to
+act. The logic testbench's ring model has a triangle pull, whose fall from
+the peak is gentler, and did not show this.
+
+## Trial
+
+A copy of the logic outside the tree, with the hop stepping F every 8
+cycles and HOP_TIMEOUT raised to 2,048, calibrated every start it was given
+(tt from both ends at 25 °C and from C = 0 at -20 and 110 °C, ss_hot from
+both ends at 110 °C). At ss_hot from C = 0 it ended on cycle 48,987 with
+every entry within 1.44 MHz of its lock range's centre, at tt from C = 45
+on cycle 38,376 within 0.78 MHz.
+
+## Fix
+
+Not made here, because the centring belongs to the logic. The hop must
+leave F at most a few codes past the edge when the ring slips, for example
+by stepping at the edge scans' pace, or by jumping to three codes inside the
+edge already found and stepping from there with the edge dwell.
