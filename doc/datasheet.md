@@ -221,7 +221,16 @@ with s the measured period split. On each rising reference edge with inj_en high
     g(e) = -sign(e) min(S |e|, P_side, K (1/4 - |e|)),
     P_side = P_a (the largest advance) for e < 0, P_d (the largest delay) for e > 0,
 
-with S the slope at lock, the two peaks and the fall K into the unstable zero fitted separately. The pull is flat at its peak between the slope and the fall, as the one-pulse response is: a triangle from the peak to the unstable zero read the pull 40% low a sixth of a cycle from lock (doc/notes/loop_pull_shape.md). Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, fd_i and fd_q are the divided quadrature levels on the edge, and the samplers read the sign of e (bb_early) and the lock point it belongs to (bb_pol). Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
+with S the slope at lock, the two peaks and the fall K into the unstable zero fitted separately. The pull is flat at its peak between the slope and the fall, as the one-pulse response is: a triangle from the peak to the unstable zero read the pull 40% low a sixth of a cycle from lock (doc/notes/loop_pull_shape.md). Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, and fd_i and fd_q are the divided quadrature levels on the edge. The timing sampler (stage 0, read as bb_early on a dropped edge) decides on the phase against the lock points moved by the sampler's null and the trim,
+
+    stage 0 high while (θ_edge - φ_lock - f s_k) mod 1 lies in [1/2, 1),
+    s_k = z_k(N) + σ (t - t_0) Δ,   z_k(N) = z_k,12 + (N - 12)/12 (z_k,24 - z_k,12),
+
+so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The null is taken linear in N between the two ratios the ring bench measures, which is linear in the ring frequency at lock. bb_pol is stage 2's own sign at the sampling instant, high for θ_edge in [1/3, 5/6) mod 1, whichever lock point the ring is nearer, so a ring that arrives between stage 2's crossing and the unstable point reads the other point's bb_pol until the pull moves it across. The ring's jitter enters as one kick on each reference edge,
+
+    θ ← θ + σ_c f sqrt(f / f_ref) w_j,
+
+with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the phase walks as a free ring's would over the f / f_ref cycles of one reference period. Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
 
 ### 9.2 Fitted parameters
 
@@ -245,9 +254,20 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
+The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls are the ring bench's untrimmed nulls of its last CI run with nominal devices (schematic). The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
+
+| Parameter | tt | ss_hot | ff_cold |
+|-----------|----|--------|---------|
+| null at lock point a / b, N = 12 (ps) | -3.39 / -2.70 | -1.57 / -1.41 | -2.27 / -1.69 |
+| null at lock point a / b, N = 24 (ps) | -4.04 / -4.02 | -3.85 / -3.69 | -1.22 / -1.23 |
+| trim step Δ, nominal code t_0, sign σ | 0.5 ps, 32, +1 | 0.5 ps, 32, +1 | 0.5 ps, 32, +1 |
+| jitter σ_c (fs rms a ring cycle) | 100 | 100 | 100 |
+
+Lock point a is the pull's stable zero in [0, 1/2) of a cycle from the stage-0 crossing, b the one half a cycle on, as the ring bench orders them. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
+
 ### 9.3 Deck
 
-The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged, the trim's six bits among them. The jitter sequence reaches the ring from a file through an XSPICE filesource that holds each value from the falling edge before its reference edge and sets no breakpoint. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
@@ -256,38 +276,45 @@ The model computes the reference edges from time, and the deck sets no breakpoin
 | div_i, from the time point on which it turns | 10 ps | a divided edge moved to the next point crosses at most one of the two capture edges |
 | fd_i and fd_q | settled on the last point before the edge | the levels sampled on the edge reach the logic before that edge |
 | sampler levels (stage 0, stage 2), from the first point after the edge | 100 ps | the samplers' decisions after bb_clk |
+| logic to the trim bits | 1 ps, 10 ps ramp | as the bank codes |
 | controls (reset, requests, ratio index, search direction), after the falling edge | 1 ps | |
 
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
 ### 9.4 Runs and figures
 
-The table lists the bench's runs. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/8 ring cycle while injection is off, so each pair meets eight arrival phases across a ring cycle.
+The table lists the bench's runs. Each calibration is given 60,000 reference cycles, and one that ends later than 200 cycles before the first request counts as failed. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/24 ring cycle while injection is off, so each pair meets 24 arrival phases across a ring cycle. Eight phases would reach only four distinct arrivals, because phases k and k + 4 meet the same lock geometry at the other lock point.
 
 | Run | Steps | Figures |
 |-----|-------|---------|
-| start_bottom | calibration at the corner's temperature from C = 0, then every change at arrival phases 0 to 3/8 | cal_errors, relock_ns |
-| start_top | the same from C = 45 (CTRL.search_top), phases 4/8 to 7/8 | cal_errors, relock_ns |
-| ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all eight phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
+| start_bottom | calibration at the corner's temperature from C = 0, then every change at arrival phases 0 to 11/24 | cal_errors, relock_ns, centre_error_mhz, trim_margin_codes |
+| start_top | the same from C = 45 (CTRL.search_top), phases 12/24 to 23/24 | cal_errors, relock_ns, centre_error_mhz, trim_margin_codes |
+| ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all 24 phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
 | ramp_up_n24, ramp_down_n24 | calibration and ramp as above at N = 24 | slips_n24, headroom_steps |
 
-An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
+An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 63 range.
 
-The table lists the model bench's figures in the CI run of 2026-12-21, from the model fitted at each corner.
+With the logic of this revision every calibration of the model bench fails at tt, because the centring's hop to the other lock point brings the ring back to the point it left (doc/notes/model_centring_hop.md), so none of the bench's rows holds there. To judge the rest of the bench, a copy of the logic outside the tree with a slower hop (F stepped every 8 cycles instead of 2) was run through the same bench at each corner. The table lists both (signoff sim model, 2026-12-21, model fitted at each corner).
 
-| Figure | Wanted | tt | ss_hot | ff_cold |
-|--------|--------|----|--------|---------|
-| cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| cal_band_n24, band that calibration picks for N = 24 | | 0 | 0 | 2 |
-| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 80 | 88 | 76 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 84 | 84 | 80 |
-| slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 25.2 | 6.0 |
-| reference cycles simulated | | 1,168,830 | 1,168,830 | 1,168,830 |
-| CPU (s), block fits included | | 724 | 719 | 809 |
+| Figure | Wanted | tt, this logic | tt, trial hop | ss_hot, trial hop | ff_cold, trial hop |
+|--------|--------|----|----|----|----|
+| cal_errors, entries off N f_ref over both code ends | 0 | 16 | 0 | 8 | 0 |
+| calibration ends (cycle), six runs | 59,800 or less | 26,752 to 45,973, all failed | 36,907 to 39,362 | 46,788 to 54,448, three failed | 36,124 to 43,213 |
+| cal_band_n24 | | 0 | 0 | 0 | 2 |
+| relock_ns, worst of 1,008 changes | 100 or less | 192 (1,008 failed) | 80 | 192 (504 failed) | 88 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | not judged | 88 | not judged | 84 |
+| changes over 100 ns, relock / after a ramp | 0 | 1,008 / not judged | 0 / 0 | 504 / not judged | 0 / 0 |
+| slips_n12 / slips_n24 | 0 | not judged | 0 / 0 | not judged | 0 / 0 |
+| headroom_steps | 8 or more | not judged | 931 | not judged | 671 |
+| table_residual_mhz | 10 or less | not judged | 5.6 | not judged | 3.9 |
+| centre_error_mhz, own row | 1.3 or less | not printed | 1.31 | not printed (1.44 from C = 0) | 1.10 |
+| trim_margin_codes | | not printed | 19 | not printed (1 from C = 0) | 12 |
+| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 | 1,505,600 |
+| CPU (s), block fits / runs / whole bench | | 292 / 185 / 514 | 283 / 485 / 814 | 258 / 351 / 650 | 393 / 445 / 887 |
 
-With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 25 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
+The trial's ss_hot calibrations at 110 °C failed on N = 24 in three of six runs, where the lopsided pull defeats any hop that waits for bb_pol (doc/notes/model_centring_hop.md), and its stored trims reached 62 of 63 at N = 12 (doc/notes/trim_span_ss_hot.md). With the trial hop the centring brought the table residual within its limit at tt and ff_cold (5.6 and 3.9 MHz against 14.4 and 6.0 before the centring), because every entry is now stored near the middle of its lock range.
+
+At 24 arrival phases with the 100 fs jitter, no judged change took longer than 88 ns. The slowest, from N = 24 to 18 at phase 13/24 in ff_cold's start_top, arrived 0.245 cycle past lock point a, next to the unstable point, stayed there four edges, moved to lock point b by the tenth edge with one change of bb_pol, and locked on the 22nd. The jitter moves such an arrival off the unstable point within a few edges, where the noiseless model stood still for eight (doc/notes/model_relock_crawl.md). Of the 3,024 changes judged at ff_cold, 19 saw bb_pol change before lock; at ss_hot 2 of the 1,512 judged. The CPU time grew with the cycles simulated, 1.17 million before against 1.51 million now (calibrations of 60,000 cycles and 24 phases), and with a trial bench took 13.6 and 14.8 CPU minutes at tt and ff_cold against the 10 of architecture Table 4.
 
 ### 9.5 Lock on transistors and agreement with the model
 
@@ -321,7 +348,7 @@ The model is a phase model and leaves these out:
 - the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
 - the position of the unstable zero, which the model puts a quarter cycle from lock on both sides, and any difference between the one-pulse deck's pull and the whole deck's (doc/notes/loop_pull_shape.md);
 - the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
-- the sampler's offset to the pulse centre (bb_offset is 0; the ring bench measures the null on transistors);
-- device noise and mismatch, which belong to the jitter bench and the ring bench's seeds;
+- the sampler's null over mismatch, and its change with temperature and code, since one stated figure a lock point, ratio and corner serves;
+- device noise other than the stated white jitter per ring cycle, and mismatch, which belong to the jitter bench and the ring bench's seeds;
 - the dropped-pulse sidebands and every spur, which belong to the spur bench;
 - any code between the five fitted codes a band other than by the interpolation above, which is where the table residual comes from (doc/notes/table_residual.md).

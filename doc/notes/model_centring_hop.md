@@ -55,15 +55,39 @@ the peak is gentler, and did not show this.
 ## Trial
 
 A copy of the logic outside the tree, with the hop stepping F every 8
-cycles and HOP_TIMEOUT raised to 2,048, calibrated every start it was given
-(tt from both ends at 25 °C and from C = 0 at -20 and 110 °C, ss_hot from
-both ends at 110 °C). At ss_hot from C = 0 it ended on cycle 48,987 with
-every entry within 1.44 MHz of its lock range's centre, at tt from C = 45
-on cycle 38,376 within 0.78 MHz.
+cycles and HOP_TIMEOUT raised to 2,048, was run in calibrations alone (tt
+from both ends at 25 °C and from C = 0 at -20 and 110 °C, ss_hot from both
+ends at 110 °C and from C = 0 at -20 °C, ff_cold from both ends at -20 °C
+and from C = 0 at 110 °C, seed 1) and in the whole model bench at each
+corner. The calibrations alone all ended, in 36,494 to 51,654 cycles, and at
+tt every row of the bench but centring was met (table 3). At ss_hot three of
+the bench's six calibrations at 110 °C failed on N = 24: every hop there
+again came back to the lock point it had left, in four rounds.
+
+| Bench figure (trial logic, model) | tt | ss_hot |
+|---|---|---|
+| cal_errors | 0 | 8 (start_top and both ramps down failed) |
+| relock_ns, 1,008 changes | 80 | 192 (start_top's 504 changes after its failed calibration) |
+| relock_drift_ns, 2,016 changes | 88 | not judged |
+| centre_error_mhz | 1.31 | not printed (start_bottom alone: 1.44) |
+| table_residual_mhz | 5.6 | not judged |
+
+At ss_hot the pull is lopsided (advance 0.100, delay 0.166), so a ring fast
+enough to leave its lock point runs 0.166 cycle a reference cycle over, and
+past the unstable point the other lock point's advance adds 0.100. The ring
+then lands 0.15 to 0.19 cycle onto the other point's delaying side, whose
+flat top ends at 0.202, and crosses the next unstable point within the five
+edges unless F is less than about 1 MHz past the edge. At N = 24 one fine
+step is 1.4 MHz, so no scan of F can hop there reliably. In the trace of
+one such hop (ss_hot, N = 24, 110 °C) the ring went from 0.167 to 0.514
+and 0.632 in two edges past stage 2's crossing at 0.333, reached 0.677, and
+crossed the unstable point at 0.697 on the fifth edge.
 
 ## Fix
 
-Not made here, because the centring belongs to the logic. The hop must
-leave F at most a few codes past the edge when the ring slips, for example
-by stepping at the edge scans' pace, or by jumping to three codes inside the
-edge already found and stepping from there with the edge dwell.
+Not made here, because the centring belongs to the logic. A hop that leaves
+F past the edge until bb_pol has passed the synchroniser cannot work at
+ss_hot, N = 24. The hop needs a move to the other lock point that does not
+depend on the edge, for example a gap in injection at a known offset of F
+from the middle, long enough for the ring to drift half a cycle, with the
+edges found by the scans giving the offset in fine steps.
