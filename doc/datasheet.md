@@ -314,6 +314,8 @@ With the logic of this revision every calibration of the model bench fails at tt
 
 The trial's ss_hot calibrations at 110 °C failed on N = 24 in three of six runs, where the lopsided pull defeats any hop that waits for bb_pol (doc/notes/model_centring_hop.md), and its stored trims reached 62 of 63 at N = 12 (doc/notes/trim_span_ss_hot.md). With the trial hop the centring brought the table residual within its limit at tt and ff_cold (5.6 and 3.9 MHz against 14.4 and 6.0 before the centring), because every entry is now stored near the middle of its lock range.
 
+At ss_hot and ff_cold this logic failed every calibration as well (cycles 18,212 to 21,675 and 24,971 to 40,178), with cal_errors 16, relock_ns 192 over 1,008 failed changes and no other row judged, for 434 and 566 CPU s (fits 246 and 351).
+
 At 24 arrival phases with the 100 fs jitter, no judged change took longer than 88 ns. The slowest, from N = 24 to 18 at phase 13/24 in ff_cold's start_top, arrived 0.245 cycle past lock point a, next to the unstable point, stayed there four edges, moved to lock point b by the tenth edge with one change of bb_pol, and locked on the 22nd. The jitter moves such an arrival off the unstable point within a few edges, where the noiseless model stood still for eight (doc/notes/model_relock_crawl.md). Of the 3,024 changes judged at ff_cold, 19 saw bb_pol change before lock; at ss_hot 2 of the 1,512 judged. The CPU time grew with the cycles simulated, 1.17 million before against 1.51 million now (calibrations of 60,000 cycles and 24 phases), and with a trial bench took 13.6 and 14.8 CPU minutes at tt and ff_cold against the 10 of architecture Table 4.
 
 ### 9.5 Lock on transistors and agreement with the model

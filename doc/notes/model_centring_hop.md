@@ -1,10 +1,13 @@
 # Centring hop returns the ring to the lock point it left
 
-The model bench's cold starts with the centring logic of this branch fail
-calibration at tt and ss_hot. The runs were calibrations alone on the model
-deck (benches/lib/model_deck.tcl) with the fitted parameters of the CI run
-of 2026-12-21, the stated sampler nulls of section 9.2 of the datasheet and
-the 100 fs jitter, no ratio changes. Table 1 lists them.
+The model bench with the centring logic of this revision fails every
+calibration it runs. In signoff sim model at tt, ss_hot and ff_cold
+(2026-12-21, model fitted at each corner, the stated sampler nulls of the
+datasheet's section 9.2, 100 fs jitter) all six calibrations ended in
+cal_fail at each corner, on cycles 26,752 to 45,973 at tt, 18,212 to 21,675
+at ss_hot and 24,971 to 40,178 at ff_cold, so cal_errors read 16 and every
+ratio change failed. Calibrations alone on the same deck, with no ratio
+changes, were traced. Table 1 lists them.
 
 | Corner, start | Entries stored | Ended |
 |---|---|---|

@@ -81,3 +81,22 @@ and no lock rule can shorten it without declaring lock before the
 ring reaches its lock point. Moving the phase off the balance point, for
 example by leaving out one pulse, could shorten it. That is neither made
 nor tried.
+
+## Later runs at 24 phases with jitter
+
+The model bench now judges every change at 24 arrival phases, and the ring
+carries a jitter of 100 fs a ring cycle (datasheet, section 9.1). With the
+trial logic of the note on the centring hop, no judged change took longer
+than 88 ns at tt, ss_hot or ff_cold (signoff sim model, 2026-12-21). The
+slowest, from N = 24 to 18 at phase 13/24 at ff_cold, arrived 0.245 cycle
+from lock point a, stood at the unstable point for four edges, moved to
+lock point b with one change of bb_pol and locked on the 22nd edge.
+
+Near the unstable point the distance from it grows by 1 + K a pulse, with K
+the pull's fall (2.3 to 3.5 at the three corners), across the fall's width
+P / K of about 0.045 cycle, and the jitter of one reference cycle at N = 18
+is about 0.002 cycle. A ring that arrives closer than that leaves at the
+pace the jitter sets, ln(0.045 / 0.002) / ln(1 + K), 2 to 3 edges, which
+matches the stand of four edges seen, against the eight of the noiseless
+trace above. A finer grid of arrival phases therefore finds much the same
+stand, and only the tail of the jitter's distribution lengthens it.
