@@ -41,10 +41,16 @@ module code_table #(
     input  logic             mirror,
     input  logic [5:0]       active_coarse,
     input  logic [7:0]       active_fine,
+    input  logic [2:0]       source,
+    input  logic             source_stored,
+    input  logic [6:0]       targets,
     input  logic             shadow_restart,
     input  logic             shadow_en,
     input  logic             step_up,
     input  logic             step_down,
+    input  logic signed [8:0] bump,
+    output logic             shadow_idle,
+    output logic             shadow_swept,
     input  logic [10:0]      equiv,
     input  logic             clear_clamped,
 
@@ -243,6 +249,12 @@ module code_table #(
     // Slot 7 holds p. Its gain is the active entry's relative frequency step
     // over its own ln k, in 1/2048 of a full ramp, with the active slope
     // corrected alike, so p is taken from the same steps as the entries.
+    //
+    // The steps come from the source entry, which is the active one outside
+    // calibration. During calibration the source can be a stored row that no
+    // tracker follows. The engine then reads that row's code and moves the
+    // row itself too, at a gain of one, and only the rows in targets are
+    // visited. A bump adds a whole measured move to moved at once.
 
     typedef enum logic [2:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT,
                               SHADOW_SPAN, SHADOW_SQUARE, SHADOW_SCALE, SHADOW_APPLY} shadow_state_t;
@@ -268,11 +280,18 @@ module code_table #(
     logic [9:0]              active_ln, target_ln;
     logic [1:0]              active_band, target_band;
 
-    assign active_band = bands[active];
+    logic [5:0] source_coarse;
+    logic [7:0] source_fine;
+    logic       eligible, pending;
+    logic [3:0] idle_count, swept_count;
+
+    assign source_coarse = source_stored ? coarses[source] : active_coarse;
+    assign source_fine   = source_stored ? fines[source] : active_fine;
+    assign active_band = bands[source];
     assign target_band = bands[target];
-    assign active_n    = 5'd12 + {1'b0, active, 1'b0};
+    assign active_n    = 5'd12 + {1'b0, source, 1'b0};
     assign target_n    = 5'd12 + {1'b0, target, 1'b0};
-    assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
+    assign active_ln   = ln_factor(temp_set, active_band, position(source_coarse, source_fine));
     assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
     assign progress_slot = target == PROGRESS_SLOT;
 
@@ -330,6 +349,10 @@ module code_table #(
     logic signed [19:0] equiv_code;
 
     assign untaken     = moved - $signed(taken[target]);
+    assign eligible    = progress_slot || (targets[target] && (target != source || source_stored));
+    assign pending     = eligible && untaken != 0;
+    assign shadow_idle  = idle_count[3];
+    assign shadow_swept = swept_count[3];
     assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
     assign share       = (20'(share_steps) * $signed({6'd0, scaled_gain}) + 20'sd2) >>> 2;
     assign target_code = $signed({4'd0, fines[target], fractions[target]});
@@ -355,6 +378,8 @@ module code_table #(
             target       <= '0;
             moved        <= '0;
             taken        <= '0;
+            idle_count   <= '0;
+            swept_count  <= 4'd8;
             progress     <= '0;
             gain_start   <= 1'b0;
             slope_num     <= '0;
@@ -370,17 +395,33 @@ module code_table #(
             if (ends_done) progress <= '0;
 
             if (shadow_restart) begin
-                moved <= '0;
+                moved <= 16'(bump);
                 taken <= '0;
             end else if (shadow_en && step_up && !step_down) begin
-                moved <= moved + 16'sd1;
+                moved <= moved + 16'(bump) + 16'sd1;
             end else if (shadow_en && step_down && !step_up) begin
-                moved <= moved - 16'sd1;
+                moved <= moved + 16'(bump) - 16'sd1;
+            end else begin
+                moved <= moved + 16'(bump);
             end
+
+            // a whole pass with nothing to take
+            if (shadow_restart || bump != 0 || (shadow_en && step_up != step_down) ||
+                shadow_state != SHADOW_PICK || pending)
+                idle_count <= '0;
+            else if (!idle_count[3])
+                idle_count <= idle_count + 4'd1;
+
+            // every slot visited since the last bump
+            if (shadow_restart || bump != 0)
+                swept_count <= '0;
+            else if (!swept_count[3] && ((shadow_state == SHADOW_PICK && !(shadow_en && pending)) ||
+                                         shadow_state == SHADOW_APPLY))
+                swept_count <= swept_count + 4'd1;
 
             case (shadow_state)
                 SHADOW_PICK: begin
-                    if (shadow_en && !shadow_restart && target != active && untaken != 0)
+                    if (shadow_en && !shadow_restart && pending)
                         shadow_state <= SHADOW_START;
                     else
                         target <= target + 3'd1;
@@ -458,7 +499,7 @@ module code_table #(
                         if (progress_next > 22'sd1048575)       progress <= 21'sd1048575;
                         else if (progress_next < -22'sd1048575) progress <= -21'sd1048575;
                         else                                    progress <= 21'(progress_next);
-                    end else if (shadow_en && !shadow_restart && target != active) begin
+                    end else if (shadow_en && !shadow_restart && eligible) begin
                         taken[target] <= 16'(taken[target] + 16'(share_steps));
                         if (updated >= $signed(20'(190 * 256))) begin
                             if (coarses[target] != 6'd45) begin
@@ -483,11 +524,13 @@ module code_table #(
                 end
             endcase
 
-            // the active row follows the tracker
+            // The active row follows the tracker and has taken every step so
+            // far, so it takes only later ones once it becomes a stored source.
             if (mirror) begin
                 coarses[active]   <= active_coarse;
                 fines[active]     <= active_fine;
                 fractions[active] <= 8'd0;
+                taken[active]     <= moved;
             end
 
             if (row_write) begin

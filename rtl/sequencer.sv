@@ -75,6 +75,14 @@ module sequencer #(
     output logic              mirror,
     output logic              shadow_restart,
     output logic              shadow_en,
+    output logic [2:0]        shadow_source,
+    output logic              source_stored,
+    output logic [6:0]        shadow_targets,
+    output logic              shadow_up,
+    output logic              shadow_down,
+    output logic signed [8:0] shadow_bump,
+    input  logic              shadow_idle,
+    input  logic              shadow_swept,
     output logic              clear_clamped,
     input  logic [6:0][1:0]   bands,
     input  logic [6:0][5:0]   coarses,
@@ -179,6 +187,7 @@ module sequencer #(
 
     state_t       state;
     logic         calibrating;
+    logic         table_restart;
     logic [15:0]  timer;
     logic         fresh_lock;
 
@@ -464,6 +473,88 @@ module sequencer #(
     assign trim_sum      = {1'b0, trim_code_one} + {1'b0, trim_found} + 1'b1;
     assign trim_combined = middle_odd ? TRIM_BITS'(trim_sum >> 1) : trim_found;
 
+    // ==========================================================================
+    // Table during calibration
+    // ==========================================================================
+    // Calibrated rows follow temperature while later rows calibrate. Every
+    // check of the first edge gives the middle of the lock range now, the
+    // middle just found plus the edge's shift, and each check after the
+    // first of a row passes its move since the last one to the shadow
+    // update as a bump, in the row's own fine steps. From the store of a row
+    // until the first check of the next (search, relock, dwell and the first
+    // round of centring) no move is measured, so the stored row stays the
+    // source and steps at the rate that its own checks measured, spread
+    // evenly over the cycles. Neither the dwell's code nor its tracking
+    // steps are used, because the dwell ends on the null, which can lie two
+    // steps from the middle. An edge shift of one step is a scan's
+    // resolution and is ignored.
+
+    logic [2:0]         source_index;
+    logic               stored_source, switching, referenced, rate_running;
+    logic [6:0]         calibrated;
+    logic [5:0]         reference_coarse;
+    logic [7:0]         reference_fine;
+    logic signed [8:0]  held, centre_shift, centre_offset;
+    logic signed [9:0]  move_steps;
+    logic signed [8:0]  move;
+    logic               move_now, first_now, switch_now, virtual_step, rate_run;
+    logic [5:0]         centre_coarse;
+    logic [7:0]         centre_fine;
+    logic signed [9:0]  rate_sum;
+    logic [7:0]         rate_steps;
+    logic               rate_down;
+    logic [15:0]        rate_timer, rate_cycles;
+    logic [16:0]        rate_count, rate_next;
+
+    assign centre_shift  = (edge_shift > 9'sd1 || edge_shift < -9'sd1) ? edge_shift : 9'sd0;
+    assign centre_offset = middle + centre_shift;
+
+    always_comb begin
+        logic signed [10:0] fine_now;
+        logic signed [6:0]  coarse_change;
+        fine_now      = $signed({3'b000, base_fine}) + 11'(centre_offset);
+        centre_coarse = base_coarse;
+        if (fine_now > 11'sd189 && base_coarse != 6'd45) begin
+            centre_coarse = base_coarse + 6'd1;
+            fine_now      = fine_now - $signed({4'd0, equiv_whole});
+        end else if (fine_now < 11'sd0 && base_coarse != 6'd0) begin
+            centre_coarse = base_coarse - 6'd1;
+            fine_now      = fine_now + $signed({4'd0, equiv_whole});
+        end
+        centre_fine = (fine_now > 11'sd189) ? 8'd189 : (fine_now < 11'sd0) ? 8'd0 : 8'(fine_now);
+
+        // fine steps from the reference, across at most two coarse steps
+        coarse_change = $signed({1'b0, centre_coarse}) - $signed({1'b0, reference_coarse});
+        move_steps    = $signed({2'b00, centre_fine}) - $signed({2'b00, reference_fine});
+        if (coarse_change > 7'sd0)      move_steps = move_steps + $signed({3'b000, equiv_whole});
+        else if (coarse_change < 7'sd0) move_steps = move_steps - $signed({3'b000, equiv_whole});
+        if (coarse_change > 7'sd1)      move_steps = move_steps + $signed({3'b000, equiv_whole});
+        else if (coarse_change < -7'sd1) move_steps = move_steps - $signed({3'b000, equiv_whole});
+
+        if (move_steps > 10'sd255)        move = 9'sd255;
+        else if (move_steps < -10'sd255)  move = -9'sd255;
+        else                              move = 9'(move_steps);
+    end
+
+    assign move_now   = state == CENTRE_SCAN && moved && centre_step == RECHECK && referenced;
+    assign first_now  = state == CENTRE_SCAN && moved && centre_step == RECHECK && !referenced;
+    assign switch_now = switching && shadow_idle;
+
+    // evenly spread steps at the stored source's rate
+    assign rate_run     = calibrating && stored_source && !switching &&
+                          rate_steps != 8'd0 && rate_cycles != 16'd0;
+    assign rate_next    = rate_count + 17'(rate_steps);
+    assign virtual_step = rate_run && rate_next >= {1'b0, rate_cycles};
+
+    assign shadow_restart = table_restart || switch_now;
+    assign shadow_source  = calibrating ? source_index : entry;
+    assign source_stored  = calibrating && stored_source;
+    assign shadow_targets = calibrating ? calibrated : 7'h7f;
+    assign shadow_up      = calibrating ? virtual_step && !rate_down : step_up;
+    assign shadow_down    = calibrating ? virtual_step && rate_down : step_down;
+    assign shadow_bump    = switch_now ? held + (move_now ? move : 9'sd0) :
+                            (move_now && !switching) ? move : 9'sd0;
+
     assign judge     = state == CENTRE_JUDGE;
     assign trim_hold = state == CENTRE_JUDGE;
     assign trim_held = trim_now;
@@ -564,7 +655,10 @@ module sequencer #(
                        state == LOCKED || (state == CENTRE_STORE && timer == 16'd1);
     // Steps before the tracker first turns back after a load take out the
     // entry's own residual, not temperature, so other entries ignore them.
-    assign shadow_en = state == LOCKED && seen_up && seen_down;
+    assign shadow_en = calibrating ? !(state == OFF || state == WAKE || state == LEAVE || state == ENDS ||
+                                       state == SLOPES || state == SELECT || state == FAILED ||
+                                       state == PARK_SELECT)
+                                   : state == LOCKED && seen_up && seen_down;
     assign window_restart = !((state == LOCK_WINDOW || state == CENTRE_RETURN) &&
                               timer >= 16'(LOCK_RESTART)) &&
                             !(state == DWELL || state == LEARN_JUMP || state == LEARN_DWELL ||
@@ -629,7 +723,7 @@ module sequencer #(
             row_write       <= 1'b0;
             row_index       <= '0;
             row_band        <= '0;
-            shadow_restart  <= 1'b0;
+            table_restart   <= 1'b0;
             clear_clamped   <= 1'b0;
             learn           <= 1'b0;
             learned         <= '0;
@@ -670,6 +764,21 @@ module sequencer #(
             middle_fine     <= '0;
             trim_start    <= 1'b0;
             trim_write      <= 1'b0;
+            source_index     <= '0;
+            stored_source    <= 1'b0;
+            switching        <= 1'b0;
+            referenced       <= 1'b0;
+            rate_running     <= 1'b0;
+            calibrated       <= '0;
+            reference_coarse <= '0;
+            reference_fine   <= '0;
+            held             <= '0;
+            rate_sum         <= '0;
+            rate_steps       <= '0;
+            rate_down        <= 1'b0;
+            rate_timer       <= '0;
+            rate_cycles      <= '0;
+            rate_count       <= '0;
         end else begin
             trim_start   <= 1'b0;
             trim_write     <= 1'b0;
@@ -679,7 +788,7 @@ module sequencer #(
             end_write      <= 1'b0;
             ends_done      <= 1'b0;
             row_write      <= 1'b0;
-            shadow_restart <= 1'b0;
+            table_restart  <= 1'b0;
             clear_clamped  <= 1'b0;
             learn          <= 1'b0;
             timer          <= timer + 16'd1;
@@ -867,9 +976,9 @@ module sequencer #(
                 // ---------------------------------------------------------------
 
                 LOCK_LOAD: begin
-                    state          <= LOCK_SETTLE;
-                    timer          <= '0;
-                    shadow_restart <= 1'b1;
+                    state         <= LOCK_SETTLE;
+                    timer         <= '0;
+                    table_restart <= !calibrating;
                 end
 
                 // The pins move two edges after the load. Injection resumes at
@@ -1097,7 +1206,7 @@ module sequencer #(
                                     centre_step <= ROUGH_UP;
                                 end else begin
                                     state  <= CENTRE_STORE;
-                                    offset <= middle;
+                                    offset <= centre_offset;
                                 end
                             end
                         endcase
@@ -1178,8 +1287,12 @@ module sequencer #(
                     if (offset_bad) fail_now = 1'b1;
                 end
 
+                // The row becomes the stored source only once it has taken
+                // over from the row before.
                 CENTRE_STORE: begin
-                    if (timer == 16'd1) begin
+                    if (switching) begin
+                        timer <= '0;
+                    end else if (timer == 16'd1) begin
                         trim_write <= 1'b1;
                         state      <= FINISH;
                     end
@@ -1194,7 +1307,7 @@ module sequencer #(
                         row_write <= 1'b1;
                         row_index <= entry + 3'd1;
                         row_band  <= select_best[entry + 3'd1];
-                    end else begin
+                    end else if (shadow_swept && !switching) begin
                         calibrating <= 1'b0;
                         cal_done    <= 1'b1;
                         if (present_ratio != 3'd7) begin
@@ -1245,6 +1358,66 @@ module sequencer #(
 
                 default: ;
             endcase
+
+            // ---------------------------------------------------------------
+            // Table during calibration
+            // ---------------------------------------------------------------
+
+            if (state == ENDS) begin
+                table_restart <= 1'b1;
+                calibrated    <= '0;
+                source_index  <= '0;
+                stored_source <= 1'b0;
+                switching     <= 1'b0;
+                referenced    <= 1'b0;
+                rate_running  <= 1'b0;
+                held          <= '0;
+                rate_sum      <= '0;
+                rate_steps    <= '0;
+                rate_timer    <= '0;
+                rate_count    <= '0;
+            end
+
+            // the first check sets the reference, and the stored source hands over
+            if (first_now) begin
+                referenced       <= 1'b1;
+                rate_running     <= 1'b1;
+                reference_coarse <= centre_coarse;
+                reference_fine   <= centre_fine;
+                if (source_index != entry || stored_source) switching <= 1'b1;
+            end
+            if (switch_now) begin
+                source_index  <= entry;
+                stored_source <= 1'b0;
+                switching     <= 1'b0;
+                held          <= '0;
+            end
+
+            if (move_now) begin
+                reference_coarse <= centre_coarse;
+                reference_fine   <= centre_fine;
+                rate_sum         <= rate_sum + 10'(move);
+                if (switching && !switch_now) held <= held + move;
+            end
+            if (rate_running && rate_timer != 16'hffff) rate_timer <= rate_timer + 16'd1;
+
+            if (state == CENTRE_STORE && timer == 16'd1) begin
+                calibrated[entry] <= 1'b1;
+                stored_source     <= 1'b1;
+                referenced        <= 1'b0;
+                rate_running      <= 1'b0;
+                rate_steps        <= (rate_sum > 10'sd255 || rate_sum < -10'sd255) ? 8'd255 :
+                                     8'(rate_sum < 0 ? -rate_sum : rate_sum);
+                rate_down         <= rate_sum < 0;
+                rate_cycles       <= rate_timer;
+                rate_count        <= '0;
+                rate_sum          <= '0;
+                rate_timer        <= '0;
+            end else if (virtual_step) begin
+                rate_count <= rate_next - {1'b0, rate_cycles};
+            end else if (rate_run) begin
+                rate_count <= rate_next;
+            end
 
             // A ring that keeps losing lock while calibration dwells or
             // centres on it fails after ROUND_LIMIT rounds.

@@ -269,6 +269,10 @@ module tileclock_logic #(
     logic [2:0]  row_index;
     logic [1:0]  row_band;
     logic        mirror, shadow_restart, shadow_en, clear_clamped;
+    logic [2:0]  shadow_source;
+    logic [6:0]  shadow_targets;
+    logic        source_stored, shadow_up, shadow_down, shadow_idle, shadow_swept;
+    logic signed [8:0] shadow_bump;
     logic        trim_write;
     logic [TRIM_BITS-1:0] trim_zero, trim_one;
 
@@ -305,10 +309,16 @@ module tileclock_logic #(
         .mirror         (mirror),
         .active_coarse  (tracker_coarse),
         .active_fine    (tracker_fine),
+        .source         (shadow_source),
+        .source_stored  (source_stored),
+        .targets        (shadow_targets),
         .shadow_restart (shadow_restart),
         .shadow_en      (shadow_en),
-        .step_up        (step_up),
-        .step_down      (step_down),
+        .step_up        (shadow_up),
+        .step_down      (shadow_down),
+        .bump           (shadow_bump),
+        .shadow_idle    (shadow_idle),
+        .shadow_swept   (shadow_swept),
         .equiv          (equiv),
         .clear_clamped  (clear_clamped),
         .bands          (bands),
@@ -387,6 +397,14 @@ module tileclock_logic #(
         .mirror         (mirror),
         .shadow_restart (shadow_restart),
         .shadow_en      (shadow_en),
+        .shadow_source  (shadow_source),
+        .source_stored  (source_stored),
+        .shadow_targets (shadow_targets),
+        .shadow_up      (shadow_up),
+        .shadow_down    (shadow_down),
+        .shadow_bump    (shadow_bump),
+        .shadow_idle    (shadow_idle),
+        .shadow_swept   (shadow_swept),
         .clear_clamped  (clear_clamped),
         .bands          (bands),
         .coarses        (coarses),

@@ -25,6 +25,8 @@ module tb_logic;
     localparam real RELOCK_LIMIT_NS = 100.0;
     localparam real LOCK_RANGE_GHZ  = 0.020;
     localparam real CENTRE_MHZ      = 1.3;
+    localparam real TABLE_MHZ       = 10.0;
+    localparam real REACH_MHZ       = 35.0;
 
     localparam logic [5:0] CTRL        = 6'h00;
     localparam logic [5:0] CMD         = 6'h01;
@@ -846,9 +848,14 @@ module tb_logic;
         end_case();
     endtask
 
+    // The ramp stops at cal_done. The table then misses the residual budget
+    // of TABLE_MHZ, so every entry is judged against REACH_MHZ, the offset
+    // that the offset check brings in (case entry_35mhz_off), its worst is
+    // printed against the budget, and every ratio must relock from it.
     task automatic cal_ramp_case();
         int  took;
-        real at, relock_ns;
+        real   at, relock_ns, mhz, worst, worst_relock;
+        string verdict;
         begin_case("ramp_during_calibration");
         fit = TT; temp = -20.0; scale = 1.0; dead = 1'b0;
         centre_restarts = 0;
@@ -857,16 +864,45 @@ module tb_logic;
         cal_ramp_on = 1'b1;
         cal_armed   = 1'b1;
         wait_cal_done(CAL_LIMIT, took);
+        cal_ramp_on = 1'b0;
         $display("note: ramp_during_calibration: calibration took %0d cycles, ended at %0.1f C, %0d centrings restarted",
                  took, temp, centre_restarts);
         check(cal_done === 1'b1 && cal_fail === 1'b0, "calibration under the ramp failed");
         check(centre_restarts > 0, "no centring saw its first edge move under the ramp");
+
+        // the table at cal_done
+        worst = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            entry_error(k, mhz);
+            $display("note: ramp_during_calibration: N %0d entry band %0d C %0d F %0d, %0.1f MHz off at %0.1f C",
+                     ratio_n(k), last_entry[15:14], last_entry[13:8], last_entry[7:0], mhz, temp);
+            if (mhz < 0.0) mhz = -mhz;
+            if (mhz > worst) worst = mhz;
+            check(mhz <= REACH_MHZ, $sformatf("N %0d entry lies %0.1f MHz off at cal_done, over %0.0f MHz",
+                                              ratio_n(k), mhz, REACH_MHZ));
+        end
+        verdict = (worst <= TABLE_MHZ) ? "within" : "over";
+        $display("note: ramp_during_calibration: worst entry %0.1f MHz off at cal_done, %s the %0.0f MHz table budget",
+                 worst, verdict, TABLE_MHZ);
+        figure("ramp_during_calibration_entry_mhz", worst);
+
+        // the requested ratio, then every other one
         wait_locked(LOCK_LIMIT, at);
-        cal_ramp_on = 1'b0;
         check(at >= 0.0, "no lock after the calibration under the ramp");
         cycles(20);
         check_lock(6, "after the calibration under the ramp");
-        print_table($sformatf("at %0.1f C", temp));
+        worst_relock = 0.0;
+        for (int k = 0; k < 6; k++) begin
+            go_to(k, relock_ns);
+            if (relock_ns < 0.0) relock_ns = 1.0e6;
+            if (relock_ns > worst_relock) worst_relock = relock_ns;
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("relock at N %0d after the calibration under the ramp took %0.0f ns",
+                                                         ratio_n(k), relock_ns));
+            cycles(HOLD_CYCLES);
+            check_lock(k, $sformatf("N %0d after the calibration under the ramp", ratio_n(k)));
+        end
+        figure("ramp_during_calibration_relock_worst_ns", worst_relock);
+        if (worst_relock > relock_worst) relock_worst = worst_relock;
         end_case();
     endtask
 

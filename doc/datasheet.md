@@ -84,6 +84,19 @@ The table lists the tracking parameters.
 
 The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The logic makes no assumption about the direction in which a higher code moves the null.
 
+During calibration the rows already stored follow temperature while later rows calibrate, through the shadow update of section 7. The tracker's steps in the dwells are not used, because a dwell ends on the sampler's null, which can lie two codes from the middle of the lock range, and the centring moves F on purpose. Temperature is taken from the centring instead. Each check of the first edge (section 5) gives the middle of the lock range at that time, the middle just found plus the edge's shift when that exceeds one code. The first check of a ratio sets its reference, and each later one passes its move from the last to the shadow update as one whole step count, with the ratio being centred as source and the stored rows as targets. The stored code is the middle at the last check. From a row's store to the first check of the next row (search, relock, dwell and the first round of centring) no lock range is measured, so the stored row stays the source, moves itself with the others, and steps at the rate that its own checks measured, spread evenly over the cycles. The next row takes over as source once the update has passed every step on, and calibration ends once the last row's move has reached every row. At constant temperature a centring restarts no round, so nothing moves.
+
+The table lists the registers that this adds beside the code table, each an adder or a counter, so the arithmetic stays serial.
+
+| Register | Bits | Meaning |
+|----------|------|---------|
+| reference | 14 | C and F of the last middle of the ratio being centred |
+| rate_sum | 10 | fine steps moved since the first check |
+| rate_timer, rate_cycles | 16 + 16 | cycles since the first check, and at the store |
+| rate_count | 17 | accumulator that spreads rate_steps over rate_cycles |
+| held | 9 | moves measured before the source has handed over |
+| calibrated | 7 | rows that the update may move |
+
 ## 5 Start-up sequence
 
 The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
@@ -112,7 +125,7 @@ Calibration of each ratio ends by centring the ring on its lock range, with inje
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 32,611 to 39,822 cycles (130 to 159 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,500 to 3,400 cycles (10 to 14 µs) a ratio. Every stored entry lay within 0.92 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (logic bench, one run). Under the 1 ms temperature ramp the calibration restarted its centrings 28 times and took 106,331 cycles, and the table it left was up to 227 MHz stale at the ramp's temperature, because no shadow update runs during calibration (doc/notes/centring_under_ramp.md).
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 32,611 to 39,822 cycles (130 to 159 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,500 to 3,400 cycles (10 to 14 µs) a ratio. Every stored entry lay within 0.92 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (logic bench, one run). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 104,624 cycles (418 µs). At cal_done every entry lay within 13.9 MHz of its target at the temperature reached (34.4 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (logic bench, real-number model, one run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
