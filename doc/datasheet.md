@@ -245,7 +245,7 @@ so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in op
 
 with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the phase walks as a free ring's would over the f / f_ref cycles of one reference period. Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
 
-### 9.2 Fitted parameters
+### 9.2 Fitted and stated parameters
 
 The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
@@ -307,29 +307,29 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 63 range.
 
-With the logic of this revision every calibration of the model bench fails at tt, because the centring's hop to the other lock point brings the ring back to the point it left (doc/notes/model_centring_hop.md), so none of the bench's rows holds there. To judge the rest of the bench, a copy of the logic outside the tree with a slower hop (F stepped every 8 cycles instead of 2) was run through the same bench at each corner. The table lists both (signoff sim model, 2026-12-21, model fitted at each corner).
+With the logic of this revision every calibration of the model bench fails at tt, because the centring's hop to the other lock point brings the ring back to the point it left (doc/notes/model_centring_hop.md), so none of the bench's rows holds there. To judge the rest of the bench, a copy of the logic outside the tree with a slower hop (F stepped every 8 cycles instead of 2) was run through the same bench at each corner. The table lists both (signoff sim model, 2026-12-21, model fitted at each corner). The tt runs have the logic of this revision; the ss_hot and ff_cold runs had the logic before its calibrated rows followed temperature during calibration, whose tt run failed every calibration in the same way.
 
 | Figure | Wanted | tt, this logic | tt, trial hop | ss_hot, trial hop | ff_cold, trial hop |
 |--------|--------|----|----|----|----|
 | cal_errors, entries off N f_ref over both code ends | 0 | 16 | 0 | 8 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | 26,752 to 45,973, all failed | 36,907 to 39,362 | 46,788 to 54,448, three failed | 36,124 to 43,213 |
+| calibration ends (cycle), six runs | 59,800 or less | 26,752 to 43,926, all failed | 36,924 to 39,559 | 46,788 to 54,448, three failed | 36,124 to 43,213 |
 | cal_band_n24 | | 0 | 0 | 0 | 2 |
 | relock_ns, worst of 1,008 changes | 100 or less | 192 (1,008 failed) | 80 | 192 (504 failed) | 88 |
 | relock_drift_ns, worst of 2,016 changes | 100 or less | not judged | 88 | not judged | 84 |
 | changes over 100 ns, relock / after a ramp | 0 | 1,008 / not judged | 0 / 0 | 504 / not judged | 0 / 0 |
 | slips_n12 / slips_n24 | 0 | not judged | 0 / 0 | not judged | 0 / 0 |
 | headroom_steps | 8 or more | not judged | 931 | not judged | 671 |
-| table_residual_mhz | 10 or less | not judged | 5.6 | not judged | 3.9 |
+| table_residual_mhz | 10 or less | not judged | 9.5 | not judged | 3.9 |
 | centre_error_mhz, own row | 1.3 or less | not printed | 1.31 | not printed (1.44 from C = 0) | 1.10 |
 | trim_margin_codes | | not printed | 19 | not printed (1 from C = 0) | 12 |
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 | 1,505,600 |
-| CPU (s), block fits / runs / whole bench | | 292 / 185 / 514 | 283 / 485 / 814 | 258 / 351 / 650 | 393 / 445 / 887 |
+| CPU (s), block fits / runs / whole bench | | 258 / 178 / 475 | 225 / 572 / 851 | 258 / 351 / 650 | 393 / 445 / 887 |
 
-The trial's ss_hot calibrations at 110 °C failed on N = 24 in three of six runs, where the lopsided pull defeats any hop that waits for bb_pol (doc/notes/model_centring_hop.md), and its stored trims reached 62 of 63 at N = 12 (doc/notes/trim_span_ss_hot.md). With the trial hop the centring brought the table residual within its limit at tt and ff_cold (5.6 and 3.9 MHz against 14.4 and 6.0 before the centring), because every entry is now stored near the middle of its lock range.
+The trial's ss_hot calibrations at 110 °C failed on N = 24 in three of six runs, where the lopsided pull defeats any hop that waits for bb_pol (doc/notes/model_centring_hop.md), and its stored trims reached 62 of 63 at N = 12 (doc/notes/trim_span_ss_hot.md). With the trial hop the table residual met its limit at tt and ff_cold (9.5 and 3.9 MHz against 14.4 and 6.0 before the centring), because every entry is now stored near the middle of its lock range; the tt run with the logic before its rows followed temperature during calibration read 5.6 MHz.
 
 At ss_hot and ff_cold this logic failed every calibration as well (cycles 18,212 to 21,675 and 24,971 to 40,178), with cal_errors 16, relock_ns 192 over 1,008 failed changes and no other row judged, for 434 and 566 CPU s (fits 246 and 351).
 
-At 24 arrival phases with the 100 fs jitter, no judged change took longer than 88 ns. The slowest, from N = 24 to 18 at phase 13/24 in ff_cold's start_top, arrived 0.245 cycle past lock point a, next to the unstable point, stayed there four edges, moved to lock point b by the tenth edge with one change of bb_pol, and locked on the 22nd. The jitter moves such an arrival off the unstable point within a few edges, where the noiseless model stood still for eight (doc/notes/model_relock_crawl.md). Of the 3,024 changes judged at ff_cold, 19 saw bb_pol change before lock; at ss_hot 2 of the 1,512 judged. The CPU time grew with the cycles simulated, 1.17 million before against 1.51 million now (calibrations of 60,000 cycles and 24 phases), and with a trial bench took 13.6 and 14.8 CPU minutes at tt and ff_cold against the 10 of architecture Table 4.
+At 24 arrival phases with the 100 fs jitter, no judged change took longer than 88 ns. The slowest, from N = 24 to 18 at phase 13/24 in ff_cold's start_top, arrived 0.245 cycle past lock point a, next to the unstable point, stayed there four edges, moved to lock point b by the tenth edge with one change of bb_pol, and locked on the 22nd. The jitter moves such an arrival off the unstable point within a few edges, where the noiseless model stood still for eight (doc/notes/model_relock_crawl.md). Of the 3,024 changes judged at ff_cold, 19 saw bb_pol change before lock; at ss_hot 2 of the 1,512 judged. The CPU time grew with the cycles simulated, 1.17 million before against 1.51 million now (calibrations of 60,000 cycles and 24 phases), and with the trial logic the bench took 14.2 and 14.8 CPU minutes at tt and ff_cold against the 10 of architecture Table 4.
 
 ### 9.5 Lock on transistors and agreement with the model
 

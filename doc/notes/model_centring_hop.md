@@ -63,7 +63,10 @@ from both ends at 25 °C and from C = 0 at -20 and 110 °C, ss_hot from both
 ends at 110 °C and from C = 0 at -20 °C, ff_cold from both ends at -20 °C
 and from C = 0 at 110 °C, seed 1) and in the whole model bench at each
 corner. The calibrations alone all ended, in 36,494 to 51,654 cycles, and at
-tt every row of the bench but centring was met (table 3). At ss_hot three of
+tt and ff_cold every row of the bench was met but centring at tt (1.31 MHz
+against 1.3), as Table 3 shows. The tt bench run had the logic of this revision, the
+ss_hot one the logic before its rows followed temperature during
+calibration. At ss_hot three of
 the bench's six calibrations at 110 °C failed on N = 24: every hop there
 again came back to the lock point it had left, in four rounds.
 
@@ -73,7 +76,7 @@ again came back to the lock point it had left, in four rounds.
 | relock_ns, 1,008 changes | 80 | 192 (start_top's 504 changes after its failed calibration) |
 | relock_drift_ns, 2,016 changes | 88 | not judged |
 | centre_error_mhz | 1.31 | not printed (start_bottom alone: 1.44) |
-| table_residual_mhz | 5.6 | not judged |
+| table_residual_mhz | 9.5 | not judged |
 
 At ss_hot the pull is lopsided (advance 0.100, delay 0.166), so a ring fast
 enough to leave its lock point runs 0.166 cycle a reference cycle over, and
