@@ -41,9 +41,9 @@ namespace eval model {
     # trim step (ps a code), its nominal code, and +1 as a higher code moves
     # the null later
     variable trim_step_ps 0.5
-    variable trim_nominal 32
+    variable trim_nominal 64
     variable trim_sign    1
-    variable trim_top     63
+    variable trim_top     127
 
     # Jitter of the ring, fs rms a ring cycle, until the jitter bench gives
     # its own. A ring oscillator with a figure of merit of -160 dBc/Hz at

@@ -26,16 +26,16 @@
 // enters as a closed form in time for the same reason.
 
 module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
-                  b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise,
+                  b1, b0, m3, m2, m1, m0, t6, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise,
                   th, q1, q2, hold, hold2, dc, df,
                   clk, div_i, fd_i, fd_q, stage0, stage2);
 
     inout c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    inout b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
+    inout b1, b0, m3, m2, m1, m0, t6, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
     inout th, q1, q2, hold, hold2, dc, df;
     inout clk, div_i, fd_i, fd_q, stage0, stage2;
     electrical c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0;
-    electrical b1, b0, m3, m2, m1, m0, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
+    electrical b1, b0, m3, m2, m1, m0, t6, t5, t4, t3, t2, t1, t0, pd, inj, temp, off, noise;
     electrical th, q1, q2, hold, hold2, dc, df;
     electrical clk, div_i, fd_i, fd_q, stage0, stage2;
     electrical gate;
@@ -84,7 +84,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real null_b_n24   = 0.0;
     parameter real trim_step    = 0.5e-12 from [0:inf);
     parameter real trim_sign    = 1.0 from [-1:1] exclude (-1:1);
-    parameter real trim_nominal = 32.0;
+    parameter real trim_nominal = 64.0;
 
     // per-cycle jitter (s rms a ring cycle), scaling the unit normal that
     // the noise input holds for each reference cycle
@@ -145,8 +145,9 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                   + level(V(m0), vdd);
         if (modulus < 6) modulus = 6;
         if (modulus > 12) modulus = 12;
-        trim    = 32 * level(V(t5), vdd) + 16 * level(V(t4), vdd) + 8 * level(V(t3), vdd)
-                  + 4 * level(V(t2), vdd) + 2 * level(V(t1), vdd) + level(V(t0), vdd);
+        trim    = 64 * level(V(t6), vdd) + 32 * level(V(t5), vdd) + 16 * level(V(t4), vdd)
+                  + 8 * level(V(t3), vdd) + 4 * level(V(t2), vdd) + 2 * level(V(t1), vdd)
+                  + level(V(t0), vdd);
 
         // first-order lag of the bank codes
         I(dc) <+ kq * (ddt(V(dc) + coarse) + V(dc) / tau);

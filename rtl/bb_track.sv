@@ -31,7 +31,7 @@ module bb_track #(
     // The d_cosim top keeps injection on through reset, the full logic
     // keeps it off until the sequencer asks for it.
     parameter logic        INJECT_RESET = 1'b1,
-    parameter int          TRIM_BITS    = 6
+    parameter int          TRIM_BITS    = 7
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -14,7 +14,7 @@ module sequencer #(
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
     parameter logic [7:0] PRESET_FINE   = 8'd95,
-    parameter int         TRIM_BITS     = 6
+    parameter int         TRIM_BITS     = 7
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -170,7 +170,7 @@ module sequencer #(
     localparam int EDGE_DWELL      = 32;
     localparam int PASS_DWELL      = 2;
     localparam int EDGE_BACKOFF    = 3;
-    localparam int HOP_TIMEOUT     = 256;
+    localparam int HOP_CYCLES      = 5;
     localparam int HOP_LIMIT       = 4;
     localparam int CENTRE_LIMIT    = 4;
     localparam int JUDGE_SETTLE    = 8;
@@ -415,7 +415,7 @@ module sequencer #(
     logic signed [8:0] offset, scan_start, walk_target;
     logic signed [8:0] rough_up, rough_down, edge_up, edge_down, middle;
     logic              scan_up, scan_rough, middle_odd, second_code;
-    logic              pol_armed, pol_first, hop_up;
+    logic              pol_armed, pol_first;
     logic [1:0]        hops, restarts;
     logic [2:0]        rounds;
     logic [TRIM_BITS-1:0] trim_code_one, trim_first, trim_second, trim_combined;
@@ -428,6 +428,7 @@ module sequencer #(
     logic signed [9:0] edge_sum;
     logic signed [8:0] edge_shift;
     logic [5:0]        scan_dwell;
+    logic [3:0]        hop_cycles;
 
     always_comb begin
         logic signed [10:0] moved_fine;
@@ -449,6 +450,10 @@ module sequencer #(
     assign moved      = pol != pol_armed || slip;
     assign edge_sum   = 10'(edge_up) + 10'(offset);
     assign edge_shift = offset - edge_up;
+
+    // a hop that came back tries a cycle less, then one more
+    assign hop_cycles = (hops == 2'd1) ? 4'(HOP_CYCLES - 1) :
+                        (hops == 2'd2) ? 4'(HOP_CYCLES + 1) : 4'(HOP_CYCLES);
 
     logic                 trim_start, trim_done, trim_fail, trim_busy;
     logic [TRIM_BITS-1:0] trim_now, trim_found;
@@ -647,7 +652,8 @@ module sequencer #(
     assign inject    = state == LOCK_WINDOW || state == DWELL || state == LEARN_JUMP ||
                        state == LEARN_DWELL || state == LOCKED || state == CENTRE_START ||
                        state == CENTRE_RETURN || state == CENTRE_SCAN || state == CENTRE_WALK ||
-                       state == CENTRE_JUDGE || state == CENTRE_HOP || state == CENTRE_STORE;
+                       state == CENTRE_JUDGE || state == CENTRE_STORE ||
+                       (state == CENTRE_HOP && timer < 16'd3);
     assign tracking  = state == DWELL || state == LEARN_DWELL || (state == LOCKED && track_en);
     assign roll_en   = 1'b1;
     assign mirror    = state == LOCK_SETTLE || state == LOCK_WINDOW || state == ROTATE ||
@@ -753,7 +759,6 @@ module sequencer #(
             second_code     <= 1'b0;
             pol_armed       <= 1'b0;
             pol_first       <= 1'b0;
-            hop_up          <= 1'b0;
             hops            <= '0;
             restarts        <= '0;
             rounds          <= '0;
@@ -1162,7 +1167,6 @@ module sequencer #(
                                 end else begin
                                     state  <= CENTRE_HOP;
                                     hops   <= hops + 2'd1;
-                                    hop_up <= !hop_up;
                                 end
                             end
                         endcase
@@ -1257,7 +1261,6 @@ module sequencer #(
                                 pol_first   <= pol;
                                 centre_step <= TRIM_SECOND;
                                 hops        <= '0;
-                                hop_up      <= 1'b0;
                                 state       <= CENTRE_HOP;
                             end else begin
                                 trim_second <= trim_combined;
@@ -1271,18 +1274,19 @@ module sequencer #(
                     end
                 end
 
-                // F moves out from the middle a code every two cycles until
-                // the ring slips, and its first change of lock point sends F
-                // back to the middle. Scanning rather than jumping to a
-                // stored edge keeps the hop working while temperature moves
-                // the edges. Hops alternate between the two edges.
+                // F goes to the slow edge and injection stops for hop_cycles
+                // cycles, so the ring falls back by the advancing peak, about
+                // 0.1 cycle, each cycle and reaches the other lock point's
+                // basin. The last skipped edge is the one before F returns
+                // to the middle, so the ring is pulled in at the middle code.
+                // The edge does not have to be found again, because the gap
+                // ends by count, not on bb_pol.
                 CENTRE_HOP: begin
-                    if (pol != pol_armed || timer == 16'(HOP_TIMEOUT)) begin
-                        state  <= CENTRE_RETURN;
-                        timer  <= '0;
-                        offset <= middle;
-                    end else if (timer[0]) begin
-                        offset <= hop_up ? offset + 9'sd1 : offset - 9'sd1;
+                    if (timer == 16'd0) offset <= edge_up;
+                    if (timer == 16'(hop_cycles)) offset <= middle;
+                    if (timer == 16'(hop_cycles) + 16'd1) begin
+                        state <= CENTRE_RETURN;
+                        timer <= '0;
                     end
                     if (offset_bad) fail_now = 1'b1;
                 end

@@ -15,7 +15,7 @@ module tileclock_logic #(
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
     parameter logic [7:0] PRESET_FINE   = 8'd95,
-    parameter int         TRIM_BITS     = 6
+    parameter int         TRIM_BITS     = 7
 ) (
     input  logic        clk,
     input  logic        rst_n,

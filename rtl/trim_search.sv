@@ -10,7 +10,7 @@
 // keeps the decision of the low end at low and the other at high, so the
 // result is the last code on the low end's side.
 module trim_search #(
-    parameter int TRIM_BITS = 6,
+    parameter int TRIM_BITS = 7,
     parameter int DECISIONS = 4,
     parameter int SETTLE    = 6
 ) (

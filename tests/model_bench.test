@@ -199,21 +199,21 @@ proc null_params {lock} {
 }
 
 test model-trimmed-nulls {each lock point's null with its own trim, linear in N between 12 and 24} -body {
-    set entries {{0 0 0 37 39} {0 0 0 32 32} {0 0 0 32 32} {0 0 0 32 32} {0 0 0 32 32}
-                 {0 0 0 32 32} {0 0 0 40 40}}
+    set entries {{0 0 0 69 71} {0 0 0 64 64} {0 0 0 64 64} {0 0 0 64 64} {0 0 0 64 64}
+                 {0 0 0 64 64} {0 0 0 72 72}}
     set first [model::trimmed_nulls [null_params 0.467] $entries]
     set second [model::trimmed_nulls [null_params 0.2] $entries]
     list [lmap value [concat [lrange $first 0 1] [lrange $first 6 7] [lrange $first 12 13]] {format %.3f $value}] \
          [lmap value [lrange $second 0 1] {format %.3f $value}]
 } -result {{0.110 -0.200 -3.715 -3.360 -0.040 -0.020} {-0.890 0.800}}
 
-test model-trim-margin {the least distance of a trim from 0 or 63, over both trims of every entry} -body {
-    list [model::trim_margin {{0 0 0 37 39} {0 0 0 60 32} {0 0 0 32 32}}] \
-         [model::trim_margin {{0 0 0 32 32} {0 0 0 5 32} {0 0 0 32 59}}]
+test model-trim-margin {the least distance of a trim from 0 or 127, over both trims of every entry} -body {
+    list [model::trim_margin {{0 0 0 69 71} {0 0 0 124 64} {0 0 0 64 64}}] \
+         [model::trim_margin {{0 0 0 64 64} {0 0 0 5 64} {0 0 0 64 123}}]
 } -result {3 4}
 
 test model-trim-margin-garbled {a trim outside the range fails} -body {
-    model::trim_margin {{0 0 0 37 64}}
-} -returnCodes error -match glob -result {*no trim within 0 to 63*}
+    model::trim_margin {{0 0 0 69 128}}
+} -returnCodes error -match glob -result {*no trim within 0 to 127*}
 
 cleanupTests

@@ -162,9 +162,9 @@ test model-deck-noise-garbled {a seed that is not a positive integer fails} -bod
 test model-deck-noise-source {the ring reads the jitter file and the trim bits} -body {
     set text [model_deck::deck test [ringfit::typed] [scenario] c.txt k.txt /tmp/n.txt]
     list [regexp -line {^\.model jitter_source filesource file="/tmp/n.txt" .*amplstep=true$} $text] \
-         [regexp -line {^Nring .* t5 t4 t3 t2 t1 t0$} $text] [regexp -line {^\+ +pd inj temp off noise } $text] \
+         [regexp -line {^Nring .* t6 t5 t4 t3 t2 t1 t0$} $text] [regexp -line {^\+ +pd inj temp off noise } $text] \
          [llength [regexp -all -inline -line {^Adac_t\d} $text]]
-} -result {1 1 1 6}
+} -result {1 1 1 7}
 
 test model-deck-noise-missing {a scenario without a jitter seed fails} -body {
     model_deck::deck test [ringfit::typed] [dict remove [scenario] seed]

@@ -32,7 +32,7 @@ proc ring_run {name cycles args} {
         error "ring_phase.test: $osdi is missing (run make model)"
     }
     set options [dict merge {band 2 coarse 23 fine 95 modulus 8 temp 45 offset 0.0
-                             pulse -1 late 0.0 extra {} raw 0 trim 32 noise 0 save hold2} $args]
+                             pulse -1 late 0.0 extra {} raw 0 trim 64 noise 0 save hold2} $args]
     dict with options {}
     set period 4e-9
     if {$pulse >= 0} {
@@ -43,7 +43,7 @@ proc ring_run {name cycles args} {
         set inj 0
     }
     set nodes [concat [bits $coarse 6] [bits $fine 8] [bits $band 2] [bits $modulus 4] \
-        [bits $trim 6] lo inj temp off noise]
+        [bits $trim 7] lo inj temp off noise]
     file mkdir $folder
     set deck [file join $folder $name.cir]
     set handle [open $deck w]
@@ -216,11 +216,11 @@ proc levels_at {name phase args} {
 
 # Lock point a at 0.1, b at 0.6. Modulus 8 is N = 16, a third of the way
 # from 12 to 24, so the null at a is -8 + (4 + 8) / 3 = -4 ps, at b
-# 6 + (-6 - 6) / 3 = 2 ps, and trim 40 moves both 4 ps later. Each phase
+# 6 + (-6 - 6) / 3 = 2 ps, and trim 72 moves both 4 ps later. Each phase
 # lies 0.4 ps either side of the trimmed null, so a null at N = 12 or 24, a
 # trim of the other sign or twice the size would turn a level.
 set sampler_extra "lock_phase=0.1 null_a_n12=-8e-12 null_a_n24=4e-12 null_b_n12=6e-12\
-    null_b_n24=-6e-12 trim_step=0.5e-12 trim_nominal=32"
+    null_b_n24=-6e-12 trim_step=0.5e-12 trim_nominal=64"
 
 test ring-phase-timing-null {the timing decision changes sign at the trimmed null of each lock point} -body {
     set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
@@ -228,7 +228,7 @@ test ring-phase-timing-null {the timing decision changes sign at the trimmed nul
     foreach {point null} {0.1 0.0 0.6 6e-12} {
         foreach side {-0.4e-12 0.4e-12} {
             set phase [expr {$point + ($null + $side) * $f}]
-            lappend verdicts {*}[lrange [levels_at timing $phase trim 40 extra $sampler_extra] 0 1]
+            lappend verdicts {*}[lrange [levels_at timing $phase trim 72 extra $sampler_extra] 0 1]
         }
     }
     set verdicts
@@ -237,7 +237,7 @@ test ring-phase-timing-null {the timing decision changes sign at the trimmed nul
 test ring-phase-trim-sign {trim_sign -1 moves the null earlier by the same step} -body {
     set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
     set phase [expr {0.1 + (-8e-12 + 0.4e-12) * $f}]
-    lrange [levels_at sign $phase trim 40 extra "$sampler_extra trim_sign=-1"] 0 1
+    lrange [levels_at sign $phase trim 72 extra "$sampler_extra trim_sign=-1"] 0 1
 } -result {1 0}
 
 # Stage 2 crosses at 1/3 and 5/6. 0.30 and 0.36 both lie nearer lock point

@@ -209,6 +209,6 @@ test ringfit-sampler-params {the nulls, trim and jitter reach the instance in se
     set text [ringfit::va_params $params]
     list [lsearch -inline $text null_b_n24=*] [lsearch -inline $text jitter=*] \
          [lsearch -inline $text trim_sign=*] [lsearch -inline $text trim_nominal=*]
-} -result {null_b_n24=-4.02e-12 jitter=1e-13 trim_sign=-1 trim_nominal=32}
+} -result {null_b_n24=-4.02e-12 jitter=1e-13 trim_sign=-1 trim_nominal=64}
 
 cleanupTests

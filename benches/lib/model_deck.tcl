@@ -28,11 +28,11 @@ namespace eval model_deck {
 
     variable inputs  {clk rst_n pm_req r2 r1 r0 div_i fd_i fd_q stage0 stage2 search_top}
     variable outputs {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
-                      t5 t4 t3 t2 t1 t0 inj pd locked cal_done cal_fail refused}
+                      t6 t5 t4 t3 t2 t1 t0 inj pd}
 
     # outputs that the ring reads; the status comes from the log
     variable bridged {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0
-                      t5 t4 t3 t2 t1 t0 inj pd}
+                      t6 t5 t4 t3 t2 t1 t0 inj pd}
 }
 
 proc model_deck::images {} {
@@ -210,7 +210,7 @@ Voff     off      0 %s
 * ==============================================================================
 * Ring
 * ==============================================================================
-Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 t5 t4 t3 t2 t1 t0
+Nring    c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 b1 b0 m3 m2 m1 m0 t6 t5 t4 t3 t2 t1 t0
 +        pd inj temp off noise th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring
 .model ring ring_phase fref=%g vdd=%g ref_delay=%g
 + %s
@@ -473,7 +473,7 @@ proc model_deck::settle_run {folder params start} {
     # static codes, modulus n / 2, the nominal trim, injection on every edge
     set levels {}
     foreach {value width} [list $coarse 6 $fine 8 $band 2 [expr {$n / 2}] 4 \
-                               [expr {int([dict get $params trim_nominal])}] 6] {
+                               [expr {int([dict get $params trim_nominal])}] 7] {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
             lappend levels [expr {($value >> $bit) & 1 ? "hi" : "lo"}]
         }

@@ -25,7 +25,7 @@ module analog_model (
     input  real        scale,
     input  real        skew,
     input  real        jitter,
-    input  logic [5:0] trim,
+    input  logic [6:0] trim,
     input  real        null_zero,
     input  real        null_one,
     input  real        trim_step,

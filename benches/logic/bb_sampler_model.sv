@@ -17,8 +17,8 @@
 // at the sampling instant and takes no trim.
 
 module bb_sampler_model #(
-    parameter int TRIM_BITS = 6,
-    parameter int TRIM_ZERO = 32,
+    parameter int TRIM_BITS = 7,
+    parameter int TRIM_ZERO = 64,
     parameter int DELAY_PS  = 100
 ) (
     input  int                   edge_count,

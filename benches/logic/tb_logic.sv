@@ -63,7 +63,7 @@ module tb_logic;
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
 
     int   fit    = TT;
     real  temp   = 25.0;
@@ -114,7 +114,7 @@ module tb_logic;
     logic [5:0]  preset_fine0, preset_fine1, preset_fine2;
     logic [1:0]  preset_bias;
     logic        preset_inj_en, preset_pd, preset_sel_ring, preset_out_en, preset_park;
-    logic [5:0]  preset_trim;
+    logic [6:0]  preset_trim;
 
     assign preset_clk = clk && preset_on;
 
@@ -673,9 +673,9 @@ module tb_logic;
                             ratio_n(k), entry[15:14], entry[13:8], entry[7:0], mhz));
             for (int point = 0; point < 2; point++) begin
                 ps = (point ? null_one : null_zero)
-                     + trim_step * (real'(point ? trims[13:8] : trims[5:0]) - 32.0);
+                     + trim_step * (real'(point ? trims[14:8] : trims[6:0]) - 64.0);
                 $display("note: %s: N %0d lock point %0d trim %0d, null %0.2f ps", case_name, ratio_n(k),
-                         point, point ? trims[13:8] : trims[5:0], ps);
+                         point, point ? trims[14:8] : trims[6:0], ps);
                 if (ps < 0.0) ps = -ps;
                 if (ps > worst_ps) worst_ps = ps;
                 mhz = model.ring.PULL_SLOPE * ps * ratio_n(k) * 0.25 * 0.25;
@@ -808,7 +808,7 @@ module tb_logic;
         logic [15:0] status;
         begin_case("trim_out_of_range");
         fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
-        null_zero = -5.0; null_one = -5.0; trim_step = 0.1;
+        null_zero = -5.0; null_one = -5.0; trim_step = 0.05;
         trim_failures = 0;
         cal_armed     = 1'b0;
         reset(3);

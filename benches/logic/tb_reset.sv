@@ -29,7 +29,7 @@ module tb_reset;
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
 
     tileclock_logic dut (.*);
 
@@ -117,7 +117,7 @@ module tb_reset;
         `OUTPUT(sel_ring, 1)
         `OUTPUT(out_en, 1)
         `OUTPUT(park, 1)
-        `OUTPUT(trim, 6)
+        `OUTPUT(trim, 7)
         `undef OUTPUT
         unknown_total += count;
         if (count > 0) $display("%s: %0d unknown bits in%s", when, count, names);

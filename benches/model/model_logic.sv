@@ -12,7 +12,7 @@
 // sense amplifiers decide. Only div_i runs free, for the cycle counter.
 module model_logic (
     input  logic [11:0] pins_in,
-    output logic [31:0] pins_out
+    output logic [28:0] pins_out
 );
 
     // ==========================================================================
@@ -31,7 +31,7 @@ module model_logic (
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
     logic        psel, penable, pwrite;
     logic [5:0]  paddr;
     logic [15:0] pwdata;
@@ -46,8 +46,7 @@ module model_logic (
     assign coarse = 6'(coarse0) + 6'(coarse1) + 6'(coarse2);
     assign fine   = 8'(fine0) + 8'(fine1) + 8'(fine2);
 
-    assign pins_out = {coarse, fine, bias, div_m, trim, inj_en, pd, locked, cal_done, cal_fail,
-                       req_refused};
+    assign pins_out = {coarse, fine, bias, div_m, trim, inj_en, pd};
 
     // ==========================================================================
     // Logic and detectors

@@ -82,7 +82,7 @@ proc ringfit::check {params} {
         null_a_n24_s -20e-12 20e-12
         null_b_n24_s -20e-12 20e-12
         trim_step_s  0.0     5e-12
-        trim_nominal 0       63
+        trim_nominal 0       127
         jitter_s     0.0     2e-12
     } {
         set value [dict get $params $key]
@@ -100,12 +100,12 @@ proc ringfit::check {params} {
     return $params
 }
 
-# A sampler that decides on the lock point, a trim of 0.5 ps a code about 32
+# A sampler that decides on the lock point, a trim of 0.5 ps a code about 64
 # that moves the null later as the code rises, and a noiseless ring. The
 # model bench replaces the nulls and the jitter with its stated figures.
 proc ringfit::sampler_defaults {} {
     dict create null_a_n12_s 0.0 null_b_n12_s 0.0 null_a_n24_s 0.0 null_b_n24_s 0.0 \
-        trim_step_s 0.5e-12 trim_sign 1 trim_nominal 32 jitter_s 0.0
+        trim_step_s 0.5e-12 trim_sign 1 trim_nominal 64 jitter_s 0.0
 }
 
 # ==============================================================================

@@ -29,7 +29,7 @@ module tb_logic_top;
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
 
     tileclock_logic dut (.*);
 
@@ -131,9 +131,9 @@ module tb_logic_top;
         apb(1'b0, 6'h07, 16'h0, value, error);
         check(value == 16'd1792 && !error, "COARSE_EQUIV resets to 112.0");
         apb(1'b0, 6'h0c, 16'h0, value, error);
-        check(value == 16'h2020 && !error, $sformatf("TABLE_TRIM resets to 0x%04h", value));
+        check(value == 16'h4040 && !error, $sformatf("TABLE_TRIM resets to 0x%04h", value));
         apb(1'b0, 6'h0d, 16'h0, value, error);
-        check(value == 16'h0020 && !error && trim == 6'd32, $sformatf("TRIM resets to 0x%04h", value));
+        check(value == 16'h0040 && !error && trim == 7'd64, $sformatf("TRIM resets to 0x%04h", value));
         apb(1'b1, 6'h0c, 16'h0000, value, error);
         check(error, "write to TABLE_TRIM gives pslverr");
         apb(1'b0, 6'h0e, 16'h0, value, error);
