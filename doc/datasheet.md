@@ -82,7 +82,7 @@ The table lists the tracking parameters.
 | FINE_RESET  | 95    | middle of the fine range, or PRESET_FINE (section 5.1) |
 | COARSE_RESET| 23    | middle of the coarse range, or PRESET_COARSE (section 5.1) |
 
-The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The logic makes no assumption about the direction in which a higher code moves the null.
+The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The trim is 7 bits wide, with the nominal code 64 and about 0.5 ps a code, so it reaches about 32 ps either side of the untrimmed null. That covers the spread of the null over mismatch seeds (about 9 ps) and the centring offset of the slow corner's lopsided pull (12.5 ps at N = 12), which a 6-bit trim of the same step did not (note "Sampler trim near the end of its span at ss_hot"). The logic makes no assumption about the direction in which a higher code moves the null.
 
 During calibration the rows already stored follow temperature while later rows calibrate, through the shadow update of section 7. The tracker's steps in the dwells are not used, because a dwell ends on the sampler's null, which can lie two codes from the middle of the lock range, and the centring moves F on purpose. Temperature is taken from the centring instead. Each check of the first edge (section 5) gives the middle of the lock range at that time, the middle just found plus the edge's shift when that exceeds one code. The first check of a ratio sets its reference, and each later one passes its move from the last to the shadow update as one whole step count, with the ratio being centred as source and the stored rows as targets. The stored code is the middle at the last check. From a row's store to the first check of the next row (search, relock, dwell and the first round of centring) no lock range is measured, so the stored row stays the source, moves itself with the others, and steps at the rate that its own checks measured, spread evenly over the cycles. The next row takes over as source once the update has passed every step on, and calibration ends once the last row's move has reached every row. At constant temperature a centring restarts no round, so nothing moves.
 
@@ -114,18 +114,18 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 | Lock | injection on, lock window | 16 or more |
 | Dwell | per entry, tracking until F has stepped both ways | 256 to 2048 |
 | Equivalent | on the first entry with room, one coarse step with F moved back by the equivalent, then a second dwell | 256 to 2048 |
-| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,500 to 4,000 |
+| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,200 to 3,000 |
 | Load | entry of pm_ratio loaded at an injection edge, relock, then sel_ring = 1 | about 17 |
 
 The band rule is that of section 3, held in counts, and a band must also reach 32 N counts at the present temperature.
 
 The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved six times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. F is then moved out from the middle a code every two cycles until bb_pol changes, and returned to the middle, so the ring relocks on the other lock point, where the search runs again. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for the fitted pulls of every corner (P_a 0.100 to 0.107). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 32,611 to 39,822 cycles (130 to 159 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,500 to 3,400 cycles (10 to 14 µs) a ratio. Every stored entry lay within 0.92 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (logic bench, one run). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 104,624 cycles (418 µs). At cal_done every entry lay within 13.9 MHz of its target at the temperature reached (34.4 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (logic bench, real-number model, one run). This misses the table residual of 10 MHz.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,716 to 37,384 cycles (123 to 150 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,200 to 3,000 cycles (9 to 12 µs) a ratio. Every stored entry lay within 0.75 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 105,593 cycles (422 µs). At cal_done every entry lay within 10.8 MHz of its target at the temperature reached (34.9 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
@@ -206,10 +206,10 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x09 | BAND_TOP | ro | 0x0000 | [11:0] count of the selected band at C = 0, F = 0 |
 | 0x0A | BAND_BOTTOM | ro | 0x0000 | [11:0] count of the selected band at C = 45, F = 189 |
 | 0x0B | DETECTORS | ro | 0x0000 | [0] bb_pol, [1] bb_early, [2] fd_beat, [3] fd_up, each after its synchroniser |
-| 0x0C | TABLE_TRIM | ro | 0x2020 | [7:0] trim at the lock point with bb_pol = 0, [15:8] at bb_pol = 1, of the entry selected by TABLE_INDEX, 0 for index 7 |
-| 0x0D | TRIM | ro | 0x0020 | [7:0] trim driven on the trim port now |
+| 0x0C | TABLE_TRIM | ro | 0x4040 | [7:0] trim at the lock point with bb_pol = 0, [15:8] at bb_pol = 1, of the entry selected by TABLE_INDEX, 0 for index 7 |
+| 0x0D | TRIM | ro | 0x0040 | [7:0] trim driven on the trim port now |
 
-STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (6 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1).
+STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (7 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1).
 
 ## 9 Phase-domain model
 
@@ -273,14 +273,14 @@ The sampler's nulls and the jitter are stated, not fitted, until the ring bench'
 |-----------|----|--------|---------|
 | null at lock point a / b, N = 12 (ps) | -3.39 / -2.70 | -1.57 / -1.41 | -2.27 / -1.69 |
 | null at lock point a / b, N = 24 (ps) | -4.04 / -4.02 | -3.85 / -3.69 | -1.22 / -1.23 |
-| trim step Δ, nominal code t_0, sign σ | 0.5 ps, 32, +1 | 0.5 ps, 32, +1 | 0.5 ps, 32, +1 |
+| trim step Δ, nominal code t_0, sign σ | 0.5 ps, 64, +1 | 0.5 ps, 64, +1 | 0.5 ps, 64, +1 |
 | jitter σ_c (fs rms a ring cycle) | 100 | 100 | 100 |
 
 Lock point a is the pull's stable zero in [0, 1/2) of a cycle from the stage-0 crossing, b the one half a cycle on, as the ring bench orders them. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
 
 ### 9.3 Deck
 
-The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged, the trim's six bits among them. The jitter sequence reaches the ring from a file through an XSPICE filesource that holds each value from the falling edge before its reference edge and sets no breakpoint. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged, the trim's seven bits among them. The jitter sequence reaches the ring from a file through an XSPICE filesource that holds each value from the falling edge before its reference edge and sets no breakpoint. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
@@ -305,7 +305,7 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 | ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all 24 phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
 | ramp_up_n24, ramp_down_n24 | calibration and ramp as above at N = 24 | slips_n24, headroom_steps |
 
-An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 63 range.
+An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
 With the logic of this revision every calibration of the model bench fails at tt, because the centring's hop to the other lock point brings the ring back to the point it left (doc/notes/model_centring_hop.md), so none of the bench's rows holds there. To judge the rest of the bench, a copy of the logic outside the tree with a slower hop (F stepped every 8 cycles instead of 2) was run through the same bench at each corner. The table lists both (signoff sim model, 2026-12-21, model fitted at each corner). The tt runs have the logic of this revision; the ss_hot and ff_cold runs had the logic before its calibrated rows followed temperature during calibration, whose tt run failed every calibration in the same way.
 

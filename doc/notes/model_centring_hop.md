@@ -91,9 +91,50 @@ crossed the unstable point at 0.697 on the fifth edge.
 
 ## Fix
 
-Not made here, because the centring belongs to the logic. A hop that leaves
-F past the edge until bb_pol has passed the synchroniser cannot work at
-ss_hot, N = 24. The hop needs a move to the other lock point that does not
-depend on the edge, for example a gap in injection at a known offset of F
-from the middle, long enough for the ring to drift half a cycle, with the
-edges found by the scans giving the offset in fine steps.
+The hop no longer waits for bb_pol. It moves the ring by a gap in
+injection of known length, with F at a code whose drift is known from the
+scans (CENTRE_HOP in the sequencer):
+
+1. F is set to the slow edge that the fine scan found, where the free ring
+   falls behind by the pull's advancing peak P_a each reference cycle,
+   because that is the drift at which the lock range ends on that side.
+2. Injection stops for the 4 edges after the code reaches the ring, so the
+   ring runs 5 reference periods at that code and falls back 5 P_a.
+3. F returns to the middle on the first pulse after the gap, and the lock
+   window and bb_pol are judged in CENTRE_RETURN as after any return.
+
+The landing only has to fall inside the other lock point's basin, within a
+quarter cycle of it. Table 4 gives the landing, from the pull map of the
+model's equations with the fitted pulls, starting from the stable point at
+the middle code and counting a drift up to one code (0.006 cycle) past the
+edge.
+
+| Pull | Start (cycle) | Landing, gap of 3 / 4 / 5 edges (cycle) |
+|---|---|---|
+| tt (P_a 0.107, P_d 0.118) | +0.006 | -0.42 to -0.45 / -0.53 to -0.56 / -0.64 to -0.67 |
+| ss_hot (P_a 0.100, P_d 0.166) | +0.037 | -0.36 to -0.39 / -0.46 to -0.49 / -0.56 to -0.60 |
+| ff_cold (P_a 0.100, P_d 0.112) | +0.007 | -0.39 to -0.42 / -0.49 to -0.52 / -0.59 to -0.63 |
+| logic testbench (0.112 both sides) | 0 | -0.45 to -0.47 / -0.56 to -0.59 / -0.67 to -0.71 |
+
+The 4-edge gap lands within 0.07 cycle of the other lock point at every
+corner. The slow edge is used because the advancing peak varies less
+between corners (0.100 to 0.107) than the delaying one (0.112 to 0.166),
+and the start at the middle code, which lies 0.037 cycle onto the delaying
+side at ss_hot, then moves the landing toward the other lock point rather
+than away from it. A hop that comes back to its own lock point is repeated
+with a gap of 3 edges, then 5, then 4, before it counts as a loss.
+
+The codes reach the ring two edges after the sequencer sets them, so
+injection stops from the third edge of the hop, and F is sent back two
+edges before the pulse that ends the gap. The gap and the return count
+cycles with the hop's own timer. The ramp during calibration moves the
+edges between the fine scans and the hop by up to a few codes, which moves
+the landing by about 0.03 cycle a code.
+
+Landings of the edge scans' slips were not used as a second way to reach
+the other lock point. A scan's slip ends with F a code past the edge, so
+where the ring lands depends on how long the slip took, and the hop would
+still be needed whenever no scan landed there.
+
+## Figures with the fix
+

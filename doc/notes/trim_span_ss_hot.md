@@ -30,9 +30,16 @@ review MR-1).
 
 ## Fix
 
-Not made here. The trim's span must cover the null over the seeds plus the
-centring offset (P_d - P_a) / (2 S N f_ref) at the slow corner, about 16 ps
-at N = 12 before mismatch, so either the step, the code width or the
-nominal code has to change in the sampler's trim circuit. If the ring
-bench's trim scan comes to read the null at the lock range's centre rather
-than at the pull's stable zero, the model must take it against that point.
+The trim is now 7 bits wide (TRIM_BITS = 7), with the nominal code 64 and
+the same step of about 0.5 ps a code, so it reaches about 32 ps either side
+of the untrimmed null against the 16 ps that the slow corner needs at
+N = 12 before mismatch. The width is carried through the logic, the
+registers (TABLE_TRIM and TRIM reset to 0x4040 and 0x0040), the logic
+testbench's sampler model, the model's trim pins and its nominal code. The
+trim search is unchanged: it judges both end codes first and bisects, so it
+takes one more halving and does not depend on the direction in which a
+higher code moves the null, which the sampler's trim circuit has still to
+confirm.
+
+## Figures with the fix
+
