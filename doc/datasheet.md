@@ -121,7 +121,7 @@ The band rule is that of section 3, held in counts, and a band must also reach 3
 
 The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for the fitted pulls of every corner (P_a 0.100 to 0.107). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
@@ -307,29 +307,29 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-With the logic of this revision every calibration of the model bench fails at tt, because the centring's hop to the other lock point brings the ring back to the point it left (doc/notes/model_centring_hop.md), so none of the bench's rows holds there. To judge the rest of the bench, a copy of the logic outside the tree with a slower hop (F stepped every 8 cycles instead of 2) was run through the same bench at each corner. The table lists both (signoff sim model, 2026-12-21, model fitted at each corner). The tt runs have the logic of this revision; the ss_hot and ff_cold runs had the logic before its calibrated rows followed temperature during calibration, whose tt run failed every calibration in the same way.
+The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
 
-| Figure | Wanted | tt, this logic | tt, trial hop | ss_hot, trial hop | ff_cold, trial hop |
-|--------|--------|----|----|----|----|
-| cal_errors, entries off N f_ref over both code ends | 0 | 16 | 0 | 8 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | 26,752 to 43,926, all failed | 36,924 to 39,559 | 46,788 to 54,448, three failed | 36,124 to 43,213 |
-| cal_band_n24 | | 0 | 0 | 0 | 2 |
-| relock_ns, worst of 1,008 changes | 100 or less | 192 (1,008 failed) | 80 | 192 (504 failed) | 88 |
-| relock_drift_ns, worst of 2,016 changes | 100 or less | not judged | 88 | not judged | 84 |
-| changes over 100 ns, relock / after a ramp | 0 | 1,008 / not judged | 0 / 0 | 504 / not judged | 0 / 0 |
-| slips_n12 / slips_n24 | 0 | not judged | 0 / 0 | not judged | 0 / 0 |
-| headroom_steps | 8 or more | not judged | 931 | not judged | 671 |
-| table_residual_mhz | 10 or less | not judged | 9.5 | not judged | 3.9 |
-| centre_error_mhz, own row | 1.3 or less | not printed | 1.31 | not printed (1.44 from C = 0) | 1.10 |
-| trim_margin_codes | | not printed | 19 | not printed (1 from C = 0) | 12 |
-| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 | 1,505,600 |
-| CPU (s), block fits / runs / whole bench | | 258 / 178 / 475 | 225 / 572 / 851 | 258 / 351 / 650 | 393 / 445 / 887 |
+| Figure | Wanted | tt | ss_hot | ff_cold |
+|--------|--------|----|--------|---------|
+| cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
+| calibration ends (cycle), six runs | 59,800 or less | 35,709 to 39,309 | 38,728 to 40,501 | 36,277 to 40,361 |
+| cal_band_n24 | | 0 | 0 | 2 |
+| relock_ns, worst of 1,008 changes | 100 or less | 80 | 80 | 84 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | 88 | 84 | 84 |
+| changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| headroom_steps | 8 or more | 931 | 213 | 671 |
+| table_residual_mhz | 10 or less | 8.5 | 20.9 | 7.4 |
+| centre_error_mhz, own row | 1.3 or less | 1.31 | 1.44 | 1.10 |
+| trim_margin_codes, cold starts / every run | | 51 / 51 | 34 / 33 | 44 / 44 |
+| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
+| CPU (s), block fits / runs / whole bench | | 206 / 416 / 655 | 254 / 428 / 723 | 326 / 415 / 778 |
 
-The trial's ss_hot calibrations at 110 °C failed on N = 24 in three of six runs, where the lopsided pull defeats any hop that waits for bb_pol (doc/notes/model_centring_hop.md), and its stored trims reached 62 of 63 at N = 12 (doc/notes/trim_span_ss_hot.md). With the trial hop the table residual met its limit at tt and ff_cold (9.5 and 3.9 MHz against 14.4 and 6.0 before the centring), because every entry is now stored near the middle of its lock range; the tt run with the logic before its rows followed temperature during calibration read 5.6 MHz.
+The centre error misses its 1.3 MHz at tt and ss_hot, both times on the N = 24 entry of the cold start from C = 0 (+1.31 and +1.44 MHz), where one fine step is about 1.4 MHz; at ss_hot the N = 24 entry from C = 45 lies at +1.44 MHz as well. Every other entry lies within 0.78 MHz at tt and 1.37 MHz at ss_hot. The errors are mostly positive, with the entry faster than the centre, at all three corners; the cause was not traced. The table residual misses at ss_hot, where the N = 24 entry ends 20.9 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). At tt and ff_cold it reads 8.5 and 7.4 MHz.
 
-At ss_hot and ff_cold this logic failed every calibration as well (cycles 18,212 to 21,675 and 24,971 to 40,178), with cal_errors 16, relock_ns 192 over 1,008 failed changes and no other row judged, for 434 and 566 CPU s (fits 246 and 351).
+The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 73 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
 
-At 24 arrival phases with the 100 fs jitter, no judged change took longer than 88 ns. The slowest, from N = 24 to 18 at phase 13/24 in ff_cold's start_top, arrived 0.245 cycle past lock point a, next to the unstable point, stayed there four edges, moved to lock point b by the tenth edge with one change of bb_pol, and locked on the 22nd. The jitter moves such an arrival off the unstable point within a few edges, where the noiseless model stood still for eight (doc/notes/model_relock_crawl.md). Of the 3,024 changes judged at ff_cold, 19 saw bb_pol change before lock; at ss_hot 2 of the 1,512 judged. The CPU time grew with the cycles simulated, 1.17 million before against 1.51 million now (calibrations of 60,000 cycles and 24 phases), and with the trial logic the bench took 14.2 and 14.8 CPU minutes at tt and ff_cold against the 10 of architecture Table 4.
+At 24 arrival phases with the 100 fs jitter, no change took longer than 88 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 phases the bench simulates 1.51 million reference cycles and took 10.9, 12.1 and 13.0 CPU minutes at tt, ss_hot and ff_cold (bench's own count), against the 10 of architecture Table 4. The ss_hot run shared the machine with a second model run for its first six minutes, and the load average stayed between 2 and 4 on the 8 cores.
 
 ### 9.5 Lock on transistors and agreement with the model
 

@@ -138,3 +138,33 @@ still be needed whenever no scan landed there.
 
 ## Figures with the fix
 
+The model bench was run with this logic at each corner
+(`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21,
+model fitted at each corner, stated sampler nulls, 100 fs jitter). Every
+calibration of the six runs a corner ended, with every entry stored, on
+cycles 35,709 to 40,501. Table 5 lists the rows.
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cal_errors | 0 | 0 | 0 |
+| relock_ns, 1,008 changes | 80 | 80 | 84 |
+| relock_drift_ns, 2,016 changes | 88 | 84 | 84 |
+| slips_n12 / slips_n24 | 0 / 0 | 0 / 0 | 0 / 0 |
+| headroom_steps | 931 | 213 | 671 |
+| table_residual_mhz | 8.5 | 20.9 | 7.4 |
+| centre_error_mhz | 1.31 | 1.44 | 1.10 |
+| trim_margin_codes | 51 | 34 | 44 |
+| CPU (s), whole bench | 655 | 723 | 778 |
+
+The ss_hot calibrations at 110 °C, which failed on N = 24 in three of six
+runs with the trial hop, all ended. The centring row still misses at tt and
+ss_hot, on the N = 24 entry, by less than one fine step (1.4 MHz there),
+and the table residual misses at ss_hot. Neither comes from the hop, which
+only chooses where the second trim search runs.
+
+The logic testbench passed every case with this logic (`signoff sim
+logic`, 2026-12-21, real-number model, 34 cases), with cold starts of
+30,716 to 37,384 cycles, every entry within 0.75 MHz of its centre, and the
+calibration under the 1 ms ramp ending after 105,593 cycles with 28
+centrings restarted.
+
