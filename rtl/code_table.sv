@@ -9,7 +9,8 @@ module code_table #(
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [7:0] PRESET_FINE   = 8'd95,
+    parameter int         TRIM_BITS     = 7
 ) (
     input  logic             clk,
     input  logic             reset_n,
@@ -31,20 +32,33 @@ module code_table #(
     input  logic [5:0]       row_coarse,
     input  logic [7:0]       row_fine,
 
+    input  logic             trim_write,
+    input  logic [2:0]       trim_index,
+    input  logic [TRIM_BITS-1:0] trim_zero,
+    input  logic [TRIM_BITS-1:0] trim_one,
+
     input  logic [2:0]       active,
     input  logic             mirror,
     input  logic [5:0]       active_coarse,
     input  logic [7:0]       active_fine,
+    input  logic [2:0]       source,
+    input  logic             source_stored,
+    input  logic [6:0]       targets,
     input  logic             shadow_restart,
     input  logic             shadow_en,
     input  logic             step_up,
     input  logic             step_down,
+    input  logic signed [8:0] bump,
+    output logic             shadow_idle,
+    output logic             shadow_swept,
     input  logic [10:0]      equiv,
     input  logic             clear_clamped,
 
     output logic [6:0][1:0]  bands,
     output logic [6:0][5:0]  coarses,
     output logic [6:0][7:0]  fines,
+    output logic [6:0][TRIM_BITS-1:0] trims_zero,
+    output logic [6:0][TRIM_BITS-1:0] trims_one,
     output logic             clamped
 );
 
@@ -235,6 +249,12 @@ module code_table #(
     // Slot 7 holds p. Its gain is the active entry's relative frequency step
     // over its own ln k, in 1/2048 of a full ramp, with the active slope
     // corrected alike, so p is taken from the same steps as the entries.
+    //
+    // The steps come from the source entry, which is the active one outside
+    // calibration. During calibration the source can be a stored row that no
+    // tracker follows. The engine then reads that row's code and moves the
+    // row itself too, at a gain of one, and only the rows in targets are
+    // visited. A bump adds a whole measured move to moved at once.
 
     typedef enum logic [2:0] {SHADOW_PICK, SHADOW_START, SHADOW_MULTIPLY, SHADOW_WAIT,
                               SHADOW_SPAN, SHADOW_SQUARE, SHADOW_SCALE, SHADOW_APPLY} shadow_state_t;
@@ -260,11 +280,18 @@ module code_table #(
     logic [9:0]              active_ln, target_ln;
     logic [1:0]              active_band, target_band;
 
-    assign active_band = bands[active];
+    logic [5:0] source_coarse;
+    logic [7:0] source_fine;
+    logic       eligible, pending;
+    logic [3:0] idle_count, swept_count;
+
+    assign source_coarse = source_stored ? coarses[source] : active_coarse;
+    assign source_fine   = source_stored ? fines[source] : active_fine;
+    assign active_band = bands[source];
     assign target_band = bands[target];
-    assign active_n    = 5'd12 + {1'b0, active, 1'b0};
+    assign active_n    = 5'd12 + {1'b0, source, 1'b0};
     assign target_n    = 5'd12 + {1'b0, target, 1'b0};
-    assign active_ln   = ln_factor(temp_set, active_band, position(active_coarse, active_fine));
+    assign active_ln   = ln_factor(temp_set, active_band, position(source_coarse, source_fine));
     assign target_ln   = ln_factor(temp_set, target_band, position(coarses[target], fines[target]));
     assign progress_slot = target == PROGRESS_SLOT;
 
@@ -322,6 +349,10 @@ module code_table #(
     logic signed [19:0] equiv_code;
 
     assign untaken     = moved - $signed(taken[target]);
+    assign eligible    = progress_slot || (targets[target] && (target != source || source_stored));
+    assign pending     = eligible && untaken != 0;
+    assign shadow_idle  = idle_count[3];
+    assign shadow_swept = swept_count[3];
     assign share_steps = (untaken > 16'sd31) ? 6'sd31 : (untaken < -16'sd31) ? -6'sd31 : 6'(untaken);
     assign share       = (20'(share_steps) * $signed({6'd0, scaled_gain}) + 20'sd2) >>> 2;
     assign target_code = $signed({4'd0, fines[target], fractions[target]});
@@ -347,6 +378,8 @@ module code_table #(
             target       <= '0;
             moved        <= '0;
             taken        <= '0;
+            idle_count   <= '0;
+            swept_count  <= 4'd8;
             progress     <= '0;
             gain_start   <= 1'b0;
             slope_num     <= '0;
@@ -362,17 +395,33 @@ module code_table #(
             if (ends_done) progress <= '0;
 
             if (shadow_restart) begin
-                moved <= '0;
+                moved <= 16'(bump);
                 taken <= '0;
             end else if (shadow_en && step_up && !step_down) begin
-                moved <= moved + 16'sd1;
+                moved <= moved + 16'(bump) + 16'sd1;
             end else if (shadow_en && step_down && !step_up) begin
-                moved <= moved - 16'sd1;
+                moved <= moved + 16'(bump) - 16'sd1;
+            end else begin
+                moved <= moved + 16'(bump);
             end
+
+            // a whole pass with nothing to take
+            if (shadow_restart || bump != 0 || (shadow_en && step_up != step_down) ||
+                shadow_state != SHADOW_PICK || pending)
+                idle_count <= '0;
+            else if (!idle_count[3])
+                idle_count <= idle_count + 4'd1;
+
+            // every slot visited since the last bump
+            if (shadow_restart || bump != 0)
+                swept_count <= '0;
+            else if (!swept_count[3] && ((shadow_state == SHADOW_PICK && !(shadow_en && pending)) ||
+                                         shadow_state == SHADOW_APPLY))
+                swept_count <= swept_count + 4'd1;
 
             case (shadow_state)
                 SHADOW_PICK: begin
-                    if (shadow_en && !shadow_restart && target != active && untaken != 0)
+                    if (shadow_en && !shadow_restart && pending)
                         shadow_state <= SHADOW_START;
                     else
                         target <= target + 3'd1;
@@ -450,7 +499,7 @@ module code_table #(
                         if (progress_next > 22'sd1048575)       progress <= 21'sd1048575;
                         else if (progress_next < -22'sd1048575) progress <= -21'sd1048575;
                         else                                    progress <= 21'(progress_next);
-                    end else if (shadow_en && !shadow_restart && target != active) begin
+                    end else if (shadow_en && !shadow_restart && eligible) begin
                         taken[target] <= 16'(taken[target] + 16'(share_steps));
                         if (updated >= $signed(20'(190 * 256))) begin
                             if (coarses[target] != 6'd45) begin
@@ -475,11 +524,13 @@ module code_table #(
                 end
             endcase
 
-            // the active row follows the tracker
+            // The active row follows the tracker and has taken every step so
+            // far, so it takes only later ones once it becomes a stored source.
             if (mirror) begin
                 coarses[active]   <= active_coarse;
                 fines[active]     <= active_fine;
                 fractions[active] <= 8'd0;
+                taken[active]     <= moved;
             end
 
             if (row_write) begin
@@ -490,6 +541,28 @@ module code_table #(
             end
 
             if (clear_clamped) clamped <= 1'b0;
+        end
+    end
+
+    // ==========================================================================
+    // Sampler trims
+    // ==========================================================================
+    // A row written at the start of its calibration takes the trims of the
+    // row before, because the sampler's null moves little with the ratio
+    // and the tracker runs on them until the row's own centring.
+
+    localparam logic [TRIM_BITS-1:0] TRIM_MIDDLE = TRIM_BITS'(1 << (TRIM_BITS - 1));
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trims_zero <= {7{TRIM_MIDDLE}};
+            trims_one  <= {7{TRIM_MIDDLE}};
+        end else if (trim_write) begin
+            trims_zero[trim_index] <= trim_zero;
+            trims_one[trim_index]  <= trim_one;
+        end else if (row_write) begin
+            trims_zero[row_index] <= (row_index == 3'd0) ? TRIM_MIDDLE : trims_zero[row_index - 3'd1];
+            trims_one[row_index]  <= (row_index == 3'd0) ? TRIM_MIDDLE : trims_one[row_index - 3'd1];
         end
     end
 

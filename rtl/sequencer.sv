@@ -13,7 +13,8 @@ module sequencer #(
     parameter logic [2:0] PRESET_RATIO  = 3'd6,
     parameter logic [1:0] PRESET_BAND   = 2'd0,
     parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [7:0] PRESET_FINE   = 8'd95,
+    parameter int         TRIM_BITS     = 7
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -32,6 +33,7 @@ module sequencer #(
     input  logic [11:0]       count,
     input  logic              lock_ok,
     input  logic              slip,
+    input  logic              pol,
     output logic              window_restart,
 
     output logic              rotation_start,
@@ -48,6 +50,14 @@ module sequencer #(
     input  logic [7:0]        tracker_fine,
     input  logic              step_up,
     input  logic              step_down,
+    output logic              judge,
+    input  logic              decided,
+    input  logic              decision,
+    output logic              trim_hold,
+    output logic [TRIM_BITS-1:0] trim_held,
+    output logic              trim_write,
+    output logic [TRIM_BITS-1:0] trim_zero,
+    output logic [TRIM_BITS-1:0] trim_one,
 
     output logic              end_write,
     output logic [1:0]        end_band,
@@ -65,6 +75,14 @@ module sequencer #(
     output logic              mirror,
     output logic              shadow_restart,
     output logic              shadow_en,
+    output logic [2:0]        shadow_source,
+    output logic              source_stored,
+    output logic [6:0]        shadow_targets,
+    output logic              shadow_up,
+    output logic              shadow_down,
+    output logic signed [8:0] shadow_bump,
+    input  logic              shadow_idle,
+    input  logic              shadow_swept,
     output logic              clear_clamped,
     input  logic [6:0][1:0]   bands,
     input  logic [6:0][5:0]   coarses,
@@ -147,17 +165,29 @@ module sequencer #(
     localparam int ROTATE_LIMIT  = 3;
     localparam int RETUNE_PROBES   = 3;
     localparam int RETUNE_SEARCHES = 8;
+    localparam int ROUND_LIMIT     = 4;
+    localparam int ROUGH_DWELL     = 8;
+    localparam int EDGE_DWELL      = 32;
+    localparam int PASS_DWELL      = 2;
+    localparam int EDGE_BACKOFF    = 3;
+    localparam int HOP_CYCLES      = 5;
+    localparam int HOP_LIMIT       = 4;
+    localparam int CENTRE_LIMIT    = 4;
+    localparam int JUDGE_SETTLE    = 8;
 
     typedef enum logic [4:0] {
         OFF, WAKE, LEAVE, ENDS, SLOPES, SELECT,
         SEARCH_START, SEARCH_DIVIDE, SEARCH_COUNT,
         LOCK_LOAD, LOCK_SETTLE, LOCK_WINDOW, ROTATE, ROTATE_APPLY,
         DWELL, LEARN_JUMP, LEARN_DWELL, FINISH, FINISH_LOAD,
-        LOCKED, PARK_SELECT, FAILED
+        LOCKED, PARK_SELECT, FAILED,
+        CENTRE_START, CENTRE_RETURN, CENTRE_SCAN, CENTRE_WALK, CENTRE_JUDGE,
+        CENTRE_HOP, CENTRE_STORE
     } state_t;
 
     state_t       state;
     logic         calibrating;
+    logic         table_restart;
     logic [15:0]  timer;
     logic         fresh_lock;
 
@@ -369,6 +399,174 @@ module sequencer #(
     end
 
     // ==========================================================================
+    // Centring
+    // ==========================================================================
+    // Offsets count fine steps from the code the dwell ended on, and an
+    // offset past either end of F rolls C by one with the learned
+    // equivalent. A scan that would need a second roll fails calibration.
+
+    typedef enum logic [2:0] {
+        ROUGH_UP, ROUGH_DOWN, FINE_UP, FINE_DOWN, TRIM_FIRST, TRIM_SECOND, RECHECK
+    } centre_step_t;
+
+    centre_step_t      centre_step;
+    logic [5:0]        base_coarse;
+    logic [7:0]        base_fine;
+    logic signed [8:0] offset, scan_start, walk_target;
+    logic signed [8:0] rough_up, rough_down, edge_up, edge_down, middle;
+    logic              scan_up, scan_rough, middle_odd, second_code;
+    logic              pol_armed, pol_first;
+    logic [1:0]        hops, restarts;
+    logic [2:0]        rounds;
+    logic [TRIM_BITS-1:0] trim_code_one, trim_first, trim_second, trim_combined;
+    logic [5:0]        middle_coarse;
+    logic [7:0]        middle_fine;
+    logic              passing, moved;
+    logic [5:0]        offset_coarse;
+    logic [7:0]        offset_fine;
+    logic              offset_bad;
+    logic signed [9:0] edge_sum;
+    logic signed [8:0] edge_shift;
+    logic [5:0]        scan_dwell;
+    logic [3:0]        hop_cycles;
+
+    always_comb begin
+        logic signed [10:0] moved_fine;
+        moved_fine    = $signed({3'b000, base_fine}) + 11'(offset);
+        offset_coarse = base_coarse;
+        if (moved_fine > 11'sd189 && base_coarse != 6'd45) begin
+            offset_coarse = base_coarse + 6'd1;
+            moved_fine    = moved_fine - $signed({4'd0, equiv_whole});
+        end else if (moved_fine < 11'sd0 && base_coarse != 6'd0) begin
+            offset_coarse = base_coarse - 6'd1;
+            moved_fine    = moved_fine + $signed({4'd0, equiv_whole});
+        end
+        offset_bad  = moved_fine > 11'sd189 || moved_fine < 11'sd0;
+        offset_fine = offset_bad ? base_fine : 8'(moved_fine);
+    end
+
+    assign passing    = scan_up ? offset < scan_start : offset > scan_start;
+    assign scan_dwell = passing ? 6'(PASS_DWELL) : scan_rough ? 6'(ROUGH_DWELL) : 6'(EDGE_DWELL);
+    assign moved      = pol != pol_armed || slip;
+    assign edge_sum   = 10'(edge_up) + 10'(offset);
+    assign edge_shift = offset - edge_up;
+
+    // a hop that came back tries a cycle less, then one more
+    assign hop_cycles = (hops == 2'd1) ? 4'(HOP_CYCLES - 1) :
+                        (hops == 2'd2) ? 4'(HOP_CYCLES + 1) : 4'(HOP_CYCLES);
+
+    logic                 trim_start, trim_done, trim_fail, trim_busy;
+    logic [TRIM_BITS-1:0] trim_now, trim_found;
+    logic [TRIM_BITS:0]   trim_sum;
+
+    trim_search #(
+        .TRIM_BITS (TRIM_BITS)
+    ) trimmer (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .start    (trim_start),
+        .decided  (decided),
+        .decision (decision),
+        .busy     (trim_busy),
+        .done     (trim_done),
+        .fail     (trim_fail),
+        .trim     (trim_now),
+        .result   (trim_found)
+    );
+
+    // mean of the two codes' trims, rounded
+    assign trim_sum      = {1'b0, trim_code_one} + {1'b0, trim_found} + 1'b1;
+    assign trim_combined = middle_odd ? TRIM_BITS'(trim_sum >> 1) : trim_found;
+
+    // ==========================================================================
+    // Table during calibration
+    // ==========================================================================
+    // Calibrated rows follow temperature while later rows calibrate. Every
+    // check of the first edge gives the middle of the lock range now, the
+    // middle just found plus the edge's shift, and each check after the
+    // first of a row passes its move since the last one to the shadow
+    // update as a bump, in the row's own fine steps. From the store of a row
+    // until the first check of the next (search, relock, dwell and the first
+    // round of centring) no move is measured, so the stored row stays the
+    // source and steps at the rate that its own checks measured, spread
+    // evenly over the cycles. Neither the dwell's code nor its tracking
+    // steps are used, because the dwell ends on the null, which can lie two
+    // steps from the middle. An edge shift of one step is a scan's
+    // resolution and is ignored.
+
+    logic [2:0]         source_index;
+    logic               stored_source, switching, referenced, rate_running;
+    logic [6:0]         calibrated;
+    logic [5:0]         reference_coarse;
+    logic [7:0]         reference_fine;
+    logic signed [8:0]  held, centre_shift, centre_offset;
+    logic signed [9:0]  move_steps;
+    logic signed [8:0]  move;
+    logic               move_now, first_now, switch_now, virtual_step, rate_run;
+    logic [5:0]         centre_coarse;
+    logic [7:0]         centre_fine;
+    logic signed [9:0]  rate_sum;
+    logic [7:0]         rate_steps;
+    logic               rate_down;
+    logic [15:0]        rate_timer, rate_cycles;
+    logic [16:0]        rate_count, rate_next;
+
+    assign centre_shift  = (edge_shift > 9'sd1 || edge_shift < -9'sd1) ? edge_shift : 9'sd0;
+    assign centre_offset = middle + centre_shift;
+
+    always_comb begin
+        logic signed [10:0] fine_now;
+        logic signed [6:0]  coarse_change;
+        fine_now      = $signed({3'b000, base_fine}) + 11'(centre_offset);
+        centre_coarse = base_coarse;
+        if (fine_now > 11'sd189 && base_coarse != 6'd45) begin
+            centre_coarse = base_coarse + 6'd1;
+            fine_now      = fine_now - $signed({4'd0, equiv_whole});
+        end else if (fine_now < 11'sd0 && base_coarse != 6'd0) begin
+            centre_coarse = base_coarse - 6'd1;
+            fine_now      = fine_now + $signed({4'd0, equiv_whole});
+        end
+        centre_fine = (fine_now > 11'sd189) ? 8'd189 : (fine_now < 11'sd0) ? 8'd0 : 8'(fine_now);
+
+        // fine steps from the reference, across at most two coarse steps
+        coarse_change = $signed({1'b0, centre_coarse}) - $signed({1'b0, reference_coarse});
+        move_steps    = $signed({2'b00, centre_fine}) - $signed({2'b00, reference_fine});
+        if (coarse_change > 7'sd0)      move_steps = move_steps + $signed({3'b000, equiv_whole});
+        else if (coarse_change < 7'sd0) move_steps = move_steps - $signed({3'b000, equiv_whole});
+        if (coarse_change > 7'sd1)      move_steps = move_steps + $signed({3'b000, equiv_whole});
+        else if (coarse_change < -7'sd1) move_steps = move_steps - $signed({3'b000, equiv_whole});
+
+        if (move_steps > 10'sd255)        move = 9'sd255;
+        else if (move_steps < -10'sd255)  move = -9'sd255;
+        else                              move = 9'(move_steps);
+    end
+
+    assign move_now   = state == CENTRE_SCAN && moved && centre_step == RECHECK && referenced;
+    assign first_now  = state == CENTRE_SCAN && moved && centre_step == RECHECK && !referenced;
+    assign switch_now = switching && shadow_idle;
+
+    // evenly spread steps at the stored source's rate
+    assign rate_run     = calibrating && stored_source && !switching &&
+                          rate_steps != 8'd0 && rate_cycles != 16'd0;
+    assign rate_next    = rate_count + 17'(rate_steps);
+    assign virtual_step = rate_run && rate_next >= {1'b0, rate_cycles};
+
+    assign shadow_restart = table_restart || switch_now;
+    assign shadow_source  = calibrating ? source_index : entry;
+    assign source_stored  = calibrating && stored_source;
+    assign shadow_targets = calibrating ? calibrated : 7'h7f;
+    assign shadow_up      = calibrating ? virtual_step && !rate_down : step_up;
+    assign shadow_down    = calibrating ? virtual_step && rate_down : step_down;
+    assign shadow_bump    = switch_now ? held + (move_now ? move : 9'sd0) :
+                            (move_now && !switching) ? move : 9'sd0;
+
+    assign judge     = state == CENTRE_JUDGE;
+    assign trim_hold = state == CENTRE_JUDGE;
+    assign trim_held = trim_now;
+    assign trim_zero = pol_first ? trim_second : trim_first;
+    assign trim_one  = pol_first ? trim_first : trim_second;
+
+    // ==========================================================================
     // Requests
     // ==========================================================================
     // A request is judged in the cycle it arrives. Only a calibrated tile
@@ -440,6 +638,11 @@ module sequencer #(
                 {load_coarse, load_fine} = code_of(probe_x);
             end
             LOCK_LOAD, LEARN_JUMP: tracker_load = 1'b1;
+            CENTRE_RETURN, CENTRE_SCAN, CENTRE_WALK, CENTRE_HOP, CENTRE_STORE: begin
+                tracker_load = 1'b1;
+                load_coarse  = offset_coarse;
+                load_fine    = offset_fine;
+            end
             default: ;
         endcase
     end
@@ -447,18 +650,27 @@ module sequencer #(
     assign span = learn_upward ? learn_from - tracker_fine : tracker_fine - learn_from;
 
     assign inject    = state == LOCK_WINDOW || state == DWELL || state == LEARN_JUMP ||
-                       state == LEARN_DWELL || state == LOCKED;
+                       state == LEARN_DWELL || state == LOCKED || state == CENTRE_START ||
+                       state == CENTRE_RETURN || state == CENTRE_SCAN || state == CENTRE_WALK ||
+                       state == CENTRE_JUDGE || state == CENTRE_STORE ||
+                       (state == CENTRE_HOP && timer < 16'd3);
     assign tracking  = state == DWELL || state == LEARN_DWELL || (state == LOCKED && track_en);
     assign roll_en   = 1'b1;
     assign mirror    = state == LOCK_SETTLE || state == LOCK_WINDOW || state == ROTATE ||
                        state == ROTATE_APPLY || state == DWELL || state == LEARN_DWELL ||
-                       state == LOCKED;
+                       state == LOCKED || (state == CENTRE_STORE && timer == 16'd1);
     // Steps before the tracker first turns back after a load take out the
     // entry's own residual, not temperature, so other entries ignore them.
-    assign shadow_en = state == LOCKED && seen_up && seen_down;
-    assign window_restart = !(state == LOCK_WINDOW && timer >= 16'(LOCK_RESTART)) &&
+    assign shadow_en = calibrating ? !(state == OFF || state == WAKE || state == LEAVE || state == ENDS ||
+                                       state == SLOPES || state == SELECT || state == FAILED ||
+                                       state == PARK_SELECT)
+                                   : state == LOCKED && seen_up && seen_down;
+    assign window_restart = !((state == LOCK_WINDOW || state == CENTRE_RETURN) &&
+                              timer >= 16'(LOCK_RESTART)) &&
                             !(state == DWELL || state == LEARN_JUMP || state == LEARN_DWELL ||
-                              state == LOCKED);
+                              state == LOCKED || state == CENTRE_START || state == CENTRE_SCAN ||
+                              state == CENTRE_WALK || state == CENTRE_JUDGE || state == CENTRE_HOP ||
+                              state == CENTRE_STORE);
 
     // codes and modulus move on the edge after the load, with the tracker
     always_ff @(posedge clk or negedge reset_n) begin
@@ -472,6 +684,9 @@ module sequencer #(
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
+        logic lose_now, fail_now;
+        lose_now = 1'b0;
+        fail_now = 1'b0;
         if (!reset_n) begin
             state           <= PRESET_LOCK ? LOCK_WINDOW : WAKE;
             calibrating     <= !PRESET_LOCK;
@@ -514,7 +729,7 @@ module sequencer #(
             row_write       <= 1'b0;
             row_index       <= '0;
             row_band        <= '0;
-            shadow_restart  <= 1'b0;
+            table_restart   <= 1'b0;
             clear_clamped   <= 1'b0;
             learn           <= 1'b0;
             learned         <= '0;
@@ -527,14 +742,58 @@ module sequencer #(
             cal_fail        <= 1'b0;
             req_refused     <= 1'b0;
             rotation_ran    <= 1'b0;
+            centre_step     <= ROUGH_UP;
+            base_coarse     <= '0;
+            base_fine       <= '0;
+            offset          <= '0;
+            scan_start      <= '0;
+            walk_target     <= '0;
+            rough_up        <= '0;
+            rough_down      <= '0;
+            edge_up         <= '0;
+            edge_down       <= '0;
+            middle          <= '0;
+            scan_up         <= 1'b0;
+            scan_rough      <= 1'b0;
+            middle_odd      <= 1'b0;
+            second_code     <= 1'b0;
+            pol_armed       <= 1'b0;
+            pol_first       <= 1'b0;
+            hops            <= '0;
+            restarts        <= '0;
+            rounds          <= '0;
+            trim_code_one   <= '0;
+            trim_first      <= '0;
+            trim_second     <= '0;
+            middle_coarse   <= '0;
+            middle_fine     <= '0;
+            trim_start    <= 1'b0;
+            trim_write      <= 1'b0;
+            source_index     <= '0;
+            stored_source    <= 1'b0;
+            switching        <= 1'b0;
+            referenced       <= 1'b0;
+            rate_running     <= 1'b0;
+            calibrated       <= '0;
+            reference_coarse <= '0;
+            reference_fine   <= '0;
+            held             <= '0;
+            rate_sum         <= '0;
+            rate_steps       <= '0;
+            rate_down        <= 1'b0;
+            rate_timer       <= '0;
+            rate_cycles      <= '0;
+            rate_count       <= '0;
         end else begin
+            trim_start   <= 1'b0;
+            trim_write     <= 1'b0;
             window_start   <= 1'b0;
             chord_start    <= 1'b0;
             rotation_start <= 1'b0;
             end_write      <= 1'b0;
             ends_done      <= 1'b0;
             row_write      <= 1'b0;
-            shadow_restart <= 1'b0;
+            table_restart  <= 1'b0;
             clear_clamped  <= 1'b0;
             learn          <= 1'b0;
             timer          <= timer + 16'd1;
@@ -689,6 +948,7 @@ module sequencer #(
                         lock_band   <= bands[entry];
                         {lock_coarse, lock_fine} <= code_of(probe_x);
                         attempts    <= '0;
+                        rounds      <= '0;
                     end else if (!calibrating && (probes == 4'(RETUNE_PROBES - 1) || slow_x - fast_x < 13'd3 ||
                                  window_result > fast_count + 12'd1 || window_result + 12'd1 < slow_count) &&
                                  searches != 3'(RETUNE_SEARCHES - 1)) begin
@@ -721,9 +981,9 @@ module sequencer #(
                 // ---------------------------------------------------------------
 
                 LOCK_LOAD: begin
-                    state          <= LOCK_SETTLE;
-                    timer          <= '0;
-                    shadow_restart <= 1'b1;
+                    state         <= LOCK_SETTLE;
+                    timer         <= '0;
+                    table_restart <= !calibrating;
                 end
 
                 // The pins move two edges after the load. Injection resumes at
@@ -796,8 +1056,7 @@ module sequencer #(
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
-                        state <= ROTATE;
-                        timer <= '0;
+                        lose_now = 1'b1;
                     end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
                                  timer == 16'(DWELL_LIMIT)) begin
                         timer     <= '0;
@@ -818,7 +1077,8 @@ module sequencer #(
                             lock_coarse  <= tracker_coarse - 6'd1;
                             lock_fine    <= tracker_fine + {1'b0, equiv_whole};
                         end else begin
-                            state <= FINISH;
+                            state    <= CENTRE_START;
+                            restarts <= '0;
                         end
                     end
                 end
@@ -834,8 +1094,7 @@ module sequencer #(
                     if (step_up)   seen_up   <= 1'b1;
                     if (step_down) seen_down <= 1'b1;
                     if (!lock_ok) begin
-                        state <= ROTATE;
-                        timer <= '0;
+                        lose_now = 1'b1;
                     end else if ((timer >= 16'(DWELL_CYCLES) && seen_up && seen_down) ||
                                  timer == 16'(DWELL_LIMIT)) begin
                         seen_up   <= 1'b0;
@@ -844,7 +1103,202 @@ module sequencer #(
                             learn   <= 1'b1;
                             learned <= 7'(span);
                         end
-                        state <= FINISH;
+                        state    <= CENTRE_START;
+                        restarts <= '0;
+                    end
+                end
+
+                // ---------------------------------------------------------------
+                // Centring on the lock range
+                // ---------------------------------------------------------------
+                // Injection on every edge. Each scan steps F from the base
+                // until the ring leaves its lock point, then returns to the
+                // base and relocks. The rough scans dwell ROUGH_DWELL cycles
+                // a code, the edge scans pass to EDGE_BACKOFF codes inside
+                // the rough edge and dwell EDGE_DWELL cycles a code from
+                // there, because a code just past an edge takes tens of
+                // cycles to slip.
+
+                // A base near either end of F is moved one coarse step
+                // over, so that few scans need to roll C, because each roll
+                // carries the learned equivalent's error into an edge.
+                CENTRE_START: begin
+                    base_coarse <= tracker_coarse;
+                    base_fine   <= tracker_fine;
+                    if (tracker_fine < 8'd39 && tracker_coarse != 6'd0) begin
+                        base_coarse <= tracker_coarse - 6'd1;
+                        base_fine   <= tracker_fine + {1'b0, equiv_whole};
+                    end else if (tracker_fine > 8'd150 && tracker_coarse != 6'd45) begin
+                        base_coarse <= tracker_coarse + 6'd1;
+                        base_fine   <= tracker_fine - {1'b0, equiv_whole};
+                    end
+                    offset      <= '0;
+                    centre_step <= ROUGH_UP;
+                    state       <= CENTRE_RETURN;
+                    timer       <= '0;
+                end
+
+                CENTRE_RETURN: begin
+                    if (timer >= 16'(LOCK_RESTART) && lock_ok) begin
+                        timer       <= '0;
+                        pol_armed   <= pol;
+                        second_code <= 1'b0;
+                        case (centre_step)
+                            ROUGH_UP, ROUGH_DOWN, FINE_UP, FINE_DOWN: begin
+                                state      <= CENTRE_SCAN;
+                                scan_up    <= centre_step == ROUGH_UP || centre_step == FINE_UP;
+                                scan_rough <= centre_step == ROUGH_UP || centre_step == ROUGH_DOWN;
+                                offset     <= (centre_step == ROUGH_UP || centre_step == FINE_UP) ? 9'sd1 : -9'sd1;
+                                scan_start <= (centre_step == FINE_UP)   ? rough_up - 9'(EDGE_BACKOFF) :
+                                              (centre_step == FINE_DOWN) ? rough_down + 9'(EDGE_BACKOFF) :
+                                              '0;
+                            end
+                            TRIM_FIRST: begin
+                                state       <= CENTRE_WALK;
+                                walk_target <= middle;
+                            end
+                            default: begin
+                                // after a hop the ring must sit on the other lock point
+                                if (pol != pol_first) begin
+                                    state       <= CENTRE_WALK;
+                                    walk_target <= middle;
+                                end else if (hops == 2'(HOP_LIMIT - 1)) begin
+                                    lose_now = 1'b1;
+                                end else begin
+                                    state  <= CENTRE_HOP;
+                                    hops   <= hops + 2'd1;
+                                end
+                            end
+                        endcase
+                    end else if (timer == 16'(LOCK_RESTART + LOCK_TIMEOUT)) begin
+                        lose_now = 1'b1;
+                    end
+                end
+
+                CENTRE_SCAN: begin
+                    if (moved) begin
+                        state  <= CENTRE_RETURN;
+                        timer  <= '0;
+                        offset <= '0;
+                        case (centre_step)
+                            ROUGH_UP: begin
+                                rough_up    <= offset;
+                                centre_step <= ROUGH_DOWN;
+                            end
+                            ROUGH_DOWN: begin
+                                rough_down  <= offset;
+                                centre_step <= FINE_UP;
+                            end
+                            FINE_UP: begin
+                                edge_up     <= offset;
+                                centre_step <= FINE_DOWN;
+                            end
+                            FINE_DOWN: begin
+                                edge_down   <= offset;
+                                middle      <= 9'(edge_sum >>> 1);
+                                middle_odd  <= edge_sum[0];
+                                centre_step <= TRIM_FIRST;
+                            end
+                            default: begin
+                                // The first edge moved with temperature, so
+                                // centring starts again about the last middle.
+                                if ((edge_shift > 9'sd1 || edge_shift < -9'sd1) &&
+                                    restarts != 2'(CENTRE_LIMIT - 1)) begin
+                                    restarts    <= restarts + 2'd1;
+                                    base_coarse <= middle_coarse;
+                                    base_fine   <= middle_fine;
+                                    centre_step <= ROUGH_UP;
+                                end else begin
+                                    state  <= CENTRE_STORE;
+                                    offset <= centre_offset;
+                                end
+                            end
+                        endcase
+                    end else if (timer >= 16'(scan_dwell - 6'd1)) begin
+                        timer <= '0;
+                        if (scan_up) offset <= offset + 9'sd1;
+                        else         offset <= offset - 9'sd1;
+                    end
+                    if (offset_bad) fail_now = 1'b1;
+                end
+
+                CENTRE_WALK: begin
+                    if (moved) begin
+                        lose_now = 1'b1;
+                    end else if (offset != walk_target) begin
+                        if (timer >= 16'(PASS_DWELL - 1)) begin
+                            timer  <= '0;
+                            offset <= (walk_target > offset) ? offset + 9'sd1 : offset - 9'sd1;
+                        end
+                    end else if (timer >= 16'(JUDGE_SETTLE)) begin
+                        state        <= CENTRE_JUDGE;
+                        timer        <= '0;
+                        trim_start <= 1'b1;
+                        if (!second_code) begin
+                            middle_coarse <= offset_coarse;
+                            middle_fine   <= offset_fine;
+                        end
+                    end
+                    if (offset_bad) fail_now = 1'b1;
+                end
+
+                CENTRE_JUDGE: begin
+                    if (moved) begin
+                        lose_now = 1'b1;
+                    end else if (trim_done && trim_fail) begin
+                        fail_now = 1'b1;
+                    end else if (trim_done) begin
+                        timer <= '0;
+                        if (middle_odd && !second_code) begin
+                            // the middle falls between two codes: judge both
+                            second_code   <= 1'b1;
+                            trim_code_one <= trim_found;
+                            walk_target   <= middle + 9'sd1;
+                            state         <= CENTRE_WALK;
+                        end else begin
+                            if (centre_step == TRIM_FIRST) begin
+                                trim_first  <= trim_combined;
+                                pol_first   <= pol;
+                                centre_step <= TRIM_SECOND;
+                                hops        <= '0;
+                                state       <= CENTRE_HOP;
+                            end else begin
+                                trim_second <= trim_combined;
+                                centre_step <= RECHECK;
+                                state       <= CENTRE_SCAN;
+                                scan_up     <= 1'b1;
+                                scan_rough  <= 1'b0;
+                                scan_start  <= edge_up - 9'(EDGE_BACKOFF);
+                            end
+                        end
+                    end
+                end
+
+                // F goes to the slow edge and injection stops for hop_cycles
+                // cycles, so the ring falls back by the advancing peak, about
+                // 0.1 cycle, each cycle and reaches the other lock point's
+                // basin. The last skipped edge is the one before F returns
+                // to the middle, so the ring is pulled in at the middle code.
+                // The edge does not have to be found again, because the gap
+                // ends by count, not on bb_pol.
+                CENTRE_HOP: begin
+                    if (timer == 16'd0) offset <= edge_up;
+                    if (timer == 16'(hop_cycles)) offset <= middle;
+                    if (timer == 16'(hop_cycles) + 16'd1) begin
+                        state <= CENTRE_RETURN;
+                        timer <= '0;
+                    end
+                    if (offset_bad) fail_now = 1'b1;
+                end
+
+                // The row becomes the stored source only once it has taken
+                // over from the row before.
+                CENTRE_STORE: begin
+                    if (switching) begin
+                        timer <= '0;
+                    end else if (timer == 16'd1) begin
+                        trim_write <= 1'b1;
+                        state      <= FINISH;
                     end
                 end
 
@@ -857,7 +1311,7 @@ module sequencer #(
                         row_write <= 1'b1;
                         row_index <= entry + 3'd1;
                         row_band  <= select_best[entry + 3'd1];
-                    end else begin
+                    end else if (shadow_swept && !switching) begin
                         calibrating <= 1'b0;
                         cal_done    <= 1'b1;
                         if (present_ratio != 3'd7) begin
@@ -908,6 +1362,82 @@ module sequencer #(
 
                 default: ;
             endcase
+
+            // ---------------------------------------------------------------
+            // Table during calibration
+            // ---------------------------------------------------------------
+
+            if (state == ENDS) begin
+                table_restart <= 1'b1;
+                calibrated    <= '0;
+                source_index  <= '0;
+                stored_source <= 1'b0;
+                switching     <= 1'b0;
+                referenced    <= 1'b0;
+                rate_running  <= 1'b0;
+                held          <= '0;
+                rate_sum      <= '0;
+                rate_steps    <= '0;
+                rate_timer    <= '0;
+                rate_count    <= '0;
+            end
+
+            // the first check sets the reference, and the stored source hands over
+            if (first_now) begin
+                referenced       <= 1'b1;
+                rate_running     <= 1'b1;
+                reference_coarse <= centre_coarse;
+                reference_fine   <= centre_fine;
+                if (source_index != entry || stored_source) switching <= 1'b1;
+            end
+            if (switch_now) begin
+                source_index  <= entry;
+                stored_source <= 1'b0;
+                switching     <= 1'b0;
+                held          <= '0;
+            end
+
+            if (move_now) begin
+                reference_coarse <= centre_coarse;
+                reference_fine   <= centre_fine;
+                rate_sum         <= rate_sum + 10'(move);
+                if (switching && !switch_now) held <= held + move;
+            end
+            if (rate_running && rate_timer != 16'hffff) rate_timer <= rate_timer + 16'd1;
+
+            if (state == CENTRE_STORE && timer == 16'd1) begin
+                calibrated[entry] <= 1'b1;
+                stored_source     <= 1'b1;
+                referenced        <= 1'b0;
+                rate_running      <= 1'b0;
+                rate_steps        <= (rate_sum > 10'sd255 || rate_sum < -10'sd255) ? 8'd255 :
+                                     8'(rate_sum < 0 ? -rate_sum : rate_sum);
+                rate_down         <= rate_sum < 0;
+                rate_cycles       <= rate_timer;
+                rate_count        <= '0;
+                rate_sum          <= '0;
+                rate_timer        <= '0;
+            end else if (virtual_step) begin
+                rate_count <= rate_next - {1'b0, rate_cycles};
+            end else if (rate_run) begin
+                rate_count <= rate_next;
+            end
+
+            // A ring that keeps losing lock while calibration dwells or
+            // centres on it fails after ROUND_LIMIT rounds.
+            if (lose_now && rounds != 3'(ROUND_LIMIT - 1)) begin
+                state  <= ROTATE;
+                timer  <= '0;
+                rounds <= rounds + 3'd1;
+            end
+            if (fail_now || (lose_now && rounds == 3'(ROUND_LIMIT - 1))) begin
+                state       <= FAILED;
+                cal_fail    <= 1'b1;
+                cal_done    <= 1'b1;
+                calibrating <= 1'b0;
+                locked      <= 1'b0;
+                sel_ring    <= 1'b0;
+            end
 
             // a loaded entry is read from the table one cycle on
             if (state == FINISH_LOAD) begin

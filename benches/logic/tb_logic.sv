@@ -24,6 +24,9 @@ module tb_logic;
     localparam int  WATCH_CYCLES    = 3000;
     localparam real RELOCK_LIMIT_NS = 100.0;
     localparam real LOCK_RANGE_GHZ  = 0.020;
+    localparam real CENTRE_MHZ      = 1.3;
+    localparam real TABLE_MHZ       = 10.0;
+    localparam real REACH_MHZ       = 35.0;
 
     localparam logic [5:0] CTRL        = 6'h00;
     localparam logic [5:0] CMD         = 6'h01;
@@ -33,6 +36,7 @@ module tb_logic;
     localparam logic [5:0] TABLE_INDEX = 6'h05;
     localparam logic [5:0] TABLE_ENTRY = 6'h06;
     localparam logic [5:0] TEMP_SET    = 6'h08;
+    localparam logic [5:0] TABLE_TRIM  = 6'h0c;
 
     localparam int MODE_OFF       = 0;
     localparam int MODE_CALIBRATE = 1;
@@ -59,6 +63,7 @@ module tb_logic;
     logic [5:0]  fine0, fine1, fine2;
     logic [1:0]  bias;
     logic        inj_en, pd, sel_ring, out_en, park;
+    logic [6:0]  trim;
 
     int   fit    = TT;
     real  temp   = 25.0;
@@ -66,6 +71,12 @@ module tb_logic;
     real  scale  = 1.0;
     real  skew   = 0.0;
     real  jitter = 0.0;
+
+    // Sampler nulls at the two lock points, a common part of -2.6 ps and a
+    // comparator part of 1.0 ps, and the trim's step as the model takes them
+    real  null_zero = -3.6;
+    real  null_one  = -1.6;
+    real  trim_step = 0.5;
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
@@ -103,6 +114,7 @@ module tb_logic;
     logic [5:0]  preset_fine0, preset_fine1, preset_fine2;
     logic [1:0]  preset_bias;
     logic        preset_inj_en, preset_pd, preset_sel_ring, preset_out_en, preset_park;
+    logic [6:0]  preset_trim;
 
     assign preset_clk = clk && preset_on;
 
@@ -123,7 +135,8 @@ module tb_logic;
         .coarse0 (preset_coarse0), .coarse1 (preset_coarse1), .coarse2 (preset_coarse2),
         .fine0 (preset_fine0), .fine1 (preset_fine1), .fine2 (preset_fine2),
         .div_m (preset_div_m), .inj_en (preset_inj_en), .bias (preset_bias), .pd (preset_pd),
-        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park)
+        .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
+        .trim (preset_trim)
     );
 
     analog_model preset_model (
@@ -133,6 +146,7 @@ module tb_logic;
         .div_m (preset_div_m), .bias (preset_bias), .pd (preset_pd), .inj_en (preset_inj_en),
         .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
         .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (preset_scale), .skew (0.0), .jitter (0.0),
+        .trim (preset_trim), .null_zero (null_zero), .null_one (null_one), .trim_step (trim_step),
         .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
         .div_i (preset_div_i), .div_q (preset_div_q), .ref_selected (preset_ref_selected),
         .ring_selected (preset_ring_selected), .running (preset_running)
@@ -204,6 +218,44 @@ module tb_logic;
                 first_end = coarse_now;
         end
     end
+
+    // A half-cycle kick onto the other lock point while the first rough
+    // scan up has reached offset 5
+    logic kick_on = 1'b0;
+    bit   kicked;
+    always @(posedge clk)
+        if (kick_on && !kicked && dut.control.state == dut.control.CENTRE_SCAN
+            && dut.control.centre_step == dut.control.ROUGH_UP && dut.control.offset == 9'sd5) begin
+            model.ring.shift(0.5);
+            kicked = 1'b1;
+        end
+
+    // trim searches that ran off the trim's span, and centrings restarted
+    int trim_failures = 0;
+    int centre_restarts = 0;
+    always @(posedge clk) begin
+        if (dut.control.trim_done === 1'b1 && dut.control.trim_fail === 1'b1) trim_failures++;
+        if (dut.control.state == dut.control.CENTRE_SCAN && dut.control.moved === 1'b1
+            && dut.control.centre_step == dut.control.RECHECK
+            && (dut.control.edge_shift > 9'sd1 || dut.control.edge_shift < -9'sd1))
+            centre_restarts++;
+    end
+
+    // the 1 ms ramp from -20 C while calibration runs
+    logic cal_ramp_on = 1'b0;
+    always @(posedge clk) begin : cal_ramp
+        int count;
+        if (!cal_ramp_on) count = 0;
+        else if (++count == RAMP_STEP) begin
+            count = 0;
+            if (temp < 110.0) temp = temp + 130.0 * RAMP_STEP / RAMP_CYCLES;
+        end
+    end
+
+    // lock-point changes of the model's sampler
+    logic pol_count_on = 1'b0;
+    int   pol_changes;
+    always @(model.bb_pol) if (pol_count_on) pol_changes++;
 
     // cycles with the tile off the reference
     logic switch_on = 1'b0;
@@ -593,14 +645,65 @@ module tb_logic;
         end
     endtask
 
+    // The model's pull has equal peaks either side and the split averages
+    // out, so the centre of a lock range is exactly N times the reference.
+    // Every stored entry must lie within CENTRE_MHZ of it. A trimmed null
+    // d ps from the lock point holds the ring PULL_SLOPE x d x f_ring x
+    // f_ref off the centre (1.3 MHz a ps at 6.0 GHz), and that must lie
+    // within CENTRE_MHZ too. A trim step of 0.5 ps and half a fine step
+    // leave up to about 1.1 ps at 3.0 GHz, so the null is printed but
+    // judged by the offset it holds.
+    real worst_centre_mhz = 0.0;
+    real worst_null_ps    = 0.0;
+
+    task automatic check_centring(input real limit_mhz, output real worst_mhz, output real worst_ps);
+        logic [15:0] entry, trims;
+        real         mhz, ps;
+        worst_mhz = 0.0;
+        worst_ps  = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            write_reg(TABLE_INDEX, 16'(k));
+            read_reg(TABLE_ENTRY, entry);
+            read_reg(TABLE_TRIM, trims);
+            mhz = (entry_ghz(entry) - ratio_n(k) * 0.25) * 1000.0;
+            if (mhz < 0.0) mhz = -mhz;
+            if (mhz > worst_mhz) worst_mhz = mhz;
+            check(mhz <= limit_mhz,
+                  $sformatf("N %0d entry (band %0d C %0d F %0d) lies %0.2f MHz from its lock range's centre",
+                            ratio_n(k), entry[15:14], entry[13:8], entry[7:0], mhz));
+            for (int point = 0; point < 2; point++) begin
+                ps = (point ? null_one : null_zero)
+                     + trim_step * (real'(point ? trims[14:8] : trims[6:0]) - 64.0);
+                $display("note: %s: N %0d lock point %0d trim %0d, null %0.2f ps", case_name, ratio_n(k),
+                         point, point ? trims[14:8] : trims[6:0], ps);
+                if (ps < 0.0) ps = -ps;
+                if (ps > worst_ps) worst_ps = ps;
+                mhz = model.ring.PULL_SLOPE * ps * ratio_n(k) * 0.25 * 0.25;
+                check(mhz <= limit_mhz,
+                      $sformatf("N %0d lock point %0d: trimmed null %0.2f ps holds the ring %0.2f MHz off",
+                                ratio_n(k), point, ps, mhz));
+            end
+        end
+        if (worst_mhz > worst_centre_mhz) worst_centre_mhz = worst_mhz;
+        if (worst_ps > worst_null_ps)     worst_null_ps = worst_ps;
+    endtask
+
     task automatic cold_start_case(input int which, input bit top, input real at_temp,
                                    input string name);
         int          took, index;
         real         locked_at, relock_ns, ratio, ghz, worst;
+        real         centre_mhz, null_ps;
         logic [15:0] status, entry, set;
         begin_case(name);
         fit = which; temp = at_temp; scale = 1.0; dead = 1'b0;
         index = (3 * which + (top ? 4 : 1)) % 7;
+
+        // Nulls of -11, 0 and +5 ps at lock point 0 at the three fits, the
+        // comparator part reversed at lock point 1, and the trim's step of
+        // either sign
+        null_zero = (which == TT) ? -11.0 : (which == SS) ? 0.0 : 5.0;
+        null_one  = (which == TT) ? -1.0  : (which == SS) ? -4.0 : -1.0;
+        trim_step = top ? -0.5 : 0.5;
 
         // the first code end the search visits is the chosen one
         first_end = -1;
@@ -612,6 +715,9 @@ module tb_logic;
         check(cal_done === 1'b1, $sformatf("cal_done not set within %0d cycles", CAL_LIMIT));
         check(cal_fail === 1'b0, "cal_fail set");
         $display("note: %s: calibration took %0d cycles", name, took);
+        check_centring(CENTRE_MHZ, centre_mhz, null_ps);
+        figure({name, "_centre_mhz"}, centre_mhz);
+        figure({name, "_null_ps"}, null_ps);
 
         // every entry at N times the reference
         for (int k = 0; k < 7; k++) begin
@@ -650,6 +756,7 @@ module tb_logic;
         end
         figure({name, "_relock_worst_ns"}, worst);
         if (worst > relock_worst) relock_worst = worst;
+        null_zero = -3.6; null_one = -1.6; trim_step = 0.5;
         end_case();
     endtask
 
@@ -690,6 +797,156 @@ module tb_logic;
         check(req_refused === 1'b1 && locked === 1'b0 && sel_ring === 1'b0 && cal_fail === 1'b1,
               "a request after cal_fail was not refused");
         dead = 1'b0; scale = 1.0;
+        end_case();
+    endtask
+
+    // Centring cases: a trim too weak for the null, a kick onto the other
+    // lock point during the first scan, and the temperature ramp running
+    // through calibration.
+    task automatic trim_range_case();
+        int          took;
+        logic [15:0] status;
+        begin_case("trim_out_of_range");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        null_zero = -5.0; null_one = -5.0; trim_step = 0.05;
+        trim_failures = 0;
+        cal_armed     = 1'b0;
+        reset(3);
+        off_reference = 0;
+        switch_on     = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        switch_on     = 1'b0;
+        $display("note: trim_out_of_range: calibration ended after %0d cycles", took);
+        check(cal_done === 1'b1 && cal_fail === 1'b1, "a null of -5 ps against a span of 3.2 ps did not fail");
+        check(trim_failures > 0, "calibration failed, but not in a trim search");
+        cycles(200);
+        check(locked === 1'b0 && sel_ring === 1'b0 && ref_selected === 1'b1,
+              "the reference does not drive the tile after the failed trim search");
+        check(off_reference == 0, $sformatf("the tile was off the reference on %0d cycles", off_reference));
+        read_reg(STATUS, status);
+        check(mode_of(status) == MODE_FAILED, $sformatf("STATUS 0x%04h, not failed", status));
+        null_zero = -3.6; null_one = -1.6; trim_step = 0.5;
+        end_case();
+    endtask
+
+    task automatic scan_kick_case();
+        int  took;
+        real at, centre_mhz, null_ps;
+        begin_case("scan_slip_other_point");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        kicked  = 1'b0;
+        kick_on = 1'b1;
+        calibrate(2, 1'b0, took);
+        kick_on = 1'b0;
+        check(kicked, "the kick never met the first scan");
+        check(cal_done === 1'b1 && cal_fail === 1'b0, "calibration failed after the kick");
+        check_centring(CENTRE_MHZ, centre_mhz, null_ps);
+        figure("scan_slip_other_point_centre_mhz", centre_mhz);
+        wait_locked(LOCK_LIMIT, at);
+        cycles(20);
+        check_lock(2, "after the kicked calibration");
+        end_case();
+    endtask
+
+    // The ramp stops at cal_done. The table then misses the residual budget
+    // of TABLE_MHZ, so every entry is judged against REACH_MHZ, the offset
+    // that the offset check brings in (case entry_35mhz_off), its worst is
+    // printed against the budget, and every ratio must relock from it.
+    task automatic cal_ramp_case();
+        int  took;
+        real   at, relock_ns, mhz, worst, worst_relock;
+        string verdict;
+        begin_case("ramp_during_calibration");
+        fit = TT; temp = -20.0; scale = 1.0; dead = 1'b0;
+        centre_restarts = 0;
+        cal_armed   = 1'b0;
+        reset(6);
+        cal_ramp_on = 1'b1;
+        cal_armed   = 1'b1;
+        wait_cal_done(CAL_LIMIT, took);
+        cal_ramp_on = 1'b0;
+        $display("note: ramp_during_calibration: calibration took %0d cycles, ended at %0.1f C, %0d centrings restarted",
+                 took, temp, centre_restarts);
+        check(cal_done === 1'b1 && cal_fail === 1'b0, "calibration under the ramp failed");
+        check(centre_restarts > 0, "no centring saw its first edge move under the ramp");
+
+        // the table at cal_done
+        worst = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            entry_error(k, mhz);
+            $display("note: ramp_during_calibration: N %0d entry band %0d C %0d F %0d, %0.1f MHz off at %0.1f C",
+                     ratio_n(k), last_entry[15:14], last_entry[13:8], last_entry[7:0], mhz, temp);
+            if (mhz < 0.0) mhz = -mhz;
+            if (mhz > worst) worst = mhz;
+            check(mhz <= REACH_MHZ, $sformatf("N %0d entry lies %0.1f MHz off at cal_done, over %0.0f MHz",
+                                              ratio_n(k), mhz, REACH_MHZ));
+        end
+        verdict = (worst <= TABLE_MHZ) ? "within" : "over";
+        $display("note: ramp_during_calibration: worst entry %0.1f MHz off at cal_done, %s the %0.0f MHz table budget",
+                 worst, verdict, TABLE_MHZ);
+        figure("ramp_during_calibration_entry_mhz", worst);
+
+        // the requested ratio, then every other one
+        wait_locked(LOCK_LIMIT, at);
+        check(at >= 0.0, "no lock after the calibration under the ramp");
+        cycles(20);
+        check_lock(6, "after the calibration under the ramp");
+        worst_relock = 0.0;
+        for (int k = 0; k < 6; k++) begin
+            go_to(k, relock_ns);
+            if (relock_ns < 0.0) relock_ns = 1.0e6;
+            if (relock_ns > worst_relock) worst_relock = relock_ns;
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("relock at N %0d after the calibration under the ramp took %0.0f ns",
+                                                         ratio_n(k), relock_ns));
+            cycles(HOLD_CYCLES);
+            check_lock(k, $sformatf("N %0d after the calibration under the ramp", ratio_n(k)));
+        end
+        figure("ramp_during_calibration_relock_worst_ns", worst_relock);
+        if (worst_relock > relock_worst) relock_worst = worst_relock;
+        end_case();
+    endtask
+
+    // Arrivals between stage 2's crossing and the unstable point, beside
+    // either lock point: bb_pol changes once during the pull-in, and the
+    // relock must neither slip nor run the offset check.
+    task automatic unstable_arrival_case();
+        bit          ok;
+        real         at, locked_at, relock_ns, worst;
+        real         arrivals[6] = '{0.82, 0.79, 0.76, 0.32, 0.29, 0.26};
+        int          to;
+        logic [15:0] status;
+        begin_case("relock_unstable_arrival");
+        fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        start_locked(3, ok);
+        worst = 0.0;
+        for (int k = 0; k < 6; k++) begin
+            to = (k % 2) ? 3 : 4;
+            cycles(HOLD_CYCLES);
+            request(to, at);
+            model.ring.arrive_at(arrivals[k]);
+            wait (model.ring.arrival_armed == 1'b0);
+            #200;
+            pol_changes  = 0;
+            pol_count_on = 1'b1;
+            wait_locked(LOCK_LIMIT, locked_at);
+            pol_count_on = 1'b0;
+            relock_ns = (locked_at < 0.0) ? 1.0e6 : (locked_at - at) / 1000.0;
+            if (relock_ns > worst) worst = relock_ns;
+            read_reg(STATUS, status);
+            $display("note: relock_unstable_arrival: arrival %0.2f, relock %0.0f ns, %0d lock-point changes",
+                     arrivals[k], relock_ns, pol_changes);
+            check(pol_changes == 1, $sformatf("arrival %0.2f: %0d lock-point changes, not one", arrivals[k],
+                                              pol_changes));
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("arrival %0.2f: relock %0.0f ns", arrivals[k], relock_ns));
+            check(status[8] === 1'b0, $sformatf("arrival %0.2f: the offset check ran", arrivals[k]));
+            watch(ratio_n(to));
+            cycles(HOLD_CYCLES);
+            check(slips == 0 && lock_drops == 0 && locked === 1'b1,
+                  $sformatf("arrival %0.2f: %0d slips, %0d lock drops in the hold", arrivals[k], slips, lock_drops));
+            unwatch();
+        end
+        figure("relock_unstable_arrival_worst_ns", worst);
+        if (worst > relock_worst) relock_worst = worst;
         end_case();
     endtask
 
@@ -1298,6 +1555,10 @@ module tb_logic;
             if (wanted(case_start)) cal_fail_case(dead_ring, case_start);
         end
 
+        if (wanted("trim_out_of_range"))         trim_range_case();
+        if (wanted("scan_slip_other_point"))     scan_kick_case();
+        if (wanted("ramp_during_calibration"))   cal_ramp_case();
+        if (wanted("relock_unstable_arrival"))   unstable_arrival_case();
         if (wanted("refused_requests"))          refused_case();
         if (wanted("relock_all_pairs"))          relock_case();
         if (wanted("slip_40mhz"))                slip_case();
@@ -1310,6 +1571,8 @@ module tb_logic;
         if (wanted("preset_lock"))               preset_case();
 
         figure("relock_worst_ns", relock_worst);
+        figure("centre_worst_mhz", worst_centre_mhz);
+        figure("null_worst_ps", worst_null_ps);
         summary();
         $finish(0);
     end

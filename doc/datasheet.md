@@ -82,6 +82,21 @@ The table lists the tracking parameters.
 | FINE_RESET  | 95    | middle of the fine range, or PRESET_FINE (section 5.1) |
 | COARSE_RESET| 23    | middle of the coarse range, or PRESET_COARSE (section 5.1) |
 
+The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The trim is 7 bits wide, with the nominal code 64 and about 0.5 ps a code, so it reaches about 32 ps either side of the untrimmed null. That covers the spread of the null over mismatch seeds (about 9 ps) and the centring offset of the slow corner's lopsided pull (12.5 ps at N = 12), which a 6-bit trim of the same step did not (note "Sampler trim near the end of its span at ss_hot"). The logic makes no assumption about the direction in which a higher code moves the null.
+
+During calibration the rows already stored follow temperature while later rows calibrate, through the shadow update of section 7. The tracker's steps in the dwells are not used, because a dwell ends on the sampler's null, which can lie two codes from the middle of the lock range, and the centring moves F on purpose. Temperature is taken from the centring instead. Each check of the first edge (section 5) gives the middle of the lock range at that time, the middle just found plus the edge's shift when that exceeds one code. The first check of a ratio sets its reference, and each later one passes its move from the last to the shadow update as one whole step count, with the ratio being centred as source and the stored rows as targets. The stored code is the middle at the last check. From a row's store to the first check of the next row (search, relock, dwell and the first round of centring) no lock range is measured, so the stored row stays the source, moves itself with the others, and steps at the rate that its own checks measured, spread evenly over the cycles. The next row takes over as source once the update has passed every step on, and calibration ends once the last row's move has reached every row. At constant temperature a centring restarts no round, so nothing moves.
+
+The table lists the registers that this adds beside the code table, each an adder or a counter, so the arithmetic stays serial.
+
+| Register | Bits | Meaning |
+|----------|------|---------|
+| reference | 14 | C and F of the last middle of the ratio being centred |
+| rate_sum | 10 | fine steps moved since the first check |
+| rate_timer, rate_cycles | 16 + 16 | cycles since the first check, and at the store |
+| rate_count | 17 | accumulator that spreads rate_steps over rate_cycles |
+| held | 9 | moves measured before the source has handed over |
+| calibrated | 7 | rows that the update may move |
+
 ## 5 Start-up sequence
 
 The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
@@ -99,13 +114,18 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 | Lock | injection on, lock window | 16 or more |
 | Dwell | per entry, tracking until F has stepped both ways | 256 to 2048 |
 | Equivalent | on the first entry with room, one coarse step with F moved back by the equivalent, then a second dwell | 256 to 2048 |
+| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,200 to 3,000 |
 | Load | entry of pm_ratio loaded at an injection edge, relock, then sel_ring = 1 | about 17 |
 
 The band rule is that of section 3, held in counts, and a band must also reach 32 N counts at the present temperature.
 
-The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the stored F sits within a step of the sampler's null. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
+The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, or when a lock fails after three offset checks. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits) a whole calibration took 14,609 to 15,312 cycles (58 to 61 µs) at the typical, slow-hot and fast-cold fits from either code end.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+
+The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
+
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,716 to 37,384 cycles (123 to 150 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,200 to 3,000 cycles (9 to 12 µs) a ratio. Every stored entry lay within 0.75 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 105,593 cycles (422 µs). At cal_done every entry lay within 10.8 MHz of its target at the temperature reached (34.9 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
@@ -155,10 +175,10 @@ Lock holds on a cycle when all three conditions below are met over the last 8 re
 | Condition | Rule |
 |-----------|------|
 | Count | the Gray count of one capture edge moved by exactly one on each of the 8 cycles, which holds in lock for the capture farther from div_i's edge while the nearer one can read 0 and 2 in turn |
-| Lock point | bb_pol, through its synchroniser, did not change |
+| Lock point | bb_pol, through its synchroniser, did not change, where the first two pulses after injection resumes count as unchanged |
 | Rotation | fd_beat, through its synchroniser, changed at most once, since an ordered rotation changes it at every half turn and a quadrant edge of the divided clock sitting on the sampling edge in true lock can set it once |
 
-During the lock window a slip is two or more changes of bb_pol, or a miss on both count captures. A single change of bb_pol is taken as the pull-in settling on the other lock point, and fd_beat takes no part in it. A slip, or no lock within 40 cycles, starts the offset check. Injection is turned off, and after 3 cycles the sectors of (bb_early, bb_pol) are followed for at most 24 edges or 4 sector changes. The order 10, 11, 01, 00 means the ring is fast. The phase moves by half a ring cycle over any two successive sectors, so the time between the first change and the last even-numbered change gives the offset. It is converted to fine steps with the band's measured slope and applied to F once (rolling C if F would leave 0 to 189), and the entry is loaded again as for a request. STATUS bit 8 records that the check ran since the last request.
+bb_pol is not judged until the third pulse after injection resumes. A ring that arrives between stage 2's crossing and the unstable point reads the other lock point's bb_pol until the pull has moved it past stage 2's crossing, and this takes the first pulse or two. During the lock window a slip is two or more changes of bb_pol from the third pulse on, or a miss on both count captures. One change with an exact count is taken as the pull-in settling on the other lock point, and restarts only the lock point's run, and fd_beat takes no part in it. In the logic testbench, arrivals at 0.76 to 0.82 of a ring cycle from either lock point relocked in 64 to 80 ns with one change of bb_pol and no offset check (case relock_unstable_arrival). A slip, or no lock within 40 cycles, starts the offset check. Injection is turned off, and after 3 cycles the sectors of (bb_early, bb_pol) are followed for at most 24 edges or 4 sector changes. The order 10, 11, 01, 00 means the ring is fast. The phase moves by half a ring cycle over any two successive sectors, so the time between the first change and the last even-numbered change gives the offset. It is converted to fine steps with the band's measured slope and applied to F once (rolling C if F would leave 0 to 189), and the entry is loaded again as for a request. STATUS bit 8 records that the check ran since the last request.
 
 In locked and bypass the tracker of section 4 runs with coarse rollover. A step past F = 189 sets C to C + 1 and F to 190 minus the coarse equivalent, and a step below F = 0 sets C to C - 1 and F to the equivalent minus 1, in the same register update. After each rollover the net walk of F over the next 1,024 cycles, less the walk of the 1,024 cycles before it, is the equivalent's error, and half of it is applied. A second rollover inside the interval abandons the estimate.
 
@@ -186,8 +206,10 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x09 | BAND_TOP | ro | 0x0000 | [11:0] count of the selected band at C = 0, F = 0 |
 | 0x0A | BAND_BOTTOM | ro | 0x0000 | [11:0] count of the selected band at C = 45, F = 189 |
 | 0x0B | DETECTORS | ro | 0x0000 | [0] bb_pol, [1] bb_early, [2] fd_beat, [3] fd_up, each after its synchroniser |
+| 0x0C | TABLE_TRIM | ro | 0x4040 | [7:0] trim at the lock point with bb_pol = 0, [15:8] at bb_pol = 1, of the entry selected by TABLE_INDEX, 0 for index 7 |
+| 0x0D | TRIM | ro | 0x0040 | [7:0] trim driven on the trim port now |
 
-STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0.
+STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (7 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1).
 
 ## 9 Phase-domain model
 
@@ -212,9 +234,18 @@ with s the measured period split. On each rising reference edge with inj_en high
     g(e) = -sign(e) min(S |e|, P_side, K (1/4 - |e|)),
     P_side = P_a (the largest advance) for e < 0, P_d (the largest delay) for e > 0,
 
-with S the slope at lock, the two peaks and the fall K into the unstable zero fitted separately. The pull is flat at its peak between the slope and the fall, as the one-pulse response is: a triangle from the peak to the unstable zero read the pull 40% low a sixth of a cycle from lock (doc/notes/loop_pull_shape.md). Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, fd_i and fd_q are the divided quadrature levels on the edge, and the samplers read the sign of e (bb_early) and the lock point it belongs to (bb_pol). Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
+with S the slope at lock, the two peaks and the fall K into the unstable zero fitted separately. The pull is flat at its peak between the slope and the fall, as the one-pulse response is: a triangle from the peak to the unstable zero read the pull 40% low a sixth of a cycle from lock (doc/notes/loop_pull_shape.md). Everything the logic reads comes from θ: div_i toggles every M = N/2 ring cycles, and fd_i and fd_q are the divided quadrature levels on the edge. The timing sampler (stage 0, read as bb_early on a dropped edge) decides on the phase against the lock points moved by the sampler's null and the trim,
 
-### 9.2 Fitted parameters
+    stage 0 high while (θ_edge - φ_lock - f s_k) mod 1 lies in [1/2, 1),
+    s_k = z_k(N) + σ (t - t_0) Δ,   z_k(N) = z_k,12 + (N - 12)/12 (z_k,24 - z_k,12),
+
+so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The null is taken linear in N between the two ratios the ring bench measures, which is linear in the ring frequency at lock. bb_pol is stage 2's own sign at the sampling instant, high for θ_edge in [1/3, 5/6) mod 1, whichever lock point the ring is nearer, so a ring that arrives between stage 2's crossing and the unstable point reads the other point's bb_pol until the pull moves it across. The ring's jitter enters as one kick on each reference edge,
+
+    θ ← θ + σ_c f sqrt(f / f_ref) w_j,
+
+with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the phase walks as a free ring's would over the f / f_ref cycles of one reference period. Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
+
+### 9.2 Fitted and stated parameters
 
 The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
@@ -236,9 +267,20 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
+The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls are the ring bench's untrimmed nulls of its last CI run with nominal devices (schematic). The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
+
+| Parameter | tt | ss_hot | ff_cold |
+|-----------|----|--------|---------|
+| null at lock point a / b, N = 12 (ps) | -3.39 / -2.70 | -1.57 / -1.41 | -2.27 / -1.69 |
+| null at lock point a / b, N = 24 (ps) | -4.04 / -4.02 | -3.85 / -3.69 | -1.22 / -1.23 |
+| trim step Δ, nominal code t_0, sign σ | 0.5 ps, 64, +1 | 0.5 ps, 64, +1 | 0.5 ps, 64, +1 |
+| jitter σ_c (fs rms a ring cycle) | 100 | 100 | 100 |
+
+Lock point a is the pull's stable zero in [0, 1/2) of a cycle from the stage-0 crossing, b the one half a cycle on, as the ring bench orders them. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
+
 ### 9.3 Deck
 
-The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
+The model computes the reference edges from time, and the deck sets no breakpoint on them. The ring model bounds its step to 0.45 of the reference period and of the divided period, so every half cycle holds a time point and no divided edge is lost. The logic's clock and controls come from XSPICE d_source instances that read their edges from files written with the deck, so they reach the logic at exact times, and every bridge carries one signal. Only the ring's own inputs are bridged, the trim's seven bits among them. The jitter sequence reaches the ring from a file through an XSPICE filesource that holds each value from the falling edge before its reference edge and sets no breakpoint. The logic's top prints locked, cal_done and cal_fail with the clock edge after which they hold, and the bench reads them from the log, because XSPICE evaluates every bridge on every iteration (doc/notes/model_bench_cut.md). Every delay is set in benches/lib/model_deck.tcl. The table lists them.
 
 | Path | Delay | Reason |
 |------|-------|--------|
@@ -247,38 +289,47 @@ The model computes the reference edges from time, and the deck sets no breakpoin
 | div_i, from the time point on which it turns | 10 ps | a divided edge moved to the next point crosses at most one of the two capture edges |
 | fd_i and fd_q | settled on the last point before the edge | the levels sampled on the edge reach the logic before that edge |
 | sampler levels (stage 0, stage 2), from the first point after the edge | 100 ps | the samplers' decisions after bb_clk |
+| logic to the trim bits | 1 ps, 10 ps ramp | as the bank codes |
 | controls (reset, requests, ratio index, search direction), after the falling edge | 1 ps | |
 
 A slip is counted from the ring phase at each reference edge less N times the edge count (lib/tcl/slips.tcl). The error is rounded to half cycles, because the ring may hold either lock point, and a slip is counted once it has moved a whole cycle from the lock point last counted, so a move to the other lock point and back is no slip. Relock (lib/tcl/relock.tcl) is the time from the request edge to the first edge from which locked stays high up to the next change with no slip and no change of lock point.
 
 ### 9.4 Runs and figures
 
-The table lists the bench's runs. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/8 ring cycle while injection is off, so each pair meets eight arrival phases across a ring cycle.
+The table lists the bench's runs. Each calibration is given 60,000 reference cycles, and one that ends later than 200 cycles before the first request counts as failed. Each change visits all 42 ordered pairs in one sequence, and the ring's phase is moved by a multiple of 1/24 ring cycle while injection is off, so each pair meets 24 arrival phases across a ring cycle. Eight phases would reach only four distinct arrivals, because phases k and k + 4 meet the same lock geometry at the other lock point.
 
 | Run | Steps | Figures |
 |-----|-------|---------|
-| start_bottom | calibration at the corner's temperature from C = 0, then every change at arrival phases 0 to 3/8 | cal_errors, relock_ns |
-| start_top | the same from C = 45 (CTRL.search_top), phases 4/8 to 7/8 | cal_errors, relock_ns |
-| ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all eight phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
+| start_bottom | calibration at the corner's temperature from C = 0, then every change at arrival phases 0 to 11/24 | cal_errors, relock_ns, centre_error_mhz, trim_margin_codes |
+| start_top | the same from C = 45 (CTRL.search_top), phases 12/24 to 23/24 | cal_errors, relock_ns, centre_error_mhz, trim_margin_codes |
+| ramp_up_n12, ramp_down_n12 | calibration at -20 (110) °C, 1 ms ramp to 110 (-20) °C at N = 12, then every change at all 24 phases | slips_n12, relock_drift_ns, table_residual_mhz, headroom_steps |
 | ramp_up_n24, ramp_down_n24 | calibration and ramp as above at N = 24 | slips_n24, headroom_steps |
 
-An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12.
+An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the model bench's figures in the CI run of commit 70b2a28 (2026-12-21), from the model fitted at each corner.
+The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| cal_band_n24, band that calibration picks for N = 24 | | 0 | 0 | 2 |
-| relock_ns, worst of 336 changes at the corner's temperature | 100 or less | 80 | 88 | 72 |
-| relock_drift_ns, 336 changes after each N = 12 ramp | 100 or less | 88 | 80 | 80 |
-| slips_n12 / slips_n24, worse ramp direction | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| headroom_steps, least over both targets and start ends | 8 or more | 928 | 213 | 670 |
-| table_residual_mhz, N = 24 entry after a ramp at N = 12 | 10 or less | 14.4 | 20.9 | 5.7 |
-| reference cycles simulated | | 1,204,830 | 1,204,830 | 1,204,830 |
-| CPU (s), block fits included | | 666 | 652 | 853 |
+| calibration ends (cycle), six runs | 59,800 or less | 35,709 to 39,309 | 38,728 to 40,501 | 36,277 to 40,361 |
+| cal_band_n24 | | 0 | 0 | 2 |
+| relock_ns, worst of 1,008 changes | 100 or less | 80 | 80 | 84 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | 88 | 84 | 84 |
+| changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| headroom_steps | 8 or more | 931 | 213 | 671 |
+| table_residual_mhz | 10 or less | 8.5 | 20.9 | 7.4 |
+| centre_error_mhz, own row | 1.3 or less | 1.31 | 1.44 | 1.10 |
+| trim_margin_codes, cold starts / every run | | 51 / 51 | 34 / 33 | 44 / 44 |
+| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
+| CPU (s), block fits / runs / whole bench | | 206 / 416 / 655 | 254 / 428 / 723 | 326 / 415 / 778 |
 
-With the triangle pull of the CI run before, every change to N = 24 after the ramp down at ss_hot did not hold, because the tracker's first dropped pulse moved a ring held 25 MHz off to the other lock point (doc/notes/model_relock_drift.md). With the pull's flat peaks and fall (section 9.1) those changes hold, although the N = 24 entry is still left 21 MHz from 6.0 GHz (doc/notes/table_residual.md); the fit of the pull is the only change between the two runs, and how it keeps the ring on its lock point there was not traced. The slowest relocks are changes that arrive next to the pull's unstable point and crawl towards a lock point; the sequencer's rule for a loss just after lock (section 6) holds them (doc/notes/model_relock_crawl.md). No ramp slips a cycle at any corner.
+The centre error misses its 1.3 MHz at tt and ss_hot, both times on the N = 24 entry of the cold start from C = 0 (+1.31 and +1.44 MHz), where one fine step is about 1.4 MHz; at ss_hot the N = 24 entry from C = 45 lies at +1.44 MHz as well. Every other entry lies within 0.78 MHz at tt and 1.37 MHz at ss_hot. The errors are mostly positive, with the entry faster than the centre, at all three corners; the cause was not traced. The table residual misses at ss_hot, where the N = 24 entry ends 20.9 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). At tt and ff_cold it reads 8.5 and 7.4 MHz.
+
+The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 73 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
+
+At 24 arrival phases with the 100 fs jitter, no change took longer than 88 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 phases the bench simulates 1.51 million reference cycles and took 10.9, 12.1 and 13.0 CPU minutes at tt, ss_hot and ff_cold (bench's own count), against the 10 of architecture Table 4. The ss_hot run shared the machine with a second model run for its first six minutes, and the load average stayed between 2 and 4 on the 8 cores.
 
 ### 9.5 Lock on transistors and agreement with the model
 
@@ -312,7 +363,7 @@ The model is a phase model and leaves these out:
 - the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
 - the position of the unstable zero, which the model puts a quarter cycle from lock on both sides, and any difference between the one-pulse deck's pull and the whole deck's (doc/notes/loop_pull_shape.md);
 - the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
-- the sampler's offset to the pulse centre (bb_offset is 0; the ring bench measures the null on transistors);
-- device noise and mismatch, which belong to the jitter bench and the ring bench's seeds;
+- the sampler's null over mismatch, and its change with temperature and code, since one stated figure a lock point, ratio and corner serves;
+- device noise other than the stated white jitter per ring cycle, and mismatch, which belong to the jitter bench and the ring bench's seeds;
 - the dropped-pulse sidebands and every spur, which belong to the spur bench;
 - any code between the five fitted codes a band other than by the interpolation above, which is where the table residual comes from (doc/notes/table_residual.md).
