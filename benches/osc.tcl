@@ -46,6 +46,9 @@ namespace eval osc {
     variable folder          osc
     variable temp            {}
 
+    # sampler trim of every deck
+    variable trim_code       $::bench::trim_nominal
+
     # Runs that change band stopped on "timestep too small" at 6 ps at
     # ff_cold, and not at 5.2 ps.
     variable band_step       4.5e-12
@@ -95,9 +98,19 @@ proc osc::code_levels {band coarse fine} {
 # Every code line and control is a PWL source, at the line itself or at the
 # input of its kit driver (osc::code_sources).
 
+# static trim lines of the timing sampler
+proc osc::trim_sources {code} {
+    set text "* sampler trim, code $code\n"
+    foreach {pin level} [bench::trim_levels $code] {
+        append text [format "Vset_%s %s vss %s\n" $pin $pin [lindex {0 {{vdd}}} $level]]
+    }
+    return $text
+}
+
 proc osc::netlist {} {
     variable root
     variable temp
+    variable trim_code
     set text "* osc bench\n"
     append text [bench::prelude]
     if {$temp ne ""} {
@@ -135,13 +148,14 @@ proc osc::netlist {} {
 
     append text "* loads, each block held in its idle state\n"
     append text "Xinj   vss vdd p0 n0 vss inj_switch\n"
-    append text "Xbb    vss p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
+    append text "Xbb    vss p0 n0 p2 n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n"
     append text "Xdiv   p1 div_out vdd vss div2_tspc\n"
     append text "Cdiv   div_out vss {4f*cap_scale}\n"
     append text "Xout   n1 vss vss vdd vss clk_out ref_selected vdd vss out_buf\n"
     append text "Cnear  clk_out vss {30f*cap_scale}\n"
     append text "Rspine clk_out spine_far {50*res_scale}\n"
     append text "Cfar   spine_far vss {70f*cap_scale}\n\n"
+    append text [osc::trim_sources $trim_code]\n
 
     # The run starts from a kicked state with uic. The operating point with
     # the kick held needs gmin stepping at some codes, and the loads then
@@ -1033,12 +1047,12 @@ proc osc::split_deck {band coarse fine {scale 1}} {
 
     # reference path and sampler clock in place of the idle loads
     set text [osc::netlist]
-    foreach {pattern line} {
-        {Xinj\s[^\n]*inj_switch\n}
-        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n"
-        {Xbb\s[^\n]*bb_sampler\n}
-        "Xbb    bb_clk p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
-    } {
+    foreach {pattern line} [list \
+        {Xinj\s[^\n]*inj_switch\n} \
+        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n" \
+        {Xbb\s[^\n]*bb_sampler\n} \
+        "Xbb    bb_clk p0 n0 p2 n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n" \
+    ] {
         if {[regsub -- $pattern $text $line text] != 1} {
             error "osc: the oscillator netlist has no single line matching $pattern"
         }

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lib onepulse.tcl]
+source [file join $root benches lib trimscan.tcl]
 
 namespace eval ring {
     variable targets {n12 12 n24 24}
@@ -13,10 +13,9 @@ namespace eval ring {
     # fine codes either side of the null in the decision runs
     variable decision_offset 2
 
-    # Null against the lock point as the close runs read it, between the
-    # -3.1 and -5.9 ps of tt and ss_hot. The scans start there and move if
-    # they miss.
-    variable null_guess_ps -4.0
+    # Null against the lock point where a seed's scan starts when the
+    # nominal devices found none. The scans move if they miss.
+    variable null_guess_ps 0.0
 }
 
 # ==============================================================================
@@ -116,7 +115,18 @@ proc ring::Sequence {mode} {
     }
     set cpu_sweep [expr {[bench::cpu_children] - $mark}]
 
-    # lock points at the nominal devices
+    # timing null at the nominal trim, on the sampler alone
+    set mark [bench::cpu_children]
+    set scan_targets [dict create]
+    foreach {label ratio} $targets {
+        dict set scan_targets $label [dict create run [dict get $sweeps sweep_$label] \
+            zeros [lmap branch [dict get $branches $label] {lindex $branch 0}]]
+    }
+    set trim_state [trimscan::untrimmed $scan_targets]
+    set cpu_trim [expr {[bench::cpu_children] - $mark}]
+
+    # lock points at the nominal devices, the ring deck's own null scans
+    # centred on the sampler's
     set mark [bench::cpu_children]
     set jobs [dict create]
     set responses [dict create]
@@ -124,9 +134,7 @@ proc ring::Sequence {mode} {
         set sweep [dict get $sweeps sweep_$label]
         set pulses [dict get $swept $label]
         dict set responses $label $pulses
-        set nulls [lmap branch [dict get $branches $label] {
-            pulseresp::Fold [expr {[lindex $branch 0] + $null_guess_ps * 1e-12 * $f_ref * $ratio}]
-        }]
+        set nulls [dict get $trim_state $label null_phases]
         dict with codes $label {
             dict set jobs points_$label [dict create \
                 spec [list $band $coarse $fine [expr {1.0 / $f_hz}] {}] \
@@ -137,19 +145,46 @@ proc ring::Sequence {mode} {
     set nominal [onepulse::point_runs $jobs]
     set cpu_nominal [expr {[bench::cpu_children] - $mark}]
 
-    # dropped-edge decisions at both lock points, F two codes either side
+    # Trim at the centre of the lock range, on the sampler alone. The ring
+    # at the centre frequency holds each lock point's centre phase, where
+    # the pulse takes back exactly the drift of that frequency.
     set mark [bench::cpu_children]
-    set jobs {}
-    set plans [dict create]
+    set scan_targets [dict create]
+    set centre_hz [dict create]
     foreach {label ratio} $targets {
         lassign [dict get $nominal points_$label] run figures
         set pulses [concat [dict get $responses $label] [dict get $figures pulses]]
         dict set responses $label $pulses
+        set range [onepulse::lock_range $pulses $f_ref]
+        set offset_hz [expr {([dict get $range low_hz] + [dict get $range high_hz]) / 2.0}]
+        dict set centre_hz $label $offset_hz
+        set zeros [dict get $figures zeros]
+        set centres [lmap zero $zeros {pulseresp::hold_phase $pulses $zero [expr {-$offset_hz / $f_ref}]}]
+        dict set scan_targets $label [dict create run [dict get $sweeps sweep_$label] \
+            zeros $zeros centres $centres]
+    }
+    set trims [trimscan::trim $trim_state $scan_targets]
+    set cpu_trim [expr {$cpu_trim + [bench::cpu_children] - $mark}]
+
+    # Dropped-edge decisions at both lock points, F two codes either side of
+    # the centre, each lock point's drop with its own stored trim. The trim
+    # lines move between the first drop and the second hold pulse.
+    set mark [bench::cpu_children]
+    set jobs {}
+    set plans [dict create]
+    set centre_codes [dict create]
+    foreach {label ratio} $targets {
+        lassign [dict get $nominal points_$label] run figures
+        set pulses [dict get $responses $label]
         set zeros [dict get $figures zeros]
         set sweep [dict get $sweeps sweep_$label]
+        lassign [dict get $trims $label codes] trim_a trim_b
         dict with codes $label {
+            set f_centre [expr {$ratio * $f_ref + [dict get $centre_hz $label]}]
+            set centre_code [expr {int(round((1.0 / $f_centre - $intercept) / $slope))}]
+            dict set centre_codes $label $centre_code
             foreach offset [list -$decision_offset $decision_offset] {
-                set code [expr {$fine + $offset}]
+                set code [expr {$centre_code + $offset}]
                 set f_code [expr {1.0 / ($intercept + $slope * $code)}]
                 set drift [expr {$f_code / $f_ref - $ratio}]
                 lassign [onepulse::decision_items $pulses $zeros $drift] items holds
@@ -157,9 +192,13 @@ proc ring::Sequence {mode} {
                     drop_delay [dict get $run drop_delay]]
                 lassign [onepulse::plan $base $pulses [onepulse::kick [dict get $sweep records]] \
                     $items] events
+                set first_drop [lindex $events $onepulse::hold_pulses 1]
+                set second_hold [lindex $events [expr {$onepulse::hold_pulses + 1}] 1]
+                set schedule [list [list 0 $trim_a] [list [expr {($first_drop + $second_hold) / 2.0}] $trim_b]]
                 set name decide_${label}_f$code
                 dict set plans $name [list $label $ratio $offset $code $holds]
-                lappend jobs $name [list $band $coarse $code [expr {1.0 / $f_hz}] $events {}]
+                lappend jobs $name [list $band $coarse $code [expr {1.0 / $f_hz}] $events \
+                    [dict create trim $schedule]]
             }
         }
     }
@@ -171,7 +210,7 @@ proc ring::Sequence {mode} {
         lassign $plan label ratio offset code holds
         set run [dict get $decided $name]
         set drift [expr {1.0 / ([dict get $run period] * $f_ref) - $ratio}]
-        set expected [expr {$drift > 0 ? 1 : -1}]
+        set expected [expr {$drift * $f_ref > [dict get $centre_hz $label] ? 1 : -1}]
         set drops {}
         set before ""
         set moves {}
@@ -199,8 +238,9 @@ proc ring::Sequence {mode} {
             if {$sign != $expected} { incr decision_errors }
             set side [expr {$offset < 0 ? "minus" : "plus"}]
             lappend signs decision_${label}_${point}_f${side}2 $sign
-            puts stderr [format "ring: %s F %d lock point %s: ring %+.3f MHz off, held at %.4f (planned %.4f), early %d pol %d, sign %+d, expected %+d" \
-                $label $code $point [expr {$drift * $f_ref / 1e6}] $phase $hold $early $pol $sign $expected]
+            puts stderr [format "ring: %s F %d lock point %s: ring %+.3f MHz off, %+.3f MHz from the centre, held at %.4f (planned %.4f), early %d pol %d, sign %+d, expected %+d" \
+                $label $code $point [expr {$drift * $f_ref / 1e6}] \
+                [expr {($drift * $f_ref - [dict get $centre_hz $label]) / 1e6}] $phase $hold $early $pol $sign $expected]
         }
     }
     set cpu_decide [expr {[bench::cpu_children] - $mark}]
@@ -311,6 +351,8 @@ proc ring::Sequence {mode} {
 
     # figures
     set worst_nulls {}
+    set residuals {}
+    set steps {}
     foreach {label ratio} $targets {
         set code [dict get $codes $label]
         set sweep [dict get $sweeps sweep_$label]
@@ -384,6 +426,26 @@ proc ring::Sequence {mode} {
         }
         bench::figure lock_range_seeds_min_${label}_mhz [expr {$least_range / 1e6}]
         bench::figure step_ratio_$label $worst_ratio
+
+        # trim, on the sampler alone
+        set trim [dict get $trims $label]
+        bench::figure trim_step_${label}_ps [dict get $trim step]
+        bench::figure centre_code_$label [dict get $centre_codes $label]
+        bench::figure centre_offset_${label}_mhz [expr {[dict get $centre_hz $label] / 1e6}]
+        foreach point {a b} untrimmed [dict get $trim untrimmed] code [dict get $trim codes] \
+                centre [dict get $trim centres_ps] null [dict get $trim nulls] residual [dict get $trim residuals] {
+            bench::figure null_untrimmed_${label}_${point}_ps $untrimmed
+            bench::figure trim_centre_${label}_${point}_ps $centre
+            bench::figure trim_code_${label}_$point $code
+            bench::figure trim_residual_${label}_${point}_ps $residual
+            puts stderr [format "ring: %s lock point %s: untrimmed null %+.2f ps, centre %+.2f ps, trim code %d, null %+.2f ps, residual %+.2f ps" \
+                $label $point $untrimmed $centre $code $null $residual]
+            lappend residuals $residual
+        }
+        lappend steps [dict get $trim step]
+        bench::figure null_untrimmed_resolution_${label}_ps [dict get $trim resolution]
+
+        # ring deck's own scans at the nominal trim
         bench::figure sampler_null_${label}_ps $worst_null
         bench::figure null_resolution_${label}_ps $resolution
         bench::figure scan_wrong_${label} $wrong
@@ -393,11 +455,9 @@ proc ring::Sequence {mode} {
         }
         lappend worst_nulls $worst_null
     }
-    set worst 0.0
-    foreach value $worst_nulls {
-        if {abs($value) > abs($worst)} { set worst $value }
-    }
-    bench::figure sampler_null_ps $worst
+    bench::figure sampler_null_ring_ps [trimfit::worst $worst_nulls]
+    bench::figure trim_step_ps [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    bench::figure sampler_null_ps [expr {abs([trimfit::worst $residuals])}]
     foreach {name sign} $signs {
         bench::figure $name $sign
     }
@@ -412,8 +472,9 @@ proc ring::Sequence {mode} {
     bench::figure cpu_nominal_s $cpu_nominal
     bench::figure cpu_seeds_s $cpu_seeds
     bench::figure cpu_decide_s $cpu_decide
+    bench::figure cpu_trim_s $cpu_trim
     if {$mode eq "bench"} {
-        puts stderr "ring: note: the sampler null is read at the nominal devices only; make ring-mismatch reads it over the five seeds (doc/notes/sampler_null_mismatch.md)"
+        puts stderr "ring: note: the sampler null and trim are read at the nominal devices only; make ring-mismatch reads the untrimmed null over the five seeds (doc/notes/sampler_null_mismatch.md)"
     }
 }
 

@@ -4,21 +4,48 @@
 * Each sampler is a track-and-hold followed by a PMOS-input StrongARM stage
 * and a NOR latch. The hold switches track the ring all through the
 * reference cycle except for a window of about 50 ps (tt) that opens on the
-* rising bb_clk edge, because a load that follows bb_clk moves the ring
+* rising edge of clk_trim, because a load that follows bb_clk moves the ring
 * period between the two halves of the reference cycle. clk_b, the NAND of
-* bb_clk and a delayed copy, opens the switches at the instant the former
-* inverter did. The StrongARM fires two gates later on clk_late, decides on
-* the held input and resets two gates after the window closes, and the NOR
-* latch holds the decision for the rest of the cycle.
+* clk_trim and a delayed copy, opens the switches. The StrongARM fires two
+* gates later on clk_late, decides on the held input and resets two gates
+* after the window closes, and the NOR latch holds the decision for the rest
+* of the cycle.
+*
+* Both samplers take their clock through one trimmed delay, so the window,
+* the decision and bb_pol all follow the trim. bb_clk comes from pulse_gen
+* early enough that the trim can move the sampling instant either way of the
+* lock point. Code 64 is nominal. Each code step makes the sampling instant
+* about 0.4 ps earlier and so moves the timing null about 0.4 ps later
+* against the lock point, at every corner. The varactors sit behind the
+* first inverter, so bb_clk and the ring see the same load at every code.
 
-.subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss
+.subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 bb_early bb_pol vdd vss
+
+* ==============================================================================
+* Trim
+* ==============================================================================
+* A trim line at vdd holds its varactor out of inversion, so a 1 takes its
+* capacitance off clk_dly and brings the sampling edge earlier. Bit k holds
+* 2^k fins of one device, so the delay falls monotonically with the code.
+Nptd clk_dly  bb_clk  vdd   vdd pmos_lvt l=20n nfin=4  $ resets clk_dly within the low half of the reference
+Nntd clk_dly  bb_clk  vss   vss nmos_lvt l=20n nfin=4  $ with the 88n unit gives about 0.4 ps a code at every corner
+Ntr6 trim6    clk_dly trim6 vss nmos_lvt l=88n nfin=64 $ 64 units
+Ntr5 trim5    clk_dly trim5 vss nmos_lvt l=88n nfin=32 $ 32 units
+Ntr4 trim4    clk_dly trim4 vss nmos_lvt l=88n nfin=16 $ 16 units
+Ntr3 trim3    clk_dly trim3 vss nmos_lvt l=88n nfin=8  $ 8 units
+Ntr2 trim2    clk_dly trim2 vss nmos_lvt l=88n nfin=4  $ 4 units
+Ntr1 trim1    clk_dly trim1 vss nmos_lvt l=88n nfin=2  $ 2 units
+Ntr0 trim0    clk_dly trim0 vss nmos_lvt l=88n nfin=1  $ unit: over 4x length for an on/off ratio near 8, so code 127 is still fast
+Nptr clk_trim clk_dly vdd   vdd pmos_lvt l=20n nfin=2  $ restores the slow edge of clk_dly
+Nntr clk_trim clk_dly vss   vss nmos_lvt l=20n nfin=2
 
 * ==============================================================================
 * Clocks
 * ==============================================================================
 * window delay
-Npd1 late1  bb_clk vdd vdd pmos_lvt l=40n nfin=1     $ long channel for delay, light load on bb_clk
-Nnd1 late1  bb_clk vss vss nmos_lvt l=40n nfin=1
+Npd1 late1  clk_trim vdd vdd pmos_lvt l=40n nfin=1   $ long channel for delay
+Nnd1 late1  clk_trim vss vss nmos_lvt l=40n nfin=1
 Npd2 late2  late1  vdd vdd pmos_lvt l=40n nfin=1
 Nnd2 late2  late1  vss vss nmos_lvt l=40n nfin=1
 Npd3 late3  late2  vdd vdd pmos_lvt l=40n nfin=1
@@ -28,10 +55,10 @@ Nnd4 late4  late3  vss vss nmos_lvt l=40n nfin=1
 Npd5 late_b late4  vdd vdd pmos_lvt l=40n nfin=1     $ five stages let the StrongARM resolve 1 mV
 Nnd5 late_b late4  vss vss nmos_lvt l=40n nfin=1
 
-* hold gate, clk_b = bb_clk nand late_b
-Npck clk_b    bb_clk vdd   vdd pmos_lvt l=20n nfin=1 $ keeper only, Npcw lifts clk_b first
+* hold gate, clk_b = clk_trim nand late_b
+Npck clk_b    clk_trim vdd   vdd pmos_lvt l=20n nfin=1 $ keeper only, Npcw lifts clk_b first
 Npcw clk_b    late_b vdd   vdd pmos_lvt l=20n nfin=2 $ closes the window, timing not critical
-Nnck clk_b    bb_clk stack vss nmos_lvt l=20n nfin=5 $ sampling edge on top, opens the switches as the former inverter did
+Nnck clk_b    clk_trim stack vss nmos_lvt l=20n nfin=5 $ sampling edge on top, opens the switches as the former inverter did
 Nncw stack    late_b vss   vss nmos_lvt l=20n nfin=8  $ on and discharged before each edge
 
 Npcd clk_mid  clk_b  vdd vdd pmos_lvt l=20n nfin=2
@@ -98,6 +125,8 @@ Nq2h bb_pol   pol_b      vss vss nmos_lvt l=20n nfin=1
 * ==============================================================================
 * Wire load
 * ==============================================================================
+Cclk_dly  clk_dly  vss {cwire}
+Cclk_trim clk_trim vss {cwire}
 Clate1    late1    vss {cwire}
 Clate2    late2    vss {cwire}
 Clate3    late3    vss {cwire}

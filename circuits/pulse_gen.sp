@@ -2,11 +2,10 @@
 * pulse_gen.sp    injection pulse and its sampler clock
 * ------------------------------------------------------------------------------
 * The pulse runs from the rise of p1 to the fall of n3, two stages of a
-* differential delay line. bb_clk is p3 through a replica of the pulse gate,
-* one stage after the pulse centre, because the ring's zero-correction phase
-* lies about 10 ps after the centre and the sampler decides about 3 ps after
-* its clock edge. Each stage carries a cross-coupled pair that pulls its two
-* rails together.
+* differential delay line. bb_clk is p0 through a copy of the pulse gate,
+* about 40 ps (tt) before the pulse centre, because the sampler's trimmed
+* delay needs that lead to put its null either side of the lock point. Each
+* stage carries a cross-coupled pair that pulls its two rails together.
 
 .subckt pulse_gen refclk inj_en inj_p inj_n bb_clk vdd vss
 
@@ -86,22 +85,26 @@ Npo2 inj_n   pulse_n vdd vdd pmos_lvt l=20n nfin=16 $ drives both half-size dumm
 Nno2 inj_n   pulse_n vss vss nmos_lvt l=20n nfin=16
 
 * ==============================================================================
-* Sampler clock, replica of the pulse gate on p3
+* Sampler clock, copy of the pulse gate on p0
 * ==============================================================================
-Npr1 clk_b   p3     vdd vdd pmos_lvt l=20n nfin=4  $ replica of Npg1
-Nnr1 clk_b   p3     sr1 vss nmos_lvt l=20n nfin=8  $ replica of Nng1
-Nnr2 sr1     vdd    sr2 vss nmos_lvt l=20n nfin=16 $ twice Nng2, puts the sampler null on zero correction at tt
+Npr1 clk_b   p0     vdd vdd pmos_lvt l=20n nfin=4  $ copy of Npg1
+Nnr1 clk_b   p0     sr1 vss nmos_lvt l=20n nfin=8  $ copy of Nng1
+Nnr2 sr1     vdd    sr2 vss nmos_lvt l=20n nfin=16 $ twice Nng2
 Nnr3 sr2     vdd    vss vss nmos_lvt l=20n nfin=16 $ as Nnr2
 Npo3 bb_clk  clk_b  vdd vdd pmos_lvt l=20n nfin=3  $ fanout of the pulse driver on the switch gate
 Nno3 bb_clk  clk_b  vss vss nmos_lvt l=20n nfin=3
 
-* stage 2 and stage 3 loads
+* rail split, stage 2 and stage 3 loads
+Npx0 n0load  n0     vdd vdd pmos_lvt l=20n nfin=4  $ balances n0 against the copy gate on p0
+Nnx0 n0load  n0     vss vss nmos_lvt l=20n nfin=8
 Npx2 p2load  p2     vdd vdd pmos_lvt l=20n nfin=1  $ keeps the pulse width at 28.7 ps with the replica moved off p2
 Nnx2 p2load  p2     vss vss nmos_lvt l=20n nfin=2
 Npy2 n2load  n2     vdd vdd pmos_lvt l=20n nfin=1  $ as Npx2
 Nny2 n2load  n2     vss vss nmos_lvt l=20n nfin=2
-Npx3 n3load  n3     vdd vdd pmos_lvt l=20n nfin=4  $ balances n3 against the replica gate on p3
+Npx3 n3load  n3     vdd vdd pmos_lvt l=20n nfin=4  $ stage 3 keeps the load it had with the copy gate on p3
 Nnx3 n3load  n3     vss vss nmos_lvt l=20n nfin=8
+Npz3 p3load  p3     vdd vdd pmos_lvt l=20n nfin=4  $ as Npx3
+Nnz3 p3load  p3     vss vss nmos_lvt l=20n nfin=8
 
 * ==============================================================================
 * Wire load
@@ -127,6 +130,8 @@ Csr2     sr2     vss {cwire}
 Cp2load  p2load  vss {cwire}
 Cn2load  n2load  vss {cwire}
 Cn3load  n3load  vss {cwire}
+Cp3load  p3load  vss {cwire}
+Cn0load  n0load  vss {cwire}
 Cinj_p   inj_p   vss {cwire}
 Cinj_n   inj_n   vss {cwire}
 Cbb_clk  bb_clk  vss {cwire}

@@ -14,6 +14,7 @@
 + fine1_5 fine1_4 fine1_3 fine1_2 fine1_1 fine1_0
 + fine2_5 fine2_4 fine2_3 fine2_2 fine2_1 fine2_0
 + m3 m2 m1 m0 rst_n inj_en bias1 bias0 pd sel_ring en park
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + refclk fd_up fd_beat bb_early bb_pol div_i ref_selected
 + vdd vdd_out vss
 
@@ -40,7 +41,9 @@ Xring   p0 n0 p1 n1 p2 n2
 * ==============================================================================
 * Samplers, divider and detector
 * ==============================================================================
-Xbb     bb_clk p0 n0 p2 n2 bb_early bb_pol vdd vss             bb_sampler
+Xbb     bb_clk p0 n0 p2 n2
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0
++       bb_early bb_pol vdd vss                                bb_sampler
 Xdiv2   p1 div_clk vdd vss                                     div2_tspc
 Xdiv    div_clk m3 m2 m1 m0 rst_n div_i div_q vdd vss          div_counter
 Xfd     refclk div_i div_q fd_up fd_beat vdd vss               fd_rot

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * bb_sampler.sp    behavioural bang-bang samplers, loop study only
 * ------------------------------------------------------------------------------
-.subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss
+.subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 bb_early bb_pol vdd vss
 Rmid1 vdd mid 1meg
 Rmid2 mid vss 1meg
 Aclk   [%vd(bb_clk mid)]      [clk]  bb_cmp

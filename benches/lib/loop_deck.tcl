@@ -49,6 +49,10 @@ namespace eval loop {
     variable rst_release 1.0e-9
     variable driver      INVx2_ASAP7_75t_R
 
+    # The logic does not drive the sampler trim in d_cosim yet, so every
+    # deck holds this code on it through the held-level buffers.
+    variable trim_code   $::bench::trim_nominal
+
     # parents, included after the leaf cells of $SIGNOFF_NETLIST
     variable parents [list \
         [file join $root circuits ring_osc.sp] \
@@ -82,6 +86,7 @@ proc loop::bits {value width} {
 # phase at the first pulse.
 
 proc loop::deck {title image band coarse fine inject ref_delay stop} {
+    variable trim_code
     variable trtol
     variable kick_span
     variable parents
@@ -110,6 +115,9 @@ proc loop::deck {title image band coarse fine inject ref_delay stop} {
     lappend controls [expr {$inject ? "inj_en" : "hold_lo"}]
     foreach name {bias1 bias0 pd sel_ring en park} {
         lappend controls [lindex {hold_lo hold_hi} [dict get $held $name]]
+    }
+    foreach {name level} [bench::trim_levels $trim_code] {
+        lappend controls [lindex {hold_lo hold_hi} $level]
     }
 
     append text "* $title\n"
@@ -365,6 +373,7 @@ proc loop::attempt_points {corner inject} {
 # the search cheap.
 
 proc loop::ring_deck {band coarse fine stop} {
+    variable trim_code
     variable parents
     variable skip
     variable periods
@@ -374,7 +383,7 @@ proc loop::ring_deck {band coarse fine stop} {
 
     set codes [code_levels $coarse $fine]
     lassign [bits $band 2] bias1 bias0
-    set controls [list bias1 $bias1 bias0 $bias0 pd 0]
+    set controls [list bias1 $bias1 bias0 $bias0 pd 0 {*}[bench::trim_levels $trim_code]]
     set invert [string match INV* $driver]
 
     append text "* loop code search, band $band C $coarse F $fine\n"
@@ -405,7 +414,7 @@ proc loop::ring_deck {band coarse fine stop} {
     append text "Xring  p0 n0 p1 n1 p2 n2 [join $ports] vring vdd vss ring_osc\n\n"
     append text "* loads, each block idle\n"
     append text "Xinj   vss vdd p0 n0 vss inj_switch\n"
-    append text "Xbb    vss p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
+    append text "Xbb    vss p0 n0 p2 n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n"
     append text "Xdiv   p1 div_out vdd vss div2_tspc\n"
     append text "Cdiv   div_out vss {4f*cap_scale}\n"
     append text "Xout   n1 vss vss vdd vss clk_out ref_selected vdd vss out_buf\n"

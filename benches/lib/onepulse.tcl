@@ -258,6 +258,39 @@ proc onepulse::seeded {seed folder} {
 # dropped edge before the events brings the reference path and samplers out
 # of their start-up state.
 
+# Trim lines for SCHEDULE, a list of {time code} from time 0, each code held
+# from its time on. The lines move over one edge time, and only between
+# decisions, as the logic would load a lock point's stored trim.
+proc onepulse::trim_sources {schedule} {
+    variable edge
+    if {![llength $schedule] || [lindex $schedule 0 0] != 0} {
+        error "onepulse: a trim schedule starts at time 0, not \"[lindex $schedule 0]\""
+    }
+    set waves [dict create]
+    set last ""
+    foreach pair $schedule {
+        lassign $pair time code
+        if {$last ne "" && $time <= $last} {
+            error "onepulse: trim schedule times are not ascending at $time"
+        }
+        foreach {pin level} [bench::trim_levels $code] {
+            set value [lindex {0 {{vdd}}} $level]
+            if {$last eq ""} {
+                dict set waves $pin [list 0 $value]
+            } else {
+                dict lappend waves $pin [format %.6g $time] [lindex [dict get $waves $pin] end] \
+                    [format %.6g [expr {$time + $edge}]] $value
+            }
+        }
+        set last $time
+    }
+    set text "* sampler trim, scheduled\n"
+    dict for {pin wave} $waves {
+        append text [format "Vset_%s %s vss pwl(%s)\n" $pin $pin [join $wave]]
+    }
+    return $text
+}
+
 # end of a deck whose last source edge comes at LAST
 proc onepulse::stop_time {last period} {
     variable tail_delay
@@ -272,12 +305,12 @@ proc onepulse::deck {band coarse fine period events options} {
     set vdd [dict get $corner vdd]
 
     set text [osc::netlist]
-    foreach {pattern line} {
-        {Xinj\s[^\n]*inj_switch\n}
-        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n"
-        {Xbb\s[^\n]*bb_sampler\n}
-        "Xbb    bb_clk p0 n0 p2 n2 bb_early bb_pol vdd vss bb_sampler\n"
-    } {
+    foreach {pattern line} [list \
+        {Xinj\s[^\n]*inj_switch\n} \
+        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n" \
+        {Xbb\s[^\n]*bb_sampler\n} \
+        "Xbb    bb_clk p0 n0 p2 n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n" \
+    ] {
         if {[regsub -- $pattern $text $line text] != 1} {
             error "onepulse: the oscillator netlist has no single line matching $pattern"
         }
@@ -295,6 +328,13 @@ proc onepulse::deck {band coarse fine period events options} {
     }
     if {[dict exists $options temp]} {
         set text [regsub {(\.include [^\n]*\n)} $text "\\1.temp [dict get $options temp]\n"]
+    }
+    if {[dict exists $options trim]} {
+        set block [osc::trim_sources $::osc::trim_code]
+        if {[string first $block $text] < 0} {
+            error "onepulse: the oscillator netlist has no trim sources to replace"
+        }
+        set text [string map [list $block [trim_sources [dict get $options trim]]] $text]
     }
 
     # reference and enable waves
@@ -351,9 +391,9 @@ Cinj    inj_set   vss {cwire}
 
     set step [step]
     append text "\n.control\n"
-    append text "save v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    append text "save v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
-    append text "wrdata wave.txt v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    append text "wrdata wave.txt v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)\n"
     append text ".endc\n.end\n"
     return [list $text $times $kinds $stop]
 }
@@ -454,8 +494,8 @@ proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
     set vdd [dict get [bench::corner] vdd]
     set half [expr {$vdd / 2.0}]
     set columns [bench::wrdata $path]
-    if {[llength $columns] != 12} {
-        error "onepulse: $path has [llength $columns] columns, not 12"
+    if {[llength $columns] != 16} {
+        error "onepulse: $path has [llength $columns] columns, not 16"
     }
     set time [lindex $columns 0]
     if {[lindex $time end] < 0.999 * $stop} {
@@ -497,7 +537,7 @@ proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
             set rise [lindex $rises $index]
             set fall [lindex $falls $index]
             incr index
-            if {$fall <= $rise || abs(($rise + $fall) / 2 - $clock) > $period / 4} {
+            if {$fall <= $rise || abs(($rise + $fall) / 2 - $clock) > 0.75 * $period} {
                 error "onepulse: pulse $index does not sit at its sampler clock edge"
             }
             set centre [expr {($rise + $fall) / 2}]

@@ -78,6 +78,41 @@ proc bench::prelude {{cwire_nom 0.15f}} {
     return $text
 }
 
+# ==============================================================================
+# Sampler trim
+# ==============================================================================
+# The timing sampler's trim is 7 bits, trim6 first, and code 64 is nominal.
+# A deck that sets no code holds the nominal one.
+
+namespace eval bench {
+    variable trim_bits    7
+    variable trim_nominal 64
+}
+
+proc bench::trim_code {code} {
+    variable trim_bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
+        error "bench: trim code \"$code\" lies outside 0 to [expr {(1 << $trim_bits) - 1}]"
+    }
+    return [expr {int($code)}]
+}
+
+# pin name and level (0 or 1) of every trim line for CODE
+proc bench::trim_levels {code} {
+    variable trim_bits
+    set code [trim_code $code]
+    set levels {}
+    for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels trim$bit [expr {($code >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# trim pin names, trim6 first
+proc bench::trim_pins {} {
+    lmap {pin level} [trim_levels 0] {set pin}
+}
+
 proc bench::write {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -1,0 +1,818 @@
+# ------------------------------------------------------------------------------
+# trimscan.tcl    sampler null and trim search on the sampler alone
+# ------------------------------------------------------------------------------
+# The timing null and the trim are searched on the samplers and the pulse
+# generator with the reference path, without the ring. Stages 0 and 2 are
+# PWL sources that replay one free-running cycle of the ring deck's own
+# response run, each through a resistor equal to a ring stage's output
+# resistance, so the hold switches' kickback lands on a real source. The
+# injection switch hangs on stage 0 as in the ring deck. Each dropped edge
+# is placed to meet the replayed ring at its own phase.
+
+source [file join [file dirname [file normalize [info script]]] onepulse.tcl]
+source [file join $::osc::root lib tcl trimfit.tcl]
+
+namespace eval trimscan {
+    # Dropped edges come spacing or more apart and the reference stays high
+    # for high. With edges 0.3 ns apart and high for half of that, clk_dly
+    # and late_b had not recovered from the falling edge, and the null read
+    # 0.75 ps later behind a drop 0.15 ns before than behind one 0.22 ns
+    # before. From 0.4 ns after the falling edge every clock node sits at
+    # its rail.
+    variable first_edge 1.0e-9
+    variable spacing    0.65e-9
+    variable high       0.25e-9
+    variable read_share 0.6
+
+    # The lag of a dropped edge's sampler clock behind the pulse centre is
+    # read as the ring deck reads it, on a dropped edge a reference cycle
+    # after a pulse, once at the end of the first scan.
+    variable lag_gap 4.0e-9
+    variable tail    0.3e-9
+
+    # scans, ps
+    variable coarse_span   24.0
+    variable coarse_step   4.0
+    variable fine_span     2.4
+    variable fine_step     0.8
+    variable step_codes    {16 112}
+    variable step_span     3.2
+    variable step_pitch    0.8
+    variable search_half   3
+    variable search_wide   16
+    variable residual_span 0.8
+    variable residual_step 0.2
+
+    # Expected step for planning the step scans, ps a code. The step runs
+    # about 0.37 below the nominal code and 0.40 above it, because the slower
+    # edge of clk_dly at low codes slows clk_b as well.
+    variable step_guess 0.39
+
+    # clock delays of dropped edges in one scan may differ by this much, and
+    # a search drop may meet the ring this far from the centre, s
+    variable clock_spread 0.3e-12
+    variable placement    0.2e-12
+}
+
+# ==============================================================================
+# Ring waveform
+# ==============================================================================
+# One cycle of stages 0 and 2 from a run of the ring deck, taken between the
+# two events that lie furthest apart, at least one cycle after the first
+# and well before the next sampler clock. Phase 0 is the rising crossing of
+# stage 0 that starts the cycle, as in pulseresp. The cycle is cut a quarter
+# cycle after that crossing, so the seam of the replay lies a quarter cycle
+# from either crossing of stage 0. Returns a dict: period, phases and p0 n0
+# p2 n2 (values at the phases, ascending from 0.25), peak.
+
+proc trimscan::wave {run} {
+    lassign [dict get $run input] path times kinds stop
+    set columns [bench::wrdata $path]
+    if {[llength $columns] != 16} {
+        error "trimscan: $path has [llength $columns] columns, not 16"
+    }
+    set time [lindex $columns 0]
+    set ring [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
+    set crossings [bench::crossings $time $ring 0.0 rise]
+    set period [dict get $run period]
+
+    # widest gap between event centres
+    set centres [lmap record [dict get $run records] {lindex $record 5}]
+    set best ""
+    foreach this [lrange $centres 0 end-1] that [lrange $centres 1 end] {
+        foreach crossing $crossings {
+            if {$crossing < $this + $period} continue
+            set next ""
+            foreach later $crossings {
+                if {$later > $crossing} { set next $later; break }
+            }
+            if {$next eq "" || $next + 0.25 * ($next - $crossing) > $that - 0.4 * $period} break
+            set room [expr {$that - $next}]
+            if {$best eq "" || $room > [lindex $best 2]} {
+                set best [list $crossing $next $room]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "trimscan: the run holds no free ring cycle clear of its events"
+    }
+    lassign $best start end
+    set cycle [expr {$end - $start}]
+    if {abs($cycle / $period - 1.0) > 0.01} {
+        error [format "trimscan: the free cycle lasts %.2f ps against a period of %.2f ps" \
+            [expr {$cycle * 1e12}] [expr {$period * 1e12}]]
+    }
+
+    # samples from a quarter cycle after the crossing to a quarter after the next
+    set from [expr {$start + 0.25 * $cycle}]
+    set to [expr {$end + 0.25 * $cycle}]
+    set result [dict create period $cycle phases {} p0 {} n0 {} p2 {} n2 {}]
+    foreach name {p0 n0 p2 n2} column {1 3 13 15} {
+        dict set result $name [list [onepulse::Sample $time [lindex $columns $column] $from]]
+    }
+    dict set result phases [list 0.25]
+    set index 0
+    foreach value $time {
+        if {$value > $from && $value < $to} {
+            dict lappend result phases [expr {($value - $start) / $cycle}]
+            foreach name {p0 n0 p2 n2} column {1 3 13 15} {
+                dict lappend result $name [lindex $columns $column $index]
+            }
+        }
+        incr index
+    }
+    set peak 0.0
+    foreach name {p0 n0} {
+        set peak [expr {max($peak, [tcl::mathfunc::max {*}[dict get $result $name]])}]
+    }
+    dict set result peak $peak
+    return $result
+}
+
+# value of NAME in WAVE at PHASE (cycles), linear between samples
+proc trimscan::Level {wave name phase} {
+    set phase [expr {$phase - floor($phase)}]
+    if {$phase < 0.25} { set phase [expr {$phase + 1.0}] }
+    set phases [dict get $wave phases]
+    set values [dict get $wave $name]
+    set low 0
+    set high [expr {[llength $phases] - 1}]
+    if {$phase >= [lindex $phases end]} {
+        # across the seam, towards the first sample a cycle on
+        set p0 [lindex $phases end]
+        set p1 [expr {[lindex $phases 0] + 1.0}]
+        set v0 [lindex $values end]
+        set v1 [lindex $values 0]
+        return [expr {$v0 + ($v1 - $v0) * ($phase - $p0) / ($p1 - $p0)}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $phases $middle] <= $phase} { set low $middle } else { set high $middle }
+    }
+    set p0 [lindex $phases $low]
+    set p1 [lindex $phases $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    expr {$v0 + ($v1 - $v0) * ($phase - $p0) / ($p1 - $p0)}
+}
+
+# ==============================================================================
+# Source resistance
+# ==============================================================================
+# Resistance of a ring stage's output at mid-swing: one stage on a supply at
+# the ring's peak level, inputs at the rails, both outputs held at half the
+# peak. The driving devices and the latch pull the outputs apart, and the
+# mean of the two currents over half the peak is taken. Returns ohms.
+
+proc trimscan::resistance {peak folder} {
+    set text "* ring stage output resistance\n"
+    append text [bench::prelude]
+    append text [format {
+Vring vring 0 %.6g
+Vinp  inp   0 0
+Vinn  inn   0 %.6g
+Voutp outp  0 %.6g
+Voutn outn  0 %.6g
+Xstage inp inn outp outn vring 0 ring_stage
+.control
+op
+print i(voutp) i(voutn)
+.endc
+.end
+} $peak $peak [expr {$peak / 2}] [expr {$peak / 2}]]
+    set deck [bench::write [file join $folder resistance.sp] $text]
+    set log [bench::ngspice $deck]
+    set currents {}
+    foreach name {voutp voutn} {
+        if {![regexp -line -nocase "^\\s*i\\($name\\)\\s*=\\s*(\\S+)" $log -> value]
+                || ![string is double -strict $value]} {
+            error "trimscan: no current of $name in $deck"
+        }
+        lappend currents [expr {abs($value)}]
+    }
+    set mean [expr {([lindex $currents 0] + [lindex $currents 1]) / 2.0}]
+    if {$mean <= 0} {
+        error "trimscan: the ring stage drives no current into its outputs"
+    }
+    expr {$peak / 2.0 / $mean}
+}
+
+# ==============================================================================
+# Fourier series of the ring
+# ==============================================================================
+# The replay is a Fourier series of the recorded cycle in a behavioural
+# source, because a PWL source of the recorded points puts a breakpoint at
+# every point, and the steps after each breakpoint cost ten times the run.
+# The series must match every recorded point within fourier_error.
+
+namespace eval trimscan {
+    variable harmonics      20
+    variable fourier_points 400
+    variable fourier_error  5e-3
+}
+
+# {a0 {a1 b1} {a2 b2} ...} of NAME over one cycle of WAVE, from the recorded
+# points joined by lines and resampled evenly
+proc trimscan::fourier {wave name} {
+    variable harmonics
+    variable fourier_error
+    variable fourier_points
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set k 0} {$k < $fourier_points} {incr k} {
+        lappend samples [Level $wave $name [expr {double($k) / $fourier_points}]]
+    }
+    set terms {}
+    for {set n 0} {$n <= $harmonics} {incr n} {
+        set a 0.0
+        set b 0.0
+        set k 0
+        foreach value $samples {
+            set angle [expr {2 * $pi * $n * $k / $fourier_points}]
+            set a [expr {$a + $value * cos($angle)}]
+            set b [expr {$b + $value * sin($angle)}]
+            incr k
+        }
+        if {$n == 0} {
+            lappend terms [expr {$a / $fourier_points}]
+        } else {
+            lappend terms [list [expr {2 * $a / $fourier_points}] [expr {2 * $b / $fourier_points}]]
+        }
+    }
+    set worst 0.0
+    foreach phase [dict get $wave phases] value [dict get $wave $name] {
+        set worst [expr {max($worst, abs([Series $terms $phase] - $value))}]
+    }
+    if {$worst > $fourier_error} {
+        error [format "trimscan: %d harmonics miss the recorded %s by %.1f mV" $harmonics $name [expr {$worst * 1e3}]]
+    }
+    return $terms
+}
+
+proc trimscan::Series {terms phase} {
+    set pi [expr {acos(-1)}]
+    set value [lindex $terms 0]
+    set n 0
+    foreach term [lrange $terms 1 end] {
+        incr n
+        lassign $term a b
+        set value [expr {$value + $a * cos(2 * $pi * $n * $phase) + $b * sin(2 * $pi * $n * $phase)}]
+    }
+    return $value
+}
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+# DROPS is a list of {phase code}, phase the ring's at the pulse centre that
+# the drop's reference edge stands for, code the trim held through it. The
+# ring runs on unbroken from a rising crossing at first_edge, and each
+# drop's reference edge is placed, spacing or more after the one before, so
+# that its sampler clock less the lag meets the ring at its phase. TIMING
+# gives clock (the sampler clock after its source edge) and lag. With LAG
+# set, a pulse and a dropped edge a reference cycle later follow the drops.
+# Returns {text sources kinds origin stop}.
+
+proc trimscan::deck {wave resistance drops timing lag} {
+    variable first_edge
+    variable spacing
+    variable high
+    variable lag_gap
+    variable tail
+    set edge $onepulse::edge
+    set period [dict get $wave period]
+    set origin $first_edge
+    set delay [dict get $timing clock]
+    set shift [dict get $timing lag]
+
+    # reference edges: a settling drop, the drops, then the lag pair
+    set sources [list $first_edge]
+    set kinds [list drop]
+    foreach drop $drops {
+        lassign $drop phase code
+        bench::trim_code $code
+        set earliest [expr {[lindex $sources end] + $spacing}]
+        set cycle [expr {ceil(($earliest + $delay - $shift - $origin) / $period - $phase)}]
+        lappend sources [expr {$origin + ($cycle + $phase) * $period + $shift - $delay}]
+        lappend kinds drop
+    }
+    if {$lag} {
+        lappend sources [expr {[lindex $sources end] + $spacing}]
+        lappend kinds pulse
+        lappend sources [expr {[lindex $sources end] + $lag_gap}]
+        lappend kinds drop
+    }
+    set stop [expr {[lindex $sources end] + $tail}]
+
+    # reference and enable waves
+    set reference [list 0 0]
+    set enable [list 0 0]
+    foreach time $sources {
+        lappend reference [format %.9g $time] 0 [format %.9g [expr {$time + $edge}]] {{vdd}} \
+            [format %.9g [expr {$time + $high}]] {{vdd}} \
+            [format %.9g [expr {$time + $high + $edge}]] 0
+    }
+    set pulse [lsearch -exact $kinds pulse]
+    if {$pulse >= 0} {
+        set before [lindex $sources $pulse-1]
+        set switch [expr {$before + 0.75 * ([lindex $sources $pulse] - $before)}]
+        set after [expr {[lindex $sources $pulse] + 0.75 * $lag_gap}]
+        lappend enable [format %.9g $switch] 0 [format %.9g [expr {$switch + $edge}]] {{vdd}} \
+            [format %.9g $after] {{vdd}} [format %.9g [expr {$after + $edge}]] 0
+    }
+
+    # trim schedule, each code from halfway through the low time before its edge
+    set schedule [list [list 0 [lindex $drops 0 1]]]
+    foreach drop [lrange $drops 1 end] before [lrange $sources 1 end-1] after [lrange $sources 2 end] {
+        if {$drop eq ""} break
+        lappend schedule [list [expr {($before + $high + $after) / 2.0}] [lindex $drop 1]]
+    }
+
+    set text "* sampler trim scan\n"
+    append text [bench::prelude]
+    append text ".option gmin=1e-15 method=trap rshunt=1e9\n\n"
+    append text "* supplies\nVvdd   vdd    0   {vdd}\nVvss   vss    0   0\n\n"
+    append text "* ring stages 0 and 2, replayed through a stage's output resistance\n"
+    set pi [expr {acos(-1)}]
+    foreach name {p0 n0 p2 n2} {
+        set terms [fourier $wave $name]
+        set expression [format %.6g [lindex $terms 0]]
+        set n 0
+        foreach term [lrange $terms 1 end] {
+            incr n
+            lassign $term a b
+            set argument [format "%.12g*(time-%.12g)" [expr {2 * $pi * $n / $period}] $origin]
+            append expression [format "\n+ %+.6g*cos(%s) %+.6g*sin(%s)" $a $argument $b $argument]
+        }
+        append text "Bring_$name src_$name vss v = $expression\n"
+        append text [format "Rring_%s src_%s %s %.5g\n" $name $name $name $resistance]
+    }
+    append text [format {
+* reference with placed edges, and the enable through a kit buffer
+Vref    ref_src   vss pwl(%s)
+Rref    ref_src   ref_drive {50*res_scale}
+Xrefdrv vss vdd ref_drive ref_in BUFx4_ASAP7_75t_R
+Xref    ref_in refclk refclk_b vdd vss ref_buf
+Xpulse  refclk inj_en inj_p inj_n bb_clk vdd vss pulse_gen
+Vinj    inj_set   vss pwl(%s)
+Xinj_en vss vdd inj_set inj_en HB1xp67_ASAP7_75t_R
+Cinj    inj_set   vss {cwire}
+Xinj    inj_p inj_n p0 n0 vss inj_switch
+Xbb     bb_clk p0 n0 p2 n2 %s bb_early bb_pol vdd vss bb_sampler
+} [join $reference] [join $enable] [join [bench::trim_pins]]]
+    append text "\n[onepulse::trim_sources $schedule]"
+
+    set step [onepulse::step]
+    append text "\n.control\n"
+    append text "save v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
+    append text "wrdata scan.txt v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    append text ".endc\n.end\n"
+    list $text $sources $kinds $origin $stop
+}
+
+# ==============================================================================
+# Analysis
+# ==============================================================================
+# Returns a dict: clocks (sampler clock after its source edge, each drop),
+# lag (when the deck had the lag pair), and decisions, one {phase code fast
+# early pol} per drop with the phase the ring had at the clock less the lag.
+
+proc trimscan::analyse {path drops sources kinds origin stop period timing} {
+    variable read_share
+    variable first_edge
+    set vdd [dict get [bench::corner] vdd]
+    set half [expr {$vdd / 2.0}]
+    set columns [bench::wrdata $path]
+    if {[llength $columns] != 8} {
+        error "trimscan: $path has [llength $columns] columns, not 8"
+    }
+    set time [lindex $columns 0]
+    if {[lindex $time end] < 0.999 * $stop} {
+        error "trimscan: the run stopped at [lindex $time end] s, before $stop s"
+    }
+    set clip [expr {$first_edge / 2.0}]
+    set clocks {}
+    foreach value [bench::crossings $time [lindex $columns 3] $half rise] {
+        if {$value > $clip} { lappend clocks $value }
+    }
+    if {[llength $clocks] != [llength $sources]} {
+        error "trimscan: [llength $clocks] sampler clock edges for [llength $sources] reference edges"
+    }
+    set result [dict create clocks {}]
+    foreach clock [lrange $clocks 1 [llength $drops]] source [lrange $sources 1 [llength $drops]] {
+        dict lappend result clocks [expr {$clock - $source}]
+    }
+
+    # lag of the last drop behind the pulse a reference cycle before it
+    set pulse [lsearch -exact $kinds pulse]
+    if {$pulse >= 0} {
+        set rises [bench::crossings $time [lindex $columns 1] $half rise]
+        set falls [bench::crossings $time [lindex $columns 1] $half fall]
+        if {[llength $rises] != 1 || [llength $falls] != 1} {
+            error "trimscan: [llength $rises] pulse rises and [llength $falls] falls for one pulse"
+        }
+        set centre [expr {([lindex $rises 0] + [lindex $falls 0]) / 2.0}]
+        set lag [expr {([lindex $clocks end] - [lindex $sources end]) - ($centre - [lindex $sources $pulse])}]
+        dict set result lag $lag
+    } else {
+        set lag [dict get $timing lag]
+    }
+
+    set spread [expr {[tcl::mathfunc::max {*}[dict get $result clocks]] - [tcl::mathfunc::min {*}[dict get $result clocks]]}]
+    if {$spread > $::trimscan::clock_spread} {
+        error [format "trimscan: the sampler clocks of the drops spread over %.3f ps" [expr {$spread * 1e12}]]
+    }
+
+    set decisions {}
+    set next_clocks [lrange [concat [lrange $clocks 2 end] $stop] 0 [llength $drops]-1]
+    foreach drop $drops clock [lrange $clocks 1 [llength $drops]] next $next_clocks {
+        lassign $drop planned code
+        set read [expr {$clock + $read_share * ($next - $clock)}]
+        set levels {}
+        foreach column {5 7} {
+            set level [onepulse::Sample $time [lindex $columns $column] $read]
+            if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+                error [format "trimscan: sampler output at %.2f V, undecided, at %.4g s" $level $read]
+            }
+            lappend levels [expr {$level > $half}]
+        }
+        lassign $levels early pol
+        set phase [expr {($clock - $lag - $origin) / $period}]
+        set fast [expr {[pulseresp::sign $early $pol] > 0}]
+        lappend decisions [list $phase $code $fast $early $pol]
+    }
+    dict set result decisions $decisions
+    return $result
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+# JOBS maps a name to a dict: wave, resistance, drops, timing, lag. Decks run
+# at most onepulse::jobs at once, each in its own folder under
+# $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
+
+proc trimscan::run {jobs} {
+    set folder [file join [dict get [bench::corner] dir] trimscan]
+    set queue [dict keys $jobs]
+    set running [dict create]
+    set failures {}
+    set results [dict create]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
+            set queue [lassign $queue name]
+            dict with jobs $name {
+                lassign [deck $wave $resistance $drops $timing $lag] text sources kinds origin stop
+            }
+            set deck [file join $folder $name $name.sp]
+            file delete -force [file join $folder $name scan.txt]
+            bench::write $deck $text
+            set channel [open |[list [info nameofexecutable] $::osc::script --deck $deck 2>@1] r]
+            set ::osc::output($channel) ""
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list osc::drain $channel]
+            dict set running $channel [list $name $deck $sources $kinds $origin $stop]
+        }
+        vwait ::osc::finished
+        set channel $::osc::finished
+        lassign [dict get $running $channel] name deck sources kinds origin stop
+        dict unset running $channel
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel}]
+        set message [string trim $::osc::output($channel)]
+        unset ::osc::output($channel)
+        if {$status} {
+            lappend failures "$name: $message"
+            continue
+        }
+        set job [dict get $jobs $name]
+        if {[catch {analyse [file join [file dirname $deck] scan.txt] [dict get $job drops] \
+                $sources $kinds $origin $stop [dict get $job wave period] [dict get $job timing]} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        dict set results $name $result
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $results
+}
+
+# ==============================================================================
+# Search
+# ==============================================================================
+# Every label runs the same scans, labels side by side. trimscan::untrimmed
+# takes TARGETS, a dict of label to a dict of run (the ring deck's response
+# run) and zeros (its two lock points, phases), and scans the null at the
+# nominal code, coarse then fine. trimscan::trim takes its state and the
+# targets with refined zeros and centres (the phase each lock point holds at
+# the centre of the lock range), scans the codes around the expected trim
+# with the ring at the centre together with the nulls at the two step codes,
+# then the null at the chosen code. It returns a dict of label to a dict:
+# resistance, lag, untrimmed (null at the nominal code, ps after each lock
+# point), resolution, step (ps a code), codes (chosen, each lock point),
+# centres_ps, nulls (at the chosen code) and residuals (null less centre).
+
+proc trimscan::Offsets {centre span step} {
+    set result {}
+    set count [expr {int(round(2.0 * $span / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result [expr {$centre - $span + $k * $step}]
+    }
+    return $result
+}
+
+# drops that alternate between the lock points' lists
+proc trimscan::Interleave {lists} {
+    set result {}
+    set longest [tcl::mathfunc::max {*}[lmap list $lists {llength $list}]]
+    for {set k 0} {$k < $longest} {incr k} {
+        foreach list $lists {
+            if {$k < [llength $list]} { lappend result [lindex $list $k] }
+        }
+    }
+    return $result
+}
+
+# {offset_ps fast} of the decisions at CODE, offsets after ZERO
+proc trimscan::Scan {decisions code zero period} {
+    set result {}
+    foreach decision $decisions {
+        lassign $decision phase used fast
+        if {$used != $code} continue
+        set offset [expr {$phase - $zero}]
+        set offset [expr {$offset - round($offset)}]
+        if {abs($offset) > 0.25} continue
+        lappend result [list [expr {$offset * $period * 1e12}] $fast]
+    }
+    return $result
+}
+
+proc trimscan::Job {state label drops {lag 0}} {
+    dict create wave [dict get $state $label wave] resistance [dict get $state $label resistance] \
+        drops $drops timing [dict get $state $label timing] lag $lag
+}
+
+proc trimscan::untrimmed {targets} {
+    variable coarse_span
+    variable coarse_step
+    variable fine_span
+    variable fine_step
+    set nominal $::bench::trim_nominal
+    set bits $::bench::trim_bits
+    set folder [file join [dict get [bench::corner] dir] trimscan]
+
+    # waves, resistance and the planning timing from the response run
+    set state [dict create]
+    dict for {label target} $targets {
+        set run [dict get $target run]
+        set wave [wave $run]
+        set resistance [resistance [dict get $wave peak] [file join $folder $label]]
+        set delays {}
+        foreach record [dict get $run records] {
+            lassign $record kind - - - - - source clock
+            if {$kind eq "drop"} { lappend delays [expr {$clock - $source}] }
+        }
+        if {![llength $delays]} {
+            error "trimscan: the $label response run has no dropped edge to time the sampler clock from"
+        }
+        set timing [dict create clock [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}] \
+            lag [dict get $run offset]]
+        dict set state $label [dict create wave $wave resistance $resistance timing $timing \
+            period [dict get $wave period]]
+        puts stderr [format "trimscan: %s free cycle %.2f ps, ring peak %.3f V, source resistance %.0f ohm" \
+            $label [expr {[dict get $wave period] * 1e12}] [dict get $wave peak] $resistance]
+    }
+
+    # coarse null at the nominal code
+    set jobs [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set lists {}
+        foreach zero [dict get $target zeros] {
+            lappend lists [lmap offset [Offsets 0.0 $coarse_span $coarse_step] {
+                list [expr {$zero + $offset * 1e-12 / $period}] $nominal
+            }]
+        }
+        dict set jobs coarse_$label [dict create wave [dict get $state $label wave] \
+            resistance [dict get $state $label resistance] drops [Interleave $lists] \
+            timing [dict get $state $label timing] lag 1]
+    }
+    set runs [run $jobs]
+    dict for {label target} $targets {
+        set run [dict get $runs coarse_$label]
+        set clocks [dict get $run clocks]
+        dict set state $label timing [dict create \
+            clock [expr {[tcl::mathop::+ {*}$clocks] / [llength $clocks]}] lag [dict get $run lag]]
+        set coarse {}
+        foreach zero [dict get $target zeros] point {a b} {
+            set scan [Scan [dict get $run decisions] $nominal $zero [dict get $state $label period]]
+            if {[catch {trimfit::null $scan} found]} {
+                error "trimscan: $label lock point $point, coarse scan at code $nominal: $found"
+            }
+            lappend coarse [lindex $found 0]
+        }
+        dict set state $label coarse $coarse
+        puts stderr [format "trimscan: %s sampler clock %.2f ps after the pulse centre a reference cycle on, coarse nulls %s ps" \
+            $label [expr {[dict get $run lag] * 1e12}] [join [lmap value $coarse {format %+.1f $value}] " and "]]
+    }
+
+    # fine null at the nominal code
+    set jobs [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set lists {}
+        foreach zero [dict get $target zeros] null [dict get $state $label coarse] {
+            lappend lists [lmap offset [Offsets $null $fine_span $fine_step] {
+                list [expr {$zero + $offset * 1e-12 / $period}] $nominal
+            }]
+        }
+        dict set jobs fine_$label [Job $state $label [Interleave $lists]]
+    }
+    set runs [run $jobs]
+    dict for {label target} $targets {
+        set run [dict get $runs fine_$label]
+        set period [dict get $state $label period]
+        set untrimmed {}
+        set resolution 0.0
+        foreach zero [dict get $target zeros] point {a b} {
+            set scan [Scan [dict get $run decisions] $nominal $zero $period]
+            if {[catch {trimfit::null $scan} found]} {
+                error "trimscan: $label lock point $point, fine scan at code $nominal: $found"
+            }
+            lappend untrimmed [lindex $found 0]
+            set resolution [expr {max($resolution, [lindex $found 1])}]
+        }
+        dict set state $label resolution $resolution
+        dict set state $label null_phases [lmap zero [dict get $target zeros] null $untrimmed {
+            pulseresp::Fold [expr {$zero + $null * 1e-12 / $period}]
+        }]
+        puts stderr [format "trimscan: %s untrimmed nulls %s ps after the response's lock points" \
+            $label [join [lmap value $untrimmed {format %+.2f $value}] " and "]]
+    }
+    return $state
+}
+
+# STATE from trimscan::untrimmed, TARGETS as there with the lock points
+# refined and the centres given.
+proc trimscan::trim {state targets} {
+    variable step_codes
+    variable step_span
+    variable step_pitch
+    variable step_guess
+    variable search_half
+    variable search_wide
+    variable residual_span
+    variable residual_step
+    set nominal $::bench::trim_nominal
+    set bits $::bench::trim_bits
+
+    # untrimmed nulls and centres after the refined lock points
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        foreach key {untrimmed centres_ps} phases [list [dict get $state $label null_phases] [dict get $target centres]] {
+            set offsets {}
+            foreach zero [dict get $target zeros] phase $phases {
+                set offset [expr {$phase - $zero}]
+                lappend offsets [expr {($offset - round($offset)) * $period * 1e12}]
+            }
+            dict set state $label $key $offsets
+        }
+        puts stderr [format "trimscan: %s untrimmed nulls %s ps, centres of the lock range %s ps after the lock points" \
+            $label [join [lmap value [dict get $state $label untrimmed] {format %+.2f $value}] " and "] \
+            [join [lmap value [dict get $state $label centres_ps] {format %+.2f $value}] " and "]]
+    }
+
+    # Trim search with the ring at the centre, codes planned from the
+    # expected step, and the nulls at the step codes at lock point a. A
+    # search that misses its codes inside the trim runs again, wider, with
+    # the measured step.
+    set top [expr {(1 << $bits) - 1}]
+    set chosen [dict create]
+    set step_used $step_guess
+    foreach half [list $search_half $search_wide] {
+        set jobs [dict create]
+        dict for {label target} $targets {
+            if {[dict exists $chosen $label]} continue
+            set period [dict get $state $label period]
+            set step [expr {[dict exists $state $label step] ? [dict get $state $label step] : $step_guess}]
+            set lists {}
+            foreach zero [dict get $target zeros] centre [dict get $target centres] \
+                    offset [dict get $state $label centres_ps] null [dict get $state $label untrimmed] \
+                    point {a b} index {0 1} {
+                if {[catch {trimfit::expected $nominal $null $step $offset $bits} code]} {
+                    error "trimscan: $label lock point $point: $code"
+                }
+                set list {}
+                for {set value [expr {max(0, $code - $half)}]} {$value <= min($top, $code + $half)} {incr value} {
+                    lappend list [list $centre $value]
+                }
+                if {$index == 0 && ![dict exists $state $label step]} {
+                    foreach other $step_codes {
+                        set guess [expr {$null + ($other - $nominal) * $step_guess}]
+                        lappend list {*}[lmap offset [Offsets $guess $step_span $step_pitch] {
+                            list [expr {$zero + $offset * 1e-12 / $period}] $other
+                        }]
+                    }
+                }
+                lappend lists $list
+            }
+            dict set jobs search_${label}_$half [Job $state $label [Interleave $lists]]
+        }
+        if {![dict size $jobs]} break
+        set runs [run $jobs]
+        dict for {label target} $targets {
+            if {![dict exists $runs search_${label}_$half]} continue
+            set decisions [dict get $runs search_${label}_$half decisions]
+            set period [dict get $state $label period]
+            if {![dict exists $state $label step]} {
+                set nulls {}
+                foreach code $step_codes {
+                    set scan [Scan $decisions $code [lindex [dict get $target zeros] 0] $period]
+                    if {[catch {trimfit::null $scan} found]} {
+                        error "trimscan: $label lock point a, step scan at code $code: $found"
+                    }
+                    lappend nulls [lindex $found 0]
+                }
+                dict set state $label step [trimfit::step [lindex $step_codes 0] [lindex $nulls 0] \
+                    [lindex $step_codes 1] [lindex $nulls 1] $bits]
+                puts stderr [format "trimscan: %s step %.4f ps a code, nulls %s ps at codes %s" \
+                    $label [dict get $state $label step] \
+                    [join [lmap value $nulls {format %+.2f $value}] " and "] [join $step_codes " and "]]
+            }
+            set codes {}
+            set again 0
+            foreach centre [dict get $target centres] point {a b} {
+                set picked {}
+                foreach decision $decisions {
+                    lassign $decision phase code fast
+                    set apart [expr {($phase - $centre) - round($phase - $centre)}]
+                    if {abs($apart) > 1e-3} continue
+                    if {abs($apart) * $period > $::trimscan::placement} {
+                        error [format "trimscan: %s lock point %s: a search drop met the ring %.3f ps from the centre" \
+                            $label $point [expr {$apart * $period * 1e12}]]
+                    }
+                    lappend picked [list $code $fast]
+                }
+                if {[catch {trimfit::pick $picked $bits} code]} {
+                    if {[string match "*runs off*" $code] || $half == $search_wide} {
+                        error "trimscan: $label lock point $point: $code"
+                    }
+                    set again 1
+                    break
+                }
+                lappend codes $code
+            }
+            if {!$again} {
+                dict set chosen $label $codes
+            } else {
+                puts stderr "trimscan: $label: the trim search missed within $half codes, searched again within $search_wide"
+            }
+        }
+    }
+
+    # null at the chosen code
+    set jobs [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set lists {}
+        foreach zero [dict get $target zeros] centre [dict get $state $label centres_ps] \
+                code [dict get $chosen $label] {
+            lappend lists [lmap offset [Offsets $centre $residual_span $residual_step] {
+                list [expr {$zero + $offset * 1e-12 / $period}] $code
+            }]
+        }
+        dict set jobs residual_$label [dict create wave [dict get $state $label wave] \
+            resistance [dict get $state $label resistance] drops [Interleave $lists] \
+            timing [dict get $state $label timing] lag 0]
+    }
+    set runs [run $jobs]
+    set result [dict create]
+    dict for {label target} $targets {
+        set run [dict get $runs residual_$label]
+        set period [dict get $state $label period]
+        set nulls {}
+        set residuals {}
+        foreach zero [dict get $target zeros] centre [dict get $state $label centres_ps] \
+                code [dict get $chosen $label] point {a b} {
+            set scan [Scan [dict get $run decisions] $code $zero $period]
+            if {[catch {trimfit::null $scan} found]} {
+                error "trimscan: $label lock point $point, scan at the chosen code $code: $found"
+            }
+            lappend nulls [lindex $found 0]
+            lappend residuals [expr {[lindex $found 0] - $centre}]
+        }
+        dict set result $label [dict create \
+            resistance [dict get $state $label resistance] \
+            lag [dict get $state $label timing lag] \
+            untrimmed [dict get $state $label untrimmed] \
+            resolution [dict get $state $label resolution] \
+            step [dict get $state $label step] \
+            codes [dict get $chosen $label] \
+            centres_ps [dict get $state $label centres_ps] \
+            nulls $nulls residuals $residuals]
+    }
+    return $result
+}

@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# trimfit.tcl    timing null, trim step and trim choice from decisions
+# ------------------------------------------------------------------------------
+# A decision is 1 when the sampler reads the ring fast (bb_early xor bb_pol,
+# the tracker raising F). Offsets are in ps after the lock point, and a ring
+# ahead of the null reads fast. A higher trim code moves the null later.
+
+source [file join [file dirname [file normalize [info script]]] pulseresp.tcl]
+
+namespace eval trimfit {}
+
+proc trimfit::Number {value where} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "trimfit: $where is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc trimfit::Code {value bits} {
+    if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $bits)} {
+        error "trimfit: trim code \"$value\" lies outside 0 to [expr {(1 << $bits) - 1}]"
+    }
+    return [expr {int($value)}]
+}
+
+# ==============================================================================
+# Null of one scan
+# ==============================================================================
+# SCAN is a list of {offset_ps decision} at one code. Returns {null_ps
+# resolution_ps}. A scan whose decisions do not change, or that reads slow
+# ahead of the null, fails with the side it missed.
+
+proc trimfit::null {scan} {
+    set pairs {}
+    foreach pair $scan {
+        if {[llength $pair] != 2} {
+            error "trimfit: scan point \"$pair\" is not {offset decision}"
+        }
+        lassign $pair offset decision
+        set offset [Number $offset "scan offset"]
+        if {$decision ni {0 1}} {
+            error "trimfit: decision \"$decision\" is not 0 or 1"
+        }
+        lappend pairs [list $offset $decision]
+    }
+    if {[llength $pairs] < 2} {
+        error "trimfit: a scan needs two points or more"
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set fast 0
+    foreach pair $pairs { incr fast [lindex $pair 1] }
+    if {$fast == [llength $pairs]} {
+        error [format "trimfit: every point of the scan from %+.2f to %+.2f ps reads fast, the null lies before it" \
+            [lindex $pairs 0 0] [lindex $pairs end 0]]
+    }
+    if {$fast == 0} {
+        error [format "trimfit: every point of the scan from %+.2f to %+.2f ps reads slow, the null lies after it" \
+            [lindex $pairs 0 0] [lindex $pairs end 0]]
+    }
+    lassign [pulseresp::flip $pairs] flip resolution
+    # the side of the change must be slow below and fast above
+    set below 0
+    set above 0
+    set count_below 0
+    set count_above 0
+    foreach pair $pairs {
+        lassign $pair offset decision
+        if {$offset < $flip} {
+            incr count_below
+            incr below $decision
+        } else {
+            incr count_above
+            incr above $decision
+        }
+    }
+    if {$below * $count_above > $above * $count_below} {
+        error "trimfit: the scan reads fast behind the change and slow ahead of it"
+    }
+    list $flip $resolution
+}
+
+# ==============================================================================
+# Trim step
+# ==============================================================================
+# ps per code from the nulls at two codes. A trim that does not move the null
+# later as the code rises fails.
+
+proc trimfit::step {code_a null_a code_b null_b {bits 7}} {
+    set code_a [Code $code_a $bits]
+    set code_b [Code $code_b $bits]
+    set null_a [Number $null_a "null"]
+    set null_b [Number $null_b "null"]
+    if {$code_a == $code_b} {
+        error "trimfit: the step needs two different codes"
+    }
+    set step [expr {($null_b - $null_a) / ($code_b - $code_a)}]
+    if {$step <= 0} {
+        error [format "trimfit: the null moves %.3f ps a code, not later as the code rises" $step]
+    }
+    return $step
+}
+
+# ==============================================================================
+# Trim choice
+# ==============================================================================
+
+# Code whose null the line through NULL at NOMINAL with STEP puts nearest
+# TARGET (all ps). Fails when that code lies outside the trim.
+proc trimfit::expected {nominal null step target {bits 7}} {
+    set nominal [Code $nominal $bits]
+    set null [Number $null "null"]
+    set step [Number $step "step"]
+    set target [Number $target "target"]
+    if {$step <= 0} {
+        error "trimfit: step $step is not positive"
+    }
+    set code [expr {$nominal + round(($target - $null) / $step)}]
+    set top [expr {(1 << $bits) - 1}]
+    if {$code < 0 || $code > $top} {
+        error [format "trimfit: the trim runs off its %s end: the null would need code %d, the trim spans 0 to %d" \
+            [expr {$code < 0 ? "bottom" : "top"}] $code $top]
+    }
+    return $code
+}
+
+# The code that the logic's search stores from DECISIONS, a list of {code
+# decision} with the ring held at the centre of the lock range: the lowest
+# code that reads slow, every lower code reading fast. A change that falls
+# outside the scanned codes at either end of the trim fails, and so does one
+# that falls outside the scanned codes inside it, with the side to move to.
+proc trimfit::pick {decisions {bits 7}} {
+    set pairs {}
+    foreach pair $decisions {
+        if {[llength $pair] != 2} {
+            error "trimfit: decision \"$pair\" is not {code decision}"
+        }
+        lassign $pair code decision
+        set code [Code $code $bits]
+        if {$decision ni {0 1}} {
+            error "trimfit: decision \"$decision\" is not 0 or 1"
+        }
+        lappend pairs [list $code $decision]
+    }
+    if {![llength $pairs]} {
+        error "trimfit: no decisions to search"
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+    set top [expr {(1 << $bits) - 1}]
+    set first [lindex $pairs 0 0]
+    set last [lindex $pairs end 0]
+    set chosen ""
+    foreach pair $pairs {
+        lassign $pair code decision
+        if {$chosen eq "" && !$decision} {
+            set chosen $code
+        } elseif {$chosen ne "" && $decision} {
+            error "trimfit: the decision at the centre reads fast again at code $code above slow at code $chosen, not monotonic"
+        }
+    }
+    if {$chosen eq ""} {
+        if {$last == $top} {
+            error "trimfit: the trim runs off its top end: code $top still reads fast at the centre"
+        }
+        error "trimfit: every code from $first to $last reads fast at the centre, search above $last"
+    }
+    if {$chosen == $first} {
+        if {$first == 0} {
+            error "trimfit: the trim runs off its bottom end: code 0 already reads slow at the centre"
+        }
+        error "trimfit: every code from $first to $last reads slow at the centre, search below $first"
+    }
+    return $chosen
+}
+
+# ==============================================================================
+# Worst
+# ==============================================================================
+
+# the value of largest magnitude, sign kept
+proc trimfit::worst {values} {
+    if {![llength $values]} {
+        error "trimfit: no values to take the worst of"
+    }
+    set worst ""
+    foreach value $values {
+        set value [Number $value "value"]
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

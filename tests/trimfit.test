@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# trimfit.test    sampler null, trim step, trim choice and replay of the ring
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib trimscan.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# decisions of a sampler whose null lies at NULL, offsets FROM to TO by STEP
+proc scan {null from to step} {
+    set result {}
+    for {set offset $from} {$offset <= $to + 1e-9} {set offset [expr {$offset + $step}]} {
+        lappend result [list $offset [expr {$offset > $null}]]
+    }
+    return $result
+}
+
+# ==============================================================================
+# Null of one scan
+# ==============================================================================
+
+test trimfit-1.1 {a null after the lock point is read midway between its neighbours} -body {
+    lassign [trimfit::null [scan 1.3 -1.0 3.0 0.4]] null resolution
+    list [near $null 1.2 1e-9] [near $resolution 0.4 1e-9]
+} -result {1 1}
+
+test trimfit-1.2 {a null before the lock point keeps its sign, at any scan order} -body {
+    lassign [trimfit::null [lreverse [scan -2.7 -5.0 1.0 0.4]]] null
+    near $null -2.8 1e-9
+} -result 1
+
+test trimfit-1.3 {a scan that reads fast behind the change fails} -body {
+    trimfit::null [lmap pair [scan 0.5 -2.0 2.0 0.4] {list [lindex $pair 0] [expr {1 - [lindex $pair 1]}]}]
+} -returnCodes error -match glob -result {*reads fast behind the change*}
+
+test trimfit-1.4 {a scan wholly ahead of the null fails with its side} -body {
+    trimfit::null [scan -9.0 -2.0 2.0 0.4]
+} -returnCodes error -match glob -result {*null lies before it*}
+
+test trimfit-1.5 {a scan wholly behind the null fails with its side} -body {
+    trimfit::null [scan 9.0 -2.0 2.0 0.4]
+} -returnCodes error -match glob -result {*null lies after it*}
+
+test trimfit-1.6 {a garbled decision fails} -body {
+    trimfit::null {{0.0 0} {0.4 x} {0.8 1}}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test trimfit-1.7 {a garbled offset fails} -body {
+    trimfit::null {{0.0 0} {abc 1} {0.8 1}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test trimfit-1.8 {a missing scan fails} -body {
+    trimfit::null {}
+} -returnCodes error -match glob -result {*two points or more*}
+
+# ==============================================================================
+# Trim step
+# ==============================================================================
+
+test trimfit-2.1 {the step is ps a code, whichever code comes first} -body {
+    list [near [trimfit::step 16 -18.0 112 20.4] 0.4 1e-12] \
+         [near [trimfit::step 112 20.4 16 -18.0] 0.4 1e-12]
+} -result {1 1}
+
+test trimfit-2.2 {a null that moves earlier as the code rises fails} -body {
+    trimfit::step 16 20.4 112 -18.0
+} -returnCodes error -match glob -result {*not later as the code rises*}
+
+test trimfit-2.3 {equal codes fail} -body {
+    trimfit::step 64 0.0 64 1.0
+} -returnCodes error -match glob -result {*two different codes*}
+
+test trimfit-2.4 {a code outside the trim fails} -body {
+    trimfit::step 16 0.0 128 1.0
+} -returnCodes error -match glob -result {*outside 0 to 127*}
+
+# ==============================================================================
+# Trim choice
+# ==============================================================================
+
+test trimfit-3.1 {the expected code moves the null onto the target} -body {
+    list [trimfit::expected 64 -3.0 0.4 1.0] [trimfit::expected 64 3.0 0.4 1.0]
+} -result {74 59}
+
+test trimfit-3.2 {an expected code below the trim fails at the bottom end} -body {
+    trimfit::expected 64 0.0 0.4 -30.0
+} -returnCodes error -match glob -result {*runs off its bottom end*code -11*}
+
+test trimfit-3.3 {an expected code above the trim fails at the top end} -body {
+    trimfit::expected 64 0.0 0.4 30.0
+} -returnCodes error -match glob -result {*runs off its top end*code 139*}
+
+# decisions at the centre of a sampler whose code C nulls at NULL + STEP (C - 64)
+proc centre {null step codes} {
+    lmap code $codes {list $code [expr {0.0 > $null + $step * ($code - 64)}]}
+}
+
+test trimfit-3.4 {the lowest code that reads slow is chosen, in any order} -body {
+    set codes {67 68 69 70 71 72 73}
+    list [trimfit::pick [centre -2.7 0.4 $codes]] [trimfit::pick [lreverse [centre -2.7 0.4 $codes]]]
+} -result {71 71}
+
+test trimfit-3.5 {a trim whose top code still reads fast runs off the top end} -body {
+    trimfit::pick [centre -80.0 0.4 {123 124 125 126 127}]
+} -returnCodes error -match glob -result {*runs off its top end*}
+
+test trimfit-3.6 {a trim whose code 0 reads slow runs off the bottom end} -body {
+    trimfit::pick [centre 80.0 0.4 {0 1 2 3}]
+} -returnCodes error -match glob -result {*runs off its bottom end*}
+
+test trimfit-3.7 {a change above the scanned codes asks for a search above} -body {
+    trimfit::pick [centre -10.0 0.4 {60 61 62}]
+} -returnCodes error -match glob -result {*search above 62*}
+
+test trimfit-3.8 {a change below the scanned codes asks for a search below} -body {
+    trimfit::pick [centre 10.0 0.4 {60 61 62}]
+} -returnCodes error -match glob -result {*search below 60*}
+
+test trimfit-3.9 {decisions that read fast again above a slow code fail} -body {
+    trimfit::pick {{60 1} {61 0} {62 1}}
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test trimfit-3.10 {a garbled or missing decision list fails} -body {
+    list [catch {trimfit::pick {{60 1} {61}}}] [catch {trimfit::pick {{60 1} {x 0}}}] [catch {trimfit::pick {}}]
+} -result {1 1 1}
+
+# ==============================================================================
+# Worst
+# ==============================================================================
+
+test trimfit-4.1 {the worst keeps its sign, in either order} -body {
+    list [trimfit::worst {0.3 -0.8 0.5}] [trimfit::worst {0.5 -0.8 0.3}] \
+         [trimfit::worst {-0.2 0.9}] [trimfit::worst {0.9 -0.2}]
+} -result {-0.8 -0.8 0.9 0.9}
+
+test trimfit-4.2 {a missing or garbled value fails} -body {
+    list [catch {trimfit::worst {}}] [catch {trimfit::worst {0.1 nan}}] [catch {trimfit::worst {0.1 x}}]
+} -result {1 1 1}
+
+# ==============================================================================
+# Replay of the ring and decisions of a scan
+# ==============================================================================
+# A recorded cycle of a known waveform: one cosine harmonic and a third,
+# sampled unevenly from a quarter cycle to a quarter cycle on.
+
+proc recorded {} {
+    set pi [expr {acos(-1)}]
+    set wave [dict create period 166.7e-12 phases {} p0 {} n0 {} p2 {} n2 {} peak 0.6]
+    for {set k 0} {$k < 60} {incr k} {
+        set phase [expr {0.25 + ($k + 0.3 * sin($k)) / 60.0}]
+        dict lappend wave phases $phase
+        foreach name {p0 n0 p2 n2} sign {1 -1 1 -1} {
+            dict lappend wave $name [expr {0.3 + $sign * (0.25 * sin(2 * $pi * $phase) + 0.04 * sin(6 * $pi * $phase))}]
+        }
+    }
+    return $wave
+}
+
+test trimfit-5.1 {the Fourier series gives back the harmonics of the cycle} -body {
+    set terms [trimscan::fourier [recorded] p0]
+    list [near [lindex $terms 0] 0.3 2e-3] [near [lindex $terms 1 1] 0.25 3e-3] \
+         [near [lindex $terms 1 0] 0.0 3e-3] [near [lindex $terms 3 1] 0.04 3e-3]
+} -result {1 1 1 1}
+
+test trimfit-5.2 {the series is read at the phase asked, not a quarter cycle off} -body {
+    set terms [trimscan::fourier [recorded] n0]
+    list [near [trimscan::Series $terms 0.25] [expr {0.3 - 0.25 + 0.04}] 5e-3] \
+         [near [trimscan::Series $terms 0.0] 0.3 5e-3]
+} -result {1 1}
+
+test trimfit-5.3 {a cycle the harmonics cannot follow fails} -body {
+    set wave [recorded]
+    set values [dict get $wave p2]
+    lset values 30 [expr {[lindex $values 30] + 0.2}]
+    dict set wave p2 $values
+    trimscan::fourier $wave p2
+} -returnCodes error -match glob -result {*harmonics miss the recorded p2*}
+
+test trimfit-5.4 {a scan keeps its own code and lock point, offsets in ps after the zero} -body {
+    set period 200e-12
+    set decisions [list \
+        [list 0.10 64 0 1 1] [list 0.11 64 1 1 0] [list 0.61 64 1 0 0] \
+        [list 0.12 70 1 1 0] [list 0.995 64 0 1 1]]
+    lmap pair [trimscan::Scan $decisions 64 0.1 $period] {
+        list [format %.1f [lindex $pair 0]] [lindex $pair 1]
+    }
+} -result {{0.0 0} {2.0 1} {-21.0 0}}
+
+test trimfit-5.5 {offsets spread over a span by a step, centred} -body {
+    lmap value [trimscan::Offsets 1.0 0.4 0.2] {format %.1f $value}
+} -result {0.6 0.8 1.0 1.2 1.4}
+
+cleanupTests
