@@ -43,9 +43,7 @@ namespace eval trimscan {
     variable residual_span 0.8
     variable residual_step 0.2
 
-    # Expected step for planning the step scans, ps a code. The step runs
-    # about 0.37 below the nominal code and 0.40 above it, because the slower
-    # edge of clk_dly at low codes slows clk_b as well.
+    # expected step for planning the step scans, ps a code
     variable step_guess 0.39
 
     # clock delays of dropped edges in one scan may differ by this much, and

@@ -19,7 +19,7 @@ Every analog block is a subcircuit in circuits/, one block a file. The table lis
 | Block       | Ports                                                  | Function |
 |-------------|--------------------------------------------------------|----------|
 | ref_buf     | ref_in refclk refclk_b vdd vss                          | squares the reference for the logic, pulse generator and detector |
-| pulse_gen   | refclk inj_en inj_p inj_n bb_clk vdd vss                | fixed-width injection pulse, its complement, and bb_clk from the pulse centre |
+| pulse_gen   | refclk inj_en inj_p inj_n bb_clk vdd vss                | fixed-width injection pulse, its complement, and bb_clk about 40 ps (tt) ahead of the pulse centre |
 | inj_switch  | inj_p inj_n outp outn vss                               | NMOS across stage 0 with half-size dummies |
 | ring_stage  | inp inn outp outn vring vss                             | two inverters and a cross-coupled latch |
 | cap_coarse  | node c3 c2 c1 c0 vdd vss                                | coarse bank of identical varactor units |
@@ -27,7 +27,7 @@ Every analog block is a subcircuit in circuits/, one block a file. The table lis
 | div2_tspc   | in out vdd vss                                          | TSPC divide-by-two of a ring node |
 | div_counter | clk m3 m2 m1 m0 rst_n div_i div_q vdd vss               | loadable counter dividing by M = N / 2, with a quadrature output |
 | fd_rot      | refclk div_i div_q fd_up fd_beat vdd vss                | quadrature-sampling rotational frequency detector |
-| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2 |
+| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n trim6..trim0 bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2, sampling instant set by a 7-bit trim (code 64 nominal, about 0.38 ps a code) |
 | out_buf     | ring_in refclk sel_ring en park clk_out ref_selected vdd vss | glitch-free ring and reference switch, tapered driver into the spine |
 | bias_pd     | pd bias1 bias0 vring vdd vss                            | starving header, 2-bit bias band and power-down |
 
@@ -71,7 +71,7 @@ The register that drives the banks and the divider modulus is placed beside the 
 
 ## 4 Tracking
 
-The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when bb_clk samples the undisturbed ring at the replica of the pulse centre. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7).
+The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when the samplers take the undisturbed ring at the trimmed sampling instant. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7).
 
 The table lists the tracking parameters.
 
