@@ -11,13 +11,10 @@
 * after the window closes, and the NOR latch holds the decision for the rest
 * of the cycle.
 *
-* Both samplers take their clock through one trimmed delay, so the window,
-* the decision and bb_pol all follow the trim. bb_clk comes from pulse_gen
-* early enough that the trim can move the sampling instant either way of the
-* lock point. Code 64 is nominal. Each code step makes the sampling instant
-* about 0.4 ps earlier and so moves the timing null about 0.4 ps later
-* against the lock point, at every corner. The varactors sit behind the
-* first inverter, so bb_clk and the ring see the same load at every code.
+* Both samplers take their clock through one trimmed delay, and bb_clk leads
+* the pulse centre by about 40 ps (tt) so that the trim can put the null
+* either side of the lock point. Code 64 is nominal, and each code up moves
+* the null about 0.4 ps later at every corner.
 
 .subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 bb_early bb_pol vdd vss

@@ -192,8 +192,29 @@ test trimfit-5.4 {a scan keeps its own code and lock point, offsets in ps after 
     }
 } -result {{0.0 0} {2.0 1} {-21.0 0}}
 
-test trimfit-5.5 {offsets spread over a span by a step, centred} -body {
+test trimfit-5.5 {an undecided drop is kept out of its scan} -body {
+    set decisions [list [list 0.10 64 0 1 1] [list 0.11 64 undecided 1 0] [list 0.12 64 1 1 0]]
+    lmap pair [trimscan::Scan $decisions 64 0.1 200e-12] {lindex $pair 1}
+} -result {0 1}
+
+test trimfit-5.6 {offsets spread over a span by a step, centred} -body {
     lmap value [trimscan::Offsets 1.0 0.4 0.2] {format %.1f $value}
 } -result {0.6 0.8 1.0 1.2 1.4}
+
+# ==============================================================================
+# Trim lines
+# ==============================================================================
+
+test trimfit-6.1 {a schedule moves each line over one edge time} -body {
+    set text [onepulse::trim_sources {{0 64} {1e-9 5}}]
+    list [regexp {Vset_trim6 trim6 vss pwl\(0 \{vdd\} 1e-09 \{vdd\} 1.025e-09 0\)} $text] \
+         [regexp {Vset_trim2 trim2 vss pwl\(0 0 1e-09 0 1.025e-09 \{vdd\}\)} $text] \
+         [regexp {Vset_trim0 trim0 vss pwl\(0 0 1e-09 0 1.025e-09 \{vdd\}\)} $text]
+} -result {1 1 1}
+
+test trimfit-6.2 {a schedule that does not start at 0, goes back or holds a bad code fails} -body {
+    list [catch {onepulse::trim_sources {{1e-9 64}}}] [catch {onepulse::trim_sources {{0 64} {2e-9 3} {1e-9 4}}}] \
+         [catch {onepulse::trim_sources {{0 200}}}] [catch {onepulse::trim_sources {}}]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -50,6 +50,9 @@ namespace eval trimscan {
     # a search drop may meet the ring this far from the centre, s
     variable clock_spread 0.3e-12
     variable placement    0.2e-12
+
+    # drops of one scan that may leave the sampler undecided
+    variable undecided_limit 2
 }
 
 # ==============================================================================
@@ -428,17 +431,28 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
         lassign $drop planned code
         set read [expr {$clock + $read_share * ($next - $clock)}]
         set levels {}
+        set undecided 0
         foreach column {5 7} {
             set level [onepulse::Sample $time [lindex $columns $column] $read]
             if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                error [format "trimscan: sampler output at %.2f V, undecided, at %.4g s" $level $read]
+                set undecided 1
             }
             lappend levels [expr {$level > $half}]
         }
         lassign $levels early pol
         set phase [expr {($clock - $lag - $origin) / $period}]
+        if {$undecided} {
+            # A drop that meets the null can leave the latch between the
+            # rails. It is kept out of the scans, and counted.
+            lappend decisions [list $phase $code undecided $early $pol]
+            dict incr result undecided
+            continue
+        }
         set fast [expr {[pulseresp::sign $early $pol] > 0}]
         lappend decisions [list $phase $code $fast $early $pol]
+    }
+    if {[dict exists $result undecided] && [dict get $result undecided] > $::trimscan::undecided_limit} {
+        error "trimscan: [dict get $result undecided] drops left the sampler undecided"
     }
     dict set result decisions $decisions
     return $result
@@ -539,7 +553,7 @@ proc trimscan::Scan {decisions code zero period} {
     set result {}
     foreach decision $decisions {
         lassign $decision phase used fast
-        if {$used != $code} continue
+        if {$used != $code || $fast eq "undecided"} continue
         set offset [expr {$phase - $zero}]
         set offset [expr {$offset - round($offset)}]
         if {abs($offset) > 0.25} continue
@@ -747,7 +761,7 @@ proc trimscan::trim {state targets} {
                 foreach decision $decisions {
                     lassign $decision phase code fast
                     set apart [expr {($phase - $centre) - round($phase - $centre)}]
-                    if {abs($apart) > 1e-3} continue
+                    if {abs($apart) > 1e-3 || $fast eq "undecided"} continue
                     if {abs($apart) * $period > $::trimscan::placement} {
                         error [format "trimscan: %s lock point %s: a search drop met the ring %.3f ps from the centre" \
                             $label $point [expr {$apart * $period * 1e12}]]
