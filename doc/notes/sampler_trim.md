@@ -165,11 +165,15 @@ the null moved from +0.05 to -0.65 ps when the replay's resistance went from
 332 to 10 ohm, so the source impedance matters at that size. With the node's
 capacitance added at the sampler side and the source raised by RC dv/dt, so
 that the unloaded node still follows the recorded cycle, the null moved to
--0.05 ps with 25 fF and to -0.45 ps with 100 fF. The node's capacitance, 25
-fF or more at 6.0 GHz and more at 3.0 GHz, accounts for part of the
-difference at most, and the rest (the ring deck's coarser step, the stage's
-own response to the kickback, or the cycle chosen for the replay) was not
-separated. The trim then sits 2 to 4 codes high against the ring deck. F
+-0.05 ps with 25 fF and to -0.45 ps with 100 fF. At ff_cold, N = 12, lock point a, the replay of the sweep's free
+cycle and the replay of the cycle just before a decision run's drop, twelve
+cycles after its hold pulse, gave the same null (-6.52 ps, 0.1 ps scans,
+305 ohm), so the cycle chosen is not the cause. The same scan with 10 ohm read
+-7.42 ps, against -7.66 ps from the ring deck's own scan (read to 0.8 ps).
+The ring node therefore holds much stiffer against the samplers than the
+stage's output resistance alone, and the replay at that resistance reads the
+null about 1 ps late at N = 12. The node's capacitance was not measured, and
+with 25 to 100 fF it accounts for 0.1 to 0.5 of the 0.7 ps at tt. The trim then sits 2 to 4 codes high against the ring deck. F
 two codes from the centre holds the ring only 1.5 ps (N = 12) to 1.6 ps
 (N = 24) from it at these steps, so the check has little room, and at ss_hot
 N = 12 the ring held 1.5 ps before the centre fell on the wrong side of the
@@ -227,10 +231,12 @@ it was run at the nominal code only.
 
 ## 7. Open
 
-The difference between the sampler deck's null and the ring deck's must be
-found and removed, for example with the node's capacitance in the replay's
-source (section 4) or with the search checked on the ring deck at the chosen
-code and its neighbours, and the three corners run again. Until then
+The replay's source must hold the node as stiff as the ring does, for
+example with the node's measured capacitance beside the stage's resistance
+and the source raised by RC dv/dt, or with the source impedance read from
+the ring deck's response to a small injected charge at the crossing, and the
+three corners run again; a check of the chosen code and its neighbours on
+the ring deck would show the remaining difference directly. Until then
 decision_errors is open at ss_hot. The trim is searched at the nominal
 devices only. make ring-mismatch reads the untrimmed null of each seed on the
 ring deck, and no run has yet searched the trim over the seeds. The logic
