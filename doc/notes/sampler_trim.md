@@ -14,9 +14,10 @@ earlier and moves the null later against the lock point. Bit k is one device
 of 2^k fins, so the delay falls monotonically with the code. Code 64 is
 nominal and is the code that every deck holds unless a bench sets another.
 
-A delay trim was chosen over an offset trim inside the comparator. The
-stage-0 difference crosses zero at about 30 mV/ps at 6.0 GHz and about half
-that at 3.0 GHz, so the 20 ps span that mismatch asks for would need an
+A delay trim was chosen over an offset trim inside the comparator. By an
+estimate from the ring's swing and edge time (not simulated), the stage-0
+difference crosses zero at about 30 mV/ps at 6.0 GHz and about half that at
+3.0 GHz, so the 20 ps span that mismatch asks for would need an
 offset trim of several hundred millivolts, and its step in picoseconds would
 differ by two between the ratios. An offset trim also changes sign with the
 direction of the crossing at the two lock points, while a delay trim moves
