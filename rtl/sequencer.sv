@@ -1209,8 +1209,15 @@ module sequencer #(
                                     base_fine   <= middle_fine;
                                     centre_step <= ROUGH_UP;
                                 end else begin
+                                    // A middle between two codes is stored
+                                    // as the slower one, because the slow
+                                    // edge is seen sooner: stage 2's
+                                    // crossing lies on that side of the
+                                    // lock point, so bb_pol changes before
+                                    // the ring slips, and the mean of the
+                                    // edges lies on the fast side.
                                     state  <= CENTRE_STORE;
-                                    offset <= centre_offset;
+                                    offset <= centre_offset + 9'(middle_odd);
                                 end
                             end
                         endcase
@@ -1274,13 +1281,14 @@ module sequencer #(
                     end
                 end
 
-                // F goes to the slow edge and injection stops for hop_cycles
-                // cycles, so the ring falls back by the advancing peak, about
-                // 0.1 cycle, each cycle and reaches the other lock point's
-                // basin. The last skipped edge is the one before F returns
-                // to the middle, so the ring is pulled in at the middle code.
-                // The edge does not have to be found again, because the gap
-                // ends by count, not on bb_pol.
+                // F goes to the slow edge found by the scans and injection
+                // stops, so the ring falls back by the advancing peak, about
+                // 0.1 cycle, each reference cycle. The codes reach the ring
+                // two edges after offset, so injection stops from the third
+                // edge, and F reaches the middle just after the first pulse
+                // that follows, which meets the ring hop_cycles periods on
+                // from the edge code, about half a cycle back and inside the
+                // other lock point's basin.
                 CENTRE_HOP: begin
                     if (timer == 16'd0) offset <= edge_up;
                     if (timer == 16'(hop_cycles)) offset <= middle;
