@@ -114,18 +114,18 @@ The steps below run in order. Their times are in reference cycles of 4 ns.
 | Lock | injection on, lock window | 16 or more |
 | Dwell | per entry, tracking until F has stepped both ways | 256 to 2048 |
 | Equivalent | on the first entry with room, one coarse step with F moved back by the equivalent, then a second dwell | 256 to 2048 |
-| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,200 to 3,000 |
+| Centring | per entry, both edges of the lock range, the middle code and a trim at each lock point | about 2,100 to 3,200 |
 | Load | entry of pm_ratio loaded at an injection edge, relock, then sel_ring = 1 | about 17 |
 
 The band rule is that of section 3, held in counts, and a band must also reach 32 N counts at the present temperature.
 
 The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. A middle that falls between two codes is stored as the slower code, because the slow edge is seen sooner than the fast one: stage 2's crossing lies on the slow side of each lock point, so bb_pol changes there as soon as the ring reaches the pull's flat peak, while at the fast edge the ring has to pass the unstable point first (note "Centring stored the faster code of a middle between two"). At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,716 to 37,384 cycles (123 to 150 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,200 to 3,000 cycles (9 to 12 µs) a ratio. Every stored entry lay within 0.75 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 105,593 cycles (422 µs). At cal_done every entry lay within 10.8 MHz of its target at the temperature reached (34.9 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,191 to 38,732 cycles (121 to 155 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 107,060 cycles (428 µs). At cal_done every entry lay within 12.8 MHz of its target at the temperature reached (35.7 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
@@ -307,29 +307,29 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
+The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | 35,709 to 39,309 | 38,728 to 40,501 | 36,277 to 40,361 |
+| calibration ends (cycle), six runs | 59,800 or less | 35,709 to 39,309 | 38,728 to 39,829 | 36,277 to 40,361 |
 | cal_band_n24 | | 0 | 0 | 2 |
-| relock_ns, worst of 1,008 changes | 100 or less | 80 | 80 | 84 |
-| relock_drift_ns, worst of 2,016 changes | 100 or less | 88 | 84 | 84 |
+| relock_ns, worst of 1,008 changes | 100 or less | 84 | 80 | 84 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | 84 | 80 | 84 |
 | changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps | 8 or more | 931 | 213 | 671 |
-| table_residual_mhz | 10 or less | 8.5 | 20.9 | 7.4 |
-| centre_error_mhz, own row | 1.3 or less | 1.31 | 1.44 | 1.10 |
+| table_residual_mhz | 10 or less | 5.6 | 18.8 | 9.2 |
+| centre_error_mhz, own row | 1.3 or less | 0.77 | 0.42 | 1.00 |
 | trim_margin_codes, cold starts / every run | | 51 / 51 | 34 / 33 | 44 / 44 |
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
-| CPU (s), block fits / runs / whole bench | | 206 / 416 / 655 | 254 / 428 / 723 | 326 / 415 / 778 |
+| CPU (s), block fits / runs / whole bench | | 236 / 434 / 705 | 194 / 510 / 745 | 346 / 438 / 820 |
 
-The centre error misses its 1.3 MHz at tt and ss_hot, both times on the N = 24 entry of the cold start from C = 0 (+1.31 and +1.44 MHz), where one fine step is about 1.4 MHz; at ss_hot the N = 24 entry from C = 45 lies at +1.44 MHz as well. Every other entry lies within 0.78 MHz at tt and 1.37 MHz at ss_hot. The errors are mostly positive, with the entry faster than the centre, at all three corners; the cause was not traced. The table residual misses at ss_hot, where the N = 24 entry ends 20.9 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). At tt and ff_cold it reads 8.5 and 7.4 MHz.
+The table residual misses at ss_hot, where the N = 24 entry ends 18.8 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
 
-The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 73 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
+Before the slower code was stored, the same bench gave 1.31, 1.44 and 1.10 MHz of centre error at tt, ss_hot and ff_cold, all on the fast side, with every other row as above within 4 ns and the residual at 8.5, 20.9 and 7.4 MHz (note "Centring stored the faster code of a middle between two").
 
-At 24 arrival phases with the 100 fs jitter, no change took longer than 88 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 phases the bench simulates 1.51 million reference cycles and took 10.9, 12.1 and 13.0 CPU minutes at tt, ss_hot and ff_cold (bench's own count), against the 10 of architecture Table 4. The ss_hot run shared the machine with a second model run for its first six minutes, and the load average stayed between 2 and 4 on the 8 cores.
+At 24 arrival phases with the 100 fs jitter, no change took longer than 84 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 arrival phases the bench simulates 1.51 million reference cycles and took 11.8, 12.4 and 13.7 CPU minutes at tt, ss_hot and ff_cold (the bench's own count), against the 10 of architecture Table 4. The three runs ran one after another, beside other work on the machine, with a load average between 2 and 4 on the 8 cores.
 
 ### 9.5 Lock on transistors and agreement with the model
 

@@ -138,7 +138,9 @@ still be needed whenever no scan landed there.
 
 ## Figures with the fix
 
-The model bench was run with this logic at each corner
+The model bench was run with the hop at each corner, before the change of
+the note "Centring stored the faster code of a middle between two" to the
+stored code
 (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21,
 model fitted at each corner, stated sampler nulls, 100 fs jitter). Every
 calibration of the six runs a corner ended, with every entry stored, on
@@ -157,12 +159,14 @@ cycles 35,709 to 40,501. Table 5 lists the rows.
 | CPU (s), whole bench | 655 | 723 | 778 |
 
 The ss_hot calibrations at 110 °C, which failed on N = 24 in three of six
-runs with the trial hop, all ended. The centring row still misses at tt and
+runs with the trial hop, all ended. The centring row still missed at tt and
 ss_hot, on the N = 24 entry, by less than one fine step (1.4 MHz there),
-and the table residual misses at ss_hot. Neither comes from the hop, which
-only chooses where the second trim search runs.
+and the table residual missed at ss_hot. Neither came from the hop, which
+only chooses where the second trim search runs. The centring miss was
+traced to the stored code and is fixed in the note named above, and the
+runs after that fix ended every calibration as well.
 
-The logic testbench passed every case with this logic (`signoff sim
+The logic testbench passed every case with the hop alone (`signoff sim
 logic`, 2026-12-21, real-number model, 34 cases), with cold starts of
 30,716 to 37,384 cycles, every entry within 0.75 MHz of its centre, and the
 calibration under the 1 ms ramp ending after 105,593 cycles with 28

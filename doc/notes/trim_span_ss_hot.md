@@ -43,18 +43,21 @@ confirm.
 
 ## Figures with the fix
 
-The stored trims of the model bench with the 7-bit trim and the new hop
-(`signoff sim model --corner ss_hot`, tt and ff_cold, 2026-12-21, model
-fitted at each corner, stated nulls, 0.5 ps a code about 64) were the
-following, over every calibration of the six runs a corner.
+The stored trims of the model bench with the 7-bit trim, the new hop and
+the slower code stored for a middle between two (`signoff sim model
+--corner ss_hot`, tt and ff_cold, 2026-12-21, model fitted at each corner,
+stated nulls, 0.5 ps a code about 64) were the following, over every
+calibration of the six runs a corner.
 
 | Corner | Trims over all entries and both lock points | Least distance from 0 or 127 |
 |---|---|---|
 | tt | 72 to 76 | 51 |
 | ss_hot | 85 to 94 | 33 |
-| ff_cold | 73 to 83 | 44 |
+| ff_cold | 72 to 83 | 44 |
 
 The ss_hot trims sit 30 codes above the nominal one at N = 12, as before,
-and now leave 33 codes, about 16 ps, before the end of the span. The
-spread of the null over mismatch seeds was not run with this trim.
+and now leave 33 codes, about 16 ps, before the end of the span. The runs
+before the change to the stored code gave the same ranges, with 73 at the
+bottom at ff_cold. The spread of the null over mismatch seeds was not run
+with this trim.
 
