@@ -28,19 +28,19 @@ namespace eval model {
     variable cold -20.0
     variable hot  110.0
 
-    # Untrimmed nulls of the timing sampler, ps, at lock points a and b for
-    # N = 12 and 24: the ring bench's figures of its last CI run with
-    # nominal devices. They stand until the ring bench's trim scan fits them
-    # per corner. The model takes the null linear in N between the two.
+    # Untrimmed nulls of the timing sampler at the nominal trim code, ps, at
+    # lock points a and b for N = 12 and 24, and the trim's step, ps a code:
+    # the ring bench's figures with nominal devices, on the ring deck at tt
+    # and ss_hot and on the sampler deck's replay at ff_cold
+    # (doc/notes/sampler_trim.md). They stand until the model bench fits
+    # them itself. The model takes the null linear in N between the two.
     variable sampler_nulls {
-        tt      {a_n12 -3.39 b_n12 -2.70 a_n24 -4.04 b_n24 -4.02}
-        ss_hot  {a_n12 -1.57 b_n12 -1.41 a_n24 -3.85 b_n24 -3.69}
-        ff_cold {a_n12 -2.27 b_n12 -1.69 a_n24 -1.22 b_n24 -1.23}
+        tt      {a_n12 +0.14  b_n12 +0.07  a_n24 -1.28  b_n24 -1.17  step 0.398}
+        ss_hot  {a_n12 +11.17 b_n12 +11.46 a_n24 +10.12 b_n24 +10.26 step 0.402}
+        ff_cold {a_n12 -6.66  b_n12 -7.00  a_n24 -6.71  b_n24 -6.68  step 0.432}
     }
 
-    # trim step (ps a code), its nominal code, and +1 as a higher code moves
-    # the null later
-    variable trim_step_ps 0.5
+    # nominal trim code, and +1 as a higher code moves the null later
     variable trim_nominal 64
     variable trim_sign    1
     variable trim_top     127
@@ -483,7 +483,6 @@ proc model::parameters {} {
 # The corner's stated sampler nulls, the trim and the jitter, into params
 proc model::sampler {params} {
     variable sampler_nulls
-    variable trim_step_ps
     variable trim_nominal
     variable trim_sign
     variable jitter_fs
@@ -495,6 +494,7 @@ proc model::sampler {params} {
     foreach key {a_n12 b_n12 a_n24 b_n24} {
         dict set params null_${key}_s [expr {[dict get $nulls $key] * 1e-12}]
     }
+    set trim_step_ps [dict get $nulls step]
     dict set params trim_step_s [expr {$trim_step_ps * 1e-12}]
     dict set params trim_nominal $trim_nominal
     dict set params trim_sign $trim_sign
