@@ -135,9 +135,10 @@ proc trimscan::wave {run} {
     }
     dict set result peak $peak
 
-    # load charge over the cycle
+    # load charge over the cycle, from the drop across the sense resistor
     foreach name {p0 n0 p2 n2} column {17 19 21 23} {
-        set charge [charge $time [lindex $columns $column]]
+        set currents [lmap drop [lindex $columns $column] {expr {$drop / $::onepulse::sense_resistance}}]
+        set charge [charge $time $currents]
         set first [onepulse::Sample $time $charge $from]
         set flow [expr {([onepulse::Sample $time $charge $to] - $first) / $cycle}]
         set values [list 0.0]
