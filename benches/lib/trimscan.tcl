@@ -167,8 +167,8 @@ proc trimscan::charge {times currents} {
     set total 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
             i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
-        if {$t1 <= $t0} {
-            error "trimscan: the times of a current do not ascend at $t1 s"
+        if {$t1 < $t0} {
+            error "trimscan: the times of a current go back at $t1 s"
         }
         set total [expr {$total + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
         lappend result $total
@@ -328,6 +328,8 @@ proc trimscan::drive {wave name resistance} {
     set values [dict get $wave q_$name]
     foreach p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] \
             q0 [lrange $values 0 end-1] q1 [lrange $values 1 end] {
+        # wrdata's nine digits can repeat a time at a breakpoint
+        if {$p1 <= $p0} continue
         set mean [expr {$flow + ($q1 - $q0) / (($p1 - $p0) * $period)}]
         set error [expr {abs([Series $current [expr {($p0 + $p1) / 2.0}]] - $mean)}]
         set worst [expr {max($worst, $error)}]

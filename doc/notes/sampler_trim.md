@@ -205,6 +205,17 @@ the pulse centre differs from the one the decision runs read at the
 reference rate by 0.03 to 0.16 ps, which adds to the difference of the
 nulls at most that much.
 
+### Zero-volt sources on the loads
+
+The load current was first read through zero-volt sources. At ff_cold
+sweep_n24 stopped on "timestep too small" at 2.0 ps, and at the bench's
+second try at 1.0 ps points_n12 stopped at 12.9 ns with the trouble on the
+branch of the stage-2 source (vload_p2#branch), so the bench failed. The
+runs at commit 41f340c had no such sources and ran through at 2.0 ps. A
+1 ohm resistor adds no branch unknown and gives the current from the drop
+across it, and a copy of the same point run with the resistors ran through
+at 2.0 ps. The loads see 1 ohm more than before, about 3 fs of delay.
+
 ## 5. Results
 
 Table 3 lists the ring bench's figures at each corner with the replay of
