@@ -200,7 +200,8 @@ and the ring deck's own null at code 64 is scanned at the replay's pitch as
 a check. Table 3 lists the runs after the change. The replay meets the ring
 deck within 0.15 ps at tt and within 0.30 ps at ss_hot, where the worst
 lock point (N = 12, b) is read to 0.37 ps on the ring deck, and every
-decision points the right way at both corners. The trim scans' lag behind
+decision points the right way at both corners. ff_cold has not yet run
+through with the change. The trim scans' lag behind
 the pulse centre differs from the one the decision runs read at the
 reference rate by 0.03 to 0.16 ps, which adds to the difference of the
 nulls at most that much.
@@ -216,12 +217,23 @@ runs at commit 41f340c had no such sources and ran through at 2.0 ps. A
 across it, and a copy of the same point run with the resistors ran through
 at 2.0 ps. The loads see 1 ohm more than before, about 3 fs of delay.
 
+### Replay decks on their step at ff_cold
+
+With the load current in the replay, both coarse decks at ff_cold stopped
+on "timestep too small" at 2.0 ps on the reference edge of the lag pair's
+dropped edge (27.25 ns at N = 12), and the N = 12 deck ran through at
+1.0 ps on a scratch copy. The cause was not found. A replay deck that stops
+on its step now runs once more at half the step, because the replay holds
+no ring whose frequency would move with the step.
+
 ## 5. Results
 
 Table 3 lists the ring bench's figures at each corner with the replay of
 the load current (`signoff sim signoff/tileclock.toml ring --corner CORNER`,
-2026-12-21, schematic, nominal devices, at commit 82c4ef8, one corner at a
-time while another worktree ran two ngspice processes of its own). Nulls are
+2026-12-21, schematic, nominal devices, one corner at a time while another
+worktree ran two ngspice processes of its own). tt and ss_hot ran at commit
+82c4ef8, with zero-volt sources on the loads. No ff_cold run has yet come
+through with the load current (section 4 and below). Nulls are
 in ps after the lock point. The residual is the null at the chosen code less
 the centre of the lock range, read to 0.2 ps. The replay and ring deck
 nulls at code 64 are read at 0.2 ps steps (Table 3 gives the widest gap of
@@ -234,41 +246,55 @@ wrong at every corner.
 
 Table 3. Trim figures of the ring bench (schematic).
 
-| Figure | tt | ss_hot | ff_cold |
-|--------|----|--------|---------|
-| untrimmed null, N = 12, lock points a / b (ps) | -0.16 / -0.08 | +11.16 / +11.06 | FF_U12 |
-| untrimmed null, N = 24, a / b (ps) | -1.14 / -0.98 | +10.13 / +10.30 | FF_U24 |
-| null at code 64 on the replay, N = 12, a / b (ps) | +0.14 / +0.22 | +11.26 / +11.16 | FF_R12 |
-| null at code 64 on the ring deck, N = 12, a / b (ps) | +0.14 / +0.07 | +11.17 / +11.46 | FF_G12 |
-| replay less ring deck, N = 12, a / b (ps) | -0.00 / +0.15 | +0.09 / -0.30 | FF_D12 |
-| null at code 64 on the replay, N = 24, a / b (ps) | -1.24 / -1.28 | +10.23 / +10.20 | FF_R24 |
-| null at code 64 on the ring deck, N = 24, a / b (ps) | -1.28 / -1.17 | +10.12 / +10.26 | FF_G24 |
-| replay less ring deck, N = 24, a / b (ps) | +0.04 / -0.11 | +0.11 / -0.06 | FF_D24 |
-| replay_error_ps, worst (check 0.3) | +0.15 | -0.30 | FF_E |
-| widest scan gap of the check, N = 12 / 24 (ps) | 0.22 / 0.20 | 0.37 / 0.20 | FF_GAP |
-| ring deck's close-run null at code 64, worse lock point, N = 12 / 24 (ps) | +0.50 / -0.90 | +11.70 / +11.18 | FF_CLOSE |
-| trim step, N = 12 / 24 (ps a code) | 0.407 / 0.390 | 0.407 / 0.398 | FF_STEP |
-| trim_step_ps, mean of both ratios | 0.398 | 0.402 | FF_STEPM |
-| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.43 | FF_CMHZ |
-| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.20 | FF_CPS |
-| chosen code, N = 12, a / b | 75 / 75 | 60 / 60 | FF_C12 |
-| chosen code, N = 24, a / b | 71 / 71 | 55 / 55 | FF_C24 |
-| residual, N = 12, a / b (ps) | +0.50 / +0.50 | +0.50 / +0.50 | FF_RES12 |
-| residual, N = 24, a / b (ps) | +0.10 / +0.30 | +0.30 / +0.30 | FF_RES24 |
-| sampler_null_ps, worst residual (limit 1) | 0.50 | 0.50 | FF_SN |
-| decision_errors, of eight (limit 0) | 0 | 0 | FF_DE |
-| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 59.99 / 66.98 | FF_LR |
-| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | FF_SR |
-| CPU s of the bench (trim scans, decisions with the check decks) | 971 (218, 346) | 940 (222, 318) | FF_CPU |
-| CPU minutes of the bench | 16.2 | 15.7 | FF_MIN |
-| wall s | 552 | 531 | FF_WALL |
+| Figure | tt | ss_hot |
+|--------|----|--------|
+| untrimmed null, N = 12, lock points a / b (ps) | -0.16 / -0.08 | +11.16 / +11.06 |
+| untrimmed null, N = 24, a / b (ps) | -1.14 / -0.98 | +10.13 / +10.30 |
+| null at code 64 on the replay, N = 12, a / b (ps) | +0.14 / +0.22 | +11.26 / +11.16 |
+| null at code 64 on the ring deck, N = 12, a / b (ps) | +0.14 / +0.07 | +11.17 / +11.46 |
+| replay less ring deck, N = 12, a / b (ps) | -0.00 / +0.15 | +0.09 / -0.30 |
+| null at code 64 on the replay, N = 24, a / b (ps) | -1.24 / -1.28 | +10.23 / +10.20 |
+| null at code 64 on the ring deck, N = 24, a / b (ps) | -1.28 / -1.17 | +10.12 / +10.26 |
+| replay less ring deck, N = 24, a / b (ps) | +0.04 / -0.11 | +0.11 / -0.06 |
+| replay_error_ps, worst (check 0.3) | +0.15 | -0.30 |
+| widest scan gap of the check, N = 12 / 24 (ps) | 0.22 / 0.20 | 0.37 / 0.20 |
+| ring deck's close-run null at code 64, worse lock point, N = 12 / 24 (ps) | +0.50 / -0.90 | +11.70 / +11.18 |
+| trim step, N = 12 / 24 (ps a code) | 0.407 / 0.390 | 0.407 / 0.398 |
+| trim_step_ps, mean of both ratios | 0.398 | 0.402 |
+| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.43 |
+| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.20 |
+| chosen code, N = 12, a / b | 75 / 75 | 60 / 60 |
+| chosen code, N = 24, a / b | 71 / 71 | 55 / 55 |
+| residual, N = 12, a / b (ps) | +0.50 / +0.50 | +0.50 / +0.50 |
+| residual, N = 24, a / b (ps) | +0.10 / +0.30 | +0.30 / +0.30 |
+| sampler_null_ps, worst residual (limit 1) | 0.50 | 0.50 |
+| decision_errors, of eight (limit 0) | 0 | 0 |
+| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 59.99 / 66.98 |
+| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 |
+| CPU s of the bench (trim scans, decisions with the check decks) | 971 (218, 346) | 940 (222, 318) |
+| CPU minutes of the bench | 16.2 | 15.7 |
+| wall s | 552 | 531 |
 
-The residual at N = 12 reads +0.50 ps at every corner because the search
+The residual at N = 12 reads +0.50 ps at both corners because the search
 stores the lowest code that reads slow at the centre, so the null lies up
-to one step (0.41 to 0.43 ps) after the centre, and the residual scan's
-0.2 ps steps add up to 0.1 ps. The check decks cost about 150 CPU s a
-corner (the decision and check decks together took 346 s at tt, against
-about 200 s for the decisions alone before).
+to one step (0.41 ps) after the centre, and the residual scan's 0.2 ps
+steps add up to 0.1 ps. The decision and check decks together took 346 and
+318 CPU s.
+
+Three ff_cold runs stopped. The first, with zero-volt sources, stopped on
+its step at 2.0 ps (sweep_n24) and again at 1.0 ps (points_n12, on the
+source's branch). The second, with the sense resistors, stopped in the
+replay's coarse decks at 2.0 ps, which led to the step retry. The third, at
+commit 9edb2c1, took the retry in coarse_n12 and then stopped in
+points_n12 at 2.0 ps, on the branch of a fine-code source at 10.93 ns, and
+the bench began its whole sequence again at 1.0 ps. Before the load current
+the same bench ran through at 2.0 ps at ff_cold, so the sense resistors may
+have tipped a deck that was close to the limit. That is not settled. The
+runs that reached the trim scans read the untrimmed null at code 64 at
+-6.51 / -7.31 ps (N = 12) and -6.54 / -6.54 ps (N = 24) after the
+response's lock points (first run, 1.0 ps), and -7.25 / -8.05 and
+-6.48 / -6.48 ps (third run, 2.0 ps), against -6.52 / -6.52 and
+-5.73 / -5.73 ps from the replay without the load current.
 
 ## 6. Period split
 
@@ -284,6 +310,8 @@ it was run at the nominal code only.
 
 ## 7. Open
 
+The ring bench has not yet run through at ff_cold with the load current,
+so decision_errors and the replay check are unmeasured there (section 5).
 The replay is checked against the ring deck at code 64 only. Its load
 current is recorded at that code and in the free cycle's tracking state, so
 at other codes the node moves through the stage's resistance alone, and no
