@@ -78,16 +78,16 @@ on stage 0 as in the ring deck. In every ring deck the samplers and the
 injection switch take stages 0 and 2 through 1 ohm sense resistors
 (Rload_p0, Rload_n0, Rload_p2, Rload_n2), and each replay source is the
 recorded node voltage plus the resistance times the current read across its
-sense resistor. The node therefore follows the recording while the loads draw what
-they drew in the ring deck, at code 64 and at the free cycle's tracking
-state, and it moves through the resistance only by the change of that draw,
+sense resistor. The node therefore follows the recording while the loads
+draw what they drew in the ring deck, at code 64 and at the free cycle's
+tracking state, and it moves through the resistance only by the change of that draw,
 such as the kickback at the sampling edge or a change of the trim code. Trap
 puts a point-to-point ripple on the recorded currents (±30 µA at ff_cold), so
 each current is replayed as the slope of a Fourier series of its trapezoid
 charge, which cancels the ripple exactly, plus its mean over the cycle. The
 series must meet the mean current between every two recorded points within
-5 mV over the resistance. Each dropped edge is placed so that its
-sampler clock, less the clock's lag behind the pulse centre a reference cycle
+5 mV over the resistance. Each dropped edge is placed so that its sampler
+clock, less the clock's lag behind the pulse centre a reference cycle
 after a pulse (read once in the same deck), meets the ring at a chosen phase.
 Four decks a ratio, both lock points in each, give the untrimmed null (4 ps
 then 0.8 ps steps), the step (nulls at codes 16 and 112), the code that the
@@ -201,10 +201,9 @@ a check. Table 3 lists the runs after the change. The replay meets the ring
 deck within 0.15 ps at tt and within 0.30 ps at ss_hot, where the worst
 lock point (N = 12, b) is read to 0.37 ps on the ring deck, and every
 decision points the right way at both corners. ff_cold has not yet run
-through with the change. The trim scans' lag behind
-the pulse centre differs from the one the decision runs read at the
-reference rate by 0.03 to 0.16 ps, which adds to the difference of the
-nulls at most that much.
+through with the change. The trim scans' lag behind the pulse centre
+differs from the one the decision runs read at the reference rate by 0.03
+to 0.16 ps, which adds at most that much to the difference of the nulls.
 
 ### Zero-volt sources on the loads
 
@@ -214,8 +213,10 @@ second try at 1.0 ps points_n12 stopped at 12.9 ns with the trouble on the
 branch of the stage-2 source (vload_p2#branch), so the bench failed. The
 runs at commit 41f340c had no such sources and ran through at 2.0 ps. A
 1 ohm resistor adds no branch unknown and gives the current from the drop
-across it, and a copy of the same point run with the resistors ran through
-at 2.0 ps. The loads see 1 ohm more than before, about 3 fs of delay.
+across it, and a copy of the stopped point run with the resistors in place
+of the sources ran through at 2.0 ps. The loads see 1 ohm more than before,
+about 3 fs of delay. The third ff_cold run (section 5) still stopped in
+points_n12 at 2.0 ps, on the branch of a fine-code source.
 
 ### Replay decks on their step at ff_cold
 
