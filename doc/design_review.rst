@@ -384,17 +384,22 @@ The table lists the faults with their fixes and cover.
        the sampler's decision onto it at both lock points. The model
        carries the untrimmed null and the trim step, so the centring runs
        there too.
-     - Not built yet: the sampler trim, the centring at the end of
-       calibration and the ring bench's own rows on the calibrated null
-       (1 ps or less, both lock points, both ratios) and on decision
-       signs. Today the ring bench prints the untrimmed null, -4.04, -3.85
-       and -2.27 ps at tt, ss_hot and ff_cold (schematic, CI run), and 4
-       of 8 decisions of the wrong sign, both on the open list
-       (sampler-null, review-LR-6). The model's table_residual is
-       measured and misses at tt and ss_hot (pending); relock_drift is
-       met. The make
-       target ring-mismatch runs the untrimmed null over the five seeds,
-       outside CI.
+     - The sampler's timing decision has a 7-bit trim of its clock delay
+       (circuits/bb_sampler.sp, about 0.4 ps a code, reach about +-25 ps
+       about the untrimmed null, doc/notes/sampler_trim.md), and
+       calibration centres each ratio on its lock range and trims the
+       sampler onto it at both lock points (rtl/sequencer.sv,
+       rtl/trim_search.sv). The ring bench searches the trim on the
+       sampler and pulse generator alone and prints the null after it
+       (own row sampler_null, 1 ps or less) and the decision signs with F
+       two codes either side of the centre (own row decision_errors, 0).
+       The model bench carries the untrimmed nulls and the trim step as
+       stated figures from the ring bench's runs and reports each stored
+       entry's distance from its lock range's centre (own row centring).
+       Figures in README section 2. The nulls over the five seeds with the
+       trim (make ring-mismatch) were not run, and the model does not fit
+       the nulls itself yet (open list, mismatch-runs and
+       model-sampler-nulls).
    * - MR-2
      - The whole deck ran twice per corner: the agree bench's transistor
        phase step (441 to 525 CPU s a corner) and the loop bench's closed
@@ -478,12 +483,18 @@ The table lists the faults with their fixes and cover.
        from the jitter estimate. bb_pol is not judged until the third
        pulse after injection resumes, and one change with an exact count is
        not a slip.
-     - Not built yet. The model bench judges relock at 8 arrival phases
-       today. The sequencer lets the lock window run on after a loss
-       within 8 cycles of lock (design note on relock lost near the pull's
-       unstable point), which does not bound the crawl. The 24-phase
-       sweep, the seeded jitter term and the logic-testbench case with an
-       arrival beside the unstable point are not built.
+     - The model bench judges relock and relock after a ramp at 24
+       arrival phases (1,008 and 2,016 changes a corner), with a seeded
+       per-cycle jitter of a stated 100 fs a ring cycle (datasheet section
+       9.2) until the jitter bench gives one. The lock detector judges
+       bb_pol from the third pulse after injection resumes, and one change
+       with an exact count is not a slip (rtl/lock_detect.sv). The logic
+       testbench's case relock_unstable_arrival puts arrivals between
+       stage 2's crossing and the unstable point. In the model runs the
+       stand near the unstable point lasted a few edges and no change took
+       over 100 ns (doc/notes/model_relock_crawl.md). The crawl is bounded
+       by the jitter and the detector's rule, not by a stronger pull or a
+       timed code load, which were not built.
    * - MR-7
      - The seed reading -8.4 and -1.2 ps splits into a common -4.8 ps and
        a comparator part of +-3.6 ps. With one timing trim and a chopped
@@ -494,9 +505,11 @@ The table lists the faults with their fixes and cover.
      - high
      - Two stored trims per ratio, one for each lock point, chosen by
        bb_pol; no chopping.
-     - Not built yet: the two stored trims and the ring bench's calibrated
-       null at both lock points do not exist. No chopping exists in the
-       design today.
+     - Two trims per ratio, one for each lock point, are stored in the
+       code table and chosen by bb_pol (rtl/code_table.sv, registers
+       TABLE_TRIM and TRIM, datasheet section 8). The comparator is not
+       chopped. The ring bench searches and prints the trim at both lock
+       points of both ratios.
    * - MR-8
      - Table 4 budgeted osc, ring, loop and model at 11, 8, 16 and 10 CPU
        minutes a corner against 14 to 15, 15 to 22, 13 to 19 and 11 to 13
@@ -514,8 +527,11 @@ The table lists the faults with their fixes and cover.
        waveform through a real source impedance; only the sign checks run
        on the ring deck.
      - CPU minutes per bench and corner and the whole run's CPU are in
-       README section 2.1. The trim scan on the sampler and pulse
-       generator alone is not built yet.
+       README section 2.1. The trim scan runs on the sampler and pulse
+       generator alone, replaying the ring nodes with the current their
+       loads drew (benches/lib/trimscan.tcl), and only the decision signs
+       and a check of the null at the nominal code run on the ring deck.
+       The ring bench is still over its budget (open list, cpu-ring).
    * - MR-9
      - The trim search follows the edge scans, and each microsecond of a
        1 ms ramp between them leaves 1.3 MHz (1 ps) at 6.0 GHz in a trim
@@ -526,9 +542,14 @@ The table lists the faults with their fixes and cover.
      - medium
      - The first edge is scanned again at the end of centring, and
        centring starts again if it moved by more than one code.
-     - Not built yet: the rescan, the logic-testbench case with the 1 ms
-       ramp running during calibration and the model's cold start under
-       the ramp do not exist.
+     - The first edge is scanned again at the end of centring, and
+       centring starts again if it moved by more than one code
+       (rtl/sequencer.sv). The logic testbench's case
+       ramp_during_calibration runs the 1 ms ramp through calibration. It
+       passes with every ratio relocking after it, and its table lies up to
+       about 13 MHz from target against the 10 MHz budget, a miss written
+       down in doc/notes/centring_under_ramp.md. The model's cold start
+       under the ramp is not built.
    * - MR-10
      - With the fitted pull (slope 0.88, peak 0.13 cycle), a code 0.1 step
        past an edge first slips after 22 to 25 reference cycles and a code
@@ -541,6 +562,10 @@ The table lists the faults with their fixes and cover.
        dwells. When the middle falls between two codes, the trim is
        searched at both and their mean stored. The model reports each
        stored entry's distance from its lock range's centre.
-     - Not built yet: the model's own row on each stored entry's distance
-       from its lock range's centre (1.3 MHz or less, the 1 ps of
-       architecture Table 1, every corner) does not exist.
+     - Each edge is approached again from three codes inside with
+       32-cycle dwells. When the middle falls between two codes, the
+       slower code is stored, not the mean of two trim searches, because
+       bb_pol flags the slow edge before the ring slips
+       (doc/notes/centring_odd_middle.md). The model bench reports each
+       stored entry's distance from its lock range's centre as the own row
+       centring (1.3 MHz or less). Figures in README section 2.
