@@ -217,16 +217,11 @@ test trimfit-7.1 {the charge of a current is its trapezoid sum, and trap's rippl
          [near [lindex $charge 2] 2e-17 1e-22] [near [lindex $charge end] 4e-16 1e-21]
 } -result {41 1 1 1}
 
-test trimfit-7.2 {a current whose times go back, or with a sample missing, fails} -body {
-    list [catch {trimscan::charge {0 2e-12 1e-12} {1e-6 1e-6 1e-6}} message] \
-         [string match "*go back*" $message] \
+test trimfit-7.2 {a current whose times do not ascend, or with a sample missing, fails} -body {
+    list [catch {trimscan::charge {0 1e-12 1e-12} {1e-6 1e-6 1e-6}} message] \
+         [string match "*do not ascend*" $message] \
          [catch {trimscan::charge {0 1e-12 2e-12} {1e-6 1e-6}}] [catch {trimscan::charge {0} {1e-6}}]
 } -result {1 1 1 1}
-
-test trimfit-7.2a {a time repeated at a breakpoint adds no charge} -body {
-    set charge [trimscan::charge {0 1e-12 1e-12 2e-12} {1e-6 1e-6 3e-6 3e-6}]
-    list [near [lindex $charge 2] 1e-18 1e-24] [near [lindex $charge 3] 4e-18 1e-24]
-} -result {1 1}
 
 # the recorded cycle with a load that draws Q sin(2 pi phase) plus a flow
 proc loaded {charge flow} {

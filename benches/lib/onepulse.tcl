@@ -298,19 +298,11 @@ proc onepulse::stop_time {last period} {
     expr {$last + $tail_delay + $tail_cycles * $period}
 }
 
-# Sense resistors from the ring nodes to the loads of the samplers. The
-# current is read as the drop across 1 ohm, because zero-volt sources
-# stalled the ff_cold decks at a 1 ps step (timestep too small on the
-# branch of the stage-2 source). 1 ohm delays the loads by about 3 fs.
-namespace eval onepulse {
-    variable sense_resistance 1.0
-}
-
+# zero-volt sources from the ring nodes to the loads of the samplers
 proc onepulse::sense_sources {} {
-    variable sense_resistance
     set text ""
     foreach node {p0 n0 p2 n2} {
-        append text [format "Rload_%s %s load_%s %g\n" $node $node $node $sense_resistance]
+        append text [format "Vload_%s %s load_%s 0\n" $node $node $node]
     }
     return $text
 }
@@ -322,7 +314,7 @@ proc onepulse::deck {band coarse fine period events options} {
     set vdd [dict get $corner vdd]
 
     # The injection switch and the samplers draw from stages 0 and 2
-    # through sense resistors, whose currents the trim scans replay.
+    # through zero-volt sources, whose currents the trim scans replay.
     set text [osc::netlist]
     foreach {pattern line} [list \
         {Xinj\s[^\n]*inj_switch\n} \
@@ -411,9 +403,10 @@ Cinj    inj_set   vss {cwire}
     set step [step]
     append text "\n.control\n"
     set vectors "v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)"
-    append text "save $vectors v(load_p0) v(load_n0) v(load_p2) v(load_n2)\n"
+    append vectors " i(vload_p0) i(vload_n0) i(vload_p2) i(vload_n2)"
+    append text "save $vectors\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
-    append text "wrdata wave.txt $vectors v(p0,load_p0) v(n0,load_n0) v(p2,load_p2) v(n2,load_n2)\n"
+    append text "wrdata wave.txt $vectors\n"
     append text ".endc\n.end\n"
     return [list $text $times $kinds $stop]
 }

@@ -135,10 +135,9 @@ proc trimscan::wave {run} {
     }
     dict set result peak $peak
 
-    # load charge over the cycle, from the drop across the sense resistor
+    # load charge over the cycle
     foreach name {p0 n0 p2 n2} column {17 19 21 23} {
-        set currents [lmap drop [lindex $columns $column] {expr {$drop / $::onepulse::sense_resistance}}]
-        set charge [charge $time $currents]
+        set charge [charge $time [lindex $columns $column]]
         set first [onepulse::Sample $time $charge $from]
         set flow [expr {([onepulse::Sample $time $charge $to] - $first) / $cycle}]
         set values [list 0.0]
@@ -167,8 +166,8 @@ proc trimscan::charge {times currents} {
     set total 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
             i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
-        if {$t1 < $t0} {
-            error "trimscan: the times of a current go back at $t1 s"
+        if {$t1 <= $t0} {
+            error "trimscan: the times of a current do not ascend at $t1 s"
         }
         set total [expr {$total + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
         lappend result $total
@@ -328,8 +327,6 @@ proc trimscan::drive {wave name resistance} {
     set values [dict get $wave q_$name]
     foreach p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] \
             q0 [lrange $values 0 end-1] q1 [lrange $values 1 end] {
-        # wrdata's nine digits can repeat a time at a breakpoint
-        if {$p1 <= $p0} continue
         set mean [expr {$flow + ($q1 - $q0) / (($p1 - $p0) * $period)}]
         set error [expr {abs([Series $current [expr {($p0 + $p1) / 2.0}]] - $mean)}]
         set worst [expr {max($worst, $error)}]
@@ -385,7 +382,7 @@ proc trimscan::Series {terms phase} {
 # set, a pulse and a dropped edge a reference cycle later follow the drops.
 # Returns {text sources kinds origin stop}.
 
-proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
+proc trimscan::deck {wave resistance drops timing lag} {
     variable first_edge
     variable spacing
     variable high
@@ -474,7 +471,7 @@ Xbb     bb_clk p0 n0 p2 n2 %s bb_early bb_pol vdd vss bb_sampler
 } [join $reference] [join $enable] [join [bench::trim_pins]]]
     append text "\n[onepulse::trim_sources $schedule]"
 
-    set step [expr {[onepulse::step] * $scale}]
+    set step [onepulse::step]
     append text "\n.control\n"
     append text "save v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
@@ -575,25 +572,18 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # JOBS maps a name to a dict: wave, resistance, drops, timing, lag. Decks run
 # at most onepulse::jobs at once, each in its own folder under
 # $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
-#
-# A deck that stops on "timestep too small" runs once more at half the
-# step. At ff_cold the coarse decks stopped at 2.0 ps on the reference edge
-# after the lag pair and ran through at 1.0 ps. The replay holds no ring
-# whose frequency depends on the step, so one deck may take its own.
 
 proc trimscan::run {jobs} {
     set folder [file join [dict get [bench::corner] dir] trimscan]
     set queue [dict keys $jobs]
     set running [dict create]
     set failures {}
-    set halved [dict create]
     set results [dict create]
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
-            set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
             dict with jobs $name {
-                lassign [deck $wave $resistance $drops $timing $lag $scale] text sources kinds origin stop
+                lassign [deck $wave $resistance $drops $timing $lag] text sources kinds origin stop
             }
             set deck [file join $folder $name $name.sp]
             file delete -force [file join $folder $name scan.txt]
@@ -613,12 +603,6 @@ proc trimscan::run {jobs} {
         set message [string trim $::osc::output($channel)]
         unset ::osc::output($channel)
         if {$status} {
-            if {[regexp -nocase {timestep too small} $message] && ![dict exists $halved $name]} {
-                puts stderr "trimscan: $name stopped on timestep too small, run again at half the step"
-                dict set halved $name 1
-                lappend queue $name
-                continue
-            }
             lappend failures "$name: $message"
             continue
         }

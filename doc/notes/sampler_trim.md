@@ -74,20 +74,8 @@ replay one free-running cycle of the ring deck's own response run at the
 ratio's code, through a resistor equal to a ring stage's output resistance
 at mid-swing, measured by an operating point of one stage at the ring's peak
 level (332 and 463 ohm at tt for 6.0 and 3.0 GHz). The injection switch hangs
-on stage 0 as in the ring deck. In every ring deck the samplers and the
-injection switch take stages 0 and 2 through 1 ohm sense resistors
-(Rload_p0, Rload_n0, Rload_p2, Rload_n2), and each replay source is the
-recorded node voltage plus the resistance times the current read across its
-sense resistor. The node therefore follows the recording while the loads
-draw what they drew in the ring deck, at code 64 and at the free cycle's
-tracking state, and it moves through the resistance only by the change of that draw,
-such as the kickback at the sampling edge or a change of the trim code. Trap
-puts a point-to-point ripple on the recorded currents (±30 µA at ff_cold), so
-each current is replayed as the slope of a Fourier series of its trapezoid
-charge, which cancels the ripple exactly, plus its mean over the cycle. The
-series must meet the mean current between every two recorded points within
-5 mV over the resistance. Each dropped edge is placed so that its sampler
-clock, less the clock's lag behind the pulse centre a reference cycle
+on stage 0 as in the ring deck. Each dropped edge is placed so that its
+sampler clock, less the clock's lag behind the pulse centre a reference cycle
 after a pulse (read once in the same deck), meets the ring at a chosen phase.
 Four decks a ratio, both lock points in each, give the untrimmed null (4 ps
 then 0.8 ps steps), the step (nulls at codes 16 and 112), the code that the
@@ -97,14 +85,6 @@ then 16) and the null at that code (0.2 ps steps). The centre is the phase at
 which the pulse takes back exactly the drift of the lock range's centre
 frequency. The residual is the null at the chosen code less the centre. A
 scan that would need a code outside 0 to 127 fails and names the end.
-
-A check deck on the ring itself reads the null at code 64 at the same
-0.2 ps pitch, ±1.4 ps about the replay's, both lock points, with dropped
-edges 0.8 ns apart or more so that the sampler's clock nodes recover as in
-the trim scans. Its drops are read with the trim scans' own lag, so that the
-two decks compare the ring's phase at the sampler clock. The replay must
-meet the ring deck's null within 0.3 ps (replay_error_ps). The sampler deck
-scans the same code at the same pitch in its residual deck.
 
 The decisions on the ring deck then run with F two codes either side of the
 code of the lock range's centre, each lock point's dropped edge with its own
@@ -171,131 +151,72 @@ sampler's latch sat at 0.49 V when it was read, and the analysis stopped. A
 drop that leaves the latch between 20 and 80% of vdd is now kept out of the
 scan and counted, and more than two in one deck fail the bench.
 
-### Loads counted twice in the replay
+### Decision at ss_hot (open)
 
 At ss_hot one of the eight decisions on the ring deck pointed the tracker the
-wrong way (N = 12, lock point a, F two codes above the centre code, the ring
-1.07 MHz slower than the centre and held 1.5 ps before it, read fast), though
-every residual on the sampler deck was 0.30 ps or less. The sampler deck read
-the untrimmed null later than the ring deck at N = 12, by 0.9 to 1.1 ps (tt),
-1.0 to 1.6 ps (ss_hot) and 0.5 to 1.4 ps (ff_cold), so the trim stored codes
-2 to 4 below the ones the ring needed and left the ring's null 1 to 1.6 ps
-before the centre, where F two codes from the centre holds the ring only
-1.5 ps away. At ff_cold the same scan read -6.52 ps through 305 ohm, -7.42 ps
-through 10 ohm and -7.66 ps on the ring deck (read to 0.8 ps).
-
-The recorded node voltage already holds the drop that the loads on it cause
-through the stage's output resistance, and the replay drove the same loads
-through the same resistance again, which delays the node by about R C. The
-load is mostly the injection switch, which the replay hangs on stage 0 as
-the ring deck does. At ff_cold, N = 12, the loads on p0 drew 1.41 fC over a
-half cycle (about 2.9 fF), which is 0.9 ps through 305 ohm and 6.4 mV of
-source correction at its peak, while p2, with the sampler alone, drew 0.24 fC
-and 1.1 mV. The resistance is largest at ss_hot (728 ohm at N = 12), where
-the error was largest. A scratch copy of the ff_cold sweep deck with
-zero-volt sources on the loads (N = 12, 3.6 ns) gave these charges.
-
-The replay source now carries the load current of the ring deck (section 3),
-and the ring deck's own null at code 64 is scanned at the replay's pitch as
-a check. Table 3 lists the runs after the change. The replay meets the ring
-deck within 0.15 ps at tt and within 0.30 ps at ss_hot, where the worst
-lock point (N = 12, b) is read to 0.37 ps on the ring deck, and every
-decision points the right way at both corners. ff_cold has not yet run
-through with the change. The trim scans' lag behind the pulse centre
-differs from the one the decision runs read at the reference rate by 0.03
-to 0.16 ps, which adds at most that much to the difference of the nulls.
-
-### Zero-volt sources on the loads
-
-The load current was first read through zero-volt sources. At ff_cold
-sweep_n24 stopped on "timestep too small" at 2.0 ps, and at the bench's
-second try at 1.0 ps points_n12 stopped at 12.9 ns with the trouble on the
-branch of the stage-2 source (vload_p2#branch), so the bench failed. The
-runs at commit 41f340c had no such sources and ran through at 2.0 ps. A
-1 ohm resistor adds no branch unknown and gives the current from the drop
-across it, and a copy of the stopped point run with the resistors in place
-of the sources ran through at 2.0 ps. The loads see 1 ohm more than before,
-about 3 fs of delay. The third ff_cold run (section 5) still stopped in
-points_n12 at 2.0 ps, on the branch of a fine-code source.
-
-### Replay decks on their step at ff_cold
-
-With the load current in the replay, both coarse decks at ff_cold stopped
-on "timestep too small" at 2.0 ps on the reference edge of the lag pair's
-dropped edge (27.25 ns at N = 12), and the N = 12 deck ran through at
-1.0 ps on a scratch copy. The cause was not found. A replay deck that stops
-on its step now runs once more at half the step, because the replay holds
-no ring whose frequency would move with the step.
+wrong way: N = 12, lock point a, F two codes above the centre code, the ring
+1.07 MHz slower than the centre and held 0.0046 cycle (1.5 ps) before the
+centre, read fast. Every residual on the sampler deck was 0.30 ps or less.
+The sampler deck reads the untrimmed null later than the ring deck's own
+scans at code 64 at every corner, by 0.9 to 1.1 ps (tt), 1.0 to 1.6 ps
+(ss_hot) and 0.5 to 1.4 ps (ff_cold) at N = 12 and by up to 0.7 ps at N = 24,
+though the ring deck's scans are read only to 0.8 ps at its coarser step. The
+cause is not settled. On a scratch ring cycle at tt (6.8 GHz, 0.1 ps scans)
+the null moved from +0.05 to -0.65 ps when the replay's resistance went from
+332 to 10 ohm, so the source impedance matters at that size. With the node's
+capacitance added at the sampler side and the source raised by RC dv/dt, so
+that the unloaded node still follows the recorded cycle, the null moved to
+-0.05 ps with 25 fF and to -0.45 ps with 100 fF. At ff_cold, N = 12, lock point a, the replay of the sweep's free
+cycle and the replay of the cycle just before a decision run's drop, twelve
+cycles after its hold pulse, gave the same null (-6.52 ps, 0.1 ps scans,
+305 ohm), so the cycle chosen is not the cause. The same scan with 10 ohm read
+-7.42 ps, against -7.66 ps from the ring deck's own scan (read to 0.8 ps).
+The ring node therefore holds much stiffer against the samplers than the
+stage's output resistance alone, and the replay at that resistance reads the
+null about 1 ps late at N = 12. The node's capacitance was not measured, and
+with 25 to 100 fF it accounts for 0.1 to 0.5 of the 0.7 ps at tt. The trim then sits 2 to 4 codes high against the ring deck. F
+two codes from the centre holds the ring only 1.5 ps (N = 12) to 1.6 ps
+(N = 24) from it at these steps, so the check has little room, and at ss_hot
+N = 12 the ring held 1.5 ps before the centre fell on the wrong side of the
+ring deck's null. The row decision_errors stays on the open list.
 
 ## 5. Results
 
-Table 3 lists the ring bench's figures at each corner with the replay of
-the load current (`signoff sim signoff/tileclock.toml ring --corner CORNER`,
-2026-12-21, schematic, nominal devices, one corner at a time while another
-worktree ran two ngspice processes of its own). tt and ss_hot ran at commit
-82c4ef8, with zero-volt sources on the loads. No ff_cold run has yet come
-through with the load current (section 4 and below). Nulls are
-in ps after the lock point. The residual is the null at the chosen code less
-the centre of the lock range, read to 0.2 ps. The replay and ring deck
-nulls at code 64 are read at 0.2 ps steps (Table 3 gives the widest gap of
-each pair of scans), and the ring deck's close-run null is read to 0.8 ps.
-Before the change (Table 3 of the runs at commit 41f340c and after) the
-stored codes were 71 / 71, 56 / 56 and 80 / 80 at N = 12 and 66 / 66,
-53 / 52 and 80 / 80 at N = 24 (tt, ss_hot, ff_cold), with one decision
-wrong at ss_hot. Before the trim the CI run read four of eight decisions
-wrong at every corner.
+Table 3 lists the ring bench's figures at each corner run
+(`signoff sim signoff/tileclock.toml ring --corner CORNER`, 2026-12-21,
+schematic, nominal devices; tt at commit 41f340c, ss_hot and ff_cold with
+the undecided-latch change of section 4 as well). Nulls are in ps after the lock point, and the
+residual is the null at the chosen code less the centre of the lock range,
+read to 0.2 ps. The ss_hot run's log was emptied by the next run, so its
+N = 24 lock range was not kept. Before the trim the CI run read the null at
+-3.4 / -2.7 and -4.0 / -4.0 ps (tt), -1.6 / -1.4 and -3.9 / -3.7 ps (ss_hot)
+and -2.3 / -1.7 and -1.2 / -1.2 ps (ff_cold), with four of eight decisions
+wrong at every corner. The bench took 13.9, 13.8 and 21.6 CPU minutes in that
+CI run. Other jobs shared the machine in the runs of Table 3, so their CPU
+times are comparable with each other only roughly.
 
 Table 3. Trim figures of the ring bench (schematic).
 
-| Figure | tt | ss_hot |
-|--------|----|--------|
-| untrimmed null, N = 12, lock points a / b (ps) | -0.16 / -0.08 | +11.16 / +11.06 |
-| untrimmed null, N = 24, a / b (ps) | -1.14 / -0.98 | +10.13 / +10.30 |
-| null at code 64 on the replay, N = 12, a / b (ps) | +0.14 / +0.22 | +11.26 / +11.16 |
-| null at code 64 on the ring deck, N = 12, a / b (ps) | +0.14 / +0.07 | +11.17 / +11.46 |
-| replay less ring deck, N = 12, a / b (ps) | -0.00 / +0.15 | +0.09 / -0.30 |
-| null at code 64 on the replay, N = 24, a / b (ps) | -1.24 / -1.28 | +10.23 / +10.20 |
-| null at code 64 on the ring deck, N = 24, a / b (ps) | -1.28 / -1.17 | +10.12 / +10.26 |
-| replay less ring deck, N = 24, a / b (ps) | +0.04 / -0.11 | +0.11 / -0.06 |
-| replay_error_ps, worst (check 0.3) | +0.15 | -0.30 |
-| widest scan gap of the check, N = 12 / 24 (ps) | 0.22 / 0.20 | 0.37 / 0.20 |
-| ring deck's close-run null at code 64, worse lock point, N = 12 / 24 (ps) | +0.50 / -0.90 | +11.70 / +11.18 |
-| trim step, N = 12 / 24 (ps a code) | 0.407 / 0.390 | 0.407 / 0.398 |
-| trim_step_ps, mean of both ratios | 0.398 | 0.402 |
-| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.43 |
-| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.20 |
-| chosen code, N = 12, a / b | 75 / 75 | 60 / 60 |
-| chosen code, N = 24, a / b | 71 / 71 | 55 / 55 |
-| residual, N = 12, a / b (ps) | +0.50 / +0.50 | +0.50 / +0.50 |
-| residual, N = 24, a / b (ps) | +0.10 / +0.30 | +0.30 / +0.30 |
-| sampler_null_ps, worst residual (limit 1) | 0.50 | 0.50 |
-| decision_errors, of eight (limit 0) | 0 | 0 |
-| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 59.99 / 66.98 |
-| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 |
-| CPU s of the bench (trim scans, decisions with the check decks) | 971 (218, 346) | 940 (222, 318) |
-| CPU minutes of the bench | 16.2 | 15.7 |
-| wall s | 552 | 531 |
-
-The residual at N = 12 reads +0.50 ps at both corners because the search
-stores the lowest code that reads slow at the centre, so the null lies up
-to one step (0.41 ps) after the centre, and the residual scan's 0.2 ps
-steps add up to 0.1 ps. The decision and check decks together took 346 and
-318 CPU s.
-
-Three ff_cold runs stopped. The first, with zero-volt sources, stopped on
-its step at 2.0 ps (sweep_n24) and again at 1.0 ps (points_n12, on the
-source's branch). The second, with the sense resistors, stopped in the
-replay's coarse decks at 2.0 ps, which led to the step retry. The third, at
-commit 9edb2c1, took the retry in coarse_n12 and then stopped in
-points_n12 at 2.0 ps, on the branch of a fine-code source at 10.93 ns, and
-the bench began its whole sequence again at 1.0 ps. Before the load current
-the same bench ran through at 2.0 ps at ff_cold, so the sense resistors may
-have tipped a deck that was close to the limit. That is not settled. The
-runs that reached the trim scans read the untrimmed null at code 64 at
--6.51 / -7.31 ps (N = 12) and -6.54 / -6.54 ps (N = 24) after the
-response's lock points (first run, 1.0 ps), and -7.25 / -8.05 and
--6.48 / -6.48 ps (third run, 2.0 ps), against -6.52 / -6.52 and
--5.73 / -5.73 ps from the replay without the load current.
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| untrimmed null, N = 12, lock points a / b (ps) | +1.44 / +1.52 | +12.77 / +12.67 | -6.67 / -6.22 |
+| untrimmed null, N = 24, a / b (ps) | -0.33 / -0.17 | +10.94 / +11.11 | -5.89 / -5.87 |
+| ring deck's own null at code 64, worse lock point, N = 12 / 24 (ps) | +0.56 / -0.91 | +11.68 / +11.15 | -7.66 / -6.57 |
+| trim step, N = 12 / 24 (ps a code) | 0.415 / 0.390 | 0.407 / 0.398 | 0.432 / 0.432 |
+| trim_step_ps, mean of both ratios | 0.402 | 0.402 | 0.432 |
+| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.45 | +0.34 / +1.07 |
+| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.22 | +0.50 / +0.79 |
+| chosen code, N = 12, a / b | 71 / 71 | 56 / 56 | 80 / 80 |
+| chosen code, N = 24, a / b | 66 / 66 | 53 / 52 | 80 / 80 |
+| residual, N = 12, a / b (ps) | +0.10 / +0.10 | +0.10 / +0.10 | +0.50 / +0.50 |
+| residual, N = 24, a / b (ps) | +0.10 / +0.10 | +0.30 / -0.10 | +0.09 / +0.10 |
+| sampler_null_ps, worst residual (limit 1) | 0.10 | 0.30 | 0.50 |
+| decision_errors, of eight (limit 0) | 0 | 1 | 0 |
+| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 60.00 / not kept | 47.14 / 51.72 |
+| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | 0.0108 / 0.0254 |
+| CPU s of the bench (of it the trim scans) | 973 (238) | 798 (204) | 1256 (298) |
+| CPU minutes of the bench | 16.2 | 13.3 | 20.9 |
+| wall s | 568 | 457 | 720 |
 
 ## 6. Period split
 
@@ -311,14 +232,13 @@ it was run at the nominal code only.
 
 ## 7. Open
 
-The ring bench has not yet run through at ff_cold with the load current,
-so decision_errors and the replay check are unmeasured there (section 5).
-The replay is checked against the ring deck at code 64 only. Its load
-current is recorded at that code and in the free cycle's tracking state, so
-at other codes the node moves through the stage's resistance alone, and no
-run has yet read the ring deck's null at the chosen codes. At ss_hot the
-check at N = 12, lock point b, sits on its 0.3 ps tolerance (-0.30 ps, the
-ring deck's scan read to 0.37 ps there). The trim is searched at the nominal
+The replay's source must hold the node as stiff as the ring does, for
+example with the node's measured capacitance beside the stage's resistance
+and the source raised by RC dv/dt, or with the source impedance read from
+the ring deck's response to a small injected charge at the crossing, and the
+three corners run again; a check of the chosen code and its neighbours on
+the ring deck would show the remaining difference directly. Until then
+decision_errors is open at ss_hot. The trim is searched at the nominal
 devices only. make ring-mismatch reads the untrimmed null of each seed on the
 ring deck, and no run has yet searched the trim over the seeds. The logic
 does not drive the trim in the loop bench's d_cosim, which holds code 64,
