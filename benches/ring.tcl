@@ -64,9 +64,6 @@ proc ring::Sequence {mode} {
     variable seeds
     variable decision_offset
     variable null_guess_ps
-    variable check_span
-    variable check_step
-    variable check_gap
     set f_ref $onepulse::f_ref
     set cpu_start [bench::cpu_children]
 
@@ -216,6 +213,9 @@ proc ring::Sequence {mode} {
     }
 
     # ring deck's own null at the nominal code, run with the decisions
+    variable check_span
+    variable check_step
+    variable check_gap
     foreach {label ratio} $targets {
         lassign [dict get $nominal points_$label] run figures
         set zeros [dict get $figures zeros]

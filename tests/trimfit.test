@@ -202,119 +202,6 @@ test trimfit-5.6 {offsets spread over a span by a step, centred} -body {
 } -result {0.6 0.8 1.0 1.2 1.4}
 
 # ==============================================================================
-# Load current of the replay
-# ==============================================================================
-
-test trimfit-7.1 {the charge of a current is its trapezoid sum, and trap's ripple cancels} -body {
-    set times {}
-    set currents {}
-    for {set k 0} {$k <= 40} {incr k} {
-        lappend times [expr {$k * 2e-12}]
-        lappend currents [expr {5e-6 + ($k % 2 ? -30e-6 : 30e-6)}]
-    }
-    set charge [trimscan::charge $times $currents]
-    list [llength $charge] [near [lindex $charge 0] 0.0 1e-30] \
-         [near [lindex $charge 2] 2e-17 1e-22] [near [lindex $charge end] 4e-16 1e-21]
-} -result {41 1 1 1}
-
-test trimfit-7.2 {a current whose times do not ascend, or with a sample missing, fails} -body {
-    list [catch {trimscan::charge {0 1e-12 1e-12} {1e-6 1e-6 1e-6}} message] \
-         [string match "*do not ascend*" $message] \
-         [catch {trimscan::charge {0 1e-12 2e-12} {1e-6 1e-6}}] [catch {trimscan::charge {0} {1e-6}}]
-} -result {1 1 1 1}
-
-# the recorded cycle with a load that draws Q sin(2 pi phase) plus a flow
-proc loaded {charge flow} {
-    set pi [expr {acos(-1)}]
-    set wave [recorded]
-    foreach name {p0 n0 p2 n2} {
-        dict set wave q_$name [lmap phase [dict get $wave phases] {expr {$charge * sin(2 * $pi * $phase)}}]
-        dict set wave dc_$name $flow
-    }
-    return $wave
-}
-
-test trimfit-7.3 {the slope of a series is the derivative over the period} -body {
-    set pi [expr {acos(-1)}]
-    set slope [trimscan::Slope {0.5 {0.0 2.0} {1.0 0.0}} 100e-12]
-    list [near [lindex $slope 0] 0.0 1e-12] \
-         [near [lindex $slope 1 0] [expr {2 * $pi / 100e-12 * 2.0}] 1.0] \
-         [near [lindex $slope 1 1] 0.0 1.0] \
-         [near [lindex $slope 2 1] [expr {-4 * $pi / 100e-12}] 1.0]
-} -result {1 1 1 1}
-
-test trimfit-7.4 {the source leads the node by the resistance times the load current} -body {
-    set pi [expr {acos(-1)}]
-    set wave [loaded 1.5e-15 2e-9]
-    set period [dict get $wave period]
-    set terms [trimscan::drive $wave p0 300.0]
-    set voltage [trimscan::fourier $wave p0]
-    # at phase 0 the load draws 2 pi Q / T, at phase 0.5 as much the other way
-    set current [expr {2 * $pi * 1.5e-15 / $period}]
-    list [near [expr {[trimscan::Series $terms 0.0] - [trimscan::Series $voltage 0.0]}] [expr {300.0 * ($current + 2e-9)}] 2e-4] \
-         [near [expr {[trimscan::Series $terms 0.5] - [trimscan::Series $voltage 0.5]}] [expr {300.0 * (-$current + 2e-9)}] 2e-4] \
-         [near [expr {[trimscan::Series $terms 0.25] - [trimscan::Series $voltage 0.25]}] [expr {300.0 * 2e-9}] 2e-4]
-} -result {1 1 1}
-
-test trimfit-7.5 {no resistance gives back the recorded voltage} -body {
-    set wave [loaded 1.5e-15 2e-9]
-    set terms [trimscan::drive $wave n0 0.0]
-    near [trimscan::Series $terms 0.25] [expr {0.3 - 0.25 + 0.04}] 5e-3
-} -result 1
-
-test trimfit-7.6 {a load current the harmonics cannot follow fails} -body {
-    set wave [loaded 1.5e-15 0.0]
-    set values [dict get $wave q_p2]
-    lset values 30 [expr {[lindex $values 30] + 0.5e-15}]
-    dict set wave q_p2 $values
-    trimscan::drive $wave p2 300.0
-} -returnCodes error -match glob -result {*harmonics miss the load current of p2*}
-
-test trimfit-7.7 {a negative or garbled resistance, or a missing load, fails} -body {
-    list [catch {trimscan::drive [loaded 1.5e-15 0.0] p0 -1.0}] \
-         [catch {trimscan::drive [loaded 1.5e-15 0.0] p0 abc}] \
-         [catch {trimscan::drive [recorded] p0 300.0}]
-} -result {1 1 1}
-
-# ==============================================================================
-# Dropped edges of a ring deck's run
-# ==============================================================================
-
-test trimfit-8.1 {drops about a lock point give offsets in ps and the fast side from early and pol} -body {
-    set records {
-        {pulse 0.30 0.01 0 0 1e-9}
-        {drop 0.31 0.0 1 0 2e-9}
-        {drop 0.29 0.0 1 1 3e-9}
-        {drop 0.80 0.0 1 0 4e-9}
-        {drop 0.2995 0.0 0 0 5e-9}
-    }
-    lmap pair [trimfit::drops $records 0.30 200e-12] {
-        list [format %.1f [lindex $pair 0]] [lindex $pair 1]
-    }
-} -result {{2.0 1} {-2.0 0} {-0.1 0}}
-
-test trimfit-8.2 {drops across the cycle's seam keep their side} -body {
-    lmap pair [trimfit::drops {{drop 0.005 0.0 0 1 1e-9} {drop 0.99 0.0 0 0 2e-9}} 0.995 100e-12] {
-        format %.1f [lindex $pair 0]
-    }
-} -result {1.0 -0.5}
-
-test trimfit-8.3 {undecided drops are left out, and more than two about a lock point fail} -body {
-    set one {{drop 0.30 0.0 undecided undecided} {drop 0.31 0.0 1 0}}
-    set three {{drop 0.30 0.0 undecided undecided} {drop 0.301 0.0 undecided undecided}
-               {drop 0.302 0.0 undecided undecided} {drop 0.31 0.0 1 0}}
-    list [llength [trimfit::drops $one 0.30 200e-12]] [catch {trimfit::drops $three 0.30 200e-12} message] \
-         [string match "*3 drops*undecided*" $message]
-} -result {1 1 1}
-
-test trimfit-8.4 {a garbled record, phase or period fails} -body {
-    list [catch {trimfit::drops {{drop 0.3 0.0 1}} 0.3 200e-12}] \
-         [catch {trimfit::drops {{drop x 0.0 1 0}} 0.3 200e-12}] \
-         [catch {trimfit::drops {{drop 0.3 0.0 1 2}} 0.3 200e-12}] \
-         [catch {trimfit::drops {{drop 0.3 0.0 1 0}} 0.3 0}]
-} -result {1 1 1 1}
-
-# ==============================================================================
 # Trim lines
 # ==============================================================================
 

@@ -3,14 +3,11 @@
 # ------------------------------------------------------------------------------
 # The timing null and the trim are searched on the samplers and the pulse
 # generator with the reference path, without the ring. Stages 0 and 2 are
-# sources that replay one free-running cycle of the ring deck's own
+# PWL sources that replay one free-running cycle of the ring deck's own
 # response run, each through a resistor equal to a ring stage's output
 # resistance, so the hold switches' kickback lands on a real source. The
-# injection switch hangs on stage 0 as in the ring deck. Each source is
-# raised by the resistance times the current that these loads drew in the
-# ring deck, so the node follows the recording and the loads are not
-# counted twice. Each dropped edge is placed to meet the replayed ring at
-# its own phase.
+# injection switch hangs on stage 0 as in the ring deck. Each dropped edge
+# is placed to meet the replayed ring at its own phase.
 
 source [file join [file dirname [file normalize [info script]]] onepulse.tcl]
 source [file join $::osc::root lib tcl trimfit.tcl]
@@ -441,7 +438,7 @@ proc trimscan::deck {wave resistance drops timing lag} {
     append text [bench::prelude]
     append text ".option gmin=1e-15 method=trap rshunt=1e9\n\n"
     append text "* supplies\nVvdd   vdd    0   {vdd}\nVvss   vss    0   0\n\n"
-    append text "* ring stages 0 and 2, replayed with their load current through a stage's output resistance\n"
+    append text "* ring stages 0 and 2, replayed through a stage's output resistance\n"
     set pi [expr {acos(-1)}]
     foreach name {p0 n0 p2 n2} {
         set terms [drive $wave $name $resistance]
@@ -788,7 +785,6 @@ proc trimscan::trim {state targets} {
     variable search_wide
     variable residual_span
     variable residual_step
-    variable check_span
     set nominal $::bench::trim_nominal
     set bits $::bench::trim_bits
 
