@@ -16,15 +16,6 @@ namespace eval ring {
     # Null against the lock point where a seed's scan starts when the
     # nominal devices found none. The scans move if they miss.
     variable null_guess_ps 0.0
-
-    # The ring deck's own null at the nominal code, scanned about the
-    # replay's at its pitch, with dropped edges 0.8 ns apart or more so that
-    # the sampler's clock nodes recover between them as in the trim scans.
-    # The replay must meet it within replay_tolerance.
-    variable check_span       1.4
-    variable check_step       0.2
-    variable check_gap        0.8e-9
-    variable replay_tolerance 0.3
 }
 
 # ==============================================================================
@@ -211,33 +202,6 @@ proc ring::Sequence {mode} {
             }
         }
     }
-
-    # ring deck's own null at the nominal code, run with the decisions
-    variable check_span
-    variable check_step
-    variable check_gap
-    foreach {label ratio} $targets {
-        lassign [dict get $nominal points_$label] run figures
-        set zeros [dict get $figures zeros]
-        set sweep [dict get $sweeps sweep_$label]
-        set period [dict get $sweep period]
-        set gap [expr {ceil($check_gap / $period)}]
-        set lists {}
-        foreach zero $zeros null [dict get $trims $label replay] {
-            lappend lists [lmap offset [trimscan::Offsets $null $check_span $check_step] {
-                list drop phase [pulseresp::Fold [expr {$zero + $offset * 1e-12 / $period}]] $gap
-            }]
-        }
-        set items [concat [list [list pulse phase [lindex $zeros 0] $onepulse::pulse_spacing]] \
-            [trimscan::Interleave $lists]]
-        set base [dict replace $sweep drop_delay [dict get $run drop_delay]]
-        lassign [onepulse::plan $base [dict get $responses $label] \
-            [onepulse::kick [dict get $sweep records]] $items] events
-        dict with codes $label {
-            lappend jobs check_$label [list $band $coarse $fine [expr {1.0 / $f_hz}] $events {}]
-        }
-    }
-
     set decided [onepulse::run_jobs $jobs]
     set decision_errors 0
     set signs {}
@@ -280,26 +244,6 @@ proc ring::Sequence {mode} {
         }
     }
     set cpu_decide [expr {[bench::cpu_children] - $mark}]
-
-    # The ring deck's null is read with the trim scans' own lag, so that
-    # both compare the ring's phase at the sampler clock.
-    set checks [dict create]
-    foreach {label ratio} $targets {
-        lassign [dict get $nominal points_$label] - figures
-        set trim [dict get $trims $label]
-        set run [onepulse::reanalyse [dict get $decided check_$label] [dict get $trim lag]]
-        set nulls {}
-        set resolution 0.0
-        foreach zero [dict get $figures zeros] point {a b} {
-            set scan [trimfit::drops [dict get $run records] $zero [dict get $run period]]
-            if {[catch {trimfit::null $scan} found]} {
-                error "$label lock point $point, the ring deck's scan at the nominal code: $found"
-            }
-            lappend nulls [lindex $found 0]
-            set resolution [expr {max($resolution, [lindex $found 1])}]
-        }
-        dict set checks $label [dict create nulls $nulls resolution $resolution]
-    }
 
     # Nulls with the dropped edges placed as at the reference rate. Close
     # edges move the sampler clock against the pulse by a few ps, so the
@@ -409,7 +353,6 @@ proc ring::Sequence {mode} {
     set worst_nulls {}
     set residuals {}
     set steps {}
-    set replay_errors {}
     foreach {label ratio} $targets {
         set code [dict get $codes $label]
         set sweep [dict get $sweeps sweep_$label]
@@ -502,20 +445,6 @@ proc ring::Sequence {mode} {
         lappend steps [dict get $trim step]
         bench::figure null_untrimmed_resolution_${label}_ps [dict get $trim resolution]
 
-        # replay against the ring deck at the nominal code
-        set check [dict get $checks $label]
-        foreach point {a b} replay [dict get $trim replay] ring [dict get $check nulls] {
-            set difference [expr {$replay - $ring}]
-            bench::figure null_replay_${label}_${point}_ps $replay
-            bench::figure null_ring_${label}_${point}_ps $ring
-            bench::figure replay_error_${label}_${point}_ps $difference
-            lappend replay_errors $difference
-            puts stderr [format "ring: %s lock point %s at code %d: null %+.2f ps on the replay, %+.2f ps on the ring deck, %+.2f ps apart" \
-                $label $point $::bench::trim_nominal $replay $ring $difference]
-        }
-        bench::figure null_check_resolution_${label}_ps \
-            [expr {max([dict get $trim replay_resolution], [dict get $check resolution])}]
-
         # ring deck's own scans at the nominal trim
         bench::figure sampler_null_${label}_ps $worst_null
         bench::figure null_resolution_${label}_ps $resolution
@@ -529,12 +458,6 @@ proc ring::Sequence {mode} {
     bench::figure sampler_null_ring_ps [trimfit::worst $worst_nulls]
     bench::figure trim_step_ps [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
     bench::figure sampler_null_ps [expr {abs([trimfit::worst $residuals])}]
-    set worst [trimfit::worst $replay_errors]
-    bench::figure replay_error_ps $worst
-    if {abs($worst) > $::ring::replay_tolerance} {
-        puts stderr [format "ring: the replay misses the ring deck's null by %+.2f ps, over %.2f ps" \
-            $worst $::ring::replay_tolerance]
-    }
     foreach {name sign} $signs {
         bench::figure $name $sign
     }

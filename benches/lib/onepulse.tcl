@@ -298,29 +298,18 @@ proc onepulse::stop_time {last period} {
     expr {$last + $tail_delay + $tail_cycles * $period}
 }
 
-# zero-volt sources from the ring nodes to the loads of the samplers
-proc onepulse::sense_sources {} {
-    set text ""
-    foreach node {p0 n0 p2 n2} {
-        append text [format "Vload_%s %s load_%s 0\n" $node $node $node]
-    }
-    return $text
-}
-
 proc onepulse::deck {band coarse fine period events options} {
     variable settle_edge
     variable edge
     set corner [bench::corner]
     set vdd [dict get $corner vdd]
 
-    # The injection switch and the samplers draw from stages 0 and 2
-    # through zero-volt sources, whose currents the trim scans replay.
     set text [osc::netlist]
     foreach {pattern line} [list \
         {Xinj\s[^\n]*inj_switch\n} \
-        "Xinj   inj_p inj_n load_p0 load_n0 vss inj_switch\n[sense_sources]" \
+        "Xinj   inj_p inj_n p0 n0 vss inj_switch\n" \
         {Xbb\s[^\n]*bb_sampler\n} \
-        "Xbb    bb_clk load_p0 load_n0 load_p2 load_n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n" \
+        "Xbb    bb_clk p0 n0 p2 n2 [join [bench::trim_pins]] bb_early bb_pol vdd vss bb_sampler\n" \
     ] {
         if {[regsub -- $pattern $text $line text] != 1} {
             error "onepulse: the oscillator netlist has no single line matching $pattern"
@@ -402,11 +391,9 @@ Cinj    inj_set   vss {cwire}
 
     set step [step]
     append text "\n.control\n"
-    set vectors "v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)"
-    append vectors " i(vload_p0) i(vload_n0) i(vload_p2) i(vload_n2)"
-    append text "save $vectors\n"
+    append text "save v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
-    append text "wrdata wave.txt $vectors\n"
+    append text "wrdata wave.txt v(p0) v(n0) v(inj_p) v(bb_clk) v(bb_early) v(bb_pol) v(p2) v(n2)\n"
     append text ".endc\n.end\n"
     return [list $text $times $kinds $stop]
 }
@@ -507,8 +494,8 @@ proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
     set vdd [dict get [bench::corner] vdd]
     set half [expr {$vdd / 2.0}]
     set columns [bench::wrdata $path]
-    if {[llength $columns] != 24} {
-        error "onepulse: $path has [llength $columns] columns, not 24"
+    if {[llength $columns] != 16} {
+        error "onepulse: $path has [llength $columns] columns, not 16"
     }
     set time [lindex $columns 0]
     if {[lindex $time end] < 0.999 * $stop} {
@@ -580,14 +567,7 @@ proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
         foreach column {9 11} {
             set level [Sample $time [lindex $columns $column] $read]
             if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                # A drop that meets the null closely can leave the latch
-                # between the rails. It is marked, and every reader of a
-                # decision refuses the mark unless it leaves the drop out.
-                if {$kind ne "drop"} {
-                    error [format "onepulse: sampler output at %.2f V, undecided, at %.4g s" $level $read]
-                }
-                set decisions {undecided undecided}
-                break
+                error [format "onepulse: sampler output at %.2f V, undecided, at %.4g s" $level $read]
             }
             lappend decisions [expr {$level > $half}]
         }

@@ -42,7 +42,6 @@ namespace eval trimscan {
     variable search_wide   16
     variable residual_span 0.8
     variable residual_step 0.2
-    variable check_span    1.2
 
     # expected step for planning the step scans, ps a code
     variable step_guess 0.39
@@ -64,17 +63,14 @@ namespace eval trimscan {
 # and well before the next sampler clock. Phase 0 is the rising crossing of
 # stage 0 that starts the cycle, as in pulseresp. The cycle is cut a quarter
 # cycle after that crossing, so the seam of the replay lies a quarter cycle
-# from either crossing of stage 0. Returns a dict: period, phases, p0 n0 p2
-# n2 (values at the phases, ascending from 0.25), peak, and for each node
-# the charge that the samplers and the injection switch drew from it (q_p0
-# and so on, less its mean flow, at the same phases) with that mean flow
-# (dc_p0 and so on, A).
+# from either crossing of stage 0. Returns a dict: period, phases and p0 n0
+# p2 n2 (values at the phases, ascending from 0.25), peak.
 
 proc trimscan::wave {run} {
     lassign [dict get $run input] path times kinds stop
     set columns [bench::wrdata $path]
-    if {[llength $columns] != 24} {
-        error "trimscan: $path has [llength $columns] columns, not 24"
+    if {[llength $columns] != 16} {
+        error "trimscan: $path has [llength $columns] columns, not 16"
     }
     set time [lindex $columns 0]
     set ring [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
@@ -131,44 +127,6 @@ proc trimscan::wave {run} {
         set peak [expr {max($peak, [tcl::mathfunc::max {*}[dict get $result $name]])}]
     }
     dict set result peak $peak
-
-    # load charge over the cycle
-    foreach name {p0 n0 p2 n2} column {17 19 21 23} {
-        set charge [charge $time [lindex $columns $column]]
-        set first [onepulse::Sample $time $charge $from]
-        set flow [expr {([onepulse::Sample $time $charge $to] - $first) / $cycle}]
-        set values [list 0.0]
-        set index 0
-        foreach value $time {
-            if {$value > $from && $value < $to} {
-                lappend values [expr {[lindex $charge $index] - $first - $flow * ($value - $from)}]
-            }
-            incr index
-        }
-        dict set result q_$name $values
-        dict set result dc_$name $flow
-    }
-    return $result
-}
-
-# Running charge of a recorded current from the first sample. Trap puts a
-# point-to-point ripple on the current into a capacitive load, which the
-# trapezoid sum of the same points cancels exactly, so the load's current is
-# replayed from its charge and never from the samples themselves.
-proc trimscan::charge {times currents} {
-    if {[llength $times] != [llength $currents] || [llength $times] < 2} {
-        error "trimscan: a current needs two samples or more, one for each time"
-    }
-    set result [list 0.0]
-    set total 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
-            i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
-        if {$t1 <= $t0} {
-            error "trimscan: the times of a current do not ascend at $t1 s"
-        }
-        set total [expr {$total + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-        lappend result $total
-    }
     return $result
 }
 
@@ -259,19 +217,6 @@ namespace eval trimscan {
 proc trimscan::fourier {wave name} {
     variable harmonics
     variable fourier_error
-    set terms [Fit $wave $name]
-    set worst 0.0
-    foreach phase [dict get $wave phases] value [dict get $wave $name] {
-        set worst [expr {max($worst, abs([Series $terms $phase] - $value))}]
-    }
-    if {$worst > $fourier_error} {
-        error [format "trimscan: %d harmonics miss the recorded %s by %.1f mV" $harmonics $name [expr {$worst * 1e3}]]
-    }
-    return $terms
-}
-
-proc trimscan::Fit {wave name} {
-    variable harmonics
     variable fourier_points
     set pi [expr {acos(-1)}]
     set samples {}
@@ -295,64 +240,14 @@ proc trimscan::Fit {wave name} {
             lappend terms [list [expr {2 * $a / $fourier_points}] [expr {2 * $b / $fourier_points}]]
         }
     }
-    return $terms
-}
-
-# Series of the source that drives node NAME through RESISTANCE: the
-# recorded voltage plus the resistance times the current that the loads
-# drew, so that the node follows the recording while the loads draw what
-# they drew in the ring deck and moves only with the change of their draw.
-# The current is the slope of the charge's series plus its mean flow, and
-# it must meet the mean current between every two recorded points within
-# fourier_error over the resistance.
-proc trimscan::drive {wave name resistance} {
-    variable harmonics
-    variable fourier_error
-    set resistance [trimfit::Number $resistance "source resistance"]
-    if {$resistance < 0} {
-        error "trimscan: source resistance $resistance is negative"
-    }
-    set period [dict get $wave period]
-    set flow [trimfit::Number [dict get $wave dc_$name] "mean load current of $name"]
-    set voltage [fourier $wave $name]
-    set charge [Fit $wave q_$name]
-    set current [Slope $charge $period]
-    lset current 0 $flow
-
     set worst 0.0
-    set phases [dict get $wave phases]
-    set values [dict get $wave q_$name]
-    foreach p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] \
-            q0 [lrange $values 0 end-1] q1 [lrange $values 1 end] {
-        set mean [expr {$flow + ($q1 - $q0) / (($p1 - $p0) * $period)}]
-        set error [expr {abs([Series $current [expr {($p0 + $p1) / 2.0}]] - $mean)}]
-        set worst [expr {max($worst, $error)}]
+    foreach phase [dict get $wave phases] value [dict get $wave $name] {
+        set worst [expr {max($worst, abs([Series $terms $phase] - $value))}]
     }
-    if {$resistance * $worst > $fourier_error} {
-        error [format "trimscan: %d harmonics miss the load current of %s by %.1f uA, %.1f mV through %.0f ohm" \
-            $harmonics $name [expr {$worst * 1e6}] [expr {$resistance * $worst * 1e3}] $resistance]
-    }
-
-    set terms [list [expr {[lindex $voltage 0] + $resistance * [lindex $current 0]}]]
-    foreach pair [lrange $voltage 1 end] slope [lrange $current 1 end] {
-        lappend terms [list [expr {[lindex $pair 0] + $resistance * [lindex $slope 0]}] \
-            [expr {[lindex $pair 1] + $resistance * [lindex $slope 1]}]]
+    if {$worst > $fourier_error} {
+        error [format "trimscan: %d harmonics miss the recorded %s by %.1f mV" $harmonics $name [expr {$worst * 1e3}]]
     }
     return $terms
-}
-
-# series of the time derivative of TERMS over PERIOD, 0 for the constant
-proc trimscan::Slope {terms period} {
-    set pi [expr {acos(-1)}]
-    set result [list 0.0]
-    set n 0
-    foreach term [lrange $terms 1 end] {
-        incr n
-        lassign $term a b
-        set omega [expr {2 * $pi * $n / $period}]
-        lappend result [list [expr {$omega * $b}] [expr {-$omega * $a}]]
-    }
-    return $result
 }
 
 proc trimscan::Series {terms phase} {
@@ -441,7 +336,7 @@ proc trimscan::deck {wave resistance drops timing lag} {
     append text "* ring stages 0 and 2, replayed through a stage's output resistance\n"
     set pi [expr {acos(-1)}]
     foreach name {p0 n0 p2 n2} {
-        set terms [drive $wave $name $resistance]
+        set terms [fourier $wave $name]
         set expression [format %.6g [lindex $terms 0]]
         set n 0
         foreach term [lrange $terms 1 end] {
@@ -630,9 +525,7 @@ proc trimscan::run {jobs} {
 # then the null at the chosen code. It returns a dict of label to a dict:
 # resistance, lag, untrimmed (null at the nominal code, ps after each lock
 # point), resolution, step (ps a code), codes (chosen, each lock point),
-# centres_ps, nulls (at the chosen code), residuals (null less centre), and
-# replay and replay_resolution (null at the nominal code at the residual
-# scan's pitch, for the check against the ring deck).
+# centres_ps, nulls (at the chosen code) and residuals (null less centre).
 
 proc trimscan::Offsets {centre span step} {
     set result {}
@@ -892,8 +785,7 @@ proc trimscan::trim {state targets} {
         }
     }
 
-    # null at the chosen code, and at the nominal code at the same pitch
-    # for the check against the ring deck
+    # null at the chosen code
     set jobs [dict create]
     dict for {label target} $targets {
         set period [dict get $state $label period]
@@ -902,11 +794,6 @@ proc trimscan::trim {state targets} {
                 code [dict get $chosen $label] {
             lappend lists [lmap offset [Offsets $centre $residual_span $residual_step] {
                 list [expr {$zero + $offset * 1e-12 / $period}] $code
-            }]
-        }
-        foreach zero [dict get $target zeros] null [dict get $state $label untrimmed] {
-            lappend lists [lmap offset [Offsets $null $check_span $residual_step] {
-                list [expr {$zero + $offset * 1e-12 / $period}] $nominal
             }]
         }
         dict set jobs residual_$label [dict create wave [dict get $state $label wave] \
@@ -929,18 +816,7 @@ proc trimscan::trim {state targets} {
             lappend nulls [lindex $found 0]
             lappend residuals [expr {[lindex $found 0] - $centre}]
         }
-        set replay {}
-        set replay_resolution 0.0
-        foreach zero [dict get $target zeros] point {a b} {
-            set scan [Scan [dict get $run decisions] $nominal $zero $period]
-            if {[catch {trimfit::null $scan} found]} {
-                error "trimscan: $label lock point $point, check scan at code $nominal: $found"
-            }
-            lappend replay [lindex $found 0]
-            set replay_resolution [expr {max($replay_resolution, [lindex $found 1])}]
-        }
         dict set result $label [dict create \
-            replay $replay replay_resolution $replay_resolution \
             resistance [dict get $state $label resistance] \
             lag [dict get $state $label timing lag] \
             untrimmed [dict get $state $label untrimmed] \

@@ -79,46 +79,6 @@ proc trimfit::null {scan} {
     list $flip $resolution
 }
 
-# Scan of the dropped edges of a ring deck's run about one lock point:
-# RECORDS as the one-pulse analysis gives them ({kind phase dtheta early pol
-# ...}, phase in cycles), ZERO the lock point's phase and PERIOD in s.
-# Pulses and drops more than a quarter cycle from ZERO are left out, and so
-# are drops that left the latch undecided, undecided_limit at most.
-# Returns {offset_ps decision}.
-namespace eval trimfit {
-    variable undecided_limit 2
-}
-
-proc trimfit::drops {records zero period} {
-    variable undecided_limit
-    set zero [Number $zero "lock point"]
-    set period [Number $period "period"]
-    if {$period <= 0} {
-        error "trimfit: period $period is not positive"
-    }
-    set result {}
-    set undecided 0
-    foreach record $records {
-        if {[llength $record] < 5} {
-            error "trimfit: record \"$record\" is not {kind phase dtheta early pol ...}"
-        }
-        lassign $record kind phase - early pol
-        if {$kind ne "drop"} continue
-        set offset [expr {[Number $phase "drop phase"] - $zero}]
-        set offset [expr {$offset - round($offset)}]
-        if {abs($offset) > 0.25} continue
-        if {$early eq "undecided" || $pol eq "undecided"} {
-            if {[incr undecided] > $undecided_limit} {
-                error "trimfit: $undecided drops about one lock point left the sampler undecided"
-            }
-            continue
-        }
-        lappend result [list [expr {$offset * $period * 1e12}] \
-            [expr {[pulseresp::sign $early $pol] > 0}]]
-    }
-    return $result
-}
-
 # ==============================================================================
 # Trim step
 # ==============================================================================
