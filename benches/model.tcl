@@ -28,16 +28,15 @@ namespace eval model {
     variable cold -20.0
     variable hot  110.0
 
-    # Untrimmed nulls of the timing sampler at the nominal trim code, ps, at
-    # lock points a and b for N = 12 and 24, and the trim's step, ps a code:
-    # the ring bench's figures with nominal devices, on the ring deck at tt
-    # and ss_hot and on the sampler deck's replay at ff_cold
-    # (doc/notes/sampler_trim.md). They stand until the model bench fits
-    # them itself. The model takes the null linear in N between the two.
+    # Untrimmed nulls of the timing sampler, ps, at lock points a and b for
+    # N = 12 and 24, and the trim's step, ps a code: the ring bench's trim
+    # scans with nominal devices (doc/notes/sampler_trim.md). They stand
+    # until the model bench fits them itself. The model takes the null
+    # linear in N between the two.
     variable sampler_nulls {
-        tt      {a_n12 +0.14  b_n12 +0.07  a_n24 -1.28  b_n24 -1.17  step 0.398}
-        ss_hot  {a_n12 +11.17 b_n12 +11.46 a_n24 +10.12 b_n24 +10.26 step 0.402}
-        ff_cold {a_n12 -6.66  b_n12 -7.00  a_n24 -6.71  b_n24 -6.68  step 0.432}
+        tt      {a_n12 +1.44  b_n12 +1.52  a_n24 -0.33  b_n24 -0.17  step 0.403}
+        ss_hot  {a_n12 +12.77 b_n12 +12.67 a_n24 +10.94 b_n24 +11.11 step 0.403}
+        ff_cold {a_n12 -6.67  b_n12 -6.22  a_n24 -5.89  b_n24 -5.87  step 0.432}
     }
 
     # nominal trim code, and +1 as a higher code moves the null later

@@ -267,13 +267,13 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls are the ring bench's untrimmed nulls at the nominal trim code with nominal devices, on the ring deck at tt and ss_hot and on the sampler deck's replay at ff_cold, and the steps its trim scans (`signoff sim ring` at each corner, 2026-12-21, schematic; doc/notes/sampler_trim.md). The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
+The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls and steps are the ring bench's trim scans with nominal devices, the step the mean of both ratios (`signoff sim ring` at each corner, 2026-12-21, schematic; doc/notes/sampler_trim.md). The scan's replay reads the null up to about 1.6 ps later than the ring deck at N = 12. The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
-| null at lock point a / b, N = 12 (ps) | +0.14 / +0.07 | +11.17 / +11.46 | -6.66 / -7.00 |
-| null at lock point a / b, N = 24 (ps) | -1.28 / -1.17 | +10.12 / +10.26 | -6.71 / -6.68 |
-| trim step Δ, nominal code t_0, sign σ | 0.398 ps, 64, +1 | 0.402 ps, 64, +1 | 0.432 ps, 64, +1 |
+| null at lock point a / b, N = 12 (ps) | +1.44 / +1.52 | +12.77 / +12.67 | -6.67 / -6.22 |
+| null at lock point a / b, N = 24 (ps) | -0.33 / -0.17 | +10.94 / +11.11 | -5.89 / -5.87 |
+| trim step Δ, nominal code t_0, sign σ | 0.403 ps, 64, +1 | 0.403 ps, 64, +1 | 0.432 ps, 64, +1 |
 | jitter σ_c (fs rms a ring cycle) | 100 | 100 | 100 |
 
 Lock point a is the pull's stable zero in [0, 1/2) of a cycle from the stage-0 crossing, b the one half a cycle on, as the ring bench orders them. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
