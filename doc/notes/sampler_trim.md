@@ -244,3 +244,7 @@ ring deck, and no run has yet searched the trim over the seeds. The logic
 does not drive the trim in the loop bench's d_cosim, which holds code 64,
 and the model does not yet take the untrimmed nulls and the step as fitted
 figures.
+
+## Trim scan stop at ff_cold in the whole run
+
+A CI run of this revision on a fresh clone (commit 8485d5e, 2026-12-21, 39 min wall, 216 CPU min) stopped the ring bench at ff_cold: the sampler deck's coarse scan at N = 24 (trimscan/coarse_n24) ended on "timestep too small", so fine_step_n12, fine_step_n24, sampler_null and decision_errors had no ff_cold figure and the run ended SIGNOFF FAIL. Every other row was met or on the open list. At tt and ss_hot the ring bench gave sampler_null_ps 0.10 and 0.30 and decision_errors 0 and 1; the model bench gave cal_errors 0, relock 88 / 80 / 80 ns, relock_drift 92 / 80 / 84 ns, table_residual 7.6 / 19.9 / 5.7 MHz and centre_error_mhz 0.59 / 1.12 / 1.11 at tt / ss_hot / ff_cold; the loop bench locked at every corner. The retry of a stopped trim scan deck at half the step (commit 9edb2c1 on the trim branch, with the replay of the load current) answers this stop and is to be taken without the rest of that replay, whose ff_cold run has not finished.
