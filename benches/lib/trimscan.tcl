@@ -274,7 +274,7 @@ proc trimscan::Series {terms phase} {
 # set, a pulse and a dropped edge a reference cycle later follow the drops.
 # Returns {text sources kinds origin stop}.
 
-proc trimscan::deck {wave resistance drops timing lag} {
+proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     variable first_edge
     variable spacing
     variable high
@@ -363,7 +363,7 @@ Xbb     bb_clk p0 n0 p2 n2 %s bb_early bb_pol vdd vss bb_sampler
 } [join $reference] [join $enable] [join [bench::trim_pins]]]
     append text "\n[onepulse::trim_sources $schedule]"
 
-    set step [onepulse::step]
+    set step [expr {[onepulse::step] * $scale}]
     append text "\n.control\n"
     append text "save v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
@@ -464,18 +464,25 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # JOBS maps a name to a dict: wave, resistance, drops, timing, lag. Decks run
 # at most onepulse::jobs at once, each in its own folder under
 # $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
+#
+# A deck that stops on "timestep too small" runs once more at half the
+# step. At ff_cold the coarse decks stopped at 2.0 ps on the reference edge
+# after the lag pair and ran through at 1.0 ps. The replay holds no ring
+# whose frequency depends on the step, so one deck may take its own.
 
 proc trimscan::run {jobs} {
     set folder [file join [dict get [bench::corner] dir] trimscan]
     set queue [dict keys $jobs]
     set running [dict create]
     set failures {}
+    set halved [dict create]
     set results [dict create]
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
+            set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
             dict with jobs $name {
-                lassign [deck $wave $resistance $drops $timing $lag] text sources kinds origin stop
+                lassign [deck $wave $resistance $drops $timing $lag $scale] text sources kinds origin stop
             }
             set deck [file join $folder $name $name.sp]
             file delete -force [file join $folder $name scan.txt]
@@ -495,6 +502,12 @@ proc trimscan::run {jobs} {
         set message [string trim $::osc::output($channel)]
         unset ::osc::output($channel)
         if {$status} {
+            if {[regexp -nocase {timestep too small} $message] && ![dict exists $halved $name]} {
+                puts stderr "trimscan: $name stopped on timestep too small, run again at half the step"
+                dict set halved $name 1
+                lappend queue $name
+                continue
+            }
             lappend failures "$name: $message"
             continue
         }
