@@ -201,6 +201,15 @@ test trimfit-5.6 {offsets spread over a span by a step, centred} -body {
     lmap value [trimscan::Offsets 1.0 0.4 0.2] {format %.1f $value}
 } -result {0.6 0.8 1.0 1.2 1.4}
 
+test trimfit-5.7 {every deck of a label shares its step, whatever the scan} -body {
+    list [trimscan::Label coarse_n24] [trimscan::Label search_n24_16] [trimscan::Label residual_n12] \
+         [trimscan::Label search_seed3_n12_3]
+} -result {n24 n24 n12 seed3_n12}
+
+test trimfit-5.8 {a job name without a scan or a label fails} -body {
+    list [catch {trimscan::Label n24}] [catch {trimscan::Label points_n24}] [catch {trimscan::Label coarse_}]
+} -result {1 1 1}
+
 # ==============================================================================
 # Trim lines
 # ==============================================================================

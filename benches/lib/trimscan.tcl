@@ -53,6 +53,9 @@ namespace eval trimscan {
 
     # drops of one scan that may leave the sampler undecided
     variable undecided_limit 2
+
+    # labels whose decks run at half the step
+    variable halved [dict create]
 }
 
 # ==============================================================================
@@ -466,21 +469,31 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
 #
 # A deck that stops on "timestep too small" runs once more at half the
-# step. At ff_cold the coarse decks stopped at 2.0 ps on the reference edge
-# after the lag pair and ran through at 1.0 ps. The replay holds no ring
-# whose frequency depends on the step, so one deck may take its own.
+# step, and every later deck of its label (n12, n24) runs at that step too.
+# At ff_cold the coarse decks stopped at 2.0 ps on the reference edge after
+# the lag pair and ran through at 1.0 ps. The sampler clock's delay moves by
+# a few tenths of a picosecond with the step, more than the placement
+# allows, so a label's lag and its searches must share one step.
+
+# label of a job name, coarse_n24 and search_n24_16 both n24
+proc trimscan::Label {name} {
+    if {![regexp {^(?:coarse|fine|search|residual)_(.+?)(?:_\d+)?$} $name -> label]} {
+        error "trimscan: job name \"$name\" holds no label"
+    }
+    return $label
+}
 
 proc trimscan::run {jobs} {
     set folder [file join [dict get [bench::corner] dir] trimscan]
     set queue [dict keys $jobs]
     set running [dict create]
     set failures {}
-    set halved [dict create]
+    variable halved
     set results [dict create]
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
-            set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
+            set scale [expr {[dict exists $halved [Label $name]] ? 0.5 : 1.0}]
             dict with jobs $name {
                 lassign [deck $wave $resistance $drops $timing $lag $scale] text sources kinds origin stop
             }
@@ -502,9 +515,9 @@ proc trimscan::run {jobs} {
         set message [string trim $::osc::output($channel)]
         unset ::osc::output($channel)
         if {$status} {
-            if {[regexp -nocase {timestep too small} $message] && ![dict exists $halved $name]} {
-                puts stderr "trimscan: $name stopped on timestep too small, run again at half the step"
-                dict set halved $name 1
+            if {[regexp -nocase {timestep too small} $message] && ![dict exists $halved [Label $name]]} {
+                puts stderr "trimscan: $name stopped on timestep too small, run again at half the step with every later deck of [Label $name]"
+                dict set halved [Label $name] 1
                 lappend queue $name
                 continue
             }
