@@ -247,4 +247,8 @@ figures.
 
 ## Trim scan stop at ff_cold in the whole run
 
-A CI run of this revision on a fresh clone (commit 8485d5e, 2026-12-21, 39 min wall, 216 CPU min) stopped the ring bench at ff_cold: the sampler deck's coarse scan at N = 24 (trimscan/coarse_n24) ended on "timestep too small", so fine_step_n12, fine_step_n24, sampler_null and decision_errors had no ff_cold figure and the run ended SIGNOFF FAIL. Every other row was met or on the open list. At tt and ss_hot the ring bench gave sampler_null_ps 0.10 and 0.30 and decision_errors 0 and 1; the model bench gave cal_errors 0, relock 88 / 80 / 80 ns, relock_drift 92 / 80 / 84 ns, table_residual 7.6 / 19.9 / 5.7 MHz and centre_error_mhz 0.59 / 1.12 / 1.11 at tt / ss_hot / ff_cold; the loop bench locked at every corner. The retry of a stopped trim scan deck at half the step (commit 9edb2c1 on the trim branch, with the replay of the load current) answers this stop and is to be taken without the rest of that replay, whose ff_cold run has not finished.
+Cause. A CI run of this revision on a fresh clone (commit 8485d5e, 2026-12-21, 39 min wall, 216 CPU min) stopped the ring bench at ff_cold. The sampler deck's coarse scan at N = 24 (trimscan/coarse_n24) ended on "timestep too small" at 2.0 ps, so fine_step_n12, fine_step_n24, sampler_null and decision_errors had no ff_cold figure and the run ended SIGNOFF FAIL. Every other row was met or on the open list.
+
+First fix. A stopped deck ran once more at 1.0 ps. The coarse deck then ran through, but the trim search at N = 24 found no drop at the centre of the lock range (`signoff sim signoff/tileclock.toml ring --corner ff_cold`, 2026-12-21). The sampler clock's delay moves by a few tenths of a picosecond with the step, more than the 0.2 ps placement of a search drop, and the lag had been read from the coarse deck at 1.0 ps while the searches ran at 2.0 ps. The untrimmed null at N = 24 itself read -4.81 ps with the fine scan at 2.0 ps and -5.07 ps at 1.0 ps.
+
+Fix. Every later deck of a label (n12, n24) runs at the step of its first stopped deck (trimscan::Label, tests/trimfit.test). The same run then gave sampler_null_ps 0.50 and decision_errors 0 at ff_cold, with trims 80 at N = 12 and 84 at N = 24 on both lock points, and took 32.5 CPU min, 12.5 of them in the trim scans at 1.0 ps for N = 24.
