@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 # The timing null and the trim are searched on the samplers and the pulse
 # generator with the reference path, without the ring. Stages 0 and 2 are
-# PWL sources that replay one free-running cycle of the ring deck's own
+# sources that replay one free-running cycle of the ring deck's own
 # response run, each through a resistor equal to a ring stage's output
 # resistance, so the hold switches' kickback lands on a real source. The
-# injection switch hangs on stage 0 as in the ring deck. Each dropped edge
-# is placed to meet the replayed ring at its own phase.
+# injection switch hangs on stage 0 as in the ring deck. Each source is
+# raised by the resistance times the current that these loads draw from
+# the recorded cycle, so the node follows the recording and the loads are
+# not counted twice. Each dropped edge is placed to meet the replayed ring
+# at its own phase.
 
 source [file join [file dirname [file normalize [info script]]] onepulse.tcl]
 source [file join $::osc::root lib tcl trimfit.tcl]
@@ -53,6 +56,10 @@ namespace eval trimscan {
 
     # drops of one scan that may leave the sampler undecided
     variable undecided_limit 2
+
+    # load decks: the cycle read after the settling drop, and the run past it
+    variable load_wait 0.65e-9
+    variable load_tail 0.2
 }
 
 # ==============================================================================
@@ -199,6 +206,98 @@ print i(voutp) i(voutn)
 }
 
 # ==============================================================================
+# Load current
+# ==============================================================================
+# The recorded voltage already holds the drop that the samplers' and the
+# injection switch's current made across the stage's output, and a replay
+# of it through the same resistance delayed the node by about R C a second
+# time (0.9 ps on p0 at ff_cold, N = 12). The current is read on a load deck
+# of the replay itself, sources at the recorded voltage and no drop after
+# the settling one, as the drop across each source resistor, so the ring
+# deck carries no sense element. The loads there see the node late by that
+# R C, which moves their current by a few percent of a correction of a few
+# mV, so one pass is taken.
+
+# Running charge of a current from the first sample. Trap puts a
+# point-to-point ripple on the current into a capacitive load, which the
+# trapezoid sum of the same points cancels exactly, so the load is replayed
+# from its charge and never from the current samples themselves.
+proc trimscan::charge {times currents} {
+    if {[llength $times] != [llength $currents] || [llength $times] < 2} {
+        error "trimscan: a current needs two samples or more, one for each time"
+    }
+    set result [list 0.0]
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        if {$t1 < $t0} {
+            error "trimscan: the times of a current go back at $t1 s"
+        }
+        set total [expr {$total + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        lappend result $total
+    }
+    return $result
+}
+
+# Charge that flows from SOURCES through RESISTANCE into NODES (volts at
+# TIMES), over one PERIOD from START, at the cycle's PHASES (ascending, the
+# first at START), less its mean flow. Returns {charges flow}, C and A.
+proc trimscan::load_charge {times sources nodes resistance start period phases} {
+    set resistance [trimfit::Number $resistance "source resistance"]
+    set period [trimfit::Number $period "period"]
+    if {$resistance <= 0 || $period <= 0} {
+        error "trimscan: source resistance $resistance and period $period must be positive"
+    }
+    if {[llength $sources] != [llength $times] || [llength $nodes] != [llength $times]} {
+        error "trimscan: [llength $times] times for [llength $sources] source and [llength $nodes] node voltages"
+    }
+    if {![llength $phases]} {
+        error "trimscan: no phases to read the load charge at"
+    }
+    set currents [lmap source $sources node $nodes {
+        expr {([trimfit::Number $source "source voltage"] - [trimfit::Number $node "node voltage"]) / $resistance}
+    }]
+    set charge [charge $times $currents]
+    set end [expr {$start + $period}]
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        error [format "trimscan: the load cycle from %.4g s to %.4g s lies outside the run" $start $end]
+    }
+    set first [onepulse::Sample $times $charge $start]
+    set flow [expr {([onepulse::Sample $times $charge $end] - $first) / $period}]
+    set values {}
+    set first_phase [trimfit::Number [lindex $phases 0] "phase"]
+    foreach phase $phases {
+        set offset [expr {[trimfit::Number $phase "phase"] - $first_phase}]
+        if {$offset < 0 || $offset >= 1.0} {
+            error "trimscan: phase $phase lies outside the cycle from $first_phase"
+        }
+        set time [expr {$start + $offset * $period}]
+        lappend values [expr {[onepulse::Sample $times $charge $time] - $first - $flow * $offset * $period}]
+    }
+    list $values $flow
+}
+
+# Adds q_p0 and so on (charge at the wave's phases, less its mean flow) and
+# dc_p0 and so on (the mean flow) to WAVE from the load deck's run at PATH.
+proc trimscan::loads {path wave resistance start stop} {
+    set columns [bench::wrdata $path]
+    if {[llength $columns] != 16} {
+        error "trimscan: $path has [llength $columns] columns, not 16"
+    }
+    set time [lindex $columns 0]
+    if {[lindex $time end] < 0.999 * $stop} {
+        error "trimscan: the load run stopped at [lindex $time end] s, before $stop s"
+    }
+    foreach name {p0 n0 p2 n2} source {1 5 9 13} node {3 7 11 15} {
+        lassign [load_charge $time [lindex $columns $source] [lindex $columns $node] $resistance \
+            $start [dict get $wave period] [dict get $wave phases]] charges flow
+        dict set wave q_$name $charges
+        dict set wave dc_$name $flow
+    }
+    return $wave
+}
+
+# ==============================================================================
 # Fourier series of the ring
 # ==============================================================================
 # The replay is a Fourier series of the recorded cycle in a behavioural
@@ -217,6 +316,19 @@ namespace eval trimscan {
 proc trimscan::fourier {wave name} {
     variable harmonics
     variable fourier_error
+    set terms [Fit $wave $name]
+    set worst 0.0
+    foreach phase [dict get $wave phases] value [dict get $wave $name] {
+        set worst [expr {max($worst, abs([Series $terms $phase] - $value))}]
+    }
+    if {$worst > $fourier_error} {
+        error [format "trimscan: %d harmonics miss the recorded %s by %.1f mV" $harmonics $name [expr {$worst * 1e3}]]
+    }
+    return $terms
+}
+
+proc trimscan::Fit {wave name} {
+    variable harmonics
     variable fourier_points
     set pi [expr {acos(-1)}]
     set samples {}
@@ -240,14 +352,64 @@ proc trimscan::fourier {wave name} {
             lappend terms [list [expr {2 * $a / $fourier_points}] [expr {2 * $b / $fourier_points}]]
         }
     }
-    set worst 0.0
-    foreach phase [dict get $wave phases] value [dict get $wave $name] {
-        set worst [expr {max($worst, abs([Series $terms $phase] - $value))}]
+    return $terms
+}
+
+# Series of the source that drives node NAME through RESISTANCE: the
+# recorded voltage plus the resistance times the load current, the slope of
+# the charge's series plus its mean flow. The current must meet the mean
+# current between every two recorded points within fourier_error over the
+# resistance.
+proc trimscan::drive {wave name resistance} {
+    variable harmonics
+    variable fourier_error
+    set resistance [trimfit::Number $resistance "source resistance"]
+    if {$resistance < 0} {
+        error "trimscan: source resistance $resistance is negative"
     }
-    if {$worst > $fourier_error} {
-        error [format "trimscan: %d harmonics miss the recorded %s by %.1f mV" $harmonics $name [expr {$worst * 1e3}]]
+    set period [dict get $wave period]
+    set flow [trimfit::Number [dict get $wave dc_$name] "mean load current of $name"]
+    set voltage [fourier $wave $name]
+    set charge [Fit $wave q_$name]
+    set current [Slope $charge $period]
+    lset current 0 $flow
+
+    set worst 0.0
+    set phases [dict get $wave phases]
+    set values [dict get $wave q_$name]
+    foreach p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] \
+            q0 [lrange $values 0 end-1] q1 [lrange $values 1 end] {
+        # wrdata's nine digits can repeat a time at a breakpoint
+        if {$p1 <= $p0} continue
+        set mean [expr {$flow + ($q1 - $q0) / (($p1 - $p0) * $period)}]
+        set error [expr {abs([Series $current [expr {($p0 + $p1) / 2.0}]] - $mean)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    if {$resistance * $worst > $fourier_error} {
+        error [format "trimscan: %d harmonics miss the load current of %s by %.1f uA, %.1f mV through %.0f ohm" \
+            $harmonics $name [expr {$worst * 1e6}] [expr {$resistance * $worst * 1e3}] $resistance]
+    }
+
+    set terms [list [expr {[lindex $voltage 0] + $resistance * [lindex $current 0]}]]
+    foreach pair [lrange $voltage 1 end] slope [lrange $current 1 end] {
+        lappend terms [list [expr {[lindex $pair 0] + $resistance * [lindex $slope 0]}] \
+            [expr {[lindex $pair 1] + $resistance * [lindex $slope 1]}]]
     }
     return $terms
+}
+
+# series of the time derivative of TERMS over PERIOD, 0 for the constant
+proc trimscan::Slope {terms period} {
+    set pi [expr {acos(-1)}]
+    set result [list 0.0]
+    set n 0
+    foreach term [lrange $terms 1 end] {
+        incr n
+        lassign $term a b
+        set omega [expr {2 * $pi * $n / $period}]
+        lappend result [list [expr {$omega * $b}] [expr {-$omega * $a}]]
+    }
+    return $result
 }
 
 proc trimscan::Series {terms phase} {
@@ -273,6 +435,19 @@ proc trimscan::Series {terms phase} {
 # gives clock (the sampler clock after its source edge) and lag. With LAG
 # set, a pulse and a dropped edge a reference cycle later follow the drops.
 # Returns {text sources kinds origin stop}.
+#
+# With no drops the deck is the load deck: the sources give the recorded
+# voltage alone, the trim holds the nominal code, and the run ends a little
+# after one whole cycle from Load_start.
+
+# start of the load deck's cycle, at the wave's first phase
+proc trimscan::Load_start {wave} {
+    variable first_edge
+    variable load_wait
+    set period [dict get $wave period]
+    set first [lindex [dict get $wave phases] 0]
+    expr {$first_edge + (ceil($load_wait / $period - $first) + $first) * $period}
+}
 
 proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     variable first_edge
@@ -280,6 +455,7 @@ proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     variable high
     variable lag_gap
     variable tail
+    variable load_tail
     set edge $onepulse::edge
     set period [dict get $wave period]
     set origin $first_edge
@@ -304,6 +480,10 @@ proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
         lappend kinds drop
     }
     set stop [expr {[lindex $sources end] + $tail}]
+    set load [expr {![llength $drops]}]
+    if {$load} {
+        set stop [expr {[Load_start $wave] + (1.0 + $load_tail) * $period}]
+    }
 
     # reference and enable waves
     set reference [list 0 0]
@@ -323,7 +503,7 @@ proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     }
 
     # trim schedule, each code from halfway through the low time before its edge
-    set schedule [list [list 0 [lindex $drops 0 1]]]
+    set schedule [list [list 0 [expr {$load ? $::bench::trim_nominal : [lindex $drops 0 1]}]]]
     foreach drop [lrange $drops 1 end] before [lrange $sources 1 end-1] after [lrange $sources 2 end] {
         if {$drop eq ""} break
         lappend schedule [list [expr {($before + $high + $after) / 2.0}] [lindex $drop 1]]
@@ -333,10 +513,18 @@ proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     append text [bench::prelude]
     append text ".option gmin=1e-15 method=trap rshunt=1e9\n\n"
     append text "* supplies\nVvdd   vdd    0   {vdd}\nVvss   vss    0   0\n\n"
-    append text "* ring stages 0 and 2, replayed through a stage's output resistance\n"
+    if {$load} {
+        append text "* ring stages 0 and 2 at the recorded voltage, through a stage's output resistance\n"
+    } else {
+        append text "* ring stages 0 and 2 with their load current, through a stage's output resistance\n"
+    }
     set pi [expr {acos(-1)}]
     foreach name {p0 n0 p2 n2} {
-        set terms [fourier $wave $name]
+        if {$load} {
+            set terms [fourier $wave $name]
+        } else {
+            set terms [drive $wave $name $resistance]
+        }
         set expression [format %.6g [lindex $terms 0]]
         set n 0
         foreach term [lrange $terms 1 end] {
@@ -365,9 +553,14 @@ Xbb     bb_clk p0 n0 p2 n2 %s bb_early bb_pol vdd vss bb_sampler
 
     set step [expr {[onepulse::step] * $scale}]
     append text "\n.control\n"
-    append text "save v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    if {$load} {
+        set vectors "v(src_p0) v(p0) v(src_n0) v(n0) v(src_p2) v(p2) v(src_n2) v(n2)"
+    } else {
+        set vectors "v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)"
+    }
+    append text "save $vectors\n"
     append text [format "tran %.4g %.4g 0 %.4g uic\n" [expr {$step / 10}] $stop $step]
-    append text "wrdata scan.txt v(inj_p) v(bb_clk) v(bb_early) v(bb_pol)\n"
+    append text "wrdata scan.txt $vectors\n"
     append text ".endc\n.end\n"
     list $text $sources $kinds $origin $stop
 }
@@ -463,64 +656,98 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # ==============================================================================
 # JOBS maps a name to a dict: wave, resistance, drops, timing, lag. Decks run
 # at most onepulse::jobs at once, each in its own folder under
-# $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
+# $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run, or for
+# a load deck (no drops) to the wave with its load charge.
 #
-# A deck that stops on "timestep too small" runs once more at half the
-# step. At ff_cold the coarse decks stopped at 2.0 ps on the reference edge
-# after the lag pair and ran through at 1.0 ps. The replay holds no ring
-# whose frequency depends on the step, so one deck may take its own.
+# A deck that stops on "timestep too small" runs again at half the step, and
+# so does every replay deck after it at the corner, with any deck of the same
+# call that ran through at the full step. At ff_cold the coarse decks stopped
+# at 2.0 ps on the reference edge after the lag pair and ran through at
+# 1.0 ps, and a search deck at 2.0 ps then met the ring 0.27 ps away from
+# where the coarse deck's timing at 1.0 ps had placed it. The replay holds no
+# ring whose frequency depends on the step, so the replay may take a step
+# of its own, but every deck that the timing links must share it. A deck
+# that stops at half the step fails the bench.
+
+namespace eval trimscan {
+    variable step_scale 1.0
+}
 
 proc trimscan::run {jobs} {
+    variable step_scale
     set folder [file join [dict get [bench::corner] dir] trimscan]
     set queue [dict keys $jobs]
     set running [dict create]
     set failures {}
-    set halved [dict create]
     set results [dict create]
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
-            set queue [lassign $queue name]
-            set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
-            dict with jobs $name {
-                lassign [deck $wave $resistance $drops $timing $lag $scale] text sources kinds origin stop
+    set scales [dict create]
+    while {1} {
+        while {[llength $queue] || [dict size $running]} {
+            while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
+                set queue [lassign $queue name]
+                dict with jobs $name {
+                    lassign [deck $wave $resistance $drops $timing $lag $step_scale] text sources kinds origin stop
+                }
+                set deck [file join $folder $name $name.sp]
+                file delete -force [file join $folder $name scan.txt]
+                bench::write $deck $text
+                set channel [open |[list [info nameofexecutable] $::osc::script --deck $deck 2>@1] r]
+                set ::osc::output($channel) ""
+                fconfigure $channel -blocking 0
+                fileevent $channel readable [list osc::drain $channel]
+                dict set running $channel [list $name $deck $sources $kinds $origin $stop $step_scale]
             }
-            set deck [file join $folder $name $name.sp]
-            file delete -force [file join $folder $name scan.txt]
-            bench::write $deck $text
-            set channel [open |[list [info nameofexecutable] $::osc::script --deck $deck 2>@1] r]
-            set ::osc::output($channel) ""
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list osc::drain $channel]
-            dict set running $channel [list $name $deck $sources $kinds $origin $stop]
-        }
-        vwait ::osc::finished
-        set channel $::osc::finished
-        lassign [dict get $running $channel] name deck sources kinds origin stop
-        dict unset running $channel
-        fconfigure $channel -blocking 1
-        set status [catch {close $channel}]
-        set message [string trim $::osc::output($channel)]
-        unset ::osc::output($channel)
-        if {$status} {
-            if {[regexp -nocase {timestep too small} $message] && ![dict exists $halved $name]} {
-                puts stderr "trimscan: $name stopped on timestep too small, run again at half the step"
-                dict set halved $name 1
-                lappend queue $name
+            vwait ::osc::finished
+            set channel $::osc::finished
+            lassign [dict get $running $channel] name deck sources kinds origin stop scale
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            set status [catch {close $channel}]
+            set message [string trim $::osc::output($channel)]
+            unset ::osc::output($channel)
+            if {$status} {
+                if {[regexp -nocase {timestep too small} $message] && $scale == 1.0} {
+                    if {$step_scale == 1.0} {
+                        puts stderr "trimscan: $name stopped on timestep too small, every replay deck from here runs at half the step"
+                        set step_scale 0.5
+                    }
+                    lappend queue $name
+                    continue
+                }
+                lappend failures "$name: $message"
                 continue
             }
-            lappend failures "$name: $message"
-            continue
+            set job [dict get $jobs $name]
+            set path [file join [file dirname $deck] scan.txt]
+            if {![llength [dict get $job drops]]} {
+                set status [catch {loads $path [dict get $job wave] [dict get $job resistance] \
+                    [Load_start [dict get $job wave]] $stop} result]
+            } else {
+                set status [catch {analyse $path [dict get $job drops] $sources $kinds $origin $stop \
+                    [dict get $job wave period] [dict get $job timing]} result]
+            }
+            if {$status} {
+                lappend failures "$name: $result"
+                continue
+            }
+            dict set results $name $result
+            dict set scales $name $scale
         }
-        set job [dict get $jobs $name]
-        if {[catch {analyse [file join [file dirname $deck] scan.txt] [dict get $job drops] \
-                $sources $kinds $origin $stop [dict get $job wave period] [dict get $job timing]} result]} {
-            lappend failures "$name: $result"
-            continue
+        if {[llength $failures]} {
+            error [join $failures "; "]
         }
-        dict set results $name $result
-    }
-    if {[llength $failures]} {
-        error [join $failures "; "]
+
+        # decks that ran through at the full step before another stopped
+        set stale {}
+        dict for {name scale} $scales {
+            if {$scale != $step_scale && [dict exists $results $name]} { lappend stale $name }
+        }
+        if {![llength $stale]} break
+        puts stderr "trimscan: [join $stale {, }] run again at half the step"
+        foreach name $stale {
+            dict unset results $name
+            lappend queue $name
+        }
     }
     return $results
 }
@@ -585,9 +812,11 @@ proc trimscan::untrimmed {targets} {
     variable coarse_step
     variable fine_span
     variable fine_step
+    variable step_scale
     set nominal $::bench::trim_nominal
     set bits $::bench::trim_bits
     set folder [file join [dict get [bench::corner] dir] trimscan]
+    set step_scale 1.0
 
     # waves, resistance and the planning timing from the response run
     set state [dict create]
@@ -609,6 +838,30 @@ proc trimscan::untrimmed {targets} {
             period [dict get $wave period]]
         puts stderr [format "trimscan: %s free cycle %.2f ps, ring peak %.3f V, source resistance %.0f ohm" \
             $label [expr {[dict get $wave period] * 1e12}] [dict get $wave peak] $resistance]
+    }
+
+    # load current of each node, on the replay at the recorded voltage
+    set jobs [dict create]
+    dict for {label target} $targets {
+        dict set jobs loads_$label [Job $state $label {}]
+    }
+    set runs [run $jobs]
+    dict for {label target} $targets {
+        set wave [dict get $runs loads_$label]
+        dict set state $label wave $wave
+        set resistance [dict get $state $label resistance]
+        set period [dict get $wave period]
+        set parts {}
+        foreach name {p0 n0 p2 n2} {
+            set current [Slope [Fit $wave q_$name] $period]
+            lset current 0 [dict get $wave dc_$name]
+            set swing [lmap phase [Offsets 0.5 0.5 0.01] {Series $current $phase}]
+            set charges [dict get $wave q_$name]
+            lappend parts [format "%s %.2f fC, %.1f mV" $name \
+                [expr {([tcl::mathfunc::max {*}$charges] - [tcl::mathfunc::min {*}$charges]) * 1e15}] \
+                [expr {$resistance * [tcl::mathfunc::max {*}[lmap value $swing {expr {abs($value)}}]] * 1e3}]]
+        }
+        puts stderr "trimscan: $label load charge swing and peak source correction: [join $parts {; }]"
     }
 
     # coarse null at the nominal code
