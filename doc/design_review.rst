@@ -529,12 +529,14 @@ The table lists the faults with their fixes and cover.
      - CPU minutes per bench and corner and the whole run's CPU are in
        README section 2.1. The trim scan runs on the sampler and pulse
        generator alone, replaying the ring nodes through a resistor of the
-       ring stage's output resistance (benches/lib/trimscan.tcl), and
-       only the decision signs run on the ring deck. That replay reads the
-       null up to about 1.6 ps later than the ring deck at N = 12, which
-       leaves one wrong decision at ss_hot (doc/notes/sampler_trim.md,
-       open list decision_errors). The ring bench is still over its budget
-       (open list, cpu-ring).
+       ring stage's output resistance, with each source raised by that
+       resistance times the load current read on a load deck of the
+       replay (benches/lib/trimscan.tcl), and only the decision signs run
+       on the ring deck. Without the load current the replay read the
+       null up to about 1.6 ps later than the ring deck at N = 12 and left
+       one wrong decision at ss_hot (doc/notes/sampler_trim.md, open list
+       decision_errors). The ring bench is still over its budget (open
+       list, cpu-ring).
    * - MR-9
      - The trim search follows the edge scans, and each microsecond of a
        1 ms ramp between them leaves 1.3 MHz (1 ps) at 6.0 GHz in a trim

@@ -267,7 +267,7 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls and steps are the ring bench's trim scans with nominal devices, the step the mean of both ratios (`signoff sim ring` at each corner, 2026-12-21, schematic; doc/notes/sampler_trim.md). The scan's replay reads the null up to about 1.6 ps later than the ring deck at N = 12. The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
+The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls and steps are the ring bench's trim scans with nominal devices, the step the mean of both ratios (`signoff sim ring` at each corner, 2026-12-21, schematic; doc/notes/sampler_trim.md). They come from the scan's replay without the load current, which read the null up to about 1.6 ps later than the ring deck at N = 12, and the replay with it reads the nulls of the sampler trim note's Table 4 (at ss_hot, N = 12, +11.16 / +11.06 ps). The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|

@@ -74,10 +74,15 @@ replay one free-running cycle of the ring deck's own response run at the
 ratio's code, through a resistor equal to a ring stage's output resistance
 at mid-swing, measured by an operating point of one stage at the ring's peak
 level (332 and 463 ohm at tt for 6.0 and 3.0 GHz). The injection switch hangs
-on stage 0 as in the ring deck. Each dropped edge is placed so that its
+on stage 0 as in the ring deck. Each source carries the recorded voltage
+plus the resistance times the current that the samplers and the injection
+switch draw, so the node follows the recording (section 4). That current
+is read once a ratio on a load deck of the replay, with the sources at the
+recorded voltage and no drop after the settling one, from the drop across
+each source resistor. Each dropped edge is placed so that its
 sampler clock, less the clock's lag behind the pulse centre a reference cycle
 after a pulse (read once in the same deck), meets the ring at a chosen phase.
-Four decks a ratio, both lock points in each, give the untrimmed null (4 ps
+After the load deck, four decks a ratio, both lock points in each, give the untrimmed null (4 ps
 then 0.8 ps steps), the step (nulls at codes 16 and 112), the code that the
 logic's search stores (the lowest code that reads slow with the ring held
 at the centre of the lock range, codes 3 either side of the expected one,
@@ -151,72 +156,165 @@ sampler's latch sat at 0.49 V when it was read, and the analysis stopped. A
 drop that leaves the latch between 20 and 80% of vdd is now kept out of the
 scan and counted, and more than two in one deck fail the bench.
 
-### Decision at ss_hot (open)
+### Loads counted twice in the replay
 
-At ss_hot one of the eight decisions on the ring deck pointed the tracker the
-wrong way: N = 12, lock point a, F two codes above the centre code, the ring
-1.07 MHz slower than the centre and held 0.0046 cycle (1.5 ps) before the
-centre, read fast. Every residual on the sampler deck was 0.30 ps or less.
-The sampler deck reads the untrimmed null later than the ring deck's own
-scans at code 64 at every corner, by 0.9 to 1.1 ps (tt), 1.0 to 1.6 ps
-(ss_hot) and 0.5 to 1.4 ps (ff_cold) at N = 12 and by up to 0.7 ps at N = 24,
-though the ring deck's scans are read only to 0.8 ps at its coarser step. The
-cause is not settled. On a scratch ring cycle at tt (6.8 GHz, 0.1 ps scans)
-the null moved from +0.05 to -0.65 ps when the replay's resistance went from
-332 to 10 ohm, so the source impedance matters at that size. With the node's
-capacitance added at the sampler side and the source raised by RC dv/dt, so
-that the unloaded node still follows the recorded cycle, the null moved to
--0.05 ps with 25 fF and to -0.45 ps with 100 fF. At ff_cold, N = 12, lock point a, the replay of the sweep's free
-cycle and the replay of the cycle just before a decision run's drop, twelve
-cycles after its hold pulse, gave the same null (-6.52 ps, 0.1 ps scans,
-305 ohm), so the cycle chosen is not the cause. The same scan with 10 ohm read
--7.42 ps, against -7.66 ps from the ring deck's own scan (read to 0.8 ps).
-The ring node therefore holds much stiffer against the samplers than the
-stage's output resistance alone, and the replay at that resistance reads the
-null about 1 ps late at N = 12. The node's capacitance was not measured, and
-with 25 to 100 fF it accounts for 0.1 to 0.5 of the 0.7 ps at tt. The trim then sits 2 to 4 codes high against the ring deck. F
-two codes from the centre holds the ring only 1.5 ps (N = 12) to 1.6 ps
-(N = 24) from it at these steps, so the check has little room, and at ss_hot
-N = 12 the ring held 1.5 ps before the centre fell on the wrong side of the
-ring deck's null. The row decision_errors stays on the open list.
+At ss_hot one of the eight decisions on the ring deck pointed the tracker
+the wrong way (N = 12, lock point a, F two codes above the centre code, the
+ring 1.07 MHz slower than the centre and held 0.0046 cycle, 1.5 ps, before
+it, read fast), though every residual on the sampler deck was 0.30 ps or
+less. The sampler deck read the untrimmed null later than the ring deck's
+own scans at code 64, by 0.9 to 1.1 ps (tt), 1.0 to 1.6 ps (ss_hot) and 0.5
+to 1.4 ps (ff_cold) at N = 12 and by up to 0.7 ps at N = 24. The trim then
+sat 2 to 4 codes below the codes the ring needed, while F two codes from the
+centre holds the ring only 1.5 ps (N = 12) to 1.6 ps (N = 24) from it. At
+ff_cold, N = 12, lock point a, the replay read -6.52 ps through 305 ohm and
+-7.42 ps through 10 ohm, against -7.66 ps on the ring deck (read to
+0.8 ps), and the replay of another free cycle of the ring gave the same
+null, so the source impedance mattered and the cycle chosen did not.
+
+The recorded node voltage already holds the drop that the loads on it made
+through the stage's output resistance, and the replay drove the same loads
+through the same resistance again, which delays the node by about R C. The
+load is mostly the injection switch on stage 0. At ff_cold, N = 12, the
+loads on p0 drew 1.41 fC over a half cycle (about 2.9 fF), which is 0.9 ps
+through 305 ohm, while p2, with the sampler alone, drew 0.24 fC. The
+resistance is largest at ss_hot (728 ohm at N = 12), where the error was
+largest. Each replay source is now raised by the resistance times the load
+current. Trap puts a point-to-point ripple on the current into a capacitive
+load, so the current is integrated to a charge by the trapezoid sum, which
+cancels the ripple, and the source takes the slope of the charge's Fourier
+series plus its mean flow.
+
+Two ways of reading the load current were tried. Table 3 lists their runs
+beside the replay without it (`signoff sim signoff/tileclock.toml ring
+--corner CORNER`, 2026-12-21, schematic, nominal devices, one corner at a
+time with other worktrees' ngspice runs on the machine). The replay without
+the load current ran at commit 41f340c (tt) and with the undecided-latch
+change (ss_hot, ff_cold), the reading in the ring deck at commit 82c4ef8
+(tt, ss_hot) and 9edb2c1 (ff_cold), and the reading on a load deck as
+section 5 gives.
+
+Table 3. Load-current readings on the ring bench (schematic).
+
+| Replay | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| recorded voltage alone: sampler_null_ps | 0.10 | 0.30 | 0.50 |
+| recorded voltage alone: decision_errors | 0 | 1 | 0 |
+| recorded voltage alone: CPU min | 16.2 | 13.3 | 20.9 |
+| current read in the ring deck: sampler_null_ps | 0.50 | 0.50 | stopped |
+| current read in the ring deck: decision_errors | 0 | 0 | stopped |
+| current read in the ring deck: CPU min | 16.2 | 15.7 | 51, failed |
+| current read on a load deck: sampler_null_ps | 0.50 | 0.50 | 0.50 |
+| current read on a load deck: decision_errors | 0 | 0 | 0 |
+| current read on a load deck: CPU min | 18.2 | 20.0 | 38.3 |
+
+The first reading put zero-volt sources, and then 1 ohm resistors, between
+each ring node and its loads in every ring deck, and added a ring deck that
+scanned its own null at code 64 at 0.2 ps beside the decisions. The replay
+met that check within 0.15 ps at tt and 0.30 ps at ss_hot. At ff_cold three
+runs stopped on "timestep too small": with the zero-volt sources in
+sweep_n24 at 2.0 ps and points_n12 at 1.0 ps (on the stage-2 source's
+branch), with the resistors in the replay's coarse decks at 2.0 ps, and
+with the resistors and the retry below in points_n12 at 2.0 ps and then,
+with the whole sequence again at 1.0 ps, in the check deck check_n12. Without sense
+elements the same ring decks ran through at 2.0 ps at ff_cold. The cause
+inside the solver was not found, and the reading was taken back.
+
+The second reading leaves the ring deck as it was and reads the current on
+the replay side. The loads there see the node late by the R C above, which
+moves their current by a few percent of a correction of a few mV, so one
+pass is taken. At ss_hot the load decks read a charge swing of 0.91 fC on
+p0 and n0 and 0.17 fC on p2 and n2 at N = 12 (peak corrections of 9.4 and
+1.9 mV through 728 ohm), and 1.13 and 0.22 fC at N = 24 (16.4 and 3.1 mV
+through 504 ohm). At ff_cold, N = 12, p0 swung by 1.42 fC, against the
+1.41 fC that the sense elements read in the ring deck. At ss_hot the
+search stored codes 60 / 60 (N = 12) and 55 / 55 (N = 24), as the first
+reading did, against 56 / 56 and 53 / 52 without the load current. The untrimmed nulls of +11.16 / +11.06 ps
+(N = 12) and +10.13 / +10.30 ps (N = 24) lie within 0.4 ps of the first
+reading's ring deck check at 0.2 ps (+11.17 / +11.46 and +10.12 /
++10.26 ps). This bench runs no such check, so the ring deck's close-run
+nulls at 0.8 ps are the direct comparison left (section 5).
+
+### Replay decks on their step at ff_cold
+
+A CI run at commit 8485d5e (2026-12-21) stopped the ring bench at ff_cold
+in the replay's coarse scan at N = 24 (trimscan/coarse_n24), on "timestep
+too small" at 2.0 ps, on the reference edge of the lag pair's dropped edge.
+A copy of such a deck ran through at 1.0 ps. A replay deck that stopped
+on its step was then run once more at half the step on its own, because
+the replay holds no ring whose frequency would move with the step. With
+the load current the coarse decks stopped the same way, and a search deck
+at 2.0 ps then met the ring 0.27 ps from the centre that the coarse deck's
+timing at 1.0 ps had planned, over the 0.2 ps allowed, so the bench failed
+(section 5). Every replay deck after one that stops now runs at half the
+step as well, and so does any deck of the same batch that ran through at
+the full step, so that the timing read in one deck places the drops of the
+next at the same step. A replay deck that stops at half the step fails the
+bench. Ring decks still share one step a corner, and the whole sequence
+runs again at half the step if one of them stops.
 
 ## 5. Results
 
-Table 3 lists the ring bench's figures at each corner run
-(`signoff sim signoff/tileclock.toml ring --corner CORNER`, 2026-12-21,
-schematic, nominal devices; tt at commit 41f340c, ss_hot and ff_cold with
-the undecided-latch change of section 4 as well). Nulls are in ps after the lock point, and the
-residual is the null at the chosen code less the centre of the lock range,
-read to 0.2 ps. The ss_hot run's log was emptied by the next run, so its
-N = 24 lock range was not kept. Before the trim the CI run read the null at
--3.4 / -2.7 and -4.0 / -4.0 ps (tt), -1.6 / -1.4 and -3.9 / -3.7 ps (ss_hot)
-and -2.3 / -1.7 and -1.2 / -1.2 ps (ff_cold), with four of eight decisions
-wrong at every corner. The bench took 13.9, 13.8 and 21.6 CPU minutes in that
-CI run. Other jobs shared the machine in the runs of Table 3, so their CPU
-times are comparable with each other only roughly.
+Table 4 lists the ring bench's figures with the load current read on the
+load deck (`signoff sim signoff/tileclock.toml ring --corner CORNER`,
+2026-12-21, schematic, nominal devices, one corner at a time). ss_hot ran
+before the change by which a stopped replay deck halves the step for every
+replay deck after it. No replay deck stopped there, so it ran the same
+decks as the bench runs now. ff_cold and tt ran at commit 8891201. At ff_cold both coarse decks
+stopped at 2.0 ps, and every replay deck from them on ran at 1.0 ps, while
+the ring decks kept 2.0 ps. A first ff_cold run at the earlier retry, in
+which only the stopped deck took the half step, failed when a search deck
+at 2.0 ps met the ring 0.27 ps from the centre that the coarse deck's
+timing at 1.0 ps had planned, over the 0.2 ps allowed. Its fine scan at
+2.0 ps read the untrimmed null at N = 12 at -7.25 / -8.05 ps, against
+-6.72 / -6.72 ps at 1.0 ps, so the replay's null moves with the step by up
+to 1.3 ps at ff_cold. Nulls are in ps after the lock point, and the residual
+is the null at the chosen code less the centre of the lock range, read to
+0.2 ps. The search stores the lowest code that reads slow at the centre, so
+the null lies up to one step (0.41 to 0.43 ps) after the centre, and the
+residual scan's steps add up to 0.1 ps. Up to three ngspice runs of other
+worktrees shared the machine throughout, so the CPU times run high against
+Table 3's first row. The parts outside the trim scans took 1.1 (tt), 1.5
+(ss_hot) and 1.4 (ff_cold) times as long as there.
 
-Table 3. Trim figures of the ring bench (schematic).
+Table 4. Trim figures of the ring bench with the load current (schematic).
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
-| untrimmed null, N = 12, lock points a / b (ps) | +1.44 / +1.52 | +12.77 / +12.67 | -6.67 / -6.22 |
-| untrimmed null, N = 24, a / b (ps) | -0.33 / -0.17 | +10.94 / +11.11 | -5.89 / -5.87 |
-| ring deck's own null at code 64, worse lock point, N = 12 / 24 (ps) | +0.56 / -0.91 | +11.68 / +11.15 | -7.66 / -6.57 |
-| trim step, N = 12 / 24 (ps a code) | 0.415 / 0.390 | 0.407 / 0.398 | 0.432 / 0.432 |
-| trim_step_ps, mean of both ratios | 0.402 | 0.402 | 0.432 |
-| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.45 | +0.34 / +1.07 |
-| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.22 | +0.50 / +0.79 |
-| chosen code, N = 12, a / b | 71 / 71 | 56 / 56 | 80 / 80 |
-| chosen code, N = 24, a / b | 66 / 66 | 53 / 52 | 80 / 80 |
-| residual, N = 12, a / b (ps) | +0.10 / +0.10 | +0.10 / +0.10 | +0.50 / +0.50 |
-| residual, N = 24, a / b (ps) | +0.10 / +0.10 | +0.30 / -0.10 | +0.09 / +0.10 |
-| sampler_null_ps, worst residual (limit 1) | 0.10 | 0.30 | 0.50 |
-| decision_errors, of eight (limit 0) | 0 | 1 | 0 |
-| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 60.00 / not kept | 47.14 / 51.72 |
-| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | 0.0108 / 0.0254 |
-| CPU s of the bench (of it the trim scans) | 973 (238) | 798 (204) | 1256 (298) |
-| CPU minutes of the bench | 16.2 | 13.3 | 20.9 |
-| wall s | 568 | 457 | 720 |
+| source resistance, N = 12 / 24 (ohm) | 463 / 332 | 728 / 504 | 305 / 267 |
+| load charge swing on p0, N = 12 / 24 (fC) | 1.13 / 1.35 | 0.91 / 1.13 | 1.42 / 1.52 |
+| peak source correction on p0, N = 12 / 24 (mV) | 7.9 / 13.1 | 9.4 / 16.4 | 6.6 / 12.8 |
+| untrimmed null, N = 12, lock points a / b (ps) | -0.16 / -0.08 | +11.16 / +11.06 | -6.87 / -6.42 |
+| untrimmed null, N = 24, a / b (ps) | -1.14 / -0.98 | +10.13 / +10.30 | -5.21 / -5.89 |
+| ring deck's own null at code 64, N = 12, a / b (ps) | +0.49 / -0.16 | +11.63 / +11.09 | -7.69 / -7.10 |
+| ring deck's own null at code 64, N = 24, a / b (ps) | -0.90 / -0.86 | +11.05 / +11.18 | -5.84 / -5.81 |
+| trim step, N = 12 / 24 (ps a code) | 0.407 / 0.390 | 0.407 / 0.398 | 0.432 / 0.432 |
+| centre of the lock range against N f_ref, N = 12 / 24 (MHz) | +3.04 / +1.63 | +6.57 / +8.43 | +0.34 / +4.84 |
+| centre after the lock point, N = 12 / 24, a (ps) | +4.49 / +1.22 | +9.57 / +6.20 | +0.50 / +3.55 |
+| chosen code, N = 12, a / b | 75 / 75 | 60 / 60 | 82 / 82 |
+| chosen code, N = 24, a / b | 71 / 71 | 55 / 55 | 86 / 86 |
+| residual, N = 12, a / b (ps) | +0.50 / +0.50 | +0.50 / +0.50 | +0.50 / +0.50 |
+| residual, N = 24, a / b (ps) | +0.10 / +0.30 | +0.30 / +0.30 | +0.50 / +0.50 |
+| sampler_null_ps, worst residual (limit 1) | 0.50 | 0.50 | 0.50 |
+| decision_errors, of eight (limit 0) | 0 | 0 | 0 |
+| lock range, N = 12 / 24 (MHz) | 52.46 / 55.32 | 59.99 / 66.98 | 47.14 / 56.79 |
+| step_ratio, N = 12 / 24 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | 0.0108 / 0.0272 |
+| step of the ring decks / replay decks (ps) | 3.3 / 3.3 | 3.3 / 3.3 | 2.0 / 1.0 |
+| CPU s of the bench (trim scans, decisions) | 1093 (256, 184) | 1200 (313, 222) | 2298 (951, 338) |
+| CPU minutes of the bench | 18.2 | 20.0 | 38.3 |
+| wall s | 645 | 701 | 1348 |
+
+The ring deck's own nulls come from its close runs at 0.8 ps steps, with
+the sampler clock's lag taken from the decision runs. They read up to
+0.9 ps later than the replay at ss_hot, N = 24, where the first reading's
+0.2 ps check on the ring deck had met the replay within 0.11 ps, so they
+bound the replay only to about a step of their scan.
+
+The ring bench without the load current (Table 3, first row) read the
+untrimmed null at +12.77 / +12.67 and +10.94 / +11.11 ps at ss_hot and
+-6.67 / -6.22 and -5.89 / -5.87 ps at ff_cold, and stored codes 56 / 56 and
+53 / 52 (ss_hot) and 80 / 80 at both ratios (ff_cold). Before the trim the
+CI run read four of eight decisions wrong at every corner.
 
 ## 6. Period split
 
@@ -232,19 +330,15 @@ it was run at the nominal code only.
 
 ## 7. Open
 
-The replay's source must hold the node as stiff as the ring does, for
-example with the node's measured capacitance beside the stage's resistance
-and the source raised by RC dv/dt, or with the source impedance read from
-the ring deck's response to a small injected charge at the crossing, and the
-three corners run again; a check of the chosen code and its neighbours on
-the ring deck would show the remaining difference directly. Until then
-decision_errors is open at ss_hot. The trim is searched at the nominal
-devices only. make ring-mismatch reads the untrimmed null of each seed on the
-ring deck, and no run has yet searched the trim over the seeds. The logic
-does not drive the trim in the loop bench's d_cosim, which holds code 64,
-and the model does not yet take the untrimmed nulls and the step as fitted
-figures.
-
-## Trim scan stop at ff_cold in the whole run
-
-A CI run of this revision on a fresh clone (commit 8485d5e, 2026-12-21, 39 min wall, 216 CPU min) stopped the ring bench at ff_cold: the sampler deck's coarse scan at N = 24 (trimscan/coarse_n24) ended on "timestep too small", so fine_step_n12, fine_step_n24, sampler_null and decision_errors had no ff_cold figure and the run ended SIGNOFF FAIL. Every other row was met or on the open list. At tt and ss_hot the ring bench gave sampler_null_ps 0.10 and 0.30 and decision_errors 0 and 1; the model bench gave cal_errors 0, relock 88 / 80 / 80 ns, relock_drift 92 / 80 / 84 ns, table_residual 7.6 / 19.9 / 5.7 MHz and centre_error_mhz 0.59 / 1.12 / 1.11 at tt / ss_hot / ff_cold; the loop bench locked at every corner. The retry of a stopped trim scan deck at half the step (commit 9edb2c1 on the trim branch, with the replay of the load current) answers this stop and is to be taken without the rest of that replay, whose ff_cold run has not finished.
+The replay decks at ff_cold run at half the ring decks' step, because the
+coarse decks stop at 2.0 ps on the lag pair's dropped edge, and the
+replay's null moves by up to 1.3 ps between the two steps. The cause of
+the stop is not found. The trim scans took 951 CPU s at ff_cold against
+298 before the load current. The trim is searched at the nominal devices
+only. make ring-mismatch reads the untrimmed null of each seed on the ring
+deck, and no run has yet searched the trim over the seeds. The logic does
+not drive the trim in the loop bench's d_cosim, which holds code 64, and
+the model does not yet take the untrimmed nulls and the step as fitted
+figures. The model's stated nulls are still those of the replay without the
+load current. No ring deck in this bench scans its null at 0.2 ps, so the
+replay is compared with the ring deck only to the close runs' 0.8 ps.
