@@ -202,6 +202,189 @@ test trimfit-5.6 {offsets spread over a span by a step, centred} -body {
 } -result {0.6 0.8 1.0 1.2 1.4}
 
 # ==============================================================================
+# Load current of the replay
+# ==============================================================================
+
+test trimfit-7.1 {the charge of a current is its trapezoid sum, and trap's ripple cancels} -body {
+    set times {}
+    set currents {}
+    for {set k 0} {$k <= 40} {incr k} {
+        lappend times [expr {$k * 2e-12}]
+        lappend currents [expr {5e-6 + ($k % 2 ? -30e-6 : 30e-6)}]
+    }
+    set charge [trimscan::charge $times $currents]
+    list [llength $charge] [near [lindex $charge 0] 0.0 1e-30] \
+         [near [lindex $charge 2] 2e-17 1e-22] [near [lindex $charge end] 4e-16 1e-21]
+} -result {41 1 1 1}
+
+test trimfit-7.2 {a current whose times go back, or with a sample missing, fails} -body {
+    list [catch {trimscan::charge {0 2e-12 1e-12} {1e-6 1e-6 1e-6}} message] \
+         [string match "*go back*" $message] \
+         [catch {trimscan::charge {0 1e-12 2e-12} {1e-6 1e-6}}] [catch {trimscan::charge {0} {1e-6}}]
+} -result {1 1 1 1}
+
+test trimfit-7.3 {a time repeated at a breakpoint adds no charge} -body {
+    set charge [trimscan::charge {0 1e-12 1e-12 2e-12} {1e-6 1e-6 3e-6 3e-6}]
+    list [near [lindex $charge 2] 1e-18 1e-24] [near [lindex $charge 3] 4e-18 1e-24]
+} -result {1 1}
+
+# A load deck's run: the node sits R Q w cos(w t) + R I below its source,
+# so the load draws Q sin(w t) plus a flow I over the cycle. PHASES from 0.25.
+proc load_run {charge flow resistance period} {
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi / $period}]
+    set times {}
+    set sources {}
+    set nodes {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set time [expr {$k * $period / 200.0}]
+        lappend times $time
+        lappend sources 0.4
+        lappend nodes [expr {0.4 - $resistance * ($charge * $omega * cos($omega * $time) + $flow)}]
+    }
+    list $times $sources $nodes
+}
+
+test trimfit-7.4 {the load charge is read at the cycle's phases, with its flow apart} -body {
+    set pi [expr {acos(-1)}]
+    set period 300e-12
+    lassign [load_run 1.5e-15 2e-6 300.0 $period] times sources nodes
+    # the cycle starts at t = period, where the charge drawn since is 0
+    lassign [trimscan::load_charge $times $sources $nodes 300.0 $period $period {0.25 0.5 0.75 1.0}] charges flow
+    list [near $flow 2e-6 1e-9] \
+         [lmap value $charges {format %.2f [expr {$value / 1.5e-15 + 0.0}]}]
+} -result {1 {0.00 1.00 0.00 -1.00}}
+
+test trimfit-7.5 {source and node the other way round give the charge of the other sign} -body {
+    set period 300e-12
+    lassign [load_run 1.5e-15 2e-6 300.0 $period] times sources nodes
+    lassign [trimscan::load_charge $times $nodes $sources 300.0 $period $period {0.25 0.5}] charges flow
+    list [format %.2f [expr {[lindex $charges 1] / 1.5e-15}]] [near $flow -2e-6 1e-9]
+} -result {-1.00 1}
+
+test trimfit-7.6 {twice the resistance over the same drop halves the charge} -body {
+    set period 300e-12
+    lassign [load_run 1.5e-15 0.0 300.0 $period] times sources nodes
+    lassign [trimscan::load_charge $times $sources $nodes 600.0 $period $period {0.25 0.5}] charges
+    format %.2f [expr {[lindex $charges 1] / 1.5e-15}]
+} -result 0.50
+
+test trimfit-7.7 {a cycle outside the run, a phase past the cycle, or garbled input fails} -body {
+    set period 300e-12
+    lassign [load_run 1.5e-15 0.0 300.0 $period] times sources nodes
+    list [catch {trimscan::load_charge $times $sources $nodes 300.0 2.5e-9 $period {0.25 0.5}} message] \
+         [string match "*outside the run*" $message] \
+         [catch {trimscan::load_charge $times $sources $nodes 300.0 $period $period {0.25 1.3}}] \
+         [catch {trimscan::load_charge $times $sources $nodes 0.0 $period $period {0.25 0.5}}] \
+         [catch {trimscan::load_charge $times [lrange $sources 1 end] $nodes 300.0 $period $period {0.25}}] \
+         [catch {trimscan::load_charge $times [lreplace $sources 3 3 x] $nodes 300.0 $period $period {0.25}}] \
+         [catch {trimscan::load_charge $times $sources $nodes 300.0 $period $period {}}]
+} -result {1 1 1 1 1 1 1}
+
+# the load run as wrdata writes it, p0 and n0 drawing Q and p2 and n2 Q / 4
+proc load_file {name columns} {
+    set period [dict get [recorded] period]
+    lassign [load_run 1.2e-15 1e-6 300.0 $period] times sources nodes
+    lassign [load_run 0.3e-15 0.0 300.0 $period] - - light
+    set lines {}
+    foreach time $times source $sources node $nodes other $light {
+        set row {}
+        foreach value [list $source $node $source $node $source $other $source $other] {
+            lappend row $time $value
+        }
+        lappend lines [join [lrange $row 0 $columns-1] " "]
+    }
+    makeFile [join $lines \n] $name
+}
+
+test trimfit-7.8 {the load run gives each node its own charge at the wave's phases} -body {
+    set wave [recorded]
+    set period [dict get $wave period]
+    set path [load_file loads.txt 16]
+    # the cycle starts 1.25 periods in, at the phase of the wave's first point
+    set wave [trimscan::loads $path $wave 300.0 [expr {1.25 * $period}] [expr {2.3 * $period}]]
+    set pi [expr {acos(-1)}]
+    set index [lsearch -bisect -real [dict get $wave phases] 0.5]
+    set expected [expr {sin(2 * $pi * [lindex [dict get $wave phases] $index]) - 1.0}]
+    list [format %.2f [expr {[lindex [dict get $wave q_p0] $index] / 1.2e-15 / $expected}]] \
+         [format %.2f [expr {[lindex [dict get $wave q_p2] $index] / 1.2e-15 / $expected}]] \
+         [near [dict get $wave dc_n0] 1e-6 1e-9] [near [dict get $wave dc_n2] 0.0 1e-9] \
+         [llength [dict get $wave q_n2]] [llength [dict get $wave phases]]
+} -cleanup {
+    removeFile loads.txt
+} -result {1.00 0.25 1 1 60 60}
+
+test trimfit-7.9 {a missing, short or garbled load run fails} -body {
+    set period [dict get [recorded] period]
+    set short [load_file short.txt 14]
+    set garbled [makeFile "0 0.4 0 0.3 0 0.4 0 0.3 0 0.4 0 x 0 0.4 0 0.3" garbled.txt]
+    list [catch {trimscan::loads [file join [temporaryDirectory] no_such_run.txt] [recorded] 300.0 1e-9 2e-9} message] \
+         [string match "*missing*" $message] \
+         [catch {trimscan::loads $short [recorded] 300.0 [expr {1.25 * $period}] [expr {2.3 * $period}]} message] \
+         [string match "*14 columns*" $message] \
+         [catch {trimscan::loads $garbled [recorded] 300.0 0 0}] \
+         [catch {trimscan::loads [load_file stopped.txt 16] [recorded] 300.0 [expr {1.25 * $period}] [expr {4.0 * $period}]} message] \
+         [string match "*stopped*" $message]
+} -cleanup {
+    removeFile short.txt
+    removeFile garbled.txt
+    removeFile stopped.txt
+} -result {1 1 1 1 1 1 1}
+
+# the recorded cycle with a load that draws Q sin(2 pi phase) plus a flow
+proc loaded {charge flow} {
+    set pi [expr {acos(-1)}]
+    set wave [recorded]
+    foreach name {p0 n0 p2 n2} {
+        dict set wave q_$name [lmap phase [dict get $wave phases] {expr {$charge * sin(2 * $pi * $phase)}}]
+        dict set wave dc_$name $flow
+    }
+    return $wave
+}
+
+test trimfit-7.9 {the slope of a series is the derivative over the period} -body {
+    set pi [expr {acos(-1)}]
+    set slope [trimscan::Slope {0.5 {0.0 2.0} {1.0 0.0}} 100e-12]
+    list [near [lindex $slope 0] 0.0 1e-12] \
+         [near [lindex $slope 1 0] [expr {2 * $pi / 100e-12 * 2.0}] 1.0] \
+         [near [lindex $slope 1 1] 0.0 1.0] \
+         [near [lindex $slope 2 1] [expr {-4 * $pi / 100e-12}] 1.0]
+} -result {1 1 1 1}
+
+test trimfit-7.10 {the source leads the node by the resistance times the load current} -body {
+    set pi [expr {acos(-1)}]
+    set wave [loaded 1.5e-15 2e-9]
+    set period [dict get $wave period]
+    set terms [trimscan::drive $wave p0 300.0]
+    set voltage [trimscan::fourier $wave p0]
+    # at phase 0 the load draws 2 pi Q / T, at phase 0.5 as much the other way
+    set current [expr {2 * $pi * 1.5e-15 / $period}]
+    list [near [expr {[trimscan::Series $terms 0.0] - [trimscan::Series $voltage 0.0]}] [expr {300.0 * ($current + 2e-9)}] 2e-4] \
+         [near [expr {[trimscan::Series $terms 0.5] - [trimscan::Series $voltage 0.5]}] [expr {300.0 * (-$current + 2e-9)}] 2e-4] \
+         [near [expr {[trimscan::Series $terms 0.25] - [trimscan::Series $voltage 0.25]}] [expr {300.0 * 2e-9}] 2e-4]
+} -result {1 1 1}
+
+test trimfit-7.11 {no resistance gives back the recorded voltage} -body {
+    set wave [loaded 1.5e-15 2e-9]
+    set terms [trimscan::drive $wave n0 0.0]
+    near [trimscan::Series $terms 0.25] [expr {0.3 - 0.25 + 0.04}] 5e-3
+} -result 1
+
+test trimfit-7.12 {a load current the harmonics cannot follow fails} -body {
+    set wave [loaded 1.5e-15 0.0]
+    set values [dict get $wave q_p2]
+    lset values 30 [expr {[lindex $values 30] + 0.5e-15}]
+    dict set wave q_p2 $values
+    trimscan::drive $wave p2 300.0
+} -returnCodes error -match glob -result {*harmonics miss the load current of p2*}
+
+test trimfit-7.13 {a negative or garbled resistance, or a missing load, fails} -body {
+    list [catch {trimscan::drive [loaded 1.5e-15 0.0] p0 -1.0}] \
+         [catch {trimscan::drive [loaded 1.5e-15 0.0] p0 abc}] \
+         [catch {trimscan::drive [recorded] p0 300.0}]
+} -result {1 1 1}
+
+# ==============================================================================
 # Trim lines
 # ==============================================================================
 
