@@ -19,6 +19,7 @@ module code_table #(
     input  logic [1:0]       end_band,
     input  logic             end_top,
     input  logic [11:0]      end_count,
+    input  logic [13:0]      end_quarters,
     input  logic             ends_done,
     output logic             ends_ready,
     output logic [3:0][11:0] top_counts,
@@ -133,7 +134,9 @@ module code_table #(
     // 1/f is close to linear in x within a band, so the relative fine step
     // at frequency f is b f with b = (1/f_bottom - 1/f_top) / 5229. The
     // slope kept per band is (top - bottom) / (top x bottom) x 2^24 in
-    // counts, proportional to b.
+    // counts, proportional to b. It is formed in quarter counts, the
+    // bottom's from its longer window, so the slope does not carry the
+    // bottom count's rounding.
 
     typedef enum logic [1:0] {SLOPE_IDLE, SLOPE_START, SLOPE_WAIT} slope_state_t;
 
@@ -143,18 +146,19 @@ module code_table #(
     logic         slope_done;
     logic         slope_busy;
     logic [15:0]  slope_value;
-    logic [11:0]  slope_top, slope_bottom;
+    logic [3:0][13:0] bottom_quarters;
+    logic [13:0]  slope_top, slope_bottom;
     logic [39:0]  slope_numerator;
-    logic [23:0]  slope_denominator;
+    logic [27:0]  slope_denominator;
 
-    assign slope_top         = top_counts[slope_band];
-    assign slope_bottom      = bottom_counts[slope_band];
-    assign slope_numerator   = (slope_top > slope_bottom) ? (40'(slope_top - slope_bottom) << 24) : 40'd0;
-    assign slope_denominator = 24'(slope_top) * 24'(slope_bottom);
+    assign slope_top         = {top_counts[slope_band], 2'b00};
+    assign slope_bottom      = bottom_quarters[slope_band];
+    assign slope_numerator   = (slope_top > slope_bottom) ? (40'(slope_top - slope_bottom) << 26) : 40'd0;
+    assign slope_denominator = 28'(slope_top) * 28'(slope_bottom);
 
     divider #(
         .NUM_WIDTH (40),
-        .DEN_WIDTH (24),
+        .DEN_WIDTH (28),
         .QUO_WIDTH (16)
     ) slope_divide (
         .clk         (clk),
@@ -169,19 +173,24 @@ module code_table #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            top_counts    <= '0;
-            bottom_counts <= '0;
-            slopes        <= '0;
-            slope_state   <= SLOPE_IDLE;
-            slope_band    <= '0;
-            slope_start   <= 1'b0;
-            ends_ready    <= 1'b0;
-            temp_set      <= 2'd1;
+            top_counts      <= '0;
+            bottom_counts   <= '0;
+            bottom_quarters <= '0;
+            slopes          <= '0;
+            slope_state     <= SLOPE_IDLE;
+            slope_band      <= '0;
+            slope_start     <= 1'b0;
+            ends_ready      <= 1'b0;
+            temp_set        <= 2'd1;
         end else begin
             slope_start <= 1'b0;
             if (end_write) begin
-                if (end_top) top_counts[end_band]    <= end_count;
-                else         bottom_counts[end_band] <= end_count;
+                if (end_top) begin
+                    top_counts[end_band] <= end_count;
+                end else begin
+                    bottom_counts[end_band]   <= end_count;
+                    bottom_quarters[end_band] <= end_quarters;
+                end
                 ends_ready <= 1'b0;
             end
             case (slope_state)

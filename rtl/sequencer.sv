@@ -63,6 +63,7 @@ module sequencer #(
     output logic [1:0]        end_band,
     output logic              end_top,
     output logic [11:0]       end_count,
+    output logic [13:0]       end_quarters,
     output logic              ends_done,
     input  logic              ends_ready,
     input  logic [3:0][11:0]  top_counts,
@@ -205,13 +206,25 @@ module sequencer #(
     // A window starts COUNT_SETTLE cycles after the code is set, which covers
     // the 5 ns code settling, the divider's modulus change and the
     // synchroniser.
+    //
+    // A band's bottom is counted over END_WINDOWS windows. Its count of 215
+    // to 570 sets the band's slope, and one count there moves the slope by
+    // up to 0.8%, which the shadow update carries into every stored entry
+    // over a ramp.
+
+    localparam int END_WINDOWS = 4;
 
     logic        window_start;
     logic        window_busy;
     logic        window_done;
-    logic [10:0] window_timer;
+    logic        window_long;
+    logic [12:0] window_timer;
+    logic [12:0] window_length;
     logic [11:0] window_first;
     logic [11:0] window_result;
+
+    assign window_length = window_long ? 13'(END_WINDOWS * COUNT_CYCLES) :
+                           calibrating ? 13'(COUNT_CYCLES) : 13'(COUNT_CYCLES / 2);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -226,10 +239,10 @@ module sequencer #(
                 window_busy  <= 1'b1;
                 window_timer <= '0;
             end else if (window_busy) begin
-                window_timer <= window_timer + 11'd1;
-                if (window_timer == 11'(COUNT_SETTLE))
+                window_timer <= window_timer + 13'd1;
+                if (window_timer == 13'(COUNT_SETTLE))
                     window_first <= count;
-                if (window_timer == 11'(COUNT_SETTLE + (calibrating ? COUNT_CYCLES : COUNT_CYCLES / 2))) begin
+                if (window_timer == 13'(COUNT_SETTLE) + window_length) begin
                     window_result <= count - window_first;
                     window_busy   <= 1'b0;
                     window_done   <= 1'b1;
@@ -611,6 +624,7 @@ module sequencer #(
 
     assign end_band_now   = end_index[2:1];
     assign end_bottom_now = end_index[0] ^ search_top;
+    assign window_long    = state == ENDS && end_bottom_now;
 
     always_comb begin
         tracker_load   = 1'b0;
@@ -725,6 +739,7 @@ module sequencer #(
             end_band        <= '0;
             end_top         <= 1'b0;
             end_count       <= '0;
+            end_quarters    <= '0;
             ends_done       <= 1'b0;
             row_write       <= 1'b0;
             row_index       <= '0;
@@ -874,10 +889,11 @@ module sequencer #(
                 // ---------------------------------------------------------------
 
                 ENDS: if (window_done) begin
-                    end_write <= 1'b1;
-                    end_band  <= end_index[2:1];
-                    end_top   <= !(end_index[0] ^ search_top);
-                    end_count <= window_result;
+                    end_write    <= 1'b1;
+                    end_band     <= end_index[2:1];
+                    end_top      <= !(end_index[0] ^ search_top);
+                    end_count    <= window_long ? 12'((window_result + 12'd2) >> 2) : window_result;
+                    end_quarters <= window_long ? {2'b00, window_result} : {window_result, 2'b00};
                     if (end_index == 3'd7) begin
                         state     <= SLOPES;
                         ends_done <= 1'b1;

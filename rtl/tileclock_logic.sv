@@ -265,6 +265,7 @@ module tileclock_logic #(
     logic        end_write, end_top, ends_done, ends_ready;
     logic [1:0]  end_band;
     logic [11:0] end_count;
+    logic [13:0] end_quarters;
     logic        row_write;
     logic [2:0]  row_index;
     logic [1:0]  row_band;
@@ -290,6 +291,7 @@ module tileclock_logic #(
         .end_band       (end_band),
         .end_top        (end_top),
         .end_count      (end_count),
+        .end_quarters   (end_quarters),
         .ends_done      (ends_done),
         .ends_ready     (ends_ready),
         .top_counts     (top_counts),
@@ -386,6 +388,7 @@ module tileclock_logic #(
         .end_band       (end_band),
         .end_top        (end_top),
         .end_count      (end_count),
+        .end_quarters   (end_quarters),
         .ends_done      (ends_done),
         .ends_ready     (ends_ready),
         .top_counts     (top_counts),

@@ -99,14 +99,14 @@ The table lists the registers that this adds beside the code table, each an adde
 
 ## 5 Start-up sequence
 
-The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
+The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. A band's bottom is counted over four windows, because its count (215 to 570) sets the band's slope for the shadow update and one count there moves the slope by up to 0.8%, which the update carries into every stored entry over a ramp (note "Table residual after a full ramp"). Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
 
 The steps below run in order. Their times are in reference cycles of 4 ns.
 
 | Step | Action | Cycles |
 |------|--------|--------|
 | Wake | ring powered and the switch released to the reference, with park asserted if ref_selected is not back within 12 cycles, because the ring has then stopped | 16 or more |
-| Band ends | count at C = 0, F = 0 (top) and C = 45, F = 189 (bottom) in each of the four bias bands | 8 x 779 |
+| Band ends | count at C = 0, F = 0 (top, one window) and C = 45, F = 189 (bottom, four windows) in each of the four bias bands | 4 x 779 + 4 x 3,083 |
 | Slopes and class | per band slope (top - bottom) / (top x bottom), process class from band 2's top over bottom | about 80 |
 | Band choice | bounds rule for each ratio and band | 28 |
 | Code search | per entry, chord of 1/f between the nearest fast and slow points so far, until the count is within one of 32 N | about 810 per probe, at most 8 probes |
@@ -125,7 +125,7 @@ Calibration of each ratio ends by centring the ring on its lock range, with inje
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,191 to 38,732 cycles (121 to 155 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 107,060 cycles (428 µs). At cal_done every entry lay within 12.8 MHz of its target at the temperature reached (35.7 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 15,500 cycles (62 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 39,411 to 46,577 cycles (158 to 186 µs) at the typical, slow-hot and fast-cold fits from either code end. The centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio, and the bottoms' longer windows 9,216 cycles in all. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 113,905 cycles (456 µs). At cal_done every entry lay within 16.5 MHz of its target at the temperature reached (39.2 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
