@@ -307,7 +307,7 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
+The table lists the bench's figures with the logic before the band bottoms were counted over four windows, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
@@ -325,11 +325,24 @@ The table lists the bench's figures with the logic of this revision, whose centr
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
 | CPU (s), block fits / runs / whole bench | | 236 / 434 / 705 | 194 / 510 / 745 | 346 / 438 / 820 |
 
-The table residual misses at ss_hot, where the N = 24 entry ends 18.8 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
+The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
 
 Before the slower code was stored, the same bench gave 1.31, 1.44 and 1.10 MHz of centre error at tt, ss_hot and ff_cold, all on the fast side, with every other row as above within 4 ns and the residual at 8.5, 20.9 and 7.4 MHz (note "Centring stored the faster code of a middle between two").
 
 At 24 arrival phases with the 100 fs jitter, no change took longer than 84 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 arrival phases the bench simulates 1.51 million reference cycles and took 11.8, 12.4 and 13.7 CPU minutes at tt, ss_hot and ff_cold (the bench's own count), against the 10 of architecture Table 4. The three runs ran one after another, beside other work on the machine, with a load average between 2 and 4 on the 8 cores.
+
+With the band bottoms counted over four windows (section 5), as in this revision, the same bench gave the figures of the next table, one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model). The rows not listed were not read from these runs.
+
+| Figure | Wanted | tt | ss_hot | ff_cold |
+|--------|--------|----|--------|---------|
+| cal_errors | 0 | 0 | 0 | 0 |
+| calibration ends (cycle), six runs | 59,800 or less | | 47,216 to 49,419 | |
+| relock_ns / relock_drift_ns | 100 or less | 84 / 84 | 88 / 80 | 88 / 84 |
+| headroom_steps | 8 or more | 931 | 213 | 671 |
+| table_residual_mhz | 10 or less | 4.6 | 10.4 | 9.4 |
+| centre_error_mhz, own row | 1.3 or less | 0.58 | 1.12 | 1.11 |
+
+The table residual misses at ss_hot by 0.4 MHz (19.9 MHz in the same bench before the change). The centring stores every entry at the middle of its lock range, which at ss_hot lies 8.6 MHz above N f_ref, so the shadow update keeps only about 1.4 MHz of the 10 MHz there, against the remaining rounding of the counted slopes and the update's rollover and curvature errors of several MHz each (note "Table residual after a full ramp").
 
 ### 9.5 Lock on transistors and agreement with the model
 

@@ -32,3 +32,5 @@ After calibration every ratio relocked without the offset check, within 64 ns. T
 ## Miss
 
 The 10 MHz table residual is not met under the ramp. The worst entry lies 13.9 MHz off in the sign-off run, and every entry lags in the same direction, most at N = 12 to 16, which sit through all six later gaps. The case therefore passes on the relock of every ratio and on entries within 35 MHz, the offset that the offset check brings in (case entry_35mhz_off), and prints the worst entry against the 10 MHz budget. The lag was not traced further. The gap's rate is that of the row before, and the shadow update's own gain error over a full ramp reaches 4.8 MHz in locked (case relock_after_ramp).
+
+With the band bottoms counted over four windows (note "Table residual after a full ramp"), every row calibrates 9,216 cycles later, about 4.8 °C further along the ramp. The case then took 113,905 cycles and ended at 39.2 °C, and its worst entry lay 16.5 MHz off (N = 16), against 12.8 MHz at 35.7 °C in the same bench just before the change (the logic bench's script on the revision before, `signoff sim logic` after it, 2026-12-21). The entries still lag in one direction, and the miss stands.

@@ -13,6 +13,8 @@ Table 1 lists the attempts.
 | 1 | temperature factors per process class and band instead of one per code position (doc/notes/logic_shadow_factors.md) | 3.6 MHz in the logic testbench on typed figures; 14.2 MHz in the model bench on the typed figures, whose fit differed from the factors' |
 | 2 | factors and the real-number model's tables printed from the same block fits (scripts/ring_tables.tcl), and the slope ratio corrected for each band's slope growth over the temperature progress since calibration | 2.4 to 8.5 MHz in the logic testbench at the three fits, both directions (one-off runs); 12.5 (tt), 24.1 (ss_hot) and 7.4 MHz (ff_cold) in the model bench (CI run) |
 | 3 | each entry's band slope scaled by the fine step at its own code, from a third row of six points per process class and band | 16.4 (tt), 28.4 (ss_hot) and 7.1 MHz (ff_cold); one-off runs of ramp_up_n12 and ramp_down_n12 with the CI run's fitted parameters |
+| 4 | with the centring, each band's bottom counted over four count windows, so the slopes do not carry the bottom count's rounding | 4.6 (tt), 10.4 (ss_hot) and 9.4 MHz (ff_cold), from 19.9 MHz at ss_hot before; kept |
+| 5 | attempt 4, and the progress p counted in a band span of 45 x equiv + 189 fine steps instead of 45 x 112 + 189 | 5.6 (tt), 8.3 (ss_hot) and 11.8 MHz (ff_cold), with a relock of 104 ns after the ramp at ff_cold; taken back |
 
 ## Calibrated table
 
@@ -84,3 +86,79 @@ relock fix of doc/notes/model_relock_crawl.md gave the CI run's figures
 again (signoff sim model at tt, ss_hot and ff_cold, 2026-12-20: 12.5, 24.1
 and 7.4 MHz). The row stays open with them, and at ss_hot it cannot close
 before the sampler null does.
+
+## With the centring
+
+The centring stores every entry at the middle of its lock range, which lies
+(P_d - P_a) f_ref / 2 above N f_ref. With the pull fitted at ss_hot (P_a
+0.100, P_d 0.168) that is 8.6 MHz, and every calibrated entry of the ramp
+runs lay 8.4 to 9.7 MHz above N f_ref (4.2 to 5.1 at ff_cold, 0.9 to 2.0 at
+tt). A perfect update keeps the N = 24 entry there, so at ss_hot the update
+itself has only about 1.4 MHz of the 10 MHz, 0.15% of the entry's move of
+about 950 MHz over a full ramp. The figures below are the entry's distance
+from 6.0 GHz after each ramp, read from the tables that the model bench
+prints at the first request, with the model's own f_fr (`signoff sim model`
+at each corner, 2026-12-21, model).
+
+| Run | ss_hot up | ss_hot down | tt up | tt down | ff_cold up | ff_cold down |
+|---|---|---|---|---|---|---|
+| before | +6.9 | +19.9 | | | | |
+| attempt 4 | +9.8 | +10.4 | -2.5 | +4.6 | -5.7 | +9.4 |
+| attempt 5 | +6.9 | +8.3 | -1.2 | +5.6 | -3.9 | +11.8 |
+
+The slopes were the largest cause at ss_hot. Each band's slope came from
+one 768-cycle window at either end, and its bottom count there is 215 (band
+3) to 361 (band 0) at 110 °C, so one count moves a slope by 0.8%. In the
+ramp down before the change the counted slopes of bands 3 and 0 were 46849
+and 25787 (logic's units), against 46992 and 25701 from the fitted
+frequencies, a ratio 0.64% low, and the N = 24 entry took that much too few
+of its roughly 1,000 steps, about 7.5 MHz. The ramp up's counts happened to
+lie within 0.02%. The bottoms are now counted over four windows (datasheet
+section 5), which adds 9,216 cycles to calibration, and the ratio's error
+is at most about 0.4%. In attempt 4 it was 0.23% high in the ramp down and
+0.12% high in the ramp up. In the logic testbench's case relock_after_ramp
+(typical fit, ramp up in locked) the worst stored entry went from 10.7 to
+5.5 MHz with it, and ramp_during_calibration, whose rows all calibrate later
+now, from 12.8 to 16.5 MHz (note "Centring under the 1 ms temperature
+ramp").
+
+A replay of the update against the fitted model (a script outside the
+project, not kept), given the run's calibrated codes, the logged learned
+equivalent and the counted slopes, gave +8.7 / +20.4, +10.1 / +10.9 and
++7.7 / +9.1 MHz at ss_hot (up / down) for the three runs of the table, within
+1.8 MHz of the bench. With exact slopes it splits the rest into four parts
+of several MHz each, all but the last changing sign with the ramp's
+direction:
+
+- Stored entries roll C with the learned equivalent, which follows band 3
+  of the active entry (106.0 to 108.5 over the ramp down, logged from the
+  logic in a one-off run with the same parameters), while band 0's own is 105.5 to 107.2 in the model. This alone is
+  about -11 MHz after the ramp up and +11 after the ramp down at ss_hot.
+- The temperature factors are ratios over the whole range, while the
+  model's ln f bends at 45 °C by a different share at every code (the cold
+  half is 0.56 to 0.58 of the range in band 0 and 0.60 to 0.62 in band 3).
+  This is of the same order and of the other sign, and cancels most of the
+  first.
+- The band's mean slope stands for the fine step at the entry's own code
+  and temperature.
+- The progress p counts fine steps as if a band spanned 45 x 112 + 189 of
+  them. The learned equivalent is about 107 at ss_hot, so p ends a full ramp
+  at 0.96 and the slope-growth correction falls short, which moves the entry
+  about 2 MHz faster after either ramp. At ff_cold the equivalent is 118, p
+  ends at 1.05, and the entry moves 1.4 to 2.1 MHz slower.
+
+Attempt 5 corrected the last part with the learned equivalent (45 x equiv,
+formed by shift and add). It met at ss_hot, and took ff_cold's ramp down
+from 9.4 to 11.8 MHz, which the replay had put 2.1 MHz higher, because there
+the over-read p had hidden the first three parts. One change after that
+ramp (N = 20 to 16) then relocked in 104 ns. It was taken back, and
+its change is kept in doc/notes/attempts/progress_span_rtl.patch.
+Only with all four parts corrected at once (each entry's own equivalent,
+factors for each half of the range and the exact fine step) did the replay
+keep both ramps within about 2 MHz of the calibrated entry at every corner,
+which still leaves ss_hot at 9.5 to 10.5 MHz. The first three need the
+temperature, which the logic does not have.
+
+Attempt 4 leaves ss_hot 0.4 MHz over. The row stays open at ss_hot, where
+the centring's own offset leaves the update less than the remaining
+rounding of the slopes.
