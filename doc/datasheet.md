@@ -99,14 +99,14 @@ The table lists the registers that this adds beside the code table, each an adde
 
 ## 5 Start-up sequence
 
-The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
+The logic (rtl/tileclock_logic.sv) is clocked by refclk and reset asynchronously by rst_n, which every part releases through a two-flop synchroniser. After release with CTRL.enable set, the sequencer calibrates the code table for all seven ratios with injection off and the tile on the reference, then loads the entry of the ratio on pm_ratio, locks and only then moves the tile to the ring. Every frequency is measured by a Gray-coded counter clocked by div_i, read through a two-flop synchroniser on both refclk edges. A count window uses div_m = 12 and 768 reference cycles, so one count is 7.8125 MHz of ring frequency and the target of ratio N is exactly 32 N counts. A band's bottom is counted over four windows, because its count (215 to 570) sets the band's slope for the shadow update and one count there moves the slope by up to 0.8%, which the update carries into every stored entry over a ramp (note "Table residual after a full ramp"). Each window starts 10 cycles after its code is set, which covers the 5 ns code settling, the divider's modulus change and the synchroniser.
 
 The steps below run in order. Their times are in reference cycles of 4 ns.
 
 | Step | Action | Cycles |
 |------|--------|--------|
 | Wake | ring powered and the switch released to the reference, with park asserted if ref_selected is not back within 12 cycles, because the ring has then stopped | 16 or more |
-| Band ends | count at C = 0, F = 0 (top) and C = 45, F = 189 (bottom) in each of the four bias bands | 8 x 779 |
+| Band ends | count at C = 0, F = 0 (top, one window) and C = 45, F = 189 (bottom, four windows) in each of the four bias bands | 4 x 779 + 4 x 3,083 |
 | Slopes and class | per band slope (top - bottom) / (top x bottom), process class from band 2's top over bottom | about 80 |
 | Band choice | bounds rule for each ratio and band | 28 |
 | Code search | per entry, chord of 1/f between the nearest fast and slow points so far, until the count is within one of 32 N | about 810 per probe, at most 8 probes |
@@ -125,7 +125,7 @@ Calibration of each ratio ends by centring the ring on its lock range, with inje
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 6,300 cycles (25 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 30,191 to 38,732 cycles (121 to 155 µs) at the typical, slow-hot and fast-cold fits from either code end, against 15,556 to 16,606 before the centring, so the centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 107,060 cycles (428 µs). At cal_done every entry lay within 12.8 MHz of its target at the temperature reached (35.7 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 15,500 cycles (62 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 39,411 to 46,577 cycles (158 to 186 µs) at the typical, slow-hot and fast-cold fits from either code end. The centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio, and the bottoms' longer windows 9,216 cycles in all. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 113,905 cycles (456 µs). At cal_done every entry lay within 16.5 MHz of its target at the temperature reached (39.2 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
@@ -307,7 +307,7 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures with the logic of this revision, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
+The table lists the bench's figures with the logic before the band bottoms were counted over four windows, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
@@ -325,11 +325,24 @@ The table lists the bench's figures with the logic of this revision, whose centr
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
 | CPU (s), block fits / runs / whole bench | | 236 / 434 / 705 | 194 / 510 / 745 | 346 / 438 / 820 |
 
-The table residual misses at ss_hot, where the N = 24 entry ends 18.8 MHz from 6.0 GHz after the ramp at N = 12 (25.2 MHz before the centring), because the shadow update's temperature factors leave that much after a full ramp at the slow corner (doc/notes/table_residual.md). The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
+The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
 
 Before the slower code was stored, the same bench gave 1.31, 1.44 and 1.10 MHz of centre error at tt, ss_hot and ff_cold, all on the fast side, with every other row as above within 4 ns and the residual at 8.5, 20.9 and 7.4 MHz (note "Centring stored the faster code of a middle between two").
 
 At 24 arrival phases with the 100 fs jitter, no change took longer than 84 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 arrival phases the bench simulates 1.51 million reference cycles and took 11.8, 12.4 and 13.7 CPU minutes at tt, ss_hot and ff_cold (the bench's own count), against the 10 of architecture Table 4. The three runs ran one after another, beside other work on the machine, with a load average between 2 and 4 on the 8 cores.
+
+With the band bottoms counted over four windows (section 5), as in this revision, the same bench gave the figures of the next table, one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model). The rows not listed were not read from these runs.
+
+| Figure | Wanted | tt | ss_hot | ff_cold |
+|--------|--------|----|--------|---------|
+| cal_errors | 0 | 0 | 0 | 0 |
+| calibration ends (cycle), six runs | 59,800 or less | | 47,216 to 49,419 | |
+| relock_ns / relock_drift_ns | 100 or less | 84 / 84 | 88 / 80 | 88 / 84 |
+| headroom_steps | 8 or more | 931 | 213 | 671 |
+| table_residual_mhz | 10 or less | 4.6 | 10.4 | 9.4 |
+| centre_error_mhz, own row | 1.3 or less | 0.58 | 1.12 | 1.11 |
+
+The table residual misses at ss_hot by 0.4 MHz (19.9 MHz in the same bench before the change). The centring stores every entry at the middle of its lock range, which at ss_hot lies 8.6 MHz above N f_ref, so the shadow update keeps only about 1.4 MHz of the 10 MHz there, against the remaining rounding of the counted slopes and the update's rollover and curvature errors of several MHz each (note "Table residual after a full ramp").
 
 ### 9.5 Lock on transistors and agreement with the model
 
