@@ -28,17 +28,6 @@ namespace eval model {
     variable cold -20.0
     variable hot  110.0
 
-    # Untrimmed nulls of the timing sampler, ps, at lock points a and b for
-    # N = 12 and 24, and the trim's step, ps a code: the ring bench's trim
-    # scans with nominal devices (doc/notes/sampler_trim.md). They stand
-    # until the model bench fits them itself. The model takes the null
-    # linear in N between the two.
-    variable sampler_nulls {
-        tt      {a_n12 +1.44  b_n12 +1.52  a_n24 -0.33  b_n24 -0.17  step 0.403}
-        ss_hot  {a_n12 +12.77 b_n12 +12.67 a_n24 +10.94 b_n24 +11.11 step 0.403}
-        ff_cold {a_n12 -6.67  b_n12 -6.22  a_n24 -5.89  b_n24 -5.87  step 0.432}
-    }
-
     # nominal trim code, and +1 as a higher code moves the null later
     variable trim_nominal 64
     variable trim_sign    1
@@ -428,14 +417,15 @@ proc model::print_parts {} {
 # reference edge on a stuck iteration, not on the step's accuracy (note on
 # the loop bench's ff_cold half step), so it runs once more at 0.8 of the
 # step. The sweep is a fit of its own with the ring's frequency given, and
-# no other deck of the bench shares its step. A second stop fails.
-proc model::response {band coarse fine args} {
+# no other deck of the bench shares its step. A second stop fails. Returns
+# the analysed run (onepulse::sweep).
+proc model::sweep {band coarse fine args} {
     set saved $onepulse::step_scale
-    set status [catch {onepulse::response $band $coarse $fine {*}$args} result options]
+    set status [catch {onepulse::sweep $band $coarse $fine {*}$args} result options]
     if {$status && [lrange [dict get $options -errorcode] 0 1] eq {ONEPULSE STALLED}} {
         puts stderr "model: $result; the sweep runs again at 0.8 of the step"
         set onepulse::step_scale [expr {$saved * 0.8}]
-        set status [catch {onepulse::response $band $coarse $fine {*}$args} result options]
+        set status [catch {onepulse::sweep $band $coarse $fine {*}$args} result options]
         set onepulse::step_scale $saved
     }
     if {$status} {
@@ -457,13 +447,15 @@ proc model::parameters {} {
     variable root
     set fits [file join $root benches lib fits.tcl]
     set onepulse [file join $root benches lib onepulse.tcl]
-    if {![file exists $fits] || ![file exists $onepulse]} {
+    set trimscan [file join $root benches lib trimscan.tcl]
+    if {![file exists $fits] || ![file exists $onepulse] || ![file exists $trimscan]} {
         puts "note: ring parameters from the typed first-ring figures (typical process),\
-              the block fits are not in this tree"
-        return [sampler [ringfit::typed]]
+              with a sampler that decides on the lock point, the block fits are not in this tree"
+        return [jitter [ringfit::typed]]
     }
     uplevel #0 [list source $fits]
     uplevel #0 [list source $onepulse]
+    uplevel #0 [list source $trimscan]
     # codes for 3.0 and 6.0 GHz from the fitted points, which saves the
     # ring bench's own code search; the pull is taken at 6.0 GHz, where the
     # ring bench finds a lock range within 8% of the one at 3.0 GHz
@@ -473,34 +465,96 @@ proc model::parameters {} {
     set low [fits::codes_for $records $temp 3.0e9]
     set lag [part lag {fits::code_lag $low $high}]
     set split [part split {fits::period_split [dict get $high band] [dict get $high coarse] [dict get $high fine]}]
-    set response [part pull {model::response [dict get $high band] [dict get $high coarse] \
+    set run [part pull {model::sweep [dict get $high band] [dict get $high coarse] \
         [dict get $high fine] -phases 32}]
+    set params [ringfit::fit $records $lag $split [onepulse::pulse_records $run]]
+    set fit [part nulls {model::sampler_fit $run [dict get $params lock_phase]}]
     puts "note: ring parameters fitted to the block runs at this corner"
-    return [sampler [ringfit::fit $records $lag $split $response]]
+    return [jitter [sampler $params $fit]]
 }
 
-# The corner's stated sampler nulls, the trim and the jitter, into params
-proc model::sampler {params} {
-    variable sampler_nulls
+# ==============================================================================
+# Sampler fit
+# ==============================================================================
+# The untrimmed nulls at both lock points and the trim's step come from a
+# trim scan of the samplers and the pulse generator alone, replaying a free
+# cycle of the pull's own sweep (trimscan::nulls).
+
+# The response's two stable zeros, lock point a first: the one nearest the
+# pull's lock_phase, which the model's sampler calls a.
+proc model::lock_zeros {response lock_phase} {
+    set points [pulseresp::lock_points $response]
+    if {[llength $points] != 2} {
+        error "model: the response has [llength $points] stable lock points, not 2"
+    }
+    set zeros [lmap point $points {lindex $point 0}]
+
+    # lock_phase is a zero folded into half a cycle
+    set folded 0
+    foreach zero $zeros {
+        set half [expr {2.0 * ($zero - $lock_phase)}]
+        if {abs($half - round($half)) < 1e-6} { set folded 1 }
+    }
+    if {!$folded} {
+        error [format "model: neither stable zero of the response (%s) folds onto the lock phase %.6f" \
+            [join [lmap zero $zeros {format %.6f $zero}] " and "] $lock_phase]
+    }
+
+    set apart [lmap zero $zeros {
+        expr {abs(($zero - $lock_phase) - round($zero - $lock_phase))}
+    }]
+    if {[lindex $apart 1] < [lindex $apart 0]} {
+        set zeros [lreverse $zeros]
+    }
+    return $zeros
+}
+
+# Nulls (ps after lock points a and b) and step from the sweep RUN, with the
+# lock points ordered as the model takes them. The records of the sweep's
+# filling pulses come from a run of their own, so the replay is cut from
+# the sweep's own records alone.
+proc model::sampler_fit {run lock_phase} {
+    set own [dict replace $run records \
+        [lrange [dict get $run records] 0 [expr {[dict get $run own_records] - 1}]]]
+    set zeros [lock_zeros [onepulse::pulse_records $run] $lock_phase]
+    set fit [dict get [trimscan::nulls [dict create sweep [dict create run $own zeros $zeros]]] sweep]
+    dict set fit zeros $zeros
+    dict set fit period [dict get $run period]
+    return $fit
+}
+
+# Fitted nulls and step into params. The fit is made at the 6.0 GHz codes
+# only, and N = 24's nulls stand for N = 12 as well, which saves a second
+# sweep and scan at 3.0 GHz (about 4 CPU minutes). The ring bench's scans
+# read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot
+# and 0.4 to 0.8 ps earlier at ff_cold, up to about 4.5 trim codes. The
+# model's calibration searches its own trims, so that difference moves the
+# stored N = 12 trims and the trim margin rather than the trimmed null.
+proc model::sampler {params fit} {
     variable trim_nominal
     variable trim_sign
-    variable jitter_fs
-    set corner [bench::env SIGNOFF_CORNER]
-    if {![dict exists $sampler_nulls $corner]} {
-        error "model: no sampler nulls are stated for corner '$corner'"
+    lassign [dict get $fit untrimmed] null_a null_b
+    foreach ratio {n12 n24} {
+        dict set params null_a_${ratio}_s [expr {$null_a * 1e-12}]
+        dict set params null_b_${ratio}_s [expr {$null_b * 1e-12}]
     }
-    set nulls [dict get $sampler_nulls $corner]
-    foreach key {a_n12 b_n12 a_n24 b_n24} {
-        dict set params null_${key}_s [expr {[dict get $nulls $key] * 1e-12}]
-    }
-    set trim_step_ps [dict get $nulls step]
-    dict set params trim_step_s [expr {$trim_step_ps * 1e-12}]
+    dict set params trim_step_s [expr {[dict get $fit step] * 1e-12}]
     dict set params trim_nominal $trim_nominal
     dict set params trim_sign $trim_sign
+    puts [format "note: sampler fitted at %s from a trim scan at the 6.0 GHz codes: untrimmed nulls\
+        %+.2f and %+.2f ps after lock points a and b (read to %.2f ps), taken for N = 12 as well;\
+        trim %.4f ps a code from %d (nulls %s ps at codes %s); source %.0f ohm" \
+        [dict get [bench::corner] name] $null_a $null_b [dict get $fit resolution] \
+        [dict get $fit step] $trim_nominal \
+        [join [lmap value [dict get $fit step_nulls] {format %+.2f $value}] " and "] \
+        [join $trimscan::step_codes " and "] [dict get $fit resistance]]
+    return [ringfit::check $params]
+}
+
+proc model::jitter {params} {
+    variable jitter_fs
     dict set params jitter_s [expr {$jitter_fs * 1e-15}]
-    puts "note: sampler nulls at $corner (ps, a and b at N = 12, a and b at N = 24, stated):\
-          [join [lmap key {a_n12 b_n12 a_n24 b_n24} {dict get $nulls $key}]];\
-          trim $trim_step_ps ps a code from $trim_nominal; jitter $jitter_fs fs a ring cycle (stated)"
+    puts "note: jitter $jitter_fs fs a ring cycle (stated)"
     return [ringfit::check $params]
 }
 
@@ -615,6 +669,9 @@ proc model::main_model {} {
     bench::figure fit_lock_range_mhz [expr {2.0 * [dict get $params pull_peak] * 250.0}]
     bench::figure fit_tau_ps [expr {[dict get $params tau_s] * 1e12}]
     bench::figure fit_period_split_pct [expr {[dict get $params period_split] * 100.0}]
+    bench::figure fit_null_a_ps [expr {[dict get $params null_a_n24_s] * 1e12}]
+    bench::figure fit_null_b_ps [expr {[dict get $params null_b_n24_s] * 1e12}]
+    bench::figure fit_trim_step_ps [expr {[dict get $params trim_step_s] * 1e12}]
     foreach band {0 3} {
         foreach temp [dict get $params temps] {
             set values [dict get $params freq $band $temp]
@@ -746,6 +803,29 @@ proc model::loop_params {band frequency response} {
     return [ringfit::check $params]
 }
 
+# Trims for the logic's preset entry from the sampler fit (model::sampler_fit)
+# at the run's codes: each lock point's code that puts its null on the
+# phase the ring holds at the centre of the lock range, where the pulse takes
+# back exactly the drift of the centre frequency, as calibration stores it.
+# Returns a dict: codes {trim_zero trim_one}, centres_ps (after lock points
+# a and b), pols (bb_pol at a and b).
+proc model::preset_trims {response fit} {
+    set f_ref $loop::f_ref
+    set range [pulseresp::lock_range $response $f_ref]
+    set offset_hz [expr {([dict get $range low_hz] + [dict get $range high_hz]) / 2.0}]
+    set period [dict get $fit period]
+    set centres {}
+    set pols {}
+    foreach zero [dict get $fit zeros] {
+        set centre [pulseresp::hold_phase $response $zero [expr {-$offset_hz / $f_ref}]]
+        lappend centres [expr {(($centre - $zero) - round($centre - $zero)) * $period * 1e12}]
+        lappend pols [trimfit::lock_pol $response $zero]
+    }
+    set codes [trimfit::preset [dict get $fit untrimmed] $centres [dict get $fit step] $pols \
+        $::bench::trim_nominal $::bench::trim_bits]
+    dict create codes $codes centres_ps $centres pols $pols
+}
+
 # Both settling times run from the first pulse.
 proc model::settle_from {result} {
     set settle [settling::time [dict get $result times] [dict get $result errors]]
@@ -770,6 +850,12 @@ proc model::print_logic {logic first} {
         lappend modes [format "%d from %.1f ns" $mode [expr {$time * 1e-3 - $first * 1e9}]]
     }
     puts "note: logic mode [join $modes {, mode }]"
+    set trims {}
+    foreach item [dict get $logic trims] {
+        lassign $item code time
+        lappend trims [format "%d from %.1f ns" $code [expr {$time * 1e-3 - $first * 1e9}]]
+    }
+    puts "note: logic trim [join $trims {, trim }]"
     foreach what {inject tracking locked sel_ring} {
         set time [dict get $logic $what]
         if {$time eq ""} {
@@ -797,7 +883,7 @@ proc model::main_loop {} {
     set corner [bench::corner]
     set temp [dict get $corner temp]
     foreach file {lib/tcl/bandrule.tcl lib/tcl/settling.tcl benches/lib/fits.tcl
-                  benches/lib/onepulse.tcl benches/lib/closed_run.tcl} {
+                  benches/lib/onepulse.tcl benches/lib/trimscan.tcl benches/lib/closed_run.tcl} {
         uplevel #0 [list source [file join $root $file]]
     }
     set f_target [expr {$loop_ratio * $loop::f_ref}]
@@ -822,12 +908,16 @@ proc model::main_loop {} {
         $per_fine $per_coarse}] coarse fine free
     set frequency [dict get $free frequency]
 
-    # pull at the run's codes
-    set response [part pull {model::response $band $coarse $fine -phases 32 -f_hz $frequency}]
+    # pull and sampler at the run's codes, and the trims that calibration
+    # would store for them
+    set sweep [part pull {model::sweep $band $coarse $fine -phases 32 -f_hz $frequency}]
+    set response [onepulse::pulse_records $sweep]
     set params [loop_params $band $frequency $response]
+    set fit [part nulls {model::sampler_fit $sweep [dict get $params lock_phase]}]
+    set trims [preset_trims $response $fit]
 
     # the whole deck
-    set run [closed_run::transistors $band $coarse $fine $loop_ratio]
+    set run [closed_run::transistors $band $coarse $fine $loop_ratio [dict get $trims codes]]
     variable parts
     dict set parts pre [dict get $run cpu_pre_s]
     dict set parts closed [dict get $run cpu_closed_s]
@@ -865,6 +955,18 @@ proc model::main_loop {} {
     bench::figure pull_delay [dict get $params pull_delay]
     bench::figure pull_fall [dict get $params pull_fall]
     bench::figure pull_slope [dict get $params pull_slope]
+    lassign [dict get $fit untrimmed] null_a null_b
+    lassign [dict get $trims centres_ps] centre_a centre_b
+    lassign [dict get $trims codes] trim_zero trim_one
+    puts [format "note: sampler at the run's codes: untrimmed nulls %+.2f and %+.2f ps after lock\
+        points a and b, centres %+.2f and %+.2f ps, bb_pol %s at a and b, trim %.4f ps a code" \
+        $null_a $null_b $centre_a $centre_b [join [dict get $trims pols] " and "] [dict get $fit step]]
+    bench::figure null_untrimmed_a_ps $null_a
+    bench::figure null_untrimmed_b_ps $null_b
+    bench::figure trim_step_ps [dict get $fit step]
+    bench::figure trim_preset_zero $trim_zero
+    bench::figure trim_preset_one $trim_one
+    bench::figure trim_end [dict get $run logic trim_end]
     bench::figure initial_error_deg [dict get $run initial_error_deg]
     bench::figure start_error_cycles [lindex $errors 0]
     bench::figure locked [dict get $lock locked]

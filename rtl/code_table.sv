@@ -5,12 +5,14 @@
 `timescale 1ps / 1ps
 
 module code_table #(
-    parameter logic       PRESET_LOCK   = 1'b0,
-    parameter logic [2:0] PRESET_RATIO  = 3'd6,
-    parameter logic [1:0] PRESET_BAND   = 2'd0,
-    parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95,
-    parameter int         TRIM_BITS     = 7
+    parameter logic       PRESET_LOCK      = 1'b0,
+    parameter logic [2:0] PRESET_RATIO     = 3'd6,
+    parameter logic [1:0] PRESET_BAND      = 2'd0,
+    parameter logic [5:0] PRESET_COARSE    = 6'd23,
+    parameter logic [7:0] PRESET_FINE      = 8'd95,
+    parameter int         TRIM_BITS        = 7,
+    parameter int         PRESET_TRIM_ZERO = 64,
+    parameter int         PRESET_TRIM_ONE  = 64
 ) (
     input  logic             clk,
     input  logic             reset_n,
@@ -557,6 +559,10 @@ module code_table #(
         if (!reset_n) begin
             trims_zero <= {7{TRIM_MIDDLE}};
             trims_one  <= {7{TRIM_MIDDLE}};
+            if (PRESET_LOCK) begin
+                trims_zero[PRESET_RATIO] <= TRIM_BITS'(PRESET_TRIM_ZERO);
+                trims_one[PRESET_RATIO]  <= TRIM_BITS'(PRESET_TRIM_ONE);
+            end
         end else if (trim_write) begin
             trims_zero[trim_index] <= trim_zero;
             trims_one[trim_index]  <= trim_one;

@@ -5,17 +5,19 @@
 `timescale 1ps / 1ps
 
 // With PRESET_LOCK set, reset enters the lock window of entry PRESET_RATIO
-// at the preset band and codes, with injection on from reset and no
+// at the preset band, codes and trims, with injection on from reset and no
 // calibration. cal_done stays 0, so requests are refused until a
 // calibration has run, started by CMD.recalibrate or by a failed or lost
 // lock.
 module tileclock_logic #(
-    parameter logic       PRESET_LOCK   = 1'b0,
-    parameter logic [2:0] PRESET_RATIO  = 3'd6,
-    parameter logic [1:0] PRESET_BAND   = 2'd0,
-    parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95,
-    parameter int         TRIM_BITS     = 7
+    parameter logic       PRESET_LOCK      = 1'b0,
+    parameter logic [2:0] PRESET_RATIO     = 3'd6,
+    parameter logic [1:0] PRESET_BAND      = 2'd0,
+    parameter logic [5:0] PRESET_COARSE    = 6'd23,
+    parameter logic [7:0] PRESET_FINE      = 8'd95,
+    parameter int         TRIM_BITS        = 7,
+    parameter int         PRESET_TRIM_ZERO = 64,
+    parameter int         PRESET_TRIM_ONE  = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -277,12 +279,14 @@ module tileclock_logic #(
     logic [TRIM_BITS-1:0] trim_zero, trim_one;
 
     code_table #(
-        .PRESET_LOCK   (PRESET_LOCK),
-        .PRESET_RATIO  (PRESET_RATIO),
-        .PRESET_BAND   (PRESET_BAND),
-        .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE),
-        .TRIM_BITS     (TRIM_BITS)
+        .PRESET_LOCK      (PRESET_LOCK),
+        .PRESET_RATIO     (PRESET_RATIO),
+        .PRESET_BAND      (PRESET_BAND),
+        .PRESET_COARSE    (PRESET_COARSE),
+        .PRESET_FINE      (PRESET_FINE),
+        .TRIM_BITS        (TRIM_BITS),
+        .PRESET_TRIM_ZERO (PRESET_TRIM_ZERO),
+        .PRESET_TRIM_ONE  (PRESET_TRIM_ONE)
     ) codes (
         .clk            (clk),
         .reset_n        (reset_n),

@@ -116,7 +116,7 @@ proc with_corner {body} {
 }
 
 proc fake_simulate {name band coarse fine inject ref_delay stop} {
-    lappend ::seen [list $name $loop::trtol $loop::steps $ref_delay $stop]
+    lappend ::seen [list $name $loop::trtol $loop::steps $ref_delay $stop $loop::trims]
     if {$::fail_closed && $name eq "closed"} {
         error "closed run failed"
     }
@@ -164,24 +164,24 @@ proc with_fake_simulate {fail body} {
 }
 
 test closed_run-4.1 {both runs take the bench's tolerance and 70 points a cycle} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
     list [lmap run $::seen { lrange $run 0 2 }] $loop::trtol $loop::steps
 } -result {{{pre 7 70} {closed 7 70}} {} 50}
 
 test closed_run-4.2 {a failed closed run leaves the loop's settings behind} -body {
-    set status [with_corner { with_fake_simulate 1 { catch {closed_run::transistors 0 20 100 24} } }]
+    set status [with_corner { with_fake_simulate 1 { catch {closed_run::transistors 0 20 100 24 {66 70}} } }]
     list $status $loop::trtol $loop::steps
 } -result {1 {} 50}
 
 test closed_run-4.3 {the closed run ends post_stop after its last pulse} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
     lassign [lindex $::seen 1] name trtol steps delay stop
     set last [expr {$delay + 50e-12 + $loop::cycles / $loop::f_ref}]
     format %.1f [expr {($stop - $last) * 1e12}]
 } -result 400.0
 
 test closed_run-4.4 {the first pulse lands start_deg after a ring edge of the run before} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
     lassign [lindex $::seen 1] name trtol steps delay stop
     set period [expr {1.0 / 6.0e9}]
     set cycles [expr {($delay + 50e-12 - 0.1e-9) / $period}]
@@ -189,19 +189,24 @@ test closed_run-4.4 {the first pulse lands start_deg after a ring edge of the ru
 } -result 120.0
 
 test closed_run-4.5 {errors, settling and power of a known decay} -body {
-    set result [with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 } }]
+    set result [with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }]
     list [rounded [lrange [dict get $result errors] 0 2]] \
          [format %.3f [dict get $result settle_ns]] \
          [format %.4f [dict get $result power_mw]] [dict get $result power_cycles] \
          [dict get [dict get $result lock] locked]
 } -result {{-0.14000 -0.01400 -0.00140} 4.585 1.0500 10 1}
 
+test closed_run-4.8 {both runs take the preset trims, and the loop's own come back after} -body {
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
+    list [lmap run $::seen { lindex $run 5 }] $loop::trims
+} -result {{{66 70} {66 70}} {64 64}}
+
 test closed_run-4.6 {an odd ratio fails before any run} -body {
-    with_fake_simulate 0 { closed_run::transistors 0 20 100 23 }
+    with_fake_simulate 0 { closed_run::transistors 0 20 100 23 {66 70} }
 } -returnCodes error -match glob -result {*ratio 23 is odd*}
 
 test closed_run-4.7 {a code outside its range fails before any run} -body {
-    with_fake_simulate 0 { closed_run::transistors 0 20 190 24 }
+    with_fake_simulate 0 { closed_run::transistors 0 20 190 24 {66 70} }
 } -returnCodes error -match glob -result {*fine 190 is outside 0..189*}
 
 cleanupTests

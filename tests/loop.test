@@ -138,4 +138,67 @@ test loop-3.4 {a run planned finer than the corner's points keeps its own} -body
     list $first $second
 } -result {{70 140} {70 140}}
 
+# ==============================================================================
+# Sampler trim from the logic
+# ==============================================================================
+
+proc logic_log {lines} {
+    join [concat {"loop_logic: preset ratio 6 band 2 coarse 5 fine 118 trim 66 70"
+                  "loop_logic: mode 4 at 1000 ps"} $lines] "\n"
+}
+
+test loop-4.1 {every trim the logic reports is kept with its time} -body {
+    dict get [logic_cosim::check [logic_log {"loop_logic: trim 64 at 0 ps" "loop_logic: trim 70 at 9000 ps"}] \
+        6 2 5 118 {66 70}] trims
+} -result {{64 0} {70 9000}}
+
+test loop-4.2 {an unknown trim or an echo with other trims fails} -body {
+    list [catch {logic_cosim::check [logic_log {"loop_logic: trim x at 0 ps"}] 6 2 5 118 {66 70}} unknown] \
+         [string match *unknown* $unknown] \
+         [catch {logic_cosim::check [logic_log {}] 6 2 5 118 {70 66}} echo] [string match *lacks* $echo]
+} -result {1 1 1 1}
+
+test loop-4.3 {the closed deck wires the trim lines to the logic's last outputs} -body {
+    set ::runs [makeDirectory loop_runs]
+    set text [with_corner { loop::deck test $::image 2 5 118 1 2e-9 60e-9 }]
+    regexp -line {^Algc_logic \[[^]]*\] \[([^]]*)\]} $text -> outputs
+    regexp {Xana .*?tileclock_analog} $text ana
+    list [lrange $outputs end-6 end] [regexp {hold_lo\s+trim6 trim5 trim4 trim3 trim2 trim1 trim0\s} $ana] \
+         [regexp -line {^meas tran end_trim0 find v\(trim0\) at=5\.99e-08$} $text]
+} -result {{~lgc_d_trim6 ~lgc_d_trim5 ~lgc_d_trim4 ~lgc_d_trim3 ~lgc_d_trim2 ~lgc_d_trim1 ~lgc_d_trim0} 1 1}
+
+# trim lines at code 70 (1000110), the logic at 64 from reset and 70 from 9 ns
+proc trim_log {values} {
+    set text ""
+    foreach name {trim6 trim5 trim4 trim3 trim2 trim1 trim0} value $values {
+        append text "end_$name = $value\n"
+    }
+    return $text
+}
+set code70 {0.7 0 0 0 0.7 0.7 0}
+set driven {trims {{64 0} {70 9000}}}
+
+test loop-4.4 {the code on the trim lines, MSB first, against the logic's} -body {
+    loop::check_trim [trim_log $code70] $driven 20e-9 0.7
+} -result 70
+
+test loop-4.5 {lines that read another code than the logic drives fail, either way} -body {
+    list [catch {loop::check_trim [trim_log {0.7 0 0 0 0 0 0}] $driven 20e-9 0.7} low] \
+         [string match {*read code 64*drives 70*} $low] \
+         [catch {loop::check_trim [trim_log $code70] {trims {{64 0}}} 20e-9 0.7} high] \
+         [string match {*read code 70*drives 64*} $high]
+} -result {1 1 1 1}
+
+test loop-4.6 {a change just before the check is not yet on the lines} -body {
+    loop::check_trim [trim_log $code70] {trims {{64 0} {70 9000} {66 19850}}} 20e-9 0.7
+} -result 70
+
+test loop-4.7 {a line off its rails, a missing line or no trim from the logic fails} -body {
+    list [catch {loop::check_trim [trim_log {0.7 0 0 0 0.35 0.7 0}] $driven 20e-9 0.7} rails] \
+         [string match *off\ both\ rails* $rails] \
+         [catch {loop::check_trim [trim_log {0.7 0 0 0 0.7 0.7}] $driven 20e-9 0.7}] \
+         [catch {loop::check_trim [trim_log $code70] {trims {}} 20e-9 0.7} none] \
+         [string match *no\ trim* $none]
+} -result {1 1 1 1 1}
+
 cleanupTests

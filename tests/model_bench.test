@@ -41,51 +41,51 @@ test model-changes-offsets {the offset steps by phase / 24 after each request, i
 
 source [file join $root benches lib onepulse.tcl]
 
-proc stalling_response {stalls} {
+proc stalling_sweep {stalls} {
     set ::calls {}
-    proc ::onepulse::response {band coarse fine args} [format {
+    proc ::onepulse::sweep {band coarse fine args} [format {
         lappend ::calls $onepulse::step_scale
         if {[llength $::calls] <= %d} {
             return -code error -errorcode {ONEPULSE STALLED} "onepulse: sweep stopped on timestep too small"
         }
-        return [list [list 0.25 0.01 0 1]]
+        return [dict create records [list [list pulse 0.25 0.01 0 1 1e-9 0.9e-9 0.95e-9]] own_records 1]
     } $stalls]
 }
 
 test model-response-retry {a stalled sweep runs once more at 0.8 of the step, which is then restored} -setup {
-    rename ::onepulse::response ::saved_response
-    stalling_response 1
+    rename ::onepulse::sweep ::saved_sweep
+    stalling_sweep 1
 } -body {
-    set records [model::response 0 1 2 -phases 32]
-    list $records $::calls $onepulse::step_scale
+    set run [model::sweep 0 1 2 -phases 32]
+    list [onepulse::pulse_records $run] $::calls $onepulse::step_scale
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {{{0.25 0.01 0 1}} {1.0 0.8} 1.0}
 
 test model-response-stalls-twice {a second stall fails with the sweep's error} -setup {
-    rename ::onepulse::response ::saved_response
-    stalling_response 2
+    rename ::onepulse::sweep ::saved_sweep
+    stalling_sweep 2
 } -body {
-    list [catch {model::response 0 1 2} message options] $message \
+    list [catch {model::sweep 0 1 2} message options] $message \
         [lrange [dict get $options -errorcode] 0 1] $::calls $onepulse::step_scale
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {1 {onepulse: sweep stopped on timestep too small} {ONEPULSE STALLED} {1.0 0.8} 1.0}
 
 test model-response-other-error {any other error fails at once, without a second run} -setup {
-    rename ::onepulse::response ::saved_response
+    rename ::onepulse::sweep ::saved_sweep
     set ::calls {}
-    proc ::onepulse::response {args} {
+    proc ::onepulse::sweep {args} {
         lappend ::calls $onepulse::step_scale
         error "onepulse: no clean crossing"
     }
 } -body {
-    list [catch {model::response 0 1 2} message] $message $::calls
+    list [catch {model::sweep 0 1 2} message] $message $::calls
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {1 {onepulse: no clean crossing} 1.0}
 
 # calibration judged only when it ended before the bench's window
@@ -215,5 +215,27 @@ test model-trim-margin {the least distance of a trim from 0 or 127, over both tr
 test model-trim-margin-garbled {a trim outside the range fails} -body {
     model::trim_margin {{0 0 0 69 128}}
 } -returnCodes error -match glob -result {*no trim within 0 to 127*}
+
+# lock points of the sampler fit: stable zeros at 0.52 and 0.98, unstable
+# at 0.22 and 0.72
+
+proc zero_response {} {
+    list {0.05 -0.03 0 0} {0.20 -0.05 0 0} {0.24 0.05 0 0} {0.40 0.04 0 1} {0.50 0.02 0 1} \
+         {0.54 -0.02 0 1} {0.70 -0.05 0 1} {0.74 0.05 0 1} {0.90 0.04 0 0} {0.96 0.02 0 0} \
+         {0.99 -0.01 0 0}
+}
+
+test model-lock-zeros-order {lock point a is the zero nearest the lock phase, in either order} -body {
+    list [lmap zero [model::lock_zeros [zero_response] 0.02] {format %.4f $zero}] \
+         [lmap zero [model::lock_zeros [zero_response] 0.48] {format %.4f $zero}]
+} -result {{0.9800 0.5200} {0.5200 0.9800}}
+
+test model-lock-zeros-off {a lock phase that no zero folds onto fails} -body {
+    model::lock_zeros [zero_response] 0.30
+} -returnCodes error -match glob -result {*folds onto the lock phase*}
+
+test model-lock-zeros-one {a response with one stable zero fails} -body {
+    model::lock_zeros {{0.1 0.02 0 0} {0.3 -0.02 0 0} {0.6 -0.01 0 0} {0.9 0.01 0 0}} 0.2
+} -returnCodes error -match glob -result {*1 stable lock points, not 2*}
 
 cleanupTests

@@ -65,6 +65,10 @@ test rtl-1.3 {registers, counting and failure paths of the logic top pass} -body
     run_bench tb_logic_top
 } -result {0 1 0}
 
+test rtl-1.4 {the loop bench's top drives the preset trim of each lock point} -body {
+    run_bench tb_loop_trim
+} -result {0 1 0}
+
 test rtl-2.1 {reset test finds no unknown output} -body {
     reset_count [planted_tree rtl_reset ""]
 } -result 0

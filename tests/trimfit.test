@@ -217,4 +217,54 @@ test trimfit-6.2 {a schedule that does not start at 0, goes back or holds a bad 
          [catch {onepulse::trim_sources {{0 200}}}] [catch {onepulse::trim_sources {}}]
 } -result {1 1 1 1}
 
+# ==============================================================================
+# Preset trims
+# ==============================================================================
+# A response with pulses every 0.03 cycle, bb_pol 1 over 0.35 to 0.85 and 0
+# elsewhere, and lock points at 0.47 and 0.97.
+
+proc pol_response {} {
+    set result {}
+    for {set k 0} {$k < 33} {incr k} {
+        set phase [expr {$k * 0.03 + 0.005}]
+        lappend result [list $phase 0.0 0 [expr {$phase >= 0.35 && $phase < 0.85}]]
+    }
+    return $result
+}
+
+test trimfit-7.1 {bb_pol at each lock point is the polarity its pulses read} -body {
+    list [trimfit::lock_pol [pol_response] 0.47] [trimfit::lock_pol [pol_response] 0.97] \
+         [trimfit::lock_pol [pol_response] -0.03]
+} -result {1 0 0}
+
+test trimfit-7.2 {pulses near a lock point that disagree fail} -body {
+    trimfit::lock_pol [pol_response] 0.35
+} -returnCodes error -match glob -result {*read bb_pol 0 and 1*}
+
+test trimfit-7.3 {no pulse near the lock point fails} -body {
+    trimfit::lock_pol {{0.1 0.0 0 1} {0.6 0.0 0 0}} 0.35
+} -returnCodes error -match glob -result {*no pulse of the response*}
+
+test trimfit-7.4 {a garbled record or polarity fails} -body {
+    list [catch {trimfit::lock_pol {{0.47 0.0 0}} 0.47}] [catch {trimfit::lock_pol {{0.47 0.0 0 2}} 0.47}] \
+         [catch {trimfit::lock_pol {{x 0.0 0 1}} 0.47}] [catch {trimfit::lock_pol {} 0.47}]
+} -result {1 1 1 1}
+
+test trimfit-7.5 {each lock point's code goes to its own polarity, in either order} -body {
+    # a: null -0.33, centre +1.22, 0.403 ps a code: 64 + round(3.846) = 68
+    # b: null +2.00, centre +1.22: 64 + round(-1.935) = 62
+    list [trimfit::preset {-0.33 2.0} {1.22 1.22} 0.403 {1 0}] \
+         [trimfit::preset {-0.33 2.0} {1.22 1.22} 0.403 {0 1}]
+} -result {{62 68} {68 62}}
+
+test trimfit-7.6 {a centre before the null takes a lower code, and twice the step half the move} -body {
+    list [trimfit::preset {4.0 4.0} {0.0 0.0} 0.4 {0 1}] [trimfit::preset {4.0 4.0} {0.0 0.0} 0.8 {0 1}]
+} -result {{54 54} {59 59}}
+
+test trimfit-7.7 {two lock points of one polarity, a missing point or a code off the trim fail} -body {
+    list [catch {trimfit::preset {0 0} {1 1} 0.4 {1 1}} one] [string match *one\ of\ each* $one] \
+         [catch {trimfit::preset {0} {1} 0.4 {1}}] \
+         [catch {trimfit::preset {-30 0} {0 0} 0.4 {0 1}} off] [string match *runs\ off* $off]
+} -result {1 1 1 1 1}
+
 cleanupTests

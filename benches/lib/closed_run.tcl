@@ -87,7 +87,8 @@ proc closed_run::errors_to_final {phases count} {
 # ==============================================================================
 # Run
 # ==============================================================================
-# Returns a dict: times (s, the sampler clock's rising edges, one a pulse),
+# TRIMS holds the logic's preset trims for the lock points with bb_pol 0
+# and 1. Returns a dict: times (s, the sampler clock's rising edges, one a pulse),
 # errors (ring cycles against the final phase, read ahead of each pulse),
 # settle_ns (from the first pulse, as lib/tcl/settling.tcl defines it),
 # lock (lockmeas::analyse's dict), initial_error_deg (against the
@@ -95,7 +96,7 @@ proc closed_run::errors_to_final {phases count} {
 # cycle after settling), logic (the logic's own account), cpu_pre_s,
 # cpu_closed_s, ring_cycles and period_s (free-running, run before).
 
-proc closed_run::transistors {band coarse fine n} {
+proc closed_run::transistors {band coarse fine n trims} {
     variable steps
     variable start_deg
     variable window
@@ -119,7 +120,7 @@ proc closed_run::transistors {band coarse fine n} {
     }
 
     # run before the first pulse
-    set pre [with_loop [list ratio $n steps $steps trtol $::loop::bench_trtol] {
+    set pre [with_loop [list ratio $n steps $steps trtol $::loop::bench_trtol trims $trims] {
         loop::simulate pre $band $coarse $fine 0 $ref_delay \
             [expr {$ref_delay + $::loop::pre_stop}]
     }]
@@ -140,7 +141,7 @@ proc closed_run::transistors {band coarse fine n} {
     # closed loop
     set stop [expr {$first + $shift + $cycles / $f_ref + $::loop::post_stop}]
     set run [with_loop [list ratio $n steps $steps half_step_corners {} \
-            trtol $::loop::bench_trtol] {
+            trtol $::loop::bench_trtol trims $trims] {
         loop::simulate closed $band $coarse $fine 1 $delay $stop
     }]
 

@@ -26,19 +26,26 @@ namespace eval logic_cosim {
         for {set bit 3} {$bit >= 0} {incr bit -1} { lappend outputs ${bus}_$bit }
     }
     lappend outputs inj_en locked
+    for {set bit 6} {$bit >= 0} {incr bit -1} { lappend outputs trim$bit }
 }
 
 # ==============================================================================
 # Image
 # ==============================================================================
 # The preset is a parameter of the logic, so every run compiles its own image
-# of the top with the preset set by -P. Icarus can exit 0 after printing an
-# error, so its output is read as well.
+# of the top with the preset set by -P. TRIMS holds the preset entry's trims
+# for the lock points with bb_pol 0 and 1. Icarus can exit 0 after printing
+# an error, so its output is read as well.
 
-proc logic_cosim::build {folder ratio band coarse fine} {
+proc logic_cosim::build {folder ratio band coarse fine trims} {
     variable root
     variable top
-    foreach {name value limit} [list ratio $ratio 6 band $band 3 coarse $coarse 45 fine $fine 189] {
+    if {[llength $trims] != 2} {
+        error "logic_cosim: preset trims '$trims' are not two codes"
+    }
+    lassign $trims trim_zero trim_one
+    foreach {name value limit} [list ratio $ratio 6 band $band 3 coarse $coarse 45 fine $fine 189 \
+            "trim zero" $trim_zero 127 "trim one" $trim_one 127] {
         if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
             error "logic_cosim: preset $name $value is outside 0..$limit"
         }
@@ -56,6 +63,7 @@ proc logic_cosim::build {folder ratio band coarse fine} {
         exec iverilog -g2012 -s $top -o $image \
             -P$top.PRESET_RATIO=$ratio -P$top.PRESET_BAND=$band \
             -P$top.PRESET_COARSE=$coarse -P$top.PRESET_FINE=$fine \
+            -P$top.PRESET_TRIM_ZERO=$trim_zero -P$top.PRESET_TRIM_ONE=$trim_one \
             {*}$sources 2>@1
     } message]
     if {$status || [regexp -nocase {error|sorry} $message]} {
@@ -83,8 +91,9 @@ proc logic_cosim::build {folder ratio band coarse fine} {
 #   -vdd vdd -vss vss          buffer supplies
 # Every net the ADC bridges read takes a wire load for the logic's input.
 # The code nets are fine0_5 .. fine0_0, fine1_*, fine2_*, coarse0_3 ..
-# coarse2_0, each with its wire load. locked leaves through a DAC bridge
-# alone, onto the net logic_locked, and is meant for monitoring only.
+# coarse2_0 and the trim nets trim6 .. trim0, each with its wire load.
+# locked leaves through a DAC bridge alone, onto the net logic_locked, and
+# is meant for monitoring only.
 
 proc logic_cosim::deck {args} {
     variable timing
@@ -180,11 +189,12 @@ proc logic_cosim::deck {args} {
 # ngspice carry on with frozen codes, so the log must show the preset echo
 # and none of these markers. Returns the run record of the top: a dict of
 # mode changes, the times in ps of the first injection, tracking, lock and
-# sel_ring (empty when they did not happen), the times inj_en fell, and the
-# last state of the lock window's runs of good cycles {rise fall pol time}.
+# sel_ring (empty when they did not happen), the times inj_en fell, the
+# last state of the lock window's runs of good cycles {rise fall pol time},
+# and every trim the logic drove {code time}.
 
-proc logic_cosim::check {log ratio band coarse fine} {
-    set echo "loop_logic: preset ratio $ratio band $band coarse $coarse fine $fine"
+proc logic_cosim::check {log ratio band coarse fine trims} {
+    set echo "loop_logic: preset ratio $ratio band $band coarse $coarse fine $fine trim [join $trims]"
     if {[string first $echo $log] < 0} {
         error "logic_cosim: the log lacks '$echo'"
     }
@@ -208,7 +218,8 @@ proc logic_cosim::check {log ratio band coarse fine} {
         }
     }
 
-    set record [dict create modes {} inject {} tracking {} locked {} sel_ring {} inj_low {} window {}]
+    set record [dict create modes {} inject {} tracking {} locked {} sel_ring {} inj_low {} window {} \
+        trims {}]
     foreach line [split $log "\n"] {
         if {![string match "loop_logic: *" $line]} continue
         if {[regexp {^loop_logic: mode (\S+) at (\d+) ps$} $line -> mode time]} {
@@ -222,6 +233,11 @@ proc logic_cosim::check {log ratio band coarse fine} {
             }
         } elseif {[regexp {^loop_logic: inj_en low at (\d+) ps$} $line -> time]} {
             dict lappend record inj_low $time
+        } elseif {[regexp {^loop_logic: trim (\S+) at (\d+) ps$} $line -> code time]} {
+            if {![string is integer -strict $code]} {
+                error "logic_cosim: the logic's trim is unknown at $time ps"
+            }
+            dict lappend record trims [list $code $time]
         } elseif {[regexp {^loop_logic: window rise (\d+) fall (\d+) pol (\d+) at (\d+) ps$} $line \
                 -> rise fall pol time]} {
             dict set record window [list $rise $fall $pol $time]

@@ -49,9 +49,11 @@ namespace eval loop {
     variable rst_release 1.0e-9
     variable driver      INVx2_ASAP7_75t_R
 
-    # The logic does not drive the sampler trim in d_cosim yet, so every
-    # deck holds this code on it through the held-level buffers.
+    # The free runs hold the nominal trim through rail sources. In the
+    # whole deck the logic drives the trim from its preset entry's trims,
+    # those of the lock points with bb_pol 0 and 1.
     variable trim_code   $::bench::trim_nominal
+    variable trims       [list $::bench::trim_nominal $::bench::trim_nominal]
 
     # parents, included after the leaf cells of $SIGNOFF_NETLIST
     variable parents [list \
@@ -86,7 +88,6 @@ proc loop::bits {value width} {
 # phase at the first pulse.
 
 proc loop::deck {title image band coarse fine inject ref_delay stop} {
-    variable trim_code
     variable trtol
     variable kick_span
     variable parents
@@ -116,9 +117,7 @@ proc loop::deck {title image band coarse fine inject ref_delay stop} {
     foreach name {bias1 bias0 pd sel_ring en park} {
         lappend controls [lindex {hold_lo hold_hi} [dict get $held $name]]
     }
-    foreach {name level} [bench::trim_levels $trim_code] {
-        lappend controls [lindex {hold_lo hold_hi} $level]
-    }
+    lappend controls {*}[bench::trim_pins]
 
     append text "* $title\n"
     append text [bench::prelude]
@@ -204,9 +203,10 @@ Vrst     logic_rst vss pwl(0 0 %g 0 %g {vdd})
         -vdd vdd_logic -vss vss]"
 
     # Code lines and inj_en start at their levels, so the ring runs at its
-    # preset codes from the kicked start instead of gliding in from 0 V.
+    # preset codes from the kicked start instead of gliding in from 0 V. The
+    # trim lines start at the code that the logic holds in reset.
     set levels [code_levels $coarse $fine]
-    lappend levels $inj_net 1
+    lappend levels $inj_net 1 {*}[bench::trim_levels $::bench::trim_nominal]
     set ic {}
     foreach {name level} $levels {
         lappend ic "v($name)=[lindex {0 {{vdd}}} $level]"
@@ -235,9 +235,12 @@ rusage totiter accept rejected
 } $inj_net [join [lmap {name level} [code_levels $coarse $fine] {set name "v($name)"}]] \
         [expr {$trtol eq "" ? "" : "set xtrtol=$trtol\n"}] [expr {$step / 10}] $stop $step]
 
-    # code lines at the first pulse
+    # code lines at the first pulse, trim lines at the end
     foreach {name level} [code_levels $coarse $fine] {
         append text [format "meas tran at_%s find v(%s) at=%g\n" $name $name $ref_delay]
+    }
+    foreach name [bench::trim_pins] {
+        append text [format "meas tran end_%s find v(%s) at=%g\n" $name $name [trim_check_time $stop]]
     }
 
     # supply current and enable, one reference cycle at a time
@@ -258,6 +261,40 @@ rusage totiter accept rejected
 .end
 }
     return $text
+}
+
+# The trim lines are read 100 ps before the stop, at least 300 ps after
+# the last reference edge in both runs, so a trim that the logic changed on
+# that edge has reached them.
+proc loop::trim_check_time {stop} {
+    expr {$stop - 100e-12}
+}
+
+# Code on the trim lines at the check against the logic's own trim then.
+# LOG is the deck's log, RECORD the logic's run record. A line off its rails
+# or a code that differs fails.
+proc loop::check_trim {log record stop vdd} {
+    set check [trim_check_time $stop]
+    set code 0
+    foreach name [bench::trim_pins] {
+        set value [bench::meas $log end_$name]
+        if {abs($value) > 0.1 * $vdd && abs($value - $vdd) > 0.1 * $vdd} {
+            error "loop: trim line $name is at $value V at the check, off both rails"
+        }
+        set code [expr {2 * $code + ($value > $vdd / 2.0)}]
+    }
+    set driven ""
+    foreach item [dict get $record trims] {
+        lassign $item value time
+        if {$time * 1e-12 <= $check - 200e-12} { set driven $value }
+    }
+    if {$driven eq ""} {
+        error "loop: the logic reported no trim before the check at $check s"
+    }
+    if {$code != $driven} {
+        error "loop: the trim lines read code $code at the check, the logic drives $driven"
+    }
+    return $code
 }
 
 # The reference source: 25 ps ramps, half a cycle high.
@@ -292,7 +329,8 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
     set folder [file join [dict get $corner dir] $name]
     file mkdir $folder
     variable ratio
-    set image [logic_cosim::build $folder [expr {($ratio - 12) / 2}] $band $coarse $fine]
+    variable trims
+    set image [logic_cosim::build $folder [expr {($ratio - 12) / 2}] $band $coarse $fine $trims]
     set deck [file join $folder $name.sp]
 
     # A run that stops on a collapsed step is run once more at half the
@@ -317,7 +355,7 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
         puts stderr "loop: $name stopped on a collapsed step ($log), run again at half the step"
     }
     set cpu [expr {[bench::cpu_seconds] - $before}]
-    set record [logic_cosim::check $log [expr {($ratio - 12) / 2}] $band $coarse $fine]
+    set record [logic_cosim::check $log [expr {($ratio - 12) / 2}] $band $coarse $fine $trims]
 
     # every code line within 10% of its rail when the reference starts
     set vdd [dict get $corner vdd]
@@ -327,6 +365,7 @@ proc loop::simulate {name band coarse fine inject ref_delay stop} {
             error "loop: $name code line $line is at $value V, not at level $level"
         }
     }
+    dict set record trim_end [check_trim $log $record $stop $vdd]
 
     # wrdata pairs: time p0, time n0, time bb_clk
     set columns [bench::wrdata [file join $folder edges.txt]]

@@ -771,9 +771,13 @@ proc onepulse::free_hz {band coarse fine guess} {
 # order, the decisions latched at that pulse's sampler clock. Pulses that
 # fill a gap in the sweep come last, from a run of their own.
 proc onepulse::response {band coarse fine args} {
-    set result [sweep $band $coarse $fine {*}$args]
+    pulse_records [sweep $band $coarse $fine {*}$args]
+}
+
+# {phase dtheta early pol} of every pulse of a sweep run
+proc onepulse::pulse_records {run} {
     set records {}
-    foreach record [dict get $result records] {
+    foreach record [dict get $run records] {
         if {[lindex $record 0] eq "pulse"} {
             lappend records [lrange $record 1 4]
         }
@@ -782,7 +786,8 @@ proc onepulse::response {band coarse fine args} {
 }
 
 # The sweep run itself, returning the analysed run (onepulse::analyse) with
-# the records of any filling pulses after its own.
+# the records of any filling pulses after its own. own_records counts the
+# sweep's own, the ones that share its waveform file.
 proc onepulse::sweep {band coarse fine args} {
     variable sweep_pulses
     variable sweep_gap
@@ -806,6 +811,7 @@ proc onepulse::sweep {band coarse fine args} {
     set sweep_pulses $saved
     set result [dict get [run_jobs [list $name [list $band $coarse $fine $period $events \
         [Deck_options $options $name]]]] $name]
+    dict set result own_records [llength [dict get $result records]]
     set events [fill_events $result]
     if {[llength $events]} {
         set fill [dict get [run_jobs [list ${name}_fill [list $band $coarse $fine $period $events \

@@ -841,3 +841,69 @@ proc trimscan::trim {state targets} {
     }
     return $result
 }
+
+# ==============================================================================
+# Nulls and step without the trim search
+# ==============================================================================
+# The model's fit takes the untrimmed nulls (trimscan::untrimmed) and the
+# step, read from the nulls at the step codes at lock point a, each scanned
+# about the line through the fine null with the expected step. TARGETS as
+# for trimscan::untrimmed. Returns a dict of label to a dict: resistance,
+# lag, untrimmed (ps after each lock point), resolution (ps), step (ps a
+# code) and step_nulls (ps at the step codes).
+
+proc trimscan::nulls {targets} {
+    variable step_codes
+    variable step_span
+    variable step_pitch
+    variable step_guess
+    set nominal $::bench::trim_nominal
+    set bits $::bench::trim_bits
+    set state [untrimmed $targets]
+
+    # step scans at lock point a
+    set jobs [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set zero [lindex [dict get $target zeros] 0]
+        set null [lindex [dict get $state $label null_phases] 0]
+        set null_ps [expr {(($null - $zero) - round($null - $zero)) * $period * 1e12}]
+        set lists {}
+        foreach code $step_codes {
+            set guess [expr {$null_ps + ($code - $nominal) * $step_guess}]
+            lappend lists [lmap offset [Offsets $guess $step_span $step_pitch] {
+                list [expr {$zero + $offset * 1e-12 / $period}] $code
+            }]
+        }
+        dict set jobs step_$label [Job $state $label [Interleave $lists]]
+    }
+    set runs [run $jobs]
+
+    set result [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set zeros [dict get $target zeros]
+        set untrimmed [lmap zero $zeros null [dict get $state $label null_phases] {
+            expr {(($null - $zero) - round($null - $zero)) * $period * 1e12}
+        }]
+        set nulls {}
+        foreach code $step_codes {
+            set scan [Scan [dict get $runs step_$label decisions] $code [lindex $zeros 0] $period]
+            if {[catch {trimfit::null $scan} found]} {
+                error "trimscan: $label lock point a, step scan at code $code: $found"
+            }
+            lappend nulls [lindex $found 0]
+        }
+        set step [trimfit::step [lindex $step_codes 0] [lindex $nulls 0] \
+            [lindex $step_codes 1] [lindex $nulls 1] $bits]
+        puts stderr [format "trimscan: %s step %.4f ps a code, nulls %s ps at codes %s" \
+            $label $step [join [lmap value $nulls {format %+.2f $value}] " and "] [join $step_codes " and "]]
+        dict set result $label [dict create \
+            resistance [dict get $state $label resistance] \
+            lag [dict get $state $label timing lag] \
+            untrimmed $untrimmed \
+            resolution [dict get $state $label resolution] \
+            step $step step_nulls $nulls]
+    }
+    return $result
+}

@@ -4,19 +4,23 @@
 
 `timescale 1ps / 1ps
 
-// The Icarus shim of d_cosim passes each port as one 32-bit word, so the top
-// keeps exactly one input and one output vector of at most 32 bits, the
-// first node of the instance being the MSB. Only the bank codes, inj_en and
-// locked leave. The other controls are held by the deck, and the top reports
-// any cycle in which the logic's own value differs from the held one.
+// The Icarus shim of d_cosim passes each port as one 32-bit word, so no port
+// is wider than 32 bits. The shim numbers the instance's nodes port by port
+// in the order declared, each port MSB first, so the deck lists pins_out's
+// nodes and then trim's. The bank codes, inj_en, locked and the sampler trim
+// leave. The other controls are held by the deck, and the top reports any
+// cycle in which the logic's own value differs from the held one.
 module loop_logic #(
-    parameter logic [2:0] PRESET_RATIO  = 3'd6,
-    parameter logic [1:0] PRESET_BAND   = 2'd0,
-    parameter logic [5:0] PRESET_COARSE = 6'd23,
-    parameter logic [7:0] PRESET_FINE   = 8'd95
+    parameter logic [2:0] PRESET_RATIO     = 3'd6,
+    parameter logic [1:0] PRESET_BAND      = 2'd0,
+    parameter logic [5:0] PRESET_COARSE    = 6'd23,
+    parameter logic [7:0] PRESET_FINE      = 8'd95,
+    parameter int         PRESET_TRIM_ZERO = 64,
+    parameter int         PRESET_TRIM_ONE  = 64
 ) (
     input  logic [7:0]  pins_in,
-    output logic [31:0] pins_out
+    output logic [31:0] pins_out,
+    output logic [6:0]  trim
 );
 
     // ==========================================================================
@@ -46,11 +50,13 @@ module loop_logic #(
     logic        pd, sel_ring, out_en, park;
 
     tileclock_logic #(
-        .PRESET_LOCK   (1'b1),
-        .PRESET_RATIO  (PRESET_RATIO),
-        .PRESET_BAND   (PRESET_BAND),
-        .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE)
+        .PRESET_LOCK      (1'b1),
+        .PRESET_RATIO     (PRESET_RATIO),
+        .PRESET_BAND      (PRESET_BAND),
+        .PRESET_COARSE    (PRESET_COARSE),
+        .PRESET_FINE      (PRESET_FINE),
+        .PRESET_TRIM_ZERO (PRESET_TRIM_ZERO),
+        .PRESET_TRIM_ONE  (PRESET_TRIM_ONE)
     ) logic_core (
         .clk          (clk),
         .rst_n        (rst_n),
@@ -86,7 +92,8 @@ module loop_logic #(
         .pd           (pd),
         .sel_ring     (sel_ring),
         .out_en       (out_en),
-        .park         (park)
+        .park         (park),
+        .trim         (trim)
     );
 
     // ==========================================================================
@@ -104,10 +111,19 @@ module loop_logic #(
     logic       injecting_seen = 1'b0;
     logic       held_reported = 1'b0;
     logic [3:0] runs_seen [3] = '{4'd15, 4'd15, 4'd15};
+    logic [6:0] trim_seen = 7'bx;
 
     initial
-        $display("loop_logic: preset ratio %0d band %0d coarse %0d fine %0d",
-                 PRESET_RATIO, PRESET_BAND, PRESET_COARSE, PRESET_FINE);
+        $display("loop_logic: preset ratio %0d band %0d coarse %0d fine %0d trim %0d %0d",
+                 PRESET_RATIO, PRESET_BAND, PRESET_COARSE, PRESET_FINE,
+                 PRESET_TRIM_ZERO, PRESET_TRIM_ONE);
+
+    always @(trim) begin
+        if (trim !== trim_seen) begin
+            $display("loop_logic: trim %0d at %0t ps", trim, $time);
+            trim_seen = trim;
+        end
+    end
 
     always @(posedge clk) begin
         #1;

@@ -190,3 +190,56 @@ proc trimfit::worst {values} {
     }
     return $worst
 }
+
+# ==============================================================================
+# Preset trims
+# ==============================================================================
+
+# bb_pol that the logic sees at the lock point ZERO (phase): the polarity
+# latched by every pulse of RESPONSE ({phase dtheta early pol} each) within
+# WINDOW of a cycle of it. The pulses there must agree.
+proc trimfit::lock_pol {response zero {window 0.05}} {
+    set zero [Number $zero "lock point"]
+    set pols {}
+    foreach record $response {
+        if {[llength $record] != 4} {
+            error "trimfit: response record \"$record\" is not {phase dtheta early pol}"
+        }
+        lassign $record phase - - pol
+        set phase [Number $phase "response phase"]
+        if {$pol ni {0 1}} {
+            error "trimfit: polarity \"$pol\" is not 0 or 1"
+        }
+        set apart [expr {($phase - $zero) - round($phase - $zero)}]
+        if {abs($apart) <= $window} {
+            lappend pols $pol
+        }
+    }
+    if {![llength $pols]} {
+        error [format "trimfit: no pulse of the response lies within %.3f cycle of the lock point at %.4f" \
+            $window $zero]
+    }
+    if {[llength [lsort -unique $pols]] > 1} {
+        error [format "trimfit: the pulses within %.3f cycle of the lock point at %.4f read bb_pol 0 and 1" \
+            $window $zero]
+    }
+    lindex $pols 0
+}
+
+# {trim_zero trim_one}, the codes that the line through each lock point's
+# untrimmed null with STEP puts nearest its centre (ps after the lock
+# point), stored by the bb_pol that each lock point reads. POLS must hold
+# one lock point of each polarity.
+proc trimfit::preset {untrimmed centres step pols {nominal 64} {bits 7}} {
+    if {[llength $untrimmed] != 2 || [llength $centres] != 2 || [llength $pols] != 2} {
+        error "trimfit: a preset needs a null, a centre and a polarity at each of two lock points"
+    }
+    if {[lsort $pols] ne {0 1}} {
+        error "trimfit: the lock points read bb_pol [join $pols { and }], not one of each"
+    }
+    set codes [dict create]
+    foreach null $untrimmed centre $centres pol $pols {
+        dict set codes $pol [expected $nominal $null $step $centre $bits]
+    }
+    list [dict get $codes 0] [dict get $codes 1]
+}

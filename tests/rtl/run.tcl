@@ -3,7 +3,7 @@
 # run.tcl    run one logic testbench in Icarus
 # ------------------------------------------------------------------------------
 # Usage: run.tcl ?BENCH?, BENCH one of tb_bb_track (the default),
-# tb_logic_parts and tb_logic_top.
+# tb_logic_parts, tb_logic_top and tb_loop_trim.
 
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set folder [file join $root build tests rtl]
@@ -35,6 +35,9 @@ set benches [dict create \
         plusargs {}] \
     tb_logic_top [dict create \
         sources $logic_sources \
+        plusargs {}] \
+    tb_loop_trim [dict create \
+        sources [concat $logic_sources benches/loop/loop_logic.sv] \
         plusargs {}]]
 
 set bench tb_bb_track
