@@ -158,14 +158,15 @@ test loop-4.2 {an unknown trim or an echo with other trims fails} -body {
          [catch {logic_cosim::check [logic_log {}] 6 2 5 118 {70 66}} echo] [string match *lacks* $echo]
 } -result {1 1 1 1}
 
-test loop-4.3 {the closed deck wires the trim lines to the logic's last outputs} -body {
+test loop-4.3 {the closed deck wires the trim lines to the logic's last outputs and saves them} -body {
     set ::runs [makeDirectory loop_runs]
     set text [with_corner { loop::deck test $::image 2 5 118 1 2e-9 60e-9 }]
     regexp -line {^Algc_logic \[[^]]*\] \[([^]]*)\]} $text -> outputs
     regexp {Xana .*?tileclock_analog} $text ana
     list [lrange $outputs end-6 end] [regexp {hold_lo\s+trim6 trim5 trim4 trim3 trim2 trim1 trim0\s} $ana] \
-         [regexp -line {^meas tran end_trim0 find v\(trim0\) at=5\.99e-08$} $text]
-} -result {{~lgc_d_trim6 ~lgc_d_trim5 ~lgc_d_trim4 ~lgc_d_trim3 ~lgc_d_trim2 ~lgc_d_trim1 ~lgc_d_trim0} 1 1}
+         [regexp -line {^meas tran end_trim0 find v\(trim0\) at=5\.99e-08$} $text] \
+         [regexp -line {^save .*v\(trim6\) v\(trim5\) v\(trim4\) v\(trim3\) v\(trim2\) v\(trim1\) v\(trim0\)} $text]
+} -result {{~lgc_d_trim6 ~lgc_d_trim5 ~lgc_d_trim4 ~lgc_d_trim3 ~lgc_d_trim2 ~lgc_d_trim1 ~lgc_d_trim0} 1 1 1}
 
 # trim lines at code 70 (1000110), the logic at 64 from reset and 70 from 9 ns
 proc trim_log {values} {

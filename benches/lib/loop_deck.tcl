@@ -232,7 +232,8 @@ save v(xana.p0) v(xana.n0) v(xana.bb_clk) v(%s) i(vcore) i(vout)
 save %s
 %stran %g %g 0 %g uic
 rusage totiter accept rejected
-} $inj_net [join [lmap {name level} [code_levels $coarse $fine] {set name "v($name)"}]] \
+} $inj_net [join [lmap {name level} [concat [code_levels $coarse $fine] [bench::trim_levels 0]] \
+        {set name "v($name)"}]] \
         [expr {$trtol eq "" ? "" : "set xtrtol=$trtol\n"}] [expr {$step / 10}] $stop $step]
 
     # code lines at the first pulse, trim lines at the end

@@ -138,8 +138,10 @@ For bring-up, and in the transistor loop testbench, the logic can start from one
 | PRESET_BAND | 0 | bias band of the preset entry |
 | PRESET_COARSE | 23 | C of the preset entry, also the tracker's reset code |
 | PRESET_FINE | 95 | F of the preset entry, also the tracker's reset code |
+| PRESET_TRIM_ZERO | 64 | trim of the preset entry for the lock point where bb_pol reads 0 |
+| PRESET_TRIM_ONE | 64 | trim of the preset entry for the lock point where bb_pol reads 1 |
 
-With PRESET_LOCK = 1, reset holds the bank codes, the bias band and div_m = N / 2 at the preset entry and holds inj_en at 1, so the ring is injected at the preset codes from the first reference edge. The table row of PRESET_RATIO and RATIO hold the preset. At release the sequencer enters the lock window of section 7 directly, without the code settling, because the codes have not moved. locked and sel_ring rise once the window has held, and tracking starts with them. In the logic testbench (case preset_lock, typical fit, band 0, C = 16, F = 41 at N = 24) locked rose on the 15th reference edge after release.
+With PRESET_LOCK = 1, reset holds the bank codes, the bias band and div_m = N / 2 at the preset entry and holds inj_en at 1, so the ring is injected at the preset codes from the first reference edge. The table row of PRESET_RATIO, with its two trims, and RATIO hold the preset. The trim output holds the middle code in reset and, after release, the preset trim of the lock point that the synchronised bb_pol names. At release the sequencer enters the lock window of section 7 directly, without the code settling, because the codes have not moved. locked and sel_ring rise once the window has held, and tracking starts with them. In the logic testbench (case preset_lock, typical fit, band 0, C = 16, F = 41 at N = 24) locked rose on the 15th reference edge after release.
 
 cal_done stays 0 on this path, so every request is refused until a calibration has run, and the band slopes that the offset check needs are not measured. A lock window that fails, or a loss of lock, therefore starts the whole calibration of this section instead of the offset check, and CMD.recalibrate starts it at any time. After that calibration the tile works as after an ordinary start.
 
@@ -209,7 +211,7 @@ The registers are 16 bits wide at word addresses given by paddr. pready is alway
 | 0x0C | TABLE_TRIM | ro | 0x4040 | [7:0] trim at the lock point with bb_pol = 0, [15:8] at bb_pol = 1, of the entry selected by TABLE_INDEX, 0 for index 7 |
 | 0x0D | TRIM | ro | 0x0040 | [7:0] trim driven on the trim port now |
 
-STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (7 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1).
+STATUS reads mode 1 from the first cycle after reset, because calibration starts at release. With the preset start (section 5.1) STATUS resets to 0x0002 (mode 2, retune), RATIO to PRESET_RATIO, and ACTIVE and the preset's TABLE_ENTRY to the preset entry. The preset start adds no register bit. A write of reserved CTRL bits is ignored, and they read 0. The trim fields are TRIM_BITS wide (7 by default, at most 8), and reset to the middle code 2^(TRIM_BITS - 1), except the preset entry's, which reset to PRESET_TRIM_ZERO and PRESET_TRIM_ONE.
 
 ## 9 Phase-domain model
 
