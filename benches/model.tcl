@@ -810,7 +810,7 @@ proc model::loop_params {band frequency response} {
 # Returns a dict: codes {trim_zero trim_one}, centres_ps (after lock points
 # a and b), pols (bb_pol at a and b).
 proc model::preset_trims {response fit} {
-    set f_ref $loop::f_ref
+    variable f_ref
     set range [pulseresp::lock_range $response $f_ref]
     set offset_hz [expr {([dict get $range low_hz] + [dict get $range high_hz]) / 2.0}]
     set period [dict get $fit period]

@@ -393,13 +393,13 @@ The table lists the faults with their fixes and cover.
        sampler and pulse generator alone and prints the null after it
        (own row sampler_null, 1 ps or less) and the decision signs with F
        two codes either side of the centre (own row decision_errors, 0).
-       The model bench carries the untrimmed nulls and the trim step as
-       stated figures from the ring bench's runs and reports each stored
-       entry's distance from its lock range's centre (own row centring).
+       The model bench fits the untrimmed nulls and the trim step at
+       N = 24 from a trim scan of its own and reports each stored entry's
+       distance from its lock range's centre (own row centring).
        Figures in README section 2. The nulls over the five seeds with the
-       trim (make ring-mismatch) were not run, and the model does not fit
-       the nulls itself yet (open list, mismatch-runs and
-       model-sampler-nulls).
+       trim (make ring-mismatch) were not run, and the model takes
+       N = 24's nulls for N = 12 (open list, mismatch-runs and
+       model-null-n12).
    * - MR-2
      - The whole deck ran twice per corner: the agree bench's transistor
        phase step (441 to 525 CPU s a corner) and the loop bench's closed

@@ -238,4 +238,41 @@ test model-lock-zeros-one {a response with one stable zero fails} -body {
     model::lock_zeros {{0.1 0.02 0 0} {0.3 -0.02 0 0} {0.6 -0.01 0 0} {0.9 0.01 0 0}} 0.2
 } -returnCodes error -match glob -result {*1 stable lock points, not 2*}
 
+# preset trims: lock points at 0.25 and 0.75 with slope 1, advance peak
+# 0.10 and delay peak 0.14, so the lock range's centre lies 5 MHz fast and
+# the ring holds 0.02 cycle (3.333 ps at 6.0 GHz) after each lock point;
+# bb_pol reads 1 about 0.25 and 0 about 0.75
+
+source [file join $root lib tcl trimfit.tcl]
+
+proc trim_response {} {
+    set result {}
+    for {set k 0} {$k < 20} {incr k} {
+        set phase [expr {$k * 0.05}]
+        set x [expr {$phase - 0.25 - 0.5 * round(($phase - 0.25) / 0.5)}]
+        set dtheta [expr {max(-0.14, min(0.10, -$x))}]
+        lappend result [list $phase $dtheta 0 [expr {$phase >= 0.1 && $phase < 0.4}]]
+    }
+    return $result
+}
+
+proc trim_fit {untrimmed} {
+    dict create zeros {0.25 0.75} untrimmed $untrimmed step 0.4 period [expr {1.0 / 6.0e9}]
+}
+
+test model-preset-trims {each lock point's code goes to the polarity it reads, centres after the lock points} -body {
+    # a: 64 + round((3.333 + 0.5) / 0.4) = 74 for bb_pol 1, b: 64 + round((3.333 - 1.0) / 0.4) = 70
+    set trims [model::preset_trims [trim_response] [trim_fit {-0.5 1.0}]]
+    list [dict get $trims codes] [lmap value [dict get $trims centres_ps] {format %.3f $value}] \
+         [dict get $trims pols]
+} -result {{70 74} {3.333 3.333} {1 0}}
+
+test model-preset-trims-swapped {nulls swapped between the lock points swap the codes} -body {
+    dict get [model::preset_trims [trim_response] [trim_fit {1.0 -0.5}]] codes
+} -result {74 70}
+
+test model-preset-trims-off {a null that needs a code off the trim fails} -body {
+    model::preset_trims [trim_response] [trim_fit {-40.0 1.0}]
+} -returnCodes error -match glob -result {*runs off its top end*}
+
 cleanupTests

@@ -267,4 +267,68 @@ test trimfit-7.7 {two lock points of one polarity, a missing point or a code off
          [catch {trimfit::preset {-30 0} {0 0} 0.4 {0 1}} off] [string match *runs\ off* $off]
 } -result {1 1 1 1 1}
 
+# ==============================================================================
+# Nulls and step without the trim search
+# ==============================================================================
+# trimscan::untrimmed and trimscan::run are replaced by a sampler at 6.0 GHz
+# whose null lies NULL_A and NULL_B ps after lock points 0.47 and 0.97 at
+# code 64 and moves STEP ps a code.
+
+proc with_fake_sampler {null_a null_b step body} {
+    set ::fake [list $null_a $null_b $step]
+    rename trimscan::untrimmed trimscan::untrimmed_saved
+    rename trimscan::run trimscan::run_saved
+    proc trimscan::untrimmed {targets} {
+        lassign $::fake null_a null_b
+        set period [expr {1.0 / 6.0e9}]
+        set state [dict create]
+        dict for {label target} $targets {
+            lassign [dict get $target zeros] zero_a zero_b
+            dict set state $label [dict create wave [dict create period $period] resistance 332.0 \
+                timing {clock 1e-10 lag -3.9e-11} period $period resolution 0.8 \
+                null_phases [list [expr {$zero_a + $null_a * 1e-12 / $period}] \
+                                  [expr {$zero_b + $null_b * 1e-12 / $period}]]]
+        }
+        return $state
+    }
+    proc trimscan::run {jobs} {
+        lassign $::fake null_a null_b step
+        set period [expr {1.0 / 6.0e9}]
+        set result [dict create]
+        dict for {name job} $jobs {
+            set decisions {}
+            foreach drop [dict get $job drops] {
+                lassign $drop phase code
+                set offset [expr {($phase - 0.47) * $period * 1e12}]
+                set null [expr {$null_a + ($code - 64) * $step}]
+                lappend decisions [list $phase $code [expr {$offset > $null}] 0 0]
+            }
+            dict set result $name [dict create decisions $decisions clocks {}]
+        }
+        return $result
+    }
+    set status [catch {uplevel 1 $body} result]
+    rename trimscan::untrimmed {}
+    rename trimscan::run {}
+    rename trimscan::untrimmed_saved trimscan::untrimmed
+    rename trimscan::run_saved trimscan::run
+    return -code $status $result
+}
+
+set step_targets {sweep {run {} zeros {0.47 0.97}}}
+
+test trimfit-8.1 {untrimmed nulls after each lock point and the step between codes 16 and 112} -body {
+    set fit [with_fake_sampler -0.3 0.5 0.43 { dict get [trimscan::nulls $step_targets] sweep }]
+    list [lmap value [dict get $fit untrimmed] {format %.2f $value}] \
+         [near [dict get $fit step] 0.43 0.01] [dict get $fit resistance]
+} -result {{-0.30 0.50} 1 332.0}
+
+test trimfit-8.2 {a step twice the planned one leaves the step scan without its null and fails} -body {
+    with_fake_sampler -0.3 0.5 0.80 { trimscan::nulls $step_targets }
+} -returnCodes error -match glob -result {*step scan at code 16*}
+
+test trimfit-8.3 {a trim that moves the null earlier fails} -body {
+    with_fake_sampler -0.3 0.5 -0.39 { trimscan::nulls $step_targets }
+} -returnCodes error -match glob -result {*step scan at code*}
+
 cleanupTests

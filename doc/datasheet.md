@@ -241,7 +241,7 @@ with S the slope at lock, the two peaks and the fall K into the unstable zero fi
     stage 0 high while (θ_edge - φ_lock - f s_k) mod 1 lies in [1/2, 1),
     s_k = z_k(N) + σ (t - t_0) Δ,   z_k(N) = z_k,12 + (N - 12)/12 (z_k,24 - z_k,12),
 
-so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The null is taken linear in N between the two ratios the ring bench measures, which is linear in the ring frequency at lock. bb_pol is stage 2's own sign at the sampling instant, high for θ_edge in [1/3, 5/6) mod 1, whichever lock point the ring is nearer, so a ring that arrives between stage 2's crossing and the unstable point reads the other point's bb_pol until the pull moves it across. The ring's jitter enters as one kick on each reference edge,
+so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The model takes the null linear in N between the two ratios, which is linear in the ring frequency at lock, and the bench sets both ends to its fit at N = 24 (section 9.2). bb_pol is stage 2's own sign at the sampling instant, high for θ_edge in [1/3, 5/6) mod 1, whichever lock point the ring is nearer, so a ring that arrives between stage 2's crossing and the unstable point reads the other point's bb_pol until the pull moves it across. The ring's jitter enters as one kick on each reference edge,
 
     θ ← θ + σ_c f sqrt(f / f_ref) w_j,
 
@@ -249,7 +249,7 @@ with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the pha
 
 ### 9.2 Fitted and stated parameters
 
-The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), and S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::response, 32 pulses across a ring cycle). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
+The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::sweep, 32 pulses across a ring cycle), and z_a, z_b and Δ from a trim scan of the samplers and pulse_gen alone that replays a free ring cycle of that sweep (trimscan::nulls). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
@@ -269,16 +269,15 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's nulls and the jitter are stated, not fitted, until the ring bench's trim scan and the jitter bench give them per corner. The table lists them as benches/model.tcl holds them. The nulls and steps are the ring bench's trim scans with nominal devices, the step the mean of both ratios (`signoff sim ring` at each corner, 2026-12-21, schematic; doc/notes/sampler_trim.md). The scan's replay reads the null up to about 1.6 ps later than the ring deck at N = 12. The jitter is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer.
+The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner (`signoff sim model --corner C`, 2026-12-21, fitted on the schematic).
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
-| null at lock point a / b, N = 12 (ps) | +1.44 / +1.52 | +12.77 / +12.67 | -6.67 / -6.22 |
-| null at lock point a / b, N = 24 (ps) | -0.33 / -0.17 | +10.94 / +11.11 | -5.89 / -5.87 |
-| trim step Δ, nominal code t_0, sign σ | 0.403 ps, 64, +1 | 0.403 ps, 64, +1 | 0.432 ps, 64, +1 |
-| jitter σ_c (fs rms a ring cycle) | 100 | 100 | 100 |
+| null at lock point a / b, N = 12 and 24 (ps) | -0.14 / -0.14 | +11.11 / +11.11 | -4.83 / -4.83 |
+| trim step Δ, nominal code t_0, sign σ | 0.390 ps, 64, +1 | 0.398 ps, 64, +1 | 0.432 ps, 64, +1 |
+| jitter σ_c (fs rms a ring cycle, stated) | 100 | 100 | 100 |
 
-Lock point a is the pull's stable zero in [0, 1/2) of a cycle from the stage-0 crossing, b the one half a cycle on, as the ring bench orders them. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
+Lock point a is the pull's stable zero that φ_lock folds onto, φ_lock in [0, 1/2) of a cycle from the stage-0 crossing, and b the other one, about half a cycle on. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
 
 ### 9.3 Deck
 
@@ -365,7 +364,7 @@ The model is a phase model and leaves these out:
 - the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
 - the position of the unstable zero, which the model puts a quarter cycle from lock on both sides, and any difference between the one-pulse deck's pull and the whole deck's (doc/notes/loop_pull_shape.md);
 - the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
-- the sampler's null over mismatch, and its change with temperature and code, since one stated figure a lock point, ratio and corner serves;
+- the sampler's null over mismatch, and its change with temperature, code and ratio, since one fitted figure a lock point and corner serves;
 - device noise other than the stated white jitter per ring cycle, and mismatch, which belong to the jitter bench and the ring bench's seeds;
 - the dropped-pulse sidebands and every spur, which belong to the spur bench;
 - any code between the five fitted codes a band other than by the interpolation above, which is where the table residual comes from (doc/notes/table_residual.md).

@@ -240,10 +240,10 @@ three corners run again; a check of the chosen code and its neighbours on
 the ring deck would show the remaining difference directly. Until then
 decision_errors is open at ss_hot. The trim is searched at the nominal
 devices only. make ring-mismatch reads the untrimmed null of each seed on the
-ring deck, and no run has yet searched the trim over the seeds. The logic
-does not drive the trim in the loop bench's d_cosim, which holds code 64,
-and the model does not yet take the untrimmed nulls and the step as fitted
-figures.
+ring deck, and no run has yet searched the trim over the seeds. The model
+bench fits the untrimmed nulls and the step itself at N = 24, and the loop
+bench's logic drives the trim from preset trims of the same fit (note
+"Sampler nulls fitted by the model and loop benches").
 
 ## Trim scan stop at ff_cold in the whole run
 
