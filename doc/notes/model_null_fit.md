@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The model bench fits the timing sampler's untrimmed null at both lock points and the trim's step at the corner, from the same one-pulse sweep that gives the pull (32 pulses at the 6.0 GHz codes). One free ring cycle of that sweep is replayed into the samplers and pulse_gen alone, through a ring stage's output resistance, by the ring bench's own procs (trimscan::untrimmed, then trimscan::nulls for the step). Three decks run: the coarse null at code 64 (4 ps steps), the fine null (0.8 ps steps) and the nulls at codes 16 and 112 at lock point a (0.8 ps pitch, planned from the fine null with 0.39 ps a code). The fitted nulls are read to 0.8 ps, the step to about 0.01 ps a code. Lock point a is the response's stable zero that the pull's lock phase folds onto, nearest it, so the nulls reach the model's sampler at the lock points it uses. The bench prints the fit on a note line and as fit_null_a_ps, fit_null_b_ps and fit_trim_step_ps.
+The model bench fits the timing sampler's untrimmed null at both lock points and the trim's step at the corner, from the same one-pulse sweep that gives the pull (32 pulses at the 6.0 GHz codes). One free ring cycle of that sweep is replayed into the samplers and pulse_gen alone, through a ring stage's output resistance, by the ring bench's own procs (trimscan::untrimmed, then trimscan::nulls for the step). Three decks run: the coarse null at code 64 (4 ps steps), the fine null (0.8 ps steps) and the nulls at codes 16 and 112 at lock point a (0.8 ps pitch, planned from the fine null with 0.39 ps a code). The fitted nulls are read to 0.8 ps, the step to about 0.01 ps a code. Lock point a is the response's stable zero nearest the pull's lock phase, so each null reaches the model's sampler at the lock point it belongs to. The bench prints the fit on a note line and as fit_null_a_ps, fit_null_b_ps and fit_trim_step_ps.
 
 The fit runs at N = 24 only, and N = 24's nulls stand for N = 12 as well. A second fit at 3.0 GHz would need its own sweep and scan, about 4 CPU minutes a corner on a bench already over its budget. The ring bench's scans (note "Timing sampler trim", Table 3) read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, up to 4.5 trim codes. The model's calibration searches its own trims against these nulls, so the difference moves the stored N = 12 trims and the trim margin by up to that many codes, while the trimmed null still lands on the centre of the lock range. Part of the difference is the replay's own error at N = 12 (the same note, section 4).
 
@@ -24,7 +24,7 @@ The Icarus shim of d_cosim numbers the outputs port by port in declaration order
 
 ## 3. Results
 
-Table 1 compares the model bench's figures with the runs before the fit (`signoff sim signoff/tileclock.toml model --corner C`, 2026-12-21, model fitted at each corner from schematic block runs). The earlier figures at tt are those of the run with the ring bench's stated nulls, and at ss_hot and ff_cold those of the CI run of commit 8485d5e (note "Timing sampler trim", last section), which printed no trim margin there.
+Table 1 compares the model bench's figures with the runs before the fit (`signoff sim signoff/tileclock.toml model --corner C`, 2026-12-21, model fitted at each corner from schematic block runs). The earlier figures are those of the CI run of commit 8485d5e with the ring bench's stated nulls (note "Timing sampler trim", last section). The earlier trim margin at tt is that of the last model run before this change, and none was kept for ss_hot and ff_cold.
 
 Table 1. Model bench with the fitted nulls (model).
 
@@ -44,25 +44,27 @@ Table 1. Model bench with the fitted nulls (model).
 
 Every change held lock and no ramp slipped at every corner. table_residual misses at ss_hot as before (open list), and at ff_cold it read 9.21 MHz against 5.7 in the CI run, as the single run on the open list read 9.2. The fitted step is the ring bench's N = 24 step at each corner (0.390, 0.398 and 0.432 ps a code), where the stated figure was the mean of both ratios. The fitted nulls lie within 0.2 ps of the stated N = 24 nulls at tt and ss_hot and 1.0 ps later at ff_cold. The model's nulls are read after the sweep's own interpolated lock points, where the ring bench read its nulls after the lock points of its ring-deck runs, so the two differ by any difference between those lock points as well. At ff_cold the coarse deck stopped on "timestep too small" and ran through at half the step, which made the fit's 283 CPU s there.
 
-Table 2 lists the loop bench at tt (`signoff sim signoff/tileclock.toml loop --corner tt`, 2026-12-21, schematic and model), with the logic driving the trim.
+Table 2 lists the loop bench at tt and ss_hot (`signoff sim signoff/tileclock.toml loop --corner C`, 2026-12-21, schematic and model), with the logic driving the trim. The earlier figures in brackets are those of the datasheet's CI run of commit 70b2a28, with the trim held at 64.
 
 Table 2. Loop bench with the preset trims (schematic).
 
-| Figure | tt |
-|--------|----|
-| band / codes C, F / free-running ring | 0 / 16, 159 / 5.9995 GHz |
-| fitted null, lock points a / b (ps), step (ps a code) | -0.08 / -0.07, 0.390 |
-| centre of the lock range after lock points a / b (ps) | +1.17 / +1.17 |
-| bb_pol at a / b | 1 / 0 |
-| preset trims (bb_pol 0, 1), trim on the lines at the stop | 67, 67, 67 |
-| trim that the logic drove | 64 in reset, 67 from the reference edge 8 ns after the first pulse |
-| error at the first pulse (ring cycles) | +0.0882 |
-| locked, lock point, slips | 1, 0, 0 |
-| settle_ns, transistors / model | 4.34 / 4.06 |
-| settle_error_pct (limit 20) | 6.4 |
-| power_mw over 10 cycles | 1.34 |
+| Figure | tt | ss_hot |
+|--------|----|--------|
+| band / codes C, F / free-running ring | 0 / 16, 159 / 5.9995 GHz | 0 / 1, 104 / 5.9992 GHz |
+| fitted null, lock points a / b (ps) | -0.08 / -0.07 | +11.10 / +11.10 |
+| fitted step (ps a code) | 0.390 | 0.398 |
+| centre of the lock range after lock points a / b (ps) | +1.17 / +1.17 | +6.25 / +6.37 |
+| bb_pol at a / b | 1 / 0 | 1 / 0 |
+| preset trims (bb_pol 0, 1), and on the lines at the stop | 67, 67, and 67 | 52, 52, and 52 |
+| trim chosen by the ring bench at N = 24, a / b | 66 / 66 | 53 / 52 |
+| trim that the logic drove | 64 in reset, 67 from 8 ns after the first pulse | 64 in reset, 52 from 8 ns |
+| error at the first pulse (ring cycles) | +0.0882 (-0.1773) | +0.1935 (-0.1731) |
+| locked, lock point, slips | 1, 0, 0 | 1, 0, 0 |
+| settle_ns, transistors / model | 4.34 / 4.06 (7.10 / 7.70) | 6.21 / 5.66 (7.47 / 7.85) |
+| settle_error_pct (limit 20) | 6.4 (8.6) | 8.9 (5.0) |
+| power_mw over 10 cycles | 1.34 (1.34) | 0.92 (0.92) |
 
-The first pulse now meets +0.088 ring cycle where the loop bench's runs in the datasheet met about -0.17, so settling starts from a smaller error (4.3 ns against 7.1). bb_clk leads the pulse centre by 38.9 ps at these codes (0.23 ring cycle, 84 degrees) since the trim's copy gate moved it ahead (note "Timing sampler trim"), and the bench places the first pulse 120 degrees after a ring crossing from bb_clk's edge, so the lock points lie about 90 degrees from that crossing and no longer about 175. This was read from the figures and not traced further. The logic does not declare lock within the 12 cycles, as before, so the tracker never runs on the trimmed null in this run.
+The preset trims lie within one code of the codes that the ring bench's trim search chose at N = 24 (note "Timing sampler trim", Table 3). The first pulse now meets a positive error where the CI run met about -0.17 ring cycle. bb_clk leads the pulse centre by 38.9 ps at tt and 52.0 ps at ss_hot (0.23 and 0.31 ring cycle) since the trim's copy gate moved it ahead (note "Timing sampler trim"), and the bench places the first pulse 120 degrees after a ring crossing from bb_clk's edge, so the lock points no longer lie about 175 degrees from that crossing. This was read from the figures and not traced further, and the bench's start no longer meets the error of about -0.17 that its comment states. The logic does not declare lock within the 12 cycles, as before, so the tracker never runs on the trimmed null in these runs.
 
 ## 4. CPU
 
@@ -76,8 +78,9 @@ Table 3. CPU of the bench runs.
 | model, ss_hot | 959 | 16.0 | 77 | 606 |
 | model, ff_cold | 1,338 | 22.3 | 283 | 950 |
 | loop, tt | 1,244 | 20.7 | 73 | 1,241 |
+| loop, ss_hot | 1,227 | 20.5 | 86 | 1,212 |
 
-The null fit adds 73 to 84 CPU s a corner at tt and ss_hot, 6 to 8% of either bench, and 283 at ff_cold with its coarse deck run twice. The open list held the model bench at 11.8, 12.4 and 13.7 CPU minutes and the loop bench at 17.5 at tt, from earlier runs whose parts were not kept, so the rest of the rise was not split between the machine's load and the benches' other parts.
+The null fit adds 73 to 86 CPU s a corner at tt and ss_hot, 6 to 8% of either bench, and 283 at ff_cold with its coarse deck run twice. The open list held the model bench at 11.8, 12.4 and 13.7 CPU minutes and the loop bench at 17.5 and 16.4 at tt and ss_hot, from earlier runs whose parts were not kept, so the rest of the rise was not split between the machine's load and the benches' other parts.
 
 ## 5. Design failures
 
@@ -87,4 +90,4 @@ The first loop run at tt stopped on the run before the first pulse with "no such
 
 ## 6. Open
 
-The N = 12 nulls are N = 24's (section 1). The loop bench was run at tt only, and its logic does not declare lock within the run, so the trimmed null is not yet exercised by the tracker on transistors.
+The N = 12 nulls are N = 24's (section 1). The loop bench was run at tt and ss_hot, not at ff_cold, and its logic does not declare lock within the run, so the trimmed null is not yet exercised by the tracker on transistors.
