@@ -41,51 +41,51 @@ test model-changes-offsets {the offset steps by phase / 24 after each request, i
 
 source [file join $root benches lib onepulse.tcl]
 
-proc stalling_response {stalls} {
+proc stalling_sweep {stalls} {
     set ::calls {}
-    proc ::onepulse::response {band coarse fine args} [format {
+    proc ::onepulse::sweep {band coarse fine args} [format {
         lappend ::calls $onepulse::step_scale
         if {[llength $::calls] <= %d} {
             return -code error -errorcode {ONEPULSE STALLED} "onepulse: sweep stopped on timestep too small"
         }
-        return [list [list 0.25 0.01 0 1]]
+        return [dict create records [list [list pulse 0.25 0.01 0 1 1e-9 0.9e-9 0.95e-9]] own_records 1]
     } $stalls]
 }
 
 test model-response-retry {a stalled sweep runs once more at 0.8 of the step, which is then restored} -setup {
-    rename ::onepulse::response ::saved_response
-    stalling_response 1
+    rename ::onepulse::sweep ::saved_sweep
+    stalling_sweep 1
 } -body {
-    set records [model::response 0 1 2 -phases 32]
-    list $records $::calls $onepulse::step_scale
+    set run [model::sweep 0 1 2 -phases 32]
+    list [onepulse::pulse_records $run] $::calls $onepulse::step_scale
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {{{0.25 0.01 0 1}} {1.0 0.8} 1.0}
 
 test model-response-stalls-twice {a second stall fails with the sweep's error} -setup {
-    rename ::onepulse::response ::saved_response
-    stalling_response 2
+    rename ::onepulse::sweep ::saved_sweep
+    stalling_sweep 2
 } -body {
-    list [catch {model::response 0 1 2} message options] $message \
+    list [catch {model::sweep 0 1 2} message options] $message \
         [lrange [dict get $options -errorcode] 0 1] $::calls $onepulse::step_scale
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {1 {onepulse: sweep stopped on timestep too small} {ONEPULSE STALLED} {1.0 0.8} 1.0}
 
 test model-response-other-error {any other error fails at once, without a second run} -setup {
-    rename ::onepulse::response ::saved_response
+    rename ::onepulse::sweep ::saved_sweep
     set ::calls {}
-    proc ::onepulse::response {args} {
+    proc ::onepulse::sweep {args} {
         lappend ::calls $onepulse::step_scale
         error "onepulse: no clean crossing"
     }
 } -body {
-    list [catch {model::response 0 1 2} message] $message $::calls
+    list [catch {model::sweep 0 1 2} message] $message $::calls
 } -cleanup {
-    rename ::onepulse::response {}
-    rename ::saved_response ::onepulse::response
+    rename ::onepulse::sweep {}
+    rename ::saved_sweep ::onepulse::sweep
 } -result {1 {onepulse: no clean crossing} 1.0}
 
 # calibration judged only when it ended before the bench's window
@@ -215,5 +215,64 @@ test model-trim-margin {the least distance of a trim from 0 or 127, over both tr
 test model-trim-margin-garbled {a trim outside the range fails} -body {
     model::trim_margin {{0 0 0 69 128}}
 } -returnCodes error -match glob -result {*no trim within 0 to 127*}
+
+# lock points of the sampler fit: stable zeros at 0.52 and 0.98, unstable
+# at 0.22 and 0.72
+
+proc zero_response {} {
+    list {0.05 -0.03 0 0} {0.20 -0.05 0 0} {0.24 0.05 0 0} {0.40 0.04 0 1} {0.50 0.02 0 1} \
+         {0.54 -0.02 0 1} {0.70 -0.05 0 1} {0.74 0.05 0 1} {0.90 0.04 0 0} {0.96 0.02 0 0} \
+         {0.99 -0.01 0 0}
+}
+
+test model-lock-zeros-order {lock point a is the zero nearest the lock phase, in either order} -body {
+    list [lmap zero [model::lock_zeros [zero_response] 0.02] {format %.4f $zero}] \
+         [lmap zero [model::lock_zeros [zero_response] 0.48] {format %.4f $zero}]
+} -result {{0.9800 0.5200} {0.5200 0.9800}}
+
+test model-lock-zeros-off {a lock phase that no zero folds onto fails} -body {
+    model::lock_zeros [zero_response] 0.30
+} -returnCodes error -match glob -result {*folds onto the lock phase*}
+
+test model-lock-zeros-one {a response with one stable zero fails} -body {
+    model::lock_zeros {{0.1 0.02 0 0} {0.3 -0.02 0 0} {0.6 -0.01 0 0} {0.9 0.01 0 0}} 0.2
+} -returnCodes error -match glob -result {*1 stable lock points, not 2*}
+
+# preset trims: lock points at 0.25 and 0.75 with slope 1, advance peak
+# 0.10 and delay peak 0.14, so the lock range's centre lies 5 MHz fast and
+# the ring holds 0.02 cycle (3.333 ps at 6.0 GHz) after each lock point;
+# bb_pol reads 1 about 0.25 and 0 about 0.75
+
+source [file join $root lib tcl trimfit.tcl]
+
+proc trim_response {} {
+    set result {}
+    for {set k 0} {$k < 20} {incr k} {
+        set phase [expr {$k * 0.05}]
+        set x [expr {$phase - 0.25 - 0.5 * round(($phase - 0.25) / 0.5)}]
+        set dtheta [expr {max(-0.14, min(0.10, -$x))}]
+        lappend result [list $phase $dtheta 0 [expr {$phase >= 0.1 && $phase < 0.4}]]
+    }
+    return $result
+}
+
+proc trim_fit {untrimmed} {
+    dict create zeros {0.25 0.75} untrimmed $untrimmed step 0.4 period [expr {1.0 / 6.0e9}]
+}
+
+test model-preset-trims {each lock point's code goes to the polarity it reads, centres after the lock points} -body {
+    # a: 64 + round((3.333 + 0.5) / 0.4) = 74 for bb_pol 1, b: 64 + round((3.333 - 1.0) / 0.4) = 70
+    set trims [model::preset_trims [trim_response] [trim_fit {-0.5 1.0}]]
+    list [dict get $trims codes] [lmap value [dict get $trims centres_ps] {format %.3f $value}] \
+         [dict get $trims pols]
+} -result {{70 74} {3.333 3.333} {1 0}}
+
+test model-preset-trims-swapped {nulls swapped between the lock points swap the codes} -body {
+    dict get [model::preset_trims [trim_response] [trim_fit {1.0 -0.5}]] codes
+} -result {74 70}
+
+test model-preset-trims-off {a null that needs a code off the trim fails} -body {
+    model::preset_trims [trim_response] [trim_fit {-40.0 1.0}]
+} -returnCodes error -match glob -result {*runs off its top end*}
 
 cleanupTests

@@ -335,10 +335,9 @@ coarse decks stop at 2.0 ps on the lag pair's dropped edge, and the
 replay's null moves by up to 1.3 ps between the two steps. The cause of
 the stop is not found. The trim scans took 951 CPU s at ff_cold against
 298 before the load current. The trim is searched at the nominal devices
-only. make ring-mismatch reads the untrimmed null of each seed on the ring
-deck, and no run has yet searched the trim over the seeds. The logic does
-not drive the trim in the loop bench's d_cosim, which holds code 64, and
-the model does not yet take the untrimmed nulls and the step as fitted
-figures. The model's stated nulls are still those of the replay without the
-load current. No ring deck in this bench scans its null at 0.2 ps, so the
-replay is compared with the ring deck only to the close runs' 0.8 ps.
+only here, and over the five seeds by make ring-mismatch. The model bench
+fits the untrimmed nulls and the step itself at N = 24, and the loop bench's
+logic drives the trim from preset trims of the same fit (note "Sampler
+nulls fitted by the model and loop benches"). No ring deck in this bench
+scans its null at 0.2 ps, so the replay is compared with the ring deck only
+to the close runs' 0.8 ps.
