@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tileclock.toml
 CORNER  ?= tt
 BENCH   ?= osc
+DECKS   ?= 2
 
 KIT_CELLS := BUFx4_ASAP7_75t_R BUFx2_ASAP7_75t_R HB1xp67_ASAP7_75t_R \
              INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
@@ -46,10 +47,10 @@ lock: build
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# sampler null of the ring bench over five seeds, outside CI (about 20 CPU
-# minutes a corner): make ring-mismatch CORNER=ss_hot
+# sampler null and trim over five seeds, outside CI: make ring-mismatch
+# CORNER=ss_hot, and DECKS=1 to run two corners side by side
 ring-mismatch: build
-	$(TCLSH) scripts/ring_mismatch.tcl $(CORNER)
+	$(TCLSH) scripts/ring_mismatch.tcl $(CORNER) $(DECKS)
 
 test: build
 	$(TCLSH) tests/all.tcl

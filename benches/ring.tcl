@@ -16,6 +16,9 @@ namespace eval ring {
     # Null against the lock point where a seed's scan starts when the
     # nominal devices found none. The scans move if they miss.
     variable null_guess_ps 0.0
+
+    # residual of a trimmed null against the lock range's centre, ps
+    variable null_limit_ps 1.0
 }
 
 # ==============================================================================
@@ -150,6 +153,7 @@ proc ring::Sequence {mode} {
     # the pulse takes back exactly the drift of that frequency.
     set mark [bench::cpu_children]
     set scan_targets [dict create]
+    set scan_centres [dict create]
     set centre_hz [dict create]
     foreach {label ratio} $targets {
         lassign [dict get $nominal points_$label] run figures
@@ -160,6 +164,7 @@ proc ring::Sequence {mode} {
         dict set centre_hz $label $offset_hz
         set zeros [dict get $figures zeros]
         set centres [lmap zero $zeros {pulseresp::hold_phase $pulses $zero [expr {-$offset_hz / $f_ref}]}]
+        dict set scan_centres $label $centres
         dict set scan_targets $label [dict create run [dict get $sweeps sweep_$label] \
             zeros $zeros centres $centres]
     }
@@ -264,6 +269,10 @@ proc ring::Sequence {mode} {
 
     set mark [bench::cpu_children]
     set peaks [dict create]
+    set seed_trims [dict create]
+    set seed_centres [dict create]
+    set cpu_seed_trims 0.0
+    set cpu_seeds 0.0
     if {$mode eq "mismatch"} {
         # each seed: a run to the first pulse for its own period and phase,
         # then the lock points planned from the nominal response
@@ -313,6 +322,48 @@ proc ring::Sequence {mode} {
                 dict set points $label $seed $figures
             }
         }
+        set cpu_seeds [expr {[bench::cpu_children] - $mark}]
+
+        # Trim of each seed on the sampler alone, with its own cells. The
+        # pilot gives the replayed cycle, and the lock-point run the lock
+        # points and the pulses whose range sets the centre.
+        set mark [bench::cpu_children]
+        foreach {label ratio} $targets {
+            set home [dict create pulses [dict get $responses $label] \
+                zeros [dict get $points $label nominal zeros] near [dict get $points $label nominal pulses]]
+            set found [trimfit::seed_centres $home [dict get $points $label nominal] $f_ref]
+            puts stderr [format "ring: %s nominal devices read as a seed: centre %+.3f MHz off against %+.3f, centres %s against %s" \
+                $label [expr {[dict get $found offset_hz] / 1e6}] [expr {[dict get $centre_hz $label] / 1e6}] \
+                [join [lmap value [dict get $found centres] {format %.4f $value}] " and "] \
+                [join [lmap value [dict get $scan_centres $label] {format %.4f $value}] " and "]]
+        }
+        foreach seed $seeds {
+            set scan_targets [dict create]
+            foreach {label ratio} $targets {
+                set name seed${seed}_$label
+                set figures [dict get $points $label $seed]
+                set home [dict create pulses [dict get $responses $label] \
+                    zeros [dict get $points $label nominal zeros] near [dict get $points $label nominal pulses]]
+                if {[catch {trimfit::seed_centres $home $figures $f_ref} found]} {
+                    dict set seed_trims $name [dict create error "centre of the lock range: $found"]
+                    continue
+                }
+                dict set seed_centres $name $found
+                puts stderr [format "ring: %s centre %+.3f MHz off, slope %s of the nominal, centres %s, on its own pulses %s" \
+                    $name [expr {[dict get $found offset_hz] / 1e6}] \
+                    [join [lmap value [dict get $found slopes] {format %.3f $value}] " and "] \
+                    [join [lmap value [dict get $found centres] {format %.4f $value}] " and "] \
+                    [join [lmap value [dict get $found own] {expr {$value eq "" ? "none" : [format %.4f $value]}}] " and "]]
+                dict set scan_targets $name [dict create run [dict get $pilots pilot_$name] \
+                    zeros [dict get $figures zeros] centres [dict get $found centres] \
+                    cells [lindex [dict get $options $name cells] 0]]
+            }
+            dict for {name result} [Seed_trims $scan_targets] {
+                dict set seed_trims $name $result
+            }
+        }
+        set cpu_seed_trims [expr {[bench::cpu_children] - $mark}]
+        set mark [bench::cpu_children]
     } else {
         # each seed: the response's peaks on the nominal timeline
         set jobs {}
@@ -347,7 +398,7 @@ proc ring::Sequence {mode} {
             }
         }
     }
-    set cpu_seeds [expr {[bench::cpu_children] - $mark}]
+    set cpu_seeds [expr {$cpu_seeds + [bench::cpu_children] - $mark}]
 
     # figures
     set worst_nulls {}
@@ -467,20 +518,116 @@ proc ring::Sequence {mode} {
     } else {
         puts stderr "ring: every dropped-edge decision points the tracker the right way"
     }
+    if {$mode eq "mismatch"} {
+        Seed_figures $seed_trims $seed_centres
+    }
     bench::figure cpu_codes_s $cpu_codes
     bench::figure cpu_sweep_s $cpu_sweep
     bench::figure cpu_nominal_s $cpu_nominal
     bench::figure cpu_seeds_s $cpu_seeds
     bench::figure cpu_decide_s $cpu_decide
     bench::figure cpu_trim_s $cpu_trim
+    if {$mode eq "mismatch"} {
+        bench::figure cpu_seed_trims_s $cpu_seed_trims
+        set failed [dict filter $seed_trims script {name result} {dict exists $result error}]
+        if {[dict size $failed]} {
+            error "[dict size $failed] of [dict size $seed_trims] seeded trim searches failed: [join [dict keys $failed] {, }]"
+        }
+    }
     if {$mode eq "bench"} {
-        puts stderr "ring: note: the sampler null and trim are read at the nominal devices only; make ring-mismatch reads the untrimmed null over the five seeds (doc/notes/sampler_null_mismatch.md)"
+        puts stderr "ring: note: the sampler null and trim are read at the nominal devices only; make ring-mismatch searches the trim over the five seeds (doc/notes/ring_mismatch_trim.md)"
+    }
+}
+
+# ==============================================================================
+# Seeded trims
+# ==============================================================================
+# TARGETS maps seed_label names of one seed to trim scan targets. Both
+# ratios are searched side by side, and when that fails each is searched
+# alone, so that one ratio's failure does not hide the other's figures.
+# Returns a dict of name to the trim (trimscan::trim) or to {error message}.
+
+proc ring::Seed_trims {targets} {
+    set result [dict create]
+    if {![dict size $targets]} { return $result }
+    if {![catch {trimscan::trim [trimscan::untrimmed $targets] $targets} trims]} {
+        return $trims
+    }
+    if {[dict size $targets] == 1} {
+        dict set result [lindex [dict keys $targets] 0] [dict create error $trims]
+        return $result
+    }
+    puts stderr "ring: seeded trim search of [join [dict keys $targets] { and }] failed, each run alone: $trims"
+    dict for {name target} $targets {
+        set one [dict create $name $target]
+        if {[catch {trimscan::trim [trimscan::untrimmed $one] $one} trims]} {
+            dict set result $name [dict create error $trims]
+        } else {
+            dict set result $name [dict get $trims $name]
+        }
+    }
+    return $result
+}
+
+# Figures of every seed's trim, and the worst over the seeds that gave one.
+proc ring::Seed_figures {trims centres} {
+    variable null_limit_ps
+    set rows {}
+    set failures 0
+    dict for {name trim} $trims {
+        if {[dict exists $trim error]} {
+            incr failures
+            puts stderr "ring: $name: no trim, [dict get $trim error]"
+            continue
+        }
+        bench::figure ${name}_trim_step_ps [dict get $trim step]
+        set found [dict get $centres $name]
+        bench::figure ${name}_centre_offset_mhz [expr {[dict get $found offset_hz] / 1e6}]
+        foreach point {a b} untrimmed [dict get $trim untrimmed] code [dict get $trim codes] \
+                centre [dict get $trim centres_ps] null [dict get $trim nulls] residual [dict get $trim residuals] \
+                slope [dict get $found slopes] read [dict get $trim reads] {
+            bench::figure ${name}_${point}_slope_ratio $slope
+            bench::figure ${name}_${point}_residual_read_ps $read
+            set margin [trimfit::margin $code]
+            set within [expr {abs($residual) <= $null_limit_ps}]
+            if {[catch {trimfit::expected $::bench::trim_nominal $untrimmed [dict get $trim step] $centre} line]} {
+                set line none
+            }
+            bench::figure ${name}_${point}_null_untrimmed_ps $untrimmed
+            bench::figure ${name}_${point}_trim_centre_ps $centre
+            bench::figure ${name}_${point}_trim_code $code
+            bench::figure ${name}_${point}_trim_margin $margin
+            bench::figure ${name}_${point}_trim_residual_ps $residual
+            bench::figure ${name}_${point}_within $within
+            puts stderr [format "ring: %s lock point %s: untrimmed null %+.2f ps, centre %+.2f ps, trim code %d (%d from an end, %s on the step's line), null %+.2f ps, residual %+.2f ps read to %.1f ps, %s" \
+                $name $point $untrimmed $centre $code $margin $line $null $residual $read \
+                [expr {$within ? "within $null_limit_ps ps" : "beyond $null_limit_ps ps"}]]
+            lappend rows [list ${name}_$point $residual $code]
+        }
+    }
+    bench::figure seed_trim_failures $failures
+    if {[llength $rows]} {
+        set summary [trimfit::seed_summary $rows $null_limit_ps]
+        bench::figure sampler_null_seeds_ps [expr {abs([dict get $summary worst])}]
+        bench::figure sampler_null_seeds_misses [dict get $summary misses]
+        bench::figure trim_margin_seeds [dict get $summary margin]
+        puts stderr [format "ring: seeds: worst residual %+.2f ps (%s), %d of %d beyond %s ps, least margin %d codes (%s)" \
+            [dict get $summary worst] [dict get $summary worst_name] [dict get $summary misses] \
+            [llength $rows] $null_limit_ps [dict get $summary margin] [dict get $summary margin_name]]
     }
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[lindex $::argv 0] eq "--deck"} {
         osc::child [lindex $::argv 1]
+    }
+    if {[llength $::argv] > 1} {
+        set decks [lindex $::argv 1]
+        if {![string is integer -strict $decks] || $decks < 1 || $decks > 2} {
+            puts stderr "ring: decks at once must be 1 or 2, not \"$decks\""
+            exit 1
+        }
+        set onepulse::jobs $decks
     }
     if {[catch {ring::main {*}[lrange $::argv 0 0]} message]} {
         puts stderr "ring: $message"

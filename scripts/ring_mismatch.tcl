@@ -1,17 +1,18 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# ring_mismatch.tcl    sampler null of the ring bench over five seeds
+# ring_mismatch.tcl    sampler null and trim over five seeds
 # ------------------------------------------------------------------------------
 # Runs benches/ring.tcl in its mismatch mode at one corner of the
 # specification, outside the sign-off run. The corner's header and the
 # bench's cells are written as signoff writes them for the ring bench.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh scripts/ring_mismatch.tcl CORNER"
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh scripts/ring_mismatch.tcl CORNER ?DECKS?"
     exit 2
 }
-set name [lindex $argv 0]
+lassign $argv name decks
+if {$decks eq ""} { set decks 2 }
 
 proc fail {message} {
     puts stderr "ring_mismatch: $message"
@@ -100,7 +101,7 @@ foreach {key value} [list CORNER $name PROCESS [dict get $values process] \
 
 set log [file join $folder ring_mismatch.log]
 puts "ring_mismatch: $name, log in $log"
-if {[catch {exec [info nameofexecutable] [file join $root benches ring.tcl] mismatch \
-        2>@1 | tee $log >@ stdout} message]} {
+if {[catch {exec [info nameofexecutable] [file join $root benches ring.tcl] mismatch $decks \
+        |& tee $log >@ stdout} message]} {
     fail "the ring bench stopped: $message"
 }

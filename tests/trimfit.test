@@ -217,4 +217,106 @@ test trimfit-6.2 {a schedule that does not start at 0, goes back or holds a bad 
          [catch {onepulse::trim_sources {{0 200}}}] [catch {onepulse::trim_sources {}}]
 } -result {1 1 1 1}
 
+# ==============================================================================
+# Seeds
+# ==============================================================================
+
+test trimfit-7.1 {the margin counts codes to the nearer end of the trim} -body {
+    lmap code {64 10 120 0 127} {trimfit::margin $code}
+} -result {63 10 7 0 0}
+
+test trimfit-7.2 {a margin of a code outside the trim or garbled fails} -body {
+    list [catch {trimfit::margin 128}] [catch {trimfit::margin -1}] [catch {trimfit::margin 6x}] \
+         [catch {trimfit::margin ""}]
+} -result {1 1 1 1}
+
+# A response of two straight branches through lock points ZEROS, dtheta
+# -SLOPE per cycle of offset, peaks SLOPE times 0.04 and -0.08 cycles.
+proc branches {zeros slope} {
+    set result {}
+    foreach zero $zeros {
+        foreach offset {-0.2 -0.04 -0.02 0.0 0.02 0.04 0.08 0.2} {
+            set dtheta [expr {$slope * max(-0.08, min(0.04, -$offset))}]
+            lappend result [list [pulseresp::Fold [expr {$zero + $offset}]] $dtheta]
+        }
+    }
+    return $result
+}
+
+proc nominal {} {
+    dict create pulses [branches {0.1 0.6} 0.5] zeros {0.1 0.6} near [branches {0.1 0.6} 0.5]
+}
+
+test trimfit-7.3 {a seed's centre sits after its own lock point, scaled by its slope} -body {
+    set seed [dict create pulses [branches {0.11 0.61} 1.0] zeros {0.11 0.61}]
+    set found [trimfit::seed_centres [nominal] $seed 250e6]
+    list [format %.4g [expr {[dict get $found offset_hz] / 1e6}]] \
+         {*}[lmap value [dict get $found centres] {format %.4f $value}] \
+         {*}[lmap value [dict get $found slopes] {format %.3f $value}] \
+         {*}[lmap value [dict get $found own] {format %.4f $value}]
+} -result {5 0.1300 0.6300 2.000 2.000 0.1300 0.6300}
+
+test trimfit-7.4 {the nominal devices give the nominal centres} -body {
+    set found [trimfit::seed_centres [nominal] [nominal] 250e6]
+    list [format %.4g [expr {[dict get $found offset_hz] / 1e6}]] \
+         {*}[lmap value [dict get $found centres] {format %.4f $value}]
+} -result {2.5 0.1200 0.6200}
+
+test trimfit-7.10 {a short, rising, garbled or missing response or lock point fails} -body {
+    set seed [dict create pulses [branches {0.11 0.61} 1.0] zeros {0.11 0.61}]
+    set rising [lmap pair [branches {0.11 0.61} 1.0] {list [lindex $pair 0] [expr {-[lindex $pair 1]}]}]
+    list [catch {trimfit::seed_centres [nominal] [dict replace $seed pulses {{0.1 0.02} {0.2 -0.04}}] 250e6}] \
+         [catch {trimfit::seed_centres [nominal] [dict replace $seed pulses $rising] 250e6}] \
+         [catch {trimfit::seed_centres [nominal] [dict replace $seed pulses [lreplace [dict get $seed pulses] 3 3 {0.1 x}]] 250e6}] \
+         [catch {trimfit::seed_centres [nominal] [dict replace $seed zeros {0.11}] 250e6}] \
+         [catch {trimfit::seed_centres [nominal] [dict replace $seed zeros {0.11 abc}] 250e6}] \
+         [catch {trimfit::seed_centres [dict remove [nominal] near] $seed 250e6}]
+} -result {1 1 1 1 1 1}
+
+test trimfit-7.5 {the worst residual keeps its sign and name, in either order} -body {
+    set rows {{seed1_n12_a 0.3 70} {seed2_n24_b -1.4 5} {seed3_n12_b 1.2 120}}
+    set one [trimfit::seed_summary $rows 1.0]
+    set two [trimfit::seed_summary [lreverse $rows] 1.0]
+    list [dict get $one worst] [dict get $one worst_name] [dict get $one misses] \
+         [dict get $one margin] [dict get $one margin_name] \
+         [dict get $two worst] [dict get $two worst_name] [dict get $two margin_name]
+} -result {-1.4 seed2_n24_b 2 5 seed2_n24_b -1.4 seed2_n24_b seed2_n24_b}
+
+test trimfit-7.6 {the least margin is taken at either end, in either order} -body {
+    set rows {{a 0.1 9} {b 0.2 121} {c 0.0 64}}
+    list [dict get [trimfit::seed_summary $rows 1.0] margin_name] \
+         [dict get [trimfit::seed_summary [lreverse $rows] 1.0] margin_name] \
+         [dict get [trimfit::seed_summary $rows 1.0] misses]
+} -result {b b 0}
+
+test trimfit-7.7 {a residual on the limit is within it, one past is a miss} -body {
+    list [dict get [trimfit::seed_summary {{a 1.0 64}} 1.0] misses] \
+         [dict get [trimfit::seed_summary {{a -1.01 64}} 1.0] misses]
+} -result {0 1}
+
+test trimfit-7.8 {missing or garbled seed rows fail} -body {
+    list [catch {trimfit::seed_summary {} 1.0}] [catch {trimfit::seed_summary {{a 0.2}} 1.0}] \
+         [catch {trimfit::seed_summary {{a nan 64}} 1.0}] [catch {trimfit::seed_summary {{a 0.2 200}} 1.0}] \
+         [catch {trimfit::seed_summary {{a 0.2 64}} x}]
+} -result {1 1 1 1 1}
+
+test trimfit-7.9 {a pilot drops an edge pilot_free cycles before its pulse} -body {
+    lassign [onepulse::pilot_spec 2 3 90 1e-10 {}] band coarse fine period events
+    lassign $events drop pulse
+    list [lindex $drop 0] [lindex $pulse 0] \
+         [format %.3f [expr {([lindex $pulse 1] - [lindex $drop 1]) / $period}]] \
+         [format %.3f [expr {[lindex $drop 1] / $period}]]
+} -result {drop pulse 5.000 8.000}
+
+test trimfit-7.11 {a scan that missed gives the side of its null} -body {
+    list [catch {trimfit::null [scan 9.0 -2.0 2.0 0.4]} one] [trimscan::Miss_side $one] \
+         [catch {trimfit::null [scan -9.0 -2.0 2.0 0.4]} two] [trimscan::Miss_side $two]
+} -result {1 after 1 before}
+
+test trimfit-7.12 {any other failure, a garbled or contradictory message gives no side} -body {
+    list [catch {trimscan::Miss_side "trimfit: a scan needs two points or more"}] \
+         [catch {trimscan::Miss_side ""}] \
+         [catch {trimscan::Miss_side "trimfit: every point of the scan from -2.00 to +2.00 ps reads fast, the null lies after it"}]
+} -result {1 1 1}
+
 cleanupTests

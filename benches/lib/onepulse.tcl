@@ -1205,9 +1205,17 @@ proc onepulse::point_refigure {run offset} {
 }
 
 # Short run to the first pulse, for the origin, period and delays of a deck.
+# A dropped edge pilot_free cycles before the pulse leaves free cycles that
+# the trim scan replays, and times a dropped edge's sampler clock.
+namespace eval onepulse {
+    variable pilot_free 5
+}
+
 proc onepulse::pilot_spec {band coarse fine period options} {
     variable settle_edge
     variable first_gap
+    variable pilot_free
+    set drop [expr {($settle_edge + $first_gap) * $period}]
     list $band $coarse $fine $period \
-        [list [list pulse [expr {($settle_edge + $first_gap + 1) * $period}]]] $options
+        [list [list drop $drop] [list pulse [expr {$drop + $pilot_free * $period}]]] $options
 }

@@ -43,6 +43,11 @@ namespace eval trimscan {
     variable residual_span 0.8
     variable residual_step 0.2
 
+    # A null beyond the residual scan is scanned again on its side, from
+    # the centre out to twice wide_span.
+    variable wide_span 3.2
+    variable wide_step 0.4
+
     # expected step for planning the step scans, ps a code
     variable step_guess 0.39
 
@@ -158,6 +163,26 @@ proc trimscan::Level {wave name phase} {
 }
 
 # ==============================================================================
+# Seeded cells
+# ==============================================================================
+# A seed's decks include its own cells (onepulse::seeded) in place of the
+# corner's netlist. The ring stages are copied per instance there, so the
+# source resistance is read on the copy of stage 0.
+
+proc trimscan::Prelude {cells} {
+    set text [bench::prelude]
+    if {$cells eq ""} { return $text }
+    if {![file readable $cells]} {
+        error "trimscan: cannot read the seeded cells $cells"
+    }
+    set line ".include [dict get [bench::corner] netlist]\n"
+    if {[string first $line $text] < 0} {
+        error "trimscan: the prelude does not include the corner's netlist"
+    }
+    string map [list $line ".include $cells\n"] $text
+}
+
+# ==============================================================================
 # Source resistance
 # ==============================================================================
 # Resistance of a ring stage's output at mid-swing: one stage on a supply at
@@ -165,22 +190,23 @@ proc trimscan::Level {wave name phase} {
 # peak. The driving devices and the latch pull the outputs apart, and the
 # mean of the two currents over half the peak is taken. Returns ohms.
 
-proc trimscan::resistance {peak folder} {
+proc trimscan::resistance {peak folder {cells ""}} {
+    set stage [expr {$cells eq "" ? "ring_stage" : "ring_stage_stage0"}]
     set text "* ring stage output resistance\n"
-    append text [bench::prelude]
+    append text [Prelude $cells]
     append text [format {
 Vring vring 0 %.6g
 Vinp  inp   0 0
 Vinn  inn   0 %.6g
 Voutp outp  0 %.6g
 Voutn outn  0 %.6g
-Xstage inp inn outp outn vring 0 ring_stage
+Xstage inp inn outp outn vring 0 %s
 .control
 op
 print i(voutp) i(voutn)
 .endc
 .end
-} $peak $peak [expr {$peak / 2}] [expr {$peak / 2}]]
+} $peak $peak [expr {$peak / 2}] [expr {$peak / 2}] $stage]
     set deck [bench::write [file join $folder resistance.sp] $text]
     set log [bench::ngspice $deck]
     set currents {}
@@ -272,9 +298,10 @@ proc trimscan::Series {terms phase} {
 # that its sampler clock less the lag meets the ring at its phase. TIMING
 # gives clock (the sampler clock after its source edge) and lag. With LAG
 # set, a pulse and a dropped edge a reference cycle later follow the drops.
-# Returns {text sources kinds origin stop}.
+# CELLS names a seed's cells, or is empty. Returns {text sources kinds
+# origin stop}.
 
-proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
+proc trimscan::deck {wave resistance drops timing lag {scale 1.0} {cells ""}} {
     variable first_edge
     variable spacing
     variable high
@@ -330,7 +357,7 @@ proc trimscan::deck {wave resistance drops timing lag {scale 1.0}} {
     }
 
     set text "* sampler trim scan\n"
-    append text [bench::prelude]
+    append text [Prelude $cells]
     append text ".option gmin=1e-15 method=trap rshunt=1e9\n\n"
     append text "* supplies\nVvdd   vdd    0   {vdd}\nVvss   vss    0   0\n\n"
     append text "* ring stages 0 and 2, replayed through a stage's output resistance\n"
@@ -461,7 +488,8 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # ==============================================================================
 # Runs
 # ==============================================================================
-# JOBS maps a name to a dict: wave, resistance, drops, timing, lag. Decks run
+# JOBS maps a name to a dict: wave, resistance, drops, timing, lag and cells
+# (a seed's cells, may be left out). Decks run
 # at most onepulse::jobs at once, each in its own folder under
 # $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
 #
@@ -481,8 +509,9 @@ proc trimscan::run {jobs} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
             set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
+            set cells [expr {[dict exists $jobs $name cells] ? [dict get $jobs $name cells] : ""}]
             dict with jobs $name {
-                lassign [deck $wave $resistance $drops $timing $lag $scale] text sources kinds origin stop
+                lassign [deck $wave $resistance $drops $timing $lag $scale $cells] text sources kinds origin stop
             }
             set deck [file join $folder $name $name.sp]
             file delete -force [file join $folder $name scan.txt]
@@ -530,7 +559,8 @@ proc trimscan::run {jobs} {
 # ==============================================================================
 # Every label runs the same scans, labels side by side. trimscan::untrimmed
 # takes TARGETS, a dict of label to a dict of run (the ring deck's response
-# run) and zeros (its two lock points, phases), and scans the null at the
+# run), zeros (its two lock points, phases) and cells (a seed's cells, may
+# be left out), and scans the null at the
 # nominal code, coarse then fine. trimscan::trim takes its state and the
 # targets with refined zeros and centres (the phase each lock point holds at
 # the centre of the lock range), scans the codes around the expected trim
@@ -538,7 +568,20 @@ proc trimscan::run {jobs} {
 # then the null at the chosen code. It returns a dict of label to a dict:
 # resistance, lag, untrimmed (null at the nominal code, ps after each lock
 # point), resolution, step (ps a code), codes (chosen, each lock point),
-# centres_ps, nulls (at the chosen code) and residuals (null less centre).
+# centres_ps, nulls (at the chosen code), residuals (null less centre) and
+# reads (resolution of each residual).
+
+# side of a scan that trimfit::null found wholly on one side of its null
+proc trimscan::Miss_side {message} {
+    if {![regexp {^trimfit: every point of the scan .* reads (fast|slow), the null lies (before|after) it$} \
+            $message -> reading side]} {
+        error "trimscan: not a scan that missed its null: $message"
+    }
+    if {($reading eq "fast") != ($side eq "before")} {
+        error "trimscan: a scan that reads $reading cannot miss a null $side it: $message"
+    }
+    return $side
+}
 
 proc trimscan::Offsets {centre span step} {
     set result {}
@@ -577,7 +620,7 @@ proc trimscan::Scan {decisions code zero period} {
 
 proc trimscan::Job {state label drops {lag 0}} {
     dict create wave [dict get $state $label wave] resistance [dict get $state $label resistance] \
-        drops $drops timing [dict get $state $label timing] lag $lag
+        drops $drops timing [dict get $state $label timing] lag $lag cells [dict get $state $label cells]
 }
 
 proc trimscan::untrimmed {targets} {
@@ -593,8 +636,9 @@ proc trimscan::untrimmed {targets} {
     set state [dict create]
     dict for {label target} $targets {
         set run [dict get $target run]
+        set cells [expr {[dict exists $target cells] ? [dict get $target cells] : ""}]
         set wave [wave $run]
-        set resistance [resistance [dict get $wave peak] [file join $folder $label]]
+        set resistance [resistance [dict get $wave peak] [file join $folder $label] $cells]
         set delays {}
         foreach record [dict get $run records] {
             lassign $record kind - - - - - source clock
@@ -606,7 +650,7 @@ proc trimscan::untrimmed {targets} {
         set timing [dict create clock [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}] \
             lag [dict get $run offset]]
         dict set state $label [dict create wave $wave resistance $resistance timing $timing \
-            period [dict get $wave period]]
+            period [dict get $wave period] cells $cells]
         puts stderr [format "trimscan: %s free cycle %.2f ps, ring peak %.3f V, source resistance %.0f ohm" \
             $label [expr {[dict get $wave period] * 1e12}] [dict get $wave peak] $resistance]
     }
@@ -621,9 +665,7 @@ proc trimscan::untrimmed {targets} {
                 list [expr {$zero + $offset * 1e-12 / $period}] $nominal
             }]
         }
-        dict set jobs coarse_$label [dict create wave [dict get $state $label wave] \
-            resistance [dict get $state $label resistance] drops [Interleave $lists] \
-            timing [dict get $state $label timing] lag 1]
+        dict set jobs coarse_$label [Job $state $label [Interleave $lists] 1]
     }
     set runs [run $jobs]
     dict for {label target} $targets {
@@ -691,6 +733,8 @@ proc trimscan::trim {state targets} {
     variable search_wide
     variable residual_span
     variable residual_step
+    variable wide_span
+    variable wide_step
     set nominal $::bench::trim_nominal
     set bits $::bench::trim_bits
 
@@ -809,25 +853,61 @@ proc trimscan::trim {state targets} {
                 list [expr {$zero + $offset * 1e-12 / $period}] $code
             }]
         }
-        dict set jobs residual_$label [dict create wave [dict get $state $label wave] \
-            resistance [dict get $state $label resistance] drops [Interleave $lists] \
-            timing [dict get $state $label timing] lag 0]
+        dict set jobs residual_$label [Job $state $label [Interleave $lists]]
     }
     set runs [run $jobs]
-    set result [dict create]
+    set scans [dict create]
+    set wide [dict create]
     dict for {label target} $targets {
         set run [dict get $runs residual_$label]
         set period [dict get $state $label period]
-        set nulls {}
-        set residuals {}
+        set lists {}
         foreach zero [dict get $target zeros] centre [dict get $state $label centres_ps] \
                 code [dict get $chosen $label] point {a b} {
             set scan [Scan [dict get $run decisions] $code $zero $period]
+            dict set scans $label $point $scan
             if {[catch {trimfit::null $scan} found]} {
+                if {[catch {Miss_side $found} side]} {
+                    error "trimscan: $label lock point $point, scan at the chosen code $code: $found"
+                }
+                set middle [expr {$centre + ($side eq "after" ? $wide_span : -$wide_span)}]
+                puts stderr [format "trimscan: %s lock point %s: the null at code %d lies %s the scan, scanned again from %+.2f to %+.2f ps" \
+                    $label $point $code $side [expr {$middle - $wide_span}] [expr {$middle + $wide_span}]]
+                dict set wide $label $point 1
+                lappend lists [lmap offset [Offsets $middle $wide_span $wide_step] {
+                    list [expr {$zero + $offset * 1e-12 / $period}] $code
+                }]
+            }
+        }
+        if {[llength $lists]} {
+            dict set jobs wide_$label [Job $state $label [Interleave $lists]]
+        }
+    }
+    set jobs [dict filter $jobs key wide_*]
+    if {[dict size $jobs]} {
+        set runs [run $jobs]
+        dict for {label points} $wide {
+            set period [dict get $state $label period]
+            foreach point [dict keys $points] {
+                set index [expr {$point eq "a" ? 0 : 1}]
+                dict set scans $label $point [Scan [dict get $runs wide_$label decisions] \
+                    [lindex [dict get $chosen $label] $index] [lindex [dict get $targets $label zeros] $index] $period]
+            }
+        }
+    }
+
+    set result [dict create]
+    dict for {label target} $targets {
+        set nulls {}
+        set residuals {}
+        set reads {}
+        foreach centre [dict get $state $label centres_ps] code [dict get $chosen $label] point {a b} {
+            if {[catch {trimfit::null [dict get $scans $label $point]} found]} {
                 error "trimscan: $label lock point $point, scan at the chosen code $code: $found"
             }
             lappend nulls [lindex $found 0]
             lappend residuals [expr {[lindex $found 0] - $centre}]
+            lappend reads [lindex $found 1]
         }
         dict set result $label [dict create \
             resistance [dict get $state $label resistance] \
@@ -837,7 +917,7 @@ proc trimscan::trim {state targets} {
             step [dict get $state $label step] \
             codes [dict get $chosen $label] \
             centres_ps [dict get $state $label centres_ps] \
-            nulls $nulls residuals $residuals]
+            nulls $nulls residuals $residuals reads $reads]
     }
     return $result
 }

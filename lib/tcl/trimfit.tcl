@@ -190,3 +190,104 @@ proc trimfit::worst {values} {
     }
     return $worst
 }
+
+# ==============================================================================
+# Seeds
+# ==============================================================================
+
+# codes left between CODE and the nearer end of the trim
+proc trimfit::margin {code {bits 7}} {
+    set code [Code $code $bits]
+    expr {min($code, (1 << $bits) - 1 - $code)}
+}
+
+# dtheta a cycle at ZERO, from the nearest pulse of PULSES either side
+proc trimfit::Slope {pulses zero} {
+    set zero [Number $zero "lock point"]
+    set before ""
+    set after ""
+    foreach pair $pulses {
+        if {[llength $pair] != 2} {
+            error "trimfit: pulse \"$pair\" is not {phase dtheta}"
+        }
+        lassign $pair phase dtheta
+        set offset [expr {[Number $phase "phase"] - $zero}]
+        set offset [expr {$offset - round($offset)}]
+        set pair [list $offset [Number $dtheta "dtheta"]]
+        if {$offset < 0 && ($before eq "" || $offset > [lindex $before 0])} { set before $pair }
+        if {$offset > 0 && ($after eq "" || $offset < [lindex $after 0])} { set after $pair }
+    }
+    if {$before eq "" || $after eq ""} {
+        error "trimfit: no pulse on both sides of the lock point at $zero"
+    }
+    set slope [expr {([lindex $after 1] - [lindex $before 1]) / ([lindex $after 0] - [lindex $before 0])}]
+    if {$slope >= 0} {
+        error [format "trimfit: the response rises through the lock point at %.4f (%.3f a cycle)" $zero $slope]
+    }
+    return $slope
+}
+
+# Centres of a seed's lock range. A seed's own run holds only the pulses
+# 0.02 cycle either side of each lock point and those at the peaks, and on
+# a sine-like branch a line from a near pulse to a peak 0.1 cycle out reads
+# a centre 0.037 cycle out at 0.047. The seed's centre is therefore read on
+# the nominal branch, moved to the seed's lock point and scaled by the ratio of the
+# slopes that the near pulses of both runs give. NOMINAL and SEED are dicts:
+# pulses (nominal: the whole response), zeros, and for NOMINAL near (its
+# lock-point run's pulses). Returns a dict: offset_hz, centres, slopes
+# (seed over nominal, each lock point) and own (the centres on the seed's
+# own pulses, empty where they have none).
+proc trimfit::seed_centres {nominal seed f_ref} {
+    set range [pulseresp::lock_range [dict get $seed pulses] $f_ref]
+    set offset [expr {([dict get $range low_hz] + [dict get $range high_hz]) / 2.0}]
+    set target [expr {-$offset / $f_ref}]
+    set result [dict create offset_hz $offset centres {} slopes {} own {}]
+    foreach zero [dict get $seed zeros] home [dict get $nominal zeros] {
+        if {$zero eq "" || $home eq ""} {
+            error "trimfit: the seed and the nominal run differ in their lock points"
+        }
+        set ratio [expr {[Slope [dict get $seed pulses] $zero] / [Slope [dict get $nominal near] $home]}]
+        set phase [pulseresp::hold_phase [dict get $nominal pulses] $home [expr {$target / $ratio}]]
+        set shift [expr {$phase - $home}]
+        set shift [expr {$shift - round($shift)}]
+        dict lappend result centres [pulseresp::Fold [expr {$zero + $shift}]]
+        dict lappend result slopes $ratio
+        if {[catch {pulseresp::hold_phase [dict get $seed pulses] $zero $target} own]} {
+            set own ""
+        }
+        dict lappend result own $own
+    }
+    return $result
+}
+
+# ROWS is a list of {name residual_ps code}, one a seed, ratio and lock
+# point. Returns a dict: worst (residual of largest magnitude, sign kept),
+# worst_name, misses (rows beyond LIMIT ps), margin (fewest codes left to an
+# end of the trim) and margin_name.
+proc trimfit::seed_summary {rows limit {bits 7}} {
+    set limit [Number $limit "limit"]
+    if {![llength $rows]} {
+        error "trimfit: no seed rows to sum up"
+    }
+    set result [dict create worst "" worst_name "" misses 0 margin "" margin_name ""]
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "trimfit: seed row \"$row\" is not {name residual code}"
+        }
+        lassign $row name residual code
+        set residual [Number $residual "residual of $name"]
+        set left [margin $code $bits]
+        if {abs($residual) > $limit} {
+            dict incr result misses
+        }
+        if {[dict get $result worst] eq "" || abs($residual) > abs([dict get $result worst])} {
+            dict set result worst $residual
+            dict set result worst_name $name
+        }
+        if {[dict get $result margin] eq "" || $left < [dict get $result margin]} {
+            dict set result margin $left
+            dict set result margin_name $name
+        }
+    }
+    return $result
+}

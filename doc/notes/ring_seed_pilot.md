@@ -17,3 +17,9 @@ lock-point run is planned from it with the nominal response. A run whose
 scan still lies wholly on one side of its null, or whose two pulses do not
 bracket the lock point, is planned again around what it found, twice at
 most. The short decks cost about 12 ring cycles each.
+
+In make ring-mismatch the short deck also drops a reference edge five ring
+cycles before its pulse. The free cycles between the two are the cycle
+that the seed's trim scan replays, and the dropped edge times the seeded
+sampler clock against its source edge (note "Sampler trim over the
+mismatch seeds"). The deck now lasts about 16 ring cycles.
