@@ -488,15 +488,18 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
 # ==============================================================================
 # Runs
 # ==============================================================================
-# JOBS maps a name to a dict: wave, resistance, drops, timing, lag and cells
-# (a seed's cells, may be left out). Decks run
-# at most onepulse::jobs at once, each in its own folder under
-# $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run.
+# JOBS maps a name to a dict: wave, resistance, drops, timing, lag, and
+# cells (a seed's cells) and scale (of the corner's step) where they apply.
+# Decks run at most onepulse::jobs at once, each in its own folder under
+# $SIGNOFF_DIR/trimscan. Returns a dict of name to the analysed run, with
+# the scale it ran at.
 #
 # A deck that stops on "timestep too small" runs once more at half the
 # step. At ff_cold the coarse decks stopped at 2.0 ps on the reference edge
 # after the lag pair and ran through at 1.0 ps. The replay holds no ring
-# whose frequency depends on the step, so one deck may take its own.
+# whose frequency depends on the step, but the sampler clock read at 1.0 ps
+# came 0.25 ps earlier after its source edge than at 2.0 ps, so the later
+# decks of a label keep the scale of its coarse deck (trimscan::untrimmed).
 
 proc trimscan::run {jobs} {
     set folder [file join [dict get [bench::corner] dir] trimscan]
@@ -508,10 +511,11 @@ proc trimscan::run {jobs} {
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $::onepulse::jobs} {
             set queue [lassign $queue name]
-            set scale [expr {[dict exists $halved $name] ? 0.5 : 1.0}]
+            set deck_scale [expr {([dict exists $jobs $name scale] ? [dict get $jobs $name scale] : 1.0)
+                * ([dict exists $halved $name] ? 0.5 : 1.0)}]
             set cells [expr {[dict exists $jobs $name cells] ? [dict get $jobs $name cells] : ""}]
             dict with jobs $name {
-                lassign [deck $wave $resistance $drops $timing $lag $scale $cells] text sources kinds origin stop
+                lassign [deck $wave $resistance $drops $timing $lag $deck_scale $cells] text sources kinds origin stop
             }
             set deck [file join $folder $name $name.sp]
             file delete -force [file join $folder $name scan.txt]
@@ -520,11 +524,11 @@ proc trimscan::run {jobs} {
             set ::osc::output($channel) ""
             fconfigure $channel -blocking 0
             fileevent $channel readable [list osc::drain $channel]
-            dict set running $channel [list $name $deck $sources $kinds $origin $stop]
+            dict set running $channel [list $name $deck $sources $kinds $origin $stop $deck_scale]
         }
         vwait ::osc::finished
         set channel $::osc::finished
-        lassign [dict get $running $channel] name deck sources kinds origin stop
+        lassign [dict get $running $channel] name deck sources kinds origin stop deck_scale
         dict unset running $channel
         fconfigure $channel -blocking 1
         set status [catch {close $channel}]
@@ -546,6 +550,7 @@ proc trimscan::run {jobs} {
             lappend failures "$name: $result"
             continue
         }
+        dict set result scale $deck_scale
         dict set results $name $result
     }
     if {[llength $failures]} {
@@ -620,7 +625,8 @@ proc trimscan::Scan {decisions code zero period} {
 
 proc trimscan::Job {state label drops {lag 0}} {
     dict create wave [dict get $state $label wave] resistance [dict get $state $label resistance] \
-        drops $drops timing [dict get $state $label timing] lag $lag cells [dict get $state $label cells]
+        drops $drops timing [dict get $state $label timing] lag $lag cells [dict get $state $label cells] \
+        scale [dict get $state $label scale]
 }
 
 proc trimscan::untrimmed {targets} {
@@ -650,7 +656,7 @@ proc trimscan::untrimmed {targets} {
         set timing [dict create clock [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}] \
             lag [dict get $run offset]]
         dict set state $label [dict create wave $wave resistance $resistance timing $timing \
-            period [dict get $wave period] cells $cells]
+            period [dict get $wave period] cells $cells scale 1.0]
         puts stderr [format "trimscan: %s free cycle %.2f ps, ring peak %.3f V, source resistance %.0f ohm" \
             $label [expr {[dict get $wave period] * 1e12}] [dict get $wave peak] $resistance]
     }
@@ -671,6 +677,11 @@ proc trimscan::untrimmed {targets} {
     dict for {label target} $targets {
         set run [dict get $runs coarse_$label]
         set clocks [dict get $run clocks]
+        dict set state $label scale [dict get $run scale]
+        if {[dict get $run scale] != 1.0} {
+            puts stderr [format "trimscan: %s runs every later deck at %.2f of the step, as its coarse deck" \
+                $label [dict get $run scale]]
+        }
         dict set state $label timing [dict create \
             clock [expr {[tcl::mathop::+ {*}$clocks] / [llength $clocks]}] lag [dict get $run lag]]
         set coarse {}
