@@ -543,9 +543,11 @@ proc ring::Sequence {mode} {
 # Seeded trims
 # ==============================================================================
 # TARGETS maps seed_label names of one seed to trim scan targets. Both
-# ratios are searched side by side, and when that fails each is searched
-# alone, so that one ratio's failure does not hide the other's figures.
-# Returns a dict of name to the trim (trimscan::trim) or to {error message}.
+# ratios are searched side by side. When that fails, the ratios that the
+# failure does not name are searched again alone, so that one ratio's
+# failure does not hide the other's figures, and the decks are the same, so
+# a named ratio would fail again. Returns a dict of name to the trim
+# (trimscan::trim) or to {error message}.
 
 proc ring::Seed_trims {targets} {
     set result [dict create]
@@ -553,11 +555,16 @@ proc ring::Seed_trims {targets} {
     if {![catch {trimscan::trim [trimscan::untrimmed $targets] $targets} trims]} {
         return $trims
     }
-    if {[dict size $targets] == 1} {
-        dict set result [lindex [dict keys $targets] 0] [dict create error $trims]
-        return $result
+    set named [trimscan::named $trims [dict keys $targets]]
+    if {![llength $named] || [dict size $targets] == 1} {
+        set named [dict keys $targets]
     }
-    puts stderr "ring: seeded trim search of [join [dict keys $targets] { and }] failed, each run alone: $trims"
+    foreach name $named {
+        dict set result $name [dict create error $trims]
+    }
+    set targets [dict remove $targets {*}$named]
+    if {![dict size $targets]} { return $result }
+    puts stderr "ring: seeded trim search failed on [join $named { and }], [join [dict keys $targets] { and }] run again alone: $trims"
     dict for {name target} $targets {
         set one [dict create $name $target]
         if {[catch {trimscan::trim [trimscan::untrimmed $one] $one} trims]} {

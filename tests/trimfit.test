@@ -319,4 +319,12 @@ test trimfit-7.12 {any other failure, a garbled or contradictory message gives n
          [catch {trimscan::Miss_side "trimfit: every point of the scan from -2.00 to +2.00 ps reads fast, the null lies after it"}]
 } -result {1 1 1}
 
+test trimfit-7.13 {a failure names the labels of its scans and no others} -body {
+    set labels {seed1_n12 seed1_n24}
+    list [trimscan::named "trimscan: seed1_n12 lock point b: trimfit: not monotonic" $labels] \
+         [trimscan::named "search_seed1_n24_16: ngspice stopped; fine_seed1_n12: x" $labels] \
+         [trimscan::named "trimscan: seed11_n12 lock point a: x" $labels] \
+         [trimscan::named "" $labels]
+} -result {seed1_n12 {seed1_n12 seed1_n24} {} {}}
+
 cleanupTests

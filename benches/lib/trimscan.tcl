@@ -576,6 +576,17 @@ proc trimscan::run {jobs} {
 # centres_ps, nulls (at the chosen code), residuals (null less centre) and
 # reads (resolution of each residual).
 
+# labels of LABELS that a failure of the search names, in their order
+proc trimscan::named {message labels} {
+    set result {}
+    foreach label $labels {
+        if {[regexp "(^|\[ ;\])(trimscan: |coarse_|fine_|search_|residual_|wide_)[string map {. \\.} $label](\[ :_\]|$)" $message]} {
+            lappend result $label
+        }
+    }
+    return $result
+}
+
 # side of a scan that trimfit::null found wholly on one side of its null
 proc trimscan::Miss_side {message} {
     if {![regexp {^trimfit: every point of the scan .* reads (fast|slow), the null lies (before|after) it$} \
