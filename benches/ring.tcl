@@ -25,8 +25,9 @@ namespace eval ring {
 # Sequence
 # ==============================================================================
 # MODE bench gives the CI figures, with the seeds at the response's peaks
-# only. MODE mismatch finds the sampler null of every seed as well, which
-# takes about 1,100 CPU s a corner and is run by make ring-mismatch. A deck
+# only. MODE mismatch finds the sampler null and searches the trim of every
+# seed as well, which took 5,776 CPU s at tt and is run by make
+# ring-mismatch. A deck
 # that stops on its step stops the sequence, and the whole sequence is run
 # again at half the corner's step, so that fits and decks keep one step.
 

@@ -239,8 +239,8 @@ the ring deck's response to a small injected charge at the crossing, and the
 three corners run again; a check of the chosen code and its neighbours on
 the ring deck would show the remaining difference directly. Until then
 decision_errors is open at ss_hot. The trim is searched at the nominal
-devices only. make ring-mismatch reads the untrimmed null of each seed on the
-ring deck, and no run has yet searched the trim over the seeds. The logic
+devices only in the ring bench. make ring-mismatch searches it for each of
+the five seeds (note "Sampler trim over the mismatch seeds"). The logic
 does not drive the trim in the loop bench's d_cosim, which holds code 64,
 and the model does not yet take the untrimmed nulls and the step as fitted
 figures.
