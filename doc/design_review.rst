@@ -534,8 +534,8 @@ The table lists the faults with their fixes and cover.
        replay (benches/lib/trimscan.tcl), and only the decision signs run
        on the ring deck. Without the load current the replay read the
        null up to about 1.6 ps later than the ring deck at N = 12 and left
-       one wrong decision at ss_hot (doc/notes/sampler_trim.md, open list
-       decision_errors). The ring bench is still over its budget (open
+       one wrong decision at ss_hot (doc/notes/sampler_trim.md); with it
+       none is wrong at any corner. The ring bench is still over its budget (open
        list, cpu-ring).
    * - MR-9
      - The trim search follows the edge scans, and each microsecond of a
@@ -552,7 +552,7 @@ The table lists the faults with their fixes and cover.
        (rtl/sequencer.sv). The logic testbench's case
        ramp_during_calibration runs the 1 ms ramp through calibration. It
        passes with every ratio relocking after it, and its table lies up to
-       about 13 MHz from target against the 10 MHz budget, a miss written
+       about 16.5 MHz from target against the 10 MHz budget, a miss written
        down in doc/notes/centring_under_ramp.md. The model's cold start
        under the ramp is not built.
    * - MR-10
