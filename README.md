@@ -17,45 +17,50 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit 70b2a28, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit c1c0a7e, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
 | band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 2 | osc | schematic |
 | lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
 | highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 10.317 | osc | schematic |
-| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
+| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.390 | 0.422 | 0.353 | osc | schematic |
 | ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.029 | 0.008 | osc | schematic |
 | code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.19 | 1.00 | 1.15 | osc | schematic |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.019 | 0.958 / 1.048 | 0.995 / 1.005 | osc | schematic |
-| fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.428 / 0.641 | 1.406 / 0.453 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.990 / 1.019 | 0.957 / 1.048 | 0.995 / 1.005 | osc | schematic |
+| fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.429 / 0.640 | 1.407 / 0.453 | osc | schematic |
 | coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
-| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 51.9 / 54.3 | 59.7 / 66.5 | 46.5 / 56.7 | ring | schematic |
-| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 45.4 / 46.6 | 55.6 / 60.9 | 34.2 / 50.6 | ring | schematic |
-| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0115 / 0.0234 | 0.0117 / 0.0232 | 0.0133 / 0.0280 | ring | schematic |
-| timing sampler's null against zero correction, nominal devices (ps) | | 1 or less | -4.04 | -3.85 | -2.27 | ring | schematic |
-| dropped-pulse decisions of the wrong sign, of eight | | 0 | 4 | 4 | 2 | ring | schematic |
+| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 52.5 / 55.3 | 60.0 / 67.0 | 47.1 / 56.8 | ring | schematic |
+| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 49.7 / 48.4 | 57.1 / 64.7 | 42.0 / 52.1 | ring | schematic |
+| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | 0.0108 / 0.0272 | ring | schematic |
+| timing sampler's untrimmed null on the ring deck, worst of both lock points and ratios, sampler_null_ring_ps (ps) | | | -0.90 | +11.63 | -7.69 | ring | schematic |
+| trim step, mean of both ratios, trim_step_ps (ps a code) | | 0.5 or less | 0.398 | 0.402 | 0.432 | ring | schematic |
+| null after the trim that centring picks, worst, sampler_null_ps (ps) | 1 or less (own row) | | 0.50 | 0.50 | 0.50 | ring | schematic |
+| dropped-pulse decisions of the wrong sign with the chosen trims, of eight, decision_errors | 0 (own row) | | 0 | 0 | 0 | ring | schematic |
 | band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 2 / 2 | loop, model | schematic, model |
-| locked at N = 24 from preset codes and a -0.17 cycle error, locked | 1 | | 1 | 1 | 1 | loop | schematic |
-| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.10 / 7.70 | 7.47 / 7.85 | 6.96 / 7.36 | loop | schematic and model |
-| model against transistors, settle_error_pct (%) | 20 or less | | 8.6 | 5.0 | 5.7 | loop | schematic and model |
+| locked at N = 24 from preset codes, first pulse +0.09 / +0.19 / +0.05 cycle from the lock point, locked | 1 | | 1 | 1 | 1 | loop | schematic |
+| settling from the first pulse, settle_ns, transistors / model (ns) | | | 4.34 / 4.06 | 6.28 / 5.66 | 2.37 / 2.56 | loop | schematic and model |
+| model against transistors, settle_error_pct (%) | 20 or less | | 6.5 | 9.9 | 8.0 | loop | schematic and model |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.42 | loop | schematic |
-| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 2.64 | 2.52 | 2.31 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 3.31 | 3.20 | 3.39 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
-| worst relock of 336 ratio changes, relock_ns (ns) | 100 or less | | 80 | 88 | 72 | model | model |
-| relock after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 88 | 80 | 80 | model | model |
+| worst relock of 1,008 ratio changes at 24 arrival phases, relock_ns (ns) | 100 or less | | 84 | 80 | 84 | model | model |
+| relock of 2,016 changes after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 92 | 84 | 88 | model | model |
 | slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
-| headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 928 | 213 | 670 | model | model |
-| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 14.4 | 20.9 | 5.7 | model | model |
-| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 30 | | | logic | real-number model |
+| headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 931 | 213 | 671 | model | model |
+| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 4.6 | 11.2 | 8.3 | model | model |
+| calibrated entries from their lock range's centre, worst, centre_error_mhz (MHz) | 1.3 or less (own row) | | 0.58 | 1.19 | 1.11 | model | model |
+| least stored trim from either end of 0 to 127, trim_margin_codes | | | 54 | 55 | 33 | model | model |
+| sampler's untrimmed null fitted at N = 24, lock points a / b, fit_null_a_ps / fit_null_b_ps (ps) | | | -0.95 / -0.95 | +10.30 / +10.30 | -5.91 / -5.91 | model | schematic |
+| logic testbench failed checks / cases | 0 / 8 or more | | 0 / 34 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
-| worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
+| worst relock in the logic testbench (ns) | | 100 | 80 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. In the model, every ratio change relocks within 88 ns at every corner, and after the ramps within 88 ns. The pull now has a flat peak on either side and a fitted fall into its unstable zero, as the one-pulse response has (datasheet section 9.1, doc/notes/loop_pull_shape.md); with the triangle pull before it, the changes to N = 24 after the ramp down at ss_hot did not hold, and they hold now. At tt and ss_hot the N = 24 entry of the code table is still left 14.4 and 20.9 MHz from 6.0 GHz after the ramp at N = 12, more than the 10 MHz of the table residual. Three attempts at the residual are recorded (doc/notes/table_residual.md); the calibrated table already sits 6 to 12 MHz fast, because the timing sampler nulls 1.2 to 4.0 ps before the lock point (sampler trims in doc/notes/sampler_null_trim.md). Changes that arrive next to the pull's unstable point crawl towards a lock point, and the sequencer lets the lock window run on after a loss within 8 cycles of lock instead of stopping injection (doc/notes/model_relock_crawl.md). No slip occurs in any ramp at any corner. The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, and the pull from the one-pulse response at the 6.0 GHz codes (datasheet section 9.2 lists them). The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). In the model every stored entry lies within 1.19 MHz of its lock range's centre, every ratio change relocks within 84 ns at 24 arrival phases, and after the ramps within 92 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 11.2 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.4 to 9.7 MHz above N f_ref at ss_hot, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls and trim step from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz, with the first pulse about -0.17 ring cycle from the lock point. It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (69 at tt). The first pulse was placed about -0.17 ring cycle from the lock point, but the bench places it from the sampler clock's edge, which now leads the pulse centre by 39 to 52 ps, so it met +0.09, +0.19 and +0.05 cycle in this run, and lock from the planned error is not shown in this revision (open list, loop-start-error, doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
-The logic testbench runs 30 cases: nine checks of the model alone, cold starts at every ratio from both code ends at the typical, slow-hot and fast-cold fits, calibrations that cannot succeed (a dead ring and a target outside every band), refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
+The logic testbench runs 34 cases: nine checks of the model alone, cold starts with centring at every ratio from both code ends at the typical, slow-hot and fast-cold fits with sampler nulls of -11, 0 and +5 ps at one lock point and the opposite comparator part at the other, calibrations that cannot succeed (a dead ring, a target outside every band and a trim out of range), a slip onto the other lock point during the trim scan, the 1 ms ramp during calibration, a relock that arrives between stage 2's crossing and the unstable point, refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 
 ### 2.1 Run time
 
@@ -63,14 +68,35 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 13.5 | 12.8 | 14.6 | 11 |
-| carry | 0.8 | 0.8 | 0.9 | 1 |
-| ring | 14.4 | 14.2 | 21.6 | 11 |
-| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 17.5 | 16.4 | 16.7 | 14 |
-| model (block fits included) | 11.1 | 10.9 | 14.2 | 10 |
-| logic (no corners) | 1.3 | | | 1 |
+| osc | 15.9 | 14.9 | 17.7 | 11 |
+| carry | 1.2 | 1.0 | 1.3 | 1 |
+| ring | 22.6 | 22.1 | 42.7 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 23.0 | 22.2 | 31.8 | 14 |
+| model (block fits included) | 19.4 | 19.0 | 25.6 | 10 |
+| logic (no corners) | 1.9 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 46 minutes of wall time on 8 cores, with other simulation runs on the machine beside it, and 188 CPU minutes (user 11,131 s and system 158 s of .ci/run), under the 200 of architecture Table 4: about 182 for the spec check (osc 41, carry 3, ring 50, loop 51, model 36, logic 1), and the rest for the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). Four CI runs of the benches before the band rule change took 187, 193, 214 and 200 CPU minutes, so a run's CPU time moves by about 15% between runs of the same benches and the total is not yet held under 200; it stays on the open list (cpu-total). On a two-core machine the run would take at least 94 minutes of CI's two hours. Every bench still over its own budget is on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 59 minutes of wall time on 8 cores and 291 CPU minutes (user 17,209 s and system 242 s of .ci/run), far over the 200 of architecture Table 4, with two runs of make ring-mismatch (two ngspice processes) on the machine beside it the whole time, which slows every job that shares a core. The spec check took about 281 (osc 49, carry 3, ring 87, loop 77, model 64, logic 2), and the rest went to the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The trim scans take 5.6, 5.5 and 18.9 CPU minutes of the ring bench at tt, ss_hot and ff_cold, where the replay decks run at half the step, and the null fits 1.8 to 6.7 in each of the model and loop benches (cpu_trim_s and cpu_nulls_s of the same run). On a two-core machine the run would take at least 146 minutes, over CI's two hours. The total and every bench over its budget stay on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+
+### 2.2 Sampler null over the mismatch seeds
+
+`make ring-mismatch CORNER=c` searches the trim for each of the five delvtrand seeds at both ratios and both lock points on the sampler deck, with the seed's own cells, and prints the null after the trim less the centre of the seed's lock range (doc/notes/ring_mismatch_trim.md). The table lists the run at tt (`make ring-mismatch CORNER=tt DECKS=1`, 2026-12-21, schematic, commit 852f0ad, whose replay did not yet carry the load current). A residual over 0.8 ps is read to 0.4 ps.
+
+| Devices | N | Code a / b | Residual a / b (ps) |
+|---------|---|------------|---------------------|
+| nominal | 12 | 71 / 71 | +0.10 / +0.10 |
+| nominal | 24 | 66 / 66 | +0.10 / +0.10 |
+| seed 1 | 12 | none / none | no trim / no trim |
+| seed 1 | 24 | 78 / 62 | +1.00 / +0.50 |
+| seed 2 | 12 | none / none | no trim / no trim |
+| seed 2 | 24 | 76 / 63 | +0.10 / +1.00 |
+| seed 3 | 12 | 75 / 66 | +0.30 / +1.80 |
+| seed 3 | 24 | 68 / 64 | +0.10 / +0.50 |
+| seed 4 | 12 | none / none | no trim / no trim |
+| seed 4 | 24 | 69 / 65 | +0.99 / +0.30 |
+| seed 5 | 12 | 87 / 68 | +1.40 / +0.10 |
+| seed 5 | 24 | none / none | no trim / no trim |
+
+At tt, 8 of the 20 seeded lock points lie within 1 ps after the trim, 4 lie beyond it (worst +1.80 ps, seed 3, N = 12) and 8 have no trim. Seeds 1, 2 and 4 at N = 12 read fast again two to four codes above a code that read slow at the centre, and the first search deck of seed 5 at N = 24 spread its sampler clocks over 0.44 ps against the scan's 0.3 ps. These seeds need codes 8 to 40 apart at their two lock points, and the search decks switch the trim between them before nearly every dropped edge, which the tile never does; this is the suspected cause and is not yet checked. The least margin to either end of the trim is 40 codes. ss_hot and ff_cold were started with the load current in the replay on the revision of the CI run; their figures are in the note when the runs end, and the seeded half of the 1 ps row stays on the open list (sampler-null).
 
 ## 3 Getting started
 
@@ -81,7 +107,7 @@ A fresh machine needs the tools listed in section 4. Two commands run the projec
 | `make lock`  | the main job: the closed loop on transistors at the typical corner (bench loop) |
 | `make check` | the tests that CI runs: unit tests, the whole sign-off and the list of open items |
 
-`make bench BENCH=osc CORNER=ss_hot` runs one bench at one corner. `make signoff` runs the sign-off alone. Two longer runs sit outside CI: `make ring-mismatch CORNER=tt` runs the sampler null over the five delvtrand seeds, and `make plots RUN=... LABEL=...` draws the datasheet's lock transient from an agree run's folder.
+`make bench BENCH=osc CORNER=ss_hot` runs one bench at one corner. `make signoff` runs the sign-off alone. Two longer runs sit outside CI: `make ring-mismatch CORNER=tt` searches the sampler trim over the five delvtrand seeds (section 2.2), and `make plots RUN=... LABEL=...` draws the datasheet's lock transient from an agree run's folder.
 
 ## 4 Tools
 
