@@ -308,25 +308,25 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures with the logic before the band bottoms were counted over four windows, whose centring moves the ring to the other lock point by a gap in injection and stores the slower code of a middle between two (section 5), one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model fitted at each corner, stated sampler nulls and jitter). Every calibration ended and stored every entry.
+The table lists the bench's figures in the CI run of commit c1c0a7e (2026-12-21, model fitted at each corner, its sampler nulls and trim step from its own trim scan, stated jitter), with the centring of section 5 and the band bottoms counted over four windows.
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | 35,709 to 39,309 | 38,728 to 39,829 | 36,277 to 40,361 |
+| calibration ends (cycle), six runs | 59,800 or less | 42,679 to 47,993 | 46,716 to 51,372 | 43,742 to 48,940 |
 | cal_band_n24 | | 0 | 0 | 2 |
 | relock_ns, worst of 1,008 changes | 100 or less | 84 | 80 | 84 |
-| relock_drift_ns, worst of 2,016 changes | 100 or less | 84 | 80 | 84 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | 92 | 84 | 88 |
 | changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps | 8 or more | 931 | 213 | 671 |
-| table_residual_mhz | 10 or less | 5.6 | 18.8 | 9.2 |
-| centre_error_mhz, own row | 1.3 or less | 0.77 | 0.42 | 1.00 |
-| trim_margin_codes, cold starts / every run | | 51 / 51 | 34 / 33 | 44 / 44 |
+| table_residual_mhz | 10 or less | 4.6 | 11.2 | 8.3 |
+| centre_error_mhz, own row | 1.3 or less | 0.58 | 1.19 | 1.11 |
+| trim_margin_codes, every run | | 54 | 55 | 33 |
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
-| CPU (s), block fits / runs / whole bench | | 236 / 434 / 705 | 194 / 510 / 745 | 346 / 438 / 820 |
+| CPU (s), block fits with the null fit / runs / whole bench | | 566 / 601 / 1,167 | 536 / 602 / 1,139 | 890 / 644 / 1,534 |
 
-The stored trims lie at 72 to 76 at tt, 85 to 94 at ss_hot and 72 to 83 at ff_cold over every calibration of the six runs, so the least distance from either end of the 7-bit range is 33 codes, at ss_hot, N = 12. At ff_cold the pull fitted in this run (P_a 0.094, P_d 0.132, K 2.75) differs from the CI run's in section 9.2; the fits of tt and ss_hot agree with it.
+In the same run the least distance of a stored trim from either end of the 7-bit range is 33 codes, at ff_cold.
 
 Before the slower code was stored, the same bench gave 1.31, 1.44 and 1.10 MHz of centre error at tt, ss_hot and ff_cold, all on the fast side, with every other row as above within 4 ns and the residual at 8.5, 20.9 and 7.4 MHz (note "Centring stored the faster code of a middle between two").
 
