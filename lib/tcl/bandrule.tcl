@@ -100,10 +100,9 @@ proc bandrule::bounds {ends} {
 
 # The band that serves the target with the most balanced margin, as the
 # logic's calibration chooses it (rtl/sequencer.sv, in counts of 7.8125 MHz):
-# the larger of the two spares beyond the bounds and the margin, hot top -
-# (f + m) and (f - m) - cold bottom, the smaller of them the larger, and the
-# band reaching beyond the target by more than one count at the present
-# temperature. Returns a dict: band, need (Hz), hot_top and cold_bottom of
+# of the bands whose measured ends lie more than one count beyond the target,
+# the one whose smaller spare, hot top - (f + m) or (f - m) - cold bottom, is
+# the largest. The spares are kept in hertz here, not rounded to counts. Returns a dict: band, need (Hz), hot_top and cold_bottom of
 # that band (Hz), spare_high and spare_low (bound beyond target and need, as
 # a share of the target), balance (the smaller spare, as a share of the
 # target) and bounds of every band. Equal balance goes to the faster band.
