@@ -917,7 +917,8 @@ proc model::main_loop {} {
     set trims [preset_trims $response $fit]
 
     # the whole deck
-    set run [closed_run::transistors $band $coarse $fine $loop_ratio [dict get $trims codes]]
+    set run [closed_run::transistors $band $coarse $fine $loop_ratio [dict get $trims codes] \
+        [dict get $params lock_phase] [dict get $sweep offset]]
     variable parts
     dict set parts pre [dict get $run cpu_pre_s]
     dict set parts closed [dict get $run cpu_closed_s]

@@ -164,32 +164,44 @@ proc with_fake_simulate {fail body} {
 }
 
 test closed_run-4.1 {both runs take the bench's tolerance and 70 points a cycle} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 0.47 30e-12 } }
     list [lmap run $::seen { lrange $run 0 2 }] $loop::trtol $loop::steps
 } -result {{{pre 7 70} {closed 7 70}} {} 50}
 
 test closed_run-4.2 {a failed closed run leaves the loop's settings behind} -body {
-    set status [with_corner { with_fake_simulate 1 { catch {closed_run::transistors 0 20 100 24 {66 70}} } }]
+    set status [with_corner { with_fake_simulate 1 { catch {closed_run::transistors 0 20 100 24 {66 70} 0.47 30e-12} } }]
     list $status $loop::trtol $loop::steps
 } -result {1 {} 50}
 
 test closed_run-4.3 {the closed run ends post_stop after its last pulse} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 0.47 30e-12 } }
     lassign [lindex $::seen 1] name trtol steps delay stop
     set last [expr {$delay + 50e-12 + $loop::cycles / $loop::f_ref}]
     format %.1f [expr {($stop - $last) * 1e12}]
 } -result 400.0
 
-test closed_run-4.4 {the first pulse lands start_deg after a ring edge of the run before} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
+proc start_deg {lock_phase offset} {
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} $lock_phase $offset } }
     lassign [lindex $::seen 1] name trtol steps delay stop
     set period [expr {1.0 / 6.0e9}]
     set cycles [expr {($delay + 50e-12 - 0.1e-9) / $period}]
     format %.1f [expr {360.0 * ($cycles - floor($cycles))}]
-} -result 120.0
+}
+
+test closed_run-4.4 {the sampler clock lands so that the pulse centre meets -0.17 cycle, clock after the centre} -body {
+    start_deg 0.47 30e-12
+} -result 172.8
+
+test closed_run-4.10 {a clock that leads the centre moves the placement the other way} -body {
+    start_deg 0.47 -30e-12
+} -result 43.2
+
+test closed_run-4.11 {a placement before the crossing folds into the cycle} -body {
+    start_deg 0.05 0.0
+} -result 316.8
 
 test closed_run-4.5 {errors, settling and power of a known decay} -body {
-    set result [with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }]
+    set result [with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 0.47 30e-12 } }]
     list [rounded [lrange [dict get $result errors] 0 2]] \
          [format %.3f [dict get $result settle_ns]] \
          [format %.4f [dict get $result power_mw]] [dict get $result power_cycles] \
@@ -197,16 +209,22 @@ test closed_run-4.5 {errors, settling and power of a known decay} -body {
 } -result {{-0.14000 -0.01400 -0.00140} 4.585 1.0500 10 1}
 
 test closed_run-4.8 {both runs take the preset trims, and the loop's own come back after} -body {
-    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} } }
+    with_corner { with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 0.47 30e-12 } }
     list [lmap run $::seen { lindex $run 5 }] $loop::trims
 } -result {{{66 70} {66 70}} {64 64}}
 
 test closed_run-4.6 {an odd ratio fails before any run} -body {
-    with_fake_simulate 0 { closed_run::transistors 0 20 100 23 {66 70} }
+    with_fake_simulate 0 { closed_run::transistors 0 20 100 23 {66 70} 0.47 30e-12 }
 } -returnCodes error -match glob -result {*ratio 23 is odd*}
 
 test closed_run-4.7 {a code outside its range fails before any run} -body {
-    with_fake_simulate 0 { closed_run::transistors 0 20 190 24 {66 70} }
+    with_fake_simulate 0 { closed_run::transistors 0 20 190 24 {66 70} 0.47 30e-12 }
 } -returnCodes error -match glob -result {*fine 190 is outside 0..189*}
+
+test closed_run-4.12 {a lock phase outside a cycle or a garbled offset fails before any run} -body {
+    list [catch {with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 1.2 30e-12 }}] \
+         [catch {with_fake_simulate 0 { closed_run::transistors 0 20 100 24 {66 70} 0.47 x }}] \
+         [llength $::seen]
+} -result {1 1 0}
 
 cleanupTests

@@ -20,11 +20,11 @@ namespace eval closed_run {
     # step moves the ring's frequency and with it the lock point.
     variable steps 70
 
-    # The first pulse lands this far after a rising p0 - n0 crossing of the
-    # run before it. The lock points lie about 170 to 177 degrees and half a
-    # cycle from there, so the first pulse meets an error of about -0.14
-    # ring cycle, well inside the basin of the lock point at about 175.
-    variable start_deg 120.0
+    # The first pulse's centre lands this far from the lock point that the
+    # one-pulse response gives at the run's codes, in ring cycles, well inside
+    # its basin. The sampler clock edge that places it leads or trails the
+    # pulse centre by a corner's own offset, so the caller gives both.
+    variable start_error -0.17
 
     # Each pulse's error is read this many ring cycles ahead of its centre,
     # from the two free-running edges around that instant, so the pulse
@@ -96,9 +96,9 @@ proc closed_run::errors_to_final {phases count} {
 # cycle after settling), logic (the logic's own account), cpu_pre_s,
 # cpu_closed_s, ring_cycles and period_s (free-running, run before).
 
-proc closed_run::transistors {band coarse fine n trims} {
+proc closed_run::transistors {band coarse fine n trims lock_phase clock_offset} {
     variable steps
-    variable start_deg
+    variable start_error
     variable window
 
     foreach {name value low high} [list band $band 0 3 coarse $coarse 0 45 \
@@ -109,6 +109,12 @@ proc closed_run::transistors {band coarse fine n trims} {
     }
     if {$n % 2} {
         error "closed_run: ratio $n is odd"
+    }
+    if {![string is double -strict $lock_phase] || $lock_phase < 0.0 || $lock_phase >= 1.0} {
+        error "closed_run: lock phase \"$lock_phase\" is not within 0 to 1 cycle"
+    }
+    if {![string is double -strict $clock_offset]} {
+        error "closed_run: sampler clock offset \"$clock_offset\" is not a number"
     }
 
     set f_ref $::loop::f_ref
@@ -135,6 +141,8 @@ proc closed_run::transistors {band coarse fine n trims} {
         error [format "closed_run: the ring runs at %.4f GHz, not within 5%% of %.4f GHz" \
             [expr {1e-9 / $period}] [expr {1e-9 / $ring_period}]]
     }
+    set start [expr {$lock_phase + $start_error + $clock_offset / $period}]
+    set start_deg [expr {360.0 * ($start - floor($start))}]
     set shift [loop::place $ring $first $period $start_deg]
     set delay [expr {$ref_delay + $shift}]
 
