@@ -6,4 +6,4 @@ The loop bench places its first pulse 120 degrees after a rising p0 - n0 crossin
 
 ## Fix
 
-The start must follow the lock point that the bench already fits at the corner (fit_lock_phase of the pull fit) instead of a constant, with the planned -0.17 cycle taken from it. This is not yet made, and the item stands on the open list (loop-start-error).
+The start now follows the lock point that the bench fits at the corner. The pull fit of the one-pulse response at the run's codes gives the lock point as a phase of the pulse centre (lock_phase), and the same sweep gives the sampler clock's mean offset from the pulse centre, so closed_run::transistors places the sampler clock edge at lock_phase - 0.17 cycle plus that offset after a rising p0 - n0 crossing of the run before (tests/closed_run.test, with the offset on either side of the centre). At tt the first pulse then met -0.183 cycle, the loop locked, and settling read 7.17 ns on transistors against 7.84 ns in the model, settle_error_pct 9.4 % (`signoff sim signoff/tileclock.toml loop --corner tt`, 2026-12-21, schematic, 25.7 CPU min with another whole CI run on the machine). The 0.013 cycle left is the distance between the one-pulse lock point and the closed loop's final phase.
