@@ -177,4 +177,4 @@ lock point's drops in a run of its own, or moves the trim lines earlier in
 the low time, would show it. The ff_cold seeds need the sequence at half
 the step (about twice the 96 minutes of tt with one deck).
 
-Runs at ss_hot and ff_cold with the load current in the replay (`make ring-mismatch CORNER=ss_hot DECKS=1` and the same at ff_cold, on the revision of the CI run of commit c1c0a7e, 2026-12-21) were started beside that CI run. Both were stopped after 72 minutes, ss_hot in the trim search of seed 2 and ff_cold still in its nominal part, because the two had been started as one process group and the stop of the ff_cold run, which could not end that day, took the ss_hot run with it. Neither printed a seeded figure. ss_hot was started again alone with two decks at a time.
+Runs at ss_hot and ff_cold with the load current in the replay (`make ring-mismatch CORNER=ss_hot DECKS=1` and the same at ff_cold, on the revision of the CI run of commit c1c0a7e, 2026-12-21) were started beside that CI run. Both were stopped after 72 minutes, ss_hot in the trim search of seed 2 and ff_cold still in its nominal part, because the two had been started as one process group and the stop of the ff_cold run, which could not end that day, took the ss_hot run with it. Neither printed a seeded figure. ss_hot was started again alone with two decks at a time and was stopped after 33 minutes, in the trim search of seed 1, so that the whole CI run of the next revision would not share the machine with it. ss_hot and ff_cold still have no seeded figure; each needs a run of its own of 1.5 to 3 hours.
