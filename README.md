@@ -17,7 +17,7 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit c1c0a7e, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit e57b7b3, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
@@ -38,11 +38,11 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | null after the trim that centring picks, worst, sampler_null_ps (ps) | 1 or less (own row) | | 0.50 | 0.50 | 0.50 | ring | schematic |
 | dropped-pulse decisions of the wrong sign with the chosen trims, of eight, decision_errors | 0 (own row) | | 0 | 0 | 0 | ring | schematic |
 | band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 2 / 2 | loop, model | schematic, model |
-| locked at N = 24 from preset codes, first pulse +0.09 / +0.19 / +0.05 cycle from the lock point, locked | 1 | | 1 | 1 | 1 | loop | schematic |
-| settling from the first pulse, settle_ns, transistors / model (ns) | | | 4.34 / 4.06 | 6.28 / 5.66 | 2.37 / 2.56 | loop | schematic and model |
-| model against transistors, settle_error_pct (%) | 20 or less | | 6.5 | 9.9 | 8.0 | loop | schematic and model |
+| locked at N = 24 from preset codes, first pulse -0.18 / -0.18 / -0.18 cycle from the lock point, locked | 1 | | 1 | 1 | 1 | loop | schematic |
+| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.17 / 7.84 | 7.78 / 8.02 | 7.66 / 7.56 | loop | schematic and model |
+| model against transistors, settle_error_pct (%) | 20 or less | | 9.4 | 3.1 | 1.3 | loop | schematic and model |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.42 | loop | schematic |
-| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 3.31 | 3.20 | 3.39 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 3.76 | 3.51 | 3.63 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
 | worst relock of 1,008 ratio changes at 24 arrival phases, relock_ns (ns) | 100 or less | | 84 | 80 | 84 | model | model |
 | relock of 2,016 changes after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 92 | 84 | 88 | model | model |
@@ -58,7 +58,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 
 The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). In the model every stored entry lies within 1.19 MHz of its lock range's centre, every ratio change relocks within 84 ns at 24 arrival phases, and after the ramps within 92 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 11.2 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.4 to 9.7 MHz above N f_ref at ss_hot, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls and trim step from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (69 at tt). The first pulse was placed about -0.17 ring cycle from the lock point, but the bench places it from the sampler clock's edge, which now leads the pulse centre by 39 to 52 ps, so it met +0.09, +0.19 and +0.05 cycle in this run, and lock from the planned error is not shown in this revision (open list, loop-start-error, doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (69 at tt). The first pulse is placed -0.17 ring cycle from the lock point that the one-pulse response gives at the run's codes, allowing for the sampler clock's offset from the pulse centre, and met -0.183, -0.179 and -0.179 cycle in this run (doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 The logic testbench runs 34 cases: nine checks of the model alone, cold starts with centring at every ratio from both code ends at the typical, slow-hot and fast-cold fits with sampler nulls of -11, 0 and +5 ps at one lock point and the opposite comparator part at the other, calibrations that cannot succeed (a dead ring, a target outside every band and a trim out of range), a slip onto the other lock point during the trim scan, the 1 ms ramp during calibration, a relock that arrives between stage 2's crossing and the unstable point, refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 
@@ -68,14 +68,14 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 15.9 | 14.9 | 17.7 | 11 |
-| carry | 1.2 | 1.0 | 1.3 | 1 |
-| ring | 22.6 | 22.1 | 42.7 | 11 |
-| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 23.0 | 22.2 | 31.8 | 14 |
-| model (block fits included) | 19.4 | 19.0 | 25.6 | 10 |
-| logic (no corners) | 1.9 | | | 1 |
+| osc | 18.4 | 17.7 | 20.2 | 11 |
+| carry | 1.3 | 1.2 | 1.5 | 1 |
+| ring | 26.4 | 25.3 | 49.4 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 26.8 | 25.0 | 34.9 | 14 |
+| model (block fits included) | 21.6 | 21.2 | 27.8 | 10 |
+| logic (no corners) | 2.0 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 59 minutes of wall time on 8 cores and 291 CPU minutes (user 17,209 s and system 242 s of .ci/run), far over the 200 of architecture Table 4, with two runs of make ring-mismatch (two ngspice processes) on the machine beside it the whole time, which slows every job that shares a core. The spec check took about 281 (osc 49, carry 3, ring 87, loop 77, model 64, logic 2), and the rest went to the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The trim scans take 5.6, 5.5 and 18.9 CPU minutes of the ring bench at tt, ss_hot and ff_cold, where the replay decks run at half the step, and the null fits 1.8 to 6.7 in each of the model and loop benches (cpu_trim_s and cpu_nulls_s of the same run). On a two-core machine the run would take at least 146 minutes, over CI's two hours. The total and every bench over its budget stay on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 72 minutes of wall time on 8 cores and 331 CPU minutes (user 19,606 s and system 267 s of .ci/run), far over the 200 of architecture Table 4, with a single loop bench run and, for its first half hour, a make ring-mismatch run beside it, which slows every job that shares a core. The spec check took about 321 (osc 56, carry 4, ring 101, loop 87, model 71, logic 2), and the rest went to the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The CI run of c1c0a7e before the loop bench's start fix took 291 CPU minutes beside two make ring-mismatch runs. The trim scans take about a quarter of the ring bench, and at ff_cold, where the replay decks run at half the step, over a third; the null fits take 2 to 7 CPU minutes in each of the model and loop benches (cpu_trim_s and cpu_nulls_s). On a two-core machine the run would take at least 166 minutes, over CI's two hours. The total and every bench over its budget stay on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ### 2.2 Sampler null over the mismatch seeds
 
