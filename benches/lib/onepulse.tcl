@@ -493,14 +493,8 @@ proc onepulse::analyse {path times kinds stop period {drop_offset ""}} {
     variable start_cycles
     set vdd [dict get [bench::corner] vdd]
     set half [expr {$vdd / 2.0}]
-    set columns [bench::wrdata $path]
-    if {[llength $columns] != 16} {
-        error "onepulse: $path has [llength $columns] columns, not 16"
-    }
+    set columns [bench::run_columns $path 16 $stop onepulse]
     set time [lindex $columns 0]
-    if {[lindex $time end] < 0.999 * $stop} {
-        error "onepulse: the run stopped at [lindex $time end] s, before $stop s"
-    }
     set ring [lmap p [lindex $columns 1] n [lindex $columns 3] {expr {$p - $n}}]
     set crossings [bench::crossings $time $ring 0.0 rise]
     set first [lindex $times 0]

@@ -306,14 +306,8 @@ proc trimscan::load_charge {times sources nodes resistance start period phases} 
 # Adds q_p0 and so on (charge at the wave's phases, less its mean flow) and
 # dc_p0 and so on (the mean flow) to WAVE from the load deck's run at PATH.
 proc trimscan::loads {path wave resistance start stop} {
-    set columns [bench::wrdata $path]
-    if {[llength $columns] != 16} {
-        error "trimscan: $path has [llength $columns] columns, not 16"
-    }
+    set columns [bench::run_columns $path 16 $stop "trimscan load"]
     set time [lindex $columns 0]
-    if {[lindex $time end] < 0.999 * $stop} {
-        error "trimscan: the load run stopped at [lindex $time end] s, before $stop s"
-    }
     foreach name {p0 n0 p2 n2} source {1 5 9 13} node {3 7 11 15} {
         lassign [load_charge $time [lindex $columns $source] [lindex $columns $node] $resistance \
             $start [dict get $wave period] [dict get $wave phases]] charges flow
@@ -604,14 +598,8 @@ proc trimscan::analyse {path drops sources kinds origin stop period timing} {
     variable first_edge
     set vdd [dict get [bench::corner] vdd]
     set half [expr {$vdd / 2.0}]
-    set columns [bench::wrdata $path]
-    if {[llength $columns] != 8} {
-        error "trimscan: $path has [llength $columns] columns, not 8"
-    }
+    set columns [bench::run_columns $path 8 $stop trimscan]
     set time [lindex $columns 0]
-    if {[lindex $time end] < 0.999 * $stop} {
-        error "trimscan: the run stopped at [lindex $time end] s, before $stop s"
-    }
     set clip [expr {$first_edge / 2.0}]
     set clocks {}
     foreach value [bench::crossings $time [lindex $columns 3] $half rise] {

@@ -260,6 +260,20 @@ proc bench::wrdata {path} {
     return $columns
 }
 
+# columns of a wrdata file from a run that must hold COUNT of them and
+# reach STOP; WHO names the caller in the errors
+proc bench::run_columns {path count stop who} {
+    set columns [wrdata $path]
+    if {[llength $columns] != $count} {
+        error "$who: $path has [llength $columns] columns, not $count"
+    }
+    set time [lindex $columns 0]
+    if {[lindex $time end] < 0.999 * $stop} {
+        error "$who: the run stopped at [lindex $time end] s, before $stop s"
+    }
+    return $columns
+}
+
 # Interpolated times at which VALUES crosses LEVEL in the given direction.
 proc bench::crossings {times values level direction} {
     if {[llength $times] != [llength $values]} {
