@@ -396,8 +396,10 @@ The table lists the faults with their fixes and cover.
        The model bench fits the untrimmed nulls and the trim step at
        N = 24 from a trim scan of its own and reports each stored entry's
        distance from its lock range's centre (own row centring).
-       Figures in README section 2. The nulls over the five seeds with the
-       trim (make ring-mismatch) were not run, and the model takes
+       Figures in README section 2. make ring-mismatch searches the trim over
+       the five seeds; at tt 8 of 20 seeded lock points lie within 1 ps,
+       and ss_hot and ff_cold have no seeded figure (README section 2.2).
+       The model takes
        N = 24's nulls for N = 12 (open list, mismatch-runs and
        model-null-n12).
    * - MR-2
