@@ -237,13 +237,23 @@ proc model::trim_margin {entries} {
     return $least
 }
 
+# bb_pol at ring phase PHASE with trim code TRIM and the ring at F, as
+# model/ring_phase.va reads it: 1 from the up flip to the down flip
+proc model::pol_level {params phase trim f} {
+    set moved [expr {($trim - [dict get $params trim_nominal]) * $f}]
+    set up [expr {[dict get $params pol_up] + [dict get $params pol_up_step_s] * $moved}]
+    set down [expr {[dict get $params pol_down] + [dict get $params pol_down_step_s] * $moved}]
+    set high [expr {$down - $up - floor($down - $up)}]
+    set part [expr {$phase - $up - floor($phase - $up)}]
+    expr {$part < $high}
+}
+
 # Timing sampler's null after the trim that the logic stored, ps, at every
-# entry and lock point. bb_pol reads 1 at the lock point whose phase lies
-# within half a cycle after stage 2's crossing at 1/3.
+# entry and lock point. A lock point takes the trim of bb_pol = 1 when it
+# reads 1 with that trim, the ring at N f_ref, else the trim of bb_pol = 0.
 proc model::trimmed_nulls {params entries} {
+    variable f_ref
     set lock [dict get $params lock_phase]
-    set part [expr {$lock - 1.0 / 3.0 - floor($lock - 1.0 / 3.0)}]
-    set a_reads_one [expr {$part < 0.5}]
     set step [expr {[dict get $params trim_sign] * [dict get $params trim_step_s] * 1e12}]
     set nominal [dict get $params trim_nominal]
     set nulls {}
@@ -251,10 +261,11 @@ proc model::trimmed_nulls {params entries} {
     foreach entry $entries {
         lassign $entry band coarse fine trim_zero trim_one
         set share [expr {([ratio_n $index] - 12) / 12.0}]
-        foreach point {a b} {
+        set f [expr {[ratio_n $index] * $f_ref}]
+        foreach point {a b} phase [list $lock [expr {$lock + 0.5}]] {
             set untrimmed [expr {([dict get $params null_${point}_n12_s] * (1 - $share)
                                   + [dict get $params null_${point}_n24_s] * $share) * 1e12}]
-            set one [expr {($point eq "a") == $a_reads_one}]
+            set one [pol_level $params $phase $trim_one $f]
             set trim [expr {$one ? $trim_one : $trim_zero}]
             lappend nulls [expr {$untrimmed + ($trim - $nominal) * $step}]
         }
@@ -450,7 +461,8 @@ proc model::parameters {} {
     set trimscan [file join $root benches lib trimscan.tcl]
     if {![file exists $fits] || ![file exists $onepulse] || ![file exists $trimscan]} {
         puts "note: ring parameters from the typed first-ring figures (typical process),\
-              with a sampler that decides on the lock point, the block fits are not in this tree"
+              with a sampler that decides on the lock point and bb_pol fixed at 1/3 and 5/6,\
+              the block fits are not in this tree"
         return [jitter [ringfit::typed]]
     }
     uplevel #0 [list source $fits]
@@ -470,15 +482,24 @@ proc model::parameters {} {
     set params [ringfit::fit $records $lag $split [onepulse::pulse_records $run]]
     set fit [part nulls {model::sampler_fit $run [dict get $params lock_phase]}]
     puts "note: ring parameters fitted to the block runs at this corner"
-    return [jitter [sampler $params $fit]]
+    set params [sampler $params $fit]
+    pol_figures $params $fit
+    return [jitter $params]
 }
 
 # ==============================================================================
 # Sampler fit
 # ==============================================================================
-# The untrimmed nulls at both lock points and the trim's step come from a
-# trim scan of the samplers and the pulse generator alone, replaying a free
-# cycle of the pull's own sweep (trimscan::nulls).
+# The untrimmed nulls at both lock points, the trim's step and bb_pol's
+# flips at three codes come from a trim scan of the samplers and the pulse
+# generator alone, replaying a free cycle of the pull's own sweep
+# (trimscan::nulls).
+
+namespace eval model {
+    # A flip read at the nominal code may lie this far from the line
+    # through codes 0 and 127 beyond the scan's resolution, ps.
+    variable pol_slack_ps 0.1
+}
 
 # The response's two stable zeros, lock point a first: the one nearest the
 # pull's lock_phase, which the model's sampler calls a.
@@ -509,18 +530,120 @@ proc model::lock_zeros {response lock_phase} {
     return $zeros
 }
 
-# Nulls (ps after lock points a and b) and step from the sweep RUN, with the
-# lock points ordered as the model takes them. The records of the sweep's
-# filling pulses come from a run of their own, so the replay is cut from
-# the sweep's own records alone.
+# Nulls (ps after lock points a and b), step and bb_pol's flips from the
+# sweep RUN, with the lock points ordered as the model takes them. The
+# records of the sweep's filling pulses come from a run of their own, so the
+# replay is cut from the sweep's own records alone.
 proc model::sampler_fit {run lock_phase} {
     set own [dict replace $run records \
         [lrange [dict get $run records] 0 [expr {[dict get $run own_records] - 1}]]]
-    set zeros [lock_zeros [onepulse::pulse_records $run] $lock_phase]
+    set response [onepulse::pulse_records $run]
+    set zeros [lock_zeros $response $lock_phase]
     set fit [dict get [trimscan::nulls [dict create sweep [dict create run $own zeros $zeros]]] sweep]
     dict set fit zeros $zeros
     dict set fit period [dict get $run period]
+    dict set fit pol [pol_flips $fit]
+    pol_agrees [dict get $fit pol] $response $zeros
     return $fit
+}
+
+# one list of the fit: as many finite numbers as codes
+proc model::Pol_list {fit key count} {
+    set values [dict get $fit $key]
+    if {[catch {llength $values} length] || $length != $count} {
+        error "model: the sampler fit's $key '$values' does not hold one value for each of $count codes"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
+            error "model: the sampler fit's $key holds '$value', not a phase"
+        }
+    }
+    return $values
+}
+
+# bb_pol's flips as lines in the trim code, from the trim scan's readings
+# in FIT (pol_codes, pol_up, pol_down in cycles in the frame of the zeros,
+# pol_resolution_ps) with its zeros (lock points a and b) and period. The
+# up flip is taken after lock point a and the down flip after b, each line
+# through codes 0 and 127, and the reading at the nominal code must lie on
+# it within the resolution and pol_slack_ps. Returns a dict: up_ps and
+# down_ps (the lines at the nominal code), up_move_ps and down_move_ps (ps a
+# code), read_ps (the readings at the nominal code), off_ps (their distance
+# from the lines) and resolution_ps.
+proc model::pol_flips {fit} {
+    variable pol_slack_ps
+    set nominal $::bench::trim_nominal
+    set top [expr {(1 << $::bench::trim_bits) - 1}]
+    foreach key {pol_codes pol_up pol_down pol_resolution_ps zeros period} {
+        if {![dict exists $fit $key]} {
+            error "model: the sampler fit lacks $key"
+        }
+    }
+    set codes [dict get $fit pol_codes]
+    if {[catch {llength $codes}] || [llength [lsort -unique $codes]] != [llength $codes]
+        || [lsearch -not -regexp $codes {^[0-9]+$}] >= 0} {
+        error "model: the sampler fit's pol_codes '$codes' are not distinct trim codes"
+    }
+    foreach code [list 0 $nominal $top] {
+        if {[lsearch -exact -integer $codes $code] < 0} {
+            error "model: the sampler fit's pol_codes '$codes' lack code $code"
+        }
+    }
+    set resolution [dict get $fit pol_resolution_ps]
+    if {![string is double -strict $resolution] || $resolution != $resolution
+        || $resolution < 0 || $resolution > 10} {
+        error "model: the sampler fit's pol_resolution_ps '$resolution' is not a resolution in ps"
+    }
+    set period [dict get $fit period]
+    if {![string is double -strict $period] || $period <= 0} {
+        error "model: the sampler fit's period '$period' is not a ring period"
+    }
+    set result [dict create resolution_ps $resolution period_ps [expr {$period * 1e12}]]
+    foreach name {up down} zero [dict get $fit zeros] point {a b} {
+        set phases [Pol_list $fit pol_$name [llength $codes]]
+
+        # ps after the lock point, unwrapped about the nominal reading
+        set middle [lindex $phases [lsearch -exact -integer $codes $nominal]]
+        set offset [expr {$middle - $zero - round($middle - $zero)}]
+        set ps [dict create]
+        foreach code $codes phase $phases {
+            set apart [expr {$phase - $middle - round($phase - $middle)}]
+            dict set ps $code [expr {($offset + $apart) * $period * 1e12}]
+        }
+        set move [expr {([dict get $ps $top] - [dict get $ps 0]) / double($top)}]
+        set line [expr {[dict get $ps 0] + $move * $nominal}]
+        set off [expr {[dict get $ps $nominal] - $line}]
+        if {abs($off) > $resolution + $pol_slack_ps} {
+            error [format "model: bb_pol's %s flip reads %+.2f ps after lock point %s at code %d,\
+                %+.2f ps off the line through codes 0 and %d (%+.2f and %+.2f ps), over its\
+                resolution of %.2f ps and %.2f ps" $name [dict get $ps $nominal] $point $nominal \
+                $off $top [dict get $ps 0] [dict get $ps $top] $resolution $pol_slack_ps]
+        }
+        dict set result ${name}_ps $line
+        dict set result ${name}_move_ps $move
+        dict lappend result read_ps [dict get $ps $nominal]
+        dict lappend result off_ps $off
+    }
+    return $result
+}
+
+# bb_pol that FLIPS (model::pol_flips) put at each lock point of ZEROS at
+# the nominal code must be what the sweep's pulses, which run at that code,
+# read there, or the flips are swapped or in another frame.
+proc model::pol_agrees {flips response zeros} {
+    lassign $zeros zero_a zero_b
+    set period_ps [dict get $flips period_ps]
+    set up [expr {$zero_a + [dict get $flips up_ps] / $period_ps}]
+    set down [expr {$zero_b + [dict get $flips down_ps] / $period_ps}]
+    set high [expr {$down - $up - floor($down - $up)}]
+    foreach zero $zeros point {a b} {
+        set part [expr {$zero - $up - floor($zero - $up)}]
+        set level [expr {$part < $high}]
+        set read [trimfit::lock_pol $response $zero]
+        if {$level != $read} {
+            error "model: bb_pol's flips put $level at lock point $point, where the sweep's pulses read $read"
+        }
+    }
 }
 
 # Fitted nulls and step into params. The fit is made at the 6.0 GHz codes
@@ -530,6 +653,14 @@ proc model::sampler_fit {run lock_phase} {
 # and 0.4 to 0.8 ps earlier at ff_cold, up to about 4.5 trim codes. The
 # model's calibration searches its own trims, so that difference moves the
 # stored N = 12 trims and the trim margin rather than the trimmed null.
+#
+# bb_pol's flips and their movement come from the same fit, and N = 24's
+# flips stand for N = 12 too: the model keeps them at the same ring phases
+# and moves them by the same time a code. Each flip is placed after the
+# model's own lock point (a for the up flip, b half a cycle on for the
+# down flip) as the scan read it after the sweep's, since the sweep's two
+# zeros need not lie exactly half a cycle apart. The flips at N = 12 have
+# not been read on any bench.
 proc model::sampler {params fit} {
     variable trim_nominal
     variable trim_sign
@@ -548,7 +679,35 @@ proc model::sampler {params fit} {
         [dict get $fit step] $trim_nominal \
         [join [lmap value [dict get $fit step_nulls] {format %+.2f $value}] " and "] \
         [join $trimscan::step_codes " and "] [dict get $fit resistance]]
+
+    # bb_pol's flips as ring phases after the model's own lock points
+    set pol [dict get $fit pol]
+    set lock [dict get $params lock_phase]
+    foreach name {up down} half {0.0 0.5} {
+        set phase [expr {$lock + $half + [dict get $pol ${name}_ps] / [dict get $pol period_ps]}]
+        dict set params pol_$name [expr {$phase - floor($phase)}]
+        dict set params pol_${name}_step_s [expr {[dict get $pol ${name}_move_ps] * 1e-12}]
+    }
+    lassign [dict get $pol read_ps] read_up read_down
+    puts [format "note: bb_pol fitted from the same scan at codes %s: it turns 1 %+.2f ps after lock\
+        point a and 0 %+.2f ps after b at code %d (read %+.2f and %+.2f, to %.2f ps), moving %+.4f\
+        and %+.4f ps a code; taken for N = 12 at the same phases" \
+        [join [dict get $fit pol_codes] ", "] [dict get $pol up_ps] [dict get $pol down_ps] \
+        $trim_nominal $read_up $read_down [dict get $pol resolution_ps] \
+        [dict get $pol up_move_ps] [dict get $pol down_move_ps]]
     return [ringfit::check $params]
+}
+
+# bb_pol's fit as figures
+proc model::pol_figures {params fit} {
+    set pol [dict get $fit pol]
+    bench::figure fit_pol_up [dict get $params pol_up]
+    bench::figure fit_pol_down [dict get $params pol_down]
+    bench::figure fit_pol_up_ps [dict get $pol up_ps]
+    bench::figure fit_pol_down_ps [dict get $pol down_ps]
+    bench::figure fit_pol_up_move_ps [dict get $pol up_move_ps]
+    bench::figure fit_pol_down_move_ps [dict get $pol down_move_ps]
+    bench::figure fit_pol_resolution_ps [dict get $pol resolution_ps]
 }
 
 proc model::jitter {params} {
@@ -914,6 +1073,7 @@ proc model::main_loop {} {
     set response [onepulse::pulse_records $sweep]
     set params [loop_params $band $frequency $response]
     set fit [part nulls {model::sampler_fit $sweep [dict get $params lock_phase]}]
+    set params [sampler $params $fit]
     set trims [preset_trims $response $fit]
 
     # the whole deck
@@ -965,6 +1125,7 @@ proc model::main_loop {} {
     bench::figure null_untrimmed_a_ps $null_a
     bench::figure null_untrimmed_b_ps $null_b
     bench::figure trim_step_ps [dict get $fit step]
+    pol_figures $params $fit
     bench::figure trim_preset_zero $trim_zero
     bench::figure trim_preset_one $trim_one
     bench::figure trim_end [dict get $run logic trim_end]

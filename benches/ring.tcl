@@ -13,6 +13,9 @@ namespace eval ring {
     # fine codes either side of the null in the decision runs
     variable decision_offset 2
 
+    # trim codes in the order that the logic's search drives them
+    variable pol_steps {64 0 127 64}
+
     # Null against the lock point where a seed's scan starts when the
     # nominal devices found none. The scans move if they miss.
     variable null_guess_ps 0.0
@@ -59,6 +62,7 @@ proc ring::Sequence {mode} {
     variable seeds
     variable decision_offset
     variable null_guess_ps
+    variable pol_steps
     set f_ref $onepulse::f_ref
     set cpu_start [bench::cpu_children]
 
@@ -172,6 +176,15 @@ proc ring::Sequence {mode} {
     set trims [trimscan::trim $trim_state $scan_targets]
     set cpu_trim [expr {$cpu_trim + [bench::cpu_children] - $mark}]
 
+    # bb_pol's flips on the sampler alone at the codes that the search
+    # drives, placed with the step that it measured
+    set mark [bench::cpu_children]
+    foreach {label ratio} $targets {
+        dict set trim_state $label step [dict get $trims $label step]
+    }
+    set flips [trimscan::pol_flips $trim_state $scan_targets $trimscan::pol_codes]
+    set cpu_pol_flips [expr {[bench::cpu_children] - $mark}]
+
     # Dropped-edge decisions at both lock points, F two codes either side of
     # the centre, each lock point's drop with its own stored trim. The trim
     # lines move between the first drop and the second hold pulse.
@@ -250,6 +263,75 @@ proc ring::Sequence {mode} {
         }
     }
     set cpu_decide [expr {[bench::cpu_children] - $mark}]
+
+    # bb_pol on the ring deck while the trim steps as the search steps it,
+    # F at the centre code and the ring held at each lock point's centre
+    set mark [bench::cpu_children]
+    set jobs {}
+    set pol_holds [dict create]
+    foreach {label ratio} $targets {
+        lassign [dict get $nominal points_$label] run figures
+        set pulses [dict get $responses $label]
+        set sweep [dict get $sweeps sweep_$label]
+        set code [dict get $centre_codes $label]
+        dict with codes $label {
+            set f_code [expr {1.0 / ($intercept + $slope * $code)}]
+            set drift [expr {$f_code / $f_ref - $ratio}]
+            lassign [onepulse::trim_items $pulses [dict get $figures zeros] $drift $pol_steps] items hold_phases hold_codes
+            set base [dict replace $sweep period [expr {[dict get $sweep period] * $f_hz / $f_code}] \
+                drop_delay [dict get $run drop_delay]]
+            lassign [onepulse::plan $base $pulses [onepulse::kick [dict get $sweep records]] $items] events
+            dict set pol_holds $label [list $code $hold_phases $hold_codes]
+            lappend jobs pol_$label [list $band $coarse $code [expr {1.0 / $f_hz}] $events \
+                [dict create trim [onepulse::trim_schedule $events $hold_codes]]]
+        }
+    }
+    set held [onepulse::run_jobs $jobs]
+    set pol_changes [dict create]
+    set end_pairs {}
+    set low [tcl::mathfunc::min {*}$pol_steps]
+    set high [tcl::mathfunc::max {*}$pol_steps]
+    foreach {label ratio} $targets {
+        lassign [dict get $pol_holds $label] code hold_phases hold_codes
+        set records [dict get $held pol_$label records]
+        if {[llength $records] != [llength $hold_codes]} {
+            error "pol_$label: [llength $records] records for [llength $hold_codes] events"
+        }
+        set per [expr {[llength $hold_codes] / [llength $hold_phases]}]
+        foreach point {a b} hold $hold_phases first [list 0 $per] {
+            set group [lrange $records $first [expr {$first + $per - 1}]]
+            set codes_held [lrange $hold_codes $first [expr {$first + $per - 1}]]
+            set edges [lmap record $group trim $codes_held {list $trim [lindex $record 4]}]
+            set changes [trimfit::pol_changes $edges $::bench::trim_nominal]
+            set home [lindex $edges [lsearch -exact -index 0 $edges $::bench::trim_nominal] 1]
+            dict set pol_changes ${label}_$point $changes
+            set ends [dict create]
+            foreach record $group trim $codes_held {
+                lassign $record kind phase - early pol
+                puts stderr [format "ring: %s F %d lock point %s, held at %.4f: trim %d, %s at %.4f, early %d pol %d%s" \
+                    $label $code $point $hold $trim $kind [pulseresp::Fold $phase] $early $pol \
+                    [expr {$pol == $home ? "" : ", bb_pol changed"}]]
+                if {$kind eq "drop" && $trim in [list $low $high] && ![dict exists $ends $trim]} {
+                    dict set ends $trim [list $early $pol]
+                }
+            }
+            foreach trim [list $low $high] {
+                if {![dict exists $ends $trim]} {
+                    error "pol_$label: lock point $point has no dropped edge at trim $trim"
+                }
+            }
+            lassign [dict get $ends $low] early_low pol_low
+            lassign [dict get $ends $high] early_high pol_high
+            set sign_low [pulseresp::sign $early_low $pol_low]
+            set sign_high [pulseresp::sign $early_high $pol_high]
+            lappend end_pairs [list [expr {$sign_low > 0}] [expr {$sign_high > 0}]]
+            puts stderr [format "ring: %s lock point %s: dropped edges at trims %d / %d read early %d / %d, pol %d / %d, sign %+d / %+d (%s)" \
+                $label $point $low $high $early_low $early_high $pol_low $pol_high $sign_low $sign_high \
+                [expr {$sign_low != $sign_high ? "they disagree" : "they agree, no change of sign between the ends"}]]
+        }
+    }
+    set trim_end_errors [trimfit::end_errors $end_pairs]
+    set cpu_pol_ring [expr {[bench::cpu_children] - $mark}]
 
     # Nulls with the dropped edges placed as at the reference rate. Close
     # edges move the sampler clock against the pulse by a few ps, so the
@@ -519,6 +601,34 @@ proc ring::Sequence {mode} {
     } else {
         puts stderr "ring: every dropped-edge decision points the tracker the right way"
     }
+
+    # bb_pol against the trim: margins on the sampler alone, changes on the ring
+    set margins {}
+    foreach {label ratio} $targets {
+        set found [dict get $flips $label]
+        set period [dict get $trim_state $label period]
+        set home [lsearch -exact [dict get $found codes] $::bench::trim_nominal]
+        set nominal [list [lindex [dict get $found up] $home] [lindex [dict get $found down] $home]]
+        bench::figure pol_resolution_${label}_ps [dict get $found resolution_ps]
+        foreach point {a b} centre [dict get $scan_centres $label] {
+            foreach code [dict get $found codes] up [dict get $found up] down [dict get $found down] {
+                set margin [trimfit::pol_margin $centre $period [list $up $down] $nominal]
+                set name pol_margin_${label}_${point}_c$code
+                bench::figure ${name}_ps $margin
+                lappend margins [list $name $margin]
+                puts stderr [format "ring: %s lock point %s, trim %d: bb_pol rises at %.4f and falls at %.4f, centre %.4f lies %+.2f ps from the nearer" \
+                    $label $point $code $up $down $centre $margin]
+            }
+        }
+    }
+    lassign [trimfit::least $margins] name margin
+    bench::figure pol_margin_ps $margin
+    puts stderr [format "ring: least bb_pol margin %+.2f ps (%s)" $margin $name]
+    dict for {name changes} $pol_changes {
+        bench::figure pol_changes_$name $changes
+    }
+    bench::figure pol_changes [tcl::mathop::+ {*}[dict values $pol_changes]]
+    bench::figure trim_end_errors $trim_end_errors
     if {$mode eq "mismatch"} {
         Seed_figures $seed_trims $seed_centres
     }
@@ -528,6 +638,8 @@ proc ring::Sequence {mode} {
     bench::figure cpu_seeds_s $cpu_seeds
     bench::figure cpu_decide_s $cpu_decide
     bench::figure cpu_trim_s $cpu_trim
+    bench::figure cpu_pol_flips_s $cpu_pol_flips
+    bench::figure cpu_pol_ring_s $cpu_pol_ring
     if {$mode eq "mismatch"} {
         bench::figure cpu_seed_trims_s $cpu_seed_trims
         set failed [dict filter $seed_trims script {name result} {dict exists $result error}]

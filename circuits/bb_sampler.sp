@@ -2,19 +2,22 @@
 * bb_sampler.sp    bang-bang samplers on ring stages 0 and 2
 * ------------------------------------------------------------------------------
 * Each sampler is a track-and-hold followed by a PMOS-input StrongARM stage
-* and a NOR latch. The hold switches track the ring all through the
-* reference cycle except for a window of about 50 ps (tt) that opens on the
-* rising edge of clk_trim, because a load that follows bb_clk moves the ring
-* period between the two halves of the reference cycle. clk_b, the NAND of
-* clk_trim and a delayed copy, opens the switches. The StrongARM fires two
-* gates later on clk_late, decides on the held input and resets two gates
-* after the window closes, and the NOR latch holds the decision for the rest
-* of the cycle.
+* and a NOR latch, with its own clock chain. The hold switches track the ring
+* all through the reference cycle except for a window of about 50 ps (tt)
+* that opens on the rising edge of the chain's delayed clock, because a load
+* that follows bb_clk moves the ring period between the two halves of the
+* reference cycle. The NAND of that clock and a copy delayed by five
+* long-channel inverters opens the switches. The StrongARM fires two gates
+* later, decides on the held input and resets two gates after the window
+* closes, and the NOR latch holds the decision for the rest of the cycle.
 *
-* Both samplers take their clock through one trimmed delay, and bb_clk leads
-* the pulse centre by about 40 ps (tt) so that the trim can put the null
-* either side of the lock point. Code 64 is nominal, and each code up moves
-* the null about 0.4 ps later at every corner.
+* The stage 0 sampler (bb_early) takes its clock through the trimmed delay,
+* and bb_clk leads the pulse centre by about 40 ps (tt) so that the trim can
+* put the null either side of the lock point. Code 64 is nominal, and each
+* code up moves the null about 0.4 ps later at every corner. The stage 2
+* sampler (bb_pol) takes its clock through a fixed delay that the trim does
+* not move, and samples about 15 ps (tt) after the stage 0 sampler at code
+* 64, near the middle between stage 2's crossings at the lock points.
 
 .subckt bb_sampler bb_clk ring0_p ring0_n ring2_p ring2_n
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 bb_early bb_pol vdd vss
@@ -38,7 +41,27 @@ Nptr clk_trim clk_dly vdd   vdd pmos_lvt l=20n nfin=2  $ restores the slow edge 
 Nntr clk_trim clk_dly vss   vss nmos_lvt l=20n nfin=2
 
 * ==============================================================================
-* Clocks
+* Stage 2 delay
+* ==============================================================================
+* The stage 2 instant must lie near the middle between stage 2's crossings
+* whatever the code, so it takes its own fixed delay from bb_clk. A half-size
+* copy of the trim inverter drives units of the same varactor, so its edge
+* tracks clk_dly over process, supply and temperature, and two long-channel
+* inverters add a delay that grows at the slow corner, where the ring's
+* stage 2 crossing lies nearer the sampling instant.
+Nppd pol_dly  bb_clk   vdd vdd pmos_lvt l=20n nfin=2  $ half of Nptd, light load on bb_clk
+Nnpd pol_dly  bb_clk   vss vss nmos_lvt l=20n nfin=2
+Nfon vss      pol_dly  vss vss nmos_lvt l=88n nfin=26 $ code 64's 31.5 units at half size less 6, sets the delay with the gates below
+Nfof vdd      pol_dly  vdd vss nmos_lvt l=88n nfin=32 $ code 64's trim6 at half size, held off
+Npps pol_slow pol_dly  vdd vdd pmos_lvt l=20n nfin=1  $ half of Nptr
+Nnps pol_slow pol_dly  vss vss nmos_lvt l=20n nfin=1
+Nppw pol_wait pol_slow vdd vdd pmos_lvt l=40n nfin=1  $ long channel, about 9 ps each at tt
+Nnpw pol_wait pol_slow vss vss nmos_lvt l=40n nfin=1
+Nppc pol_clk  pol_wait vdd vdd pmos_lvt l=40n nfin=1
+Nnpc pol_clk  pol_wait vss vss nmos_lvt l=40n nfin=1
+
+* ==============================================================================
+* Stage 0 clocks
 * ==============================================================================
 * window delay
 Npd1 late1  clk_trim vdd vdd pmos_lvt l=40n nfin=1   $ long channel for delay
@@ -60,8 +83,34 @@ Nncw stack    late_b vss   vss nmos_lvt l=20n nfin=8  $ on and discharged before
 
 Npcd clk_mid  clk_b  vdd vdd pmos_lvt l=20n nfin=2
 Nncd clk_mid  clk_b  vss vss nmos_lvt l=20n nfin=2
-Npcl clk_late clk_mid vdd vdd pmos_lvt l=20n nfin=4     $ drives two tails and eight resets
+Npcl clk_late clk_mid vdd vdd pmos_lvt l=20n nfin=4     $ drives a tail and four resets
 Nncl clk_late clk_mid vss vss nmos_lvt l=20n nfin=4
+
+* ==============================================================================
+* Stage 2 clocks
+* ==============================================================================
+* window delay
+Npq1 pol_late1  pol_clk   vdd vdd pmos_lvt l=40n nfin=1  $ as the stage 0 window
+Nnq1 pol_late1  pol_clk   vss vss nmos_lvt l=40n nfin=1
+Npq2 pol_late2  pol_late1 vdd vdd pmos_lvt l=40n nfin=1
+Nnq2 pol_late2  pol_late1 vss vss nmos_lvt l=40n nfin=1
+Npq3 pol_late3  pol_late2 vdd vdd pmos_lvt l=40n nfin=1
+Nnq3 pol_late3  pol_late2 vss vss nmos_lvt l=40n nfin=1
+Npq4 pol_late4  pol_late3 vdd vdd pmos_lvt l=40n nfin=1
+Nnq4 pol_late4  pol_late3 vss vss nmos_lvt l=40n nfin=1
+Npq5 pol_late_b pol_late4 vdd vdd pmos_lvt l=40n nfin=1
+Nnq5 pol_late_b pol_late4 vss vss nmos_lvt l=40n nfin=1
+
+* hold gate, pol_clk_b = pol_clk nand pol_late_b
+Npqk pol_clk_b pol_clk    vdd       vdd pmos_lvt l=20n nfin=1 $ as the stage 0 gate
+Npqw pol_clk_b pol_late_b vdd       vdd pmos_lvt l=20n nfin=2
+Nnqk pol_clk_b pol_clk    pol_stack vss nmos_lvt l=20n nfin=5
+Nnqw pol_stack pol_late_b vss       vss nmos_lvt l=20n nfin=8
+
+Npqd pol_mid  pol_clk_b vdd vdd pmos_lvt l=20n nfin=2
+Nnqd pol_mid  pol_clk_b vss vss nmos_lvt l=20n nfin=2
+Npql pol_late pol_mid   vdd vdd pmos_lvt l=20n nfin=4
+Nnql pol_late pol_mid   vss vss nmos_lvt l=20n nfin=4
 
 * ==============================================================================
 * Stage 0 sampler
@@ -94,20 +143,20 @@ Nq0h bb_early early_b    vss vss nmos_lvt l=20n nfin=1
 * ==============================================================================
 * Stage 2 sampler
 * ==============================================================================
-Nh2p h2p   clk_b   ring2_p vss nmos_slvt l=20n nfin=4  $ same as stage 0
-Nh2n h2n   clk_b   ring2_n vss nmos_slvt l=20n nfin=4
+Nh2p h2p   pol_clk_b ring2_p vss nmos_slvt l=20n nfin=4 $ same as stage 0
+Nh2n h2n   pol_clk_b ring2_n vss nmos_slvt l=20n nfin=4
 
-Nt2  tail2 clk_late vdd   vdd pmos_lvt l=20n nfin=8
+Nt2  tail2 pol_late vdd   vdd pmos_lvt l=20n nfin=8
 Ni2p x2p   h2p     tail2 vdd pmos_lvt l=20n nfin=2
 Ni2n x2n   h2n     tail2 vdd pmos_lvt l=20n nfin=2
 Nc2p o2p   o2n     x2p   vdd pmos_lvt l=20n nfin=2
 Nc2n o2n   o2p     x2n   vdd pmos_lvt l=20n nfin=2
 Nl2p o2p   o2n     vss   vss nmos_lvt l=20n nfin=2
 Nl2n o2n   o2p     vss   vss nmos_lvt l=20n nfin=2
-Nr2a o2p   clk_late vss  vss nmos_lvt l=20n nfin=1
-Nr2b o2n   clk_late vss  vss nmos_lvt l=20n nfin=1
-Nr2c x2p   clk_late vss  vss nmos_lvt l=20n nfin=1
-Nr2d x2n   clk_late vss  vss nmos_lvt l=20n nfin=1
+Nr2a o2p   pol_late vss  vss nmos_lvt l=20n nfin=1
+Nr2b o2n   pol_late vss  vss nmos_lvt l=20n nfin=1
+Nr2c x2p   pol_late vss  vss nmos_lvt l=20n nfin=1
+Nr2d x2n   pol_late vss  vss nmos_lvt l=20n nfin=1
 
 * latch, o2n rises when ring2_p is the higher input
 Nq2a s2       o2n        vdd vdd pmos_lvt l=20n nfin=2
@@ -122,37 +171,50 @@ Nq2h bb_pol   pol_b      vss vss nmos_lvt l=20n nfin=1
 * ==============================================================================
 * Wire load
 * ==============================================================================
-Cclk_dly  clk_dly  vss {cwire}
-Cclk_trim clk_trim vss {cwire}
-Clate1    late1    vss {cwire}
-Clate2    late2    vss {cwire}
-Clate3    late3    vss {cwire}
-Clate4    late4    vss {cwire}
-Clate_b   late_b   vss {cwire}
-Cclk_b    clk_b    vss {cwire}
-Cstack    stack    vss {cwire}
-Cclk_mid  clk_mid  vss {cwire}
-Cclk_late clk_late vss {cwire}
-Ch0p      h0p      vss {cwire}
-Ch0n      h0n      vss {cwire}
-Ctail0    tail0    vss {cwire}
-Cx0p      x0p      vss {cwire}
-Cx0n      x0n      vss {cwire}
-Co0p      o0p      vss {cwire}
-Co0n      o0n      vss {cwire}
-Cs0       s0       vss {cwire}
-Cr0       r0       vss {cwire}
-Cearly_b  early_b  vss {cwire}
-Cbb_early bb_early vss {cwire}
-Ch2p      h2p      vss {cwire}
-Ch2n      h2n      vss {cwire}
-Ctail2    tail2    vss {cwire}
-Cx2p      x2p      vss {cwire}
-Cx2n      x2n      vss {cwire}
-Co2p      o2p      vss {cwire}
-Co2n      o2n      vss {cwire}
-Cs2       s2       vss {cwire}
-Cr2       r2       vss {cwire}
-Cpol_b    pol_b    vss {cwire}
-Cbb_pol   bb_pol   vss {cwire}
+Cclk_dly    clk_dly    vss {cwire}
+Cclk_trim   clk_trim   vss {cwire}
+Clate1      late1      vss {cwire}
+Clate2      late2      vss {cwire}
+Clate3      late3      vss {cwire}
+Clate4      late4      vss {cwire}
+Clate_b     late_b     vss {cwire}
+Cclk_b      clk_b      vss {cwire}
+Cstack      stack      vss {cwire}
+Cclk_mid    clk_mid    vss {cwire}
+Cclk_late   clk_late   vss {cwire}
+Cpol_dly    pol_dly    vss {cwire}
+Cpol_slow   pol_slow   vss {cwire}
+Cpol_wait   pol_wait   vss {cwire}
+Cpol_clk    pol_clk    vss {cwire}
+Cpol_late1  pol_late1  vss {cwire}
+Cpol_late2  pol_late2  vss {cwire}
+Cpol_late3  pol_late3  vss {cwire}
+Cpol_late4  pol_late4  vss {cwire}
+Cpol_late_b pol_late_b vss {cwire}
+Cpol_clk_b  pol_clk_b  vss {cwire}
+Cpol_stack  pol_stack  vss {cwire}
+Cpol_mid    pol_mid    vss {cwire}
+Cpol_late   pol_late   vss {cwire}
+Ch0p        h0p        vss {cwire}
+Ch0n        h0n        vss {cwire}
+Ctail0      tail0      vss {cwire}
+Cx0p        x0p        vss {cwire}
+Cx0n        x0n        vss {cwire}
+Co0p        o0p        vss {cwire}
+Co0n        o0n        vss {cwire}
+Cs0         s0         vss {cwire}
+Cr0         r0         vss {cwire}
+Cearly_b    early_b    vss {cwire}
+Cbb_early   bb_early   vss {cwire}
+Ch2p        h2p        vss {cwire}
+Ch2n        h2n        vss {cwire}
+Ctail2      tail2      vss {cwire}
+Cx2p        x2p        vss {cwire}
+Cx2n        x2n        vss {cwire}
+Co2p        o2p        vss {cwire}
+Co2n        o2n        vss {cwire}
+Cs2         s2         vss {cwire}
+Cr2         r2         vss {cwire}
+Cpol_b      pol_b      vss {cwire}
+Cbb_pol     bb_pol     vss {cwire}
 .ends bb_sampler

@@ -349,8 +349,9 @@ figures, and the logic was mapped to the kit's cells. Rows MR-1 to MR-5
 came from that reading. The plan as revised for them was then read with the
 specification by working cases through it, and rows MR-6 to MR-10 came from
 that second reading. Each fault was checked against the plan's numbers and
-the measured figures, and fixed in the plan. Measured figures come from the
-CI run of 2026-12-21 unless the row names another run; the others are
+the measured figures, and fixed in the plan. Row MR-11 was found later on
+the transistors and fixed in the circuit. Measured figures come from the CI
+run of 2026-12-21 unless the row names another run; the others are
 arithmetic on the plan's numbers.
 
 The table lists the faults with their fixes and cover.
@@ -576,3 +577,9 @@ The table lists the faults with their fixes and cover.
        (doc/notes/centring_odd_middle.md). The model bench reports each
        stored entry's distance from its lock range's centre as the own row
        centring (1.3 MHz or less). Figures in README section 2.
+   * - MR-11
+     - Trim code 127 carried the bb_pol instant across stage 2's crossing,
+       so every trim search read a lost lock point (cal_fail).
+     - high
+     - Stage 2 samples on its own fixed clock.
+     - Ring bench row pol_hold, 0 at every corner (2026-12-22).

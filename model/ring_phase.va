@@ -86,6 +86,14 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     parameter real trim_sign    = 1.0 from [-1:1] exclude (-1:1);
     parameter real trim_nominal = 64.0;
 
+    // bb_pol: the ring phases (cycles from the stage-0 crossing, as
+    // lock_phase) at which it turns 1 and 0 at trim_nominal, and how far
+    // each moves later a code (s, negative for earlier)
+    parameter real pol_up        = 1.0 / 3.0;
+    parameter real pol_down      = 5.0 / 6.0;
+    parameter real pol_up_step   = 0.0;
+    parameter real pol_down_step = 0.0;
+
     // per-cycle jitter (s rms a ring cycle), scaling the unit normal that
     // the noise input holds for each reference cycle
     parameter real jitter       = 0.0 from [0:inf);
@@ -131,7 +139,7 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
     real period_cold, period_warm, period_hot, lnf, f_free;
     real rate, cycles, fraction, high, to_edge, swing, error, peak, size, pull;
     real ring, ahead, phase, divided, ph0, ph2;
-    real trim, ratio, part, null_a, null_b, shift, kick;
+    real trim, ratio, part, null_a, null_b, shift, kick, up, down, high_part;
 
     analog begin
         // codes
@@ -230,8 +238,9 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
 
         // Timing sampler: the sign of the held phase against its lock point
         // moved by that point's null and the trim, the null linear in N
-        // between 12 and 24. bb_pol is stage 2's own sign, whichever lock
-        // point the ring is nearer.
+        // between 12 and 24. bb_pol is stage 2's own sign at its sampler's
+        // instant, which the trim moves too, whichever lock point the ring
+        // is nearer.
         ratio  = min(max((2 * modulus - 12) / 12.0, 0), 1);
         null_a = null_a_n12 + ratio * (null_a_n24 - null_a_n12);
         null_b = null_b_n12 + ratio * (null_b_n24 - null_b_n12);
@@ -241,10 +250,13 @@ module ring_phase(c5, c4, c3, c2, c1, c0, f7, f6, f5, f4, f3, f2, f1, f0,
                  + trim_sign * (trim - trim_nominal) * trim_step;
         ph0 = V(hold2) - lock_phase - shift * f_free + 0.5;
         ph0 = ph0 - floor(ph0);
-        ph2 = V(hold2) - 1.0 / 3.0;
+        up        = pol_up + pol_up_step * (trim - trim_nominal) * f_free;
+        down      = pol_down + pol_down_step * (trim - trim_nominal) * f_free;
+        high_part = down - up - floor(down - up);
+        ph2 = V(hold2) - up;
         ph2 = ph2 - floor(ph2);
         I(stage0) <+ gout * (V(stage0) - ((ph0 < 0.5) ? vdd : 0));
-        I(stage2) <+ gout * (V(stage2) - ((ph2 < 0.5) ? vdd : 0));
+        I(stage2) <+ gout * (V(stage2) - ((ph2 < high_part) ? vdd : 0));
     end
 
 endmodule

@@ -207,6 +207,33 @@ test model-trimmed-nulls {each lock point's null with its own trim, linear in N 
          [lmap value [lrange $second 0 1] {format %.3f $value}]
 } -result {{0.110 -0.200 -3.715 -3.360 -0.040 -0.020} {-0.890 0.800}}
 
+# bb_pol turns 1 at 0.40 and 0 at 0.90, both 0.4 ps a code later. Trim 100
+# moves them 36 codes, 0.0864 cycle at 6.0 GHz and 0.0432 at 3.0 GHz, so
+# at N = 24 lock point a (0.467) reads 0 and b (0.967) reads 1 with it, and
+# at N = 12 a still reads 1 and b 0.
+proc moving_params {} {
+    dict merge [null_params 0.467] {pol_up 0.40 pol_down 0.90 pol_up_step_s 0.4e-12 pol_down_step_s 0.4e-12}
+}
+
+test model-pol-level {bb_pol from the flips moved by the trim at the ring's frequency} -body {
+    set params [moving_params]
+    list [model::pol_level $params 0.467 64 6e9] [model::pol_level $params 0.467 100 6e9] \
+         [model::pol_level $params 0.467 100 3e9] [model::pol_level $params 0.967 100 6e9] \
+         [model::pol_level $params 0.967 100 3e9] [model::pol_level $params 0.39 30 6e9]
+} -result {1 0 1 1 0 1}
+
+test model-pol-level-fixed {the typed flips read 1 from 1/3 to 5/6 at every trim} -body {
+    set params [ringfit::typed]
+    lmap {phase trim} {0.3333 0 0.3334 127 0.8333 64 0.8334 0} {model::pol_level $params $phase $trim 6e9}
+} -result {0 1 1 0}
+
+test model-trimmed-nulls-moving {a lock point takes the trim of the bb_pol it reads with that trim} -body {
+    set entries {{0 0 0 69 100} {0 0 0 64 64} {0 0 0 64 64} {0 0 0 64 64} {0 0 0 64 64}
+                 {0 0 0 64 64} {0 0 0 72 100}}
+    set nulls [model::trimmed_nulls [moving_params] $entries]
+    lmap value [concat [lrange $nulls 0 1] [lrange $nulls 12 13]] {format %.2f $value}
+} -result {14.61 -0.20 -0.04 13.98}
+
 test model-trim-margin {the least distance of a trim from 0 or 127, over both trims of every entry} -body {
     list [model::trim_margin {{0 0 0 69 71} {0 0 0 124 64} {0 0 0 64 64}}] \
          [model::trim_margin {{0 0 0 64 64} {0 0 0 5 64} {0 0 0 64 123}}]
@@ -274,5 +301,193 @@ test model-preset-trims-swapped {nulls swapped between the lock points swap the 
 test model-preset-trims-off {a null that needs a code off the trim fails} -body {
     model::preset_trims [trim_response] [trim_fit {-40.0 1.0}]
 } -returnCodes error -match glob -result {*runs off its top end*}
+
+# ==============================================================================
+# bb_pol's flips from the trim scan
+# ==============================================================================
+# Lock points a at 0.495 and b at 0.995, a ring of 6.0 GHz. The up flip
+# reads -23.0 ps after a at code 64 and moves 0.40 ps a code, the down flip
+# -22.0 ps after b and 0.38 ps a code, so the down flip at code 127 lies
+# past 1.0 and is given wrapped.
+
+source [file join $root benches lib trimscan.tcl]
+
+proc pol_phases {zero at_nominal move} {
+    lmap code {0 64 127} {
+        set phase [expr {$zero + ($at_nominal + $move * ($code - 64)) * 6e9 * 1e-12}]
+        expr {$phase - floor($phase)}
+    }
+}
+
+proc pol_fit {args} {
+    dict merge [dict create zeros {0.495 0.995} period [expr {1.0 / 6e9}] pol_codes {0 64 127} \
+        pol_up [pol_phases 0.495 -23.0 0.40] pol_down [pol_phases 0.995 -22.0 0.38] \
+        pol_resolution_ps 0.3] [dict create {*}$args]
+}
+
+proc rounded_pol {flips} {
+    lmap key {up_ps up_move_ps down_ps down_move_ps} {format %.3f [dict get $flips $key]}
+}
+
+test model-pol-flips {each flip's line after its own lock point, one wrapped across a cycle} -body {
+    set flips [model::pol_flips [pol_fit]]
+    list [rounded_pol $flips] [lmap value [dict get $flips off_ps] {format %.3f $value}] \
+         [format %.3f [dict get $flips period_ps]]
+} -result {{-23.000 0.400 -22.000 0.380} {0.000 0.000} 166.667}
+
+test model-pol-flips-order {codes given in another order give the same lines} -body {
+    set fit [pol_fit]
+    foreach key {pol_up pol_down} {
+        lassign [dict get $fit $key] low middle high
+        dict set fit $key [list $high $low $middle]
+    }
+    dict set fit pol_codes {127 0 64}
+    rounded_pol [model::pol_flips $fit]
+} -result {-23.000 0.400 -22.000 0.380}
+
+# The reading at code 64 is moved off the line: 0.35 ps lies within the
+# resolution of 0.3 ps and the slack of 0.1, 0.5 ps does not, either side.
+proc off_line {key ps} {
+    set fit [pol_fit]
+    set phases [dict get $fit $key]
+    lset phases 1 [expr {[lindex $phases 1] + $ps * 6e9 * 1e-12}]
+    dict set fit $key $phases
+    return $fit
+}
+
+test model-pol-flips-near-line {a reading at code 64 within the resolution and slack passes} -body {
+    list [format %.3f [lindex [dict get [model::pol_flips [off_line pol_up 0.35]] off_ps] 0]] \
+         [format %.3f [lindex [dict get [model::pol_flips [off_line pol_down -0.35]] off_ps] 1]]
+} -result {0.350 -0.350}
+
+test model-pol-flips-off-line {a reading at code 64 off the line fails, either flip and either side} -body {
+    set messages {}
+    foreach {key ps} {pol_up 0.5 pol_down -0.5} {
+        catch {model::pol_flips [off_line $key $ps]} message
+        lappend messages [string match "*flip reads*off the line through codes 0 and 127*" $message]
+    }
+    set messages
+} -result {1 1}
+
+test model-pol-missing {a fit without a flip fails and names it} -body {
+    model::pol_flips [dict remove [pol_fit] pol_down]
+} -returnCodes error -match glob -result {*sampler fit lacks pol_down*}
+
+test model-pol-missing-resolution {a fit without the flips' resolution fails} -body {
+    model::pol_flips [dict remove [pol_fit] pol_resolution_ps]
+} -returnCodes error -match glob -result {*lacks pol_resolution_ps*}
+
+test model-pol-garbled-phase {a flip that is not a phase fails} -body {
+    model::pol_flips [pol_fit pol_up {0.31 0.4x 0.51}]
+} -returnCodes error -match glob -result {*pol_up holds '0.4x', not a phase*}
+
+test model-pol-nan-phase {a flip read as NaN fails} -body {
+    model::pol_flips [pol_fit pol_up {0.31 NaN 0.51}]
+} -returnCodes error -match glob -result {*pol_up holds 'NaN', not a phase*}
+
+test model-pol-short {a flip list shorter than the codes fails} -body {
+    model::pol_flips [pol_fit pol_down {0.71 0.86}]
+} -returnCodes error -match glob -result {*pol_down '0.71 0.86' does not hold one value for each of 3 codes*}
+
+test model-pol-codes-end {codes without the top end fail} -body {
+    model::pol_flips [pol_fit pol_codes {0 64 126}]
+} -returnCodes error -match glob -result {*pol_codes '0 64 126' lack code 127*}
+
+test model-pol-codes-garbled {codes that are not trim codes fail} -body {
+    model::pol_flips [pol_fit pol_codes {0 64.5 127}]
+} -returnCodes error -match glob -result {*pol_codes '0 64.5 127' are not distinct trim codes*}
+
+test model-pol-resolution-garbled {a resolution that is not a number fails} -body {
+    model::pol_flips [pol_fit pol_resolution_ps 0.3ps]
+} -returnCodes error -match glob -result {*pol_resolution_ps '0.3ps'*}
+
+# The sweep of trim_response above reads bb_pol 1 from 0.1 to 0.4 of a
+# cycle, with lock points at 0.25 and 0.75.
+
+test model-pol-agrees {flips that put bb_pol 1 at a and 0 at b agree with the sweep} -body {
+    set flips [model::pol_flips [pol_fit zeros {0.25 0.75} pol_up [pol_phases 0.25 -23.0 0.4] \
+        pol_down [pol_phases 0.75 -22.0 0.38]]]
+    model::pol_agrees $flips [trim_response] {0.25 0.75}
+} -result {}
+
+test model-pol-swapped {flips given the other way round fail against the sweep} -body {
+    set flips [model::pol_flips [pol_fit zeros {0.25 0.75} pol_up [pol_phases 0.75 -22.0 0.38] \
+        pol_down [pol_phases 0.25 -23.0 0.4]]]
+    model::pol_agrees $flips [trim_response] {0.25 0.75}
+} -returnCodes error -match glob -result {*flips put 0 at lock point a, where the sweep's pulses read 1*}
+
+# The whole path: a sweep whose zeros lie at 0.25 and 0.75, the trim scan
+# in its place, and the flips into the model's parameters after a lock
+# phase of 0.25.
+proc sweep_run {} {
+    set records [lmap record [trim_response] {list pulse {*}$record 1e-9 0.9e-9 0.95e-9}]
+    dict create records $records own_records [llength $records] period [expr {1.0 / 6e9}]
+}
+
+proc stub_nulls {up down} {
+    proc ::trimscan::nulls {targets} [format {
+        set ::scanned [dict get $targets sweep zeros]
+        dict create sweep [dict create resistance 330.0 lag 1e-12 untrimmed {-0.5 1.0} resolution 0.8             step 0.39 step_nulls {-18.7 18.9} pol_codes {0 64 127} pol_up {%s} pol_down {%s}             pol_resolution_ps 0.3]
+    } $up $down]
+}
+
+proc with_corner {script} {
+    rename ::bench::corner ::saved_corner
+    proc ::bench::corner {} { dict create name tt }
+    catch {uplevel 1 $script} result options
+    rename ::bench::corner {}
+    rename ::saved_corner ::bench::corner
+    return -options $options $result
+}
+
+test model-sampler-pol-path {the scan's flips reach the model's parameters after its lock points} -setup {
+    rename ::trimscan::nulls ::saved_nulls
+    stub_nulls [pol_phases 0.25 -23.0 0.4] [pol_phases 0.75 -22.0 0.38]
+} -body {
+    set fit [model::sampler_fit [sweep_run] 0.25]
+    set params [with_corner {model::sampler [dict merge [ringfit::typed] {lock_phase 0.25}] $fit}]
+    list [lmap value $::scanned {format %.3f $value}] \
+         [lmap key {pol_up pol_down} {format %.4f [dict get $params $key]}] \
+         [lmap key {pol_up_step_s pol_down_step_s} {format %.3g [dict get $params $key]}] \
+         [lmap value [ringfit::va_params $params] {
+             if {![string match pol_* $value]} continue
+             lindex [split $value =] 0
+         }]
+} -cleanup {
+    rename ::trimscan::nulls {}
+    rename ::saved_nulls ::trimscan::nulls
+} -match glob -result {{0.250 0.750} {0.1120 0.6180} {4e-13 3.8e-13} {pol_up pol_down pol_up_step pol_down_step}}
+
+test model-sampler-pol-missing {a scan without the flips fails the fit with a clear error} -setup {
+    rename ::trimscan::nulls ::saved_nulls
+    proc ::trimscan::nulls {targets} {
+        dict create sweep [dict create resistance 330.0 lag 1e-12 untrimmed {-0.5 1.0} resolution 0.8 \
+            step 0.39 step_nulls {-18.7 18.9}]
+    }
+} -body {
+    model::sampler_fit [sweep_run] 0.25
+} -cleanup {
+    rename ::trimscan::nulls {}
+    rename ::saved_nulls ::trimscan::nulls
+} -returnCodes error -match glob -result {*sampler fit lacks pol_codes*}
+
+test model-pol-figures {the fit prints its flips as figures} -setup {
+    rename ::trimscan::nulls ::saved_nulls
+    stub_nulls [pol_phases 0.25 -23.0 0.4] [pol_phases 0.75 -22.0 0.38]
+    set fit [model::sampler_fit [sweep_run] 0.25]
+    set params [with_corner {model::sampler [dict merge [ringfit::typed] {lock_phase 0.25}] $fit}]
+} -body {
+    model::pol_figures $params $fit
+} -cleanup {
+    rename ::trimscan::nulls {}
+    rename ::saved_nulls ::trimscan::nulls
+} -output {fit_pol_up = 0.112
+fit_pol_down = 0.618
+fit_pol_up_ps = -23
+fit_pol_down_ps = -22
+fit_pol_up_move_ps = 0.4
+fit_pol_down_move_ps = 0.38
+fit_pol_resolution_ps = 0.3
+}
 
 cleanupTests

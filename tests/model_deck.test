@@ -170,6 +170,19 @@ test model-deck-noise-missing {a scenario without a jitter seed fails} -body {
     model_deck::deck test [ringfit::typed] [dict remove [scenario] seed]
 } -returnCodes error -match glob -result {*lacks seed*}
 
+test model-deck-pol {the ring takes bb_pol's flips and their movement from the parameters} -body {
+    set params [dict merge [ringfit::typed] {pol_up 0.3286 pol_down 0.8291 pol_up_step_s 3.93e-13
+                                             pol_down_step_s 3.87e-13}]
+    set text [model_deck::deck test $params [scenario]]
+    lmap name {pol_up pol_down pol_up_step pol_down_step} {
+        lindex [regexp -line -inline "^\\+ $name=\\S+\$" $text] 0
+    }
+} -result {{+ pol_up=0.3286} {+ pol_down=0.8291} {+ pol_up_step=3.93e-13} {+ pol_down_step=3.87e-13}}
+
+test model-deck-pol-missing {parameters without bb_pol's flips fail before a deck is written} -body {
+    model_deck::deck test [dict remove [ringfit::typed] pol_up] [scenario]
+} -returnCodes error -match glob -result {*lacks pol_up*}
+
 # ==============================================================================
 # Settling from a phase error
 # ==============================================================================

@@ -91,6 +91,42 @@ test onepulse-2.4 {an unknown item fails} -body {
     onepulse::plan $base {} 0.0 {{pulse sometime 0.3 3}}
 } -returnCodes error -match glob -result {*neither phase nor after*}
 
+# A response that falls through lock points 0.2 and 0.7, -0.5 a cycle.
+
+proc falling {} {
+    set result {}
+    foreach zero {0.2 0.7} {
+        foreach offset {-0.1 -0.05 0.0 0.05 0.1} {
+            lappend result [list [pulseresp::Fold [expr {$zero + $offset}]] [expr {-0.5 * $offset}]]
+        }
+    }
+    return $result
+}
+
+test onepulse-2.7 {a trim run holds each lock point and gives each code a pulse and a dropped edge} -body {
+    lassign [onepulse::trim_items [falling] {0.2 0.7} 0.01 {64 0 127 64}] items holds trims
+    list [lmap hold $holds {format %.3f $hold}] [llength $items] [lmap item [lrange $items 0 3] {
+        lassign $item kind how value
+        list $kind $how [format %.4g $value]
+    }] [lindex $items 8 0] [lindex $items 8 1] $trims
+} -result {{0.220 0.720} 16 {{pulse phase 0.22} {drop after 4e-09} {pulse after 4e-09} {drop after 4e-09}} pulse phase {64 64 0 0 127 127 64 64 64 64 0 0 127 127 64 64}}
+
+test onepulse-2.8 {no codes or a code off the trim fail} -body {
+    list [catch {onepulse::trim_items [falling] {0.2 0.7} 0.01 {}}] \
+         [catch {onepulse::trim_items [falling] {0.2 0.7} 0.01 {64 128}}]
+} -result {1 1}
+
+test onepulse-2.9 {the trim lines move halfway between the edges where the code changes} -body {
+    set schedule [onepulse::trim_schedule {{pulse 1e-9} {drop 5e-9} {pulse 9e-9} {drop 13e-9} {pulse 17e-9}} {64 64 0 0 127}]
+    lmap pair $schedule {list [format %.4g [lindex $pair 0]] [lindex $pair 1]}
+} -result {{0 64} {7e-09 0} {1.5e-08 127}}
+
+test onepulse-2.10 {a code for every event, each on the trim, or the schedule fails} -body {
+    list [catch {onepulse::trim_schedule {{pulse 1e-9} {drop 5e-9}} {64}}] \
+         [catch {onepulse::trim_schedule {} {}}] \
+         [catch {onepulse::trim_schedule {{pulse 1e-9} {drop 5e-9}} {64 x}}]
+} -result {1 1 1}
+
 # Schedules with close events, typed in tests/cases.
 
 proc close_case {} {

@@ -32,7 +32,7 @@ proc ring_run {name cycles args} {
         error "ring_phase.test: $osdi is missing (run make model)"
     }
     set options [dict merge {band 2 coarse 23 fine 95 modulus 8 temp 45 offset 0.0
-                             pulse -1 late 0.0 extra {} raw 0 trim 64 noise 0 save hold2} $args]
+                             pulse -1 late 0.0 extra {} raw 0 trim 64 noise 0 save hold2 omit {}} $args]
     dict with options {}
     set period 4e-9
     if {$pulse >= 0} {
@@ -50,7 +50,8 @@ proc ring_run {name cycles args} {
     puts $handle "* ring_phase test $name"
     puts $handle "Vhi hi 0 0.7\nVlo lo 0 0\nVinj inj 0 $inj\nVtemp temp 0 $temp\nVoff off 0 $offset\nVnoise noise 0 $noise"
     puts $handle "N1 [join $nodes] th q1 q2 hold hold2 dc df clk div_i fd_i fd_q stage0 stage2 ring"
-    puts $handle ".model ring ring_phase fref=2.5e8 vdd=0.7 ref_delay=2e-9 [join [ringfit::va_params [ringfit::typed]]] $extra"
+    set params [lsearch -all -inline -not -regexp [ringfit::va_params [ringfit::typed]] "^([join $omit |])="]
+    puts $handle ".model ring ring_phase fref=2.5e8 vdd=0.7 ref_delay=2e-9 [join $params] $extra"
     puts $handle ".options method=gear maxord=1"
     puts $handle ".control\npre_osdi $osdi\nsave v(hold2) v(clk) v(stage0) v(stage2)\ntran 4e-09 [expr {($cycles + 1) * $period + 2e-9}] 0 4e-09 uic"
     if {$raw} {
@@ -250,6 +251,65 @@ test ring-phase-pol-stage2 {bb_pol follows stage 2's sign, not the nearer lock p
     }
     set verdicts
 } -result {1 0 1 1 1 1 1 0}
+
+# The fixed rule reads stage 2 high for the held phase in [1/3, 5/6). The
+# model's own defaults, and the same flips as the bench writes them, must
+# give its level 1e-5 cycle either side of each flip and at the phases
+# above, at either end of the trim.
+proc fixed_rule {phase} {
+    set part [expr {$phase - 1.0 / 3.0 - floor($phase - 1.0 / 3.0)}]
+    expr {$part < 0.5}
+}
+
+test ring-phase-pol-fixed {flips at 1/3 and 5/6 without movement give the fixed rule's bb_pol} -body {
+    set phases {0.30 0.36 0.80 0.86}
+    foreach flip [list [expr {1.0 / 3.0}] [expr {5.0 / 6.0}]] {
+        lappend phases [expr {$flip - 1e-5}] [expr {$flip + 1e-5}]
+    }
+    set wrong {}
+    foreach omit {{pol_up pol_down pol_up_step pol_down_step} {}} {
+        foreach trim {0 127} {
+            foreach phase $phases {
+                lassign [levels_at fixed $phase trim $trim omit $omit extra $sampler_extra] placed - stage2
+                if {!$placed || $stage2 != [fixed_rule $phase]} {
+                    lappend wrong [list $omit $trim $phase]
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Flips at 0.25 and 0.75 at code 64, moving 0.4 and 0.3 ps a code later.
+# Code 127 moves them 63 codes, code 0 back 64; each phase lies 0.005
+# cycle either side of a moved flip, so a step twice the size, of the
+# other sign, or the other flip's step would turn a level.
+set pol_extra "pol_up=0.25 pol_down=0.75 pol_up_step=0.4e-12 pol_down_step=0.3e-12"
+
+test ring-phase-pol-trim {each bb_pol flip moves with the trim by its own step} -body {
+    set f [ringfit::f_free [ringfit::typed] 2 23 95 45]
+    set verdicts {}
+    foreach trim {127 0} {
+        foreach flip {0.25 0.75} step {0.4e-12 0.3e-12} {
+            set moved [expr {$flip + $step * ($trim - 64) * $f}]
+            foreach side {-0.005 0.005} {
+                lassign [levels_at moved [expr {$moved + $side}] trim $trim \
+                    extra "$sampler_extra $pol_extra"] placed - stage2
+                lappend verdicts $placed$stage2
+            }
+        }
+    }
+    set verdicts
+} -result {10 11 11 10 10 11 11 10}
+
+test ring-phase-pol-nominal {at code 64 the flips lie where they are given} -body {
+    set verdicts {}
+    foreach phase {0.245 0.255 0.745 0.755} {
+        lassign [levels_at nominal $phase extra "$sampler_extra $pol_extra"] placed - stage2
+        lappend verdicts $placed$stage2
+    }
+    set verdicts
+} -result {10 11 11 10}
 
 # A noise level of +1 or -1 adds jitter x f x sqrt(f / f_ref) to every
 # reference cycle's phase step, 0.0146 cycle at 1 ps and 3.78 GHz.

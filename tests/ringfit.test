@@ -37,7 +37,7 @@ test ringfit-typed-order {bands run slower from 0 to 3 and colder runs faster} -
 test ringfit-va-params {every model parameter is named once} -body {
     set text [ringfit::va_params [ringfit::typed]]
     list [llength $text] [llength [lsort -unique [lmap item $text {lindex [split $item =] 0}]]]
-} -result {78 78}
+} -result {82 82}
 
 # ==============================================================================
 # Fit from records
@@ -210,5 +210,43 @@ test ringfit-sampler-params {the nulls, trim and jitter reach the instance in se
     list [lsearch -inline $text null_b_n24=*] [lsearch -inline $text jitter=*] \
          [lsearch -inline $text trim_sign=*] [lsearch -inline $text trim_nominal=*]
 } -result {null_b_n24=-4.02e-12 jitter=1e-13 trim_sign=-1 trim_nominal=64}
+
+test ringfit-pol-defaults {bb_pol turns at 1/3 and 5/6 and does not move with the trim} -body {
+    set params [ringfit::typed]
+    list [expr {[dict get $params pol_up] == 1.0 / 3.0}] [expr {[dict get $params pol_down] == 5.0 / 6.0}] \
+         [dict get $params pol_up_step_s] [dict get $params pol_down_step_s]
+} -result {1 1 0.0 0.0}
+
+test ringfit-pol-params {the bb_pol flips reach the instance in cycles and seconds a code} -body {
+    set params [dict merge [ringfit::typed] {pol_up 0.3301 pol_down 0.8297 pol_up_step_s 3.9e-13
+                                             pol_down_step_s 3.85e-13}]
+    set text [ringfit::va_params $params]
+    lmap name {pol_up pol_down pol_up_step pol_down_step} {lsearch -inline $text $name=*}
+} -result {pol_up=0.3301 pol_down=0.8297 pol_up_step=3.9e-13 pol_down_step=3.85e-13}
+
+test ringfit-pol-missing {a dict without a bb_pol flip fails} -body {
+    ringfit::check [dict remove [ringfit::typed] pol_down_step_s]
+} -returnCodes error -match glob -result {*lacks pol_down_step_s*}
+
+test ringfit-pol-garbled {a flip that is not a number fails} -body {
+    ringfit::check [dict merge [ringfit::typed] {pol_up 0.33x}]
+} -returnCodes error -match glob -result {*pol_up 0.33x*}
+
+test ringfit-pol-wrapped {a flip of a whole cycle or more fails} -body {
+    ringfit::check [dict merge [ringfit::typed] {pol_down 1.0}]
+} -returnCodes error -match glob -result {*pol_down 1.0 is not a phase below 1*}
+
+test ringfit-pol-in-ps {a flip a thousand times too large a code fails} -body {
+    ringfit::check [dict merge [ringfit::typed] {pol_up_step_s 3.9e-10}]
+} -returnCodes error -match glob -result {*pol_up_step_s 3.9e-10 is outside*}
+
+test ringfit-pol-high {bb_pol high for far more or less than half a cycle fails, either way round} -body {
+    set verdicts {}
+    foreach pair {{0.30 0.40} {0.40 0.30} {0.30 0.80}} {
+        lassign $pair up down
+        lappend verdicts [catch {ringfit::check [dict merge [ringfit::typed] [list pol_up $up pol_down $down]]}]
+    }
+    set verdicts
+} -result {1 1 0}
 
 cleanupTests

@@ -455,10 +455,30 @@ test trimfit-7.7 {two lock points of one polarity, a missing point or a code off
 # ==============================================================================
 # trimscan::untrimmed and trimscan::run are replaced by a sampler at 6.0 GHz
 # whose null lies NULL_A and NULL_B ps after lock points 0.47 and 0.97 at
-# code 64 and moves STEP ps a code.
+# code 64 and moves STEP ps a code. The ring's stage 0 falls at 0.5 and
+# stage 2 rises at 1/3 and falls at 5/6. bb_pol is stage 2's sign at the
+# early sampler's instant, LATE ps later and, with TRIMMED 0, not moved by
+# the trim. The decks meet the ring ::fake_miss ps after the phase they are
+# given, the first of its two values in the first call of trimscan::run and
+# the second in every later one.
 
-proc with_fake_sampler {null_a null_b step body} {
-    set ::fake [list $null_a $null_b $step]
+set fake_miss {0.0 0.0}
+
+proc fake_wave {} {
+    set pi [expr {acos(-1)}]
+    set wave [dict create period [expr {1.0 / 6.0e9}] phases {} p0 {} n0 {} p2 {} n2 {}]
+    for {set k 0} {$k < 80} {incr k} {
+        set phase [expr {0.25 + ($k + 0.3 * sin($k)) / 80.0}]
+        dict lappend wave phases $phase
+        foreach name {p0 n0 p2 n2} sign {1 -1 1 -1} shift {0.0 0.0 0.3333333333 0.3333333333} {
+            dict lappend wave $name [expr {0.3 + $sign * 0.25 * sin(2 * $pi * ($phase - $shift))}]
+        }
+    }
+    return $wave
+}
+
+proc with_fake_sampler {null_a null_b step body {late 0.0} {trimmed 1}} {
+    set ::fake [list $null_a $null_b $step $late $trimmed]
     rename trimscan::untrimmed trimscan::untrimmed_saved
     rename trimscan::run trimscan::run_saved
     proc trimscan::untrimmed {targets} {
@@ -467,24 +487,33 @@ proc with_fake_sampler {null_a null_b step body} {
         set state [dict create]
         dict for {label target} $targets {
             lassign [dict get $target zeros] zero_a zero_b
-            dict set state $label [dict create wave [dict create period $period] resistance 332.0 \
+            dict set state $label [dict create wave [fake_wave] resistance 332.0 \
                 timing {clock 1e-10 lag -3.9e-11} period $period resolution 0.8 \
                 null_phases [list [expr {$zero_a + $null_a * 1e-12 / $period}] \
                                   [expr {$zero_b + $null_b * 1e-12 / $period}]]]
         }
         return $state
     }
+    set ::fake_calls 0
     proc trimscan::run {jobs} {
-        lassign $::fake null_a null_b step
+        lassign $::fake null_a null_b step late trimmed
         set period [expr {1.0 / 6.0e9}]
+        set miss [lindex $::fake_miss [expr {min(1, $::fake_calls)}]]
+        incr ::fake_calls
         set result [dict create]
         dict for {name job} $jobs {
             set decisions {}
             foreach drop [dict get $job drops] {
                 lassign $drop phase code
+                set phase [expr {$phase + $miss * 1e-12 / $period}]
                 set offset [expr {($phase - 0.47) * $period * 1e12}]
                 set null [expr {$null_a + ($code - 64) * $step}]
-                lappend decisions [list $phase $code [expr {$offset > $null}] 0 0]
+                set instant [expr {0.03 - $null_a * 1e-12 / $period + $late * 1e-12 / $period}]
+                if {$trimmed} {
+                    set instant [expr {$instant - ($code - 64) * $step * 1e-12 / $period}]
+                }
+                set pol [expr {[pulseresp::Fold [expr {$phase + $instant - 1.0 / 3.0}]] < 0.5}]
+                lappend decisions [list $phase $code [expr {$offset > $null}] 0 $pol]
             }
             dict set result $name [dict create decisions $decisions clocks {}]
         }
@@ -498,6 +527,28 @@ proc with_fake_sampler {null_a null_b step body} {
     return -code $status $result
 }
 
+# the fake sampler's flips {up down} at CODE, phases
+proc fake_flips {null_a step late trimmed code} {
+    set period [expr {1.0 / 6.0e9}]
+    set instant [expr {0.03 - $null_a * 1e-12 / $period + $late * 1e-12 / $period}]
+    if {$trimmed} {
+        set instant [expr {$instant - ($code - 64) * $step * 1e-12 / $period}]
+    }
+    list [pulseresp::Fold [expr {1.0 / 3.0 - $instant}]] [pulseresp::Fold [expr {5.0 / 6.0 - $instant}]]
+}
+
+# largest distance in ps of the flips FOUND (trimscan::pol_flips) from the fake's
+proc flip_error {found null_a step late trimmed} {
+    set worst 0.0
+    foreach code [dict get $found codes] up [dict get $found up] down [dict get $found down] {
+        foreach value [list $up $down] truth [fake_flips $null_a $step $late $trimmed $code] {
+            set apart [expr {$value - $truth}]
+            set worst [expr {max($worst, abs($apart - round($apart)) * 6.0e9 ** -1 * 1e12)}]
+        }
+    }
+    return $worst
+}
+
 set step_targets {sweep {run {} zeros {0.47 0.97}}}
 
 test trimfit-8.1 {untrimmed nulls after each lock point and the step between codes 16 and 112} -body {
@@ -506,6 +557,13 @@ test trimfit-8.1 {untrimmed nulls after each lock point and the step between cod
          [near [dict get $fit step] 0.43 0.01] [dict get $fit resistance]
 } -result {{-0.30 0.50} 1 332.0}
 
+test trimfit-8.4 {the nulls carry bb_pol's flips at codes 0, 64 and 127} -body {
+    set fit [with_fake_sampler -0.3 -0.3 0.43 { dict get [trimscan::nulls $step_targets] sweep }]
+    set found [dict create codes [dict get $fit pol_codes] up [dict get $fit pol_up] down [dict get $fit pol_down]]
+    list [dict get $fit pol_codes] [expr {[flip_error $found -0.3 0.43 0.0 1] <= 0.35}] \
+         [expr {[dict get $fit pol_resolution_ps] <= 0.6}]
+} -result {{0 64 127} 1 1}
+
 test trimfit-8.2 {a step twice the planned one leaves the step scan without its null and fails} -body {
     with_fake_sampler -0.3 0.5 0.80 { trimscan::nulls $step_targets }
 } -returnCodes error -match glob -result {*step scan at code 16*}
@@ -513,6 +571,184 @@ test trimfit-8.2 {a step twice the planned one leaves the step scan without its 
 test trimfit-8.3 {a trim that moves the null earlier fails} -body {
     with_fake_sampler -0.3 0.5 -0.39 { trimscan::nulls $step_targets }
 } -returnCodes error -match glob -result {*step scan at code*}
+
+# ==============================================================================
+# bb_pol against the trim
+# ==============================================================================
+
+test trimfit-10.1 {bb_pol is high from its rise to its fall, across the wrap too} -body {
+    list [trimfit::pol_level 0.3 0.8 0.5] [trimfit::pol_level 0.3 0.8 0.9] [trimfit::pol_level 0.3 0.8 0.3] \
+         [trimfit::pol_level 0.8 0.3 0.9] [trimfit::pol_level 0.8 0.3 0.05] [trimfit::pol_level 0.8 0.3 0.5] \
+         [trimfit::pol_level 0.8 0.3 -0.1]
+} -result {1 0 1 1 1 0 1}
+
+test trimfit-10.2 {the margin is the distance to the nearer flip, in ps of the period} -body {
+    # centre 0.47, flips at 0.29 and 0.79: 0.18 cycle to the rise
+    list [format %.2f [trimfit::pol_margin 0.47 200e-12 {0.29 0.79} {0.29 0.79}]] \
+         [format %.2f [trimfit::pol_margin 0.47 400e-12 {0.29 0.79} {0.29 0.79}]] \
+         [format %.2f [trimfit::pol_margin 0.97 200e-12 {0.29 0.79} {0.29 0.79}]] \
+         [format %.2f [trimfit::pol_margin 0.47 200e-12 {0.40 0.90} {0.29 0.79}]]
+} -result {36.00 72.00 36.00 14.00}
+
+test trimfit-10.3 {a flip carried past the centre gives a negative margin, at either lock point} -body {
+    # the trim moves both flips 0.19 cycle later, past the centres 0.47 and 0.97,
+    # and back from there
+    list [format %.2f [trimfit::pol_margin 0.47 200e-12 {0.48 0.98} {0.29 0.79}]] \
+         [format %.2f [trimfit::pol_margin 0.97 200e-12 {0.48 0.98} {0.29 0.79}]] \
+         [format %.2f [trimfit::pol_margin 0.47 200e-12 {0.29 0.79} {0.48 0.98}]]
+} -result {-2.00 -2.00 -36.00}
+
+test trimfit-10.4 {a margin across the wrap at phase 0} -body {
+    # centre 0.99, flips at 0.02 and 0.52 against 0.97 and 0.47 at code 64
+    list [format %.2f [trimfit::pol_margin 0.99 200e-12 {0.02 0.52} {0.97 0.47}]] \
+         [format %.2f [trimfit::pol_margin 0.01 200e-12 {0.97 0.47} {0.97 0.47}]] \
+         [format %.2f [trimfit::pol_margin -0.01 200e-12 {0.02 0.52} {0.02 0.52}]]
+} -result {-6.00 8.00 6.00}
+
+test trimfit-10.5 {garbled or missing flips, centre or period fail} -body {
+    list [catch {trimfit::pol_margin 0.47 200e-12 {0.29} {0.29 0.79}}] \
+         [catch {trimfit::pol_margin 0.47 200e-12 {0.29 0.79} {}}] \
+         [catch {trimfit::pol_margin x 200e-12 {0.29 0.79} {0.29 0.79}}] \
+         [catch {trimfit::pol_margin 0.47 0 {0.29 0.79} {0.29 0.79}}] \
+         [catch {trimfit::pol_margin 0.47 200e-12 {0.29 nan} {0.29 0.79}}] \
+         [catch {trimfit::pol_margin 0.47 200e-12 {0.29 1.29} {0.29 0.79}} message] \
+         [string match "*same phase*" $message]
+} -result {1 1 1 1 1 1 1}
+
+test trimfit-10.6 {the least margin keeps its name, in either order} -body {
+    set rows {{n12_a_c0 81.1} {n24_a_c127 -1.8} {n24_b_c127 5.1}}
+    list [trimfit::least $rows] [trimfit::least [lreverse $rows]] \
+         [trimfit::least {{x 2.0} {y 3.5}}] [trimfit::least {{y 3.5} {x 2.0}}]
+} -result {{n24_a_c127 -1.8} {n24_a_c127 -1.8} {x 2.0} {x 2.0}}
+
+test trimfit-10.7 {a missing or garbled row fails} -body {
+    list [catch {trimfit::least {}}] [catch {trimfit::least {{a}}}] [catch {trimfit::least {{a x}}}]
+} -result {1 1 1}
+
+test trimfit-10.8 {changes count against the first edge at code 64} -body {
+    list [trimfit::pol_changes {{64 1} {64 1} {0 1} {0 1} {127 0} {127 0} {64 1} {64 1}}] \
+         [trimfit::pol_changes {{64 0} {64 0} {0 0} {0 1} {127 1} {127 1} {64 0} {64 0}}] \
+         [trimfit::pol_changes {{0 1} {0 0} {64 0} {127 0}}] \
+         [trimfit::pol_changes {{64 1} {0 1} {127 1} {64 1}}]
+} -result {2 3 1 0}
+
+test trimfit-10.9 {no edge at code 64, a garbled edge or a code off the trim fails} -body {
+    list [catch {trimfit::pol_changes {{0 1} {127 0}}} message] [string match "*nominal code 64*" $message] \
+         [catch {trimfit::pol_changes {{64 1} {0}}}] [catch {trimfit::pol_changes {{64 1} {0 2}}}] \
+         [catch {trimfit::pol_changes {{64 1} {128 1}}}] [catch {trimfit::pol_changes {}}]
+} -result {1 1 1 1 1 1}
+
+test trimfit-10.10 {end pairs that read the same are counted} -body {
+    list [trimfit::end_errors {{1 0} {0 1}}] [trimfit::end_errors {{1 1} {0 1} {0 0}}]
+} -result {0 2}
+
+test trimfit-10.11 {missing or garbled end pairs fail} -body {
+    list [catch {trimfit::end_errors {}}] [catch {trimfit::end_errors {{1}}}] [catch {trimfit::end_errors {{1 x}}}]
+} -result {1 1 1}
+
+# ==============================================================================
+# bb_pol flips on the replay
+# ==============================================================================
+
+test trimfit-11.1 {stage 2's crossings in the wave, rise and fall} -body {
+    lassign [trimscan::crossings [fake_wave] p2 n2] rise fall
+    lassign [trimscan::crossings [fake_wave] p0 n0] rise0 fall0
+    list [format %.3f $rise] [format %.3f $fall] [format %.3f $rise0] [format %.3f $fall0]
+} -result {0.333 0.833 0.000 0.500}
+
+test trimfit-11.2 {a wave that crosses more than twice a cycle fails} -body {
+    set wave [fake_wave]
+    set values [dict get $wave p2]
+    lset values 5 1.0
+    dict set wave p2 $values
+    trimscan::crossings $wave p2 n2
+} -returnCodes error -match glob -result {*crosses zero 2 times rising*}
+
+test trimfit-11.3 {the first drops of a flip lie about its guess, inside the window} -body {
+    list [trimscan::Pol_next {} 1 {-34.0 4.0}] [trimscan::Pol_next {} 1 {-1.0 4.0}]
+} -result {{{-1.5 -0.5 0.5 1.5}} {{-1.0 -0.5 0.5 1.5}}}
+
+test trimfit-11.4 {a bracket is split until it is 0.5 ps wide, for either sense} -body {
+    set up [trimscan::Pol_next {{-1.5 0} {-0.5 0} {0.5 1} {1.5 1}} 1 {-34.0 4.0}]
+    set down [trimscan::Pol_next {{-1.5 1} {-0.5 0} {0.5 0} {1.5 0}} 0 {-34.0 4.0}]
+    set wide [trimscan::Pol_next {{-4.0 0} {4.0 1}} 1 {-34.0 4.0}]
+    set found [trimscan::Pol_next {{-1.5 0} {-0.5 0} {0.0 1} {0.5 1}} 1 {-34.0 4.0}]
+    list $up $down $wide $found
+} -result {0.0 -1.0 {{-2.0 0.0 2.0}} {{} -0.25 0.5}}
+
+test trimfit-11.5 {drops that all read past the flip step back to the window's end} -body {
+    set back [trimscan::Pol_next {{-1.5 1} {-0.5 1} {0.5 1} {1.5 1}} 1 {-34.0 4.0}]
+    set ahead [trimscan::Pol_next {{-1.5 1} {-0.5 1} {0.5 1} {1.5 1}} 0 {-34.0 4.0}]
+    list [lmap value [lindex $back 0] {format %.1f $value}] [lmap value [lindex $ahead 0] {format %.1f $value}]
+} -result {{-6.9 -12.3 -17.8 -23.2 -28.6 -34.0} 4.0}
+
+test trimfit-11.6 {one level over the whole window, or two flips in a bracket, fail} -body {
+    list [catch {trimscan::Pol_next {{-34.0 1} {-1.5 1} {1.5 1}} 1 {-34.0 4.0}} one] \
+         [string match "*reads 1 over the whole window*" $one] \
+         [catch {trimscan::Pol_next {{-2.0 1} {0.0 0} {2.0 1}} 1 {-34.0 4.0}} two] \
+         [string match "*not one flip*" $two]
+} -result {1 1 1 1}
+
+test trimfit-11.7 {the flips at codes 0, 64 and 127 follow the trimmed clock to 0.5 ps} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        dict set state sweep step 0.4
+        set found [dict get [trimscan::pol_flips $state $step_targets {0 64 127}] sweep]
+    }
+    list [dict get $found codes] [expr {[flip_error $found -0.3 0.4 0.0 1] <= 0.35}] \
+         [expr {[dict get $found resolution_ps] <= 0.6}]
+} -result {{0 64 127} 1 1}
+
+test trimfit-11.8 {a stage-2 clock 22 ps later and not trimmed is found at every code} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        dict set state sweep step 0.4
+        set found [dict get [trimscan::pol_flips $state $step_targets {127 0 64}] sweep]
+    } 22.0 0
+    list [expr {[flip_error $found -0.3 0.4 22.0 0] <= 0.35}] \
+         [expr {abs([lindex [dict get $found up] 0] - [lindex [dict get $found up] 1]) * 6.0e9 ** -1 * 1e12 < 0.5}]
+} -result {1 1}
+
+test trimfit-11.11 {decks that meet the ring 0.74 ps early from the second round still close every bracket} -setup {
+    set fake_miss {0.0 -0.74}
+} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        dict set state sweep step 0.4
+        set found [dict get [trimscan::pol_flips $state $step_targets {0 64 127}] sweep]
+    } 22.0 0
+    list [expr {[flip_error $found -0.3 0.4 22.0 0] <= 0.35}] [expr {[dict get $found resolution_ps] <= 0.6}]
+} -cleanup {
+    set fake_miss {0.0 0.0}
+} -result {1 1}
+
+test trimfit-11.12 {decks that meet the ring 0.9 ps late throughout still close every bracket} -setup {
+    set fake_miss {0.9 0.9}
+} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        dict set state sweep step 0.4
+        set found [dict get [trimscan::pol_flips $state $step_targets {0 64 127}] sweep]
+    } 22.0 0
+    list [expr {[flip_error $found -0.3 0.4 22.0 0] <= 0.35}] [expr {[dict get $found resolution_ps] <= 0.6}]
+} -cleanup {
+    set fake_miss {0.0 0.0}
+} -result {1 1}
+
+test trimfit-11.9 {a flip beyond the window fails and names its code} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        trimscan::pol_flips $state $step_targets {64}
+    } 45.0 0
+} -returnCodes error -match glob -result {*bb_pol up at code 64*whole window*}
+
+test trimfit-11.10 {no codes or a code off the trim fail} -body {
+    with_fake_sampler -0.3 -0.3 0.4 {
+        set state [trimscan::untrimmed $step_targets]
+        list [catch {trimscan::pol_flips $state $step_targets {}}] \
+             [catch {trimscan::pol_flips $state $step_targets {0 128}}]
+    }
+} -result {1 1}
 
 # ==============================================================================
 # Seeds

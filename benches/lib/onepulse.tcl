@@ -1097,6 +1097,51 @@ proc onepulse::decision_items {pulses zeros drift} {
     list $items $holds
 }
 
+# Items of a trim run: at each lock point a pulse at the phase that holds
+# the ring against DRIFT, a dropped edge a reference cycle later, and for
+# each further code of CODES a pulse and a dropped edge each a reference
+# cycle after the edge before. Returns {items holds trims}, trims holding
+# the code of each item.
+proc onepulse::trim_items {pulses zeros drift codes} {
+    variable first_gap
+    variable f_ref
+    if {![llength $codes]} {
+        error "onepulse: a trim run needs one code at least"
+    }
+    set items {}
+    set holds {}
+    set trims {}
+    foreach zero $zeros {
+        set hold [pulseresp::hold_phase $pulses $zero [expr {-$drift}]]
+        lappend holds $hold
+        set pulse [list pulse phase $hold $first_gap]
+        foreach code $codes {
+            set code [bench::trim_code $code]
+            lappend items $pulse [list drop after [expr {1.0 / $f_ref}]]
+            lappend trims $code $code
+            set pulse [list pulse after [expr {1.0 / $f_ref}]]
+        }
+    }
+    list $items $holds $trims
+}
+
+# Trim schedule of EVENTS ({kind source_time} each, from onepulse::plan)
+# with the code of each in TRIMS. The lines move halfway between the two
+# source edges where the code changes.
+proc onepulse::trim_schedule {events trims} {
+    if {![llength $events] || [llength $events] != [llength $trims]} {
+        error "onepulse: [llength $trims] trim codes for [llength $events] events"
+    }
+    set schedule [list [list 0 [bench::trim_code [lindex $trims 0]]]]
+    foreach before [lrange $events 0 end-1] after [lrange $events 1 end] \
+            was [lrange $trims 0 end-1] code [lrange $trims 1 end] {
+        if {[bench::trim_code $code] != $was} {
+            lappend schedule [list [expr {([lindex $before 1] + [lindex $after 1]) / 2.0}] $code]
+        }
+    }
+    return $schedule
+}
+
 # Items of a seeded run at the response's peaks: a pulse at the lock point,
 # which pulls a ring that has drifted from the planned timeline back onto
 # it, the greatest pull, the lock point again and the least pull. BRANCH is

@@ -1187,6 +1187,251 @@ proc trimscan::trim {state targets} {
 }
 
 # ==============================================================================
+# bb_pol flips
+# ==============================================================================
+# bb_pol changes where the stage-2 sampler's instant meets a crossing of
+# stage 2. Each flip at each code is guessed from stage 2's crossings in
+# the replayed wave, placed as the early sampler's null at code 64 places
+# stage 0's crossing, and moved by the step from code 64. The search
+# starts with pol_first about the guess, scans outward at pol_spread where
+# those drops all read one side, and splits the bracket until it is
+# pol_resolution wide. Each round is one deck a label, the drops of one
+# code together. The window reaches from the guess to pol_late before
+# the guess at code 64, where a stage-2 clock of its own, later and not
+# moved by the trim, would put the flip, and pol_margin beyond either.
+
+namespace eval trimscan {
+    variable pol_first      {-1.5 -0.5 0.5 1.5}
+    variable pol_late       30.0
+    variable pol_margin     4.0
+    variable pol_spread     6.0
+    variable pol_resolution 0.5
+    variable pol_rounds     8
+}
+
+# Rising and falling zero crossings of NAME_P less NAME_N over the cycle of
+# WAVE, folded phases {rise fall}. A cycle with more than one of each fails.
+proc trimscan::crossings {wave name_p name_n} {
+    set phases [dict get $wave phases]
+    set values [lmap p [dict get $wave $name_p] n [dict get $wave $name_n] {expr {$p - $n}}]
+    if {[llength $phases] < 2 || [llength $values] != [llength $phases]} {
+        error "trimscan: the wave holds no cycle of $name_p and $name_n"
+    }
+    lappend phases [expr {[lindex $phases 0] + 1.0}]
+    lappend values [lindex $values 0]
+    set rises {}
+    set falls {}
+    foreach p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {($v0 < 0) == ($v1 < 0)} continue
+        set phase [pulseresp::Fold [expr {$p0 + ($p1 - $p0) * $v0 / ($v0 - $v1)}]]
+        if {$v1 > $v0} { lappend rises $phase } else { lappend falls $phase }
+    }
+    if {[llength $rises] != 1 || [llength $falls] != 1} {
+        error "trimscan: $name_p less $name_n crosses zero [llength $rises] times rising and [llength $falls] times falling in a cycle"
+    }
+    list [lindex $rises 0] [lindex $falls 0]
+}
+
+# Guesses {up down} at CODE, phases, for a label's STATE entry: stage 2's
+# crossings less the early sampler's instant after the phase, read from
+# the nulls at code 64 against stage 0's nearer crossing.
+proc trimscan::Pol_guess {entry code step} {
+    set wave [dict get $entry wave]
+    set period [dict get $entry period]
+    set zero [crossings $wave p0 n0]
+    set instants {}
+    foreach null [dict get $entry null_phases] {
+        set best ""
+        foreach crossing $zero {
+            set apart [expr {$crossing - $null}]
+            set apart [expr {$apart - round($apart)}]
+            if {$best eq "" || abs($apart) < abs($best)} { set best $apart }
+        }
+        lappend instants $best
+    }
+    set instant [expr {[tcl::mathop::+ {*}$instants] / [llength $instants]}]
+    set move [expr {($code - $::bench::trim_nominal) * $step * 1e-12 / $period}]
+    lmap crossing [crossings $wave p2 n2] {
+        pulseresp::Fold [expr {$crossing - $instant + $move}]
+    }
+}
+
+# Next drops of one flip, offsets in ps after its guess. POINTS holds
+# {offset pol} read so far, AFTER the level past the flip, WINDOW {low
+# high}. Returns {drops} to run, or {} with the flip found, as {{} flip
+# width}.
+proc trimscan::Pol_next {points after window} {
+    variable pol_first
+    variable pol_spread
+    variable pol_resolution
+    lassign $window low high
+    if {![llength $points]} {
+        return [list [lmap offset $pol_first {expr {max($low, min($high, $offset))}}]]
+    }
+    set before {}
+    set past {}
+    foreach point $points {
+        lassign $point offset pol
+        if {$pol == $after} { lappend past $offset } else { lappend before $offset }
+    }
+    if {[llength $before] && [llength $past]} {
+        set from [tcl::mathfunc::max {*}$before]
+        set to [tcl::mathfunc::min {*}$past]
+        if {$from > $to} {
+            error [format "bb_pol reads %d at %+.2f ps and %d at %+.2f ps, not one flip" \
+                [expr {1 - $after}] $from $after $to]
+        }
+        set width [expr {$to - $from}]
+        if {$width <= 1.2 * $pol_resolution} {
+            return [list {} [expr {($from + $to) / 2.0}] $width]
+        }
+        set count [expr {min(3, int(ceil($width / $pol_resolution - 1e-9)) - 1)}]
+        set drops {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend drops [expr {$from + $k * $width / ($count + 1)}]
+        }
+        return [list $drops]
+    }
+    if {[llength $past]} {
+        set edge [tcl::mathfunc::min {*}$past]
+        set end $low
+    } else {
+        set edge [tcl::mathfunc::max {*}$before]
+        set end $high
+    }
+    if {abs($edge - $end) < 0.01} {
+        error [format "bb_pol reads %d over the whole window from %+.1f to %+.1f ps" \
+            [expr {[llength $past] ? $after : 1 - $after}] $low $high]
+    }
+    set count [expr {int(ceil(abs($end - $edge) / $pol_spread - 1e-9))}]
+    set drops {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend drops [expr {$edge + $k * ($end - $edge) / $count}]
+    }
+    return [list $drops]
+}
+
+# STATE as trimscan::untrimmed returns it, with step (ps a code) where it is
+# known, TARGETS as there and CODES the trim codes. Returns a dict of label
+# to a dict: codes, up and down (the phase of each flip at each code, as the
+# targets' zeros) and resolution_ps (widest bracket).
+proc trimscan::pol_flips {state targets codes} {
+    variable step_guess
+    variable pol_late
+    variable pol_margin
+    variable pol_rounds
+    if {![llength $codes]} {
+        error "trimscan: no trim codes to find bb_pol's flips at"
+    }
+    set codes [lmap code $codes {bench::trim_code $code}]
+    set nominal $::bench::trim_nominal
+
+    # guesses and windows, one flip a label, code and sense
+    set flips [dict create]
+    dict for {label target} $targets {
+        set entry [dict get $state $label]
+        set step [expr {[dict exists $entry step] ? [dict get $entry step] : $step_guess}]
+        foreach code $codes {
+            set shift [expr {($code - $nominal) * $step}]
+            set window [list [expr {min(0.0, -$shift - $pol_late) - $pol_margin}] \
+                [expr {max(0.0, -$shift) + $pol_margin}]]
+            foreach guess [Pol_guess $entry $code $step] sense {up down} after {1 0} {
+                dict set flips [list $label $code $sense] [dict create guess $guess after $after \
+                    window $window points {} found {}]
+            }
+        }
+    }
+
+    # Rounds of drops until every flip lies in a bracket of pol_resolution.
+    # A deck run at half the step with the timing read at the full step
+    # meets the ring away from the phase it was given (0.74 ps early at tt),
+    # and a bracket split at the given phases then never closes. Each round
+    # is therefore aimed by the label's mean miss in the round before.
+    set aims [dict create]
+    dict for {label target} $targets { dict set aims $label 0.0 }
+    for {set round 1} {1} {incr round} {
+        set jobs [dict create]
+        set owners [dict create]
+        dict for {key flip} $flips {
+            if {[dict get $flip found] ne ""} continue
+            lassign $key label code
+            if {[catch {Pol_next [dict get $flip points] [dict get $flip after] [dict get $flip window]} next]} {
+                error "trimscan: $label bb_pol [lindex $key 2] at code $code: $next"
+            }
+            lassign $next drops middle width
+            if {![llength $drops]} {
+                dict set flips $key found [list $middle $width]
+                continue
+            }
+            set period [dict get $state $label period]
+            set aim [dict get $aims $label]
+            foreach offset $drops {
+                dict lappend owners $label [list $code \
+                    [expr {[dict get $flip guess] + ($offset - $aim) * 1e-12 / $period}] $key]
+            }
+        }
+        if {![dict size $owners]} break
+        if {$round > $pol_rounds} {
+            error "trimscan: bb_pol flips still unbracketed after $pol_rounds rounds: [join [dict keys $owners] {, }]"
+        }
+        dict for {label list} $owners {
+            # drops of one code together, in the order of CODES
+            set sorted {}
+            foreach code $codes {
+                foreach drop [lsort -real -index 1 [lsearch -all -inline -exact -index 0 $list $code]] {
+                    lappend sorted $drop
+                }
+            }
+            dict set owners $label $sorted
+            dict set jobs pol_${label}_$round [Job $state $label [lmap drop $sorted {
+                list [pulseresp::Fold [lindex $drop 1]] [lindex $drop 0]
+            }]]
+        }
+        set runs [run $jobs]
+        dict for {label list} $owners {
+            set period [dict get $state $label period]
+            set misses {}
+            foreach drop $list decision [dict get $runs pol_${label}_$round decisions] {
+                lassign $drop code given key
+                lassign $decision phase - - - pol
+                set offset [expr {$phase - [dict get $flips $key guess]}]
+                set offset [expr {($offset - round($offset)) * $period * 1e12}]
+                set points [dict get $flips $key points]
+                dict set flips $key points [linsert $points end [list $offset $pol]]
+                set miss [expr {$phase - $given}]
+                lappend misses [expr {($miss - round($miss)) * $period * 1e12}]
+            }
+            dict set aims $label [expr {[tcl::mathop::+ {*}$misses] / [llength $misses]}]
+        }
+    }
+
+    set result [dict create]
+    dict for {label target} $targets {
+        set period [dict get $state $label period]
+        set found [dict create up {} down {}]
+        set widest 0.0
+        set lines {}
+        foreach code $codes {
+            foreach sense {up down} {
+                set flip [dict get $flips [list $label $code $sense]]
+                lassign [dict get $flip found] offset width
+                dict lappend found $sense [pulseresp::Fold [expr {[dict get $flip guess] + $offset * 1e-12 / $period}]]
+                set widest [expr {max($widest, $width)}]
+            }
+            lappend lines [format "code %d up %.4f down %.4f" $code \
+                [lindex [dict get $found up] end] [lindex [dict get $found down] end]]
+        }
+        dict set result $label [dict create codes $codes up [dict get $found up] \
+            down [dict get $found down] resolution_ps $widest]
+        puts stderr [format "trimscan: %s bb_pol flips (lock points at %s): %s, read to %.2f ps in %d rounds" \
+            $label [join [lmap zero [dict get $target zeros] {format %.4f $zero}] " and "] \
+            [join $lines ", "] $widest [expr {$round - 1}]]
+    }
+    return $result
+}
+
+# ==============================================================================
 # Nulls and step without the trim search
 # ==============================================================================
 # The model's fit takes the untrimmed nulls (trimscan::untrimmed) and the
@@ -1194,9 +1439,16 @@ proc trimscan::trim {state targets} {
 # about the line through the fine null with the expected step. TARGETS as
 # for trimscan::untrimmed. Returns a dict of label to a dict: resistance,
 # lag, untrimmed (ps after each lock point), resolution (ps), step (ps a
-# code) and step_nulls (ps at the step codes).
+# code), step_nulls (ps at the step codes), and bb_pol's flips at pol_codes
+# (trimscan::pol_flips) as pol_codes, pol_up, pol_down and
+# pol_resolution_ps.
+
+namespace eval trimscan {
+    variable pol_codes {0 64 127}
+}
 
 proc trimscan::nulls {targets} {
+    variable pol_codes
     variable step_codes
     variable step_span
     variable step_pitch
@@ -1242,6 +1494,7 @@ proc trimscan::nulls {targets} {
             [lindex $step_codes 1] [lindex $nulls 1] $bits]
         puts stderr [format "trimscan: %s step %.4f ps a code, nulls %s ps at codes %s" \
             $label $step [join [lmap value $nulls {format %+.2f $value}] " and "] [join $step_codes " and "]]
+        dict set state $label step $step
         dict set result $label [dict create \
             resistance [dict get $state $label resistance] \
             lag [dict get $state $label timing lag] \
@@ -1249,5 +1502,15 @@ proc trimscan::nulls {targets} {
             resolution [dict get $state $label resolution] \
             step $step step_nulls $nulls]
     }
+
+    # bb_pol's flips at the search's codes
+    set mark [bench::cpu_children]
+    set flips [pol_flips $state $targets $pol_codes]
+    dict for {label found} $flips {
+        foreach key {codes up down resolution_ps} {
+            dict set result $label pol_$key [dict get $found $key]
+        }
+    }
+    puts stderr [format "trimscan: bb_pol flips took %.1f CPU s" [expr {[bench::cpu_children] - $mark}]]
     return $result
 }

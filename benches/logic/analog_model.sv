@@ -29,6 +29,10 @@ module analog_model (
     input  real        null_zero,
     input  real        null_one,
     input  real        trim_step,
+    input  real        pol_up,
+    input  real        pol_down,
+    input  real        pol_up_move,
+    input  real        pol_down_move,
     output logic       fd_up,
     output logic       fd_beat,
     output logic       bb_early,
@@ -58,7 +62,7 @@ module analog_model (
 
     bb_sampler_model sampler (
         .edge_count, .edge_theta, .edge_rate, .edge_pulsed, .trim, .null_zero, .null_one,
-        .trim_step, .bb_early, .bb_pol
+        .trim_step, .pol_up, .pol_down, .pol_up_move, .pol_down_move, .bb_early, .bb_pol
     );
 
     fd_rot_model detector (

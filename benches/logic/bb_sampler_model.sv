@@ -14,7 +14,8 @@
 // null_one near phase 1/2 (ps, negative when the sampler decides before the
 // lock point). The trim moves both by trim_step a code from TRIM_ZERO, and
 // the sign of trim_step is the circuit's convention. bb_pol is stage 2's sign
-// at the sampling instant and takes no trim.
+// at its own sampler's instant: 1 from the phase pol_up to pol_down at
+// TRIM_ZERO, each flip moved later by its own ps a code.
 
 module bb_sampler_model #(
     parameter int TRIM_BITS = 7,
@@ -29,6 +30,10 @@ module bb_sampler_model #(
     input  real                  null_zero,
     input  real                  null_one,
     input  real                  trim_step,
+    input  real                  pol_up,
+    input  real                  pol_down,
+    input  real                  pol_up_move,
+    input  real                  pol_down_move,
     output logic                 bb_early,
     output logic                 bb_pol
 );
@@ -50,14 +55,18 @@ module bb_sampler_model #(
     end
 
     always @(edge_count) begin : sample
-        real  null_ps, phase;
+        real  null_ps, phase, moved, up, down, high;
         int   code;
         logic stage0, stage2;
         code    = $isunknown(trim) ? TRIM_ZERO : int'(trim);
         null_ps = (lock_point(edge_theta) ? null_one : null_zero) + trim_step * (code - TRIM_ZERO);
         phase   = edge_theta - null_ps * edge_rate;
         stage0  = positive(phase);
-        stage2  = positive(edge_theta - 1.0 / 3.0);
+        moved   = edge_rate * (code - TRIM_ZERO);
+        up      = pol_up + pol_up_move * moved;
+        down    = pol_down + pol_down_move * moved;
+        high    = down - up - $floor(down - up);
+        stage2  = (edge_theta - up - $floor(edge_theta - up)) < high;
         bb_pol   <= #(DELAY_PS) stage2;
         bb_early <= #(DELAY_PS) (edge_pulsed ? !stage2 : stage0);
     end

@@ -24,6 +24,7 @@ module model_checks;
     real        skew = 0.0, jitter = 0.0;
     logic [6:0] trim = 7'd64;
     real        null_zero = -0.5, null_one = -0.5, trim_step = 0.5;
+    real        pol_up = 1.0 / 3.0, pol_down = 5.0 / 6.0, pol_up_move = 0.0, pol_down_move = 0.0;
     logic       fd_up, fd_beat, bb_early, bb_pol, div_i, div_q;
     logic       ref_selected, ring_selected, running;
 
@@ -286,6 +287,43 @@ module model_checks;
         trim_step = 0.5;
         null_zero = -0.5;
         null_one  = -0.5;
+
+        // bb_pol turning 1 and 0 0.139 cycle (23 ps at 6 GHz) before each
+        // lock point, the up flip moving 0.4 ps a code and the down flip 0.2.
+        // Code 127 carries the up flip past lock point 1 at 6 GHz but not at
+        // 3 GHz, and the down flip stays short of lock point 0.
+        pol_up        = 0.5 - 0.139;
+        pol_down      = 1.0 - 0.139;
+        pol_up_move   = 0.4;
+        pol_down_move = 0.2;
+        place_phase(0.5, 0.0);
+        check(bb_pol === 1'b1, "bb_pol is not 1 at lock point 1 at code 64");
+        trim = 7'd127;
+        place_phase(0.5, 0.0);
+        check(bb_pol === 1'b0, "code 127 did not carry the up flip past lock point 1 at 6 GHz");
+        place_phase(0.0, 0.0);
+        check(bb_pol === 1'b0, "code 127 carried the down flip of 0.2 ps a code past lock point 0");
+        place_phase(0.5, 0.0135);
+        check(bb_pol === 1'b1, "code 127 moved the up flip more than 63 x 0.4 ps");
+        trim = 7'd0;
+        place_phase(0.5, 0.0);
+        check(bb_pol === 1'b1, "code 0 turned bb_pol at lock point 1");
+        place_phase(0.0, -0.2128);
+        check(bb_pol === 1'b0, "code 0 did not move the down flip 64 x 0.2 ps earlier");
+        place_phase(0.0, -0.2188);
+        check(bb_pol === 1'b1, "code 0 moved the down flip more than 64 x 0.2 ps earlier");
+        tune(2, 5, 111, 3.0, 1.0);
+        div_m = 4'd6;
+        cycles(10);
+        trim = 7'd127;
+        place_phase(0.5, 0.0);
+        check(bb_pol === 1'b1, "code 127 carried the up flip past lock point 1 at 3 GHz");
+        trim          = 7'd64;
+        div_m         = 4'd12;
+        pol_up        = 1.0 / 3.0;
+        pol_down      = 5.0 / 6.0;
+        pol_up_move   = 0.0;
+        pol_down_move = 0.0;
         close_case();
     endtask
 

@@ -125,4 +125,45 @@ package ring_fit;
         return along_temp3(ends[0], ends[1], ends[2], temp);
     endfunction
 
+    // ==========================================================================
+    // bb_pol flips
+    // ==========================================================================
+    // Phase at which bb_pol turns 1 (up) and 0 (down) at trim code 64, ring
+    // cycles with the lock points at 0 and 1/2, and the distance each moves
+    // later a code, ps. The model bench reads the up flip after lock point a,
+    // which is the point at 1/2 here, and the down flip after b, so each
+    // phase is the lock point plus the flip's ps over the sweep's period.
+
+    // signoff sim model --corner tt, commit 7a51de7, schematic fits
+    localparam real TT_POL_UP   = 0.5 - 43.851 / 166.88;
+    localparam real TT_POL_DOWN = 1.0 - 43.901 / 166.88;
+    localparam real TT_POL_MOVE = -0.0014;
+
+    // signoff sim model --corner ss_hot, commit 7a51de7, schematic fits
+    localparam real SS_POL_UP   = 0.5 - 42.226 / 166.21;
+    localparam real SS_POL_DOWN = 1.0 - 42.053 / 166.21;
+    localparam real SS_POL_MOVE = -0.0031;
+
+    // signoff sim model --corner ff_cold, commit 7a51de7, schematic fits
+    localparam real FF_POL_UP   = 0.5 - 43.064 / 166.56;
+    localparam real FF_POL_DOWN = 1.0 - 43.111 / 166.56;
+    localparam real FF_POL_MOVE = -0.0024;
+
+    function automatic real pol_up_fit(input int fit);
+        return (fit == SS) ? SS_POL_UP : (fit == FF) ? FF_POL_UP : TT_POL_UP;
+    endfunction
+
+    function automatic real pol_down_fit(input int fit);
+        return (fit == SS) ? SS_POL_DOWN : (fit == FF) ? FF_POL_DOWN : TT_POL_DOWN;
+    endfunction
+
+    // both flips move alike at every fit
+    function automatic real pol_up_move_fit(input int fit);
+        return (fit == SS) ? SS_POL_MOVE : (fit == FF) ? FF_POL_MOVE : TT_POL_MOVE;
+    endfunction
+
+    function automatic real pol_down_move_fit(input int fit);
+        return pol_up_move_fit(fit);
+    endfunction
+
 endpackage

@@ -78,6 +78,14 @@ module tb_logic;
     real  null_one  = -1.6;
     real  trim_step = 0.5;
 
+    // bb_pol's flips and their movement at the fit in use
+    real  pol_up, pol_down, pol_up_move, pol_down_move;
+
+    assign pol_up        = pol_up_fit(fit);
+    assign pol_down      = pol_down_fit(fit);
+    assign pol_up_move   = pol_up_move_fit(fit);
+    assign pol_down_move = pol_down_move_fit(fit);
+
     always #(PERIOD_PS / 2) clk = ~clk;
 
     // The bus and pm_req reach the preset instance below instead while
@@ -147,6 +155,8 @@ module tb_logic;
         .sel_ring (preset_sel_ring), .out_en (preset_out_en), .park (preset_park),
         .fit (ring_fit::TT), .temp (25.0), .dead (1'b0), .scale (preset_scale), .skew (0.0), .jitter (0.0),
         .trim (preset_trim), .null_zero (null_zero), .null_one (null_one), .trim_step (trim_step),
+        .pol_up (pol_up_fit(ring_fit::TT)), .pol_down (pol_down_fit(ring_fit::TT)),
+        .pol_up_move (pol_up_move_fit(ring_fit::TT)), .pol_down_move (pol_down_move_fit(ring_fit::TT)),
         .fd_up (preset_up), .fd_beat (preset_beat), .bb_early (preset_early), .bb_pol (preset_pol),
         .div_i (preset_div_i), .div_q (preset_div_q), .ref_selected (preset_ref_selected),
         .ring_selected (preset_ring_selected), .running (preset_running)
@@ -906,25 +916,50 @@ module tb_logic;
         end_case();
     endtask
 
-    // Arrivals between stage 2's crossing and the unstable point, beside
-    // either lock point: bb_pol changes once during the pull-in, and the
-    // relock must neither slip nor run the offset check.
+    // bb_pol at a ring phase with the fit's flips at code 64
+    function automatic logic pol_at(input real phase);
+        real up, high;
+        up   = pol_up_fit(fit);
+        high = pol_down_fit(fit) - up - $floor(pol_down_fit(fit) - up);
+        return (phase - up - $floor(phase - up)) < high;
+    endfunction
+
+    // Arrivals beside either unstable point, on both sides of the fit's
+    // bb_pol flips. An arrival that reads the other lock point's bb_pol
+    // changes it once during the pull-in and one that reads its own point's
+    // never, and the relock must neither slip nor run the offset check. The
+    // last four lie between each flip and its unstable point.
     task automatic unstable_arrival_case();
         bit          ok;
-        real         at, locked_at, relock_ns, worst;
-        real         arrivals[6] = '{0.82, 0.79, 0.76, 0.32, 0.29, 0.26};
-        int          to;
+        real         at, locked_at, relock_ns, worst, near;
+        real         arrivals[10] = '{0.82, 0.79, 0.76, 0.32, 0.29, 0.26, 0.0, 0.0, 0.0, 0.0};
+        int          to, waited, wanted_changes;
         logic [15:0] status;
         begin_case("relock_unstable_arrival");
         fit = TT; temp = 25.0; scale = 1.0; dead = 1'b0;
+        for (int k = 0; k < 4; k++) begin
+            near = (k < 2) ? pol_up_fit(fit) : pol_down_fit(fit);
+            near = near - $floor(near);
+            arrivals[6 + k] = near + ((k % 2) ? 0.7 : 0.3) * (((near < 0.5) ? 0.25 : 0.75) - near);
+        end
         start_locked(3, ok);
         worst = 0.0;
-        for (int k = 0; k < 6; k++) begin
+        for (int k = 0; k < 10; k++) begin
             to = (k % 2) ? 3 : 4;
             cycles(HOLD_CYCLES);
             request(to, at);
             model.ring.arrive_at(arrivals[k]);
-            wait (model.ring.arrival_armed == 1'b0);
+
+            // Injection stays off after a failed calibration, and the
+            // arrival is then dropped so that the case ends.
+            waited = 0;
+            while (model.ring.arrival_armed && waited < LOCK_LIMIT) begin
+                @(model.ring.arrival_armed or posedge clk);
+                waited++;
+            end
+            check(!model.ring.arrival_armed,
+                  $sformatf("arrival %0.3f: no pulsed edge within %0d cycles", arrivals[k], LOCK_LIMIT));
+            model.ring.arrival_armed = 1'b0;
             #200;
             pol_changes  = 0;
             pol_count_on = 1'b1;
@@ -933,16 +968,17 @@ module tb_logic;
             relock_ns = (locked_at < 0.0) ? 1.0e6 : (locked_at - at) / 1000.0;
             if (relock_ns > worst) worst = relock_ns;
             read_reg(STATUS, status);
-            $display("note: relock_unstable_arrival: arrival %0.2f, relock %0.0f ns, %0d lock-point changes",
+            $display("note: relock_unstable_arrival: arrival %0.3f, relock %0.0f ns, %0d lock-point changes",
                      arrivals[k], relock_ns, pol_changes);
-            check(pol_changes == 1, $sformatf("arrival %0.2f: %0d lock-point changes, not one", arrivals[k],
-                                              pol_changes));
-            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("arrival %0.2f: relock %0.0f ns", arrivals[k], relock_ns));
-            check(status[8] === 1'b0, $sformatf("arrival %0.2f: the offset check ran", arrivals[k]));
+            wanted_changes = (pol_at(arrivals[k]) != pol_at((arrivals[k] >= 0.25 && arrivals[k] < 0.75) ? 0.5 : 0.0));
+            check(pol_changes == wanted_changes, $sformatf("arrival %0.3f: %0d lock-point changes, not %0d",
+                                                           arrivals[k], pol_changes, wanted_changes));
+            check(relock_ns < RELOCK_LIMIT_NS, $sformatf("arrival %0.3f: relock %0.0f ns", arrivals[k], relock_ns));
+            check(status[8] === 1'b0, $sformatf("arrival %0.3f: the offset check ran", arrivals[k]));
             watch(ratio_n(to));
             cycles(HOLD_CYCLES);
             check(slips == 0 && lock_drops == 0 && locked === 1'b1,
-                  $sformatf("arrival %0.2f: %0d slips, %0d lock drops in the hold", arrivals[k], slips, lock_drops));
+                  $sformatf("arrival %0.3f: %0d slips, %0d lock drops in the hold", arrivals[k], slips, lock_drops));
             unwatch();
         end
         figure("relock_unstable_arrival_worst_ns", worst);

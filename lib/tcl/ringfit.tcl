@@ -36,6 +36,12 @@ namespace eval ringfit {
 #   trim_step_s   null moved by one trim code
 #   trim_sign     +1 when a higher trim code moves the null later, else -1
 #   trim_nominal  trim code of the untrimmed null
+#   pol_up, pol_down
+#                 ring phases at the pulse centre, cycles from the stage-0
+#                 crossing as lock_phase, at which bb_pol turns 1 and 0 at
+#                 trim_nominal
+#   pol_up_step_s, pol_down_step_s
+#                 each moved later by one trim code, negative for earlier
 #   jitter_s      ring's jitter, rms a ring cycle
 
 proc ringfit::check {params} {
@@ -44,7 +50,8 @@ proc ringfit::check {params} {
     variable bands
     foreach key {source temps freq tau_s period_split pull_slope pull_peak pull_advance pull_delay
                  pull_fall lock_phase null_a_n12_s null_b_n12_s null_a_n24_s null_b_n24_s
-                 trim_step_s trim_sign trim_nominal jitter_s} {
+                 trim_step_s trim_sign trim_nominal pol_up pol_down pol_up_step_s
+                 pol_down_step_s jitter_s} {
         if {![dict exists $params $key]} {
             error "ringfit: parameter dict lacks $key"
         }
@@ -83,6 +90,10 @@ proc ringfit::check {params} {
         null_b_n24_s -20e-12 20e-12
         trim_step_s  0.0     5e-12
         trim_nominal 0       127
+        pol_up          0.0     1.0
+        pol_down        0.0     1.0
+        pol_up_step_s   -5e-12  5e-12
+        pol_down_step_s -5e-12  5e-12
         jitter_s     0.0     2e-12
     } {
         set value [dict get $params $key]
@@ -93,6 +104,18 @@ proc ringfit::check {params} {
     if {[dict get $params trim_sign] ni {1 -1 1.0 -1.0}} {
         error "ringfit: trim_sign [dict get $params trim_sign] is not +1 or -1"
     }
+    foreach key {pol_up pol_down} {
+        if {[dict get $params $key] >= 1.0} {
+            error "ringfit: $key [dict get $params $key] is not a phase below 1"
+        }
+    }
+
+    # stage 2 is high for about half a cycle
+    set high [expr {[dict get $params pol_down] - [dict get $params pol_up]}]
+    set high [expr {$high - floor($high)}]
+    if {$high < 0.25 || $high > 0.75} {
+        error [format "ringfit: bb_pol is high for %.3f cycle from pol_up to pol_down, not about half" $high]
+    }
     set mean [expr {([dict get $params pull_advance] + [dict get $params pull_delay]) / 2.0}]
     if {abs([dict get $params pull_peak] - $mean) > 1e-9} {
         error "ringfit: pull_peak [dict get $params pull_peak] is not the mean of the two sides' peaks"
@@ -101,11 +124,14 @@ proc ringfit::check {params} {
 }
 
 # A sampler that decides on the lock point, a trim of 0.5 ps a code about 64
-# that moves the null later as the code rises, and a noiseless ring. The
-# model bench replaces the nulls and the jitter with its stated figures.
+# that moves the null later as the code rises, bb_pol on stage 2's crossings
+# at 1/3 and 5/6 whatever the trim, and a noiseless ring. The model bench
+# replaces the sampler with its fit and the jitter with its stated figure.
 proc ringfit::sampler_defaults {} {
     dict create null_a_n12_s 0.0 null_b_n12_s 0.0 null_a_n24_s 0.0 null_b_n24_s 0.0 \
-        trim_step_s 0.5e-12 trim_sign 1 trim_nominal 64 jitter_s 0.0
+        trim_step_s 0.5e-12 trim_sign 1 trim_nominal 64 \
+        pol_up [expr {1.0 / 3.0}] pol_down [expr {5.0 / 6.0}] pol_up_step_s 0.0 pol_down_step_s 0.0 \
+        jitter_s 0.0
 }
 
 # ==============================================================================
@@ -430,7 +456,9 @@ proc ringfit::va_params {params} {
                         pull_advance pull_advance pull_delay pull_delay pull_fall pull_fall
                         lock_phase lock_phase null_a_n12_s null_a_n12 null_b_n12_s null_b_n12
                         null_a_n24_s null_a_n24 null_b_n24_s null_b_n24 trim_step_s trim_step
-                        trim_sign trim_sign trim_nominal trim_nominal jitter_s jitter} {
+                        trim_sign trim_sign trim_nominal trim_nominal pol_up pol_up
+                        pol_down pol_down pol_up_step_s pol_up_step pol_down_step_s pol_down_step
+                        jitter_s jitter} {
         lappend text "$name=[dict get $params $key]"
     }
     return $text

@@ -245,6 +245,120 @@ proc trimfit::preset {untrimmed centres step pols {nominal 64} {bits 7}} {
 }
 
 # ==============================================================================
+# bb_pol against the trim
+# ==============================================================================
+# UP and DOWN are the phases (cycles) at which bb_pol turns from 0 to 1 and
+# from 1 to 0 as the phase grows, the flips at one trim code.
+
+# bb_pol at PHASE
+proc trimfit::pol_level {up down phase} {
+    set up [Number $up "bb_pol rise"]
+    set down [Number $down "bb_pol fall"]
+    set phase [Number $phase "phase"]
+    set span [pulseresp::Fold [expr {$down - $up}]]
+    if {$span == 0.0} {
+        error "trimfit: bb_pol rises and falls at the same phase $up"
+    }
+    expr {[pulseresp::Fold [expr {$phase - $up}]] < $span ? 1 : 0}
+}
+
+# Signed distance in ps of CENTRE (a phase) from the nearer flip of FLIPS
+# ({up down} at one code), positive when bb_pol at CENTRE reads as it does
+# with the flips NOMINAL of the nominal code. PERIOD is in seconds.
+proc trimfit::pol_margin {centre period flips nominal} {
+    set period [Number $period "period"]
+    if {$period <= 0} {
+        error "trimfit: period $period is not positive"
+    }
+    foreach pair [list $flips $nominal] {
+        if {[llength $pair] != 2} {
+            error "trimfit: bb_pol flips \"$pair\" are not {up down}"
+        }
+    }
+    lassign $flips up down
+    set level [pol_level $up $down $centre]
+    set home [pol_level {*}$nominal $centre]
+    set distance ""
+    foreach flip $flips {
+        set apart [expr {$centre - $flip}]
+        set apart [expr {abs($apart - round($apart))}]
+        if {$distance eq "" || $apart < $distance} { set distance $apart }
+    }
+    expr {($level == $home ? 1.0 : -1.0) * $distance * $period * 1e12}
+}
+
+# ROWS is a list of {name value}. Returns the row of least value, the first
+# of equal ones.
+proc trimfit::least {rows} {
+    if {![llength $rows]} {
+        error "trimfit: no rows to take the least of"
+    }
+    set result ""
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "trimfit: row \"$row\" is not {name value}"
+        }
+        lassign $row name value
+        set value [Number $value "value of $name"]
+        if {$result eq "" || $value < [lindex $result 1]} {
+            set result [list $name $value]
+        }
+    }
+    return $result
+}
+
+# EDGES is a list of {code pol} at one lock point, in time order. Returns
+# how many edges read bb_pol otherwise than the first edge at code NOMINAL.
+proc trimfit::pol_changes {edges {nominal 64} {bits 7}} {
+    set nominal [Code $nominal $bits]
+    set pairs {}
+    foreach edge $edges {
+        if {[llength $edge] != 2} {
+            error "trimfit: edge \"$edge\" is not {code pol}"
+        }
+        lassign $edge code pol
+        set code [Code $code $bits]
+        if {$pol ni {0 1}} {
+            error "trimfit: polarity \"$pol\" is not 0 or 1"
+        }
+        lappend pairs [list $code $pol]
+    }
+    set first [lsearch -exact -index 0 $pairs $nominal]
+    if {$first < 0} {
+        error "trimfit: no edge at the nominal code $nominal"
+    }
+    set home [lindex $pairs $first 1]
+    set changes 0
+    foreach pair $pairs {
+        if {[lindex $pair 1] != $home} { incr changes }
+    }
+    return $changes
+}
+
+# PAIRS is a list of {low high}, the decision (1 for bb_early XOR bb_pol, as
+# the logic takes it) of a dropped edge at the lowest and at the highest code
+# of the trim. Returns how many pairs read the same, which leaves the search
+# no change of sign between its ends.
+proc trimfit::end_errors {pairs} {
+    if {![llength $pairs]} {
+        error "trimfit: no end pairs given"
+    }
+    set errors 0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "trimfit: end pair \"$pair\" is not {low high}"
+        }
+        foreach value $pair {
+            if {$value ni {0 1}} {
+                error "trimfit: decision \"$value\" is not 0 or 1"
+            }
+        }
+        if {[lindex $pair 0] == [lindex $pair 1]} { incr errors }
+    }
+    return $errors
+}
+
+# ==============================================================================
 # Seeds
 # ==============================================================================
 

@@ -56,7 +56,7 @@ Every figure below was printed by the sign-off run of CI on this design (`signof
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
 | worst relock in the logic testbench (ns) | | 100 | 80 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). In the model every stored entry lies within 1.19 MHz of its lock range's centre, every ratio change relocks within 84 ns at 24 arrival phases, and after the ramps within 92 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 11.2 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.4 to 9.7 MHz above N f_ref at ss_hot, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls and trim step from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). In the model every stored entry lies within 1.19 MHz of its lock range's centre, every ratio change relocks within 84 ns at 24 arrival phases, and after the ramps within 92 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 11.2 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.4 to 9.7 MHz above N f_ref at ss_hot, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls, trim step and bb_pol's flips at three trim codes from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
 The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (69 at tt). The first pulse is placed -0.17 ring cycle from the lock point that the one-pulse response gives at the run's codes, allowing for the sampler clock's offset from the pulse centre, and met -0.183, -0.179 and -0.179 cycle in this run (doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 

@@ -27,7 +27,7 @@ Every analog block is a subcircuit in circuits/, one block a file. The table lis
 | div2_tspc   | in out vdd vss                                          | TSPC divide-by-two of a ring node |
 | div_counter | clk m3 m2 m1 m0 rst_n div_i div_q vdd vss               | loadable counter dividing by M = N / 2, with a quadrature output |
 | fd_rot      | refclk div_i div_q fd_up fd_beat vdd vss                | quadrature-sampling rotational frequency detector |
-| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n trim6..trim0 bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2, sampling instant set by a 7-bit trim (code 64 nominal, about 0.38 ps a code) |
+| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n trim6..trim0 bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2, the stage 0 instant set by a 7-bit trim (code 64 nominal, about 0.38 ps a code), the stage 2 instant fixed near the middle between stage 2's crossings |
 | out_buf     | ring_in refclk sel_ring en park clk_out ref_selected vdd vss | glitch-free ring and reference switch, tapered driver into the spine |
 | bias_pd     | pd bias1 bias0 vring vdd vss                            | starving header, 2-bit bias band and power-down |
 
@@ -71,7 +71,7 @@ The register that drives the banks and the divider modulus is placed beside the 
 
 ## 4 Tracking
 
-The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when the samplers take the undisturbed ring at the trimmed sampling instant. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7).
+The bang-bang sampler cannot judge the ring while the pulse shorts stage 0, because the shorted stage follows its input and reads "fast" at zero frequency offset. The tracking filter (rtl/bb_track.sv) therefore drops the injection on one reference cycle in 16 (inj_en low, launched on the falling refclk edge so that a pulse is never cut) and takes its decision only from the sampler result of that cycle, when the timing sampler takes the undisturbed ring at its trimmed instant and the polarity sampler at its own fixed one. bb_early and bb_pol pass through two-flop synchronisers, and each decision adds +1 or -1 to an accumulator. F steps by one when the accumulator reaches 4, so one step takes at least 64 reference cycles and the loop bandwidth is about 0.8 MHz. At either end of F the tracker rolls the coarse code over by one and moves F by the learned coarse equivalent (section 7).
 
 The table lists the tracking parameters.
 
@@ -241,15 +241,20 @@ with S the slope at lock, the two peaks and the fall K into the unstable zero fi
     stage 0 high while (θ_edge - φ_lock - f s_k) mod 1 lies in [1/2, 1),
     s_k = z_k(N) + σ (t - t_0) Δ,   z_k(N) = z_k,12 + (N - 12)/12 (z_k,24 - z_k,12),
 
-so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The model takes the null linear in N between the two ratios, which is linear in the ring frequency at lock, and the bench sets both ends to its fit at N = 24 (section 9.2). bb_pol is stage 2's own sign at the sampling instant, high for θ_edge in [1/3, 5/6) mod 1, whichever lock point the ring is nearer, so a ring that arrives between stage 2's crossing and the unstable point reads the other point's bb_pol until the pull moves it across. The ring's jitter enters as one kick on each reference edge,
+so its level changes sign at φ_lock + f s_a and at φ_lock + 1/2 + f s_b, in opposite senses, which is why the logic multiplies it by bb_pol. Here k is the lock point nearer θ_edge (a at φ_lock, b half a cycle on), z_k the untrimmed null of that point in seconds (negative when the sampler decides before it), t the logic's trim code, t_0 its nominal code, Δ the step and σ = +1 when a higher code moves the null later. The model takes the null linear in N between the two ratios, which is linear in the ring frequency at lock, and the bench sets both ends to its fit at N = 24 (section 9.2). bb_pol is stage 2's sign at the instant of its own sampler, which the trim moves as well, whichever lock point the ring is nearer:
+
+    bb_pol high while (θ_edge - u(t)) mod 1 < (w(t) - u(t)) mod 1,
+    u(t) = u_0 + μ_u f (t - t_0),   w(t) = w_0 + μ_w f (t - t_0),
+
+with u and w the ring phases at the pulse centre where bb_pol turns 1 and 0 (cycles from the stage-0 crossing, as φ_lock), u_0 and w_0 their values at t_0, and μ_u and μ_w the time by which each moves later a code. With u_0 = 1/3, w_0 = 5/6 and no movement, bb_pol follows stage 2's crossings alone. A ring that arrives between a flip and the unstable point reads the other point's bb_pol until the pull moves it across, and a trim code that carries a flip past the lock point the ring holds changes bb_pol there, which the logic counts as a lost lock point. The ring's jitter enters as one kick on each reference edge,
 
     θ ← θ + σ_c f sqrt(f / f_ref) w_j,
 
-with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the phase walks as a free ring's would over the f / f_ref cycles of one reference period. Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables).
+with σ_c the jitter per ring cycle and w_j a unit normal for edge j, so the phase walks as a free ring's would over the f / f_ref cycles of one reference period. Slips are counted from θ - N θ_ref at every reference edge. The logic testbench's real-number model (benches/logic/ring_model.sv) follows the same equations with three codes a band and one peak for both sides, whose fall meets the peak where the slope does (a triangle), and its tables, lag, split, slope and peak are this bench's tt fits from runs before the pull took its flat top (scripts/ring_tables.tcl prints the tables). Its sampler takes bb_pol's flips and their movement for each fit from benches/logic/ring_fit.sv, which holds this bench's fits at tt, ss_hot and ff_cold (section 9.2).
 
 ### 9.2 Fitted and stated parameters
 
-The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::sweep, 32 pulses across a ring cycle), and z_a, z_b and Δ from a trim scan of the samplers and pulse_gen alone that replays a free ring cycle of that sweep (trimscan::nulls). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
+The bench fits the frequencies from one free-running transient per band and temperature with the five codes stepped inside it (fits::freq_points), the lag from one code step of a 3.0 to 6.0 GHz ratio change through the kit INVx2 drivers (fits::code_lag), the split from the ring with the reference running and injection off (fits::period_split), S, P_a, P_d, K and φ_lock from the one-pulse phase response at the 6.0 GHz codes (onepulse::sweep, 32 pulses across a ring cycle), and z_a, z_b and Δ, with bb_pol's flips at codes 0, 64 and 127, from a trim scan of the samplers and pulse_gen alone that replays a free ring cycle of that sweep (trimscan::nulls). S is the least-squares slope of the response points within 0.05 cycle of a lock point, K the same at the unstable zeros (or, with fewer than three points there, the secant of the narrowest pair around one), P_a the largest advance and P_d the largest delay. P, their mean, sets the model's lock range 2 P f_ref. The table lists the fits at each corner in the CI run of 2026-12-21 (schematic).
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
@@ -269,13 +274,18 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner (`signoff sim model --corner C`, 2026-12-21, fitted on the schematic).
+The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). Each of bb_pol's flips is the line through its readings at codes 0 and 127, and the reading at code 64 must lie on it within the scan's resolution and 0.1 ps. The up flip is taken after lock point a and the down flip after b, as the scan reads them after the sweep's own lock points, and the bench checks that they give the bb_pol that the sweep's pulses read at both lock points. N = 24's flips stand for N = 12 as well, at the same ring phases and moving by the same time a code. No bench has read them at N = 12. The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner with the stage 2 sampler on its own clock (`signoff sim model --corner C`, 2026-12-22, commit 7a51de7, the three corners side by side, fitted on the schematic). The flips are given in ps after the lock point that each follows, u_0 after a and w_0 after b.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
-| null at lock point a / b, N = 12 and 24 (ps) | -0.14 / -0.14 | +11.11 / +11.11 | -4.83 / -4.83 |
+| null at lock point a / b, N = 12 and 24 (ps) | -1.73 / -1.74 | +9.51 / +9.51 | -5.92 / -5.92 |
 | trim step Δ, nominal code t_0, sign σ | 0.390 ps, 64, +1 | 0.398 ps, 64, +1 | 0.432 ps, 64, +1 |
+| bb_pol flips u_0 / w_0 at t_0 (ps) | -43.85 / -43.90 | -42.23 / -42.05 | -43.06 / -43.11 |
+| flip movement μ_u / μ_w (ps a code) | -0.0014 / -0.0014 | -0.0031 / -0.0031 | -0.0024 / -0.0024 |
+| flips read to (ps) | 0.48 | 0.48 | 0.49 |
 | jitter σ_c (fs rms a ring cycle, stated) | 100 | 100 | 100 |
+
+The flips lie about a quarter of a ring cycle from each lock point, beside the pull's unstable points, and the trim moves them by less than 0.2 ps over its range. On the sampler as built, whose stage 2 sampler took the trimmed clock, the same bench read them 18.27 and 18.10 ps before the lock points at ss_hot, moving +0.398 ps a code (commit 21c2440), so code 127 carried the up flip past lock point a and every calibration failed (doc/notes/model_pol_trim.md).
 
 Lock point a is the pull's stable zero that φ_lock folds onto, φ_lock in [0, 1/2) of a cycle from the stage-0 crossing, and b the other one, about half a cycle on. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
 
@@ -345,6 +355,23 @@ With the band bottoms counted over four windows (section 5), as in this revision
 
 The table residual misses at ss_hot by 0.4 MHz (19.9 MHz in the same bench before the change). The centring stores every entry at the middle of its lock range, which at ss_hot lies 8.6 MHz above N f_ref, so the shadow update keeps only about 1.4 MHz of the 10 MHz there, against the remaining rounding of the counted slopes and the update's rollover and curvature errors of several MHz each (note "Table residual after a full ramp").
 
+With the stage 2 sampler on its own clock and the flips of section 9.2, the same bench gave the figures of the next table (`signoff sim model --corner C`, 2026-12-22, commit 7a51de7, the three corners side by side, model fitted on the schematic).
+
+| Figure | Wanted | tt | ss_hot | ff_cold |
+|--------|--------|----|--------|---------|
+| cal_errors | 0 | 0 | 0 | 0 |
+| calibration ends (cycle), six runs | 59,800 or less | 44,281 to 47,392 | 46,149 to 50,441 | 42,305 to 47,609 |
+| cal_band_n24 | | 0 | 0 | 2 |
+| relock_ns / relock_drift_ns | 100 or less | 80 / 80 | 64 / 76 | 64 / 84 |
+| slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| headroom_steps | 8 or more | 932 | 213 | 671 |
+| table_residual_mhz | 10 or less | 9.55 | 9.39 | 7.12 |
+| centre_error_mhz, own row | 1.3 or less | 0.88 | 1.61 | 1.49 |
+| trim_margin_codes, every run | | 53 | 55 | 34 |
+| CPU (s), block fits with the null fit / whole bench | | 418 / 735 | 320 / 685 | 695 / 994 |
+
+The centring misses at ss_hot and ff_cold, with every entry but one on the slow side of its lock range's centre. The same bench at ss_hot with bb_pol held at 1/3 and 5/6 in place of the fitted flips gave 0.70 MHz (a trial, not kept). The centring finds its slow edge by bb_pol changing once the ring reaches the pull's peak (section 5), and with the flips beside the unstable points that edge is seen only later, so the middle moves to the slow side (open list, centring). The table residual is met at every corner in these runs.
+
 ### 9.5 Lock on transistors and agreement with the model
 
 The loop bench makes one whole-deck transient per corner. It measures what it needs at the corner's temperature: the ends of the four bands (fits::freq_points), from which the band rule of section 3 picks the band for 6.0 GHz as calibration does; the codes in that band, moved until the free-running ring with its loads lies within one fine step of 6.0 GHz (loop::refine, two free runs at each corner); and the one-pulse response at those codes (32 pulses), fitted as the model's pull. The whole transistor deck with the logic in d_cosim then starts from the logic's preset codes (section 5.1, loaded through the logic's own reset path) with the first pulse placed 120 degrees of the ring after a rising crossing of the run before it with injection off, which meets an error of about -0.17 ring cycle (benches/lib/closed_run.tcl), and runs 12 reference cycles. The model (model_deck::settle_run) runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted there. Settling is the time from the first pulse at which the phase error, read ahead of each pulse and interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. Power is the mean of vdd and vdd_out over the whole reference cycles after settling. The period split is left out of the model's run, because it moves every pulse's error alike.
@@ -365,6 +392,8 @@ The table lists the loop bench's figures in the CI run of commit 70b2a28 (2026-1
 | CPU (s), whole bench / closed loop | 1,047 / 801 | 984 / 763 | 1,001 / 699 |
 | band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
 
+With the stage 2 sampler on its own clock the bench gave at tt band 0 at C 16, F 159, locked with no slip, settle_ns 7.13 on transistors and 7.85 in the model, settle_error_pct 10.0 and 1.34 mW (`signoff sim loop --corner tt`, 2026-12-22, commit 65043cb, schematic and model). ss_hot and ff_cold were not run on it.
+
 The bench runs the band that the logic's calibration picks at every corner, band 2 at ff_cold (doc/notes/band_rule_margin.md). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
 
 The figure shows the per-pulse phase error at tt, model beside transistors (doc/plots/lock_transient.png, drawn by `make plots` from the CI run's tt folder).
@@ -377,7 +406,7 @@ The model is a phase model and leaves these out:
 - the ring's amplitude and the shape of the pulse's effect within the cycle that follows it, which the one-pulse response covers only through its net phase shift;
 - the position of the unstable zero, which the model puts a quarter cycle from lock on both sides, and any difference between the one-pulse deck's pull and the whole deck's (doc/notes/loop_pull_shape.md);
 - the pull's dependence on the ring frequency and code, since one response at the 6.0 GHz codes serves every ratio (the ring bench finds the lock range at 3.0 GHz within 8% of the one at 6.0 GHz);
-- the sampler's null over mismatch, and its change with temperature, code and ratio, since one fitted figure a lock point and corner serves;
+- the sampler's null over mismatch, and its change with temperature, code and ratio, since one fitted figure a lock point and corner serves, and likewise bb_pol's flips, which move linearly with the code;
 - device noise other than the stated white jitter per ring cycle, and mismatch, which belong to the jitter bench and the ring bench's seeds;
 - the dropped-pulse sidebands and every spur, which belong to the spur bench;
 - any code between the five fitted codes a band other than by the interpolation above, which is where the table residual comes from (doc/notes/table_residual.md).

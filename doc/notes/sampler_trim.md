@@ -6,11 +6,11 @@ The timing sampler's sampling instant is set by a 7-bit binary trim, trim6
 to trim0, and calibration stores one code for each lock point of each ratio.
 bb_clk enters one inverter whose output, clk_dly, carries 127 units of NMOS
 varactor, and a second inverter restores the edge as clk_trim. clk_trim
-replaces bb_clk inside the sampler, so the hold gate, the window delay and
-both StrongARM stages follow the trim, and the timing and polarity samplers
-decide at the same instant. A trim line at vdd holds its varactor out of
-inversion and takes its capacitance off clk_dly, so a higher code samples
-earlier and moves the null later against the lock point. Bit k is one device
+clocks the timing sampler, so its hold gate, window delay and StrongARM
+follow the trim. The polarity sampler has its own fixed delay from bb_clk
+(note "Polarity sampler moved by the trim"). A trim line at vdd holds its
+varactor out of inversion and takes its capacitance off clk_dly, so a higher
+code samples earlier and moves the null later against the lock point. Bit k is one device
 of 2^k fins, so the delay falls monotonically with the code. Code 64 is
 nominal and is the code that every deck holds unless a bench sets another.
 
@@ -96,6 +96,21 @@ code of the lock range's centre, each lock point's dropped edge with its own
 chosen code (the trim lines move between the first drop and the second hold
 pulse), and a decision is right when it points the tracker towards the
 centre.
+
+The bench also checks that bb_pol holds while the trim steps through the
+codes that the logic's search drives. On the sampler deck it finds the two
+phases at which bb_pol flips at codes 0, 64 and 127, each to 0.5 ps, from
+drops placed about stage 2's crossings in the replayed cycle, and prints the
+distance of each lock point's centre from the nearer flip (pol_margin_ps),
+negative where bb_pol at the centre reads otherwise than at code 64. On the
+ring deck, with F at the code of the lock range's centre, each lock point is
+held at its centre by pulses a reference cycle apart while the trim steps
+through 64, 0, 127 and 64, with a pulse and a dropped edge at each code.
+Every edge whose bb_pol differs from the first edge at code 64 counts in
+pol_changes (own row pol_hold, limit 0). The dropped edges at codes 0 and
+127 must give opposite decisions (bb_early XOR bb_pol, as the search reads
+them), and pairs that do not are counted in trim_end_errors, which is
+printed but not judged.
 
 ## 4. Design failures
 
