@@ -166,7 +166,7 @@ Nd2_n    clk_2    clk_1    vss  vss  nmos_lvt  l=20n nfin=6  $ matches the PMOS 
 Nd3_p    clk_3    clk_2    vdd  vdd  pmos_lvt  l=20n nfin=20  $ fanout 3.3, drives the last stage
 Nd3_n    clk_3    clk_2    vss  vss  nmos_lvt  l=20n nfin=20  $ matches the PMOS above
 Nd4_p    clk_out  clk_3    vdd  vdd  pmos_lvt  l=20n nfin=8 m=8  $ PMOS a little weaker, so one more unit
-Nd4_n    clk_out  clk_3    vss  vss  nmos_lvt  l=20n nfin=8 m=7  $ 100 fF spine, strong to keep rise and fall close at ss_hot
+Nd4_n    clk_out  clk_3    vss  vss  nmos_lvt  l=20n nfin=8 m=7  $ 100 fF spine (30 fF, 50 ohm, 70 fF pi), strong to keep rise and fall close at ss_hot
 
 * ==============================================================================
 * Wire load

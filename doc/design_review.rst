@@ -572,14 +572,15 @@ The table lists the faults with their fixes and cover.
        stored entry's distance from its lock range's centre.
      - Each edge is approached again from three codes inside with
        32-cycle dwells. When the middle falls between two codes, the
-       slower code is stored, not the mean of two trim searches, because
-       bb_pol flags the slow edge before the ring slips
-       (doc/notes/centring_odd_middle.md). The model bench reports each
+       faster code is stored with the mean of the trims searched at both,
+       because bb_pol flags the slow edge later than the fast one
+       (doc/notes/centring_pol_clock.md). The model bench reports each
        stored entry's distance from its lock range's centre as the own row
        centring (1.3 MHz or less). Figures in README section 2.
    * - MR-11
-     - Trim code 127 carried the bb_pol instant across stage 2's crossing,
-       so every trim search read a lost lock point (cal_fail).
+     - Trim code 127 moved the bb_pol instant across stage 2's crossing:
+       every trim search read a lost lock point.
      - high
-     - Stage 2 samples on its own fixed clock.
-     - Ring bench row pol_hold, 0 at every corner (2026-12-22).
+     - Stage 2 sampler on its own fixed clock; centring stores a middle's
+       faster code.
+     - Rows pol_hold and centring, every corner (2026-12-22).

@@ -1226,14 +1226,15 @@ module sequencer #(
                                     centre_step <= ROUGH_UP;
                                 end else begin
                                     // A middle between two codes is stored
-                                    // as the slower one, because the slow
-                                    // edge is seen sooner: stage 2's
-                                    // crossing lies on that side of the
-                                    // lock point, so bb_pol changes before
-                                    // the ring slips, and the mean of the
-                                    // edges lies on the fast side.
+                                    // as the faster one (the shift rounds
+                                    // down), because the slow edge is seen
+                                    // later: bb_pol changes only once the
+                                    // ring nears the unstable point, and
+                                    // past the slow edge the ring takes
+                                    // longer to get there, so the mean of
+                                    // the edges lies on the slow side.
                                     state  <= CENTRE_STORE;
-                                    offset <= centre_offset + 9'(middle_odd);
+                                    offset <= centre_offset;
                                 end
                             end
                         endcase

@@ -27,13 +27,13 @@ Every analog block is a subcircuit in circuits/, one block a file. The table lis
 | div2_tspc   | in out vdd vss                                          | TSPC divide-by-two of a ring node |
 | div_counter | clk m3 m2 m1 m0 rst_n div_i div_q vdd vss               | loadable counter dividing by M = N / 2, with a quadrature output |
 | fd_rot      | refclk div_i div_q fd_up fd_beat vdd vss                | quadrature-sampling rotational frequency detector |
-| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n trim6..trim0 bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2, the stage 0 instant set by a 7-bit trim (code 64 nominal, about 0.38 ps a code), the stage 2 instant fixed near the middle between stage 2's crossings |
+| bb_sampler  | bb_clk ring0_p ring0_n ring2_p ring2_n trim6..trim0 bb_early bb_pol vdd vss | sense-amplifier flip-flops on stages 0 and 2, the stage 0 instant set by a 7-bit trim (code 64 nominal, 0.39 to 0.43 ps a code), the stage 2 instant fixed near the middle between stage 2's crossings |
 | out_buf     | ring_in refclk sel_ring en park clk_out ref_selected vdd vss | glitch-free ring and reference switch, tapered driver into the spine |
 | bias_pd     | pd bias1 bias0 vring vdd vss                            | starving header, 2-bit bias band and power-down |
 
 Every code and bias line is driven by a kit INVx2_ASAP7_75t_R with no decoupling, and the ring comes within one fine step of its new frequency about 1.2 ns after a code step of a ratio change. The varactors' channel charge shifts the ring by a fixed 0.2 to 1.0% at each code, which calibration absorbs. The samplers track the ring through the whole reference cycle and hold it only for a short window after the bb_clk edge, so the ring's load does not follow the reference level.
 
-The parents ring_osc (three stages with their six coarse and six fine banks) and tileclock_analog (every block joined) are included by the testbenches. Every local net carries 0.15 fF of wire capacitance (parameter cwire), doubled in the wire study.
+The parents ring_osc (three stages with their six coarse and six fine banks) and tileclock_analog (every block joined) are included by the testbenches. Every local net carries 0.15 fF of wire capacitance (parameter cwire), doubled in the wire study. clk_out drives the clock spine, a π load of 30 fF, 50 Ω and 70 fF, at which every figure is taken. Mismatch is a threshold offset (delvtrand) with σ = 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin m L / 20 nm), over five fixed seeds.
 
 ## 3 Start-up and band selection
 
@@ -82,7 +82,7 @@ The table lists the tracking parameters.
 | FINE_RESET  | 95    | middle of the fine range, or PRESET_FINE (section 5.1) |
 | COARSE_RESET| 23    | middle of the coarse range, or PRESET_COARSE (section 5.1) |
 
-The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The trim is 7 bits wide, with the nominal code 64 and about 0.5 ps a code, so it reaches about 32 ps either side of the untrimmed null. That covers the spread of the null over mismatch seeds (about 9 ps) and the centring offset of the slow corner's lopsided pull (12.5 ps at N = 12), which a 6-bit trim of the same step did not (note "Sampler trim near the end of its span at ss_hot"). The logic makes no assumption about the direction in which a higher code moves the null.
+The timing sampler decides before or after the lock point by its own offset, and the comparator's part of it changes sign with the direction of the stage-0 crossing, so each lock point needs its own correction. The tracker drives the sampler's trim port (trim, TRIM_BITS wide, unsigned) with the stored trim of the active ratio and of the lock point that bb_pol reports after its synchroniser, and switches it when bb_pol changes. The trims are set by the centring of section 5 and read in TABLE_TRIM. The trim is 7 bits wide, with the nominal code 64 and 0.39 to 0.43 ps a code over the corners (section 9.2), so it reaches about 25 to 28 ps either side of the untrimmed null. That covers the spread of the null over mismatch seeds (about 9 ps) and the centring offset of the slow corner's lopsided pull (12.5 ps at N = 12), which a 6-bit trim of the same step did not (note "Sampler trim near the end of its span at ss_hot"). The logic makes no assumption about the direction in which a higher code moves the null.
 
 During calibration the rows already stored follow temperature while later rows calibrate, through the shadow update of section 7. The tracker's steps in the dwells are not used, because a dwell ends on the sampler's null, which can lie two codes from the middle of the lock range, and the centring moves F on purpose. Temperature is taken from the centring instead. Each check of the first edge (section 5) gives the middle of the lock range at that time, the middle just found plus the edge's shift when that exceeds one code. The first check of a ratio sets its reference, and each later one passes its move from the last to the shadow update as one whole step count, with the ratio being centred as source and the stored rows as targets. The stored code is the middle at the last check. From a row's store to the first check of the next row (search, relock, dwell and the first round of centring) no lock range is measured, so the stored row stays the source, moves itself with the others, and steps at the rate that its own checks measured, spread evenly over the cycles. The next row takes over as source once the update has passed every step on, and calibration ends once the last row's move has reached every row. At constant temperature a centring restarts no round, so nothing moves.
 
@@ -121,11 +121,11 @@ The band rule is that of section 3, held in counts, and a band must also reach 3
 
 The rotational detector aliases at whole multiples of the reference, so it takes no part in the search and is read only by the lock detector, once the count is within one of the target. The code search reads x = 112 C + F off the straight line of 1/f through the bracketing points, starting with the band ends, and replaces the end on the same side as each new count. The code is taken with F near the middle of its range. The offset check and the lock window are those of a ratio change (section 7). The dwell ends once the tracker has stepped both up and down after at least 256 cycles, so the centring starts from a code inside the lock range. The learned coarse equivalent is the distance in F between the two converged codes. It is accepted between 96 and 127 steps, and otherwise the reset value of 112 stays.
 
-Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. A middle that falls between two codes is stored as the slower code, because the slow edge is seen sooner than the fast one: stage 2's crossing lies on the slow side of each lock point, so bb_pol changes there as soon as the ring reaches the pull's flat peak, while at the fast edge the ring has to pass the unstable point first (note "Centring stored the faster code of a middle between two"). At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
+Calibration of each ratio ends by centring the ring on its lock range, with injection on every edge and the tracker stopped. F is stepped up from the dwell's code, one code every 8 cycles, until the ring leaves its lock point (a change of bb_pol, or a slip of the lock detector), and returned to that code, which relocks. The same is done downwards. Each edge is then approached again, passing to 3 codes inside the first edge found and dwelling 32 cycles a code from there, because a code just past an edge takes tens of cycles to slip. The middle of the two edges found this way is taken. A middle that falls between two codes is stored as the faster code, because the slow edge is seen later than the fast one: bb_pol's flips lie beside the pull's unstable points (section 9.1), so at either edge bb_pol changes only once the ring nears the unstable point, and past the slow edge the ring takes longer to get there. In the model at ss_hot the scans found the slow edge 1.0 to 2.0 codes past the lock range's edge and the fast edge 0.2 to 1.4 codes past it (note "Centring after the polarity sampler's own clock"). At the middle code the tracker drops one pulse in 16 without stepping F, and the trim is searched for the code at which the dropped-pulse decision changes sign: both end codes are judged first, and they must disagree, then the span is halved seven times, with 4 decisions a code. When the middle falls between two codes, both are searched and the rounded mean is taken. The ring is then moved to the other lock point by a gap in injection. F is set to the slow edge found by the scans, where the free ring falls behind the reference by the advancing peak of the pull (P_a, about 0.1 cycle a reference cycle), and injection stops for 4 edges, so the ring falls back 5 P_a, about half a cycle, before the next pulse. F returns to the middle on that pulse, and the ring is pulled onto the other lock point from inside its basin, where the search runs again once the lock window has passed and bb_pol has changed. The landing needs to fall only within a quarter cycle of the other lock point, and 5 P_a lies within 0.07 cycle of half a cycle for every pull fitted so far (P_a 0.094 to 0.107 in section 9). The slow edge is used because P_a varies less between corners than the delaying peak (0.112 to 0.166). A hop that leaves the ring on the lock point it started from is repeated with a gap one edge shorter, then one longer. Last, the first edge is approached again. If it moved by more than one code, temperature moved during the centring, and the centring starts again about the middle just found, at most four times, after which the last result is kept. Band, C, F and the two trims are stored in the ratio's entry. A dwell's code near either end of F is first moved one coarse step over, and a scan past either end of F rolls C by one with the learned equivalent.
 
 The offsets from the dwell's code are held in 9 bits, the edges and middle by addition and shift, and the trim search by comparison, so the centring adds no multiplier. Each row starts its calibration with the trims of the row before, because the null moves little with the ratio.
 
-Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 15,500 cycles (62 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point) a whole calibration took 39,411 to 46,577 cycles (158 to 186 µs) at the typical, slow-hot and fast-cold fits from either code end. The centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio, and the bottoms' longer windows 9,216 cycles in all. Every stored entry lay within 1.07 MHz of its lock range's centre, and every trimmed null within 1.1 ps of its lock point, which holds the ring at most 1.0 MHz off (`signoff sim logic`, 2026-12-21, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 113,905 cycles (456 µs). At cal_done every entry lay within 16.5 MHz of its target at the temperature reached (39.2 °C), against 213 MHz without the update of section 4, and every ratio then relocked without the offset check (the same run). This misses the table residual of 10 MHz.
+Calibration fails, with cal_fail = 1 and cal_done = 1, when any ratio has no serving band (a dead ring counts zero at every band end), when a code search needs more than 8 probes, when a lock fails after three offset checks, when a trim search finds both end codes deciding alike (the null lies outside the trim's span), or when a scan would need a second coarse roll. A ratio also fails calibration once it has lost lock ROUND_LIMIT = 4 times in its dwells, its centring's returns, its hops (4 hops that do not reach the other lock point count as one loss) or its trim searches, each loss running the offset check and the lock window before the dwell starts again. The dead-ring case ends after about 15,500 cycles (62 µs). In the logic testbench (benches/logic, real-number model of the first ring's schematic fits, nulls of -11, 0 and +5 ps at one lock point, bb_pol's flips fitted at each corner) a whole calibration took 39,461 to 47,815 cycles (158 to 191 µs) at the typical, slow-hot and fast-cold fits from either code end. The centring takes about 2,100 to 3,200 cycles (8 to 13 µs) a ratio, and the bottoms' longer windows 9,216 cycles in all. Every stored entry lay within 0.75 MHz of its lock range's centre, and every trimmed null within 1.0 ps of its lock point (`signoff sim logic`, 2026-12-22, real-number model). Under the 1 ms temperature ramp from -20 °C the calibration restarted its centrings 28 times and took 108,354 cycles (433 µs). At cal_done every entry lay within 12.1 MHz of its target at the temperature reached (36.3 °C), and every ratio then relocked without the offset check, within 88 ns (the same run). This misses the table residual of 10 MHz.
 
 ### 5.1 Preset start
 
@@ -274,7 +274,7 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). Each of bb_pol's flips is the line through its readings at codes 0 and 127, and the reading at code 64 must lie on it within the scan's resolution and 0.1 ps. The up flip is taken after lock point a and the down flip after b, as the scan reads them after the sweep's own lock points, and the bench checks that they give the bb_pol that the sweep's pulses read at both lock points. N = 24's flips stand for N = 12 as well, at the same ring phases and moving by the same time a code. No bench has read them at N = 12. The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner with the stage 2 sampler on its own clock (`signoff sim model --corner C`, 2026-12-22, commit 7a51de7, the three corners side by side, fitted on the schematic). The flips are given in ps after the lock point that each follows, u_0 after a and w_0 after b.
+The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). Each of bb_pol's flips is the line through its readings at codes 0 and 127, and the reading at code 64 must lie on it within the scan's resolution and 0.1 ps. The up flip is taken after lock point a and the down flip after b, as the scan reads them after the sweep's own lock points, and the bench checks that they give the bb_pol that the sweep's pulses read at both lock points. N = 24's flips stand for N = 12 as well, at the same ring phases and moving by the same time a code. No bench has read them at N = 12. The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner with the stage 2 sampler on its own clock (`signoff sim model --corner C`, 2026-12-22, commit 33fccc3, the three corners side by side, fitted on the schematic). The flips are given in ps after the lock point that each follows, u_0 after a and w_0 after b.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
@@ -285,7 +285,7 @@ The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps 
 | flips read to (ps) | 0.48 | 0.48 | 0.49 |
 | jitter σ_c (fs rms a ring cycle, stated) | 100 | 100 | 100 |
 
-The flips lie about a quarter of a ring cycle from each lock point, beside the pull's unstable points, and the trim moves them by less than 0.2 ps over its range. On the sampler as built, whose stage 2 sampler took the trimmed clock, the same bench read them 18.27 and 18.10 ps before the lock points at ss_hot, moving +0.398 ps a code (commit 21c2440), so code 127 carried the up flip past lock point a and every calibration failed (doc/notes/model_pol_trim.md).
+The flips lie about a quarter of a ring cycle from each lock point, beside the pull's unstable points, and the trim moves them by less than 0.2 ps over its range. On the sampler as built, whose stage 2 sampler took the trimmed clock, the same bench read them 18.27 and 18.10 ps before the lock points at ss_hot, moving +0.398 ps a code (a working revision whose commit was not kept), so code 127 carried the up flip past lock point a and every calibration failed (doc/notes/model_pol_trim.md).
 
 Lock point a is the pull's stable zero that φ_lock folds onto, φ_lock in [0, 1/2) of a cycle from the stage-0 crossing, and b the other one, about half a cycle on. The jitter sequence comes from Tcl's generator with a fixed seed per run (1 to 6 in the order of the runs' table below), one unit normal a reference cycle by Box-Muller.
 
@@ -318,59 +318,26 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures in the CI run of commit c1c0a7e (2026-12-21, model fitted at each corner, its sampler nulls and trim step from its own trim scan, stated jitter), with the centring of section 5 and the band bottoms counted over four windows.
+The table lists the bench's figures in the six runs of the bench at each corner from its own fits at commit 33fccc3, with the centring of section 5 (2026-12-22, model fitted at each corner on the schematic, its sampler nulls, trim step and bb_pol's flips from its own trim scan, stated jitter).
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
 | cal_errors, entries off N f_ref over both code ends | 0 | 0 | 0 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | 42,679 to 47,993 | 46,716 to 51,372 | 43,742 to 48,940 |
-| cal_band_n24 | | 0 | 0 | 2 |
-| relock_ns, worst of 1,008 changes | 100 or less | 84 | 80 | 84 |
-| relock_drift_ns, worst of 2,016 changes | 100 or less | 92 | 84 | 88 |
-| changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| headroom_steps | 8 or more | 931 | 213 | 671 |
-| table_residual_mhz | 10 or less | 4.6 | 11.2 | 8.3 |
-| centre_error_mhz, own row | 1.3 or less | 0.58 | 1.19 | 1.11 |
-| trim_margin_codes, every run | | 54 | 55 | 33 |
-| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
-| CPU (s), block fits with the null fit / runs / whole bench | | 566 / 601 / 1,167 | 536 / 602 / 1,139 | 890 / 644 / 1,534 |
-
-In the same run the least distance of a stored trim from either end of the 7-bit range is 33 codes, at ff_cold.
-
-Before the slower code was stored, the same bench gave 1.31, 1.44 and 1.10 MHz of centre error at tt, ss_hot and ff_cold, all on the fast side, with every other row as above within 4 ns and the residual at 8.5, 20.9 and 7.4 MHz (note "Centring stored the faster code of a middle between two").
-
-At 24 arrival phases with the 100 fs jitter, no change took longer than 84 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). With calibrations of 60,000 cycles and changes at 24 arrival phases the bench simulates 1.51 million reference cycles and took 11.8, 12.4 and 13.7 CPU minutes at tt, ss_hot and ff_cold (the bench's own count), against the 10 of architecture Table 4. The three runs ran one after another, beside other work on the machine, with a load average between 2 and 4 on the 8 cores.
-
-With the band bottoms counted over four windows (section 5), as in this revision, the same bench gave the figures of the next table, one run a corner (`signoff sim model --corner ss_hot`, then tt, then ff_cold, 2026-12-21, model). The rows not listed were not read from these runs.
-
-| Figure | Wanted | tt | ss_hot | ff_cold |
-|--------|--------|----|--------|---------|
-| cal_errors | 0 | 0 | 0 | 0 |
-| calibration ends (cycle), six runs | 59,800 or less | | 47,216 to 49,419 | |
-| relock_ns / relock_drift_ns | 100 or less | 84 / 84 | 88 / 80 | 88 / 84 |
-| headroom_steps | 8 or more | 931 | 213 | 671 |
-| table_residual_mhz | 10 or less | 4.6 | 10.4 | 9.4 |
-| centre_error_mhz, own row | 1.3 or less | 0.58 | 1.12 | 1.11 |
-
-The table residual misses at ss_hot by 0.4 MHz (19.9 MHz in the same bench before the change). The centring stores every entry at the middle of its lock range, which at ss_hot lies 8.6 MHz above N f_ref, so the shadow update keeps only about 1.4 MHz of the 10 MHz there, against the remaining rounding of the counted slopes and the update's rollover and curvature errors of several MHz each (note "Table residual after a full ramp").
-
-With the stage 2 sampler on its own clock and the flips of section 9.2, the same bench gave the figures of the next table (`signoff sim model --corner C`, 2026-12-22, commit 7a51de7, the three corners side by side, model fitted on the schematic).
-
-| Figure | Wanted | tt | ss_hot | ff_cold |
-|--------|--------|----|--------|---------|
-| cal_errors | 0 | 0 | 0 | 0 |
 | calibration ends (cycle), six runs | 59,800 or less | 44,281 to 47,392 | 46,149 to 50,441 | 42,305 to 47,609 |
 | cal_band_n24 | | 0 | 0 | 2 |
-| relock_ns / relock_drift_ns | 100 or less | 80 / 80 | 64 / 76 | 64 / 84 |
+| relock_ns, worst of 1,008 changes | 100 or less | 88 | 84 | 64 |
+| relock_drift_ns, worst of 2,016 changes | 100 or less | 80 | 76 | 76 |
+| changes over 100 ns, relock / after a ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | slips_n12 / slips_n24 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | headroom_steps | 8 or more | 932 | 213 | 671 |
-| table_residual_mhz | 10 or less | 9.55 | 9.39 | 7.12 |
-| centre_error_mhz, own row | 1.3 or less | 0.88 | 1.61 | 1.49 |
+| table_residual_mhz | 10 or less | 5.63 | 10.44 | 7.12 |
+| centre_error_mhz, own row | 1.3 or less | 0.52 | 0.98 | 0.53 |
 | trim_margin_codes, every run | | 53 | 55 | 34 |
-| CPU (s), block fits with the null fit / whole bench | | 418 / 735 | 320 / 685 | 695 / 994 |
+| reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
 
-The centring misses at ss_hot and ff_cold, with every entry but one on the slow side of its lock range's centre. The same bench at ss_hot with bb_pol held at 1/3 and 5/6 in place of the fitted flips gave 0.70 MHz (a trial, not kept). The centring finds its slow edge by bb_pol changing once the ring reaches the pull's peak (section 5), and with the flips beside the unstable points that edge is seen only later, so the middle moves to the slow side (open list, centring). The table residual is met at every corner in these runs.
+At 24 arrival phases with the 100 fs jitter, no change took longer than 88 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). The bench's CPU time is over the 10 minutes of architecture Table 4 (open list, cpu-model).
+
+The table residual misses at ss_hot. The centring stores every entry at the middle of its lock range, which at ss_hot lies 8.6 MHz above N f_ref, so the shadow update keeps only about 1.4 MHz of the 10 MHz there, against the remaining rounding of the counted slopes and the update's rollover and curvature errors of several MHz each (note "Table residual after a full ramp"). Storing the slower code of a middle between two met the row at 9.39 MHz only by leaving entries up to 1.6 MHz slow of the middle, which missed the centring row at ss_hot and ff_cold (note "Centring after the polarity sampler's own clock").
 
 ### 9.5 Lock on transistors and agreement with the model
 

@@ -11,7 +11,7 @@ trim search counted as a loss and calibration ended in cal_fail after four
 rounds. The decision bb_early XOR bb_pol at code 127 was inverted as well.
 The ring bench read pol_changes 2 at ss_hot, with each lock point's centre
 0.51 ps past the nearer bb_pol flip at code 127 at N = 24, and a margin of
-+5.15 ps at tt (signoff sim ring, 2026-12-22, schematic, commit 4cb5314).
++5.15 ps at tt (signoff sim ring, 2026-12-22, schematic, a working revision whose commit was not kept).
 
 ## Cause
 
@@ -53,7 +53,7 @@ The flips move by 0.6 ps or less over the codes. In the same runs
 pol_changes, trim_end_errors and decision_errors were 0 at every corner,
 and every row of the ring bench was met. On a scratch deck of the reference
 path, pulse_gen, inj_switch and bb_sampler, with stages 0 and 2 driven by
-5.5 GHz sines through 332 ohm (schematic, commit 20baf4a), the stage 2
+5.5 GHz sines through 332 ohm (schematic, a working revision whose commit was not kept), the stage 2
 instant lay 21.7 to 26.4 ps after the pulse centre at the three corners and
 at the ss and ff crossings of 0.665 and 0.735 V at -20 and 110 °C, and both
 samplers decided right on held inputs of 0.5 and 1 mV. Five delvtrand draws
@@ -63,10 +63,10 @@ at N = 24. The crossings and the seeds were not run on the ring bench.
 
 The later flip limits at every corner. Fewer fixed units bring the stage 2
 instant earlier by about 1 ps a unit, and with 21 units the least margin at
-N = 24 was 41.0 ps at tt and 39.9 ps at ss_hot (commit edc37b4), but the
+N = 24 was 41.0 ps at tt and 39.9 ps at ss_hot (a working revision whose commit was not kept), but the
 ff_cold run stopped on "timestep too small" in a ring deck at the bench's
 last step of 1.0 ps. That deck, run alone, stops at the same reference edge
-with 22 and 26 units too. With 20 units (commit 62a59a6) the trim search at
+with 22 and 26 units too. With 20 units (a working revision whose commit was not kept) the trim search at
 tt took code 76 at N = 12 and left the sampler null 1.40 ps from the lock
 range's centre, against 0.10 ps at code 75 with 21 units, a miss of the
 sampler_null row whose cause was not isolated. The delay therefore keeps

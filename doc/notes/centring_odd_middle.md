@@ -53,3 +53,7 @@ The other rows of the bench moved little: relock_ns read 84, 80 and 84 ns
 and relock_drift_ns 84, 80 and 84 ns at tt, ss_hot and ff_cold, and the
 table residual 5.6, 18.8 and 9.2 MHz, against 8.5, 20.9 and 7.4 before.
 
+
+The stage 2 sampler's own clock later moved bb_pol's flips beside the
+pull's unstable points, and the rule was reversed (note "Centring after the
+polarity sampler's own clock").

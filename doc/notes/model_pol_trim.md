@@ -14,12 +14,12 @@ Three faults of the benches showed on the way. relock_unstable_arrival waited wi
 
 ## Evidence on the circuit as built
 
-The model bench at ss_hot (`signoff sim signoff/tileclock.toml model --corner ss_hot`, commit 21c2440, fits from the schematic, model) read bb_pol turning 1 18.27 ps before lock point a and 0 18.10 ps before b at code 64, both moving 0.398 ps later a code, so code 127 carries the up flip 6.8 ps past lock point a. All six calibrations ended in cal_fail (cal_errors 16, relock_ns 192 with all 1,008 changes unlocked), and with no clean table the ramps were not judged, so relock_drift_ns, the slips and centre_error_mhz were not printed. The bench took 335 CPU s, 207 s of it in the block fits.
+The model bench at ss_hot (`signoff sim signoff/tileclock.toml model --corner ss_hot`, a working revision whose commit was not kept, fits from the schematic, model) read bb_pol turning 1 18.27 ps before lock point a and 0 18.10 ps before b at code 64, both moving 0.398 ps later a code, so code 127 carries the up flip 6.8 ps past lock point a. All six calibrations ended in cal_fail (cal_errors 16, relock_ns 192 with all 1,008 changes unlocked), and with no clean table the ramps were not judged, so relock_drift_ns, the slips and centre_error_mhz were not printed. The bench took 335 CPU s, 207 s of it in the block fits.
 
-With these flips typed into the slow-hot fit of the logic testbench for a trial (`signoff sim signoff/tileclock.toml logic`, commit 21c2440, real-number model), 2 of its 34 cases failed with 101 failures, cold_start_ss_hot_bottom and cold_start_ss_hot_top, both ending in cal_fail. The trial values were not kept.
+With these flips typed into the slow-hot fit of the logic testbench for a trial (`signoff sim signoff/tileclock.toml logic`, a working revision whose commit was not kept, real-number model), 2 of its 34 cases failed with 101 failures, cold_start_ss_hot_bottom and cold_start_ss_hot_top, both ending in cal_fail. The trial values were not kept.
 
 ## Figures on the repaired sampler
 
-The model bench at tt, ss_hot and ff_cold (commit 7a51de7, fits from the schematic, model) read the flips 42.1 to 43.9 ps before the lock points, moving -0.0014 to -0.0031 ps a code. Every calibration ended cleanly with cal_errors 0, relock_ns 64 to 80, relock_drift_ns 76 to 84, no slip and table_residual_mhz 7.12 to 9.55. centre_error_mhz was 0.88 at tt and missed at ss_hot (1.61) and ff_cold (1.49), because the centring's slow edge relied on a flip near the pull's peak (datasheet section 9.4, open list, centring). The logic testbench with the fitted flips passed its 34 cases (commit 65043cb, real-number model), with every stored entry within 1.07 MHz of its lock range's centre. The loop bench at tt locked with no slip, settle_error_pct 10.0 and 1.34 mW (commit 65043cb, schematic and model).
+The model bench at tt, ss_hot and ff_cold (commit 33fccc3, fits from the schematic, model) read the flips 42.1 to 43.9 ps before the lock points, moving -0.0014 to -0.0031 ps a code. Every calibration ended cleanly with cal_errors 0, relock_ns 64 to 80, relock_drift_ns 76 to 84, no slip and table_residual_mhz 7.12 to 9.55. centre_error_mhz was 0.88 at tt and missed at ss_hot (1.61) and ff_cold (1.49), because the centring's slow edge relied on a flip near the pull's peak (datasheet section 9.4, open list, centring). The logic testbench with the fitted flips passed its 34 cases (a working revision whose commit was not kept, real-number model), with every stored entry within 1.07 MHz of its lock range's centre. The loop bench at tt locked with no slip, settle_error_pct 10.0 and 1.34 mW (a working revision whose commit was not kept, schematic and model).
 
 N = 24's flips stand for N = 12 at the same ring phases. No bench has read the flips at N = 12 (open list, model-pol-n12).

@@ -31,9 +31,9 @@ review MR-1).
 ## Fix
 
 The trim is now 7 bits wide (TRIM_BITS = 7), with the nominal code 64 and
-the same step of about 0.5 ps a code, so it reaches about 32 ps either side
-of the untrimmed null against the 16 ps that the slow corner needs at
-N = 12 before mismatch. The width is carried through the logic, the
+the same step, which the circuit has at 0.39 to 0.43 ps a code, so it
+reaches about 25 to 28 ps either side of the untrimmed null against the
+16 ps that the slow corner needs at N = 12 before mismatch. The width is carried through the logic, the
 registers (TABLE_TRIM and TRIM reset to 0x4040 and 0x0040), the logic
 testbench's sampler model, the model's trim pins and its nominal code. The
 trim search is unchanged: it judges both end codes first and bisects, so it
