@@ -20,6 +20,6 @@ With these flips typed into the slow-hot fit of the logic testbench for a trial 
 
 ## Figures on the repaired sampler
 
-The model bench at tt, ss_hot and ff_cold (commit 33fccc3, fits from the schematic, model) read the flips 42.1 to 43.9 ps before the lock points, moving -0.0014 to -0.0031 ps a code. Every calibration ended cleanly with cal_errors 0, relock_ns 64 to 80, relock_drift_ns 76 to 84, no slip and table_residual_mhz 7.12 to 9.55. centre_error_mhz was 0.88 at tt and missed at ss_hot (1.61) and ff_cold (1.49), because the centring's slow edge relied on a flip near the pull's peak (datasheet section 9.4, open list, centring). The logic testbench with the fitted flips passed its 34 cases (a working revision whose commit was not kept, real-number model), with every stored entry within 1.07 MHz of its lock range's centre. The loop bench at tt locked with no slip, settle_error_pct 10.0 and 1.34 mW (a working revision whose commit was not kept, schematic and model).
+The model bench at tt, ss_hot and ff_cold (commit 33fccc3, fits from the schematic, model) read the flips 42.1 to 43.9 ps before the lock points, moving -0.0014 to -0.0031 ps a code. Every calibration ended cleanly with cal_errors 0, relock_ns 64 to 80, relock_drift_ns 76 to 84, no slip and table_residual_mhz 7.12 to 9.55. centre_error_mhz was 0.88 at tt and missed at ss_hot (1.61) and ff_cold (1.49), because the centring's rounding of a middle between two codes relied on a flip near the pull's peak; the centring was then mended (note "Centring after the polarity sampler's own clock"). The logic testbench with the fitted flips passed its 34 cases (a working revision whose commit was not kept, real-number model), with every stored entry within 1.07 MHz of its lock range's centre. The loop bench at tt locked with no slip, settle_error_pct 10.0 and 1.34 mW (a working revision whose commit was not kept, schematic and model).
 
 N = 24's flips stand for N = 12 at the same ring phases. No bench has read the flips at N = 12 (open list, model-pol-n12).
