@@ -17,48 +17,53 @@ bias_pd -> vring (starved ring supply, bias band)         logic -> codes, modulu
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit e57b7b3, 2026-12-21). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
+Every figure below was printed by the sign-off run of CI on this design (`signoff run signoff/tileclock.toml` on a fresh clone of commit 2aafbff, 2026-12-22). The Source column says where it comes from: the transistor schematic (no layout is extracted), the phase-domain model in ngspice, whose parameters the model bench fits to block runs of the same bench at the same corner, or the logic testbench's real-number model. The table lists the figures with the specification's limit, the project's own limit where the row is its own, and the plan's budget.
 
 | Figure | Limit | Budget | tt | ss_hot | ff_cold | Bench | Source |
 |--------|-------|--------|----|--------|---------|-------|--------|
 | band chosen for 3.0 GHz / 6.0 GHz | | | 3 / 0 | 3 / 0 | 3 / 2 | osc | schematic |
 | lowest frequency in the band for 3.0 GHz, fmin_ghz (GHz) | 3.0 or less | 2.85 or less | 2.162 | 1.676 | 2.559 | osc | schematic |
 | highest frequency in the band for 6.0 GHz, fmax_ghz (GHz) | 6.0 or more | 6.3 or more | 9.118 | 6.304 | 10.317 | osc | schematic |
-| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.390 | 0.422 | 0.353 | osc | schematic |
-| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.014 | 0.029 | 0.008 | osc | schematic |
+| least band overlap over both bands, overlap_min | 0.33334 or more | 0.36 to 0.45 | 0.391 | 0.422 | 0.353 | osc | schematic |
+| ring period split between the reference halves, period_split_pct (%) | 0.05 or less (own row) | 0.05 or less | 0.016 | 0.038 | 0.007 | osc | schematic |
 | code settling after a ratio change, code_settle_ns (ns) | 5 or less (own row) | 5 or less | 1.19 | 1.00 | 1.15 | osc | schematic |
-| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.990 / 1.019 | 0.957 / 1.048 | 0.995 / 1.005 | osc | schematic |
+| single fine steps over their mean, least / greatest | 0.5 to 1.5 (own rows) | | 0.991 / 1.019 | 0.958 / 1.048 | 0.995 / 1.005 | osc | schematic |
 | fine step at 6.0 GHz / 3.0 GHz, fit on rail-driven codes (MHz) | | 2.0 or less at 6.0 GHz | 1.075 / 0.517 | 1.429 / 0.640 | 1.407 / 0.453 | osc | schematic |
 | coarse overlap across the banks' carry, C = 20 to 25, band 2 | 0.33334 or more (own row) | | 0.398 | 0.427 | 0.364 | carry | schematic |
-| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 52.5 / 55.3 | 60.0 / 67.0 | 47.1 / 56.8 | ring | schematic |
-| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 49.7 / 48.4 | 57.1 / 64.7 | 42.0 / 52.1 | ring | schematic |
-| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0105 / 0.0225 | 0.0113 / 0.0219 | 0.0108 / 0.0272 | ring | schematic |
-| timing sampler's untrimmed null on the ring deck, worst of both lock points and ratios, sampler_null_ring_ps (ps) | | | -0.90 | +11.63 | -7.69 | ring | schematic |
-| trim step, mean of both ratios, trim_step_ps (ps a code) | | 0.5 or less | 0.398 | 0.402 | 0.432 | ring | schematic |
-| null after the trim that centring picks, worst, sampler_null_ps (ps) | 1 or less (own row) | | 0.50 | 0.50 | 0.50 | ring | schematic |
+| two-sided lock range at N = 12 / 24, nominal devices (MHz) | | 40 or more | 52.3 / 55.5 | 60.0 / 66.6 | 47.1 / 56.8 | ring | schematic |
+| least lock range over five delvtrand seeds, N = 12 / 24 (MHz) | | | 45.9 / 46.8 | 56.6 / 63.9 | 43.2 / 53.5 | ring | schematic |
+| fine step over the lock range, worst seed, step_ratio_n12 / n24 | 0.33333 or less | about 0.05 | 0.0113 / 0.0233 | 0.0115 / 0.0222 | 0.0105 / 0.0264 | ring | schematic |
+| lock range's middle from N f_ref at N = 24, centre_offset_n24_mhz (MHz) | | | +1.86 | +8.33 | +4.85 | ring | schematic |
+| timing sampler's untrimmed null on the ring deck, worst of both lock points and ratios, sampler_null_ring_ps (ps) | | | +0.67 | +10.99 | -6.83 | ring | schematic |
+| trim step, mean of both ratios, trim_step_ps (ps a code) | | 0.5 or less | 0.407 | 0.402 | 0.432 | ring | schematic |
+| null after the trim that centring picks, worst, sampler_null_ps (ps) | 1 or less (own row) | | 0.50 | 0.50 | 0.30 | ring | schematic |
 | dropped-pulse decisions of the wrong sign with the chosen trims, of eight, decision_errors | 0 (own row) | | 0 | 0 | 0 | ring | schematic |
+| bb_pol changes with the trim stepped through 64, 0, 127 and 64 at each lock point, pol_changes | 0 (own row pol_hold) | | 0 | 0 | 0 | ring | schematic |
+| least distance from a lock point's centre to the nearer bb_pol flip, codes 0, 64 and 127, pol_margin_ps (ps) | | | 38.37 | 34.64 | 36.65 | ring | schematic |
+| trim search's end codes reading the wrong sign, of eight, trim_end_errors | | | 0 | 0 | 0 | ring | schematic |
 | band for N = 24: loop bench / model bench's calibration (cal_band_n24) | | | 0 / 0 | 0 / 0 | 2 / 2 | loop, model | schematic, model |
-| locked at N = 24 from preset codes, first pulse -0.18 / -0.18 / -0.18 cycle from the lock point, locked | 1 | | 1 | 1 | 1 | loop | schematic |
-| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.17 / 7.84 | 7.78 / 8.02 | 7.66 / 7.56 | loop | schematic and model |
-| model against transistors, settle_error_pct (%) | 20 or less | | 9.4 | 3.1 | 1.3 | loop | schematic and model |
+| locked at N = 24 from preset codes, first pulse -0.18 / -0.18 / -0.19 cycle from the lock point, locked | 1 | | 1 | 1 | 1 | loop | schematic |
+| settling from the first pulse, settle_ns, transistors / model (ns) | | | 7.13 / 7.85 | 7.85 / 8.05 | 7.62 / 7.79 | loop | schematic and model |
+| model against transistors, settle_error_pct (%) | 20 or less | | 10.0 | 2.6 | 2.3 | loop | schematic and model |
 | power at 6.0 GHz in lock, power_mw (mW) | 8 or less (tt) | | 1.34 | 0.92 | 1.42 | loop | schematic |
-| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 3.76 | 3.51 | 3.63 | loop | schematic |
+| CPU s per ring cycle of the closed loop, cpu_s_per_ring_cycle | | | 3.10 | 2.96 | 3.27 | loop | schematic |
 | cold-start calibrations off N f_ref, cal_errors | 0 | | 0 | 0 | 0 | model | model |
-| worst relock of 1,008 ratio changes at 24 arrival phases, relock_ns (ns) | 100 or less | | 84 | 80 | 84 | model | model |
-| relock of 2,016 changes after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 92 | 84 | 88 | model | model |
+| worst relock of 1,008 ratio changes at 24 arrival phases, relock_ns (ns) | 100 or less | | 88 | 84 | 64 | model | model |
+| relock of 2,016 changes after the N = 12 ramps, relock_drift_ns (ns) | 100 or less | | 80 | 76 | 76 | model | model |
 | slips over the 1 ms ramps, N = 12 / 24 | 0 / 0 | | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | headroom over the ramp, ramp_headroom (fine steps) | 8 or more (own row) | 8 or more | 931 | 213 | 671 | model | model |
-| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 4.6 | 11.2 | 8.3 | model | model |
-| calibrated entries from their lock range's centre, worst, centre_error_mhz (MHz) | 1.3 or less (own row) | | 0.58 | 1.19 | 1.11 | model | model |
-| least stored trim from either end of 0 to 127, trim_margin_codes | | | 54 | 55 | 33 | model | model |
-| sampler's untrimmed null fitted at N = 24, lock points a / b, fit_null_a_ps / fit_null_b_ps (ps) | | | -0.95 / -0.95 | +10.30 / +10.30 | -5.91 / -5.91 | model | schematic |
+| N = 24 entry after the ramp at N = 12, table_residual (MHz) | 10 or less (own row) | 10 or less | 5.6 | 10.4 | 7.1 | model | model |
+| calibrated entries from their lock range's centre, worst, centre_error_mhz (MHz) | 1.3 or less (own row) | | 0.52 | 0.98 | 0.53 | model | model |
+| least stored trim from either end of 0 to 127, trim_margin_codes | | | 53 | 55 | 34 | model | model |
+| sampler's untrimmed null fitted at N = 24, lock points a / b, fit_null_a_ps / fit_null_b_ps (ps) | | | -1.73 / -1.74 | +9.51 / +9.51 | -5.92 / -5.92 | model | schematic |
+| bb_pol flips fitted at N = 24 and code 64 from lock points a / b, fit_pol_up_ps / fit_pol_down_ps (ps) | | | -43.85 / -43.90 | -42.23 / -42.05 | -43.06 / -43.11 | model | schematic |
 | logic testbench failed checks / cases | 0 / 8 or more | | 0 / 34 | | | logic | real-number model |
 | logic outputs unknown after reset (reset test in Icarus) | 0 | | 0 | | | logic | real-number model |
-| worst relock in the logic testbench (ns) | | 100 | 80 | | | logic | real-number model |
+| worst relock in the logic testbench (ns) | | 100 | 88 | | | logic | real-number model |
 
-The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). In the model every stored entry lies within 1.19 MHz of its lock range's centre, every ratio change relocks within 84 ns at 24 arrival phases, and after the ramps within 92 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 11.2 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.4 to 9.7 MHz above N f_ref at ss_hot, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls, trim step and bb_pol's flips at three trim codes from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
+The rows that miss are on the open list with their reasons. Calibration centres each ratio on its lock range and trims the timing sampler onto the centre at both lock points. On transistors the trim that this search picks leaves the null within 0.50 ps of the centre at both ratios and both lock points at every corner with nominal devices, and with F two codes either side of the centre every dropped-pulse decision points the tracker the right way (ring bench, sampler and pulse generator replaying the ring with its load current, doc/notes/sampler_trim.md). With the ring held at each lock point's centre, bb_pol holds while the trim steps through the codes that the trim search drives, 0, 64 and 127, because the stage 2 sampler has a clock that the trim does not move; at least 34.6 ps lie from a lock point's centre to the nearer bb_pol flip (doc/notes/bb_pol_trim.md). In the model every stored entry lies within 0.98 MHz of its lock range's centre, every ratio change relocks within 88 ns at 24 arrival phases, and after the ramps within 80 ns. No slip occurs in any ramp at any corner. At ss_hot the N = 24 entry is left 10.4 MHz from 6.0 GHz after the ramp at N = 12, over the 10 MHz of the table residual. The centring stores each entry at its lock range's middle, 8.6 MHz above N f_ref at ss_hot in the model and 8.33 MHz at N = 24 on the ring bench, which leaves the shadow update about 1.4 MHz, and five attempts are recorded (doc/notes/table_residual.md, doc/notes/centring_pol_clock.md). The model's parameters come from block runs of the model bench itself at the same corner: the ring's free-running frequency at five codes a band and three temperatures, the code lag through the kit drivers, the period split, the pull from the one-pulse response at the 6.0 GHz codes, and the sampler's untrimmed nulls, trim step and bb_pol's flips at three trim codes from a trim scan of the same response's free cycle (datasheet section 9.2 lists them). N = 24's nulls stand for N = 12, which the ring bench reads 0.4 to 1.8 ps apart, so the model's stored N = 12 trims move by up to 4.5 codes (open list, model-null-n12). The model's per-cycle ring jitter is a stated 100 fs until the jitter bench exists. The logic testbench's real-number model takes its tables, lag, split and pull from the same fits.
 
-The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (69 at tt). The first pulse is placed -0.17 ring cycle from the lock point that the one-pulse response gives at the run's codes, allowing for the sampler clock's offset from the pulse centre, and met -0.183, -0.179 and -0.179 cycle in this run (doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
+The loop bench makes one whole-deck transient a corner. It runs the whole logic in d_cosim, started from the logic's preset start (datasheet section 5.1) in the band that the datasheet's band rule picks for N = 24 from band ends it measures at the corner's temperature, the band that the logic's calibration picks at every corner (doc/notes/band_rule_margin.md), at codes it moves until the free-running ring lies within one fine step of 6.0 GHz. The logic drives the sampler trim from preset trims that the same trim scan gives at the run's codes (71 at tt). The first pulse is placed -0.17 ring cycle from the lock point that the one-pulse response gives at the run's codes, allowing for the sampler clock's offset from the pulse centre, and met -0.183, -0.178 and -0.186 cycle in this run (doc/notes/loop_start_after_trim.md). It runs 12 reference cycles after the first pulse, which the lock measurement, settling and power need; the logic's lock window then holds 6 or 7 of the 8 good cycles it needs, and the logic declares lock on the 15th reference edge, after the run (the model bench and the logic testbench show the lock declared). The model runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted to the one-pulse response there, and settle_error_pct compares the two settling times (datasheet section 9.5, doc/notes/loop_bench_merged.md). The power figure covers every analog block, out_buf and the spine load on the vdd and vdd_out supplies; the reference's kit buffer, the kit cells after the d_cosim bridges and the logic are on a separate supply and are left out.
 
 The logic testbench runs 34 cases: nine checks of the model alone, cold starts with centring at every ratio from both code ends at the typical, slow-hot and fast-cold fits with sampler nulls of -11, 0 and +5 ps at one lock point and the opposite comparator part at the other, calibrations that cannot succeed (a dead ring, a target outside every band and a trim out of range), a slip onto the other lock point during the trim scan, the 1 ms ramp during calibration, a relock that arrives between stage 2's crossing and the unstable point, refused requests, all 42 ratio changes, relock after a full ramp and from an entry 35 MHz off, a ring slipping beyond the lock range, div_i jittering on the sampling edge, rollover both ways, the 1 ms ramps from -20 to 110 °C and back at N = 12 and 24 (no slip, no lock drop), reset mid-run, bypass, power-down with park, and the preset start. The entry 35 MHz off relocks through the offset check, outside the 100 ns of an ordinary ratio change. The ramps run at the typical fit only. The testbench is built with Verilator, which has no unknown values, so the check of unknown outputs in reset mid-run cannot fail there; unknown outputs are judged by the reset test in Icarus, which asserts reset at power-up and at three points of a running cycle (doc/notes/logic_bench_cost.md).
 
@@ -68,14 +73,14 @@ The table lists the CPU minutes of each bench at each corner in the same CI run 
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |-------|----|--------|---------|--------|
-| osc | 18.4 | 17.7 | 20.2 | 11 |
-| carry | 1.3 | 1.2 | 1.5 | 1 |
-| ring | 26.4 | 25.3 | 49.4 | 11 |
-| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 26.8 | 25.0 | 34.9 | 14 |
-| model (block fits included) | 21.6 | 21.2 | 27.8 | 10 |
-| logic (no corners) | 2.0 | | | 1 |
+| osc | 14.8 | 14.2 | 18.6 | 11 |
+| carry | 1.1 | 1.0 | 1.2 | 1 |
+| ring | 65.5 | 35.1 | 150.4 | 11 |
+| loop (band ends, codes, pull, run before the first pulse, closed loop, model) | 24.7 | 23.6 | 29.5 | 14 |
+| model (block fits included) | 22.8 | 20.5 | 32.0 | 10 |
+| logic (no corners) | 1.6 | | | 1 |
 
-The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 72 minutes of wall time on 8 cores and 331 CPU minutes (user 19,606 s and system 267 s of .ci/run), far over the 200 of architecture Table 4, with a single loop bench run and, for its first half hour, a make ring-mismatch run beside it, which slows every job that shares a core. The spec check took about 321 (osc 56, carry 4, ring 101, loop 87, model 71, logic 2), and the rest went to the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench). The CI run of c1c0a7e before the loop bench's start fix took 291 CPU minutes beside two make ring-mismatch runs. The trim scans take about a quarter of the ring bench, and at ff_cold, where the replay decks run at half the step, over a third; the null fits take 2 to 7 CPU minutes in each of the model and loop benches (cpu_trim_s and cpu_nulls_s). On a two-core machine the run would take at least 166 minutes, over CI's two hours. The total and every bench over its budget stay on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
+The CI run ended SIGNOFF OPEN, with every failing row on the open list. It took 99 minutes of wall time on 8 cores and 467 CPU minutes (user 27,782 s and system 260 s of .ci/run), far over the 200 of architecture Table 4, with nothing else running on the machine. The spec check took about 457 (osc 48, carry 3, ring 251, loop 78, model 75, logic 2), and the rest went to the unit tests, the builds and the two planted faults (coarse_msb_weight reruns carry at every corner, logic_lock_ignores_pol reruns the logic testbench, 122 s together). The ring bench is the cost: at tt and ff_cold a deck stops on its step, so its whole sequence runs again at half the step (1.65 and 1.0 ps), and the bb_pol check (the flips on the replay and the ring deck with the trim stepped) takes 27 to 40% of it; at ff_cold it ran 95 minutes of wall time, over the 75 that its time-out allowed before. The null fits take 4 to 14 CPU minutes in each of the model and loop benches (cpu_nulls_s). On a two-core machine the run would take at least 234 minutes, over CI's two hours. The total and every bench over its budget stay on the open list. The spur, switch, jitter, pull and flow benches and two planted faults are still to come, about 60 CPU minutes by architecture Table 4. The circuit fault that moves a model row (tests/faults/inj_switch_half.patch) is written and was run once outside CI, where it failed relock and relock_drift at tt (doc/notes/fault_inj_switch_half.md); as a [[fault]] entry it would rerun the model bench at three corners for about 36 CPU minutes more.
 
 ### 2.2 Sampler null over the mismatch seeds
 

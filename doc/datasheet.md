@@ -274,7 +274,7 @@ The bench fits the frequencies from one free-running transient per band and temp
 
 The bench prints bands 0 and 3 only; scripts/ring_tables.tcl holds every band and code of the same fits, from runs of the fits before the CI run. The lag is the fit to the step up from 3.0 to 6.0 GHz; the step down fitted 0.13 to 0.18 ns in runs of the fits before the CI run, so the model's code lag is the faster of the two.
 
-The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). Each of bb_pol's flips is the line through its readings at codes 0 and 127, and the reading at code 64 must lie on it within the scan's resolution and 0.1 ps. The up flip is taken after lock point a and the down flip after b, as the scan reads them after the sweep's own lock points, and the bench checks that they give the bb_pol that the sweep's pulses read at both lock points. N = 24's flips stand for N = 12 as well, at the same ring phases and moving by the same time a code. No bench has read them at N = 12. The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner with the stage 2 sampler on its own clock (`signoff sim model --corner C`, 2026-12-22, commit 33fccc3, the three corners side by side, fitted on the schematic). The flips are given in ps after the lock point that each follows, u_0 after a and w_0 after b.
+The sampler's untrimmed nulls and the trim step are fitted at N = 24, to 0.8 ps and about 0.01 ps a code, and N = 24's nulls stand for N = 12 as well. The ring bench's scans read the N = 12 nulls 1.6 to 1.8 ps later than N = 24's at tt and ss_hot and 0.4 to 0.8 ps earlier at ff_cold, which moves the model's stored N = 12 trims by up to 4.5 codes, while its calibration still searches the trim onto the centre of the lock range (doc/notes/model_null_fit.md). Each of bb_pol's flips is the line through its readings at codes 0 and 127, and the reading at code 64 must lie on it within the scan's resolution and 0.1 ps. The up flip is taken after lock point a and the down flip after b, as the scan reads them after the sweep's own lock points, and the bench checks that they give the bb_pol that the sweep's pulses read at both lock points. N = 24's flips stand for N = 12 as well, at the same ring phases and moving by the same time a code. No bench has read them at N = 12. The jitter is stated, not fitted, until the jitter bench gives it per corner. It is the per-cycle figure of a ring oscillator with a figure of merit of -160 dBc/Hz at 1.3 mW and 6.0 GHz (-85.6 dBc/Hz at 1 MHz, 113 fs), rounded down, because less jitter leaves an arrival at the pull's unstable point longer. The table lists the sampler figures of the model bench's runs at each corner with the stage 2 sampler on its own clock (CI run of commit 2aafbff, 2026-12-22, fitted on the schematic). The flips are given in ps after the lock point that each follows, u_0 after a and w_0 after b.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
@@ -318,7 +318,7 @@ The table lists the bench's runs. Each calibration is given 60,000 reference cyc
 
 An entry counts as a calibration error when the model's own frequency at its codes lies outside N f_ref by more than half the lock range (pull_peak f_ref), and a failed calibration counts seven. A change that does not hold lock by the end of its 48 cycles counts as 192 ns in relock_ns and relock_drift_ns, the least its relock can be, and is also counted in relock_failures or relock_drift_failures; relock_slow and relock_drift_slow count the changes over 100 ns, those among them. A ramp run whose calibration failed is not judged, and its figures are not printed. The headroom is the least distance in fine steps from the target to either end of the band that calibration chose, over -20 to 110 °C, and the residual is the distance of the N = 24 entry from 6.0 GHz at the end of a ramp at N = 12. The centre error is the distance of each calibrated entry's free-running frequency at the corner's temperature from the middle of the model's lock range at its ratio, N f_ref - P_a f_ref to N f_ref + P_d f_ref, the worst over all seven entries and both cold starts (own row centring, 1.3 MHz or less, about 1 ps of sampler null at 6.0 GHz). The trim margin is the least distance of a stored trim from either end of its 0 to 127 range.
 
-The table lists the bench's figures in the six runs of the bench at each corner from its own fits at commit 33fccc3, with the centring of section 5 (2026-12-22, model fitted at each corner on the schematic, its sampler nulls, trim step and bb_pol's flips from its own trim scan, stated jitter).
+The table lists the bench's figures in the CI run of commit 2aafbff, with the centring of section 5 (2026-12-22, model fitted at each corner on the schematic, its sampler nulls, trim step and bb_pol's flips from its own trim scan, stated jitter).
 
 | Figure | Wanted | tt | ss_hot | ff_cold |
 |--------|--------|----|--------|---------|
@@ -334,6 +334,7 @@ The table lists the bench's figures in the six runs of the bench at each corner 
 | centre_error_mhz, own row | 1.3 or less | 0.52 | 0.98 | 0.53 |
 | trim_margin_codes, every run | | 53 | 55 | 34 |
 | reference cycles simulated | | 1,505,600 | 1,505,600 | 1,505,600 |
+| CPU (s), block fits with the null fit / whole bench | | 794 / 1,366 | 648 / 1,229 | 1,303 / 1,921 |
 
 At 24 arrival phases with the 100 fs jitter, no change took longer than 88 ns. An arrival next to the pull's unstable point crawls for a few edges before the jitter moves it off, and one change of bb_pol during such a pull-in only restarts the window (doc/notes/model_relock_crawl.md). The bench's CPU time is over the 10 minutes of architecture Table 4 (open list, cpu-model).
 
@@ -343,23 +344,22 @@ The table residual misses at ss_hot. The centring stores every entry at the midd
 
 The loop bench makes one whole-deck transient per corner. It measures what it needs at the corner's temperature: the ends of the four bands (fits::freq_points), from which the band rule of section 3 picks the band for 6.0 GHz as calibration does; the codes in that band, moved until the free-running ring with its loads lies within one fine step of 6.0 GHz (loop::refine, two free runs at each corner); and the one-pulse response at those codes (32 pulses), fitted as the model's pull. The whole transistor deck with the logic in d_cosim then starts from the logic's preset codes (section 5.1, loaded through the logic's own reset path) with the first pulse placed 120 degrees of the ring after a rising crossing of the run before it with injection off, which meets an error of about -0.17 ring cycle (benches/lib/closed_run.tcl), and runs 12 reference cycles. The model (model_deck::settle_run) runs from the transistors' error at the first pulse, with the ring at the frequency measured at the codes and the pull fitted there. Settling is the time from the first pulse at which the phase error, read ahead of each pulse and interpolated on a log scale between pulses, enters 1% of a ring cycle and stays there (lib/tcl/settling.tcl), the same for both. Power is the mean of vdd and vdd_out over the whole reference cycles after settling. The period split is left out of the model's run, because it moves every pulse's error alike.
 
-The table lists the loop bench's figures in the CI run of commit 70b2a28 (2026-12-21, schematic and model).
+The table lists the loop bench's figures in the CI run of commit 2aafbff (2026-12-22, schematic and model, the stage 2 sampler on its own clock).
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
 | band by the rule / codes C, F | 0 / 16, 159 | 0 / 1, 104 | 2 / 14, 170 |
 | free-running ring at the codes (GHz) | 5.9996 | 5.9991 | 6.0007 |
-| pull: slope, advance, delay, fall | 0.884, 0.106, 0.115, 2.34 | 0.880, 0.100, 0.166, 3.46 | 0.903, 0.094, 0.131, 2.51 |
-| error at the first pulse (ring cycles) | -0.1773 | -0.1731 | -0.1680 |
-| error after the first pulse, transistors / model | -0.0540 / -0.0734 | -0.0594 / -0.0769 | -0.0542 / -0.0711 |
+| pull: slope, advance, delay, fall | 0.882, 0.106, 0.119, 2.54 | 0.875, 0.099, 0.168, 3.96 | 0.900, 0.094, 0.132, 2.59 |
+| preset trims | 71 | 56 | 87 |
+| error at the first pulse (ring cycles) | -0.1828 | -0.1782 | -0.1859 |
+| error after the first pulse, transistors / model | -0.0593 / -0.0784 | -0.0689 / -0.0824 | -0.0748 / -0.0889 |
 | locked, slips | 1, 0 | 1, 0 | 1, 0 |
-| settle_ns, transistors / model | 7.10 / 7.70 | 7.47 / 7.85 | 6.96 / 7.36 |
-| settle_error_pct (limit 20) | 8.6 | 5.0 | 5.7 |
+| settle_ns, transistors / model | 7.13 / 7.85 | 7.85 / 8.05 | 7.62 / 7.79 |
+| settle_error_pct (limit 20) | 10.0 | 2.6 | 2.3 |
 | power_mw over 10 cycles (limit 8 at tt) | 1.34 | 0.92 | 1.42 |
-| CPU (s), whole bench / closed loop | 1,047 / 801 | 984 / 763 | 1,001 / 699 |
+| CPU (s), whole bench / closed loop | 1,483 / 940 | 1,413 / 897 | 1,773 / 990 |
 | band that the model bench's calibration picks for N = 24 | 0 | 0 | 2 |
-
-With the stage 2 sampler on its own clock the bench gave at tt band 0 at C 16, F 159, locked with no slip, settle_ns 7.13 on transistors and 7.85 in the model, settle_error_pct 10.0 and 1.34 mW (`signoff sim loop --corner tt`, 2026-12-22, commit 65043cb, schematic and model). ss_hot and ff_cold were not run on it.
 
 The bench runs the band that the logic's calibration picks at every corner, band 2 at ff_cold (doc/notes/band_rule_margin.md). The model settles later at every corner: the whole deck's first pulse takes back more than the one-pulse response at the same error, by about 16% at tt (doc/notes/loop_pull_shape.md). The logic holds its preset entry through the run and is in its lock window at the last pulse, with runs of 6 or 7 of the 8 good cycles that it needs to declare lock, which falls after the 12 cycles (doc/notes/loop_bench_cost.md).
 

@@ -37,8 +37,8 @@ and the track-and-hold, StrongARM and NOR latch are unchanged.
 
 Table 1 lists the least margin of a lock point's centre from the nearer
 bb_pol flip over codes 0, 64 and 127 and both lock points, as the ring
-bench reads it on the sampler-alone replay (signoff sim ring, 2026-12-22,
-schematic, commit 7d50a42). At N = 24 the distances to the earlier and the
+bench reads it on the sampler-alone replay (CI run of commit 2aafbff,
+2026-12-22, schematic). At N = 24 the distances to the earlier and the
 later flip are taken from the flip phases that the bench prints.
 
 Table 1. bb_pol margins with the stage 2 clock chain (ring bench, schematic).
@@ -47,7 +47,7 @@ Table 1. bb_pol margins with the stage 2 clock chain (ring bench, schematic).
 |---------|-------------|-------------|-----------------------------------|
 | tt      | +73.40      | +38.36      | 44.9 / 38.4                       |
 | ss_hot  | +77.99      | +34.64      | 48.3 / 34.6                       |
-| ff_cold | +72.84      | +36.65      | 46.4 / 36.7                       |
+| ff_cold | +72.83      | +36.65      | 46.4 / 36.7                       |
 
 The flips move by 0.6 ps or less over the codes. In the same runs
 pol_changes, trim_end_errors and decision_errors were 0 at every corner,

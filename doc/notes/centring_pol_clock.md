@@ -32,8 +32,8 @@ mean stored.
 
 ## Figures
 
-The six runs of the model bench, each from the fits of the bench's own run
-at its corner (commit 33fccc3), gave a centre error of 0.52, 0.98 and
+The model bench in the CI run of commit 2aafbff (2026-12-22, fits from the
+schematic, model) gave a centre error of 0.52, 0.98 and
 0.53 MHz at tt, ss_hot and ff_cold, relock_ns 88, 84 and 64 and
 relock_drift_ns 80, 76 and 76, with cal_errors 0 and no slip. The logic
 testbench's worst entry moved from 1.07 to 0.75 MHz (`signoff sim logic`,
