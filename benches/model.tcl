@@ -6,6 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib tcl bench.tcl]
 source [file join $root lib tcl ringfit.tcl]
+source [file join $root lib tcl trimfit.tcl]
 source [file join $root lib tcl slips.tcl]
 source [file join $root lib tcl relock.tcl]
 source [file join $root benches lib model_deck.tcl]
@@ -243,9 +244,7 @@ proc model::pol_level {params phase trim f} {
     set moved [expr {($trim - [dict get $params trim_nominal]) * $f}]
     set up [expr {[dict get $params pol_up] + [dict get $params pol_up_step_s] * $moved}]
     set down [expr {[dict get $params pol_down] + [dict get $params pol_down_step_s] * $moved}]
-    set high [expr {$down - $up - floor($down - $up)}]
-    set part [expr {$phase - $up - floor($phase - $up)}]
-    expr {$part < $high}
+    trimfit::pol_level $up $down $phase
 }
 
 # Timing sampler's null after the trim that the logic stored, ps, at every

@@ -109,7 +109,7 @@ Nnqw pol_stack pol_late_b vss       vss nmos_lvt l=20n nfin=8
 
 Npqd pol_mid  pol_clk_b vdd vdd pmos_lvt l=20n nfin=2
 Nnqd pol_mid  pol_clk_b vss vss nmos_lvt l=20n nfin=2
-Npql pol_late pol_mid   vdd vdd pmos_lvt l=20n nfin=4
+Npql pol_late pol_mid   vdd vdd pmos_lvt l=20n nfin=4  $ as clk_late, a tail and four resets
 Nnql pol_late pol_mid   vss vss nmos_lvt l=20n nfin=4
 
 * ==============================================================================

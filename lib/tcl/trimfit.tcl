@@ -123,24 +123,32 @@ proc trimfit::expected {nominal null step target {bits 7}} {
     return $code
 }
 
+# ROWS, a list of {code bit}, checked and with each code made an integer of
+# BITS bits. ROW, NAME and BIT_NAME word the errors: "ROW "r" is not {code
+# NAME}" and "BIT_NAME "b" is not 0 or 1".
+proc trimfit::Code_bits {rows bits row name bit_name} {
+    set pairs {}
+    foreach pair $rows {
+        if {[llength $pair] != 2} {
+            error "trimfit: $row \"$pair\" is not {code $name}"
+        }
+        lassign $pair code bit
+        set code [Code $code $bits]
+        if {$bit ni {0 1}} {
+            error "trimfit: $bit_name \"$bit\" is not 0 or 1"
+        }
+        lappend pairs [list $code $bit]
+    }
+    return $pairs
+}
+
 # The code that the logic's search stores from DECISIONS, a list of {code
 # decision} with the ring held at the centre of the lock range: the lowest
 # code that reads slow, every lower code reading fast. A change that falls
 # outside the scanned codes at either end of the trim fails, and so does one
 # that falls outside the scanned codes inside it, with the side to move to.
 proc trimfit::pick {decisions {bits 7}} {
-    set pairs {}
-    foreach pair $decisions {
-        if {[llength $pair] != 2} {
-            error "trimfit: decision \"$pair\" is not {code decision}"
-        }
-        lassign $pair code decision
-        set code [Code $code $bits]
-        if {$decision ni {0 1}} {
-            error "trimfit: decision \"$decision\" is not 0 or 1"
-        }
-        lappend pairs [list $code $decision]
-    }
+    set pairs [Code_bits $decisions $bits decision decision decision]
     if {![llength $pairs]} {
         error "trimfit: no decisions to search"
     }
@@ -311,18 +319,7 @@ proc trimfit::least {rows} {
 # how many edges read bb_pol otherwise than the first edge at code NOMINAL.
 proc trimfit::pol_changes {edges {nominal 64} {bits 7}} {
     set nominal [Code $nominal $bits]
-    set pairs {}
-    foreach edge $edges {
-        if {[llength $edge] != 2} {
-            error "trimfit: edge \"$edge\" is not {code pol}"
-        }
-        lassign $edge code pol
-        set code [Code $code $bits]
-        if {$pol ni {0 1}} {
-            error "trimfit: polarity \"$pol\" is not 0 or 1"
-        }
-        lappend pairs [list $code $pol]
-    }
+    set pairs [Code_bits $edges $bits edge pol polarity]
     set first [lsearch -exact -index 0 $pairs $nominal]
     if {$first < 0} {
         error "trimfit: no edge at the nominal code $nominal"
