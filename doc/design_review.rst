@@ -584,3 +584,99 @@ The table lists the faults with their fixes and cover.
      - Stage 2 sampler on its own fixed clock; centring stores a middle's
        faster code.
      - Rows pol_hold and centring, every corner (2026-12-22).
+
+5. Review of the sampler trim and centring landing
+--------------------------------------------------
+
+The landing of the sampler trim and the centring was read from its
+netlists, its logic and a fresh-clone CI run, and checked by runs outside
+the project. Rows CR-1 to CR-8 came from that reading, and rows CR-9 to
+CR-13 from a reading of the plan as revised for them. The fixes are the
+plan's; none of them is built yet unless its row says so, and each open one
+stands on the open list (signoff/pending, keys review-CR-1 to
+review-CR-13).
+
+The table lists the faults with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The tracker holds the middle of the lock range, 8.33 MHz above
+       N f_ref at N = 24 at ss_hot (ring bench), which misses the spur row.
+     - high
+     - Calibrate onto the point of least correction, N f_ref.
+     - Not built: spur bench; model row on each entry's distance from
+       N f_ref. The ref_spur row states the miss.
+   * - CR-2
+     - The loop bench closes its loop about 4 MHz from where its free runs
+       say, because the free-run deck loads the ring otherwise.
+     - medium
+     - Every frequency at a code from a settled ring on the deck that uses
+       it, with its code lines and loads.
+     - Not built: the loop bench's correction per cycle.
+   * - CR-3
+     - The trimmed null moves 4 to 6.4 ps over -20 to 110 °C.
+     - high
+     - Correct the trim with temperature; the model carries the null per
+       temperature.
+     - Not built: nulls at three temperatures; held null after a ramp.
+   * - CR-4
+     - The trim search over the mismatch seeds is unfinished.
+     - medium
+     - Run the seeded search as the tile runs it, at three corners.
+     - Open list, sampler-null and mismatch-runs.
+   * - CR-5
+     - CI costs more than two cores finish in two hours.
+     - high
+     - Budgets from each bench's cost, one step a deck at every corner.
+     - README section 2.1 and the cpu rows of the open list: not met.
+   * - CR-6
+     - The logic grew to 35,912 generic cells and 2,298 flops.
+     - medium
+     - Serialised arithmetic; the edge scans go with CR-1's search.
+     - Not built: the flow bench.
+   * - CR-7
+     - A RATIO write of 0x0018 and a search_top write during calibration
+       are taken without an error.
+     - medium
+     - Refuse them with pslverr, or hold them until calibration ends.
+     - Not built: two logic-testbench cases.
+   * - CR-8
+     - The model takes N = 24's nulls for N = 12.
+     - low
+     - The model carries the null per ratio.
+     - Open list, model-null-n12 and model-pol-n12.
+   * - CR-9
+     - The zero-correction search stores a code, up to half a step from
+       N f_ref.
+     - medium
+     - Probe the two codes either side and interpolate their trims.
+     - Not built, as CR-1.
+   * - CR-10
+     - One temperature slope cannot hold the null within 1 ps.
+     - medium
+     - A tracking clock path and a correction with curvature.
+     - Not built: held null after ramps from three starts.
+   * - CR-11
+     - Holding N f_ref moves the asymmetry onto one side of the lock range.
+     - medium
+     - An own row on the lock margin at the worst seed.
+     - Not built: the ring bench's lock-margin row.
+   * - CR-12
+     - A ramp during calibration leaves earlier entries stale once the
+       edge scans go.
+     - medium
+     - Every probe's move passed through the shadow update.
+     - Not built; the logic testbench's ramp case covers today's scans.
+   * - CR-13
+     - Table 4 was below the cost of the decks it names.
+     - high
+     - Rebuild Table 4 from ring cycles times each deck's cost.
+     - README section 2.1: 467 CPU minutes against 200, not met.
